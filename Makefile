@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+JOBS ?= $(shell nproc)
+CORNER := tt_025C_1v80
+CELLS := dfxtp_4 dlxtp_1
+CONFIG := signoff/vicorner.toml
+
+.PHONY: lib test unit signoff report bench clean
+
+$(BIN)/vicorner: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e .
+	touch $@
+
+lib: $(BIN)/vicorner
+	$(BIN)/vicorner netlist $(CELLS)
+	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(BIN)/vicorner liberty --corner $(CORNER)
+
+unit: $(BIN)/vicorner
+	$(BIN)/pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+test: unit lib signoff
+	$(BIN)/vicorner report kit --corner $(CORNER)
+	$(BIN)/vicorner pending
+
+report: $(BIN)/vicorner
+	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
+
+bench: $(BIN)/vicorner
+	$(BIN)/vicorner bench
+
+clean:
+	rm -rf build

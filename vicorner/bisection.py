@@ -1,0 +1,98 @@
+"""Bisection on a fixed lattice, pass end high."""
+
+import math
+from dataclasses import dataclass, field
+
+LATTICE_PS = 0.25
+HALF_WIDTH_PS = 3000.0
+DOUBLINGS = 2
+SEED_HALF_WIDTH = 256       # lattice steps either side of a seeded value
+
+
+class NotBracketed(RuntimeError):
+    def __init__(self, message="bisection not bracketed", trials=()):
+        super().__init__(message)
+        self.trials = list(trials)
+
+
+@dataclass
+class Result:
+    value_ps: float             # the pass end of the last interval
+    fail_ps: float              # the fail end of the last interval
+    half_width_ps: float        # bracket half width T the runs were timed for
+    steps: int                  # runs inside the bracket
+    runs: int                   # all runs, bracket ends included
+    trials: list = field(default_factory=list)
+
+    @property
+    def bracket_ps(self):
+        return self.value_ps - self.fail_ps
+
+
+def steps_for(width_ps, lattice_ps=LATTICE_PS):
+    """Runs needed to close a bracket of this width down to one lattice step."""
+    return max(0, math.ceil(math.log2(round(width_ps / lattice_ps))))
+
+
+def bisect(passes, lattice_ps=LATTICE_PS, half_width_ps=HALF_WIDTH_PS, doublings=DOUBLINGS, seed_ps=None,
+           offset_ps=0.0):
+    """The least lattice value at which passes(value_ps, half_width_ps) is true.
+
+    passes is called with the bracket's half width too, because the stimulus
+    is timed for it. The first bracket is [-T, +T]; an end that does not hold
+    doubles T, at most doublings times. A seeded bracket starts around
+    seed_ps, inside [-T, +T], and widens on the lattice until both ends hold.
+    offset_ps shifts the whole lattice, which the resolution measurement uses.
+    """
+    trials = []
+
+    def run(point, half):
+        outcome = bool(passes(offset_ps + point * lattice_ps, half * lattice_ps))
+        trials.append((offset_ps + point * lattice_ps, half * lattice_ps, outcome))
+        return outcome
+
+    half = int(round(half_width_ps / lattice_ps))
+    if seed_ps is not None:
+        found = seeded(run, int(round((seed_ps - offset_ps) / lattice_ps)), half)
+        if found is not None:
+            low, high = found
+            return close(run, low, high, half, lattice_ps, offset_ps, trials)
+    for attempt in range(doublings + 1):
+        if run(half, half) and not run(-half, half):
+            return close(run, -half, half, half, lattice_ps, offset_ps, trials)
+        if attempt < doublings:
+            half *= 2
+    raise NotBracketed(trials=trials)
+
+
+def seeded(run, centre, half):
+    width = SEED_HALF_WIDTH
+    high = min(half, centre + width)
+    low = max(-half, centre - width)
+    low_fails = False
+    while not run(high, half):
+        if high >= half:
+            return None
+        low, low_fails = high, True
+        width *= 2
+        high = min(half, centre + width)
+    if not low_fails:
+        while run(low, half):
+            if low <= -half:
+                return None
+            high = low
+            width *= 2
+            low = max(-half, centre - width)
+    return low, high
+
+
+def close(run, low, high, half, lattice_ps, offset_ps, trials):
+    bracket_runs = len(trials)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if run(middle, half):
+            high = middle
+        else:
+            low = middle
+    return Result(offset_ps + high * lattice_ps, offset_ps + low * lattice_ps, half * lattice_ps,
+                  len(trials) - bracket_runs, len(trials), trials)

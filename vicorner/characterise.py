@@ -1,0 +1,271 @@
+"""Work items of a corner, run by one worker process per core."""
+
+import json
+import multiprocessing
+import os
+import resource
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import bench as bench_module
+from . import cache as cache_module
+from . import cells as cells_module
+from . import constraint, delay, grids, kit, measure, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+MAX_STEP_NS = 0.05          # fixed from the measured resolution (doc/method.rst)
+LEVELS = (1, 0)
+KINDS = ("setup", "hold")
+
+
+@dataclass(frozen=True)
+class Job:
+    """What every item of a run shares."""
+    corner: str
+    view: str
+    root: str
+    cache: str
+    max_step_ns: float = MAX_STEP_NS
+
+
+@dataclass(frozen=True)
+class Item:
+    kind: str                       # constraint, delay or capacitance
+    cell: str
+    load_pf: float
+    fraction: float
+    thresholds: tuple
+    pin: str = ""
+    related_pin: str = ""
+    edge: str = ""
+    timing_type: str = ""
+    timing_sense: str = ""
+    test: str = ""                  # setup or hold
+    level: int = 0
+    slew: float = 0.0               # clock slew of a constraint row, input slew of a delay row
+    columns: tuple = ()             # data slews or loads, in order
+
+    @property
+    def name(self):
+        if self.kind == "constraint":
+            return f"{self.cell}/{self.pin}-{self.related_pin}/{self.test}/{self.level}/{self.slew:g}"
+        if self.kind == "delay":
+            return f"{self.cell}/{self.related_pin}-{self.pin}/{self.timing_type}/{self.slew:g}"
+        return f"{self.cell}/{self.pin}/capacitance"
+
+
+@dataclass
+class Outcome:
+    item: Item
+    values: list = field(default_factory=list)      # one entry per column, None where it failed
+    errors: list = field(default_factory=list)
+    extra: list = field(default_factory=list)       # d_ref, runs and steps per column
+    written: list = field(default_factory=list)
+    transients: int = 0
+    hits: int = 0
+    seconds: float = 0.0
+    worker: int = 0
+
+
+def plan(corner, cell_names, root=ROOT, grid_source=None):
+    """Items of one corner in a fixed order, and the grids they use."""
+    header = kit.read_header(kit.liberty_path(corner))
+    cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
+    grid = grids.Grids(corner, cells, root, grid_source)
+    thresholds = tuple(sorted(header.thresholds.items()))
+    items = []
+    for cell in cells:
+        load_pf = grid.load_pf(cell)
+        fraction = kit.degrade_fraction(grid.kit_cells[cell.name])
+        for arc in cell.constraints:
+            for test in KINDS:
+                for level in LEVELS:
+                    clock_slews, data_slews = grid.constraint(cell, arc, test, level)
+                    for slew in clock_slews:
+                        items.append(Item("constraint", cell.name, load_pf, fraction, thresholds,
+                                          arc.pin, arc.related_pin, arc.edge, test=test, level=level,
+                                          slew=slew, columns=tuple(data_slews)))
+        for arc in cell.delays:
+            slews, loads = grid.delay(cell, arc)
+            for slew in slews:
+                items.append(Item("delay", cell.name, load_pf, fraction, thresholds, arc.pin, arc.related_pin,
+                                  timing_type=arc.timing_type, timing_sense=arc.timing_sense, slew=slew,
+                                  columns=tuple(loads)))
+        for pin in cell.inputs:
+            items.append(Item("capacitance", cell.name, load_pf, fraction, thresholds, pin))
+    return items, grid, header
+
+
+# worker side: one process, one libngspice, one run folder
+
+_state = {}
+
+
+def start_worker(job, counter):
+    with counter.get_lock():
+        counter.value += 1
+        number = counter.value
+    folder = Path(job.root) / "build" / "runs" / f"w{number:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    _state.clear()
+    _state["job"] = job
+    _state["worker"] = number
+    _state["cells"] = {}
+
+
+def worker_bench(job, item):
+    key = (item.cell, item.load_pf)
+    current = _state.get("bench")
+    if current is not None and _state.get("bench_key") == key:
+        return current, _state["cells"][item.cell]
+    root = Path(job.root)
+    cell = cells_module.load(item.cell, root / "cells")
+    corner = bench_module.Corner.named(job.corner)
+    path = netlist.path_of(item.cell, job.view, root)
+    if not path.is_file():
+        raise netlist.NetlistError(f"{path} is missing; run 'vicorner netlist' first")
+    deck = bench_module.render(cell, corner, job.view, path, item.load_pf, root)
+    reader = cache_module.Cache(job.cache, writable=False)
+    made = bench_module.Bench(deck, bench_module.included_files(deck), corner.vdd, item.load_pf, reader)
+    _state["bench"], _state["bench_key"] = made, key
+    _state["cells"][item.cell] = cell
+    return made, cell
+
+
+def run_item(item):
+    job = _state["job"]
+    began = time.perf_counter()
+    outcome = Outcome(item, worker=_state.get("worker", 0))
+    try:
+        made, cell = worker_bench(job, item)
+    except (spice.SpiceError, RuntimeError, ValueError) as exc:
+        outcome.errors.append(f"{type(exc).__name__}: {exc}")
+        outcome.values = [None] * max(1, len(item.columns))
+        return outcome
+    made.written = []
+    before_transients, before_hits = made.transients, made.hits
+    thresholds = dict(item.thresholds)
+    setting = constraint.Setting(job.max_step_ns, item.fraction)
+    if item.kind == "constraint":
+        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        seed = None
+        for data_slew in item.columns:
+            try:
+                result, d_ref = constraint.independent(made, cell, arc, item.test, item.level, item.slew,
+                                                       data_slew, setting, seed_ps=seed)
+                outcome.values.append(result.value_ps / 1e3)
+                outcome.extra.append({"d_ref_ns": d_ref, "runs": result.runs, "steps": result.steps,
+                                      "bracket_ps": result.bracket_ps, "half_width_ps": result.half_width_ps})
+                outcome.errors.append(None)
+                seed = result.value_ps
+            except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                outcome.values.append(None)
+                outcome.extra.append({})
+                outcome.errors.append(str(exc))
+    elif item.kind == "delay":
+        arc = cells_module.DelayArc(item.cell, item.pin, item.related_pin, item.timing_type, item.timing_sense)
+        for load in item.columns:
+            try:
+                outcome.values.append(delay.delay_point(made, cell, arc, item.slew, load, thresholds,
+                                                        job.max_step_ns, setting.slew_fraction))
+                outcome.errors.append(None)
+            except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                outcome.values.append(None)
+                outcome.errors.append(str(exc))
+    else:
+        try:
+            outcome.values.append(delay.capacitance(made, cell, item.pin, job.max_step_ns,
+                                                    setting.slew_fraction, item.load_pf))
+            outcome.errors.append(None)
+        except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+            outcome.values.append(None)
+            outcome.errors.append(str(exc))
+    outcome.written = made.written
+    outcome.transients = made.transients - before_transients
+    outcome.hits = made.hits - before_hits
+    outcome.seconds = time.perf_counter() - began
+    return outcome
+
+
+def run(items, job, jobs=1, progress=None):
+    """Run items on `jobs` worker processes; the parent alone writes the cache."""
+    store = cache_module.Cache(job.cache, writable=True)
+    context = multiprocessing.get_context("spawn")
+    counter = context.Value("i", 0)
+    outcomes = []
+    # items of one cell stay together, so a worker seldom loads a new deck
+    with context.Pool(jobs, initializer=start_worker, initargs=(job, counter), maxtasksperchild=None) as pool:
+        for outcome in pool.imap(run_item, items, chunksize=1):
+            store.put_many(outcome.written)
+            outcome.written = []
+            outcomes.append(outcome)
+            if progress:
+                progress(outcome)
+    store.close()
+    return outcomes
+
+
+def assemble(outcomes):
+    """Tables keyed as the Liberty writer reads them, with failures kept by name."""
+    tables = {}
+    failures = []
+    stats = {"transients": 0, "hits": 0, "seconds": 0.0, "bisections": 0, "runs": 0, "steps": 0}
+    for outcome in outcomes:
+        item = outcome.item
+        stats["transients"] += outcome.transients
+        stats["hits"] += outcome.hits
+        stats["seconds"] += outcome.seconds
+        cell = tables.setdefault(item.cell, {"constraints": {}, "delays": {}, "capacitance": {}})
+        for error in outcome.errors:
+            if error:
+                failures.append({"item": item.name, "reason": error})
+        if item.kind == "constraint":
+            key = f"{item.pin}|{item.related_pin}|{item.edge}|{item.test}|{item.level}"
+            table = cell["constraints"].setdefault(key, {"rows": {}, "extra": {}})
+            table["rows"][repr(item.slew)] = {"index_2": list(item.columns), "values": outcome.values}
+            table["extra"][repr(item.slew)] = outcome.extra
+            for extra in outcome.extra:
+                if extra:
+                    stats["bisections"] += 1
+                    stats["runs"] += extra["runs"]
+                    stats["steps"] += extra["steps"]
+        elif item.kind == "delay":
+            key = f"{item.pin}|{item.related_pin}|{item.timing_type}|{item.timing_sense}"
+            table = cell["delays"].setdefault(key, {"rows": {}})
+            table["rows"][repr(item.slew)] = {"index_2": list(item.columns), "values": outcome.values}
+        else:
+            cell["capacitance"][item.pin] = outcome.values[0] if outcome.values else None
+    return tables, failures, stats
+
+
+def results_path(corner, view, root=ROOT):
+    return Path(root) / "build" / "results" / f"{corner}.{view}.json"
+
+
+def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progress=None, grid_source=None):
+    for name in cell_names:
+        netlist.build(name, view, root)
+    items, grid, header = plan(corner, cell_names, root, grid_source)
+    job = Job(corner, view, str(Path(root).resolve()), str(Path(root).resolve() / "build" / "cache.sqlite"))
+    began = time.perf_counter()
+    outcomes = run(items, job, jobs, progress)
+    tables, failures, stats = assemble(outcomes)
+    stats["wall_seconds"] = time.perf_counter() - began
+    stats["jobs"] = jobs
+    stats["peak_rss_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    data = {
+        "corner": corner,
+        "view": view,
+        "cells": cell_names,
+        "grid_source": grid.source,
+        "max_step_ns": job.max_step_ns,
+        "tables": tables,
+        "failures": failures,
+        "stats": stats,
+    }
+    path = results_path(corner, view, root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+    return data, path

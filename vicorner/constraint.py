@@ -1,0 +1,176 @@
+"""Independent setup and hold of one arc: stimulus, d_ref and the bisection."""
+
+from dataclasses import dataclass
+
+from . import bisection, measure
+from .stimulus import Waveform, full_ramp
+
+SETTLE_NS = 0.5         # first ramp starts after this
+GAP_NS = 1.0            # extra room between the state-setting edge and the test edge
+HOLD_LEAD_NS = 0.5      # data reaches v this long before its leaving ramp can start
+REFERENCE_NS = 3.0      # d_ref: data settled this long before the edge (the first T)
+WINDOW_D_REF = 4        # window end: the edge plus this many d_ref
+TAIL_NS = 0.05          # simulated past the window end
+STEP_NS = 0.01
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Simulation and criterion settings that enter every key."""
+    max_step_ns: float
+    fraction: float                 # f, from violation_delay_degrade_pct
+    slew_fraction: float = 0.6      # share of swing between the slew thresholds
+    lattice_ps: float = bisection.LATTICE_PS
+    half_width_ps: float = bisection.HALF_WIDTH_PS
+
+    def as_dict(self):
+        return {"max_step_ns": self.max_step_ns, "fraction": self.fraction,
+                "slew_fraction": self.slew_fraction}
+
+
+@dataclass
+class Timing:
+    """The stimulus of one run and the times the criterion needs (ns)."""
+    waves: dict
+    t_edge: float
+    t_ref: float
+    start: float
+    stop: float
+
+
+def clock_wave(cell, arc, t_set, t_edge, slew, fraction):
+    """The related pin: a state-setting edge, then the test edge at t_edge."""
+    if cell.group == "ff":
+        idle = 0 if arc.edge == "rise" else 1
+        wave = Waveform(idle)
+        wave.add(t_set, 1 - idle, slew, fraction)
+        wave.add((t_set + t_edge) / 2, idle, slew, fraction)
+        wave.add(t_edge, 1 - idle, slew, fraction)
+    else:
+        # a latch opens at t_set, loading the start state, and closes at t_edge
+        closed = 0 if arc.edge == "fall" else 1
+        wave = Waveform(closed)
+        wave.add(t_set, 1 - closed, slew, fraction)
+        wave.add(t_edge, closed, slew, fraction)
+    return wave
+
+
+def start_values(cell, arc, level, side):
+    """Pin values at the state-setting edge, and the expected Q after the test edge."""
+    test = dict(side)
+    test[arc.pin] = level
+    test.setdefault(cell.variables[0], 1 - level)
+    expected = cell.next_state(test)
+    start = dict(test)
+    start[arc.pin] = 1 - level
+    start[cell.variables[0]] = expected
+    if cell.next_state(start) != 1 - expected:
+        raise measure.MeasureError(
+            f"{cell.short}: no start state loads {1 - expected} with {arc.pin} at {1 - level}")
+    return start, expected
+
+
+def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting, side=()):
+    """Sources for one constraint run at setup or hold value_ns, bracket half width half_ns."""
+    fraction = setting.slew_fraction
+    clock_full = full_ramp(clock_slew, fraction)
+    data_full = full_ramp(data_slew, fraction)
+    t_set = SETTLE_NS + clock_full / 2
+    t_edge = t_set + half_ns + 2 * data_full + 2 * clock_full + GAP_NS
+    start_state, expected = start_values(cell, arc, level, side)
+    waves = {arc.related_pin: clock_wave(cell, arc, t_set, t_edge, clock_slew, fraction)}
+    data = Waveform(start_state[arc.pin])
+    if kind == "setup":
+        data.add(t_edge - value_ns, level, data_slew, fraction)
+    elif kind == "hold":
+        data.add(t_edge - half_ns - data_full - HOLD_LEAD_NS, level, data_slew, fraction)
+        data.add(t_edge + value_ns, 1 - level, data_slew, fraction)
+    else:
+        raise ValueError(f"kind must be setup or hold, not {kind!r}")
+    waves[arc.pin] = data
+    for pin, value in side:
+        waves[pin] = Waveform(value)
+    arrival = data.ramps[0]
+    if cell.group == "ff":
+        clock = waves[arc.related_pin].ramps[-1]
+        t_ref, start = t_edge, clock.start
+    else:
+        t_ref, start = arrival.t50, arrival.start
+    if d_ref_ns:
+        # a latch's data edge may come after the window; Q is judged on it too
+        stop = max(t_edge + WINDOW_D_REF * d_ref_ns, arrival.end) + TAIL_NS
+    else:
+        stop = t_edge + REFERENCE_NS
+    return Timing(waves, t_edge, t_ref, start, stop), expected
+
+
+def alters(cell, waves, vdd, load_pf):
+    lines = [f"alter cload = {load_pf * 1e-12:.6e}"]
+    for pin in cell.inputs:
+        wave = waves.get(pin)
+        if wave is None:
+            raise measure.MeasureError(f"no waveform for input {pin}")
+        lines.append(wave.alter(f"v{pin.lower()}", vdd, pin))
+    return lines
+
+
+def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=()):
+    """d_ref in ns: flop clock to Q, latch D to Q while transparent, data settled."""
+    run_timing, expected = timing(cell, arc, "setup", level, clock_slew, data_slew,
+                                  REFERENCE_NS, REFERENCE_NS, None, setting, side)
+    vdd = bench.vdd
+    output = f"v({cell.output.lower()})"
+
+    def evaluate(data):
+        time, q = data["time"], data[output]
+        direction = 1 if expected else -1
+        t_q = measure.first_crossing(time, q, vdd / 2, direction, run_timing.start * 1e-9)
+        if t_q is None:
+            raise measure.MeasureError("Q did not change in the d_ref run")
+        return {"d_ref_ns": (t_q - run_timing.t_ref * 1e-9) * 1e9}
+
+    run = bench.run(alters(cell, run_timing.waves, vdd, bench.load_pf), STEP_NS, run_timing.stop, setting.max_step_ns,
+                    ("time", output), {"kind": "d_ref", "version": measure.VERSION, **setting.as_dict()},
+                    evaluate)
+    if not run.ok:
+        raise measure.MeasureError(f"d_ref: {run.reason}")
+    return run.value["d_ref_ns"]
+
+
+def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting,
+           side=()):
+    """One run of the criterion; a failed simulation raises, it never passes or fails."""
+    run_timing, expected = timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns,
+                                  d_ref_ns, setting, side)
+    vdd = bench.vdd
+    output = f"v({cell.output.lower()})"
+    window_end = run_timing.t_edge + WINDOW_D_REF * d_ref_ns
+
+    def evaluate(data):
+        verdict = measure.judge(data["time"], data[output], vdd, expected, True,
+                                run_timing.t_ref * 1e-9, run_timing.start * 1e-9, d_ref_ns * 1e-9,
+                                setting.fraction, window_end * 1e-9)
+        return verdict.as_dict()
+
+    run = bench.run(alters(cell, run_timing.waves, vdd, bench.load_pf), STEP_NS, run_timing.stop, setting.max_step_ns,
+                    ("time", output),
+                    {"kind": "criterion", "version": measure.VERSION, "d_ref_ns": round(d_ref_ns, 9),
+                     **setting.as_dict()},
+                    evaluate)
+    if not run.ok:
+        raise measure.MeasureError(f"{kind} {value_ns * 1e3:.2f} ps: {run.reason}")
+    return run.value["passed"]
+
+
+def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, side=(), seed_ps=None,
+                offset_ps=0.0):
+    """The independent setup or hold in ps at one grid point, with its d_ref and run counts."""
+    d_ref = reference(bench, cell, arc, level, clock_slew, data_slew, setting, side)
+
+    def check(value_ps, half_ps):
+        return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3, half_ps / 1e3,
+                      d_ref, setting, side)
+
+    result = bisection.bisect(check, setting.lattice_ps, setting.half_width_ps, seed_ps=seed_ps,
+                              offset_ps=offset_ps)
+    return result, d_ref

@@ -1,0 +1,125 @@
+"""Delay and transition tables, and input pin capacitance."""
+
+import numpy as np
+
+from . import measure
+from .constraint import SETTLE_NS, STEP_NS, alters
+from .stimulus import Waveform, full_ramp
+
+SETUP_LEAD_NS = 1.0         # data settles this long before a clock edge it is captured by
+SETTLE_PER_PF_NS = 10.0     # room for the output to settle, per pF of load
+CAP_SLEW_NS = 0.01
+CAP_SETTLE_NS = 1.0
+
+
+def half_period(slew, load_pf, fraction):
+    return full_ramp(slew, fraction) + 1.5 + SETTLE_PER_PF_NS * load_pf
+
+
+def edge_waves(cell, arc, slew, load_pf, fraction, data_slew=0.01):
+    """Sources for one delay run with a rising and a falling output edge.
+
+    Returns the waves and the times (ns) of the two measured input edges with
+    their directions and the output directions.
+    """
+    half = half_period(slew, load_pf, fraction)
+    first = SETTLE_NS + full_ramp(slew, fraction) / 2
+    waves = {}
+    if arc.timing_type == "combinational":
+        # data to Q through the open latch
+        if cell.group != "latch" or arc.related_pin != cell.attributes["data_in"]:
+            raise measure.MeasureError(f"{cell.short}: no combinational arc from {arc.related_pin}")
+        waves[cell.clock] = Waveform(1)
+        data = Waveform(0)
+        data.add(first + half, 1, slew, fraction)
+        data.add(first + 3 * half, 0, slew, fraction)
+        waves[arc.related_pin] = data
+        edges = [(first + half, 1, 1), (first + 3 * half, -1, -1)]
+        stop = first + 5 * half
+    elif arc.timing_type in ("rising_edge", "falling_edge"):
+        if arc.related_pin != cell.clock:
+            raise measure.MeasureError(f"{cell.short}: {arc.timing_type} arc not from the clock")
+        active = 1 if arc.timing_type == "rising_edge" else 0
+        clock = Waveform(1 - active)
+        data_pin = cell.attributes["next_state"] if cell.group == "ff" else cell.attributes["data_in"]
+        if data_pin not in cell.inputs:
+            raise measure.MeasureError(f"{cell.short}: state function {data_pin} is not a single pin")
+        data = Waveform(0)
+        edges = []
+        # three active edges load 0, then 1, then 0; the data moves while the clock is idle
+        for number in range(3):
+            t_active = first + 2 * number * half
+            clock.add(t_active, active, slew, fraction)
+            clock.add(t_active + half, 1 - active, slew, fraction)
+            if number < 2:
+                data.add(t_active + 2 * half - SETUP_LEAD_NS - full_ramp(slew, fraction) / 2,
+                         1 if number == 0 else 0, data_slew, fraction)
+            if number > 0:
+                edges.append((t_active, 1 if active else -1, 1 if number == 1 else -1))
+        waves[cell.clock] = clock
+        waves[data_pin] = data
+        stop = first + 6 * half
+    else:
+        raise measure.MeasureError(f"{cell.short}: timing_type {arc.timing_type} is not characterised")
+    return waves, edges, stop
+
+
+def delay_point(bench, cell, arc, slew, load_pf, thresholds, max_step_ns, fraction):
+    """cell_rise, rise_transition, cell_fall, fall_transition in ns at one point."""
+    waves, edges, stop = edge_waves(cell, arc, slew, load_pf, fraction)
+    vdd = bench.vdd
+    related = f"v({arc.related_pin.lower()})"
+    output = f"v({arc.pin.lower()})"
+
+    def evaluate(data):
+        time, vin, vout = data["time"], data[related], data[output]
+        figures = {}
+        for t_edge, in_direction, out_direction in edges:
+            start = (t_edge - full_ramp(slew, fraction)) * 1e-9
+            rest = measure.value_at(time, vout, start)
+            if abs(rest - (0 if out_direction > 0 else vdd)) > measure.RAIL_WINDOW * vdd:
+                raise measure.MeasureError(f"Q at {rest:.3f} V before the edge at {t_edge:.3f} ns")
+            delay, transition = measure.delay_and_slew(time, vin, vout, vdd, in_direction, out_direction,
+                                                        start, thresholds)
+            name = "rise" if out_direction > 0 else "fall"
+            figures[f"cell_{name}"] = delay * 1e9
+            figures[f"{name}_transition"] = transition * 1e9
+        final = measure.value_at(time, vout, stop * 1e-9)
+        if abs(final - (0 if edges[-1][2] < 0 else vdd)) > measure.RAIL_WINDOW * vdd:
+            raise measure.MeasureError("Q did not settle by the end of the run")
+        return figures
+
+    alter_lines = alters(cell, waves, vdd, load_pf)
+    run = bench.run(alter_lines, STEP_NS, stop, max_step_ns, ("time", related, output),
+                    {"kind": "delay", "version": measure.VERSION, "thresholds": thresholds}, evaluate)
+    if not run.ok:
+        raise measure.MeasureError(f"{arc.related_pin}->{arc.pin} at {slew} ns, {load_pf} pF: {run.reason}")
+    return run.value
+
+
+def capacitance(bench, cell, pin, max_step_ns, fraction, load_pf):
+    """Rise and fall capacitance of an input in pF: charge from its source over the swing."""
+    vdd = bench.vdd
+    ramp = full_ramp(CAP_SLEW_NS, fraction)
+    t_rise = SETTLE_NS + ramp
+    t_fall = t_rise + ramp + CAP_SETTLE_NS
+    stop = t_fall + ramp / 2 + CAP_SETTLE_NS
+    waves = {name: Waveform(0) for name in cell.inputs}
+    waves[pin] = Waveform(0).add(t_rise, 1, CAP_SLEW_NS, fraction).add(t_fall, 0, CAP_SLEW_NS, fraction)
+    current = f"i(v{pin.lower()})"
+
+    def evaluate(data):
+        time = np.asarray(data["time"])
+        amps = np.asarray(data[current])
+        middle = (t_fall - ramp / 2 - CAP_SETTLE_NS / 2) * 1e-9
+        rising = (time <= middle)
+        charge_rise = abs(np.trapezoid(amps[rising], time[rising]))
+        charge_fall = abs(np.trapezoid(amps[~rising], time[~rising]))
+        return {"rise_capacitance": charge_rise / vdd * 1e12, "fall_capacitance": charge_fall / vdd * 1e12}
+
+    alter_lines = alters(cell, waves, vdd, load_pf)
+    run = bench.run(alter_lines, STEP_NS, stop, max_step_ns, ("time", current),
+                    {"kind": "capacitance", "version": measure.VERSION}, evaluate)
+    if not run.ok:
+        raise measure.MeasureError(f"capacitance of {pin}: {run.reason}")
+    return run.value

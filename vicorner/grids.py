@@ -1,0 +1,89 @@
+"""Index values of every table: the committed sample's where it exists, else the kit's."""
+
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def sample_path(corner, root=ROOT):
+    return Path(root) / "liberty" / f"vicorner__{corner}.lib"
+
+
+def constraint_type(arc, kind):
+    return arc.setup_type if kind == "setup" else arc.hold_type
+
+
+class Grids:
+    """Index values per table of one corner's library.
+
+    Constraint grids are keyed (cell, pin, related_pin, timing_type) and
+    delay grids (cell, pin, related_pin, timing_type); each holds index_1 and
+    index_2 lists.
+    """
+
+    def __init__(self, corner, cells, root=ROOT, source=None):
+        self.corner = corner
+        self.source = source or "kit"
+        self.kit_path = kit.liberty_path(corner)
+        self.kit_cells = {cell.name: kit.read_cell(self.kit_path, cell.name) for cell in cells}
+        self.sample = None
+        path = sample_path(corner, root)
+        if source is None and path.is_file():
+            self.sample = parse_liberty(path.read_text())
+            self.source = str(path.relative_to(root))
+
+    def load_pf(self, cell):
+        """The cell's smallest load index in the kit's delay template."""
+        loads = []
+        for arc in self.kit_cells[cell.name].timing:
+            table = arc["tables"].get("cell_rise")
+            if table is not None and table.index_2:
+                loads.extend(table.index_2)
+        if not loads:
+            raise kit.KitError(f"{cell.name}: the kit has no delay table to take a load from")
+        return float(min(loads))
+
+    def _sample_table(self, cell, pin, related, timing_type, table_name):
+        if self.sample is None:
+            return None
+        for group in self.sample.get_groups("cell"):
+            if kit.text(group.args[0]) != cell:
+                continue
+            for pin_group in group.get_groups("pin"):
+                if kit.text(pin_group.args[0]) != pin:
+                    continue
+                for timing in pin_group.get_groups("timing"):
+                    if (kit.text(timing.get("related_pin", "")) == related
+                            and kit.text(timing.get("timing_type", "combinational")) == timing_type):
+                        for table in timing.get_groups(table_name):
+                            index_1 = [float(x) for x in table.get_array("index_1")[0]]
+                            index_2 = [float(x) for x in table.get_array("index_2")[0]]
+                            return index_1, index_2
+        return None
+
+    def index(self, cell, pin, related, timing_type, table_name):
+        found = self._sample_table(cell.name, pin, related, timing_type, table_name)
+        if found is not None:
+            return found
+        index_1, index_2 = self.kit_cells[cell.name].index(pin, related, timing_type, table_name)
+        return [float(x) for x in index_1], [float(x) for x in index_2]
+
+    def constraint(self, cell, arc, kind, level):
+        """(clock slews, data slews) for one constraint table."""
+        table_name = table_for(kind, level)
+        return self.index(cell, arc.pin, arc.related_pin, constraint_type(arc, kind), table_name)
+
+    def delay(self, cell, arc):
+        """(input slews, loads) for one delay arc; all four tables share them."""
+        return self.index(cell, arc.pin, arc.related_pin, arc.timing_type, "cell_rise")
+
+
+def table_for(kind, level):
+    """The Liberty table of a captured value: rise_constraint is the data pin rising."""
+    if kind == "setup":
+        return "rise_constraint" if level == 1 else "fall_constraint"
+    return "fall_constraint" if level == 1 else "rise_constraint"

@@ -1,0 +1,77 @@
+"""Cell netlists: the extracted view from signoff extract and the kit's plain view."""
+
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+VIEWS = ("extracted", "plain")
+CONFIG = "signoff/vicorner.toml"
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def path_of(cell, view, root=ROOT):
+    if view not in VIEWS:
+        raise NetlistError(f"view must be one of {', '.join(VIEWS)}, not {view!r}")
+    return Path(root) / "build" / "netlists" / view / f"{cell}.spice"
+
+
+def build(cell, view, root=ROOT):
+    """Write build/netlists/VIEW/CELL.spice unless it exists; an existing file is kept."""
+    path = path_of(cell, view, root)
+    if path.is_file():
+        return path
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if view == "extracted":
+        text = extract(cell, root)
+    else:
+        text = plain(cell)
+    ports(text, cell)
+    partial = path.with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(path)
+    return path
+
+
+def extract(cell, root=ROOT):
+    if shutil.which("signoff") is None:
+        raise NetlistError("signoff is not on PATH; it writes the extracted netlists")
+    with tempfile.TemporaryDirectory(dir=Path(root) / "build") as folder:
+        result = subprocess.run(
+            ["signoff", "extract", CONFIG, cell, "--to", folder],
+            cwd=root, capture_output=True, text=True,
+        )
+        written = Path(folder) / f"{cell}.spice"
+        if result.returncode != 0 or not written.is_file():
+            raise NetlistError(f"signoff extract {cell} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
+        return written.read_text()
+
+
+def plain(cell):
+    source = kit.spice_library().read_text(errors="replace")
+    match = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", source, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise NetlistError(f"the kit's SPICE has no subcircuit {cell}")
+    return f"* {cell}, the kit's plain netlist\n" + match.group(0) + "\n"
+
+
+def ports(text, cell):
+    """Port names in the order of the .subckt line."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            names = fields[2:]
+            for follow in lines[number + 1:]:
+                if not follow.startswith("+"):
+                    break
+                names += follow[1:].split()
+            return [name for name in names if "=" not in name]
+    raise NetlistError(f"no .subckt {cell} in the netlist")

@@ -1,0 +1,55 @@
+"""signoff/pending: reading it, and refusing a row that waives an accuracy gate."""
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PATH = ROOT / "signoff" / "pending"
+ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
+
+# words that name an accuracy gate's figure, in a key or a reason
+GATE_WORDS = re.compile(
+    r"kit_median|kit median|median error|reference|unseen|timed path|check:paths|\bpaths\b|goals",
+    re.IGNORECASE,
+)
+UNBUILT = "unbuilt:"
+
+
+class PendingError(ValueError):
+    pass
+
+
+def read(path=PATH):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"no pending list at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line)
+        if not match:
+            raise PendingError(f"{path.name} line {number}: a row needs a key and a reason: {line!r}")
+        rows.append((match["key"], match["reason"].strip()))
+    keys = [key for key, _ in rows]
+    repeated = sorted({key for key in keys if keys.count(key) > 1})
+    if repeated:
+        raise PendingError(f"{path.name}: keys listed twice: {', '.join(repeated)}")
+    return rows
+
+
+def waived_gates(rows):
+    """Rows that waive an accuracy gate: any row but an unbuilt part that names one.
+
+    A part that does not exist yet may name the gate it will become; a row
+    that waives the figure of a gate that runs is refused.
+    """
+    found = []
+    for key, reason in rows:
+        if key.startswith(UNBUILT):
+            if GATE_WORDS.search(key) and "not written" not in reason:
+                found.append((key, reason))
+            continue
+        if GATE_WORDS.search(key) or GATE_WORDS.search(reason):
+            found.append((key, reason))
+    return found
