@@ -25,9 +25,10 @@ unit: $(BIN)/vicorner
 signoff:
 	signoff run $(CONFIG)
 
-test: unit lib signoff
-	$(BIN)/vicorner report kit --corner $(CORNER)
+test: unit lib
 	$(BIN)/vicorner pending
+	signoff run $(CONFIG)
+	$(BIN)/vicorner report kit --corner $(CORNER)
 
 report: $(BIN)/vicorner
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md

@@ -164,8 +164,9 @@ def evaluate(expression, values):
             return not primary()
         if token == "(":
             value = either()
-            if take() != ")":
+            if peek() != ")":
                 raise CellError(f"function {expression!r}: unbalanced parenthesis")
+            take()
             result = value
         elif token in ("0", "1"):
             result = token == "1"

@@ -52,6 +52,8 @@ class Item:
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.test}/{self.level}/{self.slew:g}"
         if self.kind == "delay":
             return f"{self.cell}/{self.related_pin}-{self.pin}/{self.timing_type}/{self.slew:g}"
+        if self.kind == "resolution":
+            return f"{self.cell}/{self.pin}-{self.related_pin}/resolution/{self.slew:g}/{self.columns[0]:g}"
         return f"{self.cell}/{self.pin}/capacitance"
 
 
@@ -174,6 +176,9 @@ def run_item(item):
             except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
                 outcome.values.append(None)
                 outcome.errors.append(str(exc))
+    elif item.kind == "resolution":
+        outcome.values.append(resolution_runs(made, cell, item, job))
+        outcome.errors.append(None)
     else:
         try:
             outcome.values.append(delay.capacitance(made, cell, item.pin, job.max_step_ns,
@@ -187,6 +192,58 @@ def run_item(item):
     outcome.hits = made.hits - before_hits
     outcome.seconds = time.perf_counter() - began
     return outcome
+
+
+RESOLUTION_VARIANTS = (
+    ("base", 0.0, 1.0),
+    ("lattice shifted r/4", 0.25, 1.0),
+    ("lattice shifted r/2", 0.5, 1.0),
+    ("step halved", 0.0, 0.5),
+)
+
+
+def resolution_runs(made, cell, item, job):
+    """One value bisected with the lattice shifted and the step halved, per test and level."""
+    arc = next(arc for arc in cell.constraints if arc.pin == item.pin)
+    data_slew = item.columns[0]
+    found = []
+    for test in KINDS:
+        for level in LEVELS:
+            entry = {"test": test, "level": level, "values_ps": {}, "errors": {}}
+            for name, shift, step in RESOLUTION_VARIANTS:
+                setting = constraint.Setting(job.max_step_ns * step, item.fraction)
+                try:
+                    result, _ = constraint.independent(made, cell, arc, test, level, item.slew, data_slew,
+                                                       setting, offset_ps=shift * setting.lattice_ps)
+                    entry["values_ps"][name] = result.value_ps
+                except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                    entry["errors"][name] = str(exc)
+            values = list(entry["values_ps"].values())
+            entry["spread_ps"] = max(values) - min(values) if len(values) == len(RESOLUTION_VARIANTS) else None
+            found.append(entry)
+    return found
+
+
+def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
+    header = kit.read_header(kit.liberty_path(corner))
+    cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
+    grid = grids.Grids(corner, cells, root)
+    thresholds = tuple(sorted(header.thresholds.items()))
+    items = []
+    for cell in cells:
+        fraction = kit.degrade_fraction(grid.kit_cells[cell.name])
+        for arc in cell.constraints:
+            items.append(Item("resolution", cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
+                              arc.related_pin, arc.edge, slew=clock_slew, columns=(data_slew,)))
+    return items
+
+
+def worst_spread(entries):
+    """The largest spread over tests and edges; a value that failed makes it unknown."""
+    spreads = [entry["spread_ps"] for entry in entries]
+    if not spreads or any(spread is None for spread in spreads):
+        return None
+    return max(spreads)
 
 
 def run(items, job, jobs=1, progress=None):

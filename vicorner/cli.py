@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -83,6 +84,63 @@ def command_liberty(args):
     return 0
 
 
+def command_resolution(args):
+    from . import characterise, netlist
+    names = cell_names(args.cells)
+    for name in names:
+        netlist.build(name, "extracted")
+    items = characterise.resolution_items(args.corner, names, args.clock_slew, args.data_slew)
+    job = characterise.Job(args.corner, "extracted", str(ROOT), str(ROOT / "build" / "cache.sqlite"))
+    outcomes = characterise.run(items, job, min(args.jobs, len(items)))
+    rows = []
+    worst = {}
+    for outcome in outcomes:
+        entries = outcome.values[0] if outcome.values else None
+        if not entries:
+            print(f"{outcome.item.name}: {outcome.errors}")
+            return 1
+        worst[outcome.item.cell] = characterise.worst_spread(entries)
+        for entry in entries:
+            values = entry["values_ps"]
+            rows.append((outcome.item.cell, entry["test"], entry["level"], values, entry["spread_ps"],
+                         entry["errors"]))
+    names_of = [name for name, _, _ in characterise.RESOLUTION_VARIANTS]
+    lines = [f"| cell | test | v | {' | '.join(names_of)} | spread (ps) |",
+             "|---|---|---|" + "---|" * len(names_of) + "---|"]
+    for cell, test, level, values, spread, errors in rows:
+        cells = [f"{values[name]:.2f}" if name in values else "failed" for name in names_of]
+        shown = f"{spread:.2f}" if spread is not None else "unknown"
+        lines.append(f"| {cell.split('__')[-1]} | {test} | {level} | {' | '.join(cells)} | {shown} |")
+    print("\n".join(lines))
+    out = ROOT / "build" / "reports" / f"resolution_{args.corner}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"corner": args.corner, "clock_slew_ns": args.clock_slew,
+                               "data_slew_ns": args.data_slew, "max_step_ns": job.max_step_ns,
+                               "rows": rows, "worst_ps": worst}, indent=1))
+    for cell, spread in worst.items():
+        print(f"{cell}: resolution {spread if spread is None else f'{spread:.2f} ps'}")
+    if args.markdown:
+        Path(args.markdown).write_text("\n".join(lines) + "\n")
+    return 0 if all(spread is not None for spread in worst.values()) else 1
+
+
+def command_bench(args):
+    from . import benchmark
+    figures = benchmark.measure()
+    print(f"{figures['cell']} at {figures['corner']}, {figures['ngspice']}, max step {figures['max_step_ns']} ns")
+    print(f"  session load          {figures['load_seconds']:.1f} s")
+    print(f"  transients per second {figures['transients_per_second']:.2f}")
+    print(f"  peak memory           {figures['peak_rss_mb']:.0f} MB")
+    for row in figures["rows"]:
+        print(f"  setup at CLK {row['clock_slew_ns']} ns, D {row['data_slew_ns']} ns: {row['setup_ps']:.2f} ps, "
+              f"{row['runs']} transients ({row['bracket_runs']} bracket ends, {row['steps']} steps), "
+              f"{row['seconds_per_transient']:.3f} s each")
+    out = ROOT / "build" / "reports" / "bench.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(figures, indent=1))
+    return 0
+
+
 def command_pending(args):
     from . import pending
     rows = pending.read()
@@ -93,6 +151,30 @@ def command_pending(args):
     for key, _ in waived:
         print(f"error: {key} waives an accuracy gate")
     return 1 if waived else 0
+
+
+def command_report(args):
+    from . import kit, report
+    command = ["vicorner", "report", "kit", "--corner", args.corner]
+    if args.markdown:
+        command += ["--markdown", str(args.markdown)]
+    try:
+        result = report.run(args.corner, args.markdown, ROOT, command=shlex.join(command))
+    except (report.ReportError, kit.KitError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    print(f"kit comparison at {args.corner}")
+    for row in result["summaries"]:
+        print(f"  {row.kind:10s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} %  "
+              f"worst {row.worst_pct:+8.2f} % ({row.worst_ps:+.2f} ps) at {row.worst_label}")
+    for name, value in sorted(result["figures"].items()):
+        own = result["own_figures"][name]
+        print(f"  signoff {name} {value:.3f} %, here {own:.3f} %")
+    for name in result["unmatched"]:
+        print(f"  not compared {name}")
+    for path in result["written"]:
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return 0
 
 
 def main(argv=None):
@@ -119,6 +201,25 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.set_defaults(func=command_liberty)
+
+    sub = commands.add_parser("resolution", help="measure the bisection resolution at one grid point")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--clock-slew", type=float, default=0.5)
+    sub.add_argument("--data-slew", type=float, default=0.5)
+    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--markdown")
+    sub.set_defaults(func=command_resolution)
+
+    sub = commands.add_parser("report", help="write reports under build/reports")
+    reports = sub.add_subparsers(dest="report", required=True)
+    sub = reports.add_parser("kit", help="compare the built Liberty with the kit's")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
+    sub.set_defaults(func=command_report)
+
+    sub = commands.add_parser("bench", help="time one worker: load, transients, bisection steps, memory")
+    sub.set_defaults(func=command_bench)
 
     sub = commands.add_parser("pending", help="print signoff/pending and refuse a waived accuracy gate")
     sub.set_defaults(func=command_pending)

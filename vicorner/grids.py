@@ -84,6 +84,8 @@ class Grids:
 
 def table_for(kind, level):
     """The Liberty table of a captured value: rise_constraint is the data pin rising."""
+    if kind not in ("setup", "hold") or level not in (0, 1):
+        raise ValueError(f"no constraint table for {kind!r} at level {level!r}")
     if kind == "setup":
         return "rise_constraint" if level == 1 else "fall_constraint"
     return "fall_constraint" if level == 1 else "rise_constraint"

@@ -275,6 +275,9 @@ def write_constraints(writer, cell, arc, constraint_tables, templates, left_out)
                 continue
             groups[PAIRING[(test, level)]] = (index_1, index_2, rows)
         if len(groups) != 2:
+            for table_name in groups:
+                left_out.append((f"{cell.name}/{arc.pin}-{arc.related_pin}/{timing_type}/{table_name}",
+                                 "its pair in the same timing group has no value"))
             continue
         writer.open("timing ()")
         writer.attribute("related_pin", arc.related_pin, quoted=True)

@@ -109,7 +109,10 @@ class Session:
                               None, None, None, None)
         self.command("set num_threads=1")
         self.command("version -s")
-        self.version = " ".join(line for line in self.take_output() if "ngspice" in line).strip()
+        found = re.search(r"ngspice-\S+", " ".join(self.take_output()))
+        if not found:
+            raise SpiceError("libngspice did not report its version")
+        self.version = found.group(0)
         self.deck = None
 
     def _on_char(self, text, ident, user):

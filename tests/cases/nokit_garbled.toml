@@ -1,0 +1,3 @@
+name = "nokit_garbled"
+group = "ff"
+inputs = ["CLK", "D"

@@ -1,0 +1,161 @@
+import math
+
+import pytest
+
+from vicorner import bisection
+from vicorner.bisection import NotBracketed
+
+LATTICE = bisection.LATTICE_PS
+
+
+def step(threshold_ps):
+    return lambda value_ps, half_width_ps: value_ps >= threshold_ps
+
+
+def least_lattice_value(threshold_ps, offset_ps=0.0):
+    return offset_ps + math.ceil((threshold_ps - offset_ps) / LATTICE) * LATTICE
+
+
+def test_steps_for():
+    assert bisection.steps_for(6000) == 15
+    assert bisection.steps_for(0.25) == 0
+    assert bisection.steps_for(0.5) == 1
+    assert bisection.steps_for(0.75) == 2
+
+
+@pytest.mark.parametrize("threshold", [123.4, 42.0, -1234.6, 2500.1])
+def test_least_passing_lattice_value(threshold):
+    result = bisection.bisect(step(threshold))
+    assert result.value_ps == least_lattice_value(threshold)
+    assert result.fail_ps == result.value_ps - LATTICE
+    assert result.bracket_ps == LATTICE
+
+
+def test_generic_boundary_takes_two_bracket_runs_and_fifteen_steps():
+    result = bisection.bisect(step(123.4))
+    assert result.half_width_ps == 3000.0
+    assert result.steps == bisection.steps_for(6000) == 15
+    assert result.runs == 2 + 15
+    assert len(result.trials) == result.runs
+    assert [value for value, _, _ in result.trials[:2]] == [3000.0, -3000.0]
+
+
+def test_no_boundary_takes_more_steps_than_the_bracket_needs():
+    # 24000 lattice steps is no power of two, so some boundaries close in one step fewer
+    counts = set()
+    for point in range(-11999, 12000, 37):
+        result = bisection.bisect(step(point * LATTICE - 0.1))
+        assert result.runs == 2 + result.steps
+        counts.add(result.steps)
+    assert counts == {14, 15}
+
+
+def test_passes_is_given_the_half_width():
+    seen = []
+    bisection.bisect(lambda value, half: seen.append(half) or value >= 0.0)
+    assert set(seen) == {3000.0}
+
+
+# bracket limits
+
+@pytest.mark.parametrize("threshold", [2999.75, -2999.75])
+def test_threshold_just_inside_the_bracket_needs_no_doubling(threshold):
+    result = bisection.bisect(step(threshold))
+    assert result.half_width_ps == 3000.0
+    assert result.runs - result.steps == 2
+    assert result.value_ps == threshold
+
+
+@pytest.mark.parametrize("threshold", [3000.25, -3000.0])
+def test_threshold_just_past_the_bracket_needs_one_doubling(threshold):
+    result = bisection.bisect(step(threshold))
+    assert result.half_width_ps == 6000.0
+    assert result.value_ps == least_lattice_value(threshold)
+    assert result.runs - result.steps == (3 if threshold > 0 else 4)
+
+
+@pytest.mark.parametrize("threshold", [11999.0, -11999.75])
+def test_threshold_after_two_doublings_succeeds(threshold):
+    result = bisection.bisect(step(threshold))
+    assert result.half_width_ps == 12000.0
+    assert result.value_ps == threshold
+
+
+def test_threshold_past_two_doublings_raises():
+    with pytest.raises(NotBracketed) as raised:
+        bisection.bisect(step(12000.25))
+    assert raised.value.trials == [(3000.0, 3000.0, False), (6000.0, 6000.0, False), (12000.0, 12000.0, False)]
+
+
+def test_threshold_past_two_doublings_below_raises():
+    with pytest.raises(NotBracketed) as raised:
+        bisection.bisect(step(-12000.0))
+    assert [value for value, _, _ in raised.value.trials] == [3000.0, -3000.0, 6000.0, -6000.0, 12000.0, -12000.0]
+    assert all(outcome for _, _, outcome in raised.value.trials)
+
+
+def test_function_that_never_passes_raises():
+    with pytest.raises(NotBracketed) as raised:
+        bisection.bisect(lambda value, half: False)
+    assert len(raised.value.trials) == 3
+    assert not any(outcome for _, _, outcome in raised.value.trials)
+
+
+def test_function_that_always_passes_raises():
+    with pytest.raises(NotBracketed) as raised:
+        bisection.bisect(lambda value, half: True)
+    assert len(raised.value.trials) == 6
+
+
+# seeded
+
+@pytest.mark.parametrize("threshold, seed", [
+    (123.4, 123.5),
+    (123.4, 100.0),
+    (123.4, 150.0),
+    (123.4, 2900.0),
+    (123.4, -2900.0),
+    (-2500.1, 2500.0),
+    (2999.75, -2999.75),
+    (-2999.75, 2999.75),
+])
+def test_seeded_value_matches_unseeded(threshold, seed):
+    seeded = bisection.bisect(step(threshold), seed_ps=seed)
+    assert seeded.value_ps == bisection.bisect(step(threshold)).value_ps
+    assert seeded.bracket_ps == LATTICE
+
+
+def test_seed_near_the_boundary_saves_runs():
+    seeded = bisection.bisect(step(123.4), seed_ps=123.5)
+    assert seeded.runs < bisection.bisect(step(123.4)).runs
+
+
+@pytest.mark.parametrize("threshold", [3000.25, -3000.0, 11999.0])
+def test_seeded_threshold_outside_the_bracket_falls_back(threshold):
+    assert bisection.bisect(step(threshold), seed_ps=0.0).value_ps == least_lattice_value(threshold)
+
+
+def test_seeded_threshold_past_two_doublings_raises():
+    with pytest.raises(NotBracketed):
+        bisection.bisect(step(12000.25), seed_ps=2000.0)
+
+
+# repeatability and offset
+
+def test_repeated_bisection_runs_the_same_points():
+    first = bisection.bisect(step(-777.7))
+    second = bisection.bisect(step(-777.7))
+    assert first == second
+
+
+def test_offset_shifts_the_lattice():
+    result = bisection.bisect(step(123.4), offset_ps=0.1)
+    assert result.value_ps == pytest.approx(123.6)
+    assert result.fail_ps == pytest.approx(123.35)
+    for value, _, _ in result.trials:
+        assert (value - 0.1) / LATTICE == pytest.approx(round((value - 0.1) / LATTICE), abs=1e-9)
+
+
+def test_offset_value_on_the_shifted_lattice():
+    assert bisection.bisect(step(123.35), offset_ps=0.1).value_ps == pytest.approx(123.35)
+    assert bisection.bisect(step(123.36), offset_ps=0.1).value_ps == pytest.approx(123.6)

@@ -1,0 +1,68 @@
+import pytest
+
+from kit_files import CASES
+from vicorner import pending
+from vicorner.pending import PendingError
+
+
+def test_signoff_pending_reads_and_waives_no_gate():
+    rows = pending.read()
+    assert rows
+    assert all(reason for _, reason in rows)
+    assert pending.waived_gates(rows) == []
+
+
+def test_gate_figure_under_a_signoff_key_is_refused():
+    rows = pending.read(CASES / "pending_gate_waived")
+    assert rows == [("vicorner:goals:kit_median_error_tt_025C_1v80_constraints_pct", "21% over")]
+    assert pending.waived_gates(rows) == rows
+
+
+def test_unbuilt_gate_with_a_miss_is_refused():
+    rows = pending.read(CASES / "pending_unbuilt_missed")
+    assert rows == [("unbuilt:check:unseen", "missed by 3 ps")]
+    assert pending.waived_gates(rows) == rows
+
+
+def test_arc_row_is_accepted():
+    rows = pending.read(CASES / "pending_arc")
+    assert rows == [("vicorner:arcs:foo", "some reason")]
+    assert pending.waived_gates(rows) == []
+
+
+def test_row_without_reason_raises():
+    with pytest.raises(PendingError, match="line 2"):
+        pending.read(CASES / "pending_no_reason")
+
+
+def test_repeated_key_raises():
+    with pytest.raises(PendingError, match="vicorner:arcs:foo"):
+        pending.read(CASES / "pending_repeated")
+
+
+def test_missing_file_raises():
+    with pytest.raises(PendingError):
+        pending.read(CASES / "nokit_pending")
+
+
+@pytest.mark.parametrize("row", [
+    ("vicorner:arcs:foo", "median error is 21%"),
+    ("vicorner:arcs:foo", "off the reference by 3 ps"),
+    ("vicorner:check:paths", "two paths over"),
+    ("vicorner:arcs:unseen_points", "left for later"),
+])
+def test_gate_word_in_key_or_reason_is_refused(row):
+    assert pending.waived_gates([row]) == [row]
+
+
+def test_unbuilt_gate_not_written_is_accepted():
+    rows = [("unbuilt:check:unseen", "'vicorner check unseen' is not written yet")]
+    assert pending.waived_gates(rows) == []
+
+
+def test_refused_rows_keep_their_order():
+    gate = ("vicorner:goals:kit_median_error", "21% over")
+    miss = ("unbuilt:check:paths", "missed by 12%")
+    arc = ("vicorner:arcs:foo", "some reason")
+    assert pending.waived_gates([gate, arc, miss]) == [gate, miss]
+    assert pending.waived_gates([miss, arc, gate]) == [miss, gate]

@@ -1,0 +1,595 @@
+"""Comparison of the built Liberty with the kit's, as CSV, histograms and Markdown."""
+
+import csv
+import json
+import math
+import re
+import shlex
+import subprocess
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+from statistics import median
+
+from . import kit
+from .liberty import output_path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF = Path("build") / "signoff" / "vicorner"
+REPORTS = Path("build") / "reports"
+
+KINDS = ("delay", "slew", "constraint")
+TABLE_KINDS = {
+    "cell_rise": "delay",
+    "cell_fall": "delay",
+    "rise_transition": "slew",
+    "fall_transition": "slew",
+    "rise_constraint": "constraint",
+    "fall_constraint": "constraint",
+}
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+BIN_EDGES = tuple(range(-30, 35, 5))
+
+
+class ReportError(RuntimeError):
+    """An input of the report is missing or cannot be read."""
+
+
+@dataclass
+class Entry:
+    kind: str
+    cell: str
+    arc: str
+    timing_type: str
+    table: str
+    index: str
+    own_ps: float
+    kit_ps: float
+
+    @property
+    def error_ps(self):
+        return self.own_ps - self.kit_ps
+
+    @property
+    def error_pct(self):
+        return percent(self.own_ps, self.kit_ps)
+
+    @property
+    def label(self):
+        return f"{self.arc} {self.timing_type} {self.table} ({self.index})"
+
+
+def percent(own, reference):
+    difference = own - reference
+    if reference == 0:
+        # a zero kit entry has no relative error, so it is sent to the under or over bin
+        return 0.0 if difference == 0 else math.copysign(math.inf, difference)
+    return difference / abs(reference) * 100.0
+
+
+def median_error(values):
+    """Median of |error| in percent."""
+    values = [abs(value) for value in values]
+    if not values:
+        raise ReportError("no entries to take a median of")
+    return median(values)
+
+
+def worst(entries):
+    return max(entries, key=lambda entry: abs(entry.error_pct))
+
+
+# histogram
+
+def bin_labels(edges=BIN_EDGES):
+    labels = [f"< {edges[0]}"]
+    labels += [f"[{low}, {high})" for low, high in zip(edges, edges[1:])]
+    labels.append(f">= {edges[-1]}")
+    return labels
+
+
+def bin_counts(values, edges=BIN_EDGES):
+    """Counts under, inside each half-open bin [low, high) and over the edges."""
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        if math.isnan(value):
+            raise ReportError("an error of NaN cannot be binned")
+        if value < edges[0]:
+            counts[0] += 1
+        elif value >= edges[-1]:
+            counts[-1] += 1
+        else:
+            for position in range(len(edges) - 1):
+                if edges[position] <= value < edges[position + 1]:
+                    counts[position + 1] += 1
+                    break
+    return counts
+
+
+def plot_histogram(path, kind, corner, counts):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(9, 4))
+    labels = bin_labels()
+    axes.bar(range(len(counts)), counts, color="tab:blue")
+    axes.set_xticks(range(len(counts)), labels, rotation=45, ha="right", fontsize=8)
+    axes.set_xlabel("error against the kit (%)")
+    axes.set_ylabel("entries")
+    axes.set_title(f"{kind} at {corner}, {sum(counts)} entries")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+# signoff's comparison
+
+def read_reference(path):
+    """Delay and slew entries of signoff's reference CSV, and its constraint rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"no reference comparison {path} (run 'signoff run signoff/vicorner.toml' first)")
+    entries = []
+    constraint_rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in REFERENCE_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path}: the header lacks {', '.join(missing)}")
+        for row in reader:
+            line = reader.line_num
+            if None in row or any(row[name] is None for name in REFERENCE_COLUMNS):
+                raise ReportError(f"{path}:{line}: the row does not have {len(reader.fieldnames)} fields")
+            kind = TABLE_KINDS.get(row["table"])
+            if kind is None:
+                raise ReportError(f"{path}:{line}: unknown table '{row['table']}'")
+            if not row["cell"] or not row["arc"] or not row["timing_type"]:
+                raise ReportError(f"{path}:{line}: cell, arc or timing_type is empty")
+            if not re.fullmatch(r"\d+ \d+", row["index"]):
+                raise ReportError(f"{path}:{line}: index '{row['index']}' is not two integers")
+            try:
+                own, reference = float(row["own_ps"]), float(row["kit_ps"])
+            except ValueError:
+                raise ReportError(f"{path}:{line}: own_ps or kit_ps is not a number") from None
+            if not (math.isfinite(own) and math.isfinite(reference)):
+                raise ReportError(f"{path}:{line}: own_ps or kit_ps is not finite")
+            entry = Entry(kind, row["cell"], row["arc"], row["timing_type"], row["table"], row["index"],
+                          own, reference)
+            if kind == "constraint":
+                constraint_rows.append(entry)
+            else:
+                entries.append(entry)
+    if not entries:
+        raise ReportError(f"{path}: no delay or slew rows")
+    return entries, constraint_rows
+
+
+@dataclass
+class Crosscheck:
+    cell: str
+    kind: str
+    name: str
+    table_ps: float
+    ngspice_ps: list
+
+    @property
+    def nearest_ps(self):
+        # signoff can give a range, and the error is taken against the nearer end
+        return min(self.ngspice_ps, key=lambda value: abs(self.table_ps - value))
+
+    @property
+    def error_pct(self):
+        return percent(self.table_ps, self.nearest_ps)
+
+
+def read_signoff(path, corner):
+    """Verdict, kit figures of the corner and the table against ngspice items of report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"no signoff report {path} (run 'signoff run signoff/vicorner.toml' first)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise ReportError(f"{path}: not JSON ({exc})") from exc
+
+    prefix = f"kit_median_error_{corner}_"
+    figures = {}
+    for name, value in (data.get("figures") or {}).items():
+        if name.startswith(prefix):
+            if not isinstance(value, (int, float)):
+                raise ReportError(f"{path}: figure {name} is not a number")
+            figures[name] = float(value)
+    if not figures:
+        raise ReportError(f"{path}: no {prefix}* figure")
+
+    arcs = (data.get("checks") or {}).get("arcs")
+    if not arcs or "items" not in arcs:
+        raise ReportError(f"{path}: no checks.arcs.items")
+    crosschecks = []
+    for item in arcs["items"]:
+        if "table_ps" not in item:
+            continue
+        parts = item["name"].split("/")
+        if len(parts) < 3 or parts[1] != corner:
+            continue
+        values = item.get("ngspice_ps")
+        if not isinstance(values, list) or not values:
+            raise ReportError(f"{path}: {item['name']} has table_ps but no ngspice_ps")
+        try:
+            crosschecks.append(Crosscheck(parts[0], parts[2], item["name"], float(item["table_ps"]),
+                                          [float(value) for value in values]))
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}: {item['name']} holds a value that is not a number") from None
+    if not crosschecks:
+        raise ReportError(f"{path}: checks.arcs has no item with table_ps at {corner}")
+    return data.get("verdict", "unknown"), figures, crosschecks
+
+
+# own constraint comparison
+
+def own_constraints(path):
+    """Constraint tables of our Liberty by (cell, pin, related pin, timing type, table)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"no Liberty {path} (run 'vicorner liberty' first)")
+    try:
+        library = kit.parse(path.read_text(), path.name)
+    except kit.KitError as exc:
+        raise ReportError(str(exc)) from exc
+    unit = kit.text(library.get("time_unit", ""))
+    if unit != "1ns":
+        raise ReportError(f"{path.name}: time_unit is '{unit}', not 1ns")
+
+    tables = {}
+    for cell in library.get_groups("cell"):
+        cell_name = kit.text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pin_name = kit.text(pin.args[0])
+            for timing in pin.get_groups("timing"):
+                timing_type = kit.text(timing.get("timing_type", ""))
+                if timing_type not in CONSTRAINT_TYPES:
+                    continue
+                related = kit.text(timing.get("related_pin", ""))
+                for table_name in CONSTRAINT_TABLES:
+                    for table in timing.get_groups(table_name):
+                        key = (cell_name, pin_name, related, timing_type, table_name)
+                        if key in tables:
+                            raise ReportError(f"{path.name}: {'/'.join(key)} is given twice")
+                        try:
+                            index_1 = [float(value) for value in table.get_array("index_1")[0]]
+                            index_2 = [float(value) for value in table.get_array("index_2")[0]]
+                            values = table.get_array("values").tolist()
+                        except Exception as exc:
+                            raise ReportError(f"{path.name}: {'/'.join(key)} cannot be read ({exc})") from exc
+                        tables[key] = kit.Table(kit.text(table.args[0]), index_1, index_2, values)
+    return tables
+
+
+def kit_constraints(kit_cell):
+    tables = {}
+    for arc in kit_cell.timing:
+        if arc["timing_type"] not in CONSTRAINT_TYPES:
+            continue
+        for table_name, table in arc["tables"].items():
+            if table_name not in CONSTRAINT_TABLES:
+                continue
+            key = (kit_cell.name, arc["pin"], arc["related_pin"], arc["timing_type"], table_name)
+            if key in tables:
+                raise ReportError(f"the kit gives {'/'.join(key)} twice, so it cannot be matched")
+            tables[key] = table
+    return tables
+
+
+def same_index(own, reference):
+    # the writer keeps seven significant digits of the kit's index values
+    return len(own) == len(reference) and all(
+        math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) for a, b in zip(own, reference))
+
+
+def check_shape(table, label):
+    rows = len(table.index_1)
+    columns = len(table.index_2)
+    if len(table.values) != rows or any(len(row) != columns for row in table.values):
+        raise ReportError(f"{label}: values are not {rows} x {columns}")
+
+
+def compare_constraints(own_path, read_kit_cell):
+    """Entries of every matched constraint table and the keys found on one side only."""
+    own = own_constraints(own_path)
+    if not own:
+        raise ReportError(f"{Path(own_path).name}: no setup or hold tables")
+    reference = {}
+    for cell in sorted({key[0] for key in own}):
+        reference.update(kit_constraints(read_kit_cell(cell)))
+
+    entries = []
+    for key, table in own.items():
+        kit_table = reference.get(key)
+        if kit_table is None:
+            continue
+        cell, pin, related, timing_type, table_name = key
+        label = "/".join(key)
+        if not same_index(table.index_1, kit_table.index_1) or not same_index(table.index_2, kit_table.index_2):
+            raise ReportError(f"{label}: index values differ from the kit's "
+                              f"(own {table.index_1} x {table.index_2}, "
+                              f"kit {kit_table.index_1} x {kit_table.index_2})")
+        check_shape(table, f"{label} (own)")
+        check_shape(kit_table, f"{label} (kit)")
+        for row, (own_row, kit_row) in enumerate(zip(table.values, kit_table.values)):
+            for column, (own_value, kit_value) in enumerate(zip(own_row, kit_row)):
+                entries.append(Entry("constraint", cell, f"{related}-{pin}", timing_type, table_name,
+                                     f"{row} {column}", float(own_value) * 1000.0, float(kit_value) * 1000.0))
+    unmatched = sorted(["/".join(key) + " (own only)" for key in own if key not in reference]
+                       + ["/".join(key) + " (kit only)" for key in reference if key not in own])
+    if not entries:
+        raise ReportError("no constraint table of our Liberty matches one of the kit's")
+    return entries, unmatched
+
+
+def check_reference_is_current(constraint_rows, entries, csv_path):
+    """Signoff's constraint rows must hold the values of the Liberty compared here."""
+    own = {(entry.cell, entry.arc, entry.timing_type, entry.table, entry.index): entry.own_ps
+           for entry in entries}
+    for row in constraint_rows:
+        value = own.get((row.cell, row.arc, row.timing_type, row.table, row.index))
+        # the csv keeps three decimals in ps
+        if value is not None and abs(value - row.own_ps) > 1e-3:
+            raise ReportError(f"{csv_path}: {row.cell} {row.label} is {row.own_ps} ps but the Liberty gives "
+                              f"{value:.3f} ps. Signoff was run on another build and must be run again.")
+
+
+# run
+
+def git_state(root):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return commit + ("+changes" if status.strip() else "")
+
+
+@dataclass
+class Summary:
+    kind: str
+    cell: str
+    count: int
+    median_pct: float
+    worst_pct: float
+    worst_ps: float
+    worst_label: str
+
+
+def summarise(kind, cell, entries):
+    entry = worst(entries)
+    return Summary(kind, cell, len(entries), median_error([item.error_pct for item in entries]),
+                   entry.error_pct, entry.error_ps, entry.label)
+
+
+def summaries(entries):
+    rows = []
+    for kind in KINDS:
+        chosen = [entry for entry in entries if entry.kind == kind]
+        if not chosen:
+            raise ReportError(f"no {kind} entries were compared")
+        rows.append(summarise(kind, "all", chosen))
+        for cell in sorted({entry.cell for entry in chosen}):
+            rows.append(summarise(kind, cell, [entry for entry in chosen if entry.cell == cell]))
+    return rows
+
+
+def write_csv(path, entries):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("kind", "cell", "arc", "timing_type", "table", "index",
+                         "own_ps", "kit_ps", "error_ps", "error_pct"))
+        for entry in entries:
+            writer.writerow((entry.kind, entry.cell, entry.arc, entry.timing_type, entry.table, entry.index,
+                             f"{entry.own_ps:.4f}", f"{entry.kit_ps:.4f}", f"{entry.error_ps:.4f}",
+                             f"{entry.error_pct:.4f}"))
+
+
+def pct(value):
+    return f"{value:+.2f}" if math.isfinite(value) else ("+inf" if value > 0 else "-inf")
+
+
+def markdown(context):
+    corner = context["corner"]
+    lines = [
+        f"# Kit comparison at {corner}",
+        "",
+        f"The Liberty built for corner {corner} (`{context['liberty']}`) is compared with the kit's "
+        f"`{context['kit_liberty']}`. "
+        "Delays and slews are taken from signoff's own comparison of the two, and the setup and hold "
+        "constraints are compared here, table by table, on the kit's index values. "
+        "The error of an entry is its own value less the kit's, in ps and in percent of the kit's "
+        "magnitude, and a median is taken over the magnitude of the percent errors.",
+        "",
+        "## Run",
+        "",
+        "| Item | Value |",
+        "| --- | --- |",
+        f"| Date (UTC) | {context['date']} |",
+        f"| Commit | {context['commit']} |",
+        f"| Command | `{context['command']}` |",
+        f"| Signoff verdict | {context['verdict']} |",
+        "",
+        "## Errors against the kit",
+        "",
+        "The worst entry is the one with the largest magnitude of percent error.",
+        "",
+        "| Kind | Cell | Entries | Median error (%) | Worst error (%) | Worst error (ps) | Worst entry |",
+        "| --- | --- | ---: | ---: | ---: | ---: | --- |",
+    ]
+    for row in context["summaries"]:
+        lines.append(f"| {row.kind} | {row.cell} | {row.count} | {row.median_pct:.2f} | {pct(row.worst_pct)} "
+                     f"| {row.worst_ps:+.2f} | {row.worst_label} |")
+
+    lines += [
+        "",
+        "Signoff gives these figures for the corner, and the same medians from this report are placed "
+        "beside them.",
+        "",
+        "| Figure | Signoff (%) | This report (%) |",
+        "| --- | ---: | ---: |",
+    ]
+    for name, value in sorted(context["figures"].items()):
+        own = context["own_figures"].get(name)
+        lines.append(f"| {name} | {value:.3f} | {'' if own is None else f'{own:.3f}'} |")
+
+    lines += [
+        "",
+        "## Histograms",
+        "",
+        "Every entry is counted in exactly one bin. A bin holds the errors from its lower edge up to, but "
+        "not including, its upper edge.",
+        "",
+        "| Error (%) | " + " | ".join(KINDS) + " |",
+        "| --- | " + " | ".join("---:" for _ in KINDS) + " |",
+    ]
+    for position, label in enumerate(bin_labels()):
+        counts = " | ".join(str(context["histograms"][kind][position]) for kind in KINDS)
+        lines.append(f"| {label} | {counts} |")
+    totals = " | ".join(str(sum(context["histograms"][kind])) for kind in KINDS)
+    lines.append(f"| total | {totals} |")
+
+    lines += [
+        "",
+        "## Tables against ngspice",
+        "",
+        "Signoff simulates a few points of every delay and slew table again in ngspice. "
+        "The error is the table's value less the ngspice value, in percent of the ngspice value. "
+        "Where signoff gives two ngspice values, the nearer one is used.",
+        "",
+        "| Kind | Cell | Points | Median error (%) | Worst error (%) | Worst point |",
+        "| --- | --- | ---: | ---: | ---: | --- |",
+    ]
+    for row in context["crosschecks"]:
+        lines.append(f"| {row.kind} | {row.cell} | {row.count} | {row.median_pct:.2f} | {pct(row.worst_pct)} "
+                     f"| {row.worst_label} |")
+
+    if context["unmatched"]:
+        lines += [
+            "",
+            "## Not compared",
+            "",
+            "These constraint tables are found in only one of the two libraries.",
+            "",
+        ]
+        lines += [f"- {name}" for name in context["unmatched"]]
+
+    lines += [
+        "",
+        "## Files",
+        "",
+        f"Every compared entry is listed in `{context['csv']}`, and the histograms are drawn in "
+        + ", ".join(f"`{path}`" for path in context["plots"]) + ".",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def crosscheck_summaries(crosschecks):
+    rows = []
+    for kind in sorted({item.kind for item in crosschecks}):
+        for cell in sorted({item.cell for item in crosschecks}):
+            chosen = [item for item in crosschecks if item.kind == kind and item.cell == cell]
+            if not chosen:
+                continue
+            entry = max(chosen, key=lambda item: abs(item.error_pct))
+            label = "/".join(entry.name.split("/")[3:])
+            rows.append(Summary(kind, cell, len(chosen), median_error([item.error_pct for item in chosen]),
+                                entry.error_pct, entry.table_ps - entry.nearest_ps, label))
+    return rows
+
+
+def relative(path, root):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(Path(root).resolve()))
+    except ValueError:
+        return str(path)
+
+
+def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None):
+    root = Path(root)
+    csv_path = root / SIGNOFF / "models" / f"reference.{corner}.csv"
+    json_path = root / SIGNOFF / "report.json"
+    liberty = output_path(corner, root)
+
+    # inputs
+    delay_entries, constraint_rows = read_reference(csv_path)
+    verdict, figures, crosschecks = read_signoff(json_path, corner)
+    if not liberty.is_file():
+        raise ReportError(f"no Liberty {liberty} (run 'vicorner liberty --corner {corner}' first)")
+    if read_kit_cell is None:
+        kit_liberty = kit.liberty_path(corner)
+        unit = kit.read_header(kit_liberty).units["time_unit"]
+        if unit != "1ns":
+            raise ReportError(f"{kit_liberty.name}: time_unit is '{unit}', not 1ns")
+        kit_name = kit_liberty.name
+
+        def read_kit_cell(cell):
+            return kit.read_cell(kit_liberty, cell)
+    else:
+        kit_name = f"{kit.LIBRARY}__{corner}.lib"
+
+    constraint_entries, unmatched = compare_constraints(liberty, read_kit_cell)
+    check_reference_is_current(constraint_rows, constraint_entries, csv_path)
+    entries = delay_entries + constraint_entries
+
+    # figures
+    rows = summaries(entries)
+    overall = {row.kind: row for row in rows if row.cell == "all"}
+    own_figures = {}
+    for name in figures:
+        if name.endswith("_constraints_pct"):
+            own_figures[name] = overall["constraint"].median_pct
+        else:
+            own_figures[name] = median_error([entry.error_pct for entry in delay_entries])
+    histograms = {kind: bin_counts([entry.error_pct for entry in entries if entry.kind == kind])
+                  for kind in KINDS}
+
+    # files
+    folder = root / REPORTS
+    folder.mkdir(parents=True, exist_ok=True)
+    table_path = folder / f"kit_comparison_{corner}.csv"
+    write_csv(table_path, entries)
+    plots = []
+    for kind in KINDS:
+        path = folder / f"kit_comparison_{corner}_{kind}.png"
+        plot_histogram(path, kind, corner, histograms[kind])
+        plots.append(path)
+    markdown_path = Path(markdown_path) if markdown_path else folder / f"kit_comparison_{corner}.md"
+    markdown_path.parent.mkdir(parents=True, exist_ok=True)
+
+    context = {
+        "corner": corner,
+        "liberty": relative(liberty, root),
+        "kit_liberty": kit_name,
+        "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"),
+        "commit": git_state(root),
+        "command": command or shlex.join(["vicorner", "report", "kit", "--corner", corner]),
+        "verdict": verdict,
+        "summaries": rows,
+        "figures": figures,
+        "own_figures": own_figures,
+        "histograms": histograms,
+        "crosschecks": crosscheck_summaries(crosschecks),
+        "unmatched": unmatched,
+        "csv": relative(table_path, root),
+        "plots": [relative(path, root) for path in plots],
+    }
+    markdown_path.write_text(markdown(context))
+    return {
+        "summaries": rows,
+        "figures": figures,
+        "own_figures": own_figures,
+        "unmatched": unmatched,
+        "written": [table_path, *plots, markdown_path],
+    }
