@@ -6,7 +6,7 @@ CORNER := tt_025C_1v80
 CELLS := dfxtp_4 dlxtp_1
 CONFIG := signoff/vicorner.toml
 
-.PHONY: lib test unit signoff report bench clean
+.PHONY: lib test unit signoff report resolution plain bench clean
 
 $(BIN)/vicorner: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,8 +33,17 @@ test: unit lib
 report: $(BIN)/vicorner
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
 
+resolution: $(BIN)/vicorner
+	$(BIN)/vicorner resolution $(CELLS) --corner $(CORNER) --markdown runs/resolution_$(CORNER).md
+
+plain: $(BIN)/vicorner
+	$(BIN)/vicorner netlist $(CELLS) --view plain
+	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --view plain --jobs $(JOBS)
+	$(BIN)/vicorner liberty --corner $(CORNER) --view plain
+	$(BIN)/vicorner report plain --corner $(CORNER) --markdown runs/plain_view_$(CORNER).md
+
 bench: $(BIN)/vicorner
-	$(BIN)/vicorner bench
+	$(BIN)/vicorner bench --markdown runs/bench_$(CORNER).md
 
 clean:
 	rm -rf build

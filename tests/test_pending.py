@@ -66,3 +66,20 @@ def test_refused_rows_keep_their_order():
     arc = ("vicorner:arcs:foo", "some reason")
     assert pending.waived_gates([gate, arc, miss]) == [gate, miss]
     assert pending.waived_gates([miss, arc, gate]) == [miss, gate]
+
+
+def test_roadmap_lists_the_later_release():
+    parts = [part for part, _ in pending.roadmap()]
+    assert parts == ["recovery and removal", "LVF", "ihp-sg13g2 sequential cells"]
+
+
+def test_roadmap_row_without_content_raises(tmp_path):
+    path = tmp_path / "roadmap.rst"
+    path.write_text("Later\n=====\n\n=====  =====\nPart   Content\n=====  =====\nlonely\n=====  =====\n")
+    with pytest.raises(pending.PendingError):
+        pending.roadmap(path)
+
+
+def test_missing_roadmap_raises(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.roadmap(tmp_path / "roadmap.rst")

@@ -123,7 +123,7 @@ def test_constraint_index_must_match():
 
 def test_constraint_nothing_matched():
     empty = kit.KitCell(CELL, 23.7728, {}, [], [])
-    with pytest.raises(ReportError, match="no constraint table"):
+    with pytest.raises(ReportError, match="no table of our Liberty matches"):
         report.compare_constraints(CASES / "own.lib", reader(empty))
 
 

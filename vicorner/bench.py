@@ -157,6 +157,8 @@ class Bench:
                 ok, value, reason = hit
                 return Run(ok, value, reason, cached=True)
         self.transients += 1
+        if self.session.deck != self.deck:
+            self.session.load(self.deck)
         try:
             self.session.take_output()
             for line in alters:

@@ -71,6 +71,12 @@ class Cell:
     def state_function(self):
         return self.attributes["next_state"] if self.group == "ff" else self.attributes["data_in"]
 
+    def side_states(self, arc):
+        """Values of the other inputs that the arc's when allows; none yet needs more than one."""
+        if arc.when:
+            raise CellError(f"{self.name}: side states of 'when : {arc.when}' are not enumerated yet")
+        return [()]
+
     def next_state(self, values):
         """The value stored at the reference edge for a map of pin values (and IQ)."""
         return evaluate(self.state_function, values)

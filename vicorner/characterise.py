@@ -152,20 +152,30 @@ def run_item(item):
     setting = constraint.Setting(job.max_step_ns, item.fraction)
     if item.kind == "constraint":
         arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
-        seed = None
+        states = cell.side_states(arc)
+        seeds = {side: None for side in states}
         for data_slew in item.columns:
-            try:
-                result, d_ref = constraint.independent(made, cell, arc, item.test, item.level, item.slew,
-                                                       data_slew, setting, seed_ps=seed)
-                outcome.values.append(result.value_ps / 1e3)
-                outcome.extra.append({"d_ref_ns": d_ref, "runs": result.runs, "steps": result.steps,
-                                      "bracket_ps": result.bracket_ps, "half_width_ps": result.half_width_ps})
-                outcome.errors.append(None)
-                seed = result.value_ps
-            except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
-                outcome.values.append(None)
-                outcome.extra.append({})
-                outcome.errors.append(str(exc))
+            found = {}
+            extras = {}
+            problems = []
+            for side in states:
+                try:
+                    result, d_ref = constraint.independent(made, cell, arc, item.test, item.level, item.slew,
+                                                           data_slew, setting, side=side, seed_ps=seeds[side])
+                    found[side] = result.value_ps / 1e3
+                    extras[side] = {"d_ref_ns": d_ref, "runs": result.runs, "steps": result.steps,
+                                    "bracket_ps": result.bracket_ps, "half_width_ps": result.half_width_ps,
+                                    "side_state": dict(side)}
+                    seeds[side] = result.value_ps
+                except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                    found[side] = None
+                    problems.append(f"{dict(side) or 'no side pins'}: {exc}")
+            value = constraint.worst_value(found[side] for side in states)
+            outcome.values.append(value)
+            worst = max((side for side in states if found[side] is not None), key=lambda side: found[side],
+                        default=None)
+            outcome.extra.append(extras[worst] if value is not None else {})
+            outcome.errors.append("; ".join(problems) if problems else None)
     elif item.kind == "delay":
         arc = cells_module.DelayArc(item.cell, item.pin, item.related_pin, item.timing_type, item.timing_sense)
         for load in item.columns:

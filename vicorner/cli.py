@@ -104,23 +104,36 @@ def command_resolution(args):
             values = entry["values_ps"]
             rows.append((outcome.item.cell, entry["test"], entry["level"], values, entry["spread_ps"],
                          entry["errors"]))
+    from . import report
     names_of = [name for name, _, _ in characterise.RESOLUTION_VARIANTS]
-    lines = [f"| cell | test | v | {' | '.join(names_of)} | spread (ps) |",
-             "|---|---|---|" + "---|" * len(names_of) + "---|"]
+    table = [f"| Cell | Test | v | {' | '.join(names_of)} | Spread (ps) |",
+             "| --- | --- | --- |" + " ---: |" * len(names_of) + " ---: |"]
     for cell, test, level, values, spread, errors in rows:
         cells = [f"{values[name]:.2f}" if name in values else "failed" for name in names_of]
         shown = f"{spread:.2f}" if spread is not None else "unknown"
-        lines.append(f"| {cell.split('__')[-1]} | {test} | {level} | {' | '.join(cells)} | {shown} |")
-    print("\n".join(lines))
+        table.append(f"| {cell.split('__')[-1]} | {test} | {level} | {' | '.join(cells)} | {shown} |")
+    print("\n".join(table))
     out = ROOT / "build" / "reports" / f"resolution_{args.corner}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"corner": args.corner, "clock_slew_ns": args.clock_slew,
                                "data_slew_ns": args.data_slew, "max_step_ns": job.max_step_ns,
                                "rows": rows, "worst_ps": worst}, indent=1))
     for cell, spread in worst.items():
-        print(f"{cell}: resolution {spread if spread is None else f'{spread:.2f} ps'}")
+        print(f"{cell}: resolution {'unknown' if spread is None else f'{spread:.2f} ps'}")
     if args.markdown:
-        Path(args.markdown).write_text("\n".join(lines) + "\n")
+        command = ["vicorner", "resolution", *args.cells, "--corner", args.corner, "--clock-slew",
+                   f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}", "--markdown", args.markdown]
+        text = [f"# Bisection resolution at {args.corner}", "",
+                f"One grid point (clock slew {args.clock_slew:g} ns, data slew {args.data_slew:g} ns, "
+                f"load {items[0].load_pf:g} pF) is bisected four times for every test and captured value: "
+                f"as built (lattice {characterise.constraint.bisection.LATTICE_PS:g} ps, maximum step {job.max_step_ns:g} ns), "
+                "with the lattice shifted by a quarter and by half of its step, and with the maximum "
+                "transient step halved. The spread is the largest value less the smallest.", "",
+                *report.run_table(ROOT, shlex.join(command)), "", *table, "",
+                "| Cell | Resolution (ps) |", "| --- | ---: |"]
+        text += [f"| {cell.split('__')[-1]} | {'unknown' if spread is None else f'{spread:.2f}'} |"
+                 for cell, spread in worst.items()]
+        Path(args.markdown).write_text("\n".join(text) + "\n")
     return 0 if all(spread is not None for spread in worst.values()) else 1
 
 
@@ -138,6 +151,36 @@ def command_bench(args):
     out = ROOT / "build" / "reports" / "bench.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(figures, indent=1))
+    if args.markdown:
+        from . import report
+        command = ["vicorner", "bench", "--markdown", args.markdown]
+        text = [f"# Speed of one worker at {figures['corner']}", "",
+                f"One worker process loads the {figures['cell']} deck and bisects the setup of D rising "
+                "at three grid points from an unseeded bracket, with nothing cached. "
+                "Every bisection also needs one d_ref run, which the hold of the same point shares.", "",
+                *report.run_table(ROOT, shlex.join(command)), "",
+                "| Figure | Value |", "| --- | ---: |",
+                f"| ngspice | {figures['ngspice']} |",
+                f"| maximum transient step (ns) | {figures['max_step_ns']:g} |",
+                f"| session load (s) | {figures['load_seconds']:.1f} |",
+                f"| transients per second | {figures['transients_per_second']:.2f} |",
+                f"| peak memory (MB) | {figures['peak_rss_mb']:.0f} |", "",
+                "| Clock slew (ns) | Data slew (ns) | Setup (ps) | Transients | Bracket ends | Steps | "
+                "Seconds a transient |", "| ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
+        for row in figures["rows"]:
+            text.append(f"| {row['clock_slew_ns']:g} | {row['data_slew_ns']:g} | {row['setup_ps']:.2f} | "
+                        f"{row['runs']} | {row['bracket_runs']} | {row['steps']} | "
+                        f"{row['seconds_per_transient']:.3f} |")
+        results = ROOT / "build" / "results" / f"{figures['corner']}.extracted.json"
+        if results.is_file():
+            stats = json.loads(results.read_text())["stats"]
+            if stats.get("bisections"):
+                text += ["", f"The last characterisation of the corner (`{results.relative_to(ROOT)}`) ran "
+                         f"{stats['transients']} transients and read {stats['hits']} from the cache in "
+                         f"{stats['wall_seconds']:.0f} s on {stats['jobs']} workers. Its "
+                         f"{stats['bisections']} bisections took {stats['runs'] / stats['bisections']:.1f} "
+                         "runs each on average, because a row seeds each bracket from the previous value."]
+        Path(args.markdown).write_text("\n".join(text) + "\n")
     return 0
 
 
@@ -147,6 +190,10 @@ def command_pending(args):
     print(f"signoff/pending: {len(rows)} rows")
     for key, reason in rows:
         print(f"  {key:42s} {reason}")
+    later = pending.roadmap()
+    print(f"later release (doc/roadmap.rst), not blocking this one: {len(later)} parts")
+    for part, content in later:
+        print(f"  {part:42s} {content}")
     waived = pending.waived_gates(rows)
     for key, _ in waived:
         print(f"error: {key} waives an accuracy gate")
@@ -172,6 +219,25 @@ def command_report(args):
         print(f"  signoff {name} {value:.3f} %, here {own:.3f} %")
     for name in result["unmatched"]:
         print(f"  not compared {name}")
+    for path in result["written"]:
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return 0
+
+
+def command_report_plain(args):
+    from . import kit, report
+    command = ["vicorner", "report", "plain", "--corner", args.corner]
+    if args.markdown:
+        command += ["--markdown", str(args.markdown)]
+    try:
+        result = report.run_plain(args.corner, args.markdown, ROOT, command=shlex.join(command))
+    except (report.ReportError, kit.KitError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    print(f"plain view against the kit at {args.corner}")
+    for row in result["summaries"] + result["overall"]:
+        print(f"  {row.kind:14s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} %  "
+              f"worst {row.worst_pct:+8.2f} % at {row.worst_label}")
     for path in result["written"]:
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return 0
@@ -217,8 +283,13 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)
+    sub = reports.add_parser("plain", help="compare the plain view's delays and slews with the kit's")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
+    sub.set_defaults(func=command_report_plain)
 
     sub = commands.add_parser("bench", help="time one worker: load, transients, bisection steps, memory")
+    sub.add_argument("--markdown")
     sub.set_defaults(func=command_bench)
 
     sub = commands.add_parser("pending", help="print signoff/pending and refuse a waived accuracy gate")

@@ -162,6 +162,20 @@ def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_
     return run.value["passed"]
 
 
+def worst_value(values):
+    """The Liberty value over side states: the largest setup or hold.
+
+    A larger setup or hold is the more restrictive for either test, and a
+    state without a value leaves the arc without one.
+    """
+    values = list(values)
+    if not values:
+        raise ValueError("no side state to pick from")
+    if any(value is None for value in values):
+        return None
+    return max(values)
+
+
 def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, side=(), seed_ps=None,
                 offset_ps=0.0):
     """The independent setup or hold in ps at one grid point, with its d_ref and run counts."""

@@ -33,8 +33,10 @@ def library_name(corner):
     return f"vicorner__{corner}"
 
 
-def output_path(corner, root=ROOT):
-    return Path(root) / "build" / "lib" / corner / f"{library_name(corner)}.lib"
+def output_path(corner, root=ROOT, view="extracted"):
+    # the plain view is kept apart, because signoff reads every Liberty under build/lib/CORNER
+    folder = "lib" if view == "extracted" else f"lib-{view}"
+    return Path(root) / "build" / folder / corner / f"{library_name(corner)}.lib"
 
 
 def number(value):
@@ -297,7 +299,7 @@ def write_corner(corner, view="extracted", root=ROOT):
     results = json.loads(characterise.results_path(corner, view, root).read_text())
     header = kit.read_header(kit.liberty_path(corner))
     text, left_out = render(corner, results, header, root)
-    path = output_path(corner, root)
+    path = output_path(corner, root, view)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path, left_out

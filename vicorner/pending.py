@@ -53,3 +53,24 @@ def waived_gates(rows):
         if GATE_WORDS.search(key) or GATE_WORDS.search(reason):
             found.append((key, reason))
     return found
+
+
+def roadmap(path=ROOT / "doc" / "roadmap.rst"):
+    """(part, content) rows of the later-release table."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"no roadmap at {path}")
+    rows = []
+    rules = 0
+    for line in path.read_text().splitlines():
+        if re.fullmatch(r"=+(\s+=+)+\s*", line):
+            rules += 1
+            continue
+        if rules == 2 and line.strip():
+            fields = re.split(r"\s{2,}", line.strip(), maxsplit=1)
+            if len(fields) != 2:
+                raise PendingError(f"{path.name}: a row needs a part and its content: {line!r}")
+            rows.append(tuple(fields))
+    if not rows:
+        raise PendingError(f"{path.name} lists no part")
+    return rows

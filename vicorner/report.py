@@ -230,8 +230,8 @@ def read_signoff(path, corner):
 
 # own constraint comparison
 
-def own_constraints(path):
-    """Constraint tables of our Liberty by (cell, pin, related pin, timing type, table)."""
+def own_constraints(path, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
+    """Tables of our Liberty by (cell, pin, related pin, timing type, table)."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"no Liberty {path} (run 'vicorner liberty' first)")
@@ -249,11 +249,11 @@ def own_constraints(path):
         for pin in cell.get_groups("pin"):
             pin_name = kit.text(pin.args[0])
             for timing in pin.get_groups("timing"):
-                timing_type = kit.text(timing.get("timing_type", ""))
-                if timing_type not in CONSTRAINT_TYPES:
+                timing_type = kit.text(timing.get("timing_type", "combinational"))
+                if timing_type not in timing_types:
                     continue
                 related = kit.text(timing.get("related_pin", ""))
-                for table_name in CONSTRAINT_TABLES:
+                for table_name in table_names:
                     for table in timing.get_groups(table_name):
                         key = (cell_name, pin_name, related, timing_type, table_name)
                         if key in tables:
@@ -268,13 +268,13 @@ def own_constraints(path):
     return tables
 
 
-def kit_constraints(kit_cell):
+def kit_constraints(kit_cell, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
     tables = {}
     for arc in kit_cell.timing:
-        if arc["timing_type"] not in CONSTRAINT_TYPES:
+        if arc["timing_type"] not in timing_types:
             continue
         for table_name, table in arc["tables"].items():
-            if table_name not in CONSTRAINT_TABLES:
+            if table_name not in table_names:
                 continue
             key = (kit_cell.name, arc["pin"], arc["related_pin"], arc["timing_type"], table_name)
             if key in tables:
@@ -296,14 +296,14 @@ def check_shape(table, label):
         raise ReportError(f"{label}: values are not {rows} x {columns}")
 
 
-def compare_constraints(own_path, read_kit_cell):
-    """Entries of every matched constraint table and the keys found on one side only."""
-    own = own_constraints(own_path)
+def compare_constraints(own_path, read_kit_cell, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
+    """Entries of every matched table and the keys found on one side only."""
+    own = own_constraints(own_path, timing_types, table_names)
     if not own:
-        raise ReportError(f"{Path(own_path).name}: no setup or hold tables")
+        raise ReportError(f"{Path(own_path).name}: no tables of {', '.join(timing_types)}")
     reference = {}
     for cell in sorted({key[0] for key in own}):
-        reference.update(kit_constraints(read_kit_cell(cell)))
+        reference.update(kit_constraints(read_kit_cell(cell), timing_types, table_names))
 
     entries = []
     for key, table in own.items():
@@ -320,12 +320,12 @@ def compare_constraints(own_path, read_kit_cell):
         check_shape(kit_table, f"{label} (kit)")
         for row, (own_row, kit_row) in enumerate(zip(table.values, kit_table.values)):
             for column, (own_value, kit_value) in enumerate(zip(own_row, kit_row)):
-                entries.append(Entry("constraint", cell, f"{related}-{pin}", timing_type, table_name,
+                entries.append(Entry(TABLE_KINDS[table_name], cell, f"{related}-{pin}", timing_type, table_name,
                                      f"{row} {column}", float(own_value) * 1000.0, float(kit_value) * 1000.0))
     unmatched = sorted(["/".join(key) + " (own only)" for key in own if key not in reference]
                        + ["/".join(key) + " (kit only)" for key in reference if key not in own])
     if not entries:
-        raise ReportError("no constraint table of our Liberty matches one of the kit's")
+        raise ReportError("no table of our Liberty matches one of the kit's")
     return entries, unmatched
 
 
@@ -352,6 +352,17 @@ def git_state(root):
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
     return commit + ("+changes" if status.strip() else "")
+
+
+def run_table(root, command):
+    """Markdown lines that name a run: date, commit and command."""
+    return [
+        "| Item | Value |",
+        "| --- | --- |",
+        f"| Date (UTC) | {datetime.now(timezone.utc).strftime('%Y-%m-%d %H:%M')} |",
+        f"| Commit | {git_state(root)} |",
+        f"| Command | `{command}` |",
+    ]
 
 
 @dataclass
@@ -593,3 +604,71 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
         "unmatched": unmatched,
         "written": [table_path, *plots, markdown_path],
     }
+
+
+# plain view
+
+DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None):
+    """Delays and slews of the plain-view Liberty against the kit's, by the project's own comparison."""
+    root = Path(root)
+    liberty = output_path(corner, root, "plain")
+    if read_kit_cell is None:
+        kit_liberty = kit.liberty_path(corner)
+
+        def read_kit_cell(cell):
+            return kit.read_cell(kit_liberty, cell)
+
+    entries, unmatched = compare_constraints(liberty, read_kit_cell, DELAY_TYPES, DELAY_TABLES)
+    rows = []
+    for kind in ("delay", "slew"):
+        chosen = [entry for entry in entries if entry.kind == kind]
+        if not chosen:
+            raise ReportError(f"no {kind} entries were compared")
+        rows.append(summarise(kind, "all", chosen))
+        for cell in sorted({entry.cell for entry in chosen}):
+            rows.append(summarise(kind, cell, [entry for entry in chosen if entry.cell == cell]))
+    both = [summarise("delay and slew", "all", entries)]
+    both += [summarise("delay and slew", cell, [entry for entry in entries if entry.cell == cell])
+             for cell in sorted({entry.cell for entry in entries})]
+    histograms = {kind: bin_counts([entry.error_pct for entry in entries if entry.kind == kind])
+                  for kind in ("delay", "slew")}
+
+    folder = root / REPORTS
+    folder.mkdir(parents=True, exist_ok=True)
+    table_path = folder / f"plain_view_{corner}.csv"
+    write_csv(table_path, entries)
+    plots = []
+    for kind in ("delay", "slew"):
+        path = folder / f"plain_view_{corner}_{kind}.png"
+        plot_histogram(path, kind, corner, histograms[kind])
+        plots.append(path)
+
+    lines = [
+        f"# Plain view against the kit at {corner}",
+        "",
+        f"The Liberty built from the kit's plain netlists (`{relative(liberty, root)}`) is compared, "
+        "table by table on the kit's index values, with the kit's delays and slews. "
+        "The plain netlists carry no source or drain areas, so their diffusion capacitance is missing. "
+        "No requirement signs this view off, so its figure is reported here and gates nothing.",
+        "",
+        *run_table(root, command or shlex.join(["vicorner", "report", "plain", "--corner", corner])),
+        "",
+        "| Kind | Cell | Entries | Median error (%) | Worst error (%) | Worst error (ps) | Worst entry |",
+        "| --- | --- | ---: | ---: | ---: | ---: | --- |",
+    ]
+    for row in rows + both:
+        lines.append(f"| {row.kind} | {row.cell} | {row.count} | {row.median_pct:.2f} | {pct(row.worst_pct)} "
+                     f"| {row.worst_ps:+.2f} | {row.worst_label} |")
+    lines += ["", "| Error (%) | delay | slew |", "| --- | ---: | ---: |"]
+    for position, label in enumerate(bin_labels()):
+        lines.append(f"| {label} | {histograms['delay'][position]} | {histograms['slew'][position]} |")
+    lines.append("")
+    markdown_path = Path(markdown_path) if markdown_path else folder / f"plain_view_{corner}.md"
+    markdown_path.parent.mkdir(parents=True, exist_ok=True)
+    markdown_path.write_text("\n".join(lines))
+    return {"summaries": rows, "overall": both, "unmatched": unmatched,
+            "written": [table_path, *plots, markdown_path]}

@@ -144,6 +144,7 @@ class Session:
     def load(self, deck_text):
         """Parse a deck; raises with ngspice's text if it does not load cleanly."""
         self.take_output()
+        self.deck = None
         lines = [line.encode() for line in deck_text.splitlines()]
         lines.append(b".end")
         array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first build. The first
+round found eleven faults, each with a fix in the plan. The second round, by
+reading the plan and the specification, raised two more cases (12 and 13
+below). Every row names the test or run that covers it, or the pending row of
+the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - sdfxtp_1 SCE setup with D = 1 and SCD = 0, and edfxtp_1 DE falling,
+       could not bracket, because the start state put the pin at the
+       opposite value and asked Q to move toward it.
+     - high
+     - The expected Q comes from ``next_state`` at the chosen side state,
+       and the start state loads its opposite (``constraint.start_values``).
+       An arc where Q must hold is judged by the 10% rail window
+       (``measure.judge`` with ``must_change`` false).
+     - ``tests/test_measure.py`` (rail-window cases). The per-side-state
+       cases that must bracket wait for the cells, pending rows
+       ``unbuilt:cell:sky130_fd_sc_hd__sdfxtp_1`` and
+       ``unbuilt:cell:sky130_fd_sc_hd__edfxtp_1``.
+   * - 2
+     - The latch's push-out timed from GATE falling let a 77% push-out pass
+       at 0.01 ns slews, so the setup came out optimistic.
+     - high
+     - The latch's push-out is t_Q - t_D against (1 + f) d_ref. GATE falling
+       is only the origin of S and H.
+     - ``tests/test_spice_crosscheck.py::test_latch_setup_matches_hand_stepped_deck``,
+       which also shows that the step just short of the setup would pass if
+       timed from GATE.
+   * - 3
+     - A hold at 1.5 ns data slew with two data ramps that overlapped, PWL
+       times that ran backwards without an error, and values that reach past
+       the first bracket.
+     - high
+     - Independent values use a single data transition, PWL times must
+       increase strictly, and the bracket starts at [-3, +3] ns on a 0.25 ps
+       lattice with at most two doublings before ``bisection not bracketed``.
+     - ``tests/test_stimulus.py`` (overlapping ramps raise),
+       ``tests/test_bisection.py`` (doubling limits),
+       ``tests/test_workers.py`` (negative holds of dlxtp_1, and a flop that
+       never captures gets no value).
+   * - 4
+     - The nearest-first fault declared convergence after 300 runs at about
+       mean - 0.6 sigma.
+     - high
+     - Convergence needs the 158 worst all simulated, with no unsimulated
+       point predicted above the 158th worst within three residual spreads.
+     - Not built: ``unbuilt:statistics``, ``unbuilt:fault:nearest-first``.
+   * - 5
+     - The 200-sample Monte Carlo estimated mean + 3 sd, which is not the
+       Phi(3) quantile of a skewed setup.
+     - high
+     - Cornish-Fisher quantile with a bootstrap interval.
+     - Not built: ``unbuilt:statistics``.
+   * - 6
+     - At ss an alter of ``delvto`` replaced the kit's own corner shift, and
+       a later nominal point kept the last sample's alters.
+     - high
+     - Base values are read after loading, a point sets base plus shift and
+       the base is restored. The cache key holds every alter of a run.
+     - ``tests/test_cache.py::test_key_changes_with_any_input`` (an alter
+       changes the key). The z = 0 half waits for ``unbuilt:mismatch``.
+   * - 7
+     - The transmission-gate fault drawn at l = 0.30 um stops ngspice,
+       because special_nfet_01v8 has no bin there.
+     - medium
+     - The patch stacks two devices of the original length.
+     - Not built: ``unbuilt:fault:transmission-gate``.
+   * - 8
+     - Unseen points at interval midpoints were the refinement's own points.
+     - medium
+     - Unseen points lie at one third of each interval and at the centre of
+       the last interval, and their runs never feed a table.
+     - Not built: ``unbuilt:check:unseen``.
+   * - 9
+     - An absolute 2 ps between all grid points needs seven points an axis,
+       over the CI budget.
+     - high
+     - B holds for contour points, Liberty values between grid points are
+       held to 5% or 2 ps, refined grids come from release runs, and CI
+       rebuilds at the committed index values.
+     - ``tests/test_grids.py`` (the committed grid comes first). Refinement
+       is ``unbuilt:grid-refinement``.
+   * - 10
+     - A transient was priced at 0.1 s on a 2 ns window, and a finer step
+       could cost 1 s.
+     - medium
+     - The resolution is measured before the step is fixed.
+     - ``runs/resolution_tt_025C_1v80.md`` (0.19 ps and 0.12 ps at a
+       0.05 ns step) and ``runs/bench_tt_025C_1v80.md`` (about 0.4 s a flop
+       transient).
+   * - 11
+     - Brackets seeded from whichever neighbour had finished made a value
+       depend on the worker schedule.
+     - medium
+     - Bracket ends lie on a fixed lattice and are seeded only in a fixed
+       order within one table row.
+     - ``tests/test_workers.py::test_rows_do_not_depend_on_the_worker_count``,
+       and signoff ``rebuilt`` between the committed sample and CI's rebuild
+       on fewer workers.
+   * - 12
+     - Only tt is signed off. A corner deck that kept the wrong temperature
+       would pass every check, because the checks reuse its deck.
+     - high
+     - Every written corner gets its own ``[[corner]]`` in
+       ``signoff/vicorner.toml`` with its process, supply and temperature,
+       so signoff simulates it on its own deck.
+     - Not built: the rule stands in the rows ``unbuilt:corner:ss_100C_1v60``,
+       ``unbuilt:corner:ss_125C_1v60`` and ``unbuilt:corner:tt_n40C_1v80``.
+   * - 13
+     - Rows that can never clear would block every release. The plain
+       view's kit median (a gate) was planned as a pending row, and the
+       later-release parts had rows too.
+     - medium
+     - The plain view is reported under ``runs/`` only, because no
+       requirement signs it off. Later-release parts are listed in
+       ``doc/roadmap.rst``.
+     - ``tests/test_pending.py`` (a row that waives a gate is refused) and
+       ``runs/plain_view_tt_025C_1v80.md``.

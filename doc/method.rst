@@ -1,0 +1,173 @@
+Method
+======
+
+Every value in the written library is measured by the project's own ngspice
+runs on the extracted netlist of the cell, at the corner's process, supply and
+temperature. The kit's Liberty gives the thresholds, units, templates, index
+values and the degradation fraction, and its tables are read only for the
+comparison report.
+
+Simulation
+----------
+
+ngspice 45 runs inside each worker process through libngspice. A worker loads
+one deck a cell (``decks/cell.sp``) and applies every point by ``alter`` on the
+PWL sources of the inputs and on the load capacitor, followed by ``tran``.
+
+===========================  ==================================================
+Setting                      Value
+===========================  ==================================================
+models                       ``libs.tech/combined/sky130.lib.spice``, section of the corner's process
+netlist                      ``build/netlists/extracted/CELL.spice`` from ``signoff extract``
+options                      ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09``
+maximum transient step       0.05 ns
+threads                      one per run (``set num_threads=1``)
+load of constraint runs      the smallest load index of the cell's delay tables in the kit (0.5 fF for both cells)
+===========================  ==================================================
+
+The options are those that signoff uses for its own arcs, so that the tables
+and signoff's runs agree. A run whose output holds an ngspice error, a failed
+alter, a time-step abort or a waveform that cannot be measured returns a
+failure with its text. A failed run never gets a value, and an arc with a
+failed point is left out of the library and named by ``vicorner liberty``.
+
+Criterion
+---------
+
+The data pin moves to the value v at setup S before the reference edge, or
+leaves v at hold H after it. S and H are taken between 50% points, and both
+are positive when the data is safe. The reference edge is CLK rising for
+dfxtp_4 and GATE falling (the closing edge) for dlxtp_1.
+
+==========================  ====================================================
+Term                        Definition
+==========================  ====================================================
+expected Q                  ``next_state`` (flop) or ``data_in`` (latch) with the pin at v
+start state                 an earlier edge loads the opposite of the expected Q
+d_ref                       flop: CLK to Q with the data 3 ns ahead and never leaving; latch: D to Q while transparent, D 3 ns before GATE falls
+pass                        Q crosses 50% toward the expected value no later than (1 + f) d_ref after the reference, does not cross back before the window end, and lies within 10% of VDD of its rail at the window end
+reference of the push-out   flop: the CLK edge; latch: the D edge, so GATE falling is only the origin of S and H
+window end                  the test edge plus 4 d_ref
+f                           ``violation_delay_degrade_pct`` of the kit's constraint groups, 10%
+==========================  ====================================================
+
+A Q that does not start within 10% of VDD of the opposite rail makes the run a
+failure, not a fail, because the start state was not set.
+
+Stimulus
+--------
+
+Every source is a PWL ramp whose full swing lasts the 20% to 80% slew divided
+by 0.6 (the kit's thresholds, ``slew_derate_from_library`` 1.0). PWL times must
+increase strictly. A source that breaks this stops the run with an error that
+names the source.
+
+With T the bracket's half width, rc and rd the full clock and data ramps, the
+first edge is placed at 0.5 ns plus rc/2, and the test edge follows it by
+T + 2 rd + 2 rc + 1 ns. The flop's clock rises at the first edge, falls halfway
+and rises again at the test edge. The latch's gate opens at the first edge and
+closes at the test edge. For setup the data makes one transition, to v, at
+S before the test edge. For hold it reaches v at T + rd + 0.5 ns before the
+test edge and leaves at H after it, so the two ramps never overlap for any H in
+the bracket.
+
+Bisection
+---------
+
+Each value is bisected with the other side of the data fixed. The first
+bracket is [-3 ns, +3 ns]. Both ends are simulated first, and an end that does
+not hold doubles T, at most twice. After that the item ends with ``bisection
+not bracketed`` and no value. Bracket ends lie on a lattice of 0.25 ps, so a
+6 ns bracket closes in 15 steps (14 where the boundary allows), and the
+reported value is the pass end of the last interval.
+
+A table row (one clock slew, the data slews in index order) is one work item.
+Inside it the bracket of a point starts at the previous point's value, 64 ps
+either side, and widens on the lattice until both ends hold. Because a row
+runs in a fixed order on one worker, a value does not depend on how many
+workers ran the corner (``tests/test_workers.py``). A d_ref run is shared by
+the setup and hold of the same value and slews.
+
+Resolution and the bound B
+--------------------------
+
+The resolution is the spread of one value when the lattice is shifted by a
+quarter and by half of its step and when the maximum transient step is
+halved. It is measured at the grid point with 0.5 ns clock and data slews, for
+both tests and both captured values of every cell, by ``vicorner resolution``
+(``runs/resolution_tt_025C_1v80.md``).
+
+=========  ==================  ====================
+Cell       Resolution (ps)     Maximum step (ns)
+=========  ==================  ====================
+dfxtp_4    0.19                0.05
+dlxtp_1    0.12                0.05
+=========  ==================  ====================
+
+Both are below B/4 = 0.5 ps, so B is 2 ps and the maximum step stays at
+0.05 ns. The values of the table did not move by more than one lattice step
+when the maximum step was taken from 0.2 ns down to 0.0125 ns.
+
+Delays, transitions and capacitance
+-----------------------------------
+
+A delay run gives both output edges. The flop's clock makes three rising
+edges that load 0, 1 and 0, and the data moves 1 ns before each while the
+clock is low. The latch's GATE to Q run does the same with GATE rising, and
+its D to Q run holds GATE high and moves D up and down. The half period is the
+full input ramp plus 1.5 ns plus 10 ns for every pF of load. Q must be within
+10% of its rail before each measured edge and at the end of the run. The delay
+is taken between 50% points and the transition between the 20% and 80% points
+of the output's own edge.
+
+The rise and fall capacitance of an input are the charge that its source
+delivers over a 10 ps ramp and 1 ns of settling, divided by VDD, with every
+other input low. The pin's ``capacitance`` is their mean.
+
+Cache
+-----
+
+Measured figures are kept in ``build/cache.sqlite``. The key is the SHA-256 of
+the rendered deck, every alter of the run, the analysis line, the SHA-256 of
+every file the deck includes (the model files of the ``.lib`` section followed
+through their nested includes, and the netlist), the ngspice version and a
+hash of the measurement code with its settings. A failure is stored with its
+text and comes back as a failure. Workers read the database and return new
+entries, which the parent alone writes. A database that cannot be read is
+reported and rebuilt empty.
+
+Liberty
+-------
+
+The header copies the kit's units, thresholds, ``slew_derate_from_library``
+and nominal conditions. Templates are named by their shape in the kit's manner
+(``vio_3_3_1``, ``del_1_7_7``), with the kit's variables. Constraint tables are
+indexed by the related pin transition (``index_1``) and the constrained pin
+transition (``index_2``), and they are paired as follows.
+
+=============  =========================================  =========================================
+Captured v     Setup table                                Hold table
+=============  =========================================  =========================================
+1 (flop)       ``setup_rising``, ``rise_constraint``       ``hold_rising``, ``fall_constraint``
+0 (flop)       ``setup_rising``, ``fall_constraint``       ``hold_rising``, ``rise_constraint``
+1 (latch)      ``setup_falling``, ``rise_constraint``      ``hold_falling``, ``fall_constraint``
+0 (latch)      ``setup_falling``, ``fall_constraint``      ``hold_falling``, ``rise_constraint``
+=============  =========================================  =========================================
+
+Values are written in ns to five decimals, which holds every point of the
+0.25 ps lattice exactly. The area is the product of the cell's ``SIZE`` in the
+kit's LEF. ``max_transition`` is the largest slew index and ``max_capacitance``
+the largest load index. The index values of every table are those of the
+committed sample ``liberty/vicorner__CORNER.lib`` where it exists, and the
+kit's otherwise, so a rebuild in CI reproduces the committed grid.
+
+Departures from the architecture
+--------------------------------
+
+==================================  ==========================================================================
+Departure                           Reason
+==================================  ==========================================================================
+plain view not on the pending list  The plain view's delays and slews of dfxtp_4 lie 25.3% from the kit at the median (22.3% over both cells), past the 25% plain bar (``runs/plain_view_tt_025C_1v80.md``). A kit median can never stand on the pending list, and no requirement signs that view off, so its figure is reported under ``runs/`` only (second review of the plan, case 2).
+later release in ``doc/roadmap.rst``  Recovery and removal, LVF and the ihp-sg13g2 cells belong to a later release. As pending rows they would block every release of the cells that are finished (second review of the plan, case 2).
+transient time                      A flop transient takes about 0.4 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
+==================================  ==========================================================================

@@ -1,0 +1,58 @@
+# vicorner
+
+vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each value is found by bisection on the pass boundary of the cell, on a clock-slew by data-slew grid that starts at the kit's index values. The same runs give the CLK to Q delay and transition tables and the input pin capacitances, so the library can time a path on its own. Every figure in the written library comes from the project's own ngspice runs on the kit's extracted layout. The kit's shipped tables are read only to compare against.
+
+The cells built so far are sky130_fd_sc_hd__dfxtp_4 and sky130_fd_sc_hd__dlxtp_1 (at its closing edge), at tt_025C_1v80. What the specification still asks for is listed in `signoff/pending`.
+
+## Setting up
+
+Two commands set up a fresh machine. Each makes its own virtual environment in `.venv`.
+
+| command | result |
+|---|---|
+| `make lib` | the default sample, both cells at tt_025C_1v80, in `build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib` |
+| `make test` | the unit tests, the CI sample, the pending list and `signoff run signoff/vicorner.toml` whole, then the kit comparison report |
+
+`JOBS=N` sets the number of worker processes (default: every core). `.ci/run` calls `make test` with an empty HOME.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice | every simulation, through ctypes in the Python process |
+| `signoff` | the project's sign-off; it also writes the extracted netlists (`signoff extract`) |
+| Python 3.11 | the package; numpy, scipy, pandas, scikit-learn, matplotlib, liberty-parser and pytest from PyPI |
+| the sky130A PDK | `$PDK_ROOT/$PDK`: Liberty headers, index values, LEF sizes, SPICE netlists and the combined device models |
+
+Every package the specification names is served by PyPI, so none was replaced.
+
+`signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which is not a sign-off.
+
+## Commands
+
+| command | does |
+|---|---|
+| `vicorner kit` | prints the kit's thresholds, units, templates and shipped corners, and writes `build/kit.json` |
+| `vicorner netlist CELL... [--view plain]` | writes `build/netlists/VIEW/CELL.spice`; an existing file is never rewritten |
+| `vicorner characterise CELL... [--corner C] [--jobs N]` | bisects every setup and hold, simulates every delay table and capacitance, and writes `build/results/C.VIEW.json` |
+| `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results |
+| `vicorner resolution` | measures the bisection resolution at one grid point |
+| `vicorner bench` | times one worker: session load, transients per second, steps per bisection, peak memory |
+| `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
+| `vicorner report plain` | the same for a library built from the kit's plain netlists |
+| `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
+
+Results are cached in `build/cache.sqlite`, keyed by a hash of the effective deck, so a rebuild that changes nothing runs no simulation. The method is described in `doc/method.rst`, and the faults found in the plan are tabled in `doc/design_review.rst`.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `vicorner/` | the package |
+| `decks/` | the SPICE deck template |
+| `cells/` | one TOML description a cell |
+| `signoff/` | `vicorner.toml`, the locked `vicorner.limits.toml`, and `pending` |
+| `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one |
+| `runs/` | short reports of named runs |
+| `doc/` | the reference manual |
+| `tests/` | pytest; `tests/cases` holds inputs the project writes |
