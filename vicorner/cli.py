@@ -202,42 +202,25 @@ def command_pending(args):
 
 def command_report(args):
     from . import kit, report
-    command = ["vicorner", "report", "kit", "--corner", args.corner]
+    command = ["vicorner", "report", args.report, "--corner", args.corner]
     if args.markdown:
         command += ["--markdown", str(args.markdown)]
+    build = report.run if args.report == "kit" else report.run_plain
     try:
-        result = report.run(args.corner, args.markdown, ROOT, command=shlex.join(command))
+        result = build(args.corner, args.markdown, ROOT, command=shlex.join(command))
     except (report.ReportError, kit.KitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    print(f"kit comparison at {args.corner}")
-    for row in result["summaries"]:
-        print(f"  {row.kind:10s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} %  "
+    title = "kit comparison" if args.report == "kit" else "plain view against the kit"
+    print(f"{title} at {args.corner}")
+    for row in result["summaries"] + result.get("overall", []):
+        print(f"  {row.kind:14s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} %  "
               f"worst {row.worst_pct:+8.2f} % ({row.worst_ps:+.2f} ps) at {row.worst_label}")
-    for name, value in sorted(result["figures"].items()):
+    for name, value in sorted(result.get("figures", {}).items()):
         own = result["own_figures"][name]
         print(f"  signoff {name} {value:.3f} %, here {own:.3f} %")
     for name in result["unmatched"]:
         print(f"  not compared {name}")
-    for path in result["written"]:
-        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    return 0
-
-
-def command_report_plain(args):
-    from . import kit, report
-    command = ["vicorner", "report", "plain", "--corner", args.corner]
-    if args.markdown:
-        command += ["--markdown", str(args.markdown)]
-    try:
-        result = report.run_plain(args.corner, args.markdown, ROOT, command=shlex.join(command))
-    except (report.ReportError, kit.KitError) as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 1
-    print(f"plain view against the kit at {args.corner}")
-    for row in result["summaries"] + result["overall"]:
-        print(f"  {row.kind:14s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} %  "
-              f"worst {row.worst_pct:+8.2f} % at {row.worst_label}")
     for path in result["written"]:
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return 0
@@ -286,7 +269,7 @@ def main(argv=None):
     sub = reports.add_parser("plain", help="compare the plain view's delays and slews with the kit's")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
-    sub.set_defaults(func=command_report_plain)
+    sub.set_defaults(func=command_report)
 
     sub = commands.add_parser("bench", help="time one worker: load, transients, bisection steps, memory")
     sub.add_argument("--markdown")

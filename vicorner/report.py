@@ -382,9 +382,9 @@ def summarise(kind, cell, entries):
                    entry.error_pct, entry.error_ps, entry.label)
 
 
-def summaries(entries):
+def summaries(entries, kinds=KINDS):
     rows = []
-    for kind in KINDS:
+    for kind in kinds:
         chosen = [entry for entry in entries if entry.kind == kind]
         if not chosen:
             raise ReportError(f"no {kind} entries were compared")
@@ -623,14 +623,7 @@ def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command
             return kit.read_cell(kit_liberty, cell)
 
     entries, unmatched = compare_constraints(liberty, read_kit_cell, DELAY_TYPES, DELAY_TABLES)
-    rows = []
-    for kind in ("delay", "slew"):
-        chosen = [entry for entry in entries if entry.kind == kind]
-        if not chosen:
-            raise ReportError(f"no {kind} entries were compared")
-        rows.append(summarise(kind, "all", chosen))
-        for cell in sorted({entry.cell for entry in chosen}):
-            rows.append(summarise(kind, cell, [entry for entry in chosen if entry.cell == cell]))
+    rows = summaries(entries, ("delay", "slew"))
     both = [summarise("delay and slew", "all", entries)]
     both += [summarise("delay and slew", cell, [entry for entry in entries if entry.cell == cell])
              for cell in sorted({entry.cell for entry in entries})]
