@@ -347,8 +347,9 @@ def git_state(root):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout
+        # the reports under runs/ are what a run writes, so they do not make the tree dirty
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!runs"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
     return commit + ("+changes" if status.strip() else "")
