@@ -128,3 +128,91 @@ the part that is not built yet.
        ``doc/roadmap.rst``.
      - ``tests/test_pending.py`` (a row that waives a gate is refused) and
        ``runs/plain_view_tt_025C_1v80.md``.
+
+Cases from running the first library
+------------------------------------
+
+These cases were run on a clean clone of the first library (commit 08e6a65)
+with three workers, not read from the plan. Each has a test that failed on
+that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A worker killed during ``characterise`` left ``Pool.imap`` waiting
+       for ever with no output and no CPU in use.
+     - high
+     - Own worker processes, fed through pipes. The parent waits on the
+       pipes and the process sentinels together, and a worker that ends
+       while it holds an item stops the run, naming the item. Finished
+       items stay in the cache.
+     - ``tests/test_pool.py::test_a_killed_worker_names_its_item``
+   * - R2
+     - A netlist cut in half made ngspice say that it cannot recover. The
+       worker reused the session and reloaded the deck for every item,
+       each load slower than the last, until the run hung.
+     - high
+     - The parent checks every netlist before any worker starts. A session
+       that says it cannot recover raises ``SessionLost`` on every later
+       call, and a deck that does not load stops the run, naming the
+       netlist.
+     - ``tests/test_workers.py`` (a cut netlist, a deck that does not load,
+       a session that cannot recover), ``tests/test_netlist.py``
+   * - R3
+     - With the kit's models missing, with a threshold of 500 in the kit's
+       header, or with an empty dfxtp_4 netlist, ``make lib`` exited 0 and
+       wrote a library with fewer cells or none.
+     - high
+     - Missing files stop the run before any worker starts.
+       ``characterise`` exits non-zero on a failed item that the pending
+       list does not name, and ``liberty`` refuses to leave out an unlisted
+       cell or arc and keeps the previous file.
+     - ``tests/test_cli.py``, ``tests/test_pending.py`` (which row covers
+       which part)
+   * - R4
+     - The kit's thresholds were not range-checked, so 500, -50 or 0 were
+       taken.
+     - medium
+     - Range checks on every threshold, the slew derate and
+       ``violation_delay_degrade_pct``, each naming the attribute and the
+       file.
+     - ``tests/test_kit.py``, with a case just past each limit in
+       ``tests/cases``
+   * - R5
+     - A damaged cache row crashed every later run without naming the file,
+       or a changed digit was served into the library.
+     - medium
+     - Each row carries a digest. A row that does not decode or match is
+       reported, dropped and simulated again.
+     - ``tests/test_cache.py`` (garbage bytes, a changed digit, a flipped
+       flag, an older file)
+   * - R6
+     - The cache key held the checkout's absolute path, so a copy of the
+       project with its ``build/`` hit no row.
+     - medium
+     - The key takes paths relative to the project root or the kit root.
+     - ``tests/test_cache.py::test_copied_checkout_gets_the_same_key``
+   * - R7
+     - Each error reached the user as a traceback of 15 to 31 lines, and
+       orphaned workers printed ``BrokenPipeError`` after their parent was
+       killed.
+     - low
+     - One line naming the cause, a non-zero exit and the traceback only
+       with ``--debug``. Workers end with their parent and exit quietly.
+     - ``tests/test_cli.py`` (one line, ``--debug``),
+       ``tests/test_pool.py::test_workers_end_quietly_with_their_parent``
+   * - R8
+     - d_ref is taken with the data 3 ns ahead, and a slow corner could
+       need more lead.
+     - medium
+     - ``vicorner resolution`` takes d_ref again with twice the lead at the
+       slowest slews and fails unless it moves by less than the resolution.
+     - ``runs/resolution_tt_025C_1v80.md``, ``tests/test_worst.py`` (the
+       verdict). The slow corners keep the check on their pending rows.

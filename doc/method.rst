@@ -31,6 +31,45 @@ alter, a time-step abort or a waveform that cannot be measured returns a
 failure with its text. A failed run never gets a value, and an arc with a
 failed point is left out of the library and named by ``vicorner liberty``.
 
+Some failures end the whole run instead of one point, because no later item
+could get past them:
+
+==========================================  ==================================================
+Failure                                     Handling
+==========================================  ==================================================
+a netlist that is empty, lacks the cell's   the parent stops before any worker starts, naming
+``.subckt`` or is cut before its ``.ends``  the file (``vicorner.netlist.check``)
+a missing model or included file            the parent stops before any worker starts, naming
+                                            the file
+a deck that ngspice does not load           the worker reports it and the run stops, naming
+                                            the netlist
+ngspice says it cannot recover              the session is never called again in that process,
+                                            and the run stops
+a worker process that ends while it holds   the run stops, naming the item, with the cache rows
+an item                                     of every finished item kept
+==========================================  ==================================================
+
+Workers are plain processes fed one item at a time through a pipe. The parent
+waits on the pipes and on the process sentinels together, so a worker that
+dies wakes it at once. A worker ends with its parent (``PR_SET_PDEATHSIG``)
+and ignores the terminal's interrupt, which the parent handles.
+
+``vicorner characterise`` exits non-zero when an item failed, unless the
+item's cell or arc stands on ``signoff/pending`` by name. ``vicorner liberty``
+refuses to write a library that leaves out a cell or arc of the run that the
+pending list does not name, and keeps the previous file. A row covers a name
+when the last part of its key is that name or a leading part of it (a cell, or
+``CELL/PIN-RELATED`` for an arc), or when it is signoff's
+``liberty:CELL/CORNER/present`` row. Every error reaches the user as one line
+that names its cause and file or item, and ``--debug`` adds the traceback.
+
+The kit's numbers are range-checked when its header is read. Each threshold
+lies strictly between 0 and 100, each lower slew threshold lies below its
+upper one, the delay thresholds lie between the slew thresholds of their edge,
+``slew_derate_from_library`` lies in (0, 1], and ``violation_delay_degrade_pct``
+lies strictly between 0 and 100. A value outside stops the run, naming the
+attribute and the file.
+
 Criterion
 ---------
 
@@ -105,7 +144,15 @@ dlxtp_1    0.12                0.05
 =========  ==================  ====================
 
 Both are below B/4 = 0.5 ps, so B is 2 ps and the maximum step stays at
-0.05 ns. The values of the table did not move by more than one lattice step
+0.05 ns.
+
+d_ref is taken with the data settled 3 ns before the edge. The same command
+takes it again with 6 ns at the slowest slews of the grid (1.5 ns on both pins
+at tt_025C_1v80), for every captured value and side state, and the change must
+stay below the cell's resolution, or the reference still carries push-out and
+the lead must grow. At tt_025C_1v80 the change was at most 0.057 ps for
+dfxtp_4 and 0.000 ps for dlxtp_1 (``runs/resolution_tt_025C_1v80.md``). The
+slow corners are not built yet, so the check has not run there. The values of the table did not move by more than one lattice step
 when the maximum step was taken from 0.2 ns down to 0.0125 ns.
 
 Delays, transitions and capacitance
@@ -131,10 +178,18 @@ Measured figures are kept in ``build/cache.sqlite``. The key is the SHA-256 of
 the rendered deck, every alter of the run, the analysis line, the SHA-256 of
 every file the deck includes (the model files of the ``.lib`` section followed
 through their nested includes, and the netlist), the ngspice version and a
-hash of the measurement code with its settings. A failure is stored with its
-text and comes back as a failure. Workers read the database and return new
-entries, which the parent alone writes. A database that cannot be read is
-reported and rebuilt empty.
+hash of the measurement code with its settings. Paths in the deck and in the
+file list are taken relative to the project root or the kit root
+(``$PDK_ROOT/$PDK``) before hashing, so a copy of the project with its
+``build/`` hits every row, while one changed byte in any included file still
+changes the key. A failure is stored with its text and comes back as a
+failure. Workers read the database and return new entries, which the parent
+alone writes.
+
+Each row carries the SHA-256 of its key, flag, value and reason. A row that
+does not decode or whose digest does not match is reported with the file's
+name, dropped and simulated again. A database that cannot be read, or one
+written before rows had digests, is reported and rebuilt empty.
 
 Liberty
 -------

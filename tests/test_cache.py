@@ -1,6 +1,12 @@
+import json
+import re
+import shutil
+import sqlite3
+from types import SimpleNamespace
+
 import pytest
 
-from vicorner import cache
+from vicorner import bench, cache, cells, kit
 from vicorner.cache import Cache, CacheError
 
 DECK = "* dfxtp_4 bench\n.include netlist.spice\n.end\n"
@@ -145,3 +151,241 @@ def test_put_on_missing_read_only_cache_raises(tmp_path):
     with pytest.raises(CacheError):
         reader.put_many([("point", True, 1.0, None)])
     assert not (tmp_path / "nokit.sqlite").exists()
+
+
+# damaged rows
+
+ROWS = [
+    ("setup", True, {"t_setup": 1.234e-10}, None),
+    ("hold", True, {"t_hold": -4.5e-11}, None),
+    ("failed", False, None, "no Q edge after the clock"),
+]
+GARBAGE = bytes(range(224, 256))
+
+
+@pytest.fixture
+def filled(tmp_path):
+    store = Cache(tmp_path / "cache.sqlite")
+    store.put_many(ROWS)
+    store.close()
+    return tmp_path / "cache.sqlite"
+
+
+def execute(path, statement, *parameters):
+    connection = sqlite3.connect(path)
+    rows = connection.execute(statement, parameters).fetchall()
+    connection.commit()
+    connection.close()
+    return rows
+
+
+def stored_keys(path):
+    return {key for (key,) in execute(path, "SELECT key FROM results")}
+
+
+def test_each_row_carries_its_digest(filled):
+    for key, ok, value, reason, digest in execute(filled, "SELECT key, ok, value, reason, digest FROM results"):
+        assert digest == cache.row_digest(key, ok, value, reason)
+
+
+# the first stores the bytes as a blob, the second as text that is not UTF-8
+@pytest.mark.parametrize("stored_as", ["?", "CAST(? AS TEXT)"])
+def test_garbage_in_a_value_is_reported_and_dropped(filled, stored_as):
+    execute(filled, f"UPDATE results SET value = {stored_as} WHERE key = 'setup'", GARBAGE)
+    messages = []
+    store = Cache(filled, report=messages.append)
+    assert store.get("setup") is None
+    assert store.damaged == 1
+    assert len(messages) == 1
+    assert str(filled) in messages[0] and "setup" in messages[0]
+    assert stored_keys(filled) == {"hold", "failed"}
+    assert store.get("hold") == (True, {"t_hold": -4.5e-11}, None)
+    assert store.get("failed") == (False, None, "no Q edge after the clock")
+    assert store.damaged == 1
+    store.close()
+
+
+@pytest.mark.parametrize("key, statement", [
+    ("setup", "UPDATE results SET value = replace(value, '1.234', '1.235') WHERE key = 'setup'"),
+    ("setup", "UPDATE results SET ok = 0 WHERE key = 'setup'"),
+    ("failed", "UPDATE results SET ok = 1 WHERE key = 'failed'"),
+    ("failed", "UPDATE results SET reason = 'no Q edge after the data' WHERE key = 'failed'"),
+    ("hold", "UPDATE results SET value = NULL WHERE key = 'hold'"),
+    ("hold", "UPDATE results SET digest = '' WHERE key = 'hold'"),
+])
+def test_changed_row_is_reported_and_dropped(filled, key, statement):
+    execute(filled, statement)
+    messages = []
+    store = Cache(filled, report=messages.append)
+    assert store.get(key) is None
+    assert store.damaged == 1
+    assert len(messages) == 1
+    assert str(filled) in messages[0] and key in messages[0]
+    assert key not in stored_keys(filled)
+    store.close()
+
+
+def test_one_digit_change_keeps_valid_json_and_is_still_caught(filled):
+    execute(filled, "UPDATE results SET value = replace(value, '1.234', '1.235') WHERE key = 'setup'")
+    (value,), = execute(filled, "SELECT value FROM results WHERE key = 'setup'")
+    assert json.loads(value) == {"t_setup": 1.235e-10}
+    messages = []
+    store = Cache(filled, report=messages.append)
+    assert store.get("setup") is None
+    assert "setup" in messages[0]
+    store.close()
+
+
+def test_read_only_cache_treats_a_damaged_row_as_a_miss(filled):
+    execute(filled, "UPDATE results SET value = CAST(? AS TEXT) WHERE key = 'setup'", GARBAGE)
+    messages = []
+    reader = Cache(filled, writable=False, report=messages.append)
+    assert reader.get("setup") is None
+    assert reader.damaged == 1
+    assert str(filled) in messages[0] and "setup" in messages[0]
+    assert reader.get("hold") == (True, {"t_hold": -4.5e-11}, None)
+    reader.close()
+    assert "setup" in stored_keys(filled)
+
+    # the parent writes the simulated row over the damaged one
+    store = Cache(filled)
+    store.put("setup", True, {"t_setup": 1.25e-10})
+    store.close()
+    reader = Cache(filled, writable=False, report=messages.append)
+    assert reader.get("setup") == (True, {"t_setup": 1.25e-10}, None)
+    assert reader.damaged == 0
+    reader.close()
+
+
+# files without the digest column
+
+def older_file(path):
+    execute(path, "CREATE TABLE results (key TEXT PRIMARY KEY, ok INTEGER NOT NULL, value TEXT, reason TEXT)")
+    execute(path, "INSERT INTO results VALUES ('setup', 1, '1.234e-10', NULL)")
+    return path
+
+
+def test_older_file_is_reported_and_rebuilt(tmp_path):
+    path = older_file(tmp_path / "cache.sqlite")
+    messages = []
+    store = Cache(path, report=messages.append)
+    assert len(messages) == 1
+    assert str(path) in messages[0] and "older schema" in messages[0]
+    assert len(store) == 0
+    store.put("setup", True, 1.25e-10)
+    assert store.get("setup") == (True, 1.25e-10, None)
+    store.close()
+
+
+def test_older_file_opened_read_only_raises(tmp_path):
+    path = older_file(tmp_path / "cache.sqlite")
+    with pytest.raises(CacheError, match=re.escape(str(path))):
+        Cache(path, writable=False)
+    assert stored_keys(path) == {"setup"}
+
+
+# keys of copied checkouts
+
+CELL = "sky130_fd_sc_hd__dfxtp_4"
+CORNER = bench.Corner.named("tt_025C_1v80")
+LOAD_PF = 0.0005
+NETLIST = (f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\n"
+           "M1 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+           ".ends\n")
+
+
+@pytest.fixture
+def checkouts(tmp_path):
+    """Two project trees with the same deck template and netlist."""
+    roots = []
+    for name in ("main", "copy"):
+        root = tmp_path / name
+        (root / "decks").mkdir(parents=True)
+        shutil.copy(bench.TEMPLATE, root / "decks" / "cell.sp")
+        path = netlist_of(root)
+        path.parent.mkdir(parents=True)
+        path.write_text(NETLIST)
+        roots.append(root)
+    return roots
+
+
+def netlist_of(root):
+    return root / "build" / "netlists" / "extracted" / f"{CELL}.spice"
+
+
+def deck_of(root):
+    return bench.render(cells.load(CELL), CORNER, "extracted", netlist_of(root), LOAD_PF, root)
+
+
+def files_of(root):
+    """The netlist and the models file, without following the kit's .lib sections."""
+    models = kit.models_path()
+    return [(str(netlist_of(root).resolve()), cache.file_sha(netlist_of(root))),
+            (f"{models}#{CORNER.process}", cache.file_sha(models))]
+
+
+def run_key(root, deck, files):
+    return bench.run_key(deck, files, VERSION, ALTERS, ANALYSIS, MEASURE, root)
+
+
+def test_copied_checkout_gets_the_same_key(checkouts):
+    main, copy = checkouts
+    main_deck, copy_deck = deck_of(main), deck_of(copy)
+    assert str(main) in main_deck and str(copy) in copy_deck
+    main_files, copy_files = bench.included_files(main_deck, main), bench.included_files(copy_deck, copy)
+    assert main_files != copy_files
+    assert run_key(main, main_deck, main_files) == run_key(copy, copy_deck, copy_files)
+
+
+def test_key_input_holds_no_root(checkouts):
+    main, _ = checkouts
+    deck, files = bench.key_input(deck_of(main), files_of(main), main)
+    for text in (deck, *(path for path, _ in files)):
+        assert str(main) not in text
+        assert str(kit.kit_root()) not in text
+    assert f'"{bench.PROJECT_TOKEN}/build/netlists/extracted/{CELL}.spice"' in deck
+    assert f'"{bench.KIT_TOKEN}/libs.tech/combined/sky130.lib.spice"' in deck
+
+
+def test_one_byte_in_the_copied_netlist_changes_the_key(checkouts):
+    main, copy = checkouts
+    netlist_of(copy).write_text(NETLIST.replace("w=0.42", "w=0.43"))
+    assert run_key(main, deck_of(main), files_of(main)) != run_key(copy, deck_of(copy), files_of(copy))
+
+
+def test_root_is_replaced_as_written_and_resolved(checkouts, tmp_path):
+    main, copy = checkouts
+    link = tmp_path / "link"
+    link.symlink_to(main, target_is_directory=True)
+    written = deck_of(copy).replace(str(copy), str(link))
+    resolved = deck_of(link)
+    assert str(link) in written and str(main) in resolved
+    expected = run_key(copy, deck_of(copy), files_of(copy))
+    assert run_key(link, written, files_of(link)) == expected
+    assert run_key(link, resolved, files_of(link)) == expected
+
+
+def test_file_outside_both_roots_keeps_its_absolute_path(checkouts, tmp_path):
+    main, _ = checkouts
+    # a sibling whose name begins with the project root's own path
+    (tmp_path / "main_models").mkdir()
+    outside = write(tmp_path / "main_models" / "extra.spice", b".param extra=1\n")
+    deck = deck_of(main) + f'.include "{outside}"\n'
+    files = files_of(main) + [(str(outside), cache.file_sha(outside))]
+    key_deck, key_files = bench.key_input(deck, files, main)
+    assert f'.include "{outside}"' in key_deck
+    assert (str(outside), cache.file_sha(outside)) in key_files
+    assert all(str(main) not in path for path, _ in key_files if path != str(outside))
+
+
+def test_bench_key_goes_through_run_key(checkouts, monkeypatch):
+    keys = []
+    for root in checkouts:
+        deck = deck_of(root)
+        session = SimpleNamespace(deck=deck, version=VERSION)
+        monkeypatch.setattr(bench.spice.Session, "get", lambda: session)
+        made = bench.Bench(deck, files_of(root), CORNER.vdd, LOAD_PF, root=root)
+        keys.append(made.key(ALTERS, ANALYSIS, MEASURE))
+        assert keys[-1] == run_key(root, deck, files_of(root))
+    assert keys[0] == keys[1]
+    assert bench.Bench.__dataclass_fields__["root"].default == bench.ROOT

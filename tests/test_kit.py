@@ -76,6 +76,34 @@ def test_header_of_missing_file_raises():
         kit.read_header(CASES / "nokit.lib")
 
 
+# threshold ranges
+
+@pytest.mark.parametrize("case, attribute, value", [
+    ("input_rise_100", "input_threshold_pct_rise", "100.0"),
+    ("slew_lower_fall_0", "slew_lower_threshold_pct_fall", "0.0"),
+    ("output_fall_negative", "output_threshold_pct_fall", "-50.0"),
+    ("slew_lower_at_upper", "slew_lower_threshold_pct_rise", "80.0"),
+    ("input_below_slew_lower", "input_threshold_pct_fall", "19.9"),
+    ("output_above_slew_upper", "output_threshold_pct_rise", "80.1"),
+    ("derate_0", "slew_derate_from_library", "0.0"),
+    ("derate_1v01", "slew_derate_from_library", "1.01"),
+])
+def test_header_threshold_out_of_range_raises(case, attribute, value):
+    path = CASES / f"header_{case}.lib"
+    with pytest.raises(kit.KitError) as error:
+        kit.read_header(path)
+    message = str(error.value)
+    assert attribute in message
+    assert f" {value}," in message
+    assert str(path) in message
+
+
+def test_header_thresholds_at_the_slew_ends_read():
+    header = kit.read_header(CASES / "header_thresholds_at_slew_ends.lib")
+    assert header.thresholds["input_threshold_pct_rise"] == 20.0
+    assert header.thresholds["output_threshold_pct_fall"] == 80.0
+
+
 # one cell of the kit
 
 def test_dfxtp_setup_index():
@@ -103,7 +131,7 @@ def test_missing_cell_raises():
 
 
 def kit_cell(degrade):
-    return kit.KitCell("nokit_cell", 1.0, {}, [], degrade)
+    return kit.KitCell("nokit_cell", 1.0, {}, [], degrade, str(CASES / "nokit_cell.lib"))
 
 
 def test_degrade_fraction_agreeing_values():
@@ -119,6 +147,23 @@ def test_degrade_fraction_without_values_raises():
 def test_degrade_fraction_with_two_values_raises(degrade):
     with pytest.raises(kit.KitError, match="differs"):
         kit.degrade_fraction(kit_cell(degrade))
+
+
+@pytest.mark.parametrize("value", [0.0, 100.0])
+def test_degrade_fraction_out_of_range_raises(value):
+    with pytest.raises(kit.KitError) as error:
+        kit.degrade_fraction(kit_cell([value, value]))
+    message = str(error.value)
+    for part in ("violation_delay_degrade_pct", f" {value},", "nokit_cell", str(CASES / "nokit_cell.lib")):
+        assert part in message
+
+
+def test_degrade_fraction_just_inside_reads():
+    assert kit.degrade_fraction(kit_cell([99.9])) == pytest.approx(0.999)
+
+
+def test_kit_cell_names_its_file():
+    assert dfxtp_kit_cell().path == str(kit_liberty().resolve())
 
 
 # corner names

@@ -83,3 +83,32 @@ def test_roadmap_row_without_content_raises(tmp_path):
 def test_missing_roadmap_raises(tmp_path):
     with pytest.raises(pending.PendingError):
         pending.roadmap(tmp_path / "roadmap.rst")
+
+
+# which row lists a part left out
+
+ROWS = [
+    ("miss:sky130_fd_sc_hd__dlxtp_1/D-GATE", "bisection not bracketed"),
+    ("vicorner:liberty:sky130_fd_sc_hd__dfxtp_4/ss_100C_1v60/present", "slow corner misses"),
+    ("unbuilt:cell:sky130_fd_sc_hd__dfrtp_2", "not characterised yet"),
+]
+
+
+@pytest.mark.parametrize("name, corner, key", [
+    ("sky130_fd_sc_hd__dlxtp_1/D-GATE/setup/1/1.5", "tt_025C_1v80", ROWS[0][0]),
+    ("sky130_fd_sc_hd__dlxtp_1/D-GATE", "tt_025C_1v80", ROWS[0][0]),
+    ("sky130_fd_sc_hd__dlxtp_1/GATE-Q", "tt_025C_1v80", None),
+    ("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", None),
+    ("sky130_fd_sc_hd__dfxtp_4", "ss_100C_1v60", ROWS[1][0]),
+    ("sky130_fd_sc_hd__dfxtp_4/CLK-Q", "ss_100C_1v60", ROWS[1][0]),
+    ("sky130_fd_sc_hd__dfxtp_4", "tt_025C_1v80", None),
+    ("sky130_fd_sc_hd__dfrtp_2/D-CLK/setup_rising/rise_constraint", "tt_025C_1v80", ROWS[2][0]),
+    ("sky130_fd_sc_hd__dfrtp", "tt_025C_1v80", None),
+])
+def test_a_row_covers_its_part_and_what_lies_inside(name, corner, key):
+    found = pending.covering(ROWS, name, corner)
+    assert (found[0] if found else None) == key
+
+
+def test_no_rows_cover_nothing():
+    assert pending.covering([], "sky130_fd_sc_hd__dfxtp_4", "tt_025C_1v80") is None

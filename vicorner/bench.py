@@ -1,5 +1,6 @@
 """One cell's deck, loaded once into a worker's ngspice, with cached runs."""
 
+import functools
 import re
 import string
 from dataclasses import dataclass, field
@@ -12,10 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "decks" / "cell.sp"
 SUPPLY_NAMES = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
 INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?\s*(\S+)?', re.IGNORECASE)
+PROJECT_TOKEN = "<project>"
+KIT_TOKEN = "<kit>"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class DeckNotLoaded(spice.Unrecoverable):
+    """ngspice would not load the deck, so no point of it can run."""
 
 
 @dataclass(frozen=True)
@@ -33,7 +40,7 @@ class Corner:
 
 def render(cell, corner, view, netlist_path, load_pf, root=ROOT):
     """The deck text for one cell at one corner, sources at rest."""
-    ports = netlist.ports(Path(netlist_path).read_text(), cell.name)
+    ports = netlist.ports(Path(netlist_path).read_text(), cell.name, str(netlist_path))
     supplies = []
     for pin, kind in cell.supplies.items():
         level = corner.vdd if SUPPLY_NAMES[kind] == "vdd" else 0.0
@@ -63,7 +70,7 @@ def render(cell, corner, view, netlist_path, load_pf, root=ROOT):
     )
 
 
-def included_files(deck):
+def included_files(deck, root=ROOT):
     """Every file the deck reads, following .lib sections and nested includes."""
     found = {}
 
@@ -95,7 +102,7 @@ def included_files(deck):
             follow(target)
 
     for line in deck.splitlines():
-        visit(line, ROOT)
+        visit(line, Path(root))
     return sorted((f"{path}#{section}" if section else path, sha) for (path, section), sha in found.items())
 
 
@@ -112,6 +119,48 @@ def lib_section(lines, section, path):
         if inside:
             chosen.append(line)
     raise BenchError(f"{path} has no .lib section {section}")
+
+
+def root_tokens(root=ROOT, kit_root=None):
+    """Each form of the project and kit roots with its token, longest first so a nested root wins."""
+    if kit_root is None:
+        kit_root = kit.kit_root()
+    tokens = {}
+    for folder, token in ((Path(root), PROJECT_TOKEN), (Path(kit_root), KIT_TOKEN)):
+        for form in {folder.absolute(), folder.resolve()}:
+            tokens[str(form)] = token
+    return sorted(tokens.items(), key=lambda pair: len(pair[0]), reverse=True)
+
+
+def key_input(deck, files, root=ROOT, kit_root=None):
+    """Deck text and (path, sha) pairs with the roots replaced by tokens.
+
+    A file outside both roots keeps its absolute path, so moving such a file
+    misses the cache.
+    """
+    if kit_root is None:
+        kit_root = kit.kit_root()
+    return anchored(deck, tuple(files), Path(root), Path(kit_root))
+
+
+# cached, because a bench asks with the same deck and files on every run
+@functools.lru_cache(maxsize=16)
+def anchored(deck, files, root, kit_root):
+    tokens = root_tokens(root, kit_root)
+    # match whole paths, so a root of /a/b leaves /a/bc alone
+    pattern = re.compile(r'(?<![^\s"\'=])(' + "|".join(re.escape(form) for form, _ in tokens) + r')(?=[/\s"\'#]|\Z)')
+    replacement = dict(tokens)
+
+    def replace(text):
+        return pattern.sub(lambda match: replacement[match.group(1)], text)
+
+    return replace(deck), tuple((replace(path), sha) for path, sha in files)
+
+
+def run_key(deck, files, version, alters, analysis, measure, root=ROOT, kit_root=None):
+    """The cache key of one run, the same for every copy of the project and kit."""
+    deck, files = key_input(deck, files, root, kit_root)
+    return cache_module.deck_key(deck, alters, analysis, files, version, measure)
 
 
 @dataclass
@@ -133,14 +182,22 @@ class Bench:
     written: list = field(default_factory=list)
     transients: int = 0
     hits: int = 0
+    root: Path = ROOT
 
     def __post_init__(self):
         self.session = spice.Session.get()
-        if self.session.deck != self.deck:
+        self.load()
+
+    def load(self):
+        if self.session.deck == self.deck:
+            return
+        try:
             self.session.load(self.deck)
+        except spice.SpiceError as exc:
+            raise DeckNotLoaded(f"{self.deck.splitlines()[0].lstrip('* ')}: {exc}") from exc
 
     def key(self, alters, analysis, measure):
-        return cache_module.deck_key(self.deck, alters, analysis, self.files, self.session.version, measure)
+        return run_key(self.deck, self.files, self.session.version, alters, analysis, measure, self.root)
 
     def run(self, alters, step_ns, stop_ns, max_step_ns, vectors, measure, evaluate):
         """One transient: cached figures, or a simulation measured by evaluate.
@@ -157,8 +214,7 @@ class Bench:
                 ok, value, reason = hit
                 return Run(ok, value, reason, cached=True)
         self.transients += 1
-        if self.session.deck != self.deck:
-            self.session.load(self.deck)
+        self.load()
         try:
             self.session.take_output()
             for line in alters:

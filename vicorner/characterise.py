@@ -1,7 +1,7 @@
 """Work items of a corner, run by one worker process per core."""
 
+import functools
 import json
-import multiprocessing
 import os
 import resource
 import time
@@ -11,7 +11,7 @@ from pathlib import Path
 from . import bench as bench_module
 from . import cache as cache_module
 from . import cells as cells_module
-from . import constraint, delay, grids, kit, measure, netlist, spice
+from . import constraint, delay, grids, kit, measure, netlist, spice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_STEP_NS = 0.05          # fixed from the measured resolution (doc/method.rst)
@@ -52,8 +52,8 @@ class Item:
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.test}/{self.level}/{self.slew:g}"
         if self.kind == "delay":
             return f"{self.cell}/{self.related_pin}-{self.pin}/{self.timing_type}/{self.slew:g}"
-        if self.kind == "resolution":
-            return f"{self.cell}/{self.pin}-{self.related_pin}/resolution/{self.slew:g}/{self.columns[0]:g}"
+        if self.kind in ("resolution", "lead"):
+            return f"{self.cell}/{self.pin}-{self.related_pin}/{self.kind}/{self.slew:g}/{self.columns[0]:g}"
         return f"{self.cell}/{self.pin}/capacitance"
 
 
@@ -104,10 +104,7 @@ def plan(corner, cell_names, root=ROOT, grid_source=None):
 _state = {}
 
 
-def start_worker(job, counter):
-    with counter.get_lock():
-        counter.value += 1
-        number = counter.value
+def start_worker(job, number):
     folder = Path(job.root) / "build" / "runs" / f"w{number:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     os.chdir(folder)
@@ -117,35 +114,47 @@ def start_worker(job, counter):
     _state["cells"] = {}
 
 
+def deck_of(job, cell, load_pf):
+    """The rendered deck and its included files; raises naming the file that is wrong."""
+    root = Path(job.root)
+    corner = bench_module.Corner.named(job.corner)
+    path = netlist.path_of(cell.name, job.view, root)
+    netlist.check(path, cell.name)
+    deck = bench_module.render(cell, corner, job.view, path, load_pf, root)
+    return deck, bench_module.included_files(deck, root), corner, path
+
+
 def worker_bench(job, item):
     key = (item.cell, item.load_pf)
     current = _state.get("bench")
     if current is not None and _state.get("bench_key") == key:
         return current, _state["cells"][item.cell]
-    root = Path(job.root)
-    cell = cells_module.load(item.cell, root / "cells")
-    corner = bench_module.Corner.named(job.corner)
-    path = netlist.path_of(item.cell, job.view, root)
-    if not path.is_file():
-        raise netlist.NetlistError(f"{path} is missing; run 'vicorner netlist' first")
-    deck = bench_module.render(cell, corner, job.view, path, item.load_pf, root)
-    reader = cache_module.Cache(job.cache, writable=False)
-    made = bench_module.Bench(deck, bench_module.included_files(deck), corner.vdd, item.load_pf, reader)
+    cell = cells_module.load(item.cell, Path(job.root) / "cells")
+    _state["netlist"] = netlist.path_of(item.cell, job.view, Path(job.root))
+    try:
+        deck, files, corner, _ = deck_of(job, cell, item.load_pf)
+        reader = cache_module.Cache(job.cache, writable=False)
+        made = bench_module.Bench(deck, files, corner.vdd, item.load_pf, reader, root=Path(job.root))
+    except (spice.SpiceError, spice.Unrecoverable, netlist.NetlistError, bench_module.BenchError,
+            cache_module.CacheError) as exc:
+        raise workers.Fatal(f"{item.cell} deck ({_state['netlist']}): {exc}") from exc
     _state["bench"], _state["bench_key"] = made, key
     _state["cells"][item.cell] = cell
     return made, cell
 
 
 def run_item(item):
+    try:
+        return measure_item(item)
+    except spice.Unrecoverable as exc:
+        raise workers.Fatal(f"{item.cell} deck ({_state.get('netlist', 'not loaded')}): {exc}") from exc
+
+
+def measure_item(item):
     job = _state["job"]
     began = time.perf_counter()
     outcome = Outcome(item, worker=_state.get("worker", 0))
-    try:
-        made, cell = worker_bench(job, item)
-    except (spice.SpiceError, RuntimeError, ValueError) as exc:
-        outcome.errors.append(f"{type(exc).__name__}: {exc}")
-        outcome.values = [None] * max(1, len(item.columns))
-        return outcome
+    made, cell = worker_bench(job, item)
     made.written = []
     before_transients, before_hits = made.transients, made.hits
     thresholds = dict(item.thresholds)
@@ -188,6 +197,9 @@ def run_item(item):
                 outcome.errors.append(str(exc))
     elif item.kind == "resolution":
         outcome.values.append(resolution_runs(made, cell, item, job))
+        outcome.errors.append(None)
+    elif item.kind == "lead":
+        outcome.values.append(lead_runs(made, cell, item, job))
         outcome.errors.append(None)
     else:
         try:
@@ -234,7 +246,31 @@ def resolution_runs(made, cell, item, job):
     return found
 
 
+def lead_runs(made, cell, item, job):
+    """d_ref with the data settled REFERENCE_NS ahead and twice that, per captured value and side state."""
+    arc = next(arc for arc in cell.constraints if arc.pin == item.pin)
+    setting = constraint.Setting(job.max_step_ns, item.fraction)
+    found = []
+    for level in LEVELS:
+        for side in cell.side_states(arc):
+            entry = {"level": level, "side_state": dict(side), "d_ref_ns": {}, "errors": {}}
+            for lead in LEADS_NS:
+                try:
+                    entry["d_ref_ns"][repr(lead)] = constraint.reference(made, cell, arc, level, item.slew,
+                                                                         item.columns[0], setting, side, lead)
+                except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                    entry["errors"][repr(lead)] = str(exc)
+            values = list(entry["d_ref_ns"].values())
+            entry["change_ps"] = abs(values[1] - values[0]) * 1e3 if len(values) == len(LEADS_NS) else None
+            found.append(entry)
+    return found
+
+
+LEADS_NS = (constraint.REFERENCE_NS, 2 * constraint.REFERENCE_NS)
+
+
 def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
+    """A resolution item per arc at one grid point, and a d_ref lead item per arc at the slowest slews."""
     header = kit.read_header(kit.liberty_path(corner))
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
     grid = grids.Grids(corner, cells, root)
@@ -245,7 +281,29 @@ def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
         for arc in cell.constraints:
             items.append(Item("resolution", cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
                               arc.related_pin, arc.edge, slew=clock_slew, columns=(data_slew,)))
+            slowest = [grid.constraint(cell, arc, test, level) for test in KINDS for level in LEVELS]
+            items.append(Item("lead", cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
+                              arc.related_pin, arc.edge, slew=max(max(clock) for clock, _ in slowest),
+                              columns=(max(max(data) for _, data in slowest),)))
     return items
+
+
+def lead_verdicts(outcomes, resolution_ps):
+    """(cell, largest d_ref change in ps or None, passed) per cell; a change must stay below the resolution."""
+    changes = {}
+    for outcome in outcomes:
+        if outcome.item.kind != "lead":
+            continue
+        entries = outcome.values[0] if outcome.values else []
+        found = [entry["change_ps"] for entry in entries]
+        known = bool(found) and all(change is not None for change in found)
+        previous = changes.get(outcome.item.cell, 0.0)
+        changes[outcome.item.cell] = max(previous, max(found)) if known and previous is not None else None
+    verdicts = []
+    for cell, change in changes.items():
+        limit = resolution_ps.get(cell)
+        verdicts.append((cell, change, change is not None and limit is not None and change < limit))
+    return verdicts
 
 
 def worst_spread(entries):
@@ -259,19 +317,25 @@ def worst_spread(entries):
 def run(items, job, jobs=1, progress=None):
     """Run items on `jobs` worker processes; the parent alone writes the cache."""
     store = cache_module.Cache(job.cache, writable=True)
-    context = multiprocessing.get_context("spawn")
-    counter = context.Value("i", 0)
-    outcomes = []
-    # items of one cell stay together, so a worker seldom loads a new deck
-    with context.Pool(jobs, initializer=start_worker, initargs=(job, counter), maxtasksperchild=None) as pool:
-        for outcome in pool.imap(run_item, items, chunksize=1):
-            store.put_many(outcome.written)
-            outcome.written = []
-            outcomes.append(outcome)
-            if progress:
-                progress(outcome)
-    store.close()
-    return outcomes
+
+    def keep(outcome):
+        store.put_many(outcome.written)
+        outcome.written = []
+        if progress:
+            progress(outcome)
+
+    try:
+        return workers.run(items, functools.partial(start_worker, job), run_item, jobs, keep,
+                           name=lambda item: item.name)
+    finally:
+        store.close()
+
+
+def preflight(job, cell_names):
+    """Every deck of the run renders and every file it reads is there, before a worker starts."""
+    for name in cell_names:
+        cell = cells_module.load(name, Path(job.root) / "cells")
+        deck_of(job, cell, 0.0)
 
 
 def assemble(outcomes):
@@ -316,6 +380,7 @@ def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progre
         netlist.build(name, view, root)
     items, grid, header = plan(corner, cell_names, root, grid_source)
     job = Job(corner, view, str(Path(root).resolve()), str(Path(root).resolve() / "build" / "cache.sqlite"))
+    preflight(job, cell_names)
     began = time.perf_counter()
     outcomes = run(items, job, jobs, progress)
     tables, failures, stats = assemble(outcomes)

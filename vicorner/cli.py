@@ -5,7 +5,10 @@ import json
 import os
 import shlex
 import sys
+import traceback
 from pathlib import Path
+
+from . import pending
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CELLS = ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1")
@@ -70,8 +73,17 @@ def command_characterise(args):
     stats = data["stats"]
     print(f"wrote {path.relative_to(ROOT)}: {stats['transients']} transients, {stats['hits']} cached, "
           f"{stats['wall_seconds']:.0f} s on {args.jobs} workers")
+    rows = pending.read()
+    unlisted = 0
     for failure in data["failures"]:
-        print(f"  failed {failure['item']}: {failure['reason']}")
+        row = pending.covering(rows, failure["item"], args.corner)
+        listed = f" (listed: {row[0]})" if row else ""
+        unlisted += row is None
+        print(f"  failed {failure['item']}: {failure['reason']}{listed}")
+    if unlisted:
+        print(f"error: {unlisted} of {len(data['failures'])} failed items are not on signoff/pending",
+              file=sys.stderr)
+        return 1
     return 0
 
 
@@ -79,13 +91,13 @@ def command_liberty(args):
     from . import liberty
     path, left_out = liberty.write_corner(args.corner, args.view)
     print(f"wrote {path.relative_to(ROOT)}")
-    for name, reason in left_out:
-        print(f"  left out {name}: {reason}")
+    for name, reason, (key, _) in left_out:
+        print(f"  left out {name}: {reason} (listed: {key})")
     return 0
 
 
 def command_resolution(args):
-    from . import characterise, netlist
+    from . import characterise, netlist, report
     names = cell_names(args.cells)
     for name in names:
         netlist.build(name, "extracted")
@@ -95,16 +107,20 @@ def command_resolution(args):
     rows = []
     worst = {}
     for outcome in outcomes:
+        if outcome.item.kind != "resolution":
+            continue
         entries = outcome.values[0] if outcome.values else None
         if not entries:
-            print(f"{outcome.item.name}: {outcome.errors}")
-            return 1
-        worst[outcome.item.cell] = characterise.worst_spread(entries)
+            raise RuntimeError(f"{outcome.item.name}: {outcome.errors}")
+        spread = characterise.worst_spread(entries)
+        known = worst.get(outcome.item.cell, 0.0)
+        worst[outcome.item.cell] = None if spread is None or known is None else max(known, spread)
         for entry in entries:
-            values = entry["values_ps"]
-            rows.append((outcome.item.cell, entry["test"], entry["level"], values, entry["spread_ps"],
+            rows.append((outcome.item.cell, entry["test"], entry["level"], entry["values_ps"], entry["spread_ps"],
                          entry["errors"]))
-    from . import report
+    leads = [outcome for outcome in outcomes if outcome.item.kind == "lead"]
+    verdicts = characterise.lead_verdicts(leads, worst)
+
     names_of = [name for name, _, _ in characterise.RESOLUTION_VARIANTS]
     table = [f"| Cell | Test | v | {' | '.join(names_of)} | Spread (ps) |",
              "| --- | --- | --- |" + " ---: |" * len(names_of) + " ---: |"]
@@ -112,29 +128,62 @@ def command_resolution(args):
         cells = [f"{values[name]:.2f}" if name in values else "failed" for name in names_of]
         shown = f"{spread:.2f}" if spread is not None else "unknown"
         table.append(f"| {cell.split('__')[-1]} | {test} | {level} | {' | '.join(cells)} | {shown} |")
+    leads_ns = characterise.LEADS_NS
+    lead_table = [f"| Cell | Clock slew (ns) | Data slew (ns) | v | Side state | d_ref, {leads_ns[0]:g} ns lead (ps) | "
+                  f"d_ref, {leads_ns[1]:g} ns lead (ps) | Change (ps) |",
+                  "| --- | ---: | ---: | --- | --- | ---: | ---: | ---: |"]
+    lead_rows = []
+    for outcome in leads:
+        for entry in outcome.values[0]:
+            found = [entry["d_ref_ns"].get(repr(lead)) for lead in leads_ns]
+            shown = [f"{value * 1e3:.3f}" if value is not None else "failed" for value in found]
+            change = entry["change_ps"]
+            side = ", ".join(f"{pin}={value}" for pin, value in entry["side_state"].items()) or "none"
+            lead_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.slew:g} | "
+                              f"{outcome.item.columns[0]:g} | {entry['level']} | {side} | {' | '.join(shown)} | "
+                              f"{'unknown' if change is None else f'{change:.3f}'} |")
+            lead_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
+                              "data_slew_ns": outcome.item.columns[0], **entry})
     print("\n".join(table))
+    print("\n".join(lead_table))
     out = ROOT / "build" / "reports" / f"resolution_{args.corner}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"corner": args.corner, "clock_slew_ns": args.clock_slew,
                                "data_slew_ns": args.data_slew, "max_step_ns": job.max_step_ns,
-                               "rows": rows, "worst_ps": worst}, indent=1))
+                               "rows": rows, "worst_ps": worst, "lead": lead_rows,
+                               "lead_verdicts": verdicts}, indent=1))
     for cell, spread in worst.items():
         print(f"{cell}: resolution {'unknown' if spread is None else f'{spread:.2f} ps'}")
+    for cell, change, passed in verdicts:
+        shown = "unknown" if change is None else f"{change:.3f} ps"
+        print(f"{cell}: d_ref moves {shown} when the lead doubles: {'PASS' if passed else 'FAIL'}")
     if args.markdown:
         command = ["vicorner", "resolution", *args.cells, "--corner", args.corner, "--clock-slew",
                    f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}", "--markdown", args.markdown]
         text = [f"# Bisection resolution at {args.corner}", "",
                 f"One grid point (clock slew {args.clock_slew:g} ns, data slew {args.data_slew:g} ns, "
                 f"load {items[0].load_pf:g} pF) is bisected four times for every test and captured value: "
-                f"as built (lattice {characterise.constraint.bisection.LATTICE_PS:g} ps, maximum step {job.max_step_ns:g} ns), "
+                f"as built (lattice {characterise.constraint.bisection.LATTICE_PS:g} ps, "
+                f"maximum step {job.max_step_ns:g} ns), "
                 "with the lattice shifted by a quarter and by half of its step, and with the maximum "
                 "transient step halved. The spread is the largest value less the smallest.", "",
                 *report.run_table(ROOT, shlex.join(command)), "", *table, "",
                 "| Cell | Resolution (ps) |", "| --- | ---: |"]
         text += [f"| {cell.split('__')[-1]} | {'unknown' if spread is None else f'{spread:.2f}'} |"
                  for cell, spread in worst.items()]
+        text += ["", "## Reference lead", "",
+                 f"d_ref is taken with the data settled {leads_ns[0]:g} ns before the edge. At the slowest slews "
+                 f"of the grid it is taken again with {leads_ns[1]:g} ns, for every captured value and side "
+                 "state. The change must stay below the cell's resolution above, or the reference is not "
+                 "free of push-out.", "", *lead_table, "",
+                 "| Cell | Largest change (ps) | Resolution (ps) | Verdict |", "| --- | ---: | ---: | --- |"]
+        for cell, change, passed in verdicts:
+            limit = worst.get(cell)
+            text.append(f"| {cell.split('__')[-1]} | {'unknown' if change is None else f'{change:.3f}'} | "
+                        f"{'unknown' if limit is None else f'{limit:.2f}'} | {'pass' if passed else 'FAIL'} |")
         Path(args.markdown).write_text("\n".join(text) + "\n")
-    return 0 if all(spread is not None for spread in worst.values()) else 1
+    resolved = all(spread is not None for spread in worst.values())
+    return 0 if resolved and verdicts and all(passed for _, _, passed in verdicts) else 1
 
 
 def command_bench(args):
@@ -228,30 +277,35 @@ def command_report(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vicorner")
+    parser.add_argument("--debug", action="store_true", help="show the traceback of an error")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--debug", action="store_true", default=argparse.SUPPRESS,
+                        help="show the traceback of an error")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    sub = commands.add_parser("kit", help="print the kit's header figures and shipped corners")
+    sub = commands.add_parser("kit", parents=[common], help="print the kit's header figures and shipped corners")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.set_defaults(func=command_kit)
 
-    sub = commands.add_parser("netlist", help="write build/netlists/VIEW/CELL.spice")
+    sub = commands.add_parser("netlist", parents=[common], help="write build/netlists/VIEW/CELL.spice")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.set_defaults(func=command_netlist)
 
-    sub = commands.add_parser("characterise", help="simulate every table of a corner")
+    sub = commands.add_parser("characterise", parents=[common], help="simulate every table of a corner")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
     sub.set_defaults(func=command_characterise)
 
-    sub = commands.add_parser("liberty", help="write build/lib/CORNER/vicorner__CORNER.lib")
+    sub = commands.add_parser("liberty", parents=[common], help="write build/lib/CORNER/vicorner__CORNER.lib")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.set_defaults(func=command_liberty)
 
-    sub = commands.add_parser("resolution", help="measure the bisection resolution at one grid point")
+    sub = commands.add_parser("resolution", parents=[common],
+                              help="measure the bisection resolution at one grid point")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--clock-slew", type=float, default=0.5)
@@ -260,26 +314,49 @@ def main(argv=None):
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_resolution)
 
-    sub = commands.add_parser("report", help="write reports under build/reports")
+    sub = commands.add_parser("report", parents=[common], help="write reports under build/reports")
     reports = sub.add_subparsers(dest="report", required=True)
-    sub = reports.add_parser("kit", help="compare the built Liberty with the kit's")
+    sub = reports.add_parser("kit", parents=[common], help="compare the built Liberty with the kit's")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)
-    sub = reports.add_parser("plain", help="compare the plain view's delays and slews with the kit's")
+    sub = reports.add_parser("plain", parents=[common],
+                             help="compare the plain view's delays and slews with the kit's")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)
 
-    sub = commands.add_parser("bench", help="time one worker: load, transients, bisection steps, memory")
+    sub = commands.add_parser("bench", parents=[common],
+                              help="time one worker: load, transients, bisection steps, memory")
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_bench)
 
-    sub = commands.add_parser("pending", help="print signoff/pending and refuse a waived accuracy gate")
+    sub = commands.add_parser("pending", parents=[common],
+                              help="print signoff/pending and refuse a waived accuracy gate")
     sub.set_defaults(func=command_pending)
 
     args = parser.parse_args(argv)
-    return args.func(args)
+    try:
+        return args.func(args)
+    except KeyboardInterrupt:
+        print("vicorner: interrupted", file=sys.stderr)
+        return 130
+    except Exception as exc:
+        if args.debug:
+            traceback.print_exc()
+            print(f"vicorner: error: {exc}", file=sys.stderr)
+        else:
+            print(f"vicorner: error: {one_line(exc)}", file=sys.stderr)
+        return 1
+
+
+def one_line(exc):
+    """The cause in one line; a worker's traceback, if any, stays for --debug."""
+    text = str(exc).strip() or type(exc).__name__
+    first = text.splitlines()[0]
+    if isinstance(exc, (OSError, KeyError, ValueError, TypeError, AttributeError, IndexError)):
+        first = f"{type(exc).__name__}: {first}"
+    return first
 
 
 if __name__ == "__main__":

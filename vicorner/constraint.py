@@ -9,6 +9,7 @@ SETTLE_NS = 0.5         # first ramp starts after this
 GAP_NS = 1.0            # extra room between the state-setting edge and the test edge
 HOLD_LEAD_NS = 0.5      # data reaches v this long before its leaving ramp can start
 REFERENCE_NS = 3.0      # d_ref: data settled this long before the edge (the first T)
+RUN_AFTER_NS = 3.0      # a d_ref run goes on this long after the edge
 WINDOW_D_REF = 4        # window end: the edge plus this many d_ref
 TAIL_NS = 0.05          # simulated past the window end
 STEP_NS = 0.01
@@ -100,7 +101,7 @@ def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_r
         # a latch's data edge may come after the window; Q is judged on it too
         stop = max(t_edge + WINDOW_D_REF * d_ref_ns, arrival.end) + TAIL_NS
     else:
-        stop = t_edge + REFERENCE_NS
+        stop = t_edge + RUN_AFTER_NS
     return Timing(waves, t_edge, t_ref, start, stop), expected
 
 
@@ -114,10 +115,10 @@ def alters(cell, waves, vdd, load_pf):
     return lines
 
 
-def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=()):
-    """d_ref in ns: flop clock to Q, latch D to Q while transparent, data settled."""
+def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=(), lead_ns=REFERENCE_NS):
+    """d_ref in ns: flop clock to Q, latch D to Q while transparent, data settled lead_ns ahead."""
     run_timing, expected = timing(cell, arc, "setup", level, clock_slew, data_slew,
-                                  REFERENCE_NS, REFERENCE_NS, None, setting, side)
+                                  lead_ns, lead_ns, None, setting, side)
     vdd = bench.vdd
     output = f"v({cell.output.lower()})"
 

@@ -21,6 +21,8 @@ THRESHOLDS = (
     "slew_derate_from_library",
 )
 
+PERCENTAGES = tuple(name for name in THRESHOLDS if "_pct_" in name)
+
 UNITS = (
     "time_unit",
     "voltage_unit",
@@ -233,8 +235,34 @@ def read_header(path):
 
     if missing:
         raise KitError(f"{path.name}: the header lacks " + ", ".join(missing))
+    check_thresholds(thresholds, path.resolve())
     return Header(str(path), text(library.args[0]), units, thresholds, templates,
                   operating, voltage_map, nominal)
+
+
+def check_thresholds(thresholds, path):
+    """Stop on thresholds that no measurement can use."""
+    for name in PERCENTAGES:
+        value = thresholds[name]
+        if not 0 < value < 100:
+            raise KitError(f"{path}: {name} is {value}, outside (0, 100)")
+
+    for edge in ("rise", "fall"):
+        lower_name = f"slew_lower_threshold_pct_{edge}"
+        upper_name = f"slew_upper_threshold_pct_{edge}"
+        lower, upper = thresholds[lower_name], thresholds[upper_name]
+        if lower >= upper:
+            raise KitError(f"{path}: {lower_name} is {lower}, not below {upper_name} ({upper})")
+        for kind in ("input", "output"):
+            name = f"{kind}_threshold_pct_{edge}"
+            value = thresholds[name]
+            if not lower <= value <= upper:
+                raise KitError(f"{path}: {name} is {value}, outside the slew thresholds "
+                               f"[{lower}, {upper}]")
+
+    derate = thresholds["slew_derate_from_library"]
+    if not 0 < derate <= 1:
+        raise KitError(f"{path}: slew_derate_from_library is {derate}, outside (0, 1]")
 
 
 @dataclass
@@ -252,6 +280,7 @@ class KitCell:
     pins: dict          # pin -> {"direction", "capacitance", ...}
     timing: list        # dicts: pin, related_pin, timing_type, timing_sense, tables
     degrade_pct: list
+    path: str = ""
 
     def tables(self, pin, related_pin, timing_type):
         for arc in self.timing:
@@ -312,7 +341,7 @@ def read_cell(path, cell):
     area = group.get("area")
     if area is None:
         raise KitError(f"{path.name}: cell {cell} has no area")
-    return KitCell(cell, float(area), pins, timing, degrade)
+    return KitCell(cell, float(area), pins, timing, degrade, str(path.resolve()))
 
 
 def degrade_fraction(kit_cell, timing_types=("setup_rising", "hold_rising", "setup_falling", "hold_falling")):
@@ -320,6 +349,10 @@ def degrade_fraction(kit_cell, timing_types=("setup_rising", "hold_rising", "set
     values = {
         float(text(value)) for value in kit_cell.degrade_pct
     }
+    for value in sorted(values):
+        if not 0 < value < 100:
+            raise KitError(f"{kit_cell.path or 'Liberty'}: violation_delay_degrade_pct of cell {kit_cell.name} "
+                           f"is {value}, outside (0, 100)")
     if not values:
         raise KitError(f"{kit_cell.name}: no violation_delay_degrade_pct on its constraint groups")
     if len(values) > 1:

@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from . import cells as cells_module
-from . import characterise, kit
+from . import characterise, kit, pending
 
 ROOT = Path(__file__).resolve().parent.parent
 INDENT = "    "
@@ -295,11 +295,30 @@ def write_constraints(writer, cell, arc, constraint_tables, templates, left_out)
         writer.close()
 
 
-def write_corner(corner, view="extracted", root=ROOT):
-    results = json.loads(characterise.results_path(corner, view, root).read_text())
+def write_corner(corner, view="extracted", root=ROOT, pending_rows=None):
+    """Write the corner's Liberty; refuse, keeping the previous file, when a part is left out unlisted.
+
+    A cell or arc of the run that is left out must stand on the pending list
+    by name. Returns the path and the (name, reason, pending row) of every
+    part left out.
+    """
+    source = characterise.results_path(corner, view, root)
+    if not source.is_file():
+        raise LibertyError(f"no results at {source}; run 'vicorner characterise --corner {corner}' first")
+    results = json.loads(source.read_text())
     header = kit.read_header(kit.liberty_path(corner))
     text, left_out = render(corner, results, header, root)
+    if pending_rows is None:
+        pending_rows = pending.read(Path(root) / "signoff" / "pending")
+    listed = [(name, reason, pending.covering(pending_rows, name, corner)) for name, reason in left_out]
+    unlisted = [(name, reason) for name, reason, row in listed if row is None]
     path = output_path(corner, root, view)
+    if unlisted:
+        kept = "the previous file is kept" if path.is_file() else "nothing was written"
+        raise LibertyError(f"{path.name} not written ({kept}): left out and not on signoff/pending: "
+                           + "; ".join(f"{name} ({reason})" for name, reason in unlisted))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path, left_out
+    partial = path.with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(path)
+    return path, listed

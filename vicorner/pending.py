@@ -55,6 +55,23 @@ def waived_gates(rows):
     return found
 
 
+def covering(rows, name, corner=None):
+    """The row that lists a cell, arc or item by name, or None.
+
+    A row covers a name when the last segment of its key is the name or a
+    leading part of it (a cell covers its arcs, an arc its items), or when it
+    is signoff's CELL/CORNER/present row for the name's cell at this corner.
+    """
+    target = name.split("/")
+    for key, reason in rows:
+        parts = key.rsplit(":", 1)[-1].split("/")
+        if parts == target[:len(parts)]:
+            return key, reason
+        if len(parts) == 3 and parts[2] == "present" and parts[0] == target[0] and corner in (None, parts[1]):
+            return key, reason
+    return None
+
+
 def roadmap(path=ROOT / "doc" / "roadmap.rst"):
     """(part, content) rows of the later-release table."""
     path = Path(path)

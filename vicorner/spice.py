@@ -31,6 +31,23 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed; the text is ngspice's own output."""
 
 
+class Unrecoverable(Exception):
+    """The session or its deck can not serve any later run of this process.
+
+    Not a SpiceError, so that no caller records it as one point's failure.
+    """
+
+
+class SessionLost(Unrecoverable):
+    """ngspice said it cannot recover; libngspice must not be called again in this process."""
+
+
+LOST_PATTERNS = (
+    re.compile(r"cannot recover", re.IGNORECASE),
+    re.compile(r"awaits to be reset", re.IGNORECASE),
+)
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [
         ("v_name", ctypes.c_char_p),
@@ -97,6 +114,7 @@ class Session:
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.output = []
         self.exited = None
+        self.lost = None
 
         # ngspice keeps these pointers and calls them for the life of the
         # process, so they must never be garbage collected
@@ -134,15 +152,28 @@ class Session:
         lines, self.output = self.output, []
         return lines
 
+    def check_alive(self, text):
+        if self.lost:
+            raise SessionLost(self.lost)
+        said = [line.strip() for line in self.output if any(p.search(line) for p in LOST_PATTERNS)]
+        if said or self.exited is not None:
+            self.lost = (f"ngspice can not go on after '{text[:60]}'"
+                         + (f" (exit {self.exited})" if self.exited is not None else "")
+                         + ": " + " | ".join(errors_in(self.output)[-3:] or said or self.output[-3:]))
+            raise SessionLost(self.lost)
+
     def command(self, text):
+        if self.lost:
+            raise SessionLost(self.lost)
         rc = self.lib.ngSpice_Command(text.encode())
-        if self.exited is not None:
-            raise SpiceError(f"ngspice exited ({self.exited}) on '{text}'")
+        self.check_alive(text)
         if rc != 0:
             raise SpiceError(f"ngspice refused '{text}': " + " | ".join(self.take_output()[-5:]))
 
     def load(self, deck_text):
         """Parse a deck; raises with ngspice's text if it does not load cleanly."""
+        if self.lost:
+            raise SessionLost(self.lost)
         self.take_output()
         self.deck = None
         lines = [line.encode() for line in deck_text.splitlines()]
@@ -150,6 +181,7 @@ class Session:
         array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
         self._deck_lines = array
         rc = self.lib.ngSpice_Circ(array)
+        self.check_alive(deck_text.splitlines()[0] if deck_text else "deck")
         text = self.take_output()
         problems = errors_in(text)
         if rc != 0 or problems or self.exited is not None:

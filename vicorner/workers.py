@@ -1,0 +1,143 @@
+"""Worker processes, one libngspice each, fed one item at a time."""
+
+import ctypes
+import multiprocessing
+import signal
+import traceback
+from collections import deque
+from multiprocessing.connection import wait
+
+PR_SET_PDEATHSIG = 1
+
+
+class WorkerLost(Exception):
+    """A worker process ended while it held an item."""
+
+
+class Fatal(Exception):
+    """An error that no later item of the run can get past, such as a deck that does not load."""
+
+
+class RunAborted(Exception):
+    """A worker reported a Fatal error; the run stops."""
+
+
+def die_with_parent():
+    # a worker left behind by a killed parent would run on and write into a closed pipe
+    try:
+        ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGTERM)
+    except (OSError, AttributeError):
+        pass
+
+
+def serve(start, work, number, connection):
+    die_with_parent()
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        start(number)
+        while True:
+            message = connection.recv()
+            if message is None:
+                return
+            index, item = message
+            try:
+                connection.send(("done", index, work(item)))
+            except Fatal as exc:
+                connection.send(("fatal", index, str(exc)))
+                return
+            except Exception as exc:
+                connection.send(("fatal", index, f"{type(exc).__name__}: {exc}\n{traceback.format_exc()}"))
+                return
+    except (EOFError, BrokenPipeError, ConnectionResetError, KeyboardInterrupt):
+        return
+
+
+class Worker:
+    def __init__(self, context, start, work, number):
+        self.number = number
+        self.connection, child = context.Pipe()
+        self.process = context.Process(target=serve, args=(start, work, number, child), daemon=True)
+        self.process.start()
+        child.close()
+        self.held = None            # (index, item) in flight
+
+    def give(self, index, item):
+        self.held = (index, item)
+        self.connection.send((index, item))
+
+    def stop(self):
+        try:
+            self.connection.send(None)
+        except (BrokenPipeError, OSError):
+            pass
+
+    def kill(self):
+        if self.process.is_alive():
+            self.process.terminate()
+        self.process.join()
+        self.connection.close()
+
+
+def run(items, start, work, jobs=1, on_outcome=None, name=str):
+    """Outcomes of work(item) in item order, on `jobs` processes.
+
+    start(number) runs once in each new worker. A worker that dies while it
+    holds an item raises WorkerLost naming the item; a Fatal error in a worker
+    raises RunAborted. Both stop every worker at once. on_outcome(outcome) is
+    called in the parent as each item ends, before any later failure, so what
+    it stores is kept.
+    """
+    items = list(items)
+    context = multiprocessing.get_context("spawn")
+    waiting = deque(enumerate(items))
+    outcomes = [None] * len(items)
+    workers = []
+    numbers = iter(range(1, 10_000))
+    try:
+        for _ in range(min(jobs, len(items))):
+            workers.append(Worker(context, start, work, next(numbers)))
+        for worker in workers:
+            if waiting:
+                worker.give(*waiting.popleft())
+        busy = [worker for worker in workers if worker.held]
+        while busy:
+            ready = wait([worker.connection for worker in busy] + [worker.process.sentinel for worker in busy])
+            for worker in list(busy):
+                if worker.connection not in ready and worker.process.sentinel not in ready:
+                    continue
+                message = receive(worker)
+                index, item = worker.held
+                if message is None:
+                    code = worker.process.exitcode
+                    raise WorkerLost(f"worker w{worker.number:02d} ended (exit code {code}) while it held "
+                                     f"{name(item)}; the cache keeps every item finished before it")
+                kind, _, payload = message
+                if kind == "fatal":
+                    raise RunAborted(f"{name(item)}: {payload}")
+                outcomes[index] = payload
+                worker.held = None
+                if on_outcome:
+                    on_outcome(payload)
+                if waiting:
+                    index, item = waiting.popleft()
+                    try:
+                        worker.give(index, item)
+                    except (BrokenPipeError, OSError):
+                        raise WorkerLost(f"worker w{worker.number:02d} ended before it took {name(item)}")
+                else:
+                    worker.stop()
+                    busy.remove(worker)
+    finally:
+        for worker in workers:
+            worker.kill()
+    return outcomes
+
+
+def receive(worker):
+    """The worker's next message, or None when it has gone without one."""
+    try:
+        if worker.connection.poll():
+            return worker.connection.recv()
+    except (EOFError, OSError):
+        return None
+    return None

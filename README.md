@@ -34,15 +34,17 @@ Every package the specification names is served by PyPI, so none was replaced.
 |---|---|
 | `vicorner kit` | prints the kit's thresholds, units, templates and shipped corners, and writes `build/kit.json` |
 | `vicorner netlist CELL... [--view plain]` | writes `build/netlists/VIEW/CELL.spice`; an existing file is never rewritten |
-| `vicorner characterise CELL... [--corner C] [--jobs N]` | bisects every setup and hold, simulates every delay table and capacitance, and writes `build/results/C.VIEW.json` |
-| `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results |
-| `vicorner resolution` | measures the bisection resolution at one grid point |
+| `vicorner characterise CELL... [--corner C] [--jobs N]` | bisects every setup and hold, simulates every delay table and capacitance, and writes `build/results/C.VIEW.json`; exits non-zero when an item failed that `signoff/pending` does not name |
+| `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name |
+| `vicorner resolution` | measures the bisection resolution at one grid point, and checks that doubling the d_ref lead at the slowest slews moves d_ref by less than it |
 | `vicorner bench` | times one worker: session load, transients per second, steps per bisection, peak memory |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
 | `vicorner report plain` | the same for a library built from the kit's plain netlists |
 | `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
 
-Results are cached in `build/cache.sqlite`, keyed by a hash of the effective deck, so a rebuild that changes nothing runs no simulation. The method is described in `doc/method.rst`, and the faults found in the plan are tabled in `doc/design_review.rst`.
+An error is printed as one line that names its cause and file or item, with a non-zero exit; `vicorner --debug COMMAND` adds the traceback.
+
+Results are cached in `build/cache.sqlite`, keyed by a hash of the effective deck with paths taken relative to the project and the kit, so a rebuild that changes nothing runs no simulation, and neither does a copy of the project with its `build/`. A damaged row is reported, dropped and simulated again. The method is described in `doc/method.rst`, and the faults found in the plan are tabled in `doc/design_review.rst`.
 
 ## Repository
 
