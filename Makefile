@@ -43,7 +43,7 @@ plain: $(BIN)/vicorner
 	$(BIN)/vicorner report plain --corner $(CORNER) --markdown runs/plain_view_$(CORNER).md
 
 bench: $(BIN)/vicorner
-	$(BIN)/vicorner bench --markdown runs/bench_$(CORNER).md
+	$(BIN)/vicorner bench $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/bench_$(CORNER).md
 
 clean:
 	rm -rf build

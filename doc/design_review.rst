@@ -132,9 +132,9 @@ the part that is not built yet.
 Cases from running the first library
 ------------------------------------
 
-These cases were run on a clean clone of the first library (commit 08e6a65)
-with three workers, not read from the plan. Each has a test that failed on
-that commit.
+These cases were run on the first library (commit 08e6a65 and the commits
+before it), not read from the plan. The numbers follow the design review's
+own table of them, and R7 and R8 are added here.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,12 @@ that commit.
      - Fix
      - Covered by
    * - R1
+     - Bilinear interpolation of dfxtp_4's constraint tables missed 5% or
+       2 ps between grid points at 18 of 40 direct bisections.
+     - high
+     - Refinement until no midpoint misses.
+     - Not built: ``unbuilt:grid-refinement``, ``unbuilt:check:unseen``.
+   * - R2
      - A worker killed during ``characterise`` left ``Pool.imap`` waiting
        for ever with no output and no CPU in use.
      - high
@@ -154,7 +160,7 @@ that commit.
        while it holds an item stops the run, naming the item. Finished
        items stay in the cache.
      - ``tests/test_pool.py::test_a_killed_worker_names_its_item``
-   * - R2
+   * - R3
      - A netlist cut in half made ngspice say that it cannot recover. The
        worker reused the session and reloaded the deck for every item,
        each load slower than the last, until the run hung.
@@ -165,40 +171,42 @@ that commit.
        netlist.
      - ``tests/test_workers.py`` (a cut netlist, a deck that does not load,
        a session that cannot recover), ``tests/test_netlist.py``
-   * - R3
+   * - R4
      - With the kit's models missing, with a threshold of 500 in the kit's
        header, or with an empty dfxtp_4 netlist, ``make lib`` exited 0 and
-       wrote a library with fewer cells or none.
+       wrote a library with fewer cells or none. The kit's thresholds were
+       not range-checked at all.
      - high
      - Missing files stop the run before any worker starts.
        ``characterise`` exits non-zero on a failed item that the pending
        list does not name, and ``liberty`` refuses to leave out an unlisted
-       cell or arc and keeps the previous file.
+       cell or arc and keeps the previous file. Every threshold, the slew
+       derate and ``violation_delay_degrade_pct`` are range-checked, naming
+       the attribute and the file.
      - ``tests/test_cli.py``, ``tests/test_pending.py`` (which row covers
-       which part)
-   * - R4
-     - The kit's thresholds were not range-checked, so 500, -50 or 0 were
-       taken.
-     - medium
-     - Range checks on every threshold, the slew derate and
-       ``violation_delay_degrade_pct``, each naming the attribute and the
-       file.
-     - ``tests/test_kit.py``, with a case just past each limit in
-       ``tests/cases``
+       which part), ``tests/test_kit.py`` with a case just past each limit
+       in ``tests/cases``
    * - R5
-     - A damaged cache row crashed every later run without naming the file,
-       or a changed digit was served into the library.
-     - medium
-     - Each row carries a digest. A row that does not decode or match is
-       reported, dropped and simulated again.
-     - ``tests/test_cache.py`` (garbage bytes, a changed digit, a flipped
-       flag, an older file)
-   * - R6
      - The cache key held the checkout's absolute path, so a copy of the
-       project with its ``build/`` hit no row.
+       project with its ``build/`` hit no row. A damaged row crashed every
+       later run without naming the file, or a changed digit was served
+       into the library.
      - medium
      - The key takes paths relative to the project root or the kit root.
-     - ``tests/test_cache.py::test_copied_checkout_gets_the_same_key``
+       Each row carries a digest, and a row that does not decode or match
+       is reported, dropped and simulated again.
+     - ``tests/test_cache.py`` (a copied checkout, garbage bytes, a changed
+       digit, a flipped flag, an older file)
+   * - R6
+     - Each further deck loaded into one libngspice process took longer
+       (8, 25, 40 s), every worker loaded every cell's deck, and a rebuild
+       with every figure cached still loaded a deck in every worker.
+     - medium
+     - A worker process holds one deck for its life and loads it at the
+       first run the cache cannot answer. Items are grouped by deck.
+     - ``tests/test_workers.py`` (a worker never loads a second deck, a
+       warm rerun loads none), ``tests/test_pool.py`` (one group a
+       worker), ``runs/bench_tt_025C_1v80.md``
    * - R7
      - Each error reached the user as a traceback of 15 to 31 lines, and
        orphaned workers printed ``BrokenPipeError`` after their parent was

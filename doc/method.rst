@@ -10,9 +10,15 @@ comparison report.
 Simulation
 ----------
 
-ngspice 45 runs inside each worker process through libngspice. A worker loads
-one deck a cell (``decks/cell.sp``) and applies every point by ``alter`` on the
-PWL sources of the inputs and on the load capacitor, followed by ``tran``.
+ngspice 45 runs inside each worker process through libngspice. A worker
+process holds one deck (``decks/cell.sp``, one cell at one corner) for its
+life, and applies every point by ``alter`` on the PWL sources of the inputs
+and on the load capacitor, followed by ``tran``. It loads the deck at the first
+run that the cache cannot answer, so a rebuild that changes nothing loads no
+deck. Items are grouped by deck. A worker whose deck has no item left ends,
+and a fresh process takes the deck with the most items waiting for each of
+its workers, because every further deck loaded into one libngspice process
+loads more slowly than the last (8, 25 and 40 s for the first three).
 
 ===========================  ==================================================
 Setting                      Value
@@ -101,7 +107,7 @@ by 0.6 (the kit's thresholds, ``slew_derate_from_library`` 1.0). PWL times must
 increase strictly. A source that breaks this stops the run with an error that
 names the source.
 
-With T the bracket's half width, rc and rd the full clock and data ramps, the
+With T the larger of the bracket's half width and 3 ns, rc and rd the full clock and data ramps, the
 first edge is placed at 0.5 ns plus rc/2, and the test edge follows it by
 T + 2 rd + 2 rc + 1 ns. The flop's clock rises at the first edge, falls halfway
 and rises again at the test edge. The latch's gate opens at the first edge and
@@ -114,18 +120,36 @@ Bisection
 ---------
 
 Each value is bisected with the other side of the data fixed. The first
-bracket is [-3 ns, +3 ns]. Both ends are simulated first, and an end that does
-not hold doubles T, at most twice. After that the item ends with ``bisection
-not bracketed`` and no value. Bracket ends lie on a lattice of 0.25 ps, so a
-6 ns bracket closes in 15 steps (14 where the boundary allows), and the
-reported value is the pass end of the last interval.
+bracket is [-1 ns, +1 ns]. Both ends are simulated first, and an end that does
+not hold doubles T, at most three times (8 ns). After that the item ends with
+``bisection not bracketed`` and no value. Bracket ends lie on a lattice of
+0.25 ps, so a 2 ns bracket closes in 13 steps (12 where the boundary allows),
+and the reported value is the pass end of the last interval. The stimulus
+stays timed for a bracket of at least 3 ns either side, so every run of a value
+inside it has the same sources whatever bracket found it.
 
-A table row (one clock slew, the data slews in index order) is one work item.
-Inside it the bracket of a point starts at the previous point's value, 64 ps
-either side, and widens on the lattice until both ends hold. Because a row
-runs in a fixed order on one worker, a value does not depend on how many
-workers ran the corner (``tests/test_workers.py``). A d_ref run is shared by
-the setup and hold of the same value and slews.
+The setup and hold tables of one captured value of an arc are one work item,
+so the two share their d_ref runs. Inside a table the values are found in
+index order, rows by clock slew and columns by data slew, and each bracket is
+seeded from the values found before it. It then widens on the lattice until
+both ends hold.
+
+=================================  =====================================  ==========
+Value                              Seed                                   Window
+=================================  =====================================  ==========
+first of the table                 none, the [-T, +T] bracket             none
+first row                          the value before plus its step, or     32 ps
+                                   the value before alone for the second
+first column                       the value of the row before            64 ps
+inside the table                   the value before plus the step that    4 ps
+                                   the row before took between the same
+                                   columns
+=================================  =====================================  ==========
+
+The windows come from replaying the bisection on this corner's measured tables
+(``runs/bench_tt_025C_1v80.md``). Because a table runs in a fixed order on
+one worker, a value does not depend on how many workers ran the corner
+(``tests/test_workers.py``).
 
 Resolution and the bound B
 --------------------------
@@ -219,10 +243,13 @@ kit's otherwise, so a rebuild in CI reproduces the committed grid.
 Departures from the architecture
 --------------------------------
 
-==================================  ==========================================================================
-Departure                           Reason
-==================================  ==========================================================================
-plain view not on the pending list  The plain view's delays and slews of dfxtp_4 lie 25.3% from the kit at the median (22.3% over both cells), past the 25% plain bar (``runs/plain_view_tt_025C_1v80.md``). A kit median can never stand on the pending list, and no requirement signs that view off, so its figure is reported under ``runs/`` only (second review of the plan, case 2).
-later release in ``doc/roadmap.rst``  Recovery and removal, LVF and the ihp-sg13g2 cells belong to a later release. As pending rows they would block every release of the cells that are finished (second review of the plan, case 2).
-transient time                      A flop transient takes about 0.4 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
-==================================  ==========================================================================
+======================================  ==========================================================================
+Departure                               Reason
+======================================  ==========================================================================
+plain view not on the pending list      The plain view's delays and slews of dfxtp_4 lie 25.3% from the kit at the median (22.3% over both cells), past the 25% plain bar (``runs/plain_view_tt_025C_1v80.md``). A kit median can never stand on the pending list, and no requirement signs that view off, so its figure is reported under ``runs/`` only (second review of the plan, case 2).
+later release in ``doc/roadmap.rst``    Recovery and removal, LVF and the ihp-sg13g2 cells belong to a later release. As pending rows they would block every release of the cells that are finished (second review of the plan, case 2).
+transient time                          A flop transient takes about 0.4 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
+first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md``).
+stimulus frame of 3 ns                  Timing the stimulus for the 1 ns bracket took the cold rebuild from 3.69 to 3.55 worker seconds a value, but it moved 36 of the 72 values, four of them past the ``rebuilt`` tolerance, by up to 1.75 ps (dfxtp_4 hold of v = 1 at 0.5 ns clock and 1.5 ns data slew). The hold's data then sits at v only about 1.1 ns before it leaves, which is no longer long before the edge. The stimulus keeps the 3 ns frame, and the Liberty sample is unchanged. Run: ``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6 with the frame at 1 ns, 2026-12-20.
+work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.
+======================================  ==========================================================================

@@ -58,6 +58,34 @@ def test_an_unexpected_error_stops_the_run():
         workers.run(["bug", 1], start, double, jobs=1)
 
 
+# one group a worker
+
+def tagged(item):
+    return item, os.getpid()
+
+
+@pytest.mark.parametrize("jobs", [1, 2, 3, 5])
+def test_a_worker_serves_one_group_for_its_life(jobs):
+    items = [f"{deck}{number}" for deck in "abc" for number in range(4)] + ["a9", "c9"]
+    outcomes = workers.run(items, start, tagged, jobs=jobs, group=lambda item: item[0])
+    assert [item for item, _ in outcomes] == items
+    groups = {}
+    for item, pid in outcomes:
+        groups.setdefault(pid, set()).add(item[0])
+    assert all(len(found) == 1 for found in groups.values())
+    # no group is served by more processes than there are workers
+    served = {}
+    for pid, found in groups.items():
+        served.setdefault(found.pop(), set()).add(pid)
+    assert all(len(pids) <= jobs for pids in served.values())
+
+
+def test_one_worker_takes_the_groups_in_turn():
+    outcomes = workers.run(["a1", "b1", "a2", "b2"], start, tagged, jobs=1, group=lambda item: item[0])
+    pids = [pid for _, pid in outcomes]
+    assert pids[0] == pids[2] != pids[1] == pids[3]
+
+
 # a parent killed while its workers run
 
 def record_pid(number):

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import shutil
 import subprocess
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from kit_files import CASES
-from vicorner import cells, characterise, netlist, workers
+from vicorner import bisection, characterise, netlist, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dlxtp_1"
@@ -15,40 +16,79 @@ CELL = "sky130_fd_sc_hd__dlxtp_1"
 pytestmark = pytest.mark.spice
 
 
-def hold_rows(count):
+def hold_tables(size=2):
+    """The hold tables of both captured values, cut to size by size points."""
     netlist.build(CELL, "extracted")
     items, _, _ = characterise.plan("tt_025C_1v80", [CELL], ROOT)
-    rows = [item for item in items if item.kind == "constraint" and item.test == "hold" and item.level == 1]
-    return rows[:count]
+    found = []
+    for item in items:
+        if item.kind != "constraint":
+            continue
+        (test, clock_slews, data_slews), = [table for table in item.tables if table[0] == "hold"]
+        found.append(dataclasses.replace(item, tables=((test, clock_slews[:size], data_slews[:size]),)))
+    return found
 
 
 def values(outcomes):
-    return [(outcome.item.name, outcome.values, outcome.errors) for outcome in outcomes]
+    return [(outcome.item.name, outcome.tables, outcome.errors) for outcome in outcomes]
 
 
-def test_rows_do_not_depend_on_the_worker_count(tmp_path):
-    items = hold_rows(2)
+def test_tables_do_not_depend_on_the_worker_count(tmp_path):
+    items = hold_tables()
     single = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
                                                       str(tmp_path / "one.sqlite")), jobs=1)
     shared = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
                                                       str(tmp_path / "two.sqlite")), jobs=2)
     assert values(single) == values(shared)
-    assert all(error is None for outcome in single for error in outcome.errors)
+    assert all(not outcome.errors for outcome in single)
 
-    # the kit's latch hold is negative on these rows, and so is the bisected one
-    assert min(value for outcome in single for value in outcome.values) < 0
+    # the kit's latch hold is negative on these points, and so is the bisected one
+    found = [value for outcome in single for row in outcome.tables["hold"]["values"] for value in row]
+    assert len(found) == 8 and min(found) < 0
+
+    # the last point is seeded from the value before and the row before
+    windows = [extra["seed_window_ps"] for outcome in single for row in outcome.tables["hold"]["extra"]
+               for extra in row]
+    assert windows == [None, bisection.ROW_WINDOW_PS, bisection.COLUMN_WINDOW_PS, bisection.PLANE_WINDOW_PS] * 2
 
 
 def test_a_cell_that_never_captures_gets_no_value(tmp_path):
     # a flop tested at the clock's falling edge never loads D, so no run passes
     items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
-    row = next(item for item in items if item.kind == "constraint" and item.test == "setup")
-    wrong = characterise.Item(**{**row.__dict__, "edge": "fall", "columns": row.columns[:1]})
-    netlist.build(row.cell, "extracted")
+    item = next(item for item in items if item.kind == "constraint")
+    test, clock_slews, data_slews = item.tables[0]
+    wrong = dataclasses.replace(item, edge="fall", tables=((test, clock_slews[:1], data_slews[:1]),))
+    netlist.build(item.cell, "extracted")
     outcome, = characterise.run([wrong], characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
                                                           str(tmp_path / "cache.sqlite")), jobs=1)
-    assert outcome.values == [None]
-    assert outcome.errors[0]
+    assert outcome.tables[test]["values"] == [[None]]
+    assert outcome.errors[0].startswith(f"{test} at clock {clock_slews[0]:g} ns, data {data_slews[0]:g} ns: ")
+
+
+def test_a_worker_never_loads_a_second_deck(tmp_path):
+    latch = hold_tables(1)
+    netlist.build("sky130_fd_sc_hd__dfxtp_4", "extracted")
+    items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
+    capacitance = [item for item in items if item.kind == "capacitance"]
+    mixed = [latch[0], capacitance[0], latch[1], capacitance[1]]
+    outcomes = characterise.run(mixed, characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
+                                                        str(tmp_path / "cache.sqlite")), jobs=1)
+    decks = {}
+    for outcome in outcomes:
+        decks.setdefault(outcome.worker, set()).add(outcome.item.cell)
+    assert sorted(len(cells) for cells in decks.values()) == [1, 1]
+    assert sum(outcome.loads for outcome in outcomes) == 2
+
+
+def test_a_warm_rerun_loads_no_deck(tmp_path):
+    items = hold_tables(1)
+    job = characterise.Job("tt_025C_1v80", "extracted", str(ROOT), str(tmp_path / "cache.sqlite"))
+    cold = characterise.run(items, job, jobs=1)
+    warm = characterise.run(items, job, jobs=1)
+    assert [outcome.loads for outcome in cold] == [1, 0]
+    assert [outcome.loads for outcome in warm] == [0, 0]
+    assert sum(outcome.transients for outcome in warm) == 0
+    assert values(warm) == values(cold)
 
 
 # a run that can not go on
@@ -65,7 +105,7 @@ def broken_root(tmp_path, netlist_file):
 
 def test_a_deck_that_does_not_load_stops_the_run_naming_the_netlist(tmp_path):
     root, target = broken_root(tmp_path, CASES / "netlist_unknown_device.spice")
-    items = hold_rows(2)
+    items = hold_tables()
     job = characterise.Job("tt_025C_1v80", "extracted", str(root), str(tmp_path / "cache.sqlite"))
     with pytest.raises(workers.RunAborted, match=str(target)):
         characterise.run(items, job, jobs=1)

@@ -3,6 +3,7 @@
 import functools
 import re
 import string
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -173,7 +174,7 @@ class Run:
 
 @dataclass
 class Bench:
-    """A loaded deck with its key parts. One per worker process at a time."""
+    """A deck with its key parts, loaded at the first run the cache cannot answer."""
     deck: str
     files: list
     vdd: float
@@ -183,18 +184,24 @@ class Bench:
     transients: int = 0
     hits: int = 0
     root: Path = ROOT
+    loads: int = 0
+    load_seconds: float = 0.0
 
     def __post_init__(self):
         self.session = spice.Session.get()
-        self.load()
+        self.made = {}              # runs of this bench not yet in the reader's file
 
     def load(self):
         if self.session.deck == self.deck:
             return
+        began = time.perf_counter()
         try:
             self.session.load(self.deck)
         except spice.SpiceError as exc:
             raise DeckNotLoaded(f"{self.deck.splitlines()[0].lstrip('* ')}: {exc}") from exc
+        finally:
+            self.loads += 1
+            self.load_seconds += time.perf_counter() - began
 
     def key(self, alters, analysis, measure):
         return run_key(self.deck, self.files, self.session.version, alters, analysis, measure, self.root)
@@ -207,12 +214,13 @@ class Bench:
         """
         analysis = f"tran {step_ns * 1e-9:.6e} {stop_ns * 1e-9:.9e} 0 {max_step_ns * 1e-9:.6e}"
         key = self.key(alters, analysis, measure)
-        if self.reader is not None:
+        hit = self.made.get(key)
+        if hit is None and self.reader is not None:
             hit = self.reader.get(key)
-            if hit is not None:
-                self.hits += 1
-                ok, value, reason = hit
-                return Run(ok, value, reason, cached=True)
+        if hit is not None:
+            self.hits += 1
+            ok, value, reason = hit
+            return Run(ok, value, reason, cached=True)
         self.transients += 1
         self.load()
         try:
@@ -234,4 +242,5 @@ class Bench:
                 pass
             result = Run(False, None, f"{type(exc).__name__}: {exc}")
         self.written.append((key, result.ok, result.value, result.reason))
+        self.made[key] = (result.ok, result.value, result.reason)
         return result

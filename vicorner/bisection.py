@@ -4,9 +4,14 @@ import math
 from dataclasses import dataclass, field
 
 LATTICE_PS = 0.25
-HALF_WIDTH_PS = 3000.0
-DOUBLINGS = 2
-SEED_HALF_WIDTH = 256       # lattice steps either side of a seeded value
+HALF_WIDTH_PS = 1000.0
+DOUBLINGS = 3
+SEED_WINDOW_PS = 64.0       # either side of a seeded value
+
+# seed windows, from replaying the bisection on measured tables (runs/bench_tt_025C_1v80.md)
+PLANE_WINDOW_PS = 4.0       # predicted from the row before and the value before
+ROW_WINDOW_PS = 32.0        # first row, the value before plus its step
+COLUMN_WINDOW_PS = 64.0     # first column, the value of the row before
 
 
 class NotBracketed(RuntimeError):
@@ -35,13 +40,14 @@ def steps_for(width_ps, lattice_ps=LATTICE_PS):
 
 
 def bisect(passes, lattice_ps=LATTICE_PS, half_width_ps=HALF_WIDTH_PS, doublings=DOUBLINGS, seed_ps=None,
-           offset_ps=0.0):
+           offset_ps=0.0, window_ps=SEED_WINDOW_PS):
     """The least lattice value at which passes(value_ps, half_width_ps) is true.
 
     passes is called with the bracket's half width too, because the stimulus
     is timed for it. The first bracket is [-T, +T]; an end that does not hold
-    doubles T, at most doublings times. A seeded bracket starts around
-    seed_ps, inside [-T, +T], and widens on the lattice until both ends hold.
+    doubles T, at most doublings times. A seeded bracket starts window_ps
+    either side of seed_ps, inside [-T, +T], and widens on the lattice until
+    both ends hold.
     offset_ps shifts the whole lattice, which the resolution measurement uses.
     """
     trials = []
@@ -53,7 +59,8 @@ def bisect(passes, lattice_ps=LATTICE_PS, half_width_ps=HALF_WIDTH_PS, doublings
 
     half = int(round(half_width_ps / lattice_ps))
     if seed_ps is not None:
-        found = seeded(run, int(round((seed_ps - offset_ps) / lattice_ps)), half)
+        found = seeded(run, int(round((seed_ps - offset_ps) / lattice_ps)), half,
+                       max(1, int(round(window_ps / lattice_ps))))
         if found is not None:
             low, high = found
             return close(run, low, high, half, lattice_ps, offset_ps, trials)
@@ -65,8 +72,8 @@ def bisect(passes, lattice_ps=LATTICE_PS, half_width_ps=HALF_WIDTH_PS, doublings
     raise NotBracketed(trials=trials)
 
 
-def seeded(run, centre, half):
-    width = SEED_HALF_WIDTH
+def seeded(run, centre, half, width):
+    centre = max(-half, min(half, centre))
     high = min(half, centre + width)
     low = max(-half, centre - width)
     low_fails = False
@@ -96,3 +103,24 @@ def close(run, low, high, half, lattice_ps, offset_ps, trials):
             low = middle
     return Result(offset_ps + high * lattice_ps, offset_ps + low * lattice_ps, half * lattice_ps,
                   len(trials) - bracket_runs, len(trials), trials)
+
+
+def seed_for(table, row, column):
+    """(seed_ps, window_ps) for table[row][column] from the values found before it, or (None, None).
+
+    Rows are clock slews and columns data slews, both in index order, and a
+    value not found is None. Inside the table the seed is the value before plus
+    the step that the row before took between the same columns.
+    """
+    def known(i, j):
+        return i >= 0 and j >= 0 and table[i][j] is not None
+
+    if known(row, column - 1) and known(row - 1, column) and known(row - 1, column - 1):
+        return table[row][column - 1] + table[row - 1][column] - table[row - 1][column - 1], PLANE_WINDOW_PS
+    if known(row - 1, column):
+        return table[row - 1][column], COLUMN_WINDOW_PS
+    if known(row, column - 1) and known(row, column - 2):
+        return 2 * table[row][column - 1] - table[row][column - 2], ROW_WINDOW_PS
+    if known(row, column - 1):
+        return table[row][column - 1], ROW_WINDOW_PS
+    return None, None

@@ -11,7 +11,7 @@ from pathlib import Path
 from . import bench as bench_module
 from . import cache as cache_module
 from . import cells as cells_module
-from . import constraint, delay, grids, kit, measure, netlist, spice, workers
+from . import bisection, constraint, delay, grids, kit, measure, netlist, spice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_STEP_NS = 0.05          # fixed from the measured resolution (doc/method.rst)
@@ -41,15 +41,19 @@ class Item:
     edge: str = ""
     timing_type: str = ""
     timing_sense: str = ""
-    test: str = ""                  # setup or hold
     level: int = 0
-    slew: float = 0.0               # clock slew of a constraint row, input slew of a delay row
-    columns: tuple = ()             # data slews or loads, in order
+    slew: float = 0.0               # input slew of a delay row
+    columns: tuple = ()             # loads of a delay row, in order
+    tables: tuple = ()              # constraint: (test, clock slews, data slews) per table, in order
+
+    @property
+    def deck(self):
+        return self.cell, self.load_pf
 
     @property
     def name(self):
         if self.kind == "constraint":
-            return f"{self.cell}/{self.pin}-{self.related_pin}/{self.test}/{self.level}/{self.slew:g}"
+            return f"{self.cell}/{self.pin}-{self.related_pin}/{self.level}"
         if self.kind == "delay":
             return f"{self.cell}/{self.related_pin}-{self.pin}/{self.timing_type}/{self.slew:g}"
         if self.kind in ("resolution", "lead"):
@@ -61,11 +65,13 @@ class Item:
 class Outcome:
     item: Item
     values: list = field(default_factory=list)      # one entry per column, None where it failed
+    tables: dict = field(default_factory=dict)      # constraint: test -> index_1, index_2, values, extra
     errors: list = field(default_factory=list)
-    extra: list = field(default_factory=list)       # d_ref, runs and steps per column
     written: list = field(default_factory=list)
     transients: int = 0
     hits: int = 0
+    loads: int = 0
+    load_seconds: float = 0.0
     seconds: float = 0.0
     worker: int = 0
 
@@ -80,14 +86,12 @@ def plan(corner, cell_names, root=ROOT, grid_source=None):
     for cell in cells:
         load_pf = grid.load_pf(cell)
         fraction = kit.degrade_fraction(grid.kit_cells[cell.name])
+        # setup and hold of one captured value share their d_ref runs, so they are one item
         for arc in cell.constraints:
-            for test in KINDS:
-                for level in LEVELS:
-                    clock_slews, data_slews = grid.constraint(cell, arc, test, level)
-                    for slew in clock_slews:
-                        items.append(Item("constraint", cell.name, load_pf, fraction, thresholds,
-                                          arc.pin, arc.related_pin, arc.edge, test=test, level=level,
-                                          slew=slew, columns=tuple(data_slews)))
+            for level in LEVELS:
+                tables = tuple((test, *map(tuple, grid.constraint(cell, arc, test, level))) for test in KINDS)
+                items.append(Item("constraint", cell.name, load_pf, fraction, thresholds, arc.pin,
+                                  arc.related_pin, arc.edge, level=level, tables=tables))
         for arc in cell.delays:
             slews, loads = grid.delay(cell, arc)
             for slew in slews:
@@ -125,9 +129,13 @@ def deck_of(job, cell, load_pf):
 
 
 def worker_bench(job, item):
-    key = (item.cell, item.load_pf)
+    key = item.deck
     current = _state.get("bench")
-    if current is not None and _state.get("bench_key") == key:
+    if current is not None:
+        if _state["bench_key"] != key:
+            # libngspice slows with every further deck in one process, so the pool never asks for one
+            raise workers.Fatal(f"worker w{_state['worker']:02d} holds the deck of {_state['bench_key'][0]} "
+                                f"and was given {item.name}")
         return current, _state["cells"][item.cell]
     cell = cells_module.load(item.cell, Path(job.root) / "cells")
     _state["netlist"] = netlist.path_of(item.cell, job.view, Path(job.root))
@@ -157,34 +165,11 @@ def measure_item(item):
     made, cell = worker_bench(job, item)
     made.written = []
     before_transients, before_hits = made.transients, made.hits
+    before_loads, before_load_seconds = made.loads, made.load_seconds
     thresholds = dict(item.thresholds)
     setting = constraint.Setting(job.max_step_ns, item.fraction)
     if item.kind == "constraint":
-        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
-        states = cell.side_states(arc)
-        seeds = {side: None for side in states}
-        for data_slew in item.columns:
-            found = {}
-            extras = {}
-            problems = []
-            for side in states:
-                try:
-                    result, d_ref = constraint.independent(made, cell, arc, item.test, item.level, item.slew,
-                                                           data_slew, setting, side=side, seed_ps=seeds[side])
-                    found[side] = result.value_ps / 1e3
-                    extras[side] = {"d_ref_ns": d_ref, "runs": result.runs, "steps": result.steps,
-                                    "bracket_ps": result.bracket_ps, "half_width_ps": result.half_width_ps,
-                                    "side_state": dict(side)}
-                    seeds[side] = result.value_ps
-                except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
-                    found[side] = None
-                    problems.append(f"{dict(side) or 'no side pins'}: {exc}")
-            value = constraint.worst_value(found[side] for side in states)
-            outcome.values.append(value)
-            worst = max((side for side in states if found[side] is not None), key=lambda side: found[side],
-                        default=None)
-            outcome.extra.append(extras[worst] if value is not None else {})
-            outcome.errors.append("; ".join(problems) if problems else None)
+        measure_tables(made, cell, item, setting, outcome)
     elif item.kind == "delay":
         arc = cells_module.DelayArc(item.cell, item.pin, item.related_pin, item.timing_type, item.timing_sense)
         for load in item.columns:
@@ -212,8 +197,48 @@ def measure_item(item):
     outcome.written = made.written
     outcome.transients = made.transients - before_transients
     outcome.hits = made.hits - before_hits
+    outcome.loads = made.loads - before_loads
+    outcome.load_seconds = made.load_seconds - before_load_seconds
     outcome.seconds = time.perf_counter() - began
     return outcome
+
+
+def measure_tables(made, cell, item, setting, outcome):
+    """Every value of the item's tables, in index order, each seeded from the values found before it."""
+    arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+    states = cell.side_states(arc)
+    for test, clock_slews, data_slews in item.tables:
+        found = {side: [[None] * len(data_slews) for _ in clock_slews] for side in states}
+        rows, extra = [], []
+        for row, clock_slew in enumerate(clock_slews):
+            rows.append([])
+            extra.append([])
+            for column, data_slew in enumerate(data_slews):
+                extras = {}
+                problems = []
+                for side in states:
+                    seed_ps, window_ps = bisection.seed_for(found[side], row, column)
+                    try:
+                        result, d_ref = constraint.independent(made, cell, arc, test, item.level, clock_slew,
+                                                               data_slew, setting, side=side, seed_ps=seed_ps,
+                                                               window_ps=window_ps or bisection.SEED_WINDOW_PS)
+                    except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                        problems.append(f"{dict(side) or 'no side pins'}: {exc}")
+                        continue
+                    found[side][row][column] = result.value_ps
+                    extras[side] = {"d_ref_ns": d_ref, "runs": result.runs, "steps": result.steps,
+                                    "bracket_ps": result.bracket_ps, "half_width_ps": result.half_width_ps,
+                                    "seed_window_ps": window_ps, "side_state": dict(side)}
+                values = [found[side][row][column] for side in states]
+                value = constraint.worst_value(values)
+                rows[-1].append(None if value is None else value / 1e3)
+                worst = max(extras, key=lambda side: found[side][row][column]) if value is not None else None
+                extra[-1].append(extras[worst] if worst is not None else {})
+                if problems:
+                    outcome.errors.append(f"{test} at clock {clock_slew:g} ns, data {data_slew:g} ns: "
+                                          + "; ".join(problems))
+        outcome.tables[test] = {"index_1": list(clock_slews), "index_2": list(data_slews), "values": rows,
+                                "extra": extra}
 
 
 RESOLUTION_VARIANTS = (
@@ -326,7 +351,7 @@ def run(items, job, jobs=1, progress=None):
 
     try:
         return workers.run(items, functools.partial(start_worker, job), run_item, jobs, keep,
-                           name=lambda item: item.name)
+                           name=lambda item: item.name, group=lambda item: item.deck)
     finally:
         store.close()
 
@@ -342,26 +367,33 @@ def assemble(outcomes):
     """Tables keyed as the Liberty writer reads them, with failures kept by name."""
     tables = {}
     failures = []
-    stats = {"transients": 0, "hits": 0, "seconds": 0.0, "bisections": 0, "runs": 0, "steps": 0}
+    stats = {"transients": 0, "hits": 0, "seconds": 0.0, "bisections": 0, "runs": 0, "steps": 0,
+             "constraint_transients": 0, "values": 0, "deck_loads": 0, "load_seconds": 0.0}
     for outcome in outcomes:
         item = outcome.item
         stats["transients"] += outcome.transients
         stats["hits"] += outcome.hits
         stats["seconds"] += outcome.seconds
+        stats["deck_loads"] += outcome.loads
+        stats["load_seconds"] += outcome.load_seconds
         cell = tables.setdefault(item.cell, {"constraints": {}, "delays": {}, "capacitance": {}})
         for error in outcome.errors:
             if error:
                 failures.append({"item": item.name, "reason": error})
         if item.kind == "constraint":
-            key = f"{item.pin}|{item.related_pin}|{item.edge}|{item.test}|{item.level}"
-            table = cell["constraints"].setdefault(key, {"rows": {}, "extra": {}})
-            table["rows"][repr(item.slew)] = {"index_2": list(item.columns), "values": outcome.values}
-            table["extra"][repr(item.slew)] = outcome.extra
-            for extra in outcome.extra:
-                if extra:
-                    stats["bisections"] += 1
-                    stats["runs"] += extra["runs"]
-                    stats["steps"] += extra["steps"]
+            for test, found in outcome.tables.items():
+                key = f"{item.pin}|{item.related_pin}|{item.edge}|{test}|{item.level}"
+                table = cell["constraints"].setdefault(key, {"rows": {}, "extra": {}})
+                for clock_slew, values, extras in zip(found["index_1"], found["values"], found["extra"]):
+                    table["rows"][repr(clock_slew)] = {"index_2": found["index_2"], "values": values}
+                    table["extra"][repr(clock_slew)] = extras
+                    for extra in extras:
+                        if extra:
+                            stats["bisections"] += 1
+                            stats["runs"] += extra["runs"]
+                            stats["steps"] += extra["steps"]
+            stats["constraint_transients"] += outcome.transients
+            stats["values"] += sum(len(found["index_1"]) * len(found["index_2"]) for found in outcome.tables.values())
         elif item.kind == "delay":
             key = f"{item.pin}|{item.related_pin}|{item.timing_type}|{item.timing_sense}"
             table = cell["delays"].setdefault(key, {"rows": {}})

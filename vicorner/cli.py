@@ -187,7 +187,7 @@ def command_resolution(args):
 
 
 def command_bench(args):
-    from . import benchmark
+    from . import benchmark, report
     figures = benchmark.measure()
     print(f"{figures['cell']} at {figures['corner']}, {figures['ngspice']}, max step {figures['max_step_ns']} ns")
     print(f"  session load          {figures['load_seconds']:.1f} s")
@@ -197,16 +197,33 @@ def command_bench(args):
         print(f"  setup at CLK {row['clock_slew_ns']} ns, D {row['data_slew_ns']} ns: {row['setup_ps']:.2f} ps, "
               f"{row['runs']} transients ({row['bracket_runs']} bracket ends, {row['steps']} steps), "
               f"{row['seconds_per_transient']:.3f} s each")
+    names = cell_names(args.cells)
+    runs = benchmark.rebuilds(args.corner, names, args.jobs)
+    figures["rebuilds"] = runs
+    rebuild_rows = [("wall time (s)", "wall_seconds", ".1f"), ("worker CPU time (s)", "cpu_seconds", ".0f"),
+                    ("worker processes", "workers", "d"), ("deck loads", "deck_loads", "d"),
+                    ("seconds in deck loads", "load_seconds", ".1f"), ("transients", "transients", "d"),
+                    ("figures read from the cache", "hits", "d"), ("setup and hold values", "values", "d"),
+                    ("constraint transients a value (bisection and d_ref)", "transients_per_value", ".2f"),
+                    ("bisection runs", "bisection_runs", "d"),
+                    ("worker seconds a value", "seconds_per_value", ".2f")]
+    for label, key, form in rebuild_rows:
+        print(f"  {label:52s} cold {runs['cold'][key]:{form}}  warm {runs['warm'][key]:{form}}")
+    for row in runs["replay"]:
+        print(f"  replay, {row['seeding']}: {row['runs_per_value']:.2f} runs, "
+              f"{row['transients_per_value']:.2f} transients and {row['seconds_per_value']:.2f} s a value")
+    estimate = runs["cold"]["cpu_seconds"] / 2
+    print(f"  the cold rebuild on 2 cores: about {estimate / 60:.1f} min of CI")
     out = ROOT / "build" / "reports" / "bench.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(figures, indent=1))
     if args.markdown:
-        from . import report
-        command = ["vicorner", "bench", "--markdown", args.markdown]
-        text = [f"# Speed of one worker at {figures['corner']}", "",
+        command = ["vicorner", "bench", *args.cells, "--corner", args.corner, "--jobs", str(args.jobs),
+                   "--markdown", args.markdown]
+        short = ", ".join(name.split("__")[-1] for name in names)
+        text = [f"# Speed at {figures['corner']}", "",
                 f"One worker process loads the {figures['cell']} deck and bisects the setup of D rising "
-                "at three grid points from an unseeded bracket, with nothing cached. "
-                "Every bisection also needs one d_ref run, which the hold of the same point shares.", "",
+                "at three grid points from an unseeded bracket, with nothing cached.", "",
                 *report.run_table(ROOT, shlex.join(command)), "",
                 "| Figure | Value |", "| --- | ---: |",
                 f"| ngspice | {figures['ngspice']} |",
@@ -220,15 +237,28 @@ def command_bench(args):
             text.append(f"| {row['clock_slew_ns']:g} | {row['data_slew_ns']:g} | {row['setup_ps']:.2f} | "
                         f"{row['runs']} | {row['bracket_runs']} | {row['steps']} | "
                         f"{row['seconds_per_transient']:.3f} |")
-        results = ROOT / "build" / "results" / f"{figures['corner']}.extracted.json"
-        if results.is_file():
-            stats = json.loads(results.read_text())["stats"]
-            if stats.get("bisections"):
-                text += ["", f"The last characterisation of the corner (`{results.relative_to(ROOT)}`) ran "
-                         f"{stats['transients']} transients and read {stats['hits']} from the cache in "
-                         f"{stats['wall_seconds']:.0f} s on {stats['jobs']} workers. Its "
-                         f"{stats['bisections']} bisections took {stats['runs'] / stats['bisections']:.1f} "
-                         "runs each on average, because a row seeds each bracket from the previous value."]
+        text += ["", "## Rebuilds", "",
+                 f"The CI sample ({short} at {args.corner}, on the index values of the committed Liberty) is "
+                 f"characterised on {args.jobs} workers into an empty cache, then again from that cache. "
+                 "A worker holds one deck for its life and loads it at the first run that the cache "
+                 "cannot answer.", "",
+                 "| Figure | Cold | Warm |", "| --- | ---: | ---: |"]
+        for label, key, form in rebuild_rows:
+            text.append(f"| {label} | {runs['cold'][key]:{form}} | {runs['warm'][key]:{form}} |")
+        text += ["", f"On 2 cores the cold rebuild would take about {estimate / 60:.1f} min, its worker CPU time "
+                 "shared by two workers.", "",
+                 "## Seeding", "",
+                 "The bisection is replayed on the values that the cold rebuild found, each standing in for "
+                 "a cell whose pass boundary lies exactly there, under each seeding. A value's transients "
+                 f"add the cold rebuild's {runs['cold']['d_ref_per_value']:.2f} d_ref runs a value to the "
+                 "replayed runs, and its seconds take the cold rebuild's "
+                 f"{runs['cold']['seconds_per_transient']:.3f} worker seconds a constraint transient, because "
+                 "both seedings time the stimulus alike.", "",
+                 "| Seeding | Values | Bisection runs | Runs a value | Transients a value | Seconds a value |",
+                 "| --- | ---: | ---: | ---: | ---: | ---: |"]
+        for row in runs["replay"]:
+            text.append(f"| {row['seeding']} | {row['values']} | {row['runs']} | {row['runs_per_value']:.2f} | "
+                        f"{row['transients_per_value']:.2f} | {row['seconds_per_value']:.2f} |")
         Path(args.markdown).write_text("\n".join(text) + "\n")
     return 0
 
@@ -327,7 +357,10 @@ def main(argv=None):
     sub.set_defaults(func=command_report)
 
     sub = commands.add_parser("bench", parents=[common],
-                              help="time one worker: load, transients, bisection steps, memory")
+                              help="time one worker, a cold and a warm rebuild, and the seeding")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--jobs", type=int, default=os.cpu_count())
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_bench)
 

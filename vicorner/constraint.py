@@ -8,6 +8,7 @@ from .stimulus import Waveform, full_ramp
 SETTLE_NS = 0.5         # first ramp starts after this
 GAP_NS = 1.0            # extra room between the state-setting edge and the test edge
 HOLD_LEAD_NS = 0.5      # data reaches v this long before its leaving ramp can start
+FRAME_NS = 3.0          # the stimulus is timed for a bracket at least this wide either side
 REFERENCE_NS = 3.0      # d_ref: data settled this long before the edge (the first T)
 RUN_AFTER_NS = 3.0      # a d_ref run goes on this long after the edge
 WINDOW_D_REF = 4        # window end: the edge plus this many d_ref
@@ -178,14 +179,16 @@ def worst_value(values):
 
 
 def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, side=(), seed_ps=None,
-                offset_ps=0.0):
+                offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS):
     """The independent setup or hold in ps at one grid point, with its d_ref and run counts."""
     d_ref = reference(bench, cell, arc, level, clock_slew, data_slew, setting, side)
 
+    # a stimulus timed for a narrower bracket holds the data at v for less time before a hold's leaving
+    # edge, and moved holds by up to 1.75 ps when timed for 1 ns (doc/method.rst)
     def check(value_ps, half_ps):
-        return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3, half_ps / 1e3,
-                      d_ref, setting, side)
+        return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3,
+                      max(half_ps / 1e3, FRAME_NS), d_ref, setting, side)
 
     result = bisection.bisect(check, setting.lattice_ps, setting.half_width_ps, seed_ps=seed_ps,
-                              offset_ps=offset_ps)
+                              offset_ps=offset_ps, window_ps=window_ps)
     return result, d_ref

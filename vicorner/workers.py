@@ -60,6 +60,7 @@ class Worker:
         self.process.start()
         child.close()
         self.held = None            # (index, item) in flight
+        self.group = None
 
     def give(self, index, item):
         self.held = (index, item)
@@ -78,28 +79,55 @@ class Worker:
         self.connection.close()
 
 
-def run(items, start, work, jobs=1, on_outcome=None, name=str):
+def run(items, start, work, jobs=1, on_outcome=None, name=str, group=None):
     """Outcomes of work(item) in item order, on `jobs` processes.
 
-    start(number) runs once in each new worker. A worker that dies while it
-    holds an item raises WorkerLost naming the item; a Fatal error in a worker
-    raises RunAborted. Both stop every worker at once. on_outcome(outcome) is
-    called in the parent as each item ends, before any later failure, so what
-    it stores is kept.
+    start(number) runs once in each new worker. A worker serves items of one
+    group for its life (one deck). When its group has no item left it ends,
+    and a fresh process takes the group with the most items waiting for each
+    of its workers. A worker that dies while it holds an item raises
+    WorkerLost naming the item; a Fatal error in a worker raises RunAborted.
+    Both stop every worker at once. on_outcome(outcome) is called in the
+    parent as each item ends, before any later failure, so what it stores is
+    kept.
     """
     items = list(items)
+    group = group or (lambda item: None)
     context = multiprocessing.get_context("spawn")
-    waiting = deque(enumerate(items))
+    waiting = {}
+    for index, item in enumerate(items):
+        waiting.setdefault(group(item), deque()).append((index, item))
     outcomes = [None] * len(items)
     workers = []
-    numbers = iter(range(1, 10_000))
+    busy = []
+    numbers = iter(range(1, 1_000_000))
+
+    def hire():
+        """A fresh worker on the group that is shortest of workers, given its first item."""
+        serving = {}
+        for worker in busy:
+            serving[worker.group] = serving.get(worker.group, 0) + 1
+        chosen = max((key for key, queue in waiting.items() if queue),
+                     key=lambda key: len(waiting[key]) / (1 + serving.get(key, 0)))
+        worker = Worker(context, start, work, next(numbers))
+        worker.group = chosen
+        workers.append(worker)
+        busy.append(worker)
+        hand(worker)
+
+    def hand(worker):
+        index, item = waiting[worker.group].popleft()
+        try:
+            worker.give(index, item)
+        except (BrokenPipeError, OSError):
+            raise WorkerLost(f"worker w{worker.number:02d} ended before it took {name(item)}")
+
+    def left():
+        return any(waiting.values())
+
     try:
-        for _ in range(min(jobs, len(items))):
-            workers.append(Worker(context, start, work, next(numbers)))
-        for worker in workers:
-            if waiting:
-                worker.give(*waiting.popleft())
-        busy = [worker for worker in workers if worker.held]
+        while len(busy) < jobs and left():
+            hire()
         while busy:
             ready = wait([worker.connection for worker in busy] + [worker.process.sentinel for worker in busy])
             for worker in list(busy):
@@ -118,15 +146,14 @@ def run(items, start, work, jobs=1, on_outcome=None, name=str):
                 worker.held = None
                 if on_outcome:
                     on_outcome(payload)
-                if waiting:
-                    index, item = waiting.popleft()
-                    try:
-                        worker.give(index, item)
-                    except (BrokenPipeError, OSError):
-                        raise WorkerLost(f"worker w{worker.number:02d} ended before it took {name(item)}")
-                else:
-                    worker.stop()
-                    busy.remove(worker)
+                if waiting[worker.group]:
+                    hand(worker)
+                    continue
+                worker.stop()
+                worker.process.join()
+                busy.remove(worker)
+                if left():
+                    hire()
     finally:
         for worker in workers:
             worker.kill()

@@ -37,7 +37,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner characterise CELL... [--corner C] [--jobs N]` | bisects every setup and hold, simulates every delay table and capacitance, and writes `build/results/C.VIEW.json`; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name |
 | `vicorner resolution` | measures the bisection resolution at one grid point, and checks that doubling the d_ref lead at the slowest slews moves d_ref by less than it |
-| `vicorner bench` | times one worker: session load, transients per second, steps per bisection, peak memory |
+| `vicorner bench [CELL...] [--jobs N]` | times one worker (session load, transients per second, peak memory), a cold and a warm rebuild of the CI sample (deck loads, transients and worker seconds a value, CPU time), and replays the bisection seedings on the measured values |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
 | `vicorner report plain` | the same for a library built from the kit's plain netlists |
 | `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
