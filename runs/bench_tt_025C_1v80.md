@@ -1,25 +1,52 @@
-# Speed of one worker at tt_025C_1v80
+# Speed at tt_025C_1v80
 
-One worker process loads the sky130_fd_sc_hd__dfxtp_4 deck and bisects the setup of D rising at three grid points from an unseeded bracket, with nothing cached. Every bisection also needs one d_ref run, which the hold of the same point shares.
+One worker process loads the sky130_fd_sc_hd__dfxtp_4 deck and bisects the setup of D rising at three grid points from an unseeded bracket, with nothing cached.
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-19 22:05 |
-| Commit | cfa38c2 |
-| Command | `vicorner bench --markdown runs/bench_tt_025C_1v80.md` |
+| Date (UTC) | 2026-12-20 05:54 |
+| Commit | 3c010fb |
+| Command | `vicorner bench dfxtp_4 dlxtp_1 --corner tt_025C_1v80 --jobs 2 --markdown runs/bench_tt_025C_1v80.md` |
 
 | Figure | Value |
 | --- | ---: |
 | ngspice | ngspice-45 |
 | maximum transient step (ns) | 0.05 |
-| session load (s) | 14.3 |
-| transients per second | 2.50 |
+| session load (s) | 12.7 |
+| transients per second | 2.83 |
 | peak memory (MB) | 145 |
 
 | Clock slew (ns) | Data slew (ns) | Setup (ps) | Transients | Bracket ends | Steps | Seconds a transient |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 0.01 | 0.01 | 73.00 | 18 | 2 | 15 | 0.398 |
-| 0.5 | 0.5 | 99.25 | 18 | 2 | 15 | 0.372 |
-| 1.5 | 1.5 | 138.75 | 18 | 2 | 15 | 0.431 |
+| 0.01 | 0.01 | 73.00 | 16 | 2 | 13 | 0.296 |
+| 0.5 | 0.5 | 99.25 | 16 | 2 | 13 | 0.307 |
+| 1.5 | 1.5 | 138.75 | 16 | 2 | 13 | 0.458 |
 
-The last characterisation of the corner (`build/results/tt_025C_1v80.extracted.json`) ran 1160 transients and read 33 from the cache in 139 s on 5 workers. Its 72 bisections took 13.5 runs each on average, because a row seeds each bracket from the previous value.
+## Rebuilds
+
+The CI sample (dfxtp_4, dlxtp_1 at tt_025C_1v80, on the index values of the committed Liberty) is characterised on 2 workers into an empty cache, then again from that cache. A worker holds one deck for its life and loads it at the first run that the cache cannot answer.
+
+| Figure | Cold | Warm |
+| --- | ---: | ---: |
+| wall time (s) | 188.1 | 4.1 |
+| worker CPU time (s) | 371 | 8 |
+| worker processes | 3 | 3 |
+| deck loads | 3 | 0 |
+| seconds in deck loads | 37.9 | 0.0 |
+| transients | 900 | 0 |
+| figures read from the cache | 36 | 936 |
+| setup and hold values | 72 | 72 |
+| constraint transients a value (bisection and d_ref) | 10.40 | 0.00 |
+| bisection runs | 713 | 713 |
+| worker seconds a value | 3.83 | 0.02 |
+
+On 2 cores the cold rebuild would take about 3.1 min, its worker CPU time shared by two workers.
+
+## Seeding
+
+The bisection is replayed on the values that the cold rebuild found, each standing in for a cell whose pass boundary lies exactly there, under each seeding. A value's transients add the cold rebuild's 0.50 d_ref runs a value to the replayed runs, and its seconds take the cold rebuild's 0.368 worker seconds a constraint transient, because both seedings time the stimulus alike.
+
+| Seeding | Values | Bisection runs | Runs a value | Transients a value | Seconds a value |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| row before: previous value, 64 ps, T 3 ns | 72 | 970 | 13.47 | 13.97 | 5.14 |
+| table: value before plus the step of the row before, T 1 ns | 72 | 713 | 9.90 | 10.40 | 3.83 |
