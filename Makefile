@@ -5,8 +5,10 @@ JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
 CELLS := dfxtp_4 dlxtp_1
 CONFIG := signoff/vicorner.toml
+# signoff's fault copies run 'python -m vicorner' against their own sources, with this venv's packages
+SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: lib test unit signoff report resolution plain bench clean
+.PHONY: lib sample test unit gates signoff report resolution plain bench release clean
 
 $(BIN)/vicorner: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,15 +21,24 @@ lib: $(BIN)/vicorner
 	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 	$(BIN)/vicorner liberty --corner $(CORNER)
 
+sample: $(BIN)/vicorner
+	$(BIN)/vicorner netlist $(CELLS)
+	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours sample
+	$(BIN)/vicorner liberty --corner $(CORNER)
+
 unit: $(BIN)/vicorner
 	$(BIN)/pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+gates: $(BIN)/vicorner
+	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 
-test: unit lib
+signoff:
+	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
+
+test: unit sample gates
 	$(BIN)/vicorner pending
-	signoff run $(CONFIG)
+	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER)
 
 report: $(BIN)/vicorner
@@ -41,6 +52,23 @@ plain: $(BIN)/vicorner
 	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --view plain --jobs $(JOBS)
 	$(BIN)/vicorner liberty --corner $(CORNER) --view plain
 	$(BIN)/vicorner report plain --corner $(CORNER) --markdown runs/plain_view_$(CORNER).md
+
+# a release run refines the grids, traces every contour and commits the samples
+release: $(BIN)/vicorner
+	$(BIN)/vicorner netlist $(CELLS)
+	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/refine_$(CORNER).md
+	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours all \
+		--grid build/grids/$(CORNER).json
+	$(BIN)/vicorner liberty --corner $(CORNER)
+	cp build/lib/$(CORNER)/vicorner__$(CORNER).lib liberty/
+	rm -rf contours/$(CORNER)
+	mkdir -p contours
+	cp -r build/contours/$(CORNER) contours/
+	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours contours \
+		--markdown runs/unseen_$(CORNER).md
+	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
+	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
 
 bench: $(BIN)/vicorner
 	$(BIN)/vicorner bench $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/bench_$(CORNER).md

@@ -44,9 +44,12 @@ the part that is not built yet.
        the first bracket.
      - high
      - Independent values use a single data transition, PWL times must
-       increase strictly, and the bracket starts at [-3, +3] ns on a 0.25 ps
-       lattice with at most two doublings before ``bisection not bracketed``.
+       increase strictly, and the bracket starts at [-1, +1] ns on a 0.25 ps
+       lattice with at most three doublings before ``bisection not
+       bracketed`` (the plan's [-3, +3] ns with two, narrowed as
+       ``doc/method.rst`` says under its departures).
      - ``tests/test_stimulus.py`` (overlapping ramps raise),
+       ``tests/test_contour.py`` (pulse envelopes, runts and their peaks),
        ``tests/test_bisection.py`` (doubling limits),
        ``tests/test_workers.py`` (negative holds of dlxtp_1, and a flop that
        never captures gets no value).
@@ -75,14 +78,19 @@ the part that is not built yet.
      - The transmission-gate fault drawn at l = 0.30 um stops ngspice,
        because special_nfet_01v8 has no bin there.
      - medium
-     - The patch stacks two devices of the original length.
-     - Not built: ``unbuilt:fault:transmission-gate``.
+     - The patch stacks two devices of the original length in series with a
+       common gate and says so in its first lines.
+     - ``tests/faults/master_transmission_gate.patch`` and its ``[[fault]]``
+       in ``signoff/vicorner.toml``, whose build re-characterises dfxtp_4
+       and which signoff ``rebuilt`` catches as a setup shift.
    * - 8
      - Unseen points at interval midpoints were the refinement's own points.
      - medium
-     - Unseen points lie at one third of each interval and at the centre of
-       the last interval, and their runs never feed a table.
-     - Not built: ``unbuilt:check:unseen``.
+     - Unseen points lie one third along both axes of every grid cell and at
+       the centre of the last cell, and their runs never feed a table.
+     - ``tests/test_check.py::test_unseen_points_are_neither_grid_points_nor_refinement_midpoints``,
+       ``vicorner check unseen`` in CI, and the planted fault
+       ``tests/faults/setup_hold_exchanged.patch`` that it catches.
    * - 9
      - An absolute 2 ps between all grid points needs seven points an axis,
        over the CI budget.
@@ -90,8 +98,10 @@ the part that is not built yet.
      - B holds for contour points, Liberty values between grid points are
        held to 5% or 2 ps, refined grids come from release runs, and CI
        rebuilds at the committed index values.
-     - ``tests/test_grids.py`` (the committed grid comes first). Refinement
-       is ``unbuilt:grid-refinement``.
+     - ``tests/test_grids.py`` (the committed grid comes first),
+       ``tests/test_check.py`` (bounds just past 5% and 2 ps, and a
+       refinement midpoint that misses), ``tests/test_interp.py``, and the
+       refined grids of ``runs/refine_tt_025C_1v80.md``.
    * - 10
      - A transient was priced at 0.1 s on a 2 ns window, and a finer step
        could cost 1 s.
@@ -149,8 +159,10 @@ own table of them, and R7 and R8 are added here.
      - Bilinear interpolation of dfxtp_4's constraint tables missed 5% or
        2 ps between grid points at 18 of 40 direct bisections.
      - high
-     - Refinement until no midpoint misses.
-     - Not built: ``unbuilt:grid-refinement``, ``unbuilt:check:unseen``.
+     - Refinement until no midpoint or inside probe misses, at most nine
+       index values an axis.
+     - ``vicorner check unseen`` in CI, ``tests/test_refine.py``,
+       ``runs/refine_tt_025C_1v80.md``
    * - R2
      - A worker killed during ``characterise`` left ``Pool.imap`` waiting
        for ever with no output and no CPU in use.

@@ -151,6 +151,111 @@ The windows come from replaying the bisection on this corner's measured tables
 one worker, a value does not depend on how many workers ran the corner
 (``tests/test_workers.py``).
 
+Contours
+--------
+
+A contour is traced for every arc (cell, constrained pin, data edge, worst
+side state) and grid point. S is bisected at a fixed list of H values, and H
+at the matching list of S values. Each list runs from the independent value
+out to 3 ns by the shares 0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.125,
+0.15, 0.18, 0.22, 0.27, 0.34, 0.44, 0.58, 0.77 and 1 of the way, dense near
+the independent value, where the knee lies. A list of one family seeds each
+bracket from the previous value, as a table row does.
+
+The data pulse is the envelope of its two ramps: the lower envelope of the
+ramp to v and the ramp back for a high pulse, the upper one for a low pulse.
+Where the ramps overlap, the pulse is a runt, and its peak (as a share of the
+swing) is written with the point.
+
+Along the contour, u = (H - S) / sqrt 2 always grows, because S falls as H
+rises. Points closer than 1 ps are averaged into one knot, because two
+bisections that close carry lattice noise that makes the cubic's slopes swing.
+H and S are each fitted against u with the monotone cubic of Fritsch and
+Carlson (PCHIP), which is monotone wherever the points are and adds no
+extremum of its own. The knee is the point of the fitted curve where dS/dH is
+-1. The measured contours are not monotone everywhere. Near the knee the hold
+can dip as the setup shrinks, and beyond it the setup can rise by a few ps as
+the hold grows. Where they step back the fit follows the points, because a fit
+forced monotone there would miss them by up to 9.7 ps
+(``runs/contours_tt_025C_1v80.md``).
+
+The fixed lists alone left the fit up to 20 ps from the contour where it bends
+sharply or steps back (``runs/unseen_tt_025C_1v80_first_release.md``). Each
+contour is therefore densified: the point halfway along u between every pair
+of fitted points is bisected and joins the contour, and where it lay more than
+B/4 from the fit, the two places halfway to its neighbours are bisected too,
+for at most six rounds. With B instead of B/4 and three rounds, ten of 9,848
+unseen contour points still missed, by up to 5.35 ps
+(``runs/unseen_tt_025C_1v80_second_release.md``), and with B/2 one still
+missed, by 2.10 ps (``runs/unseen_tt_025C_1v80_third_release.md``). The unseen
+check then probes halfway between the final points, which no run has visited.
+
+Contour files are written to ``contours/CORNER/CELL/PIN_EDGE__RELATED.csv``
+with one row a point and the columns ``clock_slew_ns data_slew_ns setup_ns
+hold_ns side_state bracket_ns pulse_peak d_ref_ns``. A release run traces
+every contour and commits the files. CI traces one contour a flip-flop (data
+rising at the middle grid point) into ``build/contours``.
+
+Grid refinement
+---------------
+
+A release run (``make release``) refines every constraint table on its own.
+It bisects at the midpoint of every interval of each axis, on every grid line
+of the other axis, and adds the midpoint to its axis where the table's linear
+interpolation along that line misses the direct value by more than 5% of it or
+2 ps, whichever is larger. It also probes inside every grid cell at a quarter
+and at three quarters along both axes, and at the centre of every cell but the
+last (whose centre is an unseen point), and an inside probe that misses adds
+both midpoints of its cell. Line midpoints alone left two unseen points inside
+cells 0.14 ps past their bound
+(``runs/unseen_tt_025C_1v80_first_release.md``), and cell centres did not find
+them, because the bound shrinks with the value toward the cell's low corner.
+The table is then characterised on the larger grid and refined again, for at
+most four rounds. The committed Liberty sample carries the refined index
+values, and CI rebuilds at them without refining.
+
+Unseen points and playback
+--------------------------
+
+``vicorner check unseen`` bisects directly at points that no table or fit was
+built from, and its runs never feed a table.
+
+==================  ==========================================================  ======================
+Points              Place                                                        Bound
+==================  ==========================================================  ======================
+table               one third along both axes of every grid cell, and the        5% or 2 ps, whichever
+                    centre of the last cell                                       is larger
+contour             halfway along u between adjacent fitted points               B = 2 ps
+==================  ==========================================================  ======================
+
+A table point is compared with the written Liberty, interpolated bilinearly.
+A contour point is bisected in S at the fitted H where the curve is flatter
+than -1, and in H at the fitted S where it is steeper, and compared with the
+fit. A point without a value is a miss. Any miss fails the check, and CI.
+
+``vicorner check playback`` reads the committed contour files and simulates,
+at every grid point, the first and last points along the curve and the point
+nearest the knee. Each must pass as written and fail when the bisected side is
+taken B short, so each lies on the pass boundary within B.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under ``tests/faults`` whose first lines say it
+is a deliberate test bug, and a ``[[fault]]`` entry of
+``signoff/vicorner.toml``. signoff applies it to a copy of the project and its
+build, which runs ``python -m vicorner`` against the copy's own sources.
+
+=============================  ==========================================================  =============================
+Fault                          Patch                                                       Caught by
+=============================  ==========================================================  =============================
+setup and hold exchanged       the Liberty writer swaps ``setup_rising`` and                ``vicorner check unseen``
+                               ``hold_rising`` on dfxtp_4's D arc
+master transmission gate       the built dfxtp_4 netlist stacks each device of the master  signoff ``rebuilt``
+                               latch's input transmission gate (X7, X25) as two of the
+                               original length, doubling its length
+=============================  ==========================================================  =============================
+
 Resolution and the bound B
 --------------------------
 
@@ -176,8 +281,7 @@ at tt_025C_1v80), for every captured value and side state, and the change must
 stay below the cell's resolution, or the reference still carries push-out and
 the lead must grow. At tt_025C_1v80 the change was at most 0.057 ps for
 dfxtp_4 and 0.000 ps for dlxtp_1 (``runs/resolution_tt_025C_1v80.md``). The
-slow corners are not built yet, so the check has not run there. The values of the table did not move by more than one lattice step
-when the maximum step was taken from 0.2 ns down to 0.0125 ns.
+slow corners are not built yet, so the check has not run there.
 
 Delays, transitions and capacitance
 -----------------------------------

@@ -206,3 +206,25 @@ def test_offset_shifts_the_lattice():
 def test_offset_value_on_the_shifted_lattice():
     assert bisection.bisect(step(123.35), offset_ps=0.1).value_ps == pytest.approx(123.35)
     assert bisection.bisect(step(123.36), offset_ps=0.1).value_ps == pytest.approx(123.6)
+
+
+def test_predict_extrapolates_two_values_with_a_narrow_bracket():
+    seed, width = bisection.predict([0.01, 0.5], [100.0, 150.0], 1.0)
+    assert seed == pytest.approx(100.0 + 50.0 * (1.0 - 0.01) / 0.49)
+    assert width == bisection.NARROW_WINDOW_PS
+
+
+def test_predict_from_one_value_keeps_a_wide_bracket():
+    assert bisection.predict([0.01], [100.0], 0.5) == (100.0, bisection.SEED_WINDOW_PS)
+
+
+def test_predict_skips_failed_values_and_needs_one():
+    assert bisection.predict([0.01, 0.5], [None, 120.0], 1.0) == (120.0, bisection.SEED_WINDOW_PS)
+    assert bisection.predict([], [], 1.0) == (None, bisection.SEED_WINDOW_PS)
+
+
+@pytest.mark.parametrize("threshold", [40.0, 47.9, 48.1, 300.0, -500.0])
+def test_a_narrow_seed_gives_the_same_value_wherever_the_boundary_lies(threshold):
+    wide = bisection.bisect(lambda value, half: value >= threshold)
+    narrow = bisection.bisect(lambda value, half: value >= threshold, seed_ps=50.0, window_ps=2.0)
+    assert narrow.value_ps == wide.value_ps

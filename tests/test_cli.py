@@ -36,9 +36,9 @@ def test_debug_shows_the_traceback():
 # a run with failed items
 
 def canned(failures):
-    def characterise_stub(corner, names, view, jobs, progress=None):
+    def characterise_stub(corner, names, view, jobs, progress=None, contours="none", override=None):
         stats = {"transients": 0, "hits": 0, "wall_seconds": 0.0}
-        data = {"stats": stats, "failures": failures}
+        data = {"stats": stats, "failures": failures, "contours": {}}
         return data, ROOT / "build" / "results" / "stub.json"
     return characterise_stub
 

@@ -116,9 +116,25 @@ def test_constraint_unmatched_is_listed():
                          f"{CELL}/D/CLK/hold_rising/rise_constraint (own only)"]
 
 
-def test_constraint_index_must_match():
-    with pytest.raises(ReportError, match="index values differ"):
+def test_constraint_index_must_hold_the_kit_points():
+    with pytest.raises(ReportError, match="not all in ours"):
         report.compare_constraints(CASES / "own.lib", reader(kit_cell(setup_rise_index=[0.01, 0.6])))
+
+
+def test_a_refined_grid_is_compared_at_the_kit_points():
+    # the kit's grid here is one row of ours: the clock slew 0.5 ns only
+    def table(values):
+        return kit.Table("vio_1_2_1", [0.5], list(INDEX), values)
+
+    kit_rows = kit.KitCell(CELL, 23.7728, {}, [
+        {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "timing_sense": "",
+         "tables": {"rise_constraint": table([[0.040, -0.025]])}}], [80.0])
+    full, _ = report.compare_constraints(CASES / "own.lib", reader(kit_cell()))
+    coarse, _ = report.compare_constraints(CASES / "own.lib", reader(kit_rows))
+    second_row = [item.own_ps for item in full
+                  if item.timing_type == "setup_rising" and item.table == "rise_constraint"][2:]
+    assert [item.own_ps for item in coarse] == second_row
+    assert [item.index for item in coarse] == ["0 0", "0 1"]
 
 
 def test_constraint_nothing_matched():

@@ -12,6 +12,7 @@ SEED_WINDOW_PS = 64.0       # either side of a seeded value
 PLANE_WINDOW_PS = 4.0       # predicted from the row before and the value before
 ROW_WINDOW_PS = 32.0        # first row, the value before plus its step
 COLUMN_WINDOW_PS = 64.0     # first column, the value of the row before
+NARROW_WINDOW_PS = 8.0      # a value predicted by a table or a fit
 
 
 class NotBracketed(RuntimeError):
@@ -124,3 +125,19 @@ def seed_for(table, row, column):
     if known(row, column - 1):
         return table[row][column - 1], ROW_WINDOW_PS
     return None, None
+
+
+def predict(positions, values, at):
+    """(seed_ps, window_ps) for the next value of a sequence, from the values before it.
+
+    Two values give a straight-line prediction and a narrow window, one value
+    a wide window around it, and none no seed.
+    """
+    known = [(position, value) for position, value in zip(positions, values) if value is not None]
+    if len(known) >= 2:
+        (x0, y0), (x1, y1) = known[-2], known[-1]
+        if x1 != x0:
+            return y1 + (y1 - y0) * (at - x1) / (x1 - x0), NARROW_WINDOW_PS
+    if known:
+        return known[-1][1], SEED_WINDOW_PS
+    return None, SEED_WINDOW_PS

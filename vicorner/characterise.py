@@ -11,7 +11,7 @@ from pathlib import Path
 from . import bench as bench_module
 from . import cache as cache_module
 from . import cells as cells_module
-from . import bisection, constraint, delay, grids, kit, measure, netlist, spice, workers
+from . import bisection, constraint, contour, delay, grids, kit, measure, netlist, spice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_STEP_NS = 0.05          # fixed from the measured resolution (doc/method.rst)
@@ -42,9 +42,12 @@ class Item:
     timing_type: str = ""
     timing_sense: str = ""
     level: int = 0
-    slew: float = 0.0               # input slew of a delay row
-    columns: tuple = ()             # loads of a delay row, in order
+    slew: float = 0.0               # input slew of a delay row, clock slew of probes and contours
+    columns: tuple = ()             # loads of a delay row, data slews of probes, in order
     tables: tuple = ()              # constraint: (test, clock slews, data slews) per table, in order
+    test: str = ""                  # probes: setup or hold
+    seeds: tuple = ()               # probes: the value (ns) a table predicts at each column
+    fixed: tuple = ()               # contour: independent (setup, hold); checks: their runs
 
     @property
     def deck(self):
@@ -56,6 +59,11 @@ class Item:
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.level}"
         if self.kind == "delay":
             return f"{self.cell}/{self.related_pin}-{self.pin}/{self.timing_type}/{self.slew:g}"
+        if self.kind == "probes":
+            return f"{self.cell}/{self.pin}-{self.related_pin}/{self.test}/{self.level}/{self.slew:g}"
+        if self.kind in ("contour", "contour-check", "playback"):
+            return (f"{self.cell}/{self.pin}-{self.related_pin}/{self.kind}/{self.level}/"
+                    f"{self.slew:g}/{self.columns[0]:g}")
         if self.kind in ("resolution", "lead"):
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.kind}/{self.slew:g}/{self.columns[0]:g}"
         return f"{self.cell}/{self.pin}/capacitance"
@@ -76,11 +84,11 @@ class Outcome:
     worker: int = 0
 
 
-def plan(corner, cell_names, root=ROOT, grid_source=None):
+def plan(corner, cell_names, root=ROOT, grid_source=None, override=None):
     """Items of one corner in a fixed order, and the grids they use."""
     header = kit.read_header(kit.liberty_path(corner))
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
-    grid = grids.Grids(corner, cells, root, grid_source)
+    grid = grids.Grids(corner, cells, root, grid_source, override)
     thresholds = tuple(sorted(header.thresholds.items()))
     items = []
     for cell in cells:
@@ -180,6 +188,53 @@ def measure_item(item):
             except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
                 outcome.values.append(None)
                 outcome.errors.append(str(exc))
+    elif item.kind == "probes":
+        measure_probes(made, cell, item, setting, outcome)
+    elif item.kind == "contour":
+        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        setup_ns, hold_ns = item.fixed
+        try:
+            points, missing = contour.trace(made, cell, arc, item.level, item.slew, item.columns[0], setting,
+                                            setup_ns, hold_ns)
+            outcome.values.append([asdict(point) for point in points])
+            outcome.errors.append("; ".join(f"{bisected} at {fixed:g} ns: {reason}"
+                                            for bisected, fixed, reason in missing) or None)
+        except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+            outcome.values.append(None)
+            outcome.errors.append(str(exc))
+    elif item.kind == "contour-check":
+        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        for kind, fixed, predicted in item.fixed:
+            try:
+                result, _ = constraint.independent(made, cell, arc, kind, item.level, item.slew, item.columns[0],
+                                                   setting, fixed_ns=fixed, seed_ps=predicted * 1e3,
+                                                   window_ps=bisection.NARROW_WINDOW_PS)
+                outcome.values.append(result.value_ps / 1e3)
+                outcome.errors.append(None)
+            except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                outcome.values.append(None)
+                outcome.errors.append(str(exc))
+    elif item.kind == "playback":
+        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        try:
+            d_ref = constraint.reference(made, cell, arc, item.level, item.slew, item.columns[0], setting)
+        except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+            d_ref = None
+            reason = str(exc)
+        for kind, fixed, value, _ in item.fixed:
+            if d_ref is None:
+                outcome.values.append(None)
+                outcome.errors.append(reason)
+                continue
+            try:
+                outcome.values.append(constraint.passes(made, cell, arc, kind, item.level, item.slew,
+                                                        item.columns[0], value,
+                                                        constraint.frame_ns(setting.half_width_ps), d_ref,
+                                                        setting, fixed_ns=fixed))
+                outcome.errors.append(None)
+            except (measure.MeasureError, spice.SpiceError, RuntimeError, ValueError) as exc:
+                outcome.values.append(None)
+                outcome.errors.append(str(exc))
     elif item.kind == "resolution":
         outcome.values.append(resolution_runs(made, cell, item, job))
         outcome.errors.append(None)
@@ -239,6 +294,26 @@ def measure_tables(made, cell, item, setting, outcome):
                                           + "; ".join(problems))
         outcome.tables[test] = {"index_1": list(clock_slews), "index_2": list(data_slews), "values": rows,
                                 "extra": extra}
+
+
+def measure_probes(made, cell, item, setting, outcome):
+    """Direct bisections at the item's points, each from a narrow bracket around what a table predicts."""
+    arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+    states = cell.side_states(arc)
+    for column, data_slew in enumerate(item.columns):
+        found = {}
+        problems = []
+        for side in states:
+            try:
+                result, _ = constraint.independent(made, cell, arc, item.test, item.level, item.slew, data_slew,
+                                                   setting, side=side, seed_ps=item.seeds[column] * 1e3,
+                                                   window_ps=bisection.NARROW_WINDOW_PS)
+                found[side] = result.value_ps / 1e3
+            except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                found[side] = None
+                problems.append(f"{dict(side) or 'no side pins'}: {exc}")
+        outcome.values.append(constraint.worst_value(found[side] for side in states))
+        outcome.errors.append("; ".join(problems) if problems else None)
 
 
 RESOLUTION_VARIANTS = (
@@ -403,19 +478,86 @@ def assemble(outcomes):
     return tables, failures, stats
 
 
+def contour_items(items, tables, cell_names, selection, root=ROOT):
+    """One item per traced contour, from the independent values of the tables.
+
+    selection is "all" (every arc and grid point) or "sample" (the first arc
+    of every flop, data rising, at its middle grid point).
+    """
+    chosen = []
+    for name in cell_names:
+        cell = cells_module.load(name, Path(root) / "cells")
+        if selection == "sample" and cell.group != "ff":
+            continue
+        for arc in cell.constraints[:1] if selection == "sample" else cell.constraints:
+            for level in (1,) if selection == "sample" else LEVELS:
+                setup = grid_values(tables, name, arc, "setup", level)
+                hold = grid_values(tables, name, arc, "hold", level)
+                points = sorted(set(setup) & set(hold))
+                if selection == "sample":
+                    clocks = sorted({clock for clock, _ in points})
+                    datas = sorted({data for _, data in points})
+                    points = [(clocks[len(clocks) // 2], datas[len(datas) // 2])]
+                template = next(item for item in items if item.kind == "constraint" and item.cell == name)
+                for clock, data in points:
+                    if setup.get((clock, data)) is None or hold.get((clock, data)) is None:
+                        continue
+                    chosen.append(Item("contour", name, template.load_pf, template.fraction, template.thresholds,
+                                       arc.pin, arc.related_pin, arc.edge, level=level, slew=clock,
+                                       columns=(data,), fixed=(setup[(clock, data)], hold[(clock, data)])))
+    return chosen
+
+
+def grid_values(tables, cell, arc, test, level):
+    key = f"{arc.pin}|{arc.related_pin}|{arc.edge}|{test}|{level}"
+    table = tables.get(cell, {}).get("constraints", {}).get(key)
+    found = {}
+    if table is None:
+        return found
+    for clock, row in table["rows"].items():
+        for data, value in zip(row["index_2"], row["values"]):
+            found[(float(clock), float(data))] = value
+    return found
+
+
+def contour_files(corner, outcomes, root=ROOT, folder="build/contours"):
+    """Write one file per arc and return {path: points}."""
+    grouped = {}
+    for outcome in outcomes:
+        item = outcome.item
+        if item.kind != "contour" or not outcome.values or outcome.values[0] is None:
+            continue
+        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        path = contour.contour_path(corner, item.cell, arc, item.level, Path(root) / folder)
+        grouped.setdefault(path, []).extend(contour.Point(**point) for point in outcome.values[0])
+    return {contour.write(path, points): points for path, points in grouped.items()}
+
+
 def results_path(corner, view, root=ROOT):
     return Path(root) / "build" / "results" / f"{corner}.{view}.json"
 
 
-def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progress=None, grid_source=None):
+def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progress=None, grid_source=None,
+                 contours="none", override=None):
     for name in cell_names:
         netlist.build(name, view, root)
-    items, grid, header = plan(corner, cell_names, root, grid_source)
+    items, grid, header = plan(corner, cell_names, root, grid_source, override)
     job = Job(corner, view, str(Path(root).resolve()), str(Path(root).resolve() / "build" / "cache.sqlite"))
     preflight(job, cell_names)
     began = time.perf_counter()
     outcomes = run(items, job, jobs, progress)
     tables, failures, stats = assemble(outcomes)
+    traced = {}
+    if contours != "none":
+        contour_outcomes = run(contour_items(items, tables, cell_names, contours, root), job, jobs, progress)
+        for outcome in contour_outcomes:
+            stats["transients"] += outcome.transients
+            stats["hits"] += outcome.hits
+            for error in outcome.errors:
+                if error:
+                    failures.append({"item": outcome.item.name, "reason": error})
+        traced = {str(Path(path).relative_to(root)): len(points)
+                  for path, points in contour_files(corner, contour_outcomes, root).items()}
     stats["wall_seconds"] = time.perf_counter() - began
     stats["jobs"] = jobs
     stats["peak_rss_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
@@ -423,10 +565,11 @@ def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progre
         "corner": corner,
         "view": view,
         "cells": cell_names,
-        "grid_source": grid.source,
+        "grid_source": "refinement" if override else grid.source,
         "max_step_ns": job.max_step_ns,
         "tables": tables,
         "failures": failures,
+        "contours": traced,
         "stats": stats,
     }
     path = results_path(corner, view, root)

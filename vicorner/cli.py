@@ -68,11 +68,17 @@ def command_characterise(args):
               f"{outcome.hits:4d} cached {outcome.seconds:6.1f} s" + (f"  {failed} FAILED" if failed else ""),
               flush=True)
 
+    override = None
+    if args.grid:
+        from . import refine
+        override = refine.read_override(args.grid)
     data, path = characterise.characterise(args.corner, cell_names(args.cells), args.view, args.jobs,
-                                           progress=progress)
+                                           progress=progress, contours=args.contours, override=override)
     stats = data["stats"]
     print(f"wrote {path.relative_to(ROOT)}: {stats['transients']} transients, {stats['hits']} cached, "
           f"{stats['wall_seconds']:.0f} s on {args.jobs} workers")
+    for contour_file, count in data["contours"].items():
+        print(f"  wrote {contour_file}: {count} points")
     rows = pending.read()
     unlisted = 0
     for failure in data["failures"]:
@@ -85,6 +91,29 @@ def command_characterise(args):
               file=sys.stderr)
         return 1
     return 0
+
+
+def command_refine(args):
+    from . import refine
+    data, override, history, path = refine.refine(args.corner, cell_names(args.cells), args.jobs)
+    for entry in history:
+        if "note" in entry:
+            print(entry["note"])
+            continue
+        print(f"round {entry['round']}: {entry['missed']} of {entry['checked']} midpoints missed")
+        for table, (first, second) in entry["added"].items():
+            print(f"  {table}: index_1 + {first}, index_2 + {second}")
+    for key, (index_1, index_2) in sorted(override.items()):
+        print(f"{'/'.join(key)}: {len(index_1)} x {len(index_2)}")
+    print(f"wrote {path.relative_to(ROOT)}")
+    if args.markdown:
+        command = ["vicorner", "refine", *args.cells, "--corner", args.corner, "--markdown", args.markdown]
+        refine.write_markdown(args.markdown, args.corner, history, override, shlex.join(command))
+    missing = refine.still_missing(history)
+    for table, error in sorted(missing.items()):
+        print(f"  still missing {table}: {error:.2f} ps at {refine.MAX_INDEX_VALUES} index values or the last round",
+              file=sys.stderr)
+    return 1 if missing else 0
 
 
 def command_liberty(args):
@@ -263,6 +292,46 @@ def command_bench(args):
     return 0
 
 
+def command_check(args):
+    from . import check
+
+    def progress(outcome):
+        failed = sum(1 for error in outcome.errors if error)
+        print(f"  w{outcome.worker:02d} {outcome.item.name:64s} {outcome.transients:4d} runs "
+              f"{outcome.hits:4d} cached" + (f"  {failed} FAILED" if failed else ""), flush=True)
+
+    names = cell_names(args.cells)
+    if args.check == "unseen":
+        results = check.unseen(args.corner, names, args.jobs, ROOT / args.contours, progress=progress)
+        command = ["vicorner", "check", "unseen", *args.cells, "--corner", args.corner, "--contours",
+                   args.contours] + (["--markdown", args.markdown] if args.markdown else [])
+        written = check.write_unseen(args.corner, results, args.markdown, command=shlex.join(command))
+        misses = [result for result in results if not result.passed]
+        for kind in ("table", "contour"):
+            chosen = [result for result in results if kind in result.name]
+            measured = [result for result in chosen if result.error_ns is not None]
+            worst = max((abs(result.error_ns) for result in measured), default=0.0)
+            print(f"unseen {kind} points: {len(chosen)}, {len(chosen) - len(measured)} without a value, "
+                  f"worst error {worst * 1e3:.2f} ps")
+        for miss in misses:
+            detail = (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
+                      if miss.error_ns is not None else f"no value: {miss.reason}")
+            print(f"  MISS {miss.name} at {miss.clock_slew_ns:g}, {miss.data_slew_ns:g} ns: {detail}")
+        for path in written:
+            path = Path(path).resolve()
+            print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        print(f"unseen: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points missed")
+        return 1 if misses else 0
+    results = check.playback(args.corner, names, args.jobs, ROOT / args.contours, progress=progress)
+    wrong = [result for result in results if result["passed"] is not result["expected"]]
+    for result in wrong:
+        print(f"  MISS {result['name']} at {result['clock_slew_ns']:g}, {result['data_slew_ns']:g} ns: "
+              f"{'failed' if result['expected'] else 'passed'}" + (f" ({result['error']})" if result["error"] else ""))
+    print(f"playback: {'FAIL' if wrong else 'PASS'}, {len(wrong)} of {len(results)} runs disagree "
+          f"with the contour files")
+    return 1 if wrong else 0
+
+
 def command_pending(args):
     from . import pending
     rows = pending.read()
@@ -277,6 +346,35 @@ def command_pending(args):
     for key, _ in waived:
         print(f"error: {key} waives an accuracy gate")
     return 1 if waived else 0
+
+
+def command_contours(args):
+    from . import contour, report
+    rows = contour.summary(ROOT / args.contours, args.corner)
+    files = sorted({row["file"] for row in rows})
+    lines = [f"# Contours at {args.corner}", "",
+             "Every contour file is read back and fitted. The knee is the point of the fit where d setup / d hold "
+             "is -1, and a fit is monotone where hold never falls and setup never rises along it. The least peak "
+             "is the smallest share of the swing that a data pulse of the contour reached. The largest step back "
+             "is how far a measured point would have to move to make its contour monotone.", "",
+             *report.run_table(ROOT, shlex.join(["vicorner", "report", "contours", "--corner", args.corner,
+                                                 "--contours", args.contours] +
+                                                (["--markdown", args.markdown] if args.markdown else []))), "",
+             "| File | Grid points | Points | Monotone fits | Largest step back (ps) | Knee hold (ns) | Knee setup (ns) "
+             "| Least peak |", "| --- | ---: | ---: | ---: | ---: | --- | --- | ---: |"]
+    for name in files:
+        chosen = [row for row in rows if row["file"] == name]
+        holds = [row["knee_hold_ns"] for row in chosen]
+        setups = [row["knee_setup_ns"] for row in chosen]
+        lines.append(f"| {name} | {len(chosen)} | {sum(row['points'] for row in chosen)} | "
+                     f"{sum(row['monotone'] for row in chosen)} | {max(row['step_back_ps'] for row in chosen):.2f} | "
+                     f"{min(holds):.3f} to {max(holds):.3f} | "
+                     f"{min(setups):.3f} to {max(setups):.3f} | {min(row['least_peak'] for row in chosen):.3f} |")
+    text = "\n".join(lines) + "\n"
+    print(text)
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+    return 0
 
 
 def command_report(args):
@@ -327,7 +425,18 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--contours", choices=("none", "sample", "all"), default="none",
+                     help="trace no contour, one per flop (the CI sample) or every one")
+    sub.add_argument("--grid", help="index values from a refinement run (build/grids/CORNER.json)")
     sub.set_defaults(func=command_characterise)
+
+    sub = commands.add_parser("refine", parents=[common],
+                              help="add grid points where interpolation misses (release runs)")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--markdown")
+    sub.set_defaults(func=command_refine)
 
     sub = commands.add_parser("liberty", parents=[common], help="write build/lib/CORNER/vicorner__CORNER.lib")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
@@ -355,6 +464,29 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)
+
+    sub = reports.add_parser("contours", parents=[common],
+                             help="summarise the contour files: points, knees, monotone fits")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--contours", default="contours")
+    sub.add_argument("--markdown")
+    sub.set_defaults(func=command_contours)
+
+    sub = commands.add_parser("check", parents=[common], help="project gates")
+    checks = sub.add_subparsers(dest="check", required=True)
+    sub = checks.add_parser("unseen", parents=[common], help="direct bisections at points no table or fit saw")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--contours", default="build/contours", help="folder of the contour files to check")
+    sub.add_argument("--markdown")
+    sub.set_defaults(func=command_check)
+    sub = checks.add_parser("playback", parents=[common], help="fixed points of the contour files, simulated directly")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--contours", default="contours", help="folder of the contour files to play back")
+    sub.set_defaults(func=command_check)
 
     sub = commands.add_parser("bench", parents=[common],
                               help="time one worker, a cold and a warm rebuild, and the seeding")

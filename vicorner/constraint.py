@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import bisection, measure
-from .stimulus import Waveform, full_ramp
+from .stimulus import Pulse, Ramp, Waveform, full_ramp
 
 SETTLE_NS = 0.5         # first ramp starts after this
 GAP_NS = 1.0            # extra room between the state-setting edge and the test edge
@@ -72,8 +72,17 @@ def start_values(cell, arc, level, side):
     return start, expected
 
 
-def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting, side=()):
-    """Sources for one constraint run at setup or hold value_ns, bracket half width half_ns."""
+CONTOUR_KINDS = ("contour-setup", "contour-hold")
+
+
+def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting, side=(),
+           fixed_ns=None):
+    """Sources for one constraint run at value_ns, bracket half width half_ns.
+
+    setup and hold move the data once (hold after it settled at v long
+    before); a contour run is a pulse to v at setup S that leaves at hold H,
+    with the bisected one of the two in value_ns and the other in fixed_ns.
+    """
     fraction = setting.slew_fraction
     clock_full = full_ramp(clock_slew, fraction)
     data_full = full_ramp(data_slew, fraction)
@@ -87,12 +96,19 @@ def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_r
     elif kind == "hold":
         data.add(t_edge - half_ns - data_full - HOLD_LEAD_NS, level, data_slew, fraction)
         data.add(t_edge + value_ns, 1 - level, data_slew, fraction)
+    elif kind in CONTOUR_KINDS:
+        if fixed_ns is None:
+            raise ValueError(f"a {kind} run needs the fixed side")
+        setup, hold = (value_ns, fixed_ns) if kind == "contour-setup" else (fixed_ns, value_ns)
+        if setup > half_ns + 1e-9:
+            raise ValueError(f"setup {setup} ns lies outside the bracket half width {half_ns} ns")
+        data = Pulse(start_state[arc.pin], t_edge - setup, t_edge + hold, data_slew, fraction)
     else:
-        raise ValueError(f"kind must be setup or hold, not {kind!r}")
+        raise ValueError(f"kind must be setup, hold or a contour kind, not {kind!r}")
     waves[arc.pin] = data
     for pin, value in side:
         waves[pin] = Waveform(value)
-    arrival = data.ramps[0]
+    arrival = data.ramps[0] if isinstance(data, Waveform) else Ramp(data.arrive, level, data_slew, fraction)
     if cell.group == "ff":
         clock = waves[arc.related_pin].ramps[-1]
         t_ref, start = t_edge, clock.start
@@ -140,10 +156,10 @@ def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=(), 
 
 
 def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting,
-           side=()):
+           side=(), fixed_ns=None):
     """One run of the criterion; a failed simulation raises, it never passes or fails."""
     run_timing, expected = timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns,
-                                  d_ref_ns, setting, side)
+                                  d_ref_ns, setting, side, fixed_ns)
     vdd = bench.vdd
     output = f"v({cell.output.lower()})"
     window_end = run_timing.t_edge + WINDOW_D_REF * d_ref_ns
@@ -178,16 +194,22 @@ def worst_value(values):
     return max(values)
 
 
+def frame_ns(half_width_ps):
+    """The half width in ns that a bisection's stimulus is timed for."""
+    return max(half_width_ps / 1e3, FRAME_NS)
+
+
 def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, side=(), seed_ps=None,
-                offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS):
+                offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS, fixed_ns=None, d_ref=None):
     """The independent setup or hold in ps at one grid point, with its d_ref and run counts."""
-    d_ref = reference(bench, cell, arc, level, clock_slew, data_slew, setting, side)
+    if d_ref is None:
+        d_ref = reference(bench, cell, arc, level, clock_slew, data_slew, setting, side)
 
     # a stimulus timed for a narrower bracket holds the data at v for less time before a hold's leaving
     # edge, and moved holds by up to 1.75 ps when timed for 1 ns (doc/method.rst)
     def check(value_ps, half_ps):
-        return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3,
-                      max(half_ps / 1e3, FRAME_NS), d_ref, setting, side)
+        return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3, frame_ns(half_ps),
+                      d_ref, setting, side, fixed_ns)
 
     result = bisection.bisect(check, setting.lattice_ps, setting.half_width_ps, seed_ps=seed_ps,
                               offset_ps=offset_ps, window_ps=window_ps)

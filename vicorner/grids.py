@@ -25,9 +25,10 @@ class Grids:
     index_2 lists.
     """
 
-    def __init__(self, corner, cells, root=ROOT, source=None):
+    def __init__(self, corner, cells, root=ROOT, source=None, override=None):
         self.corner = corner
         self.source = source or "kit"
+        self.override = dict(override or {})
         self.kit_path = kit.liberty_path(corner)
         self.kit_cells = {cell.name: kit.read_cell(self.kit_path, cell.name) for cell in cells}
         self.sample = None
@@ -66,6 +67,9 @@ class Grids:
         return None
 
     def index(self, cell, pin, related, timing_type, table_name):
+        chosen = self.override.get((cell.name, pin, related, timing_type, table_name))
+        if chosen is not None:
+            return list(chosen[0]), list(chosen[1])
         found = self._sample_table(cell.name, pin, related, timing_type, table_name)
         if found is not None:
             return found

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 RAIL_WINDOW = 0.10      # share of vdd around a rail that counts as settled
-MEASUREMENT_SOURCES = ("measure.py", "constraint.py", "delay.py", "stimulus.py", "bisection.py")
+# what decides the figures of one transient; the bisection only chooses which transients run
+MEASUREMENT_SOURCES = ("measure.py", "constraint.py", "delay.py", "stimulus.py")
 
 
 def code_version():

@@ -108,16 +108,16 @@ def bin_counts(values, edges=BIN_EDGES):
     return counts
 
 
-def plot_histogram(path, kind, corner, counts):
+def plot_histogram(path, kind, corner, counts, edges=BIN_EDGES, label="error against the kit (%)"):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(9, 4))
-    labels = bin_labels()
+    labels = bin_labels(edges)
     axes.bar(range(len(counts)), counts, color="tab:blue")
     axes.set_xticks(range(len(counts)), labels, rotation=45, ha="right", fontsize=8)
-    axes.set_xlabel("error against the kit (%)")
+    axes.set_xlabel(label)
     axes.set_ylabel("entries")
     axes.set_title(f"{kind} at {corner}, {sum(counts)} entries")
     figure.tight_layout()
@@ -283,10 +283,16 @@ def kit_constraints(kit_cell, timing_types=CONSTRAINT_TYPES, table_names=CONSTRA
     return tables
 
 
-def same_index(own, reference):
-    # the writer keeps seven significant digits of the kit's index values
-    return len(own) == len(reference) and all(
-        math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) for a, b in zip(own, reference))
+def positions(own, reference):
+    """Where each reference index value stands in our index, or None if one is missing."""
+    found = []
+    for value in reference:
+        matches = [position for position, candidate in enumerate(own)
+                   if math.isclose(candidate, value, rel_tol=1e-6, abs_tol=1e-12)]
+        if not matches:
+            return None
+        found.append(matches[0])
+    return found
 
 
 def check_shape(table, label):
@@ -312,16 +318,20 @@ def compare_constraints(own_path, read_kit_cell, timing_types=CONSTRAINT_TYPES, 
             continue
         cell, pin, related, timing_type, table_name = key
         label = "/".join(key)
-        if not same_index(table.index_1, kit_table.index_1) or not same_index(table.index_2, kit_table.index_2):
-            raise ReportError(f"{label}: index values differ from the kit's "
+        # a refined grid keeps every index value of the kit's, so entries are compared at the kit's points
+        rows = positions(table.index_1, kit_table.index_1)
+        columns = positions(table.index_2, kit_table.index_2)
+        if rows is None or columns is None:
+            raise ReportError(f"{label}: the kit's index values are not all in ours "
                               f"(own {table.index_1} x {table.index_2}, "
                               f"kit {kit_table.index_1} x {kit_table.index_2})")
         check_shape(table, f"{label} (own)")
         check_shape(kit_table, f"{label} (kit)")
-        for row, (own_row, kit_row) in enumerate(zip(table.values, kit_table.values)):
-            for column, (own_value, kit_value) in enumerate(zip(own_row, kit_row)):
+        for row, own_row in enumerate(rows):
+            for column, own_column in enumerate(columns):
                 entries.append(Entry(TABLE_KINDS[table_name], cell, f"{related}-{pin}", timing_type, table_name,
-                                     f"{row} {column}", float(own_value) * 1000.0, float(kit_value) * 1000.0))
+                                     f"{row} {column}", float(table.values[own_row][own_column]) * 1000.0,
+                                     float(kit_table.values[row][column]) * 1000.0))
     unmatched = sorted(["/".join(key) + " (own only)" for key in own if key not in reference]
                        + ["/".join(key) + " (kit only)" for key in reference if key not in own])
     if not entries:

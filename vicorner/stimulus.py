@@ -69,3 +69,55 @@ def check_increasing(points, name="source"):
         if not after > before:
             raise StimulusError(f"{name}: PWL time {after:.6f} ns does not follow {before:.6f} ns")
 
+
+
+@dataclass
+class Pulse:
+    """Data that moves to a level and back: the envelope of its two ramps.
+
+    Where the ramps overlap the pulse is a runt that peaks short of the rail,
+    and where the second ramp ends before the first begins there is no pulse.
+    """
+    initial: int
+    arrive: float       # ns, 50% point of the ramp away from initial
+    leave: float        # ns, 50% point of the ramp back
+    slew: float
+    fraction: float = 0.6
+
+    @property
+    def width(self):
+        return full_ramp(self.slew, self.fraction)
+
+    @property
+    def peak(self):
+        """Share of the swing the pulse reaches."""
+        rise_start = self.arrive - self.width / 2
+        fall_start = self.leave - self.width / 2
+        return min(max((fall_start - rise_start + self.width) / (2 * self.width), 0.0), 1.0)
+
+    def shares(self):
+        """(time ns, share of swing toward the pulse level) corners of the envelope."""
+        width = self.width
+        rise_start = self.arrive - width / 2
+        fall_start = self.leave - width / 2
+        if fall_start > rise_start + width:
+            return [(rise_start, 0.0), (rise_start + width, 1.0), (fall_start, 1.0), (fall_start + width, 0.0)]
+        if fall_start + width <= rise_start:
+            return []
+        top = (rise_start + fall_start + width) / 2
+        return [(rise_start, 0.0), (top, self.peak), (fall_start + width, 0.0)]
+
+    def level_at(self, time):
+        return self.initial
+
+    def points(self, vdd, name="source"):
+        points = [(0.0, self.initial * vdd)]
+        for time, share in self.shares():
+            level = share if self.initial == 0 else 1.0 - share
+            points.append((time, level * vdd))
+        check_increasing(points, name)
+        return points
+
+    def alter(self, source, vdd, name=None):
+        pairs = " ".join(f"{time * 1e-9:.9e} {volts:.6g}" for time, volts in self.points(vdd, name or source))
+        return f"alter @{source}[pwl] = [ {pairs} ]"

@@ -1,0 +1,141 @@
+import pytest
+
+from vicorner import check, refine
+
+INDEX_1 = [0.01, 0.5, 1.5]
+INDEX_2 = [0.01, 0.2, 1.0]
+
+
+def test_unseen_points_are_a_third_into_every_cell_and_the_centre_of_the_last():
+    rows = check.unseen_points(INDEX_1, INDEX_2)
+    points = {(round(clock, 6), round(data, 6)) for clock, datas in rows for data in datas}
+    assert points == {(0.173333, 0.073333), (0.173333, 0.466667), (0.833333, 0.073333), (0.833333, 0.466667),
+                      (1.0, 0.6)}
+
+
+def test_unseen_points_are_neither_grid_points_nor_refinement_midpoints():
+    unseen = {(round(clock, 6), round(data, 6)) for clock, datas in check.unseen_points(INDEX_1, INDEX_2)
+              for data in datas}
+    grid = {(clock, data) for clock in INDEX_1 for data in INDEX_2}
+    middles = {(middle, data) for middle in refine.midpoints(INDEX_1) for data in INDEX_2}
+    middles |= {(clock, middle) for clock in INDEX_1 for middle in refine.midpoints(INDEX_2)}
+    taken = {(round(clock, 6), round(data, 6)) for clock, data in grid | middles}
+    assert not unseen & taken
+
+
+@pytest.mark.parametrize("expected, passed", [(0.1049, True), (0.1051, False), (0.0951, True), (0.0949, False)])
+def test_table_point_just_inside_and_just_past_five_percent(expected, passed):
+    # 5% of a 0.1 ns direct value is 5 ps, past the 2 ps floor
+    miss = check.Miss("t", 0.5, 0.5, expected, 0.1, check.bound(0.1))
+    assert miss.passed is passed
+
+
+@pytest.mark.parametrize("expected, passed", [(0.0119, True), (0.0121, False), (0.0081, True), (0.0079, False)])
+def test_table_point_just_inside_and_just_past_two_ps(expected, passed):
+    # 5% of a 10 ps direct value is 0.5 ps, so the 2 ps floor holds
+    miss = check.Miss("t", 0.5, 0.5, expected, 0.010, check.bound(0.010))
+    assert miss.passed is passed
+
+
+@pytest.mark.parametrize("error_ps, passed", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
+def test_contour_point_just_inside_and_just_past_b(error_ps, passed):
+    miss = check.Miss("c", 0.5, 0.5, 0.2 + error_ps / 1e3, 0.2, check.BOUND_PS / 1e3)
+    assert miss.passed is passed
+
+
+def test_a_point_without_a_value_fails():
+    assert not check.Miss("t", 0.5, 0.5, 0.1, None, 0.002, "bisection not bracketed").passed
+
+
+def test_refinement_adds_the_midpoint_that_misses():
+    items = []
+    key = ("cell", "D", "CLK", "setup_rising", "rise_constraint")
+
+    class Outcome:
+        def __init__(self, values):
+            self.values = values
+            self.errors = [None] * len(values)
+
+    class Item:
+        name = "row"
+        slew = 0.255
+        columns = (0.01, 0.5)
+
+    chosen = [(Item(), [(key, ((1, 0.255),), 0, 0.010), (key, ((1, 0.255),), 1, 0.020)])]
+    # the first column misses by 3 ps (past 2 ps), the second is 1 ps off
+    additions, log = refine.decide(chosen, [Outcome([0.007, 0.021])])
+    assert additions == {key: ({0.255}, set())}
+    assert [entry["miss"] for entry in log] == [True, False]
+
+
+def test_a_centre_that_misses_adds_both_midpoints():
+    key = ("cell", "D", "CLK", "setup_rising", "rise_constraint")
+
+    class Outcome:
+        values = [0.107]
+        errors = [None]
+
+    class Item:
+        name = "row"
+        slew = 0.255
+        columns = (0.1325,)
+
+    additions, _ = refine.decide([(Item(), [(key, ((1, 0.255), (2, 0.1325)), 0, 0.100)])], [Outcome()])
+    assert additions == {key: ({0.255}, {0.1325})}
+
+
+def test_refinement_never_probes_an_unseen_point():
+    values = [[0.1 * row + 0.01 * column for column in range(3)] for row in range(3)]
+    grids = {("cell", "D", "CLK", "setup_rising", "rise_constraint"): (INDEX_1, INDEX_2, values, "D|CLK|rise|setup|1")}
+    from vicorner import characterise
+    item = characterise.Item("constraint", "cell", 0.0005, 0.1, (), "D", "CLK", "rise", test="setup", level=1)
+    probed = {(round(entry.slew, 6), round(data, 6))
+              for entry, _ in refine.midpoint_items([item], grids) for data in entry.columns}
+    unseen = {(round(clock, 6), round(data, 6)) for clock, datas in check.unseen_points(INDEX_1, INDEX_2)
+              for data in datas}
+    assert probed and not probed & unseen
+
+
+def test_refinement_refuses_a_midpoint_without_a_value():
+    key = ("cell", "D", "CLK", "setup_rising", "rise_constraint")
+
+    class Outcome:
+        values = [None]
+        errors = ["bisection not bracketed"]
+
+    class Item:
+        name = "row"
+        slew = 0.255
+        columns = (0.01,)
+
+    with pytest.raises(refine.RefineError):
+        refine.decide([(Item(), [(key, ((2, 0.255),), 0, 0.1)])], [Outcome()])
+
+
+def test_table_key_follows_the_pairing():
+    assert refine.table_key("c", "D|CLK|rise|setup|1") == ("c", "D", "CLK", "setup_rising", "rise_constraint")
+    assert refine.table_key("c", "D|GATE|fall|hold|0") == ("c", "D", "GATE", "hold_falling", "rise_constraint")
+
+
+def test_unseen_without_a_liberty_fails(tmp_path):
+    (tmp_path / "cells").symlink_to(check.ROOT / "cells")
+    with pytest.raises(check.CheckError, match="no Liberty"):
+        check.unseen("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], 1, tmp_path / "contours", root=tmp_path)
+
+
+def test_playback_without_contour_files_fails(tmp_path):
+    (tmp_path / "cells").symlink_to(check.ROOT / "cells")
+    with pytest.raises(check.CheckError, match="no contour file"):
+        check.playback("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], 1, tmp_path / "contours", root=tmp_path)
+
+
+def test_write_unseen_counts_every_point(tmp_path):
+    results = [check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.17, 0.07, 0.1, 0.1005, 0.005),
+               check.Miss("c/D-CLK/rise contour setup at 0.2 ns", 0.5, 0.5, 0.2, 0.203, 0.002),
+               check.Miss("c/D/CLK/hold_rising/fall_constraint table", 1.0, 0.6, 0.1, None, 0.005, "failed")]
+    written = check.write_unseen("tt_025C_1v80", results, tmp_path / "unseen.md", root=tmp_path)
+    text = (tmp_path / "unseen.md").read_text()
+    assert "| table | 2 | 1 | 1 |" in text
+    assert "| contour | 1 | 0 | 0 |" in text
+    assert "## Misses" in text
+    assert all(path.exists() for path in written)

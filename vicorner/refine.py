@@ -1,0 +1,208 @@
+"""Grid refinement of the constraint tables, for release runs."""
+
+import dataclasses
+import json
+from pathlib import Path
+
+from . import characterise
+from .interp import bound
+from .liberty import PAIRING
+
+ROOT = Path(__file__).resolve().parent.parent
+ROUNDS = 4
+MAX_INDEX_VALUES = 9        # two halvings of every interval of the kit's 3 by 3 grid
+
+
+class RefineError(RuntimeError):
+    pass
+
+
+def midpoints(index):
+    return [round((low + high) / 2, 7) for low, high in zip(index, index[1:])]
+
+
+def table_key(cell, table_key_text):
+    pin, related, edge, test, level = table_key_text.split("|")
+    timing_type = f"{test}_{'rising' if edge == 'rise' else 'falling'}"
+    return (cell, pin, related, timing_type, PAIRING[(test, int(level))])
+
+
+def table_grids(tables):
+    """{(cell, pin, related, timing_type, table): (index_1, index_2, values)} of assembled results."""
+    found = {}
+    for cell, groups in tables.items():
+        for text, table in groups["constraints"].items():
+            keys = sorted(table["rows"], key=float)
+            index_1 = [float(key) for key in keys]
+            index_2 = table["rows"][keys[0]]["index_2"]
+            values = [table["rows"][key]["values"] for key in keys]
+            found[table_key(cell, text)] = (index_1, list(index_2), values, text)
+    return found
+
+
+def midpoint_items(items, grids):
+    """Rows of probes, each with the comparisons it decides.
+
+    Every interval of each axis is bisected at its midpoint on every grid line
+    of the other axis. Every grid cell is probed inside at a quarter and at
+    three quarters along both axes, and every cell but the last at its centre
+    (the last cell's centre is an unseen point). A comparison is (table key,
+    index values it would add as (axis, value) pairs, column, interpolated
+    value). An inside probe that misses adds both midpoints of its cell.
+    """
+    templates = {(item.cell, item.pin, item.related_pin, item.level): item
+                 for item in items if item.kind == "constraint"}
+    chosen = []
+    for key, (index_1, index_2, values, text) in sorted(grids.items()):
+        pin, related, _, test, level = text.split("|")
+        template = templates[(key[0], pin, related, int(level))]
+        middles_1, middles_2 = midpoints(index_1), midpoints(index_2)
+        last = (len(middles_1) - 1, len(middles_2) - 1)
+        rows = {}
+
+        def add(clock, data, adds, want):
+            rows.setdefault(round(clock, 7), []).append((round(data, 7), adds, want))
+
+        for row, middle in enumerate(middles_1):
+            for column, data in enumerate(index_2):
+                add(middle, data, ((1, middle),), (values[row][column] + values[row + 1][column]) / 2)
+        for row, clock in enumerate(index_1):
+            for column, middle in enumerate(middles_2):
+                add(clock, middle, ((2, middle),), (values[row][column] + values[row][column + 1]) / 2)
+        for row, middle_1 in enumerate(middles_1):
+            for column, middle_2 in enumerate(middles_2):
+                shares = (0.25, 0.75) if (row, column) == last else (0.25, 0.5, 0.75)
+                for share in shares:
+                    clock = index_1[row] + share * (index_1[row + 1] - index_1[row])
+                    data = index_2[column] + share * (index_2[column + 1] - index_2[column])
+                    corners = values[row][column], values[row][column + 1], values[row + 1][column], \
+                        values[row + 1][column + 1]
+                    want = ((1 - share) * ((1 - share) * corners[0] + share * corners[1])
+                            + share * ((1 - share) * corners[2] + share * corners[3]))
+                    add(clock, data, ((1, middle_1), (2, middle_2)), want)
+        for clock, probes in sorted(rows.items()):
+            item = dataclasses.replace(template, kind="probes", test=test, slew=clock, tables=(),
+                                       columns=tuple(data for data, _, _ in probes),
+                                       seeds=tuple(want for _, _, want in probes))
+            chosen.append((item, [(key, adds, column, want) for column, (_, adds, want) in enumerate(probes)]))
+    return chosen
+
+
+def decide(chosen, outcomes):
+    """Index values to add per table, and every comparison made."""
+    additions = {}
+    log = []
+    for (item, checks), outcome in zip(chosen, outcomes):
+        for key, adds, column, want in checks:
+            value = outcome.values[column]
+            if value is None:
+                raise RefineError(f"{item.name} at {item.columns[column]:g} ns has no value: "
+                                  f"{outcome.errors[column]}")
+            miss = abs(want - value) > bound(value) + 1e-12
+            log.append({"table": "/".join(key), "place": "inside" if len(adds) == 2 else f"axis {adds[0][0]}",
+                        "clock_slew_ns": item.slew, "data_slew_ns": item.columns[column],
+                        "interpolated_ns": want, "direct_ns": value, "miss": miss})
+            if miss:
+                found = additions.setdefault(key, (set(), set()))
+                for axis, middle in adds:
+                    found[axis - 1].add(middle)
+    return additions, log
+
+
+def within_cap(grids, additions, log, cap=MAX_INDEX_VALUES):
+    """Additions that keep every axis within the cap, and the worst miss (ps) of each table that would pass it."""
+    kept = {}
+    capped = {}
+    for key, (first, second) in additions.items():
+        index_1, index_2 = grids[key][0], grids[key][1]
+        if len(set(index_1) | first) > cap or len(set(index_2) | second) > cap:
+            label = "/".join(key)
+            misses = [abs(entry["interpolated_ns"] - entry["direct_ns"]) * 1e3 for entry in log
+                      if entry["table"] == label and entry["miss"]]
+            capped[label] = max(misses)
+        else:
+            kept[key] = (first, second)
+    return kept, capped
+
+
+def still_missing(history):
+    """Tables that missed at the cap or after the last round, with their worst miss in ps."""
+    found = {}
+    for entry in history:
+        found.update(entry.get("capped", {}))
+    last = [entry for entry in history if "log" in entry][-1:]
+    if history and "note" in history[-1]:
+        for entry in last[0]["log"] if last else []:
+            if entry["miss"]:
+                error = abs(entry["interpolated_ns"] - entry["direct_ns"]) * 1e3
+                found[entry["table"]] = max(found.get(entry["table"], 0.0), error)
+    return found
+
+
+def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS):
+    """Characterise, then add midpoints where bilinear interpolation misses 5% or 2 ps."""
+    data, _ = characterise.characterise(corner, cell_names, "extracted", jobs, root, progress)
+    override = {}
+    history = []
+    job = characterise.Job(corner, "extracted", str(Path(root).resolve()),
+                           str(Path(root).resolve() / "build" / "cache.sqlite"))
+    for number in range(1, rounds + 1):
+        grids = table_grids(data["tables"])
+        items, _, _ = characterise.plan(corner, cell_names, root, override=override or None)
+        chosen = midpoint_items(items, grids)
+        outcomes = characterise.run([item for item, _ in chosen], job, jobs, progress)
+        additions, log = decide(chosen, outcomes)
+        additions, capped = within_cap(grids, additions, log)
+        history.append({"round": number, "checked": len(log), "missed": sum(entry["miss"] for entry in log),
+                        "added": {"/".join(key): [sorted(first), sorted(second)]
+                                  for key, (first, second) in additions.items()},
+                        "capped": capped, "log": log})
+        if not additions:
+            break
+        for key, (index_1, index_2, _, _) in grids.items():
+            first, second = additions.get(key, (set(), set()))
+            override[key] = (sorted(set(index_1) | first), sorted(set(index_2) | second))
+        data, _ = characterise.characterise(corner, cell_names, "extracted", jobs, root, progress,
+                                            override=override)
+    else:
+        history.append({"round": rounds + 1, "note": f"stopped after {rounds} rounds with points still missing"})
+    path = Path(root) / "build" / "grids" / f"{corner}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corner": corner,
+                                "grids": {"/".join(key): value for key, value in override.items()},
+                                "rounds": history}, indent=1))
+    return data, override, history, path
+
+
+def read_override(path):
+    data = json.loads(Path(path).read_text())
+    return {tuple(text.split("/")): (value[0], value[1]) for text, value in data["grids"].items()}
+
+
+def write_markdown(path, corner, history, override, command, root=ROOT):
+    from . import report
+    lines = [f"# Grid refinement at {corner}", "",
+             "Every constraint table is bisected at the midpoint of every interval of each axis, on every grid "
+             "line of the other axis, and inside every grid cell at a quarter, half (but in the last cell) and three "
+             "quarters along both axes. A midpoint whose direct value lies more than 5% of it or 2 ps, whichever is "
+             "larger, from the table's interpolation is added to its axis, an inside probe that misses adds both "
+             "midpoints of its cell, and the table is characterised again.",
+             "", *report.run_table(root, command), "",
+             "| Round | Midpoints checked | Missed | Tables grown |", "| ---: | ---: | ---: | ---: |"]
+    for entry in history:
+        if "note" in entry:
+            continue
+        lines.append(f"| {entry['round']} | {entry['checked']} | {entry['missed']} | {len(entry['added'])} |")
+    notes = [entry["note"] for entry in history if "note" in entry]
+    if notes:
+        lines += ["", *notes]
+    missing = still_missing(history)
+    if missing:
+        lines += ["", f"Tables that still miss, at {MAX_INDEX_VALUES} index values an axis or after the last round:", ""]
+        lines += [f"- {table}: {error:.2f} ps" for table, error in sorted(missing.items())]
+    lines += ["", "| Table | Clock slews (ns) | Data slews (ns) |", "| --- | --- | --- |"]
+    for key, (index_1, index_2) in sorted(override.items()):
+        lines.append(f"| {'/'.join(key[:1] + key[3:])} | {', '.join(f'{value:g}' for value in index_1)} | "
+                     f"{', '.join(f'{value:g}' for value in index_2)} |")
+    lines.append("")
+    Path(path).write_text("\n".join(lines))
