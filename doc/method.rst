@@ -187,8 +187,10 @@ B/4 from the fit, the two places halfway to its neighbours are bisected too,
 for at most six rounds. With B instead of B/4 and three rounds, ten of 9,848
 unseen contour points still missed, by up to 5.35 ps
 (``runs/unseen_tt_025C_1v80_second_release.md``), and with B/2 one still
-missed, by 2.10 ps (``runs/unseen_tt_025C_1v80_third_release.md``). The unseen
-check then probes halfway between the final points, which no run has visited.
+missed, by 2.10 ps (``runs/unseen_tt_025C_1v80_third_release.md``). With B/4
+and six rounds none of 10,370 missed, and the worst lay 1.65 ps from the fit
+(``runs/unseen_tt_025C_1v80.md``). The unseen check probes halfway between the
+final points, which no run has visited.
 
 Contour files are written to ``contours/CORNER/CELL/PIN_EDGE__RELATED.csv``
 with one row a point and the columns ``clock_slew_ns data_slew_ns setup_ns
@@ -211,7 +213,9 @@ cells 0.14 ps past their bound
 (``runs/unseen_tt_025C_1v80_first_release.md``), and cell centres did not find
 them, because the bound shrinks with the value toward the cell's low corner.
 The table is then characterised on the larger grid and refined again, for at
-most four rounds. The committed Liberty sample carries the refined index
+most four rounds, and an axis grows to at most nine index values. A table that
+still misses at nine values, or after the last round, is named with its worst
+miss and fails ``vicorner refine``. The committed Liberty sample carries the refined index
 values, and CI rebuilds at them without refining.
 
 Unseen points and playback
@@ -355,5 +359,6 @@ later release in ``doc/roadmap.rst``    Recovery and removal, LVF and the ihp-sg
 transient time                          A flop transient takes about 0.4 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
 first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md``).
 stimulus frame of 3 ns                  Timing the stimulus for the 1 ns bracket took the cold rebuild from 3.69 to 3.55 worker seconds a value, but it moved 36 of the 72 values, four of them past the ``rebuilt`` tolerance, by up to 1.75 ps (dfxtp_4 hold of v = 1 at 0.5 ns clock and 1.5 ns data slew). The hold's data then sits at v only about 1.1 ns before it leaves, which is no longer long before the edge. The stimulus keeps the 3 ns frame, and the Liberty sample is unchanged. Run: ``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6 with the frame at 1 ns, 2026-12-20.
+nine index values an axis               The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). A cap of seven would leave the setup and hold groups of both cells out of the library, so the cap is nine, two halvings of every interval of the kit's 3 by 3 grid. The CI sample stays inside its budget at that size (``runs/bench_tt_025C_1v80.md``).
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.
 ======================================  ==========================================================================

@@ -134,7 +134,8 @@ def test_a_refined_grid_is_compared_at_the_kit_points():
     second_row = [item.own_ps for item in full
                   if item.timing_type == "setup_rising" and item.table == "rise_constraint"][2:]
     assert [item.own_ps for item in coarse] == second_row
-    assert [item.index for item in coarse] == ["0 0", "0 1"]
+    # labelled by the place in our table, as signoff labels its reference rows
+    assert [item.index for item in coarse] == ["1 0", "1 1"]
 
 
 def test_constraint_nothing_matched():

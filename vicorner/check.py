@@ -203,7 +203,8 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
              f"2 ps, whichever is larger, and a contour point within B = {BOUND_PS:g} ps. These runs never "
              "feed a table.", "",
              *report.run_table(root, command or f"vicorner check unseen --corner {corner}"), "",
-             "| Kind | Points | Passed | Failed runs | Worst error (ps) | Worst point |", "| --- | ---: | ---: | ---: | ---: | --- |"]
+             "| Kind | Points | Passed | Failed runs | Worst error (ps) | Worst point |",
+             "| --- | ---: | ---: | ---: | ---: | --- |"]
     for kind, chosen in groups.items():
         measured = [miss for miss in chosen if miss.error_ns is not None]
         worst = max(measured, key=lambda miss: abs(miss.error_ns), default=None)

@@ -108,7 +108,9 @@ def command_refine(args):
     print(f"wrote {path.relative_to(ROOT)}")
     if args.markdown:
         command = ["vicorner", "refine", *args.cells, "--corner", args.corner, "--markdown", args.markdown]
-        refine.write_markdown(args.markdown, args.corner, history, override, shlex.join(command))
+        grids = {key: (index_1, index_2)
+                 for key, (index_1, index_2, _, _) in refine.table_grids(data["tables"]).items()}
+        refine.write_markdown(args.markdown, args.corner, history, grids, shlex.join(command))
     missing = refine.still_missing(history)
     for table, error in sorted(missing.items()):
         print(f"  still missing {table}: {error:.2f} ps at {refine.MAX_INDEX_VALUES} index values or the last round",

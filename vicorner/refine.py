@@ -179,14 +179,17 @@ def read_override(path):
     return {tuple(text.split("/")): (value[0], value[1]) for text, value in data["grids"].items()}
 
 
-def write_markdown(path, corner, history, override, command, root=ROOT):
+def write_markdown(path, corner, history, grids, command, root=ROOT):
+    """The short report; grids holds the index values every table ended with."""
     from . import report
     lines = [f"# Grid refinement at {corner}", "",
              "Every constraint table is bisected at the midpoint of every interval of each axis, on every grid "
              "line of the other axis, and inside every grid cell at a quarter, half (but in the last cell) and three "
              "quarters along both axes. A midpoint whose direct value lies more than 5% of it or 2 ps, whichever is "
              "larger, from the table's interpolation is added to its axis, an inside probe that misses adds both "
-             "midpoints of its cell, and the table is characterised again.",
+             "midpoints of its cell, and the table is characterised again. The first round starts from the "
+             "index values of the committed Liberty sample where there is one, and an axis grows to at most "
+             f"{MAX_INDEX_VALUES} values.",
              "", *report.run_table(root, command), "",
              "| Round | Midpoints checked | Missed | Tables grown |", "| ---: | ---: | ---: | ---: |"]
     for entry in history:
@@ -198,10 +201,11 @@ def write_markdown(path, corner, history, override, command, root=ROOT):
         lines += ["", *notes]
     missing = still_missing(history)
     if missing:
-        lines += ["", f"Tables that still miss, at {MAX_INDEX_VALUES} index values an axis or after the last round:", ""]
+        lines += ["", f"Tables that still miss, at {MAX_INDEX_VALUES} index values an axis or after the last "
+                  "round:", ""]
         lines += [f"- {table}: {error:.2f} ps" for table, error in sorted(missing.items())]
     lines += ["", "| Table | Clock slews (ns) | Data slews (ns) |", "| --- | --- | --- |"]
-    for key, (index_1, index_2) in sorted(override.items()):
+    for key, (index_1, index_2) in sorted(grids.items()):
         lines.append(f"| {'/'.join(key[:1] + key[3:])} | {', '.join(f'{value:g}' for value in index_1)} | "
                      f"{', '.join(f'{value:g}' for value in index_2)} |")
     lines.append("")

@@ -318,7 +318,8 @@ def compare_constraints(own_path, read_kit_cell, timing_types=CONSTRAINT_TYPES, 
             continue
         cell, pin, related, timing_type, table_name = key
         label = "/".join(key)
-        # a refined grid keeps every index value of the kit's, so entries are compared at the kit's points
+        # a refined grid keeps every index value of the kit's, so entries are compared at the kit's points,
+        # each labelled by its place in our table as signoff's reference rows are
         rows = positions(table.index_1, kit_table.index_1)
         columns = positions(table.index_2, kit_table.index_2)
         if rows is None or columns is None:
@@ -330,7 +331,7 @@ def compare_constraints(own_path, read_kit_cell, timing_types=CONSTRAINT_TYPES, 
         for row, own_row in enumerate(rows):
             for column, own_column in enumerate(columns):
                 entries.append(Entry(TABLE_KINDS[table_name], cell, f"{related}-{pin}", timing_type, table_name,
-                                     f"{row} {column}", float(table.values[own_row][own_column]) * 1000.0,
+                                     f"{own_row} {own_column}", float(table.values[own_row][own_column]) * 1000.0,
                                      float(kit_table.values[row][column]) * 1000.0))
     unmatched = sorted(["/".join(key) + " (own only)" for key in own if key not in reference]
                        + ["/".join(key) + " (kit only)" for key in reference if key not in own])

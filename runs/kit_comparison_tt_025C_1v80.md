@@ -6,8 +6,8 @@ The Liberty built for corner tt_025C_1v80 (`build/lib/tt_025C_1v80/vicorner__tt_
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-19 22:04 |
-| Commit | cfa38c2 |
+| Date (UTC) | 2026-12-20 08:50 |
+| Commit | 53c51c5+changes |
 | Command | `vicorner report kit --corner tt_025C_1v80 --markdown runs/kit_comparison_tt_025C_1v80.md` |
 | Signoff verdict | PASS |
 
@@ -23,15 +23,15 @@ The worst entry is the one with the largest magnitude of percent error.
 | slew | all | 294 | 5.06 | +14.43 | +32.97 | D-Q combinational rise_transition (5 4) |
 | slew | sky130_fd_sc_hd__dfxtp_4 | 98 | 3.56 | +8.74 | +2.17 | CLK-Q rising_edge fall_transition (2 0) |
 | slew | sky130_fd_sc_hd__dlxtp_1 | 196 | 7.99 | +14.43 | +32.97 | D-Q combinational rise_transition (5 4) |
-| constraint | all | 72 | 12.97 | +1785.95 | +53.74 | GATE-D hold_falling rise_constraint (2 0) |
-| constraint | sky130_fd_sc_hd__dfxtp_4 | 36 | 11.48 | +256.08 | +15.18 | CLK-D setup_rising fall_constraint (1 0) |
-| constraint | sky130_fd_sc_hd__dlxtp_1 | 36 | 14.58 | +1785.95 | +53.74 | GATE-D hold_falling rise_constraint (2 0) |
+| constraint | all | 72 | 12.97 | +1785.95 | +53.74 | GATE-D hold_falling rise_constraint (4 0) |
+| constraint | sky130_fd_sc_hd__dfxtp_4 | 36 | 11.48 | +256.08 | +15.18 | CLK-D setup_rising fall_constraint (4 0) |
+| constraint | sky130_fd_sc_hd__dlxtp_1 | 36 | 14.58 | +1785.95 | +53.74 | GATE-D hold_falling rise_constraint (4 0) |
 
 Signoff gives these figures for the corner, and the same medians from this report are placed beside them.
 
 | Figure | Signoff (%) | This report (%) |
 | --- | ---: | ---: |
-| kit_median_error_tt_025C_1v80_constraints_pct | 12.972 | 12.972 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 13.850 | 12.972 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 4.607 | 4.607 |
 
 ## Histograms

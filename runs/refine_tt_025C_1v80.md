@@ -4,8 +4,8 @@ Every constraint table is bisected at the midpoint of every interval of each axi
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-20 02:25 |
-| Commit | 06e9ccb+changes |
+| Date (UTC) | 2026-12-20 06:43 |
+| Commit | 53c51c5 |
 | Command | `vicorner refine dfxtp_4 dlxtp_1 --corner tt_025C_1v80 --markdown runs/refine_tt_025C_1v80.md` |
 
 | Round | Midpoints checked | Missed | Tables grown |
