@@ -6,8 +6,8 @@ The Liberty built for corner tt_025C_1v80 (`build/lib/tt_025C_1v80/vicorner__tt_
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-20 08:50 |
-| Commit | 53c51c5+changes |
+| Date (UTC) | 2026-12-20 08:51 |
+| Commit | 5d0c59c |
 | Command | `vicorner report kit --corner tt_025C_1v80 --markdown runs/kit_comparison_tt_025C_1v80.md` |
 | Signoff verdict | PASS |
 

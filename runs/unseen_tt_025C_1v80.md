@@ -4,8 +4,8 @@ Direct bisections at points that no table or fit was built from are compared wit
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-20 08:38 |
-| Commit | 53c51c5+changes |
+| Date (UTC) | 2026-12-20 08:51 |
+| Commit | 5d0c59c |
 | Command | `vicorner check unseen dfxtp_4 dlxtp_1 --corner tt_025C_1v80 --contours contours --markdown runs/unseen_tt_025C_1v80.md` |
 
 | Kind | Points | Passed | Failed runs | Worst error (ps) | Worst point |
