@@ -108,7 +108,7 @@ the part that is not built yet.
      - medium
      - The resolution is measured before the step is fixed.
      - ``runs/resolution_tt_025C_1v80.md`` (0.19 ps and 0.12 ps at a
-       0.05 ns step) and ``runs/bench_tt_025C_1v80.md`` (about 0.4 s a flop
+       0.05 ns step) and ``runs/bench_tt_025C_1v80.md`` (0.25 to 0.35 s a flop
        transient).
    * - 11
      - Brackets seeded from whichever neighbour had finished made a value
