@@ -357,7 +357,7 @@ Departure                               Reason
 plain view not on the pending list      The plain view's delays and slews of dfxtp_4 lie 25.3% from the kit at the median (22.3% over both cells), past the 25% plain bar (``runs/plain_view_tt_025C_1v80.md``). A kit median can never stand on the pending list, and no requirement signs that view off, so its figure is reported under ``runs/`` only (second review of the plan, case 2).
 later release in ``doc/roadmap.rst``    Recovery and removal, LVF and the ihp-sg13g2 cells belong to a later release. As pending rows they would block every release of the cells that are finished (second review of the plan, case 2).
 transient time                          A flop transient takes 0.25 to 0.35 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
-first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md``).
+first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values of the 3 by 3 grid, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md`` of commit c735581), and on the 394 values of the refined grid 8.02 against 11.90 (the same report, commit c9d9028).
 stimulus frame of 3 ns                  Timing the stimulus for the 1 ns bracket took the cold rebuild from 3.69 to 3.55 worker seconds a value, but it moved 36 of the 72 values, four of them past the ``rebuilt`` tolerance, by up to 1.75 ps (dfxtp_4 hold of v = 1 at 0.5 ns clock and 1.5 ns data slew). The hold's data then sits at v only about 1.1 ns before it leaves, which is no longer long before the edge. The stimulus keeps the 3 ns frame, and the Liberty sample is unchanged. Run: ``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6 with the frame at 1 ns, 2026-12-20.
 nine index values an axis               The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). A cap of seven would leave the setup and hold groups of both cells out of the library, so the cap is nine, two halvings of every interval of the kit's 3 by 3 grid. The CI sample stays inside its budget at that size: its cold rebuild takes 954 worker CPU seconds (``runs/bench_tt_025C_1v80.md``), and ``.ci/run`` on a clean clone pinned to 2 cores took 2448 s (commit b5fc8f7, 2026-12-20).
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.

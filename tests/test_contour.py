@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from vicorner import contour
+from vicorner import cells, constraint, contour
 from vicorner.stimulus import Pulse, StimulusError
 
 
@@ -166,3 +166,35 @@ def test_points_within_a_picosecond_are_one_knot():
     fit = contour.Fit(points + [twin])
     assert len(fit.along) == len(HOLDS)
     assert fit.setups[5] == pytest.approx(points[5].setup_ns + 0.000125)
+
+
+# the stimulus frame and the pulse's setup
+
+@pytest.mark.parametrize("half_ps, frame", [(1000.0, 3.0), (2999.75, 3.0), (3000.0, 3.0), (3000.25, 3.00025),
+                                            (4000.0, 4.0)])
+def test_stimulus_is_timed_for_at_least_three_ns(half_ps, frame):
+    assert constraint.frame_ns(half_ps) == pytest.approx(frame)
+
+
+def contour_timing(kind, value, fixed, half=3.0):
+    cell = cells.load("sky130_fd_sc_hd__dfxtp_4")
+    setting = constraint.Setting(0.05, 0.1)
+    return constraint.timing(cell, cell.constraints[0], kind, 1, 0.5, 0.5, value, half, 0.3, setting, (), fixed)
+
+
+def test_a_pulse_whose_setup_fills_the_frame_is_timed():
+    timing, expected = contour_timing("contour-setup", 3.0, 0.2)
+    assert expected == 1
+    assert timing.waves["D"].arrive == pytest.approx(timing.t_edge - 3.0)
+    assert timing.waves["D"].leave == pytest.approx(timing.t_edge + 0.2)
+
+
+@pytest.mark.parametrize("kind, value, fixed", [("contour-setup", 3.00025, 0.2), ("contour-hold", 0.2, 3.00025)])
+def test_a_setup_just_past_the_frame_raises(kind, value, fixed):
+    with pytest.raises(ValueError, match="outside the bracket"):
+        contour_timing(kind, value, fixed)
+
+
+def test_a_contour_run_without_its_fixed_side_raises():
+    with pytest.raises(ValueError, match="fixed side"):
+        contour_timing("contour-hold", 0.2, None)

@@ -201,7 +201,11 @@ def frame_ns(half_width_ps):
 
 def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, side=(), seed_ps=None,
                 offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS, fixed_ns=None, d_ref=None):
-    """The independent setup or hold in ps at one grid point, with its d_ref and run counts."""
+    """A bisected setup or hold in ps at one grid point, with its d_ref and run counts.
+
+    kind setup or hold gives the independent value; a contour kind bisects one
+    side of a pulse whose other side is fixed_ns.
+    """
     if d_ref is None:
         d_ref = reference(bench, cell, arc, level, clock_slew, data_slew, setting, side)
 
