@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
-CELLS := dfxtp_4 dlxtp_1
+CELLS := dfxtp_4 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1
 CONFIG := signoff/vicorner.toml
 # signoff's fault copies run 'python -m vicorner' against their own sources, with this venv's packages
 SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
@@ -30,7 +30,7 @@ unit: $(BIN)/vicorner
 	$(BIN)/pytest -q
 
 gates: $(BIN)/vicorner
-	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends
 	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 
 signoff:

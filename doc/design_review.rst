@@ -21,14 +21,17 @@ the part that is not built yet.
        could not bracket, because the start state put the pin at the
        opposite value and asked Q to move toward it.
      - high
-     - The expected Q comes from ``next_state`` at the chosen side state,
-       and the start state loads its opposite (``constraint.start_values``).
-       An arc where Q must hold is judged by the 10% rail window
-       (``measure.judge`` with ``must_change`` false).
-     - ``tests/test_measure.py`` (rail-window cases). The per-side-state
-       cases that must bracket wait for the cells, pending rows
-       ``unbuilt:cell:sky130_fd_sc_hd__sdfxtp_1`` and
-       ``unbuilt:cell:sky130_fd_sc_hd__edfxtp_1``.
+     - The expected Q comes from ``next_state`` at the chosen side state.
+       Q before the test edge is the state's Q where it names one (edfxtp_1
+       DE), and otherwise the opposite of the expected Q, and the
+       state-setting edge sets pins that store it whatever Q held, with
+       DE = 1 for edfxtp_1 (``constraint.start_values``). An arc where Q
+       must hold is judged by the 10% rail window (``measure.judge`` with
+       ``must_change`` false).
+     - ``tests/test_side_spice.py`` (every side state of sdfxtp_1 SCE and
+       edfxtp_1 DE brackets, passes at its value and fails a lattice step
+       short), ``tests/test_side_states.py`` (pin values of each side
+       state), ``tests/test_measure.py`` (rail-window cases).
    * - 2
      - The latch's push-out timed from GATE falling let a 77% push-out pass
        at 0.01 ns slews, so the setup came out optimistic.

@@ -81,8 +81,9 @@ Criterion
 
 The data pin moves to the value v at setup S before the reference edge, or
 leaves v at hold H after it. S and H are taken between 50% points, and both
-are positive when the data is safe. The reference edge is CLK rising for
-dfxtp_4 and GATE falling (the closing edge) for dlxtp_1.
+are positive when the data is safe. The reference edge is CLK rising for the
+flip-flops (dfxtp_4, dfrtp_2, sdfxtp_1 and edfxtp_1) and GATE falling (the
+closing edge) for dlxtp_1.
 
 ==========================  ====================================================
 Term                        Definition
@@ -98,6 +99,50 @@ f                           ``violation_delay_degrade_pct`` of the kit's constra
 
 A Q that does not start within 10% of VDD of the opposite rail makes the run a
 failure, not a fail, because the start state was not set.
+
+Side states
+-----------
+
+Each constraint arc is characterised at every side state that its ``when``
+allows with the clear inactive. The cell's description lists the states, and
+reading it fails when the list differs from what the ``when`` allows.
+
+==========  =====  ========================  ==================================
+Cell        Pin    ``when``                  Side states
+==========  =====  ========================  ==================================
+dfrtp_2     D      ``RESET_B``               RESET_B = 1
+sdfxtp_1    D      ``!SCE``                  SCE = 0 with SCD = 0 or 1
+sdfxtp_1    SCD    ``SCE``                   SCE = 1 with D = 0 or 1
+sdfxtp_1    SCE    ``(D&!SCD) | (!D&SCD)``   D = 1 and SCD = 0, D = 0 and SCD = 1
+edfxtp_1    D      ``DE``                    DE = 1
+edfxtp_1    DE     ``(D&!Q) | (!D&Q)``       D = 1 and Q = 0, D = 0 and Q = 1
+==========  =====  ========================  ==================================
+
+The expected Q is ``next_state`` at the side state with the pin at v. Q
+before the test edge is the state's own Q where it names one, and otherwise
+the opposite of the expected Q. The state-setting edge keeps the pin values of
+the test where they store that Q whatever Q held before, and otherwise changes
+as few pins as it can, taken in input order. Only edfxtp_1's DE arc needs a
+change: the state-setting edge sees DE = 1 and D equal to the Q to be stored,
+and both pins move to their test values 1 ns after the end of that clock
+ramp, while CLK is high, so nothing is captured. The test edge then follows
+1 ns plus one data ramp later than the stimulus section gives, and every other
+arc keeps that section's timing.
+
+Where the expected Q is the stored one (DE falling, v = 0), Q must hold. Such
+a run passes when Q stays within 10% of VDD of its rail from the start of the
+test clock ramp to the window end. Its d_ref is taken with the pin settled at
+the other level, which makes the cell capture D, so the window covers the time
+that a capture would take.
+
+The Liberty value is the largest over the side states. At each point the state
+that was worst at the value before is bisected first, and every other state is
+run once at the value found. A state that passes there has no larger value. A
+state that fails is bisected from that value and becomes the worst. This
+equals the largest of full bisections wherever pass and fail are monotone in
+the value, which the bisection assumes anyway, and it costs one run and one
+d_ref for a state that is not the worst. A state without a value leaves the
+point without one. The results keep the worst state of every value.
 
 Stimulus
 --------
@@ -146,6 +191,12 @@ inside the table                   the value before plus the step that    4 ps
                                    columns
 =================================  =====================================  ==========
 
+A point that the committed Liberty sample holds is seeded from the sample's
+value instead, with a window of one lattice step, so a rebuild in CI closes an
+unchanged value in three runs. A value that moved widens from there as any
+seeded bracket does, and the final interval is simulated at both ends either
+way, so ``rebuilt`` still compares two independent results.
+
 The windows come from replaying the bisection on this corner's measured tables
 (``runs/bench_tt_025C_1v80.md``). Because a table runs in a fixed order on
 one worker, a value does not depend on how many workers ran the corner
@@ -154,8 +205,10 @@ one worker, a value does not depend on how many workers ran the corner
 Contours
 --------
 
-A contour is traced for every arc (cell, constrained pin, data edge, worst
-side state) and grid point. S is bisected at a fixed list of H values, and H
+A contour is traced for every arc (cell, constrained pin, data edge) and grid
+point, at the worst side state of the setup and, where it differs, at that of
+the hold. The independent value that a traced state lacks (the hold of the
+worst setup's state, say) is bisected first. S is bisected at a fixed list of H values, and H
 at the matching list of S values. Each list runs from the independent value
 out to 3 ns by the shares 0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.125,
 0.15, 0.18, 0.22, 0.27, 0.34, 0.44, 0.58, 0.77 and 1 of the way, dense near
@@ -237,6 +290,15 @@ A contour point is bisected in S at the fitted H where the curve is flatter
 than -1, and in H at the fitted S where it is steeper, and compared with the
 fit. A point without a value is a miss. Any miss fails the check, and CI.
 
+In CI the check runs with ``--ends``. Each point is then decided by runs at the
+two ends of its allowed interval on the 0.25 ps lattice instead of a
+bisection: it passes when every side state passes at the upper end and one
+fails a lattice step below the lower end. Wherever pass and fail are monotone
+in the value, which the bisection assumes anyway, the verdict is the
+bisection's, and it costs two or three runs instead of about nine. No error is
+measured, so the error histograms of ``runs/`` come from release runs, which
+bisect every point.
+
 ``vicorner check playback`` reads the committed contour files and simulates,
 at every grid point, the first and last points along the curve and the point
 nearest the knee. Each must pass as written and fail when the bisected side is
@@ -292,7 +354,18 @@ Delays, transitions and capacitance
 
 A delay run gives both output edges. The flop's clock makes three rising
 edges that load 0, 1 and 0, and the data moves 1 ns before each while the
-clock is low. The latch's GATE to Q run does the same with GATE rising, and
+clock is low. The data pin is any input that Q follows at the clock edge
+whatever it held, with the clear inactive, and the other inputs are held at
+each state that allows it: D with RESET_B = 1 (dfrtp_2), D with DE = 1
+(edfxtp_1), and on sdfxtp_1 D with SCE = 0, SCD with SCE = 1 (the other data
+pin at 0 or 1), and SCE with D = 0 and SCD = 1. Each table entry is the
+slowest of these states.
+
+dfrtp_2's RESET_B to Q arc is written as ``clear`` with ``timing_sense :
+positive_unate`` and only ``cell_fall`` and ``fall_transition``. A clock edge
+with D = 1 stores 1, then CLK and D take the side state (each at 0 or 1, CLK
+settling first), and RESET_B falls one half period later. Each entry is the
+slowest of the four states. The latch's GATE to Q run does the same with GATE rising, and
 its D to Q run holds GATE high and moves D up and down. The half period is the
 full input ramp plus 1.5 ns plus 10 ns for every pF of load. Q must be within
 10% of its rail before each measured edge and at the end of the run. The delay
@@ -301,7 +374,8 @@ of the output's own edge.
 
 The rise and fall capacitance of an input are the charge that its source
 delivers over a 10 ps ramp and 1 ns of settling, divided by VDD, with every
-other input low. The pin's ``capacitance`` is their mean.
+other input low (RESET_B low holds dfrtp_2 cleared, which leaves its input
+gates in place). The pin's ``capacitance`` is their mean.
 
 Cache
 -----
@@ -340,6 +414,12 @@ Captured v     Setup table                                Hold table
 1 (latch)      ``setup_falling``, ``rise_constraint``      ``hold_falling``, ``fall_constraint``
 0 (latch)      ``setup_falling``, ``fall_constraint``      ``hold_falling``, ``rise_constraint``
 =============  =========================================  =========================================
+
+A constraint group of an arc with a ``when`` carries it, and the same
+condition as ``sdf_cond`` with Verilog's operators (``(D && !SCD) || (!D &&
+SCD)``). The value is the worst side state's, so one group serves every state
+that the ``when`` allows. dfrtp_2's ``ff`` group carries ``clear :
+"!RESET_B"``.
 
 Values are written in ns to five decimals, which holds every point of the
 0.25 ps lattice exactly. The area is the product of the cell's ``SIZE`` in the

@@ -228,3 +228,21 @@ def test_a_narrow_seed_gives_the_same_value_wherever_the_boundary_lies(threshold
     wide = bisection.bisect(lambda value, half: value >= threshold)
     narrow = bisection.bisect(lambda value, half: value >= threshold, seed_ps=50.0, window_ps=2.0)
     assert narrow.value_ps == wide.value_ps
+
+
+# a rebuild seeded from the committed sample
+
+@pytest.mark.parametrize("threshold", [123.3, 123.5])
+def test_the_committed_value_closes_in_three_runs(threshold):
+    committed = least_lattice_value(threshold)
+    result = bisection.bisect(step(threshold), seed_ps=committed, window_ps=bisection.SAMPLE_WINDOW_PS)
+    assert result.value_ps == committed
+    assert result.runs == 3
+
+
+@pytest.mark.parametrize("shift", [0.25, -0.25, 34.0, -34.0, 700.0])
+def test_a_moved_value_widens_from_the_committed_one(shift):
+    committed = 123.5
+    result = bisection.bisect(step(committed + shift), seed_ps=committed, window_ps=bisection.SAMPLE_WINDOW_PS)
+    assert result.value_ps == least_lattice_value(committed + shift)
+    assert result.value_ps == bisection.bisect(step(committed + shift)).value_ps

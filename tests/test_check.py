@@ -139,3 +139,100 @@ def test_write_unseen_counts_every_point(tmp_path):
     assert "| contour | 1 | 0 | 0 |" in text
     assert "## Misses" in text
     assert all(path.exists() for path in written)
+
+
+# points decided at the ends of their bound
+
+def brute_allowed(expected, limit):
+    steps = range(round(expected * 4000) - 400, round(expected * 4000) + 401)
+    inside = [step * 0.25e-3 for step in steps if abs(expected - step * 0.25e-3) <= limit(step * 0.25e-3) + 1e-12]
+    return min(inside), max(inside)
+
+
+@pytest.mark.parametrize("expected", [0.3, -0.3, 0.001, -0.0008, 0.04, 0.12345, -0.0421])
+def test_allowed_interval_matches_a_search_of_the_lattice(expected):
+    low, high = check.allowed(expected, check.bound)
+    assert (low, high) == pytest.approx(brute_allowed(expected, check.bound), abs=1e-12)
+    assert check.Miss("t", 0.5, 0.5, expected, high, check.bound(high)).passed
+    assert check.Miss("t", 0.5, 0.5, expected, low, check.bound(low)).passed
+    assert not check.Miss("t", 0.5, 0.5, expected, high + 0.00025, check.bound(high + 0.00025)).passed
+    assert not check.Miss("t", 0.5, 0.5, expected, low - 0.00025, check.bound(low - 0.00025)).passed
+
+
+def test_a_contour_point_takes_b_either_side():
+    assert check.allowed(0.1234, lambda value: 0.002) == (0.1215, 0.12525)
+
+
+def test_a_bound_no_lattice_value_meets_raises():
+    with pytest.raises(check.CheckError, match="no lattice value"):
+        check.allowed(0.100125, lambda value: 0.0001)
+
+
+class Boundary:
+    """Side states whose least passing value is known, in ns."""
+
+    def __init__(self, boundaries):
+        self.boundaries = boundaries
+        self.runs = []
+
+    def install(self, monkeypatch):
+        def passes(made, cell, arc, kind, level, clock, data, value, half, d_ref, setting, side=(), fixed=None):
+            self.runs.append((side, value))
+            return value >= self.boundaries[side] - 1e-12
+
+        monkeypatch.setattr(constraint, "passes", passes)
+        monkeypatch.setattr(constraint, "reference", lambda *args, **kwargs: 0.3)
+
+
+def ends_outcome(monkeypatch, boundaries, expected, states):
+    from vicorner import characterise, cells as cells_module
+    Boundary(boundaries).install(monkeypatch)
+    monkeypatch.setattr(characterise, "arc_of", lambda cell, item: None)
+    low, high = check.allowed(expected, check.bound)
+    cell = type("FakeCell", (), {"side_states": lambda self, arc: states})()
+    item = characterise.Item("ends", "c", 0.0005, 0.1, (), "SCE", "CLK", "rise", test="setup", level=1, slew=0.5,
+                             columns=(0.5,), fixed=(("setup", None, 0.5, high, low, expected, 0.0),))
+    outcome = characterise.Outcome(item)
+    characterise.measure_ends(None, cell, item, constraint.Setting(0.05, 0.1), outcome)
+    return check.end_verdict(outcome.values[0], outcome.errors[0]), (low, high)
+
+
+from vicorner import constraint  # noqa: E402
+
+A = (("D", 1), ("SCD", 0))
+B = (("D", 0), ("SCD", 1))
+
+
+@pytest.mark.parametrize("states", [[A, B], [B, A]])
+@pytest.mark.parametrize("shift, passed, reason", [(0.0, True, ""), (0.00025, False, check.ABOVE),
+                                                   (-0.00025, False, check.BELOW)])
+def test_the_ends_give_the_bisection_verdict_at_each_edge_in_either_order(monkeypatch, states, shift, passed,
+                                                                          reason):
+    expected = 0.3
+    low, high = check.allowed(expected, check.bound)
+    worst = high + shift if shift >= 0 else low + shift
+    (verdict, why), _ = ends_outcome(monkeypatch, {A: worst, B: 0.2}, expected, states)
+    assert (verdict, why) == (passed, reason)
+    (verdict, why), _ = ends_outcome(monkeypatch, {A: 0.2, B: worst}, expected, states)
+    assert (verdict, why) == (passed, reason)
+
+
+def test_the_worst_state_at_the_low_end_decides(monkeypatch):
+    expected = 0.3
+    low, _ = check.allowed(expected, check.bound)
+    (verdict, _), _ = ends_outcome(monkeypatch, {A: low, B: low - 0.001}, expected, [B, A])
+    assert verdict
+
+
+def test_a_point_without_a_verdict_fails():
+    assert check.end_verdict(None, "d_ref: Q did not change") == (False, "d_ref: Q did not change")
+    assert check.end_verdict(None, None) == (False, "no verdict")
+    assert check.Miss("t", 0.5, 0.5, 0.3, None, 0.015, "", True).passed
+    assert not check.Miss("t", 0.5, 0.5, 0.3, None, 0.015, check.ABOVE, False).passed
+
+
+@pytest.mark.parametrize("states", [[A, B], [B, A]])
+def test_one_state_below_the_bound_passes_when_the_worst_is_inside(monkeypatch, states):
+    low, _ = check.allowed(0.3, check.bound)
+    (verdict, _), _ = ends_outcome(monkeypatch, {A: low - 0.00025, B: 0.29}, 0.3, states)
+    assert verdict

@@ -183,8 +183,8 @@ def contour_timing(kind, value, fixed, half=3.0):
 
 
 def test_a_pulse_whose_setup_fills_the_frame_is_timed():
-    timing, expected = contour_timing("contour-setup", 3.0, 0.2)
-    assert expected == 1
+    timing, states = contour_timing("contour-setup", 3.0, 0.2)
+    assert states.expected == 1
     assert timing.waves["D"].arrive == pytest.approx(timing.t_edge - 3.0)
     assert timing.waves["D"].leave == pytest.approx(timing.t_edge + 0.2)
 

@@ -208,3 +208,74 @@ def test_command_fails_without_input(tmp_path, monkeypatch, capsys):
     assert cli.main(["report", "kit", "--corner", CORNER]) == 1
     assert "error: no reference comparison" in capsys.readouterr().err
     assert not (tmp_path / "build" / "reports").exists()
+
+
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+LATCH_ROWS = [
+    f"{LATCH},GATE-Q,rising_edge,cell_rise,0 0,125.0,100.0",
+    f"{LATCH},GATE-Q,rising_edge,cell_fall,0 0,150.0,200.0",
+    f"{LATCH},GATE-Q,rising_edge,cell_fall,0 1,60.0,64.0",
+    f"{LATCH},GATE-Q,rising_edge,cell_rise,1 0,200.0,128.0",
+    f"{LATCH},GATE-Q,rising_edge,rise_transition,0 0,40.0,32.0",
+]
+
+
+def nonzero(counts):
+    return {label: count for label, count in zip(report.bin_labels(), counts) if count}
+
+
+def cell_section(text, cell):
+    section = text.split(f"### {cell}\n", 1)[1]
+    return section.split("\n#", 1)[0]
+
+
+def test_cell_histograms_keep_cells_apart():
+    entries = [entry("a", 110.0, 100.0), entry("a", 125.0, 100.0), entry("a", 60.0, 100.0),
+               entry("a", 101.0, 100.0, "delay")]
+    entries += [entry("b", 75.0, 100.0, "delay"), entry("b", 96.0, 100.0, "delay"), entry("b", 103.0, 100.0, "slew")]
+    histograms = report.cell_histograms(entries)
+    assert list(histograms) == ["a", "b"]
+    assert nonzero(histograms["a"]["constraint"]) == {"[10, 15)": 1, "[25, 30)": 1, "< -30": 1}
+    assert nonzero(histograms["a"]["delay"]) == {"[0, 5)": 1}
+    assert nonzero(histograms["a"]["slew"]) == {}
+    # -25 % lies on an edge and belongs to the bin above it
+    assert nonzero(histograms["b"]["delay"]) == {"[-25, -20)": 1, "[-5, 0)": 1}
+    assert nonzero(histograms["b"]["slew"]) == {"[0, 5)": 1}
+    assert histograms["b"]["constraint"] == [0] * len(report.bin_labels())
+
+
+def test_run_writes_histograms_by_cell(tmp_path):
+    signoff = build_root(tmp_path)
+    path = signoff / "models" / f"reference.{CORNER}.csv"
+    path.write_text(path.read_text() + "\n".join(LATCH_ROWS) + "\n")
+    markdown = tmp_path / "runs" / "kit.md"
+    result = report.run(CORNER, markdown, tmp_path, read_kit_cell=reader(kit_cell()))
+
+    histograms = result["cell_histograms"]
+    assert list(histograms) == [CELL, LATCH]
+    assert nonzero(histograms[CELL]["delay"]) == {"[-5, 0)": 1, "[0, 5)": 1, "[20, 25)": 1}
+    assert nonzero(histograms[CELL]["slew"]) == {"[-5, 0)": 1, "[10, 15)": 1}
+    assert sum(histograms[CELL]["constraint"]) == 16
+    assert nonzero(histograms[LATCH]["delay"]) == {"[-25, -20)": 1, "[-10, -5)": 1, "[25, 30)": 1, ">= 30": 1}
+    assert nonzero(histograms[LATCH]["slew"]) == {"[25, 30)": 1}
+    assert sum(histograms[LATCH]["constraint"]) == 0
+
+    folder = tmp_path / "build" / "reports"
+    for short in ("dfxtp_4", "dlxtp_1"):
+        for kind in report.KINDS:
+            plot = folder / f"kit_comparison_{CORNER}_{short}_{kind}.png"
+            assert plot.stat().st_size > 0
+            assert plot in result["written"]
+
+    text = markdown.read_text()
+    flop = cell_section(text, CELL)
+    latch = cell_section(text, LATCH)
+    assert "| [20, 25) | 1 | 0 | " in flop
+    assert "| total | 3 | 2 | 16 |" in flop
+    assert "No " not in flop
+    assert "| [-25, -20) | 1 | 0 | 0 |" in latch
+    assert "| [25, 30) | 1 | 1 | 0 |" in latch
+    assert "| total | 4 | 1 | 0 |" in latch
+    assert "No constraint entries of this cell were compared" in latch
+    assert f"kit_comparison_{CORNER}_dlxtp_1_constraint.png" in latch
+    assert "| total | 7 | 3 | 16 |" in text

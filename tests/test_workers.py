@@ -16,8 +16,12 @@ CELL = "sky130_fd_sc_hd__dlxtp_1"
 pytestmark = pytest.mark.spice
 
 
-def hold_tables(size=2):
-    """The hold tables of both captured values, cut to size by size points."""
+def hold_tables(size=2, committed=False):
+    """The hold tables of both captured values, cut to size by size points.
+
+    Without committed, the values are seeded from the table alone, not from
+    the committed sample.
+    """
     netlist.build(CELL, "extracted")
     items, _, _ = characterise.plan("tt_025C_1v80", [CELL], ROOT)
     found = []
@@ -25,7 +29,8 @@ def hold_tables(size=2):
         if item.kind != "constraint":
             continue
         (test, clock_slews, data_slews), = [table for table in item.tables if table[0] == "hold"]
-        found.append(dataclasses.replace(item, tables=((test, clock_slews[:size], data_slews[:size]),)))
+        found.append(dataclasses.replace(item, tables=((test, clock_slews[:size], data_slews[:size]),),
+                                         seeds=item.seeds if committed else ()))
     return found
 
 
@@ -50,6 +55,16 @@ def test_tables_do_not_depend_on_the_worker_count(tmp_path):
     windows = [extra["seed_window_ps"] for outcome in single for row in outcome.tables["hold"]["extra"]
                for extra in row]
     assert windows == [None, bisection.ROW_WINDOW_PS, bisection.COLUMN_WINDOW_PS, bisection.PLANE_WINDOW_PS] * 2
+
+    # a rebuild seeded from the committed sample finds the same values
+    committed = characterise.run(hold_tables(committed=True),
+                                 characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
+                                                  str(tmp_path / "committed.sqlite")), jobs=1)
+    assert [outcome.tables["hold"]["values"] for outcome in committed] == \
+        [outcome.tables["hold"]["values"] for outcome in single]
+    windows = [extra["seed_window_ps"] for outcome in committed for row in outcome.tables["hold"]["extra"]
+               for extra in row]
+    assert windows == [bisection.SAMPLE_WINDOW_PS] * 8
 
 
 def test_a_cell_that_never_captures_gets_no_value(tmp_path):

@@ -13,6 +13,7 @@ PLANE_WINDOW_PS = 4.0       # predicted from the row before and the value before
 ROW_WINDOW_PS = 32.0        # first row, the value before plus its step
 COLUMN_WINDOW_PS = 64.0     # first column, the value of the row before
 NARROW_WINDOW_PS = 8.0      # a value predicted by a table or a fit
+SAMPLE_WINDOW_PS = 0.25     # a value the committed Liberty sample holds at the same point
 
 
 class NotBracketed(RuntimeError):

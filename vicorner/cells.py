@@ -1,5 +1,6 @@
 """Cell descriptions from cells/*.toml and the Liberty function strings they hold."""
 
+import itertools
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -13,6 +14,7 @@ GROUP_KEYS = {
     "ff": ("variables", "clocked_on", "next_state"),
     "latch": ("variables", "enable", "data_in"),
 }
+OPTIONAL_GROUP_KEYS = {"ff": ("clear",), "latch": ()}
 EDGES = ("rise", "fall")
 
 
@@ -27,6 +29,7 @@ class ConstraintArc:
     related_pin: str
     edge: str               # reference edge of the related pin
     when: str = ""
+    states: tuple = ()      # side states the when allows, each a tuple of (pin, value)
 
     @property
     def setup_type(self):
@@ -71,15 +74,90 @@ class Cell:
     def state_function(self):
         return self.attributes["next_state"] if self.group == "ff" else self.attributes["data_in"]
 
+    @property
+    def clear(self):
+        return self.attributes.get("clear", "")
+
+    def side_pins(self, arc):
+        """Pins a side state of the arc sets: the other data inputs, and an output its when names."""
+        pins = [pin for pin in self.inputs if pin not in (self.clock, arc.pin)]
+        named = symbols(arc.when) if arc.when else set()
+        return pins + [pin for pin in self.outputs if pin in named]
+
+    def allowed_states(self, arc):
+        """Every side state that the arc's when allows with the clear inactive, in pin order."""
+        pins = self.side_pins(arc)
+        found = []
+        for bits in itertools.product((0, 1), repeat=len(pins)):
+            values = dict(zip(pins, bits))
+            if arc.when and not evaluate(arc.when, values):
+                continue
+            if self.clear and evaluate(self.clear, values):
+                continue
+            found.append(tuple(zip(pins, bits)))
+        return found
+
     def side_states(self, arc):
-        """Values of the other inputs that the arc's when allows; none yet needs more than one."""
-        if arc.when:
-            raise CellError(f"{self.name}: side states of 'when : {arc.when}' are not enumerated yet")
-        return [()]
+        """The side states to characterise: the arc's own list, or the one empty state."""
+        return list(arc.states) or [()]
+
+    def stored(self, values):
+        """Pin values with each output renamed to the state variable it shows."""
+        renamed = {}
+        for pin, value in values.items():
+            renamed[self.outputs.get(pin, pin)] = value
+        return renamed
+
+    def cleared(self, values):
+        return bool(self.clear) and bool(evaluate(self.clear, values))
 
     def next_state(self, values):
         """The value stored at the reference edge for a map of pin values (and IQ)."""
-        return evaluate(self.state_function, values)
+        return evaluate(self.state_function, self.stored(values))
+
+    def delay_states(self, arc):
+        """(driver pin, side state) pairs under which Q follows the driver at a clock edge.
+
+        The side pins hold every other data input; a state counts only where
+        the stored value equals the driver's whatever Q was, and the clear is
+        inactive.
+        """
+        if self.group != "ff":
+            return [(self.attributes["data_in"], ())]
+        found = []
+        drivers = [pin for pin in self.inputs if pin != self.clock and pin in symbols(self.state_function)]
+        for driver in drivers:
+            others = [pin for pin in self.inputs if pin not in (self.clock, driver)]
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                if self.cleared({**side, driver: 1}) or self.cleared({**side, driver: 0}):
+                    continue
+                follows = all(self.next_state({**side, driver: value, self.variables[0]: stored}) == value
+                              for value in (0, 1) for stored in (0, 1))
+                if follows:
+                    found.append((driver, tuple(zip(others, bits))))
+        return found
+
+    def clear_inactive(self, pin):
+        """The level of a clear pin at which the clear is inactive."""
+        for value in (0, 1):
+            if not evaluate(self.clear, {pin: value}):
+                return value
+        raise CellError(f"{self.name}: no level of {pin} leaves the clear inactive")
+
+    def load_one(self, pin):
+        """Values of the other data inputs at which a clock edge stores 1 with the clear pin inactive."""
+        others = [name for name in self.inputs if name not in (self.clock, pin)]
+        for bits in itertools.product((1, 0), repeat=len(others)):
+            values = {**dict(zip(others, bits)), pin: self.clear_inactive(pin)}
+            if all(self.next_state({**values, self.variables[0]: held}) == 1 for held in (0, 1)):
+                return dict(zip(others, bits))
+        raise CellError(f"{self.name}: no input values store 1")
+
+    def clear_states(self):
+        """Side states of the clear arc: every value of the other inputs, clock included."""
+        pins = [pin for pin in self.inputs if pin not in symbols(self.clear)]
+        return [tuple(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
 
 
 def load(name, folder=CELL_FOLDER):
@@ -109,8 +187,9 @@ def from_dict(data, source="cell"):
         for key in ("pin", "related_pin"):
             if entry.get(key) not in data["inputs"]:
                 raise CellError(f"{source}: constraint {key} {entry.get(key)!r} is not an input")
+        states = tuple(read_state(entry, index, source) for index in range(len(entry.get("states", []))))
         constraints.append(ConstraintArc(name, entry["pin"], entry["related_pin"], entry["edge"],
-                                         entry.get("when", "")))
+                                         entry.get("when", ""), states))
     delays = []
     for entry in data["delay"]:
         for key in ("pin", "related_pin", "timing_type", "timing_sense"):
@@ -119,13 +198,53 @@ def from_dict(data, source="cell"):
         delays.append(DelayArc(name, entry["pin"], entry["related_pin"], entry["timing_type"],
                                entry["timing_sense"]))
     attributes = {key: data[key] for key in GROUP_KEYS[group]}
+    attributes.update({key: data[key] for key in OPTIONAL_GROUP_KEYS[group] if key in data})
     cell = Cell(name, group, tuple(data["variables"]), tuple(data["inputs"]), dict(data["outputs"]),
                 data["clock"], dict(data["supplies"]), constraints, delays, attributes)
     names = set(cell.inputs) | {cell.variables[0]}
     for symbol in symbols(cell.state_function):
         if symbol not in names:
             raise CellError(f"{source}: the state function names {symbol}, which is no input")
+    for symbol in symbols(cell.clear) if cell.clear else ():
+        if symbol not in cell.inputs:
+            raise CellError(f"{source}: the clear names {symbol}, which is no input")
+    for arc in constraints:
+        check_states(cell, arc, source)
     return cell
+
+
+def read_state(entry, index, source):
+    state = entry["states"][index]
+    if not isinstance(state, dict) or any(value not in (0, 1) for value in state.values()):
+        raise CellError(f"{source}: constraint {entry.get('pin')} state {index + 1} must map pins to 0 or 1")
+    return tuple(state.items())
+
+
+def check_states(cell, arc, source):
+    """The listed side states must be exactly those the when allows, in any order."""
+    pins = cell.side_pins(arc)
+    for symbol in symbols(arc.when) if arc.when else ():
+        if symbol not in pins:
+            raise CellError(f"{source}: constraint {arc.pin} when names {symbol}, which is no side pin")
+    allowed = {frozenset(state) for state in cell.allowed_states(arc)}
+    listed = [frozenset(state) for state in arc.states]
+    if not pins:
+        if listed:
+            raise CellError(f"{source}: constraint {arc.pin} has no side pin, so it lists no state")
+        return
+    for state in arc.states:
+        if sorted(pin for pin, _ in state) != sorted(pins):
+            raise CellError(f"{source}: constraint {arc.pin} state {dict(state)} must set exactly {', '.join(pins)}")
+    if len(set(listed)) != len(listed):
+        raise CellError(f"{source}: constraint {arc.pin} lists a state twice")
+    extra = [dict(state) for state in listed if state not in allowed]
+    if extra:
+        raise CellError(f"{source}: constraint {arc.pin} state {extra[0]} is not allowed by "
+                        f"when {arc.when or '(none)'}")
+    missing = [dict(state) for state in allowed if state not in set(listed)]
+    if missing:
+        raise CellError(f"{source}: constraint {arc.pin} omits state {sorted(missing[0].items())} that "
+                        f"when {arc.when or '(none)'} allows")
 
 
 # boolean functions in Liberty's notation: ! & | ^ and parentheses

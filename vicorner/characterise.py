@@ -1,5 +1,6 @@
 """Work items of a corner, run by one worker process per core."""
 
+import dataclasses
 import functools
 import json
 import os
@@ -46,8 +47,10 @@ class Item:
     columns: tuple = ()             # loads of a delay row, data slews of probes, in order
     tables: tuple = ()              # constraint: (test, clock slews, data slews) per table, in order
     test: str = ""                  # probes: setup or hold
-    seeds: tuple = ()               # probes: the value (ns) a table predicts at each column
+    seeds: tuple = ()               # probes: the value (ns) a table predicts at each column;
+                                    # constraint: (test, the committed sample's (clock, data, ns) points)
     fixed: tuple = ()               # contour: independent (setup, hold); checks: their runs
+    side: tuple = ()                # contours and their checks: the side state they are traced at
 
     @property
     def deck(self):
@@ -59,7 +62,7 @@ class Item:
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.level}"
         if self.kind == "delay":
             return f"{self.cell}/{self.related_pin}-{self.pin}/{self.timing_type}/{self.slew:g}"
-        if self.kind == "probes":
+        if self.kind in ("probes", "ends"):
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.test}/{self.level}/{self.slew:g}"
         if self.kind in ("contour", "contour-check", "playback"):
             return (f"{self.cell}/{self.pin}-{self.related_pin}/{self.kind}/{self.level}/"
@@ -98,8 +101,11 @@ def plan(corner, cell_names, root=ROOT, grid_source=None, override=None):
         for arc in cell.constraints:
             for level in LEVELS:
                 tables = tuple((test, *map(tuple, grid.constraint(cell, arc, test, level))) for test in KINDS)
+                seeds = tuple((test, tuple(sorted((*point, value) for point, value in
+                                                  grid.sample_values(cell, arc, test, level).items())))
+                              for test in KINDS)
                 items.append(Item("constraint", cell.name, load_pf, fraction, thresholds, arc.pin,
-                                  arc.related_pin, arc.edge, level=level, tables=tables))
+                                  arc.related_pin, arc.edge, level=level, tables=tables, seeds=seeds))
         for arc in cell.delays:
             slews, loads = grid.delay(cell, arc)
             for slew in slews:
@@ -190,12 +196,21 @@ def measure_item(item):
                 outcome.errors.append(str(exc))
     elif item.kind == "probes":
         measure_probes(made, cell, item, setting, outcome)
+    elif item.kind == "ends":
+        measure_ends(made, cell, item, setting, outcome)
     elif item.kind == "contour":
-        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        arc = arc_of(cell, item)
         setup_ns, hold_ns = item.fixed
         try:
+            # a side state that was not the worst of a table gets its own value first
+            if setup_ns is None or hold_ns is None:
+                test = "setup" if setup_ns is None else "hold"
+                result, _ = constraint.independent(made, cell, arc, test, item.level, item.slew, item.columns[0],
+                                                   setting, side=item.side)
+                setup_ns, hold_ns = (result.value_ps / 1e3, hold_ns) if test == "setup" else \
+                    (setup_ns, result.value_ps / 1e3)
             points, missing = contour.trace(made, cell, arc, item.level, item.slew, item.columns[0], setting,
-                                            setup_ns, hold_ns)
+                                            setup_ns, hold_ns, item.side)
             outcome.values.append([asdict(point) for point in points])
             outcome.errors.append("; ".join(f"{bisected} at {fixed:g} ns: {reason}"
                                             for bisected, fixed, reason in missing) or None)
@@ -203,11 +218,11 @@ def measure_item(item):
             outcome.values.append(None)
             outcome.errors.append(str(exc))
     elif item.kind == "contour-check":
-        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        arc = arc_of(cell, item)
         for kind, fixed, predicted in item.fixed:
             try:
                 result, _ = constraint.independent(made, cell, arc, kind, item.level, item.slew, item.columns[0],
-                                                   setting, fixed_ns=fixed, seed_ps=predicted * 1e3,
+                                                   setting, side=item.side, fixed_ns=fixed, seed_ps=predicted * 1e3,
                                                    window_ps=bisection.NARROW_WINDOW_PS)
                 outcome.values.append(result.value_ps / 1e3)
                 outcome.errors.append(None)
@@ -215,9 +230,10 @@ def measure_item(item):
                 outcome.values.append(None)
                 outcome.errors.append(str(exc))
     elif item.kind == "playback":
-        arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+        arc = arc_of(cell, item)
         try:
-            d_ref = constraint.reference(made, cell, arc, item.level, item.slew, item.columns[0], setting)
+            d_ref = constraint.reference(made, cell, arc, item.level, item.slew, item.columns[0], setting,
+                                         item.side)
         except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
             d_ref = None
             reason = str(exc)
@@ -230,7 +246,7 @@ def measure_item(item):
                 outcome.values.append(constraint.passes(made, cell, arc, kind, item.level, item.slew,
                                                         item.columns[0], value,
                                                         constraint.frame_ns(setting.half_width_ps), d_ref,
-                                                        setting, fixed_ns=fixed))
+                                                        setting, item.side, fixed))
                 outcome.errors.append(None)
             except (measure.MeasureError, spice.SpiceError, RuntimeError, ValueError) as exc:
                 outcome.values.append(None)
@@ -258,62 +274,139 @@ def measure_item(item):
     return outcome
 
 
+def arc_of(cell, item):
+    """The cell's constraint arc that an item names, with its when and side states."""
+    for arc in cell.constraints:
+        if (arc.pin, arc.related_pin) == (item.pin, item.related_pin):
+            return arc if arc.edge == item.edge else dataclasses.replace(arc, edge=item.edge)
+    raise measure.MeasureError(f"{cell.short} has no constraint arc {item.related_pin} -> {item.pin}")
+
+
 def measure_tables(made, cell, item, setting, outcome):
     """Every value of the item's tables, in index order, each seeded from the values found before it."""
-    arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+    arc = arc_of(cell, item)
     states = cell.side_states(arc)
     for test, clock_slews, data_slews in item.tables:
-        found = {side: [[None] * len(data_slews) for _ in clock_slews] for side in states}
+        committed = {(clock, data): value for clock, data, value in dict(item.seeds).get(test, ())}
+        found = [[None] * len(data_slews) for _ in clock_slews]
+        leader = states[0]
         rows, extra = [], []
         for row, clock_slew in enumerate(clock_slews):
             rows.append([])
             extra.append([])
             for column, data_slew in enumerate(data_slews):
-                extras = {}
-                problems = []
-                for side in states:
-                    seed_ps, window_ps = bisection.seed_for(found[side], row, column)
-                    try:
-                        result, d_ref = constraint.independent(made, cell, arc, test, item.level, clock_slew,
-                                                               data_slew, setting, side=side, seed_ps=seed_ps,
-                                                               window_ps=window_ps or bisection.SEED_WINDOW_PS)
-                    except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
-                        problems.append(f"{dict(side) or 'no side pins'}: {exc}")
-                        continue
-                    found[side][row][column] = result.value_ps
-                    extras[side] = {"d_ref_ns": d_ref, "runs": result.runs, "steps": result.steps,
-                                    "bracket_ps": result.bracket_ps, "half_width_ps": result.half_width_ps,
-                                    "seed_window_ps": window_ps, "side_state": dict(side)}
-                values = [found[side][row][column] for side in states]
-                value = constraint.worst_value(values)
-                rows[-1].append(None if value is None else value / 1e3)
-                worst = max(extras, key=lambda side: found[side][row][column]) if value is not None else None
-                extra[-1].append(extras[worst] if worst is not None else {})
-                if problems:
+                seed_ps, window_ps = bisection.seed_for(found, row, column)
+                # a rebuild starts from the committed value, and widens where the value moved
+                sample_ns = committed.get((round(clock_slew, 7), round(data_slew, 7)))
+                if sample_ns is not None:
+                    seed_ps, window_ps = sample_ns * 1e3, bisection.SAMPLE_WINDOW_PS
+                worst = worst_over_states(made, cell, arc, test, item.level, clock_slew, data_slew, setting, states,
+                                          leader, seed_ps, window_ps)
+                found[row][column] = worst.value_ps
+                rows[-1].append(None if worst.value_ps is None else worst.value_ps / 1e3)
+                extra[-1].append(worst.entry)
+                if worst.side is not None:
+                    leader = worst.side
+                if worst.problems:
                     outcome.errors.append(f"{test} at clock {clock_slew:g} ns, data {data_slew:g} ns: "
-                                          + "; ".join(problems))
+                                          + "; ".join(worst.problems))
         outcome.tables[test] = {"index_1": list(clock_slews), "index_2": list(data_slews), "values": rows,
                                 "extra": extra}
 
 
+@dataclass
+class Worst:
+    value_ps: float = None
+    side: tuple = None
+    entry: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+
+
+def worst_over_states(made, cell, arc, test, level, clock_slew, data_slew, setting, states, leader, seed_ps,
+                      window_ps):
+    """The largest value over the side states, with the state it came from.
+
+    The leader is bisected first. Every other state is run once at the value
+    found so far, and a state that passes there has a value no larger, so it
+    is bisected only when it fails. A state without a value leaves the point
+    without one.
+    """
+    order = [leader] + [side for side in states if side != leader]
+    worst = Worst()
+    checked = []
+    given = window_ps
+    for side in order:
+        label = dict(side) or "no side pins"
+        try:
+            if worst.side is not None:
+                d_ref = constraint.reference(made, cell, arc, level, clock_slew, data_slew, setting, side)
+                if constraint.passes(made, cell, arc, test, level, clock_slew, data_slew, worst.value_ps / 1e3,
+                                     constraint.frame_ns(setting.half_width_ps), d_ref, setting, side):
+                    checked.append(contour.side_label(side))
+                    continue
+                seed_ps, window_ps = worst.value_ps, bisection.ROW_WINDOW_PS
+            result, d_ref = constraint.independent(made, cell, arc, test, level, clock_slew, data_slew, setting,
+                                                   side=side, seed_ps=seed_ps,
+                                                   window_ps=window_ps or bisection.SEED_WINDOW_PS)
+        except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+            worst.problems.append(f"{label}: {exc}")
+            continue
+        if worst.side is None or result.value_ps > worst.value_ps:
+            worst.value_ps, worst.side = result.value_ps, side
+            worst.entry = {"d_ref_ns": d_ref, "runs": result.runs, "steps": result.steps,
+                           "bracket_ps": result.bracket_ps, "half_width_ps": result.half_width_ps,
+                           "seed_window_ps": given if side == leader else window_ps, "side_state": dict(side)}
+    if worst.problems:
+        return Worst(problems=worst.problems)
+    if len(states) > 1:
+        # states that passed at the worst value were run once there, not bisected
+        worst.entry["passed_at_worst"] = checked
+    return worst
+
+
 def measure_probes(made, cell, item, setting, outcome):
     """Direct bisections at the item's points, each from a narrow bracket around what a table predicts."""
-    arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
+    arc = arc_of(cell, item)
     states = cell.side_states(arc)
+    leader = states[0]
     for column, data_slew in enumerate(item.columns):
-        found = {}
-        problems = []
-        for side in states:
-            try:
-                result, _ = constraint.independent(made, cell, arc, item.test, item.level, item.slew, data_slew,
-                                                   setting, side=side, seed_ps=item.seeds[column] * 1e3,
-                                                   window_ps=bisection.NARROW_WINDOW_PS)
-                found[side] = result.value_ps / 1e3
-            except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
-                found[side] = None
-                problems.append(f"{dict(side) or 'no side pins'}: {exc}")
-        outcome.values.append(constraint.worst_value(found[side] for side in states))
-        outcome.errors.append("; ".join(problems) if problems else None)
+        worst = worst_over_states(made, cell, arc, item.test, item.level, item.slew, data_slew, setting, states,
+                                  leader, item.seeds[column] * 1e3, bisection.NARROW_WINDOW_PS)
+        if worst.side is not None:
+            leader = worst.side
+        outcome.values.append(None if worst.value_ps is None else worst.value_ps / 1e3)
+        outcome.errors.append("; ".join(worst.problems) if worst.problems else None)
+
+
+def measure_ends(made, cell, item, setting, outcome):
+    """Runs at both ends of each point's allowed interval, in place of a bisection.
+
+    A point's value lies in [low, high] when every side state passes at high
+    and one fails a lattice step below low. Both ends are decided only when
+    the upper one holds. A contour point carries its own side state, a table
+    point is the worst of the arc's.
+    """
+    arc = arc_of(cell, item)
+    states = [item.side] if item.side else cell.side_states(arc)
+    half = constraint.frame_ns(setting.half_width_ps)
+    below = setting.lattice_ps / 1e3
+    for kind, fixed, data_slew, high, low, *_ in item.fixed:
+        d_refs = {}
+
+        def passes(side, value):
+            if side not in d_refs:
+                d_refs[side] = constraint.reference(made, cell, arc, item.level, item.slew, data_slew, setting, side)
+            return constraint.passes(made, cell, arc, kind, item.level, item.slew, data_slew, value, half,
+                                     d_refs[side], setting, side, fixed)
+
+        try:
+            upper = all(passes(side, high) for side in states)
+            lower = upper and any(not passes(side, round(low - below, 9)) for side in states)
+            outcome.values.append({"upper": upper, "lower": lower})
+            outcome.errors.append(None)
+        except (measure.MeasureError, spice.SpiceError, RuntimeError, ValueError) as exc:
+            outcome.values.append(None)
+            outcome.errors.append(str(exc))
 
 
 RESOLUTION_VARIANTS = (
@@ -326,7 +419,8 @@ RESOLUTION_VARIANTS = (
 
 def resolution_runs(made, cell, item, job):
     """One value bisected with the lattice shifted and the step halved, per test and level."""
-    arc = next(arc for arc in cell.constraints if arc.pin == item.pin)
+    arc = arc_of(cell, item)
+    side = cell.side_states(arc)[0]
     data_slew = item.columns[0]
     found = []
     for test in KINDS:
@@ -336,7 +430,7 @@ def resolution_runs(made, cell, item, job):
                 setting = constraint.Setting(job.max_step_ns * step, item.fraction)
                 try:
                     result, _ = constraint.independent(made, cell, arc, test, level, item.slew, data_slew,
-                                                       setting, offset_ps=shift * setting.lattice_ps)
+                                                       setting, side, offset_ps=shift * setting.lattice_ps)
                     entry["values_ps"][name] = result.value_ps
                 except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
                     entry["errors"][name] = str(exc)
@@ -348,7 +442,7 @@ def resolution_runs(made, cell, item, job):
 
 def lead_runs(made, cell, item, job):
     """d_ref with the data settled REFERENCE_NS ahead and twice that, per captured value and side state."""
-    arc = next(arc for arc in cell.constraints if arc.pin == item.pin)
+    arc = arc_of(cell, item)
     setting = constraint.Setting(job.max_step_ns, item.fraction)
     found = []
     for level in LEVELS:
@@ -478,11 +572,14 @@ def assemble(outcomes):
     return tables, failures, stats
 
 
-def contour_items(items, tables, cell_names, selection, root=ROOT):
+def contour_items(items, tables, cell_names, selection, root=ROOT, corner=None):
     """One item per traced contour, from the independent values of the tables.
 
-    selection is "all" (every arc and grid point) or "sample" (the first arc
-    of every flop, data rising, at its middle grid point).
+    selection is "all" (every arc and grid point), "kit" (every arc at the
+    grid points of the kit's own index values) or "sample" (the first arc of
+    every flop, data rising, at its middle grid point). A contour is traced
+    at the worst side state of the setup and, where it differs, of the hold,
+    each with that state's own independent values.
     """
     chosen = []
     for name in cell_names:
@@ -498,25 +595,50 @@ def contour_items(items, tables, cell_names, selection, root=ROOT):
                     clocks = sorted({clock for clock, _ in points})
                     datas = sorted({data for _, data in points})
                     points = [(clocks[len(clocks) // 2], datas[len(datas) // 2])]
+                elif selection == "kit":
+                    kit_grid = grids.Grids(corner, [cell], root, "kit")
+                    kit_points = set()
+                    for test in KINDS:
+                        clocks, datas = kit_grid.constraint(cell, arc, test, level)
+                        kit_points |= {(clock, data) for clock in clocks for data in datas}
+                    points = [point for point in points if point in kit_points]
                 template = next(item for item in items if item.kind == "constraint" and item.cell == name)
                 for clock, data in points:
                     if setup.get((clock, data)) is None or hold.get((clock, data)) is None:
                         continue
-                    chosen.append(Item("contour", name, template.load_pf, template.fraction, template.thresholds,
-                                       arc.pin, arc.related_pin, arc.edge, level=level, slew=clock,
-                                       columns=(data,), fixed=(setup[(clock, data)], hold[(clock, data)])))
+                    for side, fixed in contour_states(setup[(clock, data)], hold[(clock, data)]):
+                        chosen.append(Item("contour", name, template.load_pf, template.fraction,
+                                           template.thresholds, arc.pin, arc.related_pin, arc.edge, level=level,
+                                           slew=clock, columns=(data,), fixed=fixed, side=side))
     return chosen
 
 
+def contour_states(setup, hold):
+    """(side state, (setup ns, hold ns)) of each contour at one grid point, from two (value, extra) pairs.
+
+    The worst setup and the worst hold may come from different side states.
+    Each is traced, and a value of its own state that the table does not
+    hold is None, for the contour item to bisect.
+    """
+    (setup_ns, setup_extra), (hold_ns, hold_extra) = setup, hold
+    setup_side = tuple(setup_extra.get("side_state", {}).items())
+    hold_side = tuple(hold_extra.get("side_state", {}).items())
+    if setup_side == hold_side:
+        return [(setup_side, (setup_ns, hold_ns))]
+    return [(setup_side, (setup_ns, None)), (hold_side, (None, hold_ns))]
+
+
 def grid_values(tables, cell, arc, test, level):
+    """{(clock, data): (value ns, extra)} of one assembled table; the value is None where it failed."""
     key = f"{arc.pin}|{arc.related_pin}|{arc.edge}|{test}|{level}"
     table = tables.get(cell, {}).get("constraints", {}).get(key)
     found = {}
     if table is None:
         return found
     for clock, row in table["rows"].items():
-        for data, value in zip(row["index_2"], row["values"]):
-            found[(float(clock), float(data))] = value
+        extras = table.get("extra", {}).get(clock, [{}] * len(row["values"]))
+        for data, value, extra in zip(row["index_2"], row["values"], extras):
+            found[(float(clock), float(data))] = None if value is None else (value, extra or {})
     return found
 
 
@@ -549,7 +671,8 @@ def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progre
     tables, failures, stats = assemble(outcomes)
     traced = {}
     if contours != "none":
-        contour_outcomes = run(contour_items(items, tables, cell_names, contours, root), job, jobs, progress)
+        contour_outcomes = run(contour_items(items, tables, cell_names, contours, root, corner), job, jobs,
+                               progress)
         for outcome in contour_outcomes:
             stats["transients"] += outcome.transients
             stats["hits"] += outcome.hits

@@ -11,7 +11,8 @@ from pathlib import Path
 from . import pending
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_CELLS = ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1")
+DEFAULT_CELLS = ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__sdfxtp_1",
+                 "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1")
 DEFAULT_CORNER = "tt_025C_1v80"
 
 
@@ -304,20 +305,26 @@ def command_check(args):
 
     names = cell_names(args.cells)
     if args.check == "unseen":
-        results = check.unseen(args.corner, names, args.jobs, ROOT / args.contours, progress=progress)
+        results = check.unseen(args.corner, names, args.jobs, ROOT / args.contours, progress=progress,
+                               ends=args.ends)
         command = ["vicorner", "check", "unseen", *args.cells, "--corner", args.corner, "--contours",
-                   args.contours] + (["--markdown", args.markdown] if args.markdown else [])
+                   args.contours] + (["--ends"] if args.ends else []) + \
+            (["--markdown", args.markdown] if args.markdown else [])
         written = check.write_unseen(args.corner, results, args.markdown, command=shlex.join(command))
         misses = [result for result in results if not result.passed]
         for kind in ("table", "contour"):
             chosen = [result for result in results if kind in result.name]
             measured = [result for result in chosen if result.error_ns is not None]
             worst = max((abs(result.error_ns) for result in measured), default=0.0)
-            print(f"unseen {kind} points: {len(chosen)}, {len(chosen) - len(measured)} without a value, "
-                  f"worst error {worst * 1e3:.2f} ps")
+            if args.ends:
+                print(f"unseen {kind} points: {len(chosen)}, decided at the ends of their bounds")
+            else:
+                print(f"unseen {kind} points: {len(chosen)}, {len(chosen) - len(measured)} without a value, "
+                      f"worst error {worst * 1e3:.2f} ps")
         for miss in misses:
             detail = (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
-                      if miss.error_ns is not None else f"no value: {miss.reason}")
+                      if miss.error_ns is not None else miss.reason if miss.decided is not None
+                      else f"no value: {miss.reason}")
             print(f"  MISS {miss.name} at {miss.clock_slew_ns:g}, {miss.data_slew_ns:g} ns: {detail}")
         for path in written:
             path = Path(path).resolve()
@@ -427,8 +434,9 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
-    sub.add_argument("--contours", choices=("none", "sample", "all"), default="none",
-                     help="trace no contour, one per flop (the CI sample) or every one")
+    sub.add_argument("--contours", choices=("none", "sample", "kit", "all"), default="none",
+                     help="trace no contour, one per flop (the CI sample), every arc at the kit's grid points, "
+                          "or every one")
     sub.add_argument("--grid", help="index values from a refinement run (build/grids/CORNER.json)")
     sub.set_defaults(func=command_characterise)
 
@@ -481,6 +489,8 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
     sub.add_argument("--contours", default="build/contours", help="folder of the contour files to check")
+    sub.add_argument("--ends", action="store_true",
+                     help="decide each point by runs at both ends of its bound instead of a bisection (CI)")
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_check)
     sub = checks.add_parser("playback", parents=[common], help="fixed points of the contour files, simulated directly")

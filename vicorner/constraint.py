@@ -1,5 +1,6 @@
 """Independent setup and hold of one arc: stimulus, d_ref and the bisection."""
 
+import itertools
 from dataclasses import dataclass
 
 from . import bisection, measure
@@ -7,6 +8,7 @@ from .stimulus import Pulse, Ramp, Waveform, full_ramp
 
 SETTLE_NS = 0.5         # first ramp starts after this
 GAP_NS = 1.0            # extra room between the state-setting edge and the test edge
+SIDE_AFTER_NS = 1.0     # side pins that differ from the state-setting edge move this long after it
 HOLD_LEAD_NS = 0.5      # data reaches v this long before its leaving ramp can start
 FRAME_NS = 3.0          # the stimulus is timed for a bracket at least this wide either side
 REFERENCE_NS = 3.0      # d_ref: data settled this long before the edge (the first T)
@@ -57,19 +59,66 @@ def clock_wave(cell, arc, t_set, t_edge, slew, fraction):
     return wave
 
 
+@dataclass
+class States:
+    """Pin values of one constraint run, from the side state and the cell's state function."""
+    load: dict          # inputs at the state-setting edge
+    before: dict        # inputs from the side phase to the constrained pin's move
+    expected: int       # Q after the test edge
+    stored: int         # Q before the test edge
+    data: int           # the constrained pin before its move, the opposite of the level
+
+    @property
+    def must_change(self):
+        return self.expected != self.stored
+
+    @property
+    def moved(self):
+        """Pins that change between the state-setting edge and the test's own phase."""
+        return [pin for pin in self.before if self.before[pin] != self.load[pin]]
+
+
+def loads(cell, values, stored):
+    """True when an edge at these input values stores `stored` whatever Q held."""
+    variable = cell.variables[0]
+    if cell.cleared(values):
+        return False
+    return all(cell.next_state({**values, variable: held}) == stored for held in (0, 1))
+
+
 def start_values(cell, arc, level, side):
-    """Pin values at the state-setting edge, and the expected Q after the test edge."""
-    test = dict(side)
-    test[arc.pin] = level
-    test.setdefault(cell.variables[0], 1 - level)
-    expected = cell.next_state(test)
-    start = dict(test)
-    start[arc.pin] = 1 - level
-    start[cell.variables[0]] = expected
-    if cell.next_state(start) != 1 - expected:
-        raise measure.MeasureError(
-            f"{cell.short}: no start state loads {1 - expected} with {arc.pin} at {1 - level}")
-    return start, expected
+    """Pin values at the state-setting edge and before the test, and the expected Q.
+
+    Q before the test edge is the side state's Q where it names one, and
+    otherwise the opposite of the expected Q, so the run sees Q change. The
+    state-setting edge keeps the pins of the test where they store that
+    value, and otherwise changes as few pins as it can, first in input order.
+    """
+    variable = cell.variables[0]
+    side = dict(side)
+    outputs = [pin for pin in side if pin in cell.outputs]
+    named = {cell.outputs[pin]: side.pop(pin) for pin in outputs}
+    test = {**side, arc.pin: level}
+    if cell.cleared(test):
+        raise measure.MeasureError(f"{cell.short}: side state {side} holds the cell cleared")
+    if variable in named:
+        stored = named[variable]
+        expected = cell.next_state({**test, variable: stored})
+    else:
+        outcomes = {cell.next_state({**test, variable: held}) for held in (0, 1)}
+        if len(outcomes) != 1:
+            raise measure.MeasureError(f"{cell.short}: {arc.pin} at {level} with {side} keeps Q, "
+                                       "so the side state must name Q")
+        expected = outcomes.pop()
+        stored = 1 - expected
+    before = {**test, arc.pin: 1 - level}
+    pins = [pin for pin in cell.inputs if pin != cell.clock]
+    for count in range(len(pins) + 1):
+        for changed in itertools.combinations(pins, count):
+            load = {**before, **{pin: 1 - before[pin] for pin in changed}}
+            if loads(cell, load, stored):
+                return States(load, before, expected, stored, 1 - level)
+    raise measure.MeasureError(f"{cell.short}: no input values store {stored} before {arc.pin} at {level}")
 
 
 CONTOUR_KINDS = ("contour-setup", "contour-hold")
@@ -86,11 +135,21 @@ def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_r
     fraction = setting.slew_fraction
     clock_full = full_ramp(clock_slew, fraction)
     data_full = full_ramp(data_slew, fraction)
+    states = start_values(cell, arc, level, side)
+    moved = states.moved
+    if moved and cell.group != "ff":
+        raise measure.MeasureError(f"{cell.short}: {', '.join(moved)} would move while the latch is open")
     t_set = SETTLE_NS + clock_full / 2
-    t_edge = t_set + half_ns + 2 * data_full + 2 * clock_full + GAP_NS
-    start_state, expected = start_values(cell, arc, level, side)
+    t_side = t_set + clock_full / 2 + SIDE_AFTER_NS + data_full / 2
+    # the side phase delays the rest of the frame, so a cell without one keeps its old timing
+    shift = SIDE_AFTER_NS + data_full if moved else 0.0
+    t_edge = t_set + shift + half_ns + 2 * data_full + 2 * clock_full + GAP_NS
     waves = {arc.related_pin: clock_wave(cell, arc, t_set, t_edge, clock_slew, fraction)}
-    data = Waveform(start_state[arc.pin])
+    for pin in states.before:
+        waves[pin] = Waveform(states.load[pin])
+        if pin in moved:
+            waves[pin].add(t_side, states.before[pin], data_slew, fraction)
+    data = waves[arc.pin]
     if kind == "setup":
         data.add(t_edge - value_ns, level, data_slew, fraction)
     elif kind == "hold":
@@ -102,13 +161,15 @@ def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_r
         setup, hold = (value_ns, fixed_ns) if kind == "contour-setup" else (fixed_ns, value_ns)
         if setup > half_ns + 1e-9:
             raise ValueError(f"setup {setup} ns lies outside the bracket half width {half_ns} ns")
-        data = Pulse(start_state[arc.pin], t_edge - setup, t_edge + hold, data_slew, fraction)
+        preset = data.ramps[0] if data.ramps else None
+        data = Pulse(states.data, t_edge - setup, t_edge + hold, data_slew, fraction, preset)
     else:
         raise ValueError(f"kind must be setup, hold or a contour kind, not {kind!r}")
     waves[arc.pin] = data
-    for pin, value in side:
-        waves[pin] = Waveform(value)
-    arrival = data.ramps[0] if isinstance(data, Waveform) else Ramp(data.arrive, level, data_slew, fraction)
+    if isinstance(data, Waveform):
+        arrival = data.ramps[-1] if kind == "setup" else data.ramps[-2]
+    else:
+        arrival = Ramp(data.arrive, level, data_slew, fraction)
     if cell.group == "ff":
         clock = waves[arc.related_pin].ramps[-1]
         t_ref, start = t_edge, clock.start
@@ -119,7 +180,7 @@ def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_r
         stop = max(t_edge + WINDOW_D_REF * d_ref_ns, arrival.end) + TAIL_NS
     else:
         stop = t_edge + RUN_AFTER_NS
-    return Timing(waves, t_edge, t_ref, start, stop), expected
+    return Timing(waves, t_edge, t_ref, start, stop), states
 
 
 def alters(cell, waves, vdd, load_pf):
@@ -133,9 +194,16 @@ def alters(cell, waves, vdd, load_pf):
 
 
 def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=(), lead_ns=REFERENCE_NS):
-    """d_ref in ns: flop clock to Q, latch D to Q while transparent, data settled lead_ns ahead."""
-    run_timing, expected = timing(cell, arc, "setup", level, clock_slew, data_slew,
-                                  lead_ns, lead_ns, None, setting, side)
+    """d_ref in ns: flop clock to Q, latch D to Q while transparent, data settled lead_ns ahead.
+
+    Where the level keeps Q, d_ref is taken with the pin settled at the other
+    level, which changes Q, so the window covers a capture of it.
+    """
+    if not start_values(cell, arc, level, side).must_change:
+        level = 1 - level
+    run_timing, states = timing(cell, arc, "setup", level, clock_slew, data_slew,
+                                lead_ns, lead_ns, None, setting, side)
+    expected = states.expected
     vdd = bench.vdd
     output = f"v({cell.output.lower()})"
 
@@ -158,14 +226,15 @@ def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=(), 
 def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting,
            side=(), fixed_ns=None):
     """One run of the criterion; a failed simulation raises, it never passes or fails."""
-    run_timing, expected = timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns,
-                                  d_ref_ns, setting, side, fixed_ns)
+    run_timing, states = timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns,
+                                d_ref_ns, setting, side, fixed_ns)
     vdd = bench.vdd
     output = f"v({cell.output.lower()})"
     window_end = run_timing.t_edge + WINDOW_D_REF * d_ref_ns
+    judged = {} if states.must_change else {"q": "holds"}
 
     def evaluate(data):
-        verdict = measure.judge(data["time"], data[output], vdd, expected, True,
+        verdict = measure.judge(data["time"], data[output], vdd, states.expected, states.must_change,
                                 run_timing.t_ref * 1e-9, run_timing.start * 1e-9, d_ref_ns * 1e-9,
                                 setting.fraction, window_end * 1e-9)
         return verdict.as_dict()
@@ -173,7 +242,7 @@ def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_
     run = bench.run(alters(cell, run_timing.waves, vdd, bench.load_pf), STEP_NS, run_timing.stop, setting.max_step_ns,
                     ("time", output),
                     {"kind": "criterion", "version": measure.VERSION, "d_ref_ns": round(d_ref_ns, 9),
-                     **setting.as_dict()},
+                     **setting.as_dict(), **judged},
                     evaluate)
     if not run.ok:
         raise measure.MeasureError(f"{kind} {value_ns * 1e3:.2f} ps: {run.reason}")

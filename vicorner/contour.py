@@ -62,6 +62,21 @@ def side_label(side):
     return " ".join(f"{pin}={value}" for pin, value in side) or "-"
 
 
+def parse_side(label):
+    """The side state of a contour file's label: "-" or pins as PIN=0 or PIN=1."""
+    if label == "-":
+        return ()
+    if not label.split():
+        raise ContourError("an empty side state; a contour without side pins is labelled -")
+    found = []
+    for word in label.split():
+        pin, _, value = word.partition("=")
+        if not pin or value not in ("0", "1"):
+            raise ContourError(f"side state {label!r} is not PIN=0 or PIN=1 words")
+        found.append((pin, int(value)))
+    return tuple(found)
+
+
 def trace(bench, cell, arc, level, clock_slew, data_slew, setting, setup_ns, hold_ns, side=(),
           shares=SHARES):
     """Every contour point of one grid point; a bisection without a value is listed, not dropped."""
@@ -276,9 +291,10 @@ def read(path):
 
 
 def by_grid_point(points):
+    """Points keyed by (clock slew, data slew, side state label); each key is one contour."""
     found = {}
     for point in points:
-        found.setdefault((point.clock_slew_ns, point.data_slew_ns), []).append(point)
+        found.setdefault((point.clock_slew_ns, point.data_slew_ns, point.side_state), []).append(point)
     return found
 
 
@@ -286,11 +302,12 @@ def summary(folder, corner):
     """Per contour file: grid points, points, and the knee and monotonicity of every fit."""
     rows = []
     for path in sorted((Path(folder) / corner).glob("*/*.csv")):
-        for (clock, data), points in sorted(by_grid_point(read(path)).items()):
+        for (clock, data, side), points in sorted(by_grid_point(read(path)).items()):
             fit = Fit(points)
             knee_hold, knee_setup = fit.knee()
             peaks = [point.pulse_peak for point in points]
             rows.append({"file": f"{path.parent.name}/{path.name}", "clock_slew_ns": clock, "data_slew_ns": data,
+                         "side_state": side,
                          "points": len(points), "knee_hold_ns": knee_hold, "knee_setup_ns": knee_setup,
                          "monotone": fit.monotone(), "step_back_ps": fit.step_back * 1e3, "least_peak": min(peaks)})
     if not rows:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import measure
+from . import cells, measure
 from .constraint import SETTLE_NS, STEP_NS, alters
 from .stimulus import Waveform, full_ramp
 
@@ -16,11 +16,12 @@ def half_period(slew, load_pf, fraction):
     return full_ramp(slew, fraction) + 1.5 + SETTLE_PER_PF_NS * load_pf
 
 
-def edge_waves(cell, arc, slew, load_pf, fraction, data_slew=0.01):
-    """Sources for one delay run with a rising and a falling output edge.
+def edge_waves(cell, arc, slew, load_pf, fraction, data_slew=0.01, state=None):
+    """Sources for one delay run, the measured input edges and the stop time.
 
-    Returns the waves and the times (ns) of the two measured input edges with
-    their directions and the output directions.
+    Returns the waves and the times (ns) of the measured input edges with
+    their directions and the output directions. state is (driver, side
+    state) for a clock arc, the side state for a clear arc.
     """
     half = half_period(slew, load_pf, fraction)
     first = SETTLE_NS + full_ramp(slew, fraction) / 2
@@ -39,11 +40,9 @@ def edge_waves(cell, arc, slew, load_pf, fraction, data_slew=0.01):
     elif arc.timing_type in ("rising_edge", "falling_edge"):
         if arc.related_pin != cell.clock:
             raise measure.MeasureError(f"{cell.short}: {arc.timing_type} arc not from the clock")
+        driver, side = state if state is not None else cell.delay_states(arc)[0]
         active = 1 if arc.timing_type == "rising_edge" else 0
         clock = Waveform(1 - active)
-        data_pin = cell.attributes["next_state"] if cell.group == "ff" else cell.attributes["data_in"]
-        if data_pin not in cell.inputs:
-            raise measure.MeasureError(f"{cell.short}: state function {data_pin} is not a single pin")
         data = Waveform(0)
         edges = []
         # three active edges load 0, then 1, then 0; the data moves while the clock is idle
@@ -57,16 +56,67 @@ def edge_waves(cell, arc, slew, load_pf, fraction, data_slew=0.01):
             if number > 0:
                 edges.append((t_active, 1 if active else -1, 1 if number == 1 else -1))
         waves[cell.clock] = clock
-        waves[data_pin] = data
+        waves[driver] = data
+        for pin, value in side:
+            waves[pin] = Waveform(value)
         stop = first + 6 * half
+    elif arc.timing_type == "clear":
+        if cell.group != "ff" or not cell.clear or arc.related_pin not in cells.symbols(cell.clear):
+            raise measure.MeasureError(f"{cell.short}: {arc.related_pin} is no clear pin")
+        side = dict(state if state is not None else cell.clear_states()[0])
+        # a clock edge stores 1, the side pins take their state, then the clear pulls Q down
+        active = cell.clear_inactive(arc.related_pin)
+        clear = Waveform(active)
+        t_clear = first + 2 * half
+        clear.add(t_clear, 1 - active, slew, fraction)
+        clock = Waveform(0).add(first, 1, data_slew, fraction)
+        if side.get(cell.clock, 1) == 0:
+            clock.add(first + half, 0, data_slew, fraction)
+        loaded = cell.load_one(arc.related_pin)
+        waves[cell.clock] = clock
+        waves[arc.related_pin] = clear
+        for pin, value in loaded.items():
+            waves[pin] = Waveform(value)
+            if side.get(pin, value) != value:
+                waves[pin].add(first + 1.5 * half, side[pin], data_slew, fraction)
+        edges = [(t_clear, 1 if clear.ramps[0].level else -1, -1)]
+        stop = t_clear + half
     else:
         raise measure.MeasureError(f"{cell.short}: timing_type {arc.timing_type} is not characterised")
     return waves, edges, stop
 
 
+def arc_states(cell, arc):
+    """The states a delay is the slowest of: one for a latch or a combinational arc."""
+    if arc.timing_type == "clear":
+        return cell.clear_states()
+    if arc.timing_type in ("rising_edge", "falling_edge") and cell.group == "ff":
+        states = cell.delay_states(arc)
+        if not states:
+            raise measure.MeasureError(f"{cell.short}: no input state lets Q follow an edge of {arc.related_pin}")
+        return states
+    return [None]
+
+
+def slowest(figures):
+    """Each figure's largest value over the side states; a state without figures leaves none."""
+    figures = list(figures)
+    if not figures or any(entry is None for entry in figures):
+        raise measure.MeasureError("a side state has no delay")
+    names = set(figures[0])
+    if any(set(entry) != names for entry in figures):
+        raise measure.MeasureError("side states measured different figures")
+    return {name: max(entry[name] for entry in figures) for name in sorted(names)}
+
+
 def delay_point(bench, cell, arc, slew, load_pf, thresholds, max_step_ns, fraction):
-    """cell_rise, rise_transition, cell_fall, fall_transition in ns at one point."""
-    waves, edges, stop = edge_waves(cell, arc, slew, load_pf, fraction)
+    """Delays and transitions in ns at one point, each the slowest over the arc's side states."""
+    return slowest(state_point(bench, cell, arc, slew, load_pf, thresholds, max_step_ns, fraction, state)
+                   for state in arc_states(cell, arc))
+
+
+def state_point(bench, cell, arc, slew, load_pf, thresholds, max_step_ns, fraction, state):
+    waves, edges, stop = edge_waves(cell, arc, slew, load_pf, fraction, state=state)
     vdd = bench.vdd
     related = f"v({arc.related_pin.lower()})"
     output = f"v({arc.pin.lower()})"
@@ -93,7 +143,8 @@ def delay_point(bench, cell, arc, slew, load_pf, thresholds, max_step_ns, fracti
     run = bench.run(alter_lines, STEP_NS, stop, max_step_ns, ("time", related, output),
                     {"kind": "delay", "version": measure.VERSION, "thresholds": thresholds}, evaluate)
     if not run.ok:
-        raise measure.MeasureError(f"{arc.related_pin}->{arc.pin} at {slew} ns, {load_pf} pF: {run.reason}")
+        where = f" with {dict(state[1] if arc.timing_type != 'clear' else state)}" if state else ""
+        raise measure.MeasureError(f"{arc.related_pin}->{arc.pin} at {slew} ns, {load_pf} pF{where}: {run.reason}")
     return run.value
 
 

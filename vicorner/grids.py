@@ -48,7 +48,7 @@ class Grids:
             raise kit.KitError(f"{cell.name}: the kit has no delay table to take a load from")
         return float(min(loads))
 
-    def _sample_table(self, cell, pin, related, timing_type, table_name):
+    def _sample_table(self, cell, pin, related, timing_type, table_name, with_values=False):
         if self.sample is None:
             return None
         for group in self.sample.get_groups("cell"):
@@ -63,6 +63,8 @@ class Grids:
                         for table in timing.get_groups(table_name):
                             index_1 = [float(x) for x in table.get_array("index_1")[0]]
                             index_2 = [float(x) for x in table.get_array("index_2")[0]]
+                            if with_values:
+                                return index_1, index_2, table.get_array("values").tolist()
                             return index_1, index_2
         return None
 
@@ -81,9 +83,19 @@ class Grids:
         table_name = table_for(kind, level)
         return self.index(cell, arc.pin, arc.related_pin, constraint_type(arc, kind), table_name)
 
+    def sample_values(self, cell, arc, kind, level):
+        """{(clock slew, data slew): ns} of the committed sample's table, empty where it has none."""
+        found = self._sample_table(cell.name, arc.pin, arc.related_pin, constraint_type(arc, kind),
+                                   table_for(kind, level), with_values=True)
+        if found is None:
+            return {}
+        index_1, index_2, rows = found
+        return {(round(clock, 7), round(data, 7)): float(value)
+                for clock, row in zip(index_1, rows) for data, value in zip(index_2, row)}
+
     def delay(self, cell, arc):
-        """(input slews, loads) for one delay arc; all four tables share them."""
-        return self.index(cell, arc.pin, arc.related_pin, arc.timing_type, "cell_rise")
+        """(input slews, loads) for one delay arc; all its tables share them."""
+        return self.index(cell, arc.pin, arc.related_pin, arc.timing_type, delay_tables(arc)[0])
 
 
 def table_for(kind, level):
@@ -93,3 +105,10 @@ def table_for(kind, level):
     if kind == "setup":
         return "rise_constraint" if level == 1 else "fall_constraint"
     return "fall_constraint" if level == 1 else "rise_constraint"
+
+
+def delay_tables(arc):
+    """The Liberty tables of a delay arc: a clear only pulls the output down."""
+    if arc.timing_type == "clear":
+        return ("cell_fall", "fall_transition")
+    return ("cell_rise", "rise_transition", "cell_fall", "fall_transition")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import cells as cells_module
 from . import characterise, kit, pending
+from .grids import delay_tables
 
 ROOT = Path(__file__).resolve().parent.parent
 INDENT = "    "
@@ -22,7 +23,6 @@ PG_PINS = (
     ("VPB", "nwell", {"physical_connection": "device_layer"}),
     ("VPWR", "primary_power", {"related_bias_pin": "VPB"}),
 )
-DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class LibertyError(RuntimeError):
@@ -199,6 +199,8 @@ def render_cell(writer, cell, tables, templates, left_out, header):
         writer.open(f'ff ("{cell.variables[0]}", "{cell.variables[1]}")')
         writer.attribute("clocked_on", cell.attributes["clocked_on"], quoted=True)
         writer.attribute("next_state", cell.attributes["next_state"], quoted=True)
+        if cell.clear:
+            writer.attribute("clear", cell.clear, quoted=True)
     else:
         writer.open(f'latch ("{cell.variables[0]}", "{cell.variables[1]}")')
         writer.attribute("enable", cell.attributes["enable"], quoted=True)
@@ -249,7 +251,7 @@ def render_cell(writer, cell, tables, templates, left_out, header):
             writer.attribute("related_pin", arc.related_pin, quoted=True)
             writer.attribute("timing_type", arc.timing_type)
             writer.attribute("timing_sense", arc.timing_sense)
-            for table_name in DELAY_TABLES:
+            for table_name in delay_tables(arc):
                 writer.table(table_name, name, index_1, index_2,
                              [[point[table_name] for point in row] for row in rows])
             writer.close()
@@ -257,6 +259,14 @@ def render_cell(writer, cell, tables, templates, left_out, header):
     writer.close()
     writer.line("")
     return True
+
+
+def sdf_condition(when):
+    """A when in SDF's expression syntax, which takes Verilog's operators."""
+    words = cells_module.tokens(when)
+    operators = {"&": " && ", "|": " || ", "^": " ^ ", "!": "!"}
+    text = "".join(operators.get(word, word) for word in words)
+    return " ".join(text.split())
 
 
 def write_constraints(writer, cell, arc, constraint_tables, templates, left_out):
@@ -285,7 +295,7 @@ def write_constraints(writer, cell, arc, constraint_tables, templates, left_out)
         writer.attribute("timing_type", timing_type)
         if arc.when:
             writer.attribute("when", arc.when, quoted=True)
-            writer.attribute("sdf_cond", arc.when, quoted=True)
+            writer.attribute("sdf_cond", sdf_condition(arc.when), quoted=True)
         for table_name in ("rise_constraint", "fall_constraint"):
             index_1, index_2, rows = groups[table_name]
             name = template_name("constraint", len(index_1), len(index_2))

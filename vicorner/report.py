@@ -108,7 +108,7 @@ def bin_counts(values, edges=BIN_EDGES):
     return counts
 
 
-def plot_histogram(path, kind, corner, counts, edges=BIN_EDGES, label="error against the kit (%)"):
+def plot_histogram(path, kind, corner, counts, edges=BIN_EDGES, label="error against the kit (%)", cell=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -119,10 +119,27 @@ def plot_histogram(path, kind, corner, counts, edges=BIN_EDGES, label="error aga
     axes.set_xticks(range(len(counts)), labels, rotation=45, ha="right", fontsize=8)
     axes.set_xlabel(label)
     axes.set_ylabel("entries")
-    axes.set_title(f"{kind} at {corner}, {sum(counts)} entries")
+    if not sum(counts):
+        axes.set_ylim(0, 1)
+    subject = kind if cell is None else f"{kind} of {cell}"
+    axes.set_title(f"{subject} at {corner}, {sum(counts)} entries")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
+
+
+def cell_histograms(entries, kinds=KINDS):
+    """Bin counts by cell and kind, with zero counts for a kind the cell has no entries of."""
+    histograms = {}
+    for cell in sorted({entry.cell for entry in entries}):
+        histograms[cell] = {kind: bin_counts([entry.error_pct for entry in entries
+                                              if entry.cell == cell and entry.kind == kind])
+                            for kind in kinds}
+    return histograms
+
+
+def short_name(cell):
+    return cell.partition("__")[2] or cell
 
 
 # signoff's comparison
@@ -483,6 +500,34 @@ def markdown(context):
 
     lines += [
         "",
+        "## Histograms by cell",
+        "",
+        "The errors of each cell are counted in the same bins.",
+    ]
+    for cell, histograms in context["cell_histograms"].items():
+        lines += [
+            "",
+            f"### {cell}",
+            "",
+        ]
+        empty = [kind for kind in KINDS if not sum(histograms[kind])]
+        if empty:
+            columns = "that column holds" if len(empty) == 1 else "those columns hold"
+            lines += [f"No {' or '.join(empty)} entries of this cell were compared, so {columns} zeros.", ""]
+        lines += [
+            "| Error (%) | " + " | ".join(KINDS) + " |",
+            "| --- | " + " | ".join("---:" for _ in KINDS) + " |",
+        ]
+        for position, label in enumerate(bin_labels()):
+            counts = " | ".join(str(histograms[kind][position]) for kind in KINDS)
+            lines.append(f"| {label} | {counts} |")
+        totals = " | ".join(str(sum(histograms[kind])) for kind in KINDS)
+        lines.append(f"| total | {totals} |")
+        plots = ", ".join(f"`{path}`" for path in context["cell_plots"][cell])
+        lines += ["", f"The histograms are drawn in {plots}."]
+
+    lines += [
+        "",
         "## Tables against ngspice",
         "",
         "Signoff simulates a few points of every delay and slew table again in ngspice. "
@@ -577,6 +622,7 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
             own_figures[name] = median_error([entry.error_pct for entry in delay_entries])
     histograms = {kind: bin_counts([entry.error_pct for entry in entries if entry.kind == kind])
                   for kind in KINDS}
+    by_cell = cell_histograms(entries)
 
     # files
     folder = root / REPORTS
@@ -588,6 +634,13 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
         path = folder / f"kit_comparison_{corner}_{kind}.png"
         plot_histogram(path, kind, corner, histograms[kind])
         plots.append(path)
+    cell_plots = {}
+    for cell, counts in by_cell.items():
+        cell_plots[cell] = []
+        for kind in KINDS:
+            path = folder / f"kit_comparison_{corner}_{short_name(cell)}_{kind}.png"
+            plot_histogram(path, kind, corner, counts[kind], cell=cell)
+            cell_plots[cell].append(path)
     markdown_path = Path(markdown_path) if markdown_path else folder / f"kit_comparison_{corner}.md"
     markdown_path.parent.mkdir(parents=True, exist_ok=True)
 
@@ -603,6 +656,8 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
         "figures": figures,
         "own_figures": own_figures,
         "histograms": histograms,
+        "cell_histograms": by_cell,
+        "cell_plots": {cell: [relative(path, root) for path in paths] for cell, paths in cell_plots.items()},
         "crosschecks": crosscheck_summaries(crosschecks),
         "unmatched": unmatched,
         "csv": relative(table_path, root),
@@ -614,13 +669,14 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
         "figures": figures,
         "own_figures": own_figures,
         "unmatched": unmatched,
-        "written": [table_path, *plots, markdown_path],
+        "cell_histograms": by_cell,
+        "written": [table_path, *plots, *(path for paths in cell_plots.values() for path in paths), markdown_path],
     }
 
 
 # plain view
 
-DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
+DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

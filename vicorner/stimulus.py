@@ -77,12 +77,14 @@ class Pulse:
 
     Where the ramps overlap the pulse is a runt that peaks short of the rail,
     and where the second ramp ends before the first begins there is no pulse.
+    A preset ramp brings the pin to initial from the other level first.
     """
     initial: int
     arrive: float       # ns, 50% point of the ramp away from initial
     leave: float        # ns, 50% point of the ramp back
     slew: float
     fraction: float = 0.6
+    preset: Ramp = None
 
     @property
     def width(self):
@@ -112,6 +114,11 @@ class Pulse:
 
     def points(self, vdd, name="source"):
         points = [(0.0, self.initial * vdd)]
+        if self.preset is not None:
+            if self.preset.level != self.initial:
+                raise StimulusError(f"{name}: the preset ramp ends at {self.preset.level}, not {self.initial}")
+            points = [(0.0, (1 - self.initial) * vdd), (self.preset.start, (1 - self.initial) * vdd),
+                      (self.preset.end, self.initial * vdd)]
         for time, share in self.shares():
             level = share if self.initial == 0 else 1.0 - share
             points.append((time, level * vdd))

@@ -1,8 +1,8 @@
 # vicorner
 
-vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each value is found by bisection on the pass boundary of the cell, on a clock-slew by data-slew grid that starts at the kit's index values. The same runs give the CLK to Q delay and transition tables and the input pin capacitances, so the library can time a path on its own. Every figure in the written library comes from the project's own ngspice runs on the kit's extracted layout. The kit's shipped tables are read only to compare against.
+vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each value is found by bisection on the pass boundary of the cell, on a clock-slew by data-slew grid that starts at the kit's index values. The same runs give the CLK to Q delay and transition tables, dfrtp_2's RESET_B to Q clear arc and the input pin capacitances, so the library can time a path on its own. A constraint whose `when` allows more than one state of the other inputs is characterised at each, and the library holds the worst. Every figure in the written library comes from the project's own ngspice runs on the kit's extracted layout. The kit's shipped tables are read only to compare against.
 
-The cells built so far are sky130_fd_sc_hd__dfxtp_4 and sky130_fd_sc_hd__dlxtp_1 (at its closing edge), at tt_025C_1v80. What the specification still asks for is listed in `signoff/pending`.
+The cells built so far are the five of the specification at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1 and dlxtp_1 (at its closing edge). What the specification still asks for is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -10,7 +10,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 
 | command | result |
 |---|---|
-| `make lib` | the default sample, both cells at tt_025C_1v80, in `build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib` |
+| `make lib` | the default sample, the five cells at tt_025C_1v80, in `build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib` |
 | `make test` | the unit tests, the CI sample, the project's gates, the pending list and `signoff run signoff/vicorner.toml` whole, then the kit comparison report |
 
 `JOBS=N` sets the number of worker processes (default: every core). `.ci/run` calls `make test` with an empty HOME.
