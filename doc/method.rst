@@ -248,8 +248,11 @@ final points, which no run has visited.
 Contour files are written to ``contours/CORNER/CELL/PIN_EDGE__RELATED.csv``
 with one row a point and the columns ``clock_slew_ns data_slew_ns setup_ns
 hold_ns side_state bracket_ns pulse_peak d_ref_ns``. A release run traces
-every contour and commits the files. CI traces one contour a flip-flop (data
-rising at the middle grid point) into ``build/contours``.
+every contour and commits the files. The files of dfrtp_2, sdfxtp_1 and
+edfxtp_1 hold so far the contours at the grid points of the kit's own index
+values (``--contours kit``, 0.01, 0.5 and 1.5 ns on both axes), and their
+refined points in between stand on ``signoff/pending``. CI traces one contour
+a flip-flop (data rising at the middle grid point) into ``build/contours``.
 
 Grid refinement
 ---------------
@@ -266,8 +269,8 @@ cells 0.14 ps past their bound
 (``runs/unseen_tt_025C_1v80_first_release.md``), and cell centres did not find
 them, because the bound shrinks with the value toward the cell's low corner.
 The table is then characterised on the larger grid and refined again, for at
-most four rounds, and an axis grows to at most nine index values. A table that
-still misses at nine values, or after the last round, is named with its worst
+most six rounds, and an axis grows to at most 17 index values. A table that
+still misses at 17 values, or after the last round, is named with its worst
 miss and fails ``vicorner refine``. The committed Liberty sample carries the refined index
 values, and CI rebuilds at them without refining.
 
@@ -335,18 +338,23 @@ both tests and both captured values of every cell, by ``vicorner resolution``
 Cell       Resolution (ps)     Maximum step (ns)
 =========  ==================  ====================
 dfxtp_4    0.19                0.05
+dfrtp_2    0.12                0.05
+sdfxtp_1   0.25                0.05
+edfxtp_1   0.19                0.05
 dlxtp_1    0.12                0.05
 =========  ==================  ====================
 
-Both are below B/4 = 0.5 ps, so B is 2 ps and the maximum step stays at
-0.05 ns.
+All are below B/4 = 0.5 ps, so B is 2 ps and the maximum step stays at
+0.05 ns. A cell with side states is measured at the first state its
+description lists.
 
 d_ref is taken with the data settled 3 ns before the edge. The same command
 takes it again with 6 ns at the slowest slews of the grid (1.5 ns on both pins
 at tt_025C_1v80), for every captured value and side state, and the change must
 stay below the cell's resolution, or the reference still carries push-out and
 the lead must grow. At tt_025C_1v80 the change was at most 0.057 ps for
-dfxtp_4 and 0.000 ps for dlxtp_1 (``runs/resolution_tt_025C_1v80.md``). The
+dfxtp_4, 0.064 ps for dfrtp_2, 0.028 ps for sdfxtp_1, 0.021 ps for edfxtp_1
+and 0.000 ps for dlxtp_1 (``runs/resolution_tt_025C_1v80.md``). The
 slow corners are not built yet, so the check has not run there.
 
 Delays, transitions and capacitance
@@ -439,6 +447,8 @@ later release in ``doc/roadmap.rst``    Recovery and removal, LVF and the ihp-sg
 transient time                          A flop transient takes 0.25 to 0.35 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
 first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values of the 3 by 3 grid, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md`` of commit c735581), and on the 394 values of the refined grid 8.02 against 11.90 (the same report, commit c9d9028).
 stimulus frame of 3 ns                  Timing the stimulus for the 1 ns bracket took the cold rebuild from 3.69 to 3.55 worker seconds a value, but it moved 36 of the 72 values, four of them past the ``rebuilt`` tolerance, by up to 1.75 ps (dfxtp_4 hold of v = 1 at 0.5 ns clock and 1.5 ns data slew). The hold's data then sits at v only about 1.1 ns before it leaves, which is no longer long before the edge. The stimulus keeps the 3 ns frame, and the Liberty sample is unchanged. Run: ``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6 with the frame at 1 ns, 2026-12-20.
-nine index values an axis               The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). A cap of seven would leave the setup and hold groups of both cells out of the library, so the cap is nine, two halvings of every interval of the kit's 3 by 3 grid. The CI sample stays inside its budget at that size: its cold rebuild takes 954 worker CPU seconds (``runs/bench_tt_025C_1v80.md``), and ``.ci/run`` on a clean clone pinned to 2 cores took 2448 s (commit b5fc8f7, 2026-12-20).
+17 index values an axis                 The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). With a cap of nine, four tables of the three later cells still missed after four rounds, by 3.0 to 12.5 ps where the bound was 2 to 11.9 ps, all where the values bend at the fastest slews or the largest clock slews: dfrtp_2's D setup at v = 1 and D hold at v = 0, and sdfxtp_1's D hold at v = 1 and SCE hold at v = 0 (build/grids of the refinement run at commit 3180302, 2026-12-20). Left out, they would have taken dfrtp_2's D setup and hold and two of sdfxtp_1's hold groups out of the library, where one more index value fixes each. The cap is therefore 17, three halvings of every interval of the kit's 3 by 3 grid, with six rounds, and points are still added only where a probe misses. The CI time this costs is given in the README.
+worst side state by one run             The architecture characterises every side state and takes the worst. Here only the state that was worst at the value before is bisected, and every other state is run at the value found and bisected only where it fails there. The maximum is the same wherever pass and fail are monotone in the value, and a second state costs two runs instead of about nine.
+unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone and keeps CI inside 60 minutes on 2 cores with five cells. Release runs bisect every point, and their reports bin the errors.
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.
 ======================================  ==========================================================================

@@ -20,7 +20,11 @@ def test_midpoints_of_every_interval():
     assert refine.midpoints([0.01, 0.5, 1.5]) == [0.255, 1.0]
 
 
-@pytest.mark.parametrize("size, added, kept", [(8, 1, True), (9, 1, False), (7, 2, True), (8, 2, False)])
+CAP = refine.MAX_INDEX_VALUES
+
+
+@pytest.mark.parametrize("size, added, kept", [(CAP - 1, 1, True), (CAP, 1, False), (CAP - 2, 2, True),
+                                               (CAP - 1, 2, False)])
 def test_additions_stop_at_the_cap(size, added, kept):
     grids = grids_of(size, 3)
     first = {0.015 + 0.1 * n for n in range(added)}
@@ -30,14 +34,14 @@ def test_additions_stop_at_the_cap(size, added, kept):
 
 
 def test_cap_holds_on_the_second_axis_too():
-    grids = grids_of(3, 9)
+    grids = grids_of(3, CAP)
     found, capped = refine.within_cap(grids, {KEY: (set(), {0.02})}, [miss(2.5)])
     assert found == {} and capped == {LABEL: pytest.approx(2.5)}
 
 
 @pytest.mark.parametrize("errors", [(2.5, 4.0), (4.0, 2.5)])
 def test_capped_table_reports_its_worst_miss_in_either_order(errors):
-    grids = grids_of(9, 3)
+    grids = grids_of(CAP, 3)
     log = [miss(error) for error in errors] + [{**miss(9.0), "miss": False}]
     _, capped = refine.within_cap(grids, {KEY: ({0.02}, set())}, log)
     assert capped == {LABEL: pytest.approx(4.0)}

@@ -370,3 +370,60 @@ def test_a_rebuild_seeds_each_value_from_the_committed_sample(monkeypatch):
 def test_a_cell_missing_from_the_sample_has_no_committed_seeds():
     items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], grid_source="kit")
     assert all(item.seeds == (("setup", ()), ("hold", ())) for item in items if item.kind == "constraint")
+
+
+# contour selections
+
+def synthetic_tables(cell, clocks, datas):
+    found = {"constraints": {}}
+    for arc in cell.constraints:
+        for test in ("setup", "hold"):
+            for level in (1, 0):
+                key = f"{arc.pin}|{arc.related_pin}|{arc.edge}|{test}|{level}"
+                side = dict(cell.side_states(arc)[0])
+                found["constraints"][key] = {
+                    "rows": {repr(clock): {"index_2": datas, "values": [0.1 if test == "setup" else -0.05] * len(datas)}
+                             for clock in clocks},
+                    "extra": {repr(clock): [{"side_state": side}] * len(datas) for clock in clocks}}
+    return {cell.name: found}
+
+
+@pytest.mark.parametrize("selection, count", [("middle", 1), ("kit", 9), ("all", 25)])
+def test_contour_selections_pick_their_grid_points(selection, count):
+    cell = cells.load(DFR)
+    clocks = datas = [0.01, 0.255, 0.5, 1.0, 1.5]
+    items, _, _ = characterise.plan("tt_025C_1v80", [DFR])
+    chosen = characterise.contour_items(items, synthetic_tables(cell, clocks, datas), [DFR], selection,
+                                        corner="tt_025C_1v80")
+    assert len(chosen) == 2 * count
+    points = {(item.slew, item.columns[0]) for item in chosen}
+    if selection == "middle":
+        assert points == {(0.5, 0.5)}
+    if selection == "kit":
+        assert points == {(clock, data) for clock in (0.01, 0.5, 1.5) for data in (0.01, 0.5, 1.5)}
+    assert all(item.side == (("RESET_B", 1),) for item in chosen)
+
+
+@pytest.mark.parametrize("sample, drift, chosen", [
+    (0.1, None, True), (0.1, 0.0, True), (0.1, 0.25, True), (0.1, 0.5, False), (0.1, 34.0, False),
+    (None, 0.0, False)])
+def test_the_committed_value_seeds_while_the_values_before_matched_theirs(sample, drift, chosen):
+    assert characterise.rebuild_seed(sample, drift) is chosen
+
+
+def test_a_changed_cell_is_seeded_from_its_new_neighbours(monkeypatch):
+    items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"])
+    item = next(item for item in items if item.kind == "constraint" and item.level == 1)
+    test, clocks, datas = item.tables[0]
+    committed = {(clock, data): value for clock, data, value in dict(item.seeds)[test]}
+    windows = {}
+
+    def worst(made, cell, arc, test, level, clock, data, setting, states, leader, seed_ps, window_ps):
+        windows[(clock, data)] = window_ps
+        return characterise.Worst(committed[(clock, data)] * 1e3 + 34.0, states[0], {})
+
+    monkeypatch.setattr(characterise, "worst_over_states", worst)
+    characterise.measure_tables(None, cells.load(item.cell), item, SETTING, characterise.Outcome(item))
+    assert windows[(clocks[0], datas[0])] == characterise.bisection.SAMPLE_WINDOW_PS
+    inner = [windows[(clock, data)] for clock in clocks[1:] for data in datas[1:]]
+    assert inner == [characterise.bisection.PLANE_WINDOW_PS] * len(inner)

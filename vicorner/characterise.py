@@ -289,6 +289,7 @@ def measure_tables(made, cell, item, setting, outcome):
     for test, clock_slews, data_slews in item.tables:
         committed = {(clock, data): value for clock, data, value in dict(item.seeds).get(test, ())}
         found = [[None] * len(data_slews) for _ in clock_slews]
+        drift_ps = None
         leader = states[0]
         rows, extra = [], []
         for row, clock_slew in enumerate(clock_slews):
@@ -296,13 +297,14 @@ def measure_tables(made, cell, item, setting, outcome):
             extra.append([])
             for column, data_slew in enumerate(data_slews):
                 seed_ps, window_ps = bisection.seed_for(found, row, column)
-                # a rebuild starts from the committed value, and widens where the value moved
                 sample_ns = committed.get((round(clock_slew, 7), round(data_slew, 7)))
-                if sample_ns is not None:
+                if rebuild_seed(sample_ns, drift_ps):
                     seed_ps, window_ps = sample_ns * 1e3, bisection.SAMPLE_WINDOW_PS
                 worst = worst_over_states(made, cell, arc, test, item.level, clock_slew, data_slew, setting, states,
                                           leader, seed_ps, window_ps)
                 found[row][column] = worst.value_ps
+                if sample_ns is not None and worst.value_ps is not None:
+                    drift_ps = abs(worst.value_ps - sample_ns * 1e3)
                 rows[-1].append(None if worst.value_ps is None else worst.value_ps / 1e3)
                 extra[-1].append(worst.entry)
                 if worst.side is not None:
@@ -312,6 +314,19 @@ def measure_tables(made, cell, item, setting, outcome):
                                           + "; ".join(worst.problems))
         outcome.tables[test] = {"index_1": list(clock_slews), "index_2": list(data_slews), "values": rows,
                                 "extra": extra}
+
+
+def rebuild_seed(sample_ns, drift_ps):
+    """True where the committed value should seed the bracket instead of the table's own prediction.
+
+    drift_ps is how far the value found before lay from its own committed
+    value, None for the first of a table. A rebuild starts from the committed
+    value while the values before matched theirs. Where one did not, the cell
+    has changed, and the prediction from its new neighbours is the closer start.
+    """
+    if sample_ns is None:
+        return False
+    return drift_ps is None or drift_ps <= bisection.SAMPLE_WINDOW_PS
 
 
 @dataclass
@@ -576,8 +591,9 @@ def contour_items(items, tables, cell_names, selection, root=ROOT, corner=None):
     """One item per traced contour, from the independent values of the tables.
 
     selection is "all" (every arc and grid point), "kit" (every arc at the
-    grid points of the kit's own index values) or "sample" (the first arc of
-    every flop, data rising, at its middle grid point). A contour is traced
+    grid points of the kit's own index values), "middle" (every arc at its
+    middle grid point) or "sample" (the first arc of every flop, data rising,
+    at its middle grid point). A contour is traced
     at the worst side state of the setup and, where it differs, of the hold,
     each with that state's own independent values.
     """
@@ -591,7 +607,7 @@ def contour_items(items, tables, cell_names, selection, root=ROOT, corner=None):
                 setup = grid_values(tables, name, arc, "setup", level)
                 hold = grid_values(tables, name, arc, "hold", level)
                 points = sorted(set(setup) & set(hold))
-                if selection == "sample":
+                if selection in ("sample", "middle"):
                     clocks = sorted({clock for clock, _ in points})
                     datas = sorted({data for _, data in points})
                     points = [(clocks[len(clocks) // 2], datas[len(datas) // 2])]

@@ -365,11 +365,12 @@ def command_contours(args):
              "Every contour file is read back and fitted. The knee is the point of the fit where d setup / d hold "
              "is -1, and a fit is monotone where hold never falls and setup never rises along it. The least peak "
              "is the smallest share of the swing that a data pulse of the contour reached. The largest step back "
-             "is how far a measured point would have to move to make its contour monotone.", "",
+             "is how far a measured point would have to move to make its contour monotone. A grid point has one "
+             "contour for each side state traced there.", "",
              *report.run_table(ROOT, shlex.join(["vicorner", "report", "contours", "--corner", args.corner,
                                                  "--contours", args.contours] +
                                                 (["--markdown", args.markdown] if args.markdown else []))), "",
-             "| File | Grid points | Points | Monotone fits | Largest step back (ps) | Knee hold (ns) | Knee setup (ns) "
+             "| File | Contours | Points | Monotone fits | Largest step back (ps) | Knee hold (ns) | Knee setup (ns) "
              "| Least peak |", "| --- | ---: | ---: | ---: | ---: | --- | --- | ---: |"]
     for name in files:
         chosen = [row for row in rows if row["file"] == name]
@@ -434,9 +435,9 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
-    sub.add_argument("--contours", choices=("none", "sample", "kit", "all"), default="none",
-                     help="trace no contour, one per flop (the CI sample), every arc at the kit's grid points, "
-                          "or every one")
+    sub.add_argument("--contours", choices=("none", "sample", "middle", "kit", "all"), default="none",
+                     help="trace no contour, one per flop (the CI sample), every arc at its middle grid point, "
+                          "every arc at the kit's grid points, or every one")
     sub.add_argument("--grid", help="index values from a refinement run (build/grids/CORNER.json)")
     sub.set_defaults(func=command_characterise)
 

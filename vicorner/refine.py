@@ -9,8 +9,8 @@ from .interp import bound
 from .liberty import PAIRING
 
 ROOT = Path(__file__).resolve().parent.parent
-ROUNDS = 4
-MAX_INDEX_VALUES = 9        # two halvings of every interval of the kit's 3 by 3 grid
+ROUNDS = 6
+MAX_INDEX_VALUES = 17       # three halvings of every interval of the kit's 3 by 3 grid
 
 
 class RefineError(RuntimeError):
