@@ -146,8 +146,9 @@ Cases from running the first library
 ------------------------------------
 
 These cases were run on the first library (commit 08e6a65 and the commits
-before it), not read from the plan. The numbers follow the design review's
-own table of them, and R7 and R8 are added here.
+before it), not read from the plan, but for R9, which came from the release
+run of the three later cells. The numbers follow the design review's own
+table of them, and R7 to R9 are added here.
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +163,8 @@ own table of them, and R7 and R8 are added here.
      - Bilinear interpolation of dfxtp_4's constraint tables missed 5% or
        2 ps between grid points at 18 of 40 direct bisections.
      - high
-     - Refinement until no midpoint or inside probe misses, at most nine
-       index values an axis.
+     - Refinement until no midpoint or inside probe misses 90% of the
+       bound, at most 17 index values an axis.
      - ``vicorner check unseen`` in CI, ``tests/test_refine.py``,
        ``runs/refine_tt_025C_1v80.md``
    * - R2
@@ -239,3 +240,15 @@ own table of them, and R7 and R8 are added here.
        slowest slews and fails unless it moves by less than the resolution.
      - ``runs/resolution_tt_025C_1v80.md``, ``tests/test_worst.py`` (the
        verdict). The slow corners keep the check on their pending rows.
+   * - R9
+     - The first release run of dfrtp_2, sdfxtp_1 and edfxtp_1 refined to
+       the full bound left dfrtp_2's setup at v = 0 2.08 ps from the table
+       at one unseen point against a 2 ps bound, between probes that lay
+       1.92 and 1.94 ps from it. With a cap of nine index values four
+       tables still missed.
+     - high
+     - A probe misses past 90% of the bound, and the cap is 17 index
+       values with six rounds.
+     - ``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md``,
+       ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md``,
+       ``tests/test_refine.py``

@@ -249,9 +249,10 @@ Contour files are written to ``contours/CORNER/CELL/PIN_EDGE__RELATED.csv``
 with one row a point and the columns ``clock_slew_ns data_slew_ns setup_ns
 hold_ns side_state bracket_ns pulse_peak d_ref_ns``. A release run traces
 every contour and commits the files. The files of dfrtp_2, sdfxtp_1 and
-edfxtp_1 hold so far the contours at the grid points of the kit's own index
-values (``--contours kit``, 0.01, 0.5 and 1.5 ns on both axes), and their
-refined points in between stand on ``signoff/pending``. CI traces one contour
+edfxtp_1 hold so far the contour of every arc and captured value at its middle
+grid point (``--contours middle``), and the other grid points stand on
+``signoff/pending``. At the kit's nine grid points alone these three cells need
+133 contours, about 580 transients each, which is over an hour on 8 cores. CI traces one contour
 a flip-flop (data rising at the middle grid point) into ``build/contours``.
 
 Grid refinement
@@ -260,14 +261,25 @@ Grid refinement
 A release run (``make release``) refines every constraint table on its own.
 It bisects at the midpoint of every interval of each axis, on every grid line
 of the other axis, and adds the midpoint to its axis where the table's linear
-interpolation along that line misses the direct value by more than 5% of it or
-2 ps, whichever is larger. It also probes inside every grid cell at a quarter
+interpolation along that line misses the direct value by more than 90% of the
+bound between points (5% of it or 2 ps, whichever is larger). It also probes inside every grid cell at a quarter
 and at three quarters along both axes, and at the centre of every cell but the
 last (whose centre is an unseen point), and an inside probe that misses adds
 both midpoints of its cell. Line midpoints alone left two unseen points inside
 cells 0.14 ps past their bound
 (``runs/unseen_tt_025C_1v80_first_release.md``), and cell centres did not find
 them, because the bound shrinks with the value toward the cell's low corner.
+The 90% leaves room for the points between probes. With the full bound, the
+quarter and half probes of one cell of dfrtp_2's setup table at v = 0 lay
+1.92 and 1.94 ps from the interpolation against a 2 ps bound, and its unseen
+point at one third missed by 2.08 ps
+(``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md``). The three cells' grids were refined from the kit's with the full bound
+(``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md``) and then again from
+there with 90% (``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md``).
+The grids of dfxtp_4 and dlxtp_1 were refined with the full bound
+(``runs/refine_tt_025C_1v80.md``), pass the unseen check in full, and have not
+been refined again.
+
 The table is then characterised on the larger grid and refined again, for at
 most six rounds, and an axis grows to at most 17 index values. A table that
 still misses at 17 values, or after the last round, is named with its worst

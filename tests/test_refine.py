@@ -77,3 +77,21 @@ def test_decide_adds_the_midpoints_of_a_miss_and_fails_on_a_missing_value():
     Outcome.errors = [None, "bisection not bracketed"]
     with pytest.raises(refine.RefineError, match="no value"):
         refine.decide([(Item, checks)], [Outcome])
+
+
+@pytest.mark.parametrize("error_ps, missed", [(1.79, False), (1.81, True), (2.1, True)])
+def test_a_probe_misses_past_nine_tenths_of_the_bound(error_ps, missed):
+    # 5% of a 0.04 ns direct value is under the 2 ps floor, so the margin leaves 1.8 ps
+    class Item:
+        slew = 0.255
+        columns = (0.5,)
+        name = "probe row"
+
+    class Outcome:
+        values = [0.04]
+        errors = [None]
+
+    checks = [(KEY, ((1, 0.255),), 0, 0.04 + error_ps / 1e3)]
+    additions, log = refine.decide([(Item, checks)], [Outcome])
+    assert log[0]["miss"] is missed
+    assert (KEY in additions) is missed

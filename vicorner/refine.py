@@ -11,6 +11,8 @@ from .liberty import PAIRING
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 6
 MAX_INDEX_VALUES = 17       # three halvings of every interval of the kit's 3 by 3 grid
+# a probe misses past this share of the bound, which leaves room for the points between probes
+MARGIN = 0.9
 
 
 class RefineError(RuntimeError):
@@ -98,7 +100,7 @@ def decide(chosen, outcomes):
             if value is None:
                 raise RefineError(f"{item.name} at {item.columns[column]:g} ns has no value: "
                                   f"{outcome.errors[column]}")
-            miss = abs(want - value) > bound(value) + 1e-12
+            miss = abs(want - value) > MARGIN * bound(value) + 1e-12
             log.append({"table": "/".join(key), "place": "inside" if len(adds) == 2 else f"axis {adds[0][0]}",
                         "clock_slew_ns": item.slew, "data_slew_ns": item.columns[column],
                         "interpolated_ns": want, "direct_ns": value, "miss": miss})
@@ -206,7 +208,7 @@ def write_markdown(path, corner, history, grids, command, root=ROOT):
         lines += [f"- {table}: {error:.2f} ps" for table, error in sorted(missing.items())]
     lines += ["", "| Table | Clock slews (ns) | Data slews (ns) |", "| --- | --- | --- |"]
     for key, (index_1, index_2) in sorted(grids.items()):
-        lines.append(f"| {'/'.join(key[:1] + key[3:])} | {', '.join(f'{value:g}' for value in index_1)} | "
+        lines.append(f"| {'/'.join(key[:2] + key[3:])} | {', '.join(f'{value:g}' for value in index_1)} | "
                      f"{', '.join(f'{value:g}' for value in index_2)} |")
     lines.append("")
     Path(path).write_text("\n".join(lines))
