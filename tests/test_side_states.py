@@ -427,3 +427,23 @@ def test_a_changed_cell_is_seeded_from_its_new_neighbours(monkeypatch):
     assert windows[(clocks[0], datas[0])] == characterise.bisection.SAMPLE_WINDOW_PS
     inner = [windows[(clock, data)] for clock in clocks[1:] for data in datas[1:]]
     assert inner == [characterise.bisection.PLANE_WINDOW_PS] * len(inner)
+
+
+@pytest.mark.parametrize("values, worst", [({A: 120.0, B: 135.5}, B), ({A: 135.5, B: 120.0}, A)])
+@pytest.mark.parametrize("leader", [A, B])
+def test_a_rebuild_leads_with_the_state_that_holds_the_committed_worst(monkeypatch, values, worst, leader):
+    cell = Cell(values)
+    fake_runs(monkeypatch, cell)
+    chosen = characterise.rebuild_leader(None, None, None, "setup", 1, 0.5, 0.5, SETTING, [A, B], leader, 135.5)
+    assert chosen == worst
+    found = characterise.worst_over_states(None, None, None, "setup", 1, 0.5, 0.5, SETTING, [A, B], chosen,
+                                           135.5, 0.25)
+    assert (found.value_ps, found.side) == (135.5, worst)
+    assert cell.bisected == [worst]
+
+
+def test_a_rebuild_of_a_changed_cell_keeps_its_leader(monkeypatch):
+    cell = Cell({A: 100.0, B: 110.0})
+    fake_runs(monkeypatch, cell)
+    assert characterise.rebuild_leader(None, None, None, "setup", 1, 0.5, 0.5, SETTING, [A, B], B, 135.5) == B
+    assert characterise.rebuild_leader(None, None, None, "setup", 1, 0.5, 0.5, SETTING, [A], A, 135.5) == A

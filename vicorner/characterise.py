@@ -300,6 +300,8 @@ def measure_tables(made, cell, item, setting, outcome):
                 sample_ns = committed.get((round(clock_slew, 7), round(data_slew, 7)))
                 if rebuild_seed(sample_ns, drift_ps):
                     seed_ps, window_ps = sample_ns * 1e3, bisection.SAMPLE_WINDOW_PS
+                    leader = rebuild_leader(made, cell, arc, test, item.level, clock_slew, data_slew, setting,
+                                            states, leader, seed_ps)
                 worst = worst_over_states(made, cell, arc, test, item.level, clock_slew, data_slew, setting, states,
                                           leader, seed_ps, window_ps)
                 found[row][column] = worst.value_ps
@@ -327,6 +329,28 @@ def rebuild_seed(sample_ns, drift_ps):
     if sample_ns is None:
         return False
     return drift_ps is None or drift_ps <= bisection.SAMPLE_WINDOW_PS
+
+
+def rebuild_leader(made, cell, arc, test, level, clock_slew, data_slew, setting, states, leader, seed_ps):
+    """The side state to bisect first from a committed value: the first that fails a lattice step below it.
+
+    Such a state holds the committed worst, so the others need one run each.
+    The run below is the low end of the seeded bracket, which the bisection
+    then reads from the bench. A state that cannot be run is left to the
+    bisection, which reports it.
+    """
+    if len(states) < 2:
+        return leader
+    below = (seed_ps - setting.lattice_ps) / 1e3
+    for side in [leader] + [side for side in states if side != leader]:
+        try:
+            d_ref = constraint.reference(made, cell, arc, level, clock_slew, data_slew, setting, side)
+            if not constraint.passes(made, cell, arc, test, level, clock_slew, data_slew, below,
+                                     constraint.frame_ns(setting.half_width_ps), d_ref, setting, side):
+                return side
+        except (measure.MeasureError, spice.SpiceError, RuntimeError):
+            return leader
+    return leader
 
 
 @dataclass
@@ -592,15 +616,15 @@ def contour_items(items, tables, cell_names, selection, root=ROOT, corner=None):
 
     selection is "all" (every arc and grid point), "kit" (every arc at the
     grid points of the kit's own index values), "middle" (every arc at its
-    middle grid point) or "sample" (the first arc of every flop, data rising,
-    at its middle grid point). A contour is traced
-    at the worst side state of the setup and, where it differs, of the hold,
-    each with that state's own independent values.
+    middle grid point) or "sample" (the first arc of the first flop, data
+    rising, at its middle grid point). A contour is traced at the worst side
+    state of the setup and, where it differs, of the hold, each with that
+    state's own independent values.
     """
     chosen = []
     for name in cell_names:
         cell = cells_module.load(name, Path(root) / "cells")
-        if selection == "sample" and cell.group != "ff":
+        if selection == "sample" and (cell.group != "ff" or chosen):
             continue
         for arc in cell.constraints[:1] if selection == "sample" else cell.constraints:
             for level in (1,) if selection == "sample" else LEVELS:

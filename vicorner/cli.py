@@ -436,7 +436,7 @@ def main(argv=None):
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
     sub.add_argument("--contours", choices=("none", "sample", "middle", "kit", "all"), default="none",
-                     help="trace no contour, one per flop (the CI sample), every arc at its middle grid point, "
+                     help="trace no contour, one of the first flop (the CI sample), every arc at its middle grid point, "
                           "every arc at the kit's grid points, or every one")
     sub.add_argument("--grid", help="index values from a refinement run (build/grids/CORNER.json)")
     sub.set_defaults(func=command_characterise)

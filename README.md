@@ -15,7 +15,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 
 `JOBS=N` sets the number of worker processes (default: every core). `.ci/run` calls `make test` with an empty HOME.
 
-The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour a flip-flop (D rising at its middle grid point, at the worst side state). The gates are `vicorner check unseen --ends` on that sample, which decides every unseen point by two runs at the ends of its bound, and `vicorner check playback` on the committed contour files. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
+The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides every unseen point by two runs at the ends of its bound, and `vicorner check playback` on the committed contour files. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
 
 ## Tools
 
