@@ -4,6 +4,8 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CORNER := tt_025C_1v80
 CELLS := dfxtp_4 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1
+# cells whose unseen points CI checks in the last grid cell of each table only; release runs check all
+LAST_CELL := dfrtp_2 sdfxtp_1 edfxtp_1
 CONFIG := signoff/vicorner.toml
 # signoff's fault copies run 'python -m vicorner' against their own sources, with this venv's packages
 SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
@@ -30,13 +32,17 @@ unit: $(BIN)/vicorner
 	$(BIN)/pytest -q
 
 gates: $(BIN)/vicorner
-	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends
+	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends --last-cell $(LAST_CELL)
 	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 
 signoff:
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 
-test: unit sample gates
+# the unit tests keep about one core busy, so the sample runs beside them
+test: $(BIN)/vicorner
+	$(BIN)/vicorner netlist $(CELLS)
+	$(MAKE) -j2 unit sample
+	$(MAKE) gates
 	$(BIN)/vicorner pending
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER)

@@ -463,6 +463,7 @@ stimulus frame of 3 ns                  Timing the stimulus for the 1 ns bracket
 17 index values an axis                 The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). With a cap of nine, four tables of the three later cells still missed after four rounds, by 3.0 to 12.5 ps where the bound was 2 to 11.9 ps, all where the values bend at the fastest slews or the largest clock slews: dfrtp_2's D setup at v = 1 and D hold at v = 0, and sdfxtp_1's D hold at v = 1 and SCE hold at v = 0 (build/grids of the refinement run at commit 3180302, 2026-12-20). Left out, they would have taken dfrtp_2's D setup and hold and two of sdfxtp_1's hold groups out of the library, where one more index value fixes each. The cap is therefore 17, three halvings of every interval of the kit's 3 by 3 grid, with six rounds, and points are still added only where a probe misses. The CI time this costs is given in the README.
 worst side state by one run             The architecture characterises every side state and takes the worst. Here only the state that was worst at the value before is bisected, and every other state is run at the value found and bisected only where it fails there. The maximum is the same wherever pass and fail are monotone in the value, and a second state costs two runs instead of about nine.
 unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone and keeps CI inside 60 minutes on 2 cores with five cells. Release runs bisect every point, and their reports bin the errors.
+unseen list of CI                       The architecture's CI sample holds the whole unseen list. CI checks every point of dfxtp_4 and dlxtp_1, and only the two points in the last grid cell of each table of dfrtp_2, sdfxtp_1 and edfxtp_1 (48 of 818). With the whole list, CI on a clean clone pinned to 2 cores was on course for about 70 minutes: its unit tests took 351 s and its constraint items 0.37 s a transient, and the three cells' 818 points take about 4,500 transients at their ends (commit c371b4b, 2026-12-20, stopped after 15 minutes; the time is an estimate from those figures). The release run of the three cells bisected all 818 and decided them, with 1,080 contour points, at their ends (``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` and ``..._ends.md``).
 one contour in CI                       The architecture's CI sample holds one contour a flip-flop. A contour takes about 570 transients, and its unseen points about 200 more, so the four flip-flops' contours took 2,290 of the 10,831 transients of the CI sample on a clean clone (commit 9f8432b, 2026-12-20), which would take CI on 2 cores past its budget. CI traces dfxtp_4's, and the other cells' contours are checked by ``vicorner check playback`` on the committed files.
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.
 ======================================  ==========================================================================

@@ -236,3 +236,14 @@ def test_one_state_below_the_bound_passes_when_the_worst_is_inside(monkeypatch, 
     low, _ = check.allowed(0.3, check.bound)
     (verdict, _), _ = ends_outcome(monkeypatch, {A: low - 0.00025, B: 0.29}, 0.3, states)
     assert verdict
+
+
+@pytest.mark.parametrize("index_1, index_2", [(INDEX_1, INDEX_2), ([0.01, 0.1, 0.5, 1.5], [0.01, 0.2, 0.5, 1.0, 1.5])])
+def test_the_last_cell_holds_two_points_of_the_fixed_list(index_1, index_2):
+    chosen = check.last_cell_points(index_1, index_2)
+    points = [(clock, data) for clock, datas in chosen for data in datas]
+    assert len(points) == 2
+    every = {(clock, data) for clock, datas in check.unseen_points(index_1, index_2) for data in datas}
+    assert set(points) <= every
+    assert all(index_1[-2] < clock < index_1[-1] and index_2[-2] < data < index_2[-1] for clock, data in points)
+    assert ((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2) in points

@@ -57,8 +57,22 @@ def unseen_points(index_1, index_2):
     return rows
 
 
-def table_items(corner, cell_names, liberty_path, root=ROOT):
-    """Constraint items at the unseen points of every written table, with the table each checks."""
+def last_cell_points(index_1, index_2):
+    """The two points of the fixed list that lie in the last grid cell: one third along and the centre."""
+    chosen = []
+    for clock, datas in unseen_points(index_1, index_2):
+        inside = tuple(data for data in datas if index_2[-2] < data < index_2[-1])
+        if index_1[-2] < clock < index_1[-1] and inside:
+            chosen.append((clock, inside))
+    return chosen
+
+
+def table_items(corner, cell_names, liberty_path, root=ROOT, last_cell=()):
+    """Constraint items at the unseen points of every written table, with the table each checks.
+
+    A cell in last_cell is checked at the points of its tables' last grid
+    cell only.
+    """
     items, _, _ = characterise.plan(corner, cell_names, root)
     templates = {item.cell: item for item in items if item.kind == "constraint"}
     tables = report.own_constraints(liberty_path)
@@ -74,7 +88,8 @@ def table_items(corner, cell_names, liberty_path, root=ROOT):
                     if table is None:
                         raise CheckError(f"{Path(liberty_path).name} has no {'/'.join(key)}")
                     template = templates[name]
-                    for clock, datas in unseen_points(table.index_1, table.index_2):
+                    chooser = last_cell_points if name in last_cell else unseen_points
+                    for clock, datas in chooser(table.index_1, table.index_2):
                         # the table's own value seeds a narrow bracket; the bisection ends where it must
                         seeds = tuple(bilinear(table.index_1, table.index_2, table.values, clock, data)
                                       for data in datas)
@@ -168,7 +183,7 @@ def end_verdict(found, error):
     return True, ""
 
 
-def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, ends=False):
+def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, ends=False, last_cell=()):
     """Every miss and pass of the unseen list; its runs never feed a table.
 
     With ends, each point is decided by runs at the two ends of its allowed
@@ -178,7 +193,7 @@ def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, e
     liberty_path = output_path(corner, root)
     if not liberty_path.is_file():
         raise CheckError(f"no Liberty {liberty_path}; run 'vicorner liberty' first")
-    table_list = table_items(corner, cell_names, liberty_path, root)
+    table_list = table_items(corner, cell_names, liberty_path, root, last_cell)
     checks = contour_checks(corner, cell_names, contour_folder, root)
     job = characterise.Job(corner, "extracted", str(Path(root).resolve()),
                            str(Path(root).resolve() / "build" / "cache.sqlite"))

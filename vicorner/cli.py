@@ -306,9 +306,10 @@ def command_check(args):
     names = cell_names(args.cells)
     if args.check == "unseen":
         results = check.unseen(args.corner, names, args.jobs, ROOT / args.contours, progress=progress,
-                               ends=args.ends)
+                               ends=args.ends, last_cell=cell_names(args.last_cell) if args.last_cell else ())
         command = ["vicorner", "check", "unseen", *args.cells, "--corner", args.corner, "--contours",
                    args.contours] + (["--ends"] if args.ends else []) + \
+            (["--last-cell", *args.last_cell] if args.last_cell else []) + \
             (["--markdown", args.markdown] if args.markdown else [])
         written = check.write_unseen(args.corner, results, args.markdown, command=shlex.join(command))
         misses = [result for result in results if not result.passed]
@@ -492,6 +493,8 @@ def main(argv=None):
     sub.add_argument("--contours", default="build/contours", help="folder of the contour files to check")
     sub.add_argument("--ends", action="store_true",
                      help="decide each point by runs at both ends of its bound instead of a bisection (CI)")
+    sub.add_argument("--last-cell", nargs="+", metavar="CELL",
+                     help="check these cells at the points of each table's last grid cell only (CI)")
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_check)
     sub = checks.add_parser("playback", parents=[common], help="fixed points of the contour files, simulated directly")
