@@ -252,7 +252,8 @@ every contour and commits the files. The files of dfrtp_2, sdfxtp_1 and
 edfxtp_1 hold so far the contour of every arc and captured value at its middle
 grid point (``--contours middle``), and the other grid points stand on
 ``signoff/pending``. At the kit's nine grid points alone these three cells need
-133 contours, about 580 transients each, which is over an hour on 8 cores.
+133 contours, about 580 transients each, which is over an hour on 8 cores
+(a ``--contours kit`` run at commit aef2172, stopped after 8 contours).
 CI traces one contour, dfxtp_4's D rising at its middle grid point, into
 ``build/contours``.
 
@@ -272,8 +273,9 @@ cells 0.14 ps past their bound
 them, because the bound shrinks with the value toward the cell's low corner.
 The 90% leaves room for the points between probes. With the full bound, the
 quarter and half probes of one cell of dfrtp_2's setup table at v = 0 lay
-1.92 and 1.94 ps from the interpolation against a 2 ps bound, and its unseen
-point at one third missed by 2.08 ps
+1.92 and 1.94 ps from the interpolation against a 2 ps bound (the probe log
+of the refinement run of commit aef2172), and its unseen point at one third
+missed by 2.08 ps
 (``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md``). The three cells' grids were refined from the kit's with the full bound
 (``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md``) and then again from
 there with 90% (``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md``).
@@ -311,7 +313,8 @@ two ends of its allowed interval on the 0.25 ps lattice instead of a
 bisection: it passes when every side state passes at the upper end and one
 fails a lattice step below the lower end. Wherever pass and fail are monotone
 in the value, which the bisection assumes anyway, the verdict is the
-bisection's, and it costs two or three runs instead of about nine. No error is
+bisection's, and it costs two or three runs and a d_ref instead of a bisection
+(8.64 transients a value in ``runs/bench_tt_025C_1v80.md``). No error is
 measured, so the error histograms of ``runs/`` come from release runs, which
 bisect every point.
 
@@ -461,8 +464,8 @@ transient time                          A flop transient takes 0.25 to 0.35 s, n
 first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values of the 3 by 3 grid, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md`` of commit c735581), and on the 394 values of the refined grid 8.02 against 11.90 (the same report, commit c9d9028).
 stimulus frame of 3 ns                  Timing the stimulus for the 1 ns bracket took the cold rebuild from 3.69 to 3.55 worker seconds a value, but it moved 36 of the 72 values, four of them past the ``rebuilt`` tolerance, by up to 1.75 ps (dfxtp_4 hold of v = 1 at 0.5 ns clock and 1.5 ns data slew). The hold's data then sits at v only about 1.1 ns before it leaves, which is no longer long before the edge. The stimulus keeps the 3 ns frame, and the Liberty sample is unchanged. Run: ``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6 with the frame at 1 ns, 2026-12-20.
 17 index values an axis                 The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). With a cap of nine, four tables of the three later cells still missed after four rounds, by 3.0 to 12.5 ps where the bound was 2 to 11.9 ps, all where the values bend at the fastest slews or the largest clock slews: dfrtp_2's D setup at v = 1 and D hold at v = 0, and sdfxtp_1's D hold at v = 1 and SCE hold at v = 0 (build/grids of the refinement run at commit 3180302, 2026-12-20). Left out, they would have taken dfrtp_2's D setup and hold and two of sdfxtp_1's hold groups out of the library, where one more index value fixes each. The cap is therefore 17, three halvings of every interval of the kit's 3 by 3 grid, with six rounds, and points are still added only where a probe misses. The CI time this costs is given in the README.
-worst side state by one run             The architecture characterises every side state and takes the worst. Here only the state that was worst at the value before is bisected, and every other state is run at the value found and bisected only where it fails there. The maximum is the same wherever pass and fail are monotone in the value, and a second state costs two runs instead of about nine.
-unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone and keeps CI inside 60 minutes on 2 cores with five cells. Release runs bisect every point, and their reports bin the errors.
+worst side state by one run             The architecture characterises every side state and takes the worst. Here only the state that was worst at the value before is bisected, and every other state is run at the value found and bisected only where it fails there. The maximum is the same wherever pass and fail are monotone in the value, and a second state costs its d_ref and one run instead of a bisection.
+unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone, with two or three runs a point. Release runs bisect every point, and their reports bin the errors.
 unseen list of CI                       The architecture's CI sample holds the whole unseen list. CI checks every point of dfxtp_4 and dlxtp_1, and only the two points in the last grid cell of each table of dfrtp_2, sdfxtp_1 and edfxtp_1 (48 of 818). With the whole list, CI on a clean clone pinned to 2 cores was on course for about 70 minutes: its unit tests took 351 s and its constraint items 0.37 s a transient, and the three cells' 818 points take about 4,500 transients at their ends (commit c371b4b, 2026-12-20, stopped after 15 minutes; the time is an estimate from those figures). The release run of the three cells bisected all 818 and decided them, with 1,080 contour points, at their ends (``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` and ``..._ends.md``).
 one contour in CI                       The architecture's CI sample holds one contour a flip-flop. A contour takes about 570 transients, and its unseen points about 200 more, so the four flip-flops' contours took 2,290 of the 10,831 transients of the CI sample on a clean clone (commit 9f8432b, 2026-12-20), which would take CI on 2 cores past its budget. CI traces dfxtp_4's, and the other cells' contours are checked by ``vicorner check playback`` on the committed files.
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.

@@ -199,14 +199,16 @@ A = (("D", 1), ("SCD", 0))
 B = (("D", 0), ("SCD", 1))
 
 
-@pytest.mark.parametrize("values, worst", [({A: 120.0, B: 135.5}, B), ({A: 135.5, B: 120.0}, A)])
+@pytest.mark.parametrize("values, worst", [({A: 120.0, B: 135.5}, B), ({A: 135.5, B: 120.0}, A),
+                                            ({A: -240.0, B: 135.5}, B), ({A: -105.0, B: -240.0}, A)])
 @pytest.mark.parametrize("leader", [A, B])
 def test_the_worst_state_is_found_in_either_order(monkeypatch, values, worst, leader):
+    # the larger value is the more restrictive one, so a negative hold nearer zero is the worse
     cell = Cell(values)
     fake_runs(monkeypatch, cell)
     found = characterise.worst_over_states(None, None, None, "setup", 1, 0.5, 0.5, SETTING, [A, B], leader,
                                            None, 64.0)
-    assert found.value_ps == 135.5
+    assert found.value_ps == max(values.values())
     assert found.side == worst
     assert found.entry["side_state"] == dict(worst)
     # the other state is only run once when the leader was the worst

@@ -129,6 +129,13 @@ def contour_checks(corner, cell_names, folder, root=ROOT):
     return chosen
 
 
+def arc_label(item, kind=""):
+    """CELL/PIN-RELATED/EDGE of a contour item, with its kind and side state."""
+    words = [f"{item.cell}/{item.pin}-{item.related_pin}/{'rise' if item.level else 'fall'}", kind,
+             contour.side_label(item.side) if item.side else ""]
+    return " ".join(word for word in words if word)
+
+
 def allowed(expected_ns, limit, lattice_ps=bisection.LATTICE_PS):
     """(lowest, highest) lattice value in ns whose distance from expected_ns is within limit(value).
 
@@ -208,8 +215,7 @@ def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, e
             limit = bound(value if value is not None else expected)
             results.append(Miss(f"{label} table", item.slew, data, expected, value, limit, error or ""))
     for item, outcome in zip(checks, outcomes[len(table_list):]):
-        label = (f"{item.cell}/{item.pin}-{item.related_pin}/{'rise' if item.level else 'fall'} contour"
-                 + (f" {contour.side_label(item.side)}" if item.side else ""))
+        label = arc_label(item, "contour")
         for (kind, fixed, predicted), value, error in zip(item.fixed, outcome.values, outcome.errors):
             side = "setup" if kind == "contour-setup" else "hold"
             results.append(Miss(f"{label} {side} at {fixed:g} ns", item.slew, item.columns[0], predicted, value,
@@ -224,8 +230,7 @@ def unseen_ends(table_list, checks, job, jobs, progress=None):
     outcomes = characterise.run(items, job, jobs, progress)
     results = []
     labels = [label + " table" for _, _, label in table_list]
-    labels += [(f"{item.cell}/{item.pin}-{item.related_pin}/{'rise' if item.level else 'fall'} contour"
-                + (f" {contour.side_label(item.side)}" if item.side else "")) for item in checks]
+    labels += [arc_label(item, "contour") for item in checks]
     for item, label, outcome in zip(items, labels, outcomes):
         for run, found, error in zip(item.fixed, outcome.values, outcome.errors):
             kind, fixed, data, _, _, expected, limit = run
@@ -270,8 +275,7 @@ def playback(corner, cell_names, jobs, folder, root=ROOT, progress=None):
     outcomes = characterise.run(chosen, job, jobs, progress)
     results = []
     for item, outcome in zip(chosen, outcomes):
-        label = (f"{item.cell}/{item.pin}-{item.related_pin}/{'rise' if item.level else 'fall'}"
-                 + (f" {contour.side_label(item.side)}" if item.side else ""))
+        label = arc_label(item)
         for (kind, fixed, value, expect), verdict, error in zip(item.fixed, outcome.values, outcome.errors):
             side = "setup" if kind == "contour-setup" else "hold"
             results.append({"name": f"{label} {side} {value:.5f} ns at {fixed:.5f} ns", "clock_slew_ns": item.slew,

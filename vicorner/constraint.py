@@ -249,20 +249,6 @@ def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_
     return run.value["passed"]
 
 
-def worst_value(values):
-    """The Liberty value over side states: the largest setup or hold.
-
-    A larger setup or hold is the more restrictive for either test, and a
-    state without a value leaves the arc without one.
-    """
-    values = list(values)
-    if not values:
-        raise ValueError("no side state to pick from")
-    if any(value is None for value in values):
-        return None
-    return max(values)
-
-
 def frame_ns(half_width_ps):
     """The half width in ns that a bisection's stimulus is timed for."""
     return max(half_width_ps / 1e3, FRAME_NS)
