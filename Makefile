@@ -10,7 +10,7 @@ CONFIG := signoff/vicorner.toml
 # signoff's fault copies run 'python -m vicorner' against their own sources, with this venv's packages
 SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: lib sample test unit gates signoff report resolution plain bench release clean
+.PHONY: lib sample test unit gates paths signoff report resolution plain bench release clean
 
 $(BIN)/vicorner: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,6 +34,10 @@ unit: $(BIN)/vicorner
 gates: $(BIN)/vicorner
 	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends --last-cell $(LAST_CELL)
 	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS)
+
+paths: $(BIN)/vicorner
+	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
 
 signoff:
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
@@ -73,6 +77,7 @@ release: $(BIN)/vicorner
 	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours contours \
 		--markdown runs/unseen_$(CORNER).md
 	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
 

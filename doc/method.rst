@@ -323,6 +323,80 @@ at every grid point, the first and last points along the curve and the point
 nearest the knee. Each must pass as written and fail when the bisected side is
 taken B short, so each lies on the pass boundary within B.
 
+Liberty consumers and timed paths
+---------------------------------
+
+``synth/shift_register.v`` holds two eight-stage shift registers, one with an
+asynchronous active-low reset. ``synth/map.tcl`` reads the written Liberty with
+``read_liberty -lib`` and maps the registers with ``dfflibmap``, and each
+register is renamed after the stage it holds. A unit test maps both onto the
+committed Liberty sample, which signoff's ``rebuilt`` check holds equal to the
+rebuilt library, and fails unless all eight registers are dfxtp_4 (dfrtp_2
+with the reset) and no Yosys cell is left.
+
+``sta/reg2reg.tcl`` reads the Liberty and the mapped netlist, creates a
+propagated clock with its input transition, puts a wire capacitance on the net
+between stages 3 and 4, and reports the setup and hold check of that path for
+each data edge. A unit test reads the report and fails unless every library
+setup and hold that OpenSTA used equals the written table at the path's clock
+and data slews, by the project's interpolation and, at one point, by a
+bilinear sum written out in the test, and differs from the kit's table at the
+same slews. A report line that does not parse fails the read.
+
+``vicorner check paths`` runs the paths of ``sta/paths.toml`` through Yosys,
+OpenSTA and ngspice on the built library.
+
+=======  ==================  ==================  ==================
+Cell     Clock slew (ns)     Net load (pF)       Data edges
+=======  ==================  ==================  ==================
+dfxtp_4  0.05, 0.1, 0.2      0, 0.05, 0.15       rise, fall
+dfrtp_2  0.05, 0.1, 0.2      0, 0.05, 0.15       rise, fall
+=======  ==================  ==================  ==================
+
+The path bench (``decks/path.sp``) is a chain of three stages of the extracted
+cell on one ideal clock ramp, with the net load on each stage's output and
+dfrtp_2's RESET_B tied high. Two clock edges 2 ns apart load the opposite
+value into the first two stages, the launching edge follows 2 ns later, and
+the capturing edge one period after it. The clock has a 50% duty cycle in that
+last period, as ``create_clock -period`` gives it.
+
+=================  ================================================================
+Figure             Definition
+=================  ================================================================
+data arrival       launching clock's 50% point to the capturing D's 50% point, with
+                   the capturing edge 4 ns after launch
+shortest period    least period, on a 1 ps lattice, at which the capturing stage
+                   passes the constraint criterion, with d_ref its own clock to Q
+                   in the 4 ns run
+OpenSTA period     the report's period less its setup slack
+=================  ================================================================
+
+Each edge's figures, and the period of the worst edge, must lie within 10% of
+ngspice's. A path that could not be mapped, timed or simulated fails the
+check. The period bisection starts around OpenSTA's figure, which decides
+which transients run and not the value wherever passing is monotone in the
+period. The report ``runs/paths_tt_025C_1v80.md`` bins the errors.
+
+At the 0.05 ns clock, ngspice's shortest periods depend on the duty cycle,
+so the clock's high and low phases limit them as well as the setup. Half of
+those periods (0.21 to 0.27 ns) is about the kit's ``min_pulse_width`` of
+dfxtp_4 at that slew. The written library has no pulse-width group, so
+OpenSTA's period is set by the setup alone and lies 2.9 to 8.1% below
+ngspice's there. Moving the capturing period's falling edge from 50% of the
+period to 35% and 65% changed ngspice's shortest periods as follows.
+
+=========  ==========  ==========  ==========  ==========
+Cell       Data edge   35% (ns)    50% (ns)    65% (ns)
+=========  ==========  ==========  ==========  ==========
+dfxtp_4    rise        0.495       0.418       0.549
+dfxtp_4    fall        0.452       0.483       0.659
+dfrtp_2    rise        0.488       0.449       0.591
+dfrtp_2    fall        0.519       0.534       0.682
+=========  ==========  ==========  ==========  ==========
+
+That was a probe on the working tree of commit 2c5033a (2026-12-20), with the
+falling edge moved in the bench, and it was not committed.
+
 Planted faults
 --------------
 
@@ -468,5 +542,6 @@ worst side state by one run             The architecture characterises every sid
 unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone, with two or three runs a point. Release runs bisect every point, and their reports bin the errors.
 unseen list of CI                       The architecture's CI sample holds the whole unseen list. CI checks every point of dfxtp_4 and dlxtp_1, and only the two points in the last grid cell of each table of dfrtp_2, sdfxtp_1 and edfxtp_1 (48 of 818). With the whole list, CI on a clean clone pinned to 2 cores was on course for about 70 minutes: its unit tests took 351 s and its constraint items 0.37 s a transient, and the three cells' 818 points take about 4,500 transients at their ends (commit c371b4b, 2026-12-20, stopped after 15 minutes; the time is an estimate from those figures). The release run of the three cells bisected all 818 and decided them, with 1,080 contour points, at their ends (``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` and ``..._ends.md``).
 one contour in CI                       The architecture's CI sample holds one contour a flip-flop. A contour takes about 570 transients, and its unseen points about 200 more, so the four flip-flops' contours took 2,290 of the 10,831 transients of the CI sample on a clean clone (commit 9f8432b, 2026-12-20), which would take CI on 2 cores past its budget. CI traces dfxtp_4's, and the other cells' contours are checked by ``vicorner check playback`` on the committed files.
+timed path as a three-stage chain       The architecture asks for the two-register path at transistor level. A third stage loads the captured Q with a real D pin, as the shift register does, so the capturing stage's clock to Q and its criterion see the load that OpenSTA's path has.
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.
 ======================================  ==========================================================================

@@ -10,6 +10,7 @@ before the first one.
 Part                                Content
 ==================================  ==============================================================
 recovery and removal                ``recovery_rising`` and ``removal_rising`` of RESET_B against CLK for dfrtp_2
+minimum pulse width                 ``min_pulse_width`` of CLK and GATE, which limits the timed paths' periods at a 0.05 ns clock (doc/method.rst)
 LVF                                 sigma tables (``ocv_sigma_*``) for the constraint and delay arcs
 ihp-sg13g2 sequential cells         the same method on the ihp-sg13g2 kit's flip-flops and latches
 ==================================  ==============================================================

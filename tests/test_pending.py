@@ -70,7 +70,7 @@ def test_refused_rows_keep_their_order():
 
 def test_roadmap_lists_the_later_release():
     parts = [part for part, _ in pending.roadmap()]
-    assert parts == ["recovery and removal", "LVF", "ihp-sg13g2 sequential cells"]
+    assert parts == ["recovery and removal", "minimum pulse width", "LVF", "ihp-sg13g2 sequential cells"]
 
 
 def test_roadmap_row_without_content_raises(tmp_path):

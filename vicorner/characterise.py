@@ -549,7 +549,13 @@ def worst_spread(entries):
 
 def run(items, job, jobs=1, progress=None):
     """Run items on `jobs` worker processes; the parent alone writes the cache."""
-    store = cache_module.Cache(job.cache, writable=True)
+    return pooled(items, job.cache, functools.partial(start_worker, job), run_item, jobs, progress,
+                  group=lambda item: item.deck)
+
+
+def pooled(items, cache_path, start, work, jobs, progress, group):
+    """Outcomes of work(item) on worker processes, each outcome's runs stored in the cache as it ends."""
+    store = cache_module.Cache(cache_path, writable=True)
 
     def keep(outcome):
         store.put_many(outcome.written)
@@ -558,8 +564,7 @@ def run(items, job, jobs=1, progress=None):
             progress(outcome)
 
     try:
-        return workers.run(items, functools.partial(start_worker, job), run_item, jobs, keep,
-                           name=lambda item: item.name, group=lambda item: item.deck)
+        return workers.run(items, start, work, jobs, keep, name=lambda item: item.name, group=group)
     finally:
         store.close()
 

@@ -303,6 +303,8 @@ def command_check(args):
         print(f"  w{outcome.worker:02d} {outcome.item.name:64s} {outcome.transients:4d} runs "
               f"{outcome.hits:4d} cached" + (f"  {failed} FAILED" if failed else ""), flush=True)
 
+    if args.check == "paths":
+        return command_paths(args)
     names = cell_names(args.cells)
     if args.check == "unseen":
         results = check.unseen(args.corner, names, args.jobs, ROOT / args.contours, progress=progress,
@@ -340,6 +342,41 @@ def command_check(args):
     print(f"playback: {'FAIL' if wrong else 'PASS'}, {len(wrong)} of {len(results)} runs disagree "
           f"with the contour files")
     return 1 if wrong else 0
+
+
+def command_paths(args):
+    from . import flow, paths
+
+    def progress(outcome):
+        print(f"  w{outcome.worker:02d} {outcome.item.name:40s} {outcome.transients:4d} runs "
+              f"{outcome.hits:4d} cached" + (f"  FAILED: {outcome.error}" if outcome.error else ""), flush=True)
+
+    command = ["vicorner", "check", "paths", "--corner", args.corner] + \
+        (["--liberty", args.liberty] if args.liberty else []) + (["--markdown", args.markdown] if args.markdown else [])
+    try:
+        figures, timed, outcomes = paths.check(args.corner, args.jobs, liberty=args.liberty, progress=progress)
+    except (flow.FlowError, paths.PathError) as exc:
+        print(f"paths: FAIL, the check could not run: {exc}")
+        return 1
+    text, _ = paths.markdown(args.corner, figures, timed, outcomes, shlex.join(command), ROOT)
+    written = [ROOT / "build" / "reports" / f"paths_{args.corner}.md"]
+    if args.markdown:
+        written.append(Path(args.markdown))
+    for path in written:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    for figure in figures:
+        spice_text = f"{figure.spice_ns:.4f} ns" if figure.spice_ns is not None else f"none ({figure.reason})"
+        error_text = f"{figure.error * 100:+6.2f} %" if figure.spice_ns is not None else ""
+        print(f"  {'pass' if figure.passed else 'MISS'} {figure.case.name:32s} {figure.edge:24s} {figure.kind:8s} "
+              f"OpenSTA {figure.sta_ns:.4f} ns, ngspice {spice_text} {error_text}")
+    for path in written:
+        path = path.resolve()
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    misses = [figure for figure in figures if not figure.passed]
+    print(f"paths: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(figures)} figures outside "
+          f"{paths.LIMIT:.0%} of ngspice")
+    return 1 if misses else 0
 
 
 def command_pending(args):
@@ -502,6 +539,14 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
     sub.add_argument("--contours", default="contours", help="folder of the contour files to play back")
+    sub.set_defaults(func=command_check)
+
+    sub = checks.add_parser("paths", parents=[common],
+                            help="a mapped shift register's paths, OpenSTA against ngspice")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--liberty", help="Liberty to map and time (default: the corner's built library)")
+    sub.add_argument("--markdown")
     sub.set_defaults(func=command_check)
 
     sub = commands.add_parser("bench", parents=[common],

@@ -1,6 +1,6 @@
 # vicorner
 
-vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each value is found by bisection on the pass boundary of the cell, on a clock-slew by data-slew grid that starts at the kit's index values. The same runs give the CLK to Q delay and transition tables, dfrtp_2's RESET_B to Q clear arc and the input pin capacitances, so the library can time a path on its own. A constraint whose `when` allows more than one state of the other inputs is characterised at each, and the library holds the worst. Every figure in the written library comes from the project's own ngspice runs on the kit's extracted layout. The kit's shipped tables are read only to compare against.
+vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each value is found by bisection on the pass boundary of the cell, on a clock-slew by data-slew grid that starts at the kit's index values. The same runs give the CLK to Q delay and transition tables, dfrtp_2's RESET_B to Q clear arc and the input pin capacitances, so the library can time a path on its own. Yosys maps a shift register onto the written library, OpenSTA times its register-to-register paths with the new tables, and those paths are held to 10% of ngspice on the same transistors. A constraint whose `when` allows more than one state of the other inputs is characterised at each, and the library holds the worst. Every figure in the written library comes from the project's own ngspice runs on the kit's extracted layout. The kit's shipped tables are read only to compare against.
 
 The cells built so far are the five of the specification at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1 and dlxtp_1 (at its closing edge). What the specification still asks for is listed in `signoff/pending`.
 
@@ -15,7 +15,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 
 `JOBS=N` sets the number of worker processes (default: every core). `.ci/run` calls `make test` with an empty HOME.
 
-The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), and `vicorner check playback` on the committed contour files. The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 3077 s (commit 1af3ecc, 2026-12-20): past the architecture's budget of 45 minutes and inside the 60-minute limit. The planted faults took 652 s of it, and the unit tests 836 s beside the sample. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
+The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, and `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`). The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 3077 s (commit 1af3ecc, 2026-12-20): past the architecture's budget of 45 minutes and inside the 60-minute limit. The planted faults took 652 s of it, and the unit tests 836 s beside the sample. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
 
 ## Tools
 
@@ -23,6 +23,8 @@ The CI sample is the five cells at tt_025C_1v80 on the index values of the commi
 |---|---|
 | ngspice 45 with libngspice | every simulation, through ctypes in the Python process |
 | `signoff` | the project's sign-off; it also writes the extracted netlists (`signoff extract`) |
+| Yosys | maps the shift registers of `synth/` onto the written library with `dfflibmap` |
+| OpenSTA (`sta`) | times the mapped registers with `sta/reg2reg.tcl` |
 | Python 3.11 | the package; numpy, scipy, pandas, scikit-learn, matplotlib, liberty-parser and pytest from PyPI |
 | the sky130A PDK | `$PDK_ROOT/$PDK`: Liberty headers, index values, LEF sizes, SPICE netlists and the combined device models |
 
@@ -41,6 +43,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name |
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files and fails unless each lies on the pass boundary within B |
+| `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
 | `vicorner resolution` | measures the bisection resolution at one grid point, and checks that doubling the d_ref lead at the slowest slews moves d_ref by less than it |
 | `vicorner bench [CELL...] [--jobs N]` | times one worker (session load, transients per second, peak memory), a cold and a warm rebuild of the CI sample (deck loads, transients and worker seconds a value, CPU time), and replays the bisection seedings on the measured values |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
@@ -56,11 +59,13 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 | path | holds |
 |---|---|
 | `vicorner/` | the package |
-| `decks/` | the SPICE deck template |
+| `decks/` | the SPICE deck templates of the cell bench and the path bench |
+| `synth/` | the shift registers and the Yosys mapping script |
+| `sta/` | the OpenSTA script and the list of timed paths |
 | `cells/` | one TOML description a cell |
 | `signoff/` | `vicorner.toml`, the locked `vicorner.limits.toml`, and `pending` |
 | `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one |
 | `contours/` | the committed contour files, one per arc |
 | `runs/` | short reports of named runs |
 | `doc/` | the reference manual |
-| `tests/` | pytest; `tests/cases` holds inputs the project writes, `tests/faults` the planted faults |
+| `tests/` | pytest; `tests/cases` holds inputs the project writes, `tests/fixtures` a report of OpenSTA, `tests/faults` the planted faults |
