@@ -395,7 +395,14 @@ dfrtp_2    fall        0.519       0.534       0.682
 =========  ==========  ==========  ==========  ==========
 
 That was a probe on the working tree of commit 2c5033a (2026-12-20), with the
-falling edge moved in the bench, and it was not committed.
+falling edge moved in the bench, and it was not committed. At the 0.2 ns
+clock no such probe fits, because a 35% phase of a 0.71 ns period is shorter
+than the 0.33 ns clock ramp, and the 50% clock at that period stays only
+24 ps at each rail. Over all twelve path edges, ngspice's shortest period less
+its arrival lies from 24.5 ps below to 34.9 ps above the library setup
+(``runs/paths_tt_025C_1v80.md``). That difference holds the phases' effect and
+the launching stage's own output waveform, which the library's ramp stands
+for.
 
 Planted faults
 --------------

@@ -15,7 +15,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 
 `JOBS=N` sets the number of worker processes (default: every core). `.ci/run` calls `make test` with an empty HOME.
 
-The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, and `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`). The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 3077 s (commit 1af3ecc, 2026-12-20): past the architecture's budget of 45 minutes and inside the 60-minute limit. The planted faults took 652 s of it, and the unit tests 836 s beside the sample. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
+The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, and `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`). The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 2936 s (commit 9a3c10a, 2026-12-20): past the architecture's budget of 45 minutes and inside the 60-minute limit. The planted faults took 671 s of it, and the unit tests 627 s beside the sample. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
 
 ## Tools
 
