@@ -190,21 +190,3 @@ def test_report_with_a_warning_fails():
 def test_empty_report_fails():
     with pytest.raises(flow.FlowError, match="no path"):
         flow.parse_report("launch a/Q capture b/D\n")
-
-
-def unequal_paths():
-    timed = flow.parse_report(REPORT.read_text())
-    return [path for path in timed if path.path_type == "max"]
-
-
-def test_worst_path_is_the_least_slack_in_both_orders():
-    first, second = unequal_paths()
-    assert first.slack != second.slack
-    expected = first if first.slack < second.slack else second
-    assert flow.worst_path([first, second], "max") is expected
-    assert flow.worst_path([second, first], "max") is expected
-
-
-def test_worst_path_of_a_type_not_reported_fails():
-    with pytest.raises(flow.FlowError):
-        flow.worst_path(unequal_paths(), "min")

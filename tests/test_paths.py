@@ -159,7 +159,7 @@ def test_launch_and_capture_are_one_period_apart_after_two_state_edges():
     assert edges.first + paths.SETTLE_PERIOD_NS < data.ramps[0].start < data.ramps[0].end < edges.launch
 
 
-def test_period_bracket_lies_on_the_lattice_and_ends_at_the_reference():
+def test_least_period_lies_on_the_lattice_past_two_clock_ramps():
     for slew in (0.05, 0.1, 0.2):
         low = paths.shortest_period(full_ramp(slew))
         assert low == round(low) and low > 2 * full_ramp(slew) * 1e3

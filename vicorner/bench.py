@@ -42,10 +42,6 @@ class Corner:
 def render(cell, corner, view, netlist_path, load_pf, root=ROOT):
     """The deck text for one cell at one corner, sources at rest."""
     ports = netlist.ports(Path(netlist_path).read_text(), cell.name, str(netlist_path))
-    supplies = []
-    for pin, kind in cell.supplies.items():
-        level = corner.vdd if SUPPLY_NAMES[kind] == "vdd" else 0.0
-        supplies.append(f"v{pin.lower()} {pin.lower()} 0 {level:g}")
     sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     saves = [f"v({pin.lower()})" for pin in (*cell.inputs, *cell.outputs)]
     saves += [f"i(v{pin.lower()})" for pin in cell.inputs]
@@ -62,13 +58,22 @@ def render(cell, corner, view, netlist_path, load_pf, root=ROOT):
         process=corner.process,
         netlist=str(Path(netlist_path).resolve()),
         temp=f"{corner.temp:g}",
-        supplies="\n".join(supplies),
+        supplies=supply_sources(cell, corner),
         sources="\n".join(sources),
         ports=" ".join(port.lower() for port in ports),
         output=cell.output.lower(),
         load=f"{load_pf * 1e-12:.6e}",
         saves=" ".join(saves),
     )
+
+
+def supply_sources(cell, corner):
+    """One DC source a supply pin, on a node named after the pin."""
+    lines = []
+    for pin, kind in cell.supplies.items():
+        level = corner.vdd if SUPPLY_NAMES[kind] == "vdd" else 0.0
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {level:g}")
+    return "\n".join(lines)
 
 
 def included_files(deck, root=ROOT):

@@ -303,8 +303,6 @@ def command_check(args):
         print(f"  w{outcome.worker:02d} {outcome.item.name:64s} {outcome.transients:4d} runs "
               f"{outcome.hits:4d} cached" + (f"  {failed} FAILED" if failed else ""), flush=True)
 
-    if args.check == "paths":
-        return command_paths(args)
     names = cell_names(args.cells)
     if args.check == "unseen":
         results = check.unseen(args.corner, names, args.jobs, ROOT / args.contours, progress=progress,
@@ -547,7 +545,7 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int, default=os.cpu_count())
     sub.add_argument("--liberty", help="Liberty to map and time (default: the corner's built library)")
     sub.add_argument("--markdown")
-    sub.set_defaults(func=command_check)
+    sub.set_defaults(func=command_paths)
 
     sub = commands.add_parser("bench", parents=[common],
                               help="time one worker, a cold and a warm rebuild, and the seeding")

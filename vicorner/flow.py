@@ -240,18 +240,11 @@ def parse_report(text):
     for path in paths:
         if path.path_type not in ("max", "min") or not path.endpoint:
             raise FlowError(f"path from {path.startpoint} has no endpoint or path type")
+        # every path must carry its slack, arrival and library check rows
         path.slack, path.arrival, path.check
     if not paths:
         raise FlowError("the report holds no path")
     return paths
-
-
-def worst_path(paths, path_type):
-    """The path of this type with the least slack; the earlier one where two tie."""
-    chosen = [path for path in paths if path.path_type == path_type]
-    if not chosen:
-        raise FlowError(f"no {path_type} path to choose from")
-    return min(chosen, key=lambda path: path.slack)
 
 
 def time_register_path(liberty, netlist, design, net, clock_slew_ns, net_load_pf, period_ns, log_path):

@@ -12,6 +12,7 @@ from pathlib import Path
 from . import bench as bench_module
 from . import cache as cache_module
 from . import cells as cells_module
+from . import liberty as liberty_module
 from . import bisection, characterise, flow, kit, measure, netlist, report, spice, workers
 from .stimulus import Waveform, full_ramp
 
@@ -77,8 +78,8 @@ def read_cases(path=CASES):
 def ties(cell):
     """Levels of the inputs other than clock and D at which Q follows D and the clear is inactive."""
     others = [pin for pin in cell.inputs if pin not in (cell.clock, "D")]
-    found = cell.delay_states(cells_module.DelayArc(cell.name, cell.output, cell.clock, "rising_edge", "non_unate"))
-    for driver, side in found:
+    clock_to_q = next(arc for arc in cell.delays if arc.related_pin == cell.clock)
+    for driver, side in cell.delay_states(clock_to_q):
         if driver == "D" and [pin for pin, _ in side] == others:
             return dict(side)
     raise PathError(f"{cell.name}: no levels of {others} make Q follow D")
@@ -108,14 +109,10 @@ def render(cell, corner, view, netlist_path, root=ROOT):
                 raise PathError(f"{cell.name}: port {port} has no connection in the path bench")
         return " ".join(nodes)
 
-    supplies = []
-    for pin, kind in cell.supplies.items():
-        level = corner.vdd if bench_module.SUPPLY_NAMES[kind] == "vdd" else 0.0
-        supplies.append(f"v{pin.lower()} {pin.lower()} 0 {level:g}")
     template = string.Template((Path(root) / "decks" / "path.sp").read_text())
     return template.substitute(
         cell=cell.name, view=view, corner=corner.name, models=str(kit.models_path()), process=corner.process,
-        netlist=str(Path(netlist_path).resolve()), temp=f"{corner.temp:g}", supplies="\n".join(supplies),
+        netlist=str(Path(netlist_path).resolve()), temp=f"{corner.temp:g}", supplies=bench_module.supply_sources(cell, corner),
         launch=connect("d", "n1"), capture=connect("n1", "n2"), next=connect("n2", "n3"))
 
 
@@ -413,7 +410,7 @@ def check(corner, jobs, root=ROOT, view="extracted", liberty=None, progress=None
     """Map, time and simulate every listed path; returns the figures and what each tool reported."""
     root = Path(root)
     net, cases = read_cases(cases_path)
-    liberty = Path(liberty) if liberty else root / "build" / "lib" / corner / f"vicorner__{corner}.lib"
+    liberty = Path(liberty) if liberty else liberty_module.output_path(corner, root, view)
     folder = root / "build" / "paths" / corner
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -437,8 +434,10 @@ def check(corner, jobs, root=ROOT, view="extracted", liberty=None, progress=None
     header = kit.read_header(kit.liberty_path(corner))
     thresholds = tuple(sorted(header.thresholds.items()))
     items = []
+    fractions = {name: kit.degrade_fraction(kit.read_cell(kit.liberty_path(corner), name))
+                 for name in {case.cell_name for case in cases}}
     for number, case in enumerate(cases):
-        fraction = kit.degrade_fraction(kit.read_cell(kit.liberty_path(corner), case.cell_name))
+        fraction = fractions[case.cell_name]
         _, capture, sta_paths = timed[number]
         for level in (1, 0):
             seed = setup_path(sta_paths, capture, "rise" if level else "fall").period
