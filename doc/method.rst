@@ -379,7 +379,8 @@ period. The report ``runs/paths_tt_025C_1v80.md`` bins the errors.
 
 At the 0.05 ns clock, ngspice's shortest periods depend on the duty cycle,
 so the clock's high and low phases limit them as well as the setup. Half of
-those periods (0.21 to 0.27 ns) is about the kit's ``min_pulse_width`` of
+those periods (0.21 to 0.27 ns in ``runs/paths_tt_025C_1v80.md``, commit
+4ce22f5) is about the kit's ``min_pulse_width`` of
 dfxtp_4 at that slew. The written library has no pulse-width group, so
 OpenSTA's period is set by the setup alone and lies 2.9 to 8.1% below
 ngspice's there. Moving the capturing period's falling edge from 50% of the
