@@ -9,6 +9,8 @@ LAST_CELL := dfrtp_2 sdfxtp_1 edfxtp_1
 CONFIG := signoff/vicorner.toml
 # signoff's fault copies run 'python -m vicorner' against their own sources, with this venv's packages
 SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
+# each step's wall and CPU seconds go to build/ci_steps.tsv
+STEP := $(PYTHON) .ci/step
 
 .PHONY: lib sample test unit gates paths signoff report resolution plain bench release clean
 
@@ -25,16 +27,16 @@ lib: $(BIN)/vicorner
 
 sample: $(BIN)/vicorner
 	$(BIN)/vicorner netlist $(CELLS)
-	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours sample
-	$(BIN)/vicorner liberty --corner $(CORNER)
+	$(STEP) sample $(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours sample
+	$(STEP) liberty $(BIN)/vicorner liberty --corner $(CORNER)
 
 unit: $(BIN)/vicorner
-	$(BIN)/pytest -q
+	$(STEP) unit $(BIN)/pytest -q
 
 gates: $(BIN)/vicorner
-	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends --last-cell $(LAST_CELL)
-	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
-	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS)
+	$(STEP) unseen $(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends --last-cell $(LAST_CELL)
+	$(STEP) playback $(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(STEP) paths $(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS)
 
 paths: $(BIN)/vicorner
 	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
@@ -44,12 +46,14 @@ signoff:
 
 # the unit tests keep about one core busy, so the sample runs beside them
 test: $(BIN)/vicorner
+	rm -f build/ci_steps.tsv
 	$(BIN)/vicorner netlist $(CELLS)
 	$(MAKE) -j2 unit sample
 	$(MAKE) gates
 	$(BIN)/vicorner pending
-	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
-	$(BIN)/vicorner report kit --corner $(CORNER)
+	PATH="$(SIGNOFF_PATH)" $(STEP) signoff signoff run $(CONFIG)
+	$(STEP) report $(BIN)/vicorner report kit --corner $(CORNER)
+	cat build/ci_steps.tsv
 
 report: $(BIN)/vicorner
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
