@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from vicorner import bench, cache, cells, kit
+from vicorner import cache, cells, kit, testbench
 from vicorner.cache import Cache, CacheError
 
 DECK = "* dfxtp_4 bench\n.include netlist.spice\n.end\n"
@@ -287,7 +287,7 @@ def test_older_file_opened_read_only_raises(tmp_path):
 # keys of copied checkouts
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
-CORNER = bench.Corner.named("tt_025C_1v80")
+CORNER = testbench.Corner.named("tt_025C_1v80")
 LOAD_PF = 0.0005
 NETLIST = (f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\n"
            "M1 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
@@ -301,7 +301,7 @@ def checkouts(tmp_path):
     for name in ("main", "copy"):
         root = tmp_path / name
         (root / "decks").mkdir(parents=True)
-        shutil.copy(bench.TEMPLATE, root / "decks" / "cell.sp")
+        shutil.copy(testbench.TEMPLATE, root / "decks" / "cell.sp")
         path = netlist_of(root)
         path.parent.mkdir(parents=True)
         path.write_text(NETLIST)
@@ -314,7 +314,7 @@ def netlist_of(root):
 
 
 def deck_of(root):
-    return bench.render(cells.load(CELL), CORNER, "extracted", netlist_of(root), LOAD_PF, root)
+    return testbench.render(cells.load(CELL), CORNER, "extracted", netlist_of(root), LOAD_PF, root)
 
 
 def files_of(root):
@@ -325,26 +325,26 @@ def files_of(root):
 
 
 def run_key(root, deck, files):
-    return bench.run_key(deck, files, VERSION, ALTERS, ANALYSIS, MEASURE, root)
+    return testbench.run_key(deck, files, VERSION, ALTERS, ANALYSIS, MEASURE, root)
 
 
 def test_copied_checkout_gets_the_same_key(checkouts):
     main, copy = checkouts
     main_deck, copy_deck = deck_of(main), deck_of(copy)
     assert str(main) in main_deck and str(copy) in copy_deck
-    main_files, copy_files = bench.included_files(main_deck, main), bench.included_files(copy_deck, copy)
+    main_files, copy_files = testbench.included_files(main_deck, main), testbench.included_files(copy_deck, copy)
     assert main_files != copy_files
     assert run_key(main, main_deck, main_files) == run_key(copy, copy_deck, copy_files)
 
 
 def test_key_input_holds_no_root(checkouts):
     main, _ = checkouts
-    deck, files = bench.key_input(deck_of(main), files_of(main), main)
+    deck, files = testbench.key_input(deck_of(main), files_of(main), main)
     for text in (deck, *(path for path, _ in files)):
         assert str(main) not in text
         assert str(kit.kit_root()) not in text
-    assert f'"{bench.PROJECT_TOKEN}/build/netlists/extracted/{CELL}.spice"' in deck
-    assert f'"{bench.KIT_TOKEN}/libs.tech/combined/sky130.lib.spice"' in deck
+    assert f'"{testbench.PROJECT_TOKEN}/build/netlists/extracted/{CELL}.spice"' in deck
+    assert f'"{testbench.KIT_TOKEN}/libs.tech/combined/sky130.lib.spice"' in deck
 
 
 def test_one_byte_in_the_copied_netlist_changes_the_key(checkouts):
@@ -372,7 +372,7 @@ def test_file_outside_both_roots_keeps_its_absolute_path(checkouts, tmp_path):
     outside = write(tmp_path / "main_models" / "extra.spice", b".param extra=1\n")
     deck = deck_of(main) + f'.include "{outside}"\n'
     files = files_of(main) + [(str(outside), cache.file_sha(outside))]
-    key_deck, key_files = bench.key_input(deck, files, main)
+    key_deck, key_files = testbench.key_input(deck, files, main)
     assert f'.include "{outside}"' in key_deck
     assert (str(outside), cache.file_sha(outside)) in key_files
     assert all(str(main) not in path for path, _ in key_files if path != str(outside))
@@ -383,9 +383,9 @@ def test_bench_key_goes_through_run_key(checkouts, monkeypatch):
     for root in checkouts:
         deck = deck_of(root)
         session = SimpleNamespace(deck=deck, version=VERSION)
-        monkeypatch.setattr(bench.spice.Session, "get", lambda: session)
-        made = bench.Bench(deck, files_of(root), CORNER.vdd, LOAD_PF, root=root)
+        monkeypatch.setattr(testbench.spice.Session, "get", lambda: session)
+        made = testbench.Bench(deck, files_of(root), CORNER.vdd, LOAD_PF, root=root)
         keys.append(made.key(ALTERS, ANALYSIS, MEASURE))
         assert keys[-1] == run_key(root, deck, files_of(root))
     assert keys[0] == keys[1]
-    assert bench.Bench.__dataclass_fields__["root"].default == bench.ROOT
+    assert testbench.Bench.__dataclass_fields__["root"].default == testbench.ROOT

@@ -16,13 +16,13 @@ CAPTURE = "stage[4]_reg/D"
 # its own process, because libngspice slows with every further deck in one process
 RUNS = """
 import json
-from vicorner import bench, cells, kit, netlist, paths
+from vicorner import cells, kit, netlist, paths, testbench
 
-corner = bench.Corner.named("tt_025C_1v80")
+corner = testbench.Corner.named("tt_025C_1v80")
 cell = cells.load("sky130_fd_sc_hd__dfxtp_4")
 path = netlist.build(cell.name, "extracted")
 deck = paths.render(cell, corner, "extracted", path)
-made = bench.Bench(deck, bench.included_files(deck), corner.vdd, 0.0)
+made = testbench.Bench(deck, testbench.included_files(deck), corner.vdd, 0.0)
 header = kit.read_header(kit.liberty_path(corner.name))
 thresholds = tuple(sorted(header.thresholds.items()))
 found = {}

@@ -1,8 +1,8 @@
 import pytest
 
-from vicorner import bench, cache, cells, measure, netlist, spice
+from vicorner import cache, cells, measure, netlist, spice, testbench
 
-CORNER = bench.Corner.named("tt_025C_1v80")
+CORNER = testbench.Corner.named("tt_025C_1v80")
 LOAD_PF = 0.0005
 
 pytestmark = pytest.mark.spice
@@ -12,8 +12,8 @@ pytestmark = pytest.mark.spice
 def loaded():
     cell = cells.load("sky130_fd_sc_hd__dfxtp_4")
     path = netlist.build(cell.name, "extracted")
-    deck = bench.render(cell, CORNER, "extracted", path, LOAD_PF)
-    return bench.Bench(deck, bench.included_files(deck), CORNER.vdd, LOAD_PF)
+    deck = testbench.render(cell, CORNER, "extracted", path, LOAD_PF)
+    return testbench.Bench(deck, testbench.included_files(deck), CORNER.vdd, LOAD_PF)
 
 
 def settled(data):

@@ -12,15 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 # one process a cell, because libngspice slows with every further deck in one process
 RUNS = """
 import json, sys
-from vicorner import bench, cells, constraint, netlist
+from vicorner import cells, constraint, netlist, testbench
 from vicorner.characterise import MAX_STEP_NS
 
 name, pin, clock_slew, data_slew = sys.argv[1], sys.argv[2], float(sys.argv[3]), float(sys.argv[4])
-corner = bench.Corner.named("tt_025C_1v80")
+corner = testbench.Corner.named("tt_025C_1v80")
 cell = cells.load(name)
 path = netlist.build(name, "extracted")
-deck = bench.render(cell, corner, "extracted", path, 0.0005)
-made = bench.Bench(deck, bench.included_files(deck), corner.vdd, 0.0005)
+deck = testbench.render(cell, corner, "extracted", path, 0.0005)
+made = testbench.Bench(deck, testbench.included_files(deck), corner.vdd, 0.0005)
 setting = constraint.Setting(MAX_STEP_NS, 0.1)
 arc = next(arc for arc in cell.constraints if arc.pin == pin)
 found = []

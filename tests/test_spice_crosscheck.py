@@ -6,12 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import bench, cells, constraint, kit, netlist
+from vicorner import cells, constraint, kit, netlist, testbench
 from vicorner.characterise import MAX_STEP_NS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-CORNER = bench.Corner.named("tt_025C_1v80")
+CORNER = testbench.Corner.named("tt_025C_1v80")
 LOAD_PF = 0.0005
 
 pytestmark = pytest.mark.spice
@@ -44,8 +44,8 @@ def measured(output, name):
 def loaded(name):
     cell = cells.load(name)
     path = netlist.build(name, "extracted")
-    deck = bench.render(cell, CORNER, "extracted", path, LOAD_PF)
-    return cell, bench.Bench(deck, bench.included_files(deck), CORNER.vdd, LOAD_PF)
+    deck = testbench.render(cell, CORNER, "extracted", path, LOAD_PF)
+    return cell, testbench.Bench(deck, testbench.included_files(deck), CORNER.vdd, LOAD_PF)
 
 
 def test_d_ref_matches_batch_meas(tmp_path):

@@ -5,7 +5,7 @@ import resource
 import time
 from pathlib import Path
 
-from . import bench, bisection, cells, characterise, constraint, netlist, spice
+from . import bisection, cells, characterise, constraint, netlist, spice, testbench
 from .characterise import MAX_STEP_NS
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -17,17 +17,17 @@ POINTS = ((0.01, 0.01), (0.5, 0.5), (1.5, 1.5))
 def measure(cell_name=CELL, corner_name=CORNER):
     """Figures of one uncached run in this process."""
     cell = cells.load(cell_name)
-    corner = bench.Corner.named(corner_name)
+    corner = testbench.Corner.named(corner_name)
     path = netlist.build(cell_name, "extracted")
-    deck = bench.render(cell, corner, "extracted", path, LOAD_PF)
-    files = bench.included_files(deck)
+    deck = testbench.render(cell, corner, "extracted", path, LOAD_PF)
+    files = testbench.included_files(deck)
 
     began = time.perf_counter()
     session = spice.Session.get()
     session.load(deck)
     load_seconds = time.perf_counter() - began
 
-    made = bench.Bench(deck, files, corner.vdd, LOAD_PF)
+    made = testbench.Bench(deck, files, corner.vdd, LOAD_PF)
     setting = constraint.Setting(MAX_STEP_NS, 0.1)
     arc = cell.constraints[0]
     rows = []

@@ -9,7 +9,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import bench as bench_module
+from . import testbench
 from . import cache as cache_module
 from . import cells as cells_module
 from . import bisection, constraint, contour, delay, grids, kit, measure, netlist, spice, workers
@@ -135,11 +135,11 @@ def start_worker(job, number):
 def deck_of(job, cell, load_pf):
     """The rendered deck and its included files; raises naming the file that is wrong."""
     root = Path(job.root)
-    corner = bench_module.Corner.named(job.corner)
+    corner = testbench.Corner.named(job.corner)
     path = netlist.path_of(cell.name, job.view, root)
     netlist.check(path, cell.name)
-    deck = bench_module.render(cell, corner, job.view, path, load_pf, root)
-    return deck, bench_module.included_files(deck, root), corner, path
+    deck = testbench.render(cell, corner, job.view, path, load_pf, root)
+    return deck, testbench.included_files(deck, root), corner, path
 
 
 def worker_bench(job, item):
@@ -156,8 +156,8 @@ def worker_bench(job, item):
     try:
         deck, files, corner, _ = deck_of(job, cell, item.load_pf)
         reader = cache_module.Cache(job.cache, writable=False)
-        made = bench_module.Bench(deck, files, corner.vdd, item.load_pf, reader, root=Path(job.root))
-    except (spice.SpiceError, spice.Unrecoverable, netlist.NetlistError, bench_module.BenchError,
+        made = testbench.Bench(deck, files, corner.vdd, item.load_pf, reader, root=Path(job.root))
+    except (spice.SpiceError, spice.Unrecoverable, netlist.NetlistError, testbench.BenchError,
             cache_module.CacheError) as exc:
         raise workers.Fatal(f"{item.cell} deck ({_state['netlist']}): {exc}") from exc
     _state["bench"], _state["bench_key"] = made, key

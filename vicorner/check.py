@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cells_module
-from . import bisection, characterise, contour, report
+from . import bisection, characterise, contour, liberty, report
 from .interp import bilinear, bound
 from .liberty import PAIRING, output_path
 
@@ -75,7 +75,10 @@ def table_items(corner, cell_names, liberty_path, root=ROOT, last_cell=()):
     """
     items, _, _ = characterise.plan(corner, cell_names, root)
     templates = {item.cell: item for item in items if item.kind == "constraint"}
-    tables = report.own_constraints(liberty_path)
+    try:
+        tables = liberty.read_tables(liberty_path)
+    except liberty.LibertyError as exc:
+        raise CheckError(str(exc)) from exc
     chosen = []
     for name in cell_names:
         cell = cells_module.load(name, Path(root) / "cells")

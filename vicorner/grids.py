@@ -2,8 +2,6 @@
 
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +32,9 @@ class Grids:
         self.sample = None
         path = sample_path(corner, root)
         if source is None and path.is_file():
-            self.sample = parse_liberty(path.read_text())
+            # the liberty module imports this one for its table names
+            from . import liberty
+            self.sample = liberty.read_tables(path, None, None)
             self.source = str(path.relative_to(root))
 
     def load_pf(self, cell):
@@ -51,22 +51,12 @@ class Grids:
     def _sample_table(self, cell, pin, related, timing_type, table_name, with_values=False):
         if self.sample is None:
             return None
-        for group in self.sample.get_groups("cell"):
-            if kit.text(group.args[0]) != cell:
-                continue
-            for pin_group in group.get_groups("pin"):
-                if kit.text(pin_group.args[0]) != pin:
-                    continue
-                for timing in pin_group.get_groups("timing"):
-                    if (kit.text(timing.get("related_pin", "")) == related
-                            and kit.text(timing.get("timing_type", "combinational")) == timing_type):
-                        for table in timing.get_groups(table_name):
-                            index_1 = [float(x) for x in table.get_array("index_1")[0]]
-                            index_2 = [float(x) for x in table.get_array("index_2")[0]]
-                            if with_values:
-                                return index_1, index_2, table.get_array("values").tolist()
-                            return index_1, index_2
-        return None
+        table = self.sample.get((cell, pin, related, timing_type, table_name))
+        if table is None:
+            return None
+        if with_values:
+            return table.index_1, table.index_2, table.values
+        return table.index_1, table.index_2
 
     def index(self, cell, pin, related, timing_type, table_name):
         chosen = self.override.get((cell.name, pin, related, timing_type, table_name))

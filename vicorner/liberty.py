@@ -304,6 +304,55 @@ def write_constraints(writer, cell, arc, constraint_tables, templates, left_out)
         writer.close()
 
 
+# reading a written library
+
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def read_tables(path, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
+    """Tables of a written Liberty by (cell, pin, related pin, timing type, table).
+
+    None for timing_types or table_names takes every one.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty {path} (run 'vicorner liberty' first)")
+    try:
+        library = kit.parse(path.read_text(), path.name)
+    except kit.KitError as exc:
+        raise LibertyError(str(exc)) from exc
+    unit = kit.text(library.get("time_unit", ""))
+    if unit != "1ns":
+        raise LibertyError(f"{path.name}: time_unit is '{unit}', not 1ns")
+
+    tables = {}
+    for cell in library.get_groups("cell"):
+        cell_name = kit.text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pin_name = kit.text(pin.args[0])
+            for timing in pin.get_groups("timing"):
+                timing_type = kit.text(timing.get("timing_type", "combinational"))
+                if timing_types is not None and timing_type not in timing_types:
+                    continue
+                related = kit.text(timing.get("related_pin", ""))
+                for table in timing.groups:
+                    table_name = table.group_name
+                    if table_names is not None and table_name not in table_names:
+                        continue
+                    key = (cell_name, pin_name, related, timing_type, table_name)
+                    if key in tables:
+                        raise LibertyError(f"{path.name}: {'/'.join(key)} is given twice")
+                    try:
+                        index_1 = [float(value) for value in table.get_array("index_1")[0]]
+                        index_2 = [float(value) for value in table.get_array("index_2")[0]]
+                        values = table.get_array("values").tolist()
+                    except Exception as exc:
+                        raise LibertyError(f"{path.name}: {'/'.join(key)} cannot be read ({exc})") from exc
+                    tables[key] = kit.Table(kit.text(table.args[0]), index_1, index_2, values)
+    return tables
+
+
 def write_corner(corner, view="extracted", root=ROOT, pending_rows=None):
     """Write the corner's Liberty; refuse, keeping the previous file, when a part is left out unlisted.
 

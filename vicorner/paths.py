@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench as bench_module
+from . import testbench
 from . import cache as cache_module
 from . import cells as cells_module
 from . import liberty as liberty_module
@@ -112,7 +112,7 @@ def render(cell, corner, view, netlist_path, root=ROOT):
     template = string.Template((Path(root) / "decks" / "path.sp").read_text())
     return template.substitute(
         cell=cell.name, view=view, corner=corner.name, models=str(kit.models_path()), process=corner.process,
-        netlist=str(Path(netlist_path).resolve()), temp=f"{corner.temp:g}", supplies=bench_module.supply_sources(cell, corner),
+        netlist=str(Path(netlist_path).resolve()), temp=f"{corner.temp:g}", supplies=testbench.supply_sources(cell, corner),
         launch=connect("d", "n1"), capture=connect("n1", "n2"), next=connect("n2", "n3"))
 
 
@@ -286,11 +286,11 @@ def worker_bench(item):
         cell = cells_module.load(item.cell, root / "cells")
         path = netlist.path_of(item.cell, item.view, root)
         netlist.check(path, item.cell)
-        corner = bench_module.Corner.named(item.corner)
+        corner = testbench.Corner.named(item.corner)
         deck = render(cell, corner, item.view, path, root)
-        made = bench_module.Bench(deck, bench_module.included_files(deck, root), corner.vdd, 0.0,
+        made = testbench.Bench(deck, testbench.included_files(deck, root), corner.vdd, 0.0,
                                   cache_module.Cache(_state["cache"], writable=False), root=root)
-    except (spice.SpiceError, spice.Unrecoverable, netlist.NetlistError, bench_module.BenchError,
+    except (spice.SpiceError, spice.Unrecoverable, netlist.NetlistError, testbench.BenchError,
             cache_module.CacheError, cells_module.CellError, PathError) as exc:
         raise workers.Fatal(f"{item.cell} path deck: {exc}") from exc
     _state.update(bench=made, cell=item.cell)

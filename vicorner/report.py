@@ -11,8 +11,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 from statistics import median
 
-from . import kit
-from .liberty import output_path
+from . import kit, liberty
+from .liberty import CONSTRAINT_TABLES, CONSTRAINT_TYPES, output_path
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = Path("build") / "signoff" / "vicorner"
@@ -27,8 +27,6 @@ TABLE_KINDS = {
     "rise_constraint": "constraint",
     "fall_constraint": "constraint",
 }
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 BIN_EDGES = tuple(range(-30, 35, 5))
 
@@ -247,44 +245,6 @@ def read_signoff(path, corner):
 
 # own constraint comparison
 
-def own_constraints(path, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
-    """Tables of our Liberty by (cell, pin, related pin, timing type, table)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"no Liberty {path} (run 'vicorner liberty' first)")
-    try:
-        library = kit.parse(path.read_text(), path.name)
-    except kit.KitError as exc:
-        raise ReportError(str(exc)) from exc
-    unit = kit.text(library.get("time_unit", ""))
-    if unit != "1ns":
-        raise ReportError(f"{path.name}: time_unit is '{unit}', not 1ns")
-
-    tables = {}
-    for cell in library.get_groups("cell"):
-        cell_name = kit.text(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            pin_name = kit.text(pin.args[0])
-            for timing in pin.get_groups("timing"):
-                timing_type = kit.text(timing.get("timing_type", "combinational"))
-                if timing_type not in timing_types:
-                    continue
-                related = kit.text(timing.get("related_pin", ""))
-                for table_name in table_names:
-                    for table in timing.get_groups(table_name):
-                        key = (cell_name, pin_name, related, timing_type, table_name)
-                        if key in tables:
-                            raise ReportError(f"{path.name}: {'/'.join(key)} is given twice")
-                        try:
-                            index_1 = [float(value) for value in table.get_array("index_1")[0]]
-                            index_2 = [float(value) for value in table.get_array("index_2")[0]]
-                            values = table.get_array("values").tolist()
-                        except Exception as exc:
-                            raise ReportError(f"{path.name}: {'/'.join(key)} cannot be read ({exc})") from exc
-                        tables[key] = kit.Table(kit.text(table.args[0]), index_1, index_2, values)
-    return tables
-
-
 def kit_constraints(kit_cell, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
     tables = {}
     for arc in kit_cell.timing:
@@ -321,7 +281,10 @@ def check_shape(table, label):
 
 def compare_constraints(own_path, read_kit_cell, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
     """Entries of every matched table and the keys found on one side only."""
-    own = own_constraints(own_path, timing_types, table_names)
+    try:
+        own = liberty.read_tables(own_path, timing_types, table_names)
+    except liberty.LibertyError as exc:
+        raise ReportError(str(exc)) from exc
     if not own:
         raise ReportError(f"{Path(own_path).name}: no tables of {', '.join(timing_types)}")
     reference = {}

@@ -1,4 +1,5 @@
 library ("vicorner__tt_025C_1v80") {
+    time_unit : "1ns";
     cell ("sky130_fd_sc_hd__dfxtp_4") {
         pin ("D") {
             direction : input;
