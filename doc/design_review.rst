@@ -129,8 +129,11 @@ the part that is not built yet.
      - Every written corner gets its own ``[[corner]]`` in
        ``signoff/vicorner.toml`` with its process, supply and temperature,
        so signoff simulates it on its own deck.
-     - Not built: the rule stands in the rows ``unbuilt:corner:ss_100C_1v60``,
-       ``unbuilt:corner:ss_125C_1v60`` and ``unbuilt:corner:tt_n40C_1v80``.
+     - ``signoff/vicorner.toml`` gives tt_025C_1v80 its ``lib``. The three
+       other corners of the locked limits have none yet, and signoff's rows
+       ``vicorner:liberty:ss_100C_1v60/present``,
+       ``vicorner:liberty:ss_125C_1v60/present`` and
+       ``vicorner:liberty:tt_n40C_1v80/present`` stand on the pending list.
    * - 13
      - Rows that can never clear would block every release. The plain
        view's kit median (a gate) was planned as a pending row, and the
@@ -252,3 +255,63 @@ table of them, and R7 to R9 are added here.
      - ``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md``,
        ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md``,
        ``tests/test_refine.py``
+
+Review of the corner change
+---------------------------
+
+These four faults were found in the plan's Corners and Budgets sections when
+three corners were added to the locked limits. The parts that cover them
+come with the corners' release runs (issue 6). Until then each corner stands
+on the pending list as signoff's ``present`` row, so none of these parts is
+in CI yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - C1
+     - With the three corners unbuilt, CI would have rebuilt dfxtp_4 and
+       dlxtp_1 there on committed index values and a committed sample that
+       did not exist, and run the unseen gate on no table.
+     - high
+     - A corner joins the CI sample (its ``lib``, ``[[rebuilt]]``,
+       committed library and unseen list) in the landing that commits its
+       first release run. Until then its ``present`` row stands.
+     - The three ``vicorner:liberty:CORNER/present`` rows of
+       ``signoff/pending``, and the CI log, which ends ``SIGNOFF OPEN`` with
+       those three items open. The landing of each corner's release run
+       (issue 6).
+   * - C2
+     - At a corner other than tt, signoff judged only the copied committed
+       library, so a +0.9% delay change in the just-built sample passed
+       ``rebuilt`` and was never judged by ``arcs``.
+     - medium
+     - CI writes each sample corner's library as the committed one with the
+       two sample cells' groups replaced by the ones just built.
+     - Not built (issue 6): signoff ``liberty``, ``arcs`` and ``rebuilt`` at
+       every sample corner.
+   * - C3
+     - A change that drove RESET_B, DE, SCE or SCD from a literal 1.8 V
+       left the 1.8 V corners and the sample cells unchanged, so the
+       committed dfrtp_2, sdfxtp_1 and edfxtp_1 tables at ss would go stale
+       unseen.
+     - medium
+     - Each committed library has a manifest of input digests a cell, which
+       CI recomputes, failing with the corner and cell named.
+     - Not built (issue 6): the manifest check, and a deck test that every
+       source follows the corner's supply.
+   * - C4
+     - The unseen gate at the ends of each bound reported only a count, so
+       a +1.9 ps shift of 250 ps setups passed ``rebuilt`` and showed in no
+       histogram.
+     - medium
+     - Two more runs a point bin each error into quarters of the bound,
+       and CI draws that histogram.
+     - ``vicorner check unseen --ends`` in CI at tt_025C_1v80, its bin
+       counts in the CI log and ``build/reports/unseen_tt_025C_1v80.md``,
+       and ``tests/test_check.py``. The added corners get it with issue 6.

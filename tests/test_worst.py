@@ -1,6 +1,7 @@
 import pytest
 
-from vicorner import characterise
+from kit_files import DFXTP
+from vicorner import bisection, cells, characterise, constraint
 
 
 def entries(spreads):
@@ -43,3 +44,56 @@ def test_lead_without_a_value_or_a_resolution_fails():
     assert characterise.lead_verdicts([lead_outcome("a", [0.01])], {"a": None}) == [("a", 0.01, False)]
     assert characterise.lead_verdicts([lead_outcome("a", [0.01])], {}) == [("a", 0.01, False)]
     assert characterise.lead_verdicts([lead_outcome("a", [])], {"a": 0.19}) == [("a", None, False)]
+
+
+# the stimulus frame check: doubling the frame must move every setup and hold by less than the resolution
+
+def frame_outcome(cell, changes):
+    item = characterise.Item("frame", cell, 0.0005, 0.1, (), "D", "CLK", "rise", slew=1.5, columns=(1.5,))
+    entries = [{"test": "hold", "level": 1, "side_state": {}, "values_ps": {}, "errors": {}, "change_ps": change}
+               for change in changes]
+    return characterise.Outcome(item, values=[entries])
+
+
+@pytest.mark.parametrize("change, passed", [(0.0, True), (0.119, True), (0.12, False), (0.25, False)])
+def test_frame_change_must_stay_below_the_resolution(change, passed):
+    outcomes = [frame_outcome("a", [0.0, change]), lead_outcome("a", [5.0])]
+    assert characterise.lead_verdicts(outcomes, {"a": 0.12}, kind="frame") == [("a", change, passed)]
+
+
+@pytest.mark.parametrize("changes", [((0.0,), (0.25,)), ((0.25,), (0.0,))])
+def test_frame_takes_the_largest_change_over_arcs_in_either_order(changes):
+    outcomes = [frame_outcome("a", list(found)) for found in changes]
+    assert characterise.lead_verdicts(outcomes, {"a": 0.19}, kind="frame") == [("a", 0.25, False)]
+
+
+def test_frame_without_a_value_fails():
+    assert characterise.lead_verdicts([frame_outcome("a", [0.0, None])], {"a": 0.19}, kind="frame") == \
+        [("a", None, False)]
+    assert characterise.lead_verdicts([frame_outcome("a", [])], {"a": 0.19}, kind="frame") == [("a", None, False)]
+
+
+def test_frame_floor_sets_the_stimulus_unless_the_bracket_is_wider():
+    assert constraint.frame_ns(3000.0) == 3.0
+    assert constraint.frame_ns(3000.0, 6.0) == 6.0
+    assert constraint.frame_ns(12000.0, 6.0) == 12.0
+
+
+def test_frame_runs_bisect_each_value_at_both_frames(monkeypatch):
+    cell = cells.load(DFXTP)
+    calls = []
+
+    def independent(bench, cell, arc, test, level, clock_slew, data_slew, setting, side, d_ref=None,
+                    frame_floor_ns=None):
+        calls.append((test, level, frame_floor_ns, d_ref))
+        value = {3.0: 100.0, 6.0: 100.25}[frame_floor_ns] if test == "hold" else 50.0
+        return bisection.Result(value, value - 0.25, 3000.0, 15, 17), 0.3
+
+    monkeypatch.setattr(constraint, "independent", independent)
+    item = characterise.Item("frame", cell.name, 0.0005, 0.1, (), "D", "CLK", "rise", slew=1.5, columns=(1.5,))
+    job = characterise.Job("tt_025C_1v80", "extracted", ".", "cache.sqlite")
+    entries = characterise.frame_runs(None, cell, item, job)
+    assert [entry["change_ps"] for entry in entries] == [0.0, 0.0, 0.25, 0.25]
+    assert [floor for _, _, floor, _ in calls] == [3.0, 6.0] * 4
+    # the second bisection of a value reuses the first one's d_ref
+    assert [d_ref for _, _, _, d_ref in calls[1::2]] == [0.3] * 4

@@ -67,7 +67,7 @@ class Item:
         if self.kind in ("contour", "contour-check", "playback"):
             return (f"{self.cell}/{self.pin}-{self.related_pin}/{self.kind}/{self.level}/"
                     f"{self.slew:g}/{self.columns[0]:g}")
-        if self.kind in ("resolution", "lead"):
+        if self.kind in ("resolution", "lead", "frame"):
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.kind}/{self.slew:g}/{self.columns[0]:g}"
         return f"{self.cell}/{self.pin}/capacitance"
 
@@ -256,6 +256,9 @@ def measure_item(item):
         outcome.errors.append(None)
     elif item.kind == "lead":
         outcome.values.append(lead_runs(made, cell, item, job))
+        outcome.errors.append(None)
+    elif item.kind == "frame":
+        outcome.values.append(frame_runs(made, cell, item, job))
         outcome.errors.append(None)
     else:
         try:
@@ -500,10 +503,39 @@ def lead_runs(made, cell, item, job):
 
 
 LEADS_NS = (constraint.REFERENCE_NS, 2 * constraint.REFERENCE_NS)
+FRAMES_NS = (constraint.FRAME_NS, 2 * constraint.FRAME_NS)
+
+
+def frame_runs(made, cell, item, job):
+    """Every setup and hold bisected with the stimulus timed for each frame, per captured value and side state.
+
+    Both bisections start from the same unseeded bracket on the same
+    lattice, so only the stimulus timing differs between them.
+    """
+    arc = arc_of(cell, item)
+    setting = constraint.Setting(job.max_step_ns, item.fraction)
+    found = []
+    for test in KINDS:
+        for level in LEVELS:
+            for side in cell.side_states(arc):
+                entry = {"test": test, "level": level, "side_state": dict(side), "values_ps": {}, "errors": {}}
+                d_ref = None
+                for frame in FRAMES_NS:
+                    try:
+                        result, d_ref = constraint.independent(made, cell, arc, test, level, item.slew,
+                                                               item.columns[0], setting, side, d_ref=d_ref,
+                                                               frame_floor_ns=frame)
+                        entry["values_ps"][repr(frame)] = result.value_ps
+                    except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
+                        entry["errors"][repr(frame)] = str(exc)
+                values = list(entry["values_ps"].values())
+                entry["change_ps"] = abs(values[1] - values[0]) if len(values) == len(FRAMES_NS) else None
+                found.append(entry)
+    return found
 
 
 def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
-    """A resolution item per arc at one grid point, and a d_ref lead item per arc at the slowest slews."""
+    """A resolution item per arc at one grid point, and d_ref lead and frame items per arc at the slowest slews."""
     header = kit.read_header(kit.liberty_path(corner))
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
     grid = grids.Grids(corner, cells, root)
@@ -515,17 +547,21 @@ def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
             items.append(Item("resolution", cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
                               arc.related_pin, arc.edge, slew=clock_slew, columns=(data_slew,)))
             slowest = [grid.constraint(cell, arc, test, level) for test in KINDS for level in LEVELS]
-            items.append(Item("lead", cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
-                              arc.related_pin, arc.edge, slew=max(max(clock) for clock, _ in slowest),
-                              columns=(max(max(data) for _, data in slowest),)))
+            for kind in ("lead", "frame"):
+                items.append(Item(kind, cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
+                                  arc.related_pin, arc.edge, slew=max(max(clock) for clock, _ in slowest),
+                                  columns=(max(max(data) for _, data in slowest),)))
     return items
 
 
-def lead_verdicts(outcomes, resolution_ps):
-    """(cell, largest d_ref change in ps or None, passed) per cell; a change must stay below the resolution."""
+def lead_verdicts(outcomes, resolution_ps, kind="lead"):
+    """(cell, largest change in ps or None, passed) per cell; a change must stay below the resolution.
+
+    kind picks the d_ref lead items or the stimulus frame items.
+    """
     changes = {}
     for outcome in outcomes:
-        if outcome.item.kind != "lead":
+        if outcome.item.kind != kind:
             continue
         entries = outcome.values[0] if outcome.values else []
         found = [entry["change_ps"] for entry in entries]

@@ -152,6 +152,8 @@ def command_resolution(args):
                          entry["errors"]))
     leads = [outcome for outcome in outcomes if outcome.item.kind == "lead"]
     verdicts = characterise.lead_verdicts(leads, worst)
+    frames = [outcome for outcome in outcomes if outcome.item.kind == "frame"]
+    frame_verdicts = characterise.lead_verdicts(frames, worst, kind="frame")
 
     names_of = [name for name, _, _ in characterise.RESOLUTION_VARIANTS]
     table = [f"| Cell | Test | v | {' | '.join(names_of)} | Spread (ps) |",
@@ -176,19 +178,40 @@ def command_resolution(args):
                               f"{'unknown' if change is None else f'{change:.3f}'} |")
             lead_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
                               "data_slew_ns": outcome.item.columns[0], **entry})
+    frames_ns = characterise.FRAMES_NS
+    frame_table = [f"| Cell | Clock slew (ns) | Data slew (ns) | Test | v | Side state | {frames_ns[0]:g} ns frame (ps) | "
+                   f"{frames_ns[1]:g} ns frame (ps) | Change (ps) |",
+                   "| --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: |"]
+    frame_rows = []
+    for outcome in frames:
+        for entry in outcome.values[0]:
+            found = [entry["values_ps"].get(repr(frame)) for frame in frames_ns]
+            shown = [f"{value:.2f}" if value is not None else "failed" for value in found]
+            change = entry["change_ps"]
+            side = ", ".join(f"{pin}={value}" for pin, value in entry["side_state"].items()) or "none"
+            frame_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.slew:g} | "
+                               f"{outcome.item.columns[0]:g} | {entry['test']} | {entry['level']} | {side} | "
+                               f"{' | '.join(shown)} | {'unknown' if change is None else f'{change:.2f}'} |")
+            frame_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
+                               "data_slew_ns": outcome.item.columns[0], **entry})
     print("\n".join(table))
     print("\n".join(lead_table))
+    print("\n".join(frame_table))
     out = ROOT / "build" / "reports" / f"resolution_{args.corner}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"corner": args.corner, "clock_slew_ns": args.clock_slew,
                                "data_slew_ns": args.data_slew, "max_step_ns": job.max_step_ns,
                                "rows": rows, "worst_ps": worst, "lead": lead_rows,
-                               "lead_verdicts": verdicts}, indent=1))
+                               "lead_verdicts": verdicts, "frame": frame_rows,
+                               "frame_verdicts": frame_verdicts}, indent=1))
     for cell, spread in worst.items():
         print(f"{cell}: resolution {'unknown' if spread is None else f'{spread:.2f} ps'}")
     for cell, change, passed in verdicts:
         shown = "unknown" if change is None else f"{change:.3f} ps"
         print(f"{cell}: d_ref moves {shown} when the lead doubles: {'PASS' if passed else 'FAIL'}")
+    for cell, change, passed in frame_verdicts:
+        shown = "unknown" if change is None else f"{change:.2f} ps"
+        print(f"{cell}: a setup or hold moves {shown} when the frame doubles: {'PASS' if passed else 'FAIL'}")
     if args.markdown:
         command = ["vicorner", "resolution", *args.cells, "--corner", args.corner, "--clock-slew",
                    f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}", "--markdown", args.markdown]
@@ -213,9 +236,22 @@ def command_resolution(args):
             limit = worst.get(cell)
             text.append(f"| {cell.split('__')[-1]} | {'unknown' if change is None else f'{change:.3f}'} | "
                         f"{'unknown' if limit is None else f'{limit:.2f}'} | {'pass' if passed else 'FAIL'} |")
+        text += ["", "## Stimulus frame", "",
+                 f"A bisection's stimulus is timed for a bracket of at least {frames_ns[0]:g} ns either side of "
+                 "the edge, which sets how long the data has been at its value before a hold run leaves it and "
+                 "how far the state-setting edge lies ahead. At the slowest slews of the grid every setup and "
+                 f"hold is bisected again with the stimulus timed for {frames_ns[1]:g} ns, for every captured "
+                 "value and side state, from the same bracket and lattice. The change must stay below the "
+                 "cell's resolution above, or the frame has not converged.", "", *frame_table, "",
+                 "| Cell | Largest change (ps) | Resolution (ps) | Verdict |", "| --- | ---: | ---: | --- |"]
+        for cell, change, passed in frame_verdicts:
+            limit = worst.get(cell)
+            text.append(f"| {cell.split('__')[-1]} | {'unknown' if change is None else f'{change:.2f}'} | "
+                        f"{'unknown' if limit is None else f'{limit:.2f}'} | {'pass' if passed else 'FAIL'} |")
         Path(args.markdown).write_text("\n".join(text) + "\n")
     resolved = all(spread is not None for spread in worst.values())
-    return 0 if resolved and verdicts and all(passed for _, _, passed in verdicts) else 1
+    checked = verdicts + frame_verdicts
+    return 0 if resolved and verdicts and frame_verdicts and all(passed for _, _, passed in checked) else 1
 
 
 def command_bench(args):

@@ -249,13 +249,13 @@ def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_
     return run.value["passed"]
 
 
-def frame_ns(half_width_ps):
+def frame_ns(half_width_ps, floor_ns=FRAME_NS):
     """The half width in ns that a bisection's stimulus is timed for."""
-    return max(half_width_ps / 1e3, FRAME_NS)
+    return max(half_width_ps / 1e3, floor_ns)
 
 
 def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, side=(), seed_ps=None,
-                offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS, fixed_ns=None, d_ref=None):
+                offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS, fixed_ns=None, d_ref=None, frame_floor_ns=FRAME_NS):
     """A bisected setup or hold in ps at one grid point, with its d_ref and run counts.
 
     kind setup or hold gives the independent value; a contour kind bisects one
@@ -267,8 +267,8 @@ def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, s
     # a stimulus timed for a narrower bracket holds the data at v for less time before a hold's leaving
     # edge, and moved holds by up to 1.75 ps when timed for 1 ns (doc/method.rst)
     def check(value_ps, half_ps):
-        return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3, frame_ns(half_ps),
-                      d_ref, setting, side, fixed_ns)
+        return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3,
+                      frame_ns(half_ps, frame_floor_ns), d_ref, setting, side, fixed_ns)
 
     result = bisection.bisect(check, setting.lattice_ps, setting.half_width_ps, seed_ps=seed_ps,
                               offset_ps=offset_ps, window_ps=window_ps)

@@ -4,6 +4,8 @@ vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequent
 
 The cells built so far are the five of the specification at tt_025C_1v80: sky130_fd_sc_hd__dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1 and dlxtp_1 (at its closing edge). What the specification still asks for is listed in `signoff/pending`.
 
+The specification names four corners, which the locked `signoff/vicorner.limits.toml` holds with their process, supply and temperature: tt_025C_1v80, ss_100C_1v60, ss_125C_1v60 and tt_n40C_1v80. Only tt_025C_1v80 is built, and only it has a `lib` in `signoff/vicorner.toml`. Nothing is judged at the other three yet, so `signoff run` ends `SIGNOFF OPEN` with exactly three items open, signoff's `vicorner:liberty:CORNER/present` rows of those corners on `signoff/pending`. The library is not signed off until they are built and the last line reads `SIGNOFF PASS`.
+
 ## Setting up
 
 Two commands set up a fresh machine. Each makes its own virtual environment in `.venv`.
