@@ -1,3 +1,6 @@
+import json
+import re
+
 import pytest
 
 from vicorner import refine
@@ -95,3 +98,89 @@ def test_a_probe_misses_past_nine_tenths_of_the_bound(error_ps, missed):
     additions, log = refine.decide([(Item, checks)], [Outcome])
     assert log[0]["miss"] is missed
     assert (KEY in additions) is missed
+
+
+# grid files given to characterise --grid
+
+DELAY_LABEL = "sky130_fd_sc_hd__dfxtp_4/Q/CLK/rising_edge/cell_rise"
+
+
+def grid_file(tmp_path, grids):
+    """A grid file in the form refine writes."""
+    path = tmp_path / "tt_025C_1v80.json"
+    path.write_text(json.dumps({"corner": "tt_025C_1v80", "grids": grids, "rounds": []}, indent=1))
+    return path
+
+
+def test_a_grid_file_is_read_as_refine_wrote_it(tmp_path):
+    path = grid_file(tmp_path, {LABEL: [[0.01, 0.255, 0.5], [0.01, 1]], DELAY_LABEL: [[0.01, 1.5], [0.0005, 0.02]]})
+    assert refine.read_override(path) == {KEY: ([0.01, 0.255, 0.5], [0.01, 1.0]),
+                                          tuple(DELAY_LABEL.split("/")): ([0.01, 1.5], [0.0005, 0.02])}
+    assert refine.read_override(grid_file(tmp_path, {})) == {}
+
+
+@pytest.mark.parametrize("index_1, index_2, message", [
+    (["fast", 0.5], [0.01, 1.5], "index_1 holds 'fast', not a finite positive number"),
+    ([0.01, 0.5], [0.01, "1.5"], "index_2 holds '1.5', not a finite positive number"),
+    ([0, 0.5], [0.01, 1.5], "index_1 holds 0, not a finite positive number"),
+    ([0.01, 0.5], [-0.01, 1.5], "index_2 holds -0.01, not a finite positive number"),
+    ([0.01, True], [0.01, 1.5], "index_1 holds True"),
+    ([0.01, None], [0.01, 1.5], "index_1 holds None"),
+    ([0.01, 0.5], [0.01, float("inf")], "index_2 holds inf"),
+    ([float("nan"), 0.5], [0.01, 1.5], "index_1 holds nan"),
+    ([0.01, 0.5, 0.5], [0.01, 1.5], r"index_1 does not increase: \[0.01, 0.5, 0.5\]"),
+    ([0.01, 0.5], [1.5, 0.01], "index_2 does not increase"),
+    ([], [0.01, 1.5], "index_1 must be a list of index values"),
+    ([0.01, 0.5], 1.5, "index_2 must be a list of index values"),
+])
+def test_a_bad_index_value_is_named_with_the_file_and_the_table(tmp_path, index_1, index_2, message):
+    path = grid_file(tmp_path, {LABEL: [index_1, index_2]})
+    with pytest.raises(refine.RefineError, match=re.escape(f"{path}: {LABEL} ") + message):
+        refine.read_override(path)
+
+
+def test_index_values_just_inside_the_limits_are_read(tmp_path):
+    path = grid_file(tmp_path, {LABEL: [[1e-9, 1e-9 * 1.000001], [1, 2]]})
+    assert refine.read_override(path)[KEY] == ([1e-9, 1e-9 * 1.000001], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("grids, message", [
+    ({"sky130_fd_sc_hd__dfxtp_4/D/CLK/rise_constraint": [[0.01], [0.01]]}, "is not cell/pin/related_pin"),
+    ({LABEL + "/extra": [[0.01], [0.01]]}, "is not cell/pin/related_pin"),
+    ({LABEL.replace("/D/", "//"): [[0.01], [0.01]]}, "is not cell/pin/related_pin"),
+    ({LABEL.replace("/D/", "/ D/"): [[0.01], [0.01]]}, "is not cell/pin/related_pin"),
+    ({LABEL.replace("rise_constraint", "rise_constrain"): [[0.01], [0.01]]}, "'rise_constrain' is none of"),
+    ({LABEL.replace("setup_rising", "rising_edge"): [[0.01], [0.01]]}, "'rising_edge' is no constraint timing type"),
+    ({LABEL: [[0.01]]}, r"must be \[index_1, index_2\]"),
+    ({LABEL: {"index_1": [0.01], "index_2": [0.01]}}, r"must be \[index_1, index_2\]"),
+    ([[0.01], [0.01]], "grids must be an object"),
+    (None, "grids must be an object"),
+])
+def test_a_garbled_grid_entry_is_named_with_the_file(tmp_path, grids, message):
+    path = grid_file(tmp_path, grids)
+    with pytest.raises(refine.RefineError, match=re.escape(f"{path}: ") + ".*" + message):
+        refine.read_override(path)
+
+
+@pytest.mark.parametrize("text", ['{"grids": {"a/b/c/d/e": [[0.01]', "", "[]", '{"corner": "tt_025C_1v80"}'])
+def test_a_garbled_grid_file_is_named(tmp_path, text):
+    path = tmp_path / "garbled.json"
+    path.write_text(text)
+    with pytest.raises(refine.RefineError, match=re.escape(str(path))):
+        refine.read_override(path)
+
+
+def test_a_missing_grid_file_is_named(tmp_path):
+    with pytest.raises(refine.RefineError, match=re.escape(f"no grid file {tmp_path / 'none.json'}")):
+        refine.read_override(tmp_path / "none.json")
+
+
+def test_characterise_stops_on_a_bad_grid_file_before_any_run(tmp_path, monkeypatch, capsys):
+    from vicorner import characterise, cli
+    started = []
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: started.append(args))
+    path = grid_file(tmp_path, {LABEL: [["fast", 0.5], [0.01, 1.5]]})
+    assert cli.main(["characterise", "dfxtp_4", "--grid", str(path)]) == 1
+    assert started == []
+    assert capsys.readouterr().err.splitlines() == [
+        f"vicorner: error: {path}: {LABEL} index_1 holds 'fast', not a finite positive number"]

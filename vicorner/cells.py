@@ -16,6 +16,7 @@ GROUP_KEYS = {
 }
 OPTIONAL_GROUP_KEYS = {"ff": ("clear",), "latch": ()}
 EDGES = ("rise", "fall")
+SUPPLY_KINDS = ("primary_power", "primary_ground", "nwell", "pwell")
 
 
 class CellError(ValueError):
@@ -164,58 +165,203 @@ def load(name, folder=CELL_FOLDER):
     path = Path(folder) / f"{name}.toml"
     if not path.is_file():
         raise CellError(f"no cell description {path}")
+    source = shown(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise CellError(f"{path.name}: {exc}") from exc
-    return from_dict(data, path.name)
+        data = tomllib.loads(path.read_bytes().decode())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise CellError(f"{source}: {exc}") from exc
+    return from_dict(data, source)
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def from_dict(data, source="cell"):
     missing = [key for key in REQUIRED if key not in data]
     group = data.get("group")
-    if group not in GROUP_KEYS:
-        raise CellError(f"{source}: group must be ff or latch, not {group!r}")
+    if not isinstance(group, str) or group not in GROUP_KEYS:
+        raise CellError(f"{source}: group must be ff or latch, not {described(group)}")
     missing += [key for key in GROUP_KEYS[group] if key not in data]
     if missing:
         raise CellError(f"{source}: missing " + ", ".join(missing))
-    name = data["name"]
+    known = (*REQUIRED, *GROUP_KEYS[group], *OPTIONAL_GROUP_KEYS[group])
+    unknown = [key for key in data if key not in known]
+    if unknown:
+        raise CellError(f"{source}: unknown key {', '.join(unknown)} for a {group} cell")
+
+    # types and names of the top-level keys
+    name = text_of(data, "name", source)
+    variables = names_of(data, "variables", source, count=2)
+    inputs = names_of(data, "inputs", source)
+    outputs = table_of(data, "outputs", source)
+    clock = pin_of(data, "clock", source)
+    supplies = table_of(data, "supplies", source)
+    if clock not in inputs:
+        raise CellError(f"{source}: clock {clock} is not an input")
+    for pin, kind in supplies.items():
+        if kind not in SUPPLY_KINDS:
+            raise CellError(f"{source}: supplies: {pin} = {kind!r} is none of {', '.join(SUPPLY_KINDS)}")
+    for kind in SUPPLY_KINDS[:2]:
+        if kind not in supplies.values():
+            raise CellError(f"{source}: supplies name no {kind} pin")
+    if not outputs:
+        raise CellError(f"{source}: outputs must name at least one pin")
+    for pin, variable in outputs.items():
+        if pin in inputs:
+            raise CellError(f"{source}: outputs: {pin} is an input too")
+        if variable not in variables:
+            raise CellError(f"{source}: outputs: {pin} = {variable!r} names no state variable "
+                            f"({', '.join(variables)})")
+    attributes = {"variables": list(variables)}
+    for key in (*GROUP_KEYS[group][1:], *OPTIONAL_GROUP_KEYS[group]):
+        if key in data:
+            attributes[key] = function_of(data, key, source)
+
     constraints = []
-    for entry in data["constraint"]:
-        if entry.get("edge") not in EDGES:
-            raise CellError(f"{source}: constraint edge must be rise or fall")
+    for number, entry in enumerate(entries_of(data, "constraint", CONSTRAINT_KEYS, source), 1):
+        label = f"constraint {number}"
         for key in ("pin", "related_pin"):
-            if entry.get(key) not in data["inputs"]:
-                raise CellError(f"{source}: constraint {key} {entry.get(key)!r} is not an input")
-        states = tuple(read_state(entry, index, source) for index in range(len(entry.get("states", []))))
-        constraints.append(ConstraintArc(name, entry["pin"], entry["related_pin"], entry["edge"],
-                                         entry.get("when", ""), states))
+            pin = pin_of(entry, key, source, label)
+            if pin not in inputs:
+                raise CellError(f"{source}: {label} {key} {pin!r} is not an input")
+        if entry.get("edge") not in EDGES:
+            raise CellError(f"{source}: {label} edge must be rise or fall, not {described(entry.get('edge'))}")
+        when = function_of(entry, "when", source, label, required=False)
+        states = entry.get("states", [])
+        if not isinstance(states, list):
+            raise CellError(f"{source}: {label} states must be an array of tables, not {described(states)}")
+        states = tuple(read_state(entry, index, source) for index in range(len(states)))
+        constraints.append(ConstraintArc(name, entry["pin"], entry["related_pin"], entry["edge"], when, states))
     delays = []
-    for entry in data["delay"]:
-        for key in ("pin", "related_pin", "timing_type", "timing_sense"):
+    for number, entry in enumerate(entries_of(data, "delay", DELAY_KEYS, source), 1):
+        label = f"delay {number}"
+        for key in DELAY_KEYS:
             if key not in entry:
-                raise CellError(f"{source}: delay arc without {key}")
-        delays.append(DelayArc(name, entry["pin"], entry["related_pin"], entry["timing_type"],
-                               entry["timing_sense"]))
-    attributes = {key: data[key] for key in GROUP_KEYS[group]}
-    attributes.update({key: data[key] for key in OPTIONAL_GROUP_KEYS[group] if key in data})
-    cell = Cell(name, group, tuple(data["variables"]), tuple(data["inputs"]), dict(data["outputs"]),
-                data["clock"], dict(data["supplies"]), constraints, delays, attributes)
+                raise CellError(f"{source}: {label}: delay arc without {key}")
+        pin = pin_of(entry, "pin", source, label)
+        related = pin_of(entry, "related_pin", source, label)
+        if pin not in outputs:
+            raise CellError(f"{source}: {label} pin {pin!r} is not an output")
+        if related not in inputs:
+            raise CellError(f"{source}: {label} related_pin {related!r} is not an input")
+        delays.append(DelayArc(name, pin, related, text_of(entry, "timing_type", source, label),
+                               text_of(entry, "timing_sense", source, label)))
+
+    cell = Cell(name, group, variables, inputs, outputs, clock, supplies, constraints, delays, attributes)
     names = set(cell.inputs) | {cell.variables[0]}
     for symbol in symbols(cell.state_function):
         if symbol not in names:
             raise CellError(f"{source}: the state function names {symbol}, which is no input")
-    for symbol in symbols(cell.clear) if cell.clear else ():
-        if symbol not in cell.inputs:
-            raise CellError(f"{source}: the clear names {symbol}, which is no input")
+    for key in ("clocked_on", "enable", "clear"):
+        for symbol in symbols(cell.attributes[key]) if cell.attributes.get(key) else ():
+            if symbol not in cell.inputs:
+                raise CellError(f"{source}: the {key} function names {symbol}, which is no input")
     for arc in constraints:
         check_states(cell, arc, source)
     return cell
 
 
+# value types of a description
+
+CONSTRAINT_KEYS = ("pin", "related_pin", "edge", "when", "states")
+DELAY_KEYS = ("pin", "related_pin", "timing_type", "timing_sense")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def described(value):
+    """A TOML value as a message names it: its type, and the value where it is short."""
+    kinds = ((bool, "the boolean"), (int, "the integer"), (float, "the float"), (str, "the string"))
+    for kind, text in kinds:
+        if isinstance(value, kind):
+            shown_value = str(value).lower() if kind is bool else repr(value)
+            return f"{text} {shown_value if len(shown_value) <= 40 else shown_value[:37] + '...'}"
+    if value is None:
+        return "nothing"
+    if isinstance(value, list):
+        return "an array"
+    if isinstance(value, dict):
+        return "a table"
+    return f"a {type(value).__name__}"
+
+
+def wrong(source, label, key, expected, value):
+    place = f"{label} {key}" if label else key
+    return CellError(f"{source}: {place} must be {expected}, not {described(value)}")
+
+
+def text_of(data, key, source, label=""):
+    value = data.get(key)
+    if not isinstance(value, str) or not value.strip():
+        raise wrong(source, label, key, "a string", value)
+    return value
+
+
+def pin_of(data, key, source, label=""):
+    value = data.get(key)
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise wrong(source, label, key, "a pin name (a string)", value)
+    return value
+
+
+def names_of(data, key, source, count=None):
+    """A tuple of distinct names from an array of strings, of exactly count entries where given."""
+    value = data[key]
+    expected = f"an array of {count} names" if count else "an array of names"
+    if not isinstance(value, list) or not value or (count and len(value) != count):
+        raise wrong(source, "", key, expected, value)
+    for entry in value:
+        if not isinstance(entry, str) or not NAME.fullmatch(entry):
+            raise CellError(f"{source}: {key} must be {expected}, and {described(entry)} is no name")
+    if len(set(value)) != len(value):
+        raise CellError(f"{source}: {key} names a pin twice")
+    return tuple(value)
+
+
+def table_of(data, key, source):
+    """A dict of name = string from a TOML table."""
+    value = data[key]
+    expected = "a table of name = string"
+    if not isinstance(value, dict):
+        raise wrong(source, "", key, expected, value)
+    for name, entry in value.items():
+        if not NAME.fullmatch(name) or not isinstance(entry, str) or not entry.strip():
+            raise CellError(f"{source}: {key} must be {expected}, and its {name} is {described(entry)}")
+    return dict(value)
+
+
+def function_of(data, key, source, label="", required=True):
+    """A Liberty function string, read once with every symbol low so that a garbled one stops here."""
+    if key not in data and not required:
+        return ""
+    value = data.get(key)
+    if not isinstance(value, str) or (required and not value.strip()):
+        raise wrong(source, label, key, "a function (a string)", value)
+    if not value.strip():
+        return ""
+    try:
+        evaluate(value, dict.fromkeys(symbols(value), 0))
+    except CellError as exc:
+        raise CellError(f"{source}: {f'{label} ' if label else ''}{key}: {exc}") from exc
+    return value
+
+
+def entries_of(data, key, known, source):
+    """The tables of an array of tables, each with only the known keys."""
+    value = data[key]
+    if not isinstance(value, list) or not all(isinstance(entry, dict) for entry in value):
+        raise wrong(source, "", key, f"an array of tables ([[{key}]])", value)
+    for number, entry in enumerate(value, 1):
+        unknown = [name for name in entry if name not in known]
+        if unknown:
+            raise CellError(f"{source}: {key} {number} has the unknown key {', '.join(unknown)}")
+    return value
+
+
 def read_state(entry, index, source):
     state = entry["states"][index]
-    if not isinstance(state, dict) or any(value not in (0, 1) for value in state.values()):
+    if not isinstance(state, dict) or any(type(value) is not int or value not in (0, 1) for value in state.values()):
         raise CellError(f"{source}: constraint {entry.get('pin')} state {index + 1} must map pins to 0 or 1")
     return tuple(state.items())
 

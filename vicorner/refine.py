@@ -2,17 +2,19 @@
 
 import dataclasses
 import json
+import math
 from pathlib import Path
 
 from . import characterise
 from .interp import bound
-from .liberty import PAIRING
+from .liberty import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 6
 MAX_INDEX_VALUES = 17       # three halvings of every interval of the kit's 3 by 3 grid
 # a probe misses past this share of the bound, which leaves room for the points between probes
 MARGIN = 0.9
+GRID_TABLES = (*CONSTRAINT_TABLES, "cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class RefineError(RuntimeError):
@@ -177,8 +179,42 @@ def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS):
 
 
 def read_override(path):
-    data = json.loads(Path(path).read_text())
-    return {tuple(text.split("/")): (value[0], value[1]) for text, value in data["grids"].items()}
+    """Index values by (cell, pin, related pin, timing type, table) from a grid file, checked whole.
+
+    Every entry is checked here, before a worker starts, because a bad index
+    value would otherwise stop the run only inside a worker.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RefineError(f"no grid file {path}")
+    try:
+        data = json.loads(path.read_bytes().decode())
+    except (UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise RefineError(f"{path}: not a grid file ({exc})") from exc
+    if not isinstance(data, dict) or not isinstance(data.get("grids"), dict):
+        raise RefineError(f"{path}: grids must be an object of table: [index_1, index_2]")
+    override = {}
+    for text, value in data["grids"].items():
+        key = tuple(text.split("/"))
+        if len(key) != 5 or not all(part.strip() == part and part for part in key):
+            raise RefineError(f"{path}: {text!r} is not cell/pin/related_pin/timing_type/table")
+        if key[4] not in GRID_TABLES:
+            raise RefineError(f"{path}: {text}: {key[4]!r} is none of {', '.join(GRID_TABLES)}")
+        if key[4] in CONSTRAINT_TABLES and key[3] not in CONSTRAINT_TYPES:
+            raise RefineError(f"{path}: {text}: {key[3]!r} is no constraint timing type")
+        if not isinstance(value, list) or len(value) != 2:
+            raise RefineError(f"{path}: {text} must be [index_1, index_2]")
+        for axis, values in zip(("index_1", "index_2"), value):
+            if not isinstance(values, list) or not values:
+                raise RefineError(f"{path}: {text} {axis} must be a list of index values")
+            for entry in values:
+                if isinstance(entry, bool) or not isinstance(entry, (int, float)) or not math.isfinite(entry) \
+                        or entry <= 0:
+                    raise RefineError(f"{path}: {text} {axis} holds {entry!r}, not a finite positive number")
+            if any(high <= low for low, high in zip(values, values[1:])):
+                raise RefineError(f"{path}: {text} {axis} does not increase: {values}")
+        override[key] = tuple([float(entry) for entry in values] for values in value)
+    return override
 
 
 def write_markdown(path, corner, history, grids, command, root=ROOT):
