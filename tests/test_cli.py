@@ -97,7 +97,8 @@ def test_liberty_refuses_while_one_cell_is_unlisted(empty_run):
 def test_liberty_writes_when_every_cell_left_out_is_listed(empty_run):
     root, previous = empty_run
     rows = [(f"vicorner:liberty:{cell}/tt_025C_1v80/present", "no results") for cell in CELLS]
-    path, left_out = liberty.write_corner("tt_025C_1v80", root=root, pending_rows=rows)
+    path, written, left_out = liberty.write_corner("tt_025C_1v80", root=root, pending_rows=rows)
+    assert written == []
     assert path == previous
     assert "library" in path.read_text()
     assert [row[0] for _, _, row in left_out] == [key for key, _ in rows]

@@ -64,7 +64,7 @@ def results():
 
 
 def render(data):
-    text, left_out = liberty.render(CORNER, data, kit_header())
+    text, left_out, _ = liberty.render(CORNER, data, kit_header())
     return parse_liberty(text), left_out
 
 

@@ -8,6 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL_FOLDER = ROOT / "cells"
+# the project's cells in the order that every command and results file keeps
+DEFAULT_CELLS = ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__sdfxtp_1",
+                 "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1")
 
 REQUIRED = ("name", "group", "inputs", "outputs", "clock", "supplies", "constraint", "delay")
 GROUP_KEYS = {

@@ -9,10 +9,9 @@ import traceback
 from pathlib import Path
 
 from . import pending
+from .cells import DEFAULT_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_CELLS = ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__sdfxtp_1",
-                 "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlxtp_1")
 DEFAULT_CORNER = "tt_025C_1v80"
 
 
@@ -78,6 +77,9 @@ def command_characterise(args):
     stats = data["stats"]
     print(f"wrote {path.relative_to(ROOT)}: {stats['transients']} transients, {stats['hits']} cached, "
           f"{stats['wall_seconds']:.0f} s on {args.jobs} workers")
+    kept = data.get("kept", [])
+    if kept:
+        print(f"  kept the results of {', '.join(name.split('__')[-1] for name in kept)} from earlier runs")
     for contour_file, count in data["contours"].items():
         print(f"  wrote {contour_file}: {count} points")
     rows = pending.read()
@@ -121,8 +123,9 @@ def command_refine(args):
 
 def command_liberty(args):
     from . import liberty
-    path, left_out = liberty.write_corner(args.corner, args.view)
-    print(f"wrote {path.relative_to(ROOT)}")
+    path, written, left_out = liberty.write_corner(args.corner, args.view)
+    print(f"wrote {path.relative_to(ROOT)} with {len(written)} cells: "
+          + (", ".join(name.split("__")[-1] for name in written) or "none"))
     for name, reason, (key, _) in left_out:
         print(f"  left out {name}: {reason} (listed: {key})")
     return 0
