@@ -41,10 +41,13 @@ def entry(cell, own, reference, kind="constraint"):
     return Entry(kind, cell, "CLK-D", "setup_rising", "rise_constraint", "0 0", own, reference)
 
 
+EDGES = tuple(range(-30, 35, 5))
+
+
 def test_bins_count_edges_once():
     values = [-30.0, -30.001, 30.0, 29.999, 0.0, -5.0, 5.0, 1000.0, -1e9, math.inf, -math.inf]
-    counts = report.bin_counts(values)
-    labels = report.bin_labels()
+    counts = report.bin_counts(values, EDGES)
+    labels = report.bin_labels(EDGES)
     assert len(counts) == len(labels) == 14
     assert sum(counts) == len(values)
     by_label = dict(zip(labels, counts))
@@ -59,7 +62,119 @@ def test_bins_count_edges_once():
 
 def test_bins_refuse_nan():
     with pytest.raises(ReportError):
-        report.bin_counts([1.0, math.nan])
+        report.bin_counts([1.0, math.nan], EDGES)
+
+
+def outer(values, edges):
+    counts = report.bin_counts(values, edges)
+    return counts[0] + counts[-1]
+
+
+def steps(edges):
+    return {round(high - low, 9) for low, high in zip(edges, edges[1:])}
+
+
+def test_edges_of_a_short_list_by_hand():
+    values = [-3.2, -1.1, -0.4, 0.0, 0.3, 0.7, 1.2, 1.9, 2.4, 2.6,
+              3.0, 3.3, 3.8, 4.1, 4.5, 5.2, 5.9, 6.4, 7.0, 40.0]
+    # 20 values, so 1 may lie outside. Leaving out -3.2 spans -1.1 to 40 and leaving out 40 spans -3.2 to 7,
+    # so 40 is left out. Over a span of 10.2 the steps 0.5 and below give more than 16 bins
+    # (0.5 needs -3.5 to 7.5, 22 bins), and 1 gives -4 to 8, 12 bins.
+    edges = report.choose_edges(values)
+    assert edges == tuple(float(edge) for edge in range(-4, 9))
+    histogram = report.histogram_of(values)
+    assert dict(zip(histogram.labels, histogram.counts)) == {
+        "< -4": 0, "[-4, -3)": 1, "[-3, -2)": 0, "[-2, -1)": 1, "[-1, 0)": 1, "[0, 1)": 3, "[1, 2)": 2,
+        "[2, 3)": 2, "[3, 4)": 3, "[4, 5)": 2, "[5, 6)": 2, "[6, 7)": 1, "[7, 8)": 1, ">= 8": 1}
+    assert histogram.total == 20
+
+
+def spread(count):
+    # the same values on every call, evenly over [0, 10)
+    return [10.0 * position / count for position in range(count)]
+
+
+def test_edges_leave_out_just_five_percent():
+    inside = spread(38) + [1000.0, 2000.0]
+    edges = report.choose_edges(inside)
+    assert edges[-1] <= 10.0
+    assert outer(inside, edges) == 2
+
+    past = spread(37) + [1000.0, 2000.0, 3000.0]
+    edges = report.choose_edges(past)
+    assert edges[-1] > 1000.0
+    assert outer(past, edges) <= 2
+
+
+def test_edges_in_both_orders_are_the_same():
+    values = [4.1, -2.5, 0.3, 17.0, -9.9, 3.3, 3.3, 0.0, 12.5, -1.0, 6.0, 250.0]
+    assert report.choose_edges(values) == report.choose_edges(list(reversed(values)))
+    assert report.choose_edges(values) == report.choose_edges(sorted(values))
+
+
+def test_edges_of_symmetric_and_one_sided_errors():
+    symmetric = [sign * value for value in spread(50)[1:] for sign in (1, -1)]
+    edges = report.choose_edges(symmetric)
+    assert edges[0] < 0 < edges[-1]
+    assert 0.0 in edges
+    assert abs(edges[0] + edges[-1]) <= max(steps(edges))
+    assert outer(symmetric, edges) <= len(symmetric) // 20
+
+    one_sided = [value + 3.0 for value in spread(60)]
+    edges = report.choose_edges(one_sided)
+    assert 0 <= edges[0] <= 3.0
+    assert outer(one_sided, edges) <= 3
+
+
+def test_edges_past_huge_outliers():
+    values = spread(200) + [1e9] * 5 + [-1e12] * 5
+    edges = report.choose_edges(values)
+    assert edges[0] >= -1.0 and edges[-1] <= 11.0
+    assert outer(values, edges) == 10
+
+    values.append(1e9)
+    edges = report.choose_edges(values)
+    assert edges[-1] > 1e9
+    assert 8 <= len(edges) - 1 <= 16
+    assert outer(values, edges) <= 10
+
+
+@pytest.mark.parametrize("values", [spread(100), [value * 1e-4 for value in spread(30)], [7.0, 7.5],
+                                    [-0.013, 250.0, 9.0] * 7])
+def test_edges_are_nice_and_8_to_16_bins(values):
+    edges = report.choose_edges(values)
+    assert 8 <= len(edges) - 1 <= 16
+    (step,) = steps(edges)
+    mantissa = step / 10 ** math.floor(math.log10(step))
+    assert round(mantissa, 6) in (1.0, 2.0, 2.5, 5.0)
+    assert all(round(edge / step, 6) == round(edge / step) for edge in edges)
+
+
+@pytest.mark.parametrize("values", [[5.0], [-7.0] * 4, [0.0, 0.0], [3e-5]])
+def test_edges_of_one_value(values):
+    edges = report.choose_edges(values)
+    assert 8 <= len(edges) - 1 <= 16
+    assert edges[0] <= values[0] < edges[-1]
+    assert outer(values, edges) == 0
+
+
+def test_edges_of_nothing_or_nan_fail():
+    with pytest.raises(ReportError, match="no errors to bin"):
+        report.choose_edges([])
+    with pytest.raises(ReportError, match="NaN"):
+        report.choose_edges([1.0, math.nan, 2.0])
+
+
+def test_infinite_errors_go_to_the_outer_bins():
+    values = spread(38) + [math.inf, -math.inf]
+    edges = report.choose_edges(values)
+    assert edges == report.choose_edges(spread(38))
+    assert outer(values, edges) == 2
+    # the infinite value uses the allowance, so only one of the two large values may be left out
+    edges = report.choose_edges(spread(37) + [math.inf, 1000.0, 1000.0])
+    assert edges[-1] > 1000.0
+    with pytest.raises(ReportError, match="3 of 40 errors are infinite"):
+        report.choose_edges(spread(37) + [math.inf] * 3)
 
 
 def test_median_error():
@@ -191,8 +306,11 @@ def test_run_writes_report(tmp_path):
 
     text = markdown.read_text()
     assert "`vicorner test`" in text
-    assert "| total | 3 | 2 | 16 |" in text
-    assert "| delay | all | 3 | 5.00 | +20.00 | +50.00 | CLK-Q rising_edge cell_rise (0 0) |" in text
+    assert "| delay | all | 3 | 5.00 | 15.00 | +20.00 | +50.00 | CLK-Q rising_edge cell_rise (0 0) |" in text
+    assert "| Delay error (%) | Entries |" in text
+    assert "| Constraint error (ps) | Entries |" in text
+    assert [line for line in text.splitlines() if line.startswith("| total |")][:3] == \
+        ["| total | 3 |", "| total | 2 |", "| total | 16 |"]
 
 
 def test_run_refuses_stale_signoff(tmp_path):
@@ -220,8 +338,8 @@ LATCH_ROWS = [
 ]
 
 
-def nonzero(counts):
-    return {label: count for label, count in zip(report.bin_labels(), counts) if count}
+def nonzero(histogram):
+    return {label: count for label, count in zip(histogram.labels, histogram.counts) if count}
 
 
 def cell_section(text, cell):
@@ -232,16 +350,38 @@ def cell_section(text, cell):
 def test_cell_histograms_keep_cells_apart():
     entries = [entry("a", 110.0, 100.0), entry("a", 125.0, 100.0), entry("a", 60.0, 100.0),
                entry("a", 101.0, 100.0, "delay")]
-    entries += [entry("b", 75.0, 100.0, "delay"), entry("b", 96.0, 100.0, "delay"), entry("b", 103.0, 100.0, "slew")]
+    entries += [entry("b", 76.0, 100.0, "delay"), entry("b", 96.0, 100.0, "delay"), entry("b", 103.0, 100.0, "slew")]
     histograms = report.cell_histograms(entries)
     assert list(histograms) == ["a", "b"]
-    assert nonzero(histograms["a"]["constraint"]) == {"[10, 15)": 1, "[25, 30)": 1, "< -30": 1}
-    assert nonzero(histograms["a"]["delay"]) == {"[0, 5)": 1}
-    assert nonzero(histograms["a"]["slew"]) == {}
-    # -25 % lies on an edge and belongs to the bin above it
-    assert nonzero(histograms["b"]["delay"]) == {"[-25, -20)": 1, "[-5, 0)": 1}
-    assert nonzero(histograms["b"]["slew"]) == {"[0, 5)": 1}
-    assert histograms["b"]["constraint"] == [0] * len(report.bin_labels())
+    # constraints in ps: 10, 25 and -40 span 65 ps, in 14 bins of 5 ps
+    assert histograms["a"]["constraint"].edges == tuple(float(edge) for edge in range(-40, 35, 5))
+    assert nonzero(histograms["a"]["constraint"]) == {"[-40, -35)": 1, "[10, 15)": 1, "[25, 30)": 1}
+    assert nonzero(histograms["a"]["delay"]) == {"[1, 1.1)": 1}
+    assert "slew" not in histograms["a"]
+    # -24 % and -4 % lie on edges and belong to the bins above them
+    assert nonzero(histograms["b"]["delay"]) == {"[-24, -22)": 1, "[-4, -2)": 1}
+    assert nonzero(histograms["b"]["slew"]) == {"[3, 3.2)": 1}
+    assert "constraint" not in histograms["b"]
+
+
+def test_constraints_are_binned_in_ps():
+    # a kit hold of 2 ps gives +500 %, far past any bin of the other errors
+    entries = [entry("a", 100.0 + offset, 100.0) for offset in range(-6, 7)]
+    entries += [entry("a", 12.0, 2.0), entry("a", 180.0, 200.0)]
+    assert entries[-2].error_pct == pytest.approx(500.0)
+    histogram = report.kind_histograms(entries)["constraint"]
+    # -20 to 10 ps spans 30 ps, 16 bins of 2 ps
+    assert histogram.edges == tuple(float(edge) for edge in range(-20, 14, 2))
+    assert nonzero(histogram)["[10, 12)"] == 1
+    assert outer([item.error for item in entries], histogram.edges) == 0
+
+    row = report.summaries(entries + [entry("a", 1.0, 1.0, "delay"), entry("a", 1.0, 1.0, "slew")])[-2]
+    assert (row.kind, row.cell) == ("constraint", "all")
+    assert row.median_ps == pytest.approx(4.0)
+    assert row.median_pct == pytest.approx(4.0)
+    # the worst constraint is the largest in ps, not the +500 %
+    assert row.worst_ps == pytest.approx(-20.0)
+    assert row.worst_pct == pytest.approx(-10.0)
 
 
 def test_run_writes_histograms_by_cell(tmp_path):
@@ -253,29 +393,69 @@ def test_run_writes_histograms_by_cell(tmp_path):
 
     histograms = result["cell_histograms"]
     assert list(histograms) == [CELL, LATCH]
-    assert nonzero(histograms[CELL]["delay"]) == {"[-5, 0)": 1, "[0, 5)": 1, "[20, 25)": 1}
-    assert nonzero(histograms[CELL]["slew"]) == {"[-5, 0)": 1, "[10, 15)": 1}
-    assert sum(histograms[CELL]["constraint"]) == 16
-    assert nonzero(histograms[LATCH]["delay"]) == {"[-25, -20)": 1, "[-10, -5)": 1, "[25, 30)": 1, ">= 30": 1}
-    assert nonzero(histograms[LATCH]["slew"]) == {"[25, 30)": 1}
-    assert sum(histograms[LATCH]["constraint"]) == 0
+    # delays of +20, 0 and -5 % span 25 %, in 14 bins of 2 %
+    assert nonzero(histograms[CELL]["delay"]) == {"[-6, -4)": 1, "[0, 2)": 1, "[20, 22)": 1}
+    assert nonzero(histograms[CELL]["slew"]) == {"[-5, -4)": 1, "[10, 11)": 1}
+    # constraints of -50 to +50 ps, in 11 bins of 10 ps
+    assert histograms[CELL]["constraint"].edges == tuple(float(edge) for edge in range(-50, 70, 10))
+    assert histograms[CELL]["constraint"].total == 16
+    # +25, -25, -6.25 and +56.25 % need 10 % bins, since 5 % bins would be 17
+    assert nonzero(histograms[LATCH]["delay"]) == {"[-30, -20)": 1, "[-10, 0)": 1, "[20, 30)": 1, "[50, 60)": 1}
+    assert nonzero(histograms[LATCH]["slew"]) == {"[24, 26)": 1}
+    assert "constraint" not in histograms[LATCH]
+    assert result["histograms"]["delay"].total == 7
 
     folder = tmp_path / "build" / "reports"
-    for short in ("dfxtp_4", "dlxtp_1"):
-        for kind in report.KINDS:
+    for short, kinds in (("dfxtp_4", report.KINDS), ("dlxtp_1", ("delay", "slew"))):
+        for kind in kinds:
             plot = folder / f"kit_comparison_{CORNER}_{short}_{kind}.png"
             assert plot.stat().st_size > 0
             assert plot in result["written"]
+    assert not (folder / f"kit_comparison_{CORNER}_dlxtp_1_constraint.png").exists()
 
     text = markdown.read_text()
     flop = cell_section(text, CELL)
     latch = cell_section(text, LATCH)
-    assert "| [20, 25) | 1 | 0 | " in flop
-    assert "| total | 3 | 2 | 16 |" in flop
+    assert "| Delay error (%) | Entries |\n| --- | ---: |\n| < -6 | 0 |\n| [-6, -4) | 1 |" in flop
+    assert "| Constraint error (ps) | Entries |\n| --- | ---: |\n| < -50 | 0 |\n| [-50, -40) | 1 |" in flop
+    assert "| >= 60 | 0 |\n| total | 16 |" in flop
     assert "No " not in flop
-    assert "| [-25, -20) | 1 | 0 | 0 |" in latch
-    assert "| [25, 30) | 1 | 1 | 0 |" in latch
-    assert "| total | 4 | 1 | 0 |" in latch
-    assert "No constraint entries of this cell were compared" in latch
-    assert f"kit_comparison_{CORNER}_dlxtp_1_constraint.png" in latch
-    assert "| total | 7 | 3 | 16 |" in text
+    assert "| [50, 60) | 1 |\n| >= 60 | 0 |\n| total | 4 |" in latch
+    assert "| [24, 26) | 1 |" in latch
+    assert "Constraint error" not in latch
+    assert "No constraint entries of this cell were compared." in latch
+    assert f"kit_comparison_{CORNER}_dlxtp_1_slew.png" in latch
+    assert "| total | 7 |" in text
+
+
+def plain_kit_cell():
+    def table(values):
+        return kit.Table("del_1_2_2", [0.01, 0.5], [0.001, 0.1], values)
+
+    return kit.KitCell(CELL, 23.7728, {}, [
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+         "tables": {"cell_rise": table([[0.25, 0.40], [0.28, 0.50]]),
+                    "rise_transition": table([[0.05, 0.20], [0.04, 0.25]])}}], [80.0])
+
+
+def test_plain_view_bins_delays_and_slews(tmp_path):
+    folder = tmp_path / "build" / "lib-plain" / CORNER
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "plain.lib", folder / f"vicorner__{CORNER}.lib")
+    markdown = tmp_path / "plain.md"
+    result = report.run_plain(CORNER, markdown, tmp_path, read_kit_cell=reader(plain_kit_cell()))
+
+    # delays of +20, 0, +25 and -10 % span 35 %, 18 bins of 2 % and 15 of 2.5 %
+    delay = result["histograms"]["delay"]
+    assert delay.edges[0] == -10.0 and delay.edges[-1] == 27.5 and len(delay.edges) == 16
+    assert nonzero(delay) == {"[-10, -7.5)": 1, "[0, 2.5)": 1, "[20, 22.5)": 1, "[25, 27.5)": 1}
+    # slews of -20, 0, +10 and -16 % span 30 %, 16 bins of 2 %
+    assert nonzero(result["histograms"]["slew"]) == {"[-20, -18)": 1, "[-16, -14)": 1, "[0, 2)": 1, "[10, 12)": 1}
+    assert "constraint" not in result["histograms"]
+
+    text = markdown.read_text()
+    assert "| delay | all | 4 | 15.00 | 50.00 | +25.00 | +70.00 | CLK-Q rising_edge cell_rise (1 0) |" in text
+    assert "| Delay error (%) | Entries |\n| --- | ---: |\n| < -10 | 0 |\n| [-10, -7.5) | 1 |" in text
+    assert "| [10, 12) | 1 |\n| >= 12 | 0 |\n| total | 4 |" in text
+    for kind in ("delay", "slew"):
+        assert (tmp_path / "build" / "reports" / f"plain_view_{CORNER}_{kind}.png").stat().st_size > 0

@@ -437,8 +437,8 @@ def command_report(args):
     title = "kit comparison" if args.report == "kit" else "plain view against the kit"
     print(f"{title} at {args.corner}")
     for row in result["summaries"] + result.get("overall", []):
-        print(f"  {row.kind:14s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} %  "
-              f"worst {row.worst_pct:+8.2f} % ({row.worst_ps:+.2f} ps) at {row.worst_label}")
+        print(f"  {row.kind:14s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} % "
+              f"({row.median_ps:.2f} ps)  worst {row.worst_pct:+8.2f} % ({row.worst_ps:+.2f} ps) at {row.worst_label}")
     for name, value in sorted(result.get("figures", {}).items()):
         own = result["own_figures"][name]
         print(f"  signoff {name} {value:.3f} %, here {own:.3f} %")

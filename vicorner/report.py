@@ -8,6 +8,7 @@ import shlex
 import subprocess
 from dataclasses import dataclass
 from datetime import datetime, timezone
+from decimal import Decimal
 from pathlib import Path
 from statistics import median
 
@@ -27,8 +28,9 @@ TABLE_KINDS = {
     "rise_constraint": "constraint",
     "fall_constraint": "constraint",
 }
+# constraints cross zero, so their errors are binned in ps and not in percent of a kit value near zero
+UNITS = {"delay": "%", "slew": "%", "constraint": "ps"}
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-BIN_EDGES = tuple(range(-30, 35, 5))
 
 
 class ReportError(RuntimeError):
@@ -55,6 +57,11 @@ class Entry:
         return percent(self.own_ps, self.kit_ps)
 
     @property
+    def error(self):
+        """Error in the unit its kind is binned in."""
+        return self.error_ps if UNITS[self.kind] == "ps" else self.error_pct
+
+    @property
     def label(self):
         return f"{self.arc} {self.timing_type} {self.table} ({self.index})"
 
@@ -68,7 +75,7 @@ def percent(own, reference):
 
 
 def median_error(values):
-    """Median of |error| in percent."""
+    """Median of |error|."""
     values = [abs(value) for value in values]
     if not values:
         raise ReportError("no entries to take a median of")
@@ -76,19 +83,88 @@ def median_error(values):
 
 
 def worst(entries):
-    return max(entries, key=lambda entry: abs(entry.error_pct))
+    return max(entries, key=lambda entry: abs(entry.error))
 
 
 # histogram
 
-def bin_labels(edges=BIN_EDGES):
-    labels = [f"< {edges[0]}"]
-    labels += [f"[{low}, {high})" for low, high in zip(edges, edges[1:])]
-    labels.append(f">= {edges[-1]}")
+STEPS = (1.0, 2.0, 2.5, 5.0)
+MOST_BINS = 16
+
+
+def choose_edges(values):
+    """Evenly spaced edges whose two outer bins hold at most 5% of the values.
+
+    The step is 1, 2, 2.5 or 5 times a power of ten, the smallest that covers the narrowest window holding all
+    but 5% of the values in at most 16 bins, and so never fewer than 8.
+    """
+    values = list(values)
+    if not values:
+        raise ReportError("no errors to bin")
+    if any(math.isnan(value) for value in values):
+        raise ReportError("an error of NaN cannot be binned")
+    count = len(values)
+    outside = count // 20
+    infinite = sum(math.isinf(value) for value in values)
+    if infinite > outside:
+        raise ReportError(f"{infinite} of {count} errors are infinite, more than the 5% the outer bins may hold")
+
+    # narrowest window that leaves out the rest of the allowance, the most even split on a tie
+    finite = sorted(value for value in values if math.isfinite(value))
+    spare = outside - infinite
+    keep = len(finite) - spare
+    below = min(range(spare + 1), key=lambda start: (finite[start + keep - 1] - finite[start], abs(2 * start - spare)))
+    lowest, highest = finite[below], finite[below + keep - 1]
+
+    # equal values are given a window as wide as their magnitude, or one unit about zero
+    if highest - lowest <= 1e-9 * max(abs(lowest), abs(highest)):
+        half = max(abs(lowest), abs(highest), 1.0) / 2
+        lowest, highest = lowest - half, highest + half
+
+    power = math.floor(math.log10((highest - lowest) / MOST_BINS))
+    while True:
+        for mantissa in STEPS:
+            edges = grid(lowest, highest, mantissa, power)
+            if len(edges) - 1 <= MOST_BINS:
+                return edges
+        power += 1
+
+
+def grid(lowest, highest, mantissa, power):
+    """Edges on multiples of the step from at or below lowest to just above highest."""
+    step = mantissa * 10.0 ** power
+    # edges are rounded to the step's decimals so that labels read 0.3 and not 0.30000000000000004
+    digits = max(0, -power + (1 if mantissa == 2.5 else 0))
+
+    def edge(number):
+        return round(number * step, digits) + 0.0
+
+    first = math.floor(lowest / step)
+    while edge(first) > lowest:
+        first -= 1
+    while edge(first + 1) <= lowest:
+        first += 1
+    last = math.floor(highest / step) + 1
+    while edge(last) <= highest:
+        last += 1
+    while edge(last - 1) > highest:
+        last -= 1
+    return tuple(edge(number) for number in range(first, last + 1))
+
+
+def edge_text(value):
+    text = format(Decimal(repr(value + 0.0)), "f")
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
+def bin_labels(edges):
+    labels = [f"< {edge_text(edges[0])}"]
+    labels += [f"[{edge_text(low)}, {edge_text(high)})" for low, high in zip(edges, edges[1:])]
+    labels.append(f">= {edge_text(edges[-1])}")
     return labels
 
 
-def bin_counts(values, edges=BIN_EDGES):
+def bin_counts(values, edges):
     """Counts under, inside each half-open bin [low, high) and over the edges."""
     counts = [0] * (len(edges) + 1)
     for value in values:
@@ -106,7 +182,27 @@ def bin_counts(values, edges=BIN_EDGES):
     return counts
 
 
-def plot_histogram(path, kind, corner, counts, edges=BIN_EDGES, label="error against the kit (%)", cell=None):
+@dataclass
+class Histogram:
+    edges: tuple
+    counts: list
+
+    @property
+    def labels(self):
+        return bin_labels(self.edges)
+
+    @property
+    def total(self):
+        return sum(self.counts)
+
+
+def histogram_of(values):
+    values = list(values)
+    edges = choose_edges(values)
+    return Histogram(edges, bin_counts(values, edges))
+
+
+def plot_histogram(path, kind, corner, counts, edges, label="error against the kit (%)", cell=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -126,14 +222,40 @@ def plot_histogram(path, kind, corner, counts, edges=BIN_EDGES, label="error aga
     pyplot.close(figure)
 
 
-def cell_histograms(entries, kinds=KINDS):
-    """Bin counts by cell and kind, with zero counts for a kind the cell has no entries of."""
+def kind_histograms(entries, kinds=KINDS):
+    """Histogram of each kind that has entries, on edges chosen from its own errors."""
     histograms = {}
-    for cell in sorted({entry.cell for entry in entries}):
-        histograms[cell] = {kind: bin_counts([entry.error_pct for entry in entries
-                                              if entry.cell == cell and entry.kind == kind])
-                            for kind in kinds}
+    for kind in kinds:
+        errors = [entry.error for entry in entries if entry.kind == kind]
+        if errors:
+            histograms[kind] = histogram_of(errors)
     return histograms
+
+
+def cell_histograms(entries, kinds=KINDS):
+    """Histograms by cell and kind, leaving out a kind the cell has no entries of."""
+    return {cell: kind_histograms([entry for entry in entries if entry.cell == cell], kinds)
+            for cell in sorted({entry.cell for entry in entries})}
+
+
+def histogram_table(kind, histogram):
+    lines = [f"| {kind.capitalize()} error ({UNITS[kind]}) | Entries |", "| --- | ---: |"]
+    lines += [f"| {label} | {count} |" for label, count in zip(histogram.labels, histogram.counts)]
+    lines.append(f"| total | {histogram.total} |")
+    return lines
+
+
+def histogram_lines(histograms, kinds):
+    lines = []
+    for kind in kinds:
+        if kind in histograms:
+            lines += ["", *histogram_table(kind, histograms[kind])]
+    return lines
+
+
+def plot_kind(path, kind, corner, histogram, cell=None):
+    plot_histogram(path, kind, corner, histogram.counts, histogram.edges,
+                   f"error against the kit ({UNITS[kind]})", cell)
 
 
 def short_name(cell):
@@ -366,12 +488,23 @@ class Summary:
     worst_pct: float
     worst_ps: float
     worst_label: str
+    median_ps: float = None
 
 
 def summarise(kind, cell, entries):
     entry = worst(entries)
     return Summary(kind, cell, len(entries), median_error([item.error_pct for item in entries]),
-                   entry.error_pct, entry.error_ps, entry.label)
+                   entry.error_pct, entry.error_ps, entry.label, median_error([item.error_ps for item in entries]))
+
+
+def summary_lines(rows):
+    lines = ["| Kind | Cell | Entries | Median error (%) | Median error (ps) | Worst error (%) | Worst error (ps) "
+             "| Worst entry |",
+             "| --- | --- | ---: | ---: | ---: | ---: | ---: | --- |"]
+    for row in rows:
+        lines.append(f"| {row.kind} | {row.cell} | {row.count} | {row.median_pct:.2f} | {row.median_ps:.2f} "
+                     f"| {pct(row.worst_pct)} | {row.worst_ps:+.2f} | {row.worst_label} |")
+    return lines
 
 
 def summaries(entries, kinds=KINDS):
@@ -401,6 +534,14 @@ def pct(value):
     return f"{value:+.2f}" if math.isfinite(value) else ("+inf" if value > 0 else "-inf")
 
 
+HISTOGRAM_TEXT = (
+    "The bins of each histogram are evenly spaced at a step of 1, 2, 2.5 or 5 times a power of ten, 8 to 16 "
+    "of them, and they are chosen from its own errors so that the two outer bins hold at most 5% of the "
+    "entries. Every entry is counted in exactly one bin, which holds the errors from its lower edge up to, "
+    "but not including, its upper edge."
+)
+
+
 def markdown(context):
     corner = context["corner"]
     lines = [
@@ -411,7 +552,7 @@ def markdown(context):
         "Delays and slews are taken from signoff's own comparison of the two, and the setup and hold "
         "constraints are compared here, table by table, on the kit's index values. "
         "The error of an entry is its own value less the kit's, in ps and in percent of the kit's "
-        "magnitude, and a median is taken over the magnitude of the percent errors.",
+        "magnitude.",
         "",
         "## Run",
         "",
@@ -424,14 +565,12 @@ def markdown(context):
         "",
         "## Errors against the kit",
         "",
-        "The worst entry is the one with the largest magnitude of percent error.",
+        "Medians are taken over the magnitude of the errors, in percent as signoff takes them and in ps. "
+        "The worst delay or slew is the one with the largest percent error, and the worst constraint the one "
+        "with the largest error in ps.",
         "",
-        "| Kind | Cell | Entries | Median error (%) | Worst error (%) | Worst error (ps) | Worst entry |",
-        "| --- | --- | ---: | ---: | ---: | ---: | --- |",
+        *summary_lines(context["summaries"]),
     ]
-    for row in context["summaries"]:
-        lines.append(f"| {row.kind} | {row.cell} | {row.count} | {row.median_pct:.2f} | {pct(row.worst_pct)} "
-                     f"| {row.worst_ps:+.2f} | {row.worst_label} |")
 
     lines += [
         "",
@@ -449,43 +588,20 @@ def markdown(context):
         "",
         "## Histograms",
         "",
-        "Every entry is counted in exactly one bin. A bin holds the errors from its lower edge up to, but "
-        "not including, its upper edge.",
-        "",
-        "| Error (%) | " + " | ".join(KINDS) + " |",
-        "| --- | " + " | ".join("---:" for _ in KINDS) + " |",
-    ]
-    for position, label in enumerate(bin_labels()):
-        counts = " | ".join(str(context["histograms"][kind][position]) for kind in KINDS)
-        lines.append(f"| {label} | {counts} |")
-    totals = " | ".join(str(sum(context["histograms"][kind])) for kind in KINDS)
-    lines.append(f"| total | {totals} |")
-
-    lines += [
+        "Delays and slews are binned in percent of the kit's value, and setup and hold constraints in ps. "
+        + HISTOGRAM_TEXT,
+        *histogram_lines(context["histograms"], KINDS),
         "",
         "## Histograms by cell",
         "",
-        "The errors of each cell are counted in the same bins.",
+        "The bins of each cell's histograms are chosen from that cell's errors alone.",
     ]
     for cell, histograms in context["cell_histograms"].items():
-        lines += [
-            "",
-            f"### {cell}",
-            "",
-        ]
-        empty = [kind for kind in KINDS if not sum(histograms[kind])]
+        lines += ["", f"### {cell}"]
+        empty = [kind for kind in KINDS if kind not in histograms]
         if empty:
-            columns = "that column holds" if len(empty) == 1 else "those columns hold"
-            lines += [f"No {' or '.join(empty)} entries of this cell were compared, so {columns} zeros.", ""]
-        lines += [
-            "| Error (%) | " + " | ".join(KINDS) + " |",
-            "| --- | " + " | ".join("---:" for _ in KINDS) + " |",
-        ]
-        for position, label in enumerate(bin_labels()):
-            counts = " | ".join(str(histograms[kind][position]) for kind in KINDS)
-            lines.append(f"| {label} | {counts} |")
-        totals = " | ".join(str(sum(histograms[kind])) for kind in KINDS)
-        lines.append(f"| total | {totals} |")
+            lines += ["", f"No {' or '.join(empty)} entries of this cell were compared."]
+        lines += histogram_lines(histograms, KINDS)
         plots = ", ".join(f"`{path}`" for path in context["cell_plots"][cell])
         lines += ["", f"The histograms are drawn in {plots}."]
 
@@ -583,8 +699,7 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
             own_figures[name] = overall["constraint"].median_pct
         else:
             own_figures[name] = median_error([entry.error_pct for entry in delay_entries])
-    histograms = {kind: bin_counts([entry.error_pct for entry in entries if entry.kind == kind])
-                  for kind in KINDS}
+    histograms = kind_histograms(entries)
     by_cell = cell_histograms(entries)
 
     # files
@@ -595,14 +710,14 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
     plots = []
     for kind in KINDS:
         path = folder / f"kit_comparison_{corner}_{kind}.png"
-        plot_histogram(path, kind, corner, histograms[kind])
+        plot_kind(path, kind, corner, histograms[kind])
         plots.append(path)
     cell_plots = {}
-    for cell, counts in by_cell.items():
+    for cell, chosen in by_cell.items():
         cell_plots[cell] = []
-        for kind in KINDS:
+        for kind, histogram in chosen.items():
             path = folder / f"kit_comparison_{corner}_{short_name(cell)}_{kind}.png"
-            plot_histogram(path, kind, corner, counts[kind], cell=cell)
+            plot_kind(path, kind, corner, histogram, cell)
             cell_plots[cell].append(path)
     markdown_path = Path(markdown_path) if markdown_path else folder / f"kit_comparison_{corner}.md"
     markdown_path.parent.mkdir(parents=True, exist_ok=True)
@@ -632,6 +747,7 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None)
         "figures": figures,
         "own_figures": own_figures,
         "unmatched": unmatched,
+        "histograms": histograms,
         "cell_histograms": by_cell,
         "written": [table_path, *plots, *(path for paths in cell_plots.values() for path in paths), markdown_path],
     }
@@ -658,8 +774,7 @@ def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command
     both = [summarise("delay and slew", "all", entries)]
     both += [summarise("delay and slew", cell, [entry for entry in entries if entry.cell == cell])
              for cell in sorted({entry.cell for entry in entries})]
-    histograms = {kind: bin_counts([entry.error_pct for entry in entries if entry.kind == kind])
-                  for kind in ("delay", "slew")}
+    histograms = kind_histograms(entries, ("delay", "slew"))
 
     folder = root / REPORTS
     folder.mkdir(parents=True, exist_ok=True)
@@ -668,7 +783,7 @@ def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command
     plots = []
     for kind in ("delay", "slew"):
         path = folder / f"plain_view_{corner}_{kind}.png"
-        plot_histogram(path, kind, corner, histograms[kind])
+        plot_kind(path, kind, corner, histograms[kind])
         plots.append(path)
 
     lines = [
@@ -681,18 +796,14 @@ def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command
         "",
         *run_table(root, command or shlex.join(["vicorner", "report", "plain", "--corner", corner])),
         "",
-        "| Kind | Cell | Entries | Median error (%) | Worst error (%) | Worst error (ps) | Worst entry |",
-        "| --- | --- | ---: | ---: | ---: | ---: | --- |",
+        *summary_lines(rows + both),
+        "",
+        "Delays and slews are binned in percent of the kit's value. " + HISTOGRAM_TEXT,
+        *histogram_lines(histograms, ("delay", "slew")),
+        "",
     ]
-    for row in rows + both:
-        lines.append(f"| {row.kind} | {row.cell} | {row.count} | {row.median_pct:.2f} | {pct(row.worst_pct)} "
-                     f"| {row.worst_ps:+.2f} | {row.worst_label} |")
-    lines += ["", "| Error (%) | delay | slew |", "| --- | ---: | ---: |"]
-    for position, label in enumerate(bin_labels()):
-        lines.append(f"| {label} | {histograms['delay'][position]} | {histograms['slew'][position]} |")
-    lines.append("")
     markdown_path = Path(markdown_path) if markdown_path else folder / f"plain_view_{corner}.md"
     markdown_path.parent.mkdir(parents=True, exist_ok=True)
     markdown_path.write_text("\n".join(lines))
-    return {"summaries": rows, "overall": both, "unmatched": unmatched,
+    return {"summaries": rows, "overall": both, "unmatched": unmatched, "histograms": histograms,
             "written": [table_path, *plots, markdown_path]}
