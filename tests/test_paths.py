@@ -62,6 +62,27 @@ def test_figure_without_ngspice_value_fails():
     assert figure.error is None
 
 
+# error histogram
+
+def test_error_histogram_leaves_at_most_five_percent_outside():
+    errors = [-2.7, -2.1, -1.6, -1.3, -0.8, -0.6, -0.3, -0.1, 0.2, 0.4, 0.45, 0.7, 0.9, 1.1, 1.35, 1.6, 1.9, 2.3,
+              2.6, 2.8, 40.0]
+    figures = [paths.Figure(CASE, "rise", "period", 1.0 + error / 100, 1.0) for error in errors]
+    figures.append(paths.Figure(CASE, "fall", "period", 0.4, None, "bisection not bracketed"))
+    lines, histogram = paths.error_histogram(figures)
+    # 21 errors, so 40 % may lie outside, and -2.7 to 2.8 % takes 12 bins of 0.5 %
+    assert histogram.edges == tuple(step / 2 for step in range(-6, 7))
+    assert histogram.total == 21
+    assert "| < -3 | 0 |" in lines
+    assert "| [2.5, 3) | 2 |" in lines
+    assert "| >= 3 | 1 |" in lines
+
+
+def test_error_histogram_without_ngspice_figures_says_so():
+    figures = [paths.Figure(CASE, "rise", "period", 0.4, None, "bisection not bracketed")]
+    assert paths.error_histogram(figures) == (["No figure has an ngspice value, so there is no histogram."], None)
+
+
 # worst edge
 
 def test_worst_edge_is_the_longest_period_in_both_orders():

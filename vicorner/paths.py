@@ -30,7 +30,6 @@ TAIL_NS = 0.05
 LATTICE_PS = 1.0
 SEED_WINDOW_PS = 32.0       # either side of OpenSTA's period
 STA_PERIOD_NS = 10.0
-ERROR_EDGES = (-10, -5, -2, -1, 0, 1, 2, 5, 10)
 VERSION = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16] + measure.VERSION
 
 
@@ -452,10 +451,20 @@ def check(corner, jobs, root=ROOT, view="extracted", liberty=None, progress=None
     return figures, timed, outcomes
 
 
+def error_histogram(figures):
+    """Markdown lines of the histogram of OpenSTA's percent errors, and the histogram, or None without errors."""
+    errors = [figure.error * 100 for figure in figures if figure.spice_ns is not None]
+    if not errors:
+        return ["No figure has an ngspice value, so there is no histogram."], None
+    histogram = report.histogram_of(errors)
+    lines = [f"{len(errors)} figures, OpenSTA's error against ngspice in percent. The bins are chosen so that "
+             "the two outer bins hold at most 5% of the figures.", "", "| Bin (%) | Figures |", "| --- | ---: |"]
+    lines += [f"| {label} | {count} |" for label, count in zip(histogram.labels, histogram.counts)]
+    return lines, histogram
+
+
 def markdown(corner, figures, timed, outcomes, command, root=ROOT):
     passed = sum(figure.passed for figure in figures)
-    errors = [figure.error * 100 for figure in figures if figure.spice_ns is not None]
-    counts = report.bin_counts(errors, ERROR_EDGES)
     lines = [f"# Timed paths at {corner}", "",
              "Stage 3 of an eight-stage shift register launches and stage 4 captures. Yosys maps the register "
              "onto the written Liberty with dfflibmap, and OpenSTA reports the setup and hold check of the path "
@@ -476,11 +485,8 @@ def markdown(corner, figures, timed, outcomes, command, root=ROOT):
         lines.append(f"| {figure.case.cell} | {figure.case.clock_slew_ns:g} | {figure.case.net_load_pf:g} | "
                      f"{figure.edge} | {figure.kind} | {figure.sta_ns:.4f} | {spice_text} | {error_text} | "
                      f"{'pass' if figure.passed else 'MISS'} |")
-    lines += ["", "## Error histogram", "",
-              f"{len(errors)} figures, OpenSTA's error against ngspice in percent.", "",
-              "| Bin (%) | Figures |", "| --- | ---: |"]
-    for label, count in zip(report.bin_labels(ERROR_EDGES), counts):
-        lines.append(f"| {label} | {count} |")
+    histogram_text, histogram = error_histogram(figures)
+    lines += ["", "## Error histogram", "", *histogram_text]
     lines += ["", "## Simulation", "",
               "Setup at the path is ngspice's shortest period less its data arrival, beside the library setup "
               "that OpenSTA used for the same edge.", "",
@@ -501,4 +507,4 @@ def markdown(corner, figures, timed, outcomes, command, root=ROOT):
                      f"{outcome.transients} | {outcome.hits} |")
     lines += ["", f"Verdict: {'PASS' if passed == len(figures) else 'FAIL'}, {passed} of {len(figures)} "
               "figures within the limit.", ""]
-    return "\n".join(lines), counts
+    return "\n".join(lines), histogram
