@@ -314,14 +314,35 @@ bisection: it passes when every side state passes at the upper end and one
 fails a lattice step below the lower end. Wherever pass and fail are monotone
 in the value, which the bisection assumes anyway, the verdict is the
 bisection's, and it costs two or three runs and a d_ref instead of a bisection
-(8.64 transients a value in ``runs/bench_tt_025C_1v80.md``). No error is
-measured, so the error histograms of ``runs/`` come from release runs, which
-bisect every point.
+(8.64 transients a value in ``runs/bench_tt_025C_1v80.md``).
+
+A point that passes then runs twice more, and the two runs only bin its
+error. The error is the table's or the fit's value less the boundary, in units
+of the point's own bound (5% of the boundary or 2 ps, whichever is larger, or
+B). The first run is at the value itself and the second half the bound away,
+on the side the first leaves open, so the error lands in one of four bins half
+the bound wide from -1 to +1. Both values are rounded down onto the lattice,
+to the highest lattice value whose error still reaches the bin's edge, so a
+boundary on an edge is counted in the bin above it. A point that fails at the
+upper end is counted below -1, one that passes below the lower end above +1,
+and neither makes the two runs. At a value a table point passes when all of
+its side states pass. A state that passed at a value is not run above it, and
+one that failed is not run below it. A run that cannot be simulated fails its
+point, which then has no bin. The report under ``build/reports`` and the CI
+log give the bins for table and contour points. The release runs bisect every
+point and bin the same errors in ps as well.
 
 ``vicorner check playback`` reads the committed contour files and simulates,
 at every grid point, the first and last points along the curve and the point
 nearest the knee. Each must pass as written and fail when the bisected side is
-taken B short, so each lies on the pass boundary within B.
+taken B short, so each lies on the pass boundary within B. The verdict is
+one-sided, because a contour value is the pass end of a bisection. One more
+run B/2 short of the value, or where the value fails up to two at B/2 and B
+beyond it, places the error in bins of B/2 from -B to +B, so the two bins
+below zero hold misses. An error of exactly B passes B short and is a miss, so
+it is counted above +B. The playback report
+(``build/reports/playback_CORNER.md``) gives the bins, and the command prints
+them.
 
 Liberty consumers and timed paths
 ---------------------------------
@@ -547,7 +568,7 @@ first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns
 stimulus frame of 3 ns                  Timing the stimulus for the 1 ns bracket took the cold rebuild from 3.69 to 3.55 worker seconds a value, but it moved 36 of the 72 values, four of them past the ``rebuilt`` tolerance, by up to 1.75 ps (dfxtp_4 hold of v = 1 at 0.5 ns clock and 1.5 ns data slew). The hold's data then sits at v only about 1.1 ns before it leaves, which is no longer long before the edge. The stimulus keeps the 3 ns frame, and the Liberty sample is unchanged. Run: ``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6 with the frame at 1 ns, 2026-12-20.
 17 index values an axis                 The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). With a cap of nine, four tables of the three later cells still missed after four rounds, by 3.0 to 12.5 ps where the bound was 2 to 11.9 ps, all where the values bend at the fastest slews or the largest clock slews: dfrtp_2's D setup at v = 1 and D hold at v = 0, and sdfxtp_1's D hold at v = 1 and SCE hold at v = 0 (build/grids of the refinement run at commit 3180302, 2026-12-20). Left out, they would have taken dfrtp_2's D setup and hold and two of sdfxtp_1's hold groups out of the library, where one more index value fixes each. The cap is therefore 17, three halvings of every interval of the kit's 3 by 3 grid, with six rounds, and points are still added only where a probe misses. The CI time this costs is given in the README.
 worst side state by one run             The architecture characterises every side state and takes the worst. Here only the state that was worst at the value before is bisected, and every other state is run at the value found and bisected only where it fails there. The maximum is the same wherever pass and fail are monotone in the value, and a second state costs its d_ref and one run instead of a bisection.
-unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone, with two or three runs a point. Release runs bisect every point, and their reports bin the errors.
+unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone, with two or three runs a point, and two more runs bin the error in quarters of the bound. Release runs bisect every point, and their reports bin the errors in ps too.
 unseen list of CI                       The architecture's CI sample holds the whole unseen list. CI checks every point of dfxtp_4 and dlxtp_1, and only the two points in the last grid cell of each table of dfrtp_2, sdfxtp_1 and edfxtp_1 (48 of 818). With the whole list, CI on a clean clone pinned to 2 cores was on course for about 70 minutes: its unit tests took 351 s and its constraint items 0.37 s a transient, and the three cells' 818 points take about 4,500 transients at their ends (commit c371b4b, 2026-12-20, stopped after 15 minutes; the time is an estimate from those figures). The release run of the three cells bisected all 818 and decided them, with 1,080 contour points, at their ends (``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` and ``..._ends.md``).
 one contour in CI                       The architecture's CI sample holds one contour a flip-flop. A contour takes about 570 transients, and its unseen points about 200 more, so the four flip-flops' contours took 2,290 of the 10,831 transients of the CI sample on a clean clone (commit 9f8432b, 2026-12-20), which would take CI on 2 cores past its budget. CI traces dfxtp_4's, and the other cells' contours are checked by ``vicorner check playback`` on the committed files.
 timed path as a three-stage chain       The architecture asks for the two-register path at transistor level. A third stage loads the captured Q with a real D pin, as the shift register does, so the capturing stage's clock to Q and its criterion see the load that OpenSTA's path has.

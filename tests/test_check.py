@@ -171,33 +171,51 @@ def test_a_bound_no_lattice_value_meets_raises():
 class Boundary:
     """Side states whose least passing value is known, in ns."""
 
-    def __init__(self, boundaries):
+    def __init__(self, boundaries, broken=None):
         self.boundaries = boundaries
+        self.broken = broken
         self.runs = []
 
     def install(self, monkeypatch):
         def passes(made, cell, arc, kind, level, clock, data, value, half, d_ref, setting, side=(), fixed=None):
+            if self.broken is not None and abs(value - self.broken) < 1e-9:
+                raise measure.MeasureError(f"setup {value * 1e3:.2f} ps: no convergence")
             self.runs.append((side, value))
+            made.transients += 1
             return value >= self.boundaries[side] - 1e-12
 
         monkeypatch.setattr(constraint, "passes", passes)
         monkeypatch.setattr(constraint, "reference", lambda *args, **kwargs: 0.3)
+        return self
+
+
+class FakeBench:
+    transients = hits = loads = 0
+    load_seconds = 0.0
+    written = ()
+
+
+def run_ends(monkeypatch, boundaries, expected, states, limit=None, broken=None):
+    """The outcome of one point decided at its ends, and the runs it made."""
+    from vicorner import characterise
+    limit = limit or check.bound
+    boundary = Boundary(boundaries, broken).install(monkeypatch)
+    monkeypatch.setattr(characterise, "arc_of", lambda cell, item: None)
+    cell = type("FakeCell", (), {"side_states": lambda self, arc: states})()
+    item = characterise.Item("ends", "c", 0.0005, 0.1, (), "SCE", "CLK", "rise", test="setup", level=1, slew=0.5,
+                             columns=(0.5,), fixed=(("setup", None, 0.5, check.end_edges(expected, limit), expected,
+                                                     limit(expected)),))
+    outcome = characterise.Outcome(item)
+    characterise.measure_ends(FakeBench(), cell, item, constraint.Setting(0.05, 0.1), outcome)
+    return outcome, boundary
 
 
 def ends_outcome(monkeypatch, boundaries, expected, states):
-    from vicorner import characterise, cells as cells_module
-    Boundary(boundaries).install(monkeypatch)
-    monkeypatch.setattr(characterise, "arc_of", lambda cell, item: None)
-    low, high = check.allowed(expected, check.bound)
-    cell = type("FakeCell", (), {"side_states": lambda self, arc: states})()
-    item = characterise.Item("ends", "c", 0.0005, 0.1, (), "SCE", "CLK", "rise", test="setup", level=1, slew=0.5,
-                             columns=(0.5,), fixed=(("setup", None, 0.5, high, low, expected, 0.0),))
-    outcome = characterise.Outcome(item)
-    characterise.measure_ends(None, cell, item, constraint.Setting(0.05, 0.1), outcome)
-    return check.end_verdict(outcome.values[0], outcome.errors[0]), (low, high)
+    outcome, _ = run_ends(monkeypatch, boundaries, expected, states)
+    return check.end_verdict(outcome.values[0], outcome.errors[0]), check.allowed(expected, check.bound)
 
 
-from vicorner import constraint  # noqa: E402
+from vicorner import constraint, measure  # noqa: E402
 
 A = (("D", 1), ("SCD", 0))
 B = (("D", 0), ("SCD", 1))
@@ -236,6 +254,243 @@ def test_one_state_below_the_bound_passes_when_the_worst_is_inside(monkeypatch, 
     low, _ = check.allowed(0.3, check.bound)
     (verdict, _), _ = ends_outcome(monkeypatch, {A: low - 0.00025, B: 0.29}, 0.3, states)
     assert verdict
+
+
+# the error binned in quarters of the bound
+
+def found(*verdicts):
+    return {"verdicts": list(verdicts), "transients": [0] * 5, "hits": [0] * 5, "seconds": [0.0] * 5}
+
+
+@pytest.mark.parametrize("verdicts, position, passed", [
+    ((False, None, None, None, None), 0, False),
+    ((True, False, False, None, False), 1, True),
+    ((True, True, False, None, False), 2, True),
+    ((True, None, True, False, False), 3, True),
+    ((True, None, True, True, False), 4, True),
+    ((True, None, None, None, True), 5, False),
+])
+def test_each_bin_from_the_verdicts_at_the_edges(verdicts, position, passed):
+    assert check.found_bin(found(*verdicts), None) == position
+    assert check.end_verdict(found(*verdicts), None)[0] is passed
+    assert check.UNSEEN_BINS[position].endswith("miss") is not passed
+
+
+def test_a_failed_run_is_a_miss_without_a_bin():
+    # the ends passed and the middle could not be simulated
+    runs = found(True, None, None, None, False)
+    assert check.found_bin(runs, "setup 300.00 ps: no convergence") is None
+    assert check.end_verdict(runs, "setup 300.00 ps: no convergence") == (False, "setup 300.00 ps: no convergence")
+    miss = check.Miss("t table", 0.5, 0.5, 0.3, None, 0.015, "setup 300.00 ps: no convergence", False, None, runs)
+    assert miss.error_bin is None and not miss.passed
+    assert check.count_bins([miss.error_bin]) == [0, 0, 0, 0, 0, 0, 1]
+
+
+def brute_bin(expected, boundary, limit):
+    """The bin of a boundary on the lattice, from its error in units of its own bound."""
+    return check.measured_bin(expected - boundary, limit(boundary))
+
+
+@pytest.mark.parametrize("expected, limit", [(0.30010, check.bound), (-0.04213, check.bound), (0.01234, check.bound),
+                                             (0.12345, lambda value: 0.002), (-0.5001, lambda value: 0.002)])
+def test_every_lattice_boundary_lands_in_the_bin_of_its_error(monkeypatch, expected, limit):
+    low, high = check.allowed(expected, limit)
+    steps = range(round(low * 4000) - 3, round(high * 4000) + 4)
+    seen = set()
+    for step in steps:
+        boundary = step * 0.00025
+        outcome, probe = run_ends(monkeypatch, {A: boundary}, expected, [A], limit)
+        position = check.found_bin(outcome.values[0], outcome.errors[0])
+        assert position == brute_bin(expected, boundary, limit), boundary
+        assert check.end_verdict(outcome.values[0], None)[0] is (position in (1, 2, 3, 4))
+        assert len(probe.runs) == (1 if position == 0 else 2 if position == 5 else 4)
+        seen.add(position)
+    assert seen == {0, 1, 2, 3, 4, 5}
+
+
+@pytest.mark.parametrize("expected, limit", [(0.30010, check.bound), (0.12345, lambda value: 0.002)])
+def test_the_middle_and_quarters_are_rounded_down_onto_the_lattice(monkeypatch, expected, limit):
+    high, upper_quarter, middle, lower_quarter, below = check.end_edges(expected, limit)
+    for value in (upper_quarter, middle, lower_quarter):
+        assert value * 4000 == pytest.approx(round(value * 4000), abs=1e-6)
+    assert middle <= expected < middle + 0.00025
+    # an error exactly on an edge belongs to the bin above it
+    for value, share, above in ((upper_quarter, -0.5, 2), (middle, 0.0, 3), (lower_quarter, 0.5, 4)):
+        assert expected - value >= share * limit(value)
+        assert expected - (value + 0.00025) < share * limit(value + 0.00025)
+        outcome, _ = run_ends(monkeypatch, {A: value}, expected, [A], limit)
+        assert check.found_bin(outcome.values[0], None) == above
+        outcome, _ = run_ends(monkeypatch, {A: round(value + 0.00025, 9)}, expected, [A], limit)
+        assert check.found_bin(outcome.values[0], None) == above - 1
+    assert check.allowed(expected, limit) == (round(below + 0.00025, 9), high)
+    assert check.lattice_edge(expected, limit, -1.0) == high
+
+
+@pytest.mark.parametrize("states", [[A, B], [B, A]])
+@pytest.mark.parametrize("position", [1, 2, 3, 4])
+def test_the_worst_state_places_the_error_in_either_order(monkeypatch, states, position):
+    expected = 0.3
+    edges = check.end_edges(expected, check.bound)
+    # A lies just above the edge below the bin, B passes every run inside the bound
+    worst = round(edges[position] + 0.00025, 9)
+    outcome, probe = run_ends(monkeypatch, {A: worst, B: edges[-1] + 0.0005}, expected, states)
+    assert check.found_bin(outcome.values[0], None) == position
+    assert check.end_verdict(outcome.values[0], None) == (True, "")
+    # a state is never run twice at one value, nor at the edge it skipped
+    assert len(probe.runs) == len(set(probe.runs)) <= 8
+    skipped = edges[3] if position in (1, 2) else edges[1]
+    assert skipped not in {value for _, value in probe.runs}
+
+
+@pytest.mark.parametrize("states", [[A, B], [B, A]])
+def test_one_state_passes_and_one_fails_at_the_middle(monkeypatch, states):
+    expected = 0.3
+    edges = check.end_edges(expected, check.bound)
+    # at the middle A fails and B passes; at the upper quarter both pass
+    outcome, _ = run_ends(monkeypatch, {A: edges[1], B: edges[3]}, expected, states)
+    assert check.found_bin(outcome.values[0], None) == 2
+    outcome, _ = run_ends(monkeypatch, {A: edges[3], B: edges[1]}, expected, states)
+    assert check.found_bin(outcome.values[0], None) == 2
+
+
+@pytest.mark.parametrize("states", [[A, B], [B, A]])
+@pytest.mark.parametrize("end, position, reason", [(0, 0, check.ABOVE), (-1, 5, check.BELOW)])
+def test_a_miss_at_either_end_makes_no_middle_run(monkeypatch, states, end, position, reason):
+    expected = 0.3
+    edges = check.end_edges(expected, check.bound)
+    worst = round(edges[0] + 0.00025, 9) if end == 0 else edges[-1]
+    outcome, probe = run_ends(monkeypatch, {A: worst, B: 0.2}, expected, states)
+    assert check.found_bin(outcome.values[0], None) == position
+    assert check.end_verdict(outcome.values[0], None) == (False, reason)
+    assert {value for _, value in probe.runs} <= {edges[0], edges[-1]}
+    assert outcome.values[0]["verdicts"][1:4] == [None, None, None]
+
+
+@pytest.mark.parametrize("edge", [0, 2, 3])
+def test_a_run_that_cannot_be_simulated_is_a_miss(monkeypatch, edge):
+    expected = 0.3
+    edges = check.end_edges(expected, check.bound)
+    outcome, _ = run_ends(monkeypatch, {A: edges[2]}, expected, [A], broken=edges[edge])
+    assert "no convergence" in outcome.errors[0]
+    passed, reason = check.end_verdict(outcome.values[0], outcome.errors[0])
+    assert not passed and "no convergence" in reason
+    assert check.found_bin(outcome.values[0], outcome.errors[0]) is None
+
+
+def test_the_runs_inside_are_counted_apart_from_the_ends(monkeypatch):
+    expected = 0.3
+    edges = check.end_edges(expected, check.bound)
+    outcome, _ = run_ends(monkeypatch, {A: edges[2], B: 0.2}, expected, [A, B])
+    runs = outcome.values[0]
+    # B passed at the upper end only, so it runs at the middle too
+    assert runs["transients"] == [2, 0, 2, 1, 1]
+    (added, _, _), (every, _, _) = check.cost([runs, None], check.UNSEEN_ADDED)
+    assert (added, every) == (3, 6)
+
+
+@pytest.mark.parametrize("error_ps, position", [(-2.01, 0), (-2.0, 1), (-1.01, 1), (-1.0, 2), (-0.01, 2), (0.0, 3),
+                                                (0.99, 3), (1.0, 4), (2.0, 4), (2.01, 5)])
+def test_a_bisected_error_is_binned_by_its_bound(error_ps, position):
+    miss = check.Miss("c contour", 0.5, 0.5, 0.2 + error_ps / 1e3, 0.2, 0.002)
+    assert miss.error_bin == position
+    assert miss.passed is (position in (1, 2, 3, 4))
+
+
+def test_write_unseen_draws_the_bins(tmp_path, monkeypatch):
+    drawn = {}
+    plot = check.plot_bins
+
+    def spy(path, title, labels, series):
+        drawn.update(title=title, labels=labels, series=series)
+        plot(path, title, labels, series)
+
+    monkeypatch.setattr(check, "plot_bins", spy)
+    results = [check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.17, 0.07, 0.1, None, 0.005, "", True, 3,
+                          found(True, None, True, False, False)),
+               check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.17, 0.4, 0.1, None, 0.005, check.BELOW,
+                          False, 5, found(True, None, None, None, True)),
+               check.Miss("c/D-CLK/rise contour setup at 0.2 ns", 0.5, 0.5, 0.2, None, 0.002, "", True, 1,
+                          found(True, False, False, None, False))]
+    written = check.write_unseen("tt_025C_1v80", results, tmp_path / "unseen.md", root=tmp_path)
+    assert drawn["series"] == {"table": [0, 0, 0, 1, 0, 1, 0], "contour": [0, 1, 0, 0, 0, 0, 0]}
+    assert "error in units of the bound" in drawn["title"]
+    png = tmp_path / "build" / "reports" / "unseen_tt_025C_1v80.png"
+    assert png in written and png.stat().st_size > 0
+    text = (tmp_path / "unseen.md").read_text()
+    assert "| [0, 1/2) | 1 | 0 |" in text and "| > 1, miss | 1 | 0 |" in text and "| [-1, -1/2) | 0 | 1 |" in text
+    assert "[1/2, 1]" in text
+
+
+# playback binned in quarters of B
+
+def run_playback(monkeypatch, boundary_ns, value_ns, broken=None):
+    from vicorner import characterise
+    probe = Boundary({(): boundary_ns}, broken).install(monkeypatch)
+    monkeypatch.setattr(characterise, "arc_of", lambda cell, item: None)
+    monkeypatch.setattr(characterise, "worker_bench", lambda job, item: (FakeBench(), None))
+    monkeypatch.setitem(characterise._state, "job", characterise.Job("tt_025C_1v80", "extracted", ".", "cache"))
+    item = characterise.Item("playback", "c", 0.0005, 0.1, (), "D", "CLK", "rise", level=1, slew=0.5,
+                             columns=(0.5,), fixed=(("contour-setup", 0.1, check.playback_edges(value_ns),
+                                                     check.PLAYBACK_FIRST),))
+    outcome = characterise.measure_item(item)
+    return outcome.values[0], outcome.errors[0], probe
+
+
+@pytest.mark.parametrize("error_ps, position, passed", [(-2.25, 0, False), (-2.0, 1, False), (-1.25, 1, False),
+                                                        (-1.0, 2, False), (-0.25, 2, False), (0.0, 3, True),
+                                                        (0.75, 3, True), (1.0, 4, True), (1.75, 4, True),
+                                                        (2.0, 5, False), (3.0, 5, False)])
+def test_a_played_point_is_binned_and_keeps_its_one_sided_verdict(monkeypatch, error_ps, position, passed):
+    value = 0.12325
+    runs, error, probe = run_playback(monkeypatch, round(value - error_ps / 1e3, 9), value)
+    assert error is None
+    assert check.found_bin(runs, error) == position
+    assert check.playback_verdict(runs, error)[0] is passed
+    # the contour's value runs first, B short of it only where the value passed
+    assert probe.runs[0][1] == value
+    assert (round(value - 0.002, 6) in {round(run, 6) for _, run in probe.runs}) is (error_ps >= 0)
+    assert len(probe.runs) == {0: 3, 1: 3, 2: 2, 3: 3, 4: 3, 5: 2}[position]
+
+
+def test_a_played_point_that_cannot_be_simulated_is_a_miss(monkeypatch):
+    value = 0.12325
+    runs, error, _ = run_playback(monkeypatch, value, value, broken=round(value - 0.001, 6))
+    assert "no convergence" in error
+    assert check.playback_verdict(runs, error)[0] is False
+    assert check.found_bin(runs, error) is None
+
+
+def test_write_playback_draws_the_bins(tmp_path):
+    results = [{"name": "c/D-CLK/rise setup 0.12325 ns at 0.10000 ns", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
+                "value_ns": 0.12325, "passed": True, "reason": "", "bin": 3, "runs": found(None, None, True, False, False)},
+               {"name": "c/D-CLK/rise hold 0.02000 ns at 0.3 ns", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
+                "value_ns": 0.02, "passed": False, "reason": "fails at the contour's value", "bin": 2,
+                "runs": found(None, True, False, None, None)},
+               {"name": "c/D-CLK/rise hold 0.03000 ns at 0.3 ns", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
+                "value_ns": 0.03, "passed": False, "reason": "d_ref: Q did not change", "bin": None, "runs": None}]
+    written = check.write_playback("tt_025C_1v80", results, root=tmp_path)
+    assert [path.name for path in written] == ["playback_tt_025C_1v80.csv", "playback_tt_025C_1v80.png",
+                                               "playback_tt_025C_1v80.md"]
+    assert all(path.stat().st_size > 0 for path in written)
+    text = written[-1].read_text()
+    assert "| [0, 1/2) | 1 |" in text and "| [-1/2, 0) | 1 |" in text and "| no bin | 1 |" in text
+    assert "misses" in text and "## Misses" in text
+
+
+def test_the_edges_place_a_boundary_with_few_runs():
+    from vicorner import bisection
+    for boundary in range(6):
+        runs = []
+
+        def passes_at(position):
+            runs.append(position)
+            return position < boundary
+
+        verdicts = bisection.among(passes_at, 5, (0, 4))
+        assert bisection.place(verdicts) == boundary
+        assert runs[0] == 0 and len(runs) == len(set(runs)) <= 4
+    assert bisection.place([True, None, None, None, False]) is None
+    assert bisection.place([None, None, False, True, None]) is None
 
 
 @pytest.mark.parametrize("index_1, index_2", [(INDEX_1, INDEX_2), ([0.01, 0.1, 0.5, 1.5], [0.01, 0.2, 0.5, 1.0, 1.5])])

@@ -142,3 +142,45 @@ def predict(positions, values, at):
     if known:
         return known[-1][1], SEED_WINDOW_PS
     return None, SEED_WINDOW_PS
+
+
+def bounds(verdicts):
+    """(lowest, highest) position of the pass boundary that verdicts at decreasing values allow.
+
+    Position p means values[p] < boundary <= values[p - 1], so 0 lies above
+    every value and len(verdicts) at or below the last. A verdict is True
+    (passed), False or None (not run).
+    """
+    passed = [position for position, verdict in enumerate(verdicts) if verdict is True]
+    failed = [position for position, verdict in enumerate(verdicts) if verdict is False]
+    return (max(passed) + 1 if passed else 0), (min(failed) if failed else len(verdicts))
+
+
+def place(verdicts):
+    """The position of the pass boundary (see bounds), or None.
+
+    None stands where two positions remain open, and where a pass lies
+    below a fail, which no monotone criterion gives.
+    """
+    lowest, highest = bounds(verdicts)
+    return lowest if lowest == highest else None
+
+
+def among(passes_at, count, first=(), verdicts=None):
+    """Verdicts at count decreasing values, enough to place the pass boundary among them.
+
+    passes_at(position) runs the criterion at the value in that position. The
+    positions in first run in that order, then the open range is bisected. A
+    run whose outcome the verdicts so far imply is skipped. verdicts, if
+    given, is filled in place, so the caller keeps those found before a run
+    raises.
+    """
+    verdicts = [None] * count if verdicts is None else verdicts
+    waiting = list(first)
+    while True:
+        lowest, highest = bounds(verdicts)
+        if lowest >= highest:
+            return verdicts
+        waiting = [position for position in waiting if lowest <= position < highest]
+        position = waiting.pop(0) if waiting else (lowest + highest) // 2
+        verdicts[position] = bool(passes_at(position))

@@ -237,19 +237,24 @@ def measure_item(item):
         except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
             d_ref = None
             reason = str(exc)
-        for kind, fixed, value, _ in item.fixed:
+        # each point: its edges in falling value and the positions that run first
+        for kind, fixed, edges, first in item.fixed:
+            verdicts = [None] * len(edges)
+            spent = {"transients": [0] * len(edges), "hits": [0] * len(edges), "seconds": [0.0] * len(edges)}
+            outcome.values.append({"verdicts": verdicts, **spent})
             if d_ref is None:
-                outcome.values.append(None)
                 outcome.errors.append(reason)
                 continue
+
+            def passes_at(position):
+                return spend(made, spent, position, lambda: constraint.passes(
+                    made, cell, arc, kind, item.level, item.slew, item.columns[0], edges[position],
+                    constraint.frame_ns(setting.half_width_ps), d_ref, setting, item.side, fixed))
+
             try:
-                outcome.values.append(constraint.passes(made, cell, arc, kind, item.level, item.slew,
-                                                        item.columns[0], value,
-                                                        constraint.frame_ns(setting.half_width_ps), d_ref,
-                                                        setting, item.side, fixed))
+                bisection.among(passes_at, len(edges), first, verdicts)
                 outcome.errors.append(None)
             except (measure.MeasureError, spice.SpiceError, RuntimeError, ValueError) as exc:
-                outcome.values.append(None)
                 outcome.errors.append(str(exc))
     elif item.kind == "resolution":
         outcome.values.append(resolution_runs(made, cell, item, job))
@@ -417,35 +422,65 @@ def measure_probes(made, cell, item, setting, outcome):
         outcome.errors.append("; ".join(worst.problems) if worst.problems else None)
 
 
-def measure_ends(made, cell, item, setting, outcome):
-    """Runs at both ends of each point's allowed interval, in place of a bisection.
+def spend(made, spent, position, run):
+    """run(), its new transients, cached runs and seconds added to spent at position."""
+    began, transients, hits = time.perf_counter(), made.transients, made.hits
+    try:
+        return run()
+    finally:
+        spent["transients"][position] += made.transients - transients
+        spent["hits"][position] += made.hits - hits
+        spent["seconds"][position] += time.perf_counter() - began
 
-    A point's value lies in [low, high] when every side state passes at high
-    and one fails a lattice step below low. Both ends are decided only when
-    the upper one holds. A contour point carries its own side state, a table
-    point is the worst of the arc's.
+
+def measure_ends(made, cell, item, setting, outcome):
+    """Runs that place each point's boundary among five edge values, in place of a bisection.
+
+    The edges fall in value: the upper end of the allowed interval, the
+    values where the error is minus a half, zero and plus a half of the
+    bound, and a lattice step below the lower end. The two ends run first and
+    alone decide the point, which passes when every side state passes at the
+    upper end and one fails below the lower end. A point inside then runs at
+    the middle and at one quarter, which only bin its error. A contour point
+    carries its own side state, a table point passes where every state of its
+    arc passes. A point's value is its verdict at each edge (None where not
+    run) with what each edge cost.
     """
     arc = arc_of(cell, item)
     states = [item.side] if item.side else cell.side_states(arc)
     half = constraint.frame_ns(setting.half_width_ps)
-    below = setting.lattice_ps / 1e3
-    for kind, fixed, data_slew, high, low, *_ in item.fixed:
-        d_refs = {}
+    for kind, fixed, data_slew, edges, *_ in item.fixed:
+        d_refs, passed_at, failed_at = {}, {}, {}
+        spent = {"transients": [0] * len(edges), "hits": [0] * len(edges), "seconds": [0.0] * len(edges)}
 
         def passes(side, value):
+            # a state that passed at a value passes above it, and one that failed fails below it
+            if side in passed_at and value >= passed_at[side]:
+                return True
+            if side in failed_at and value <= failed_at[side]:
+                return False
             if side not in d_refs:
                 d_refs[side] = constraint.reference(made, cell, arc, item.level, item.slew, data_slew, setting, side)
-            return constraint.passes(made, cell, arc, kind, item.level, item.slew, data_slew, value, half,
-                                     d_refs[side], setting, side, fixed)
+            verdict = constraint.passes(made, cell, arc, kind, item.level, item.slew, data_slew, value, half,
+                                        d_refs[side], setting, side, fixed)
+            if verdict:
+                passed_at[side] = min(passed_at.get(side, value), value)
+            else:
+                failed_at[side] = max(failed_at.get(side, value), value)
+            return verdict
 
+        def passes_at(position):
+            # a state seen to fail is the likelier worst, so it runs first
+            order = sorted(states, key=lambda side: side not in failed_at)
+            return spend(made, spent, position, lambda: all(passes(side, edges[position]) for side in order))
+
+        verdicts = [None] * len(edges)
         try:
-            upper = all(passes(side, high) for side in states)
-            lower = upper and any(not passes(side, round(low - below, 9)) for side in states)
-            outcome.values.append({"upper": upper, "lower": lower})
+            bisection.among(passes_at, len(edges), (0, len(edges) - 1), verdicts)
             outcome.errors.append(None)
         except (measure.MeasureError, spice.SpiceError, RuntimeError, ValueError) as exc:
-            outcome.values.append(None)
             outcome.errors.append(str(exc))
+        outcome.values.append({"verdicts": verdicts, **spent})
 
 
 RESOLUTION_VARIANTS = (

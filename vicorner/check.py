@@ -2,6 +2,7 @@
 
 import csv
 import dataclasses
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,16 @@ from .liberty import PAIRING, output_path
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PS = contour.BOUND_PS
 ERROR_EDGES = (-4, -3, -2, -1, 0, 1, 2, 3, 4)
+
+# bins of the error in units of the bound, from the edges that place it
+UNSEEN_BINS = ("< -1, miss", "[-1, -1/2)", "[-1/2, 0)", "[0, 1/2)", "[1/2, 1]", "> 1, miss", "no bin")
+PLAYBACK_BINS = ("< -1", "[-1, -1/2)", "[-1/2, 0)", "[0, 1/2)", "[1/2, 1)", ">= 1", "no bin")
+BIN_AXIS = "error in units of the bound"
+# edges that only bin the error, after the ends that decide the point
+UNSEEN_ADDED = (1, 2, 3)
+PLAYBACK_ADDED = (0, 1, 3)
+PLAYBACK_FIRST = (2, 4)
+PLAYBACK_SHARES = (-1, -0.5, 0, 0.5, 1)
 
 
 class CheckError(RuntimeError):
@@ -29,16 +40,38 @@ class Miss:
     limit_ns: float
     reason: str = ""
     decided: bool = None        # the verdict of runs at the two ends, where no value was bisected
+    placed: int = None          # the bin those runs placed the error in
+    runs: dict = None           # their verdicts and cost at each edge
 
     @property
     def error_ns(self):
         return None if self.direct_ns is None else self.expected_ns - self.direct_ns
 
     @property
+    def error_bin(self):
+        """Position in UNSEEN_BINS, None where no bin holds the point."""
+        if self.decided is not None:
+            return self.placed
+        return measured_bin(self.error_ns, self.limit_ns)
+
+    @property
     def passed(self):
         if self.decided is not None:
             return self.decided
         return self.direct_ns is not None and abs(self.error_ns) <= self.limit_ns + 1e-12
+
+
+def measured_bin(error_ns, limit_ns):
+    """The bin of a bisected error, closed at both ends of the bound as the gate is."""
+    if error_ns is None:
+        return None
+    slack = 1e-12
+    if error_ns < -limit_ns - slack:
+        return 0
+    for position, share in enumerate((-0.5, 0.0, 0.5), start=1):
+        if error_ns < share * limit_ns - slack:
+            return position
+    return 4 if error_ns <= limit_ns + slack else 5
 
 
 def thirds(index):
@@ -159,21 +192,59 @@ def allowed(expected_ns, limit, lattice_ps=bisection.LATTICE_PS):
     return round(low * lattice_ps / 1e3, 9), round(high * lattice_ps / 1e3, 9)
 
 
+def lattice_edge(expected_ns, limit, share, lattice_ps=bisection.LATTICE_PS):
+    """The highest lattice value v in ns where expected_ns - v is at least share * limit(v).
+
+    The error of a boundary on the lattice is expected_ns less the boundary,
+    in units of the bound at the boundary. A boundary at or below this value
+    has an error of at least share, one above it less, so a run here that
+    passes places the error at or above the edge. A lattice value on an edge
+    therefore belongs to the bin above it. The error falls as the value
+    rises, for a fixed bound and for 5% or 2 ps alike, so the values that
+    qualify are every lattice value up to this one.
+    """
+    def qualifies(step):
+        value = step * lattice_ps / 1e3
+        return expected_ns - value >= share * limit(value) - 1e-12
+
+    step = math.floor((expected_ns - share * limit(expected_ns)) * 1e3 / lattice_ps)
+    while not qualifies(step):
+        step -= 1
+    while qualifies(step + 1):
+        step += 1
+    return round(step * lattice_ps / 1e3, 9)
+
+
+def end_edges(expected_ns, limit):
+    """The five values a point runs at, highest first.
+
+    They are the upper end of the allowed interval, the edges of the error
+    at -1/2, 0 and +1/2 of the bound, and a lattice step below the lower end.
+    A boundary above the first lies below -1, and one at or below the last
+    above +1.
+    """
+    low, high = allowed(expected_ns, limit)
+    edges = (high, *(lattice_edge(expected_ns, limit, share) for share in (-0.5, 0.0, 0.5)),
+             round(low - bisection.LATTICE_PS / 1e3, 9))
+    if any(after >= before for before, after in zip(edges, edges[1:])):
+        raise CheckError(f"the edges of {expected_ns:.5f} ns do not fall: {edges}")
+    return edges
+
+
 def end_items(table_list, checks):
-    """The unseen list as runs at the ends of each point's allowed interval."""
+    """The unseen list as runs at the edges of each point's bound."""
     chosen = []
     for item, table, _ in table_list:
         runs = []
         for data in item.columns:
             expected = bilinear(table.index_1, table.index_2, table.values, item.slew, data)
-            low, high = allowed(expected, bound)
-            runs.append((item.test, None, data, high, low, expected, bound(expected)))
+            runs.append((item.test, None, data, end_edges(expected, bound), expected, bound(expected)))
         chosen.append(dataclasses.replace(item, kind="ends", seeds=(), fixed=tuple(runs)))
     for item in checks:
         runs = []
         for kind, fixed, predicted in item.fixed:
-            low, high = allowed(predicted, lambda value: BOUND_PS / 1e3)
-            runs.append((kind, fixed, item.columns[0], high, low, predicted, BOUND_PS / 1e3))
+            edges = end_edges(predicted, lambda value: BOUND_PS / 1e3)
+            runs.append((kind, fixed, item.columns[0], edges, predicted, BOUND_PS / 1e3))
         chosen.append(dataclasses.replace(item, kind="ends", test="contour", fixed=tuple(runs)))
     return chosen
 
@@ -183,14 +254,26 @@ BELOW = "passes a lattice step below the lower end of its bound"
 
 
 def end_verdict(found, error):
-    """(passed, reason) of one point decided at its ends."""
-    if found is None:
+    """(passed, reason) of one point decided at its ends.
+
+    Only the two ends decide. A run anywhere that could not be simulated
+    fails the point.
+    """
+    if error or found is None:
         return False, error or "no verdict"
-    if not found["upper"]:
+    verdicts = found["verdicts"]
+    if not verdicts[0]:
         return False, ABOVE
-    if not found["lower"]:
+    if verdicts[-1]:
         return False, BELOW
     return True, ""
+
+
+def found_bin(found, error):
+    """The bin the runs of one point placed its error in, None where a run failed or none placed it."""
+    if error or found is None:
+        return None
+    return bisection.place(found["verdicts"])
 
 
 def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, ends=False, last_cell=()):
@@ -198,7 +281,8 @@ def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, e
 
     With ends, each point is decided by runs at the two ends of its allowed
     interval instead of a bisection, which gives the same verdict wherever
-    pass and fail are monotone, and no error to bin.
+    pass and fail are monotone, and two more runs bin its error in quarters
+    of the bound.
     """
     liberty_path = output_path(corner, root)
     if not liberty_path.is_file():
@@ -236,18 +320,42 @@ def unseen_ends(table_list, checks, job, jobs, progress=None):
     labels += [arc_label(item, "contour") for item in checks]
     for item, label, outcome in zip(items, labels, outcomes):
         for run, found, error in zip(item.fixed, outcome.values, outcome.errors):
-            kind, fixed, data, _, _, expected, limit = run
+            kind, fixed, data, _, expected, limit = run
             passed, reason = end_verdict(found, error)
             name = label if fixed is None else f"{label} {'setup' if kind == 'contour-setup' else 'hold'} " \
                                                f"at {fixed:g} ns"
-            results.append(Miss(name, item.slew, data, expected, None, limit, reason, passed))
+            results.append(Miss(name, item.slew, data, expected, None, limit, reason, passed,
+                                found_bin(found, error), found))
     if not results:
         raise CheckError("the unseen list is empty")
     return results
 
 
+def playback_edges(value_ns):
+    """The five values a played point runs at, highest first: its value less -B to +B in steps of B/2.
+
+    A boundary above the first has an error below -B, and one at or below
+    the last an error of B or more. The values are offsets of the contour's
+    own, so they lie on the lattice wherever it does, which it does on the
+    side its trace bisected.
+    """
+    return tuple(round(value_ns - share * BOUND_PS / 1e3, 6) for share in PLAYBACK_SHARES)
+
+
+def playback_verdict(found, error):
+    """(passed, reason) of a played point: it passes at the contour's value and fails B short of it."""
+    if error or found is None:
+        return False, error or "no verdict"
+    verdicts = found["verdicts"]
+    if not verdicts[PLAYBACK_FIRST[0]]:
+        return False, "fails at the contour's value"
+    if verdicts[PLAYBACK_FIRST[1]]:
+        return False, "passes B short of the contour's value"
+    return True, ""
+
+
 def playback(corner, cell_names, jobs, folder, root=ROOT, progress=None):
-    """Fixed contour points of the committed files, each on the pass boundary within B."""
+    """Fixed contour points of the committed files, each on the pass boundary within B, with its error binned."""
     chosen = []
     for template, arc, level, path in contour_files(corner, cell_names, folder, root, required=True):
         grid = sorted(contour.by_grid_point(contour.read(path)).items())
@@ -265,8 +373,7 @@ def playback(corner, cell_names, jobs, folder, root=ROOT, progress=None):
                     kind, fixed, value = "contour-setup", point.hold_ns, point.setup_ns
                 else:
                     kind, fixed, value = "contour-hold", point.setup_ns, point.hold_ns
-                runs.append((kind, fixed, value, True))
-                runs.append((kind, fixed, round(value - BOUND_PS / 1e3, 6), False))
+                runs.append((kind, fixed, playback_edges(value), PLAYBACK_FIRST))
             chosen.append(characterise.Item(
                 "playback", template.cell, template.load_pf, template.fraction, template.thresholds, arc.pin,
                 arc.related_pin, arc.edge, level=level, slew=clock, columns=(data,), fixed=tuple(runs),
@@ -279,12 +386,71 @@ def playback(corner, cell_names, jobs, folder, root=ROOT, progress=None):
     results = []
     for item, outcome in zip(chosen, outcomes):
         label = arc_label(item)
-        for (kind, fixed, value, expect), verdict, error in zip(item.fixed, outcome.values, outcome.errors):
+        for (kind, fixed, edges, _), found, error in zip(item.fixed, outcome.values, outcome.errors):
+            value = edges[PLAYBACK_FIRST[0]]
             side = "setup" if kind == "contour-setup" else "hold"
+            passed, reason = playback_verdict(found, error)
             results.append({"name": f"{label} {side} {value:.5f} ns at {fixed:.5f} ns", "clock_slew_ns": item.slew,
-                            "data_slew_ns": item.columns[0], "expected": expect, "passed": verdict,
-                            "error": error or ""})
+                            "data_slew_ns": item.columns[0], "value_ns": value, "passed": passed,
+                            "reason": reason, "bin": found_bin(found, error), "runs": found})
     return results
+
+
+def count_bins(positions):
+    """Points in each bin, the last count those without one."""
+    counts = [0] * len(UNSEEN_BINS)
+    for position in positions:
+        counts[-1 if position is None else position] += 1
+    return counts
+
+
+def cost(found_runs, added):
+    """(transients, cached runs, seconds) of the runs at the positions in added, and of the runs at every edge."""
+    extra, every = (0, 0, 0.0), (0, 0, 0.0)
+    for runs in filter(None, found_runs):
+        for position in range(len(runs["verdicts"])):
+            spent = (runs["transients"][position], runs["hits"][position], runs["seconds"][position])
+            every = tuple(map(sum, zip(every, spent)))
+            if position in added:
+                extra = tuple(map(sum, zip(extra, spent)))
+    return extra, every
+
+
+def cost_sentence(spent, what):
+    (transients, hits, seconds), (all_transients, all_hits, all_seconds) = spent
+    return (f"The runs {what} took {transients} transients and {hits} cached runs in {seconds:.1f} worker-seconds, "
+            f"of {all_transients} transients and {all_hits} cached runs in {all_seconds:.1f} worker-seconds at "
+            f"all edges (d_ref runs and deck loads aside).")
+
+
+def plot_bins(path, title, labels, series):
+    """Bars of the points in each bin, one colour a kind, with the counts on them."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(9, 4))
+    width = 0.8 / len(series)
+    for number, (kind, counts) in enumerate(series.items()):
+        places = [position + (number - (len(series) - 1) / 2) * width for position in range(len(labels))]
+        bars = axes.bar(places, counts, width, label=f"{kind}, {sum(counts)} points")
+        axes.bar_label(bars, fontsize=8)
+    axes.set_xticks(range(len(labels)), labels, rotation=30, ha="right", fontsize=8)
+    axes.set_xlabel(BIN_AXIS)
+    axes.set_ylabel("points")
+    if not any(sum(counts) for counts in series.values()):
+        axes.set_ylim(0, 1)
+    axes.legend(fontsize=8)
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def unseen_bins(results):
+    """Bin counts of the table and the contour points."""
+    return {"table": count_bins(miss.error_bin for miss in results if miss.name.endswith("table")),
+            "contour": count_bins(miss.error_bin for miss in results if "contour" in miss.name)}
 
 
 def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
@@ -294,25 +460,32 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
     with open(table_path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("name", "clock_slew_ns", "data_slew_ns", "expected_ns", "direct_ns", "error_ps",
-                         "limit_ps", "passed", "reason"))
+                         "limit_ps", "error_bin", "passed", "reason"))
         for miss in results:
             writer.writerow((miss.name, f"{miss.clock_slew_ns:g}", f"{miss.data_slew_ns:g}",
                              f"{miss.expected_ns:.5f}", "" if miss.direct_ns is None else f"{miss.direct_ns:.5f}",
                              "" if miss.error_ns is None else f"{miss.error_ns * 1e3:.3f}",
-                             f"{miss.limit_ns * 1e3:.3f}", miss.passed, miss.reason))
+                             f"{miss.limit_ns * 1e3:.3f}", UNSEEN_BINS[-1 if miss.error_bin is None else miss.error_bin],
+                             miss.passed, miss.reason))
     groups = {"table": [miss for miss in results if miss.name.endswith("table")],
               "contour": [miss for miss in results if "contour" in miss.name]}
-    counts = {kind: report.bin_counts([miss.error_ns * 1e3 for miss in chosen if miss.error_ns is not None],
-                                      ERROR_EDGES) for kind, chosen in groups.items()}
+    quarters = unseen_bins(results)
     plot = folder / f"unseen_{corner}.png"
-    report.plot_histogram(plot, "unseen points", corner, [a + b for a, b in zip(*counts.values())],
-                          ERROR_EDGES, "table or fit less direct bisection (ps)")
+    plot_bins(plot, f"unseen points at {corner}: {BIN_AXIS}", UNSEEN_BINS, quarters)
+    written = [table_path, plot]
     at_ends = any(miss.decided is not None for miss in results)
-    method = ("Each point that no table or fit was built from is decided by two runs at the ends of its bound "
-              "around the written Liberty, interpolated bilinearly, or the contour fit, so no error is measured."
-              if at_ends else
-              "Direct bisections at points that no table or fit was built from are compared with the written "
-              "Liberty, interpolated bilinearly, and with the contour fit.")
+    if at_ends:
+        method = ("Each point that no table or fit was built from is decided by two runs at the ends of its allowed "
+                  "interval on the 0.25 ps lattice around the written Liberty, interpolated bilinearly, or the "
+                  "contour fit. A point inside then runs at the table's or fit's value, rounded down onto the "
+                  "lattice, and at half the bound to the side that run leaves open, which places its error (table "
+                  "or fit less the boundary) in one of four bins half the bound wide. These two runs never change "
+                  "the verdict. A point that fails at the upper end has an error below -1, and one that passes a "
+                  "lattice step below the lower end above +1. A run that cannot be simulated fails its point and "
+                  "leaves it without a bin.")
+    else:
+        method = ("Direct bisections at points that no table or fit was built from are compared with the written "
+                  "Liberty, interpolated bilinearly, and with the contour fit.")
     lines = [f"# Unseen points at {corner}", "",
              f"{method} A table point passes within 5% or 2 ps, whichever is larger, and a contour point within "
              f"B = {BOUND_PS:g} ps. These runs never feed a table.", "",
@@ -327,9 +500,27 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
                      f"{len(chosen) - len(measured) - len(decided)} | "
                      + (f"{worst.error_ns * 1e3:+.2f} | {worst.name} at {worst.clock_slew_ns:g}, "
                         f"{worst.data_slew_ns:g} ns |" if worst else "- | - |"))
-    lines += ["", "| Error (ps) | table | contour |", "| --- | ---: | ---: |"]
-    for position, label in enumerate(report.bin_labels(ERROR_EDGES)):
-        lines.append(f"| {label} | {counts['table'][position]} | {counts['contour'][position]} |")
+    lines += ["", "## Error in units of the bound", "",
+              "The error of a point is the table's or the fit's value less the boundary, in units of the point's "
+              "own bound: 5% of the boundary or 2 ps, whichever is larger, for a table point and B for a contour "
+              "point. A bin holds its lower edge, and the bins at -1 and +1 hold the ends of the bound. A point "
+              "without a bin failed to simulate.", "",
+              "| Error in units of the bound | table | contour |", "| --- | ---: | ---: |"]
+    lines += [f"| {label} | {quarters['table'][position]} | {quarters['contour'][position]} |"
+              for position, label in enumerate(UNSEEN_BINS)]
+    if at_ends:
+        lines += ["", cost_sentence(cost([miss.runs for miss in results], UNSEEN_ADDED),
+                                    "at the middle and the quarter")]
+    if any(miss.error_ns is not None for miss in results):
+        counts = {kind: report.bin_counts([miss.error_ns * 1e3 for miss in chosen if miss.error_ns is not None],
+                                          ERROR_EDGES) for kind, chosen in groups.items()}
+        ps_plot = folder / f"unseen_{corner}_ps.png"
+        report.plot_histogram(ps_plot, "unseen points", corner, [a + b for a, b in zip(*counts.values())],
+                              ERROR_EDGES, "table or fit less direct bisection (ps)")
+        written.append(ps_plot)
+        lines += ["", "| Error (ps) | table | contour |", "| --- | ---: | ---: |"]
+        for position, label in enumerate(report.bin_labels(ERROR_EDGES)):
+            lines.append(f"| {label} | {counts['table'][position]} | {counts['contour'][position]} |")
     misses = [miss for miss in results if not miss.passed]
     if misses:
         lines += ["", "## Misses", ""]
@@ -339,5 +530,51 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
                      else f"no value ({miss.reason})") for miss in misses]
     lines.append("")
     markdown_path = Path(markdown_path) if markdown_path else folder / f"unseen_{corner}.md"
+    markdown_path.write_text("\n".join(lines))
+    return written + [markdown_path]
+
+
+def write_playback(corner, results, root=ROOT, command=None):
+    folder = Path(root) / "build" / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    table_path = folder / f"playback_{corner}.csv"
+    with open(table_path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("name", "clock_slew_ns", "data_slew_ns", "value_ns",
+                         *(f"passes_at_{share:+g}B" for share in PLAYBACK_SHARES), "error_bin", "passed", "reason"))
+        for result in results:
+            verdicts = result["runs"]["verdicts"] if result["runs"] else [None] * len(PLAYBACK_SHARES)
+            writer.writerow((result["name"], f"{result['clock_slew_ns']:g}", f"{result['data_slew_ns']:g}",
+                             f"{result['value_ns']:.5f}", *("" if verdict is None else verdict for verdict in verdicts),
+                             PLAYBACK_BINS[-1 if result["bin"] is None else result["bin"]], result["passed"],
+                             result["reason"]))
+    counts = count_bins(result["bin"] for result in results)
+    plot = folder / f"playback_{corner}.png"
+    plot_bins(plot, f"contour playback at {corner}: {BIN_AXIS}", PLAYBACK_BINS, {"contour": counts})
+    lines = [f"# Contour playback at {corner}", "",
+             "Fixed points of the committed contour files are simulated at the first, middle and last grid point "
+             "of each file: the first and last points along the curve and the point nearest the knee. The side "
+             "the curve depends on least is run, at the contour's value and B short of it, and a point passes "
+             f"when it passes at its value and fails B short (B = {BOUND_PS:g} ps).", "",
+             "More runs, at B/2 from the value and then at B/2 or B beyond it, place each point's error (the "
+             "contour's value less the boundary) in bins of B/2 from -B to +B, with overflow beyond. The verdict "
+             "is one-sided, because a contour value is the pass end of a bisection, so the two bins below 0 hold "
+             "misses of it, as do both overflow bins. A bin holds its lower edge, so an error of exactly B, which "
+             "passes B short, lies in the upper overflow bin. A point without a bin failed to simulate.", "",
+             *report.run_table(root, command or f"vicorner check playback --corner {corner}"), "",
+             "| Points | Passed | Failed runs |", "| ---: | ---: | ---: |",
+             f"| {len(results)} | {sum(result['passed'] for result in results)} | "
+             f"{sum(1 for result in results if result['bin'] is None)} |", "",
+             "| Error in units of B | points |", "| --- | ---: |"]
+    lines += [f"| {label} | {count} |" for label, count in zip(PLAYBACK_BINS, counts)]
+    lines += ["", cost_sentence(cost([result["runs"] for result in results], PLAYBACK_ADDED),
+                                "that bin the error")]
+    misses = [result for result in results if not result["passed"]]
+    if misses:
+        lines += ["", "## Misses", ""]
+        lines += [f"- {result['name']} at {result['clock_slew_ns']:g}, {result['data_slew_ns']:g} ns: "
+                  f"{result['reason']}" for result in misses]
+    lines.append("")
+    markdown_path = folder / f"playback_{corner}.md"
     markdown_path.write_text("\n".join(lines))
     return [table_path, plot, markdown_path]

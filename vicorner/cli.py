@@ -322,6 +322,13 @@ def command_check(args):
             else:
                 print(f"unseen {kind} points: {len(chosen)}, {len(chosen) - len(measured)} without a value, "
                       f"worst error {worst * 1e3:.2f} ps")
+        quarters = check.unseen_bins(results)
+        print(f"  {check.BIN_AXIS:28s} {'table':>6s} {'contour':>8s}")
+        for label, table, contour in zip(check.UNSEEN_BINS, quarters["table"], quarters["contour"]):
+            print(f"  {label:28s} {table:6d} {contour:8d}")
+        if args.ends:
+            print_cost(check.cost([result.runs for result in results], check.UNSEEN_ADDED),
+                       "at the middle and the quarter")
         for miss in misses:
             detail = (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
                       if miss.error_ns is not None else miss.reason if miss.decided is not None
@@ -333,13 +340,28 @@ def command_check(args):
         print(f"unseen: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points missed")
         return 1 if misses else 0
     results = check.playback(args.corner, names, args.jobs, ROOT / args.contours, progress=progress)
-    wrong = [result for result in results if result["passed"] is not result["expected"]]
-    for result in wrong:
-        print(f"  MISS {result['name']} at {result['clock_slew_ns']:g}, {result['data_slew_ns']:g} ns: "
-              f"{'failed' if result['expected'] else 'passed'}" + (f" ({result['error']})" if result["error"] else ""))
-    print(f"playback: {'FAIL' if wrong else 'PASS'}, {len(wrong)} of {len(results)} runs disagree "
-          f"with the contour files")
-    return 1 if wrong else 0
+    command = ["vicorner", "check", "playback", *args.cells, "--corner", args.corner, "--contours", args.contours]
+    written = check.write_playback(args.corner, results, command=shlex.join(command))
+    counts = check.count_bins(result["bin"] for result in results)
+    print(f"  {check.BIN_AXIS + ' (B)':28s} {'points':>6s}")
+    for label, count in zip(check.PLAYBACK_BINS, counts):
+        print(f"  {label:28s} {count:6d}")
+    print_cost(check.cost([result["runs"] for result in results], check.PLAYBACK_ADDED), "that bin the error")
+    misses = [result for result in results if not result["passed"]]
+    for miss in misses:
+        print(f"  MISS {miss['name']} at {miss['clock_slew_ns']:g}, {miss['data_slew_ns']:g} ns: {miss['reason']}")
+    for path in written:
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    print(f"playback: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points off the pass "
+          f"boundary of their contour files")
+    return 1 if misses else 0
+
+
+def print_cost(spent, what):
+    (transients, hits, seconds), (all_transients, all_hits, all_seconds) = spent
+    print(f"runs {what}: {transients} transients, {hits} cached, {seconds:.1f} worker-seconds; at all edges "
+          f"{all_transients} transients, {all_hits} cached, {all_seconds:.1f} worker-seconds")
 
 
 def command_paths(args):
