@@ -15,11 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BOUND_PS = contour.BOUND_PS
 ERROR_EDGES = (-4, -3, -2, -1, 0, 1, 2, 3, 4)
 
-# bins of the error in units of the bound, from the edges that place it
+# bins of the error in units of the bound, the last for a point whose runs failed
 UNSEEN_BINS = ("< -1, miss", "[-1, -1/2)", "[-1/2, 0)", "[0, 1/2)", "[1/2, 1]", "> 1, miss", "no bin")
 PLAYBACK_BINS = ("< -1", "[-1, -1/2)", "[-1/2, 0)", "[0, 1/2)", "[1/2, 1)", ">= 1", "no bin")
 BIN_AXIS = "error in units of the bound"
-# edges that only bin the error, after the ends that decide the point
+
+# positions among a point's edges: those that only bin the error, and the two that decide a played point
 UNSEEN_ADDED = (1, 2, 3)
 PLAYBACK_ADDED = (0, 1, 3)
 PLAYBACK_FIRST = (2, 4)
@@ -416,11 +417,11 @@ def cost(found_runs, added):
     return extra, every
 
 
-def cost_sentence(spent, what):
+def cost_sentence(spent, what, aside):
     (transients, hits, seconds), (all_transients, all_hits, all_seconds) = spent
     return (f"The runs {what} took {transients} transients and {hits} cached runs in {seconds:.1f} worker-seconds, "
             f"of {all_transients} transients and {all_hits} cached runs in {all_seconds:.1f} worker-seconds at "
-            f"all edges (d_ref runs and deck loads aside).")
+            f"all edges ({aside} aside).")
 
 
 def plot_bins(path, title, labels, series):
@@ -438,6 +439,7 @@ def plot_bins(path, title, labels, series):
     axes.set_xticks(range(len(labels)), labels, rotation=30, ha="right", fontsize=8)
     axes.set_xlabel(BIN_AXIS)
     axes.set_ylabel("points")
+    axes.yaxis.get_major_locator().set_params(integer=True)
     if not any(sum(counts) for counts in series.values()):
         axes.set_ylim(0, 1)
     axes.legend(fontsize=8)
@@ -510,7 +512,7 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
               for position, label in enumerate(UNSEEN_BINS)]
     if at_ends:
         lines += ["", cost_sentence(cost([miss.runs for miss in results], UNSEEN_ADDED),
-                                    "at the middle and the quarter")]
+                                    "at the middle and the quarter", "deck loads")]
     if any(miss.error_ns is not None for miss in results):
         counts = {kind: report.bin_counts([miss.error_ns * 1e3 for miss in chosen if miss.error_ns is not None],
                                           ERROR_EDGES) for kind, chosen in groups.items()}
@@ -568,7 +570,7 @@ def write_playback(corner, results, root=ROOT, command=None):
              "| Error in units of B | points |", "| --- | ---: |"]
     lines += [f"| {label} | {count} |" for label, count in zip(PLAYBACK_BINS, counts)]
     lines += ["", cost_sentence(cost([result["runs"] for result in results], PLAYBACK_ADDED),
-                                "that bin the error")]
+                                "that bin the error", "d_ref runs and deck loads")]
     misses = [result for result in results if not result["passed"]]
     if misses:
         lines += ["", "## Misses", ""]
