@@ -462,7 +462,8 @@ def test_a_played_point_that_cannot_be_simulated_is_a_miss(monkeypatch):
 
 def test_write_playback_draws_the_bins(tmp_path):
     results = [{"name": "c/D-CLK/rise setup 0.12325 ns at 0.10000 ns", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
-                "value_ns": 0.12325, "passed": True, "reason": "", "bin": 3, "runs": found(None, None, True, False, False)},
+                "value_ns": 0.12325, "passed": True, "reason": "", "bin": 3,
+                "runs": found(None, None, True, False, False)},
                {"name": "c/D-CLK/rise hold 0.02000 ns at 0.3 ns", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
                 "value_ns": 0.02, "passed": False, "reason": "fails at the contour's value", "bin": 2,
                 "runs": found(None, True, False, None, None)},

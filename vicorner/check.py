@@ -467,8 +467,8 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
             writer.writerow((miss.name, f"{miss.clock_slew_ns:g}", f"{miss.data_slew_ns:g}",
                              f"{miss.expected_ns:.5f}", "" if miss.direct_ns is None else f"{miss.direct_ns:.5f}",
                              "" if miss.error_ns is None else f"{miss.error_ns * 1e3:.3f}",
-                             f"{miss.limit_ns * 1e3:.3f}", UNSEEN_BINS[-1 if miss.error_bin is None else miss.error_bin],
-                             miss.passed, miss.reason))
+                             f"{miss.limit_ns * 1e3:.3f}",
+                             UNSEEN_BINS[-1 if miss.error_bin is None else miss.error_bin], miss.passed, miss.reason))
     groups = {"table": [miss for miss in results if miss.name.endswith("table")],
               "contour": [miss for miss in results if "contour" in miss.name]}
     quarters = unseen_bins(results)
