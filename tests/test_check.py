@@ -503,3 +503,17 @@ def test_the_last_cell_holds_two_points_of_the_fixed_list(index_1, index_2):
     assert set(points) <= every
     assert all(index_1[-2] < clock < index_1[-1] and index_2[-2] < data < index_2[-1] for clock, data in points)
     assert ((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2) in points
+
+
+def test_a_deck_load_is_left_out_of_the_seconds_of_an_edge():
+    from vicorner import characterise
+    made = FakeBench()
+    spent = {"transients": [0] * 5, "hits": [0] * 5, "seconds": [0.0] * 5}
+
+    def load_and_run():
+        made.load_seconds += 5.0
+        made.transients += 1
+        return True
+
+    assert characterise.spend(made, spent, 2, load_and_run)
+    assert spent["transients"] == [0, 0, 1, 0, 0] and spent["seconds"][2] < 1.0

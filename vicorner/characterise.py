@@ -423,14 +423,18 @@ def measure_probes(made, cell, item, setting, outcome):
 
 
 def spend(made, spent, position, run):
-    """run(), its new transients, cached runs and seconds added to spent at position."""
-    began, transients, hits = time.perf_counter(), made.transients, made.hits
+    """run(), its new transients, cached runs and seconds added to spent at position.
+
+    The deck loads at the first run the cache cannot answer, which may be
+    any edge's, so its load time is left out.
+    """
+    began, transients, hits, loading = time.perf_counter(), made.transients, made.hits, made.load_seconds
     try:
         return run()
     finally:
         spent["transients"][position] += made.transients - transients
         spent["hits"][position] += made.hits - hits
-        spent["seconds"][position] += time.perf_counter() - began
+        spent["seconds"][position] += time.perf_counter() - began - (made.load_seconds - loading)
 
 
 def measure_ends(made, cell, item, setting, outcome):

@@ -543,7 +543,8 @@ def write_playback(corner, results, root=ROOT, command=None):
     with open(table_path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("name", "clock_slew_ns", "data_slew_ns", "value_ns",
-                         *(f"passes_at_{share:+g}B" for share in PLAYBACK_SHARES), "error_bin", "passed", "reason"))
+                         *(f"passes_at_{run}" for run in ("value+B", "value+B/2", "value", "value-B/2", "value-B")),
+                         "error_bin", "passed", "reason"))
         for result in results:
             verdicts = result["runs"]["verdicts"] if result["runs"] else [None] * len(PLAYBACK_SHARES)
             writer.writerow((result["name"], f"{result['clock_slew_ns']:g}", f"{result['data_slew_ns']:g}",
@@ -558,11 +559,13 @@ def write_playback(corner, results, root=ROOT, command=None):
              "of each file: the first and last points along the curve and the point nearest the knee. The side "
              "the curve depends on least is run, at the contour's value and B short of it, and a point passes "
              f"when it passes at its value and fails B short (B = {BOUND_PS:g} ps).", "",
-             "More runs, at B/2 from the value and then at B/2 or B beyond it, place each point's error (the "
-             "contour's value less the boundary) in bins of B/2 from -B to +B, with overflow beyond. The verdict "
+             "One more run B/2 short of the value, or where the value fails up to two at B/2 and B beyond it, "
+             "places each point's error (the contour's value less the boundary) in bins of B/2 from -B to +B, "
+             "with overflow beyond. These runs never change the verdict. The verdict "
              "is one-sided, because a contour value is the pass end of a bisection, so the two bins below 0 hold "
              "misses of it, as do both overflow bins. A bin holds its lower edge, so an error of exactly B, which "
-             "passes B short, lies in the upper overflow bin. A point without a bin failed to simulate.", "",
+             "passes B short, lies in the upper overflow bin. A run that cannot be simulated fails its point and leaves it "
+             "without a bin.", "",
              *report.run_table(root, command or f"vicorner check playback --corner {corner}"), "",
              "| Points | Passed | Failed runs |", "| ---: | ---: | ---: |",
              f"| {len(results)} | {sum(result['passed'] for result in results)} | "
