@@ -555,6 +555,12 @@ the largest load index. The index values of every table are those of the
 committed sample ``liberty/vicorner__CORNER.lib`` where it exists, and the
 kit's otherwise, so a rebuild in CI reproduces the committed grid.
 
+The results file of a corner (``build/results/CORNER.VIEW.json``) holds every
+cell characterised there. A run replaces the tables, failures and contour
+entries of its own cells and records each cell's grid source, so ``vicorner
+liberty`` writes every cell of the corner whichever run built it, and prints
+the cells it wrote.
+
 Departures from the architecture
 --------------------------------
 

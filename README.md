@@ -40,9 +40,9 @@ Every package the specification names is served by PyPI, so none was replaced.
 |---|---|
 | `vicorner kit` | prints the kit's thresholds, units, templates and shipped corners, and writes `build/kit.json` |
 | `vicorner netlist CELL... [--view plain]` | writes `build/netlists/VIEW/CELL.spice`; an existing file is never rewritten |
-| `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and writes `build/results/C.VIEW.json`; exits non-zero when an item failed that `signoff/pending` does not name |
+| `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL...` | adds grid points where interpolation misses 5% or 2 ps (release runs) |
-| `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name |
+| `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name |
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B |
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
@@ -52,7 +52,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner report plain` | the same for a library built from the kit's plain netlists |
 | `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
 
-An error is printed as one line that names its cause and file or item, with a non-zero exit; `vicorner --debug COMMAND` adds the traceback.
+An error is printed as one line that names its cause and file or item, with a non-zero exit; `vicorner --debug COMMAND` adds the traceback. A cell description or `--grid` file that holds a value of the wrong type stops the command before any simulation, naming the file and the key.
 
 Results are cached in `build/cache.sqlite`, keyed by a hash of the effective deck with paths taken relative to the project and the kit, so a rebuild that changes nothing runs no simulation, and neither does a copy of the project with its `build/`. A damaged row is reported, dropped and simulated again. The method is described in `doc/method.rst`, and the faults found in the plan are tabled in `doc/design_review.rst`.
 
