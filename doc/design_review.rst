@@ -315,3 +315,57 @@ in CI yet.
      - ``vicorner check unseen --ends`` in CI at tt_025C_1v80, its bin
        counts in the CI log and ``build/reports/unseen_tt_025C_1v80.md``,
        and ``tests/test_check.py``. The added corners get it with issue 6.
+
+Cases from the review of main b1e11f5
+-------------------------------------
+
+These were run on main at commit b1e11f5 (2026-12-21), not read from the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - ``outputs = 5``, ``supplies = "VPWR"``, ``variables = 3``,
+       ``inputs = 7`` or ``name = 42`` in a cell description stopped with a
+       bare ``TypeError`` or ``ValueError`` that named no file, and
+       ``inputs = "CLK D"`` was read letter by letter. A slew of ``"fast"``
+       in a ``--grid`` file failed only after the workers started, naming
+       the item and not the file.
+     - medium
+     - Every value of a description is checked for its type when it is
+       read, and a grid file is checked whole before any worker starts.
+       Each stops with one line naming the file and the key.
+     - ``tests/test_cells.py`` (each wrong type, the string read as a list,
+       unknown keys), ``tests/test_refine.py`` (``"fast"``, values just
+       inside and past each limit, garbled and missing grid files, and
+       ``characterise --grid`` failing before any run)
+   * - R11
+     - ``vicorner characterise dfxtp_4`` on its own replaced the corner's
+       results with dfxtp_4's, and the next ``vicorner liberty`` wrote a
+       one-cell library over the five-cell one and exited 0.
+     - high
+     - A run folds its cells' results into the corner's results file and
+       keeps every other cell's. ``liberty`` prints the cells it writes.
+     - ``tests/test_results.py`` (one cell characterised after five still
+       writes five, the re-run cell's values and failures replaced, results
+       files in the earlier form read)
+   * - R12
+     - Holds moved by up to 1.75 ps when the stimulus frame was cut from 3
+       to 1 ns, and nothing showed that 3 ns had converged.
+     - medium
+     - ``vicorner resolution`` bisects every setup and hold at the slowest
+       slews with the frame doubled, and fails unless each moves by less
+       than the cell's resolution. At tt_025C_1v80 every cell fails, by 0.50
+       to 3.25 ps, while a 6 ns frame is converged at the two largest
+       cases.
+     - ``runs/resolution_tt_025C_1v80.md``, ``tests/test_worst.py`` (the
+       verdict just either side of the resolution, both orders, a missing
+       value). The misses stand on ``signoff/pending`` as
+       ``frame:tt_025C_1v80/CELL`` until a release run with a 6 ns frame.

@@ -476,6 +476,40 @@ dfxtp_4, 0.064 ps for dfrtp_2, 0.028 ps for sdfxtp_1, 0.021 ps for edfxtp_1
 and 0.000 ps for dlxtp_1 (``runs/resolution_tt_025C_1v80.md``). The
 slow corners are not built yet, so the check has not run there.
 
+The stimulus is timed for a bracket of at least 3 ns either side of the edge
+(the frame). The same command bisects every setup and hold at the slowest
+slews again with the stimulus timed for 6 ns, for every captured value and
+side state, from the same bracket and lattice, and the change must stay below
+the cell's resolution. At tt_025C_1v80 no cell passes
+(``runs/resolution_tt_025C_1v80.md``, run of 2026-12-21). Setups move by at
+most 0.25 ps. The largest change of each flop is a hold of v = 1, by 1.25 to
+3.25 ps toward a less negative value, and no value other than a hold of v = 1
+moves by more than 0.50 ps.
+
+=========  ========================  ====================
+Cell       Largest change (ps)       Resolution (ps)
+=========  ========================  ====================
+dfxtp_4    2.25                      0.19
+dfrtp_2    3.25                      0.12
+sdfxtp_1   2.00                      0.25
+edfxtp_1   1.25                      0.19
+dlxtp_1    0.50                      0.12
+=========  ========================  ====================
+
+The frame sets how long a hold run's data has been at v before it leaves. At
+1.5 ns slews the data settles about 3.1 ns before its leaving ramp starts
+with the 3 ns frame, and about 6.1 ns with the 6 ns frame. A probe on the
+same decks (a script outside the project, 2026-12-21) bisected the two
+largest cases again. A 12 ns frame gave the 6 ns values exactly (dfxtp_4
+-368.75 ps, dfrtp_2 -336.75 ps), and so did the 3 ns frame with the hold's
+data lead alone raised from 0.5 to 3.5 ns (dfxtp_4 -368.75 ps, dfrtp_2
+-336.50 ps). The 6 ns frame is therefore converged at these points, and the
+cause is the time the hold's data spends at v, not the distance of the
+state-setting edge. Moving to it changes the values of the committed library
+and its contours, so it needs a release run of all five cells, and each cell
+stands on ``signoff/pending`` as ``frame:tt_025C_1v80/CELL`` with its measured
+change until then.
+
 Delays, transitions and capacitance
 -----------------------------------
 

@@ -4,8 +4,8 @@ One grid point (clock slew 0.5 ns, data slew 0.5 ns, load 0.0005 pF) is bisected
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-20 16:53 |
-| Commit | 3180302+changes |
+| Date (UTC) | 2026-12-21 01:33 |
+| Commit | 15270f3 |
 | Command | `vicorner resolution dfxtp_4 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1 --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --markdown runs/resolution_tt_025C_1v80.md` |
 
 | Cell | Test | v | base | lattice shifted r/4 | lattice shifted r/2 | step halved | Spread (ps) |
@@ -89,3 +89,66 @@ d_ref is taken with the data settled 3 ns before the edge. At the slowest slews 
 | sdfxtp_1 | 0.028 | 0.25 | pass |
 | edfxtp_1 | 0.021 | 0.19 | pass |
 | dlxtp_1 | 0.000 | 0.12 | pass |
+
+## Stimulus frame
+
+A bisection's stimulus is timed for a bracket of at least 3 ns either side of the edge, which sets how long the data has been at its value before a hold run leaves it and how far the state-setting edge lies ahead. At the slowest slews of the grid every setup and hold is bisected again with the stimulus timed for 6 ns, for every captured value and side state, from the same bracket and lattice. The change must stay below the cell's resolution above, or the frame has not converged.
+
+| Cell | Clock slew (ns) | Data slew (ns) | Test | v | Side state | 3 ns frame (ps) | 6 ns frame (ps) | Change (ps) |
+| --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: |
+| dfxtp_4 | 1.5 | 1.5 | setup | 1 | none | 138.75 | 138.75 | 0.00 |
+| dfxtp_4 | 1.5 | 1.5 | setup | 0 | none | 475.50 | 475.50 | 0.00 |
+| dfxtp_4 | 1.5 | 1.5 | hold | 1 | none | -371.00 | -368.75 | 2.25 |
+| dfxtp_4 | 1.5 | 1.5 | hold | 0 | none | -105.75 | -105.50 | 0.25 |
+| dfrtp_2 | 1.5 | 1.5 | setup | 1 | RESET_B=1 | 152.00 | 152.00 | 0.00 |
+| dfrtp_2 | 1.5 | 1.5 | setup | 0 | RESET_B=1 | 476.50 | 476.50 | 0.00 |
+| dfrtp_2 | 1.5 | 1.5 | hold | 1 | RESET_B=1 | -340.00 | -336.75 | 3.25 |
+| dfrtp_2 | 1.5 | 1.5 | hold | 0 | RESET_B=1 | -114.75 | -114.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 1 | SCD=0, SCE=0 | 271.75 | 271.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 1 | SCD=1, SCE=0 | 271.75 | 271.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 0 | SCD=0, SCE=0 | 552.75 | 552.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 0 | SCD=1, SCE=0 | 552.75 | 552.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 1 | SCD=0, SCE=0 | -439.50 | -437.50 | 2.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 1 | SCD=1, SCE=0 | -439.75 | -437.75 | 2.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 0 | SCD=0, SCE=0 | -234.75 | -234.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 0 | SCD=1, SCE=0 | -234.75 | -234.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 1 | D=0, SCE=1 | 316.25 | 316.25 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 1 | D=1, SCE=1 | 309.50 | 309.50 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 0 | D=0, SCE=1 | 587.25 | 587.25 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 0 | D=1, SCE=1 | 590.00 | 590.00 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 1 | D=0, SCE=1 | -471.50 | -470.25 | 1.25 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 1 | D=1, SCE=1 | -486.75 | -485.25 | 1.50 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 0 | D=0, SCE=1 | -284.75 | -284.75 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 0 | D=1, SCE=1 | -276.50 | -276.75 | 0.25 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 1 | D=1, SCD=0 | 212.75 | 213.00 | 0.25 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 1 | D=0, SCD=1 | 308.50 | 308.25 | 0.25 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 0 | D=1, SCD=0 | 533.50 | 533.50 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | setup | 0 | D=0, SCD=1 | 504.50 | 504.50 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 1 | D=1, SCD=0 | -507.50 | -507.50 | 0.00 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 1 | D=0, SCD=1 | -393.25 | -391.75 | 1.50 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 0 | D=1, SCD=0 | -131.00 | -130.50 | 0.50 |
+| sdfxtp_1 | 1.5 | 1.5 | hold | 0 | D=0, SCD=1 | -263.75 | -263.75 | 0.00 |
+| edfxtp_1 | 1.5 | 1.5 | setup | 1 | DE=1 | 317.50 | 317.50 | 0.00 |
+| edfxtp_1 | 1.5 | 1.5 | setup | 0 | DE=1 | 676.00 | 676.00 | 0.00 |
+| edfxtp_1 | 1.5 | 1.5 | hold | 1 | DE=1 | -581.75 | -580.50 | 1.25 |
+| edfxtp_1 | 1.5 | 1.5 | hold | 0 | DE=1 | -296.25 | -296.50 | 0.25 |
+| edfxtp_1 | 1.5 | 1.5 | setup | 1 | D=1, Q=0 | 294.00 | 294.00 | 0.00 |
+| edfxtp_1 | 1.5 | 1.5 | setup | 1 | D=0, Q=1 | 259.25 | 259.25 | 0.00 |
+| edfxtp_1 | 1.5 | 1.5 | setup | 0 | D=1, Q=0 | 539.75 | 540.00 | 0.25 |
+| edfxtp_1 | 1.5 | 1.5 | setup | 0 | D=0, Q=1 | 507.50 | 507.50 | 0.00 |
+| edfxtp_1 | 1.5 | 1.5 | hold | 1 | D=1, Q=0 | -532.50 | -532.75 | 0.25 |
+| edfxtp_1 | 1.5 | 1.5 | hold | 1 | D=0, Q=1 | -503.25 | -503.50 | 0.25 |
+| edfxtp_1 | 1.5 | 1.5 | hold | 0 | D=1, Q=0 | -291.00 | -291.25 | 0.25 |
+| edfxtp_1 | 1.5 | 1.5 | hold | 0 | D=0, Q=1 | -182.50 | -183.00 | 0.50 |
+| dlxtp_1 | 1.5 | 1.5 | setup | 1 | none | 103.00 | 103.25 | 0.25 |
+| dlxtp_1 | 1.5 | 1.5 | setup | 0 | none | -10.25 | -10.25 | 0.00 |
+| dlxtp_1 | 1.5 | 1.5 | hold | 1 | none | 18.00 | 17.75 | 0.25 |
+| dlxtp_1 | 1.5 | 1.5 | hold | 0 | none | -32.25 | -32.75 | 0.50 |
+
+| Cell | Largest change (ps) | Resolution (ps) | Verdict |
+| --- | ---: | ---: | --- |
+| dfxtp_4 | 2.25 | 0.19 | FAIL |
+| dfrtp_2 | 3.25 | 0.12 | FAIL |
+| sdfxtp_1 | 2.00 | 0.25 | FAIL |
+| edfxtp_1 | 1.25 | 0.19 | FAIL |
+| dlxtp_1 | 0.50 | 0.12 | FAIL |
