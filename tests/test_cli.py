@@ -107,3 +107,10 @@ def test_liberty_writes_when_every_cell_left_out_is_listed(empty_run):
 def test_liberty_without_results_names_the_file(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no results at .*tt_025C_1v80.extracted.json"):
         liberty.write_corner("tt_025C_1v80", root=tmp_path, pending_rows=[])
+
+
+def test_jobs_default_to_the_cores_the_process_may_use():
+    script = ("import os; os.sched_setaffinity(0, {min(os.sched_getaffinity(0))}); "
+              "from vicorner import cli; print(cli.usable_cores())")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT, timeout=60)
+    assert done.stdout.split() == ["1"]

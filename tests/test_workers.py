@@ -38,10 +38,17 @@ def values(outcomes):
     return [(outcome.item.name, outcome.tables, outcome.errors) for outcome in outcomes]
 
 
-def test_tables_do_not_depend_on_the_worker_count(tmp_path):
+@pytest.fixture(scope="module")
+def single_worker(tmp_path_factory):
+    """The 2 by 2 hold tables of both captured values, run cold on one worker, and the cache they filled."""
+    cache = tmp_path_factory.mktemp("single") / "one.sqlite"
     items = hold_tables()
-    single = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
-                                                      str(tmp_path / "one.sqlite")), jobs=1)
+    outcomes = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT), str(cache)), jobs=1)
+    return items, outcomes, cache
+
+
+def test_tables_do_not_depend_on_the_worker_count(single_worker, tmp_path):
+    items, single, _ = single_worker
     shared = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
                                                       str(tmp_path / "two.sqlite")), jobs=2)
     assert values(single) == values(shared)
@@ -95,11 +102,12 @@ def test_a_worker_never_loads_a_second_deck(tmp_path):
     assert sum(outcome.loads for outcome in outcomes) == 2
 
 
-def test_a_warm_rerun_loads_no_deck(tmp_path):
-    items = hold_tables(1)
-    job = characterise.Job("tt_025C_1v80", "extracted", str(ROOT), str(tmp_path / "cache.sqlite"))
-    cold = characterise.run(items, job, jobs=1)
-    warm = characterise.run(items, job, jobs=1)
+def test_a_warm_rerun_loads_no_deck(single_worker, tmp_path):
+    # the cold run is the fixture's own, so its runs are simulated once for both tests
+    items, cold, cache = single_worker
+    warm_cache = tmp_path / "warm.sqlite"
+    shutil.copy(cache, warm_cache)
+    warm = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT), str(warm_cache)), jobs=1)
     assert [outcome.loads for outcome in cold] == [1, 0]
     assert [outcome.loads for outcome in warm] == [0, 0]
     assert sum(outcome.transients for outcome in warm) == 0

@@ -15,6 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CORNER = "tt_025C_1v80"
 
 
+def usable_cores():
+    # the cores this process may run on, which a pinned run or a container can hold below the machine's count
+    return len(os.sched_getaffinity(0))
+
+
 def cell_names(values):
     names = []
     for value in values or DEFAULT_CELLS:
@@ -531,7 +536,7 @@ def main(argv=None):
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
-    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--contours", choices=("none", "sample", "middle", "kit", "all"), default="none",
                      help="trace no contour, one of the first flop (the CI sample), every arc at its middle grid point, "
                           "every arc at the kit's grid points, or every one")
@@ -542,7 +547,7 @@ def main(argv=None):
                               help="add grid points where interpolation misses (release runs)")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_refine)
 
@@ -557,7 +562,7 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--clock-slew", type=float, default=0.5)
     sub.add_argument("--data-slew", type=float, default=0.5)
-    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_resolution)
 
@@ -585,7 +590,7 @@ def main(argv=None):
     sub = checks.add_parser("unseen", parents=[common], help="direct bisections at points no table or fit saw")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--contours", default="build/contours", help="folder of the contour files to check")
     sub.add_argument("--ends", action="store_true",
                      help="decide each point by runs at both ends of its bound instead of a bisection (CI)")
@@ -596,14 +601,14 @@ def main(argv=None):
     sub = checks.add_parser("playback", parents=[common], help="fixed points of the contour files, simulated directly")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--contours", default="contours", help="folder of the contour files to play back")
     sub.set_defaults(func=command_check)
 
     sub = checks.add_parser("paths", parents=[common],
                             help="a mapped shift register's paths, OpenSTA against ngspice")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--liberty", help="Liberty to map and time (default: the corner's built library)")
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_paths)
@@ -612,7 +617,7 @@ def main(argv=None):
                               help="time one worker, a cold and a warm rebuild, and the seeding")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--jobs", type=int, default=os.cpu_count())
+    sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_bench)
 
