@@ -44,16 +44,17 @@ paths: $(BIN)/vicorner
 signoff:
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 
-# the unit tests keep about one core busy, so the sample runs beside them
+# the unit tests keep about one core busy, so the sample runs beside them; every vicorner command,
+# signoff's fault copies included, logs its own time to build/ci_commands.tsv
+test: export VICORNER_TIMES = $(CURDIR)/build/ci_commands.tsv
 test: $(BIN)/vicorner
-	rm -f build/ci_steps.tsv
+	rm -f build/ci_steps.tsv build/ci_commands.tsv
 	$(BIN)/vicorner netlist $(CELLS)
 	$(MAKE) -j2 unit sample
 	$(MAKE) gates
 	$(BIN)/vicorner pending
 	PATH="$(SIGNOFF_PATH)" $(STEP) signoff signoff run $(CONFIG)
 	$(STEP) report $(BIN)/vicorner report kit --corner $(CORNER)
-	cat build/ci_steps.tsv
 
 report: $(BIN)/vicorner
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md

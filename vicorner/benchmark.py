@@ -1,6 +1,8 @@
 """Speed of one worker, of a cold and a warm rebuild, and of the bisection's seeding."""
 
+import json
 import os
+import re
 import resource
 import time
 from pathlib import Path
@@ -159,3 +161,114 @@ def rebuilds(corner, cell_names, jobs, root=characterise.ROOT):
         row["transients_per_value"] = row["runs_per_value"] + cold["d_ref_per_value"]
         row["seconds_per_value"] = row["transients_per_value"] * cold["seconds_per_transient"]
     return {"jobs": jobs, "cold": cold, "warm": warm, "replay": replayed}
+
+
+# time of every CI step, from the files a CI run leaves in its build folder
+
+CI_STEPS = (("unit", "unit tests, beside the sample"), ("sample", "sample"), ("liberty", "liberty"),
+            ("unseen", "gate: unseen points at the ends"), ("playback", "gate: contour playback"),
+            ("paths", "gate: timed paths"), ("signoff", "signoff run, whole"), ("report", "kit report"),
+            ("total", "make test, whole"))
+SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "rebuilt", "goals", "faults")
+
+
+class StepsError(RuntimeError):
+    pass
+
+
+def read_rows(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise StepsError(f"no {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("\t")
+        if len(fields) != columns:
+            raise StepsError(f"{path} line {number}: {columns} tab-separated fields expected: {line!r}")
+        rows.append(fields)
+    return rows
+
+
+def number(text, path):
+    try:
+        return float(text)
+    except ValueError:
+        raise StepsError(f"{path}: {text!r} is not a number") from None
+
+
+def ci_run(build):
+    """{row: (wall s, CPU s or None)} of one CI run, from its build folder.
+
+    The steps come from ci_steps.tsv, signoff's checks from its report.json
+    (wall only), and each planted fault from the vicorner commands that ran
+    in its copy (ci_commands.tsv), matched to the fault through signoff's
+    own command logs.
+    """
+    build = Path(build)
+    found = {}
+    steps = build / "ci_steps.tsv"
+    for name, wall, cpu, status in read_rows(steps, 4):
+        if status != "0":
+            raise StepsError(f"{steps}: step {name} exited {status}")
+        found[name] = (number(wall, steps), number(cpu, steps))
+    missing = [name for name, _ in CI_STEPS if name not in found]
+    if missing:
+        raise StepsError(f"{steps} has no step {', '.join(missing)}")
+
+    report = build / "signoff" / "vicorner" / "report.json"
+    try:
+        checks = json.loads(report.read_text())["checks"]
+        for name in SIGNOFF_CHECKS:
+            found[f"signoff:{name}"] = (float(checks[name]["seconds"]), None)
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise StepsError(f"{report}: no time for every check ({exc})") from None
+
+    folders = {}
+    for log in sorted((build / "signoff" / "vicorner" / "faults").glob("**/*.cmd")):
+        match = re.match(r"cd (\S+) && ", log.read_text())
+        if not match:
+            raise StepsError(f"{log}: no folder in the command")
+        fault = "clean copy" if log.parent.name == "faults" else log.parent.name
+        folders[match[1]] = fault
+    if not folders:
+        raise StepsError(f"{build}: signoff left no fault logs")
+    commands = build / "ci_commands.tsv"
+    for folder, _, wall, cpu, _ in read_rows(commands, 5):
+        fault = folders.get(folder)
+        if fault is None:
+            continue
+        known = found.get(f"fault:{fault}", (0.0, 0.0))
+        found[f"fault:{fault}"] = (known[0] + number(wall, commands), known[1] + number(cpu, commands))
+    for fault in set(folders.values()):
+        if f"fault:{fault}" not in found:
+            raise StepsError(f"{commands} holds no command of the fault run {fault}")
+    return found
+
+
+def ci_markdown(runs, command, root=characterise.ROOT):
+    """The CI step table of labelled runs, each {row: (wall, CPU)}."""
+    from . import report
+    labels = list(runs)
+    rows = [(name, label) for name, label in CI_STEPS[:-2]]
+    rows += [(f"signoff:{name}", f"signoff check {name}") for name in SIGNOFF_CHECKS]
+    faults = sorted({name for found in runs.values() for name in found if name.startswith("fault:")})
+    rows += [(name, f"fault {name.split(':', 1)[1]}, its commands") for name in faults]
+    rows += list(CI_STEPS[-2:])
+
+    def cell(value, form):
+        return "-" if value is None else f"{value:{form}}"
+
+    lines = ["# CI time by step", "",
+             "Each step of `make test` is timed by `.ci/step` (wall and CPU seconds, child processes included). "
+             "signoff's checks have the wall time that its report.json gives. Each planted fault has the time of "
+             "the vicorner commands that ran in its copy of the project, which signoff's logs tie to the fault, "
+             "so the copying itself is left out. The unit tests run beside the sample, so their wall time "
+             "overlaps it.", "",
+             *report.run_table(root, command), "",
+             "| Step | " + " | ".join(f"{label} wall (s) | {label} CPU (s)" for label in labels) + " |",
+             "| --- |" + " ---: | ---: |" * len(labels)]
+    for name, label in rows:
+        values = [runs[run].get(name, (None, None)) for run in labels]
+        lines.append(f"| {label} | " + " | ".join(f"{cell(wall, '.0f')} | {cell(cpu, '.0f')}" for wall, cpu in values)
+                     + " |")
+    return "\n".join(lines) + "\n"

@@ -3,8 +3,10 @@
 import argparse
 import json
 import os
+import resource
 import shlex
 import sys
+import time
 import traceback
 from pathlib import Path
 
@@ -489,6 +491,23 @@ def command_contours(args):
     return 0
 
 
+def command_ci_steps(args):
+    from . import benchmark
+    runs = {}
+    for given in args.run:
+        label, _, folder = given.partition("=")
+        if not label or not folder:
+            raise ValueError(f"--run {given!r}: give LABEL=BUILD_FOLDER")
+        runs[label] = benchmark.ci_run(Path(folder))
+    command = ["vicorner", "report", "ci"] + [word for given in args.run for word in ("--run", given)] + \
+        (["--markdown", args.markdown] if args.markdown else [])
+    text = benchmark.ci_markdown(runs, shlex.join(command))
+    print(text)
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+    return 0
+
+
 def command_report(args):
     from . import kit, report
     command = ["vicorner", "report", args.report, "--corner", args.corner]
@@ -585,6 +604,12 @@ def main(argv=None):
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_contours)
 
+    sub = reports.add_parser("ci", parents=[common], help="the CI step table of one or more CI runs")
+    sub.add_argument("--run", action="append", required=True, metavar="LABEL=BUILD_FOLDER",
+                     help="a CI run's build folder (ci_steps.tsv, ci_commands.tsv, signoff's report and logs)")
+    sub.add_argument("--markdown")
+    sub.set_defaults(func=command_ci_steps)
+
     sub = commands.add_parser("check", parents=[common], help="project gates")
     checks = sub.add_subparsers(dest="check", required=True)
     sub = checks.add_parser("unseen", parents=[common], help="direct bisections at points no table or fit saw")
@@ -626,6 +651,15 @@ def main(argv=None):
     sub.set_defaults(func=command_pending)
 
     args = parser.parse_args(argv)
+    started = time.monotonic()
+    status = run_command(args)
+    log = os.environ.get("VICORNER_TIMES")
+    if log:
+        record_time(Path(log), sys.argv[1:] if argv is None else argv, time.monotonic() - started, status)
+    return status
+
+
+def run_command(args):
     try:
         return args.func(args)
     except KeyboardInterrupt:
@@ -638,6 +672,19 @@ def main(argv=None):
         else:
             print(f"vicorner: error: {one_line(exc)}", file=sys.stderr)
         return 1
+
+
+def record_time(log, argv, wall, status):
+    """One row a command: folder, command, wall and CPU seconds (its workers included), exit status.
+
+    The CI report reads these to split signoff's fault runs, which share one
+    process tree, by the copy each ran in.
+    """
+    cpu = sum(usage.ru_utime + usage.ru_stime
+              for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "a") as handle:
+        handle.write(f"{os.getcwd()}\t{shlex.join(argv)}\t{wall:.1f}\t{cpu:.1f}\t{status}\n")
 
 
 def one_line(exc):
