@@ -363,9 +363,10 @@ plan.
      - ``vicorner resolution`` bisects every setup and hold at the slowest
        slews with the frame doubled, and fails unless each moves by less
        than the cell's resolution. At tt_025C_1v80 every cell fails, by 0.50
-       to 3.25 ps, while a 6 ns frame is converged at the two largest
-       cases.
+       to 3.25 ps. A 6 ns frame removes the changes of several ps but is not
+       converged either (edfxtp_1 moves 12.75 ps from 6 to 12 ns).
      - ``runs/resolution_tt_025C_1v80.md``, ``tests/test_worst.py`` (the
        verdict just either side of the resolution, both orders, a missing
        value). The misses stand on ``signoff/pending`` as
-       ``frame:tt_025C_1v80/CELL`` until a release run with a 6 ns frame.
+       ``frame:tt_025C_1v80/CELL`` until a frame is shown converged and
+       the library is released with it.

@@ -503,12 +503,25 @@ same decks (a script outside the project, 2026-12-21) bisected the two
 largest cases again. A 12 ns frame gave the 6 ns values exactly (dfxtp_4
 -368.75 ps, dfrtp_2 -336.75 ps), and so did the 3 ns frame with the hold's
 data lead alone raised from 0.5 to 3.5 ns (dfxtp_4 -368.75 ps, dfrtp_2
--336.50 ps). The 6 ns frame is therefore converged at these points, and the
-cause is the time the hold's data spends at v, not the distance of the
-state-setting edge. Moving to it changes the values of the committed library
-and its contours, so it needs a release run of all five cells, and each cell
-stands on ``signoff/pending`` as ``frame:tt_025C_1v80/CELL`` with its measured
-change until then.
+-336.50 ps). The largest changes therefore come from the time the hold's data
+spends at v, not from the distance of the state-setting edge.
+
+The same command was then run with ``FRAME_NS`` set to 6 ns on the working
+tree of commit ed075ee, so that it compared 6 ns with 12 ns (2026-12-21, its
+report kept as ``runs/resolution_tt_025C_1v80_frame_6ns.md``; the change to
+the frame was not committed). dfrtp_2
+passed. dfxtp_4 moved by 0.25 ps, dlxtp_1 by 0.50 ps and sdfxtp_1 by 0.75 ps,
+against resolutions of 0.19 ps measured with the 6 ns frame, which are
+changes of one to three lattice steps. edfxtp_1 moved by 12.75 ps, in the
+hold of DE at v = 0 with D = 0 and Q = 1 (-182.50 ps at 3 ns, -183.00 ps at
+6 ns and -195.75 ps at 12 ns), which no other frame change came near. A 6 ns frame removes the
+changes of several ps, but it is not shown converged either, and moving to it
+changes every committed table and contour, so it needs a release run of all
+five cells. The frame stays at 3 ns, and each cell stands on
+``signoff/pending`` as ``frame:tt_025C_1v80/CELL`` with its measured change.
+The resolution that the check compares with is measured at 0.5 ns slews,
+while the check runs at the slowest slews, where the resolution has not been
+measured.
 
 Delays, transitions and capacitance
 -----------------------------------

@@ -224,3 +224,13 @@ def test_check_paths_without_opensta_fails(monkeypatch, capsys):
     liberty = Path(__file__).resolve().parent.parent / "liberty" / "vicorner__tt_025C_1v80.lib"
     assert cli.main(["check", "paths", "--liberty", str(liberty), "--jobs", "1"]) == 1
     assert "not installed" in capsys.readouterr().out
+
+
+def test_check_paths_draws_its_histogram(tmp_path, monkeypatch):
+    figures = [paths.Figure(CASE, "rise", "period", 1.02, 1.0), paths.Figure(CASE, "fall", "period", 0.97, 1.0)]
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(paths, "check", lambda *args, **kwargs: (figures, [], []))
+    monkeypatch.setattr(paths, "markdown", lambda *args: ("text", paths.error_histogram(figures)[1]))
+    assert cli.main(["check", "paths", "--jobs", "1"]) == 0
+    assert (tmp_path / "build" / "reports" / "paths_tt_025C_1v80.png").stat().st_size > 0
+    assert (tmp_path / "build" / "reports" / "paths_tt_025C_1v80.md").read_text() == "text"

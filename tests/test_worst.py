@@ -74,7 +74,7 @@ def test_frame_without_a_value_fails():
 
 
 def test_frame_floor_sets_the_stimulus_unless_the_bracket_is_wider():
-    assert constraint.frame_ns(3000.0) == 3.0
+    assert constraint.frame_ns(3000.0) == constraint.FRAME_NS == 3.0
     assert constraint.frame_ns(3000.0, 6.0) == 6.0
     assert constraint.frame_ns(12000.0, 6.0) == 12.0
 
@@ -86,7 +86,8 @@ def test_frame_runs_bisect_each_value_at_both_frames(monkeypatch):
     def independent(bench, cell, arc, test, level, clock_slew, data_slew, setting, side, d_ref=None,
                     frame_floor_ns=None):
         calls.append((test, level, frame_floor_ns, d_ref))
-        value = {3.0: 100.0, 6.0: 100.25}[frame_floor_ns] if test == "hold" else 50.0
+        first, doubled = characterise.FRAMES_NS
+        value = {first: 100.0, doubled: 100.25}[frame_floor_ns] if test == "hold" else 50.0
         return bisection.Result(value, value - 0.25, 3000.0, 15, 17), 0.3
 
     monkeypatch.setattr(constraint, "independent", independent)

@@ -424,8 +424,15 @@ def command_paths(args):
     except (flow.FlowError, paths.PathError) as exc:
         print(f"paths: FAIL, the check could not run: {exc}")
         return 1
-    text, _ = paths.markdown(args.corner, figures, timed, outcomes, shlex.join(command), ROOT)
+    text, histogram = paths.markdown(args.corner, figures, timed, outcomes, shlex.join(command), ROOT)
     written = [ROOT / "build" / "reports" / f"paths_{args.corner}.md"]
+    if histogram is not None:
+        from . import report
+        plot = ROOT / "build" / "reports" / f"paths_{args.corner}.png"
+        plot.parent.mkdir(parents=True, exist_ok=True)
+        report.plot_histogram(plot, "timed paths", args.corner, histogram.counts, histogram.edges,
+                              "OpenSTA against ngspice (%)")
+        print(f"wrote {plot.relative_to(ROOT)}")
     if args.markdown:
         written.append(Path(args.markdown))
     for path in written:
