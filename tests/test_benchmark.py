@@ -1,5 +1,8 @@
 import json
 import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -110,4 +113,15 @@ def test_a_command_logs_its_own_time(tmp_path, monkeypatch):
     assert cli.main(["pending"]) == 0
     folder, command, wall, cpu, status = log.read_text().rstrip("\n").split("\t")
     assert (folder, command, status) == (os.getcwd(), "pending", "0")
-    assert float(wall) >= 0 and float(cpu) > 0
+    assert float(wall) >= 0 and float(cpu) >= 0
+
+
+def test_a_command_in_a_shell_that_reaped_another_counts_only_its_own_time(tmp_path):
+    # bash runs the last command of 'a && b' in its own process, whose reaped children include a
+    log = tmp_path / "times.tsv"
+    burn = f"{sys.executable} -c 'sum(range(30_000_000))'"
+    script = f"{burn} && exec {sys.executable} -m vicorner pending > /dev/null"
+    env = {**os.environ, "VICORNER_TIMES": str(log)}
+    subprocess.run(["bash", "-c", script], check=True, env=env, cwd=Path(cli.ROOT))
+    _, command, _, cpu, _ = log.read_text().rstrip("\n").split("\t")
+    assert command == "pending" and float(cpu) < 0.5

@@ -658,11 +658,12 @@ def main(argv=None):
     sub.set_defaults(func=command_pending)
 
     args = parser.parse_args(argv)
-    started = time.monotonic()
+    started = time.monotonic(), cpu_seconds()
     status = run_command(args)
     log = os.environ.get("VICORNER_TIMES")
     if log:
-        record_time(Path(log), sys.argv[1:] if argv is None else argv, time.monotonic() - started, status)
+        record_time(Path(log), sys.argv[1:] if argv is None else argv, time.monotonic() - started[0],
+                    cpu_seconds() - started[1], status)
     return status
 
 
@@ -681,14 +682,20 @@ def run_command(args):
         return 1
 
 
-def record_time(log, argv, wall, status):
+def cpu_seconds():
+    """CPU time of this process and of its children that have ended."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def record_time(log, argv, wall, cpu, status):
     """One row a command: folder, command, wall and CPU seconds (its workers included), exit status.
 
     The CI report reads these to split signoff's fault runs, which share one
-    process tree, by the copy each ran in.
+    process tree, by the copy each ran in. CPU time is counted from the
+    command's start, because a shell that runs 'a && b' may exec b in its
+    own process, which has already reaped a.
     """
-    cpu = sum(usage.ru_utime + usage.ru_stime
-              for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "a") as handle:
         handle.write(f"{os.getcwd()}\t{shlex.join(argv)}\t{wall:.1f}\t{cpu:.1f}\t{status}\n")
