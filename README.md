@@ -15,7 +15,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 | `make lib` | the default sample, the five cells at tt_025C_1v80, in `build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib` |
 | `make test` | the unit tests, the CI sample, the project's gates, the pending list and `signoff run signoff/vicorner.toml` whole, then the kit comparison report |
 
-`JOBS=N` sets the number of worker processes (default: every core). `.ci/run` calls `make test` with an empty HOME.
+`JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME.
 
 The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, and `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`). The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 2936 s (commit 9a3c10a, 2026-12-20): past the architecture's budget of 45 minutes and inside the 60-minute limit. The planted faults took 671 s of it, and the unit tests 627 s beside the sample. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
 
@@ -46,9 +46,10 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B |
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
-| `vicorner resolution` | measures the bisection resolution at one grid point, and checks that doubling the d_ref lead at the slowest slews moves d_ref by less than it |
+| `vicorner resolution` | measures the bisection resolution at one grid point, and checks that doubling the d_ref lead at the slowest slews moves d_ref, and doubling the stimulus frame moves every setup and hold, by less than it |
 | `vicorner bench [CELL...] [--jobs N]` | times one worker (session load, transients per second, peak memory), a cold and a warm rebuild of the CI sample (deck loads, transients and worker seconds a value, CPU time), and replays the bisection seedings on the measured values |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
+| `vicorner report ci --run LABEL=BUILD...` | tables the wall and CPU seconds of every step of CI runs from the files they leave in their build folders |
 | `vicorner report plain` | the same for a library built from the kit's plain netlists |
 | `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
 

@@ -1,40 +1,40 @@
 # Kit comparison at tt_025C_1v80
 
-The Liberty built for corner tt_025C_1v80 (`build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib`) is compared with the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Delays and slews are taken from signoff's own comparison of the two, and the setup and hold constraints are compared here, table by table, on the kit's index values. The error of an entry is its own value less the kit's, in ps and in percent of the kit's magnitude, and a median is taken over the magnitude of the percent errors.
+The Liberty built for corner tt_025C_1v80 (`build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib`) is compared with the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Delays and slews are taken from signoff's own comparison of the two, and the setup and hold constraints are compared here, table by table, on the kit's index values. The error of an entry is its own value less the kit's, in ps and in percent of the kit's magnitude.
 
 ## Run
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-20 18:20 |
-| Commit | aef2172+changes |
+| Date (UTC) | 2026-12-21 02:19 |
+| Commit | 1250882 |
 | Command | `vicorner report kit --corner tt_025C_1v80 --markdown runs/kit_comparison_tt_025C_1v80.md` |
-| Signoff verdict | PASS |
+| Signoff verdict | OPEN |
 
 ## Errors against the kit
 
-The worst entry is the one with the largest magnitude of percent error.
+Medians are taken over the magnitude of the errors, in percent as signoff takes them and in ps. The worst delay or slew is the one with the largest percent error, and the worst constraint the one with the largest error in ps.
 
-| Kind | Cell | Entries | Median error (%) | Worst error (%) | Worst error (ps) | Worst entry |
-| --- | --- | ---: | ---: | ---: | ---: | --- |
-| delay | all | 637 | 4.21 | +17.75 | +237.98 | CLK-Q rising_edge cell_rise (0 6) |
-| delay | sky130_fd_sc_hd__dfrtp_2 | 147 | 3.27 | +12.60 | +171.20 | CLK-Q rising_edge cell_rise (0 6) |
-| delay | sky130_fd_sc_hd__dfxtp_4 | 98 | 2.34 | +6.48 | +19.75 | CLK-Q rising_edge cell_fall (0 0) |
-| delay | sky130_fd_sc_hd__dlxtp_1 | 196 | 5.53 | +12.47 | +166.01 | D-Q combinational cell_rise (1 6) |
-| delay | sky130_fd_sc_hd__edfxtp_1 | 98 | 4.72 | +17.75 | +237.98 | CLK-Q rising_edge cell_rise (0 6) |
-| delay | sky130_fd_sc_hd__sdfxtp_1 | 98 | 3.03 | +12.02 | +158.65 | CLK-Q rising_edge cell_rise (1 6) |
-| slew | all | 637 | 6.35 | +21.46 | +123.25 | CLK-Q rising_edge rise_transition (6 5) |
-| slew | sky130_fd_sc_hd__dfrtp_2 | 147 | 6.76 | +14.10 | +72.99 | CLK-Q rising_edge rise_transition (2 5) |
-| slew | sky130_fd_sc_hd__dfxtp_4 | 98 | 3.56 | +8.74 | +2.17 | CLK-Q rising_edge fall_transition (2 0) |
-| slew | sky130_fd_sc_hd__dlxtp_1 | 196 | 7.99 | +14.43 | +32.97 | D-Q combinational rise_transition (5 4) |
-| slew | sky130_fd_sc_hd__edfxtp_1 | 98 | 8.38 | +21.46 | +123.25 | CLK-Q rising_edge rise_transition (6 5) |
-| slew | sky130_fd_sc_hd__sdfxtp_1 | 98 | 5.43 | +15.54 | +89.83 | CLK-Q rising_edge rise_transition (6 5) |
-| constraint | all | 288 | 14.03 | +1785.95 | +53.74 | GATE-D hold_falling rise_constraint (4 0) |
-| constraint | sky130_fd_sc_hd__dfrtp_2 | 36 | 14.68 | +307.20 | +14.46 | CLK-D setup_rising fall_constraint (4 0) |
-| constraint | sky130_fd_sc_hd__dfxtp_4 | 36 | 11.48 | +256.08 | +15.18 | CLK-D setup_rising fall_constraint (4 0) |
-| constraint | sky130_fd_sc_hd__dlxtp_1 | 36 | 14.58 | +1785.95 | +53.74 | GATE-D hold_falling rise_constraint (4 0) |
-| constraint | sky130_fd_sc_hd__edfxtp_1 | 72 | 16.81 | +635.47 | +107.14 | CLK-D setup_rising fall_constraint (4 0) |
-| constraint | sky130_fd_sc_hd__sdfxtp_1 | 108 | 13.85 | +1316.68 | +35.17 | CLK-D setup_rising fall_constraint (6 0) |
+| Kind | Cell | Entries | Median error (%) | Median error (ps) | Worst error (%) | Worst error (ps) | Worst entry |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
+| delay | all | 637 | 4.21 | 16.75 | +17.75 | +237.98 | CLK-Q rising_edge cell_rise (0 6) |
+| delay | sky130_fd_sc_hd__dfrtp_2 | 147 | 3.27 | 16.20 | +12.60 | +171.20 | CLK-Q rising_edge cell_rise (0 6) |
+| delay | sky130_fd_sc_hd__dfxtp_4 | 98 | 2.34 | 13.45 | +6.48 | +19.75 | CLK-Q rising_edge cell_fall (0 0) |
+| delay | sky130_fd_sc_hd__dlxtp_1 | 196 | 5.53 | 17.47 | +12.47 | +166.01 | D-Q combinational cell_rise (1 6) |
+| delay | sky130_fd_sc_hd__edfxtp_1 | 98 | 4.72 | 23.41 | +17.75 | +237.98 | CLK-Q rising_edge cell_rise (0 6) |
+| delay | sky130_fd_sc_hd__sdfxtp_1 | 98 | 3.03 | 15.06 | +12.02 | +158.65 | CLK-Q rising_edge cell_rise (1 6) |
+| slew | all | 637 | 6.35 | 4.40 | +21.46 | +123.25 | CLK-Q rising_edge rise_transition (6 5) |
+| slew | sky130_fd_sc_hd__dfrtp_2 | 147 | 6.76 | 3.32 | +14.10 | +72.99 | CLK-Q rising_edge rise_transition (2 5) |
+| slew | sky130_fd_sc_hd__dfxtp_4 | 98 | 3.56 | 2.21 | +8.74 | +2.17 | CLK-Q rising_edge fall_transition (2 0) |
+| slew | sky130_fd_sc_hd__dlxtp_1 | 196 | 7.99 | 5.06 | +14.43 | +32.97 | D-Q combinational rise_transition (5 4) |
+| slew | sky130_fd_sc_hd__edfxtp_1 | 98 | 8.38 | 6.10 | +21.46 | +123.25 | CLK-Q rising_edge rise_transition (6 5) |
+| slew | sky130_fd_sc_hd__sdfxtp_1 | 98 | 5.43 | 4.96 | +15.54 | +89.83 | CLK-Q rising_edge rise_transition (6 5) |
+| constraint | all | 288 | 14.03 | 22.87 | +33.24 | +168.63 | CLK-D setup_rising fall_constraint (4 3) |
+| constraint | sky130_fd_sc_hd__dfrtp_2 | 36 | 14.68 | 15.56 | +16.30 | +66.79 | CLK-D setup_rising fall_constraint (9 5) |
+| constraint | sky130_fd_sc_hd__dfxtp_4 | 36 | 11.48 | 14.82 | +17.10 | +69.45 | CLK-D setup_rising fall_constraint (8 5) |
+| constraint | sky130_fd_sc_hd__dlxtp_1 | 36 | 14.58 | 20.10 | +72.30 | +84.16 | GATE-D hold_falling rise_constraint (4 8) |
+| constraint | sky130_fd_sc_hd__edfxtp_1 | 72 | 16.81 | 32.64 | +33.24 | +168.63 | CLK-D setup_rising fall_constraint (4 3) |
+| constraint | sky130_fd_sc_hd__sdfxtp_1 | 108 | 13.85 | 26.22 | +62.38 | +118.51 | CLK-SCE setup_rising rise_constraint (4 5) |
 
 Signoff gives these figures for the corner, and the same medians from this report are placed beside them.
 
@@ -45,137 +45,349 @@ Signoff gives these figures for the corner, and the same medians from this repor
 
 ## Histograms
 
-Every entry is counted in exactly one bin. A bin holds the errors from its lower edge up to, but not including, its upper edge.
+Delays and slews are binned in percent of the kit's value, and setup and hold constraints in ps. The bins of each histogram are evenly spaced at a step of 1, 2, 2.5 or 5 times a power of ten, 8 to 16 of them, and they are chosen from its own errors so that the two outer bins hold at most 5% of the entries. Every entry is counted in exactly one bin, which holds the errors from its lower edge up to, but not including, its upper edge.
 
-| Error (%) | delay | slew | constraint |
-| --- | ---: | ---: | ---: |
-| < -30 | 0 | 0 | 23 |
-| [-30, -25) | 0 | 0 | 6 |
-| [-25, -20) | 0 | 0 | 4 |
-| [-20, -15) | 0 | 0 | 14 |
-| [-15, -10) | 0 | 0 | 14 |
-| [-10, -5) | 9 | 36 | 19 |
-| [-5, 0) | 126 | 167 | 28 |
-| [0, 5) | 247 | 96 | 34 |
-| [5, 10) | 208 | 135 | 35 |
-| [10, 15) | 41 | 167 | 18 |
-| [15, 20) | 6 | 22 | 24 |
-| [20, 25) | 0 | 14 | 11 |
-| [25, 30) | 0 | 0 | 9 |
-| >= 30 | 0 | 0 | 49 |
-| total | 637 | 637 | 288 |
+| Delay error (%) | Entries |
+| --- | ---: |
+| < -4 | 12 |
+| [-4, -2) | 31 |
+| [-2, 0) | 92 |
+| [0, 2) | 101 |
+| [2, 4) | 83 |
+| [4, 6) | 117 |
+| [6, 8) | 102 |
+| [8, 10) | 52 |
+| [10, 12) | 28 |
+| [12, 14) | 10 |
+| >= 14 | 9 |
+| total | 637 |
+
+| Slew error (%) | Entries |
+| --- | ---: |
+| < -8 | 0 |
+| [-8, -6) | 14 |
+| [-6, -4) | 56 |
+| [-4, -2) | 79 |
+| [-2, 0) | 54 |
+| [0, 2) | 46 |
+| [2, 4) | 29 |
+| [4, 6) | 33 |
+| [6, 8) | 67 |
+| [8, 10) | 56 |
+| [10, 12) | 46 |
+| [12, 14) | 77 |
+| [14, 16) | 59 |
+| >= 16 | 21 |
+| total | 637 |
+
+| Constraint error (ps) | Entries |
+| --- | ---: |
+| < -60 | 8 |
+| [-60, -40) | 10 |
+| [-40, -20) | 29 |
+| [-20, 0) | 61 |
+| [0, 20) | 70 |
+| [20, 40) | 42 |
+| [40, 60) | 34 |
+| [60, 80) | 14 |
+| [80, 100) | 8 |
+| [100, 120) | 9 |
+| >= 120 | 3 |
+| total | 288 |
 
 ## Histograms by cell
 
-The errors of each cell are counted in the same bins.
+The bins of each cell's histograms are chosen from that cell's errors alone.
 
 ### sky130_fd_sc_hd__dfrtp_2
 
-| Error (%) | delay | slew | constraint |
-| --- | ---: | ---: | ---: |
-| < -30 | 0 | 0 | 5 |
-| [-30, -25) | 0 | 0 | 0 |
-| [-25, -20) | 0 | 0 | 1 |
-| [-20, -15) | 0 | 0 | 1 |
-| [-15, -10) | 0 | 0 | 2 |
-| [-10, -5) | 0 | 14 | 1 |
-| [-5, 0) | 19 | 21 | 4 |
-| [0, 5) | 74 | 28 | 5 |
-| [5, 10) | 48 | 35 | 5 |
-| [10, 15) | 6 | 49 | 1 |
-| [15, 20) | 0 | 0 | 2 |
-| [20, 25) | 0 | 0 | 2 |
-| [25, 30) | 0 | 0 | 0 |
-| >= 30 | 0 | 0 | 7 |
-| total | 147 | 147 | 36 |
+| Delay error (%) | Entries |
+| --- | ---: |
+| < -3 | 0 |
+| [-3, -2) | 3 |
+| [-2, -1) | 3 |
+| [-1, 0) | 13 |
+| [0, 1) | 34 |
+| [1, 2) | 18 |
+| [2, 3) | 1 |
+| [3, 4) | 12 |
+| [4, 5) | 9 |
+| [5, 6) | 18 |
+| [6, 7) | 7 |
+| [7, 8) | 10 |
+| [8, 9) | 9 |
+| [9, 10) | 4 |
+| >= 10 | 6 |
+| total | 147 |
+
+| Slew error (%) | Entries |
+| --- | ---: |
+| < -6 | 6 |
+| [-6, -4) | 12 |
+| [-4, -2) | 4 |
+| [-2, 0) | 13 |
+| [0, 2) | 14 |
+| [2, 4) | 14 |
+| [4, 6) | 5 |
+| [6, 8) | 14 |
+| [8, 10) | 16 |
+| [10, 12) | 21 |
+| [12, 14) | 26 |
+| [14, 16) | 2 |
+| >= 16 | 0 |
+| total | 147 |
+
+| Constraint error (ps) | Entries |
+| --- | ---: |
+| < -40 | 0 |
+| [-40, -30) | 4 |
+| [-30, -20) | 1 |
+| [-20, -10) | 4 |
+| [-10, 0) | 5 |
+| [0, 10) | 3 |
+| [10, 20) | 9 |
+| [20, 30) | 2 |
+| [30, 40) | 2 |
+| [40, 50) | 5 |
+| >= 50 | 1 |
+| total | 36 |
 
 The histograms are drawn in `build/reports/kit_comparison_tt_025C_1v80_dfrtp_2_delay.png`, `build/reports/kit_comparison_tt_025C_1v80_dfrtp_2_slew.png`, `build/reports/kit_comparison_tt_025C_1v80_dfrtp_2_constraint.png`.
 
 ### sky130_fd_sc_hd__dfxtp_4
 
-| Error (%) | delay | slew | constraint |
-| --- | ---: | ---: | ---: |
-| < -30 | 0 | 0 | 4 |
-| [-30, -25) | 0 | 0 | 0 |
-| [-25, -20) | 0 | 0 | 0 |
-| [-20, -15) | 0 | 0 | 1 |
-| [-15, -10) | 0 | 0 | 4 |
-| [-10, -5) | 6 | 14 | 3 |
-| [-5, 0) | 56 | 56 | 2 |
-| [0, 5) | 21 | 12 | 4 |
-| [5, 10) | 15 | 16 | 6 |
-| [10, 15) | 0 | 0 | 3 |
-| [15, 20) | 0 | 0 | 2 |
-| [20, 25) | 0 | 0 | 0 |
-| [25, 30) | 0 | 0 | 1 |
-| >= 30 | 0 | 0 | 6 |
-| total | 98 | 98 | 36 |
+| Delay error (%) | Entries |
+| --- | ---: |
+| < -6 | 0 |
+| [-6, -5) | 6 |
+| [-5, -4) | 1 |
+| [-4, -3) | 8 |
+| [-3, -2) | 10 |
+| [-2, -1) | 21 |
+| [-1, 0) | 16 |
+| [0, 1) | 1 |
+| [1, 2) | 6 |
+| [2, 3) | 4 |
+| [3, 4) | 5 |
+| [4, 5) | 5 |
+| [5, 6) | 8 |
+| [6, 7) | 7 |
+| >= 7 | 0 |
+| total | 98 |
+
+| Slew error (%) | Entries |
+| --- | ---: |
+| < -8 | 0 |
+| [-8, -6) | 8 |
+| [-6, -4) | 6 |
+| [-4, -2) | 43 |
+| [-2, 0) | 13 |
+| [0, 2) | 7 |
+| [2, 4) | 0 |
+| [4, 6) | 7 |
+| [6, 8) | 9 |
+| [8, 10) | 5 |
+| >= 10 | 0 |
+| total | 98 |
+
+| Constraint error (ps) | Entries |
+| --- | ---: |
+| < -50 | 0 |
+| [-50, -40) | 1 |
+| [-40, -30) | 1 |
+| [-30, -20) | 4 |
+| [-20, -10) | 2 |
+| [-10, 0) | 6 |
+| [0, 10) | 7 |
+| [10, 20) | 6 |
+| [20, 30) | 2 |
+| [30, 40) | 3 |
+| [40, 50) | 2 |
+| [50, 60) | 1 |
+| >= 60 | 1 |
+| total | 36 |
 
 The histograms are drawn in `build/reports/kit_comparison_tt_025C_1v80_dfxtp_4_delay.png`, `build/reports/kit_comparison_tt_025C_1v80_dfxtp_4_slew.png`, `build/reports/kit_comparison_tt_025C_1v80_dfxtp_4_constraint.png`.
 
 ### sky130_fd_sc_hd__dlxtp_1
 
-| Error (%) | delay | slew | constraint |
-| --- | ---: | ---: | ---: |
-| < -30 | 0 | 0 | 3 |
-| [-30, -25) | 0 | 0 | 2 |
-| [-25, -20) | 0 | 0 | 0 |
-| [-20, -15) | 0 | 0 | 4 |
-| [-15, -10) | 0 | 0 | 3 |
-| [-10, -5) | 0 | 6 | 4 |
-| [-5, 0) | 23 | 50 | 2 |
-| [0, 5) | 62 | 28 | 2 |
-| [5, 10) | 91 | 26 | 2 |
-| [10, 15) | 20 | 86 | 5 |
-| [15, 20) | 0 | 0 | 2 |
-| [20, 25) | 0 | 0 | 1 |
-| [25, 30) | 0 | 0 | 1 |
-| >= 30 | 0 | 0 | 5 |
-| total | 196 | 196 | 36 |
+| Delay error (%) | Entries |
+| --- | ---: |
+| < -2 | 5 |
+| [-2, -1) | 9 |
+| [-1, 0) | 9 |
+| [0, 1) | 8 |
+| [1, 2) | 7 |
+| [2, 3) | 16 |
+| [3, 4) | 10 |
+| [4, 5) | 21 |
+| [5, 6) | 18 |
+| [6, 7) | 27 |
+| [7, 8) | 27 |
+| [8, 9) | 10 |
+| [9, 10) | 9 |
+| [10, 11) | 6 |
+| [11, 12) | 12 |
+| >= 12 | 2 |
+| total | 196 |
+
+| Slew error (%) | Entries |
+| --- | ---: |
+| < -6 | 0 |
+| [-6, -4) | 26 |
+| [-4, -2) | 16 |
+| [-2, 0) | 14 |
+| [0, 2) | 14 |
+| [2, 4) | 7 |
+| [4, 6) | 8 |
+| [6, 8) | 13 |
+| [8, 10) | 12 |
+| [10, 12) | 16 |
+| [12, 14) | 46 |
+| [14, 16) | 24 |
+| >= 16 | 0 |
+| total | 196 |
+
+| Constraint error (ps) | Entries |
+| --- | ---: |
+| < -70 | 0 |
+| [-70, -60) | 1 |
+| [-60, -50) | 1 |
+| [-50, -40) | 2 |
+| [-40, -30) | 2 |
+| [-30, -20) | 3 |
+| [-20, -10) | 5 |
+| [-10, 0) | 4 |
+| [0, 10) | 4 |
+| [10, 20) | 5 |
+| [20, 30) | 2 |
+| [30, 40) | 0 |
+| [40, 50) | 3 |
+| [50, 60) | 1 |
+| [60, 70) | 2 |
+| >= 70 | 1 |
+| total | 36 |
 
 The histograms are drawn in `build/reports/kit_comparison_tt_025C_1v80_dlxtp_1_delay.png`, `build/reports/kit_comparison_tt_025C_1v80_dlxtp_1_slew.png`, `build/reports/kit_comparison_tt_025C_1v80_dlxtp_1_constraint.png`.
 
 ### sky130_fd_sc_hd__edfxtp_1
 
-| Error (%) | delay | slew | constraint |
-| --- | ---: | ---: | ---: |
-| < -30 | 0 | 0 | 5 |
-| [-30, -25) | 0 | 0 | 2 |
-| [-25, -20) | 0 | 0 | 3 |
-| [-20, -15) | 0 | 0 | 4 |
-| [-15, -10) | 0 | 0 | 4 |
-| [-10, -5) | 0 | 0 | 5 |
-| [-5, 0) | 9 | 7 | 10 |
-| [0, 5) | 49 | 14 | 10 |
-| [5, 10) | 24 | 44 | 3 |
-| [10, 15) | 10 | 12 | 3 |
-| [15, 20) | 6 | 7 | 5 |
-| [20, 25) | 0 | 14 | 2 |
-| [25, 30) | 0 | 0 | 3 |
-| >= 30 | 0 | 0 | 13 |
-| total | 98 | 98 | 72 |
+| Delay error (%) | Entries |
+| --- | ---: |
+| < -2 | 3 |
+| [-2, 0) | 6 |
+| [0, 2) | 8 |
+| [2, 4) | 19 |
+| [4, 6) | 25 |
+| [6, 8) | 7 |
+| [8, 10) | 14 |
+| [10, 12) | 4 |
+| [12, 14) | 3 |
+| [14, 16) | 4 |
+| [16, 18) | 5 |
+| >= 18 | 0 |
+| total | 98 |
+
+| Slew error (%) | Entries |
+| --- | ---: |
+| < -2 | 0 |
+| [-2, 0) | 7 |
+| [0, 2) | 7 |
+| [2, 4) | 0 |
+| [4, 6) | 9 |
+| [6, 8) | 26 |
+| [8, 10) | 16 |
+| [10, 12) | 5 |
+| [12, 14) | 2 |
+| [14, 16) | 5 |
+| [16, 18) | 0 |
+| [18, 20) | 7 |
+| [20, 22) | 14 |
+| >= 22 | 0 |
+| total | 98 |
+
+| Constraint error (ps) | Entries |
+| --- | ---: |
+| < -100 | 2 |
+| [-100, -80) | 2 |
+| [-80, -60) | 3 |
+| [-60, -40) | 4 |
+| [-40, -20) | 7 |
+| [-20, 0) | 15 |
+| [0, 20) | 12 |
+| [20, 40) | 5 |
+| [40, 60) | 3 |
+| [60, 80) | 6 |
+| [80, 100) | 5 |
+| [100, 120) | 5 |
+| [120, 140) | 1 |
+| [140, 160) | 1 |
+| >= 160 | 1 |
+| total | 72 |
 
 The histograms are drawn in `build/reports/kit_comparison_tt_025C_1v80_edfxtp_1_delay.png`, `build/reports/kit_comparison_tt_025C_1v80_edfxtp_1_slew.png`, `build/reports/kit_comparison_tt_025C_1v80_edfxtp_1_constraint.png`.
 
 ### sky130_fd_sc_hd__sdfxtp_1
 
-| Error (%) | delay | slew | constraint |
-| --- | ---: | ---: | ---: |
-| < -30 | 0 | 0 | 6 |
-| [-30, -25) | 0 | 0 | 2 |
-| [-25, -20) | 0 | 0 | 0 |
-| [-20, -15) | 0 | 0 | 4 |
-| [-15, -10) | 0 | 0 | 1 |
-| [-10, -5) | 3 | 2 | 6 |
-| [-5, 0) | 19 | 33 | 10 |
-| [0, 5) | 41 | 14 | 13 |
-| [5, 10) | 30 | 14 | 19 |
-| [10, 15) | 5 | 20 | 6 |
-| [15, 20) | 0 | 15 | 13 |
-| [20, 25) | 0 | 0 | 6 |
-| [25, 30) | 0 | 0 | 4 |
-| >= 30 | 0 | 0 | 18 |
-| total | 98 | 98 | 108 |
+| Delay error (%) | Entries |
+| --- | ---: |
+| < -3 | 4 |
+| [-3, -2) | 3 |
+| [-2, -1) | 6 |
+| [-1, 0) | 9 |
+| [0, 1) | 13 |
+| [1, 2) | 6 |
+| [2, 3) | 12 |
+| [3, 4) | 4 |
+| [4, 5) | 6 |
+| [5, 6) | 7 |
+| [6, 7) | 8 |
+| [7, 8) | 9 |
+| [8, 9) | 3 |
+| [9, 10) | 3 |
+| [10, 11) | 1 |
+| [11, 12) | 3 |
+| [12, 13) | 1 |
+| >= 13 | 0 |
+| total | 98 |
+
+| Slew error (%) | Entries |
+| --- | ---: |
+| < -6 | 0 |
+| [-6, -4) | 12 |
+| [-4, -2) | 16 |
+| [-2, 0) | 7 |
+| [0, 2) | 4 |
+| [2, 4) | 8 |
+| [4, 6) | 4 |
+| [6, 8) | 5 |
+| [8, 10) | 7 |
+| [10, 12) | 4 |
+| [12, 14) | 3 |
+| [14, 16) | 28 |
+| >= 16 | 0 |
+| total | 98 |
+
+| Constraint error (ps) | Entries |
+| --- | ---: |
+| < -40 | 2 |
+| [-40, -30) | 3 |
+| [-30, -20) | 4 |
+| [-20, -10) | 7 |
+| [-10, 0) | 13 |
+| [0, 10) | 10 |
+| [10, 20) | 14 |
+| [20, 30) | 10 |
+| [30, 40) | 16 |
+| [40, 50) | 11 |
+| [50, 60) | 8 |
+| [60, 70) | 3 |
+| [70, 80) | 1 |
+| [80, 90) | 0 |
+| [90, 100) | 2 |
+| [100, 110) | 1 |
+| >= 110 | 3 |
+| total | 108 |
 
 The histograms are drawn in `build/reports/kit_comparison_tt_025C_1v80_sdfxtp_1_delay.png`, `build/reports/kit_comparison_tt_025C_1v80_sdfxtp_1_slew.png`, `build/reports/kit_comparison_tt_025C_1v80_sdfxtp_1_constraint.png`.
 

@@ -6,8 +6,8 @@ Stage 3 of an eight-stage shift register launches and stage 4 captures. Yosys ma
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-20 21:06 |
-| Commit | 4ce22f5 |
+| Date (UTC) | 2026-12-21 02:19 |
+| Commit | 1250882 |
 | Command | `vicorner check paths --corner tt_025C_1v80 --markdown runs/paths_tt_025C_1v80.md` |
 
 ## Paths
@@ -47,20 +47,23 @@ Stage 3 of an eight-stage shift register launches and stage 4 captures. Yosys ma
 
 ## Error histogram
 
-30 figures, OpenSTA's error against ngspice in percent.
+30 figures, OpenSTA's error against ngspice in percent. The bins are chosen so that the two outer bins hold at most 5% of the figures.
 
 | Bin (%) | Figures |
 | --- | ---: |
-| < -10 | 0 |
-| [-10, -5) | 4 |
-| [-5, -2) | 5 |
+| < -8 | 1 |
+| [-8, -7) | 3 |
+| [-7, -6) | 0 |
+| [-6, -5) | 0 |
+| [-5, -4) | 1 |
+| [-4, -3) | 2 |
+| [-3, -2) | 2 |
 | [-2, -1) | 4 |
 | [-1, 0) | 7 |
 | [0, 1) | 5 |
 | [1, 2) | 3 |
-| [2, 5) | 2 |
-| [5, 10) | 0 |
-| >= 10 | 0 |
+| [2, 3) | 2 |
+| >= 3 | 0 |
 
 ## Simulation
 
@@ -68,17 +71,17 @@ Setup at the path is ngspice's shortest period less its data arrival, beside the
 
 | Path | Data slew at D (ns) | Capturing clock to Q (ns) | Setup at the path (ns) | Library setup (ns) | Bracket (ps) | Runs | Transients | Cached |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| dfxtp_4/clock 0.05/net 0/rise | 0.0282 | 0.3204 | 0.0976 | 0.0633 | 1.00 | 7 | 8 | 0 |
-| dfxtp_4/clock 0.05/net 0/fall | 0.0289 | 0.3421 | 0.1409 | 0.1060 | 1.00 | 7 | 8 | 0 |
-| dfxtp_4/clock 0.1/net 0.05/rise | 0.1513 | 0.4414 | 0.0946 | 0.0861 | 1.00 | 8 | 9 | 0 |
-| dfxtp_4/clock 0.1/net 0.05/fall | 0.0821 | 0.4323 | 0.1317 | 0.1135 | 1.00 | 8 | 9 | 0 |
-| dfxtp_4/clock 0.2/net 0.15/rise | 0.4121 | 0.6587 | 0.1042 | 0.1150 | 1.00 | 8 | 9 | 0 |
-| dfxtp_4/clock 0.2/net 0.15/fall | 0.1793 | 0.5524 | 0.1616 | 0.1340 | 1.00 | 8 | 9 | 0 |
-| dfrtp_2/clock 0.05/net 0/rise | 0.0406 | 0.3436 | 0.1054 | 0.0707 | 1.00 | 7 | 8 | 0 |
-| dfrtp_2/clock 0.05/net 0/fall | 0.0397 | 0.4046 | 0.1294 | 0.1124 | 1.00 | 8 | 9 | 0 |
-| dfrtp_2/clock 0.1/net 0.05/rise | 0.2912 | 0.5662 | 0.1148 | 0.1224 | 1.00 | 8 | 9 | 0 |
-| dfrtp_2/clock 0.1/net 0.05/fall | 0.1448 | 0.5566 | 0.1544 | 0.1446 | 1.00 | 8 | 9 | 0 |
-| dfrtp_2/clock 0.2/net 0.15/rise | 0.8142 | 0.9687 | 0.1393 | 0.1638 | 1.00 | 8 | 9 | 0 |
-| dfrtp_2/clock 0.2/net 0.15/fall | 0.3418 | 0.7593 | 0.2197 | 0.2095 | 1.00 | 8 | 9 | 0 |
+| dfxtp_4/clock 0.05/net 0/rise | 0.0282 | 0.3204 | 0.0976 | 0.0633 | 1.00 | 7 | 0 | 8 |
+| dfxtp_4/clock 0.05/net 0/fall | 0.0289 | 0.3421 | 0.1409 | 0.1060 | 1.00 | 7 | 0 | 8 |
+| dfxtp_4/clock 0.1/net 0.05/rise | 0.1513 | 0.4414 | 0.0946 | 0.0861 | 1.00 | 8 | 0 | 9 |
+| dfxtp_4/clock 0.1/net 0.05/fall | 0.0821 | 0.4323 | 0.1317 | 0.1135 | 1.00 | 8 | 0 | 9 |
+| dfxtp_4/clock 0.2/net 0.15/rise | 0.4121 | 0.6587 | 0.1042 | 0.1150 | 1.00 | 8 | 0 | 9 |
+| dfxtp_4/clock 0.2/net 0.15/fall | 0.1793 | 0.5524 | 0.1616 | 0.1340 | 1.00 | 8 | 0 | 9 |
+| dfrtp_2/clock 0.05/net 0/rise | 0.0406 | 0.3436 | 0.1054 | 0.0707 | 1.00 | 7 | 0 | 8 |
+| dfrtp_2/clock 0.05/net 0/fall | 0.0397 | 0.4046 | 0.1294 | 0.1124 | 1.00 | 8 | 0 | 9 |
+| dfrtp_2/clock 0.1/net 0.05/rise | 0.2912 | 0.5662 | 0.1148 | 0.1224 | 1.00 | 8 | 0 | 9 |
+| dfrtp_2/clock 0.1/net 0.05/fall | 0.1448 | 0.5566 | 0.1544 | 0.1446 | 1.00 | 8 | 0 | 9 |
+| dfrtp_2/clock 0.2/net 0.15/rise | 0.8142 | 0.9687 | 0.1393 | 0.1638 | 1.00 | 8 | 0 | 9 |
+| dfrtp_2/clock 0.2/net 0.15/fall | 0.3418 | 0.7593 | 0.2197 | 0.2095 | 1.00 | 8 | 0 | 9 |
 
 Verdict: PASS, 30 of 30 figures within the limit.
