@@ -444,6 +444,13 @@ master transmission gate       the built dfxtp_4 netlist stacks each device of t
                                original length, doubling its length
 =============================  ==========================================================  =============================
 
+The transmission-gate build characterises dfxtp_4 alone and keeps the other
+cells' results, because the patch changes no other netlist, and the copy's
+cache holds the rest. Each build and command runs as many workers as the
+cores it may use, so a machine pinned to 2 cores no longer loads a deck in
+8 workers for each fault. Together the two changes took the faults check
+from 509 s to 378 s of CI on 2 cores (``runs/bench_ci_steps.md``).
+
 Resolution and the bound B
 --------------------------
 

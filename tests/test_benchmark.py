@@ -60,7 +60,7 @@ def ci_build(tmp_path, steps=STEPS, commands=None):
     (faults / "exchanged" / "build.log.cmd").write_text("cd /var/tmp/copy-b/main && bash -c 'python -m vicorner liberty'")
     (faults / "exchanged" / "command.log.cmd").write_text("cd /var/tmp/copy-b/main && bash -c 'python -m vicorner check'")
     if commands is None:
-        commands = ("/work/project\tcharacterise\t100.0\t300.0\t0\n"
+        commands = ("/srv/project\tcharacterise\t100.0\t300.0\t0\n"
                     "/var/tmp/copy-a/main\tcheck unseen\t5.0\t6.0\t1\n"
                     "/var/tmp/copy-b/main\tliberty\t2.0\t2.5\t0\n"
                     "/var/tmp/copy-b/main\tcheck unseen\t40.0\t70.0\t1\n")

@@ -245,10 +245,11 @@ def ci_run(build):
     return found
 
 
-def ci_markdown(runs, command, root=characterise.ROOT):
-    """The CI step table of labelled runs, each {row: (wall, CPU)}."""
+def ci_markdown(runs, command, root=characterise.ROOT, commits=None):
+    """The CI step table of labelled runs, each {row: (wall, CPU)}, with the commit each ran where known."""
     from . import report
     labels = list(runs)
+    commits = commits or {}
     rows = [(name, label) for name, label in CI_STEPS[:-2]]
     rows += [(f"signoff:{name}", f"signoff check {name}") for name in SIGNOFF_CHECKS]
     faults = sorted({name for found in runs.values() for name in found if name.startswith("fault:")})
@@ -265,6 +266,8 @@ def ci_markdown(runs, command, root=characterise.ROOT):
              "so the copying itself is left out. The unit tests run beside the sample, so their wall time "
              "overlaps it.", "",
              *report.run_table(root, command), "",
+             "| Run | Commit of the clone |", "| --- | --- |",
+             *[f"| {label} | {commits.get(label, 'unknown')} |" for label in labels], "",
              "| Step | " + " | ".join(f"{label} wall (s) | {label} CPU (s)" for label in labels) + " |",
              "| --- |" + " ---: | ---: |" * len(labels)]
     for name, label in rows:

@@ -500,15 +500,17 @@ def command_contours(args):
 
 def command_ci_steps(args):
     from . import benchmark
-    runs = {}
+    from . import report
+    runs, commits = {}, {}
     for given in args.run:
         label, _, folder = given.partition("=")
         if not label or not folder:
             raise ValueError(f"--run {given!r}: give LABEL=BUILD_FOLDER")
         runs[label] = benchmark.ci_run(Path(folder))
+        commits[label] = report.git_state(Path(folder).resolve().parent)
     command = ["vicorner", "report", "ci"] + [word for given in args.run for word in ("--run", given)] + \
         (["--markdown", args.markdown] if args.markdown else [])
-    text = benchmark.ci_markdown(runs, shlex.join(command))
+    text = benchmark.ci_markdown(runs, shlex.join(command), commits=commits)
     print(text)
     if args.markdown:
         Path(args.markdown).write_text(text)
