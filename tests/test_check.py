@@ -141,6 +141,18 @@ def test_write_unseen_counts_every_point(tmp_path):
     assert all(path.exists() for path in written)
 
 
+def test_bisected_errors_are_binned_with_at_most_five_percent_outside(tmp_path):
+    # errors of -9.5 to +9.5 ps in 1 ps steps: fixed bins of -4 to +4 ps would put 10 of 20 outside
+    results = [check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.5, 0.5, 0.3 + (step - 9.5) * 1e-3, 0.3,
+                          0.015) for step in range(20)]
+    check.write_unseen("tt_025C_1v80", results, tmp_path / "unseen.md", root=tmp_path)
+    text = (tmp_path / "unseen.md").read_text()
+    rows = text.split("| Error (ps) | table | contour |")[1].strip().splitlines()[1:]
+    counts = [int(row.split("|")[2]) for row in rows if row.startswith("| ")]
+    assert sum(counts) == 20
+    assert counts[0] + counts[-1] <= 1
+
+
 # points decided at the ends of their bound
 
 def brute_allowed(expected, limit):

@@ -13,7 +13,6 @@ from .liberty import PAIRING, output_path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PS = contour.BOUND_PS
-ERROR_EDGES = (-4, -3, -2, -1, 0, 1, 2, 3, 4)
 
 # bins of the error in units of the bound, the last for a point whose runs failed
 UNSEEN_BINS = ("< -1, miss", "[-1, -1/2)", "[-1/2, 0)", "[0, 1/2)", "[1/2, 1]", "> 1, miss", "no bin")
@@ -514,14 +513,17 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
         lines += ["", cost_sentence(cost([miss.runs for miss in results], UNSEEN_ADDED),
                                     "at the middle and the quarter", "deck loads")]
     if any(miss.error_ns is not None for miss in results):
-        counts = {kind: report.bin_counts([miss.error_ns * 1e3 for miss in chosen if miss.error_ns is not None],
-                                          ERROR_EDGES) for kind, chosen in groups.items()}
+        errors = {kind: [miss.error_ns * 1e3 for miss in chosen if miss.error_ns is not None]
+                  for kind, chosen in groups.items()}
+        # one set of edges for both kinds, chosen so the outer bins hold at most 5% of all the errors
+        edges = report.choose_edges(errors["table"] + errors["contour"])
+        counts = {kind: report.bin_counts(values, edges) for kind, values in errors.items()}
         ps_plot = folder / f"unseen_{corner}_ps.png"
         report.plot_histogram(ps_plot, "unseen points", corner, [a + b for a, b in zip(*counts.values())],
-                              ERROR_EDGES, "table or fit less direct bisection (ps)")
+                              edges, "table or fit less direct bisection (ps)")
         written.append(ps_plot)
         lines += ["", "| Error (ps) | table | contour |", "| --- | ---: | ---: |"]
-        for position, label in enumerate(report.bin_labels(ERROR_EDGES)):
+        for position, label in enumerate(report.bin_labels(edges)):
             lines.append(f"| {label} | {counts['table'][position]} | {counts['contour'][position]} |")
     misses = [miss for miss in results if not miss.passed]
     if misses:

@@ -373,8 +373,8 @@ def command_check(args):
         for label, table, contour in zip(check.UNSEEN_BINS, quarters["table"], quarters["contour"]):
             print(f"  {label:28s} {table:6d} {contour:8d}")
         if args.ends:
-            print_cost(check.cost([result.runs for result in results], check.UNSEEN_ADDED),
-                       "at the middle and the quarter")
+            print(check.cost_sentence(check.cost([result.runs for result in results], check.UNSEEN_ADDED),
+                                      "at the middle and the quarter", "deck loads"))
         for miss in misses:
             detail = (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
                       if miss.error_ns is not None else miss.reason if miss.decided is not None
@@ -392,7 +392,8 @@ def command_check(args):
     print(f"  {check.BIN_AXIS + ' (B)':28s} {'points':>6s}")
     for label, count in zip(check.PLAYBACK_BINS, counts):
         print(f"  {label:28s} {count:6d}")
-    print_cost(check.cost([result["runs"] for result in results], check.PLAYBACK_ADDED), "that bin the error")
+    print(check.cost_sentence(check.cost([result["runs"] for result in results], check.PLAYBACK_ADDED),
+                              "that bin the error", "d_ref runs and deck loads"))
     misses = [result for result in results if not result["passed"]]
     for miss in misses:
         print(f"  MISS {miss['name']} at {miss['clock_slew_ns']:g}, {miss['data_slew_ns']:g} ns: {miss['reason']}")
@@ -402,12 +403,6 @@ def command_check(args):
     print(f"playback: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points off the pass "
           f"boundary of their contour files")
     return 1 if misses else 0
-
-
-def print_cost(spent, what):
-    (transients, hits, seconds), (all_transients, all_hits, all_seconds) = spent
-    print(f"runs {what}: {transients} transients, {hits} cached, {seconds:.1f} worker-seconds; at all edges "
-          f"{all_transients} transients, {all_hits} cached, {all_seconds:.1f} worker-seconds")
 
 
 def command_paths(args):
@@ -499,8 +494,7 @@ def command_contours(args):
 
 
 def command_ci_steps(args):
-    from . import benchmark
-    from . import report
+    from . import benchmark, report
     runs, commits = {}, {}
     for given in args.run:
         label, _, folder = given.partition("=")
