@@ -12,7 +12,7 @@ from pathlib import Path
 from . import testbench
 from . import cache as cache_module
 from . import cells as cells_module
-from . import bisection, constraint, contour, delay, grids, kit, measure, netlist, spice, workers
+from . import bisection, constraint, contour, corners, delay, grids, kit, measure, netlist, spice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_STEP_NS = 0.05          # fixed from the measured resolution (doc/method.rst)
@@ -89,7 +89,7 @@ class Outcome:
 
 def plan(corner, cell_names, root=ROOT, grid_source=None, override=None):
     """Items of one corner in a fixed order, and the grids they use."""
-    header = kit.read_header(kit.liberty_path(corner))
+    header = corners.header(corner)
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
     grid = grids.Grids(corner, cells, root, grid_source, override)
     thresholds = tuple(sorted(header.thresholds.items()))
@@ -522,26 +522,28 @@ def resolution_runs(made, cell, item, job):
 
 
 def lead_runs(made, cell, item, job):
-    """d_ref with the data settled REFERENCE_NS ahead and twice that, per captured value and side state."""
+    """d_ref with the data settled its lead ahead and twice that, per captured value and side state."""
     arc = arc_of(cell, item)
     setting = constraint.Setting(job.max_step_ns, item.fraction)
+    lead = constraint.reference_lead(item.slew, item.columns[0], setting.slew_fraction)
     found = []
     for level in LEVELS:
         for side in cell.side_states(arc):
-            entry = {"level": level, "side_state": dict(side), "d_ref_ns": {}, "errors": {}}
-            for lead in LEADS_NS:
+            entry = {"level": level, "side_state": dict(side), "lead_ns": lead, "d_ref_ns": {}, "errors": {}}
+            for factor in LEAD_FACTORS:
                 try:
-                    entry["d_ref_ns"][repr(lead)] = constraint.reference(made, cell, arc, level, item.slew,
-                                                                         item.columns[0], setting, side, lead)
+                    entry["d_ref_ns"][repr(factor)] = constraint.reference(made, cell, arc, level, item.slew,
+                                                                           item.columns[0], setting, side,
+                                                                           factor * lead)
                 except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
-                    entry["errors"][repr(lead)] = str(exc)
+                    entry["errors"][repr(factor)] = str(exc)
             values = list(entry["d_ref_ns"].values())
-            entry["change_ps"] = abs(values[1] - values[0]) * 1e3 if len(values) == len(LEADS_NS) else None
+            entry["change_ps"] = abs(values[1] - values[0]) * 1e3 if len(values) == len(LEAD_FACTORS) else None
             found.append(entry)
     return found
 
 
-LEADS_NS = (constraint.REFERENCE_NS, 2 * constraint.REFERENCE_NS)
+LEAD_FACTORS = (1, 2)
 FRAMES_NS = (constraint.FRAME_NS, 2 * constraint.FRAME_NS)
 
 
@@ -575,7 +577,7 @@ def frame_runs(made, cell, item, job):
 
 def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
     """A resolution item per arc at one grid point, and d_ref lead and frame items per arc at the slowest slews."""
-    header = kit.read_header(kit.liberty_path(corner))
+    header = corners.header(corner)
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
     grid = grids.Grids(corner, cells, root)
     thresholds = tuple(sorted(header.thresholds.items()))

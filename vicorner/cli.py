@@ -172,19 +172,19 @@ def command_resolution(args):
         cells = [f"{values[name]:.2f}" if name in values else "failed" for name in names_of]
         shown = f"{spread:.2f}" if spread is not None else "unknown"
         table.append(f"| {cell.split('__')[-1]} | {test} | {level} | {' | '.join(cells)} | {shown} |")
-    leads_ns = characterise.LEADS_NS
-    lead_table = [f"| Cell | Clock slew (ns) | Data slew (ns) | v | Side state | d_ref, {leads_ns[0]:g} ns lead (ps) | "
-                  f"d_ref, {leads_ns[1]:g} ns lead (ps) | Change (ps) |",
-                  "| --- | ---: | ---: | --- | --- | ---: | ---: | ---: |"]
+    lead_table = ["| Cell | Clock slew (ns) | Data slew (ns) | v | Side state | Lead (ns) | d_ref (ps) | "
+                  "d_ref, lead doubled (ps) | Change (ps) |",
+                  "| --- | ---: | ---: | --- | --- | ---: | ---: | ---: | ---: |"]
     lead_rows = []
     for outcome in leads:
         for entry in outcome.values[0]:
-            found = [entry["d_ref_ns"].get(repr(lead)) for lead in leads_ns]
+            found = [entry["d_ref_ns"].get(repr(factor)) for factor in characterise.LEAD_FACTORS]
             shown = [f"{value * 1e3:.3f}" if value is not None else "failed" for value in found]
             change = entry["change_ps"]
             side = ", ".join(f"{pin}={value}" for pin, value in entry["side_state"].items()) or "none"
             lead_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.slew:g} | "
-                              f"{outcome.item.columns[0]:g} | {entry['level']} | {side} | {' | '.join(shown)} | "
+                              f"{outcome.item.columns[0]:g} | {entry['level']} | {side} | {entry['lead_ns']:g} | "
+                              f"{' | '.join(shown)} | "
                               f"{'unknown' if change is None else f'{change:.3f}'} |")
             lead_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
                               "data_slew_ns": outcome.item.columns[0], **entry})
@@ -237,8 +237,10 @@ def command_resolution(args):
         text += [f"| {cell.split('__')[-1]} | {'unknown' if spread is None else f'{spread:.2f}'} |"
                  for cell, spread in worst.items()]
         text += ["", "## Reference lead", "",
-                 f"d_ref is taken with the data settled {leads_ns[0]:g} ns before the edge. At the slowest slews "
-                 f"of the grid it is taken again with {leads_ns[1]:g} ns, for every captured value and side "
+                 f"d_ref is taken with the data settled {characterise.constraint.REFERENCE_NS:g} ns before the "
+                 "edge, or longer where the data ramp would otherwise still run when the clock ramp begins "
+                 f"(it ends {characterise.constraint.LEAD_GAP_NS:g} ns before). At the slowest slews "
+                 "of the grid it is taken again with the lead doubled, for every captured value and side "
                  "state. The change must stay below the cell's resolution above, or the reference is not "
                  "free of push-out.", "", *lead_table, "",
                  "| Cell | Largest change (ps) | Resolution (ps) | Verdict |", "| --- | ---: | ---: | --- |"]

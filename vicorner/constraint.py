@@ -12,6 +12,7 @@ SIDE_AFTER_NS = 1.0     # side pins that differ from the state-setting edge move
 HOLD_LEAD_NS = 0.5      # data reaches v this long before its leaving ramp can start
 FRAME_NS = 3.0          # the stimulus is timed for a bracket at least this wide either side
 REFERENCE_NS = 3.0      # d_ref: data settled this long before the edge (the first T)
+LEAD_GAP_NS = 0.5       # d_ref at slow slews: the data ramp ends this long before the clock ramp begins
 RUN_AFTER_NS = 3.0      # a d_ref run goes on this long after the edge
 WINDOW_D_REF = 4        # window end: the edge plus this many d_ref
 TAIL_NS = 0.05          # simulated past the window end
@@ -193,12 +194,25 @@ def alters(cell, waves, vdd, load_pf):
     return lines
 
 
-def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=(), lead_ns=REFERENCE_NS):
+def reference_lead(clock_slew, data_slew, fraction):
+    """The d_ref lead in ns at one slew pair.
+
+    At the ss corners' 5 ns slews a 3 ns lead left the data ramping through
+    the clock edge, and doubling it moved d_ref by up to 4.9 ps, so the lead
+    grows until the ramps clear each other. It stays 3 ns up to 1.5 ns slews.
+    """
+    clear = full_ramp(data_slew, fraction) / 2 + full_ramp(clock_slew, fraction) / 2 + LEAD_GAP_NS
+    return max(REFERENCE_NS, round(clear, 3))
+
+
+def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=(), lead_ns=None):
     """d_ref in ns: flop clock to Q, latch D to Q while transparent, data settled lead_ns ahead.
 
     Where the level keeps Q, d_ref is taken with the pin settled at the other
     level, which changes Q, so the window covers a capture of it.
     """
+    if lead_ns is None:
+        lead_ns = reference_lead(clock_slew, data_slew, setting.slew_fraction)
     if not start_values(cell, arc, level, side).must_change:
         level = 1 - level
     run_timing, states = timing(cell, arc, "setup", level, clock_slew, data_slew,

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import kit
+from . import corners, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,7 +27,7 @@ class Grids:
         self.corner = corner
         self.source = source or "kit"
         self.override = dict(override or {})
-        self.kit_path = kit.liberty_path(corner)
+        self.kit_path = corners.kit_liberty(corner)
         self.kit_cells = {cell.name: kit.read_cell(self.kit_path, cell.name) for cell in cells}
         self.sample = None
         path = sample_path(corner, root)

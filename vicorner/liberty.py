@@ -369,7 +369,7 @@ def write_corner(corner, view="extracted", root=ROOT, pending_rows=None):
         results = characterise.read_results(corner, view, root)
     except characterise.ResultsError as exc:
         raise LibertyError(str(exc)) from exc
-    header = kit.read_header(kit.liberty_path(corner))
+    header = corners.header(corner)
     text, left_out, written = render(corner, results, header, root)
     if pending_rows is None:
         pending_rows = pending.read(Path(root) / "signoff" / "pending")

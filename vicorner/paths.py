@@ -430,10 +430,10 @@ def check(corner, jobs, root=ROOT, view="extracted", liberty=None, progress=None
                                                              STA_PERIOD_NS, log)
         timed.append((launch, capture, sta_paths))
 
-    header = kit.read_header(kit.liberty_path(corner))
+    header = corners.header(corner)
     thresholds = tuple(sorted(header.thresholds.items()))
     items = []
-    fractions = {name: kit.degrade_fraction(kit.read_cell(kit.liberty_path(corner), name))
+    fractions = {name: kit.degrade_fraction(kit.read_cell(corners.kit_liberty(corner), name))
                  for name in {case.cell_name for case in cases}}
     for number, case in enumerate(cases):
         fraction = fractions[case.cell_name]
