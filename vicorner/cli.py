@@ -59,6 +59,46 @@ def command_kit(args):
     return 0
 
 
+def command_corners(args):
+    from . import corners, kit, liberty
+    project = corners.project_corners(ROOT)
+    for name in args.corners:
+        kit.parse_corner_name(name)
+    rows = corners.listing(project, kit.shipped_corners(), args.corners)
+    libraries = {}
+    for row in rows:
+        if not row["shipped"]:
+            row["grid_from"] = corners.kit_corner(row["name"])
+        if row["project"] or row["name"] in args.corners:
+            path = ROOT / args.liberty / f"{liberty.library_name(row['name'])}.lib"
+            row["library"] = "committed" if path.is_file() else "not built"
+            if path.is_file():
+                libraries[row["name"]] = liberty.read_tables(path)
+    print(f"  {'corner':16s} {'process':7s} {'VDD':>6s} {'temp':>6s}  {'standing':12s} {'spec':4s}  library")
+    for row in rows:
+        print(f"  {row['name']:16s} {row['process']:7s} {row['vdd']:6.2f} {row['temp']:6g}  {row['standing']:12s} "
+              f"{'yes' if row['project'] else 'no':4s}  {row.get('library', '')}"
+              + (f"  (kit grid from {row['grid_from']})" if row.get("grid_from") else ""))
+        note = corners.extrapolation_note(row["temp"])
+        if note:
+            print(f"    {note}")
+    worst = corners.worst_arcs(libraries) if len(libraries) >= 2 else {}
+    if worst:
+        lines, missing = corners.worst_lines(worst)
+        print(f"worst corner of each arc over {', '.join(libraries)}")
+        for line in lines[2:]:
+            print("  " + line.strip("| ").replace(" | ", "  "))
+        for corner, label in missing:
+            print(f"  {corner} lacks {label}")
+    else:
+        print("worst corner: fewer than two committed libraries, nothing to compare")
+    if args.markdown:
+        command = ["vicorner", "corners", *args.corners, "--liberty", args.liberty, "--markdown", args.markdown]
+        Path(args.markdown).write_text(corners.markdown(rows, worst, shlex.join(command), ROOT))
+        print(f"wrote {args.markdown}")
+    return 0
+
+
 def command_netlist(args):
     from . import netlist
     for name in cell_names(args.cells):
@@ -550,6 +590,13 @@ def main(argv=None):
     sub = commands.add_parser("kit", parents=[common], help="print the kit's header figures and shipped corners")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.set_defaults(func=command_kit)
+
+    sub = commands.add_parser("corners", parents=[common],
+                              help="the kit's shipped corners beside the project's, and the worst corner of each arc")
+    sub.add_argument("corners", nargs="*", help="more corners to list, as pp_TTTC_VvVV")
+    sub.add_argument("--liberty", default="liberty", help="folder of the committed libraries")
+    sub.add_argument("--markdown")
+    sub.set_defaults(func=command_corners)
 
     sub = commands.add_parser("netlist", parents=[common], help="write build/netlists/VIEW/CELL.spice")
     sub.add_argument("cells", nargs="*")
