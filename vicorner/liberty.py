@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import cells as cells_module
-from . import characterise, kit, pending
+from . import characterise, corners, kit, pending
 from .grids import delay_tables
 
 ROOT = Path(__file__).resolve().parent.parent
