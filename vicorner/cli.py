@@ -129,10 +129,21 @@ def command_refine(args):
 
 
 def command_liberty(args):
-    from . import liberty
-    path, written, left_out = liberty.write_corner(args.corner, args.view)
-    print(f"wrote {path.relative_to(ROOT)} with {len(written)} cells: "
-          + (", ".join(name.split("__")[-1] for name in written) or "none"))
+    from . import grids, liberty
+    if args.sample is None:
+        path, written, left_out = liberty.write_corner(args.corner, args.view)
+        print(f"wrote {path.relative_to(ROOT)} with {len(written)} cells: "
+              + (", ".join(name.split("__")[-1] for name in written) or "none"))
+    else:
+        if args.view != "extracted":
+            raise liberty.LibertyError(f"--sample rebuilds cells of the committed library, which holds the "
+                                       f"extracted view, not the {args.view} one")
+        rebuilt = cell_names(args.sample)
+        path, kept, left_out = liberty.write_sample_corner(args.corner, rebuilt)
+        committed = grids.sample_path(args.corner).relative_to(ROOT)
+        print(f"wrote {path.relative_to(ROOT)} as {committed} with the sample cells rebuilt")
+        print(f"  rebuilt {', '.join(name.split('__')[-1] for name in rebuilt)}")
+        print(f"  kept from {committed}: {', '.join(name.split('__')[-1] for name in kept) or 'none'}")
     for name, reason, (key, _) in left_out:
         print(f"  left out {name}: {reason} (listed: {key})")
     return 0
@@ -578,6 +589,8 @@ def main(argv=None):
     sub = commands.add_parser("liberty", parents=[common], help="write build/lib/CORNER/vicorner__CORNER.lib")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
+    sub.add_argument("--sample", nargs="+", metavar="CELL",
+                     help="write the committed library of the corner with these cells' groups just built (CI)")
     sub.set_defaults(func=command_liberty)
 
     sub = commands.add_parser("resolution", parents=[common],

@@ -123,9 +123,34 @@ def group_text(source, keyword, name, path="Liberty"):
     raise KitError(f"{path}: {keyword} {name} is not closed")
 
 
+QUOTED_OR_COMMENT = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/', re.S)
+QUOTE, MASKED = "\x01", "\x02"
+
+
+def masked(source, path="Liberty"):
+    """The source at its own length with comments blanked and quoted text masked, so that their braces do not count."""
+    def mask(match):
+        found = match.group()
+        if found.startswith('"'):
+            return QUOTE + MASKED * (len(found) - 2) + QUOTE
+        return " " * len(found)
+
+    code = QUOTED_OR_COMMENT.sub(mask, source)
+    for mark, what in (('"', "a quoted string"), ("/*", "a comment")):
+        place = code.find(mark)
+        if place >= 0:
+            raise KitError(f"{path}: {what} opened at line {line_of(source, place)} is not closed")
+    return code
+
+
+def line_of(source, place):
+    return source.count("\n", 0, place) + 1
+
+
 def parse(source, path):
-    if source.count("{") != source.count("}"):
-        raise KitError(f"{path}: braces do not balance ({source.count('{')} open, {source.count('}')} close)")
+    code = masked(source, path)
+    if code.count("{") != code.count("}"):
+        raise KitError(f"{path}: braces do not balance ({code.count('{')} open, {code.count('}')} close)")
     try:
         return parse_liberty(source)
     except Exception as exc:

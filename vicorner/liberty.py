@@ -1,10 +1,13 @@
 """The Liberty writer."""
 
+import re
 from pathlib import Path
+
+from liberty.parser import parse_liberty
 
 from . import cells as cells_module
 from . import characterise, corners, kit, pending
-from .grids import delay_tables
+from .grids import delay_tables, sample_path
 
 ROOT = Path(__file__).resolve().parent.parent
 INDENT = "    "
@@ -354,13 +357,14 @@ def read_tables(path, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABL
     return tables
 
 
-def write_corner(corner, view="extracted", root=ROOT, pending_rows=None):
-    """Write the corner's Liberty; refuse, keeping the previous file, when a part is left out unlisted.
+def built_corner(corner, view="extracted", root=ROOT, pending_rows=None):
+    """The corner's Liberty text from its results; refused when a part is left out unlisted.
 
     A cell or arc of the results that is left out must stand on the pending
     list by name. The results hold every cell characterised at the corner,
-    not only those of the last run. Returns the path, the cells written and
-    the (name, reason, pending row) of every part left out.
+    not only those of the last run. Returns the text, the path it belongs
+    at, the cells written and the (name, reason, pending row) of every part
+    left out.
     """
     source = characterise.results_path(corner, view, root)
     if not source.is_file():
@@ -380,8 +384,190 @@ def write_corner(corner, view="extracted", root=ROOT, pending_rows=None):
         kept = "the previous file is kept" if path.is_file() else "nothing was written"
         raise LibertyError(f"{path.name} not written ({kept}): left out and not on signoff/pending: "
                            + "; ".join(f"{name} ({reason})" for name, reason in unlisted))
+    return text, path, written, listed
+
+
+def replace_file(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial")
     partial.write_text(text)
     partial.replace(path)
+
+
+def write_corner(corner, view="extracted", root=ROOT, pending_rows=None):
+    """Write the corner's Liberty; refuse, keeping the previous file, when a part is left out unlisted.
+
+    Returns the path, the cells written and the parts left out, as built_corner does.
+    """
+    text, path, written, listed = built_corner(corner, view, root, pending_rows)
+    replace_file(path, text)
     return path, written, listed
+
+
+def write_sample_corner(corner, cells, root=ROOT, pending_rows=None):
+    """Write the corner's library as its committed one with the named cells' groups just built.
+
+    Returns the path, the cells kept from the committed file and the parts
+    left out. Nothing is written when the assembly fails.
+    """
+    committed_path = sample_path(corner, root)
+    committed_name = committed_path.relative_to(root).as_posix()
+    if not committed_path.is_file():
+        raise LibertyError(f"no committed library {committed_name} to rebuild "
+                           f"{', '.join(short_name(cell) for cell in cells)} in")
+    text, path, _, listed = built_corner(corner, "extracted", root, pending_rows)
+    committed = committed_path.read_text()
+    assembled = assemble(committed, text, cells, committed_name, f"{path.relative_to(root).as_posix()} (as built)")
+    replace_file(path, assembled)
+    kept = [cell for cell in cell_groups(committed, committed_name) if cell not in cells]
+    return path, kept, listed
+
+
+def short_name(cell):
+    return cell.split("__")[-1]
+
+
+# a sample corner's library
+
+CELL_HEAD = re.compile(rf"\bcell\s*\(\s*({kit.QUOTE}{kit.MASKED}*{kit.QUOTE}|[\w.]+)\s*\)\s*\{{")
+
+
+def cell_groups(text, name):
+    """{cell: (start, end)} of the cell groups directly inside the library, in the order of the text."""
+    try:
+        masked = kit.masked(text, name)
+    except kit.KitError as exc:
+        raise LibertyError(str(exc)) from exc
+    depth, closing, opened = {}, {}, []
+    for match in re.finditer(r"[{}]", masked):
+        if match.group() == "{":
+            depth[match.start()] = len(opened)
+            opened.append(match.start())
+        elif opened:
+            closing[opened.pop()] = match.start()
+        else:
+            raise LibertyError(f"{name}: the brace at line {kit.line_of(text, match.start())} closes no group")
+    if opened:
+        raise LibertyError(f"{name}: the group opened at line {kit.line_of(text, opened[-1])} is not closed")
+
+    groups = {}
+    for match in CELL_HEAD.finditer(masked):
+        brace = match.end() - 1
+        if depth[brace] != 1:
+            continue
+        cell = text[match.start(1):match.end(1)].strip('"')
+        if cell in groups:
+            raise LibertyError(f"{name}: cell {cell} is given twice")
+        groups[cell] = (match.start(), closing[brace] + 1)
+    return groups
+
+
+def parse_text(text, name):
+    try:
+        return kit.parse(text, name)
+    except kit.KitError as exc:
+        raise LibertyError(str(exc)) from exc
+
+
+def header_of(text, groups, name):
+    """The library group with its cells cut out, parsed."""
+    kept, last = [], 0
+    for start, end in groups.values():
+        kept.append(text[last:start])
+        last = end
+    kept.append(text[last:])
+    return parse_text("".join(kept), name)
+
+
+def attribute_list(group, leave_out=()):
+    return [(attribute.name, str(attribute.value)) for attribute in group.attributes
+            if attribute.name not in leave_out]
+
+
+def templates_used(group):
+    """Template names of the lookup tables (groups with values) anywhere inside a group."""
+    used = set()
+    for inner in group.groups:
+        if inner.get("values") is not None and inner.args:
+            used.add(kit.text(inner.args[0]))
+        used |= templates_used(inner)
+    return used
+
+
+def compare_headers(committed, built, committed_name, built_name):
+    names = kit.text(committed.args[0]), kit.text(built.args[0])
+    if names[0] != names[1]:
+        raise LibertyError(f"{built_name} is library {names[1]}, {committed_name} is {names[0]}")
+
+    def conditions(library):
+        return "; ".join(f"{kit.text(group.args[0])} ("
+                         + ", ".join(f"{key} {value}" for key, value in attribute_list(group)) + ")"
+                         for group in library.get_groups("operating_conditions")) or "none"
+
+    if conditions(committed) != conditions(built):
+        raise LibertyError(f"{built_name}: operating_conditions {conditions(built)} differ from "
+                           f"{committed_name}'s {conditions(committed)}")
+
+    # the committed figure covers every cell, so the sample cells alone may reach less far but never further
+    limits = []
+    for library, name in ((committed, committed_name), (built, built_name)):
+        value = library.get("default_max_transition")
+        if value is None:
+            raise LibertyError(f"{name}: no default_max_transition")
+        try:
+            limits.append(float(kit.text(value)))
+        except ValueError as exc:
+            raise LibertyError(f"{name}: default_max_transition is {value}, not a number") from exc
+    if limits[1] > limits[0]:
+        raise LibertyError(f"{built_name}: default_max_transition {limits[1]:g} exceeds "
+                           f"{committed_name}'s {limits[0]:g}")
+
+    ours = attribute_list(committed, ("default_max_transition",))
+    theirs = attribute_list(built, ("default_max_transition",))
+    if ours != theirs:
+        first = next((pair for pair in zip(ours, theirs) if pair[0] != pair[1]), None)
+        detail = (f"{first[1][0]} : {first[1][1]} where it has {first[0][0]} : {first[0][1]}" if first
+                  else f"{len(theirs)} attributes where it has {len(ours)}")
+        raise LibertyError(f"{built_name}: header differs from {committed_name}'s, {detail}")
+
+
+def assemble(committed, built, cells, committed_name="committed library", built_name="built library"):
+    """The committed library text with the named cells' groups replaced by the built text's.
+
+    Every byte outside those groups stays the committed file's: header,
+    templates, comments and the other cells. Both texts must describe the
+    same library, and every table template a built group uses must be
+    defined alike in the committed header.
+    """
+    committed_groups = cell_groups(committed, committed_name)
+    built_groups = cell_groups(built, built_name)
+    for cell in cells:
+        for groups, name in ((built_groups, built_name), (committed_groups, committed_name)):
+            if cell not in groups:
+                raise LibertyError(f"{name}: no cell {cell}")
+    committed_header = header_of(committed, committed_groups, committed_name)
+    built_header = header_of(built, built_groups, built_name)
+    compare_headers(committed_header, built_header, committed_name, built_name)
+
+    def templates(header):
+        return {kit.text(group.args[0]): attribute_list(group) for group in header.get_groups("lu_table_template")}
+
+    ours, theirs = templates(committed_header), templates(built_header)
+    for cell in cells:
+        start, end = built_groups[cell]
+        group = parse_text(f'library ("{cell}") {{\n{built[start:end]}\n}}\n', f"{built_name}, cell {cell}")
+        for template in sorted(templates_used(group)):
+            if template not in ours:
+                raise LibertyError(f"{committed_name} has no lu_table_template {template}, "
+                                   f"which cell {cell} uses in {built_name}")
+            if ours[template] != theirs.get(template):
+                raise LibertyError(f"{committed_name}: lu_table_template {template}, which cell {cell} uses, "
+                                   f"is not defined as in {built_name}")
+
+    parts, last = [], 0
+    for cell, (start, end) in committed_groups.items():
+        if cell in cells:
+            parts += [committed[last:start], built[slice(*built_groups[cell])]]
+            last = end
+    parts.append(committed[last:])
+    return "".join(parts)
