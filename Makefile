@@ -6,6 +6,10 @@ CORNER := tt_025C_1v80
 CELLS := dfxtp_4 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1
 # cells whose unseen points CI checks in the last grid cell of each table only; release runs check all
 LAST_CELL := dfrtp_2 sdfxtp_1 edfxtp_1
+# corners besides CORNER where CI rebuilds the sample cells into the committed library; a corner joins
+# in the landing of its first release run
+SAMPLE_CORNERS :=
+SAMPLE_CELLS := dfxtp_4 dlxtp_1
 CONFIG := signoff/vicorner.toml
 # signoff's fault copies run 'python -m vicorner' against their own sources, with this venv's packages
 SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
@@ -13,6 +17,19 @@ SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
 STEP := $(PYTHON) .ci/step
 
 .PHONY: lib sample test unit gates paths signoff report resolution plain bench release clean
+
+# steps of one sample corner
+# The blank line before each endef ends the corner's last step, because foreach joins corners with a space.
+define sample_corner
+$(STEP) sample_$(1) $(BIN)/vicorner characterise $(SAMPLE_CELLS) --corner $(1) --jobs $(JOBS)
+$(STEP) liberty_$(1) $(BIN)/vicorner liberty --corner $(1) --sample $(SAMPLE_CELLS)
+
+endef
+
+define unseen_corner
+$(STEP) unseen_$(1) $(BIN)/vicorner check unseen $(SAMPLE_CELLS) --corner $(1) --jobs $(JOBS) --ends --last-cell $(SAMPLE_CELLS)
+
+endef
 
 $(BIN)/vicorner: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,12 +46,14 @@ sample: $(BIN)/vicorner
 	$(BIN)/vicorner netlist $(CELLS)
 	$(STEP) sample $(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours sample
 	$(STEP) liberty $(BIN)/vicorner liberty --corner $(CORNER)
+	$(foreach corner,$(SAMPLE_CORNERS),$(call sample_corner,$(corner)))
 
 unit: $(BIN)/vicorner
 	$(STEP) unit $(BIN)/pytest -q
 
 gates: $(BIN)/vicorner
 	$(STEP) unseen $(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends --last-cell $(LAST_CELL)
+	$(foreach corner,$(SAMPLE_CORNERS),$(call unseen_corner,$(corner)))
 	$(STEP) playback $(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 	$(STEP) paths $(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS)
 
