@@ -293,8 +293,10 @@ in CI yet.
      - medium
      - CI writes each sample corner's library as the committed one with the
        two sample cells' groups replaced by the ones just built.
-     - Not built (issue 6): signoff ``liberty``, ``arcs`` and ``rebuilt`` at
-       every sample corner.
+     - ``vicorner liberty --sample`` and ``tests/test_assemble.py``.
+       Not yet in CI (issue 6): signoff ``liberty``, ``arcs`` and
+       ``rebuilt`` at every sample corner, once the corner lands in
+       ``SAMPLE_CORNERS``.
    * - C3
      - A change that drove RESET_B, DE, SCE or SCD from a literal 1.8 V
        left the 1.8 V corners and the sample cells unchanged, so the

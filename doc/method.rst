@@ -615,6 +615,28 @@ entries of its own cells and records each cell's grid source, so ``vicorner
 liberty`` writes every cell of the corner whichever run built it, and prints
 the cells it wrote.
 
+At a corner of the CI sample other than tt_025C_1v80, CI characterises only
+dfxtp_4 and dlxtp_1, and ``vicorner liberty --sample dfxtp_4 dlxtp_1`` writes
+the corner's library as its committed sample with those two cells' ``cell``
+groups replaced by the ones just built. Every other byte stays the committed
+file's: the header, the templates and the three other cells. signoff therefore
+reads and simulates the just-built groups whole, and ``rebuilt`` compares them
+with the committed ones. The three other cells are not simulated in CI. Their
+committed groups are kept honest by the corner's input manifest
+(``liberty/vicorner__CORNER.manifest``), whose digests ``vicorner check
+manifest`` recomputes.
+
+A group is found by matching its braces, not counting those in quoted strings
+or comments. The assembly fails, naming the file and the cell, when either
+library lacks a sample cell, when a built group uses a template that the
+committed header lacks or defines otherwise (a refined grid's template name
+carries its size), and when the two headers differ in library name, operating
+conditions or any other attribute. The one exception is
+``default_max_transition``, which the written library takes from every cell it
+holds. The committed figure covers all five cells, so the built one, from the
+two sample cells on the same index values, may be smaller but must not be
+larger.
+
 Departures from the architecture
 --------------------------------
 

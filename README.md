@@ -17,7 +17,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 
 `JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME.
 
-The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, and `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`). The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 2,3`), `.ci/run` took 2186 s (commit cfc815c, 2026-12-21), inside the architecture's budget of 45 minutes. The planted faults took 378 s of it, and the unit tests 538 s beside the sample. The same run of b1e11f5 with only the locked corners and the step timing added (446309b, a branch that was not kept) took 2185 s at the same time on two other cores of the machine, so the bins that the unseen and playback gates gained cost about what the faults gave back. Both runs shared the machine and are slower than one alone: the review of b1e11f5 measured 1536 s on 2 cores of an otherwise idle machine. On 8 cores `.ci/run` took 1123 s (commit f9c93b5, 2026-12-21). `runs/bench_ci_steps.md` gives the wall and CPU seconds of every step, signoff check and fault of these runs. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
+The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, and `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`). At each other corner of the sample (`SAMPLE_CORNERS` in the Makefile, none yet) CI rebuilds dfxtp_4 and dlxtp_1 only, writes the corner's library with `vicorner liberty --sample` as the committed one with those two cells' groups just built, and runs the unseen gate on the two cells in each table's last grid cell. The `liberty_CORNER` step of the CI log names the cells it rebuilt and those it kept. The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 2,3`), `.ci/run` took 2186 s (commit cfc815c, 2026-12-21), inside the architecture's budget of 45 minutes. The planted faults took 378 s of it, and the unit tests 538 s beside the sample. The same run of b1e11f5 with only the locked corners and the step timing added (446309b, a branch that was not kept) took 2185 s at the same time on two other cores of the machine, so the bins that the unseen and playback gates gained cost about what the faults gave back. Both runs shared the machine and are slower than one alone: the review of b1e11f5 measured 1536 s on 2 cores of an otherwise idle machine. On 8 cores `.ci/run` took 1123 s (commit f9c93b5, 2026-12-21). `runs/bench_ci_steps.md` gives the wall and CPU seconds of every step, signoff check and fault of these runs. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
 
 ## Tools
 
@@ -42,7 +42,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner netlist CELL... [--view plain]` | writes `build/netlists/VIEW/CELL.spice`; an existing file is never rewritten |
 | `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL...` | adds grid points where interpolation misses 5% or 2 ps (release runs) |
-| `vicorner liberty [--corner C]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name |
+| `vicorner liberty [--corner C] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, or when their headers or the templates that the built groups use disagree |
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B |
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
