@@ -138,6 +138,14 @@ def command_liberty(args):
     return 0
 
 
+def command_manifest(args):
+    from . import manifest
+    path, names = manifest.write(args.corner, ROOT)
+    print(f"wrote {path.relative_to(ROOT)} with {len(names)} cells: "
+          + ", ".join(name.split("__")[-1] for name in names))
+    return 0
+
+
 def command_resolution(args):
     from . import characterise, netlist, report
     names = cell_names(args.cells)
@@ -407,6 +415,15 @@ def command_check(args):
     return 1 if misses else 0
 
 
+def command_check_manifest(args):
+    from . import manifest
+    findings, last, passed = manifest.check(args.corner, ROOT)
+    for line in findings:
+        print(line)
+    print(last)
+    return 0 if passed else 1
+
+
 def command_paths(args):
     from . import flow, paths
 
@@ -580,6 +597,11 @@ def main(argv=None):
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.set_defaults(func=command_liberty)
 
+    sub = commands.add_parser("manifest", parents=[common],
+                              help="write liberty/vicorner__CORNER.manifest, the committed library's input digests")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.set_defaults(func=command_manifest)
+
     sub = commands.add_parser("resolution", parents=[common],
                               help="measure the bisection resolution at one grid point")
     sub.add_argument("cells", nargs="*")
@@ -642,6 +664,12 @@ def main(argv=None):
     sub.add_argument("--liberty", help="Liberty to map and time (default: the corner's built library)")
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_paths)
+
+    sub = checks.add_parser("manifest", parents=[common],
+                            help="recompute the input digests of the committed libraries against their manifests")
+    sub.add_argument("--corner", action="append",
+                     help="a corner to check, given once for each (default: every liberty/vicorner__*.lib)")
+    sub.set_defaults(func=command_check_manifest)
 
     sub = commands.add_parser("bench", parents=[common],
                               help="time one worker, a cold and a warm rebuild, and the seeding")
