@@ -37,6 +37,7 @@ gates: $(BIN)/vicorner
 	$(STEP) unseen $(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends --last-cell $(LAST_CELL)
 	$(STEP) playback $(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 	$(STEP) paths $(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS)
+	$(STEP) manifest $(BIN)/vicorner check manifest
 
 paths: $(BIN)/vicorner
 	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
@@ -76,6 +77,7 @@ release: $(BIN)/vicorner
 		--grid build/grids/$(CORNER).json
 	$(BIN)/vicorner liberty --corner $(CORNER)
 	cp build/lib/$(CORNER)/vicorner__$(CORNER).lib liberty/
+	$(BIN)/vicorner manifest --corner $(CORNER)
 	rm -rf contours/$(CORNER)
 	mkdir -p contours
 	cp -r build/contours/$(CORNER) contours/
