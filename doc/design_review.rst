@@ -303,8 +303,9 @@ in CI yet.
      - medium
      - Each committed library has a manifest of input digests a cell, which
        CI recomputes, failing with the corner and cell named.
-     - Not built (issue 6): the manifest check, and a deck test that every
-       source follows the corner's supply.
+     - ``vicorner check manifest`` in CI on every committed library, its
+       tests in ``tests/test_manifest.py``, and the deck test there that
+       every supply and PWL level at ss_125C_1v60 is 0 or 1.6 V.
    * - C4
      - The unseen gate at the ends of each bound reported only a count, so
        a +1.9 ps shift of 250 ps setups passed ``rebuilt`` and showed in no

@@ -615,6 +615,27 @@ entries of its own cells and records each cell's grid source, so ``vicorner
 liberty`` writes every cell of the corner whichever run built it, and prints
 the cells it wrote.
 
+Each committed library has a manifest beside it
+(``liberty/vicorner__CORNER.manifest``), which ``vicorner manifest`` writes in
+the release run that commits the library. It holds one SHA-256 for each cell,
+taken over the cell's deck at the corner (process section, supply, temperature
+and load), the SHA-256 of every file that the deck includes, the hash of the
+measurement code, the measurement settings (maximum step, lattice, first
+bracket, degradation fraction and the kit's thresholds), the Liberty writer
+and the cell's description. Paths are replaced by the root tokens of the cache
+key, so the digest is the same in every copy of the project and of the kit.
+The ngspice version of the cache key is left out, because reading it loads
+libngspice.
+
+Where CI rebuilds only the sample cells of a corner, the other cells' committed
+tables are held by their inputs. ``vicorner check manifest`` recomputes every
+digest without simulating and fails, naming the corner and the cell, where one
+differs from the manifest. A missing or garbled manifest, a cell listed that
+the library lacks or the reverse, and a library that does not parse fail as
+well. A unit test renders each cell's deck at ss_125C_1v60 with the sources of
+a setup run of every constrained pin and side state and of every delay run,
+and fails unless every supply and every PWL level is 0 or 1.6 V.
+
 Departures from the architecture
 --------------------------------
 

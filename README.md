@@ -17,7 +17,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 
 `JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME.
 
-The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, and `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`). The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 2,3`), `.ci/run` took 2186 s (commit cfc815c, 2026-12-21), inside the architecture's budget of 45 minutes. The planted faults took 378 s of it, and the unit tests 538 s beside the sample. The same run of b1e11f5 with only the locked corners and the step timing added (446309b, a branch that was not kept) took 2185 s at the same time on two other cores of the machine, so the bins that the unseen and playback gates gained cost about what the faults gave back. Both runs shared the machine and are slower than one alone: the review of b1e11f5 measured 1536 s on 2 cores of an otherwise idle machine. On 8 cores `.ci/run` took 1123 s (commit f9c93b5, 2026-12-21). `runs/bench_ci_steps.md` gives the wall and CPU seconds of every step, signoff check and fault of these runs. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
+The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`), and `vicorner check manifest` on every committed library. The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 2,3`), `.ci/run` took 2186 s (commit cfc815c, 2026-12-21), inside the architecture's budget of 45 minutes. The planted faults took 378 s of it, and the unit tests 538 s beside the sample. The same run of b1e11f5 with only the locked corners and the step timing added (446309b, a branch that was not kept) took 2185 s at the same time on two other cores of the machine, so the bins that the unseen and playback gates gained cost about what the faults gave back. Both runs shared the machine and are slower than one alone: the review of b1e11f5 measured 1536 s on 2 cores of an otherwise idle machine. On 8 cores `.ci/run` took 1123 s (commit f9c93b5, 2026-12-21). `runs/bench_ci_steps.md` gives the wall and CPU seconds of every step, signoff check and fault of these runs. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`.
 
 ## Tools
 
@@ -46,6 +46,8 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B |
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
+| `vicorner check manifest [--corner C...]` | recomputes the input digest of every cell of each committed library (default: every `liberty/vicorner__C.lib`) without simulating, and fails, naming the corner and the cell, where one differs from `liberty/vicorner__C.manifest` or the manifest is missing, garbled or lists other cells |
+| `vicorner manifest [--corner C]` | writes `liberty/vicorner__C.manifest`, one input digest for each cell of the committed `liberty/vicorner__C.lib` (release runs) |
 | `vicorner resolution` | measures the bisection resolution at one grid point, and checks that doubling the d_ref lead at the slowest slews moves d_ref, and doubling the stimulus frame moves every setup and hold, by less than it |
 | `vicorner bench [CELL...] [--jobs N]` | times one worker (session load, transients per second, peak memory), a cold and a warm rebuild of the CI sample (deck loads, transients and worker seconds a value, CPU time), and replays the bisection seedings on the measured values |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
@@ -67,7 +69,7 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 | `sta/` | the OpenSTA script and the list of timed paths |
 | `cells/` | one TOML description a cell |
 | `signoff/` | `vicorner.toml`, the locked `vicorner.limits.toml`, and `pending` |
-| `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one |
+| `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one, and its manifest of input digests |
 | `contours/` | the committed contour files, one per arc |
 | `runs/` | short reports of named runs |
 | `doc/` | the reference manual |
