@@ -56,6 +56,7 @@ gates: $(BIN)/vicorner
 	$(foreach corner,$(SAMPLE_CORNERS),$(call unseen_corner,$(corner)))
 	$(STEP) playback $(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 	$(STEP) paths $(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS)
+	$(STEP) manifest $(BIN)/vicorner check manifest
 
 paths: $(BIN)/vicorner
 	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
@@ -95,6 +96,7 @@ release: $(BIN)/vicorner
 		--grid build/grids/$(CORNER).json
 	$(BIN)/vicorner liberty --corner $(CORNER)
 	cp build/lib/$(CORNER)/vicorner__$(CORNER).lib liberty/
+	$(BIN)/vicorner manifest --corner $(CORNER)
 	rm -rf contours/$(CORNER)
 	mkdir -p contours
 	cp -r build/contours/$(CORNER) contours/
