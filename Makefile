@@ -10,19 +10,26 @@ LAST_CELL := dfrtp_2 sdfxtp_1 edfxtp_1
 # in the landing of its first release run
 SAMPLE_CORNERS :=
 SAMPLE_CELLS := dfxtp_4 dlxtp_1
+# shipped corners besides CORNER whose committed library is compared with the kit's tables
+KIT_CORNERS :=
 CONFIG := signoff/vicorner.toml
 # signoff's fault copies run 'python -m vicorner' against their own sources, with this venv's packages
 SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
 # each step's wall and CPU seconds go to build/ci_steps.tsv
 STEP := $(PYTHON) .ci/step
 
-.PHONY: lib sample test unit gates paths signoff report resolution plain bench release clean
+.PHONY: lib sample test unit gates paths signoff report resolution plain bench release release-corner clean
 
 # steps of one sample corner
 # The blank line before each endef ends the corner's last step, because foreach joins corners with a space.
 define sample_corner
 $(STEP) sample_$(1) $(BIN)/vicorner characterise $(SAMPLE_CELLS) --corner $(1) --jobs $(JOBS)
 $(STEP) liberty_$(1) $(BIN)/vicorner liberty --corner $(1) --sample $(SAMPLE_CELLS)
+
+endef
+
+define kit_report
+$(STEP) report_$(1) $(BIN)/vicorner report kit --corner $(1)
 
 endef
 
@@ -75,6 +82,7 @@ test: $(BIN)/vicorner
 	$(BIN)/vicorner pending
 	PATH="$(SIGNOFF_PATH)" $(STEP) signoff signoff run $(CONFIG)
 	$(STEP) report $(BIN)/vicorner report kit --corner $(CORNER)
+	$(foreach corner,$(KIT_CORNERS),$(call kit_report,$(corner)))
 
 report: $(BIN)/vicorner
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
@@ -106,6 +114,22 @@ release: $(BIN)/vicorner
 	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
+
+# a corner's release run: grids refined at that corner, each arc's contour at its middle grid point
+release-corner: $(BIN)/vicorner
+	$(BIN)/vicorner netlist $(CELLS)
+	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/refine_$(CORNER).md
+	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours middle \
+		--grid build/grids/$(CORNER).json
+	$(BIN)/vicorner liberty --corner $(CORNER)
+	cp build/lib/$(CORNER)/vicorner__$(CORNER).lib liberty/
+	$(BIN)/vicorner manifest --corner $(CORNER)
+	rm -rf contours/$(CORNER)
+	mkdir -p contours
+	cp -r build/contours/$(CORNER) contours/
+	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours contours \
+		--markdown runs/unseen_$(CORNER).md
+	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 
 bench: $(BIN)/vicorner
 	$(BIN)/vicorner bench $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/bench_$(CORNER).md

@@ -125,3 +125,14 @@ def test_a_command_in_a_shell_that_reaped_another_counts_only_its_own_time(tmp_p
     subprocess.run(["bash", "-c", script], check=True, env=env, cwd=Path(cli.ROOT))
     _, command, _, cpu, _ = log.read_text().rstrip("\n").split("\t")
     assert command == "pending" and float(cpu) < 0.5
+
+
+def test_ci_markdown_gives_the_sample_corner_steps(tmp_path):
+    steps = STEPS + "unseen_ss_125C_1v60\t31.0\t52.0\t0\nmanifest\t3.0\t2.5\t0\n"
+    found = benchmark.ci_run(ci_build(tmp_path, steps))
+    text = benchmark.ci_markdown({"2 cores": found}, "vicorner report ci")
+    assert "| unseen at ss_125C_1v60 | 31 | 52 |" in text
+    assert "| manifest | 3 | 2 |" in text or "| manifest | 3 | 3 |" in text
+    lines = text.splitlines()
+    assert lines.index("| unseen at ss_125C_1v60 | 31 | 52 |") < next(
+        number for number, line in enumerate(lines) if line.startswith("| signoff check"))

@@ -251,6 +251,12 @@ def ci_markdown(runs, command, root=characterise.ROOT, commits=None):
     labels = list(runs)
     commits = commits or {}
     rows = [(name, label) for name, label in CI_STEPS[:-2]]
+    # steps of the sample corners and the other kit reports, named STEP_CORNER
+    known = {name for name, _ in CI_STEPS}
+    extra = sorted({name for found in runs.values() for name in found
+                    if name not in known and not name.startswith(("signoff:", "fault:"))})
+    rows += [(name, f"{name.split('_', 1)[0]} at {name.split('_', 1)[1]}" if "_" in name else name)
+             for name in extra]
     rows += [(f"signoff:{name}", f"signoff check {name}") for name in SIGNOFF_CHECKS]
     faults = sorted({name for found in runs.values() for name in found if name.startswith("fault:")})
     rows += [(name, f"fault {name.split(':', 1)[1]}, its commands") for name in faults]
