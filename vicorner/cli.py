@@ -115,6 +115,10 @@ def command_characterise(args):
               f"{outcome.hits:4d} cached {outcome.seconds:6.1f} s" + (f"  {failed} FAILED" if failed else ""),
               flush=True)
 
+    from . import corners, kit
+    note = corners.extrapolation_note(kit.parse_corner_name(args.corner)[1])
+    if note:
+        print(f"{args.corner}: {note}")
     override = None
     if args.grid:
         from . import refine
