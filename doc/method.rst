@@ -90,7 +90,7 @@ Term                        Definition
 ==========================  ====================================================
 expected Q                  ``next_state`` (flop) or ``data_in`` (latch) with the pin at v
 start state                 an earlier edge loads the opposite of the expected Q
-d_ref                       flop: CLK to Q with the data 3 ns ahead and never leaving; latch: D to Q while transparent, D 3 ns before GATE falls
+d_ref                       flop: CLK to Q with the data 3 ns ahead (longer at slews past 1.5 ns, see Resolution and the bound B) and never leaving; latch: D to Q while transparent, D as far before GATE falls
 pass                        Q crosses 50% toward the expected value no later than (1 + f) d_ref after the reference, does not cross back before the window end, and lies within 10% of VDD of its rail at the window end
 reference of the push-out   flop: the CLK edge; latch: the D edge, so GATE falling is only the origin of S and H
 window end                  the test edge plus 4 d_ref
@@ -474,14 +474,26 @@ All are below B/4 = 0.5 ps, so B is 2 ps and the maximum step stays at
 0.05 ns. A cell with side states is measured at the first state its
 description lists.
 
-d_ref is taken with the data settled 3 ns before the edge. The same command
-takes it again with 6 ns at the slowest slews of the grid (1.5 ns on both pins
-at tt_025C_1v80), for every captured value and side state, and the change must
-stay below the cell's resolution, or the reference still carries push-out and
-the lead must grow. At tt_025C_1v80 the change was at most 0.057 ps for
-dfxtp_4, 0.064 ps for dfrtp_2, 0.028 ps for sdfxtp_1, 0.021 ps for edfxtp_1
-and 0.000 ps for dlxtp_1 (``runs/resolution_tt_025C_1v80.md``). The
-slow corners are not built yet, so the check has not run there.
+d_ref is taken with the data's 50% point 3 ns before the edge, or later where
+the full data and clock ramps would overlap: the lead is the larger of 3 ns and
+half of each full ramp plus 0.5 ns, so the data ramp ends 0.5 ns before the
+clock ramp begins. Up to 1.5 ns slews on both pins (the whole tt grid) the
+lead stays 3 ns, and the decks are unchanged. The kit's ss grids run to 5 ns,
+where a full ramp lasts 8.3 ns, so a 3 ns lead left the data ramping through
+the clock edge, and the lead there is 8.83 ns.
+
+The same command takes d_ref again with the lead doubled at the slowest slews
+of the grid, for every captured value and side state, and the change must stay
+below the cell's resolution, or the reference still carries push-out and the
+lead must grow. At tt_025C_1v80 (1.5 ns slews, 3 and 6 ns) the change was at
+most 0.057 ps for dfxtp_4, 0.064 ps for dfrtp_2, 0.028 ps for sdfxtp_1,
+0.021 ps for edfxtp_1 and 0.000 ps for dlxtp_1
+(``runs/resolution_tt_025C_1v80.md``). At ss_100C_1v60 (5 ns slews) a fixed
+3 ns lead failed every flop: d_ref moved by 1.73 ps (dfxtp_4), 2.42 ps
+(dfrtp_2), 2.93 ps (sdfxtp_1) and 4.88 ps (edfxtp_1) between 3 and 6 ns
+(``runs/resolution_ss_100C_1v60_lead_3ns.md``, run of commit 230f416). With
+the lead of 8.83 ns the largest change against 17.67 ns was 0.092 ps
+(edfxtp_1), and every cell passed (``runs/resolution_ss_100C_1v60.md``).
 
 The stimulus is timed for a bracket of at least 3 ns either side of the edge
 (the frame). The same command bisects every setup and hold at the slowest

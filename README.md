@@ -39,6 +39,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | command | does |
 |---|---|
 | `vicorner kit` | prints the kit's thresholds, units, templates and shipped corners, and writes `build/kit.json` |
+| `vicorner corners [CORNER...] [--markdown F]` | lists the kit's shipped corners beside the specification's and any named, with process, supply, temperature and whether each is shipped, new or extrapolated (outside -40 to 125 C), and gives the worst setup and worst hold corner of every arc over the committed libraries |
 | `vicorner netlist CELL... [--view plain]` | writes `build/netlists/VIEW/CELL.spice`; an existing file is never rewritten |
 | `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL...` | adds grid points where interpolation misses 5% or 2 ps (release runs) |
