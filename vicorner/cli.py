@@ -105,7 +105,8 @@ def command_characterise(args):
 
 def command_refine(args):
     from . import refine
-    data, override, history, path = refine.refine(args.corner, cell_names(args.cells), args.jobs)
+    data, override, history, path = refine.refine(args.corner, cell_names(args.cells), args.jobs,
+                                                  start=args.start)
     for entry in history:
         if "note" in entry:
             print(entry["note"])
@@ -117,7 +118,8 @@ def command_refine(args):
         print(f"{'/'.join(key)}: {len(index_1)} x {len(index_2)}")
     print(f"wrote {path.relative_to(ROOT)}")
     if args.markdown:
-        command = ["vicorner", "refine", *args.cells, "--corner", args.corner, "--markdown", args.markdown]
+        command = ["vicorner", "refine", *args.cells, "--corner", args.corner] + \
+            (["--start", args.start] if args.start else []) + ["--markdown", args.markdown]
         grids = {key: (index_1, index_2)
                  for key, (index_1, index_2, _, _) in refine.table_grids(data["tables"]).items()}
         refine.write_markdown(args.markdown, args.corner, history, grids, shlex.join(command))
@@ -573,6 +575,7 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
+    sub.add_argument("--start", help="a written library whose index values the first round starts from")
     sub.set_defaults(func=command_refine)
 
     sub = commands.add_parser("liberty", parents=[common], help="write build/lib/CORNER/vicorner__CORNER.lib")

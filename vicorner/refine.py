@@ -143,11 +143,29 @@ def still_missing(history):
     return found
 
 
-def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS):
-    """Characterise, then add midpoints where bilinear interpolation misses 5% or 2 ps."""
-    data, _ = characterise.characterise(corner, cell_names, "extracted", jobs, root, progress)
-    override = {}
-    history = []
+def start_grids(path, cell_names):
+    """Index values of every table of the named cells in a written library, to start a refinement from."""
+    from . import liberty
+    found = {}
+    for key, table in liberty.read_tables(path, None, None).items():
+        if key[0] in cell_names and key[4] in GRID_TABLES:
+            found[key] = (list(table.index_1), list(table.index_2))
+    missing = [name for name in cell_names if not any(key[0] == name for key in found)]
+    if missing:
+        raise RefineError(f"{Path(path).name} has no tables of {', '.join(missing)}")
+    return found
+
+
+def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, start=None):
+    """Characterise, then add midpoints where bilinear interpolation misses 5% or 2 ps.
+
+    start, a written library, gives the first round's index values in place
+    of the committed sample or the kit; points are still only added.
+    """
+    override = start_grids(start, cell_names) if start else {}
+    history = [{"note": f"The first round starts from the index values of {Path(start).name}."}] if start else []
+    data, _ = characterise.characterise(corner, cell_names, "extracted", jobs, root, progress,
+                                        override=override or None)
     job = characterise.Job(corner, "extracted", str(Path(root).resolve()),
                            str(Path(root).resolve() / "build" / "cache.sqlite"))
     for number in range(1, rounds + 1):
