@@ -1,9 +1,10 @@
 import json
 import re
+from pathlib import Path
 
 import pytest
 
-from vicorner import refine
+from vicorner import liberty, refine
 
 KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "rise_constraint")
 LABEL = "/".join(KEY)
@@ -184,3 +185,29 @@ def test_characterise_stops_on_a_bad_grid_file_before_any_run(tmp_path, monkeypa
     assert started == []
     assert capsys.readouterr().err.splitlines() == [
         f"vicorner: error: {path}: {LABEL} index_1 holds 'fast', not a finite positive number"]
+
+
+def test_start_grids_take_every_table_of_the_named_cells():
+    path = Path(__file__).resolve().parent.parent / "liberty" / "vicorner__tt_025C_1v80.lib"
+    names = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1"]
+    found = refine.start_grids(path, names)
+    written = liberty.read_tables(path, None, None)
+    assert {key[0] for key in found} == set(names)
+    assert {key[4] for key in found} == set(refine.GRID_TABLES)
+    for key, (index_1, index_2) in found.items():
+        assert index_1 == list(written[key].index_1) and index_2 == list(written[key].index_2)
+
+
+def test_start_grids_name_a_cell_the_library_lacks():
+    path = Path(__file__).resolve().parent.parent / "liberty" / "vicorner__tt_025C_1v80.lib"
+    with pytest.raises(refine.RefineError, match="no tables of sky130_fd_sc_hd__nokit_1"):
+        refine.start_grids(path, ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__nokit_1"])
+
+
+def test_start_grids_from_a_missing_or_garbled_library(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no Liberty"):
+        refine.start_grids(tmp_path / "none.lib", ["sky130_fd_sc_hd__dfxtp_4"])
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library ("x") { cell ("y") {')
+    with pytest.raises(liberty.LibertyError):
+        refine.start_grids(garbled, ["sky130_fd_sc_hd__dfxtp_4"])
