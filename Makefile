@@ -115,10 +115,12 @@ release: $(BIN)/vicorner
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
 
-# a corner's release run: grids refined at that corner, each arc's contour at its middle grid point
+# a corner's release run: grids refined at that corner, each arc's contour at its middle grid point;
+# START=LIB starts the refinement from a written library's index values
 release-corner: $(BIN)/vicorner
 	$(BIN)/vicorner netlist $(CELLS)
-	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/refine_$(CORNER).md
+	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) $(if $(START),--start $(START)) \
+		--markdown runs/refine_$(CORNER).md
 	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours middle \
 		--grid build/grids/$(CORNER).json
 	$(BIN)/vicorner liberty --corner $(CORNER)
