@@ -670,6 +670,44 @@ holds. The committed figure covers all five cells, so the built one, from the
 two sample cells on the same index values, may be smaller but must not be
 larger.
 
+Corners
+-------
+
+``vicorner corners`` lists the corners that the kit ships, read from the
+operating conditions of its Liberty files, beside the four of the
+specification (the locked limits file) and any corner named on the command
+line. Each row gives the process, supply and temperature, whether the corner
+is shipped, new or extrapolated, and whether its library is committed.
+
+A corner is simulated on its own deck: the models section of its process,
+its supply on every supply and input source, and its temperature. A corner
+that the kit ships takes its index values, loads, thresholds and degradation
+fraction from its own kit file. A corner that the kit does not ship takes them
+from the shipped corner of the same process nearest in supply and then in
+temperature, so ss_125C_1v60 is gridded to 5 ns slews and 1.16 pF as
+ss_100C_1v60 is, and tt_n40C_1v80 as tt_025C_1v80. Its Liberty header keeps
+that corner's units, thresholds and templates and carries its own operating
+conditions, nominal values and voltage map. A corner outside -40 to 125 C is
+characterised as any other, and ``vicorner corners``, ``vicorner
+characterise`` and a comment in the second line of its Liberty say that it is
+extrapolation.
+
+Each corner gets its own resolution, d_ref lead and frame checks
+(``runs/resolution_CORNER.md``) and its own grid refinement. A refinement
+may start from the index values of another corner's library
+(``vicorner refine --start``), which only saves rounds, because every
+midpoint and inside probe is still bisected at the corner and points are only
+added.
+
+The worst corner of an arc is the corner whose table holds the greatest
+value, for setup and for hold alike, because a greater value constrains more.
+The grids of two corners differ, so ``vicorner corners`` reads every committed
+library by bilinear interpolation, as a timing tool reads it, at each index
+value of any corner inside the slew range that all corners share, and gives
+the greatest value over those points with its corner and slews, and the other
+corners that are worst somewhere in that range. A tie goes to the corner
+listed first.
+
 Departures from the architecture
 --------------------------------
 
