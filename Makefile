@@ -35,6 +35,7 @@ endef
 
 define unseen_corner
 $(STEP) unseen_$(1) $(BIN)/vicorner check unseen $(SAMPLE_CELLS) --corner $(1) --jobs $(JOBS) --ends --last-cell $(SAMPLE_CELLS)
+$(STEP) playback_$(1) $(BIN)/vicorner check playback $(SAMPLE_CELLS) --corner $(1) --jobs $(JOBS)
 
 endef
 

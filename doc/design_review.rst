@@ -282,10 +282,10 @@ in CI yet.
      - A corner joins the CI sample (its ``lib``, ``[[rebuilt]]``,
        committed library and unseen list) in the landing that commits its
        first release run. Until then its ``present`` row stands.
-     - The three ``vicorner:liberty:CORNER/present`` rows of
-       ``signoff/pending``, and the CI log, which ends ``SIGNOFF OPEN`` with
-       those three items open. The landing of each corner's release run
-       (issue 6).
+     - The ``vicorner:liberty:CORNER/present`` rows of ``signoff/pending``,
+       and the CI log, which ends ``SIGNOFF OPEN`` with those items open.
+       tt_n40C_1v80 joined with its release run; the rows of ss_100C_1v60
+       and ss_125C_1v60 stand until theirs land (issue 6).
    * - C2
      - At a corner other than tt, signoff judged only the copied committed
        library, so a +0.9% delay change in the just-built sample passed
@@ -293,10 +293,9 @@ in CI yet.
      - medium
      - CI writes each sample corner's library as the committed one with the
        two sample cells' groups replaced by the ones just built.
-     - ``vicorner liberty --sample`` and ``tests/test_assemble.py``.
-       Not yet in CI (issue 6): signoff ``liberty``, ``arcs`` and
-       ``rebuilt`` at every sample corner, once the corner lands in
-       ``SAMPLE_CORNERS``.
+     - ``vicorner liberty --sample`` and ``tests/test_assemble.py``, and
+       in CI signoff ``liberty``, ``arcs`` and ``rebuilt`` at
+       tt_n40C_1v80, the sample corner built so far.
    * - C3
      - A change that drove RESET_B, DE, SCE or SCD from a literal 1.8 V
        left the 1.8 V corners and the sample cells unchanged, so the
