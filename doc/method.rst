@@ -699,6 +699,13 @@ may start from the index values of another corner's library
 midpoint and inside probe is still bisected at the corner and points are only
 added.
 
+A cell whose model signoff finds wrong at a corner is left out of that
+corner's library: ``vicorner liberty`` withholds every cell that stands on the
+pending list as signoff's ``liberty:CELL/CORNER/present`` row. At
+tt_n40C_1v80 this is edfxtp_1, whose D ``fall_capacitance`` of 0.941 fF,
+measured with every other input low, lies below signoff's charge over swing of
+1.333 to 1.955 fF over the cell's states by more than the factor of 1.35.
+
 The worst corner of an arc is the corner whose table holds the greatest
 value, for setup and for hold alike, because a greater value constrains more.
 The grids of two corners differ, so ``vicorner corners`` reads every committed

@@ -224,3 +224,21 @@ def test_unknown_cell_raises():
     data["cells"] = ["nokit_cell"]
     with pytest.raises(cells.CellError, match="nokit_cell"):
         liberty.render(CORNER, data, kit_header())
+
+
+def test_withheld_cells_are_those_with_a_present_row_at_the_corner():
+    rows = [("vicorner:liberty:sky130_fd_sc_hd__edfxtp_1/tt_n40C_1v80/present", "misses"),
+            ("vicorner:liberty:sky130_fd_sc_hd__dfrtp_2/ss_100C_1v60/present", "misses"),
+            ("vicorner:liberty:ss_125C_1v60/present", "not built"),
+            ("frame:tt_n40C_1v80/sdfxtp_1", "not converged")]
+    assert liberty.withheld_cells(rows, "tt_n40C_1v80") == {"sky130_fd_sc_hd__edfxtp_1"}
+    assert liberty.withheld_cells(rows, "ss_100C_1v60") == {"sky130_fd_sc_hd__dfrtp_2"}
+    assert liberty.withheld_cells(rows, CORNER) == set()
+
+
+def test_a_withheld_cell_is_left_out_and_named():
+    text, left_out, written = liberty.render(CORNER, results(), kit_header(), withheld={DFXTP})
+    assert written == [] and f'cell ("{DFXTP}")' not in text
+    assert left_out == [(DFXTP, "its model misses at this corner (signoff/pending)")]
+    text, left_out, written = liberty.render(CORNER, results(), kit_header())
+    assert written == [DFXTP] and left_out == []

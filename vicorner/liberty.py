@@ -109,8 +109,12 @@ def template_name(kind, size_1, size_2):
     return f"vio_{size_1}_{size_2}_1" if kind == "constraint" else f"del_1_{size_1}_{size_2}"
 
 
-def render(corner, results, header, root=ROOT):
-    """Liberty text of one corner, the arcs left out with their reasons, and the cells written."""
+def render(corner, results, header, root=ROOT, withheld=()):
+    """Liberty text of one corner, the arcs left out with their reasons, and the cells written.
+
+    A cell in withheld is left out whole, because signoff found its model
+    wrong at this corner and it stands on the pending list.
+    """
     left_out = []
     written = []
     cells = [cells_module.load(name, Path(root) / "cells") for name in results["cells"]]
@@ -118,6 +122,9 @@ def render(corner, results, header, root=ROOT):
     templates = {}
     bodies = []
     for cell in cells:
+        if cell.name in withheld:
+            left_out.append((cell.name, "its model misses at this corner (signoff/pending)"))
+            continue
         writer = Writer()
         writer.depth = 1
         body_left = render_cell(writer, cell, tables.get(cell.name), templates, left_out, header)
@@ -360,6 +367,18 @@ def read_tables(path, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABL
     return tables
 
 
+def withheld_cells(rows, corner):
+    """Cells whose signoff row NAME:liberty:CELL/CORNER/present stands on the pending list."""
+    found = set()
+    for key, _ in rows:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "liberty":
+            item = parts[2].split("/")
+            if len(item) == 3 and item[1] == corner and item[2] == "present":
+                found.add(item[0])
+    return found
+
+
 def built_corner(corner, view="extracted", root=ROOT, pending_rows=None):
     """The corner's Liberty text from its results; refused when a part is left out unlisted.
 
@@ -377,9 +396,9 @@ def built_corner(corner, view="extracted", root=ROOT, pending_rows=None):
     except characterise.ResultsError as exc:
         raise LibertyError(str(exc)) from exc
     header = corners.header(corner)
-    text, left_out, written = render(corner, results, header, root)
     if pending_rows is None:
         pending_rows = pending.read(Path(root) / "signoff" / "pending")
+    text, left_out, written = render(corner, results, header, root, withheld_cells(pending_rows, corner))
     listed = [(name, reason, pending.covering(pending_rows, name, corner)) for name, reason in left_out]
     unlisted = [(name, reason) for name, reason, row in listed if row is None]
     path = output_path(corner, root, view)

@@ -13,7 +13,7 @@ from . import testbench
 from . import cache as cache_module
 from . import cells as cells_module
 from . import liberty as liberty_module
-from . import bisection, characterise, flow, kit, measure, netlist, report, spice, workers
+from . import bisection, characterise, corners, flow, kit, measure, netlist, report, spice, workers
 from .stimulus import Waveform, full_ramp
 
 ROOT = Path(__file__).resolve().parent.parent
