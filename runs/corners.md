@@ -4,8 +4,8 @@ The kit's shipped corners are read from the operating conditions of its Liberty 
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 07:15 |
-| Commit | 6191ae3+changes |
+| Date (UTC) | 2026-12-21 07:31 |
+| Commit | abe3b65+changes |
 | Command | `vicorner corners --liberty liberty --markdown runs/corners.md` |
 
 | Corner | Process | VDD (V) | Temperature (C) | Standing | Specification | Kit grid from | Library |
@@ -41,13 +41,24 @@ A greater setup or hold constrains more, so the worst corner of a table holds it
 | dfxtp_4 | D | CLK | rise | tt_n40C_1v80 | 291.75 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 49.50 at 1.5, 0.01 | tt_025C_1v80 |
 | dlxtp_1 | D | GATE | fall | tt_n40C_1v80 | 515.00 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 509.50 at 1.5, 0.01 | tt_025C_1v80 |
 | dlxtp_1 | D | GATE | rise | tt_n40C_1v80 | 330.00 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 150.25 at 1.5, 0.01 | tt_025C_1v80 |
-| edfxtp_1 | D | CLK | fall | tt_n40C_1v80 | 1008.50 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | -33.00 at 1.5, 0.01 | tt_025C_1v80 |
-| edfxtp_1 | D | CLK | rise | tt_n40C_1v80 | 411.00 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | -8.25 at 1.5, 0.01 | tt_025C_1v80 |
-| edfxtp_1 | DE | CLK | fall | tt_n40C_1v80 | 859.00 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | -39.50 at 1.5, 0.01 | tt_025C_1v80 |
-| edfxtp_1 | DE | CLK | rise | tt_n40C_1v80 | 520.50 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | -23.50 at 1.5, 0.01 | tt_025C_1v80 |
+| edfxtp_1 | D | CLK | fall | none |  |  | none |  |  |
+| edfxtp_1 | D | CLK | rise | none |  |  | none |  |  |
+| edfxtp_1 | DE | CLK | fall | none |  |  | none |  |  |
+| edfxtp_1 | DE | CLK | rise | none |  |  | none |  |  |
 | sdfxtp_1 | D | CLK | fall | tt_n40C_1v80 | 867.50 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 71.75 at 1.5, 0.01 | tt_025C_1v80 |
 | sdfxtp_1 | D | CLK | rise | tt_n40C_1v80 | 411.50 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 3.75 at 1.5, 0.01 | tt_025C_1v80 |
 | sdfxtp_1 | SCD | CLK | fall | tt_n40C_1v80 | 908.75 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 11.50 at 1.5, 0.01 | tt_025C_1v80 |
 | sdfxtp_1 | SCD | CLK | rise | tt_n40C_1v80 | 441.00 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | -16.00 at 1.5, 0.01 | tt_025C_1v80 |
 | sdfxtp_1 | SCE | CLK | fall | tt_n40C_1v80 | 828.25 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 66.50 at 1.5, 0.01 | tt_025C_1v80 |
 | sdfxtp_1 | SCE | CLK | rise | tt_n40C_1v80 | 444.25 at 0.01, 1.5 | tt_025C_1v80 | tt_n40C_1v80 | 9.00 at 1.5, 0.01 | tt_025C_1v80 |
+
+Tables a corner's library lacks:
+
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/D/CLK/hold_rising/fall_constraint
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/D/CLK/hold_rising/rise_constraint
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/D/CLK/setup_rising/fall_constraint
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/D/CLK/setup_rising/rise_constraint
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/DE/CLK/hold_rising/fall_constraint
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/DE/CLK/hold_rising/rise_constraint
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/DE/CLK/setup_rising/fall_constraint
+- tt_n40C_1v80: sky130_fd_sc_hd__edfxtp_1/DE/CLK/setup_rising/rise_constraint
