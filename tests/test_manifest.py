@@ -18,8 +18,11 @@ OTHER = "0" * 64
 def base(tmp_path_factory):
     """A project copy with the committed library, its manifest, and the kit's plain netlists as the extracted ones."""
     root = tmp_path_factory.mktemp("base") / "project"
-    for folder in ("cells", "decks", "liberty"):
+    for folder in ("cells", "decks"):
         shutil.copytree(ROOT / folder, root / folder)
+    # tt alone: the other corners' manifests hold the extracted netlists' digests
+    (root / "liberty").mkdir()
+    shutil.copy(ROOT / "liberty" / f"vicorner__{CORNER}.lib", root / "liberty")
     for name in DEFAULT_CELLS:
         path = netlist.path_of(name, manifest.VIEW, root)
         path.parent.mkdir(parents=True, exist_ok=True)
