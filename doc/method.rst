@@ -699,6 +699,21 @@ may start from the index values of another corner's library
 midpoint and inside probe is still bisected at the corner and points are only
 added.
 
+The release run of tt_n40C_1v80 (2026-12-21) started from the index values
+of the committed tt_025C_1v80 library. Its three rounds checked 5,749, 6,887
+and 7,108 probes, of which 36, 5 and 0 missed, and grew 16 and then 4 of the
+32 tables (``runs/refine_tt_n40C_1v80.md``, 5,013 s on 8 cores shared with
+the ss corners, 25,665 CPU seconds). Every unseen point was then bisected,
+1,379 table points and 1,384 contour points, and none missed; the worst table
+error was -14.00 ps against its bound of 5% (sdfxtp_1's D setup of v = 0 at
+1.375 and 1 ns), and the worst contour error 0.58 ps
+(``runs/unseen_tt_n40C_1v80.md``). That run read the library before edfxtp_1
+was withheld, so its points are in it. The 60 playback points of the
+corner's contour files all lay on the pass boundary within B/2. The ss
+corners' release runs have not finished. Refined from the kit's grid of 0.01,
+2.5 and 5 ns, ss_100C_1v60 needed 9 clock slews on every table after two
+rounds, and its third round of 8,793 probes was stopped unfinished.
+
 A cell whose model signoff finds wrong at a corner is left out of that
 corner's library: ``vicorner liberty`` withholds every cell that stands on the
 pending list as signoff's ``liberty:CELL/CORNER/present`` row. At
