@@ -97,32 +97,14 @@ plain: $(BIN)/vicorner
 	$(BIN)/vicorner liberty --corner $(CORNER) --view plain
 	$(BIN)/vicorner report plain --corner $(CORNER) --markdown runs/plain_view_$(CORNER).md
 
-# a release run refines the grids, traces every contour and commits the samples
-release: $(BIN)/vicorner
-	$(BIN)/vicorner netlist $(CELLS)
-	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/refine_$(CORNER).md
-	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours all \
-		--grid build/grids/$(CORNER).json
-	$(BIN)/vicorner liberty --corner $(CORNER)
-	cp build/lib/$(CORNER)/vicorner__$(CORNER).lib liberty/
-	$(BIN)/vicorner manifest --corner $(CORNER)
-	rm -rf contours/$(CORNER)
-	mkdir -p contours
-	cp -r build/contours/$(CORNER) contours/
-	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours contours \
-		--markdown runs/unseen_$(CORNER).md
-	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
-	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
-	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
-	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
-
-# a corner's release run: grids refined at that corner, each arc's contour at its middle grid point;
-# START=LIB starts the refinement from a written library's index values
+# a corner's release run: grids refined at that corner, contours at each arc's middle grid point
+# (CONTOURS=all for every grid point); START=LIB starts the refinement from a written library's index values
+CONTOURS ?= middle
 release-corner: $(BIN)/vicorner
 	$(BIN)/vicorner netlist $(CELLS)
 	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) $(if $(START),--start $(START)) \
 		--markdown runs/refine_$(CORNER).md
-	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours middle \
+	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours $(CONTOURS) \
 		--grid build/grids/$(CORNER).json
 	$(BIN)/vicorner liberty --corner $(CORNER)
 	cp build/lib/$(CORNER)/vicorner__$(CORNER).lib liberty/
@@ -133,6 +115,13 @@ release-corner: $(BIN)/vicorner
 	$(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours contours \
 		--markdown runs/unseen_$(CORNER).md
 	$(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+
+# the default corner's release run traces every contour and adds the timed paths, signoff and the kit comparison
+release: $(BIN)/vicorner
+	$(MAKE) release-corner CONTOURS=all
+	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
+	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
+	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
 
 bench: $(BIN)/vicorner
 	$(BIN)/vicorner bench $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/bench_$(CORNER).md
