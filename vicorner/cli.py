@@ -150,7 +150,9 @@ def command_characterise(args):
 def command_refine(args):
     from . import refine
     data, override, history, path = refine.refine(args.corner, cell_names(args.cells), args.jobs,
-                                                  start=args.start)
+                                                  start=args.start,
+                                                  start_index=refine.parse_index(args.start_index)
+                                                  if args.start_index else None)
     for entry in history:
         if "note" in entry:
             print(entry["note"])
@@ -163,7 +165,8 @@ def command_refine(args):
     print(f"wrote {path.relative_to(ROOT)}")
     if args.markdown:
         command = ["vicorner", "refine", *args.cells, "--corner", args.corner] + \
-            (["--start", args.start] if args.start else []) + ["--markdown", args.markdown]
+            (["--start", args.start] if args.start else []) + \
+            (["--start-index", args.start_index] if args.start_index else []) + ["--markdown", args.markdown]
         grids = {key: (index_1, index_2)
                  for key, (index_1, index_2, _, _) in refine.table_grids(data["tables"]).items()}
         refine.write_markdown(args.markdown, args.corner, history, grids, shlex.join(command))
@@ -654,7 +657,10 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
-    sub.add_argument("--start", help="a written library whose index values the first round starts from")
+    start = sub.add_mutually_exclusive_group()
+    start.add_argument("--start", help="a written library whose index values the first round starts from")
+    start.add_argument("--start-index", metavar="NS,NS,...",
+                       help="index values the first round starts from on both axes of every constraint table")
     sub.set_defaults(func=command_refine)
 
     sub = commands.add_parser("liberty", parents=[common], help="write build/lib/CORNER/vicorner__CORNER.lib")

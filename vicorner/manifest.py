@@ -73,6 +73,8 @@ def inputs(cell_name, corner, root=ROOT, kit_root=None):
     deck = testbench.render(cell, named, VIEW, path, load_pf, root)
     files = testbench.included_files(deck, root)
     deck, files = testbench.key_input(deck, files, root, kit_root)
+    # sorted after the roots become tokens: sorted by machine path, a root beside /opt moves the netlist
+    files = sorted(files)
     setting = constraint.Setting(characterise.MAX_STEP_NS, kit.degrade_fraction(grid.kit_cells[cell_name]))
     settings = {**setting.as_dict(), "lattice_ps": setting.lattice_ps, "half_width_ps": setting.half_width_ps,
                 "thresholds": corners.header(corner).thresholds}

@@ -156,14 +156,62 @@ def start_grids(path, cell_names):
     return found
 
 
-def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, start=None):
+def parse_index(text):
+    """Index values from a comma-separated list; they must be positive and increase."""
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError as exc:
+        raise RefineError(f"start index {text!r} is not a comma-separated list of numbers") from exc
+    if len(values) < 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise RefineError(f"start index {text!r} needs two or more finite positive values")
+    if any(high <= low for low, high in zip(values, values[1:])):
+        raise RefineError(f"start index {text!r} does not increase")
+    return values
+
+
+def index_start(corner, cell_names, values, root=ROOT):
+    """The same index values on both axes of every constraint table of the named cells.
+
+    The values must run from the first to the last index value of the table
+    they replace, so the range that max_transition reports stays the kit's.
+    """
+    items, grid, _ = characterise.plan(corner, cell_names, root, grid_source="kit")
+    found = {}
+    for item in items:
+        if item.kind != "constraint":
+            continue
+        for test, clock, data in item.tables:
+            key = (item.cell, item.pin, item.related_pin, f"{test}_{'rising' if item.edge == 'rise' else 'falling'}",
+                   PAIRING[(test, item.level)])
+            for axis, given in (("index_1", clock), ("index_2", data)):
+                if not math.isclose(given[0], values[0]) or not math.isclose(given[-1], values[-1]):
+                    raise RefineError(f"start index runs {values[0]:g} to {values[-1]:g} ns, but "
+                                      f"{'/'.join(key)} {axis} runs {given[0]:g} to {given[-1]:g} ns")
+            found[key] = (list(values), list(values))
+    if not found:
+        raise RefineError(f"{', '.join(cell_names)} have no constraint table")
+    return found
+
+
+def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, start=None, start_index=None):
     """Characterise, then add midpoints where bilinear interpolation misses 5% or 2 ps.
 
     start, a written library, gives the first round's index values in place
-    of the committed sample or the kit; points are still only added.
+    of the committed sample or the kit; start_index, a list of values, gives
+    both axes of every constraint table. Points are still only added.
     """
-    override = start_grids(start, cell_names) if start else {}
-    history = [{"note": f"The first round starts from the index values of {Path(start).name}."}] if start else []
+    if start and start_index:
+        raise RefineError("give a start library or start index values, not both")
+    history = []
+    if start:
+        override = start_grids(start, cell_names)
+        history.append({"note": f"The first round starts from the index values of {Path(start).name}."})
+    elif start_index:
+        override = index_start(corner, cell_names, start_index, root)
+        shown = ", ".join(f"{value:g}" for value in start_index)
+        history.append({"note": f"The first round starts from {shown} ns on both axes of every constraint table."})
+    else:
+        override = {}
     data, _ = characterise.characterise(corner, cell_names, "extracted", jobs, root, progress,
                                         override=override or None)
     job = characterise.Job(corner, "extracted", str(Path(root).resolve()),
