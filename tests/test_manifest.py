@@ -106,6 +106,18 @@ def test_the_digest_does_not_move_with_the_kit(project, tmp_path, monkeypatch):
     assert manifest.digest(DFRTP, CORNER, project) == before
 
 
+
+@pytest.mark.parametrize("order", [lambda files: files, lambda files: list(reversed(files))])
+def test_the_digest_does_not_follow_the_order_of_the_machine_paths(project, monkeypatch, order):
+    # a project under /check sorts its netlist before the kit's /opt files, one under /tmp after them
+    before = manifest.digest(DFRTP, CORNER, project)
+    included = testbench.included_files
+    monkeypatch.setattr(testbench, "included_files", lambda deck, root: order(included(deck, root)))
+    assert manifest.digest(DFRTP, CORNER, project) == before
+    files = dict(manifest.inputs(DFRTP, CORNER, project))["files"].splitlines()
+    assert files == sorted(files) and files[-1].startswith("<project>/build/netlists/extracted/")
+
+
 # the manifest file
 
 def test_a_manifest_lists_every_cell_of_the_library_sorted(written):

@@ -211,3 +211,50 @@ def test_start_grids_from_a_missing_or_garbled_library(tmp_path):
     garbled.write_text('library ("x") { cell ("y") {')
     with pytest.raises(liberty.LibertyError):
         refine.start_grids(garbled, ["sky130_fd_sc_hd__dfxtp_4"])
+
+
+# start index values
+
+STEPS = "0.01,0.32125,0.6325,1.255,2.5,3.75,5"
+
+
+def test_start_index_values_are_parsed():
+    assert refine.parse_index(STEPS) == [0.01, 0.32125, 0.6325, 1.255, 2.5, 3.75, 5.0]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.01,fast,5", "not a comma-separated list"),
+    ("0.01", "two or more"),
+    ("0,1.5", "two or more finite positive"),
+    ("0.01,nan,1.5", "two or more finite positive"),
+    ("0.01,1.5,1.5", "does not increase"),
+    ("0.01,1.5,1.0", "does not increase"),
+    ("", "not a comma-separated list"),
+])
+def test_bad_start_index_values_are_named(text, message):
+    with pytest.raises(refine.RefineError, match=message):
+        refine.parse_index(text)
+
+
+def test_start_index_values_go_on_both_axes_of_every_constraint_table():
+    names = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1"]
+    values = refine.parse_index(STEPS)
+    found = refine.index_start("ss_100C_1v60", names, values)
+    # setup and hold of both captured values: four tables an arc
+    assert sorted(found) == sorted([
+        *[("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", f"{test}_rising", table)
+          for test in ("setup", "hold") for table in ("rise_constraint", "fall_constraint")],
+        *[("sky130_fd_sc_hd__dlxtp_1", "D", "GATE", f"{test}_falling", table)
+          for test in ("setup", "hold") for table in ("rise_constraint", "fall_constraint")]])
+    assert all(value == (values, values) for value in found.values())
+
+
+@pytest.mark.parametrize("text", ["0.011,2.5,5", "0.01,2.5,4.99", "0.01,1.5"])
+def test_start_index_values_must_span_the_kit_grid(text):
+    with pytest.raises(refine.RefineError, match="runs 0.01 to 5 ns"):
+        refine.index_start("ss_100C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], refine.parse_index(text))
+
+
+def test_start_library_and_start_index_exclude_each_other():
+    with pytest.raises(refine.RefineError, match="not both"):
+        refine.refine("ss_100C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], 1, start="x.lib", start_index=[0.01, 5.0])
