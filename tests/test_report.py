@@ -459,3 +459,16 @@ def test_plain_view_bins_delays_and_slews(tmp_path):
     assert "| [10, 12) | 1 |\n| >= 12 | 0 |\n| total | 4 |" in text
     for kind in ("delay", "slew"):
         assert (tmp_path / "build" / "reports" / f"plain_view_{CORNER}_{kind}.png").stat().st_size > 0
+
+
+def test_run_reads_a_committed_library_where_given(tmp_path):
+    build_root(tmp_path)
+    committed = tmp_path / "liberty" / f"vicorner__{CORNER}.lib"
+    committed.parent.mkdir()
+    (tmp_path / "build" / "lib" / CORNER / f"vicorner__{CORNER}.lib").rename(committed)
+    with pytest.raises(ReportError, match="no Liberty"):
+        report.run(CORNER, None, tmp_path, read_kit_cell=reader(kit_cell()))
+    markdown = tmp_path / "runs" / "kit.md"
+    result = report.run(CORNER, markdown, tmp_path, read_kit_cell=reader(kit_cell()), liberty_path=committed)
+    assert result["own_figures"][f"kit_median_error_{CORNER}_constraints_pct"] == pytest.approx(20.0)
+    assert f"(`liberty/vicorner__{CORNER}.lib`)" in markdown.read_text()

@@ -593,11 +593,16 @@ def command_ci_steps(args):
 def command_report(args):
     from . import kit, report
     command = ["vicorner", "report", args.report, "--corner", args.corner]
+    if getattr(args, "liberty", None):
+        command += ["--liberty", str(args.liberty)]
     if args.markdown:
         command += ["--markdown", str(args.markdown)]
-    build = report.run if args.report == "kit" else report.run_plain
     try:
-        result = build(args.corner, args.markdown, ROOT, command=shlex.join(command))
+        if args.report == "kit":
+            result = report.run(args.corner, args.markdown, ROOT, command=shlex.join(command),
+                                liberty_path=args.liberty)
+        else:
+            result = report.run_plain(args.corner, args.markdown, ROOT, command=shlex.join(command))
     except (report.ReportError, kit.KitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
@@ -689,6 +694,8 @@ def main(argv=None):
     reports = sub.add_subparsers(dest="report", required=True)
     sub = reports.add_parser("kit", parents=[common], help="compare the built Liberty with the kit's")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--liberty", type=Path,
+                     help="the Liberty that signoff judged, where it is not build/lib/CORNER (a committed library)")
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)
     sub = reports.add_parser("plain", parents=[common],

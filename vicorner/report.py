@@ -547,7 +547,7 @@ def markdown(context):
     lines = [
         f"# Kit comparison at {corner}",
         "",
-        f"The Liberty built for corner {corner} (`{context['liberty']}`) is compared with the kit's "
+        f"The Liberty of corner {corner} (`{context['liberty']}`) is compared with the kit's "
         f"`{context['kit_liberty']}`. "
         "Delays and slews are taken from signoff's own comparison of the two, and the setup and hold "
         "constraints are compared here, table by table, on the kit's index values. "
@@ -663,11 +663,12 @@ def relative(path, root):
         return str(path)
 
 
-def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None):
+def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None, liberty_path=None):
     root = Path(root)
     csv_path = root / SIGNOFF / "models" / f"reference.{corner}.csv"
     json_path = root / SIGNOFF / "report.json"
-    liberty = output_path(corner, root)
+    # a corner that CI does not rebuild is judged on its committed library
+    liberty = Path(liberty_path) if liberty_path else output_path(corner, root)
 
     # inputs
     delay_entries, constraint_rows = read_reference(csv_path)
