@@ -730,6 +730,43 @@ the greatest value over those points with its corner and slews, and the other
 corners that are worst somewhere in that range. A tie goes to the corner
 listed first.
 
+Sigma and yield
+---------------
+
+Sigma is a yield unit. The yield at n sigma is the one-sided normal
+probability Phi(n), and the tail fraction is 1 - Phi(n). Both are computed
+from the complementary error function, so the far tail keeps its digits. At 3
+sigma the yield is 99.865% and the tail fraction 1.35e-3. The paper's
+footnote gives 99.86%, which is the same yield cut after two decimals, not a
+different one (rounded, it would be 99.87%).
+
+In a population of N standard-normal points, the tail rank is
+k = ceil(N p) with p = 1 - Phi(n), counted from the worst point. The number of
+points beyond the Phi(n) quantile is binomial with mean N p and standard
+deviation sqrt(N p (1 - p)). The 95% interval of the rank is the normal
+approximation of that count, N p +/- 1.96 sqrt(N p (1 - p)), rounded outward
+to whole ranks.
+
+==============  ======  ==================  =============
+Population      k       N p +/- 1.96 sd     Interval
+==============  ======  ==================  =============
+100,000         135     112.23 to 157.75    112 to 158
+10,000          14      6.30 to 20.70       6 to 21
+==============  ======  ==================  =============
+
+The figures are those of ``vicorner sigma 3`` with the default population of
+100,000 and with ``--population 10000``. The exact binomial bears out the
+interval at 100,000 points, because the quantile lies between ranks 112 and
+158 with a probability of 95.23%, and moving either end in by one rank takes
+it below 95%. Other readings of a 95% interval differ at the ends. The
+binomial's own 2.5% and 97.5% quantiles are 113 and 158, and exact tails of
+at most 2.5% on each side give ranks 113 and 159.
+
+The command refuses a population that holds fewer than one point beyond n
+sigma on average (N p < 1) and an interval that would reach below rank 1 or
+past rank N, where the approximation no longer holds. At 3 sigma the
+interval needs at least 4,193 points.
+
 Departures from the architecture
 --------------------------------
 

@@ -10,7 +10,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import pending
+from . import pending, sigma
 from .cells import DEFAULT_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -542,6 +542,21 @@ def command_pending(args):
     return 1 if waived else 0
 
 
+def command_sigma(args):
+    sigma.checked_sigma(args.n)
+    sigma.checked_population(args.population)
+    print(f"{args.n:g} sigma, one-sided")
+    print(f"  yield          {100 * sigma.yield_at(args.n):.3f}%")
+    if args.n == 3:
+        print("  the paper's footnote gives 99.86%, which is this yield cut after two decimals")
+    print(f"  tail fraction  {sigma.scientific(sigma.tail_fraction(args.n))}")
+
+    rank = sigma.tail_rank(args.n, args.population)
+    low, high = sigma.rank_interval(args.n, args.population)
+    print(f"  tail rank      {rank:,} of {args.population:,} ({sigma.LEVEL:.0%} interval {low:,} to {high:,})")
+    return 0
+
+
 def command_contours(args):
     from . import contour, report
     rows = contour.summary(ROOT / args.contours, args.corner)
@@ -751,6 +766,13 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_bench)
+
+    sub = commands.add_parser("sigma", parents=[common],
+                              help="the one-sided yield at N sigma, its tail fraction and tail rank")
+    sub.add_argument("n", type=float, metavar="N", help="sigma, negative for the lower side")
+    sub.add_argument("--population", type=int, default=sigma.POPULATION,
+                     help=f"points in the population (default {sigma.POPULATION:,})")
+    sub.set_defaults(func=command_sigma)
 
     sub = commands.add_parser("pending", parents=[common],
                               help="print signoff/pending and refuse a waived accuracy gate")

@@ -54,6 +54,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
 | `vicorner report ci --run LABEL=BUILD...` | tables the wall and CPU seconds of every step of CI runs from the files they leave in their build folders |
 | `vicorner report plain` | the same for a library built from the kit's plain netlists |
+| `vicorner sigma N [--population P]` | prints the one-sided yield Phi(N), the tail fraction, and the tail rank in a population of P points (default 100,000) with its 95% interval |
 | `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
 
 An error is printed as one line that names its cause and file or item, with a non-zero exit; `vicorner --debug COMMAND` adds the traceback. A cell description or `--grid` file that holds a value of the wrong type stops the command before any simulation, naming the file and the key.
