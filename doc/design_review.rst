@@ -76,7 +76,11 @@ the part that is not built yet.
      - Base values are read after loading, a point sets base plus shift and
        the base is restored. The cache key holds every alter of a run.
      - ``tests/test_cache.py::test_key_changes_with_any_input`` (an alter
-       changes the key). The z = 0 half waits for ``unbuilt:mismatch``.
+       changes the key). Each term's base is evaluated from the kit's
+       expression and equals the loaded deck's value
+       (``tests/test_mismatch.py::test_every_alter_name_of_a_cell_reads_back_its_base_in_the_loaded_deck``).
+       Setting base plus shift in the session and the z = 0 half wait for
+       ``unbuilt:mismatch``.
    * - 7
      - The transmission-gate fault drawn at l = 0.30 um stops ngspice,
        because special_nfet_01v8 has no bin there.

@@ -730,6 +730,64 @@ the greatest value over those points with its corner and slews, and the other
 corners that are worst somewhere in that range. A tie goes to the corner
 listed first.
 
+Mismatch
+--------
+
+The kit models local mismatch as ``AGAUSS(0,1,1)`` draws that the model
+sections ``*_mm`` switch on with ``MC_MM_SWITCH = 1``. ``vicorner mismatch``
+reads the statements of the corner's section (``.lib`` of the combined models,
+followed through every ``.include`` as the deck reads them) for each model that
+the cells' extracted netlists use. For every instance it evaluates the kit's
+own expression text from the instance's l, w, mult and nf, the section's
+parameters and ``MC_MM_SWITCH = 1``. A term's sigma is the change of the
+parameter that it reaches for one standard normal, and its base is the value
+that the loaded deck holds at the corner, with every draw at zero. A draw
+that moves a value with the switch at 0 is process variation and is not
+read.
+
+=================  ==========================================  ===============  =====================================================
+Model              Term (matching constant)                    Reaches          Set per instance by
+=================  ==========================================  ===============  =====================================================
+nfet_01v8          ``sw_mm_vth0_sky130_fd_pr__nfet_01v8``      ``delvto`` (V)   ``alter @m.xdut.xN.msky130_fd_pr__nfet_01v8[delvto]``
+pfet_01v8_hvt      ``sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt``  ``delvto`` (V)   ``alter @m.xdut.xN.msky130_fd_pr__pfet_01v8_hvt[delvto]``
+special_nfet_01v8  ``..._special_nfet_01v8__vth0_slope``       ``vth0`` (V)     ``altermod @xdut.xN:sky130_fd_pr__special_nfet_01v8__model.B[vth0]``
+special_nfet_01v8  ``..._special_nfet_01v8__voff_slope``       ``voff`` (V)     the same card, ``[voff]``
+special_nfet_01v8  ``..._special_nfet_01v8__toxe_slope``       ``toxe`` (m)     the same card, ``[toxe]``
+=================  ==========================================  ===============  =====================================================
+
+The nfet_01v8 draw sits in the subcircuit parameter ``swx_vth``, which
+``delvto`` multiplies by the three geometry factors, so a 0.42/0.15 device
+has 4.15 times the area term (55.4 mV). The pfet_01v8_hvt draw is added after
+its geometry factors. The special_nfet_01v8 draws are in its model card, which
+ngspice copies for every instance, and only the card of the instance's bin
+exists (B is 1 for the cells' 0.36 um devices). A size within 1 nm of a bin
+edge counts as inside, and the last card defined that holds it is taken, as
+ngspice 45 does (probed on the kit's pfet_01v8_hvt bins and on two made-up
+cards). The ``sw_mm_tox_*`` constants are read only by commented-out
+``deltox`` lines, and the special nfet's ``lint_slope``, ``nfactor_slope``,
+``wint_slope`` and ``vth0_slope1`` by no statement, so none of them is a
+term. ``vicorner mismatch`` names such constants and every model without a
+term.
+
+A statement that a term needs and that is missing or cannot be read stops
+the run, naming the term and the file. So do a draw that does not enter its
+value linearly, a size that no bin holds and a draw in a model card shared by
+every instance. A draw taken once for the whole circuit (a top-level
+``.param``) cannot be set per instance, and is listed as pending with its
+sigma. The command fails when such a term is not on ``signoff/pending``.
+
+The kit's own draw checks the sigmas and the alter names.
+``tests/test_mismatch.py`` loads 40 instances of each model at the cells'
+sizes with ``.lib ... tt_mm`` and a fixed seed (``setseed``, because ``set
+rndseed`` does not seed libngspice again), reads every drawn value with
+``print`` at 12 digits (``set numdgt=12``, ``show`` prints 6), and loads the
+same instances at tt. There every base must equal the value read, each term's
+draws over its sigma must have a mean within 0.5 and a spread between 0.75
+and 1.3, and the tt deck altered to the drawn values must give the drain
+current of the tt_mm deck within 1e-6. A second test reads back the base of
+every alter name of dlxtp_1's own deck at ss_100C_1v60, where a 0.42/0.15
+nfet_01v8 starts at 62.2 mV, and alters each to base plus 3 sigma.
+
 Departures from the architecture
 --------------------------------
 

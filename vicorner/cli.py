@@ -106,6 +106,27 @@ def command_netlist(args):
     return 0
 
 
+def command_mismatch(args):
+    from . import mismatch, netlist
+    names = cell_names(args.cells)
+    paths = [netlist.build(name, "extracted") for name in names]
+    tables = mismatch.evaluate(names, args.corner, paths)
+    for table in tables:
+        print("\n".join(mismatch.lines_of(table)))
+        path = mismatch.write_csv(table, mismatch.report_path(table.cell, args.corner, ROOT))
+        print(f"wrote {path.relative_to(ROOT)}")
+    if args.markdown:
+        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner, "--markdown", args.markdown]
+        Path(args.markdown).write_text(mismatch.markdown(tables, shlex.join(command), ROOT))
+        print(f"wrote {args.markdown}")
+    rows = pending.read()
+    unlisted = [row for table in tables for row in table.pending
+                if not pending.covering(rows, f"{table.cell}/{row.instance}/{row.term}", args.corner)]
+    for row in unlisted:
+        print(f"not on signoff/pending: {row.instance} {row.term} sigma {row.sigma:.4e} {row.unit} ({row.reason})")
+    return 1 if unlisted else 0
+
+
 def command_characterise(args):
     from . import characterise
 
@@ -639,6 +660,13 @@ def main(argv=None):
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--view", default="extracted", choices=("extracted", "plain"))
     sub.set_defaults(func=command_netlist)
+
+    sub = commands.add_parser("mismatch", parents=[common],
+                              help="per-instance sigma of every mismatch term of the kit, as a table and CSV")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--markdown", help="also write a short report of the run here")
+    sub.set_defaults(func=command_mismatch)
 
     sub = commands.add_parser("characterise", parents=[common], help="simulate every table of a corner")
     sub.add_argument("cells", nargs="*")
