@@ -11,6 +11,8 @@ import pytest
 from vicorner import cli, kit, mismatch, pending
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"
+OTHER_FETS = CASES / "other_fets.spice"
 CELL = "test_cell"
 KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mismatch.spice")
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -19,7 +21,8 @@ SPECIAL = "sky130_fd_pr__special_nfet_01v8"
 
 
 def case_lines(*names):
-    return itertools.chain.from_iterable(mismatch.read_lines(CASES / name) for name in names)
+    # a bare name is a cut of the kit's files; the project's own models are given by their path
+    return itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in names)
 
 
 def table_of(files=KIT_FILES, netlist=CASES / "cell.spice", cell=CELL, prefix="xdut"):
@@ -161,7 +164,7 @@ def test_a_model_without_mismatch_is_named(tmp_path):
     netlist = one_cell(tmp_path, f"X0 Y A VGND VNB {NFET} w=0.42 l=0.15",
                        "X1 Y A VGND VNB test_plain_fet w=0.42 l=0.15",
                        "X2 Y A VGND VNB test_process_fet w=0.42 l=0.15")
-    table = table_of(KIT_FILES + ("other_fets.spice",), netlist)
+    table = table_of(KIT_FILES + (OTHER_FETS,), netlist)
     assert table.without == ["test_plain_fet", "test_process_fet"]
     assert [row.instance for row in table.rows] == ["X0"]
     printed = "\n".join(mismatch.lines_of(table))
@@ -171,7 +174,7 @@ def test_a_model_without_mismatch_is_named(tmp_path):
 
 def test_a_draw_taken_once_for_the_circuit_is_pending_with_its_sigma(tmp_path):
     netlist = one_cell(tmp_path, "X0 Y A VGND VNB test_global_fet w=0.5 l=0.2")
-    table = table_of(KIT_FILES + ("other_fets.spice",), netlist)
+    table = table_of(KIT_FILES + (OTHER_FETS,), netlist)
     assert table.rows == [] and table.dimensions == 0
     (row,) = table.pending
     assert row.sigma == pytest.approx(0.004 / 2 / math.sqrt(0.1), rel=1e-12)
@@ -182,13 +185,13 @@ def test_a_draw_taken_once_for_the_circuit_is_pending_with_its_sigma(tmp_path):
 def test_a_draw_that_does_not_enter_linearly_stops_the_run(tmp_path):
     netlist = one_cell(tmp_path, "X0 Y A VGND VNB test_curved_fet w=0.5 l=0.2")
     with pytest.raises(mismatch.MismatchError, match="not one normal term"):
-        table_of(KIT_FILES + ("other_fets.spice",), netlist)
+        table_of(KIT_FILES + (OTHER_FETS,), netlist)
 
 
 def test_a_draw_in_a_shared_model_card_stops_the_run(tmp_path):
     netlist = one_cell(tmp_path, "X0 Y A VGND VNB test_shared_fet w=0.5 l=0.2")
     with pytest.raises(mismatch.MismatchError, match="test_shared_model is shared by every instance"):
-        table_of(KIT_FILES + ("other_fets.spice",), netlist)
+        table_of(KIT_FILES + (OTHER_FETS,), netlist)
 
 
 # bins, just inside and just past each edge, 1 nm counted in

@@ -75,4 +75,4 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 | `contours/` | the committed contour files, one per arc |
 | `runs/` | short reports of named runs |
 | `doc/` | the reference manual |
-| `tests/` | pytest; `tests/cases` holds inputs the project writes, `tests/fixtures` a report of OpenSTA, `tests/faults` the planted faults |
+| `tests/` | pytest; `tests/cases` holds inputs the project writes, `tests/fixtures` a report of OpenSTA and cuts of the kit's model files, `tests/faults` the planted faults |
