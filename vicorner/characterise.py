@@ -51,6 +51,7 @@ class Item:
                                     # constraint: (test, the committed sample's (clock, data, ns) points)
     fixed: tuple = ()               # contour: independent (setup, hold); checks: their runs
     side: tuple = ()                # contours and their checks: the side state they are traced at
+    point: object = None            # a process point (vicorner.points.Point); None runs the kit's own values
 
     @property
     def deck(self):
@@ -58,6 +59,12 @@ class Item:
 
     @property
     def name(self):
+        if self.point is not None:
+            return f"{self.nominal_name} at {self.point.label}"
+        return self.nominal_name
+
+    @property
+    def nominal_name(self):
         if self.kind == "constraint":
             return f"{self.cell}/{self.pin}-{self.related_pin}/{self.level}"
         if self.kind == "delay":
@@ -177,6 +184,7 @@ def measure_item(item):
     began = time.perf_counter()
     outcome = Outcome(item, worker=_state.get("worker", 0))
     made, cell = worker_bench(job, item)
+    made.point = item.point
     made.written = []
     before_transients, before_hits = made.transients, made.hits
     before_loads, before_load_seconds = made.loads, made.load_seconds

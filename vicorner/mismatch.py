@@ -498,6 +498,7 @@ class Device:
     name: str
     model: str
     params: dict
+    line: Line = None
 
 
 @dataclass
@@ -506,6 +507,7 @@ class Card:
     params: dict
     path: Path
     number: int
+    line: Line = None
 
 
 @dataclass
@@ -517,6 +519,8 @@ class Subckt:
     devices: list = field(default_factory=list)
     cards: dict = field(default_factory=dict)
     calls: list = field(default_factory=list)
+    header: Line = None
+    body: list = field(default_factory=list)        # every statement inside, in order
 
 
 @dataclass
@@ -543,7 +547,7 @@ def read_kit(lines, wanted):
                 skipping += 1
                 continue
             if name in wanted:
-                inside = Subckt(name, line.path, line.number)
+                inside = Subckt(name, line.path, line.number, header=line)
                 positional, assigned = split(line)
                 for statement in statements(assigned, line.path, line.number):
                     inside.params[statement.name] = statement
@@ -563,6 +567,8 @@ def read_kit(lines, wanted):
             continue
         if skipping:
             continue
+        if inside is not None:
+            inside.body.append(line)
         if keyword == ".param":
             positional, assigned = split(line, 1)
             target = inside.params if inside is not None else globals_
@@ -594,7 +600,7 @@ def read_kit(lines, wanted):
                     positional, assigned = fields(rest)
                 except ValueError as exc:
                     raise MismatchError(f"{line.path}:{line.number}: {exc}") from None
-                card = Card(parts[1].lower(), {}, line.path, line.number)
+                card = Card(parts[1].lower(), {}, line.path, line.number, line)
                 for statement in statements(assigned, line.path, line.number):
                     card.params[statement.name] = statement
                 inside.cards[card.name] = card
@@ -604,7 +610,8 @@ def read_kit(lines, wanted):
         if inside is not None and keyword[0] in "mx":
             positional, assigned = split(line)
             device = Device(positional[0].lower(), positional[-1].lower(),
-                            {statement.name: statement for statement in statements(assigned, line.path, line.number)})
+                            {statement.name: statement for statement in statements(assigned, line.path, line.number)},
+                            line)
             (inside.calls if keyword[0] == "x" else inside.devices).append(device)
     return Kit(globals_, subckts, models, scale)
 
@@ -698,6 +705,11 @@ class Row:
     def alter(self, value):
         return f"{self.command} {self.target} = {value:.12e}"
 
+    @property
+    def base_name(self):
+        """The session vector that keeps the target's value as loaded."""
+        return f"base_{self.instance.lower()}_{self.parameter}"
+
 
 @dataclass
 class Table:
@@ -774,8 +786,8 @@ def chosen_card(subckt, device, scope, scale, where):
     return fitting[-1]
 
 
-def instance_terms(kit_data, instance, prefix="xdut"):
-    """Rows of every mismatch term of one instance, rows that cannot be set per instance, and whether any was found."""
+def instance_scope(kit_data, instance):
+    """(subckt, local frame, frames, scope, where) of one instance, its own values in place of the defaults."""
     where = f"{instance.path}:{instance.number} {instance.name}"
     subckt = kit_data.subckts.get(instance.model)
     if subckt is None:
@@ -793,7 +805,21 @@ def instance_terms(kit_data, instance, prefix="xdut"):
             raise MismatchError(f"{where}: {problem(exc)}") from None
         local[name] = Statement(name, repr(value), instance.path, instance.number)
     frames = [local, kit_data.globals]
-    plain = Scope(frames)
+    return subckt, local, frames, Scope(frames), where
+
+
+def instance_cards(kit_data, instance):
+    """{device name: the model card ngspice takes for it, or None for a model defined outside}."""
+    subckt, _, _, plain, where = instance_scope(kit_data, instance)
+    try:
+        return {device.name: chosen_card(subckt, device, plain, kit_data.scale, where) for device in subckt.devices}
+    except EvaluationError as exc:
+        raise MismatchError(f"{where}: {problem(exc)}") from None
+
+
+def instance_terms(kit_data, instance, prefix="xdut"):
+    """Rows of every mismatch term of one instance, rows that cannot be set per instance, and whether any was found."""
+    subckt, local, frames, plain, where = instance_scope(kit_data, instance)
     path = f"{prefix}.{instance.name}".lower() if prefix else instance.name.lower()
 
     # every device value must evaluate, so a statement cut from the kit is not read as no mismatch

@@ -132,6 +132,8 @@ class Session:
             raise SpiceError("libngspice did not report its version")
         self.version = found.group(0)
         self.deck = None
+        self.bases = set()          # targets whose loaded value is kept in a vector
+        self.altered = {}           # target -> (command, base vector) of every target a process point moved
 
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
@@ -176,6 +178,8 @@ class Session:
             raise SessionLost(self.lost)
         self.take_output()
         self.deck = None
+        self.bases = set()
+        self.altered = {}
         lines = [line.encode() for line in deck_text.splitlines()]
         lines.append(b".end")
         array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)

@@ -26,6 +26,10 @@ class DeckNotLoaded(spice.Unrecoverable):
     """ngspice would not load the deck, so no point of it can run."""
 
 
+class PointNotSet(spice.Unrecoverable):
+    """ngspice refused a process point's alters, so the session's state is unknown."""
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -191,6 +195,7 @@ class Bench:
     root: Path = ROOT
     loads: int = 0
     load_seconds: float = 0.0
+    point: object = None            # a process point (vicorner.points.Point), or None for the kit's own values
 
     def __post_init__(self):
         self.session = spice.Session.get()
@@ -211,6 +216,41 @@ class Bench:
     def key(self, alters, analysis, measure):
         return run_key(self.deck, self.files, self.session.version, alters, analysis, measure, self.root)
 
+    def state(self):
+        """The alter lines of the bench's point, which stand before a run's own alters in its key."""
+        return [] if self.point is None else list(self.point.state())
+
+    def settle(self):
+        """Put the loaded session at the bench's point, or at the values it loaded where there is none.
+
+        A target's loaded value is kept in a vector of the const plot before a
+        point first moves it, and a point sets that vector plus its shift, so
+        the shift adds to the kit's own corner value. A run without a point puts
+        every moved target back first. Neither step enters the key, because the
+        loaded values follow from the deck and its files.
+        """
+        session = self.session
+        wanted = {} if self.point is None else {target: (command, name)
+                                                 for command, target, name in self.point.targets()}
+        reads = [(target, name) for target, (_, name) in wanted.items() if target not in session.bases]
+        restores = {target: moved for target, moved in session.altered.items() if target not in wanted}
+        lines = (["setplot const"] if reads else []) + [f"let {name} = {target}" for target, name in reads]
+        lines += [f"{command} {target} = {name}" for target, (command, name) in restores.items()]
+        lines += self.state()
+        for line in lines:
+            try:
+                session.take_output()
+                session.command(line)
+                problems = spice.errors_in(session.take_output())
+            except spice.SpiceError as exc:
+                problems = [str(exc)]
+            if problems:
+                raise PointNotSet(f"'{line}': {' | '.join(problems)}")
+        session.bases.update(target for target, _ in reads)
+        for target in restores:
+            del session.altered[target]
+        session.altered.update(wanted)
+
     def run(self, alters, step_ns, stop_ns, max_step_ns, vectors, measure, evaluate):
         """One transient: cached figures, or a simulation measured by evaluate.
 
@@ -218,7 +258,7 @@ class Bench:
         as a failure with its text, in the cache too.
         """
         analysis = f"tran {step_ns * 1e-9:.6e} {stop_ns * 1e-9:.9e} 0 {max_step_ns * 1e-9:.6e}"
-        key = self.key(alters, analysis, measure)
+        key = self.key([*self.state(), *alters], analysis, measure)
         hit = self.made.get(key)
         if hit is None and self.reader is not None:
             hit = self.reader.get(key)
@@ -228,6 +268,7 @@ class Bench:
             return Run(ok, value, reason, cached=True)
         self.transients += 1
         self.load()
+        self.settle()
         try:
             self.session.take_output()
             for line in alters:
