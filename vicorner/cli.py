@@ -111,10 +111,21 @@ def command_mismatch(args):
     names = cell_names(args.cells)
     paths = [netlist.build(name, "extracted") for name in names]
     tables = mismatch.evaluate(names, args.corner, paths)
+    if (args.kit_draws is not None or args.point is not None) and args.seed is None:
+        raise ValueError("--kit-draws and --point need --seed")
     for table in tables:
         print("\n".join(mismatch.lines_of(table)))
         path = mismatch.write_csv(table, mismatch.report_path(table.cell, args.corner, ROOT))
         print(f"wrote {path.relative_to(ROOT)}")
+    if args.point is not None:
+        from . import points
+        for table, path in zip(tables, paths):
+            point = points.points(table, args.seed, 1, args.point)[0]
+            written = points.write_corner(point, path, points.corner_path(
+                table.cell, args.corner, f"seed{args.seed}_point{args.point}", ROOT))
+            print(f"wrote {written.relative_to(ROOT)}")
+    if args.kit_draws is not None:
+        return kit_draws_run(args, tables, paths)
     if args.markdown:
         command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner, "--markdown", args.markdown]
         Path(args.markdown).write_text(mismatch.markdown(tables, shlex.join(command), ROOT))
@@ -125,6 +136,32 @@ def command_mismatch(args):
     for row in unlisted:
         print(f"not on signoff/pending: {row.instance} {row.term} sigma {row.sigma:.4e} {row.unit} ({row.reason})")
     return 1 if unlisted else 0
+
+
+def kit_draws_run(args, tables, paths):
+    """The kit's own draws of every term against the computed sigmas; fails when an interval misses."""
+    from . import kit_draws
+    args.copies = args.copies or kit_draws.COPIES
+    samples = [kit_draws.draw(table, path, args.kit_draws, args.seed, args.copies, args.jobs)
+               for table, path in zip(tables, paths)]
+    found = kit_draws.verdicts([group for sample in samples for group in kit_draws.groups(sample)])
+    for verdict in found:
+        group = verdict.group
+        if group.instance is None or not verdict.agrees:
+            print(f"  {kit_draws.label(verdict):40s} n {group.count:5d}  mean {group.mean:+.3f} "
+                  f"(+-{verdict.mean_half:.3f})  spread {group.spread:.3f} "
+                  f"({verdict.spread_low:.3f} to {verdict.spread_high:.3f})  {'agrees' if verdict.agrees else 'MISSES'}")
+    picture = kit_draws.plot(found, args.corner, kit_draws.report_path(args.corner, ROOT))
+    print(f"wrote {picture.relative_to(ROOT)}")
+    if args.markdown:
+        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner, "--kit-draws", str(args.kit_draws),
+                   "--seed", str(args.seed), "--copies", str(args.copies), "--jobs", str(args.jobs),
+                   "--markdown", args.markdown]
+        Path(args.markdown).write_text(kit_draws.markdown(samples, found, shlex.join(command), ROOT, picture))
+        print(f"wrote {args.markdown}")
+    missed = [verdict for verdict in found if not verdict.agrees]
+    print(f"kit draws: {'FAIL' if missed else 'PASS'}, {len(missed)} of {len(found)} groups outside an interval")
+    return 1 if missed else 0
 
 
 def command_characterise(args):
@@ -666,6 +703,12 @@ def main(argv=None):
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", help="also write a short report of the run here")
+    sub.add_argument("--seed", type=int, help="seed of the process points, or the first ngspice seed of --kit-draws")
+    sub.add_argument("--point", type=int, help="write point N of --seed as corners/stat/CELL__CORNER__seedS_pointN.spice")
+    sub.add_argument("--kit-draws", type=int, help="draw every term N times from the kit's own mismatch section "
+                                                   "and hold mean and spread to the computed ones")
+    sub.add_argument("--copies", type=int, help="copies of the cell in one load of --kit-draws (default 40)")
+    sub.add_argument("--jobs", type=int, default=1, help="processes that load at once for --kit-draws")
     sub.set_defaults(func=command_mismatch)
 
     sub = commands.add_parser("characterise", parents=[common], help="simulate every table of a corner")
