@@ -1,0 +1,377 @@
+import dataclasses
+import itertools
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vicorner import characterise, delay, mismatch, points, testbench
+
+CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"
+KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mismatch.spice")
+CELL = "test_cell"
+NFET = "sky130_fd_pr__nfet_01v8"
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+
+# the key of one nominal run as the bench made it before process points existed (commit 219697e)
+NOMINAL_KEY = "007982a66f27faac418efac0f268cf20801eefe173e4d4f52f87999b5249561a"
+NOMINAL_ALTERS = ["alter cload = 5.000000e-16", "alter @vd[pwl] = [ 0 0 1e-9 1.8 ]"]
+NOMINAL_ANALYSIS = "tran 1.000000e-11 2.000000000e-09 0 5.000000e-11"
+NOMINAL_MEASURE = {"kind": "criterion", "version": "0123456789abcdef"}
+
+
+def kit_lines():
+    return itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in KIT_FILES)
+
+
+def table_of(corner="tt_025C_1v80"):
+    return mismatch.evaluate([CELL], corner, [CASES / "cell.spice"], kit_lines())[0]
+
+
+# draws and dimensions
+
+def test_dimensions_follow_the_instances_and_then_the_kit_statements():
+    table = table_of()
+    assert points.dimensions(table.rows) == [
+        ("X0", "sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt"), ("X1", f"sw_mm_vth0_{NFET}"),
+        ("X2", f"{SPECIAL}__toxe_slope"), ("X2", f"{SPECIAL}__vth0_slope"), ("X2", f"{SPECIAL}__voff_slope"),
+        ("X3", f"sw_mm_vth0_{NFET}")]
+    assert len(points.dimensions(table.rows)) == table.dimensions
+
+
+def test_a_point_is_a_run_of_pcg64_normals_of_its_seed():
+    table = table_of()
+    expected = np.random.Generator(np.random.PCG64(7)).standard_normal(3 * 6).reshape(3, 6)
+    drawn = points.points(table, 7, 3)
+    assert [point.z for point in drawn] == [tuple(row) for row in expected]
+    assert points.points(table, 7, 1, first=2)[0] == drawn[2]
+    assert [point.index for point in drawn] == [0, 1, 2] and drawn[1].label == "seed 7 point 1"
+    assert points.points(table, 8, 1)[0].z != drawn[0].z
+
+
+def test_shifts_are_sigma_times_z():
+    table = table_of()
+    point = points.points(table, 3, 1)[0]
+    position = {key: number for number, key in enumerate(points.dimensions(table.rows))}
+    for row, shift in zip(table.rows, point.shifts()):
+        assert shift == row.sigma * point.z[position[(row.instance, row.term)]]
+
+
+def test_the_state_sets_every_target_to_its_loaded_value_plus_its_shift():
+    table = table_of()
+    point = points.Point(CELL, table.corner, table.rows, (1.0, -2.0, 0.5, 0.0, -0.0, 3.0))
+    state = point.state()
+    assert len(state) == len(table.rows) == 6
+    nfet = next(row for row in table.rows if row.instance == "X1")
+    assert state[1] == f"alter @m.xdut.x1.m{NFET}[delvto] = base_x1_delvto - {2 * nfet.sigma:.12e}"
+    assert state[0].startswith("alter @m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt[delvto] = base_x0_delvto + ")
+    assert state[3] == f"altermod @xdut.x2:{SPECIAL}__model.1[vth0] = base_x2_vth0 + 0.000000000000e+00"
+    assert state[4].endswith("= base_x2_voff + 0.000000000000e+00")
+    assert [target for _, target, _ in point.targets()] == [row.target for row in table.rows]
+
+
+def test_every_target_of_the_zero_point_is_set_to_its_loaded_value():
+    table = table_of()
+    for line in points.zero(table).state():
+        assert re.fullmatch(r"alter(mod)? \S+ = base_x\d_\w+ \+ 0\.000000000000e\+00", line), line
+
+
+def test_terms_that_reach_one_parameter_add_their_shifts():
+    table = table_of()
+    row = table.rows[1]
+    second = dataclasses.replace(row, term="test_second_term", sigma=0.01)
+    point = points.Point(CELL, table.corner, (row, second), (1.0, 2.0))
+    assert point.state() == [f"alter {row.target} = base_x1_delvto + {row.sigma + 0.02:.12e}"]
+
+
+@pytest.mark.parametrize("z, message", [((0.0,) * 5, "5 entries where the cell has 6"),
+                                        ((0.0,) * 7, "7 entries"),
+                                        ((0.0, 0.0, math.nan, 0.0, 0.0, 0.0), "not finite"),
+                                        ((0.0, 0.0, 0.0, math.inf, 0.0, 0.0), "not finite")])
+def test_a_z_of_the_wrong_size_or_not_finite_is_refused(z, message):
+    table = table_of()
+    with pytest.raises(points.PointError, match=message):
+        points.Point(CELL, table.corner, table.rows, z)
+
+
+def test_a_term_drawn_once_for_the_circuit_cannot_be_a_dimension():
+    row = dataclasses.replace(table_of().rows[0], per_instance=False)
+    with pytest.raises(points.PointError, match="cannot be set per instance"):
+        points.Point(CELL, "tt_025C_1v80", (row,), (1.0,))
+
+
+def test_scaling_puts_the_largest_term_at_the_given_sigma():
+    table = table_of()
+    point = points.scaled(points.points(table, 10, 1)[0], 3.0)
+    assert max(abs(value) for value in point.z) == pytest.approx(3.0, rel=1e-15)
+    with pytest.raises(points.PointError, match="no term to scale"):
+        points.scaled(points.zero(table), 3.0)
+
+
+# the bench
+
+class FakeSession:
+    """Records commands; a 'let' of a target named in refuse prints an error, as ngspice does."""
+    version = "ngspice-45"
+
+    def __init__(self, refuse=()):
+        self.deck = None
+        self.commands = []
+        self.output = []
+        self.refuse = refuse
+        self.bases = set()
+        self.altered = {}
+
+    def load(self, deck):
+        self.deck = deck
+        self.bases, self.altered = set(), {}
+
+    def take_output(self):
+        found, self.output = self.output, []
+        return found
+
+    def command(self, text):
+        self.commands.append(text)
+        if any(target in text for target in self.refuse):
+            self.output.append("Error: no such device or model name")
+
+    def vector(self, name):
+        return np.array([0.0, 1.0])
+
+
+@pytest.fixture
+def bench(monkeypatch):
+    session = FakeSession()
+    monkeypatch.setattr(testbench.spice.Session, "get", lambda: session)
+    root = testbench.ROOT
+    deck = f'* vicorner cell bench: test\n.include "{root}/build/netlists/extracted/test.spice"\n'
+    files = [(f"{root}/build/netlists/extracted/test.spice", "ab" * 32)]
+    return testbench.Bench(deck, files, 1.8, 0.0005, root=root)
+
+
+def nominal_run(made):
+    made.run(NOMINAL_ALTERS, 0.01, 2.0, 0.05, ("time", "v(q)"), NOMINAL_MEASURE, lambda data: {"q": 1.0})
+    return made.written[-1][0]
+
+
+def test_a_nominal_run_keeps_the_key_and_commands_it_had_before_points(bench):
+    assert nominal_run(bench) == NOMINAL_KEY
+    assert bench.session.commands == [*NOMINAL_ALTERS, NOMINAL_ANALYSIS, "destroy all"]
+    assert NOMINAL_KEY == testbench.run_key(bench.deck, bench.files, "ngspice-45", NOMINAL_ALTERS, NOMINAL_ANALYSIS,
+                                            NOMINAL_MEASURE)
+
+
+def test_a_point_reads_each_base_once_and_its_alters_lead_the_key(bench):
+    table = table_of()
+    point = points.points(table, 1, 1)[0]
+    bench.point = point
+    key = nominal_run(bench)
+    reads = [f"let {row.base_name} = {row.target}" for row in table.rows]
+    assert bench.session.commands == ["setplot const", *reads, *point.state(), *NOMINAL_ALTERS, NOMINAL_ANALYSIS,
+                                      "destroy all"]
+    assert key == testbench.run_key(bench.deck, bench.files, "ngspice-45", [*point.state(), *NOMINAL_ALTERS],
+                                    NOMINAL_ANALYSIS, NOMINAL_MEASURE)
+    assert key != NOMINAL_KEY
+
+    # the same point again: no second read, every alter again
+    bench.session.commands.clear()
+    bench.made.clear()
+    assert nominal_run(bench) == key
+    assert bench.session.commands == [*point.state(), *NOMINAL_ALTERS, NOMINAL_ANALYSIS, "destroy all"]
+
+
+def test_the_zero_point_has_a_key_of_its_own(bench):
+    bench.point = points.zero(table_of())
+    assert nominal_run(bench) != NOMINAL_KEY
+
+
+def test_a_run_without_a_point_restores_every_base_first_and_keeps_the_nominal_key(bench):
+    table = table_of()
+    bench.point = points.points(table, 1, 1)[0]
+    nominal_run(bench)
+    bench.point = None
+    bench.session.commands.clear()
+    assert nominal_run(bench) == NOMINAL_KEY
+    restores = [f"{row.command} {row.target} = {row.base_name}" for row in table.rows]
+    assert bench.session.commands == [*restores, *NOMINAL_ALTERS, NOMINAL_ANALYSIS, "destroy all"]
+    assert bench.session.altered == {}
+
+    # nothing is moved now, so the next nominal run sets nothing
+    bench.session.commands.clear()
+    bench.made.clear()
+    nominal_run(bench)
+    assert bench.session.commands == [*NOMINAL_ALTERS, NOMINAL_ANALYSIS, "destroy all"]
+
+
+def test_a_point_of_fewer_targets_restores_the_others(bench):
+    table = table_of()
+    bench.point = points.points(table, 1, 1)[0]
+    nominal_run(bench)
+    fewer = points.Point(CELL, table.corner, table.rows[:1], (0.5,))
+    bench.point = fewer
+    bench.session.commands.clear()
+    nominal_run(bench)
+    restores = [f"{row.command} {row.target} = {row.base_name}" for row in table.rows[1:]]
+    assert bench.session.commands[:len(restores) + 1] == [*restores, *fewer.state()]
+    assert list(bench.session.altered) == [table.rows[0].target]
+
+
+def test_a_target_ngspice_refuses_stops_the_run_and_nothing_is_kept(monkeypatch, bench):
+    table = table_of()
+    bench.session.refuse = (table.rows[2].target,)
+    bench.point = points.points(table, 1, 1)[0]
+    with pytest.raises(testbench.PointNotSet, match=re.escape(table.rows[2].target)):
+        nominal_run(bench)
+    assert bench.written == [] and bench.made == {}
+
+
+def test_a_work_item_carries_its_point_to_the_bench(monkeypatch):
+    table = table_of()
+    point = points.points(table, 1, 1)[0]
+    made = testbench.Bench.__new__(testbench.Bench)
+    made.written, made.transients, made.hits, made.loads, made.load_seconds = [], 0, 0, 0, 0.0
+    made.point = "left by an earlier item"
+    seen = []
+    monkeypatch.setattr(characterise, "worker_bench", lambda job, item: (made, None))
+    monkeypatch.setattr(delay, "capacitance", lambda bench, *args: seen.append(bench.point) or 1.0)
+    monkeypatch.setitem(characterise._state, "job", characterise.Job("tt_025C_1v80", "extracted", ".", "cache"))
+    item = characterise.Item("capacitance", CELL, 0.0005, 0.1, (), "A")
+    characterise.measure_item(dataclasses.replace(item, point=point))
+    characterise.measure_item(item)
+    assert seen == [point, None]
+    assert dataclasses.replace(item, point=point).name == f"{CELL}/A/capacitance at seed 1 point 0"
+    assert item.name == f"{CELL}/A/capacitance"
+
+
+# statistical corner files
+
+def written(tmp_path, point, name="case"):
+    path = points.corner_path(CELL, point.corner, name, tmp_path)
+    return points.write_corner(point, CASES / "cell.spice", path, kit_lines())
+
+
+def value_of(text, owner, parameter):
+    """The value given to parameter on the statement that starts with owner, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    line = next(line for line in joined.splitlines() if line.lower().startswith(owner.lower()))
+    return float(re.search(rf"(?<!\S){parameter} = (\S+)", line).group(1))
+
+
+def test_a_corner_file_writes_each_term_as_the_readers_base_plus_its_shift(tmp_path):
+    table = table_of()
+    point = points.points(table, 5, 1)[0]
+    text = written(tmp_path, point).read_text()
+    shifts = {row.target: (row, shift) for row, shift in zip(table.rows, point.shifts())}
+    for target, (row, shift) in shifts.items():
+        owner = f"Msky130_fd_pr__{row.model.split('__')[1]}" if row.command == "alter" else ".model " + \
+            target.split(":")[1].split("[")[0]
+        section = text.split(f".subckt vicorner_{row.instance.lower()}__{row.model}")[1].split(".ends")[0]
+        assert value_of(section, owner, row.parameter) == row.base + shift, target
+    # the 0.42/0.15 nfet of the ss cut starts at +62 mV, and the file keeps it
+    x1 = next(row for row in table.rows if row.instance == "X1")
+    assert x1.base == pytest.approx(0.0622, abs=5e-5)
+
+
+def test_a_corner_file_holds_the_cell_with_each_transistor_on_its_own_copy(tmp_path):
+    table = table_of()
+    text = written(tmp_path, points.points(table, 5, 1)[0]).read_text()
+    assert re.search(r"^\.subckt test_cell A Y VGND VNB VPB VPWR$", text, re.MULTILINE)
+    assert re.search(r"^X3 Y A VGND VNB vicorner_x3__sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=2$", text,
+                     re.MULTILINE)
+    assert "Cw0 A VGND 1.946e-17" in text
+    special = text.split(f".subckt vicorner_x2__{SPECIAL}")[1].split(".ends")[0]
+    # the 0.36 um device takes card 1 only, and no kit expression of a term is left in it
+    assert f".model {SPECIAL}__model.1 " in special and f"{SPECIAL}__model.0" not in special
+    assert "AGAUSS" not in special.upper().replace("+ ", "")
+    assert text.count(".subckt ") == 5 and text.count(".ends") == 5
+
+
+def test_a_corner_file_header_gives_the_point_back(tmp_path):
+    table = table_of()
+    point = points.points(table, 5, 1, first=4)[0]
+    stat = points.read_corner(written(tmp_path, point))
+    assert (stat.cell, stat.corner, stat.seed, stat.index) == (CELL, "tt_025C_1v80", 5, 4)
+    assert stat.z == point.z
+    assert stat.point(table) == point
+    named = points.Point(CELL, table.corner, table.rows, point.z, name="corner.a")
+    assert points.read_corner(written(tmp_path, named, "named")).point(table) == named
+
+
+def test_a_corner_file_of_another_corner_or_cell_does_not_give_a_point(tmp_path):
+    table = table_of()
+    stat = points.read_corner(written(tmp_path, points.points(table, 5, 1)[0]))
+    with pytest.raises(points.PointError, match="not test_cell at ss_100C_1v60"):
+        stat.point(dataclasses.replace(table, corner="ss_100C_1v60"))
+
+
+def garbled(tmp_path, old, new):
+    path = written(tmp_path, points.points(table_of(), 5, 1)[0])
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("* z: ", "* zz: ", "has no 'z'"),
+    ("* corner: ", "* corners: ", "has no 'corner'"),
+    ("* seed: 5", "* seed: five", "seed 'five' is not a whole number"),
+    ("* dimensions: 6", "* dimensions: 7", "z has 6 finite values where the header gives 7"),
+    ("* z: ", "* z: nan ", "z has 7 finite values"),
+    ("* z: ", "* z: 0.1x ", "not a number"),
+    ("* corner: tt_025C_1v80", "* corner: tt_025C", "tt_025C"),
+    ("* cell: ", "* cell: test_cell\n* cell: ", "'cell' is given twice"),
+])
+def test_a_garbled_corner_file_header_is_refused(tmp_path, old, new, message):
+    with pytest.raises(points.PointError, match=re.escape(message)):
+        points.read_corner(garbled(tmp_path, old, new))
+
+
+def test_a_missing_corner_file_is_refused(tmp_path):
+    with pytest.raises(points.PointError, match="no such corner file"):
+        points.read_corner(tmp_path / "none.spice")
+
+
+def test_a_point_on_an_instance_the_netlist_lacks_is_refused(tmp_path):
+    table = table_of()
+    row = dataclasses.replace(table.rows[0], instance="X9", target=table.rows[0].target.replace("x0", "x9"))
+    point = points.Point(CELL, table.corner, (row,), (1.0,))
+    with pytest.raises(points.PointError, match="has no instance x9"):
+        written(tmp_path, point)
+
+
+@pytest.mark.parametrize("name", ["", "a b", "../up", "-first", "a/b"])
+def test_a_corner_name_that_is_not_a_plain_word_is_refused(tmp_path, name):
+    with pytest.raises(points.PointError, match="corner name"):
+        points.corner_path(CELL, "tt_025C_1v80", name, tmp_path)
+
+
+@pytest.mark.parametrize("text, name, expected", [
+    ("m1 d g s b model l = {l} delvto = {swx_vth*(0.008*8/l+0.992)} nf = {nf}", "delvto",
+     "m1 d g s b model l = {l} delvto = 0.25 nf = {nf}"),
+    (".model c nmos lvth0 = 1e-7 vth0 = {-0.29+MC_MM_SWITCH*AGAUSS(0,1.0,1)} wvth0 = 2", "vth0",
+     ".model c nmos lvth0 = 1e-7 vth0 = 0.25 wvth0 = 2"),
+    (".model c nmos (toxe='4.1e-9*f' toxm=4e-9)", "toxe", ".model c nmos (toxe=0.25 toxm=4e-9)"),
+    ("m1 d g s b model DELVTO=0.1", "delvto", "m1 d g s b model DELVTO=0.25"),
+])
+def test_a_value_is_replaced_whole_and_only_under_its_own_name(text, name, expected):
+    assert points.assign(text, name, 0.25) == expected
+
+
+@pytest.mark.parametrize("text, message", [("m1 d g s b model lvth0 = 1", "set 0 times"),
+                                           ("m1 d g s b model vth0 = 1 vth0 = 2", "set 2 times"),
+                                           ("m1 d g s b model vth0 = {1 + 2", "not closed")])
+def test_a_value_that_is_missing_twice_given_or_open_is_refused(text, message):
+    with pytest.raises(points.PointError, match=message):
+        points.assign(text, "vth0", 0.25)
+
+
+def test_long_statements_wrap_without_splitting_a_value():
+    text = "m1 d g s b model " + " ".join(f"p{number} = {{a + b*{number}}}" for number in range(30))
+    lines = points.wrapped(text, 60)
+    assert all(len(line) <= 60 for line in lines) and all(line.startswith("+ ") for line in lines[1:])
+    assert " ".join(line.removeprefix("+ ") for line in lines) == text
+    assert all(any(f"p{number} = {{a + b*{number}}}" in line for line in lines) for number in range(30))
