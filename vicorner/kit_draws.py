@@ -94,15 +94,24 @@ def draw(table, netlist_path, count, seed, copies=COPIES, jobs=1):
         futures = [pool.submit(load_draws, table.cell, str(netlist_path), section, size, number, targets)
                    for size, number in zip(sizes, seeds)]
         loads = [future.result() for future in futures]
-    values = np.array([row for found in loads for row in found], dtype=float)
-    if values.shape != (count, len(targets)) or not np.all(np.isfinite(values)):
-        raise DrawError(f"{table.cell}: the draws hold {values.shape} values, or one that is not finite")
+    return Sample(table, section, seeds, copies, combined(table, loads, count))
+
+
+def combined(table, loads, count):
+    """The draws of every load as one draws by rows array; raises at a missing, extra or repeated value."""
+    width = len(table.rows)
+    if any(len(row) != width for found in loads for row in found):
+        raise DrawError(f"{table.cell}: a copy gives a number of values other than its {width} terms")
+    values = np.array([row for found in loads for row in found], dtype=float).reshape(-1, width)
+    if values.shape[0] != count or not np.all(np.isfinite(values)):
+        raise DrawError(f"{table.cell}: the loads give {values.shape[0]} draws of {count}, or a value that is "
+                        "not finite")
 
     # a seed that ngspice did not take would repeat the load before
     firsts = [tuple(found[0]) for found in loads]
     if len(set(firsts)) != len(firsts):
         raise DrawError(f"{table.cell}: two loads with different ngspice seeds drew the same values")
-    return Sample(table, section, seeds, copies, values)
+    return values
 
 
 # agreement
