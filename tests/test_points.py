@@ -375,3 +375,25 @@ def test_long_statements_wrap_without_splitting_a_value():
     assert all(len(line) <= 60 for line in lines) and all(line.startswith("+ ") for line in lines[1:])
     assert " ".join(line.removeprefix("+ ") for line in lines) == text
     assert all(any(f"p{number} = {{a + b*{number}}}" in line for line in lines) for number in range(30))
+
+
+# the command
+
+def test_the_command_writes_a_point_as_a_corner_file(monkeypatch, tmp_path, capsys):
+    from vicorner import cli
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    assert cli.main(["mismatch", "dlxtp_1", "--seed", "3", "--point", "2"]) == 0
+    path = tmp_path / "corners" / "stat" / "dlxtp_1__tt_025C_1v80__seed3_point2.spice"
+    assert "wrote corners/stat/dlxtp_1__tt_025C_1v80__seed3_point2.spice" in capsys.readouterr().out
+    stat = points.read_corner(path)
+    assert (stat.cell, stat.seed, stat.index, len(stat.z)) == ("sky130_fd_sc_hd__dlxtp_1", 3, 2, 24)
+    table = mismatch.evaluate([stat.cell], stat.corner, [characterise.netlist.path_of(stat.cell, "extracted")])[0]
+    assert stat.point(table) == points.points(table, 3, 1, first=2)[0]
+
+
+@pytest.mark.parametrize("option", [["--point", "0"], ["--kit-draws", "40"]])
+def test_a_point_or_kit_draws_without_a_seed_is_refused(monkeypatch, tmp_path, capsys, option):
+    from vicorner import cli
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    assert cli.main(["mismatch", "dlxtp_1", *option]) == 1
+    assert "need --seed" in capsys.readouterr().err
