@@ -42,6 +42,8 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner corners [CORNER...] [--markdown F]` | lists the kit's shipped corners beside the specification's and any named, with process, supply, temperature and whether each is shipped, new or extrapolated (outside -40 to 125 C), and gives the worst setup and worst hold corner of every arc over the committed libraries |
 | `vicorner netlist CELL... [--view plain]` | writes `build/netlists/VIEW/CELL.spice`; an existing file is never rewritten |
 | `vicorner mismatch CELL... [--corner C] [--markdown F]` | evaluates the sigma of every mismatch term that the kit's `MC_MM_SWITCH` turns on for each transistor of the extracted netlists, from its own l, w and mult, prints the table and D, the number of terms a cell, and writes `build/reports/mismatch_CELL_CORNER.csv`; stops, naming the term and the file, at a missing or garbled statement (`runs/mismatch_sigmas_tt_025C_1v80.md`) |
+| `vicorner mismatch CELL... --seed S --point I` | writes point I of seed S (a standard normal for every term, drawn with numpy's PCG64) as the statistical corner file `corners/stat/CELL__CORNER__seedS_pointI.spice`, which a cell bench reads in place of the netlist |
+| `vicorner mismatch CELL... --kit-draws N --seed S [--copies C] [--jobs J] [--markdown F]` | draws every term N times from the kit's own `tt_mm` section (C copies of the cell a load, ngspice seeds S, S + 1, ...), holds each device kind's and each instance's mean and spread to the computed base and sigma within their sampling intervals, bins the spreads, and fails when one misses (`runs/mismatch_tt_mm_tt_025C_1v80.md`) |
 | `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL...` | adds grid points where interpolation misses 5% or 2 ps (release runs) |
 | `vicorner liberty [--corner C] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, or when their headers or the templates that the built groups use disagree |
@@ -74,5 +76,6 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 | `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one, and its manifest of input digests |
 | `contours/` | the committed contour files, one per arc |
 | `runs/` | short reports of named runs |
+| `corners/stat/` | statistical corner files, written on request and not committed |
 | `doc/` | the reference manual |
 | `tests/` | pytest; `tests/cases` holds inputs the project writes, `tests/fixtures` a report of OpenSTA and cuts of the kit's model files, `tests/faults` the planted faults |
