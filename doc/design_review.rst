@@ -73,14 +73,26 @@ the part that is not built yet.
      - At ss an alter of ``delvto`` replaced the kit's own corner shift, and
        a later nominal point kept the last sample's alters.
      - high
-     - Base values are read after loading, a point sets base plus shift and
-       the base is restored. The cache key holds every alter of a run.
-     - ``tests/test_cache.py::test_key_changes_with_any_input`` (an alter
-       changes the key). Each term's base is evaluated from the kit's
-       expression and equals the loaded deck's value
-       (``tests/test_mismatch.py::test_every_alter_name_of_a_cell_reads_back_its_base_in_the_loaded_deck``).
-       Setting base plus shift in the session and the z = 0 half wait for
-       ``unbuilt:mismatch``.
+     - Each target's loaded value is kept in a vector once after loading,
+       a point sets the vector plus its shift, and a run without a point
+       sets every moved target back first. A point's alters lead the key of
+       each of its runs, and the restore enters no key. A statistical corner
+       file names its cell, corner, seed and z.
+     - ``tests/test_points_spice.py::test_the_zero_point_gives_the_nominal_d_ref_and_setup_exactly``
+       (dfxtp_4 at tt_025C_1v80 and ss_100C_1v60, where a 0.42/0.15
+       nfet_01v8 starts at +62 mV: d_ref and setup equal in every digit),
+       ``::test_a_nominal_run_after_a_point_gives_the_nominal_figures_again``
+       (the same figures and keys as before the point, every target back at
+       its loaded value) and
+       ``::test_the_corner_file_gives_the_setup_of_the_alters_and_a_replaced_base_does_not``
+       (a delvto set to the shift alone lies 5.50 ps from the corner file's
+       192.00 ps at ss). The keys:
+       ``tests/test_points.py::test_a_nominal_run_keeps_the_key_and_commands_it_had_before_points``,
+       ``::test_a_point_reads_each_base_once_and_its_alters_lead_the_key`` and
+       ``::test_a_run_without_a_point_restores_every_base_first_and_keeps_the_nominal_key``.
+       The second simulation of the sigmas holds means as well as spreads
+       (``tests/test_points_spice.py::test_the_kits_own_draws_have_the_computed_mean_and_spread``,
+       ``runs/mismatch_tt_mm_tt_025C_1v80.md``).
    * - 7
      - The transmission-gate fault drawn at l = 0.30 um stops ngspice,
        because special_nfet_01v8 has no bin there.

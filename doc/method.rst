@@ -788,6 +788,122 @@ current of the tt_mm deck within 1e-6. A second test reads back the base of
 every alter name of dlxtp_1's own deck at ss_100C_1v60, where a 0.42/0.15
 nfet_01v8 starts at 62.2 mV, and alters each to base plus 3 sigma.
 
+``vicorner mismatch CELL --kit-draws N --seed S`` repeats that check on the
+cells themselves. It draws every term of the cell's own netlist N times
+from the kit's ``tt_mm`` section. Each load holds 40 copies of the cell
+(``--copies``) and runs in a process of its own, with ngspice seed S, S + 1
+and so on, and every term of every copy is read with ``let`` at full
+precision. Each value less the
+computed base, over the computed sigma, should be a standard normal. Its
+mean is held to 0 by the normal interval and its spread to 1 by the
+chi-square interval, for each device kind pooled over its instances and for
+each instance alone. Every interval of a run is taken at 1% over the number
+of intervals (Bonferroni), so a run misses by sampling alone with a chance
+of at most 1%, and the command fails when one misses. A kind's spread
+interval whose upper end lies below twice its lower end catches a sigma that
+is twice or half the kit's. Two loads that draw the same values also stop
+the command, since ngspice would then not have taken the seed.
+
+With 200 draws of dfxtp_4 and dlxtp_1 (seeds 1 to 5), all 144 intervals
+hold. The kinds' spreads over sigma lie between 0.971 and 1.040, inside
+intervals no wider than 0.887 to 1.116, and their means within 0.044 sigma
+of the base. The 62 instance terms' spreads lie between 0.879 and 1.107
+(``runs/mismatch_tt_mm_tt_025C_1v80.md``, which bins them). CI draws
+dlxtp_1 40 times in one load, where the smallest kind holds 120 draws and
+its interval of 0.765 to 1.250 still catches a factor of 2.
+
+Process points
+--------------
+
+A process point is a vector z of standard normals, one for each term of each
+transistor, so its dimension D is the number of rows of the cell's mismatch
+table (38 for dfxtp_4, 24 for dlxtp_1). The order of z is the order of the
+rows: the instances as the extracted netlist lists them, and within one
+instance the kit's statements in their order (the device line, then the
+card's ``toxe``, ``vth0`` and ``voff``). Point i of seed s is the i-th run of
+D normals that numpy's ``PCG64(s)`` draws, and ``vicorner.points.points``
+gives it. A term's shift is its sigma times its z, and terms that reach one
+parameter add their shifts.
+
+A point is applied to the loaded session by ``alter`` and ``altermod``. Before
+a point first moves a target after a load, the session keeps the target's
+loaded value in a vector of the const plot (``let base_x4_delvto =
+@m.xdut.x4.msky130_fd_pr__nfet_01v8[delvto]``), so the base is read from the
+deck once and never computed. The point then sets every target to that
+vector plus its shift (``alter ... = base_x4_delvto + 2.498784693235e-02``), before
+every run of the point, so the kit's own corner value stays under the shift.
+A run without a point on a session that a point has moved first sets every
+moved target back to its vector. The vectors survive ``destroy all``, and a
+new load clears them.
+
+The point rides on the bench (``Bench.point``) and on the work item
+(``Item.point``), and the worker sets the one on the other, so a bisection at
+a point is the same call of ``constraint.independent`` as at nominal and runs
+through the same workers and cache. A point's alter lines stand before the
+run's own in its key, so the key holds the whole altered state: every target,
+its base vector and its shift to 13 digits. The values in the base vectors
+follow from the deck and its files, which the key holds already. The restore
+before a nominal run does not enter its key, and a nominal run's key and
+commands are those of before points existed
+(``tests/test_points.py::test_a_nominal_run_keeps_the_key_and_commands_it_had_before_points``).
+The d_ref run and 15 bisection runs of dfxtp_4's D setup at ss_100C_1v60,
+0.01 ns slews, computed with this code, were all found in a copy of the
+release run's cache. A z = 0 point has a key of its own, and must give the
+nominal figures exactly.
+
+At dfxtp_4's D rising setup, 0.5 ns clock and data slews and 0.5 fF
+(``tests/test_points_spice.py``):
+
+==============  =============  ================  ======================  =============================
+Corner          Nominal setup  Nominal d_ref     z = 0                   Nominal after a shifted point
+==============  =============  ================  ======================  =============================
+tt_025C_1v80    99.25 ps       0.4269547093 ns   equal in every digit    equal in every digit
+ss_100C_1v60    179.25 ps      0.6923350558 ns   equal in every digit    equal in every digit
+==============  =============  ================  ======================  =============================
+
+The shifted point there is point 0 of seed 10, scaled so that its largest
+term lies at 3 sigma. It moves d_ref at tt to 0.4525118 ns and the setup at
+ss to 192.00 ps.
+
+Statistical corner files
+------------------------
+
+A point can be written as a statistical corner file,
+``corners/stat/CELL__CORNER__NAME.spice`` (``vicorner mismatch CELL --seed S
+--point I`` writes point I of seed S), which a cell bench reads in place of
+the cell's netlist (``points.corner_bench``). Its comment lines give the
+cell, corner, seed, point index, name, D and z, and one line a term with its
+sigma, shift and the value written. The file holds the cell's subcircuit,
+in which every transistor with a term calls a copy of the kit's device
+subcircuit made for it alone. Each copy holds the kit's parameter lines and
+device line, and only the model card that the instance's size takes, with
+each term's parameter written as a number, the base plus the shift. The
+folder is not committed, because a file of dfxtp_4 runs to about 2,300
+lines, most of them the kit's model cards.
+
+The file does not use the alter path. The session's base vectors are not
+read and no ``alter`` is issued; the values come from the reader's bases (the
+kit's expressions evaluated in Python) plus the shifts, and ngspice takes
+them as any other netlist value. A bin chosen wrongly by the reader leaves
+no card that holds the size, and ngspice then refuses the file. So a second
+simulation with the file checks the session's alters. At ss_100C_1v60, with
+the shifted point above, the two routes give:
+
+=========================================  ============  =============
+Route                                      Setup (ps)    d_ref (ns)
+=========================================  ============  =============
+alters in the loaded session               192.00        0.73568242153
+corner file in a fresh session             192.00        0.73568242153
+alters with each delvto set to the shift   186.50        0.63244237071
+=========================================  ============  =============
+
+Every one of the 38 values that the file's session loads agrees with the
+value that the alters set within 2.4e-13 relative, since the reader's base
+and the loaded one can differ in the last digits. The test allows the setups
+one lattice step (0.25 ps, above the cell's resolution of 0.19 ps) and
+requires the replaced delvto, the fault of finding 6 of the design review,
+to lie further away, which it does by 5.50 ps.
+
 Departures from the architecture
 --------------------------------
 
