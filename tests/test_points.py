@@ -1,6 +1,7 @@
 import dataclasses
 import itertools
 import math
+import pickle
 import re
 from pathlib import Path
 
@@ -244,6 +245,14 @@ def test_a_work_item_carries_its_point_to_the_bench(monkeypatch):
     assert seen == [point, None]
     assert dataclasses.replace(item, point=point).name == f"{CELL}/A/capacitance at seed 1 point 0"
     assert item.name == f"{CELL}/A/capacitance"
+
+
+def test_a_work_item_with_its_point_crosses_to_a_worker_whole():
+    point = points.points(table_of(), 1, 1)[0]
+    item = characterise.Item("probes", CELL, 0.0005, 0.1, (), "A", "CLK", "rise", level=1, slew=0.5,
+                             columns=(0.5,), test="setup", seeds=(0.1,), point=point)
+    assert pickle.loads(pickle.dumps(item)) == item
+    assert hash(item) == hash(pickle.loads(pickle.dumps(item)))
 
 
 # statistical corner files
