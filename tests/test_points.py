@@ -104,6 +104,13 @@ def test_a_term_drawn_once_for_the_circuit_cannot_be_a_dimension():
         points.Point(CELL, "tt_025C_1v80", (row,), (1.0,))
 
 
+def test_two_targets_that_would_share_a_base_vector_are_refused():
+    row = table_of().rows[1]
+    other = dataclasses.replace(row, term="test_other", target=row.target.replace("[delvto]", "x[delvto]"))
+    with pytest.raises(points.PointError, match="in one vector, base_x1_delvto"):
+        points.Point(CELL, "tt_025C_1v80", (row, other), (1.0, 1.0))
+
+
 def test_scaling_puts_the_largest_term_at_the_given_sigma():
     table = table_of()
     point = points.scaled(points.points(table, 10, 1)[0], 3.0)
@@ -227,6 +234,20 @@ def test_a_target_ngspice_refuses_stops_the_run_and_nothing_is_kept(monkeypatch,
     with pytest.raises(testbench.PointNotSet, match=re.escape(table.rows[2].target)):
         nominal_run(bench)
     assert bench.written == [] and bench.made == {}
+
+
+def test_a_refused_alter_leaves_its_target_to_be_put_back(bench):
+    table = table_of()
+    bench.session.refuse = ("= base_x2_vth0 ",)
+    bench.point = points.points(table, 1, 1)[0]
+    with pytest.raises(testbench.PointNotSet, match="base_x2_vth0"):
+        nominal_run(bench)
+    bench.point = None
+    bench.session.refuse = ()
+    bench.session.commands.clear()
+    assert nominal_run(bench) == NOMINAL_KEY
+    restores = [f"{row.command} {row.target} = {row.base_name}" for row in table.rows[:4]]
+    assert bench.session.commands[:4] == restores and bench.session.commands[4] == NOMINAL_ALTERS[0]
 
 
 def test_a_work_item_carries_its_point_to_the_bench(monkeypatch):
@@ -406,3 +427,4 @@ def test_a_point_or_kit_draws_without_a_seed_is_refused(monkeypatch, tmp_path, c
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     assert cli.main(["mismatch", "dlxtp_1", *option]) == 1
     assert "need --seed" in capsys.readouterr().err
+

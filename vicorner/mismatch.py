@@ -498,7 +498,6 @@ class Device:
     name: str
     model: str
     params: dict
-    line: Line = None
 
 
 @dataclass
@@ -507,7 +506,6 @@ class Card:
     params: dict
     path: Path
     number: int
-    line: Line = None
 
 
 @dataclass
@@ -600,7 +598,7 @@ def read_kit(lines, wanted):
                     positional, assigned = fields(rest)
                 except ValueError as exc:
                     raise MismatchError(f"{line.path}:{line.number}: {exc}") from None
-                card = Card(parts[1].lower(), {}, line.path, line.number, line)
+                card = Card(parts[1].lower(), {}, line.path, line.number)
                 for statement in statements(assigned, line.path, line.number):
                     card.params[statement.name] = statement
                 inside.cards[card.name] = card
@@ -610,8 +608,7 @@ def read_kit(lines, wanted):
         if inside is not None and keyword[0] in "mx":
             positional, assigned = split(line)
             device = Device(positional[0].lower(), positional[-1].lower(),
-                            {statement.name: statement for statement in statements(assigned, line.path, line.number)},
-                            line)
+                            {statement.name: statement for statement in statements(assigned, line.path, line.number)})
             (inside.calls if keyword[0] == "x" else inside.devices).append(device)
     return Kit(globals_, subckts, models, scale)
 

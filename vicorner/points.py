@@ -67,6 +67,12 @@ class Point:
             raise PointError(f"{self.cell}: z has {len(self.z)} entries where the cell has {size} terms")
         if not all(math.isfinite(value) for value in self.z):
             raise PointError(f"{self.cell}: z holds a value that is not finite")
+        # the restore finds each target's loaded value by the vector's name
+        names = {}
+        for row in self.rows:
+            if names.setdefault(row.base_name, row.target) != row.target:
+                raise PointError(f"{self.cell}: {names[row.base_name]} and {row.target} would keep their loaded "
+                                 f"values in one vector, {row.base_name}")
         drawn_once = [row for row in self.rows if not row.per_instance]
         if drawn_once:
             raise PointError(f"{self.cell}: term {drawn_once[0].term} of {drawn_once[0].instance} cannot be set "

@@ -232,24 +232,32 @@ class Bench:
         session = self.session
         wanted = {} if self.point is None else {target: (command, name)
                                                  for command, target, name in self.point.targets()}
-        reads = [(target, name) for target, (_, name) in wanted.items() if target not in session.bases]
-        restores = {target: moved for target, moved in session.altered.items() if target not in wanted}
-        lines = (["setplot const"] if reads else []) + [f"let {name} = {target}" for target, name in reads]
-        lines += [f"{command} {target} = {name}" for target, (command, name) in restores.items()]
-        lines += self.state()
-        for line in lines:
-            try:
-                session.take_output()
-                session.command(line)
-                problems = spice.errors_in(session.take_output())
-            except spice.SpiceError as exc:
-                problems = [str(exc)]
-            if problems:
-                raise PointNotSet(f"'{line}': {' | '.join(problems)}")
-        session.bases.update(target for target, _ in reads)
-        for target in restores:
+        reads = [target for target in wanted if target not in session.bases]
+        if reads:
+            self.send("setplot const")
+        for target in reads:
+            self.send(f"let {wanted[target][1]} = {target}")
+            session.bases.add(target)
+        for target in [target for target in session.altered if target not in wanted]:
+            command, name = session.altered[target]
+            self.send(f"{command} {target} = {name}")
             del session.altered[target]
-        session.altered.update(wanted)
+
+        # a target counts as moved before its alter is sent, so a refused one is still put back
+        for (target, moved), line in zip(wanted.items(), self.state(), strict=True):
+            session.altered[target] = moved
+            self.send(line)
+
+    def send(self, line):
+        """One command of a point; ngspice's refusal or error text raises PointNotSet."""
+        try:
+            self.session.take_output()
+            self.session.command(line)
+            problems = spice.errors_in(self.session.take_output())
+        except spice.SpiceError as exc:
+            problems = [str(exc)]
+        if problems:
+            raise PointNotSet(f"'{line}': {' | '.join(problems)}")
 
     def run(self, alters, step_ns, stop_ns, max_step_ns, vectors, measure, evaluate):
         """One transient: cached figures, or a simulation measured by evaluate.
