@@ -881,10 +881,10 @@ each term's parameter written as a number, the base plus the shift. The
 folder is not committed, because a file of dfxtp_4 runs to about 2,300
 lines, most of them the kit's model cards.
 
-The file does not use the alter path. The session's base vectors are not
-read and no ``alter`` is issued; the values come from the reader's bases (the
-kit's expressions evaluated in Python) plus the shifts, and ngspice takes
-them as any other netlist value. A bin chosen wrongly by the reader leaves
+The file does not use the alter path. No base vector is read and no
+``alter`` is issued. The values are the reader's bases (the kit's
+expressions evaluated in Python) plus the shifts, and ngspice takes them as
+any other netlist value. A bin chosen wrongly by the reader leaves
 no card that holds the size, and ngspice then refuses the file. So a second
 simulation with the file checks the session's alters. At ss_100C_1v60, with
 the shifted point above, the two routes give:
