@@ -730,24 +730,6 @@ the greatest value over those points with its corner and slews, and the other
 corners that are worst somewhere in that range. A tie goes to the corner
 listed first.
 
-Sigma and yield
----------------
-
-Sigma is a yield unit. The yield at n sigma is the one-sided normal
-probability Phi(n), and the tail fraction is 1 - Phi(n). Both are computed
-from the complementary error function, so the far tail keeps its digits. At 3
-sigma the yield is 99.865% and the tail fraction 1.35e-3. The paper's
-footnote gives 99.86%, which is the same yield cut after two decimals, not a
-different one (rounded, it would be 99.87%).
-
-In a population of N standard-normal points, the tail rank is
-k = ceil(N p) with p = 1 - Phi(n), counted from the worst point. The number of
-points beyond the Phi(n) quantile is binomial with mean N p and standard
-deviation sqrt(N p (1 - p)). The 95% interval of the rank is the normal
-approximation of that count, N p +/- 1.96 sqrt(N p (1 - p)), rounded outward
-to whole ranks.
-
-==============  ======  ==================  =============
 Population      k       N p +/- 1.96 sd     Interval
 ==============  ======  ==================  =============
 100,000         135     112.23 to 157.75    112 to 158
@@ -766,7 +748,199 @@ The command refuses a population that holds fewer than one point beyond n
 sigma on average (N p < 1) and an interval that would reach below rank 1 or
 past rank N, where the approximation no longer holds. At 3 sigma the
 interval needs at least 4,193 points.
+=======
+Mismatch
+--------
 
+The kit models local mismatch as ``AGAUSS(0,1,1)`` draws that the model
+sections ``*_mm`` switch on with ``MC_MM_SWITCH = 1``. ``vicorner mismatch``
+reads the statements of the corner's section (``.lib`` of the combined models,
+followed through every ``.include`` as the deck reads them) for each model that
+the cells' extracted netlists use. For every instance it evaluates the kit's
+own expression text from the instance's l, w, mult and nf, the section's
+parameters and ``MC_MM_SWITCH = 1``. A term's sigma is the change of the
+parameter that it reaches for one standard normal, and its base is the value
+that the loaded deck holds at the corner, with every draw at zero. A draw
+that moves a value with the switch at 0 is process variation and is not
+read.
+
+=================  ==========================================  ===============  =====================================================
+Model              Term (matching constant)                    Reaches          Set per instance by
+=================  ==========================================  ===============  =====================================================
+nfet_01v8          ``sw_mm_vth0_sky130_fd_pr__nfet_01v8``      ``delvto`` (V)   ``alter @m.xdut.xN.msky130_fd_pr__nfet_01v8[delvto]``
+pfet_01v8_hvt      ``sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt``  ``delvto`` (V)   ``alter @m.xdut.xN.msky130_fd_pr__pfet_01v8_hvt[delvto]``
+special_nfet_01v8  ``..._special_nfet_01v8__vth0_slope``       ``vth0`` (V)     ``altermod @xdut.xN:sky130_fd_pr__special_nfet_01v8__model.B[vth0]``
+special_nfet_01v8  ``..._special_nfet_01v8__voff_slope``       ``voff`` (V)     the same card, ``[voff]``
+special_nfet_01v8  ``..._special_nfet_01v8__toxe_slope``       ``toxe`` (m)     the same card, ``[toxe]``
+=================  ==========================================  ===============  =====================================================
+
+The nfet_01v8 draw sits in the subcircuit parameter ``swx_vth``, which
+``delvto`` multiplies by the three geometry factors, so a 0.42/0.15 device
+has 4.15 times the area term (55.4 mV). The pfet_01v8_hvt draw is added after
+its geometry factors. The special_nfet_01v8 draws are in its model card, which
+ngspice copies for every instance, and only the card of the instance's bin
+exists (B is 1 for the cells' 0.36 um devices). A size within 1 nm of a bin
+edge counts as inside, and the last card defined that holds it is taken, as
+ngspice 45 does (probed on the kit's pfet_01v8_hvt bins and on two made-up
+cards). The ``sw_mm_tox_*`` constants are read only by commented-out
+``deltox`` lines, and the special nfet's ``lint_slope``, ``nfactor_slope``,
+``wint_slope`` and ``vth0_slope1`` by no statement, so none of them is a
+term. ``vicorner mismatch`` names such constants and every model without a
+term.
+
+A statement that a term needs and that is missing or cannot be read stops
+the run, naming the term and the file. So do a draw that does not enter its
+value linearly, a size that no bin holds and a draw in a model card shared by
+every instance. A draw taken once for the whole circuit (a top-level
+``.param``) cannot be set per instance, and is listed as pending with its
+sigma. The command fails when such a term is not on ``signoff/pending``.
+
+The kit's own draw checks the sigmas and the alter names.
+``tests/test_mismatch.py`` loads 40 instances of each model at the cells'
+sizes with ``.lib ... tt_mm`` and a fixed seed (``setseed``, because ``set
+rndseed`` does not seed libngspice again), reads every drawn value with
+``print`` at 12 digits (``set numdgt=12``, ``show`` prints 6), and loads the
+same instances at tt. There every base must equal the value read, each term's
+draws over its sigma must have a mean within 0.5 and a spread between 0.75
+and 1.3, and the tt deck altered to the drawn values must give the drain
+current of the tt_mm deck within 1e-6. A second test reads back the base of
+every alter name of dlxtp_1's own deck at ss_100C_1v60, where a 0.42/0.15
+nfet_01v8 starts at 62.2 mV, and alters each to base plus 3 sigma.
+
+``vicorner mismatch CELL --kit-draws N --seed S`` repeats that check on the
+cells themselves. It draws every term of the cell's own netlist N times
+from the kit's ``tt_mm`` section. Each load holds 40 copies of the cell
+(``--copies``) and runs in a process of its own, with ngspice seed S, S + 1
+and so on, and every term of every copy is read with ``let`` at full
+precision. Each value less the
+computed base, over the computed sigma, should be a standard normal. Its
+mean is held to 0 by the normal interval and its spread to 1 by the
+chi-square interval, for each device kind pooled over its instances and for
+each instance alone. Every interval of a run is taken at 1% over the number
+of intervals (Bonferroni), so a run misses by sampling alone with a chance
+of at most 1%, and the command fails when one misses. A kind's spread
+interval whose upper end lies below twice its lower end catches a sigma that
+is twice or half the kit's. Two loads that draw the same values also stop
+the command, since ngspice would then not have taken the seed.
+
+With 200 draws of dfxtp_4 and dlxtp_1 (seeds 1 to 5), all 144 intervals
+hold. The kinds' spreads over sigma lie between 0.971 and 1.040, inside
+intervals no wider than 0.887 to 1.116, and their means within 0.044 sigma
+of the base. The 62 instance terms' spreads lie between 0.879 and 1.107
+(``runs/mismatch_tt_mm_tt_025C_1v80.md``, which bins them). CI draws
+dlxtp_1 40 times in one load, where the smallest kind holds 120 draws and
+its interval of 0.765 to 1.250 still catches a factor of 2.
+
+Process points
+--------------
+
+A process point is a vector z of standard normals, one for each term of each
+transistor, so its dimension D is the number of rows of the cell's mismatch
+table (38 for dfxtp_4, 24 for dlxtp_1). The order of z is the order of the
+rows: the instances as the extracted netlist lists them, and within one
+instance the kit's statements in their order (the device line, then the
+card's ``toxe``, ``vth0`` and ``voff``). Point i of seed s is the i-th run of
+D normals that numpy's ``PCG64(s)`` draws, and ``vicorner.points.points``
+gives it. A term's shift is its sigma times its z, and terms that reach one
+parameter add their shifts.
+
+A point is applied to the loaded session by ``alter`` and ``altermod``. Before
+a point first moves a target after a load, the session keeps the target's
+loaded value in a vector of the const plot (``let base_x4_delvto =
+@m.xdut.x4.msky130_fd_pr__nfet_01v8[delvto]``), so the base is read from the
+deck once and never computed. The point then sets every target to that
+vector plus its shift (``alter ... = base_x4_delvto + 2.498784693235e-02``), before
+every run of the point, so the kit's own corner value stays under the shift.
+A run without a point on a session that a point has moved first sets every
+moved target back to its vector. The vectors survive ``destroy all``, and a
+new load clears them.
+
+The point rides on the bench (``Bench.point``) and on the work item
+(``Item.point``), and the worker sets the one on the other, so a bisection at
+a point is the same call of ``constraint.independent`` as at nominal and runs
+through the same workers and cache. A point's alter lines stand before the
+run's own in its key, so the key holds the whole altered state: every target,
+its base vector and its shift to 13 digits. The values in the base vectors
+follow from the deck and its files, which the key holds already. The restore
+before a nominal run does not enter its key, and a nominal run's key and
+commands are those of before points existed
+(``tests/test_points.py::test_a_nominal_run_keeps_the_key_and_commands_it_had_before_points``).
+The d_ref run and 15 bisection runs of dfxtp_4's D setup at ss_100C_1v60,
+0.01 ns slews, computed with this code, were all found in a copy of the
+release run's cache. A z = 0 point has a key of its own, and must give the
+nominal figures exactly.
+
+At dfxtp_4's D rising setup, 0.5 ns clock and data slews and 0.5 fF
+(``tests/test_points_spice.py``):
+
+==============  =============  ================  ======================  =============================
+Corner          Nominal setup  Nominal d_ref     z = 0                   Nominal after a shifted point
+==============  =============  ================  ======================  =============================
+tt_025C_1v80    99.25 ps       0.4269547093 ns   equal in every digit    equal in every digit
+ss_100C_1v60    179.25 ps      0.6923350558 ns   equal in every digit    equal in every digit
+==============  =============  ================  ======================  =============================
+
+The shifted point there is point 0 of seed 10, scaled so that its largest
+term lies at 3 sigma. It moves d_ref at tt to 0.4525118 ns and the setup at
+ss to 192.00 ps.
+
+Statistical corner files
+------------------------
+
+A point can be written as a statistical corner file,
+``corners/stat/CELL__CORNER__NAME.spice`` (``vicorner mismatch CELL --seed S
+--point I`` writes point I of seed S), which a cell bench reads in place of
+the cell's netlist (``points.corner_bench``). Its comment lines give the
+cell, corner, seed, point index, name, D and z, and one line a term with its
+sigma, shift and the value written. The file holds the cell's subcircuit,
+in which every transistor with a term calls a copy of the kit's device
+subcircuit made for it alone. Each copy holds the kit's parameter lines and
+device line, and only the model card that the instance's size takes, with
+each term's parameter written as a number, the base plus the shift. The
+folder is not committed, because a file of dfxtp_4 runs to about 2,300
+lines, most of them the kit's model cards.
+
+The file does not use the alter path. No base vector is read and no
+``alter`` is issued. The values are the reader's bases (the kit's
+expressions evaluated in Python) plus the shifts, and ngspice takes them as
+any other netlist value. A bin chosen wrongly by the reader leaves
+no card that holds the size, and ngspice then refuses the file. So a second
+simulation with the file checks the session's alters. At ss_100C_1v60, with
+the shifted point above, the two routes give:
+
+=========================================  ============  =============
+Route                                      Setup (ps)    d_ref (ns)
+=========================================  ============  =============
+alters in the loaded session               192.00        0.73568242153
+corner file in a fresh session             192.00        0.73568242153
+alters with each delvto set to the shift   186.50        0.63244237071
+=========================================  ============  =============
+
+Every one of the 38 values that the file's session loads agrees with the
+value that the alters set within 2.4e-13 relative, since the reader's base
+and the loaded one can differ in the last digits. The test allows the setups
+one lattice step (0.25 ps, above the cell's resolution of 0.19 ps) and
+requires the replaced delvto, the fault of finding 6 of the design review,
+to lie further away, which it does by 5.50 ps.
+
+Sigma and yield
+---------------
+
+Sigma is a yield unit. The yield at n sigma is the one-sided normal
+probability Phi(n), and the tail fraction is 1 - Phi(n). Both are computed
+from the complementary error function, so the far tail keeps its digits. At 3
+sigma the yield is 99.865% and the tail fraction 1.35e-3. The paper's
+footnote gives 99.86%, which is the same yield cut after two decimals, not a
+different one (rounded, it would be 99.87%).
+
+In a population of N standard-normal points, the tail rank is
+k = ceil(N p) with p = 1 - Phi(n), counted from the worst point. The number of
+points beyond the Phi(n) quantile is binomial with mean N p and standard
+deviation sqrt(N p (1 - p)). The 95% interval of the rank is the normal
+approximation of that count, N p +/- 1.96 sqrt(N p (1 - p)), rounded outward
+to whole ranks.
+
+==============  ======  ==================  ======
 Departures from the architecture
 --------------------------------
 
