@@ -283,6 +283,17 @@ The grids of dfxtp_4 and dlxtp_1 were refined with the full bound
 (``runs/refine_tt_025C_1v80.md``), pass the unseen check in full, and have not
 been refined again.
 
+A probe is decided by two runs at the ends of its margin (``vicorner refine
+--probes ends``, the default) instead of a bisection: it passes where every
+side state passes at the highest lattice value inside the margin and one
+fails a lattice step below the lowest. The margin is taken at each lattice
+value, as it is for a bisected value, so the two runs give the bisection's
+verdict wherever pass and fail are monotone in the value, with a d_ref and
+two runs where a bisection from the table's value takes about twelve. A miss
+found this way is known only to exceed the margin, so a table that still
+misses is listed by its margin, as a least error. ``--probes bisect`` bisects
+every probe, as the refinements of tt_025C_1v80 and tt_n40C_1v80 did.
+
 The table is then characterised on the larger grid and refined again, for at
 most six rounds, and an axis grows to at most 17 index values. A table that
 still misses at 17 values, or after the last round, is named with its worst
@@ -696,8 +707,10 @@ Each corner gets its own resolution, d_ref lead and frame checks
 (``runs/resolution_CORNER.md``) and its own grid refinement. A refinement
 may start from the index values of another corner's library
 (``vicorner refine --start``), which only saves rounds, because every
-midpoint and inside probe is still bisected at the corner and points are only
-added.
+midpoint and inside probe is still decided at the corner and points are only
+added. A refinement may also start from a grid file (the form that
+``vicorner refine`` writes to ``build/grids``) or from the same index values
+on both axes of every table (``--start-index``).
 
 The release run of tt_n40C_1v80 (2026-12-21) started from the index values
 of the committed tt_025C_1v80 library. Its three rounds checked 5,749, 6,887
@@ -712,7 +725,18 @@ was withheld, so its points are in it. The 60 playback points of the
 corner's contour files all lay on the pass boundary within B/2. The ss
 corners' release runs have not finished. Refined from the kit's grid of 0.01,
 2.5 and 5 ns, ss_100C_1v60 needed 9 clock slews on every table after two
-rounds, and its third round of 8,793 probes was stopped unfinished.
+rounds, and its third round of 8,793 probes was stopped unfinished. A second
+run started from 0.01, 0.32125, 0.6325, 1.255, 2.5, 3.75 and 5 ns on both
+axes of every table (``vicorner refine --start-index``, commit a1cba1a,
+2026-12-21, bisected probes on 7 workers). Its first round bisected 6,112
+probes in about 90 minutes and grew 31 of the 32 tables, most of them to 13
+clock slews by 11 data slews (3,521 values in all, against 1,568), with
+points added at both ends of both axes. The second round's 15,001 probes
+would have taken about three hours more, so the run was stopped there. The
+index values after its first round are committed as
+``grids/ss_100C_1v60_round1.json``, for a later release run to start from
+(``vicorner refine --start grids/ss_100C_1v60_round1.json``), with its probes
+decided at their ends.
 
 A cell whose model signoff finds wrong at a corner is left out of that
 corner's library: ``vicorner liberty`` withholds every cell that stands on the

@@ -258,3 +258,131 @@ def test_start_index_values_must_span_the_kit_grid(text):
 def test_start_library_and_start_index_exclude_each_other():
     with pytest.raises(refine.RefineError, match="not both"):
         refine.refine("ss_100C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], 1, start="x.lib", start_index=[0.01, 5.0])
+
+
+# probes decided at the ends of their margin
+
+LATTICE_NS = 0.00025
+
+
+@pytest.mark.parametrize("want", [0.1, -0.05, 0.04, 0.0011, 1.2])
+def test_the_two_runs_bracket_exactly_the_lattice_values_inside_the_margin(want):
+    high, below = refine.end_runs(want)
+    for step in range(round((want - 0.1) / LATTICE_NS), round((want + 0.1) / LATTICE_NS)):
+        value = round(step * LATTICE_NS, 9)
+        inside = abs(want - value) <= refine.margin(value) + 1e-12
+        assert inside is (below < value <= high + 1e-12), value
+
+
+def test_the_margin_is_nine_tenths_of_five_percent_or_two_ps():
+    # 0.1045 = 0.1 / 0.955 rounded down to the lattice, 0.09575 = 0.1 / 1.045 rounded up, then a step below
+    assert refine.end_runs(0.1) == (0.1045, 0.0955)
+    # 2 ps floor below 0.04 ns: 0.0382 rounds up to 0.03825; above it 0.04 / 0.955 = 0.041885
+    assert refine.end_runs(0.04) == (0.04175, 0.038)
+
+
+class Outcome:
+    def __init__(self, values, errors=None):
+        self.values = values
+        self.errors = errors or [None] * len(values)
+
+
+class Row:
+    slew = 0.255
+    columns = (0.5,)
+    name = "probe row"
+
+
+@pytest.mark.parametrize("verdicts, missed", [([True, False], False), ([False, False], True),
+                                              ([True, True], True), ([False, True], True)])
+def test_a_probe_decided_at_its_ends(verdicts, missed):
+    found = {"verdicts": verdicts}
+    assert refine.probe_result(Row, 0, Outcome([found]), 0.1) == (missed, None)
+
+
+def test_a_probe_without_verdicts_stops_the_refinement():
+    with pytest.raises(refine.RefineError, match="at 0.5 ns has no value: setup 104.50 ps: no convergence"):
+        refine.probe_result(Row, 0, Outcome([None], ["setup 104.50 ps: no convergence"]), 0.1)
+
+
+def test_a_miss_at_the_ends_is_listed_by_the_margin_it_exceeds():
+    entry = {"table": LABEL, "interpolated_ns": 0.1, "direct_ns": None, "miss": True}
+    assert refine.miss_ps(entry) == pytest.approx(4.5)
+    history = [{"round": 1, "log": [entry], "capped": {}},
+               {"round": 2, "note": "stopped after 1 rounds with points still missing"}]
+    assert refine.still_missing(history) == {LABEL: pytest.approx(4.5)}
+
+
+def test_probe_rows_become_runs_at_the_ends():
+    row = refine.characterise.Item("probes", "sky130_fd_sc_hd__dfxtp_4", 0.0005, 0.1, (), "D", "CLK", "rise",
+                                   test="setup", level=1, slew=0.255, columns=(0.5, 1.0), seeds=(0.1, 0.04))
+    (item,) = refine.at_ends([(row, [])])
+    assert item.kind == "ends" and item.seeds == () and item.test == "setup"
+    assert item.fixed == (("setup", None, 0.5, (0.1045, 0.0955), 0.1, pytest.approx(0.0045)),
+                          ("setup", None, 1.0, (0.04175, 0.038), 0.04, pytest.approx(0.0018)))
+
+
+def test_an_unknown_probe_mode_is_refused():
+    with pytest.raises(refine.RefineError, match="probes is one of ends, bisect, not 'nokind'"):
+        refine.refine("ss_100C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], 1, probes="nokind")
+
+
+@pytest.mark.parametrize("offset_steps", [-20, -19, -18, -1, 0, 1, 17, 18, 19])
+def test_the_ends_give_the_bisection_verdict(monkeypatch, offset_steps):
+    from vicorner import characterise, constraint
+
+    # a cell whose least passing setup is known, one side state
+    want = 0.1
+    boundary = round(want + offset_steps * LATTICE_NS, 9)
+    monkeypatch.setattr(constraint, "passes", lambda *args, **kwargs: args[7] >= boundary - 1e-12)
+    monkeypatch.setattr(constraint, "reference", lambda *args, **kwargs: 0.3)
+    monkeypatch.setattr(characterise, "arc_of", lambda cell, item: None)
+    cell = type("FakeCell", (), {"side_states": lambda self, arc: [()]})()
+    bench = type("FakeBench", (), {"transients": 0, "hits": 0, "loads": 0, "load_seconds": 0.0, "written": ()})()
+    row = characterise.Item("probes", "c", 0.0005, 0.1, (), "D", "CLK", "rise", test="setup", level=1, slew=0.255,
+                            columns=(0.5,), seeds=(want,))
+    (item,) = refine.at_ends([(row, [])])
+    outcome = characterise.Outcome(item)
+    characterise.measure_ends(bench, cell, item, constraint.Setting(0.05, 0.1), outcome)
+    missed, _ = refine.probe_result(item, 0, outcome, want)
+    assert missed is (abs(want - boundary) > refine.margin(boundary) + 1e-12)
+    assert refine.probe_result(row, 0, Outcome([boundary]), want) == (missed, boundary)
+
+
+def test_a_grid_file_starts_a_refinement(tmp_path):
+    path = grid_file(tmp_path, {LABEL: [[0.01, 0.5, 5.0], [0.01, 5.0]]})
+    assert refine.start_grids(path, [KEY[0]]) == {KEY: ([0.01, 0.5, 5.0], [0.01, 5.0])}
+    with pytest.raises(refine.RefineError, match="has no tables of sky130_fd_sc_hd__nokit_1"):
+        refine.start_grids(path, [KEY[0], "sky130_fd_sc_hd__nokit_1"])
+
+
+def results_of(root, corner, tables):
+    path = root / "build" / "results" / f"{corner}.extracted.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"corner": corner, "cells": ["sky130_fd_sc_hd__dfxtp_4"], "tables": tables,
+                                "failures": [], "contours": {}, "cell_sources": {}}))
+    return path
+
+
+def constraint_table(index_1, index_2):
+    rows = {f"{clock:g}": {"index_2": index_2, "values": [0.1] * len(index_2)} for clock in index_1}
+    return {"sky130_fd_sc_hd__dfxtp_4": {"constraints": {"D|CLK|rise|setup|1": {"rows": rows}}}}
+
+
+def test_a_grid_file_holds_the_index_values_of_the_last_characterisation(tmp_path):
+    results_of(tmp_path, "ss_100C_1v60", constraint_table([0.01, 0.32125, 5.0], [0.01, 2.5, 5.0]))
+    path = tmp_path / "round.json"
+    refine.write_grid("ss_100C_1v60", path, tmp_path, "after round 1")
+    assert refine.read_override(path) == {KEY: ([0.01, 0.32125, 5.0], [0.01, 2.5, 5.0])}
+    assert json.loads(path.read_text())["note"] == "after round 1"
+
+
+def test_a_grid_file_needs_results_of_its_corner(tmp_path):
+    with pytest.raises(refine.RefineError, match="no results of ss_100C_1v60"):
+        refine.write_grid("ss_100C_1v60", tmp_path / "round.json", tmp_path)
+    results_of(tmp_path, "ss_125C_1v60", constraint_table([0.01, 5.0], [0.01, 5.0]))
+    (tmp_path / "build" / "results" / "ss_125C_1v60.extracted.json").rename(
+        tmp_path / "build" / "results" / "ss_100C_1v60.extracted.json")
+    with pytest.raises(refine.characterise.ResultsError, match="holds the corner 'ss_125C_1v60'"):
+        refine.write_grid("ss_100C_1v60", tmp_path / "round.json", tmp_path)
+    assert not (tmp_path / "round.json").exists()

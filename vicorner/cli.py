@@ -210,7 +210,7 @@ def command_refine(args):
     data, override, history, path = refine.refine(args.corner, cell_names(args.cells), args.jobs,
                                                   start=args.start,
                                                   start_index=refine.parse_index(args.start_index)
-                                                  if args.start_index else None)
+                                                  if args.start_index else None, probes=args.probes)
     for entry in history:
         if "note" in entry:
             print(entry["note"])
@@ -224,13 +224,15 @@ def command_refine(args):
     if args.markdown:
         command = ["vicorner", "refine", *args.cells, "--corner", args.corner] + \
             (["--start", args.start] if args.start else []) + \
-            (["--start-index", args.start_index] if args.start_index else []) + ["--markdown", args.markdown]
+            (["--start-index", args.start_index] if args.start_index else []) + \
+            ["--probes", args.probes, "--markdown", args.markdown]
         grids = {key: (index_1, index_2)
                  for key, (index_1, index_2, _, _) in refine.table_grids(data["tables"]).items()}
         refine.write_markdown(args.markdown, args.corner, history, grids, shlex.join(command))
     missing = refine.still_missing(history)
     for table, error in sorted(missing.items()):
-        print(f"  still missing {table}: {error:.2f} ps at {refine.MAX_INDEX_VALUES} index values or the last round",
+        print(f"  still missing {table}: at least {error:.2f} ps at {refine.MAX_INDEX_VALUES} index values or the "
+              "last round",
               file=sys.stderr)
     return 1 if missing else 0
 
@@ -253,6 +255,14 @@ def command_liberty(args):
         print(f"  kept from {committed}: {', '.join(name.split('__')[-1] for name in kept) or 'none'}")
     for name, reason, (key, _) in left_out:
         print(f"  left out {name}: {reason} (listed: {key})")
+    return 0
+
+
+def command_grid(args):
+    from . import refine
+    grids = refine.write_grid(args.corner, args.out, args.root, args.note)
+    print(f"wrote {args.out}: {len(grids)} tables, "
+          f"{sum(len(index_1) * len(index_2) for index_1, index_2 in grids.values())} values")
     return 0
 
 
@@ -749,10 +759,21 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
     start = sub.add_mutually_exclusive_group()
-    start.add_argument("--start", help="a written library whose index values the first round starts from")
+    start.add_argument("--start",
+                       help="a written library or grid file whose index values the first round starts from")
     start.add_argument("--start-index", metavar="NS,NS,...",
                        help="index values the first round starts from on both axes of every constraint table")
+    sub.add_argument("--probes", choices=("ends", "bisect"), default="ends",
+                     help="decide each probe by two runs at the ends of its margin, or bisect it")
     sub.set_defaults(func=command_refine)
+
+    sub = commands.add_parser("grid", parents=[common],
+                              help="write the constraint index values of a corner's last characterisation as a grid file")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--root", type=Path, default=ROOT, help="the project whose build/results to read")
+    sub.add_argument("--out", type=Path, required=True)
+    sub.add_argument("--note", default="", help="where the index values come from")
+    sub.set_defaults(func=command_grid)
 
     sub = commands.add_parser("liberty", parents=[common], help="write build/lib/CORNER/vicorner__CORNER.lib")
     sub.add_argument("--corner", default=DEFAULT_CORNER)

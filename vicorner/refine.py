@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-from . import characterise
+from . import bisection, characterise, check
 from .interp import bound
 from .liberty import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
 
@@ -14,6 +14,7 @@ ROUNDS = 6
 MAX_INDEX_VALUES = 17       # three halvings of every interval of the kit's 3 by 3 grid
 # a probe misses past this share of the bound, which leaves room for the points between probes
 MARGIN = 0.9
+PROBES = ("ends", "bisect")
 GRID_TABLES = (*CONSTRAINT_TABLES, "cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -92,17 +93,55 @@ def midpoint_items(items, grids):
     return chosen
 
 
+def margin(value_ns):
+    return MARGIN * bound(value_ns)
+
+
+def end_runs(want_ns):
+    """The two values that decide a probe: the highest lattice value inside the margin and a step below the lowest.
+
+    The margin is taken at each lattice value, as for a bisected value, so the
+    two runs give the bisection's verdict wherever pass and fail are monotone.
+    """
+    low, high = check.allowed(want_ns, margin)
+    return high, round(low - bisection.LATTICE_PS / 1e3, 9)
+
+
+def at_ends(chosen):
+    """The probe rows as runs at the two ends of each probe's margin, in place of bisections."""
+    items = []
+    for item, _ in chosen:
+        runs = tuple((item.test, None, data, end_runs(want), want, margin(want))
+                     for data, want in zip(item.columns, item.seeds))
+        items.append(dataclasses.replace(item, kind="ends", seeds=(), fixed=runs))
+    return items
+
+
+def probe_result(item, column, outcome, want):
+    """(missed, direct value or None) of one probe, from its bisection or from its runs at the two ends."""
+    found, error = outcome.values[column], outcome.errors[column]
+    if error or found is None:
+        raise RefineError(f"{item.name} at {item.columns[column]:g} ns has no value: {error}")
+    if isinstance(found, dict):
+        passed, _ = check.end_verdict(found, None)
+        return not passed, None
+    return abs(want - found) > margin(found) + 1e-12, found
+
+
+def miss_ps(entry):
+    """A miss in ps: exact where the probe was bisected, else the margin it is known to exceed."""
+    if entry["direct_ns"] is None:
+        return margin(entry["interpolated_ns"]) * 1e3
+    return abs(entry["interpolated_ns"] - entry["direct_ns"]) * 1e3
+
+
 def decide(chosen, outcomes):
     """Index values to add per table, and every comparison made."""
     additions = {}
     log = []
     for (item, checks), outcome in zip(chosen, outcomes):
         for key, adds, column, want in checks:
-            value = outcome.values[column]
-            if value is None:
-                raise RefineError(f"{item.name} at {item.columns[column]:g} ns has no value: "
-                                  f"{outcome.errors[column]}")
-            miss = abs(want - value) > MARGIN * bound(value) + 1e-12
+            miss, value = probe_result(item, column, outcome, want)
             log.append({"table": "/".join(key), "place": "inside" if len(adds) == 2 else f"axis {adds[0][0]}",
                         "clock_slew_ns": item.slew, "data_slew_ns": item.columns[column],
                         "interpolated_ns": want, "direct_ns": value, "miss": miss})
@@ -121,8 +160,7 @@ def within_cap(grids, additions, log, cap=MAX_INDEX_VALUES):
         index_1, index_2 = grids[key][0], grids[key][1]
         if len(set(index_1) | first) > cap or len(set(index_2) | second) > cap:
             label = "/".join(key)
-            misses = [abs(entry["interpolated_ns"] - entry["direct_ns"]) * 1e3 for entry in log
-                      if entry["table"] == label and entry["miss"]]
+            misses = [miss_ps(entry) for entry in log if entry["table"] == label and entry["miss"]]
             capped[label] = max(misses)
         else:
             kept[key] = (first, second)
@@ -130,7 +168,7 @@ def within_cap(grids, additions, log, cap=MAX_INDEX_VALUES):
 
 
 def still_missing(history):
-    """Tables that missed at the cap or after the last round, with their worst miss in ps."""
+    """Tables that missed at the cap or after the last round, with their worst miss in ps (at least, at the ends)."""
     found = {}
     for entry in history:
         found.update(entry.get("capped", {}))
@@ -138,14 +176,19 @@ def still_missing(history):
     if history and "note" in history[-1]:
         for entry in last[0]["log"] if last else []:
             if entry["miss"]:
-                error = abs(entry["interpolated_ns"] - entry["direct_ns"]) * 1e3
-                found[entry["table"]] = max(found.get(entry["table"], 0.0), error)
+                found[entry["table"]] = max(found.get(entry["table"], 0.0), miss_ps(entry))
     return found
 
 
 def start_grids(path, cell_names):
-    """Index values of every table of the named cells in a written library, to start a refinement from."""
+    """Index values of every table of the named cells in a written library or a grid file, to start from."""
     from . import liberty
+    if Path(path).suffix == ".json":
+        found = {key: value for key, value in read_override(path).items() if key[0] in cell_names}
+        missing = [name for name in cell_names if not any(key[0] == name for key in found)]
+        if missing:
+            raise RefineError(f"{Path(path).name} has no tables of {', '.join(missing)}")
+        return found
     found = {}
     for key, table in liberty.read_tables(path, None, None).items():
         if key[0] in cell_names and key[4] in GRID_TABLES:
@@ -193,13 +236,18 @@ def index_start(corner, cell_names, values, root=ROOT):
     return found
 
 
-def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, start=None, start_index=None):
+def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, start=None, start_index=None,
+           probes="ends"):
     """Characterise, then add midpoints where bilinear interpolation misses 5% or 2 ps.
 
-    start, a written library, gives the first round's index values in place
-    of the committed sample or the kit; start_index, a list of values, gives
-    both axes of every constraint table. Points are still only added.
+    start, a written library or grid file, gives the first round's index
+    values in place of the committed sample or the kit; start_index, a list of
+    values, gives both axes of every constraint table. Points are still only
+    added. probes is "ends" (two runs at the ends of each probe's margin) or
+    "bisect" (a bisection of each probe).
     """
+    if probes not in PROBES:
+        raise RefineError(f"probes is one of {', '.join(PROBES)}, not {probes!r}")
     if start and start_index:
         raise RefineError("give a start library or start index values, not both")
     history = []
@@ -220,7 +268,8 @@ def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, st
         grids = table_grids(data["tables"])
         items, _, _ = characterise.plan(corner, cell_names, root, override=override or None)
         chosen = midpoint_items(items, grids)
-        outcomes = characterise.run([item for item, _ in chosen], job, jobs, progress)
+        runs = at_ends(chosen) if probes == "ends" else [item for item, _ in chosen]
+        outcomes = characterise.run(runs, job, jobs, progress)
         additions, log = decide(chosen, outcomes)
         additions, capped = within_cap(grids, additions, log)
         history.append({"round": number, "checked": len(log), "missed": sum(entry["miss"] for entry in log),
@@ -283,16 +332,39 @@ def read_override(path):
     return override
 
 
+def grid_text(corner, grids, note):
+    """A grid file, one table a line: the form read_override reads."""
+    rows = [f'  {json.dumps("/".join(key))}: {json.dumps([list(index_1), list(index_2)])}'
+            for key, (index_1, index_2) in sorted(grids.items())]
+    return "\n".join(["{", f' "corner": {json.dumps(corner)},', f' "note": {json.dumps(note)},', ' "grids": {',
+                      ",\n".join(rows), " }", "}", ""])
+
+
+def write_grid(corner, path, root=ROOT, note=""):
+    """Write the constraint index values of a corner's last characterisation under root as a grid file."""
+    data = characterise.read_results(corner, "extracted", root)
+    if data is None:
+        raise RefineError(f"no results of {corner} under {Path(root) / 'build' / 'results'}")
+    grids = {key: (index_1, index_2) for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
+    if not grids:
+        raise RefineError(f"the results of {corner} hold no constraint table")
+    Path(path).write_text(grid_text(corner, grids, note))
+    return grids
+
+
 def write_markdown(path, corner, history, grids, command, root=ROOT):
     """The short report; grids holds the index values every table ended with."""
     from . import report
     lines = [f"# Grid refinement at {corner}", "",
              "Every constraint table is bisected at the midpoint of every interval of each axis, on every grid "
              "line of the other axis, and inside every grid cell at a quarter, half (but in the last cell) and three "
-             "quarters along both axes. A midpoint whose direct value lies more than 5% of it or 2 ps, whichever is "
-             "larger, from the table's interpolation is added to its axis, an inside probe that misses adds both "
-             "midpoints of its cell, and the table is characterised again. The first round starts from the "
-             "index values of the committed Liberty sample where there is one, and an axis grows to at most "
+             "quarters along both axes. A midpoint whose direct value lies more than nine tenths of 5% of it or "
+             "2 ps, whichever is larger, from the table's interpolation is added to its axis, an inside probe that "
+             "misses adds both midpoints of its cell, and the table is characterised again. A probe is decided "
+             "either by a bisection or, where the command says `--probes ends`, by two runs at the ends of that "
+             "margin, which give the bisection's verdict wherever pass and fail are monotone; a miss found at the "
+             "ends is listed by the margin it exceeds. The first round starts from the index values of the "
+             "committed Liberty sample where there is one, and an axis grows to at most "
              f"{MAX_INDEX_VALUES} values.",
              "", *report.run_table(root, command), "",
              "| Round | Midpoints checked | Missed | Tables grown |", "| ---: | ---: | ---: | ---: |"]
@@ -306,7 +378,7 @@ def write_markdown(path, corner, history, grids, command, root=ROOT):
     missing = still_missing(history)
     if missing:
         lines += ["", f"Tables that still miss, at {MAX_INDEX_VALUES} index values an axis or after the last "
-                  "round:", ""]
+                  "round, by at least:", ""]
         lines += [f"- {table}: {error:.2f} ps" for table, error in sorted(missing.items())]
     lines += ["", "| Table | Clock slews (ns) | Data slews (ns) |", "| --- | --- | --- |"]
     for key, (index_1, index_2) in sorted(grids.items()):

@@ -45,7 +45,8 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner mismatch CELL... --seed S --point I` | writes point I of seed S (a standard normal for every term, drawn with numpy's PCG64) as the statistical corner file `corners/stat/CELL__CORNER__seedS_pointI.spice`, which a cell bench reads in place of the netlist |
 | `vicorner mismatch CELL... --kit-draws N --seed S [--copies C] [--jobs J] [--markdown F]` | draws every term N times from the kit's own `tt_mm` section (C copies of the cell a load, ngspice seeds S, S + 1, ...), holds each device kind's and each instance's mean and spread to the computed base and sigma within their sampling intervals, bins the spreads, and fails when one misses (`runs/mismatch_tt_mm_tt_025C_1v80.md`) |
 | `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
-| `vicorner refine CELL...` | adds grid points where interpolation misses 5% or 2 ps (release runs) |
+| `vicorner refine CELL... [--start LIB\|GRID \| --start-index NS,...] [--probes ends\|bisect]` | adds grid points where interpolation misses 5% or 2 ps (release runs), from a library's or grid file's index values or the same values on both axes of every table, each probe decided by two runs at the ends of its margin (default) or by a bisection |
+| `vicorner grid --corner C --root DIR --out F [--note TEXT]` | writes the constraint index values of the corner's last characterisation under DIR as a grid file, which `refine --start` and `characterise --grid` read |
 | `vicorner liberty [--corner C] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, or when their headers or the templates that the built groups use disagree |
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B |
