@@ -98,11 +98,13 @@ plain: $(BIN)/vicorner
 	$(BIN)/vicorner report plain --corner $(CORNER) --markdown runs/plain_view_$(CORNER).md
 
 # a corner's release run: grids refined at that corner, contours at each arc's middle grid point
-# (CONTOURS=all for every grid point); START=LIB starts the refinement from a written library's index values
+# (CONTOURS=all for every grid point); START=LIB or a grid file starts the refinement from its index values,
+# START_INDEX=NS,NS,... from those values on both axes of every constraint table
 CONTOURS ?= middle
 release-corner: $(BIN)/vicorner
 	$(BIN)/vicorner netlist $(CELLS)
 	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) $(if $(START),--start $(START)) \
+		$(if $(START_INDEX),--start-index $(START_INDEX)) \
 		--markdown runs/refine_$(CORNER).md
 	$(BIN)/vicorner characterise $(CELLS) --corner $(CORNER) --jobs $(JOBS) --contours $(CONTOURS) \
 		--grid build/grids/$(CORNER).json
