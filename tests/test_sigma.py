@@ -184,3 +184,33 @@ def test_command_exits_non_zero_from_the_shell():
                           text=True, timeout=60)
     assert done.returncode == 1
     assert done.stderr.strip().splitlines() == ["vicorner: error: SigmaError: sigma must be a finite number, not nan"]
+
+
+# the ranks of an ordered search, where a small population needs the exact binomial
+
+def test_search_ranks_take_the_normal_interval_where_it_holds():
+    assert sigma.search_ranks(3, 100_000) == (135, 112, 158, "normal")
+    assert sigma.search_ranks(3, 4_193) == (6, 1, 11, "normal")
+
+
+def test_search_ranks_of_the_small_case_by_the_exact_binomial():
+    # N p = 2.69980; P(X = 0) = 0.0671 > 2.5%, so the lower end is held at rank 1. P(X >= 7) = 0.0205 and
+    # P(X >= 6) = 0.0566, so 7 is the least upper rank with at most 2.5% of populations at or beyond it
+    population, fraction = 2_000, norm.sf(3)
+    assert sigma.search_ranks(3, population) == (3, 1, 7, "binomial")
+    assert binom.sf(6, population, fraction) == pytest.approx(0.0205, abs=1e-4)
+    assert binom.sf(5, population, fraction) == pytest.approx(0.0566, abs=1e-4)
+    assert binom.pmf(0, population, fraction) == pytest.approx(0.0671, abs=1e-4)
+
+
+def test_search_ranks_just_below_the_normal_limit_are_binomial():
+    assert sigma.search_ranks(3, 4_192) == (6, 2, 12, "binomial")
+    population, fraction = 4_192, norm.sf(3)
+    assert binom.cdf(1, population, fraction) <= 0.025 < binom.cdf(2, population, fraction)
+    assert binom.sf(11, population, fraction) <= 0.025 < binom.sf(10, population, fraction)
+
+
+def test_the_binomial_interval_matches_the_normal_one_at_its_upper_end_for_a_large_population():
+    assert sigma.binomial_rank_interval(3, 100_000) == (113, 159)
+    with pytest.raises(sigma.SigmaError, match="no tail rank"):
+        sigma.search_ranks(3, 740)

@@ -68,6 +68,39 @@ def rank_interval(n, population=POPULATION):
     return low, high
 
 
+def binomial_rank_interval(n, population=POPULATION):
+    """Ranks from the exact binomial, for populations too small for the normal approximation.
+
+    The quantile lies between ranks r and s when r to s - 1 points lie
+    beyond it. r is the largest rank with at most 2.5% of the count below it
+    and s the smallest with at most 2.5% at or above it. Where more than 2.5%
+    of populations hold no point beyond, r is held at rank 1.
+    """
+    from scipy.stats import binom
+
+    expected_count(n, population)
+    fraction = tail_fraction(n)
+    tail = (1 - LEVEL) / 2
+    low = max(1, int(binom.ppf(tail, population, fraction)))
+    high = int(binom.ppf(1 - tail, population, fraction)) + 1
+    return low, min(high, population)
+
+
+def search_ranks(n, population=POPULATION):
+    """(tail rank, low, high, method) for an ordered search.
+
+    The normal approximation gives the interval wherever it stays inside
+    ranks 1 to N, and the exact binomial where it would reach below rank 1.
+    """
+    rank = tail_rank(n, population)
+    try:
+        return (rank, *rank_interval(n, population), "normal")
+    except SigmaError as exc:
+        if "below rank 1" not in str(exc):
+            raise
+    return (rank, *binomial_rank_interval(n, population), "binomial")
+
+
 def scientific(value):
     mantissa, exponent = f"{value:.2e}".split("e")
     return f"{mantissa}e{int(exponent)}"
