@@ -86,6 +86,34 @@ def test_one_worker_takes_the_groups_in_turn():
     assert pids[0] == pids[2] != pids[1] == pids[3]
 
 
+# a pool kept from one run to the next
+
+def test_a_pool_hands_a_later_run_to_the_workers_of_its_group():
+    with workers.Pool(start, tagged, jobs=2, group=lambda item: item[0]) as pool:
+        first = pool.run(["a1", "a2", "a3", "a4"])
+        second = pool.run(["a5", "a6", "a7"])
+    assert [item for item, _ in second] == ["a5", "a6", "a7"]
+    assert {pid for _, pid in second} <= {pid for _, pid in first}
+
+
+def test_a_pool_ends_an_idle_worker_of_another_group_when_it_needs_the_place():
+    with workers.Pool(start, tagged, jobs=1, group=lambda item: item[0]) as pool:
+        (_, first), = pool.run(["a1"])
+        (_, second), = pool.run(["b1"])
+        (_, third), = pool.run(["b2"])
+        assert len(pool.workers) == 1
+    assert first != second == third
+
+
+def test_a_pool_starts_afresh_after_a_failure():
+    with workers.Pool(start, double, jobs=2) as pool:
+        assert pool.run([1, 2]) == [2, 4]
+        with pytest.raises(workers.RunAborted, match="broken.spice"):
+            pool.run([1, "fatal"])
+        assert pool.workers == [] and pool.idle == []
+        assert pool.run([3]) == [6]
+
+
 # a parent killed while its workers run
 
 def record_pid(number):

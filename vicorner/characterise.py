@@ -632,13 +632,19 @@ def worst_spread(entries):
     return max(spreads)
 
 
-def run(items, job, jobs=1, progress=None):
-    """Run items on `jobs` worker processes; the parent alone writes the cache."""
+def run(items, job, jobs=1, progress=None, pool=None):
+    """Run items on `jobs` worker processes, or on a pool kept between runs; the parent alone writes the cache."""
     return pooled(items, job.cache, functools.partial(start_worker, job), run_item, jobs, progress,
-                  group=lambda item: item.deck)
+                  group=lambda item: item.deck, pool=pool)
 
 
-def pooled(items, cache_path, start, work, jobs, progress, group):
+def pool(job, jobs):
+    """Workers that keep their decks loaded from one run of items to the next (workers.Pool)."""
+    return workers.Pool(functools.partial(start_worker, job), run_item, jobs, name=lambda item: item.name,
+                        group=lambda item: item.deck)
+
+
+def pooled(items, cache_path, start, work, jobs, progress, group, pool=None):
     """Outcomes of work(item) on worker processes, each outcome's runs stored in the cache as it ends."""
     store = cache_module.Cache(cache_path, writable=True)
 
@@ -649,6 +655,8 @@ def pooled(items, cache_path, start, work, jobs, progress, group):
             progress(outcome)
 
     try:
+        if pool is not None:
+            return pool.run(items, keep)
         return workers.run(items, start, work, jobs, keep, name=lambda item: item.name, group=group)
     finally:
         store.close()
