@@ -242,7 +242,7 @@ def instance_values(point):
     return found
 
 
-def header_lines(point):
+def header_lines(point, notes=()):
     z_text = " ".join(repr(value) for value in point.z)
     lines = [
         f"* vicorner statistical corner: {point.cell} at {point.corner}, {point.label}",
@@ -258,6 +258,7 @@ def header_lines(point):
         f"* name: {point.name or 'none'}",
         f"* dimensions: {len(point.z)}",
         f"* z: {z_text}",
+        *(f"* {note}" for note in notes),
         "* dimension, instance, term, parameter, sigma, z, shift, written value",
     ]
     position = {key: number for number, key in enumerate(dimensions(point.rows))}
@@ -268,11 +269,12 @@ def header_lines(point):
     return lines
 
 
-def write_corner(point, netlist_path, path, lines=None):
+def write_corner(point, netlist_path, path, lines=None, notes=()):
     """Write a point as a SPICE include of the cell with per-instance copies of the kit's subcircuits.
 
     lines are the statements the deck reads (default: the kit's combined
-    models at the corner's section). The values are the reader's bases
+    models at the corner's section), and notes more header lines ('key:
+    value') after z. The values are the reader's bases
     (the kit's expressions evaluated in Python) plus the shifts, so the file
     does not share the session's loaded values.
     """
@@ -287,7 +289,7 @@ def write_corner(point, netlist_path, path, lines=None):
     moved = {instance.name.lower(): instance for instance in instances if instance.name.lower() in values}
 
     # the cell's own statements, each moved transistor calling its copy
-    out = header_lines(point)
+    out = header_lines(point, notes)
     inside = False
     text = Path(netlist_path).read_text(errors="replace").splitlines()
     for line in mismatch.logical_lines(text, Path(netlist_path)):
