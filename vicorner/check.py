@@ -538,7 +538,7 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
     return written + [markdown_path]
 
 
-def write_playback(corner, results, root=ROOT, command=None):
+def write_playback(corner, results, root=ROOT, command=None, stat=()):
     folder = Path(root) / "build" / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     table_path = folder / f"playback_{corner}.csv"
@@ -581,6 +581,21 @@ def write_playback(corner, results, root=ROOT, command=None):
         lines += ["", "## Misses", ""]
         lines += [f"- {result['name']} at {result['clock_slew_ns']:g}, {result['data_slew_ns']:g} ns: "
                   f"{result['reason']}" for result in misses]
+    lines += ["", "## Statistical corners", "",
+              "Each statistical corner file that an ordered search wrote under corners/stat for these cells at "
+              "this corner is read as the cell's netlist in a deck of its own and bisected afresh from the "
+              f"unseeded bracket. It passes within B = {BOUND_PS:g} ps of the value that its search reported.", ""]
+    if stat:
+        lines += ["| File | Reported (ps) | Bisected (ps) | Difference (ps) | Transients | Cached runs | Verdict |",
+                  "| --- | ---: | ---: | ---: | ---: | ---: | --- |"]
+        for result in stat:
+            value = "-" if result["value_ps"] is None else f"{result['value_ps']:.2f}"
+            error = "-" if result["error_ps"] is None else f"{result['error_ps']:+.2f}"
+            lines.append(f"| {result['path'].name} | {result['reported_ps']:.2f} | {value} | {error} | "
+                         f"{result['transients']} | {result['hits']} | "
+                         f"{'pass' if result['passed'] else 'MISS: ' + result['reason']} |")
+    else:
+        lines.append("No file.")
     lines.append("")
     markdown_path = folder / f"playback_{corner}.md"
     markdown_path.write_text("\n".join(lines))

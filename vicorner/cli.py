@@ -513,9 +513,12 @@ def command_check(args):
             print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
         print(f"unseen: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points missed")
         return 1 if misses else 0
+    from . import hsmc
     results = check.playback(args.corner, names, args.jobs, ROOT / args.contours, progress=progress)
+    stat_files = hsmc.stat_files(names, args.corner, ROOT)
+    stat = hsmc.playback(stat_files, args.jobs, ROOT)
     command = ["vicorner", "check", "playback", *args.cells, "--corner", args.corner, "--contours", args.contours]
-    written = check.write_playback(args.corner, results, command=shlex.join(command))
+    written = check.write_playback(args.corner, results, command=shlex.join(command), stat=stat)
     counts = check.count_bins(result["bin"] for result in results)
     print(f"  {check.BIN_AXIS + ' (B)':28s} {'points':>6s}")
     for label, count in zip(check.PLAYBACK_BINS, counts):
@@ -525,12 +528,87 @@ def command_check(args):
     misses = [result for result in results if not result["passed"]]
     for miss in misses:
         print(f"  MISS {miss['name']} at {miss['clock_slew_ns']:g}, {miss['data_slew_ns']:g} ns: {miss['reason']}")
+    print(f"statistical corners at {args.corner}: {len(stat)}")
+    for result in stat:
+        shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+        print(f"  {'pass' if result['passed'] else 'MISS'} {result['path'].name}: bisected afresh {shown}, "
+              f"reported {result['reported_ps']:.2f} ps" + (f" ({result['reason']})" if result["reason"] else ""))
+    stat_misses = [result for result in stat if not result["passed"]]
     for path in written:
         path = Path(path).resolve()
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    print(f"playback: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points off the pass "
-          f"boundary of their contour files")
-    return 1 if misses else 0
+    print(f"playback: {'FAIL' if misses or stat_misses else 'PASS'}, {len(misses)} of {len(results)} points off the "
+          f"pass boundary of their contour files, {len(stat_misses)} of {len(stat)} statistical corners more than "
+          f"B from their search")
+    return 1 if misses or stat_misses else 0
+
+
+def command_hsmc(args):
+    from . import hsmc, search
+    began = time.monotonic()
+    target = hsmc.Target(cell_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge, args.clock_slew,
+                         args.data_slew)
+    plan = search.Plan(population=args.population, seed=args.seed, start=args.start, audit=args.audit,
+                       batch=args.batch, budget=args.budget)
+    method = "normal approximation" if plan.interval_method == "normal" else "exact binomial"
+    print(f"{target.short} {target.arc} at {target.corner}, clock slew {target.clock_slew:g} ns, data slew "
+          f"{target.data_slew:g} ns")
+    print(f"  population {plan.population:,} (PCG64 seed {plan.seed}), tail rank {plan.rank}, interval ranks "
+          f"{plan.low} to {plan.high} ({method})")
+    print(f"  start {plan.start}, audit {plan.audit} (seed {plan.audit_seed}), batches of {plan.batch}, budget "
+          f"{plan.budget}, on {args.jobs} workers")
+
+    def progress(step):
+        print(f"  batch {step.batch:3d}: {step.points:4d} points, {step.simulated:5d} simulated, "
+              f"{search.ordinal(plan.rank)} worst {hsmc.fmt(step.tail_ps)} ps, "
+              f"{search.ordinal(plan.high)} worst {hsmc.fmt(step.upper_ps)} ps, open top + 3 spreads "
+              f"{hsmc.fmt(step.top_ps)} ps, spread {hsmc.fmt(step.spread_ps)} ps, moved {hsmc.fmt(step.moved_ps)} ps",
+              flush=True)
+
+    found = hsmc.run_search(target, plan, args.jobs, ROOT, progress)
+    result = found.result
+    print(f"nominal {target.test} {found.nominal_ps:.2f} ps")
+    print(f"simulated {result.simulated} points: {len(result.start)} start, {len(result.audit)} audit, "
+          f"{result.ordered} in predicted order (budget {plan.budget}), {len(result.failed)} without a value")
+    if result.tail:
+        low, high = result.interval
+        print(f"{search.ordinal(plan.rank)} worst {target.test} of {plan.population:,}: {result.tail[1]:.2f} ps at "
+              f"point {result.tail[0]}, 95% interval {hsmc.fmt(low)} to {hsmc.fmt(high)} ps (ranks {plan.high} and "
+              f"{plan.low})")
+    last = result.steps[-1]
+    print(f"audit: rank correlation {hsmc.fmt(last.correlation, '.4f')}, residual spread "
+          f"{hsmc.fmt(last.spread_ps)} ps on {len(result.residuals)} points")
+    stat = None
+    if result.passed:
+        stat = hsmc.write_stat(found, ROOT / args.stat_folder)
+    command = ["vicorner", "hsmc", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
+               "--corner", args.corner, "--clock-slew", f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}",
+               "--population", str(args.population), "--seed", str(args.seed), "--start", str(args.start),
+               "--audit", str(args.audit), "--batch", str(args.batch), "--budget", str(args.budget),
+               "--jobs", str(args.jobs), "--stat-folder", args.stat_folder] + \
+        (["--markdown", args.markdown] if args.markdown else []) + (["--csv", args.csv] if args.csv else [])
+    folder = ROOT / "build" / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = hsmc.report_stem(target, plan)
+    found.wall_seconds = time.monotonic() - began
+    text = hsmc.markdown(found, shlex.join(command), ROOT, folder, stat)
+    written = [hsmc.write_csv(found, folder / f"{stem}.csv"), folder / f"{stem}.md"]
+    written[1].write_text(text)
+    if args.csv:
+        written.append(hsmc.write_csv(found, args.csv))
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+        written.append(Path(args.markdown))
+    for path in [*written] + ([stat] if stat else []):
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    for _, line in result.failures:
+        print(line)
+    if result.passed:
+        print(f"hsmc: CONVERGED after {result.simulated} simulated points in {found.wall_seconds:.0f} s")
+        return 0
+    print(f"hsmc: FAIL ({', '.join(kind for kind, _ in result.failures)}) after {result.simulated} simulated points")
+    return 1
 
 
 def command_check_manifest(args):
@@ -844,6 +922,27 @@ def main(argv=None):
     sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_bench)
+
+    sub = commands.add_parser("hsmc", parents=[common],
+                              help="ordered high-sigma search of one constraint over the cell's process points")
+    sub.add_argument("cell")
+    sub.add_argument("--arc", choices=("setup", "hold"), default="setup")
+    sub.add_argument("--pin", required=True, help="the constrained data pin")
+    sub.add_argument("--edge", choices=("rise", "fall"), required=True, help="the data pin's edge")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--clock-slew", type=float, default=0.5, help="ns")
+    sub.add_argument("--data-slew", type=float, default=0.5, help="ns")
+    sub.add_argument("--population", type=int, default=sigma.POPULATION)
+    sub.add_argument("--seed", type=int, default=1, help="PCG64 seed of the population")
+    sub.add_argument("--start", type=int, default=200, help="points of largest norm run first")
+    sub.add_argument("--audit", type=int, default=50, help="points of a fixed draw that measure the model's spread")
+    sub.add_argument("--batch", type=int, default=50)
+    sub.add_argument("--budget", type=int, default=1000, help="points run in predicted order")
+    sub.add_argument("--jobs", type=int, default=usable_cores())
+    sub.add_argument("--stat-folder", default="corners/stat", help="where the tail point's corner file is written")
+    sub.add_argument("--markdown", help="also write the short report here")
+    sub.add_argument("--csv", help="also write the simulated points (index, value in ps, batch) here")
+    sub.set_defaults(func=command_hsmc)
 
     sub = commands.add_parser("sigma", parents=[common],
                               help="the one-sided yield at N sigma, its tail fraction and tail rank")
