@@ -18,7 +18,7 @@ SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
 # each step's wall and CPU seconds go to build/ci_steps.tsv
 STEP := $(PYTHON) .ci/step
 
-.PHONY: lib sample test unit gates paths signoff report resolution plain bench release release-corner clean
+.PHONY: lib sample test unit gates paths signoff report resolution plain bench release release-corner hsmc clean
 
 # steps of one sample corner
 # The blank line before each endef ends the corner's last step, because foreach joins corners with a space.
@@ -122,6 +122,13 @@ release: $(BIN)/vicorner
 	$(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS) --markdown runs/paths_$(CORNER).md
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
+
+# the ordered search's release run, whose 3-sigma corner file lands in corners/stat
+HSMC_RUN := runs/hsmc_dfxtp_4_D_rise_setup_$(CORNER)
+hsmc: $(BIN)/vicorner
+	$(BIN)/vicorner netlist dfxtp_4
+	$(BIN)/vicorner hsmc dfxtp_4 --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 --data-slew 0.5 \
+		--jobs $(JOBS) --markdown $(HSMC_RUN).md --csv $(HSMC_RUN).csv
 
 bench: $(BIN)/vicorner
 	$(BIN)/vicorner bench $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/bench_$(CORNER).md
