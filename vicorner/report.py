@@ -460,8 +460,9 @@ def git_state(root):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        # the reports under runs/ are what a run writes, so they do not make the tree dirty
-        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!runs"], cwd=root,
+        # the reports under runs/ and the corner files under corners/stat are what a run writes, so they do not
+        # make the tree dirty
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!runs", ":!corners/stat"], cwd=root,
                                 capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"
