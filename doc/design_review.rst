@@ -62,7 +62,16 @@ the part that is not built yet.
      - high
      - Convergence needs the 158 worst all simulated, with no unsimulated
        point predicted above the 158th worst within three residual spreads.
-     - Not built: ``unbuilt:statistics``, ``unbuilt:fault:nearest-first``.
+     - The planted fault ``tests/faults/nearest_first.patch`` and its
+       ``[[fault]]`` in ``signoff/vicorner.toml``: the small case (dfxtp_4,
+       N = 2,000, k = 3, budget 60) run nearest first must print
+       ``budget exhausted``, which signoff ``faults`` checks in CI, and
+       ``tests/test_hsmc.py::test_the_nearest_first_patch_exhausts_the_budget_of_the_small_case``
+       on an analytic setup. The clean small case must converge inside its
+       budget (``tests/test_hsmc_spice.py``), and the rule is tested just
+       inside and past each limit in ``tests/test_search.py``. The release
+       run converged after 500 points
+       (``runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md``).
    * - 5
      - The 200-sample Monte Carlo estimated mean + 3 sd, which is not the
        Phi(3) quantile of a skewed setup.

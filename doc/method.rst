@@ -940,7 +940,157 @@ deviation sqrt(N p (1 - p)). The 95% interval of the rank is the normal
 approximation of that count, N p +/- 1.96 sqrt(N p (1 - p)), rounded outward
 to whole ranks.
 
-==============  ======  ==================  ======
+==============  ======  ==================  =============
+Population      k       N p +/- 1.96 sd     Interval
+==============  ======  ==================  =============
+100,000         135     112.23 to 157.75    112 to 158
+10,000          14      6.30 to 20.70       6 to 21
+==============  ======  ==================  =============
+
+The figures are those of ``vicorner sigma 3`` with the default population of
+100,000 and with ``--population 10000``. The exact binomial bears out the
+interval at 100,000 points, because the quantile lies between ranks 112 and
+158 with a probability of 95.23%, and moving either end in by one rank takes
+it below 95%. Other readings of a 95% interval differ at the ends. The
+binomial's own 2.5% and 97.5% quantiles are 113 and 158, and exact tails of
+at most 2.5% on each side give ranks 113 and 159.
+
+The command refuses a population that holds fewer than one point beyond n
+sigma on average (N p < 1) and an interval that would reach below rank 1 or
+past rank N, where the approximation no longer holds. At 3 sigma the
+interval needs at least 4,193 points.
+
+The ordered search takes this interval wherever it holds. Below 4,193 points,
+where the normal interval would reach below rank 1, it takes the exact
+binomial instead (``sigma.search_ranks``). There the lower rank r is the
+largest with at most 2.5% of populations holding fewer than r points beyond
+the quantile, held at rank 1, and the upper rank s the smallest with at most
+2.5% holding s or more. At 2,000 points N p is 2.70, so k = 3 and the
+interval runs from rank 1 to rank 7 (P(X >= 7) = 2.05%, P(X >= 6) = 5.66%).
+Its coverage is only 91.2%, because 6.7% of such populations hold no point
+beyond the quantile at all, and the stopping rule uses only the upper rank.
+
+Ordered search
+--------------
+
+``vicorner hsmc CELL --arc setup --pin D --edge rise`` finds the 3-sigma
+value of one constraint of a cell over its process points, after the
+high-sigma flow of Analog Behavior in Custom IC Variation-Aware Design
+(section III.A and its figure 5). A population is drawn and never simulated
+whole. The points farthest from nominal run first, a model fitted to them
+predicts the value at every other point, and the points predicted worst run
+next, in batches, until the tail is settled or the budget is spent. Setup and
+hold are worse when larger, so the k-th worst is the k-th largest. Only the
+setup of dfxtp_4 has been searched so far, and ``--arc hold`` runs the same
+search on the hold.
+
+Every point that runs is one bisection of the independent value at that
+point: a ``probes`` work item that carries the point (Process points), seeded
+at the model's prediction and bisected from the 8 ps window about it. It runs
+through the same workers and cache as the tables, so a search that is stopped
+and started again finds every point it had finished in the cache and runs
+none twice. The workers are kept from one batch to the next
+(``workers.Pool``), so each loads its deck once in a search.
+
+==================  ============================================================================
+Step                Rule
+==================  ============================================================================
+population          N = 100,000 points of D standard normals (D = 38 for dfxtp_4), numpy's PCG64 with the stated seed (``--seed``, default 1), held in memory (30 MB). No population file is written.
+tail rank           k = 135, with the interval of ranks 112 to 158 (Sigma and yield)
+nominal             one bisection with no point, from 0 ps, which seeds the start and audit points
+start               the 200 points of largest norm of z, a tie going to the lower index
+audit               50 points drawn without replacement with PCG64(1001) from the points outside the start, run with the start
+model               scikit-learn's ``ARDRegression`` on z and z squared less one, refitted after each batch on every point with a value except the audit points
+spread              the root mean square of simulated less predicted on the audit points, by the model of that batch, so an offset counts in it
+order               the open points of largest prediction, 50 a batch, a tie going to the lower index
+rule                at least 158 values known, and no open point predicted, plus 3 spreads, above the 158th worst simulated value
+settled             the 135th worst value moved by no more than B = 2 ps over the last two batches (its range over the last three states)
+budget              1,000 points in predicted order, with the 250 start and audit points on top
+result              the 135th worst value with its point z and per-instance shifts, the values at ranks 158 and 112, the audit's rank correlation (Spearman) and spread, the number of points simulated and the order they ran in
+==================  ============================================================================
+
+The model is sparse because the setup of dfxtp_4 hangs on a few of its
+terms. Refitted on the 450 points of the release run below that are not
+the audit's, it gives -27.69 ps a sigma to the delvto of X28 (the nfet of
+the CLK input inverter) and +27.40 ps to that of X23 (the nfet of the D input
+inverter), 99.3% of the variance of its linear part, and keeps 32 of its 76
+weights. Automatic relevance determination finds such terms from a few dozen
+points, where least squares needs more points than the 38 terms, and the
+squares carry a tail that stretches along one term. A product of two terms
+is not modelled, and shows in the spread.
+
+The search stops with success when the rule is met and the tail is settled.
+It fails when the budget ends first or a point has no value:
+
+===========================  ==================================================================
+Failure                      Meaning
+===========================  ==================================================================
+``budget exhausted``         the rule was not met: open points were still predicted above the 158th worst within 3 spreads, or fewer than 158 values were known
+``tail not converged``       the 135th worst moved by more than B over the last two batches
+``bisection not bracketed``  a point's bisection found no bracket; the line names each such point by its population index, with the reason
+``bisection failed``         a point failed otherwise (a d_ref run whose Q did not switch, a simulation error), named the same way
+===========================  ==================================================================
+
+A point whose bisection fails keeps no value and is not run again. The search
+still runs to its end, so that every such point is named, and then fails.
+Each failure is printed and written to the report, the command exits non-zero,
+and no corner file is written.
+
+The 3-sigma point is written as a statistical corner file
+``corners/stat/CELL__ARC__CORNER__3sigma.spice``, with ARC the pin, edge, test
+and the two slews (``D_rise_setup_0.5ns_0.5ns``). Its header gives the arc,
+slews, population, rank, the value found and the interval, after the cell,
+corner, seed, index and z of every corner file. ``vicorner check playback``
+finds every such file of its cells at its corner, checks that its z is point
+I of seed S of the cell, reads it as the cell's netlist in a deck of its own
+(no alters) and bisects it afresh from the unseeded bracket. The value must
+lie within B of the one the search reported. ``make hsmc`` runs the release
+search below.
+
+================================  ==========================================
+Release run (dfxtp_4)             Result
+================================  ==========================================
+arc                               setup of D rising, 0.5 ns clock and data slews, 0.5 fF, tt_025C_1v80
+nominal setup                     99.25 ps
+points simulated                  500: 200 start, 50 audit, 250 in predicted order
+135th worst of 100,000            215.25 ps (point 19763 of seed 1)
+interval (ranks 158 and 112)      213.50 to 217.75 ps
+audit                             rank correlation 0.9990, spread 0.57 ps
+playback of the corner file       215.25 ps
+wall time on 6 cores              351 s (1,905 worker-seconds, 5,165 transients)
+================================  ==========================================
+
+The tail was found by the third ordered batch, the rule was met after the
+fourth, and the tail had settled after the fifth. The 50 audit setups, a
+plain sample of the population, have a mean of 102.11 ps and a standard
+deviation of 41.06 ps. Run:
+``runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md``, with its points in the
+CSV beside it.
+
+The small case of CI and of the planted fault is the same search on 2,000
+points of seed 7, with k = 3, the upper rank 7 of the exact binomial, 20
+start and 10 audit points, batches of 10 and a budget of 60, its corner file
+going to ``build/stat``. The clean case must converge inside its budget
+(``tests/test_hsmc_spice.py``), and converged after 30 points in predicted
+order (60 in all) at 225.00 ps. The fault ``tests/faults/nearest_first.patch``
+runs the open points of smallest norm first. It spent its 60 points and
+ended ``budget exhausted``, with 149 open points still predicted above the
+7th worst simulated setup of 157.25 ps. Both were run on a copy of commit
+c34e87f pinned to two cores, the clean case in 156 s with an empty cache and
+the fault in 127 s from the clean case's cache, as signoff's copy has it.
+
+The analytic tests (``tests/test_search.py``) stand in a function of z for
+the bisections. On a linear setup whose first term takes evenly spaced
+values, the search finds the k-th worst by hand (259.52 ps at rank 3 of
+2,000, 259.568 ps at 135 of 100,000), and on Gaussian populations with a
+linear and a skewed setup it finds the population's own k-th worst. The audit
+measures the spread at typical points, so a part of the tail that few points
+reach and that the model cannot follow escapes the rule. With 100 ps a sigma
+added past 3 sigma of one term, the rule is met with 11 of the 158 worst
+never simulated and the tail rank's value 0.70 ps low
+(``tests/test_search.py::test_a_tail_that_the_audit_never_sees_can_be_missed_in_part``).
+Nothing bounds that error by B in general.
+
 Departures from the architecture
 --------------------------------
 
@@ -959,4 +1109,10 @@ unseen list of CI                       The architecture's CI sample holds the w
 one contour in CI                       The architecture's CI sample holds one contour a flip-flop. A contour takes about 570 transients, and its unseen points about 200 more, so the four flip-flops' contours took 2,290 of the 10,831 transients of the CI sample on a clean clone (commit 9f8432b, 2026-12-20), which would take CI on 2 cores past its budget. CI traces dfxtp_4's, and the other cells' contours are checked by ``vicorner check playback`` on the committed files.
 timed path as a three-stage chain       The architecture asks for the two-register path at transistor level. A third stage loads the captured Q with a real D pin, as the shift register does, so the capturing stage's clock to Q and its criterion see the load that OpenSTA's path has.
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.
+ordered search stops when settled       The architecture names ``tail not converged`` as a failure when the search stops. Here the search also stops with success only once the tail has settled within B over the last two batches, because a search that stops when the rule is first met cannot tell whether its last batches still moved the tail. On a setup that the model fits exactly the rule is met as soon as the 158 worst are in, and the tail settles two batches later (``tests/test_search.py``). The release run spent one more batch on it (``runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md``).
+ordered-search model                    The architecture asks for a scikit-learn regressor on z. It is ``ARDRegression`` on z and its squares, because the small case has 20 start points for 38 terms, which least squares cannot fit, and the squares carry a tail that stretches along one term.
+failed points and a fourth failure      The architecture ends a run with ``bisection not bracketed`` at the failed sample. Here the search runs to its end so that every failed point is named by its index, and a point that failed other than by bracketing is named under ``bisection failed``, so no failure takes a name that is not its own.
+nominal bisection and a joint start     The architecture starts with the start points. A nominal bisection runs first to seed them, and the start and audit points run in one batch, the audit drawn from outside the start so that none of its points is fitted.
+small case sizes and ranks              The architecture fixes N = 2,000, k = 3 and the budget of 60 for the fault's case. It also needs a start, an audit, a batch and an upper rank, which are 20, 10, 10 and 7 (the exact binomial, Sigma and yield), so that 60 points in predicted order are six batches.
+nearest-first fault caught by the case  The architecture catches the fault with ``vicorner check statistics`` on the small case. That check belongs to the plain Monte Carlo, which is not written (``unbuilt:statistics``), so the fault's command is the small case of ``vicorner hsmc`` itself, which must print ``budget exhausted``.
 ======================================  ==========================================================================
