@@ -276,3 +276,36 @@ SMALL_CASE = {"--arc": "setup", "--pin": "D", "--edge": "rise", "--corner": "tt_
 
 def cli_options(words):
     return dict(zip(words[5::2], words[6::2]))
+
+
+# playback of a corner file against its search
+
+def playback_case(monkeypatch, tmp_path, answer, seed=7):
+    table = table_of()
+    path = stat_file(tmp_path, NOTES)
+    if seed != 7:
+        text = path.read_text().replace("* seed: 7\n", f"* seed: {seed}\n")
+        path.write_text(text)
+    monkeypatch.setattr(hsmc, "prepare", lambda target, root: (CASES / "cell.spice", table, template()))
+    monkeypatch.setattr(hsmc.workers, "run", lambda requests, start, work, jobs, keep, name: [
+        keep({**answer, "written": [], "transients": 16, "hits": 0}) or {**answer, "transients": 16, "hits": 0}
+        for _ in requests])
+    return hsmc.playback([path], 1, tmp_path)
+
+
+@pytest.mark.parametrize("value, passed", [(214.25, True), (210.25, True), (214.5, False), (210.0, False)])
+def test_a_corner_file_plays_back_within_b_of_its_search_and_not_past_it(monkeypatch, tmp_path, value, passed):
+    # the search reported 212.25 ps, and B is 2 ps
+    result, = playback_case(monkeypatch, tmp_path, {"value_ps": value, "error": None, "runs": 15})
+    assert result["passed"] == passed and result["error_ps"] == pytest.approx(value - 212.25)
+    assert result["reason"] == ("" if passed else f"{value - 212.25:+.2f} ps from the reported 212.25 ps")
+
+
+def test_a_corner_file_whose_bisection_fails_does_not_play_back(monkeypatch, tmp_path):
+    result, = playback_case(monkeypatch, tmp_path, {"value_ps": None, "error": "bisection not bracketed", "runs": 0})
+    assert not result["passed"] and result["reason"] == "bisection not bracketed"
+
+
+def test_a_corner_file_whose_z_is_not_its_seeds_point_is_refused(monkeypatch, tmp_path):
+    with pytest.raises(hsmc.HsmcError, match="z is not point 4 of seed 8 of its cell"):
+        playback_case(monkeypatch, tmp_path, {"value_ps": 212.25, "error": None, "runs": 15}, seed=8)
