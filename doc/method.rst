@@ -1069,7 +1069,11 @@ finds every such file of its cells at its corner, checks that its z is point
 I of seed S of the cell, reads it as the cell's netlist in a deck of its own
 (no alters) and bisects it afresh from the unseeded bracket. The value must
 lie within B of the one the search reported. ``make hsmc`` runs the release
-search below.
+search below. The file is not committed, because it holds copies of the
+kit's device subcircuits, each with the point's values (2,396 lines for
+dfxtp_4), and the kit's files are read where they lie. A committed form that
+holds only z and the per-instance values, expanded from the kit at run time,
+is not written yet, so CI's playback finds no corner file.
 
 ================================  ==========================================
 Release run (dfxtp_4)             Result

@@ -79,6 +79,6 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 | `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one, and its manifest of input digests |
 | `contours/` | the committed contour files, one per arc |
 | `runs/` | short reports of named runs |
-| `corners/stat/` | statistical corner files: the 3-sigma points of ordered searches are committed, the points written by `vicorner mismatch --point` are not |
+| `corners/stat/` | statistical corner files, written by `vicorner hsmc` and `vicorner mismatch --point` and not committed, because each holds copies of the kit's device subcircuits with the point's values (2,396 lines for dfxtp_4) |
 | `doc/` | the reference manual |
 | `tests/` | pytest; `tests/cases` holds inputs the project writes, `tests/fixtures` a report of OpenSTA and cuts of the kit's model files, `tests/faults` the planted faults |
