@@ -125,7 +125,7 @@ release: $(BIN)/vicorner
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
 
-# the ordered search's release run; its 3-sigma corner file is written to corners/stat, which is not committed
+# the ordered search's release run; its 3-sigma record is written to corners/stat and its corner file to build/stat
 HSMC_RUN := runs/hsmc_dfxtp_4_D_rise_setup_$(CORNER)
 hsmc: $(BIN)/vicorner
 	$(BIN)/vicorner netlist dfxtp_4

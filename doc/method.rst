@@ -1060,20 +1060,32 @@ still runs to its end, so that every such point is named, and then fails.
 Each failure is printed and written to the report, the command exits non-zero,
 and no corner file is written.
 
-The 3-sigma point is written as a statistical corner file
-``corners/stat/CELL__ARC__CORNER__3sigma.spice``, with ARC the pin, edge, test
-and the two slews (``D_rise_setup_0.5ns_0.5ns``). Its header gives the arc,
-slews, population, rank, the value found and the interval, after the cell,
-corner, seed, index and z of every corner file. ``vicorner check playback``
-finds every such file of its cells at its corner, checks that its z is point
-I of seed S of the cell, reads it as the cell's netlist in a deck of its own
+The 3-sigma point is written twice. Its record,
+``corners/stat/CELL__ARC__CORNER__3sigma.point`` with ARC the pin, edge, test
+and the two slews (``D_rise_setup_0.5ns_0.5ns``), is committed. It is made of
+comment lines only: the cell, corner, seed, index and z of every corner file,
+then the arc, slews, population, rank, the value found and the interval, and
+one line per term with its sigma, z, shift and the value written. It holds
+no netlist and nothing of the kit (57 lines for dfxtp_4). Its corner file,
+``build/stat/CELL__ARC__CORNER__3sigma.spice``, is the statistical corner
+file above, with copies of the kit's device subcircuits (2,396 lines for
+dfxtp_4). It is not committed, because the kit's files are read where they
+lie. ``vicorner expand RECORD`` writes it again from the cell's extracted
+netlist and the kit's models at the record's corner. Before it writes, every
+term's value from the kit must equal the record's within 1e-9 relative, so a
+record whose values were edited, or a kit or reader that gives other values,
+is refused with the term named. The same reader and kit give the same value
+in every digit, and the tolerance only absorbs a last-digit difference of
+floating point (``tests/test_points.py``, a value 0.9e-9 off either way
+expands and 1.1e-9 off does not).
+
+``vicorner check playback`` finds every record of its cells at its corner,
+checks that its z is point I of seed S of the cell, expands it into
+build/stat, reads the corner file as the cell's netlist in a deck of its own
 (no alters) and bisects it afresh from the unseeded bracket. The value must
-lie within B of the one the search reported. ``make hsmc`` runs the release
-search below. The file is not committed, because it holds copies of the
-kit's device subcircuits, each with the point's values (2,396 lines for
-dfxtp_4), and the kit's files are read where they lie. A committed form that
-holds only z and the per-instance values, expanded from the kit at run time,
-is not written yet, so CI's playback finds no corner file.
+lie within B of the one the search reported. CI's playback at tt_025C_1v80
+therefore bisects the release run's record of dfxtp_4 (16 transients).
+``make hsmc`` runs the release search below.
 
 ================================  ==========================================
 Release run (dfxtp_4)             Result
@@ -1084,7 +1096,7 @@ points simulated                  500: 200 start, 50 audit, 250 in predicted ord
 135th worst of 100,000            215.25 ps (point 19763 of seed 1)
 interval (ranks 158 and 112)      213.50 to 217.75 ps
 audit                             rank correlation 0.9990, spread 0.57 ps
-playback of the corner file       215.25 ps
+playback of the record            215.25 ps
 wall time on 6 cores              351 s (1,905 worker-seconds, 5,165 transients)
 ================================  ==========================================
 
@@ -1093,12 +1105,17 @@ fourth, and the tail had settled after the fifth. The 50 audit setups, a
 plain sample of the population, have a mean of 102.11 ps and a standard
 deviation of 41.06 ps. Run:
 ``runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md``, with its points in the
-CSV beside it.
+CSV beside it. That run wrote the corner file before records existed, so its
+report names the ``.spice`` file. The record was written at commit 566c245
+plus the record's change by the same command on the release run's cache
+(every one of the 500 points a cached run, 23 s on 2 cores), which gave the
+same points, CSV and result. Played back afresh from the record it gave
+215.25 ps in 16 transients.
 
 The small case of CI and of the planted fault is the same search on 2,000
 points of seed 7, with k = 3, the upper rank 7 of the exact binomial, 20
-start and 10 audit points, batches of 10 and a budget of 60, its corner file
-going to ``build/stat``. The clean case must converge inside its budget
+start and 10 audit points, batches of 10 and a budget of 60, its record and
+corner file going to ``build/stat``. The clean case must converge inside its budget
 (``tests/test_hsmc_spice.py``), and converged after 30 points in predicted
 order (60 in all) at 225.00 ps. The fault ``tests/faults/nearest_first.patch``
 runs the open points of smallest norm first. It spent its 60 points and
@@ -1142,5 +1159,6 @@ ordered-search model                    The architecture asks for a scikit-learn
 failed points and a fourth failure      The architecture ends a run with ``bisection not bracketed`` at the failed sample. Here the search runs to its end so that every failed point is named by its index, and a point that failed other than by bracketing is named under ``bisection failed``, so no failure takes a name that is not its own.
 nominal bisection and a joint start     The architecture starts with the start points. A nominal bisection runs first to seed them, and the start and audit points run in one batch, the audit drawn from outside the start so that none of its points is fitted.
 small case sizes and ranks              The architecture fixes N = 2,000, k = 3 and the budget of 60 for the fault's case. It also needs a start, an audit, a batch and an upper rank, which are 20, 10, 10 and 7 (the exact binomial, Sigma and yield), so that 60 points in predicted order are six batches.
+3-sigma point committed as a record    The architecture writes the 3-sigma point as a SPICE include of per-device shifts, ``corners/stat/CELL__ARC__CORNER__3sigma.spice``, and adds the shifts to each base at load time. The include that ngspice reads here holds a copy of the kit's device subcircuit for each moved instance with the value written in (Statistical corner files), because the kit's bases come from expressions inside those subcircuits. Committed, it would copy the kit's model cards (2,396 lines for dfxtp_4). So the committed file is the record (``.point``): z, seed and each term's shift and value as comment lines, and ``vicorner expand`` and the playback write the include from the kit into build/stat, refusing a value the kit no longer gives.
 nearest-first fault caught by the case  The architecture catches the fault with ``vicorner check statistics`` on the small case. That check belongs to the plain Monte Carlo, which is not written (``unbuilt:statistics``), so the fault's command is the small case of ``vicorner hsmc`` itself, which must print ``budget exhausted``.
 ======================================  ==========================================================================

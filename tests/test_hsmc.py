@@ -147,7 +147,7 @@ def test_a_search_that_converges_writes_its_report_points_and_corner_file(monkey
     table = table_of()
     stand_in(monkeypatch, table)
     monkeypatch.setattr(cli, "ROOT", tmp_path)
-    monkeypatch.setattr(hsmc, "write_stat", lambda found, folder: written_stat(found, folder))
+    monkeypatch.setattr(hsmc, "write_stat", lambda found, folder, root: written_stat(found, folder, root))
     status = cli.main(["hsmc", "dfxtp_4", "--pin", "D", "--edge", "rise", "--population", "2000", "--seed", "7",
                        "--start", "20", "--audit", "10", "--batch", "10", "--budget", "60", "--jobs", "1",
                        "--csv", str(tmp_path / "points.csv"), "--markdown", str(tmp_path / "report.md")])
@@ -160,17 +160,22 @@ def test_a_search_that_converges_writes_its_report_points_and_corner_file(monkey
     for heading in ("## Batches", "## Shifts of the 3rd worst point", "## Simulated setups", "## Audit residuals"):
         assert heading in text
     assert "exact binomial" in text and "| 95% interval (ranks 7 and 1) |" in text
-    stat = next((tmp_path / "corners" / "stat").glob("*.spice"))
-    assert stat.name == "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice"
+    record, = (tmp_path / "corners" / "stat").iterdir()
+    assert record.name == "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"
+    assert (tmp_path / "build" / "stat" / "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice").is_file()
 
 
-def written_stat(found, folder):
-    """The corner file of a search of the test cell, cut from the fixture kit."""
-    lines = itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in KIT_FILES)
+def written_stat(found, folder, root):
+    """The record of a search of the test cell, and its corner file cut from the fixture kit."""
     index, _ = found.result.tail
-    path = hsmc.stat_path(found.target, found.plan.sigmas, folder)
+    record = hsmc.stat_path(found.target, found.plan.sigmas, folder)
     point = dataclasses.replace(found.point(index), cell=CELL)
-    return points.write_corner(point, CASES / "cell.spice", path, lines, notes=hsmc.notes(found))
+    points.write_record(point, record, hsmc.notes(found))
+    return points.expand(record, table_of(), CASES / "cell.spice", points.expanded_path(record, root), kit_lines())
+
+
+def kit_lines():
+    return itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in KIT_FILES)
 
 
 @pytest.mark.parametrize("option, message", [(["--seed", "-1"], "a seed must be a whole number"),
@@ -187,14 +192,11 @@ def test_a_seed_that_is_not_a_number_stops_the_command(capsys):
     assert stopped.value.code == 2 and "invalid int value: 'seven'" in capsys.readouterr().err
 
 
-# the corner file's search notes
+# the record's search notes
 
 def stat_file(tmp_path, notes):
-    table = table_of()
-    point = points.points(table, 7, 1, first=4)[0]
-    lines = itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in KIT_FILES)
-    return points.write_corner(point, CASES / "cell.spice", tmp_path / "case__tt_025C_1v80__3sigma.spice", lines,
-                               notes=notes)
+    point = points.points(table_of(), 7, 1, first=4)[0]
+    return points.write_record(point, tmp_path / "case__tt_025C_1v80__3sigma.point", notes)
 
 
 NOTES = ["arc: D rise setup", "clock_slew_ns: 0.5", "data_slew_ns: 0.5", "population: 2000", "rank: 3",
@@ -229,13 +231,14 @@ def test_garbled_search_notes_are_refused(tmp_path, position, replaced, message)
 def test_the_corner_files_of_a_corner_are_found_by_cell(tmp_path):
     folder = tmp_path / "corners" / "stat"
     folder.mkdir(parents=True)
-    for name in ("dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice",
-                 "dfxtp_4__D_rise_setup_0.5ns_0.5ns__ss_100C_1v60__3sigma.spice",
-                 "dlxtp_1__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice",
+    for name in ("dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point",
+                 "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice",
+                 "dfxtp_4__D_rise_setup_0.5ns_0.5ns__ss_100C_1v60__3sigma.point",
+                 "dlxtp_1__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point",
                  "dfxtp_4__tt_025C_1v80__seed3_point2.spice"):
         (folder / name).touch()
     found = hsmc.stat_files([DFXTP], "tt_025C_1v80", tmp_path)
-    assert [path.name for path in found] == ["dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice"]
+    assert [path.name for path in found] == ["dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"]
     assert hsmc.stat_path(TARGET, 3.0, folder) == folder / found[0].name
 
 
@@ -290,7 +293,7 @@ def playback_case(monkeypatch, tmp_path, answer, seed=7):
     monkeypatch.setattr(hsmc.workers, "run", lambda requests, start, work, jobs, keep, name: [
         keep({**answer, "written": [], "transients": 16, "hits": 0}) or {**answer, "transients": 16, "hits": 0}
         for _ in requests])
-    return hsmc.playback([path], 1, tmp_path)
+    return hsmc.playback([path], 1, tmp_path, kit_lines())
 
 
 @pytest.mark.parametrize("value, passed", [(214.25, True), (210.25, True), (214.5, False), (210.0, False)])

@@ -373,6 +373,90 @@ def test_a_point_on_an_instance_the_netlist_lacks_is_refused(tmp_path):
         written(tmp_path, point)
 
 
+# records: the committed form of a corner file
+
+NOTES = ["arc: D rise setup", "value_ps: 212.25"]
+
+
+def record_of(tmp_path, point, notes=NOTES):
+    return points.write_record(point, tmp_path / "case__tt_025C_1v80__3sigma.point", notes)
+
+
+def test_a_record_holds_no_kit_text_and_expands_to_the_corner_file_of_its_point(tmp_path):
+    table = table_of()
+    point = points.points(table, 5, 1, first=4)[0]
+    record = record_of(tmp_path, point)
+    text = record.read_text()
+    assert all(line.startswith("* ") for line in text.splitlines())
+    assert ".subckt" not in text.lower() and ".model" not in text.lower() and "statistical corner record" in text
+    expanded = points.expand(record, table, CASES / "cell.spice", tmp_path / "out" / "case.spice", kit_lines())
+    direct = points.write_corner(point, CASES / "cell.spice", tmp_path / "direct.spice", kit_lines(), notes=NOTES)
+    assert expanded.read_text() == direct.read_text()
+    assert points.record_notes(record) == NOTES and points.read_corner(expanded).point(table) == point
+    assert points.record_rows(record) == points.point_rows(point)
+
+
+def edited(record, number, value):
+    """The record with the written value of its term row number (from 1) replaced."""
+    lines = record.read_text().splitlines()
+    start = lines.index(points.ROWS_LINE)
+    line = lines[start + number]
+    lines[start + number] = line[:line.index("value=")] + f"value={value!r}"
+    record.write_text("\n".join(lines) + "\n")
+    return record
+
+
+@pytest.mark.parametrize("factor, agrees", [(1 + 0.9e-9, True), (1 - 0.9e-9, True), (1 + 1.1e-9, False),
+                                            (1 - 1.1e-9, False), (2.0, False)])
+def test_a_record_expands_only_while_the_kit_gives_its_values(tmp_path, factor, agrees):
+    table = table_of()
+    point = points.points(table, 5, 1, first=4)[0]
+    value = points.point_rows(point)[2][4]
+    record = edited(record_of(tmp_path, point), 3, value * factor)
+    out = tmp_path / "case.spice"
+    if agrees:
+        points.expand(record, table, CASES / "cell.spice", out, kit_lines())
+        assert out.is_file()
+    else:
+        with pytest.raises(points.PointError, match=rf"{re.escape(str(record))}: X2 .* in the record where the kit"):
+            points.expand(record, table, CASES / "cell.spice", out, kit_lines())
+        assert not out.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines, start: lines[:-1], "the record has 5 term rows where the kit gives 6"),
+    (lambda lines, start: lines + [lines[-1]], "the record has 7 term rows where the kit gives 6"),
+    (lambda lines, start: lines[:start + 1] + [lines[start + 2], lines[start + 1]] + lines[start + 3:],
+     "term row 1 is"),
+    (lambda lines, start: lines[:start + 1] + ["*   1 X0 term"] + lines[start + 2:], "cannot be read"),
+    (lambda lines, start: lines[:start + 1] + [lines[start + 1].replace("value=", "value=nan#")[:-1] + ""]
+     + lines[start + 2:], "cannot be read"),
+    (lambda lines, start: lines[:start], "the header has no term rows"),
+    (lambda lines, start: [line for line in lines if not line.startswith("* z:")], "the header has no 'z'"),
+])
+def test_a_garbled_or_truncated_record_is_refused_with_its_name(tmp_path, change, message):
+    table = table_of()
+    record = record_of(tmp_path, points.points(table, 5, 1, first=4)[0])
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(change(lines, lines.index(points.ROWS_LINE))) + "\n")
+    with pytest.raises(points.PointError, match=re.escape(str(record)) + ".*" + re.escape(message)):
+        points.expand(record, table, CASES / "cell.spice", tmp_path / "case.spice", kit_lines())
+
+
+def test_a_record_that_is_missing_or_misnamed_is_refused(tmp_path):
+    table = table_of()
+    with pytest.raises(points.PointError, match="no such corner file"):
+        points.expand(tmp_path / "none.point", table, CASES / "cell.spice", tmp_path / "case.spice", kit_lines())
+    with pytest.raises(points.PointError, match="a record's name ends in .point"):
+        points.write_record(points.points(table, 5, 1)[0], tmp_path / "case.spice")
+
+
+def test_a_record_of_another_corner_is_refused(tmp_path):
+    record = record_of(tmp_path, points.points(table_of(), 5, 1)[0])
+    with pytest.raises(points.PointError, match="written for test_cell at tt_025C_1v80, not test_cell at ss_100C_1v60"):
+        points.expand(record, table_of("ss_100C_1v60"), CASES / "cell.spice", tmp_path / "case.spice", kit_lines())
+
+
 @pytest.mark.parametrize("name", ["", "a b", "../up", "-first", "a/b"])
 def test_a_corner_name_that_is_not_a_plain_word_is_refused(tmp_path, name):
     with pytest.raises(points.PointError, match="corner name"):
@@ -428,3 +512,15 @@ def test_a_point_or_kit_draws_without_a_seed_is_refused(monkeypatch, tmp_path, c
     assert cli.main(["mismatch", "dlxtp_1", *option]) == 1
     assert "need --seed" in capsys.readouterr().err
 
+
+
+def test_the_committed_record_of_the_release_search_expands_from_the_kit(monkeypatch, tmp_path, capsys):
+    from vicorner import cli
+    record = next((Path(__file__).resolve().parent.parent / "corners" / "stat").glob("dfxtp_4__*__3sigma.point"))
+    out = tmp_path / "dfxtp_4.spice"
+    assert cli.main(["expand", str(record), "--out", str(out)]) == 0
+    assert f"wrote {out}" in capsys.readouterr().out
+    assert points.read_corner(out).z == points.read_corner(record).z
+    assert points.record_notes(out) == points.record_notes(record)
+    assert cli.main(["expand", str(record), str(record), "--out", str(out)]) == 1
+    assert "--out takes one record" in capsys.readouterr().err

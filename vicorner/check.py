@@ -582,11 +582,13 @@ def write_playback(corner, results, root=ROOT, command=None, stat=()):
         lines += [f"- {result['name']} at {result['clock_slew_ns']:g}, {result['data_slew_ns']:g} ns: "
                   f"{result['reason']}" for result in misses]
     lines += ["", "## Statistical corners", "",
-              "Each statistical corner file that an ordered search wrote under corners/stat for these cells at "
-              "this corner is read as the cell's netlist in a deck of its own and bisected afresh from the "
-              f"unseeded bracket. It passes within B = {BOUND_PS:g} ps of the value that its search reported.", ""]
+              "Each record of a statistical corner that an ordered search wrote under corners/stat for these "
+              "cells at this corner is expanded from the kit into a corner file under build/stat, once every "
+              "term's value agrees with the record's. The file is read as the cell's netlist in a deck of its "
+              "own and bisected afresh from the unseeded bracket. It passes within "
+              f"B = {BOUND_PS:g} ps of the value that its search reported.", ""]
     if stat:
-        lines += ["| File | Reported (ps) | Bisected (ps) | Difference (ps) | Transients | Cached runs | Verdict |",
+        lines += ["| Record | Reported (ps) | Bisected (ps) | Difference (ps) | Transients | Cached runs | Verdict |",
                   "| --- | ---: | ---: | ---: | ---: | ---: | --- |"]
         for result in stat:
             value = "-" if result["value_ps"] is None else f"{result['value_ps']:.2f}"
@@ -595,7 +597,7 @@ def write_playback(corner, results, root=ROOT, command=None, stat=()):
                          f"{result['transients']} | {result['hits']} | "
                          f"{'pass' if result['passed'] else 'MISS: ' + result['reason']} |")
     else:
-        lines.append("No file.")
+        lines.append("No record.")
     lines.append("")
     markdown_path = folder / f"playback_{corner}.md"
     markdown_path.write_text("\n".join(lines))

@@ -590,7 +590,7 @@ def command_hsmc(args):
           f"{hsmc.fmt(last.spread_ps)} ps on {len(result.residuals)} points")
     stat = None
     if result.passed:
-        stat = hsmc.write_stat(found, ROOT / args.stat_folder)
+        stat = hsmc.write_stat(found, ROOT / args.stat_folder, ROOT)
     command = ["vicorner", "hsmc", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
                "--corner", args.corner, "--clock-slew", f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}",
                "--population", str(args.population), "--seed", str(args.seed), "--start", str(args.start),
@@ -619,6 +619,16 @@ def command_hsmc(args):
         return 0
     print(f"hsmc: FAIL ({', '.join(kind for kind, _ in result.failures)}) after {result.simulated} simulated points")
     return 1
+
+
+def command_expand(args):
+    from . import points
+    if args.out and len(args.records) != 1:
+        raise ValueError("--out takes one record")
+    for record in args.records:
+        written = points.expand_record(Path(record), args.out and Path(args.out), ROOT).resolve()
+        print(f"wrote {written.relative_to(ROOT) if written.is_relative_to(ROOT) else written}")
+    return 0
 
 
 def command_check_manifest(args):
@@ -818,6 +828,12 @@ def main(argv=None):
     sub.add_argument("--copies", type=int, help="copies of the cell in one load of --kit-draws (default 40)")
     sub.add_argument("--jobs", type=int, default=1, help="processes that load at once for --kit-draws")
     sub.set_defaults(func=command_mismatch)
+
+    sub = commands.add_parser("expand", parents=[common],
+                              help="write the corner file of a statistical corner's record from the kit")
+    sub.add_argument("records", nargs="+", help="records (.point) under corners/stat")
+    sub.add_argument("--out", help="the corner file to write, for one record (default build/stat/NAME.spice)")
+    sub.set_defaults(func=command_expand)
 
     sub = commands.add_parser("characterise", parents=[common], help="simulate every table of a corner")
     sub.add_argument("cells", nargs="*")

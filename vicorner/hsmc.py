@@ -64,8 +64,8 @@ class Target:
 
 
 def stat_path(target, sigmas, folder):
-    """CELL__ARC__CORNER__Nsigma.spice, the arc naming its pin, edge, test and slews."""
-    return Path(folder) / f"{target.short}__{target.token}__{target.corner}__{sigmas:g}sigma.spice"
+    """CELL__ARC__CORNER__Nsigma.point, the record of the tail point, the arc naming its pin, edge, test and slews."""
+    return Path(folder) / f"{target.short}__{target.token}__{target.corner}__{sigmas:g}sigma{points.RECORD_SUFFIX}"
 
 
 def report_stem(target, plan):
@@ -169,10 +169,14 @@ def notes(found):
             f"interval_ps: {low!r} {high!r}"]
 
 
-def write_stat(found, folder):
+def write_stat(found, folder, root=ROOT):
+    """The tail point's record in folder (committed) and its corner file under build/stat (not committed)."""
     index, _ = found.result.tail
-    path = stat_path(found.target, found.plan.sigmas, folder)
-    return points.write_corner(found.point(index), found.netlist_path, path, notes=notes(found))
+    record = points.write_record(found.point(index), stat_path(found.target, found.plan.sigmas, folder),
+                                 notes(found))
+    points.write_corner(found.point(index), found.netlist_path, points.expanded_path(record, root),
+                        notes=notes(found))
+    return record
 
 
 @dataclass(frozen=True)
@@ -219,11 +223,11 @@ def read_search(path):
 
 
 def stat_files(cell_names, corner, root=ROOT, folder=points.STAT_FOLDER):
-    """The statistical corner files of searches of the cells at the corner, by name."""
+    """The records of the searches of the cells at the corner, by name."""
     found = []
     for name in cell_names:
         short = name.removeprefix("sky130_fd_sc_hd__")
-        found += sorted((Path(root) / folder).glob(f"{short}__*__{corner}__*sigma.spice"))
+        found += sorted((Path(root) / folder).glob(f"{short}__*__{corner}__*sigma{points.RECORD_SUFFIX}"))
     return found
 
 
@@ -264,18 +268,24 @@ def play_one(request):
     return answer
 
 
-def playback(paths, jobs=1, root=ROOT):
-    """Each file bisected afresh from the unseeded bracket; it passes within B of the setup its search reported."""
+def playback(paths, jobs=1, root=ROOT, lines=None):
+    """Each record expanded from the kit into a corner file, which is bisected afresh from the unseeded bracket.
+
+    It passes within B of the setup its search reported. lines are the
+    kit's statements the expansion reads (default: the kit's combined
+    models at the record's corner).
+    """
     root = Path(root).resolve()
     requests = []
     for path in paths:
         stat, noted = read_search(path)
-        _, table, template = prepare(Target(stat.cell, stat.corner, noted.test, noted.pin, noted.edge,
-                                            noted.clock_slew, noted.data_slew), root)
+        netlist_path, table, template = prepare(Target(stat.cell, stat.corner, noted.test, noted.pin, noted.edge,
+                                                       noted.clock_slew, noted.data_slew), root)
         if stat.seed is None or stat.index is None or tuple(points.draw(table.rows, stat.seed, 1, stat.index)[0]) \
                 != stat.z:
             raise HsmcError(f"{path}: z is not point {stat.index} of seed {stat.seed} of its cell")
-        requests.append((str(path), template.load_pf, template.fraction))
+        expanded = points.expand(path, table, netlist_path, points.expanded_path(path, root), lines)
+        requests.append((str(expanded), template.load_pf, template.fraction))
     if not requests:
         return []
     store = cache_module.Cache(root / "build" / "cache.sqlite", writable=True)
@@ -289,7 +299,7 @@ def playback(paths, jobs=1, root=ROOT):
     finally:
         store.close()
     results = []
-    for (path, _, _), answer in zip(requests, answers):
+    for path, answer in zip(paths, answers):
         _, noted = read_search(path)
         value = answer["value_ps"]
         error = None if value is None else value - noted.value_ps

@@ -242,15 +242,31 @@ def instance_values(point):
     return found
 
 
-def header_lines(point, notes=()):
+CORNER_LINES = (
+    "* Written by vicorner (vicorner/points.py). It takes the place of the cell's netlist in the cell bench.",
+    "* Every transistor with a mismatch term calls a copy of the kit's device subcircuit of its own, which",
+    "* holds only the model card that its size takes, with each term's parameter written in as the kit's",
+    "* base at the corner plus the point's shift. The copies are cut from the sky130A kit's models",
+    "* (Apache License 2.0, The SkyWater PDK Authors).",
+)
+RECORD_LINES = (
+    "* Written by vicorner (vicorner/points.py). The record of a statistical corner: its point and the value",
+    "* each term takes, with no netlist and nothing of the kit. 'vicorner expand' writes the corner file from",
+    "* it and the kit's models at the corner, and refuses a value that the kit no longer gives.",
+)
+ROWS_LINE = "* dimension, instance, term, parameter, sigma, z, shift, written value"
+RECORD_SUFFIX = ".point"
+# the reader's bases and the record's agree in every digit on one kit and reader; this only absorbs a
+# last-digit difference of float evaluation, far below any shift (the smallest sigma is about 1e-11 m)
+VALUE_RELATIVE = 1e-9
+
+
+def header_lines(point, notes=(), record=False):
     z_text = " ".join(repr(value) for value in point.z)
+    kind = "statistical corner record" if record else "statistical corner"
     lines = [
-        f"* vicorner statistical corner: {point.cell} at {point.corner}, {point.label}",
-        "* Written by vicorner (vicorner/points.py). It takes the place of the cell's netlist in the cell bench.",
-        "* Every transistor with a mismatch term calls a copy of the kit's device subcircuit of its own, which",
-        "* holds only the model card that its size takes, with each term's parameter written in as the kit's",
-        "* base at the corner plus the point's shift. The copies are cut from the sky130A kit's models",
-        "* (Apache License 2.0, The SkyWater PDK Authors).",
+        f"* vicorner {kind}: {point.cell} at {point.corner}, {point.label}",
+        *(RECORD_LINES if record else CORNER_LINES),
         f"* cell: {point.cell}",
         f"* corner: {point.corner}",
         f"* seed: {'none' if point.seed is None else point.seed}",
@@ -259,7 +275,7 @@ def header_lines(point, notes=()):
         f"* dimensions: {len(point.z)}",
         f"* z: {z_text}",
         *(f"* {note}" for note in notes),
-        "* dimension, instance, term, parameter, sigma, z, shift, written value",
+        ROWS_LINE,
     ]
     position = {key: number for number, key in enumerate(dimensions(point.rows))}
     for row, shift in zip(point.rows, point.shifts()):
@@ -318,6 +334,94 @@ def write_corner(point, netlist_path, path, lines=None, notes=()):
     partial.write_text("\n".join(out) + "\n")
     partial.replace(path)
     return path
+
+
+def write_record(point, path, notes=()):
+    """Write a point's record: the header, the notes and every term's value, with no netlist and no kit text."""
+    path = Path(path)
+    if path.suffix != RECORD_SUFFIX:
+        raise PointError(f"{path}: a record's name ends in {RECORD_SUFFIX}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    partial.write_text("\n".join(header_lines(point, notes, record=True)) + "\n")
+    partial.replace(path)
+    return path
+
+
+def comment_lines(path):
+    """The leading comment lines of a corner file or record, without their '* '."""
+    found = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if not line.startswith("*"):
+            break
+        found.append(line)
+    return found
+
+
+def record_notes(path):
+    """The note lines ('key: value') of a corner file or record, those between z and the rows."""
+    lines = comment_lines(path)
+    starts = [number for number, line in enumerate(lines) if line.startswith("* z:")]
+    if ROWS_LINE not in lines or len(starts) != 1 or starts[0] > lines.index(ROWS_LINE):
+        raise PointError(f"{path}: the header has no z line before its rows")
+    return [line[2:] for line in lines[starts[0] + 1:lines.index(ROWS_LINE)]]
+
+
+def record_rows(path):
+    """(dimension, instance, term, parameter, written value) of each term row of a corner file or record."""
+    lines = comment_lines(path)
+    if ROWS_LINE not in lines:
+        raise PointError(f"{path}: the header has no term rows")
+    rows = []
+    for line in lines[lines.index(ROWS_LINE) + 1:]:
+        words = line[1:].split()
+        value = words[-1].removeprefix("value=") if words else ""
+        try:
+            if len(words) < 8 or not words[-1].startswith("value="):
+                raise ValueError
+            rows.append((int(words[0]), words[1], words[2], words[3], float(value)))
+        except ValueError:
+            raise PointError(f"{path}: the term row '{line}' cannot be read") from None
+        if not math.isfinite(rows[-1][4]):
+            raise PointError(f"{path}: the term row '{line}' holds a value that is not finite")
+    return rows
+
+
+def point_rows(point):
+    """The term rows that a point writes, as record_rows reads them."""
+    position = {key: number for number, key in enumerate(dimensions(point.rows))}
+    return [(position[(row.instance, row.term)] + 1, row.instance, row.term, row.parameter, row.base + shift)
+            for row, shift in zip(point.rows, point.shifts())]
+
+
+def expand(path, table, netlist_path, out, lines=None):
+    """Write the corner file of a record from the kit, once every term's value agrees with the record's."""
+    stat = read_corner(path)
+    point = stat.point(table)
+    kept, now = record_rows(path), point_rows(point)
+    if len(kept) != len(now):
+        raise PointError(f"{path}: the record has {len(kept)} term rows where the kit gives {len(now)}")
+    for number, (old, new) in enumerate(zip(kept, now), 1):
+        if old[:4] != new[:4]:
+            raise PointError(f"{path}: term row {number} is {' '.join(map(str, old[:4]))} where the kit gives "
+                             f"{' '.join(map(str, new[:4]))}")
+        if not math.isclose(old[4], new[4], rel_tol=VALUE_RELATIVE, abs_tol=0.0):
+            raise PointError(f"{path}: {old[1]} {old[2]} ({old[3]}) is {old[4]!r} in the record where the kit "
+                             f"gives {new[4]!r}")
+    return write_corner(point, netlist_path, out, lines, notes=record_notes(path))
+
+
+def expanded_path(path, root=ROOT):
+    """Where the corner file of a record is written: build/stat, which is not committed."""
+    return Path(root) / "build" / "stat" / Path(path).with_suffix(".spice").name
+
+
+def expand_record(path, out=None, root=ROOT):
+    """The corner file of a record, from the cell's extracted netlist and the kit's models at its corner."""
+    stat = read_corner(path)
+    netlist_path = netlist.build(stat.cell, "extracted", root)
+    table = mismatch.evaluate([stat.cell], stat.corner, [netlist_path])[0]
+    return expand(path, table, netlist_path, expanded_path(path, root) if out is None else out)
 
 
 @dataclass(frozen=True)
