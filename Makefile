@@ -18,7 +18,7 @@ SIGNOFF_PATH := $(CURDIR)/$(BIN):$(PATH)
 # each step's wall and CPU seconds go to build/ci_steps.tsv
 STEP := $(PYTHON) .ci/step
 
-.PHONY: lib sample test unit gates paths signoff report resolution plain bench release release-corner hsmc clean
+.PHONY: lib sample test unit gates paths signoff report resolution plain bench release release-corner hsmc montecarlo clean
 
 # steps of one sample corner
 # The blank line before each endef ends the corner's last step, because foreach joins corners with a space.
@@ -131,6 +131,14 @@ hsmc: $(BIN)/vicorner
 	$(BIN)/vicorner netlist dfxtp_4
 	$(BIN)/vicorner hsmc dfxtp_4 --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 --data-slew 0.5 \
 		--jobs $(JOBS) --markdown $(HSMC_RUN).md --csv $(HSMC_RUN).csv
+
+# the plain Monte Carlo of the same arc on the first 200 points of the search's population
+MONTECARLO_RUN := runs/montecarlo_dfxtp_4_D_rise_setup_$(CORNER)
+montecarlo: $(BIN)/vicorner
+	$(BIN)/vicorner netlist dfxtp_4
+	$(BIN)/vicorner montecarlo dfxtp_4 --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 \
+		--data-slew 0.5 --population 100000 --seed 1 --jobs $(JOBS) --markdown $(MONTECARLO_RUN).md \
+		--csv $(MONTECARLO_RUN).csv
 
 bench: $(BIN)/vicorner
 	$(BIN)/vicorner bench $(CELLS) --corner $(CORNER) --jobs $(JOBS) --markdown runs/bench_$(CORNER).md

@@ -621,6 +621,106 @@ def command_hsmc(args):
     return 1
 
 
+def command_montecarlo(args):
+    from . import hsmc, montecarlo, quantile, search
+    target = hsmc.Target(cell_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge, args.clock_slew,
+                         args.data_slew)
+    print(f"{target.short} {target.arc} at {target.corner}, clock slew {target.clock_slew:g} ns, data slew "
+          f"{target.data_slew:g} ns")
+    print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) on {args.jobs} workers")
+    done = []
+
+    def progress(outcome):
+        done.append(outcome)
+        if len(done) % 20 == 0 or len(done) == args.count:
+            print(f"  {len(done):4d} of {args.count} points, {sum(item.transients for item in done)} transients",
+                  flush=True)
+
+    found = montecarlo.run(target, args.population, args.seed, args.count, args.jobs, ROOT, progress)
+    print(f"nominal {target.test} {found.nominal_ps:.2f} ps")
+    estimate = None
+    if found.passed:
+        estimate = quantile.estimate([found.values[index] for index in range(found.count)])
+        print(f"mean {estimate.mean_ps:.2f} ps, sd {estimate.sd_ps:.2f} ps, skewness {estimate.skew:.4f}")
+        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps, 95% interval {estimate.low_ps:.2f} to "
+              f"{estimate.high_ps:.2f} ps ({estimate.width_ps:.2f} ps, {estimate.width_sigma:.3f} sd wide); "
+              f"mean + 3 sd {estimate.plain_ps:.2f} ps")
+        for fit in estimate.fits:
+            print(f"  {fit.percent:g}th percentile: sample {fit.sample_ps:.2f} ps, expansion {fit.expansion_ps:.2f} ps")
+    gate = None
+    try:
+        path, _, noted = montecarlo.matching_search(target, args.population, args.seed, "this run", ROOT)
+        if estimate:
+            verdict = quantile.gate(noted.value_ps, estimate.low_ps, estimate.high_ps)
+            gate = (path, noted, verdict)
+            print(f"gate: {'PASS' if verdict.passed else 'FAIL'}, {verdict.line}")
+        else:
+            gate = f"The run did not finish, so it is not compared with its search record `{path.name}`."
+    except (montecarlo.MonteCarloError, hsmc.HsmcError) as exc:
+        gate = f"No verdict: {exc}."
+        print(f"gate: no verdict: {exc}")
+    command = ["vicorner", "montecarlo", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
+               "--corner", args.corner, "--clock-slew", f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}",
+               "--population", str(args.population), "--seed", str(args.seed), "--count", str(args.count),
+               "--jobs", str(args.jobs)] + (["--markdown", args.markdown] if args.markdown else []) + \
+        (["--csv", args.csv] if args.csv else []) + (["--search-csv", args.search_csv] if args.search_csv else [])
+    folder = ROOT / "build" / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    search_csv = Path(args.search_csv) if args.search_csv else montecarlo.search_points_path(target, ROOT)
+    search_values = montecarlo.read_search_points(search_csv)
+    stem = f"{montecarlo.stem(target)}_N{args.population}_seed{args.seed}"
+    text = montecarlo.markdown(found, estimate, shlex.join(command), ROOT, folder, search_values, search_csv, gate)
+    written = [montecarlo.write_result(found, folder / f"{stem}.csv", ROOT), folder / f"{stem}.md"]
+    written[1].write_text(text)
+    if args.csv:
+        written.append(montecarlo.write_result(found, args.csv, ROOT))
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+        written.append(Path(args.markdown))
+    for path in written:
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    if not found.passed:
+        print(found.failure_line())
+        print(f"montecarlo: FAIL after {found.count} points in {found.wall_seconds:.0f} s")
+        return 1
+    print(f"montecarlo: FINISHED {found.count} points in {found.wall_seconds:.0f} s, {found.transients} transients")
+    return 0
+
+
+def command_check_statistics(args):
+    from . import montecarlo
+    names = cell_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
+    if not names:
+        print(f"statistics: FAIL, no cells are expected at {args.corner}, and none were named")
+        return 1
+    checks = montecarlo.statistics(args.corner, names, args.jobs, ROOT)
+    for found in checks:
+        short = found.cell.removeprefix("sky130_fd_sc_hd__")
+        print(f"{short}: {found.path.relative_to(ROOT) if found.path else 'no Monte Carlo result'}")
+        for result in found.replays:
+            shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+            print(f"  {'pass' if result['passed'] else 'MISS'} point {result['index']}: bisected afresh {shown}, "
+                  f"committed {result['committed_ps']:.2f} ps" + (f" ({result['reason']})" if result["reason"] else ""))
+        for result in found.playback:
+            shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+            print(f"  {'pass' if result['passed'] else 'MISS'} 3-sigma point {result['path'].name}: bisected afresh "
+                  f"{shown}, reported {result['reported_ps']:.2f} ps" +
+                  (f" ({result['reason']})" if result["reason"] else ""))
+        if found.estimate:
+            estimate = found.estimate
+            print(f"  Monte Carlo of {estimate.count}: Cornish-Fisher {estimate.quantile_ps:.2f} ps, 95% interval "
+                  f"{estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps; mean + 3 sd {estimate.plain_ps:.2f} ps")
+        if found.verdict:
+            print(f"  search {found.search_ps:.2f} ps ({found.search_path.name}): "
+                  f"{'pass' if found.verdict.passed else 'MISS'}, {found.verdict.line}")
+        for problem in found.problems:
+            print(f"  FAIL {problem}")
+    failed = [found for found in checks if not found.passed]
+    print(f"statistics: {'FAIL' if failed else 'PASS'}, {len(failed)} of {len(checks)} Monte Carlo results failed")
+    return 1 if failed else 0
+
+
 def command_check_manifest(args):
     from . import manifest
     findings, last, passed = manifest.check(args.corner, ROOT)
@@ -922,6 +1022,13 @@ def main(argv=None):
     sub.add_argument("--contours", default="contours", help="folder of the contour files to play back")
     sub.set_defaults(func=command_check)
 
+    sub = checks.add_parser("statistics", parents=[common],
+                            help="the ordered search's 3-sigma value against the plain Monte Carlo's interval")
+    sub.add_argument("cells", nargs="*", help="cells to check (default: those expected at the corner)")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--jobs", type=int, default=usable_cores())
+    sub.set_defaults(func=command_check_statistics)
+
     sub = checks.add_parser("paths", parents=[common],
                             help="a mapped shift register's paths, OpenSTA against ngspice")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
@@ -964,6 +1071,26 @@ def main(argv=None):
     sub.add_argument("--markdown", help="also write the short report here")
     sub.add_argument("--csv", help="also write the simulated points (index, value in ps, batch) here")
     sub.set_defaults(func=command_hsmc)
+
+    sub = commands.add_parser("montecarlo", parents=[common],
+                              help="plain Monte Carlo of one constraint over the first points of the search's "
+                                   "population")
+    sub.add_argument("cell")
+    sub.add_argument("--arc", choices=("setup", "hold"), default="setup")
+    sub.add_argument("--pin", required=True, help="the constrained data pin")
+    sub.add_argument("--edge", choices=("rise", "fall"), required=True, help="the data pin's edge")
+    sub.add_argument("--corner", default=DEFAULT_CORNER)
+    sub.add_argument("--clock-slew", type=float, default=0.5, help="ns")
+    sub.add_argument("--data-slew", type=float, default=0.5, help="ns")
+    sub.add_argument("--population", type=int, default=sigma.POPULATION, help="the search's population")
+    sub.add_argument("--seed", type=int, default=1, help="PCG64 seed of the population")
+    sub.add_argument("--count", type=int, default=200, help="points simulated, from point 0")
+    sub.add_argument("--jobs", type=int, default=usable_cores())
+    sub.add_argument("--markdown", help="also write the short report here")
+    sub.add_argument("--csv", help="also write the values and their header here")
+    sub.add_argument("--search-csv",
+                     help="the search's simulated points (default: runs/hsmc_CELL_PIN_EDGE_TEST_CORNER.csv)")
+    sub.set_defaults(func=command_montecarlo)
 
     sub = commands.add_parser("sigma", parents=[common],
                               help="the one-sided yield at N sigma, its tail fraction and tail rank")
