@@ -91,7 +91,7 @@ def run(target, population, seed, count=COUNT, jobs=1, root=ROOT, progress=None)
     checked_plan(population, seed, count)
     root = Path(root)
     began = time.perf_counter()
-    path, table, template = hsmc.prepare(target, root)
+    _, table, template = hsmc.prepare(target, root)
     z = points.draw(table.rows, seed, count)
     found = Run(target, population, seed, count, template.load_pf)
     job = characterise.Job(target.corner, "extracted", str(root.resolve()),

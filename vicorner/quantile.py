@@ -51,8 +51,9 @@ def moments(sample):
     count = sample.shape[-1]
     mean = sample.mean(axis=-1)
     centred = sample - mean[..., None]
-    second = (centred ** 2).mean(axis=-1)
-    third = (centred ** 3).mean(axis=-1)
+    square = centred * centred
+    second = square.mean(axis=-1)
+    third = (square * centred).mean(axis=-1)
     sd = np.sqrt(second * count / (count - 1))
     with np.errstate(invalid="ignore", divide="ignore"):
         skew = third / second ** 1.5 * math.sqrt(count * (count - 1)) / (count - 2)
