@@ -77,7 +77,17 @@ the part that is not built yet.
        Phi(3) quantile of a skewed setup.
      - high
      - Cornish-Fisher quantile with a bootstrap interval.
-     - Not built: ``unbuilt:statistics``.
+     - ``tests/test_quantile.py::test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_the_quantile``
+       (a gamma of shape 44, skewness 0.30, whose Phi(3) quantile lies at
+       mean + 3.405 sd: the interval of mean + 3 sd misses it, the
+       expansion's holds it),
+       ``::test_a_symmetric_sample_gives_exactly_mean_plus_three_sd`` and
+       ``::test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often``;
+       the gate in ``tests/test_montecarlo.py``
+       (``::test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures``);
+       ``vicorner check statistics`` and the release run of dfxtp_4
+       (``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``). dlxtp_1
+       is not run yet (``unbuilt:statistics``).
    * - 6
      - At ss an alter of ``delvto`` replaced the kit's own corner shift, and
        a later nominal point kept the last sample's alters.

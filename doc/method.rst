@@ -1119,6 +1119,142 @@ never simulated and the tail rank's value 0.70 ps low
 (``tests/test_search.py::test_a_tail_that_the_audit_never_sees_can_be_missed_in_part``).
 Nothing bounds that error by B in general.
 
+Plain Monte Carlo
+-----------------
+
+``vicorner montecarlo CELL --arc setup --pin D --edge rise --population N
+--seed S`` bisects points 0 to 199 (``--count``) of the ordered search's
+population, in population order, with the same arc, corner and slews. Point
+i is the i-th run of D normals of PCG64(S) (``points.draw``), so these are
+the first 200 points of the search with the same seed whatever N is, and N
+only pairs the result with its search. After the nominal bisection, every
+point is one ``probes`` item seeded at the nominal value, as the search's
+start and audit points are, on workers kept for the run and through the same
+cache. A point whose bisection fails keeps no value, and the command names it
+by its index and exits non-zero.
+
+The 3-sigma value is the Phi(3) quantile of the 200 values by the
+Cornish-Fisher expansion to the skewness term. With the sample's mean m,
+standard deviation s (divided by n - 1) and skewness g (the adjusted
+Fisher-Pearson G1, sqrt(n (n - 1)) / (n - 2) times m3 / m2^1.5), the
+quantile at the normal point z is::
+
+    q = m + s w,    w = z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36
+
+At z = 3 this is w = 3 + 4 g / 3 - 13 g^2 / 12, so a sample with no skewness
+gives mean plus 3 sd exactly. The interval is a percentile bootstrap: 2,000
+resamples of the 200 values with replacement, drawn as one array of indices
+by PCG64(2002), the expansion on each, and the 2.5% and 97.5% points of the
+2,000 estimates. The report gives the interval's width in ps and in the
+sample's s, mean plus 3 sd beside the quantile, and the expansion at the
+90th and 95th percentiles (z = 1.2816 and 1.6449) against the sample's own,
+interpolated linearly between order statistics.
+
+The kurtosis term, (z^3 - 3 z) k / 24 with the excess kurtosis k, is left
+out, because it did not help on the test populations. On 400 samples of 200
+from a normal and from a gamma of shape 44 (skewness 0.30), the root mean
+square error of the quantile was 0.273 and 0.281 population sd without the
+term and 0.366 and 0.490 with it
+(``tests/test_quantile.py::test_the_kurtosis_term_does_not_help_on_the_test_populations``).
+The term removes most of the expansion's own bias at larger skewness (at
+g = 0.30 it brings w from 3.304 to 3.406, where the gamma's quantile lies at
+3.405), but the sample kurtosis of 200 values is too noisy to pay for it.
+On a symmetric sample it would also move the quantile away from mean plus 3
+sd. The report gives the sample's excess kurtosis so that a heavy tail shows.
+
+The test populations are known in closed form:
+
+====================================================  ========  ===========  ==============  ==================
+Population (200 values)                               Quantile  Mean + 3 sd  Cornish-Fisher  95% interval
+====================================================  ========  ===========  ==============  ==================
+normal plotting positions, 40 ps about 100 ps         220.00    219.89       219.89          196.81 to 238.35
+gamma of shape 44 shifted by 56, its own moments      122.584   119.900      121.913         -
+gamma of shape 44 shifted by 56, plotting positions   122.584   119.879      121.827         118.362 to 124.650
+====================================================  ========  ===========  ==============  ==================
+
+The normal sample lies on the 0.25 ps lattice and is mirrored about 100 ps,
+so every sum of its moments is exact and its skewness is exactly zero. Its
+quantile (of the normal it was drawn from) is 220 ps, and the sample's sd is
+39.96 ps.
+
+The second row is the hand calculation: the gamma has mean 100, sd
+sqrt(44) = 6.633 and skewness 2 / sqrt(44) = 0.3015, so w = 3.304, and its
+Phi(3) quantile lies at mean plus 3.405 sd, 0.405 sd above mean plus 3 sd.
+On the plotting-position sample the bootstrap interval of mean plus 3 sd,
+on the same resamples, runs from 117.456 to 122.142 ps and misses the
+quantile, which the expansion's interval holds. This is finding 5 of the
+design review. Over the samples of seeds 1 to 50 drawn from the same gamma,
+the expansion's interval held the quantile in 40 and that of mean plus 3 sd
+in 20, and from a normal in 47 and 44
+(``tests/test_quantile.py::test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often``).
+The interval is therefore narrower than its nominal 95% on a skewed setup,
+because the expansion to the skewness term stays low by about 0.15 sd there
+and the percentile bootstrap does not correct a bias. A correct search on a
+setup with skewness 0.3 fails the gate about once in five populations.
+
+The command writes ``runs/montecarlo_CELL_PIN_EDGE_TEST_CORNER.csv`` with
+``--csv``: comment lines ``# key: value`` with the cell, corner, arc, slews,
+load, population, seed, count, nominal value, commit and date, then the row
+``index,setup_ps`` and one row a point in population order, a failed point's
+value left empty. ``montecarlo.read_result`` refuses, naming the file and the
+key or point, a missing file or key, a key given twice, a value that is not a
+number, a point given twice, out of order or past the count, a point without
+a value, and fewer rows than the count. The slews are not in the file's name,
+so one arc at one corner has one committed result.
+
+Statistics gate
+~~~~~~~~~~~~~~~
+
+``vicorner check statistics [CELL...] [--corner C]`` checks every committed
+result ``runs/montecarlo_CELL_*_C.csv`` of its cells, by default the cells
+expected at the corner (dfxtp_4 and dlxtp_1 at tt_025C_1v80). A cell with no
+result fails. Each result is paired with the search record of the same cell,
+corner, arc and slews (``hsmc.stat_files`` and ``hsmc.read_search``), whose
+population and seed must be the result's. Then, in this order:
+
+1. Three points are bisected afresh and must lie within B of their committed
+   values: point 0, the point of the largest value and the point of the
+   smallest, a tie going to the lower index. The extremes weigh most in the
+   standard deviation and the skewness, so an edit that moves a value past
+   either one is replayed, and point 0 does not depend on the values. Each
+   starts from the unseeded bracket, as the nominal bisection does, in a
+   cache of its own that is removed afterwards, so every run is simulated.
+2. The search's 3-sigma point is played back as ``vicorner check playback``
+   does (``hsmc.playback``), within B of the value the search reported.
+3. The search's k-th worst value must lie inside the Monte Carlo's interval,
+   both ends included.
+
+The command prints both figures, ``statistics: PASS`` or
+``statistics: FAIL``, and exits non-zero on a fail. A missing, garbled or
+truncated result, a missing search record, or a pair of different
+populations fails it. An edit of a value that is not among the three
+replayed points and moves no extreme is not caught.
+
+=======================================  ==========================================
+Release run (dfxtp_4)                    Result
+=======================================  ==========================================
+arc                                      setup of D rising, 0.5 ns clock and data slews, 0.5 fF, tt_025C_1v80
+points                                   0 to 199 of the search's 100,000 of seed 1, all with a value
+nominal setup                            99.25 ps
+mean, sd                                 99.54 ps, 37.01 ps
+skewness, excess kurtosis                -0.070, -0.097
+smallest, largest                        -13.75 ps, 203.75 ps
+Cornish-Fisher Phi(3) quantile           206.94 ps (mean + 2.902 sd)
+95% bootstrap interval                   182.67 to 224.13 ps, 41.46 ps or 1.120 sd wide
+mean + 3 sd                              210.59 ps
+90th percentile, sample and expansion    146.50 and 146.71 ps (+0.21 ps)
+95th percentile, sample and expansion    156.40 and 159.69 ps (+3.29 ps, +0.089 sd)
+ordered search, 135th worst              215.25 ps, inside the interval: PASS
+wall time on 2 cores                     342 s (667 worker-seconds, 2,165 transients, 24 cached runs)
+=======================================  ==========================================
+
+Run: ``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``, with the
+values in the CSV beside it. The search's value lies 8.31 ps (0.22 sd) above
+the expansion's. The interval is 1.12 sd wide, so the gate cannot tell a
+search that is off by less than about half a sigma. The search's record is
+the corner file that its release run wrote, which is not committed (Ordered
+search), and the gate read it from the working tree.
+
 Departures from the architecture
 --------------------------------
 
@@ -1142,5 +1278,5 @@ ordered-search model                    The architecture asks for a scikit-learn
 failed points and a fourth failure      The architecture ends a run with ``bisection not bracketed`` at the failed sample. Here the search runs to its end so that every failed point is named by its index, and a point that failed other than by bracketing is named under ``bisection failed``, so no failure takes a name that is not its own.
 nominal bisection and a joint start     The architecture starts with the start points. A nominal bisection runs first to seed them, and the start and audit points run in one batch, the audit drawn from outside the start so that none of its points is fitted.
 small case sizes and ranks              The architecture fixes N = 2,000, k = 3 and the budget of 60 for the fault's case. It also needs a start, an audit, a batch and an upper rank, which are 20, 10, 10 and 7 (the exact binomial, Sigma and yield), so that 60 points in predicted order are six batches.
-nearest-first fault caught by the case  The architecture catches the fault with ``vicorner check statistics`` on the small case. That check belongs to the plain Monte Carlo, which is not written (``unbuilt:statistics``), so the fault's command is the small case of ``vicorner hsmc`` itself, which must print ``budget exhausted``.
+nearest-first fault caught by the case  The architecture catches the fault with ``vicorner check statistics`` on the small case. That check compares a committed search record with a committed Monte Carlo of the same population, and a search that ends ``budget exhausted`` writes no record, so the check would only fail for the missing record. The fault's command is the small case of ``vicorner hsmc`` itself, which must print ``budget exhausted``.
 ======================================  ==========================================================================

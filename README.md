@@ -17,7 +17,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 
 `JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME.
 
-The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`), and `vicorner check manifest` on every committed library. At each other corner of the sample (`SAMPLE_CORNERS` in the Makefile: tt_n40C_1v80, the one other corner whose release run has landed) CI rebuilds dfxtp_4 and dlxtp_1 only, writes the corner's library with `vicorner liberty --sample` as the committed one with those two cells' groups just built, and runs the unseen gate on the two cells in each table's last grid cell. The `liberty_CORNER` step of the CI log names the cells it rebuilt and those it kept. The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 2517 s (commit ef93035, 2026-12-21), inside the architecture's budget of 45 minutes. The steps added here took 235 s of it (tt_n40C_1v80's sample 176 s, unseen 32 s, playback 18 s and liberty 3 s, and the manifest check 6 s), the planted faults 345 s, and the unit tests 674 s beside the sample. The same commit took 1562 s on 6 cores (`taskset -c 2-7`), run at the same time, and both runs shared the machine with each other. Before tt_n40C_1v80 joined the sample, the run pinned to 2 cores took 2186 s (commit cfc815c). `runs/bench_ci_steps.md` gives the wall and CPU seconds of every step, signoff check and fault of the two runs of ef93035, and its earlier versions in the history those of the runs before. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`. A corner's release run (`make release-corner CORNER=C [START=LIB]`) refines its grids, from the index values of another corner's library where START names one, traces each arc's contour at its middle grid point, bisects every unseen point, and writes its library, manifest, contour files and reports. `make hsmc` runs the ordered search of dfxtp_4's setup of D rising at tt_025C_1v80, 0.5 ns slews, and rewrites its report, points and corner file. tt_n40C_1v80 was refined from the tt_025C_1v80 library's index values, and its three rounds ended with no miss in 7,108 probes (`runs/refine_tt_n40C_1v80.md`); `runs/corners.md` gives the worst corner of every arc. The release runs of ss_100C_1v60 and ss_125C_1v60 have not finished (`signoff/pending`). ss_100C_1v60's refinement stopped after its first round, whose index values are in `grids/ss_100C_1v60_round1.json` for the next run to start from (`make release-corner CORNER=ss_100C_1v60 START=grids/ss_100C_1v60_round1.json`).
+The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`), and `vicorner check manifest` on every committed library. At each other corner of the sample (`SAMPLE_CORNERS` in the Makefile: tt_n40C_1v80, the one other corner whose release run has landed) CI rebuilds dfxtp_4 and dlxtp_1 only, writes the corner's library with `vicorner liberty --sample` as the committed one with those two cells' groups just built, and runs the unseen gate on the two cells in each table's last grid cell. The `liberty_CORNER` step of the CI log names the cells it rebuilt and those it kept. The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 2517 s (commit ef93035, 2026-12-21), inside the architecture's budget of 45 minutes. The steps added here took 235 s of it (tt_n40C_1v80's sample 176 s, unseen 32 s, playback 18 s and liberty 3 s, and the manifest check 6 s), the planted faults 345 s, and the unit tests 674 s beside the sample. The same commit took 1562 s on 6 cores (`taskset -c 2-7`), run at the same time, and both runs shared the machine with each other. Before tt_n40C_1v80 joined the sample, the run pinned to 2 cores took 2186 s (commit cfc815c). `runs/bench_ci_steps.md` gives the wall and CPU seconds of every step, signoff check and fault of the two runs of ef93035, and its earlier versions in the history those of the runs before. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`. A corner's release run (`make release-corner CORNER=C [START=LIB]`) refines its grids, from the index values of another corner's library where START names one, traces each arc's contour at its middle grid point, bisects every unseen point, and writes its library, manifest, contour files and reports. `make hsmc` runs the ordered search of dfxtp_4's setup of D rising at tt_025C_1v80, 0.5 ns slews, and rewrites its report, points and corner file. `make montecarlo` runs the plain Monte Carlo of the same arc on the first 200 points of the search's population and rewrites its report and values. tt_n40C_1v80 was refined from the tt_025C_1v80 library's index values, and its three rounds ended with no miss in 7,108 probes (`runs/refine_tt_n40C_1v80.md`); `runs/corners.md` gives the worst corner of every arc. The release runs of ss_100C_1v60 and ss_125C_1v60 have not finished (`signoff/pending`). ss_100C_1v60's refinement stopped after its first round, whose index values are in `grids/ss_100C_1v60_round1.json` for the next run to start from (`make release-corner CORNER=ss_100C_1v60 START=grids/ss_100C_1v60_round1.json`).
 
 ## Tools
 
@@ -45,12 +45,14 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner mismatch CELL... --seed S --point I` | writes point I of seed S (a standard normal for every term, drawn with numpy's PCG64) as the statistical corner file `corners/stat/CELL__CORNER__seedS_pointI.spice`, which a cell bench reads in place of the netlist |
 | `vicorner mismatch CELL... --kit-draws N --seed S [--copies C] [--jobs J] [--markdown F]` | draws every term N times from the kit's own `tt_mm` section (C copies of the cell a load, ngspice seeds S, S + 1, ...), holds each device kind's and each instance's mean and spread to the computed base and sigma within their sampling intervals, bins the spreads, and fails when one misses (`runs/mismatch_tt_mm_tt_025C_1v80.md`) |
 | `vicorner hsmc CELL --arc setup\|hold --pin P --edge rise\|fall [--corner C] [--clock-slew S --data-slew S] [--population N --seed S --budget B] [--start N --audit N --batch N] [--jobs J] [--stat-folder F] [--markdown F] [--csv F]` | the ordered high-sigma search of one constraint over the cell's process points (default 100,000 points of seed 1, budget 1,000): the 135th worst value with its point, per-instance shifts and the interval of ranks 112 and 158, the audit's rank correlation and spread, and the order the points ran in; writes the 3-sigma point as `corners/stat/CELL__ARC__CORNER__3sigma.spice`, and prints `budget exhausted`, `tail not converged` or `bisection not bracketed` (with the point's index) and exits non-zero where it cannot finish (`runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md`) |
+| `vicorner montecarlo CELL --arc setup\|hold --pin P --edge rise\|fall [--corner C] [--clock-slew S --data-slew S] [--population N --seed S] [--count 200] [--jobs J] [--markdown F] [--csv F] [--search-csv F]` | bisects points 0 to 199 of the ordered search's population (the same seed, in population order), and gives their Phi(3) quantile by the Cornish-Fisher expansion with a 2,000-resample bootstrap interval, its width in ps and sd, mean + 3 sd, the expansion at the 90th and 95th percentiles against the sample's, histograms of the values and of the search's simulated points on one axis, and the verdict against the search's record; `--csv` writes the values with the run's header, which `vicorner check statistics` reads; names a point whose bisection fails and exits non-zero (`runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md`) |
 | `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL... [--start LIB\|GRID \| --start-index NS,...] [--probes ends\|bisect]` | adds grid points where interpolation misses 5% or 2 ps (release runs), from a library's or grid file's index values or the same values on both axes of every table, each probe decided by two runs at the ends of its margin (default) or by a bisection |
 | `vicorner grid --corner C --root DIR --out F [--note TEXT]` | writes the constraint index values of the corner's last characterisation under DIR as a grid file, which `refine --start` and `characterise --grid` read |
 | `vicorner liberty [--corner C] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, or when their headers or the templates that the built groups use disagree |
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B; bisects every 3-sigma corner file of its cells at its corner afresh, which must lie within B of the value its search reported |
+| `vicorner check statistics [CELL...] [--corner C] [--jobs J]` | for each committed `runs/montecarlo_CELL_*_C.csv` of its cells (default: dfxtp_4 and dlxtp_1 at tt_025C_1v80) and the search record of the same arc and population, bisects point 0 and the points of the largest and smallest value afresh, which must lie within B of the committed values, plays back the search's 3-sigma point, and fails unless the search's k-th worst value lies inside the Monte Carlo's interval; a cell without a result, a missing, garbled or truncated result or record, or a pair of different populations fails it |
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
 | `vicorner check manifest [--corner C...]` | recomputes the input digest of every cell of each committed library (default: every `liberty/vicorner__C.lib`) without simulating, and fails, naming the corner and the cell, where one differs from `liberty/vicorner__C.manifest` or the manifest is missing, garbled or lists other cells |
 | `vicorner manifest [--corner C]` | writes `liberty/vicorner__C.manifest`, one input digest for each cell of the committed `liberty/vicorner__C.lib` (release runs) |
