@@ -1187,10 +1187,11 @@ design review. Over the samples of seeds 1 to 50 drawn from the same gamma,
 the expansion's interval held the quantile in 40 and that of mean plus 3 sd
 in 20, and from a normal in 47 and 44
 (``tests/test_quantile.py::test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often``).
-The interval is therefore narrower than its nominal 95% on a skewed setup,
-because the expansion to the skewness term stays low by about 0.15 sd there
-and the percentile bootstrap does not correct a bias. A correct search on a
-setup with skewness 0.3 fails the gate about once in five populations.
+The interval therefore holds the quantile less often than its nominal 95%
+on a skewed setup, because the expansion to the skewness term stays low by
+about 0.15 sd there and the percentile bootstrap does not correct a bias. A
+correct search on a setup with skewness 0.3 fails the gate in about one
+population in five.
 
 The command writes ``runs/montecarlo_CELL_PIN_EDGE_TEST_CORNER.csv`` with
 ``--csv``: comment lines ``# key: value`` with the cell, corner, arc, slews,
@@ -1210,7 +1211,8 @@ result ``runs/montecarlo_CELL_*_C.csv`` of its cells, by default the cells
 expected at the corner (dfxtp_4 and dlxtp_1 at tt_025C_1v80). A cell with no
 result fails. Each result is paired with the search record of the same cell,
 corner, arc and slews (``hsmc.stat_files`` and ``hsmc.read_search``), whose
-population and seed must be the result's. Then, in this order:
+population and seed must be the result's. A result of other than 200 points
+fails, because a smaller sample widens the interval. Then, in this order:
 
 1. Three points are bisected afresh and must lie within B of their committed
    values: point 0, the point of the largest value and the point of the
@@ -1245,15 +1247,23 @@ mean + 3 sd                              210.59 ps
 90th percentile, sample and expansion    146.50 and 146.71 ps (+0.21 ps)
 95th percentile, sample and expansion    156.40 and 159.69 ps (+3.29 ps, +0.089 sd)
 ordered search, 135th worst              215.25 ps, inside the interval: PASS
-wall time on 2 cores                     342 s (667 worker-seconds, 2,165 transients, 24 cached runs)
+wall time on 2 cores                     300 s (585 worker-seconds, 2,165 transients, 24 cached runs)
 =======================================  ==========================================
 
 Run: ``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``, with the
-values in the CSV beside it. The search's value lies 8.31 ps (0.22 sd) above
-the expansion's. The interval is 1.12 sd wide, so the gate cannot tell a
-search that is off by less than about half a sigma. The search's record is
+values in the CSV beside it, started from the cache of the search's release
+run. A first run of the same command on commit babeaf5, with the test files
+not yet committed, gave the same 200 values in 342 s. The search's value
+lies 8.31 ps (0.22 sd) above the expansion's. The interval is 1.12 sd wide,
+so the gate cannot tell a search that is off by less than about half a
+sigma. The search's record is
 the corner file that its release run wrote, which is not committed (Ordered
 search), and the gate read it from the working tree.
+``vicorner check statistics dfxtp_4 --jobs 2`` passed on it in 44 s on 2
+cores with an empty cache, and bisected points 0, 183 (the largest, 203.75
+ps) and 111 (the smallest, -13.75 ps) and the 3-sigma point to their
+committed values exactly. Without cells it fails, because dlxtp_1 has no
+result yet.
 
 Departures from the architecture
 --------------------------------

@@ -392,6 +392,31 @@ def test_a_missing_garbled_or_misnamed_result_fails_the_gate_naming_the_file(mon
     assert message in out and "statistics: FAIL" in out
 
 
+def test_a_search_record_that_cannot_be_played_back_fails_the_gate_naming_it(monkeypatch, tmp_path, capsys):
+    gate_case(monkeypatch, tmp_path)
+
+    def playback(paths, jobs=1, root=None):
+        raise hsmc.HsmcError(f"{paths[0]}: z is not point 4 of seed 7 of its cell")
+
+    monkeypatch.setattr(hsmc, "playback", playback)
+    committed(tmp_path)
+    with_record(tmp_path)
+    assert cli.main(["check", "statistics", "dfxtp_4", "--jobs", "1"]) == 1
+    out = capsys.readouterr().out
+    assert f"FAIL {tmp_path / 'corners' / 'stat' / RECORD.name}: z is not point 4 of seed 7" in out
+    assert "statistics: FAIL, 1 of 1 Monte Carlo results failed" in out
+
+
+@pytest.mark.parametrize("count", [199, 201])
+def test_a_result_of_another_count_fails_the_gate(monkeypatch, tmp_path, capsys, count):
+    played = gate_case(monkeypatch, tmp_path)
+    committed(tmp_path, count=count)
+    with_record(tmp_path)
+    assert cli.main(["check", "statistics", "dfxtp_4", "--jobs", "1"]) == 1
+    out = capsys.readouterr().out
+    assert f"{RESULT}: {count} points, where the gate takes 200" in out and not played
+
+
 def test_the_gate_expects_the_flop_and_the_latch_at_the_default_corner():
     assert montecarlo.expected_cells("tt_025C_1v80") == ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1")
     assert quantile.RESAMPLES == 2000 and quantile.LEVEL == 0.95

@@ -215,32 +215,32 @@ def read_result(path):
         shown = lines[body].strip() if body < len(lines) else "missing"
         raise MonteCarloError(f"{path}: the column row is '{shown}', not '{column}'")
     values = []
-    for number_, line in enumerate(lines[body + 1:], body + 2):
+    for line_number, line in enumerate(lines[body + 1:], body + 2):
         if not line.strip():
             continue
         words = line.split(",")
         if len(words) != 2:
-            raise MonteCarloError(f"{path}:{number_}: '{line}' is not 'index,value'")
+            raise MonteCarloError(f"{path}:{line_number}: '{line}' is not 'index,value'")
         try:
             index = int(words[0])
         except ValueError:
-            raise MonteCarloError(f"{path}:{number_}: index '{words[0]}' is not a whole number") from None
+            raise MonteCarloError(f"{path}:{line_number}: index '{words[0]}' is not a whole number") from None
         if index < len(values):
-            raise MonteCarloError(f"{path}:{number_}: point {index} is given twice or out of order")
+            raise MonteCarloError(f"{path}:{line_number}: point {index} is given twice or out of order")
         if index != len(values):
-            raise MonteCarloError(f"{path}:{number_}: point {index} follows point {len(values) - 1}, so point "
+            raise MonteCarloError(f"{path}:{line_number}: point {index} follows point {len(values) - 1}, so point "
                                   f"{len(values)} is missing")
         if index >= count:
-            raise MonteCarloError(f"{path}:{number_}: point {index} lies past the {count} points the header gives")
+            raise MonteCarloError(f"{path}:{line_number}: point {index} lies past the {count} points the header gives")
         if not words[1].strip():
-            raise MonteCarloError(f"{path}:{number_}: point {index} has no {test}, so its run did not finish")
+            raise MonteCarloError(f"{path}:{line_number}: point {index} has no {test}, so its run did not finish")
         try:
             value = float(words[1])
         except ValueError:
-            raise MonteCarloError(f"{path}:{number_}: the {test} of point {index}, '{words[1]}', is not a number") \
+            raise MonteCarloError(f"{path}:{line_number}: the {test} of point {index}, '{words[1]}', is not a number") \
                 from None
         if not math.isfinite(value):
-            raise MonteCarloError(f"{path}:{number_}: the {test} of point {index} is not finite")
+            raise MonteCarloError(f"{path}:{line_number}: the {test} of point {index} is not finite")
         values.append(value)
     if len(values) != count:
         raise MonteCarloError(f"{path}: {len(values)} of the {count} points the header gives, so the file is "
@@ -375,6 +375,10 @@ def check_one(name, path, jobs=1, root=ROOT, progress=None):
     found = Check(name, path)
     try:
         record = read_result(path)
+
+        # a smaller sample widens the interval, which would pass a search more easily
+        if record.count != COUNT:
+            raise MonteCarloError(f"{path}: {record.count} points, where the gate takes {COUNT}")
         if path.name != result_path(record.target, root).name:
             raise MonteCarloError(f"{path}: its header names {record.target.short} {record.target.arc} at "
                                   f"{record.target.corner}, whose result is {result_path(record.target, root).name}")
@@ -389,8 +393,11 @@ def check_one(name, path, jobs=1, root=ROOT, progress=None):
     except quantile.QuantileError as exc:
         found.problems.append(f"{path}: {exc}")
         return found
-    found.replays = replay(record, replay_indices(record.values), jobs, root, progress)
-    found.playback = hsmc.playback([found.search_path], jobs, root)
+    try:
+        found.replays = replay(record, replay_indices(record.values), jobs, root, progress)
+        found.playback = hsmc.playback([found.search_path], jobs, root)
+    except (hsmc.HsmcError, points.PointError) as exc:
+        found.problems.append(str(exc))
     return found
 
 
