@@ -125,18 +125,20 @@ release: $(BIN)/vicorner
 	PATH="$(SIGNOFF_PATH)" signoff run $(CONFIG)
 	$(BIN)/vicorner report kit --corner $(CORNER) --markdown runs/kit_comparison_$(CORNER).md
 
-# the ordered search's release run; its 3-sigma record is written to corners/stat and its corner file to build/stat
-HSMC_RUN := runs/hsmc_dfxtp_4_D_rise_setup_$(CORNER)
+# the ordered search's release run of STAT_CELL (dfxtp_4 or dlxtp_1); its 3-sigma record is written to
+# corners/stat and its corner file to build/stat
+STAT_CELL ?= dfxtp_4
+HSMC_RUN = runs/hsmc_$(STAT_CELL)_D_rise_setup_$(CORNER)
 hsmc: $(BIN)/vicorner
-	$(BIN)/vicorner netlist dfxtp_4
-	$(BIN)/vicorner hsmc dfxtp_4 --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 --data-slew 0.5 \
-		--jobs $(JOBS) --markdown $(HSMC_RUN).md --csv $(HSMC_RUN).csv
+	$(BIN)/vicorner netlist $(STAT_CELL)
+	$(BIN)/vicorner hsmc $(STAT_CELL) --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 \
+		--data-slew 0.5 --jobs $(JOBS) --markdown $(HSMC_RUN).md --csv $(HSMC_RUN).csv
 
 # the plain Monte Carlo of the same arc on the first 200 points of the search's population
-MONTECARLO_RUN := runs/montecarlo_dfxtp_4_D_rise_setup_$(CORNER)
+MONTECARLO_RUN = runs/montecarlo_$(STAT_CELL)_D_rise_setup_$(CORNER)
 montecarlo: $(BIN)/vicorner
-	$(BIN)/vicorner netlist dfxtp_4
-	$(BIN)/vicorner montecarlo dfxtp_4 --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 \
+	$(BIN)/vicorner netlist $(STAT_CELL)
+	$(BIN)/vicorner montecarlo $(STAT_CELL) --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 \
 		--data-slew 0.5 --population 100000 --seed 1 --jobs $(JOBS) --markdown $(MONTECARLO_RUN).md \
 		--csv $(MONTECARLO_RUN).csv
 
