@@ -63,6 +63,7 @@ gates: $(BIN)/vicorner
 	$(STEP) unseen $(BIN)/vicorner check unseen $(CELLS) --corner $(CORNER) --jobs $(JOBS) --ends --last-cell $(LAST_CELL)
 	$(foreach corner,$(SAMPLE_CORNERS),$(call unseen_corner,$(corner)))
 	$(STEP) playback $(BIN)/vicorner check playback $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(STEP) statistics $(BIN)/vicorner check statistics --corner $(CORNER) --jobs $(JOBS)
 	$(STEP) paths $(BIN)/vicorner check paths --corner $(CORNER) --jobs $(JOBS)
 	$(STEP) manifest $(BIN)/vicorner check manifest
 
