@@ -13,8 +13,8 @@ KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mi
 TARGET = hsmc.Target(DFXTP, "tt_025C_1v80", "setup", "D", "rise", 0.5, 0.5)
 RECORD = CASES / "statistics" / "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"
 RESULT = "montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
-# the stand-in's 200 setups give a Cornish-Fisher interval of 182.14 to 209.71 ps, and the record says 196.25 ps
-LOW_PS, HIGH_PS = 182.14258724828076, 209.71253779926002
+# the stand-in's 200 setups give a Cornish-Fisher interval of 185.16 to 212.73 ps, and the record says 196.25 ps
+LOW_PS, HIGH_PS = 185.15670660826657, 212.72665715924583
 
 
 def table_of():
@@ -146,14 +146,14 @@ def test_a_finished_run_writes_its_result_report_histogram_and_verdict(monkeypat
     out = capsys.readouterr().out
     assert status == 0 and "montecarlo: FINISHED 200 points" in out
     assert f"Cornish-Fisher Phi(3) quantile 197.43 ps, 95% interval {LOW_PS:.2f} to {HIGH_PS:.2f} ps" in out
-    assert "gate: PASS, search 196.25 ps inside the Monte Carlo interval 182.14 to 209.71 ps" in out
+    assert "gate: PASS, search 196.25 ps inside the Monte Carlo interval 185.16 to 212.73 ps" in out
 
     record = montecarlo.read_result(tmp_path / "runs" / RESULT)
     assert (record.target, record.population, record.seed, record.count, record.nominal_ps) == \
         (TARGET, 2000, 7, 200, 99.25)
     text = (tmp_path / "runs" / "report.md").read_text()
     for line in ("## Fit of the expansion", "| 90 | 138.30 | 140.63 | +2.33 |", "## Gate",
-                 "| verdict | PASS: search 196.25 ps inside the Monte Carlo interval 182.14 to 209.71 ps |",
+                 "| verdict | PASS: search 196.25 ps inside the Monte Carlo interval 185.16 to 212.73 ps |",
                  "| interval width | 27.57 ps, 0.935 sd |", "| mean + 3 sd | 190.55 ps |", "## Setups",
                  "| total | 200 | 2 |", "PCG64 seed 2002"):
         assert line in text
@@ -302,8 +302,8 @@ def test_the_gate_passes_a_search_inside_the_interval(monkeypatch, tmp_path, cap
     assert out.rstrip().endswith("statistics: PASS, 0 of 1 Monte Carlo results failed")
 
 
-@pytest.mark.parametrize("value, passed, where", [(182.25, True, "inside"), (182.0, False, "below"),
-                                                  (209.5, True, "inside"), (210.0, False, "above")])
+@pytest.mark.parametrize("value, passed, where", [(185.25, True, "inside"), (185.0, False, "below"),
+                                                  (212.5, True, "inside"), (212.75, False, "above")])
 def test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures(monkeypatch, tmp_path, capsys,
                                                                               value, passed, where):
     gate_case(monkeypatch, tmp_path)
@@ -312,7 +312,7 @@ def test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures(mo
     status = cli.main(["check", "statistics", "dfxtp_4", "--jobs", "1"])
     out = capsys.readouterr().out
     assert status == (0 if passed else 1)
-    assert f"search {value:.2f} ps {where} the Monte Carlo interval 182.14 to 209.71 ps" in out
+    assert f"search {value:.2f} ps {where} the Monte Carlo interval 185.16 to 212.73 ps" in out
     assert out.rstrip().endswith("statistics: PASS, 0 of 1 Monte Carlo results failed" if passed else
                                  "statistics: FAIL, 1 of 1 Monte Carlo results failed")
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -62,19 +63,21 @@ def test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_th
     found = quantile.estimate(sample)
     assert found.skew == pytest.approx(0.2876, abs=1e-4)
     assert found.quantile_ps == pytest.approx(121.827, abs=1e-3)
-    assert (found.low_ps, found.high_ps) == pytest.approx((118.362, 124.650), abs=1e-3)
+    assert found.method == "basic"
+    assert (found.low_ps, found.high_ps) == pytest.approx((119.004, 125.292), abs=1e-3)
     assert found.low_ps <= true <= found.high_ps
 
     # mean + 3 sd, bootstrapped on the same resamples, leaves the quantile above its interval
     low, high = quantile.bootstrap(sample, quantile.plain)
     assert found.plain_ps == pytest.approx(119.879, abs=1e-3)
-    assert (low, high) == pytest.approx((117.456, 122.142), abs=1e-3)
+    assert (low, high) == pytest.approx((117.617, 122.302), abs=1e-3)
     assert high < true
 
 
-@pytest.mark.parametrize("population, least, most", [(stats.gamma(44), 35, 25), (stats.norm(100, 40), 43, 50)])
+@pytest.mark.parametrize("population, least, most", [(stats.gamma(44), 37, 25), (stats.norm(100, 40), 45, 50)])
 def test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often(population, least, most):
-    # measured, expansion and mean + 3 sd: gamma of shape 44 40 and 20 of 50, normal 47 and 44 of 50
+    # measured with the basic interval, expansion and mean + 3 sd: gamma of shape 44 42 and 20 of 50, normal 49
+    # and 44 of 50 (with the percentile interval 40 and 20, 47 and 44)
     true = population.ppf(PHI3)
     held = {"expansion": 0, "plain": 0}
     for seed in range(1, 51):
@@ -146,10 +149,192 @@ def test_resamples_without_spread_give_no_interval():
 
 
 @pytest.mark.parametrize("option, message", [(dict(resamples=1), "resamples"), (dict(seed=-1), "seed"),
-                                             (dict(level=1.0), "level")])
+                                             (dict(level=1.0), "level"),
+                                             (dict(method="studentized"), "no bootstrap interval is called")])
 def test_a_garbled_bootstrap_setting_is_refused(option, message):
     with pytest.raises(quantile.QuantileError, match=message):
         quantile.bootstrap(gamma_sample(), quantile.cornish_fisher, **option)
+
+
+
+# the interval methods
+
+def mean(values):
+    return values.mean(axis=-1)
+
+
+def test_the_resamples_are_pcg64_rows():
+    chosen = quantile.resample_indices(3, 4, 2002)
+    assert chosen.tolist() == [[2, 2, 0], [2, 2, 1], [0, 0, 1], [2, 0, 0]]
+    assert (quantile.resample_indices(200) == quantile.resample_indices(200, 2000, 2002)).all()
+
+
+def test_the_percentile_and_basic_intervals_by_hand_on_a_tiny_sample():
+    # resamples of 1, 2, 4: (4, 4, 1), (4, 4, 2), (1, 1, 2), (4, 1, 1), whose means sorted are 4/3, 2, 3, 10/3;
+    # the 2.5% and 97.5% points lie 0.075 and 2.925 of the way along them
+    low = 4 / 3 + 0.075 * (2 - 4 / 3)
+    high = 3 + 0.925 * (10 / 3 - 3)
+    assert quantile.bootstrap([1.0, 2.0, 4.0], mean, resamples=4, method="percentile") == \
+        pytest.approx((low, high), abs=1e-12)
+    assert quantile.bootstrap([1.0, 2.0, 4.0], mean, resamples=4, method="basic") == \
+        pytest.approx((14 / 3 - high, 14 / 3 - low), abs=1e-12)
+
+
+def test_the_basic_interval_is_the_percentile_interval_reflected_about_the_estimate():
+    sample = gamma_sample()
+    point = float(quantile.cornish_fisher(sample))
+    low, high = quantile.bootstrap(sample, quantile.cornish_fisher, method="percentile")
+    assert quantile.bootstrap(sample, quantile.cornish_fisher) == pytest.approx((2 * point - high, 2 * point - low),
+                                                                               abs=1e-9)
+    assert quantile.METHOD == "basic"
+
+
+def test_the_percentiles_of_sorted_rows_agree_with_numpy():
+    rows = np.sort(np.random.Generator(np.random.PCG64(3)).normal(size=(4, 37)), axis=-1)
+    levels = np.array([[0.0, 1.0], [0.013, 0.977], [0.5, 0.5001], [0.9999, 0.0001]])
+    found = quantile.sorted_percentiles(rows, levels)
+    expected = [[np.percentile(row, 100 * level) for level in pair] for row, pair in zip(rows, levels)]
+    assert found == pytest.approx(np.array(expected), abs=1e-12)
+
+
+def test_the_jackknife_leaves_out_each_value_in_turn():
+    sample = gamma_sample()[::10]
+    expected = [quantile.cornish_fisher(np.delete(sample, index)) for index in range(len(sample))]
+    assert quantile.jackknife(sample, quantile.cornish_fisher) == pytest.approx(expected, abs=1e-12)
+
+
+def test_the_acceleration_by_hand_on_a_tiny_sample():
+    # means of 1, 2, 4, 8 with one value left out: 14/3, 13/3, 11/3, 7/3, whose mean is 15/4; the mean less each is
+    # -11/12, -7/12, 1/12 and 17/12, so sum d^3 = 3240 / 1728 and sum d^2 = 460 / 144
+    jack = quantile.jackknife(np.array([1.0, 2.0, 4.0, 8.0]), mean)
+    assert jack == pytest.approx([14 / 3, 13 / 3, 11 / 3, 7 / 3], abs=1e-12)
+    assert quantile.acceleration(jack) == pytest.approx((3240 / 1728) / (6 * (460 / 144) ** 1.5), abs=1e-12)
+    assert quantile.acceleration(jack) == pytest.approx(0.054733, abs=1e-6)
+    # reversed, the sample's skew and the acceleration change sign
+    assert quantile.acceleration(quantile.jackknife(np.array([-8.0, -4.0, -2.0, -1.0]), mean)) == \
+        pytest.approx(-0.054733, abs=1e-6)
+
+
+@pytest.mark.parametrize("point, share", [(3.0, 6 / 16), (4.5, 10 / 16), (0.5, 0.0), (8.0, 15 / 16)])
+def test_the_bias_correction_by_hand_count(point, share):
+    # eight resample values, two of them 3: below 3 lie two, at or below it four, so (2 + 4) / 16
+    found = np.array([5.0, 1.0, 3.0, 3.0, 7.0, 2.0, 8.0, 4.0])
+    assert quantile.bias_correction(found, point) == stats.norm.ppf(share)
+
+
+def test_with_no_bias_correction_or_acceleration_the_bca_levels_are_the_percentile_levels():
+    assert quantile.interval_levels(0.0, 0.0) == pytest.approx([0.025, 0.975], abs=1e-12)
+    # z0 = 0.1, a = 0.05: z0 + (z0 - 1.96) / (1 + 0.05 (1.96 - 0.1)) and the same at +1.96
+    z = stats.norm.ppf(0.975)
+    low = stats.norm.cdf(0.1 + (0.1 - z) / (1 - 0.05 * (0.1 - z)))
+    high = stats.norm.cdf(0.1 + (0.1 + z) / (1 - 0.05 * (0.1 + z)))
+    assert quantile.interval_levels(0.1, 0.05) == pytest.approx([low, high], abs=1e-12)
+    assert np.isnan(quantile.interval_levels(0.0, 0.6)[1])
+
+
+def test_on_a_symmetric_sample_the_bca_interval_of_the_mean_is_near_the_percentile_interval():
+    sample = symmetric_sample()
+    assert quantile.acceleration(quantile.jackknife(sample, mean)) == pytest.approx(0.0, abs=1e-12)
+    found = mean(sample[quantile.resample_indices(len(sample))])
+    assert abs(quantile.bias_correction(found, mean(sample))) < 0.05
+    low, high = quantile.bootstrap(sample, mean, method="percentile")
+    assert quantile.bootstrap(sample, mean, method="bca") == pytest.approx((low, high), abs=0.03 * (high - low))
+
+
+@pytest.mark.parametrize("method", ["basic", "bca"])
+def test_each_method_gives_one_interval_a_seed(method):
+    sample = gamma_sample()
+    first = quantile.bootstrap(sample, quantile.cornish_fisher, method=method)
+    assert quantile.bootstrap(sample, quantile.cornish_fisher, method=method) == first
+    assert quantile.bootstrap(sample, quantile.cornish_fisher, seed=2003, method=method) != first
+
+
+def test_a_bca_interval_without_a_finite_acceleration_is_refused():
+    def left_out_fails(values):
+        return values.mean(axis=-1) if values.shape[-1] == 5 else np.full(values.shape[:-1], np.nan)
+
+    with pytest.raises(quantile.QuantileError, match="BCa .* interval has no ends"):
+        quantile.bootstrap([1.0, 2.0, 3.0, 4.0, 6.0], left_out_fails, method="bca")
+    assert quantile.bootstrap([1.0, 2.0, 3.0, 4.0, 6.0], left_out_fails, method="basic")
+
+
+# the coverage of the interval
+
+def test_the_coverage_populations_have_their_skewness_and_closed_form_quantiles():
+    normal, gamma, wide, reflected, lognormal = quantile.coverage_populations()
+    assert [round(population.skew, 9) for population in (normal, gamma, wide, reflected, lognormal)] == \
+        [0.0, 0.3, 0.6, -0.3, 0.5]
+    assert normal.quantile() == pytest.approx(3.0, abs=1e-12)
+    assert gamma.quantile() == pytest.approx(stats.gamma(400 / 9).ppf(PHI3), abs=1e-12)
+    # the reflected gamma's Phi(3) quantile is minus the gamma's Phi(-3) quantile
+    assert reflected.quantile() == pytest.approx(-stats.gamma(400 / 9).ppf(stats.norm.cdf(-3.0)), abs=1e-12)
+    assert reflected.mean == -gamma.mean and reflected.sd == gamma.sd
+    drawn = reflected.draw(100_000, np.random.Generator(np.random.PCG64(5)))
+    assert np.mean(drawn <= reflected.quantile()) == pytest.approx(PHI3, abs=0.001)
+
+
+def test_the_coverage_counts_agree_with_each_samples_own_interval():
+    normal, gamma = quantile.coverage_populations()[:2]
+    rows = quantile.coverage((normal, gamma), samples=6, seed=11)
+    for position, (row, population) in enumerate(zip(rows, (normal, gamma))):
+        drawn = population.draw((6, 200), np.random.Generator(np.random.PCG64(11 + position)))
+        true = population.quantile()
+        assert row.population == population.name and row.samples == 6
+        for method in quantile.METHODS:
+            ends = [quantile.bootstrap(sample, quantile.cornish_fisher, method=method) for sample in drawn]
+            assert row.held[method] == sum(low <= true <= high for low, high in ends)
+            assert row.under[method] == sum(high < true for _, high in ends)
+            assert row.over[method] == sum(true < low for low, _ in ends)
+            assert row.held[method] + row.under[method] + row.over[method] == 6
+            assert row.width_sigma[method] == pytest.approx(np.mean([high - low for low, high in ends]) /
+                                                            population.sd, rel=1e-9)
+        error = (quantile.cornish_fisher(drawn) - true) / population.sd
+        assert row.bias_sigma == pytest.approx(error.mean(), abs=1e-12)
+        assert row.rms_sigma == pytest.approx(math.sqrt(np.mean(error ** 2)), abs=1e-12)
+    assert rows[0].expansion_sigmas == 3.0 and rows[1].expansion_sigmas == pytest.approx(3 + 0.4 - 0.0975)
+    assert rows[1].true_sigmas == pytest.approx(3.403, abs=1e-3)
+
+
+@dataclasses.dataclass(frozen=True)
+class Elsewhere(quantile.Population):
+    """A standard normal whose quantile is put at value."""
+    value: float = 0.0
+
+    def quantile(self, sigmas=quantile.SIGMAS):
+        return self.value
+
+
+@pytest.mark.parametrize("value, under, over", [(10.0, 3, 0), (-10.0, 0, 3)])
+def test_a_quantile_far_above_or_below_every_sample_is_never_held(value, under, over):
+    row, = quantile.coverage((Elsewhere("normal", stats.norm(), 1.0, value),), samples=3)
+    for method in quantile.METHODS:
+        assert (row.held[method], row.under[method], row.over[method]) == (0, under, over)
+
+
+@pytest.mark.parametrize("option, message", [(dict(samples=0), "samples"), (dict(count=2), "count"),
+                                             (dict(resamples=True), "resamples"),
+                                             (dict(methods=("percentile", "nokit")), "called 'nokit'"),
+                                             (dict(methods=()), "called 'nothing'")])
+def test_a_garbled_coverage_setting_is_refused(option, message):
+    with pytest.raises(quantile.QuantileError, match=message):
+        quantile.coverage(samples=option.pop("samples", 2), **option)
+
+
+def test_the_coverage_report_and_its_command(tmp_path, capsys):
+    from vicorner import cli
+    report = tmp_path / "coverage.md"
+    assert cli.main(["quantile-coverage", "--samples", "2", "--markdown", str(report)]) == 0
+    out = capsys.readouterr().out
+    assert "gamma, shape 44.44: skewness +0.300, quantile mean + 3.403 sd, expansion at its moments 3.302" in out
+    assert out.rstrip().endswith("s") and "quantile-coverage: 5 populations of 2 samples" in out
+    text = report.read_text()
+    assert f"| Command | `vicorner quantile-coverage --samples 2 --markdown {report}` |" in text
+    assert "| reflected gamma, shape 44.44 | -0.300 | 2.605 | 2.502 |" in text
+    assert text.count(" of 2 | ") == 15
+    assert "The gate's interval is the basic (reverse percentile) one" in text
+    assert cli.main(["quantile-coverage", "--samples", "0"]) == 1
+    assert "quantile-coverage: FAIL, the samples must be a whole number of at least 1, not 0" in \
+        capsys.readouterr().out
 
 
 # the gate

@@ -698,6 +698,30 @@ def command_montecarlo(args):
     return 0
 
 
+def command_quantile_coverage(args):
+    from . import quantile
+    started = time.monotonic()
+    try:
+        rows = quantile.coverage(samples=args.samples)
+    except quantile.QuantileError as exc:
+        print(f"quantile-coverage: FAIL, {exc}")
+        return 1
+    seconds = time.monotonic() - started
+    for row in rows:
+        print(f"{row.population}: skewness {row.skew:+.3f}, quantile mean + {row.true_sigmas:.3f} sd, expansion "
+              f"at its moments {row.expansion_sigmas:.3f}, sample error {row.bias_sigma:+.3f} sd mean and "
+              f"{row.rms_sigma:.3f} sd root mean square")
+        for method in row.held:
+            print(f"  {quantile.METHODS[method]}: held {row.held[method]} of {row.samples} ({row.share(method):.1%}), "
+                  f"below {row.under[method]}, above {row.over[method]}, width {row.width_sigma[method]:.3f} sd")
+    if args.markdown:
+        command = ["vicorner", "quantile-coverage", "--samples", str(args.samples), "--markdown", args.markdown]
+        Path(args.markdown).write_text(quantile.coverage_markdown(rows, shlex.join(command), ROOT, seconds))
+        print(f"wrote {args.markdown}")
+    print(f"quantile-coverage: {len(rows)} populations of {args.samples} samples in {seconds:.0f} s")
+    return 0
+
+
 def command_check_statistics(args):
     from . import montecarlo
     names = cell_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
@@ -1107,6 +1131,13 @@ def main(argv=None):
     sub.add_argument("--search-csv",
                      help="the search's simulated points (default: runs/hsmc_CELL_PIN_EDGE_TEST_CORNER.csv)")
     sub.set_defaults(func=command_montecarlo)
+
+    sub = commands.add_parser("quantile-coverage", parents=[common],
+                              help="how often each bootstrap interval of the Monte Carlo quantile holds the true "
+                                   "quantile of known populations")
+    sub.add_argument("--samples", type=int, default=1000, help="samples of 200 values a population")
+    sub.add_argument("--markdown", help="also write the report here")
+    sub.set_defaults(func=command_quantile_coverage)
 
     sub = commands.add_parser("sigma", parents=[common],
                               help="the one-sided yield at N sigma, its tail fraction and tail rank")

@@ -457,13 +457,15 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
              f"{target.clock_slew:g} ns, data slew {target.data_slew:g} ns, load {found.load_pf * 1e3:g} fF), each "
              "point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma "
              "value is the Phi(3) quantile by the Cornish-Fisher expansion to the skewness term, with a "
-             "percentile bootstrap interval (Method, Plain Monte Carlo).", "",
+             f"{quantile.METHODS[estimate.method if estimate else quantile.METHOD]} bootstrap interval (Method, "
+             "Plain Monte Carlo).", "",
              *report.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| population | points 0 to {found.count - 1} of {found.population:,} points of D standard normals, "
              f"PCG64 seed {found.seed} |",
              f"| bootstrap | {quantile.RESAMPLES:,} resamples drawn with PCG64 seed {quantile.BOOTSTRAP_SEED}, "
-             f"{quantile.LEVEL:.0%} percentile interval |", "",
+             f"{quantile.LEVEL:.0%} {quantile.METHODS[estimate.method if estimate else quantile.METHOD]} "
+             "interval |", "",
              "| Result | Value |", "| --- | --- |",
              f"| outcome | {'finished' if found.passed else 'failed: ' + found.failure_line()} |",
              f"| nominal {unit} (kit values, no point) | {found.nominal_ps:.2f} ps |",
@@ -474,7 +476,8 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
                   f"| smallest, largest | {min(found.values.values()):.2f} ps, {max(found.values.values()):.2f} ps |",
                   f"| Cornish-Fisher Phi(3) quantile | {estimate.quantile_ps:.2f} ps (mean + "
                   f"{(estimate.quantile_ps - estimate.mean_ps) / estimate.sd_ps:.3f} sd) |",
-                  f"| 95% bootstrap interval | {estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps |",
+                  f"| {estimate.level:.0%} {estimate.method} bootstrap interval | {estimate.low_ps:.2f} to "
+                  f"{estimate.high_ps:.2f} ps |",
                   f"| interval width | {estimate.width_ps:.2f} ps, {estimate.width_sigma:.3f} sd |",
                   f"| mean + 3 sd | {estimate.plain_ps:.2f} ps |"]
     lines += [f"| transients, cached runs | {found.transients}, {found.hits} |",

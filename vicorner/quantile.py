@@ -1,4 +1,4 @@
-"""The Phi(n) quantile of a plain sample by the Cornish-Fisher expansion, its bootstrap interval, and the gate."""
+"""The Cornish-Fisher Phi(n) quantile of a plain sample, its bootstrap interval and its coverage, and the gate."""
 
 import math
 import numbers
@@ -81,8 +81,95 @@ def plain(sample, sigmas=SIGMAS):
     return mean + sigmas * sd
 
 
-def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
-    """(low, high) of the percentile interval of statistic over resamples drawn with replacement.
+METHODS = {"percentile": "percentile", "basic": "basic (reverse percentile)",
+           "bca": "BCa (bias-corrected and accelerated)"}
+METHOD = "basic"
+
+
+def resample_indices(count, resamples=RESAMPLES, seed=BOOTSTRAP_SEED):
+    """The resamples as rows of PCG64(seed)'s integers in [0, count)."""
+    return np.random.Generator(np.random.PCG64(seed)).integers(0, count, (resamples, count))
+
+
+def jackknife(samples, statistic):
+    """statistic of each sample with one value left out, the left-out value's index along a new last axis."""
+    count = samples.shape[-1]
+    kept = np.arange(count - 1)
+    kept = kept + (kept >= np.arange(count)[:, None])
+    return statistic(samples[..., kept])
+
+
+def acceleration(jack):
+    """The BCa acceleration from the jackknife values along the last axis.
+
+    a = sum(d^3) / (6 sum(d^2)^1.5), d the jackknife mean less each value.
+    """
+    spread = jack.mean(axis=-1, keepdims=True) - jack
+    square = spread * spread
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return (square * spread).sum(axis=-1) / (6 * square.sum(axis=-1) ** 1.5)
+
+
+def bias_correction(found, point):
+    """z0, the normal point of the share of resample values below the sample's own, a tie counted half."""
+    from scipy.stats import norm
+    point = np.asarray(point)[..., None]
+    share = ((found < point).sum(axis=-1) + (found <= point).sum(axis=-1)) / (2 * found.shape[-1])
+    return norm.ppf(share)
+
+
+def interval_levels(z0, accel, level=LEVEL):
+    """The BCa's lower and upper levels (fractions) along a new last axis."""
+    from scipy.stats import norm
+    tail = norm.ppf((1 - level) / 2)
+    ends = np.asarray(z0)[..., None] + np.array([tail, -tail])
+    scale = 1 - np.asarray(accel)[..., None] * ends
+    # past the pole of the correction the levels turn back, so such an interval has no ends
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return np.where(scale > 0, norm.cdf(np.asarray(z0)[..., None] + ends / scale), np.nan)
+
+
+def sorted_percentiles(ordered, levels):
+    """The values at levels (fractions, along the last axis) of rows sorted along the last axis.
+
+    Linear between order statistics, as numpy's default percentile.
+    """
+    place = levels * (ordered.shape[-1] - 1)
+    below = np.floor(place).astype(int)
+    above = np.minimum(below + 1, ordered.shape[-1] - 1)
+    low = np.take_along_axis(ordered, below, axis=-1)
+    high = np.take_along_axis(ordered, above, axis=-1)
+    return low + (high - low) * (place - below)
+
+
+def intervals(samples, statistic, chosen, level=LEVEL, methods=tuple(METHODS)):
+    """{method: (low, high)} of the bootstrap intervals of every sample along the leading axes.
+
+    chosen holds the resamples' indices, one row a resample, the same for every sample.
+    """
+    point = statistic(samples)
+    found = np.sort(statistic(samples[..., chosen]), axis=-1)
+    tail = (1 - level) / 2
+    plain = sorted_percentiles(found, np.broadcast_to([tail, 1 - tail], point.shape + (2,)))
+    ends = {}
+    for method in methods:
+        if method == "percentile":
+            pair = plain
+        elif method == "basic":
+            pair = 2 * point[..., None] - plain[..., ::-1]
+        elif method == "bca":
+            levels = interval_levels(bias_correction(found, point), acceleration(jackknife(samples, statistic)),
+                                     level)
+            valid = np.isfinite(levels).all(axis=-1, keepdims=True)
+            pair = np.where(valid, sorted_percentiles(found, np.where(valid, levels, 0.0)), np.nan)
+        else:
+            raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(METHODS)}")
+        ends[method] = (pair[..., 0], pair[..., 1])
+    return found, ends
+
+
+def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL, method=METHOD):
+    """(low, high) of the bootstrap interval of statistic over resamples drawn with replacement.
 
     The resamples are the rows of PCG64(seed)'s integers in [0, n), so a
     seed gives one interval and the sample's order matters.
@@ -94,13 +181,16 @@ def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level
         raise QuantileError(f"the bootstrap seed must be a whole number of at least 0, not {seed!r}")
     if not 0 < level < 1:
         raise QuantileError(f"the level must lie between 0 and 1, not {level!r}")
-    chosen = np.random.Generator(np.random.PCG64(seed)).integers(0, len(sample), (resamples, len(sample)))
-    found = statistic(sample[chosen])
+    if method not in METHODS:
+        raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(METHODS)}")
+    found, ends = intervals(sample, statistic, resample_indices(len(sample), resamples, seed), level, (method,))
     if not np.isfinite(found).all():
         raise QuantileError(f"{int(np.sum(~np.isfinite(found)))} of the {resamples} resamples give no value, "
                             "because their values are all equal")
-    tail = (1 - level) / 2 * 100
-    low, high = np.percentile(found, [tail, 100 - tail])
+    low, high = ends[method]
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise QuantileError(f"the {METHODS[method]} interval has no ends on this sample, because its bias "
+                            "correction or acceleration is not finite")
     return float(low), float(high)
 
 
@@ -132,6 +222,7 @@ class Estimate:
     seed: int
     level: float
     fits: tuple
+    method: str = METHOD
 
     @property
     def width_ps(self):
@@ -142,7 +233,7 @@ class Estimate:
         return self.width_ps / self.sd_ps
 
 
-def estimate(values, sigmas=SIGMAS, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
+def estimate(values, sigmas=SIGMAS, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL, method=METHOD):
     """The Phi(sigmas) quantile of the sample with its bootstrap interval, mean plus sigmas sd, and the fits.
 
     The fits compare the expansion at the 90th and 95th percentiles with
@@ -152,12 +243,12 @@ def estimate(values, sigmas=SIGMAS, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, le
 
     sample = checked_sample(values)
     mean, sd, skew = (float(value) for value in moments(sample))
-    low, high = bootstrap(sample, lambda chosen: cornish_fisher(chosen, sigmas), resamples, seed, level)
+    low, high = bootstrap(sample, lambda chosen: cornish_fisher(chosen, sigmas), resamples, seed, level, method)
     fits = tuple(Fit(percent, float(np.percentile(sample, percent)),
                      mean + sd * float(expansion(normal_point(percent), skew))) for percent in FIT_PERCENTS)
     return Estimate(len(sample), mean, sd, skew, float(kurtosis(sample, bias=False)), sigmas,
                     mean + sd * float(expansion(sigmas, skew)), low, high, mean + sigmas * sd, resamples, seed,
-                    level, fits)
+                    level, fits, method)
 
 
 # the gate
@@ -187,3 +278,161 @@ def gate(value_ps, low_ps, high_ps):
         raise QuantileError(f"the interval's low end {low_ps:.2f} ps lies above its high end {high_ps:.2f} ps")
     passed = low_ps - TOLERANCE_PS <= value_ps <= high_ps + TOLERANCE_PS
     return Verdict(passed, float(value_ps), float(low_ps), float(high_ps))
+
+
+# coverage of the interval
+
+COVERAGE_SAMPLES = 1000
+COVERAGE_SEED = 1
+COVERAGE_COUNT = 200
+# values held at once in the resamples of one chunk of samples
+CHUNK_VALUES = 4_000_000
+
+
+@dataclass(frozen=True)
+class Population:
+    name: str
+    distribution: object
+    sign: float = 1.0
+
+    def draw(self, shape, generator):
+        return self.sign * self.distribution.rvs(shape, random_state=generator)
+
+    @property
+    def mean(self):
+        return self.sign * float(self.distribution.mean())
+
+    @property
+    def sd(self):
+        return float(self.distribution.std())
+
+    @property
+    def skew(self):
+        return self.sign * float(self.distribution.stats(moments="s"))
+
+    def quantile(self, sigmas=SIGMAS):
+        from scipy.stats import norm
+        if self.sign > 0:
+            return float(self.distribution.ppf(norm.cdf(sigmas)))
+        return -float(self.distribution.ppf(norm.cdf(-sigmas)))
+
+
+def coverage_populations():
+    """The populations the interval is measured on: skewness 0, 0.3, 0.6, -0.3 and 0.5."""
+    from scipy import optimize, stats
+
+    def lognormal_skew(shape):
+        return float(stats.lognorm(shape).stats(moments="s")) - 0.5
+
+    return (Population("normal", stats.norm()),
+            Population("gamma, shape 44.44", stats.gamma(400 / 9)),
+            Population("gamma, shape 11.11", stats.gamma(100 / 9)),
+            Population("reflected gamma, shape 44.44", stats.gamma(400 / 9), -1.0),
+            Population("lognormal, skewness 0.5", stats.lognorm(optimize.brentq(lognormal_skew, 0.05, 0.5))))
+
+
+@dataclass(frozen=True)
+class Coverage:
+    population: str
+    skew: float
+    samples: int
+    true_sigmas: float
+    expansion_sigmas: float
+    bias_sigma: float
+    rms_sigma: float
+    held: dict
+    under: dict
+    over: dict
+    width_sigma: dict
+
+    def share(self, method):
+        return self.held[method] / self.samples
+
+
+def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, resamples=RESAMPLES,
+             seed=COVERAGE_SEED, level=LEVEL, sigmas=SIGMAS, methods=tuple(METHODS)):
+    """How often each interval method holds every population's true quantile, over samples drawn from it.
+
+    The i-th population's samples are drawn by PCG64(seed + i), and every
+    sample takes the same resamples, those of estimate, as a measured
+    setup does.
+    """
+    for name, number, least in (("samples", samples, 1), ("count", count, 3), ("resamples", resamples, 2)):
+        if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < least:
+            raise QuantileError(f"the {name} must be a whole number of at least {least}, not {number!r}")
+    unknown = [method for method in methods if method not in METHODS]
+    if unknown or not methods:
+        raise QuantileError(f"no bootstrap interval is called {unknown[0] if unknown else 'nothing'!r}; "
+                            f"there are {', '.join(METHODS)}")
+    chosen = resample_indices(count, resamples, BOOTSTRAP_SEED)
+    chunk = max(1, CHUNK_VALUES // (resamples * count))
+    rows = []
+    for position, population in enumerate(populations or coverage_populations()):
+        drawn = population.draw((samples, count), np.random.Generator(np.random.PCG64(seed + position)))
+        true = population.quantile(sigmas)
+        sd = population.sd
+        point = cornish_fisher(drawn, sigmas)
+        held = {method: 0 for method in methods}
+        under = dict(held)
+        over = dict(held)
+        width = {method: 0.0 for method in methods}
+        for start in range(0, samples, chunk):
+            _, ends = intervals(drawn[start:start + chunk], lambda values: cornish_fisher(values, sigmas), chosen,
+                                level, methods)
+            for method, (low, high) in ends.items():
+                if not (np.isfinite(low).all() and np.isfinite(high).all()):
+                    raise QuantileError(f"a sample of {population.name} has no {METHODS[method]} interval")
+                held[method] += int(np.sum((low <= true) & (true <= high)))
+                under[method] += int(np.sum(high < true))
+                over[method] += int(np.sum(true < low))
+                width[method] += float(np.sum(high - low))
+        error = (point - true) / sd
+        rows.append(Coverage(population.name, population.skew, samples,
+                             (true - population.mean) / sd, float(expansion(sigmas, population.skew)),
+                             float(error.mean()), float(np.sqrt(np.mean(error * error))), held, under, over,
+                             {method: width[method] / samples / sd for method in methods}))
+    return rows
+
+
+def coverage_markdown(rows, command, root, seconds=None):
+    """The coverage report: the point estimate's error and each method's coverage and width, by population."""
+    from . import report
+
+    samples = rows[0].samples if rows else 0
+    methods = list(rows[0].held) if rows else []
+    lines = ["# Coverage of the Monte Carlo quantile's interval", "",
+             f"Samples of {COVERAGE_COUNT} values are drawn from populations whose Phi(3) quantile is known in "
+             "closed form, and each sample's Cornish-Fisher quantile is given every bootstrap interval on the "
+             f"resamples that `vicorner montecarlo` uses ({RESAMPLES:,} of PCG64 seed {BOOTSTRAP_SEED}, "
+             f"{LEVEL:.0%}). An interval holds when the true quantile lies inside it, both ends included. "
+             f"The gate's interval is the {METHODS[METHOD]} one (Method, Plain Monte Carlo).", "",
+             *report.run_table(root, command), "",
+             "| Setting | Value |", "| --- | --- |",
+             f"| samples a population | {samples:,}, drawn by PCG64(seed + i) for the i-th population, seed "
+             f"{COVERAGE_SEED} |",
+             f"| values a sample | {COVERAGE_COUNT} |",
+             f"| methods | {', '.join(METHODS[method] for method in methods)} |"]
+    if seconds is not None:
+        lines.append(f"| wall seconds | {seconds:.0f} |")
+    lines += ["", "## Point estimate", "",
+              "The true quantile and the expansion at the population's own moments are given as mean plus so "
+              "many sd, so their difference is the error that the expansion makes with no sampling. The errors "
+              "of the Cornish-Fisher quantile of the samples against the true quantile are in the "
+              "population's sd.", "",
+              "| Population | Skewness | True quantile | Expansion at its moments | Mean error | "
+              "Root mean square error |", "| --- | ---: | ---: | ---: | ---: | ---: |"]
+    lines += [f"| {row.population} | {row.skew:+.3f} | {row.true_sigmas:.3f} | {row.expansion_sigmas:.3f} | "
+              f"{row.bias_sigma:+.3f} | {row.rms_sigma:.3f} |" for row in rows]
+    lines += ["", "## Intervals", "",
+              "Below and above count the samples whose interval lies wholly below or wholly above the true "
+              "quantile. The width is the mean over the samples, in the population's sd. Over "
+              f"{samples:,} samples a method that holds 95% of the time shows a coverage within "
+              f"{1.96 * math.sqrt(0.95 * 0.05 / max(samples, 1)):.1%} of it 19 times in 20.", "",
+              "| Population | Method | Held | Coverage | Interval below | Interval above | Mean width (sd) |",
+              "| --- | --- | ---: | ---: | ---: | ---: | ---: |"]
+    for row in rows:
+        lines += [f"| {row.population} | {METHODS[method]} | {row.held[method]} of {row.samples} | "
+                  f"{row.share(method):.1%} | {row.under[method]} | {row.over[method]} | "
+                  f"{row.width_sigma[method]:.3f} |" for method in methods]
+    lines.append("")
+    return "\n".join(lines)
