@@ -1,17 +1,17 @@
 # Plain Monte Carlo: dfxtp_4 D rise setup at tt_025C_1v80
 
-The setup of D rising is bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma value is the Phi(3) quantile by the Cornish-Fisher expansion to the skewness term, with a percentile bootstrap interval (Method, Plain Monte Carlo).
+The setup of D rising is bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma value is the Phi(3) quantile by the Cornish-Fisher expansion to the skewness term, with a basic (reverse percentile) bootstrap interval (Method, Plain Monte Carlo).
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 16:06 |
-| Commit | f0953a5 |
-| Command | `vicorner montecarlo dfxtp_4 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 2 --markdown runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md --csv runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv` |
+| Date (UTC) | 2026-12-21 16:25 |
+| Commit | 3d447ba |
+| Command | `vicorner montecarlo dfxtp_4 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 1 --markdown runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md --csv runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv` |
 
 | Setting | Value |
 | --- | --- |
 | population | points 0 to 199 of 100,000 points of D standard normals, PCG64 seed 1 |
-| bootstrap | 2,000 resamples drawn with PCG64 seed 2002, 95% percentile interval |
+| bootstrap | 2,000 resamples drawn with PCG64 seed 2002, 95% basic (reverse percentile) interval |
 
 | Result | Value |
 | --- | --- |
@@ -22,11 +22,11 @@ The setup of D rising is bisected at points 0 to 199 of the population of the or
 | skewness (G1), excess kurtosis (G2, not used) | -0.0698, -0.0973 |
 | smallest, largest | -13.75 ps, 203.75 ps |
 | Cornish-Fisher Phi(3) quantile | 206.94 ps (mean + 2.902 sd) |
-| 95% bootstrap interval | 182.67 to 224.13 ps |
+| 95% basic bootstrap interval | 189.76 to 231.22 ps |
 | interval width | 41.46 ps, 1.120 sd |
 | mean + 3 sd | 210.59 ps |
-| transients, cached runs | 2165, 24 |
-| worker seconds, wall seconds | 585, 300 |
+| transients, cached runs | 0, 2189 |
+| worker seconds, wall seconds | 3, 14 |
 
 ## Fit of the expansion
 
@@ -39,13 +39,13 @@ The expansion at the 90th and 95th percentiles against the sample's own, interpo
 
 ## Gate
 
-The ordered search's 135th worst setup of 100,000, from its record `corners/stat/dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice`, against the interval above.
+The ordered search's 135th worst setup of 100,000, from its record `corners/stat/dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point`, against the interval above.
 
 | Figure | Value |
 | --- | --- |
 | search, 135th worst | 215.25 ps (its rank interval 213.50 to 217.75 ps) |
-| Monte Carlo interval | 182.67 to 224.13 ps |
-| verdict | PASS: search 215.25 ps inside the Monte Carlo interval 182.67 to 224.13 ps |
+| Monte Carlo interval | 189.76 to 231.22 ps |
+| verdict | PASS: search 215.25 ps inside the Monte Carlo interval 189.76 to 231.22 ps |
 
 ## Setups
 
