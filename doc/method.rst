@@ -1159,11 +1159,21 @@ quantile at the normal point z is::
     q = m + s w,    w = z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36
 
 At z = 3 this is w = 3 + 4 g / 3 - 13 g^2 / 12, so a sample with no skewness
-gives mean plus 3 sd exactly. The interval is a percentile bootstrap: 2,000
-resamples of the 200 values with replacement, drawn as one array of indices
-by PCG64(2002), the expansion on each, and the 2.5% and 97.5% points of the
-2,000 estimates. The report gives the interval's width in ps and in the
-sample's s, mean plus 3 sd beside the quantile, and the expansion at the
+gives mean plus 3 sd exactly. The interval is the basic (reverse percentile)
+bootstrap interval. 2,000 resamples of the 200 values are drawn with
+replacement as one array of indices by PCG64(2002), and the expansion is
+taken on each. With q the sample's quantile and q_lo and q_hi the 2.5% and
+97.5% points of the 2,000 estimates, interpolated linearly between order
+statistics, the interval is::
+
+    2 q - q_hi  to  2 q - q_lo
+
+This is the percentile interval reflected about q, so it has the same width.
+The estimates of the resamples lie low of q for the same reason that q lies
+low of the true quantile (the g^2 term turns the spread of g into a bias),
+and the reflection puts that shift back instead of doubling it. The method
+is named in the report. The report gives the interval's width in ps and in
+the sample's s, mean plus 3 sd beside the quantile, and the expansion at the
 90th and 95th percentiles (z = 1.2816 and 1.6449) against the sample's own,
 interpolated linearly between order statistics.
 
@@ -1184,9 +1194,9 @@ The test populations are known in closed form:
 ====================================================  ========  ===========  ==============  ==================
 Population (200 values)                               Quantile  Mean + 3 sd  Cornish-Fisher  95% interval
 ====================================================  ========  ===========  ==============  ==================
-normal plotting positions, 40 ps about 100 ps         220.00    219.89       219.89          196.81 to 238.35
+normal plotting positions, 40 ps about 100 ps         220.00    219.89       219.89          201.42 to 242.96
 gamma of shape 44 shifted by 56, its own moments      122.584   119.900      121.913         -
-gamma of shape 44 shifted by 56, plotting positions   122.584   119.879      121.827         118.362 to 124.650
+gamma of shape 44 shifted by 56, plotting positions   122.584   119.879      121.827         119.004 to 125.292
 ====================================================  ========  ===========  ==============  ==================
 
 The normal sample lies on the 0.25 ps lattice and is mirrored about 100 ps,
@@ -1198,17 +1208,12 @@ The second row is the hand calculation: the gamma has mean 100, sd
 sqrt(44) = 6.633 and skewness 2 / sqrt(44) = 0.3015, so w = 3.304, and its
 Phi(3) quantile lies at mean plus 3.405 sd, 0.405 sd above mean plus 3 sd.
 On the plotting-position sample the bootstrap interval of mean plus 3 sd,
-on the same resamples, runs from 117.456 to 122.142 ps and misses the
+on the same resamples, runs from 117.617 to 122.302 ps and misses the
 quantile, which the expansion's interval holds. This is finding 5 of the
 design review. Over the samples of seeds 1 to 50 drawn from the same gamma,
-the expansion's interval held the quantile in 40 and that of mean plus 3 sd
-in 20, and from a normal in 47 and 44
+the expansion's interval held the quantile in 42 and that of mean plus 3 sd
+in 20, and from a normal in 49 and 44
 (``tests/test_quantile.py::test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often``).
-The interval therefore holds the quantile less often than its nominal 95%
-on a skewed setup, because the expansion to the skewness term stays low by
-about 0.15 sd there and the percentile bootstrap does not correct a bias. A
-correct search on a setup with skewness 0.3 fails the gate in about one
-population in five.
 
 The command writes ``runs/montecarlo_CELL_PIN_EDGE_TEST_CORNER.csv`` with
 ``--csv``: comment lines ``# key: value`` with the cell, corner, arc, slews,
@@ -1219,6 +1224,61 @@ key or point, a missing file or key, a key given twice, a value that is not a
 number, a point given twice, out of order or past the count, a point without
 a value, and fewer rows than the count. The slews are not in the file's name,
 so one arc at one corner has one committed result.
+
+Coverage of the interval
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``vicorner quantile-coverage`` draws 1,000 samples of 200 values from each
+of five populations whose Phi(3) quantile is known in closed form, and gives
+each sample's expansion the percentile, the basic and the BCa interval on
+the resamples above. The BCa interval takes its bias correction z0 from the
+share of resample estimates below q (a tie counted half) and its
+acceleration from the jackknife of the expansion,
+a = sum(d^3) / (6 sum(d^2)^1.5) with d the jackknife mean less each
+leave-one-out value. The run took 92 s on one core
+(``runs/quantile_coverage.md``). Over 1,000 samples a method that holds 95%
+of the time shows between 93.6% and 96.4% nineteen times in twenty.
+
+==============================  ========  ==========  ==========  ==========  ==========  ============
+Population                      Skewness  Quantile    Mean error  Percentile  Basic       BCa
+==============================  ========  ==========  ==========  ==========  ==========  ============
+normal                          0         m + 3.000s  -0.043 sd   91.4%       94.1%       89.7%
+gamma, shape 44.44              0.3       m + 3.403s  -0.150 sd   82.7%       90.8%       88.5%
+gamma, shape 11.11              0.6       m + 3.807s  -0.437 sd   44.6%       62.8%       66.3%
+reflected gamma, shape 44.44    -0.3      m + 2.605s  -0.131 sd   91.4%       94.2%       87.7%
+lognormal                       0.5       m + 3.717s  -0.365 sd   56.3%       72.7%       74.6%
+==============================  ========  ==========  ==========  ==========  ==========  ============
+
+The mean error is that of the expansion on the samples against the true
+quantile, in the population's sd. The percentile and basic intervals have
+the same width by construction, 1.081, 0.953, 0.926, 1.287 and 0.940 sd on
+average in the order of the table, and the BCa interval lies within 0.035
+sd of them.
+
+The basic interval is the gate's interval, because it holds closer to 95%
+than the percentile interval on every population at the same width. BCa
+holds less often than the basic interval at skewness 0, 0.3 and -0.3, less
+often than even the percentile interval on the normal and on the reflected
+gamma, and 1.9 and 3.5 points more often than the basic interval at
+skewness 0.5 and 0.6, where neither comes near 95%. Its acceleration is the
+third moment of the jackknife values of a statistic built on the sample's
+own third moment, which 200 values give only roughly.
+
+What the basic interval still misses is the expansion's own bias, and no
+interval method on these resamples corrects it. On every skewed population
+nearly every miss leaves the true quantile above the interval (83 of the 92
+at skewness 0.3). At the population's own moments the expansion gives
+m + 3.302s, 3.410s, 2.502s and 3.396s where the quantile lies at 3.403s,
+3.807s, 2.605s and 3.717s, so without any sampling it is low by 0.10 sd at
+skewness 0.3 and by 0.32 to 0.40 sd at 0.5 and 0.6. The g^2 term is of the
+same order as the kurtosis term that is left out, and they nearly cancel on
+a gamma, whose excess kurtosis is 1.5 g^2, so that the kurtosis term would
+add 1.125 g^2 against the -1.083 g^2 kept. On the normal and on the
+reflected gamma the basic interval holds within the sampling error of 95%,
+the latter because its interval is the widest. At skewness 0.3 it holds
+90.8%, so a correct search on such a setup fails the gate in about one
+population in eleven, against one in six with the percentile interval, and
+at skewness 0.5 or more the gate cannot be trusted to pass a correct search.
 
 Statistics gate
 ~~~~~~~~~~~~~~~
@@ -1259,27 +1319,33 @@ mean, sd                                 99.54 ps, 37.01 ps
 skewness, excess kurtosis                -0.070, -0.097
 smallest, largest                        -13.75 ps, 203.75 ps
 Cornish-Fisher Phi(3) quantile           206.94 ps (mean + 2.902 sd)
-95% bootstrap interval                   182.67 to 224.13 ps, 41.46 ps or 1.120 sd wide
+95% basic bootstrap interval             189.76 to 231.22 ps, 41.46 ps or 1.120 sd wide
 mean + 3 sd                              210.59 ps
 90th percentile, sample and expansion    146.50 and 146.71 ps (+0.21 ps)
 95th percentile, sample and expansion    156.40 and 159.69 ps (+3.29 ps, +0.089 sd)
 ordered search, 135th worst              215.25 ps, inside the interval: PASS
-wall time on 2 cores                     300 s (585 worker-seconds, 2,165 transients, 24 cached runs)
+wall time on 2 cores                     300 s (585 worker-seconds, 2,165 transients, 24 cached runs), commit f0953a5
 =======================================  ==========================================
 
 Run: ``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``, with the
-values in the CSV beside it, started from the cache of the search's release
-run. A first run of the same command on commit babeaf5, with the test files
-not yet committed, gave the same 200 values in 342 s. The search's value
-lies 8.31 ps (0.22 sd) above the expansion's. The interval is 1.12 sd wide,
-so the gate cannot tell a search that is off by less than about half a
-sigma. The search's record is
-the corner file that its release run wrote, which is not committed (Ordered
-search), and the gate read it from the working tree.
-``vicorner check statistics dfxtp_4 --jobs 2`` passed on it in 44 s on 2
-cores with an empty cache, and bisected points 0, 183 (the largest, 203.75
-ps) and 111 (the smallest, -13.75 ps) and the 3-sigma point to their
-committed values exactly. Without cells it fails, because dlxtp_1 has no
+values in the CSV beside it. The 200 values were simulated on commit f0953a5,
+started from the cache of the search's release run, in the wall time above.
+The report was written again on commit 3d447ba from that run's cache, with
+no transient, when the interval became the basic one, and its 200 values are
+the same. The percentile interval of the first report ran from 182.67 to
+224.13 ps, and the search lay inside it too. A first run of the same command
+on commit babeaf5, with the test files not yet committed, gave the same 200
+values in 342 s. The search's value lies 8.31 ps (0.22 sd) above the
+expansion's, and 25.49 ps above the basic interval's low end and 15.97 ps
+below its high end. The interval is 1.12 sd wide, so the gate cannot tell a
+search that is off by less than about half a sigma. The first report read
+the search's record from the corner file that its release run wrote, and
+the second from the committed record (Ordered search), which gives the same
+215.25 ps. ``vicorner check statistics dfxtp_4 --jobs 2`` passed with the
+percentile interval in 44 s on 2 cores with an empty cache, and bisected
+points 0, 183 (the largest, 203.75 ps) and 111 (the smallest, -13.75 ps)
+and the 3-sigma point to their committed values exactly. It has not been
+run with the basic interval. Without cells it fails, because dlxtp_1 has no
 result yet.
 
 Departures from the architecture
