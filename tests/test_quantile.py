@@ -241,6 +241,19 @@ def test_on_a_symmetric_sample_the_bca_interval_of_the_mean_is_near_the_percenti
     assert quantile.bootstrap(sample, mean, method="bca") == pytest.approx((low, high), abs=0.03 * (high - low))
 
 
+@pytest.mark.parametrize("method, theirs", [("bca", "BCa"), ("basic", "basic"), ("percentile", "percentile")])
+def test_each_interval_agrees_with_scipys_on_resamples_of_its_own(method, theirs):
+    # 20,000 resamples each, drawn differently, so the ends agree to the resampling noise only (under 0.8% of the
+    # width here, where the three methods lie 2.7% or more apart)
+    sample = stats.gamma(400 / 9).rvs(200, random_state=np.random.Generator(np.random.PCG64(3)))
+    ours = quantile.bootstrap(sample, quantile.cornish_fisher, resamples=20000, method=method)
+    found = stats.bootstrap((sample,), lambda values, axis: quantile.cornish_fisher(np.moveaxis(values, axis, -1)),
+                            vectorized=True, n_resamples=20000, method=theirs,
+                            random_state=np.random.Generator(np.random.PCG64(5)))
+    width = ours[1] - ours[0]
+    assert ours == pytest.approx(tuple(found.confidence_interval), abs=0.015 * width)
+
+
 @pytest.mark.parametrize("method", ["basic", "bca"])
 def test_each_method_gives_one_interval_a_seed(method):
     sample = gamma_sample()
