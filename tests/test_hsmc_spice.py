@@ -24,5 +24,5 @@ def test_the_small_case_of_the_nearest_first_fault_converges_inside_its_budget()
     counts = re.search(r"simulated (\d+) points: (\d+) start, (\d+) audit, (\d+) in predicted order \(budget 60\), "
                        r"0 without a value", out)
     assert counts and int(counts[4]) <= 60 and int(counts[2]) == 20 and int(counts[3]) == 10
-    assert re.search(r"3rd worst setup of 2,000: \d+\.\d\d ps at point \d+, 95% interval \d+\.\d\d to \d+\.\d\d ps "
-                     r"\(ranks 7 and 1\)", out)
+    assert re.search(r"3rd worst setup of 2,000: \d+\.\d\d ps at point \d+, 95% exact binomial interval \d+\.\d\d to "
+                     r"\d+\.\d\d ps \(ranks 7 and 1\)", out)

@@ -27,11 +27,33 @@ def gamma_sample(shape=44, shift=56.0):
 # the expansion
 
 def test_the_expansion_at_three_sigma_by_hand():
-    # (9 - 1) / 6 = 4/3 on g and (54 - 15) / 36 = 13/12 on g squared
+    # (9 - 1) / 6 = 4/3 on g
     assert quantile.expansion(3.0, 0.0) == 3.0
-    assert quantile.expansion(3.0, 0.3) == pytest.approx(3 + 0.4 - 0.0975)
-    assert quantile.expansion(3.0, -0.3) == pytest.approx(3 - 0.4 - 0.0975)
+    assert quantile.expansion(3.0, 0.3) == pytest.approx(3 + 0.4)
+    assert quantile.expansion(3.0, -0.3) == pytest.approx(3 - 0.4)
     assert quantile.expansion(quantile.normal_point(90), 0.0) == pytest.approx(1.281552, abs=1e-6)
+
+
+@pytest.mark.parametrize("truncation, by_hand", [
+    # at z = 3: 4/3 on g, (54 - 15) / 36 = 13/12 on g squared and (27 - 9) / 24 = 3/4 on k; g = 0.3, k = 0.2
+    ("first", 3 + 0.4), ("skewness squared", 3 + 0.4 - 0.0975), ("second", 3 + 0.4 - 0.0975 + 0.15)])
+def test_each_truncation_at_three_sigma_by_hand(truncation, by_hand):
+    assert quantile.truncated(3.0, 0.3, 0.2, truncation) == pytest.approx(by_hand, abs=1e-12)
+    assert quantile.truncated(3.0, 0.0, 0.0, truncation) == 3.0
+    sample = gamma_sample()
+    mean, sd, skew, kurtosis = quantile.shape_moments(sample)
+    assert quantile.cornish_fisher(sample, truncation=truncation) == \
+        pytest.approx(mean + sd * quantile.truncated(3.0, skew, kurtosis, truncation), abs=1e-12)
+
+
+def test_the_gate_takes_the_first_truncation_and_the_expansion_is_it():
+    assert quantile.TRUNCATION == "first"
+    for skew, kurtosis in ((0.3, 0.2), (-0.25, 1.5)):
+        assert quantile.expansion(3.0, skew) == quantile.truncated(3.0, skew, kurtosis, quantile.TRUNCATION)
+    sample = gamma_sample()
+    assert quantile.estimate(sample).quantile_ps == pytest.approx(float(quantile.cornish_fisher(sample)), abs=1e-12)
+    with pytest.raises(quantile.QuantileError, match="no truncation of the expansion is called 'third'"):
+        quantile.truncated(3.0, 0.3, 0.2, "third")
 
 
 def test_a_symmetric_sample_gives_exactly_mean_plus_three_sd():
@@ -46,6 +68,9 @@ def test_the_moments_are_the_unbiased_forms():
     mean, sd, skew = quantile.moments(sample)
     assert mean == pytest.approx(np.mean(sample)) and sd == pytest.approx(np.std(sample, ddof=1))
     assert skew == pytest.approx(stats.skew(sample, bias=False))
+    assert quantile.shape_moments(sample)[:3] == (mean, sd, skew)
+    assert quantile.shape_moments(sample)[3] == pytest.approx(stats.kurtosis(sample, bias=False), abs=1e-12)
+    assert quantile.estimate(sample).kurtosis == pytest.approx(quantile.shape_moments(sample)[3], abs=1e-12)
 
 
 def test_the_skewed_population_by_hand_at_its_own_moments():
@@ -54,7 +79,7 @@ def test_the_skewed_population_by_hand_at_its_own_moments():
     true = 56 + stats.gamma(44).ppf(PHI3)
     assert true == pytest.approx(122.584, abs=1e-3)                        # mean + 3.405 sd
     assert mean + 3 * sd == pytest.approx(119.900, abs=1e-3)               # 2.68 ps (0.405 sd) short
-    assert mean + sd * quantile.expansion(3.0, skew) == pytest.approx(121.913, abs=1e-3)   # 0.67 ps short
+    assert mean + sd * quantile.expansion(3.0, skew) == pytest.approx(122.566, abs=1e-3)   # 0.02 ps short
 
 
 def test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_the_quantile():
@@ -62,9 +87,9 @@ def test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_th
     true = 56 + stats.gamma(44).ppf(PHI3)
     found = quantile.estimate(sample)
     assert found.skew == pytest.approx(0.2876, abs=1e-4)
-    assert found.quantile_ps == pytest.approx(121.827, abs=1e-3)
+    assert found.quantile_ps == pytest.approx(122.421, abs=1e-3)
     assert found.method == "basic"
-    assert (found.low_ps, found.high_ps) == pytest.approx((119.004, 125.292), abs=1e-3)
+    assert (found.low_ps, found.high_ps) == pytest.approx((118.250, 126.373), abs=1e-3)
     assert found.low_ps <= true <= found.high_ps
 
     # mean + 3 sd, bootstrapped on the same resamples, leaves the quantile above its interval
@@ -76,8 +101,8 @@ def test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_th
 
 @pytest.mark.parametrize("population, least, most", [(stats.gamma(44), 37, 25), (stats.norm(100, 40), 45, 50)])
 def test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often(population, least, most):
-    # measured with the basic interval, expansion and mean + 3 sd: gamma of shape 44 42 and 20 of 50, normal 49
-    # and 44 of 50 (with the percentile interval 40 and 20, 47 and 44)
+    # measured with the basic interval, expansion and mean + 3 sd: gamma of shape 44 41 and 20 of 50, normal 48
+    # and 44 of 50 (the expansion with the percentile interval 42 and 47)
     true = population.ppf(PHI3)
     held = {"expansion": 0, "plain": 0}
     for seed in range(1, 51):
@@ -89,19 +114,15 @@ def test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_o
 
 
 def test_the_kurtosis_term_does_not_help_on_the_test_populations():
-    # 400 samples of 200 each, root mean square error in population sd: normal 0.273 without the term and 0.366
-    # with it, gamma of shape 44 0.281 and 0.490
+    # 400 samples of 200 each, root mean square error in population sd of the first, skewness squared and second
+    # truncations: normal 0.272, 0.273 and 0.366, gamma of shape 44 0.338, 0.281 and 0.490
     generator = np.random.Generator(np.random.PCG64(4))
-    z = quantile.SIGMAS
     for population in (stats.norm(), stats.gamma(44)):
         samples = population.rvs((400, 200), random_state=generator)
-        mean, sd, skew = quantile.moments(samples)
-        kurtosis = stats.kurtosis(samples, axis=1, bias=False)
         true = population.ppf(PHI3)
-        without = mean + sd * quantile.expansion(z, skew)
-        with_kurtosis = without + sd * (z ** 3 - 3 * z) * kurtosis / 24
-        error = [math.sqrt(np.mean(((found - true) / population.std()) ** 2)) for found in (without, with_kurtosis)]
-        assert error[0] < error[1]
+        error = {truncation: math.sqrt(np.mean(((quantile.cornish_fisher(samples, truncation=truncation) - true) /
+                                                population.std()) ** 2)) for truncation in quantile.TRUNCATIONS}
+        assert error["first"] < error["second"] and error["skewness squared"] < error["second"]
 
 
 def test_the_fits_compare_the_expansion_with_the_samples_own_percentiles():
@@ -274,9 +295,10 @@ def test_a_bca_interval_without_a_finite_acceleration_is_refused():
 # the coverage of the interval
 
 def test_the_coverage_populations_have_their_skewness_and_closed_form_quantiles():
-    normal, gamma, wide, reflected, lognormal = quantile.coverage_populations()
-    assert [round(population.skew, 9) for population in (normal, gamma, wide, reflected, lognormal)] == \
-        [0.0, 0.3, 0.6, -0.3, 0.5]
+    normal, gamma, wide, reflected, lognormal, quadratic, steeper = quantile.coverage_populations()
+    assert [round(population.skew, 9) for population in quantile.coverage_populations()] == \
+        [0.0, 0.3, 0.6, -0.3, 0.5, 0.3, 0.6]
+    assert (gamma.kurtosis, reflected.kurtosis) == (pytest.approx(1.5 * 0.09), pytest.approx(1.5 * 0.09))
     assert normal.quantile() == pytest.approx(3.0, abs=1e-12)
     assert gamma.quantile() == pytest.approx(stats.gamma(400 / 9).ppf(PHI3), abs=1e-12)
     # the reflected gamma's Phi(3) quantile is minus the gamma's Phi(-3) quantile
@@ -286,26 +308,64 @@ def test_the_coverage_populations_have_their_skewness_and_closed_form_quantiles(
     assert np.mean(drawn <= reflected.quantile()) == pytest.approx(PHI3, abs=0.001)
 
 
+def quadratic_cdf(curve, x):
+    """P(z + c (z^2 - 1) <= x): the normal's share between the two roots of c z^2 + z - c - x = 0."""
+    root = math.sqrt(1 + 4 * curve * (curve + x))
+    return stats.norm.cdf((root - 1) / (2 * curve)) - stats.norm.cdf((-root - 1) / (2 * curve))
+
+
+@pytest.mark.parametrize("position, skew, curve", [(5, 0.3, 0.0502099), (6, 0.6, 0.1017167)])
+def test_the_quadratic_populations_quantile_is_the_map_of_three(position, skew, curve):
+    population = quantile.coverage_populations()[position]
+    assert population.curve == pytest.approx(curve, abs=1e-7) and population.skew == pytest.approx(skew, abs=1e-9)
+    # 3 + 8 c; the second root lies near -1 / c - 3, where the normal holds nothing that a double can show
+    assert population.quantile() == pytest.approx(3 + 8 * curve, abs=1e-6)
+    assert quadratic_cdf(population.curve, population.quantile()) == pytest.approx(PHI3, abs=1e-15)
+    assert stats.norm.cdf(-1 / (2 * population.curve)) < 1e-6
+    assert quadratic_cdf(population.curve, population.quantile() - 0.01) < PHI3
+
+    # mean 0, variance 1 + 2 c^2, third moment 6 c + 8 c^3 and fourth 3 + 60 c^2 + 60 c^4 against a large draw
+    drawn = population.draw(1_000_000, np.random.Generator(np.random.PCG64(6)))
+    assert (np.mean(drawn), np.std(drawn)) == (pytest.approx(0.0, abs=0.003), pytest.approx(population.sd, abs=0.003))
+    assert stats.skew(drawn) == pytest.approx(population.skew, abs=0.01)
+    assert stats.kurtosis(drawn) == pytest.approx(population.kurtosis, abs=0.03)
+    assert population.kurtosis == pytest.approx(4 / 3 * skew ** 2, rel=0.02)
+    assert np.mean(drawn <= population.quantile()) == pytest.approx(PHI3, abs=0.0002)
+
+
 def test_the_coverage_counts_agree_with_each_samples_own_interval():
     normal, gamma = quantile.coverage_populations()[:2]
-    rows = quantile.coverage((normal, gamma), samples=6, seed=11)
-    for position, (row, population) in enumerate(zip(rows, (normal, gamma))):
+    quadratic = quantile.coverage_populations()[5]
+    rows = quantile.coverage((normal, gamma, quadratic), samples=6, seed=11)
+    assert [(row.population, row.truncation) for row in rows] == \
+        [(population.name, truncation) for population in (normal, gamma, quadratic)
+         for truncation in quantile.TRUNCATIONS]
+    for number, row in enumerate(rows):
+        position = number // len(quantile.TRUNCATIONS)
+        population = (normal, gamma, quadratic)[position]
         drawn = population.draw((6, 200), np.random.Generator(np.random.PCG64(11 + position)))
         true = population.quantile()
+
+        def statistic(values):
+            return quantile.cornish_fisher(values, truncation=row.truncation)
+
         assert row.population == population.name and row.samples == 6
         for method in quantile.METHODS:
-            ends = [quantile.bootstrap(sample, quantile.cornish_fisher, method=method) for sample in drawn]
+            ends = [quantile.bootstrap(sample, statistic, method=method) for sample in drawn]
             assert row.held[method] == sum(low <= true <= high for low, high in ends)
             assert row.under[method] == sum(high < true for _, high in ends)
             assert row.over[method] == sum(true < low for low, _ in ends)
             assert row.held[method] + row.under[method] + row.over[method] == 6
             assert row.width_sigma[method] == pytest.approx(np.mean([high - low for low, high in ends]) /
                                                             population.sd, rel=1e-9)
-        error = (quantile.cornish_fisher(drawn) - true) / population.sd
+        error = (statistic(drawn) - true) / population.sd
         assert row.bias_sigma == pytest.approx(error.mean(), abs=1e-12)
         assert row.rms_sigma == pytest.approx(math.sqrt(np.mean(error ** 2)), abs=1e-12)
-    assert rows[0].expansion_sigmas == 3.0 and rows[1].expansion_sigmas == pytest.approx(3 + 0.4 - 0.0975)
-    assert rows[1].true_sigmas == pytest.approx(3.403, abs=1e-3)
+    # the gamma at its own moments, g = 0.3 and k = 0.135: 3 + 0.4, less 0.0975, plus 0.10125
+    assert [row.expansion_sigmas for row in rows[:3]] == [3.0, 3.0, 3.0]
+    assert [row.expansion_sigmas for row in rows[3:6]] == pytest.approx([3.4, 3.3025, 3.40375], abs=1e-12)
+    assert rows[3].true_sigmas == pytest.approx(3.403, abs=1e-3)
+    assert rows[6].true_sigmas == pytest.approx(3.393, abs=1e-3) and rows[6].kurtosis == pytest.approx(0.120, abs=1e-3)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -319,15 +379,20 @@ class Elsewhere(quantile.Population):
 
 @pytest.mark.parametrize("value, under, over", [(10.0, 3, 0), (-10.0, 0, 3)])
 def test_a_quantile_far_above_or_below_every_sample_is_never_held(value, under, over):
-    row, = quantile.coverage((Elsewhere("normal", stats.norm(), 1.0, value),), samples=3)
-    for method in quantile.METHODS:
-        assert (row.held[method], row.under[method], row.over[method]) == (0, under, over)
+    rows = quantile.coverage((Elsewhere("normal", stats.norm(), 1.0, value),), samples=3)
+    assert len(rows) == len(quantile.TRUNCATIONS)
+    for row in rows:
+        for method in quantile.METHODS:
+            assert (row.held[method], row.under[method], row.over[method]) == (0, under, over)
 
 
 @pytest.mark.parametrize("option, message", [(dict(samples=0), "samples"), (dict(count=2), "count"),
                                              (dict(resamples=True), "resamples"),
                                              (dict(methods=("percentile", "nokit")), "called 'nokit'"),
-                                             (dict(methods=()), "called 'nothing'")])
+                                             (dict(methods=()), "called 'nothing'"),
+                                             (dict(count=3), "count"),
+                                             (dict(truncations=("first", "third")), "expansion is called 'third'"),
+                                             (dict(truncations=()), "expansion is called 'nothing'")])
 def test_a_garbled_coverage_setting_is_refused(option, message):
     with pytest.raises(quantile.QuantileError, match=message):
         quantile.coverage(samples=option.pop("samples", 2), **option)
@@ -338,13 +403,17 @@ def test_the_coverage_report_and_its_command(tmp_path, capsys):
     report = tmp_path / "coverage.md"
     assert cli.main(["quantile-coverage", "--samples", "2", "--markdown", str(report)]) == 0
     out = capsys.readouterr().out
-    assert "gamma, shape 44.44: skewness +0.300, quantile mean + 3.403 sd, expansion at its moments 3.302" in out
-    assert out.rstrip().endswith("s") and "quantile-coverage: 5 populations of 2 samples" in out
+    assert "gamma, shape 44.44: skewness +0.300, excess kurtosis +0.135, quantile mean + 3.403 sd" in out
+    assert "  skewness squared expansion: 3.302 at its moments" in out
+    assert out.rstrip().endswith("s") and "quantile-coverage: 7 populations of 2 samples, 3 truncations" in out
     text = report.read_text()
     assert f"| Command | `vicorner quantile-coverage --samples 2 --markdown {report}` |" in text
-    assert "| reflected gamma, shape 44.44 | -0.300 | 2.605 | 2.502 |" in text
-    assert text.count(" of 2 | ") == 15
-    assert "The gate's interval is the basic (reverse percentile) one" in text
+    assert "| reflected gamma, shape 44.44 | -0.300 | +0.135 | 2.605 |" in text
+    assert "| reflected gamma, shape 44.44 | skewness squared | 2.502 |" in text
+    assert "| quadratic in a normal, skewness 0.3 | second | 3.393 |" in text
+    # once in the table of truncations, then a row a population in the point estimate and the intervals
+    assert text.count("| first |") == text.count("| second |") == 1 + 7 * 2
+    assert "The gate takes the first truncation and the basic (reverse percentile) interval" in text
     assert cli.main(["quantile-coverage", "--samples", "0"]) == 1
     assert "quantile-coverage: FAIL, the samples must be a whole number of at least 1, not 0" in \
         capsys.readouterr().out

@@ -141,7 +141,7 @@ def test_command_at_three_sigma(capsys):
         "  yield          99.865%",
         "  the paper's footnote gives 99.86%, which is this yield cut after two decimals",
         "  tail fraction  1.35e-3",
-        "  tail rank      135 of 100,000 (95% interval 112 to 158)",
+        "  tail rank      135 of 100,000 (95% normal approximation interval 112 to 158)",
     ]
 
 
@@ -151,7 +151,7 @@ def test_command_elsewhere_leaves_out_the_footnote(capsys):
     out = capsys.readouterr().out
     assert "footnote" not in out
     assert "  yield          0.135%" in out
-    assert "  tail rank      9,987 of 10,000 (95% interval 9,979 to 9,994)" in out
+    assert "  tail rank      9,987 of 10,000 (95% normal approximation interval 9,979 to 9,994)" in out
 
 
 @pytest.mark.parametrize("args, message", [

@@ -583,8 +583,8 @@ def command_hsmc(args):
     if result.tail:
         low, high = result.interval
         print(f"{search.ordinal(plan.rank)} worst {target.test} of {plan.population:,}: {result.tail[1]:.2f} ps at "
-              f"point {result.tail[0]}, 95% interval {hsmc.fmt(low)} to {hsmc.fmt(high)} ps (ranks {plan.high} and "
-              f"{plan.low})")
+              f"point {result.tail[0]}, 95% {method} interval {hsmc.fmt(low)} to {hsmc.fmt(high)} ps (ranks "
+              f"{plan.high} and {plan.low})")
     last = result.steps[-1]
     print(f"audit: rank correlation {hsmc.fmt(last.correlation, '.4f')}, residual spread "
           f"{hsmc.fmt(last.spread_ps)} ps on {len(result.residuals)} points")
@@ -652,7 +652,8 @@ def command_montecarlo(args):
     if found.passed:
         estimate = quantile.estimate([found.values[index] for index in range(found.count)])
         print(f"mean {estimate.mean_ps:.2f} ps, sd {estimate.sd_ps:.2f} ps, skewness {estimate.skew:.4f}")
-        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps, 95% interval {estimate.low_ps:.2f} to "
+        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps, {estimate.level:.0%} "
+              f"{quantile.METHODS[estimate.method]} bootstrap interval {estimate.low_ps:.2f} to "
               f"{estimate.high_ps:.2f} ps ({estimate.width_ps:.2f} ps, {estimate.width_sigma:.3f} sd wide); "
               f"mean + 3 sd {estimate.plain_ps:.2f} ps")
         for fit in estimate.fits:
@@ -707,23 +708,29 @@ def command_quantile_coverage(args):
         print(f"quantile-coverage: FAIL, {exc}")
         return 1
     seconds = time.monotonic() - started
+    shown = None
     for row in rows:
-        print(f"{row.population}: skewness {row.skew:+.3f}, quantile mean + {row.true_sigmas:.3f} sd, expansion "
-              f"at its moments {row.expansion_sigmas:.3f}, sample error {row.bias_sigma:+.3f} sd mean and "
-              f"{row.rms_sigma:.3f} sd root mean square")
+        if row.population != shown:
+            shown = row.population
+            print(f"{row.population}: skewness {row.skew:+.3f}, excess kurtosis {row.kurtosis:+.3f}, quantile mean + "
+                  f"{row.true_sigmas:.3f} sd")
+        print(f"  {row.truncation} expansion: {row.expansion_sigmas:.3f} at its moments, sample error "
+              f"{row.bias_sigma:+.3f} sd mean and {row.rms_sigma:.3f} sd root mean square")
         for method in row.held:
-            print(f"  {quantile.METHODS[method]}: held {row.held[method]} of {row.samples} ({row.share(method):.1%}), "
-                  f"below {row.under[method]}, above {row.over[method]}, width {row.width_sigma[method]:.3f} sd")
+            print(f"    {quantile.METHODS[method]}: held {row.held[method]} of {row.samples} "
+                  f"({row.share(method):.1%}), below {row.under[method]}, above {row.over[method]}, width "
+                  f"{row.width_sigma[method]:.3f} sd")
     if args.markdown:
         command = ["vicorner", "quantile-coverage", "--samples", str(args.samples), "--markdown", args.markdown]
         Path(args.markdown).write_text(quantile.coverage_markdown(rows, shlex.join(command), ROOT, seconds))
         print(f"wrote {args.markdown}")
-    print(f"quantile-coverage: {len(rows)} populations of {args.samples} samples in {seconds:.0f} s")
+    print(f"quantile-coverage: {len({row.population for row in rows})} populations of {args.samples} samples, "
+          f"{len({row.truncation for row in rows})} truncations, in {seconds:.0f} s")
     return 0
 
 
 def command_check_statistics(args):
-    from . import montecarlo
+    from . import montecarlo, quantile
     names = cell_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
     if not names:
         print(f"statistics: FAIL, no cells are expected at {args.corner}, and none were named")
@@ -743,8 +750,9 @@ def command_check_statistics(args):
                   (f" ({result['reason']})" if result["reason"] else ""))
         if found.estimate:
             estimate = found.estimate
-            print(f"  Monte Carlo of {estimate.count}: Cornish-Fisher {estimate.quantile_ps:.2f} ps, 95% interval "
-                  f"{estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps; mean + 3 sd {estimate.plain_ps:.2f} ps")
+            print(f"  Monte Carlo of {estimate.count}: Cornish-Fisher {estimate.quantile_ps:.2f} ps, "
+                  f"{estimate.level:.0%} {quantile.METHODS[estimate.method]} bootstrap interval {estimate.low_ps:.2f} "
+                  f"to {estimate.high_ps:.2f} ps; mean + 3 sd {estimate.plain_ps:.2f} ps")
         if found.verdict:
             print(f"  search {found.search_ps:.2f} ps ({found.search_path.name}): "
                   f"{'pass' if found.verdict.passed else 'MISS'}, {found.verdict.line}")
@@ -833,7 +841,8 @@ def command_sigma(args):
 
     rank = sigma.tail_rank(args.n, args.population)
     low, high = sigma.rank_interval(args.n, args.population)
-    print(f"  tail rank      {rank:,} of {args.population:,} ({sigma.LEVEL:.0%} interval {low:,} to {high:,})")
+    print(f"  tail rank      {rank:,} of {args.population:,} ({sigma.LEVEL:.0%} normal approximation interval "
+          f"{low:,} to {high:,})")
     return 0
 
 

@@ -456,7 +456,8 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
              f"{found.count - 1} of the population of the ordered search, in population order (clock slew "
              f"{target.clock_slew:g} ns, data slew {target.data_slew:g} ns, load {found.load_pf * 1e3:g} fF), each "
              "point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma "
-             "value is the Phi(3) quantile by the Cornish-Fisher expansion to the skewness term, with a "
+             "value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion "
+             f"w = {quantile.TRUNCATIONS[quantile.TRUNCATION]} at z = 3 with the sample's skewness g, with a "
              f"{quantile.METHODS[estimate.method if estimate else quantile.METHOD]} bootstrap interval (Method, "
              "Plain Monte Carlo).", "",
              *report.run_table(root, command), "",

@@ -60,19 +60,61 @@ def moments(sample):
     return mean, sd, skew
 
 
-def expansion(z, skew):
-    """The Cornish-Fisher quantile in sigmas at the normal point z, to the skewness term.
+def shape_moments(sample):
+    """(mean, standard deviation, skewness, excess kurtosis) along the last axis.
 
-    w = z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36. The kurtosis term
-    (z^3 - 3 z) k / 24 is left out (Method, Plain Monte Carlo).
+    The first three are those of moments, and the excess kurtosis is the
+    adjusted G2, as scipy's kurtosis with bias=False.
     """
-    return z + (z * z - 1) * skew / 6 - (2 * z ** 3 - 5 * z) * skew ** 2 / 36
+    count = sample.shape[-1]
+    mean = sample.mean(axis=-1)
+    centred = sample - mean[..., None]
+    square = centred * centred
+    second = square.mean(axis=-1)
+    third = (square * centred).mean(axis=-1)
+    fourth = (square * square).mean(axis=-1)
+    sd = np.sqrt(second * count / (count - 1))
+    with np.errstate(invalid="ignore", divide="ignore"):
+        skew = third / second ** 1.5 * math.sqrt(count * (count - 1)) / (count - 2)
+        kurtosis = ((count + 1) * (fourth / second ** 2 - 3) + 6) * (count - 1) / ((count - 2) * (count - 3))
+    return mean, sd, skew, kurtosis
 
 
-def cornish_fisher(sample, sigmas=SIGMAS):
-    """The Phi(sigmas) quantile along the last axis: mean plus sd times the expansion."""
-    mean, sd, skew = moments(np.asarray(sample, dtype=float))
-    return mean + sd * expansion(sigmas, skew)
+# the truncations of the expansion that the coverage run compares
+TRUNCATIONS = {
+    "first": "z + (z^2 - 1) g / 6",
+    "skewness squared": "z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36",
+    "second": "z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36 + (z^3 - 3 z) k / 24",
+}
+TRUNCATION = "first"
+
+
+def truncated(z, skew, kurtosis, truncation):
+    """The Cornish-Fisher quantile in sigmas at the normal point z, cut as truncation says."""
+    if truncation not in TRUNCATIONS:
+        raise QuantileError(f"no truncation of the expansion is called {truncation!r}; there are "
+                            f"{', '.join(TRUNCATIONS)}")
+    found = z + (z * z - 1) * skew / 6
+    if truncation != "first":
+        found = found - (2 * z ** 3 - 5 * z) * skew ** 2 / 36
+    if truncation == "second":
+        found = found + (z ** 3 - 3 * z) * kurtosis / 24
+    return found
+
+
+def expansion(z, skew):
+    """The Cornish-Fisher quantile in sigmas at the normal point z, to the first skewness term.
+
+    w = z + (z^2 - 1) g / 6. The g^2 and kurtosis terms are left out
+    (Method, Plain Monte Carlo).
+    """
+    return z + (z * z - 1) * skew / 6
+
+
+def cornish_fisher(sample, sigmas=SIGMAS, truncation=TRUNCATION):
+    """The Phi(sigmas) quantile along the last axis: mean plus sd times the expansion, cut as truncation says."""
+    mean, sd, skew, kurtosis = shape_moments(np.asarray(sample, dtype=float))
+    return mean + sd * truncated(sigmas, skew, kurtosis, truncation)
 
 
 def plain(sample, sigmas=SIGMAS):
@@ -84,6 +126,7 @@ def plain(sample, sigmas=SIGMAS):
 METHODS = {"percentile": "percentile", "basic": "basic (reverse percentile)",
            "bca": "BCa (bias-corrected and accelerated)"}
 METHOD = "basic"
+LABELS = {"percentile": "Percentile", "basic": "Basic", "bca": "BCa"}
 
 
 def resample_indices(count, resamples=RESAMPLES, seed=BOOTSTRAP_SEED):
@@ -142,6 +185,30 @@ def sorted_percentiles(ordered, levels):
     return low + (high - low) * (place - below)
 
 
+def interval_ends(point, found, jack, level=LEVEL, methods=tuple(METHODS)):
+    """{method: (low, high)} of the bootstrap intervals from the samples' values and their resamples'.
+
+    found holds the resamples' values sorted along the last axis, and jack
+    gives the jackknife values, which only BCa asks for.
+    """
+    tail = (1 - level) / 2
+    plain = sorted_percentiles(found, np.broadcast_to([tail, 1 - tail], np.shape(point) + (2,)))
+    ends = {}
+    for method in methods:
+        if method == "percentile":
+            pair = plain
+        elif method == "basic":
+            pair = 2 * np.asarray(point)[..., None] - plain[..., ::-1]
+        elif method == "bca":
+            levels = interval_levels(bias_correction(found, point), acceleration(jack()), level)
+            valid = np.isfinite(levels).all(axis=-1, keepdims=True)
+            pair = np.where(valid, sorted_percentiles(found, np.where(valid, levels, 0.0)), np.nan)
+        else:
+            raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(METHODS)}")
+        ends[method] = (pair[..., 0], pair[..., 1])
+    return ends
+
+
 def intervals(samples, statistic, chosen, level=LEVEL, methods=tuple(METHODS)):
     """{method: (low, high)} of the bootstrap intervals of every sample along the leading axes.
 
@@ -149,23 +216,7 @@ def intervals(samples, statistic, chosen, level=LEVEL, methods=tuple(METHODS)):
     """
     point = statistic(samples)
     found = np.sort(statistic(samples[..., chosen]), axis=-1)
-    tail = (1 - level) / 2
-    plain = sorted_percentiles(found, np.broadcast_to([tail, 1 - tail], point.shape + (2,)))
-    ends = {}
-    for method in methods:
-        if method == "percentile":
-            pair = plain
-        elif method == "basic":
-            pair = 2 * point[..., None] - plain[..., ::-1]
-        elif method == "bca":
-            levels = interval_levels(bias_correction(found, point), acceleration(jackknife(samples, statistic)),
-                                     level)
-            valid = np.isfinite(levels).all(axis=-1, keepdims=True)
-            pair = np.where(valid, sorted_percentiles(found, np.where(valid, levels, 0.0)), np.nan)
-        else:
-            raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(METHODS)}")
-        ends[method] = (pair[..., 0], pair[..., 1])
-    return found, ends
+    return found, interval_ends(point, found, lambda: jackknife(samples, statistic), level, methods)
 
 
 def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL, method=METHOD):
@@ -310,6 +361,10 @@ class Population:
     def skew(self):
         return self.sign * float(self.distribution.stats(moments="s"))
 
+    @property
+    def kurtosis(self):
+        return float(self.distribution.stats(moments="k"))
+
     def quantile(self, sigmas=SIGMAS):
         from scipy.stats import norm
         if self.sign > 0:
@@ -317,24 +372,63 @@ class Population:
         return -float(self.distribution.ppf(norm.cdf(-sigmas)))
 
 
+@dataclass(frozen=True)
+class QuadraticNormal:
+    """x = z + c (z^2 - 1) of a standard normal z, with c at least 0."""
+    name: str
+    curve: float
+
+    def draw(self, shape, generator):
+        z = generator.standard_normal(shape)
+        return z + self.curve * (z * z - 1)
+
+    @property
+    def mean(self):
+        return 0.0
+
+    @property
+    def sd(self):
+        return math.sqrt(1 + 2 * self.curve ** 2)
+
+    @property
+    def skew(self):
+        return (6 * self.curve + 8 * self.curve ** 3) / self.sd ** 3
+
+    @property
+    def kurtosis(self):
+        return (3 + 60 * self.curve ** 2 + 60 * self.curve ** 4) / self.sd ** 4 - 3
+
+    def quantile(self, sigmas=SIGMAS):
+        # x rises with z above z = -1 / (2 c), and the normal's share below the other root that gives the same x
+        # is negligible (about Phi(-23) at c = 0.05), so the quantile is the map of sigmas
+        return sigmas + self.curve * (sigmas * sigmas - 1)
+
+
 def coverage_populations():
-    """The populations the interval is measured on: skewness 0, 0.3, 0.6, -0.3 and 0.5."""
+    """The populations the interval is measured on: skewness 0, 0.3, 0.6, -0.3, 0.5, 0.3 and 0.6."""
     from scipy import optimize, stats
 
     def lognormal_skew(shape):
         return float(stats.lognorm(shape).stats(moments="s")) - 0.5
 
+    def quadratic(skew):
+        curve = optimize.brentq(lambda value: QuadraticNormal("", value).skew - skew, 0.0, 0.5)
+        return QuadraticNormal(f"quadratic in a normal, skewness {skew:g}", curve)
+
     return (Population("normal", stats.norm()),
             Population("gamma, shape 44.44", stats.gamma(400 / 9)),
             Population("gamma, shape 11.11", stats.gamma(100 / 9)),
             Population("reflected gamma, shape 44.44", stats.gamma(400 / 9), -1.0),
-            Population("lognormal, skewness 0.5", stats.lognorm(optimize.brentq(lognormal_skew, 0.05, 0.5))))
+            Population("lognormal, skewness 0.5", stats.lognorm(optimize.brentq(lognormal_skew, 0.05, 0.5))),
+            quadratic(0.3), quadratic(0.6))
 
 
 @dataclass(frozen=True)
 class Coverage:
     population: str
+    truncation: str
     skew: float
+    kurtosis: float
     samples: int
     true_sigmas: float
     expansion_sigmas: float
@@ -350,20 +444,26 @@ class Coverage:
 
 
 def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, resamples=RESAMPLES,
-             seed=COVERAGE_SEED, level=LEVEL, sigmas=SIGMAS, methods=tuple(METHODS)):
-    """How often each interval method holds every population's true quantile, over samples drawn from it.
+             seed=COVERAGE_SEED, level=LEVEL, sigmas=SIGMAS, methods=tuple(METHODS),
+             truncations=tuple(TRUNCATIONS)):
+    """How often each interval method holds every population's true quantile, for each truncation of the
+    expansion, over samples drawn from the population; one row a population and truncation.
 
     The i-th population's samples are drawn by PCG64(seed + i), and every
     sample takes the same resamples, those of estimate, as a measured
     setup does.
     """
-    for name, number, least in (("samples", samples, 1), ("count", count, 3), ("resamples", resamples, 2)):
+    for name, number, least in (("samples", samples, 1), ("count", count, 4), ("resamples", resamples, 2)):
         if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < least:
             raise QuantileError(f"the {name} must be a whole number of at least {least}, not {number!r}")
     unknown = [method for method in methods if method not in METHODS]
     if unknown or not methods:
         raise QuantileError(f"no bootstrap interval is called {unknown[0] if unknown else 'nothing'!r}; "
                             f"there are {', '.join(METHODS)}")
+    unknown = [truncation for truncation in truncations if truncation not in TRUNCATIONS]
+    if unknown or not truncations:
+        raise QuantileError(f"no truncation of the expansion is called {unknown[0] if unknown else 'nothing'!r}; "
+                            f"there are {', '.join(TRUNCATIONS)}")
     chosen = resample_indices(count, resamples, BOOTSTRAP_SEED)
     chunk = max(1, CHUNK_VALUES // (resamples * count))
     rows = []
@@ -371,41 +471,56 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
         drawn = population.draw((samples, count), np.random.Generator(np.random.PCG64(seed + position)))
         true = population.quantile(sigmas)
         sd = population.sd
-        point = cornish_fisher(drawn, sigmas)
-        held = {method: 0 for method in methods}
-        under = dict(held)
-        over = dict(held)
-        width = {method: 0.0 for method in methods}
+        whole = shape_moments(drawn)
+        held = {truncation: {method: 0 for method in methods} for truncation in truncations}
+        under = {truncation: dict(held[truncation]) for truncation in truncations}
+        over = {truncation: dict(held[truncation]) for truncation in truncations}
+        width = {truncation: {method: 0.0 for method in methods} for truncation in truncations}
         for start in range(0, samples, chunk):
-            _, ends = intervals(drawn[start:start + chunk], lambda values: cornish_fisher(values, sigmas), chosen,
-                                level, methods)
-            for method, (low, high) in ends.items():
-                if not (np.isfinite(low).all() and np.isfinite(high).all()):
-                    raise QuantileError(f"a sample of {population.name} has no {METHODS[method]} interval")
-                held[method] += int(np.sum((low <= true) & (true <= high)))
-                under[method] += int(np.sum(high < true))
-                over[method] += int(np.sum(true < low))
-                width[method] += float(np.sum(high - low))
-        error = (point - true) / sd
-        rows.append(Coverage(population.name, population.skew, samples,
-                             (true - population.mean) / sd, float(expansion(sigmas, population.skew)),
-                             float(error.mean()), float(np.sqrt(np.mean(error * error))), held, under, over,
-                             {method: width[method] / samples / sd for method in methods}))
+            part = drawn[start:start + chunk]
+            sample_moments = shape_moments(part)
+            resample_moments = shape_moments(part[..., chosen])
+            jack_moments = jackknife(part, shape_moments) if "bca" in methods else None
+            for truncation in truncations:
+                def value(found):
+                    return found[0] + found[1] * truncated(sigmas, found[2], found[3], truncation)
+
+                ends = interval_ends(value(sample_moments), np.sort(value(resample_moments), axis=-1),
+                                     lambda: value(jack_moments), level, methods)
+                for method, (low, high) in ends.items():
+                    if not (np.isfinite(low).all() and np.isfinite(high).all()):
+                        raise QuantileError(f"a sample of {population.name} has no {METHODS[method]} interval "
+                                            f"with the {truncation} expansion")
+                    held[truncation][method] += int(np.sum((low <= true) & (true <= high)))
+                    under[truncation][method] += int(np.sum(high < true))
+                    over[truncation][method] += int(np.sum(true < low))
+                    width[truncation][method] += float(np.sum(high - low))
+        for truncation in truncations:
+            error = (whole[0] + whole[1] * truncated(sigmas, whole[2], whole[3], truncation) - true) / sd
+            rows.append(Coverage(population.name, truncation, population.skew, population.kurtosis, samples,
+                                 (true - population.mean) / sd,
+                                 float(truncated(sigmas, population.skew, population.kurtosis, truncation)),
+                                 float(error.mean()), float(np.sqrt(np.mean(error * error))), held[truncation],
+                                 under[truncation], over[truncation],
+                                 {method: width[truncation][method] / samples / sd for method in methods}))
     return rows
 
 
 def coverage_markdown(rows, command, root, seconds=None):
-    """The coverage report: the point estimate's error and each method's coverage and width, by population."""
+    """The coverage report: each truncation's error and each method's coverage and width, by population."""
     from . import report
 
     samples = rows[0].samples if rows else 0
     methods = list(rows[0].held) if rows else []
+    truncations = list(dict.fromkeys(row.truncation for row in rows))
+    populations = list({row.population: row for row in rows}.values())
     lines = ["# Coverage of the Monte Carlo quantile's interval", "",
              f"Samples of {COVERAGE_COUNT} values are drawn from populations whose Phi(3) quantile is known in "
-             "closed form, and each sample's Cornish-Fisher quantile is given every bootstrap interval on the "
-             f"resamples that `vicorner montecarlo` uses ({RESAMPLES:,} of PCG64 seed {BOOTSTRAP_SEED}, "
-             f"{LEVEL:.0%}). An interval holds when the true quantile lies inside it, both ends included. "
-             f"The gate's interval is the {METHODS[METHOD]} one (Method, Plain Monte Carlo).", "",
+             "closed form. Each sample's Cornish-Fisher quantile is taken with every truncation of the expansion "
+             "below and given every bootstrap interval on the resamples that `vicorner montecarlo` uses "
+             f"({RESAMPLES:,} of PCG64 seed {BOOTSTRAP_SEED}, {LEVEL:.0%}). An interval holds when the true "
+             "quantile lies inside it, both ends included. The gate takes the "
+             f"{TRUNCATION} truncation and the {METHODS[METHOD]} interval (Method, Plain Monte Carlo).", "",
              *report.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| samples a population | {samples:,}, drawn by PCG64(seed + i) for the i-th population, seed "
@@ -414,25 +529,41 @@ def coverage_markdown(rows, command, root, seconds=None):
              f"| methods | {', '.join(METHODS[method] for method in methods)} |"]
     if seconds is not None:
         lines.append(f"| wall seconds | {seconds:.0f} |")
+    lines += ["", "## Truncations", "",
+              "The quantile is m + s w with the sample's mean m, sd s, skewness g (G1) and excess kurtosis k "
+              "(G2), and w at the normal point z is:", "",
+              "| Truncation | w |", "| --- | --- |"]
+    lines += [f"| {truncation} | {TRUNCATIONS[truncation]} |" for truncation in truncations]
+    lines += ["", "## Populations", "",
+              "The quantile is given as the population's mean plus so many of its sd. The quadratic population "
+              "is x = z + c (z^2 - 1) of a standard normal z, whose Phi(3) quantile is 3 + 8 c.", "",
+              "| Population | Skewness | Excess kurtosis | True quantile |", "| --- | ---: | ---: | ---: |"]
+    lines += [f"| {row.population} | {row.skew:+.3f} | {row.kurtosis:+.3f} | {row.true_sigmas:.3f} |"
+              for row in populations]
     lines += ["", "## Point estimate", "",
-              "The true quantile and the expansion at the population's own moments are given as mean plus so "
-              "many sd, so their difference is the error that the expansion makes with no sampling. The errors "
-              "of the Cornish-Fisher quantile of the samples against the true quantile are in the "
-              "population's sd.", "",
-              "| Population | Skewness | True quantile | Expansion at its moments | Mean error | "
-              "Root mean square error |", "| --- | ---: | ---: | ---: | ---: | ---: |"]
-    lines += [f"| {row.population} | {row.skew:+.3f} | {row.true_sigmas:.3f} | {row.expansion_sigmas:.3f} | "
-              f"{row.bias_sigma:+.3f} | {row.rms_sigma:.3f} |" for row in rows]
+              "The expansion at the population's own moments, against the true quantile above, is the error "
+              "that the truncation makes with no sampling. The errors of the samples' quantiles against the true "
+              "quantile are in the population's sd.", "",
+              "| Population | Truncation | Expansion at its moments | Mean error | Root mean square error |",
+              "| --- | --- | ---: | ---: | ---: |"]
+    lines += [f"| {row.population} | {row.truncation} | {row.expansion_sigmas:.3f} | {row.bias_sigma:+.3f} | "
+              f"{row.rms_sigma:.3f} |" for row in rows]
     lines += ["", "## Intervals", "",
-              "Below and above count the samples whose interval lies wholly below or wholly above the true "
-              "quantile. The width is the mean over the samples, in the population's sd. Over "
+              "Each method's coverage, and for the gate's method the samples whose interval lies wholly below "
+              "or wholly above the true quantile. The widths are means over the samples, in the population's "
+              "sd, and the percentile and basic intervals have the same width. Over "
               f"{samples:,} samples a method that holds 95% of the time shows a coverage within "
               f"{1.96 * math.sqrt(0.95 * 0.05 / max(samples, 1)):.1%} of it 19 times in 20.", "",
-              "| Population | Method | Held | Coverage | Interval below | Interval above | Mean width (sd) |",
-              "| --- | --- | ---: | ---: | ---: | ---: | ---: |"]
+              "| Population | Truncation | " + " | ".join(LABELS[method] for method in methods) +
+              f" | {LABELS[METHOD]} below | {LABELS[METHOD]} above | " +
+              " | ".join(f"{LABELS[method]} width" for method in methods if method != "percentile") + " |",
+              "| --- | --- | " + " | ".join("---:" for _ in methods) + " | ---: | ---: | " +
+              " | ".join("---:" for method in methods if method != "percentile") + " |"]
     for row in rows:
-        lines += [f"| {row.population} | {METHODS[method]} | {row.held[method]} of {row.samples} | "
-                  f"{row.share(method):.1%} | {row.under[method]} | {row.over[method]} | "
-                  f"{row.width_sigma[method]:.3f} |" for method in methods]
+        lines.append(f"| {row.population} | {row.truncation} | " +
+                     " | ".join(f"{row.share(method):.1%}" for method in methods) +
+                     f" | {row.under.get(METHOD, '-')} | {row.over.get(METHOD, '-')} | " +
+                     " | ".join(f"{row.width_sigma[method]:.3f}" for method in methods if method != "percentile") +
+                     " |")
     lines.append("")
     return "\n".join(lines)
