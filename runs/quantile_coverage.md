@@ -1,11 +1,11 @@
 # Coverage of the Monte Carlo quantile's interval
 
-Samples of 200 values are drawn from populations whose Phi(3) quantile is known in closed form, and each sample's Cornish-Fisher quantile is given every bootstrap interval on the resamples that `vicorner montecarlo` uses (2,000 of PCG64 seed 2002, 95%). An interval holds when the true quantile lies inside it, both ends included. The gate's interval is the basic (reverse percentile) one (Method, Plain Monte Carlo).
+Samples of 200 values are drawn from populations whose Phi(3) quantile is known in closed form. Each sample's Cornish-Fisher quantile is taken with every truncation of the expansion below and given every bootstrap interval on the resamples that `vicorner montecarlo` uses (2,000 of PCG64 seed 2002, 95%). An interval holds when the true quantile lies inside it, both ends included. The gate takes the first truncation and the basic (reverse percentile) interval (Method, Plain Monte Carlo).
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 16:25 |
-| Commit | 3d447ba |
+| Date (UTC) | 2026-12-21 16:45 |
+| Commit | c77cdd4 |
 | Command | `vicorner quantile-coverage --samples 1000 --markdown runs/quantile_coverage.md` |
 
 | Setting | Value |
@@ -13,38 +13,84 @@ Samples of 200 values are drawn from populations whose Phi(3) quantile is known 
 | samples a population | 1,000, drawn by PCG64(seed + i) for the i-th population, seed 1 |
 | values a sample | 200 |
 | methods | percentile, basic (reverse percentile), BCa (bias-corrected and accelerated) |
-| wall seconds | 92 |
+| wall seconds | 145 |
+
+## Truncations
+
+The quantile is m + s w with the sample's mean m, sd s, skewness g (G1) and excess kurtosis k (G2), and w at the normal point z is:
+
+| Truncation | w |
+| --- | --- |
+| first | z + (z^2 - 1) g / 6 |
+| skewness squared | z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36 |
+| second | z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36 + (z^3 - 3 z) k / 24 |
+
+## Populations
+
+The quantile is given as the population's mean plus so many of its sd. The quadratic population is x = z + c (z^2 - 1) of a standard normal z, whose Phi(3) quantile is 3 + 8 c.
+
+| Population | Skewness | Excess kurtosis | True quantile |
+| --- | ---: | ---: | ---: |
+| normal | +0.000 | +0.000 | 3.000 |
+| gamma, shape 44.44 | +0.300 | +0.135 | 3.403 |
+| gamma, shape 11.11 | +0.600 | +0.540 | 3.807 |
+| reflected gamma, shape 44.44 | -0.300 | +0.135 | 2.605 |
+| lognormal, skewness 0.5 | +0.500 | +0.448 | 3.717 |
+| quadratic in a normal, skewness 0.3 | +0.300 | +0.120 | 3.393 |
+| quadratic in a normal, skewness 0.6 | +0.600 | +0.482 | 3.775 |
 
 ## Point estimate
 
-The true quantile and the expansion at the population's own moments are given as mean plus so many sd, so their difference is the error that the expansion makes with no sampling. The errors of the Cornish-Fisher quantile of the samples against the true quantile are in the population's sd.
+The expansion at the population's own moments, against the true quantile above, is the error that the truncation makes with no sampling. The errors of the samples' quantiles against the true quantile are in the population's sd.
 
-| Population | Skewness | True quantile | Expansion at its moments | Mean error | Root mean square error |
-| --- | ---: | ---: | ---: | ---: | ---: |
-| normal | +0.000 | 3.000 | 3.000 | -0.043 | 0.287 |
-| gamma, shape 44.44 | +0.300 | 3.403 | 3.302 | -0.150 | 0.295 |
-| gamma, shape 11.11 | +0.600 | 3.807 | 3.410 | -0.437 | 0.495 |
-| reflected gamma, shape 44.44 | -0.300 | 2.605 | 2.502 | -0.131 | 0.388 |
-| lognormal, skewness 0.5 | +0.500 | 3.717 | 3.396 | -0.365 | 0.438 |
+| Population | Truncation | Expansion at its moments | Mean error | Root mean square error |
+| --- | --- | ---: | ---: | ---: |
+| normal | first | 3.000 | -0.012 | 0.278 |
+| normal | skewness squared | 3.000 | -0.043 | 0.287 |
+| normal | second | 3.000 | -0.020 | 0.365 |
+| gamma, shape 44.44 | first | 3.400 | -0.022 | 0.348 |
+| gamma, shape 44.44 | skewness squared | 3.302 | -0.150 | 0.295 |
+| gamma, shape 44.44 | second | 3.404 | -0.039 | 0.527 |
+| gamma, shape 11.11 | first | 3.800 | -0.007 | 0.421 |
+| gamma, shape 11.11 | skewness squared | 3.410 | -0.437 | 0.495 |
+| gamma, shape 11.11 | second | 3.815 | -0.063 | 0.612 |
+| reflected gamma, shape 44.44 | first | 2.600 | -0.004 | 0.249 |
+| reflected gamma, shape 44.44 | skewness squared | 2.502 | -0.131 | 0.388 |
+| reflected gamma, shape 44.44 | second | 2.604 | -0.047 | 0.299 |
+| lognormal, skewness 0.5 | first | 3.667 | -0.055 | 0.421 |
+| lognormal, skewness 0.5 | skewness squared | 3.396 | -0.365 | 0.438 |
+| lognormal, skewness 0.5 | second | 3.732 | -0.053 | 0.645 |
+| quadratic in a normal, skewness 0.3 | first | 3.400 | +0.005 | 0.340 |
+| quadratic in a normal, skewness 0.3 | skewness squared | 3.302 | -0.128 | 0.279 |
+| quadratic in a normal, skewness 0.3 | second | 3.393 | -0.040 | 0.489 |
+| quadratic in a normal, skewness 0.6 | first | 3.800 | -0.002 | 0.418 |
+| quadratic in a normal, skewness 0.6 | skewness squared | 3.410 | -0.415 | 0.478 |
+| quadratic in a normal, skewness 0.6 | second | 3.771 | -0.085 | 0.607 |
 
 ## Intervals
 
-Below and above count the samples whose interval lies wholly below or wholly above the true quantile. The width is the mean over the samples, in the population's sd. Over 1,000 samples a method that holds 95% of the time shows a coverage within 1.4% of it 19 times in 20.
+Each method's coverage, and for the gate's method the samples whose interval lies wholly below or wholly above the true quantile. The widths are means over the samples, in the population's sd, and the percentile and basic intervals have the same width. Over 1,000 samples a method that holds 95% of the time shows a coverage within 1.4% of it 19 times in 20.
 
-| Population | Method | Held | Coverage | Interval below | Interval above | Mean width (sd) |
-| --- | --- | ---: | ---: | ---: | ---: | ---: |
-| normal | percentile | 914 of 1000 | 91.4% | 69 | 17 | 1.081 |
-| normal | basic (reverse percentile) | 941 of 1000 | 94.1% | 20 | 39 | 1.081 |
-| normal | BCa (bias-corrected and accelerated) | 897 of 1000 | 89.7% | 62 | 41 | 1.070 |
-| gamma, shape 44.44 | percentile | 827 of 1000 | 82.7% | 172 | 1 | 0.953 |
-| gamma, shape 44.44 | basic (reverse percentile) | 908 of 1000 | 90.8% | 83 | 9 | 0.953 |
-| gamma, shape 44.44 | BCa (bias-corrected and accelerated) | 885 of 1000 | 88.5% | 103 | 12 | 0.952 |
-| gamma, shape 11.11 | percentile | 446 of 1000 | 44.6% | 554 | 0 | 0.926 |
-| gamma, shape 11.11 | basic (reverse percentile) | 628 of 1000 | 62.8% | 372 | 0 | 0.926 |
-| gamma, shape 11.11 | BCa (bias-corrected and accelerated) | 663 of 1000 | 66.3% | 337 | 0 | 0.934 |
-| reflected gamma, shape 44.44 | percentile | 914 of 1000 | 91.4% | 75 | 11 | 1.287 |
-| reflected gamma, shape 44.44 | basic (reverse percentile) | 942 of 1000 | 94.2% | 24 | 34 | 1.287 |
-| reflected gamma, shape 44.44 | BCa (bias-corrected and accelerated) | 877 of 1000 | 87.7% | 99 | 24 | 1.322 |
-| lognormal, skewness 0.5 | percentile | 563 of 1000 | 56.3% | 437 | 0 | 0.940 |
-| lognormal, skewness 0.5 | basic (reverse percentile) | 727 of 1000 | 72.7% | 273 | 0 | 0.940 |
-| lognormal, skewness 0.5 | BCa (bias-corrected and accelerated) | 746 of 1000 | 74.6% | 254 | 0 | 0.944 |
+| Population | Truncation | Percentile | Basic | BCa | Basic below | Basic above | Basic width | BCa width |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| normal | first | 91.8% | 91.3% | 91.3% | 58 | 29 | 1.054 | 1.083 |
+| normal | skewness squared | 91.4% | 94.1% | 89.7% | 20 | 39 | 1.081 | 1.070 |
+| normal | second | 85.1% | 87.9% | 89.3% | 96 | 25 | 1.244 | 1.301 |
+| gamma, shape 44.44 | first | 90.3% | 90.5% | 91.9% | 79 | 16 | 1.240 | 1.301 |
+| gamma, shape 44.44 | skewness squared | 82.7% | 90.8% | 88.5% | 83 | 9 | 0.953 | 0.952 |
+| gamma, shape 44.44 | second | 79.0% | 80.5% | 83.3% | 152 | 43 | 1.467 | 1.521 |
+| gamma, shape 11.11 | first | 89.1% | 89.5% | 89.4% | 87 | 18 | 1.464 | 1.547 |
+| gamma, shape 11.11 | skewness squared | 44.6% | 62.8% | 66.3% | 372 | 0 | 0.926 | 0.934 |
+| gamma, shape 11.11 | second | 76.7% | 77.5% | 80.6% | 170 | 55 | 1.656 | 1.685 |
+| reflected gamma, shape 44.44 | first | 92.9% | 91.6% | 91.0% | 55 | 29 | 0.904 | 0.915 |
+| reflected gamma, shape 44.44 | skewness squared | 91.4% | 94.2% | 87.7% | 24 | 34 | 1.287 | 1.322 |
+| reflected gamma, shape 44.44 | second | 86.8% | 88.4% | 88.2% | 85 | 31 | 1.021 | 1.053 |
+| lognormal, skewness 0.5 | first | 85.8% | 86.9% | 89.0% | 118 | 13 | 1.425 | 1.504 |
+| lognormal, skewness 0.5 | skewness squared | 56.3% | 72.7% | 74.6% | 273 | 0 | 0.940 | 0.944 |
+| lognormal, skewness 0.5 | second | 76.1% | 78.0% | 83.0% | 165 | 55 | 1.661 | 1.698 |
+| quadratic in a normal, skewness 0.3 | first | 91.0% | 91.1% | 90.9% | 75 | 14 | 1.224 | 1.278 |
+| quadratic in a normal, skewness 0.3 | skewness squared | 83.5% | 91.6% | 89.1% | 76 | 8 | 0.942 | 0.944 |
+| quadratic in a normal, skewness 0.3 | second | 79.3% | 81.1% | 83.2% | 142 | 47 | 1.423 | 1.468 |
+| quadratic in a normal, skewness 0.6 | first | 89.1% | 89.4% | 89.1% | 88 | 18 | 1.432 | 1.513 |
+| quadratic in a normal, skewness 0.6 | skewness squared | 47.6% | 65.6% | 69.6% | 344 | 0 | 0.906 | 0.917 |
+| quadratic in a normal, skewness 0.6 | second | 74.5% | 76.4% | 79.8% | 184 | 52 | 1.619 | 1.646 |
