@@ -1,11 +1,11 @@
 # Plain Monte Carlo: dfxtp_4 D rise setup at tt_025C_1v80
 
-The setup of D rising is bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma value is the Phi(3) quantile by the Cornish-Fisher expansion to the skewness term, with a basic (reverse percentile) bootstrap interval (Method, Plain Monte Carlo).
+The setup of D rising is bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion w = z + (z^2 - 1) g / 6 at z = 3 with the sample's skewness g, with a basic (reverse percentile) bootstrap interval (Method, Plain Monte Carlo).
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 16:25 |
-| Commit | 3d447ba |
+| Date (UTC) | 2026-12-21 16:46 |
+| Commit | 8bb96a0 |
 | Command | `vicorner montecarlo dfxtp_4 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 1 --markdown runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md --csv runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv` |
 
 | Setting | Value |
@@ -21,12 +21,12 @@ The setup of D rising is bisected at points 0 to 199 of the population of the or
 | mean, standard deviation | 99.54 ps, 37.01 ps |
 | skewness (G1), excess kurtosis (G2, not used) | -0.0698, -0.0973 |
 | smallest, largest | -13.75 ps, 203.75 ps |
-| Cornish-Fisher Phi(3) quantile | 206.94 ps (mean + 2.902 sd) |
-| 95% basic bootstrap interval | 189.76 to 231.22 ps |
-| interval width | 41.46 ps, 1.120 sd |
+| Cornish-Fisher Phi(3) quantile | 207.14 ps (mean + 2.907 sd) |
+| 95% basic bootstrap interval | 188.69 to 226.34 ps |
+| interval width | 37.64 ps, 1.017 sd |
 | mean + 3 sd | 210.59 ps |
 | transients, cached runs | 0, 2189 |
-| worker seconds, wall seconds | 3, 14 |
+| worker seconds, wall seconds | 1, 6 |
 
 ## Fit of the expansion
 
@@ -34,7 +34,7 @@ The expansion at the 90th and 95th percentiles against the sample's own, interpo
 
 | Percentile | Sample (ps) | Expansion (ps) | Expansion less sample (ps) | In sd |
 | ---: | ---: | ---: | ---: | ---: |
-| 90 | 146.50 | 146.71 | +0.21 | +0.006 |
+| 90 | 146.50 | 146.70 | +0.20 | +0.005 |
 | 95 | 156.40 | 159.69 | +3.29 | +0.089 |
 
 ## Gate
@@ -44,8 +44,8 @@ The ordered search's 135th worst setup of 100,000, from its record `corners/stat
 | Figure | Value |
 | --- | --- |
 | search, 135th worst | 215.25 ps (its rank interval 213.50 to 217.75 ps) |
-| Monte Carlo interval | 189.76 to 231.22 ps |
-| verdict | PASS: search 215.25 ps inside the Monte Carlo interval 189.76 to 231.22 ps |
+| Monte Carlo interval | 188.69 to 226.34 ps |
+| verdict | PASS: search 215.25 ps inside the Monte Carlo interval 188.69 to 226.34 ps |
 
 ## Setups
 

@@ -1,17 +1,17 @@
 # Plain Monte Carlo: dlxtp_1 D rise setup at tt_025C_1v80
 
-The setup of D rising is bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma value is the Phi(3) quantile by the Cornish-Fisher expansion to the skewness term, with a percentile bootstrap interval (Method, Plain Monte Carlo).
+The setup of D rising is bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion w = z + (z^2 - 1) g / 6 at z = 3 with the sample's skewness g, with a basic (reverse percentile) bootstrap interval (Method, Plain Monte Carlo).
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 16:29 |
-| Commit | 60721f3 |
-| Command | `vicorner montecarlo dlxtp_1 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 2 --markdown runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md --csv runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.csv` |
+| Date (UTC) | 2026-12-21 16:46 |
+| Commit | 8bb96a0 |
+| Command | `vicorner montecarlo dlxtp_1 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 1 --markdown runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md --csv runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.csv` |
 
 | Setting | Value |
 | --- | --- |
 | population | points 0 to 199 of 100,000 points of D standard normals, PCG64 seed 1 |
-| bootstrap | 2,000 resamples drawn with PCG64 seed 2002, 95% percentile interval |
+| bootstrap | 2,000 resamples drawn with PCG64 seed 2002, 95% basic (reverse percentile) interval |
 
 | Result | Value |
 | --- | --- |
@@ -21,12 +21,12 @@ The setup of D rising is bisected at points 0 to 199 of the population of the or
 | mean, standard deviation | 167.22 ps, 26.48 ps |
 | skewness (G1), excess kurtosis (G2, not used) | 0.2849, -0.4949 |
 | smallest, largest | 109.75 ps, 243.50 ps |
-| Cornish-Fisher Phi(3) quantile | 254.39 ps (mean + 3.292 sd) |
-| 95% bootstrap interval | 243.29 to 263.54 ps |
-| interval width | 20.25 ps, 0.765 sd |
+| Cornish-Fisher Phi(3) quantile | 256.72 ps (mean + 3.380 sd) |
+| 95% basic bootstrap interval | 244.58 to 269.59 ps |
+| interval width | 25.01 ps, 0.945 sd |
 | mean + 3 sd | 246.66 ps |
-| transients, cached runs | 2064, 28 |
-| worker seconds, wall seconds | 635, 328 |
+| transients, cached runs | 0, 2092 |
+| worker seconds, wall seconds | 1, 5 |
 
 ## Fit of the expansion
 
@@ -34,8 +34,8 @@ The expansion at the 90th and 95th percentiles against the sample's own, interpo
 
 | Percentile | Sample (ps) | Expansion (ps) | Expansion less sample (ps) | In sd |
 | ---: | ---: | ---: | ---: | ---: |
-| 90 | 203.50 | 202.10 | -1.40 | -0.053 |
-| 95 | 209.57 | 212.88 | +3.31 | +0.125 |
+| 90 | 203.50 | 201.97 | -1.53 | -0.058 |
+| 95 | 209.57 | 212.92 | +3.35 | +0.126 |
 
 ## Gate
 
@@ -44,8 +44,8 @@ The ordered search's 135th worst setup of 100,000, from its record `corners/stat
 | Figure | Value |
 | --- | --- |
 | search, 135th worst | 250.50 ps (its rank interval 249.00 to 251.75 ps) |
-| Monte Carlo interval | 243.29 to 263.54 ps |
-| verdict | PASS: search 250.50 ps inside the Monte Carlo interval 243.29 to 263.54 ps |
+| Monte Carlo interval | 244.58 to 269.59 ps |
+| verdict | PASS: search 250.50 ps inside the Monte Carlo interval 244.58 to 269.59 ps |
 
 ## Setups
 
