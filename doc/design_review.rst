@@ -76,7 +76,8 @@ the part that is not built yet.
      - The 200-sample Monte Carlo estimated mean + 3 sd, which is not the
        Phi(3) quantile of a skewed setup.
      - high
-     - Cornish-Fisher quantile with a basic bootstrap interval.
+     - Cornish-Fisher quantile to the first skewness term with a basic
+       bootstrap interval.
      - ``tests/test_quantile.py::test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_the_quantile``
        (a gamma of shape 44, skewness 0.30, whose Phi(3) quantile lies at
        mean + 3.405 sd: the interval of mean + 3 sd misses it, the
@@ -85,14 +86,14 @@ the part that is not built yet.
        ``::test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often``;
        the gate in ``tests/test_montecarlo.py``
        (``::test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures``);
-       ``vicorner check statistics`` and the release run of dfxtp_4
-       (``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``). dlxtp_1
-       is not run yet (``unbuilt:statistics``). The interval's coverage on
-       five populations of known quantile is measured by
-       ``vicorner quantile-coverage`` (``runs/quantile_coverage.md``): the
-       basic interval holds 94.1% on a normal and 90.8% at skewness 0.3,
-       and less at 0.5 and 0.6, where the expansion itself is low (Method,
-       Plain Monte Carlo).
+       ``vicorner check statistics`` and the release runs of dfxtp_4 and
+       dlxtp_1 (``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``,
+       ``runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md``). The
+       interval's coverage on seven populations of known quantile, for
+       three truncations of the expansion, is measured by
+       ``vicorner quantile-coverage`` (``runs/quantile_coverage.md``): with
+       the first truncation the basic interval holds 86.9 to 91.6% at
+       skewness -0.3 to 0.6, short of 95% (Method, Plain Monte Carlo).
    * - 6
      - At ss an alter of ``delvto`` replaced the kit's own corner shift, and
        a later nominal point kept the last sample's alters.

@@ -1087,25 +1087,31 @@ lie within B of the one the search reported. CI's playback at tt_025C_1v80
 therefore bisects the release run's record of dfxtp_4 (16 transients).
 ``make hsmc`` runs the release search below.
 
-================================  ==========================================
-Release run (dfxtp_4)             Result
-================================  ==========================================
-arc                               setup of D rising, 0.5 ns clock and data slews, 0.5 fF, tt_025C_1v80
-nominal setup                     99.25 ps
-points simulated                  500: 200 start, 50 audit, 250 in predicted order
-135th worst of 100,000            215.25 ps (point 19763 of seed 1)
-interval (ranks 158 and 112)      213.50 to 217.75 ps
-audit                             rank correlation 0.9990, spread 0.57 ps
-playback of the record            215.25 ps
-wall time on 6 cores              351 s (1,905 worker-seconds, 5,165 transients)
-================================  ==========================================
+================================  ===============================================  ===============================================
+Release run                       dfxtp_4                                          dlxtp_1
+================================  ===============================================  ===============================================
+arc                               setup of D rising at CLK's rising edge           setup of D rising at GATE's closing edge
+nominal setup                     99.25 ps                                         169.00 ps
+points simulated                  500: 200 start, 50 audit, 250 predicted          500: 200 start, 50 audit, 250 predicted
+135th worst of 100,000            215.25 ps (point 19763 of seed 1)                250.50 ps (point 49309 of seed 1)
+interval (ranks 158 and 112)      213.50 to 217.75 ps                              249.00 to 251.75 ps
+audit                             rank correlation 0.9990, spread 0.57 ps          rank correlation 0.9995, spread 0.59 ps
+playback of the record            215.25 ps                                        not run yet
+wall time                         351 s on 6 cores (1,905 worker-seconds,          646 s on 2 cores (1,245 worker-seconds,
+                                  5,165 transients)                                4,984 transients)
+================================  ===============================================  ===============================================
 
-The tail was found by the third ordered batch, the rule was met after the
-fourth, and the tail had settled after the fifth. The 50 audit setups, a
-plain sample of the population, have a mean of 102.11 ps and a standard
-deviation of 41.06 ps. Run:
+Both arcs are taken at 0.5 ns clock and data slews, 0.5 fF and tt_025C_1v80,
+and both searches converged after 500 points.
+
+For dfxtp_4 the tail was found by the third ordered batch, the rule was
+met after the fourth, and the tail had settled after the fifth. The 50 audit
+setups, a plain sample of the population, have a mean of 102.11 ps and a
+standard deviation of 41.06 ps. Run:
 ``runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md``, with its points in the
-CSV beside it. That run wrote the corner file before records existed, so its
+CSV beside it. dlxtp_1's search found its tail in the fourth ordered batch
+and met the rule after the fifth (``runs/hsmc_dlxtp_1_D_rise_setup_tt_025C_1v80.md``,
+commit 60721f3), and its record has not been played back. That run wrote the corner file before records existed, so its
 report names the ``.spice`` file. The record was written at commit 566c245
 plus the record's change by the same command on the release run's cache
 (every one of the 500 points a cached run, 23 s on 2 cores), which gave the
@@ -1151,52 +1157,39 @@ cache. A point whose bisection fails keeps no value, and the command names it
 by its index and exits non-zero.
 
 The 3-sigma value is the Phi(3) quantile of the 200 values by the
-Cornish-Fisher expansion to the skewness term. With the sample's mean m,
-standard deviation s (divided by n - 1) and skewness g (the adjusted
-Fisher-Pearson G1, sqrt(n (n - 1)) / (n - 2) times m3 / m2^1.5), the
-quantile at the normal point z is::
+Cornish-Fisher expansion cut after its first skewness term. With the
+sample's mean m, standard deviation s (divided by n - 1) and skewness g (the
+adjusted Fisher-Pearson G1, sqrt(n (n - 1)) / (n - 2) times m3 / m2^1.5),
+the quantile at the normal point z is::
 
-    q = m + s w,    w = z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36
+    q = m + s w,    w = z + (z^2 - 1) g / 6
 
-At z = 3 this is w = 3 + 4 g / 3 - 13 g^2 / 12, so a sample with no skewness
-gives mean plus 3 sd exactly. The interval is the basic (reverse percentile)
-bootstrap interval. 2,000 resamples of the 200 values are drawn with
-replacement as one array of indices by PCG64(2002), and the expansion is
-taken on each. With q the sample's quantile and q_lo and q_hi the 2.5% and
-97.5% points of the 2,000 estimates, interpolated linearly between order
-statistics, the interval is::
+At z = 3 this is w = 3 + 4 g / 3, so a sample with no skewness gives mean
+plus 3 sd exactly. The truncation was chosen on the coverage run below. The
+interval is the basic (reverse percentile) bootstrap interval. 2,000
+resamples of the 200 values are drawn with replacement as one array of
+indices by PCG64(2002), and the expansion is taken on each. With q the
+sample's quantile and q_lo and q_hi the 2.5% and 97.5% points of the 2,000
+estimates, interpolated linearly between order statistics, the interval is::
 
     2 q - q_hi  to  2 q - q_lo
 
 This is the percentile interval reflected about q, so it has the same width.
-The estimates of the resamples lie low of q for the same reason that q lies
-low of the true quantile (the g^2 term turns the spread of g into a bias),
-and the reflection puts that shift back instead of doubling it. The method
-is named in the report. The report gives the interval's width in ps and in
-the sample's s, mean plus 3 sd beside the quantile, and the expansion at the
-90th and 95th percentiles (z = 1.2816 and 1.6449) against the sample's own,
-interpolated linearly between order statistics.
-
-The kurtosis term, (z^3 - 3 z) k / 24 with the excess kurtosis k, is left
-out, because it did not help on the test populations. On 400 samples of 200
-from a normal and from a gamma of shape 44 (skewness 0.30), the root mean
-square error of the quantile was 0.273 and 0.281 population sd without the
-term and 0.366 and 0.490 with it
-(``tests/test_quantile.py::test_the_kurtosis_term_does_not_help_on_the_test_populations``).
-The term removes most of the expansion's own bias at larger skewness (at
-g = 0.30 it brings w from 3.304 to 3.406, where the gamma's quantile lies at
-3.405), but the sample kurtosis of 200 values is too noisy to pay for it.
-On a symmetric sample it would also move the quantile away from mean plus 3
-sd. The report gives the sample's excess kurtosis so that a heavy tail shows.
+The method is named in the report and in the command's printout. The report
+gives the interval's width in ps and in the sample's s, mean plus 3 sd
+beside the quantile, and the expansion at the 90th and 95th percentiles (z =
+1.2816 and 1.6449) against the sample's own, interpolated linearly between
+order statistics. It also gives the sample's excess kurtosis (G2) so that a
+heavy tail shows, but the quantile does not use it.
 
 The test populations are known in closed form:
 
 ====================================================  ========  ===========  ==============  ==================
 Population (200 values)                               Quantile  Mean + 3 sd  Cornish-Fisher  95% interval
 ====================================================  ========  ===========  ==============  ==================
-normal plotting positions, 40 ps about 100 ps         220.00    219.89       219.89          201.42 to 242.96
-gamma of shape 44 shifted by 56, its own moments      122.584   119.900      121.913         -
-gamma of shape 44 shifted by 56, plotting positions   122.584   119.879      121.827         119.004 to 125.292
+normal plotting positions, 40 ps about 100 ps         220.00    219.89       219.89          198.60 to 239.82
+gamma of shape 44 shifted by 56, its own moments      122.584   119.900      122.566         -
+gamma of shape 44 shifted by 56, plotting positions   122.584   119.879      122.421         118.250 to 126.373
 ====================================================  ========  ===========  ==============  ==================
 
 The normal sample lies on the 0.25 ps lattice and is mirrored about 100 ps,
@@ -1205,14 +1198,14 @@ quantile (of the normal it was drawn from) is 220 ps, and the sample's sd is
 39.96 ps.
 
 The second row is the hand calculation: the gamma has mean 100, sd
-sqrt(44) = 6.633 and skewness 2 / sqrt(44) = 0.3015, so w = 3.304, and its
+sqrt(44) = 6.633 and skewness 2 / sqrt(44) = 0.3015, so w = 3.402, and its
 Phi(3) quantile lies at mean plus 3.405 sd, 0.405 sd above mean plus 3 sd.
 On the plotting-position sample the bootstrap interval of mean plus 3 sd,
 on the same resamples, runs from 117.617 to 122.302 ps and misses the
 quantile, which the expansion's interval holds. This is finding 5 of the
 design review. Over the samples of seeds 1 to 50 drawn from the same gamma,
-the expansion's interval held the quantile in 42 and that of mean plus 3 sd
-in 20, and from a normal in 49 and 44
+the expansion's interval held the quantile in 41 and that of mean plus 3 sd
+in 20, and from a normal in 48 and 44
 (``tests/test_quantile.py::test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often``).
 
 The command writes ``runs/montecarlo_CELL_PIN_EDGE_TEST_CORNER.csv`` with
@@ -1229,56 +1222,103 @@ Coverage of the interval
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``vicorner quantile-coverage`` draws 1,000 samples of 200 values from each
-of five populations whose Phi(3) quantile is known in closed form, and gives
-each sample's expansion the percentile, the basic and the BCa interval on
-the resamples above. The BCa interval takes its bias correction z0 from the
-share of resample estimates below q (a tie counted half) and its
-acceleration from the jackknife of the expansion,
-a = sum(d^3) / (6 sum(d^2)^1.5) with d the jackknife mean less each
-leave-one-out value. The run took 92 s on one core
-(``runs/quantile_coverage.md``). Over 1,000 samples a method that holds 95%
-of the time shows between 93.6% and 96.4% nineteen times in twenty.
+of seven populations whose Phi(3) quantile is known in closed form. Each
+sample's quantile is taken with three truncations of the expansion, and each
+is given the percentile, the basic and the BCa interval on the resamples
+above. The BCa interval takes its bias correction z0 from the share of
+resample estimates below q (a tie counted half) and its acceleration from
+the jackknife of the expansion, a = sum(d^3) / (6 sum(d^2)^1.5) with d the
+jackknife mean less each leave-one-out value.
 
-==============================  ========  ==========  ==========  ==========  ==========  ============
-Population                      Skewness  Quantile    Mean error  Percentile  Basic       BCa
-==============================  ========  ==========  ==========  ==========  ==========  ============
-normal                          0         m + 3.000s  -0.043 sd   91.4%       94.1%       89.7%
-gamma, shape 44.44              0.3       m + 3.403s  -0.150 sd   82.7%       90.8%       88.5%
-gamma, shape 11.11              0.6       m + 3.807s  -0.437 sd   44.6%       62.8%       66.3%
-reflected gamma, shape 44.44    -0.3      m + 2.605s  -0.131 sd   91.4%       94.2%       87.7%
-lognormal                       0.5       m + 3.717s  -0.365 sd   56.3%       72.7%       74.6%
-==============================  ========  ==========  ==========  ==========  ==========  ============
+================  ==================================================================
+Truncation        w
+================  ==================================================================
+first             z + (z^2 - 1) g / 6
+skewness squared  z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36
+second            z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36 + (z^3 - 3 z) k / 24
+================  ==================================================================
 
-The mean error is that of the expansion on the samples against the true
-quantile, in the population's sd. The percentile and basic intervals have
-the same width by construction, 1.081, 0.953, 0.926, 1.287 and 0.940 sd on
-average in the order of the table, and the BCa interval lies within 0.035
-sd of them.
+Here k is the sample's excess kurtosis, the adjusted G2. The populations
+are a normal, gammas of skewness 0.3 and 0.6, the first of them reflected
+(skewness -0.3), a lognormal of skewness 0.5, and x = z + c (z^2 - 1) of a
+standard normal z with c = 0.0502 and 0.1017 (skewness 0.3 and 0.6). The
+last shape is the one that the setups roughly follow, with an excess
+kurtosis of about 4 g^2 / 3. Its quantile is 3 + 8 c, because x rises with
+z above z = -1 / (2 c) and the normal's share below the other root of the
+same x is about Phi(-23) at c = 0.05, which a double does not show
+(``tests/test_quantile.py::test_the_quadratic_populations_quantile_is_the_map_of_three``).
+The run took 145 s on one core (``runs/quantile_coverage.md``, commit
+c77cdd4). Over 1,000 samples a method that holds 95% of the time shows
+between 93.6% and 96.4% nineteen times in twenty.
 
-The basic interval is the gate's interval, because it holds closer to 95%
-than the percentile interval on every population at the same width. BCa
-holds less often than the basic interval at skewness 0, 0.3 and -0.3, less
-often than even the percentile interval on the normal and on the reflected
-gamma, and 1.9 and 3.5 points more often than the basic interval at
-skewness 0.5 and 0.6, where neither comes near 95%. Its acceleration is the
-third moment of the jackknife values of a statistic built on the sample's
-own third moment, which 200 values give only roughly.
+============================  ================  ==========  ==========  ========  ==========
+Population                    Truncation        Mean error  RMS error   Basic     Width
+============================  ================  ==========  ==========  ========  ==========
+normal                        first             -0.012      0.278       91.3%     1.054
+normal                        skewness squared  -0.043      0.287       94.1%     1.081
+normal                        second            -0.020      0.365       87.9%     1.244
+gamma, skewness 0.3           first             -0.022      0.348       90.5%     1.240
+gamma, skewness 0.3           skewness squared  -0.150      0.295       90.8%     0.953
+gamma, skewness 0.3           second            -0.039      0.527       80.5%     1.467
+gamma, skewness 0.6           first             -0.007      0.421       89.5%     1.464
+gamma, skewness 0.6           skewness squared  -0.437      0.495       62.8%     0.926
+gamma, skewness 0.6           second            -0.063      0.612       77.5%     1.656
+reflected gamma, -0.3         first             -0.004      0.249       91.6%     0.904
+reflected gamma, -0.3         skewness squared  -0.131      0.388       94.2%     1.287
+reflected gamma, -0.3         second            -0.047      0.299       88.4%     1.021
+lognormal, skewness 0.5       first             -0.055      0.421       86.9%     1.425
+lognormal, skewness 0.5       skewness squared  -0.365      0.438       72.7%     0.940
+lognormal, skewness 0.5       second            -0.053      0.645       78.0%     1.661
+quadratic, skewness 0.3       first             +0.005      0.340       91.1%     1.224
+quadratic, skewness 0.3       skewness squared  -0.128      0.279       91.6%     0.942
+quadratic, skewness 0.3       second            -0.040      0.489       81.1%     1.423
+quadratic, skewness 0.6       first             -0.002      0.418       89.4%     1.432
+quadratic, skewness 0.6       skewness squared  -0.415      0.478       65.6%     0.906
+quadratic, skewness 0.6       second            -0.085      0.607       76.4%     1.619
+============================  ================  ==========  ==========  ========  ==========
 
-What the basic interval still misses is the expansion's own bias, and no
-interval method on these resamples corrects it. On every skewed population
-nearly every miss leaves the true quantile above the interval (83 of the 92
-at skewness 0.3). At the population's own moments the expansion gives
-m + 3.302s, 3.410s, 2.502s and 3.396s where the quantile lies at 3.403s,
-3.807s, 2.605s and 3.717s, so without any sampling it is low by 0.10 sd at
-skewness 0.3 and by 0.32 to 0.40 sd at 0.5 and 0.6. The g^2 term is of the
-same order as the kurtosis term that is left out, and they nearly cancel on
-a gamma, whose excess kurtosis is 1.5 g^2, so that the kurtosis term would
-add 1.125 g^2 against the -1.083 g^2 kept. On the normal and on the
-reflected gamma the basic interval holds within the sampling error of 95%,
-the latter because its interval is the widest. At skewness 0.3 it holds
-90.8%, so a correct search on such a setup fails the gate in about one
-population in eleven, against one in six with the percentile interval, and
-at skewness 0.5 or more the gate cannot be trusted to pass a correct search.
+The errors are those of the samples' quantiles against the true quantile,
+and the width is the basic interval's mean width, all in the population's
+sd. Basic is the share of samples whose basic interval holds the quantile.
+
+The gate takes the first truncation. The second, with the kurtosis term,
+holds less often than the first on every population (76.4 to 88.4% against
+86.9 to 91.6%), has intervals 1.02 to 1.66 sd wide and the largest root mean
+square error on six populations of seven, because the kurtosis of 200 values
+is too noisy for the term that it feeds.
+The quantile therefore stands on the mean, standard deviation and skewness
+that the architecture names.
+
+Between the first and the skewness squared truncation the choice turns on
+the skewness that the gate meets. At skewness 0 and -0.3 the skewness
+squared truncation holds 94.1 and 94.2% against 91.3 and 91.6%, at -0.3 with
+an interval 0.38 sd wider, and at +0.3 about the same as the first (90.8 and
+91.6% against 90.5 and 91.1%) with an interval about 0.3 sd narrower. At 0.5
+and 0.6 it holds only 62.8 to 72.7%, where the first holds 86.9 to 89.5%.
+With no sampling at all the g^2 term leaves w 0.09 to 0.10 sd short of the
+quantile at skewness 0.3 and 0.32 to 0.40 sd short at 0.5 and 0.6, whereas
+the first truncation lies within 0.051 sd on every population. On the gammas
+and the quadratic shapes the g^2 term and the left-out kurtosis term nearly
+cancel (-1.083 g^2 against +1.125 g^2 on a gamma and +1.0 g^2 on the
+quadratic). The basic interval puts most of the shift back at 0.3 but not at
+0.6. The g^2 term also flattens w in g (dw/dg = 4/3 - 13 g / 6, 0.03 at g =
+0.6), so its interval is narrow at positive skewness because the resamples
+hardly move q, not because q is closer. The release runs measured a skewness
+of -0.07 (dfxtp_4) and 0.28 (dlxtp_1). The skewness of 200 values has a
+standard error of about 0.17, so a setup measured at 0.28 may have a
+population skewness of 0.5 or more, where the skewness squared truncation
+would fail a correct search in one population of three or four.
+
+No truncation reaches 95%. With the first, the basic interval holds 86.9 to
+91.6%, so a correct search fails the gate in about one population in ten
+(one in eight on the lognormal). Most misses leave the interval below the
+quantile (75 below and 14 above on the quadratic of skewness 0.3), so the
+bootstrap of 200 values understates how far q can fall short. The percentile
+and BCa intervals do no better with this truncation. They lie within 2.1
+points of the basic interval's coverage on every population, and BCa is 1
+to 6% wider, so the basic interval, chosen earlier on the skewness squared
+truncation where reflecting the resamples put the g^2 term's bias back,
+stays.
 
 Statistics gate
 ~~~~~~~~~~~~~~~
@@ -1309,44 +1349,57 @@ truncated result, a missing search record, or a pair of different
 populations fails it. An edit of a value that is not among the three
 replayed points and moves no extreme is not caught.
 
-=======================================  ==========================================
-Release run (dfxtp_4)                    Result
-=======================================  ==========================================
-arc                                      setup of D rising, 0.5 ns clock and data slews, 0.5 fF, tt_025C_1v80
-points                                   0 to 199 of the search's 100,000 of seed 1, all with a value
-nominal setup                            99.25 ps
-mean, sd                                 99.54 ps, 37.01 ps
-skewness, excess kurtosis                -0.070, -0.097
-smallest, largest                        -13.75 ps, 203.75 ps
-Cornish-Fisher Phi(3) quantile           206.94 ps (mean + 2.902 sd)
-95% basic bootstrap interval             189.76 to 231.22 ps, 41.46 ps or 1.120 sd wide
-mean + 3 sd                              210.59 ps
-90th percentile, sample and expansion    146.50 and 146.71 ps (+0.21 ps)
-95th percentile, sample and expansion    156.40 and 159.69 ps (+3.29 ps, +0.089 sd)
-ordered search, 135th worst              215.25 ps, inside the interval: PASS
-wall time on 2 cores                     300 s (585 worker-seconds, 2,165 transients, 24 cached runs), commit f0953a5
-=======================================  ==========================================
+=======================================  =============================================  =============================================
+Release run                              dfxtp_4                                        dlxtp_1
+=======================================  =============================================  =============================================
+arc                                      setup of D rising at CLK's rising edge         setup of D rising at GATE's closing edge
+nominal setup                            99.25 ps                                       169.00 ps
+mean, sd                                 99.54 ps, 37.01 ps                             167.22 ps, 26.48 ps
+skewness, excess kurtosis                -0.070, -0.097                                 0.285, -0.495
+smallest, largest                        -13.75 ps, 203.75 ps                           109.75 ps, 243.50 ps
+Cornish-Fisher Phi(3) quantile           207.14 ps (mean + 2.907 sd)                    256.72 ps (mean + 3.380 sd)
+95% basic bootstrap interval             188.69 to 226.34 ps                            244.58 to 269.59 ps
+interval width                           37.64 ps, 1.017 sd                             25.01 ps, 0.945 sd
+mean + 3 sd                              210.59 ps                                      246.66 ps
+90th percentile, sample and expansion    146.50 and 146.70 ps (+0.20 ps)                203.50 and 201.97 ps (-1.53 ps)
+95th percentile, sample and expansion    156.40 and 159.69 ps (+3.29 ps, +0.089 sd)     209.57 and 212.92 ps (+3.35 ps, +0.126 sd)
+ordered search, 135th worst              215.25 ps, inside the interval: PASS           250.50 ps, inside the interval: PASS
+wall time on 2 cores                     300 s (585 worker-seconds, 2,165 transients,   328 s (635 worker-seconds, 2,064 transients,
+                                         24 cached runs)                                28 cached runs)
+values simulated on commit               f0953a5                                        60721f3
+=======================================  =============================================  =============================================
 
-Run: ``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``, with the
-values in the CSV beside it. The 200 values were simulated on commit f0953a5,
-started from the cache of the search's release run, in the wall time above.
-The report was written again on commit 3d447ba from that run's cache, with
-no transient, when the interval became the basic one, and its 200 values are
-the same. The percentile interval of the first report ran from 182.67 to
-224.13 ps, and the search lay inside it too. A first run of the same command
-on commit babeaf5, with the test files not yet committed, gave the same 200
-values in 342 s. The search's value lies 8.31 ps (0.22 sd) above the
-expansion's, and 25.49 ps above the basic interval's low end and 15.97 ps
-below its high end. The interval is 1.12 sd wide, so the gate cannot tell a
-search that is off by less than about half a sigma. The first report read
-the search's record from the corner file that its release run wrote, and
-the second from the committed record (Ordered search), which gives the same
-215.25 ps. ``vicorner check statistics dfxtp_4 --jobs 2`` passed with the
-percentile interval in 44 s on 2 cores with an empty cache, and bisected
-points 0, 183 (the largest, 203.75 ps) and 111 (the smallest, -13.75 ps)
-and the 3-sigma point to their committed values exactly. It has not been
-run with the basic interval. Without cells it fails, because dlxtp_1 has no
-result yet.
+Both runs take points 0 to 199 of their search's 100,000 of seed 1, at 0.5
+ns clock and data slews, 0.5 fF and tt_025C_1v80, and every point has a
+value. Runs: ``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md`` and
+``runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md``, with the values in
+the CSVs beside them. The 200 values of each were simulated on the commit in
+the table, in the wall time above, dfxtp_4's started from the cache of its
+search's release run. Both reports were written again on commit 8bb96a0
+from those runs' caches, with no transient, when the expansion became the
+first truncation. Their 200 values are the same, and the CSVs' header lines
+now name commit 8bb96a0. The earlier estimates of the same values held their
+searches too: dfxtp_4's percentile interval of the skewness squared
+truncation ran from 182.67 to 224.13 ps (commit f0953a5) and its basic
+interval from 189.76 to 231.22 ps (commit 3d447ba), and dlxtp_1's percentile
+interval from 243.29 to 263.54 ps (commit 60721f3). A first run of the
+dfxtp_4 command on commit babeaf5, with the test files not yet committed,
+gave the same 200 values in 342 s.
+
+dfxtp_4's search lies 8.11 ps (0.22 sd) above the expansion, 26.56 ps above
+the interval's low end and 11.09 ps below its high end. dlxtp_1's lies 6.22
+ps (0.23 sd) below the expansion, 5.92 ps above the low end and 19.09 ps
+below the high end. The intervals are 1.02 and 0.95 sd wide, so the gate
+cannot tell a search that is off by less than about half a sigma. The first
+dfxtp_4 report read the search's record from the corner file that its
+release run wrote, and the later ones from the committed record (Ordered
+search), which gives the same 215.25 ps. ``vicorner check statistics dfxtp_4
+--jobs 2`` passed with the percentile interval in 44 s on 2 cores with an
+empty cache, and bisected points 0, 183 (the largest, 203.75 ps) and 111
+(the smallest, -13.75 ps) and the 3-sigma point to their committed values
+exactly. It has not been run since the interval became the basic one and
+the expansion the first truncation, nor on dlxtp_1, and ``make test`` does
+not run it.
 
 Departures from the architecture
 --------------------------------
@@ -1371,6 +1424,6 @@ ordered-search model                    The architecture asks for a scikit-learn
 failed points and a fourth failure      The architecture ends a run with ``bisection not bracketed`` at the failed sample. Here the search runs to its end so that every failed point is named by its index, and a point that failed other than by bracketing is named under ``bisection failed``, so no failure takes a name that is not its own.
 nominal bisection and a joint start     The architecture starts with the start points. A nominal bisection runs first to seed them, and the start and audit points run in one batch, the audit drawn from outside the start so that none of its points is fitted.
 small case sizes and ranks              The architecture fixes N = 2,000, k = 3 and the budget of 60 for the fault's case. It also needs a start, an audit, a batch and an upper rank, which are 20, 10, 10 and 7 (the exact binomial, Sigma and yield), so that 60 points in predicted order are six batches.
-3-sigma point committed as a record    The architecture writes the 3-sigma point as a SPICE include of per-device shifts, ``corners/stat/CELL__ARC__CORNER__3sigma.spice``, and adds the shifts to each base at load time. The include that ngspice reads here holds a copy of the kit's device subcircuit for each moved instance with the value written in (Statistical corner files), because the kit's bases come from expressions inside those subcircuits. Committed, it would copy the kit's model cards (2,396 lines for dfxtp_4). So the committed file is the record (``.point``): z, seed and each term's shift and value as comment lines, and ``vicorner expand`` and the playback write the include from the kit into build/stat, refusing a value the kit no longer gives.
+3-sigma point committed as a record     The architecture writes the 3-sigma point as a SPICE include of per-device shifts, ``corners/stat/CELL__ARC__CORNER__3sigma.spice``, and adds the shifts to each base at load time. The include that ngspice reads here holds a copy of the kit's device subcircuit for each moved instance with the value written in (Statistical corner files), because the kit's bases come from expressions inside those subcircuits. Committed, it would copy the kit's model cards (2,396 lines for dfxtp_4). So the committed file is the record (``.point``): z, seed and each term's shift and value as comment lines, and ``vicorner expand`` and the playback write the include from the kit into build/stat, refusing a value the kit no longer gives.
 nearest-first fault caught by the case  The architecture catches the fault with ``vicorner check statistics`` on the small case. That check compares a committed search record with a committed Monte Carlo of the same population, and a search that ends ``budget exhausted`` writes no record, so the check would only fail for the missing record. The fault's command is the small case of ``vicorner hsmc`` itself, which must print ``budget exhausted``.
 ======================================  ==========================================================================
