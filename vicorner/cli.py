@@ -931,6 +931,17 @@ def main(argv=None):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--debug", action="store_true", default=argparse.SUPPRESS,
                         help="show the traceback of an error")
+    # the one constraint of one cell, at one pair of slews, over a population of process points
+    arc = argparse.ArgumentParser(add_help=False)
+    arc.add_argument("cell")
+    arc.add_argument("--arc", choices=("setup", "hold"), default="setup")
+    arc.add_argument("--pin", required=True, help="the constrained data pin")
+    arc.add_argument("--edge", choices=("rise", "fall"), required=True, help="the data pin's edge")
+    arc.add_argument("--corner", default=DEFAULT_CORNER)
+    arc.add_argument("--clock-slew", type=float, default=0.5, help="ns")
+    arc.add_argument("--data-slew", type=float, default=0.5, help="ns")
+    arc.add_argument("--population", type=int, default=sigma.POPULATION, help="points of the population")
+    arc.add_argument("--seed", type=int, default=1, help="PCG64 seed of the population")
     commands = parser.add_subparsers(dest="command", required=True)
 
     sub = commands.add_parser("kit", parents=[common], help="print the kit's header figures and shipped corners")
@@ -1100,17 +1111,8 @@ def main(argv=None):
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_bench)
 
-    sub = commands.add_parser("hsmc", parents=[common],
+    sub = commands.add_parser("hsmc", parents=[common, arc],
                               help="ordered high-sigma search of one constraint over the cell's process points")
-    sub.add_argument("cell")
-    sub.add_argument("--arc", choices=("setup", "hold"), default="setup")
-    sub.add_argument("--pin", required=True, help="the constrained data pin")
-    sub.add_argument("--edge", choices=("rise", "fall"), required=True, help="the data pin's edge")
-    sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--clock-slew", type=float, default=0.5, help="ns")
-    sub.add_argument("--data-slew", type=float, default=0.5, help="ns")
-    sub.add_argument("--population", type=int, default=sigma.POPULATION)
-    sub.add_argument("--seed", type=int, default=1, help="PCG64 seed of the population")
     sub.add_argument("--start", type=int, default=200, help="points of largest norm run first")
     sub.add_argument("--audit", type=int, default=50, help="points of a fixed draw that measure the model's spread")
     sub.add_argument("--batch", type=int, default=50)
@@ -1121,18 +1123,9 @@ def main(argv=None):
     sub.add_argument("--csv", help="also write the simulated points (index, value in ps, batch) here")
     sub.set_defaults(func=command_hsmc)
 
-    sub = commands.add_parser("montecarlo", parents=[common],
+    sub = commands.add_parser("montecarlo", parents=[common, arc],
                               help="plain Monte Carlo of one constraint over the first points of the search's "
                                    "population")
-    sub.add_argument("cell")
-    sub.add_argument("--arc", choices=("setup", "hold"), default="setup")
-    sub.add_argument("--pin", required=True, help="the constrained data pin")
-    sub.add_argument("--edge", choices=("rise", "fall"), required=True, help="the data pin's edge")
-    sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--clock-slew", type=float, default=0.5, help="ns")
-    sub.add_argument("--data-slew", type=float, default=0.5, help="ns")
-    sub.add_argument("--population", type=int, default=sigma.POPULATION, help="the search's population")
-    sub.add_argument("--seed", type=int, default=1, help="PCG64 seed of the population")
     sub.add_argument("--count", type=int, default=200, help="points simulated, from point 0")
     sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown", help="also write the short report here")

@@ -67,15 +67,12 @@ def shape_moments(sample):
     adjusted G2, as scipy's kurtosis with bias=False.
     """
     count = sample.shape[-1]
-    mean = sample.mean(axis=-1)
+    mean, sd, skew = moments(sample)
     centred = sample - mean[..., None]
     square = centred * centred
     second = square.mean(axis=-1)
-    third = (square * centred).mean(axis=-1)
     fourth = (square * square).mean(axis=-1)
-    sd = np.sqrt(second * count / (count - 1))
     with np.errstate(invalid="ignore", divide="ignore"):
-        skew = third / second ** 1.5 * math.sqrt(count * (count - 1)) / (count - 2)
         kurtosis = ((count + 1) * (fourth / second ** 2 - 3) + 6) * (count - 1) / ((count - 2) * (count - 3))
     return mean, sd, skew, kurtosis
 
