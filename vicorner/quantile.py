@@ -91,7 +91,7 @@ def truncated(z, skew, kurtosis, truncation):
     if truncation not in TRUNCATIONS:
         raise QuantileError(f"no truncation of the expansion is called {truncation!r}; there are "
                             f"{', '.join(TRUNCATIONS)}")
-    found = z + (z * z - 1) * skew / 6
+    found = expansion(z, skew)
     if truncation != "first":
         found = found - (2 * z ** 3 - 5 * z) * skew ** 2 / 36
     if truncation == "second":
