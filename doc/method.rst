@@ -738,6 +738,41 @@ index values after its first round are committed as
 (``vicorner refine --start grids/ss_100C_1v60_round1.json``), with its probes
 decided at their ends.
 
+That release run (commit 219ac3a, 2026-12-21, 6 workers and then 8 on an
+8-core machine, with a cold cache) checked 15,001, 19,649, 19,959 and 20,238
+probes in four rounds, of which 152, 49, 45 and 41 missed, and grew 21, 2, 2
+and 0 tables (``runs/refine_ss_100C_1v60.md``). Its index values are
+committed as ``grids/ss_100C_1v60.json`` (32 tables, 4,642 values). The
+fourth round's misses lay in four tables, scattered over both axes, and
+adding their midpoints would have taken an axis past 17 values, so the
+refinement stopped with them still missing by at least 2.66 ps (dfrtp_2's D
+hold of v = 0), 3.31 and 2.84 ps (dlxtp_1's D hold and setup of v = 0) and
+4.39 ps (edfxtp_1's DE setup of v = 1). The library was then characterised
+on that grid with each arc's middle contour (11,995 transients and 51,340
+cached, 449 s on 8 workers) and every unseen point bisected
+(``runs/unseen_ss_100C_1v60.md``). Of 3,947 table points, 7 missed, all
+in those four tables, the largest by 6.00 ps against its bound of 3.35 ps
+(edfxtp_1's DE setup of v = 1 at 2.604 and 0.192 ns), and all 1,310 contour
+points passed, the worst by 0.54 ps. The 54 playback points of the corner's
+contour files all lay on the pass boundary.
+
+The library is left out, because it misses signoff's reference check. Its
+delays and slews lie 14.3% from the kit's ss_100C_1v60 tables at the median
+(at most 10%), every cell faster than the kit, and its constraints 28.7%
+(``runs/kit_comparison_ss_100C_1v60.md``, from ``signoff run
+signoff/vicorner.toml --only logic,liberty,arcs,reference`` on a working
+copy of commit 2af81b2 whose configuration named the built library as the
+corner's ``lib``). The same run simulated the library's arcs, constraints
+and capacitances at the corner in its own decks, and all 98 items passed, so
+the library agrees with ngspice on the kit's ss models. The gap lies between
+the kit's tables and its models. The kit's own inverter, simulated from the
+kit's netlist at one index point of each corner, is 16% (cell_fall) and 6%
+(cell_rise) slower in the kit's ss_100C_1v60 table against the ss models
+than in its tt_025C_1v80 table against the tt models
+(``runs/kit_ss_100C_1v60_inverter.md``). Under the Corners section of the
+architecture, the slow process is compared with the kit at ss_100C_1v60
+before it is used elsewhere, so ss_125C_1v60 is not run on it either.
+
 A cell whose model signoff finds wrong at a corner is left out of that
 corner's library: ``vicorner liberty`` withholds every cell that stands on the
 pending list as signoff's ``liberty:CELL/CORNER/present`` row. At
