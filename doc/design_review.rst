@@ -170,11 +170,13 @@ the part that is not built yet.
      - Every written corner gets its own ``[[corner]]`` in
        ``signoff/vicorner.toml`` with its process, supply and temperature,
        so signoff simulates it on its own deck.
-     - ``signoff/vicorner.toml`` gives tt_025C_1v80 its ``lib``. The three
-       other corners of the locked limits have none yet, and signoff's rows
-       ``vicorner:liberty:ss_100C_1v60/present``,
-       ``vicorner:liberty:ss_125C_1v60/present`` and
-       ``vicorner:liberty:tt_n40C_1v80/present`` stand on the pending list.
+     - ``signoff/vicorner.toml`` gives tt_025C_1v80 and tt_n40C_1v80
+       their ``lib``, and signoff's ``arcs`` simulates both on its own decks
+       in CI. At ss_100C_1v60 it passed all 98 items of the built library
+       in a run that named it (Method, Corners). That library is left out,
+       because it lies 14.3% from the kit's tables at the median, so
+       ``vicorner:liberty:ss_100C_1v60/present`` and
+       ``vicorner:liberty:ss_125C_1v60/present`` stand on the pending list.
    * - 13
      - Rows that can never clear would block every release. The plain
        view's kit median (a gate) was planned as a pending row, and the
