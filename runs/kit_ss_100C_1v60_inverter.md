@@ -17,4 +17,4 @@ The flip-flops' delays and slews at ss_100C_1v60 lie 14.3% from the kit's tables
 
 The ratio at ss_100C_1v60 over the ratio at tt_025C_1v80 is 0.840 for cell_fall and 0.937 for cell_rise. The kit's ss_100C_1v60 entries are therefore slower against the kit's own ss models than its tt_025C_1v80 entries are against the tt models, by 16% and 6%. The five cells of the library show the same sign. Over all their cell_fall entries the median ratio is 0.855 at ss_100C_1v60 and 1.034 at tt_025C_1v80 (0.827 from one to the other), and over their cell_rise entries it is 0.854 and 1.047 (0.816). These ratios come from signoff's reference tables (`models/reference.CORNER.csv`) of the run that judged the ss_100C_1v60 library (Method, Corners).
 
-With the same deck, the inverter's cell_fall reaches the kit's 111.96 ps only below 1.45 V at 100 C: 96.61 ps at 1.45 V and 102.76 ps at 1.40 V (ss section, 0.01 ns slew, 0.0143127 pF). Supply and temperature were varied in a copy of the ss deck for that sweep.
+With the same deck, the inverter's cell_fall stays below the kit's 111.96 ps down to 1.40 V, at 100 C (96.61 ps at 1.45 V, 102.76 ps at 1.40 V) and at 150 C (101.16 and 107.18 ps). Supply and temperature were varied in a copy of the ss deck for that sweep (ss section, 0.01 ns slew, 0.0143127 pF).
