@@ -6,7 +6,7 @@ The flip-flops' delays and slews at ss_100C_1v60 lie 14.3% from the kit's tables
 | --- | --- |
 | Date (UTC) | 2026-12-21 19:20 |
 | Decks | `tests/cases/kit_ss/inv_1_tt_025C_1v80.sp`, `tests/cases/kit_ss/inv_1_ss_100C_1v60.sp` |
-| Command | `ngspice -b DECK` with PDK_ROOT=/opt/pdk and PDK=sky130A, ngspice 45 |
+| Command | `ngspice -b DECK` (ngspice 45), with PDK_ROOT and PDK set as `.ci/run` sets them |
 
 | Corner | Load (pF) | Table | ngspice (ps) | Kit (ps) | ngspice / kit |
 | --- | ---: | --- | ---: | ---: | ---: |
