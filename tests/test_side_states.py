@@ -144,11 +144,35 @@ def test_side_pins_move_between_the_two_clock_edges():
         wave.points(1.8, pin)
 
 
-def test_a_cell_without_a_side_phase_keeps_its_timing():
+def test_a_cell_without_a_side_phase_has_no_side_shift():
     cell = cells.load("sky130_fd_sc_hd__dfxtp_4")
     timing, _ = constraint.timing(cell, cell.constraints[0], "setup", 1, 0.5, 0.5, 0.1, 3.0, 0.3, SETTING)
     full = 0.5 / 0.6
-    assert timing.t_edge == pytest.approx(constraint.SETTLE_NS + full / 2 + 3.0 + 4 * full + constraint.GAP_NS)
+    lead = constraint.DATA_LEAD_NS
+    assert timing.t_edge == pytest.approx(constraint.SETTLE_NS + full / 2 + 3 * full + 2 * constraint.GAP_NS
+                                          + lead + 3.0)
+
+
+@pytest.mark.parametrize("half, lead", [(3.0, 3.5), (6.0, 3.5), (3.0, 7.0), (12.0, 14.0)])
+def test_the_clock_returns_to_idle_at_a_fixed_time_whatever_the_frame_and_lead(half, lead):
+    cell = cells.load(EDF)
+    arc = arc_named(cell, "DE")
+    base, _ = constraint.timing(cell, arc, "hold", 0, 1.5, 1.5, -0.2, 3.0, 0.5, SETTING, (("D", 0), ("Q", 1)))
+    timing, _ = constraint.timing(cell, arc, "hold", 0, 1.5, 1.5, -0.2, half, 0.5, SETTING, (("D", 0), ("Q", 1)),
+                                  lead_ns=lead)
+    clock, data = timing.waves["CLK"].ramps, timing.waves["DE"].ramps
+    assert clock[1].t50 == base.waves["CLK"].ramps[1].t50
+    assert data[-2].t50 == base.waves["DE"].ramps[-2].t50
+    # the clock is idle before the data first moves, and the data sits at v for the lead before the earliest leave
+    assert clock[1].end < data[-2].start
+    earliest_leave = timing.t_edge - half - 1.5 / 0.6 / 2
+    assert earliest_leave - data[-2].end == pytest.approx(lead)
+
+
+def test_a_data_lead_that_is_not_positive_raises():
+    cell = cells.load("sky130_fd_sc_hd__dfxtp_4")
+    with pytest.raises(ValueError, match="data lead"):
+        constraint.timing(cell, cell.constraints[0], "hold", 1, 0.5, 0.5, 0.1, 3.0, 0.3, SETTING, lead_ns=0.0)
 
 
 def test_a_contour_pulse_keeps_the_side_phase_ramp():

@@ -553,13 +553,21 @@ def lead_runs(made, cell, item, job):
 
 LEAD_FACTORS = (1, 2)
 FRAMES_NS = (constraint.FRAME_NS, 2 * constraint.FRAME_NS)
+DATA_LEADS_NS = (constraint.DATA_LEAD_NS, 2 * constraint.DATA_LEAD_NS)
+# each variant of the stimulus check: (name, frame floor ns, data lead ns)
+STIMULUS_VARIANTS = (
+    ("base", FRAMES_NS[0], DATA_LEADS_NS[0]),
+    ("frame doubled", FRAMES_NS[1], DATA_LEADS_NS[0]),
+    ("data lead doubled", FRAMES_NS[0], DATA_LEADS_NS[1]),
+)
 
 
 def frame_runs(made, cell, item, job):
-    """Every setup and hold bisected with the stimulus timed for each frame, per captured value and side state.
+    """Every setup and hold bisected as built, with the frame doubled and with the data lead doubled.
 
-    Both bisections start from the same unseeded bracket on the same
-    lattice, so only the stimulus timing differs between them.
+    One entry a test, captured value and side state. All three bisections
+    start from the same unseeded bracket on the same lattice and share one
+    d_ref, so only the stimulus timing differs between them.
     """
     arc = arc_of(cell, item)
     setting = constraint.Setting(job.max_step_ns, item.fraction)
@@ -569,22 +577,27 @@ def frame_runs(made, cell, item, job):
             for side in cell.side_states(arc):
                 entry = {"test": test, "level": level, "side_state": dict(side), "values_ps": {}, "errors": {}}
                 d_ref = None
-                for frame in FRAMES_NS:
+                for name, frame, lead in STIMULUS_VARIANTS:
                     try:
                         result, d_ref = constraint.independent(made, cell, arc, test, level, item.slew,
                                                                item.columns[0], setting, side, d_ref=d_ref,
-                                                               frame_floor_ns=frame)
-                        entry["values_ps"][repr(frame)] = result.value_ps
+                                                               frame_floor_ns=frame, lead_ns=lead)
+                        entry["values_ps"][name] = result.value_ps
                     except (measure.MeasureError, spice.SpiceError, RuntimeError) as exc:
-                        entry["errors"][repr(frame)] = str(exc)
-                values = list(entry["values_ps"].values())
-                entry["change_ps"] = abs(values[1] - values[0]) if len(values) == len(FRAMES_NS) else None
+                        entry["errors"][name] = str(exc)
+                values = entry["values_ps"]
+                for name, key in (("frame doubled", "change_ps"), ("data lead doubled", "lead_change_ps")):
+                    entry[key] = abs(values[name] - values["base"]) if name in values and "base" in values \
+                        else None
                 found.append(entry)
     return found
 
 
-def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
-    """A resolution item per arc at one grid point, and d_ref lead and frame items per arc at the slowest slews."""
+def resolution_items(corner, cell_names, clock_slew=None, data_slew=None, root=ROOT):
+    """Resolution, d_ref lead and stimulus items per arc at the slowest slews of the corner's grid.
+
+    clock_slew and data_slew, where given, move the resolution items alone.
+    """
     header = corners.header(corner)
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
     grid = grids.Grids(corner, cells, root)
@@ -593,34 +606,53 @@ def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
     for cell in cells:
         fraction = kit.degrade_fraction(grid.kit_cells[cell.name])
         for arc in cell.constraints:
+            tables = [grid.constraint(cell, arc, test, level) for test in KINDS for level in LEVELS]
+            slowest_clock = max(max(clock) for clock, _ in tables)
+            slowest_data = max(max(data) for _, data in tables)
             items.append(Item("resolution", cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
-                              arc.related_pin, arc.edge, slew=clock_slew, columns=(data_slew,)))
-            slowest = [grid.constraint(cell, arc, test, level) for test in KINDS for level in LEVELS]
+                              arc.related_pin, arc.edge, slew=slowest_clock if clock_slew is None else clock_slew,
+                              columns=(slowest_data if data_slew is None else data_slew,)))
             for kind in ("lead", "frame"):
                 items.append(Item(kind, cell.name, grid.load_pf(cell), fraction, thresholds, arc.pin,
-                                  arc.related_pin, arc.edge, slew=max(max(clock) for clock, _ in slowest),
-                                  columns=(max(max(data) for _, data in slowest),)))
+                                  arc.related_pin, arc.edge, slew=slowest_clock, columns=(slowest_data,)))
     return items
 
 
-def lead_verdicts(outcomes, resolution_ps, kind="lead"):
-    """(cell, largest change in ps or None, passed) per cell; a change must stay below the resolution.
+def moved(change_ps, resolution_ps, lattice_ps=bisection.LATTICE_PS):
+    """True when a doubled lead or frame moved a value: by more than one lattice step plus the resolution.
 
-    kind picks the d_ref lead items or the stimulus frame items.
+    Values lie on the lattice, so one step of change occurs with no cause; a
+    missing, negative or unreadable resolution or change raises.
+    """
+    for name, value in (("change", change_ps), ("resolution", resolution_ps), ("lattice", lattice_ps)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value or value < 0:
+            raise ValueError(f"the {name} must be a number of ps at least 0, not {value!r}")
+    return change_ps > lattice_ps + resolution_ps + 1e-9
+
+
+def lead_verdicts(outcomes, resolution_ps, kind="lead", key="change_ps"):
+    """(cell, largest change in ps or None, passed) per cell; a change passes unless it moved the value.
+
+    kind picks the d_ref lead items or the stimulus items, and key the
+    change of the frame ("change_ps") or of the data lead ("lead_change_ps").
     """
     changes = {}
     for outcome in outcomes:
         if outcome.item.kind != kind:
             continue
         entries = outcome.values[0] if outcome.values else []
-        found = [entry["change_ps"] for entry in entries]
+        found = [entry.get(key) for entry in entries]
         known = bool(found) and all(change is not None for change in found)
         previous = changes.get(outcome.item.cell, 0.0)
         changes[outcome.item.cell] = max(previous, max(found)) if known and previous is not None else None
     verdicts = []
     for cell, change in changes.items():
         limit = resolution_ps.get(cell)
-        verdicts.append((cell, change, change is not None and limit is not None and change < limit))
+        try:
+            passed = change is not None and not moved(change, limit)
+        except ValueError:
+            passed = False
+        verdicts.append((cell, change, passed))
     return verdicts
 
 

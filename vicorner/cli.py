@@ -300,6 +300,7 @@ def command_resolution(args):
     verdicts = characterise.lead_verdicts(leads, worst)
     frames = [outcome for outcome in outcomes if outcome.item.kind == "frame"]
     frame_verdicts = characterise.lead_verdicts(frames, worst, kind="frame")
+    data_lead_verdicts = characterise.lead_verdicts(frames, worst, kind="frame", key="lead_change_ps")
 
     names_of = [name for name, _, _ in characterise.RESOLUTION_VARIANTS]
     table = [f"| Cell | Test | v | {' | '.join(names_of)} | Spread (ps) |",
@@ -325,19 +326,23 @@ def command_resolution(args):
             lead_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
                               "data_slew_ns": outcome.item.columns[0], **entry})
     frames_ns = characterise.FRAMES_NS
-    frame_table = [f"| Cell | Clock slew (ns) | Data slew (ns) | Test | v | Side state | {frames_ns[0]:g} ns frame (ps) | "
-                   f"{frames_ns[1]:g} ns frame (ps) | Change (ps) |",
-                   "| --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: |"]
+    leads_ns = characterise.DATA_LEADS_NS
+    variants = [name for name, _, _ in characterise.STIMULUS_VARIANTS]
+    frame_table = [f"| Cell | Clock slew (ns) | Data slew (ns) | Test | v | Side state | As built (ps) | "
+                   f"Frame {frames_ns[1]:g} ns (ps) | Data lead {leads_ns[1]:g} ns (ps) | Frame change (ps) | "
+                   "Data lead change (ps) |",
+                   "| --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |"]
     frame_rows = []
     for outcome in frames:
         for entry in outcome.values[0]:
-            found = [entry["values_ps"].get(repr(frame)) for frame in frames_ns]
+            found = [entry["values_ps"].get(name) for name in variants]
             shown = [f"{value:.2f}" if value is not None else "failed" for value in found]
-            change = entry["change_ps"]
+            changes = [entry["change_ps"], entry["lead_change_ps"]]
             side = ", ".join(f"{pin}={value}" for pin, value in entry["side_state"].items()) or "none"
             frame_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.slew:g} | "
                                f"{outcome.item.columns[0]:g} | {entry['test']} | {entry['level']} | {side} | "
-                               f"{' | '.join(shown)} | {'unknown' if change is None else f'{change:.2f}'} |")
+                               f"{' | '.join(shown)} | "
+                               f"{' | '.join('unknown' if change is None else f'{change:.2f}' for change in changes)} |")
             frame_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
                                "data_slew_ns": outcome.item.columns[0], **entry})
     print("\n".join(table))
@@ -349,7 +354,8 @@ def command_resolution(args):
                                "data_slew_ns": args.data_slew, "max_step_ns": job.max_step_ns,
                                "rows": rows, "worst_ps": worst, "lead": lead_rows,
                                "lead_verdicts": verdicts, "frame": frame_rows,
-                               "frame_verdicts": frame_verdicts}, indent=1))
+                               "frame_verdicts": frame_verdicts, "data_lead_verdicts": data_lead_verdicts},
+                              indent=1))
     for cell, spread in worst.items():
         print(f"{cell}: resolution {'unknown' if spread is None else f'{spread:.2f} ps'}")
     for cell, change, passed in verdicts:
@@ -358,16 +364,38 @@ def command_resolution(args):
     for cell, change, passed in frame_verdicts:
         shown = "unknown" if change is None else f"{change:.2f} ps"
         print(f"{cell}: a setup or hold moves {shown} when the frame doubles: {'PASS' if passed else 'FAIL'}")
+    for cell, change, passed in data_lead_verdicts:
+        shown = "unknown" if change is None else f"{change:.2f} ps"
+        print(f"{cell}: a setup or hold moves {shown} when the data lead doubles: {'PASS' if passed else 'FAIL'}")
     if args.markdown:
-        command = ["vicorner", "resolution", *args.cells, "--corner", args.corner, "--clock-slew",
-                   f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}", "--markdown", args.markdown]
-        text = [f"# Bisection resolution at {args.corner}", "",
-                f"One grid point (clock slew {args.clock_slew:g} ns, data slew {args.data_slew:g} ns, "
-                f"load {items[0].load_pf:g} pF) is bisected four times for every test and captured value: "
-                f"as built (lattice {characterise.constraint.bisection.LATTICE_PS:g} ps, "
-                f"maximum step {job.max_step_ns:g} ns), "
+        command = ["vicorner", "resolution", *args.cells, "--corner", args.corner]
+        for flag, value in (("--clock-slew", args.clock_slew), ("--data-slew", args.data_slew)):
+            if value is not None:
+                command += [flag, f"{value:g}"]
+        command += ["--markdown", args.markdown]
+        step = characterise.constraint.bisection.LATTICE_PS
+
+        def verdict_table(found, digits):
+            lines = ["| Cell | Largest change (ps) | Resolution (ps) | Moved past (ps) | Verdict |",
+                     "| --- | ---: | ---: | ---: | --- |"]
+            for cell, change, passed in found:
+                limit = worst.get(cell)
+                lines.append(f"| {cell.split('__')[-1]} | {'unknown' if change is None else f'{change:.{digits}f}'} | "
+                             f"{'unknown' if limit is None else f'{limit:.2f}'} | "
+                             f"{'unknown' if limit is None else f'{step + limit:.2f}'} | "
+                             f"{'pass' if passed else 'FAIL'} |")
+            return lines
+
+        text = [f"# Bisection resolution and stimulus convergence at {args.corner}", "",
+                "Each arc is bisected four times for every test and captured value at the slowest slews of "
+                "the corner's grid (or the slews given): as built "
+                f"(lattice {step:g} ps, maximum step {job.max_step_ns:g} ns), "
                 "with the lattice shifted by a quarter and by half of its step, and with the maximum "
-                "transient step halved. The spread is the largest value less the smallest.", "",
+                "transient step halved. The spread is the largest value less the smallest, and a cell's "
+                "resolution is its largest spread.", "",
+                "Values lie on the lattice, so one step of change occurs with no cause. A doubled lead or "
+                f"frame counts as moved when a value changes by more than one lattice step ({step:g} ps) plus "
+                "the cell's resolution, and a moved value means that lead or frame must grow.", "",
                 *report.run_table(ROOT, shlex.join(command)), "", *table, "",
                 "| Cell | Resolution (ps) |", "| --- | ---: |"]
         text += [f"| {cell.split('__')[-1]} | {'unknown' if spread is None else f'{spread:.2f}'} |"
@@ -377,29 +405,22 @@ def command_resolution(args):
                  "edge, or longer where the data ramp would otherwise still run when the clock ramp begins "
                  f"(it ends {characterise.constraint.LEAD_GAP_NS:g} ns before). At the slowest slews "
                  "of the grid it is taken again with the lead doubled, for every captured value and side "
-                 "state. The change must stay below the cell's resolution above, or the reference is not "
-                 "free of push-out.", "", *lead_table, "",
-                 "| Cell | Largest change (ps) | Resolution (ps) | Verdict |", "| --- | ---: | ---: | --- |"]
-        for cell, change, passed in verdicts:
-            limit = worst.get(cell)
-            text.append(f"| {cell.split('__')[-1]} | {'unknown' if change is None else f'{change:.3f}'} | "
-                        f"{'unknown' if limit is None else f'{limit:.2f}'} | {'pass' if passed else 'FAIL'} |")
-        text += ["", "## Stimulus frame", "",
+                 "state.", "", *lead_table, "", *verdict_table(verdicts, 3)]
+        text += ["", "## Stimulus frame and data lead", "",
                  f"A bisection's stimulus is timed for a bracket of at least {frames_ns[0]:g} ns either side of "
-                 "the edge, which sets how long the data has been at its value before a hold run leaves it and "
-                 "how far the state-setting edge lies ahead. At the slowest slews of the grid every setup and "
-                 f"hold is bisected again with the stimulus timed for {frames_ns[1]:g} ns, for every captured "
-                 "value and side state, from the same bracket and lattice. The change must stay below the "
-                 "cell's resolution above, or the frame has not converged.", "", *frame_table, "",
-                 "| Cell | Largest change (ps) | Resolution (ps) | Verdict |", "| --- | ---: | ---: | --- |"]
-        for cell, change, passed in frame_verdicts:
-            limit = worst.get(cell)
-            text.append(f"| {cell.split('__')[-1]} | {'unknown' if change is None else f'{change:.2f}'} | "
-                        f"{'unknown' if limit is None else f'{limit:.2f}'} | {'pass' if passed else 'FAIL'} |")
+                 f"the edge (the frame), and a hold run's data sits at v for {leads_ns[0]:g} ns before the "
+                 "bracket's earliest leave (the data lead). A flop's clock returns to idle at a fixed time after "
+                 "the state-setting phase, before the data first moves. At the slowest slews of the grid every "
+                 f"setup and hold is bisected as built, with the frame doubled to {frames_ns[1]:g} ns and with "
+                 f"the data lead doubled to {leads_ns[1]:g} ns, for every captured value and side state, from "
+                 "the same bracket and lattice.", "", *frame_table, "",
+                 "Frame doubled:", "", *verdict_table(frame_verdicts, 2), "",
+                 "Data lead doubled:", "", *verdict_table(data_lead_verdicts, 2)]
         Path(args.markdown).write_text("\n".join(text) + "\n")
     resolved = all(spread is not None for spread in worst.values())
-    checked = verdicts + frame_verdicts
-    return 0 if resolved and verdicts and frame_verdicts and all(passed for _, _, passed in checked) else 1
+    checked = verdicts + frame_verdicts + data_lead_verdicts
+    return 0 if resolved and verdicts and frame_verdicts and data_lead_verdicts and \
+        all(passed for _, _, passed in checked) else 1
 
 
 def command_bench(args):
@@ -1029,8 +1050,8 @@ def main(argv=None):
                               help="measure the bisection resolution at one grid point")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
-    sub.add_argument("--clock-slew", type=float, default=0.5)
-    sub.add_argument("--data-slew", type=float, default=0.5)
+    sub.add_argument("--clock-slew", type=float, help="ns; default the slowest of the grid")
+    sub.add_argument("--data-slew", type=float, help="ns; default the slowest of the grid")
     sub.add_argument("--jobs", type=int, default=usable_cores())
     sub.add_argument("--markdown")
     sub.set_defaults(func=command_resolution)

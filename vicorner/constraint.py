@@ -7,9 +7,9 @@ from . import bisection, measure
 from .stimulus import Pulse, Ramp, Waveform, full_ramp
 
 SETTLE_NS = 0.5         # first ramp starts after this
-GAP_NS = 1.0            # extra room between the state-setting edge and the test edge
+GAP_NS = 1.0            # room between the state-setting phase, the clock's fall and the data's first move
 SIDE_AFTER_NS = 1.0     # side pins that differ from the state-setting edge move this long after it
-HOLD_LEAD_NS = 0.5      # data reaches v this long before its leaving ramp can start
+DATA_LEAD_NS = 3.5      # a hold's data sits at v this long before its leaving ramp can start
 FRAME_NS = 3.0          # the stimulus is timed for a bracket at least this wide either side
 REFERENCE_NS = 3.0      # d_ref: data settled this long before the edge (the first T)
 LEAD_GAP_NS = 0.5       # d_ref at slow slews: the data ramp ends this long before the clock ramp begins
@@ -43,13 +43,13 @@ class Timing:
     stop: float
 
 
-def clock_wave(cell, arc, t_set, t_edge, slew, fraction):
-    """The related pin: a state-setting edge, then the test edge at t_edge."""
+def clock_wave(cell, arc, t_set, t_idle, t_edge, slew, fraction):
+    """The related pin: a state-setting edge, back to idle at t_idle (flop), then the test edge at t_edge."""
     if cell.group == "ff":
         idle = 0 if arc.edge == "rise" else 1
         wave = Waveform(idle)
         wave.add(t_set, 1 - idle, slew, fraction)
-        wave.add((t_set + t_edge) / 2, idle, slew, fraction)
+        wave.add(t_idle, idle, slew, fraction)
         wave.add(t_edge, 1 - idle, slew, fraction)
     else:
         # a latch opens at t_set, loading the start state, and closes at t_edge
@@ -126,12 +126,19 @@ CONTOUR_KINDS = ("contour-setup", "contour-hold")
 
 
 def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting, side=(),
-           fixed_ns=None):
+           fixed_ns=None, lead_ns=DATA_LEAD_NS):
     """Sources for one constraint run at value_ns, bracket half width half_ns.
 
-    setup and hold move the data once (hold after it settled at v long
-    before); a contour run is a pulse to v at setup S that leaves at hold H,
-    with the bisected one of the two in value_ns and the other in fixed_ns.
+    setup and hold move the data once (hold after it sat at v for lead_ns
+    before the bracket's earliest leave); a contour run is a pulse to v at
+    setup S that leaves at hold H, with the bisected one of the two in
+    value_ns and the other in fixed_ns.
+
+    A flop's clock returns to idle at a fixed time after the state-setting
+    phase, before the data first moves, whatever the bracket and the lead.
+    With the fall at the midpoint of the frame, edfxtp_1's keeper stack nodes
+    (a_1077_413, a_1500_413) held 2.06 V or 0.88 V at the test edge as the
+    fall came before or after DE's move, and its DE hold moved 12.75 ps.
     """
     fraction = setting.slew_fraction
     clock_full = full_ramp(clock_slew, fraction)
@@ -140,12 +147,15 @@ def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_r
     moved = states.moved
     if moved and cell.group != "ff":
         raise measure.MeasureError(f"{cell.short}: {', '.join(moved)} would move while the latch is open")
+    if lead_ns <= 0:
+        raise ValueError(f"the data lead must be positive, not {lead_ns} ns")
     t_set = SETTLE_NS + clock_full / 2
     t_side = t_set + clock_full / 2 + SIDE_AFTER_NS + data_full / 2
-    # the side phase delays the rest of the frame, so a cell without one keeps its old timing
     shift = SIDE_AFTER_NS + data_full if moved else 0.0
-    t_edge = t_set + shift + half_ns + 2 * data_full + 2 * clock_full + GAP_NS
-    waves = {arc.related_pin: clock_wave(cell, arc, t_set, t_edge, clock_slew, fraction)}
+    t_idle = t_set + shift + clock_full + GAP_NS
+    t_open = t_idle + clock_full / 2 + GAP_NS
+    t_edge = t_open + 1.5 * data_full + lead_ns + half_ns
+    waves = {arc.related_pin: clock_wave(cell, arc, t_set, t_idle, t_edge, clock_slew, fraction)}
     for pin in states.before:
         waves[pin] = Waveform(states.load[pin])
         if pin in moved:
@@ -154,7 +164,7 @@ def timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_r
     if kind == "setup":
         data.add(t_edge - value_ns, level, data_slew, fraction)
     elif kind == "hold":
-        data.add(t_edge - half_ns - data_full - HOLD_LEAD_NS, level, data_slew, fraction)
+        data.add(t_open + data_full / 2, level, data_slew, fraction)
         data.add(t_edge + value_ns, 1 - level, data_slew, fraction)
     elif kind in CONTOUR_KINDS:
         if fixed_ns is None:
@@ -238,10 +248,10 @@ def reference(bench, cell, arc, level, clock_slew, data_slew, setting, side=(), 
 
 
 def passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns, d_ref_ns, setting,
-           side=(), fixed_ns=None):
+           side=(), fixed_ns=None, lead_ns=DATA_LEAD_NS):
     """One run of the criterion; a failed simulation raises, it never passes or fails."""
     run_timing, states = timing(cell, arc, kind, level, clock_slew, data_slew, value_ns, half_ns,
-                                d_ref_ns, setting, side, fixed_ns)
+                                d_ref_ns, setting, side, fixed_ns, lead_ns)
     vdd = bench.vdd
     output = f"v({cell.output.lower()})"
     window_end = run_timing.t_edge + WINDOW_D_REF * d_ref_ns
@@ -269,7 +279,8 @@ def frame_ns(half_width_ps, floor_ns=FRAME_NS):
 
 
 def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, side=(), seed_ps=None,
-                offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS, fixed_ns=None, d_ref=None, frame_floor_ns=FRAME_NS):
+                offset_ps=0.0, window_ps=bisection.SEED_WINDOW_PS, fixed_ns=None, d_ref=None, frame_floor_ns=FRAME_NS,
+                lead_ns=DATA_LEAD_NS):
     """A bisected setup or hold in ps at one grid point, with its d_ref and run counts.
 
     kind setup or hold gives the independent value; a contour kind bisects one
@@ -278,11 +289,9 @@ def independent(bench, cell, arc, kind, level, clock_slew, data_slew, setting, s
     if d_ref is None:
         d_ref = reference(bench, cell, arc, level, clock_slew, data_slew, setting, side)
 
-    # a stimulus timed for a narrower bracket holds the data at v for less time before a hold's leaving
-    # edge, and moved holds by up to 1.75 ps when timed for 1 ns (doc/method.rst)
     def check(value_ps, half_ps):
         return passes(bench, cell, arc, kind, level, clock_slew, data_slew, value_ps / 1e3,
-                      frame_ns(half_ps, frame_floor_ns), d_ref, setting, side, fixed_ns)
+                      frame_ns(half_ps, frame_floor_ns), d_ref, setting, side, fixed_ns, lead_ns)
 
     result = bisection.bisect(check, setting.lattice_ps, setting.half_width_ps, seed_ps=seed_ps,
                               offset_ps=offset_ps, window_ps=window_ps)
