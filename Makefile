@@ -7,8 +7,8 @@ CELLS := dfxtp_4 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1
 # cells whose unseen points CI checks in the last grid cell of each table only; release runs check all
 LAST_CELL := dfrtp_2 sdfxtp_1 edfxtp_1
 # corners besides CORNER where CI rebuilds the sample cells into the committed library; a corner joins
-# in the landing of its first release run
-SAMPLE_CORNERS := tt_n40C_1v80
+# in the landing of its first release run on the current stimulus
+SAMPLE_CORNERS :=
 SAMPLE_CELLS := dfxtp_4 dlxtp_1
 # shipped corners besides CORNER whose committed library is compared with the kit's tables
 KIT_CORNERS :=

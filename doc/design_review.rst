@@ -415,3 +415,66 @@ plan.
        value). The misses stand on ``signoff/pending`` as
        ``frame:tt_025C_1v80/CELL`` until a frame is shown converged and
        the library is released with it.
+
+Review of the stimulus and slow-corner change
+---------------------------------------------
+
+The fourth review read the plan's change to the stimulus, the slow corners and
+the Monte Carlo interval. Findings S1, S2 and S5 belong to the slow corners and
+stand with their release. The last row is the frame finding that the
+resolution check made on the built library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S3
+     - Lead and frame checks compared values on the 0.25 ps lattice with
+       resolutions of 0.12 to 0.19 ps, so one lattice step of noise failed
+       them (26 of 120 setups moved one step with a doubled frame, though a
+       setup has one data transition), and the rows could never clear.
+     - high
+     - A doubled lead or frame counts as moved when a value changes by
+       more than one lattice step plus the resolution measured at the
+       corner's slowest slews (``characterise.moved``). The resolution is
+       measured there too, and a missing or garbled resolution or change
+       fails the check.
+     - ``tests/test_worst.py`` (values one step apart pass and two steps
+       apart fail, changes just either side of the limit, the largest
+       change over arcs in both orders, a missing or garbled resolution and
+       change), ``runs/resolution_tt_025C_1v80.md``
+   * - S4
+     - With a 3.5 ns hold data lead and the old spacing, 32 of dfxtp_4's 63
+       hold points at tt_n40C_1v80 gave a PWL error and 6 had the data at v
+       before the state edge.
+     - high
+     - The state-setting edge lies the clock ramp, the data ramp, the data
+       lead and the half width before the test edge, and a flop's clock is
+       back at idle before the data first moves (``constraint.timing``).
+     - ``tests/test_stimulus_grids.py`` (every hold stimulus of every
+       committed library and grid file, fastest slews included, at both
+       bracket ends for the first half width and the widest after two
+       doublings, with cases that must fail), ``tests/test_side_states.py``
+       (the clock's fall and the data's arrival fixed whatever the frame and
+       lead, and the data at v for the lead before the earliest leave)
+   * - F1
+     - edfxtp_1's DE hold of v = 0 (D = 0, Q = 1) at 1.5 ns slews moved
+       12.75 ps from a 6 ns to a 12 ns frame. The flop's clock fell at the
+       middle of the frame, so the fall came before DE moved at 3 and 6 ns
+       and after it at 12 ns. The middle nodes of the master's and the
+       slave's keeper stacks (``a_1077_413`` and ``a_1500_413``) float and
+       held 2.06 V in the first case and 0.88 V in the second at the test
+       edge.
+     - high
+     - A flop's clock falls at a fixed time after the state-setting phase,
+       before the data first moves, so those nodes start each run from the
+       same history. The same hold gave -182.75 to -183.50 ps over frames
+       of 3, 6, 12 and 24 ns and data leads of 3.5, 7 and 14 ns (Method,
+       Stimulus).
+     - ``runs/resolution_tt_025C_1v80.md`` (every cell's frame and data
+       lead doublings at 1.5 ns slews pass), ``tests/test_side_states.py``

@@ -152,14 +152,39 @@ by 0.6 (the kit's thresholds, ``slew_derate_from_library`` 1.0). PWL times must
 increase strictly. A source that breaks this stops the run with an error that
 names the source.
 
-With T the larger of the bracket's half width and 3 ns, rc and rd the full clock and data ramps, the
-first edge is placed at 0.5 ns plus rc/2, and the test edge follows it by
-T + 2 rd + 2 rc + 1 ns. The flop's clock rises at the first edge, falls halfway
-and rises again at the test edge. The latch's gate opens at the first edge and
-closes at the test edge. For setup the data makes one transition, to v, at
-S before the test edge. For hold it reaches v at T + rd + 0.5 ns before the
-test edge and leaves at H after it, so the two ramps never overlap for any H in
-the bracket.
+With T the larger of the bracket's half width and 3 ns (the frame), rc and rd
+the full clock and data ramps, L the data lead (3.5 ns) and g = 1 ns, the
+state-setting edge is placed at 0.5 ns plus rc/2. Side pins that differ from
+the state-setting values move 1 ns after that edge's ramp ends, which delays
+the rest by s = 1 ns + rd (s = 0 without a side phase). The flop's clock falls
+back to idle at s + rc + g after the state-setting edge, and the data may first
+move g after that fall has ended. The test edge follows that point by
+1.5 rd + L + T. The latch's gate opens at the state-setting edge and closes at
+the test edge. For setup the data makes one transition, to v, at S before the
+test edge. For hold it reaches v as soon as it may move and leaves at H after
+the test edge, so at the bracket's earliest leave it has sat at v for L, and
+for every H it has sat there longer. The state-setting edge therefore lies
+more than one full clock ramp, one full data ramp, L and T ahead of the test
+edge, and a hold's data reaches v only after the state is set, at every slew
+of every committed grid (``tests/test_stimulus_grids.py`` builds every hold
+stimulus of the committed libraries and grid files at both bracket ends, for
+the first half width and the widest after two doublings).
+
+The flop's clock falls at a fixed time after the state-setting phase, not at
+the middle of the frame. With the fall at the middle, the order of the fall and
+the data's first move changed with the frame, and edfxtp_1's DE hold of v = 0
+(D = 0, Q = 1, 1.5 ns slews) moved from -183.00 ps with a 6 ns frame to
+-195.75 ps with 12 ns. Reading the internal nodes 0.6 ns before the test edge
+showed the cause: the middle nodes of the two keeper stacks (``a_1077_413`` in
+the master, ``a_1500_413`` in the slave, each between two series pfets that are
+both off) float, and held 2.06 V at 3 and 6 ns, where the clock fell before DE
+moved, and 0.88 V at 12 ns and 0.86 V at 24 ns, where it fell after. With the
+fall fixed before the data moves, the same hold gave -182.75, -183.00, -183.25
+and -183.50 ps at 3, 6, 12 and 24 ns frames, -183.00 and -183.25 ps with the
+data lead doubled to 7 and 14 ns, and the floating nodes stayed at 2.06 V.
+This was a probe on the project's bench outside the package (2026-12-21,
+commit 78c977b for the new timing and its parent for the old one), and
+``vicorner resolution`` repeats the frame and lead doublings for every cell.
 
 Bisection
 ---------
@@ -467,91 +492,60 @@ Resolution and the bound B
 
 The resolution is the spread of one value when the lattice is shifted by a
 quarter and by half of its step and when the maximum transient step is
-halved. It is measured at the grid point with 0.5 ns clock and data slews, for
-both tests and both captured values of every cell, by ``vicorner resolution``
-(``runs/resolution_tt_025C_1v80.md``).
+halved. ``vicorner resolution`` measures it at the slowest slews of the
+corner's grid, for both tests and both captured values of every arc, at the
+first side state the cell's description lists
+(``runs/resolution_tt_025C_1v80.md``, run of 2026-12-21 on commit 78c977b).
 
 =========  ==================  ====================
 Cell       Resolution (ps)     Maximum step (ns)
 =========  ==================  ====================
 dfxtp_4    0.19                0.05
-dfrtp_2    0.12                0.05
-sdfxtp_1   0.25                0.05
-edfxtp_1   0.19                0.05
+dfrtp_2    0.25                0.05
+sdfxtp_1   0.31                0.05
+edfxtp_1   0.25                0.05
 dlxtp_1    0.12                0.05
 =========  ==================  ====================
 
 All are below B/4 = 0.5 ps, so B is 2 ps and the maximum step stays at
-0.05 ns. A cell with side states is measured at the first state its
-description lists.
+0.05 ns. The run of commit 15270f3 (2026-12-21) measured 0.12 to 0.25 ps at
+0.5 ns slews on the stimulus before the data lead.
 
 d_ref is taken with the data's 50% point 3 ns before the edge, or later where
 the full data and clock ramps would overlap: the lead is the larger of 3 ns and
 half of each full ramp plus 0.5 ns, so the data ramp ends 0.5 ns before the
 clock ramp begins. Up to 1.5 ns slews on both pins (the whole tt grid) the
-lead stays 3 ns, and the decks are unchanged. The kit's ss grids run to 5 ns,
-where a full ramp lasts 8.3 ns, so a 3 ns lead left the data ramping through
-the clock edge, and the lead there is 8.83 ns.
+lead stays 3 ns. The kit's ss grids run to 5 ns, where a full ramp lasts
+8.3 ns, so a 3 ns lead left the data ramping through the clock edge, and the
+lead there is 8.83 ns.
 
-The same command takes d_ref again with the lead doubled at the slowest slews
-of the grid, for every captured value and side state, and the change must stay
-below the cell's resolution, or the reference still carries push-out and the
-lead must grow. At tt_025C_1v80 (1.5 ns slews, 3 and 6 ns) the change was at
-most 0.057 ps for dfxtp_4, 0.064 ps for dfrtp_2, 0.028 ps for sdfxtp_1,
-0.021 ps for edfxtp_1 and 0.000 ps for dlxtp_1
-(``runs/resolution_tt_025C_1v80.md``). At ss_100C_1v60 (5 ns slews) a fixed
-3 ns lead failed every flop: d_ref moved by 1.73 ps (dfxtp_4), 2.42 ps
-(dfrtp_2), 2.93 ps (sdfxtp_1) and 4.88 ps (edfxtp_1) between 3 and 6 ns
-(``runs/resolution_ss_100C_1v60_lead_3ns.md``, run of commit 230f416). With
-the lead of 8.83 ns the largest change against 17.67 ns was 0.092 ps
-(edfxtp_1), and every cell passed (``runs/resolution_ss_100C_1v60.md``).
+Three leads are checked by doubling at the slowest slews, for every captured
+value and side state: the d_ref lead, the stimulus frame (3 to 6 ns) and the
+hold's data lead (3.5 to 7 ns). Values lie on the 0.25 ps lattice, so one
+lattice step of change occurs with no cause, and a doubled lead counts as moved
+only when a value changes by more than one lattice step plus the cell's
+resolution. A moved value means that lead must grow. At tt_025C_1v80 every
+cell passes all three (``runs/resolution_tt_025C_1v80.md``).
 
-The stimulus is timed for a bracket of at least 3 ns either side of the edge
-(the frame). The same command bisects every setup and hold at the slowest
-slews again with the stimulus timed for 6 ns, for every captured value and
-side state, from the same bracket and lattice, and the change must stay below
-the cell's resolution. At tt_025C_1v80 no cell passes
-(``runs/resolution_tt_025C_1v80.md``, run of 2026-12-21). Setups move by at
-most 0.25 ps. The largest change of each flop is a hold of v = 1, by 1.25 to
-3.25 ps toward a less negative value, and no value other than a hold of v = 1
-moves by more than 0.50 ps.
+=========  ====================  ====================  ====================  ==============
+Cell       d_ref lead (ps)       Frame (ps)            Data lead (ps)        Limit (ps)
+=========  ====================  ====================  ====================  ==============
+dfxtp_4    0.013                 0.00                  0.00                  0.44
+dfrtp_2    0.012                 0.00                  0.00                  0.50
+sdfxtp_1   0.016                 0.50                  0.50                  0.56
+edfxtp_1   0.020                 0.25                  0.25                  0.50
+dlxtp_1    0.000                 0.25                  0.25                  0.37
+=========  ====================  ====================  ====================  ==============
 
-=========  ========================  ====================
-Cell       Largest change (ps)       Resolution (ps)
-=========  ========================  ====================
-dfxtp_4    2.25                      0.19
-dfrtp_2    3.25                      0.12
-sdfxtp_1   2.00                      0.25
-edfxtp_1   1.25                      0.19
-dlxtp_1    0.50                      0.12
-=========  ========================  ====================
-
-The frame sets how long a hold run's data has been at v before it leaves. At
-1.5 ns slews the data settles about 3.1 ns before its leaving ramp starts
-with the 3 ns frame, and about 6.1 ns with the 6 ns frame. A probe on the
-same decks (a script outside the project, 2026-12-21) bisected the two
-largest cases again. A 12 ns frame gave the 6 ns values exactly (dfxtp_4
--368.75 ps, dfrtp_2 -336.75 ps), and so did the 3 ns frame with the hold's
-data lead alone raised from 0.5 to 3.5 ns (dfxtp_4 -368.75 ps, dfrtp_2
--336.50 ps). The largest changes therefore come from the time the hold's data
-spends at v, not from the distance of the state-setting edge.
-
-The same command was then run with ``FRAME_NS`` set to 6 ns on the working
-tree of commit ed075ee, so that it compared 6 ns with 12 ns (2026-12-21, its
-report kept as ``runs/resolution_tt_025C_1v80_frame_6ns.md``; the change to
-the frame was not committed). dfrtp_2
-passed. dfxtp_4 moved by 0.25 ps, dlxtp_1 by 0.50 ps and sdfxtp_1 by 0.75 ps,
-against resolutions of 0.19 ps measured with the 6 ns frame, which are
-changes of one to three lattice steps. edfxtp_1 moved by 12.75 ps, in the
-hold of DE at v = 0 with D = 0 and Q = 1 (-182.50 ps at 3 ns, -183.00 ps at
-6 ns and -195.75 ps at 12 ns), which no other frame change came near. A 6 ns frame removes the
-changes of several ps, but it is not shown converged either, and moving to it
-changes every committed table and contour, so it needs a release run of all
-five cells. The frame stays at 3 ns, and each cell stands on
-``signoff/pending`` as ``frame:tt_025C_1v80/CELL`` with its measured change.
-The resolution that the check compares with is measured at 0.5 ns slews,
-while the check runs at the slowest slews, where the resolution has not been
-measured.
+On the stimulus before the data lead, with the hold's data at v only 0.5 ns
+before the bracket's earliest leave and the flop's clock falling at the middle
+of the frame, no cell passed at tt_025C_1v80. Holds of v = 1 moved by 1.25 to
+3.25 ps when the frame doubled from 3 to 6 ns, and edfxtp_1's DE hold of v = 0
+moved 12.75 ps from 6 to 12 ns (commit 15270f3 and the working tree of commit
+ed075ee, 2026-12-21, in the history of ``runs/resolution_tt_025C_1v80.md``).
+The first came from the time the hold's data spends at v, which the data lead
+now sets apart from the bracket, and the second from the floating keeper
+nodes described under Stimulus.
 
 Delays, transitions and capacitance
 -----------------------------------
