@@ -577,9 +577,21 @@ is taken between 50% points and the transition between the 20% and 80% points
 of the output's own edge.
 
 The rise and fall capacitance of an input are the charge that its source
-delivers over a 10 ps ramp and 1 ns of settling, divided by VDD, with every
-other input low (RESET_B low holds dfrtp_2 cleared, which leaves its input
-gates in place). The pin's ``capacitance`` is their mean.
+delivers over a 10 ps ramp and 1 ns of settling, divided by VDD. The load of a
+pin depends on the other inputs and on the stored value, so each input is
+measured in every state of the other inputs (the clock included) and of Q, and
+the largest rise and the largest fall are written, each from its own state. A
+loading phase sets Q first. A flop's data inputs take values that store Q and
+the clock makes one active edge, and the latch's GATE opens with D equal to Q
+and closes. The other inputs then take the state and the measured pin goes to
+0, each step 2 ns after the one before, and the pin ramps up and down 2 ns
+later. A flop's clock stays high in a state that has it high, so the flop
+captures once. States that cannot exist are skipped (Q = 1 with the clear
+active, or an open latch whose Q differs from D). Q must lie within 10% of its
+rail before the ramp. Only the charge of the measured ramps is counted,
+because the loading phase moves the pin's own source too. The pin's
+``capacitance`` is the mean of the two figures, and the results name the
+state of each.
 
 Cache
 -----

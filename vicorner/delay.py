@@ -1,15 +1,19 @@
 """Delay and transition tables, and input pin capacitance."""
 
+import itertools
+from dataclasses import dataclass
+
 import numpy as np
 
 from . import cells, measure
-from .constraint import SETTLE_NS, STEP_NS, alters
+from .constraint import SETTLE_NS, STEP_NS, alters, loads
 from .stimulus import Waveform, full_ramp
 
 SETUP_LEAD_NS = 1.0         # data settles this long before a clock edge it is captured by
 SETTLE_PER_PF_NS = 10.0     # room for the output to settle, per pF of load
 CAP_SLEW_NS = 0.01
 CAP_SETTLE_NS = 1.0
+LOAD_NS = 2.0               # each step of the loading phase, long enough for Q at the slow corners
 
 
 def half_period(slew, load_pf, fraction):
@@ -148,29 +152,154 @@ def state_point(bench, cell, arc, slew, load_pf, thresholds, max_step_ns, fracti
     return run.value
 
 
-def capacitance(bench, cell, pin, max_step_ns, fraction, load_pf):
-    """Rise and fall capacitance of an input in pF: charge from its source over the swing."""
+@dataclass
+class PinState:
+    """Values of the inputs and Q that one capacitance run holds before the measured ramp."""
+    pin: str
+    before: dict        # every input just before the ramp, the measured pin at 0
+    load: dict          # the data inputs at the loading edge
+    stored: int
+    output: str
+
+    @property
+    def label(self):
+        values = [f"{name}={value}" for name, value in self.before.items() if name != self.pin]
+        return " ".join([*values, f"{self.output}={self.stored}"])
+
+
+def active_level(cell):
+    """The clock level a flop's capturing edge ends at, or at which a latch is open."""
+    function = cell.attributes["clocked_on" if cell.group == "ff" else "enable"]
+    for level in (1, 0):
+        if cells.evaluate(function, {cell.clock: level}):
+            return level
+    raise measure.MeasureError(f"{cell.short}: no level of {cell.clock} clocks the cell")
+
+
+def loading_values(cell, before, stored):
+    """Data inputs at which the loading edge stores `stored`, changed from the state at as few pins as can be."""
+    pins = [name for name in cell.inputs if name != cell.clock]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        values = dict(zip(pins, bits))
+        if loads(cell, values, stored):
+            found.append((sum(values[name] != before[name] for name in pins), values))
+    if not found:
+        return None
+    return min(found, key=lambda entry: entry[0])[1]
+
+
+def pin_states(cell, pin):
+    """Every value of the other inputs and Q that a loading phase can set before a ramp of pin.
+
+    A cleared cell holds Q at 0 and an open latch holds Q at its data, so
+    states that contradict these are left out, as are values of Q that no
+    loading edge can store.
+    """
+    if pin not in cell.inputs:
+        raise measure.MeasureError(f"{cell.short}: {pin!r} is no input of the cell")
+    others = [name for name in cell.inputs if name != pin]
+    variable = cell.variables[0]
+    active = active_level(cell)
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        values = {**dict(zip(others, bits)), pin: 0}
+        before = {name: values[name] for name in cell.inputs}
+        for stored in (0, 1):
+            if stored and cell.cleared(before):
+                continue
+            if cell.group == "latch" and before[cell.clock] == active and \
+                    cell.next_state({**before, variable: stored}) != stored:
+                continue
+            load = loading_values(cell, before, stored)
+            if load is not None:
+                found.append(PinState(pin, before, load, stored, cell.output))
+    if not found:
+        raise measure.MeasureError(f"{cell.short}: no state of the other inputs and Q can hold before a ramp of {pin}")
+    return found
+
+
+def pin_waves(cell, state, fraction):
+    """Sources of one state: the loading phase, the state's values, then the pin's rise and fall.
+
+    Returns the waves and the 50% times (ns) of the measured rise and fall.
+    """
+    ramp = full_ramp(CAP_SLEW_NS, fraction)
+    t_load = SETTLE_NS + ramp
+    t_close = t_load + LOAD_NS
+    t_state = t_close + LOAD_NS
+    t_open = t_state + LOAD_NS
+    t_rise = t_open + LOAD_NS
+    t_fall = t_rise + ramp + CAP_SETTLE_NS
+    active = active_level(cell)
+
+    # a latch closes before its data move; a flop's clock never returns to the active level, so it captures once
+    clock = Waveform(1 - active).add(t_load, active, CAP_SLEW_NS, fraction)
+    if cell.group == "latch":
+        clock.add(t_close, 1 - active, CAP_SLEW_NS, fraction)
+        if state.before[cell.clock] == active:
+            clock.add(t_open, active, CAP_SLEW_NS, fraction)
+    elif state.before[cell.clock] != active:
+        clock.add(t_close, 1 - active, CAP_SLEW_NS, fraction)
+    waves = {cell.clock: clock}
+
+    for name, value in state.load.items():
+        waves[name] = Waveform(value)
+        if state.before[name] != value:
+            waves[name].add(t_state, state.before[name], CAP_SLEW_NS, fraction)
+
+    waves[state.pin].add(t_rise, 1, CAP_SLEW_NS, fraction).add(t_fall, 0, CAP_SLEW_NS, fraction)
+    return waves, t_rise, t_fall
+
+
+def cumulative_charge(time, amps):
+    steps = np.diff(time) * (amps[1:] + amps[:-1]) / 2
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def state_capacitance(bench, cell, state, max_step_ns, fraction, load_pf):
+    """Rise and fall capacitance in pF of one state: charge from the pin's source over the swing."""
     vdd = bench.vdd
     ramp = full_ramp(CAP_SLEW_NS, fraction)
-    t_rise = SETTLE_NS + ramp
-    t_fall = t_rise + ramp + CAP_SETTLE_NS
+    waves, t_rise, t_fall = pin_waves(cell, state, fraction)
+    start = t_rise - ramp / 2 - CAP_SETTLE_NS / 2
+    middle = t_fall - ramp / 2 - CAP_SETTLE_NS / 2
     stop = t_fall + ramp / 2 + CAP_SETTLE_NS
-    waves = {name: Waveform(0) for name in cell.inputs}
-    waves[pin] = Waveform(0).add(t_rise, 1, CAP_SLEW_NS, fraction).add(t_fall, 0, CAP_SLEW_NS, fraction)
-    current = f"i(v{pin.lower()})"
+    current = f"i(v{state.pin.lower()})"
+    output = f"v({cell.output.lower()})"
 
     def evaluate(data):
-        time = np.asarray(data["time"])
-        amps = np.asarray(data[current])
-        middle = (t_fall - ramp / 2 - CAP_SETTLE_NS / 2) * 1e-9
-        rising = (time <= middle)
-        charge_rise = abs(np.trapezoid(amps[rising], time[rising]))
-        charge_fall = abs(np.trapezoid(amps[~rising], time[~rising]))
-        return {"rise_capacitance": charge_rise / vdd * 1e12, "fall_capacitance": charge_fall / vdd * 1e12}
+        time = np.asarray(data["time"], dtype=float)
+        held = measure.value_at(time, data[output], start * 1e-9)
+        if abs(held - state.stored * vdd) > measure.RAIL_WINDOW * vdd:
+            raise measure.MeasureError(f"{cell.output} at {held:.3f} V before the ramp of {state.pin}, "
+                                       f"so the loading phase did not store {state.stored}")
 
-    alter_lines = alters(cell, waves, vdd, load_pf)
-    run = bench.run(alter_lines, STEP_NS, stop, max_step_ns, ("time", current),
-                    {"kind": "capacitance", "version": measure.VERSION}, evaluate)
+        # the loading phase moves the pin's own source too, so only the measured ramps are counted
+        charge = cumulative_charge(time, np.asarray(data[current], dtype=float))
+        at_start, at_middle, at_stop = np.interp(np.array([start, middle, stop]) * 1e-9, time, charge)
+        return {"rise_capacitance": abs(at_middle - at_start) / vdd * 1e12,
+                "fall_capacitance": abs(at_stop - at_middle) / vdd * 1e12}
+
+    run = bench.run(alters(cell, waves, vdd, load_pf), STEP_NS, stop, max_step_ns, ("time", current, output),
+                    {"kind": "capacitance", "version": measure.VERSION, "stored": state.stored}, evaluate)
     if not run.ok:
-        raise measure.MeasureError(f"capacitance of {pin}: {run.reason}")
+        raise measure.MeasureError(f"capacitance of {state.pin} with {state.label}: {run.reason}")
     return run.value
+
+
+def largest(figures):
+    """The largest rise and fall over (state label, figures) pairs, each with the state it came from."""
+    figures = list(figures)
+    if not figures:
+        raise measure.MeasureError("no state has a capacitance")
+    rise_state, rise = max(figures, key=lambda entry: entry[1]["rise_capacitance"])
+    fall_state, fall = max(figures, key=lambda entry: entry[1]["fall_capacitance"])
+    return {"rise_capacitance": rise["rise_capacitance"], "fall_capacitance": fall["fall_capacitance"],
+            "rise_state": rise_state, "fall_state": fall_state}
+
+
+def capacitance(bench, cell, pin, max_step_ns, fraction, load_pf):
+    """Rise and fall capacitance of an input in pF, each the largest over the pin's states."""
+    return largest((state.label, state_capacitance(bench, cell, state, max_step_ns, fraction, load_pf))
+                   for state in pin_states(cell, pin))
