@@ -946,6 +946,18 @@ def command_report(args):
     return 0
 
 
+def command_change(args):
+    from . import change
+    command = ["vicorner", "report", "change", "--old", str(args.old), "--new", str(args.new)]
+    if args.markdown:
+        command += ["--markdown", str(args.markdown)]
+    result = change.run(args.old, args.new, args.markdown, ROOT, shlex.join(command))
+    print("\n".join(change.summary_lines(result)))
+    for path in result["written"]:
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vicorner")
     parser.add_argument("--debug", action="store_true", help="show the traceback of an error")
@@ -1069,6 +1081,13 @@ def main(argv=None):
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)
+
+    sub = reports.add_parser("change", parents=[common],
+                             help="the change of every value of a library from its previous release, in ps")
+    sub.add_argument("--old", type=Path, required=True, help="the library as last released")
+    sub.add_argument("--new", type=Path, required=True, help="the library to be released")
+    sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
+    sub.set_defaults(func=command_change)
 
     sub = reports.add_parser("contours", parents=[common],
                              help="summarise the contour files: points, knees, monotone fits")
