@@ -63,6 +63,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
 | `vicorner report ci --run LABEL=BUILD...` | tables the wall and CPU seconds of every step of CI runs from the files they leave in their build folders |
 | `vicorner report plain` | the same for a library built from the kit's plain netlists |
+| `vicorner report change --old OLD --new NEW [--markdown F]` | compares every value of a library with its previous release at the index points the two share, and writes histograms of the change in ps for setup, hold, delays and transitions, the ten largest changes, the input pin capacitances in fF and the tables and index points found in one library only (`build/reports/change_C*`); stops, naming the file, at a missing or unreadable library, a table whose values do not fit its index, or two libraries with no table in common |
 | `vicorner sigma N [--population P]` | prints the one-sided yield Phi(N), the tail fraction, and the tail rank in a population of P points (default 100,000) with its 95% interval |
 | `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
 
