@@ -294,8 +294,8 @@ def command_resolution(args):
         known = worst.get(outcome.item.cell, 0.0)
         worst[outcome.item.cell] = None if spread is None or known is None else max(known, spread)
         for entry in entries:
-            rows.append((outcome.item.cell, entry["test"], entry["level"], entry["values_ps"], entry["spread_ps"],
-                         entry["errors"]))
+            rows.append((outcome.item.cell, outcome.item.pin, entry["test"], entry["level"], entry["values_ps"],
+                         entry["spread_ps"], entry["errors"]))
     leads = [outcome for outcome in outcomes if outcome.item.kind == "lead"]
     verdicts = characterise.lead_verdicts(leads, worst)
     frames = [outcome for outcome in outcomes if outcome.item.kind == "frame"]
@@ -303,15 +303,19 @@ def command_resolution(args):
     data_lead_verdicts = characterise.lead_verdicts(frames, worst, kind="frame", key="lead_change_ps")
 
     names_of = [name for name, _, _ in characterise.RESOLUTION_VARIANTS]
-    table = [f"| Cell | Test | v | {' | '.join(names_of)} | Spread (ps) |",
-             "| --- | --- | --- |" + " ---: |" * len(names_of) + " ---: |"]
-    for cell, test, level, values, spread, errors in rows:
+    table = [f"| Cell | Pin | Clock slew (ns) | Data slew (ns) | Test | v | {' | '.join(names_of)} | Spread (ps) |",
+             "| --- | --- | ---: | ---: | --- | --- |" + " ---: |" * len(names_of) + " ---: |"]
+    slews = {(outcome.item.cell, outcome.item.pin): (outcome.item.slew, outcome.item.columns[0])
+             for outcome in outcomes if outcome.item.kind == "resolution"}
+    for cell, pin, test, level, values, spread, errors in rows:
         cells = [f"{values[name]:.2f}" if name in values else "failed" for name in names_of]
         shown = f"{spread:.2f}" if spread is not None else "unknown"
-        table.append(f"| {cell.split('__')[-1]} | {test} | {level} | {' | '.join(cells)} | {shown} |")
-    lead_table = ["| Cell | Clock slew (ns) | Data slew (ns) | v | Side state | Lead (ns) | d_ref (ps) | "
+        clock_slew, data_slew = slews[cell, pin]
+        table.append(f"| {cell.split('__')[-1]} | {pin} | {clock_slew:g} | {data_slew:g} | {test} | {level} | "
+                     f"{' | '.join(cells)} | {shown} |")
+    lead_table = ["| Cell | Pin | Clock slew (ns) | Data slew (ns) | v | Side state | Lead (ns) | d_ref (ps) | "
                   "d_ref, lead doubled (ps) | Change (ps) |",
-                  "| --- | ---: | ---: | --- | --- | ---: | ---: | ---: | ---: |"]
+                  "| --- | --- | ---: | ---: | --- | --- | ---: | ---: | ---: | ---: |"]
     lead_rows = []
     for outcome in leads:
         for entry in outcome.values[0]:
@@ -319,19 +323,19 @@ def command_resolution(args):
             shown = [f"{value * 1e3:.3f}" if value is not None else "failed" for value in found]
             change = entry["change_ps"]
             side = ", ".join(f"{pin}={value}" for pin, value in entry["side_state"].items()) or "none"
-            lead_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.slew:g} | "
+            lead_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.pin} | {outcome.item.slew:g} | "
                               f"{outcome.item.columns[0]:g} | {entry['level']} | {side} | {entry['lead_ns']:g} | "
                               f"{' | '.join(shown)} | "
                               f"{'unknown' if change is None else f'{change:.3f}'} |")
-            lead_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
+            lead_rows.append({"cell": outcome.item.cell, "pin": outcome.item.pin, "clock_slew_ns": outcome.item.slew,
                               "data_slew_ns": outcome.item.columns[0], **entry})
     frames_ns = characterise.FRAMES_NS
     leads_ns = characterise.DATA_LEADS_NS
     variants = [name for name, _, _ in characterise.STIMULUS_VARIANTS]
-    frame_table = [f"| Cell | Clock slew (ns) | Data slew (ns) | Test | v | Side state | As built (ps) | "
+    frame_table = [f"| Cell | Pin | Clock slew (ns) | Data slew (ns) | Test | v | Side state | As built (ps) | "
                    f"Frame {frames_ns[1]:g} ns (ps) | Data lead {leads_ns[1]:g} ns (ps) | Frame change (ps) | "
                    "Data lead change (ps) |",
-                   "| --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |"]
+                   "| --- | --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |"]
     frame_rows = []
     for outcome in frames:
         for entry in outcome.values[0]:
@@ -339,11 +343,11 @@ def command_resolution(args):
             shown = [f"{value:.2f}" if value is not None else "failed" for value in found]
             changes = [entry["change_ps"], entry["lead_change_ps"]]
             side = ", ".join(f"{pin}={value}" for pin, value in entry["side_state"].items()) or "none"
-            frame_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.slew:g} | "
+            frame_table.append(f"| {outcome.item.cell.split('__')[-1]} | {outcome.item.pin} | {outcome.item.slew:g} | "
                                f"{outcome.item.columns[0]:g} | {entry['test']} | {entry['level']} | {side} | "
                                f"{' | '.join(shown)} | "
                                f"{' | '.join('unknown' if change is None else f'{change:.2f}' for change in changes)} |")
-            frame_rows.append({"cell": outcome.item.cell, "clock_slew_ns": outcome.item.slew,
+            frame_rows.append({"cell": outcome.item.cell, "pin": outcome.item.pin, "clock_slew_ns": outcome.item.slew,
                                "data_slew_ns": outcome.item.columns[0], **entry})
     print("\n".join(table))
     print("\n".join(lead_table))
