@@ -2,9 +2,9 @@
 
 vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each value is found by bisection on the pass boundary of the cell, on a clock-slew by data-slew grid that starts at the kit's index values. The same runs give the CLK to Q delay and transition tables, dfrtp_2's RESET_B to Q clear arc and the input pin capacitances, so the library can time a path on its own. Yosys maps a shift register onto the written library, OpenSTA times its register-to-register paths with the new tables, and those paths are held to 10% of ngspice on the same transistors. A constraint whose `when` allows more than one state of the other inputs is characterised at each, and the library holds the worst. Every figure in the written library comes from the project's own ngspice runs on the kit's extracted layout. The kit's shipped tables are read only to compare against.
 
-The cells built so far are the five of the specification, sky130_fd_sc_hd__dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1 and dlxtp_1 (at its closing edge), at tt_025C_1v80, and four of them at tt_n40C_1v80. There edfxtp_1 is left out of the library, because its D pin capacitance misses signoff's check by more than its factor of 1.35. What the specification still asks for is listed in `signoff/pending`.
+The cells built so far are the five of the specification, sky130_fd_sc_hd__dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1 and dlxtp_1 (at its closing edge), at tt_025C_1v80. What the specification still asks for is listed in `signoff/pending`.
 
-The specification names four corners, which the locked `signoff/vicorner.limits.toml` holds with their process, supply and temperature: tt_025C_1v80, ss_100C_1v60, ss_125C_1v60 and tt_n40C_1v80. `vicorner corners` lists them beside the kit's shipped ones. tt_025C_1v80 and tt_n40C_1v80 are built and have a `lib` in `signoff/vicorner.toml`. ss_100C_1v60 and ss_125C_1v60 have none. ss_100C_1v60 was built, but its library is left out because its delays and slews lie 14.3% from the kit's ss_100C_1v60 tables at the median, past signoff's 10%, while signoff's own simulation of its arcs passes (`runs/kit_comparison_ss_100C_1v60.md`, `runs/kit_ss_100C_1v60_inverter.md`). ss_125C_1v60 waits on that corner, and edfxtp_1 is left out at tt_n40C_1v80. `signoff run` therefore ends `SIGNOFF OPEN` with three items open, signoff's `present` rows of those two corners and of that cell on `signoff/pending`. The library is not signed off until the last line reads `SIGNOFF PASS`.
+The specification names four corners, which the locked `signoff/vicorner.limits.toml` holds with their process, supply and temperature: tt_025C_1v80, ss_100C_1v60, ss_125C_1v60 and tt_n40C_1v80. `vicorner corners` lists them beside the kit's shipped ones. Only tt_025C_1v80 has a `lib` in `signoff/vicorner.toml`. tt_n40C_1v80 was built on the stimulus before the hold's data lead, and its library was taken out when the stimulus changed, so that CI never judges a library whose inputs have moved; its release on the new stimulus is still to come. ss_100C_1v60 was built, but its library is left out because its delays and slews lie 14.3% from the kit's ss_100C_1v60 tables at the median, past signoff's 10%, while signoff's own simulation of its arcs passes (`runs/kit_comparison_ss_100C_1v60.md`, `runs/kit_ss_100C_1v60_inverter.md`). ss_125C_1v60 is not built yet. `signoff run` therefore ends `SIGNOFF OPEN` with signoff's `present` rows of those three corners open on `signoff/pending`. The library is not signed off until the last line reads `SIGNOFF PASS`.
 
 ## Setting up
 
@@ -58,7 +58,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
 | `vicorner check manifest [--corner C...]` | recomputes the input digest of every cell of each committed library (default: every `liberty/vicorner__C.lib`) without simulating, and fails, naming the corner and the cell, where one differs from `liberty/vicorner__C.manifest` or the manifest is missing, garbled or lists other cells |
 | `vicorner manifest [--corner C]` | writes `liberty/vicorner__C.manifest`, one input digest for each cell of the committed `liberty/vicorner__C.lib` (release runs) |
-| `vicorner resolution` | measures the bisection resolution at one grid point, and checks that doubling the d_ref lead at the slowest slews moves d_ref, and doubling the stimulus frame moves every setup and hold, by less than it |
+| `vicorner resolution [CELL...] [--corner C] [--clock-slew S --data-slew S] [--markdown F]` | measures the bisection resolution at the slowest slews of the corner's grid (or the slews given), and bisects every setup and hold there again with the stimulus frame doubled and with the hold's data lead doubled, and takes d_ref again with its lead doubled, for every captured value and side state; a value moved by more than one lattice step plus the cell's resolution fails (`runs/resolution_tt_025C_1v80.md`) |
 | `vicorner bench [CELL...] [--jobs N]` | times one worker (session load, transients per second, peak memory), a cold and a warm rebuild of the CI sample (deck loads, transients and worker seconds a value, CPU time), and replays the bisection seedings on the measured values |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
 | `vicorner report ci --run LABEL=BUILD...` | tables the wall and CPU seconds of every step of CI runs from the files they leave in their build folders |
