@@ -9,7 +9,7 @@ import pytest
 
 from kit_files import CORNER, DFXTP, kit_header
 from test_liberty import results
-from vicorner import characterise, cli, grids, liberty
+from vicorner import characterise, cli, grids, libread, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "assemble"
@@ -59,9 +59,9 @@ def test_sample_groups_are_the_built_ones_and_every_other_byte_the_committed():
 def test_assembled_tables_read_back(tmp_path):
     path = tmp_path / "assembled.lib"
     path.write_text(assemble())
-    tables = liberty.read_tables(path, None, None)
-    committed = liberty.read_tables(CASES / "committed.lib", None, None)
-    built = liberty.read_tables(CASES / "built.lib", None, None)
+    tables = libread.read_tables(path, None, None)
+    committed = libread.read_tables(CASES / "committed.lib", None, None)
+    built = libread.read_tables(CASES / "built.lib", None, None)
     assert sorted(tables) == sorted(committed)
     for key, table in tables.items():
         source = built if key[0] in SAMPLE else committed
@@ -79,14 +79,14 @@ def test_one_cell_leaves_the_other_sample_cell_committed():
 
 def test_braces_in_strings_and_comments_do_not_count():
     text = case("committed.lib")
-    groups = liberty.cell_groups(text, "committed.lib")
+    groups = libread.cell_groups(text, "committed.lib")
     assert list(groups) == [DFXTP, DFRTP, DLXTP]
     for cell, (start, end) in groups.items():
         _, first, last = group_lines(text, cell)
         assert text[start:end] == "".join(text.splitlines(keepends=True)[first:last]).strip()
     assert "a } and a { in a string" in text[slice(*groups[DFRTP])]
     built = case("built.lib")
-    assert "a } in a comment" in built[slice(*liberty.cell_groups(built, "built.lib")[DFXTP])]
+    assert "a } in a comment" in built[slice(*libread.cell_groups(built, "built.lib")[DFXTP])]
 
 
 def test_an_unquoted_cell_name_is_found():
@@ -193,7 +193,7 @@ def sample_corner(tmp_path):
         for row in table["rows"].values():
             row["values"] = [value + 0.001 for value in row["values"]]
     committed, _, _ = liberty.render(CORNER, data, kit_header())
-    start, end = liberty.cell_groups(committed, "committed")[DFXTP]
+    start, end = libread.cell_groups(committed, "committed")[DFXTP]
     # the second cell is dfxtp_4's group under another name, which only has to be kept
     second = committed[start:end].replace(DFXTP, DLXTP)
     committed = committed[:end] + "\n\n    " + second + committed[end:]
@@ -206,13 +206,13 @@ def sample_corner(tmp_path):
 def test_the_corner_is_written_as_the_committed_library_with_the_sample_rebuilt(sample_corner):
     root, committed = sample_corner
     path, kept, left_out = liberty.write_sample_corner(CORNER, [DFXTP], root=root, pending_rows=[])
-    assert path == liberty.output_path(CORNER, root)
+    assert path == libread.output_path(CORNER, root)
     assert kept == [DLXTP]
     assert left_out == []
     built, _, _ = liberty.render(CORNER, results(), kit_header())
     text = path.read_text()
     assert text == liberty.assemble(committed, built, [DFXTP])
-    tables = liberty.read_tables(path)
+    tables = libread.read_tables(path)
     key = (DFXTP, "D", "CLK", "setup_rising", "rise_constraint")
     assert tables[key].values == [[0.1, 0.125], [0.05, 0.0775]]
     assert tables[(DLXTP,) + key[1:]].values == [[0.101, 0.126], [0.051, 0.0785]]
@@ -220,7 +220,7 @@ def test_the_corner_is_written_as_the_committed_library_with_the_sample_rebuilt(
 
 def test_a_failed_assembly_keeps_the_previous_file(sample_corner):
     root, _ = sample_corner
-    previous = liberty.output_path(CORNER, root)
+    previous = libread.output_path(CORNER, root)
     previous.parent.mkdir(parents=True)
     previous.write_text("/* the previous library */\n")
     with pytest.raises(liberty.LibertyError, match=f"no cell {DLXTP}$"):
@@ -268,7 +268,7 @@ def test_the_command_names_the_cells_rebuilt_and_kept(monkeypatch, capsys):
 
     def write(corner, cells):
         asked.append((corner, cells))
-        return liberty.output_path(corner), [DFRTP, "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"], []
+        return libread.output_path(corner), [DFRTP, "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"], []
 
     monkeypatch.setattr(liberty, "write_sample_corner", write)
     assert cli.main(["liberty", "--corner", "ss_100C_1v60", "--sample", "dfxtp_4", "dlxtp_1"]) == 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import characterise, cli, liberty, pending
+from vicorner import characterise, cli, libread, liberty, pending
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1"]
@@ -71,7 +71,7 @@ def empty_run(tmp_path):
     results = characterise.results_path("tt_025C_1v80", "extracted", root)
     results.parent.mkdir(parents=True)
     results.write_text(json.dumps({"cells": CELLS, "view": "extracted", "grid_source": "test", "tables": {}}))
-    previous = liberty.output_path("tt_025C_1v80", root)
+    previous = libread.output_path("tt_025C_1v80", root)
     previous.parent.mkdir(parents=True)
     previous.write_text("/* the previous library */\n")
     return root, previous

@@ -1,7 +1,7 @@
 import pytest
 
 from kit_files import CASES, CORNER, DFXTP
-from vicorner import cells, grids, kit, liberty
+from vicorner import cells, grids, kit, libread
 
 KIT_INDEX = [0.01, 0.5, 1.5]
 
@@ -11,7 +11,7 @@ def dfxtp():
 
 
 def test_table_for_matches_the_writer():
-    for (test, level), table_name in liberty.PAIRING.items():
+    for (test, level), table_name in libread.PAIRING.items():
         assert grids.table_for(test, level) == table_name
 
 

@@ -5,7 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from kit_files import CORNER, DFXTP, kit_header
-from vicorner import cells, kit, liberty
+from vicorner import cells, kit, libread, liberty
 
 CLOCK_SLEWS = [0.01, 0.5]
 DATA_SLEWS = [0.02, 1.5]
@@ -94,7 +94,7 @@ def grid(group, table_name):
 # pairing
 
 def test_pairing():
-    assert liberty.PAIRING == {
+    assert libread.PAIRING == {
         ("setup", 1): "rise_constraint",
         ("setup", 0): "fall_constraint",
         ("hold", 1): "fall_constraint",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import liberty, refine
+from vicorner import libread, refine
 
 KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "rise_constraint")
 LABEL = "/".join(KEY)
@@ -191,7 +191,7 @@ def test_start_grids_take_every_table_of_the_named_cells():
     path = Path(__file__).resolve().parent.parent / "liberty" / "vicorner__tt_025C_1v80.lib"
     names = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1"]
     found = refine.start_grids(path, names)
-    written = liberty.read_tables(path, None, None)
+    written = libread.read_tables(path, None, None)
     assert {key[0] for key in found} == set(names)
     assert {key[4] for key in found} == set(refine.GRID_TABLES)
     for key, (index_1, index_2) in found.items():
@@ -205,11 +205,11 @@ def test_start_grids_name_a_cell_the_library_lacks():
 
 
 def test_start_grids_from_a_missing_or_garbled_library(tmp_path):
-    with pytest.raises(liberty.LibertyError, match="no Liberty"):
+    with pytest.raises(libread.LibertyError, match="no Liberty"):
         refine.start_grids(tmp_path / "none.lib", ["sky130_fd_sc_hd__dfxtp_4"])
     garbled = tmp_path / "garbled.lib"
     garbled.write_text('library ("x") { cell ("y") {')
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(libread.LibertyError):
         refine.start_grids(garbled, ["sky130_fd_sc_hd__dfxtp_4"])
 
 

@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from kit_files import CORNER
-from vicorner import characterise, cli, liberty, netlist
+from vicorner import characterise, cli, libread, liberty, netlist
 
 CELLS = list(cli.DEFAULT_CELLS)
 DFXTP, DFRTP, SDFXTP, EDFXTP, DLXTP = CELLS
@@ -193,7 +193,7 @@ def test_a_results_file_that_cannot_be_read_stops_the_run_before_it_starts(corne
 # the liberty command names the cells it wrote
 
 def test_liberty_prints_the_cells_it_writes(monkeypatch, capsys):
-    path = liberty.output_path(CORNER)
+    path = libread.output_path(CORNER)
     monkeypatch.setattr(liberty, "write_corner", lambda corner, view: (path, CELLS, []))
     assert cli.main(["liberty"]) == 0
     assert "with 5 cells: dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1, dlxtp_1" in capsys.readouterr().out

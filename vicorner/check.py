@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cells_module
-from . import bisection, characterise, contour, liberty, report
+from . import bisection, characterise, contour, libread, report
 from .interp import bilinear, bound
-from .liberty import PAIRING, output_path
+from .libread import PAIRING, output_path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PS = contour.BOUND_PS
@@ -109,8 +109,8 @@ def table_items(corner, cell_names, liberty_path, root=ROOT, last_cell=()):
     items, _, _ = characterise.plan(corner, cell_names, root)
     templates = {item.cell: item for item in items if item.kind == "constraint"}
     try:
-        tables = liberty.read_tables(liberty_path)
-    except liberty.LibertyError as exc:
+        tables = libread.read_tables(liberty_path)
+    except libread.LibertyError as exc:
         raise CheckError(str(exc)) from exc
     chosen = []
     for name in cell_names:

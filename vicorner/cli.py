@@ -60,7 +60,7 @@ def command_kit(args):
 
 
 def command_corners(args):
-    from . import corners, kit, liberty
+    from . import corners, kit, libread
     project = corners.project_corners(ROOT)
     for name in args.corners:
         kit.parse_corner_name(name)
@@ -70,10 +70,10 @@ def command_corners(args):
         if not row["shipped"]:
             row["grid_from"] = corners.kit_corner(row["name"])
         if row["project"] or row["name"] in args.corners:
-            path = ROOT / args.liberty / f"{liberty.library_name(row['name'])}.lib"
+            path = ROOT / args.liberty / f"{libread.library_name(row['name'])}.lib"
             row["library"] = "committed" if path.is_file() else "not built"
             if path.is_file():
-                libraries[row["name"]] = liberty.read_tables(path)
+                libraries[row["name"]] = libread.read_tables(path)
     print(f"  {'corner':16s} {'process':7s} {'VDD':>6s} {'temp':>6s}  {'standing':12s} {'spec':4s}  library")
     for row in rows:
         print(f"  {row['name']:16s} {row['process']:7s} {row['vdd']:6.2f} {row['temp']:6g}  {row['standing']:12s} "

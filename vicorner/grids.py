@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import corners, kit
+from . import corners, kit, libread
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,9 +32,7 @@ class Grids:
         self.sample = None
         path = sample_path(corner, root)
         if source is None and path.is_file():
-            # the liberty module imports this one for its table names
-            from . import liberty
-            self.sample = liberty.read_tables(path, None, None)
+            self.sample = libread.read_tables(path, None, None)
             self.source = str(path.relative_to(root))
 
     def load_pf(self, cell):

@@ -5,9 +5,9 @@ import json
 import math
 from pathlib import Path
 
-from . import bisection, characterise, check
+from . import bisection, characterise, check, libread
 from .interp import bound
-from .liberty import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
+from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 6
@@ -182,7 +182,6 @@ def still_missing(history):
 
 def start_grids(path, cell_names):
     """Index values of every table of the named cells in a written library or a grid file, to start from."""
-    from . import liberty
     if Path(path).suffix == ".json":
         found = {key: value for key, value in read_override(path).items() if key[0] in cell_names}
         missing = [name for name in cell_names if not any(key[0] == name for key in found)]
@@ -190,7 +189,7 @@ def start_grids(path, cell_names):
             raise RefineError(f"{Path(path).name} has no tables of {', '.join(missing)}")
         return found
     found = {}
-    for key, table in liberty.read_tables(path, None, None).items():
+    for key, table in libread.read_tables(path, None, None).items():
         if key[0] in cell_names and key[4] in GRID_TABLES:
             found[key] = (list(table.index_1), list(table.index_2))
     missing = [name for name in cell_names if not any(key[0] == name for key in found)]

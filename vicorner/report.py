@@ -12,8 +12,8 @@ from decimal import Decimal
 from pathlib import Path
 from statistics import median
 
-from . import kit, liberty
-from .liberty import CONSTRAINT_TABLES, CONSTRAINT_TYPES, output_path
+from . import kit, libread
+from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, output_path
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = Path("build") / "signoff" / "vicorner"
@@ -404,8 +404,8 @@ def check_shape(table, label):
 def compare_constraints(own_path, read_kit_cell, timing_types=CONSTRAINT_TYPES, table_names=CONSTRAINT_TABLES):
     """Entries of every matched table and the keys found on one side only."""
     try:
-        own = liberty.read_tables(own_path, timing_types, table_names)
-    except liberty.LibertyError as exc:
+        own = libread.read_tables(own_path, timing_types, table_names)
+    except libread.LibertyError as exc:
         raise ReportError(str(exc)) from exc
     if not own:
         raise ReportError(f"{Path(own_path).name}: no tables of {', '.join(timing_types)}")
