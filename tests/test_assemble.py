@@ -9,7 +9,8 @@ import pytest
 
 from kit_files import CORNER, DFXTP, kit_header
 from test_liberty import results
-from vicorner import characterise, cli, grids, libread, liberty
+from vicorner import cli, grids, libread, liberty
+from vicorner import results as results_module
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "assemble"
@@ -185,7 +186,7 @@ def sample_corner(tmp_path):
     """A copy with dfxtp_4's results and a committed library that holds a second cell."""
     root = tmp_path / "copy"
     shutil.copytree(ROOT / "cells", root / "cells")
-    source = characterise.results_path(CORNER, "extracted", root)
+    source = results_module.results_path(CORNER, "extracted", root)
     source.parent.mkdir(parents=True)
     source.write_text(json.dumps(results()))
     data = results()
@@ -230,7 +231,7 @@ def test_a_failed_assembly_keeps_the_previous_file(sample_corner):
 
 def test_a_sample_cell_left_out_unlisted_is_refused(sample_corner):
     root, _ = sample_corner
-    source = characterise.results_path(CORNER, "extracted", root)
+    source = results_module.results_path(CORNER, "extracted", root)
     data = json.loads(source.read_text())
     data["tables"][DFXTP]["capacitance"]["D"] = None
     source.write_text(json.dumps(data))

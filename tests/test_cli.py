@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from vicorner import characterise, cli, libread, liberty, pending
+from vicorner import results as results_module
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1"]
@@ -68,7 +69,7 @@ def test_characterise_passes_with_no_failure(monkeypatch):
 def empty_run(tmp_path):
     root = tmp_path / "copy"
     shutil.copytree(ROOT / "cells", root / "cells")
-    results = characterise.results_path("tt_025C_1v80", "extracted", root)
+    results = results_module.results_path("tt_025C_1v80", "extracted", root)
     results.parent.mkdir(parents=True)
     results.write_text(json.dumps({"cells": CELLS, "view": "extracted", "grid_source": "test", "tables": {}}))
     previous = libread.output_path("tt_025C_1v80", root)

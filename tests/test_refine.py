@@ -383,6 +383,6 @@ def test_a_grid_file_needs_results_of_its_corner(tmp_path):
     results_of(tmp_path, "ss_125C_1v60", constraint_table([0.01, 5.0], [0.01, 5.0]))
     (tmp_path / "build" / "results" / "ss_125C_1v60.extracted.json").rename(
         tmp_path / "build" / "results" / "ss_100C_1v60.extracted.json")
-    with pytest.raises(refine.characterise.ResultsError, match="holds the corner 'ss_125C_1v60'"):
+    with pytest.raises(refine.results.ResultsError, match="holds the corner 'ss_125C_1v60'"):
         refine.write_grid("ss_100C_1v60", tmp_path / "round.json", tmp_path)
     assert not (tmp_path / "round.json").exists()

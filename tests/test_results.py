@@ -5,6 +5,7 @@ import pytest
 
 from kit_files import CORNER
 from vicorner import characterise, cli, libread, liberty, netlist
+from vicorner import results as results_module
 
 CELLS = list(cli.DEFAULT_CELLS)
 DFXTP, DFRTP, SDFXTP, EDFXTP, DLXTP = CELLS
@@ -62,7 +63,7 @@ def written_cells(root):
 
 
 def stored(root):
-    return json.loads(characterise.results_path(CORNER, "extracted", root).read_text())
+    return json.loads(results_module.results_path(CORNER, "extracted", root).read_text())
 
 
 def test_one_cell_after_five_keeps_the_five(corner):
@@ -116,13 +117,13 @@ def test_cells_are_kept_in_the_project_order(corner):
     (["nokit_a", DFXTP, DLXTP, "nokit_b", DFXTP], [DFXTP, DLXTP, "nokit_a", "nokit_b"]),
 ])
 def test_order_of_cells(names, expected):
-    assert characterise.in_order(names) == expected
+    assert results_module.in_order(names) == expected
 
 
 # files of the earlier form and files that cannot be read
 
 def results_file(root):
-    path = characterise.results_path(CORNER, "extracted", root)
+    path = results_module.results_path(CORNER, "extracted", root)
     path.parent.mkdir(parents=True)
     return path
 
@@ -134,7 +135,7 @@ def test_a_file_of_the_earlier_form_is_read_and_kept(corner):
     for key in ("cell_sources", "run_cells"):
         del data[key]
     data["grid_source"] = "liberty/vicorner__tt_025C_1v80.lib"
-    characterise.results_path(CORNER, "extracted", root).write_text(json.dumps(data))
+    results_module.results_path(CORNER, "extracted", root).write_text(json.dumps(data))
     characterise.characterise(CORNER, [DFXTP], root=root)
     results = stored(root)
     assert results["cells"] == [DFXTP, DLXTP]
@@ -154,7 +155,7 @@ def test_merge_keeps_other_cells_contours_and_sources():
     run = {"corner": CORNER, "view": "extracted", "cells": [DFXTP], "grid_source": "refinement",
            "max_step_ns": 0.05, "tables": {DFXTP: "new flop"}, "failures": [],
            "contours": {f"build/contours/{CORNER}/{DFXTP}/D_fall__CLK.csv": 12}, "stats": {"transients": 3}}
-    result = characterise.merged(previous, run)
+    result = results_module.merged(previous, run)
     assert result["cells"] == [DFXTP, DLXTP]
     assert result["tables"] == {DFXTP: "new flop", DLXTP: "latch"}
     assert result["failures"] == [FAILED]
@@ -181,7 +182,7 @@ def test_a_results_file_that_cannot_be_read_stops_the_run_before_it_starts(corne
     root, runs, _ = corner
     path = results_file(root)
     path.write_text(text)
-    with pytest.raises(characterise.ResultsError, match=message) as raised:
+    with pytest.raises(results_module.ResultsError, match=message) as raised:
         characterise.characterise(CORNER, [DFXTP], root=root)
     assert str(path) in str(raised.value)
     assert runs == []
@@ -203,6 +204,6 @@ def test_characterise_names_the_cells_it_kept(monkeypatch, capsys):
     data = {"stats": {"transients": 0, "hits": 0, "wall_seconds": 0.0}, "failures": [], "contours": {},
             "cells": [DFXTP], "kept": [DFRTP, DLXTP]}
     monkeypatch.setattr(characterise, "characterise",
-                        lambda *args, **kwargs: (data, characterise.results_path(CORNER, "extracted")))
+                        lambda *args, **kwargs: (data, results_module.results_path(CORNER, "extracted")))
     assert cli.main(["characterise", "dfxtp_4", "--jobs", "1"]) == 0
     assert "kept the results of dfrtp_2, dlxtp_1 from earlier runs" in capsys.readouterr().out

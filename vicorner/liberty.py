@@ -3,9 +3,10 @@
 from pathlib import Path
 
 from . import cells as cells_module
-from . import characterise, corners, kit, pending
+from . import corners, kit, pending
 from .grids import delay_tables, sample_path
 from .libread import PAIRING, LibertyError, cell_groups, header_of, library_name, output_path, parse_text
+from .results import ResultsError, read_results, results_path
 
 ROOT = Path(__file__).resolve().parent.parent
 INDENT = "    "
@@ -316,12 +317,12 @@ def built_corner(corner, view="extracted", root=ROOT, pending_rows=None):
     at, the cells written and the (name, reason, pending row) of every part
     left out.
     """
-    source = characterise.results_path(corner, view, root)
+    source = results_path(corner, view, root)
     if not source.is_file():
         raise LibertyError(f"no results at {source}; run 'vicorner characterise --corner {corner}' first")
     try:
-        results = characterise.read_results(corner, view, root)
-    except characterise.ResultsError as exc:
+        results = read_results(corner, view, root)
+    except ResultsError as exc:
         raise LibertyError(str(exc)) from exc
     header = corners.header(corner)
     if pending_rows is None:

@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-from . import bisection, characterise, check, libread
+from . import bisection, characterise, check, libread, results
 from .interp import bound
 from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
 
@@ -341,7 +341,7 @@ def grid_text(corner, grids, note):
 
 def write_grid(corner, path, root=ROOT, note=""):
     """Write the constraint index values of a corner's last characterisation under root as a grid file."""
-    data = characterise.read_results(corner, "extracted", root)
+    data = results.read_results(corner, "extracted", root)
     if data is None:
         raise RefineError(f"no results of {corner} under {Path(root) / 'build' / 'results'}")
     grids = {key: (index_1, index_2) for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
