@@ -1,11 +1,16 @@
 from functools import cache
 from pathlib import Path
 
-from vicorner import kit
+from vicorner import corners, kit
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = "tt_025C_1v80"
 DFXTP = "sky130_fd_sc_hd__dfxtp_4"
+
+
+@cache
+def parsed_corner(name=CORNER):
+    return corners.Corner.named(name)
 
 
 @cache

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kit_files import CORNER, DFXTP, kit_header
+from kit_files import CORNER, DFXTP, kit_header, parsed_corner
 from test_liberty import results
 from vicorner import cli, grids, libread, liberty
 from vicorner import results as results_module
@@ -193,7 +193,7 @@ def sample_corner(tmp_path):
     for table in data["tables"][DFXTP]["constraints"].values():
         for row in table["rows"].values():
             row["values"] = [value + 0.001 for value in row["values"]]
-    committed, _, _ = liberty.render(CORNER, data, kit_header())
+    committed, _, _ = liberty.render(parsed_corner(), data, kit_header())
     start, end = libread.cell_groups(committed, "committed")[DFXTP]
     # the second cell is dfxtp_4's group under another name, which only has to be kept
     second = committed[start:end].replace(DFXTP, DLXTP)
@@ -206,11 +206,11 @@ def sample_corner(tmp_path):
 
 def test_the_corner_is_written_as_the_committed_library_with_the_sample_rebuilt(sample_corner):
     root, committed = sample_corner
-    path, kept, left_out = liberty.write_sample_corner(CORNER, [DFXTP], root=root, pending_rows=[])
+    path, kept, left_out = liberty.write_sample_corner(parsed_corner(), [DFXTP], root=root, pending_rows=[])
     assert path == libread.output_path(CORNER, root)
     assert kept == [DLXTP]
     assert left_out == []
-    built, _, _ = liberty.render(CORNER, results(), kit_header())
+    built, _, _ = liberty.render(parsed_corner(), results(), kit_header())
     text = path.read_text()
     assert text == liberty.assemble(committed, built, [DFXTP])
     tables = libread.read_tables(path)
@@ -225,7 +225,7 @@ def test_a_failed_assembly_keeps_the_previous_file(sample_corner):
     previous.parent.mkdir(parents=True)
     previous.write_text("/* the previous library */\n")
     with pytest.raises(liberty.LibertyError, match=f"no cell {DLXTP}$"):
-        liberty.write_sample_corner(CORNER, [DFXTP, DLXTP], root=root, pending_rows=[])
+        liberty.write_sample_corner(parsed_corner(), [DFXTP, DLXTP], root=root, pending_rows=[])
     assert previous.read_text() == "/* the previous library */\n"
 
 
@@ -236,12 +236,12 @@ def test_a_sample_cell_left_out_unlisted_is_refused(sample_corner):
     data["tables"][DFXTP]["capacitance"]["D"] = None
     source.write_text(json.dumps(data))
     with pytest.raises(liberty.LibertyError, match=r"not written .*no capacitance for D"):
-        liberty.write_sample_corner(CORNER, [DFXTP], root=root, pending_rows=[])
+        liberty.write_sample_corner(parsed_corner(), [DFXTP], root=root, pending_rows=[])
 
 
 def test_no_committed_library_is_refused(tmp_path):
     with pytest.raises(liberty.LibertyError) as raised:
-        liberty.write_sample_corner("ss_100C_1v60", [DFXTP], root=tmp_path, pending_rows=[])
+        liberty.write_sample_corner(parsed_corner("ss_100C_1v60"), [DFXTP], root=tmp_path, pending_rows=[])
     assert str(raised.value) == "no committed library liberty/vicorner__ss_100C_1v60.lib to rebuild dfxtp_4 in"
 
 
@@ -268,8 +268,8 @@ def test_the_command_names_the_cells_rebuilt_and_kept(monkeypatch, capsys):
     asked = []
 
     def write(corner, cells):
-        asked.append((corner, cells))
-        return libread.output_path(corner), [DFRTP, "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"], []
+        asked.append((corner.name, cells))
+        return libread.output_path(corner.name), [DFRTP, "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"], []
 
     monkeypatch.setattr(liberty, "write_sample_corner", write)
     assert cli.main(["liberty", "--corner", "ss_100C_1v60", "--sample", "dfxtp_4", "dlxtp_1"]) == 0

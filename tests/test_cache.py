@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from vicorner import cache, cells, kit, testbench
+from vicorner import cache, cells, corners, kit, testbench
 from vicorner.cache import Cache, CacheError
 
 DECK = "* dfxtp_4 bench\n.include netlist.spice\n.end\n"
@@ -287,7 +287,7 @@ def test_older_file_opened_read_only_raises(tmp_path):
 # keys of copied checkouts
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
-CORNER = testbench.Corner.named("tt_025C_1v80")
+CORNER = corners.Corner.named("tt_025C_1v80")
 LOAD_PF = 0.0005
 NETLIST = (f".subckt {CELL} CLK D VGND VNB VPB VPWR Q\n"
            "M1 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"

@@ -1,5 +1,6 @@
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import check, refine
 
 INDEX_1 = [0.01, 0.5, 1.5]
@@ -120,20 +121,20 @@ def test_table_key_follows_the_pairing():
 def test_unseen_without_a_liberty_fails(tmp_path):
     (tmp_path / "cells").symlink_to(check.ROOT / "cells")
     with pytest.raises(check.CheckError, match="no Liberty"):
-        check.unseen("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], 1, tmp_path / "contours", root=tmp_path)
+        check.unseen(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"], 1, tmp_path / "contours", root=tmp_path)
 
 
 def test_playback_without_contour_files_fails(tmp_path):
     (tmp_path / "cells").symlink_to(check.ROOT / "cells")
     with pytest.raises(check.CheckError, match="no contour file"):
-        check.playback("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], 1, tmp_path / "contours", root=tmp_path)
+        check.playback(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"], 1, tmp_path / "contours", root=tmp_path)
 
 
 def test_write_unseen_counts_every_point(tmp_path):
     results = [check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.17, 0.07, 0.1, 0.1005, 0.005),
                check.Miss("c/D-CLK/rise contour setup at 0.2 ns", 0.5, 0.5, 0.2, 0.203, 0.002),
                check.Miss("c/D/CLK/hold_rising/fall_constraint table", 1.0, 0.6, 0.1, None, 0.005, "failed")]
-    written = check.write_unseen("tt_025C_1v80", results, tmp_path / "unseen.md", root=tmp_path)
+    written = check.write_unseen(parsed_corner(), results, tmp_path / "unseen.md", root=tmp_path)
     text = (tmp_path / "unseen.md").read_text()
     assert "| table | 2 | 1 | 1 |" in text
     assert "| contour | 1 | 0 | 0 |" in text
@@ -145,7 +146,7 @@ def test_bisected_errors_are_binned_with_at_most_five_percent_outside(tmp_path):
     # errors of -9.5 to +9.5 ps in 1 ps steps: fixed bins of -4 to +4 ps would put 10 of 20 outside
     results = [check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.5, 0.5, 0.3 + (step - 9.5) * 1e-3, 0.3,
                           0.015) for step in range(20)]
-    check.write_unseen("tt_025C_1v80", results, tmp_path / "unseen.md", root=tmp_path)
+    check.write_unseen(parsed_corner(), results, tmp_path / "unseen.md", root=tmp_path)
     text = (tmp_path / "unseen.md").read_text()
     rows = text.split("| Error (ps) | table | contour |")[1].strip().splitlines()[1:]
     counts = [int(row.split("|")[2]) for row in rows if row.startswith("| ")]
@@ -423,7 +424,7 @@ def test_write_unseen_draws_the_bins(tmp_path, monkeypatch):
                           False, 5, found(True, None, None, None, True)),
                check.Miss("c/D-CLK/rise contour setup at 0.2 ns", 0.5, 0.5, 0.2, None, 0.002, "", True, 1,
                           found(True, False, False, None, False))]
-    written = check.write_unseen("tt_025C_1v80", results, tmp_path / "unseen.md", root=tmp_path)
+    written = check.write_unseen(parsed_corner(), results, tmp_path / "unseen.md", root=tmp_path)
     assert drawn["series"] == {"table": [0, 0, 0, 1, 0, 1, 0], "contour": [0, 1, 0, 0, 0, 0, 0]}
     assert "error in units of the bound" in drawn["title"]
     png = tmp_path / "build" / "reports" / "unseen_tt_025C_1v80.png"
@@ -440,7 +441,7 @@ def run_playback(monkeypatch, boundary_ns, value_ns, broken=None):
     probe = Boundary({(): boundary_ns}, broken).install(monkeypatch)
     monkeypatch.setattr(characterise, "arc_of", lambda cell, item: None)
     monkeypatch.setattr(characterise, "worker_bench", lambda job, item: (FakeBench(), None))
-    monkeypatch.setitem(characterise._state, "job", characterise.Job("tt_025C_1v80", "extracted", ".", "cache"))
+    monkeypatch.setitem(characterise._state, "job", characterise.Job(parsed_corner(), "extracted", ".", "cache"))
     item = characterise.Item("playback", "c", 0.0005, 0.1, (), "D", "CLK", "rise", level=1, slew=0.5,
                              columns=(0.5,), fixed=(("contour-setup", 0.1, check.playback_edges(value_ns),
                                                      check.PLAYBACK_FIRST),))
@@ -481,7 +482,7 @@ def test_write_playback_draws_the_bins(tmp_path):
                 "runs": found(None, True, False, None, None)},
                {"name": "c/D-CLK/rise hold 0.03000 ns at 0.3 ns", "clock_slew_ns": 0.5, "data_slew_ns": 0.5,
                 "value_ns": 0.03, "passed": False, "reason": "d_ref: Q did not change", "bin": None, "runs": None}]
-    written = check.write_playback("tt_025C_1v80", results, root=tmp_path)
+    written = check.write_playback(parsed_corner(), results, root=tmp_path)
     assert [path.name for path in written] == ["playback_tt_025C_1v80.csv", "playback_tt_025C_1v80.png",
                                                "playback_tt_025C_1v80.md"]
     assert all(path.stat().st_size > 0 for path in written)

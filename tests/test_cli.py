@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import characterise, cli, libread, liberty, pending
 from vicorner import results as results_module
 
@@ -81,7 +82,7 @@ def empty_run(tmp_path):
 def test_liberty_refuses_a_library_without_a_cell_of_the_run(empty_run):
     root, previous = empty_run
     with pytest.raises(liberty.LibertyError, match="previous file is kept") as raised:
-        liberty.write_corner("tt_025C_1v80", root=root, pending_rows=[])
+        liberty.write_corner(parsed_corner(), root=root, pending_rows=[])
     assert "sky130_fd_sc_hd__dfxtp_4 (no results)" in str(raised.value)
     assert previous.read_text() == "/* the previous library */\n"
 
@@ -90,7 +91,7 @@ def test_liberty_refuses_while_one_cell_is_unlisted(empty_run):
     root, previous = empty_run
     rows = [("vicorner:liberty:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/present", "no results")]
     with pytest.raises(liberty.LibertyError, match="dfxtp_4") as raised:
-        liberty.write_corner("tt_025C_1v80", root=root, pending_rows=rows)
+        liberty.write_corner(parsed_corner(), root=root, pending_rows=rows)
     assert "dlxtp_1" not in str(raised.value)
     assert previous.read_text() == "/* the previous library */\n"
 
@@ -98,7 +99,7 @@ def test_liberty_refuses_while_one_cell_is_unlisted(empty_run):
 def test_liberty_writes_when_every_cell_left_out_is_listed(empty_run):
     root, previous = empty_run
     rows = [(f"vicorner:liberty:{cell}/tt_025C_1v80/present", "no results") for cell in CELLS]
-    path, written, left_out = liberty.write_corner("tt_025C_1v80", root=root, pending_rows=rows)
+    path, written, left_out = liberty.write_corner(parsed_corner(), root=root, pending_rows=rows)
     assert written == []
     assert path == previous
     assert "library" in path.read_text()
@@ -107,7 +108,7 @@ def test_liberty_writes_when_every_cell_left_out_is_listed(empty_run):
 
 def test_liberty_without_results_names_the_file(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no results at .*tt_025C_1v80.extracted.json"):
-        liberty.write_corner("tt_025C_1v80", root=tmp_path, pending_rows=[])
+        liberty.write_corner(parsed_corner(), root=tmp_path, pending_rows=[])
 
 
 def test_jobs_default_to_the_cores_the_process_may_use():

@@ -1,11 +1,12 @@
 import dataclasses
+import pickle
+from dataclasses import dataclass
 
 import pytest
 
-from kit_files import kit_header
+from kit_files import DFXTP, kit_header
 from test_liberty import results
-from vicorner import cli, corners, kit, liberty
-from vicorner.kit import Table
+from vicorner import cells, corners, grids, liberty, netlist, testbench
 
 SHIPPED = [
     {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100.0},
@@ -14,8 +15,88 @@ SHIPPED = [
     {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25.0},
     {"name": "tt_100C_1v80", "process": "tt", "vdd": 1.8, "temp": 100.0},
 ]
-KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "rise_constraint")
-HOLD_KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "hold_rising", "rise_constraint")
+
+
+# names
+
+@pytest.mark.parametrize("name, expected", [
+    ("ss_n40C_1v60", ("ss", -40.0, 1.6)),
+    ("tt_025C_1v80", ("tt", 25.0, 1.8)),
+    ("ff_100C_1v95", ("ff", 100.0, 1.95)),
+])
+def test_split_name(name, expected):
+    process, temperature, vdd = corners.split_name(name)
+    assert (process, temperature) == expected[:2]
+    assert vdd == pytest.approx(expected[2])
+
+
+@pytest.mark.parametrize("name", ["nokit", "tt_025_1v80", "tt_025C_1.80", "tt_-40C_1v80", "TT_025C_1v80",
+                                  "tt_025C_1v80_ccsnoise", ""])
+def test_garbled_corner_name_raises(name):
+    with pytest.raises(corners.CornerError, match="is not of the form pp_TTTC_VvVV"):
+        corners.split_name(name)
+    with pytest.raises(corners.CornerError):
+        corners.Corner.named(name)
+
+
+# the corner object
+
+def test_a_shipped_corner_takes_its_own_kit_file():
+    corner = corners.Corner.named("tt_025C_1v80")
+    assert corner == corners.Corner("tt_025C_1v80", "tt", 1.8, 25.0, True, False, "tt_025C_1v80")
+    assert str(corner) == f"{corner}" == "tt_025C_1v80"
+    assert corner.note is None
+    assert corner.kit_liberty().name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def test_a_corner_the_kit_does_not_ship_takes_the_nearest_shipped_grid():
+    corner = corners.Corner.named("ss_125C_1v60")
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 1.6, 125.0)
+    assert not corner.shipped and not corner.extrapolated
+    assert corner.kit_corner == "ss_100C_1v60"
+
+
+def test_an_extrapolated_corner_says_so():
+    corner = corners.Corner.named("tt_n41C_1v80")
+    assert corner.extrapolated and corner.kit_corner == "tt_025C_1v80"
+    assert corner.note == "extrapolation: -41 C lies outside -40 to 125 C"
+
+
+def test_a_process_the_kit_lacks_has_no_corner():
+    with pytest.raises(corners.CornerError, match="ships no zz corner"):
+        corners.Corner.named("zz_025C_1v80")
+
+
+def test_a_corner_crosses_to_a_worker_and_keys_a_set():
+    corner = corners.Corner.named("ss_125C_1v60")
+    assert pickle.loads(pickle.dumps(corner)) == corner
+    assert {corner, corners.Corner.named("ss_125C_1v60")} == {corner}
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        corner.temp = 25.0
+
+
+@dataclass(frozen=True)
+class FourFields:
+    """The corner as the cell bench took it before the corner object."""
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@pytest.mark.parametrize("fields", [FourFields("tt_025C_1v80", "tt", 1.8, 25.0),
+                                    FourFields("ss_125C_1v60", "ss", 1.6, 125.0)])
+def test_the_deck_through_the_object_is_the_deck_of_the_four_fields(fields):
+    cell = cells.load(DFXTP)
+    corner = corners.Corner.named(fields.name)
+    load_pf = grids.Grids(corner, [cell], source="kit").load_pf(cell)
+    path = netlist.build(DFXTP, "extracted")
+    deck = testbench.render(cell, corner, "extracted", path, load_pf)
+    assert deck == testbench.render(cell, fields, "extracted", path, load_pf)
+    assert f"at {fields.name}\n" in deck.splitlines(keepends=True)[0]
+    files = testbench.included_files(deck)
+    assert testbench.key_input(deck, files) == testbench.key_input(
+        testbench.render(cell, fields, "extracted", path, load_pf), files)
 
 
 # extrapolation
@@ -30,33 +111,11 @@ def test_extrapolation_limits(temp, outside):
         assert f"{temp:g} C lies outside -40 to 125 C" in note
 
 
-@pytest.mark.parametrize("name, standing", [("tt_n40C_1v80", "new"), ("tt_n41C_1v80", "extrapolated"),
-                                            ("ss_125C_1v60", "new"), ("ss_126C_1v60", "extrapolated"),
-                                            ("ss_100C_1v60", "shipped")])
-def test_listing_standing(name, standing):
-    rows = {row["name"]: row for row in corners.listing([], SHIPPED, [name])}
-    assert rows[name]["standing"] == standing
-    assert rows[name]["project"] is False
-
-
-def test_listing_marks_the_specification_and_keeps_the_kit():
-    rows = {row["name"]: row for row in corners.listing(["ss_125C_1v60", "tt_025C_1v80"], SHIPPED)}
-    assert rows["ss_125C_1v60"]["project"] and not rows["ss_125C_1v60"]["shipped"]
-    assert rows["tt_025C_1v80"]["project"] and rows["tt_025C_1v80"]["shipped"]
-    assert not rows["tt_100C_1v80"]["project"]
-    assert len(rows) == len(SHIPPED) + 1
-
-
-def test_listing_refuses_a_garbled_name():
-    with pytest.raises(kit.KitError, match="tt_hot_1v80"):
-        corners.listing(["tt_hot_1v80"], SHIPPED)
-
-
 @pytest.mark.parametrize("corner, temp", [("tt_n41C_1v80", -41.0), ("ss_126C_1v60", 126.0)])
 def test_liberty_says_extrapolation(corner, temp):
     header = dataclasses.replace(kit_header(), operating={**kit_header().operating, "name": corner,
                                                           "temperature": temp})
-    text, _, _ = liberty.render(corner, results(), header)
+    text, _, _ = liberty.render(corners.Corner.named(corner), results(), header)
     assert f"/* extrapolation: {temp:g} C lies outside -40 to 125 C */" in text.splitlines()[1]
 
 
@@ -64,16 +123,8 @@ def test_liberty_says_extrapolation(corner, temp):
 def test_liberty_inside_the_range_says_nothing(corner, temp):
     header = dataclasses.replace(kit_header(), operating={**kit_header().operating, "name": corner,
                                                           "temperature": temp})
-    text, _, _ = liberty.render(corner, results(), header)
+    text, _, _ = liberty.render(corners.Corner.named(corner), results(), header)
     assert "extrapolation" not in text
-
-
-def test_command_lists_a_requested_extrapolated_corner(capsys):
-    assert cli.main(["corners", "tt_n41C_1v80"]) == 0
-    out = capsys.readouterr().out
-    assert "extrapolation: -41 C lies outside -40 to 125 C" in out
-    line = next(line for line in out.splitlines() if line.split()[:1] == ["tt_n41C_1v80"])
-    assert "extrapolated" in line and " no " in line
 
 
 # kit corner of a corner the kit does not ship
@@ -100,18 +151,25 @@ def test_nearest_shipped_needs_the_process():
 
 
 def test_header_of_an_unshipped_corner_carries_its_own_conditions():
-    header = corners.header("ss_125C_1v60")
+    corner = corners.Corner.named("ss_125C_1v60")
+    header = corner.header()
     assert header.operating == {**header.operating, "name": "ss_125C_1v60", "voltage": 1.6, "temperature": 125.0}
     assert header.nominal["nom_temperature"] == 125.0 and header.nominal["nom_voltage"] == 1.6
     assert header.voltage_map["VPWR"] == 1.6 and header.voltage_map["VPB"] == 1.6
     assert header.voltage_map["VGND"] == 0.0
-    assert corners.kit_liberty("ss_125C_1v60").name.endswith("ss_100C_1v60.lib")
-    shipped = corners.header("ss_100C_1v60")
+    assert corner.kit_liberty().name.endswith("ss_100C_1v60.lib")
+    shipped = corners.Corner.named("ss_100C_1v60").header()
     assert header.thresholds == shipped.thresholds and header.units == shipped.units
 
 
 def test_header_of_a_shipped_corner_is_the_kit_file():
-    assert corners.header("tt_025C_1v80").operating == kit_header().operating
+    assert corners.Corner.named("tt_025C_1v80").header().operating == kit_header().operating
+
+
+def test_paths_asks_by_name_for_the_same_header_and_kit_file():
+    corner = corners.Corner.named("ss_125C_1v60")
+    assert corners.header("ss_125C_1v60") == corner.header()
+    assert corners.kit_liberty("ss_125C_1v60") == corner.kit_liberty()
 
 
 # the specification's corners
@@ -123,13 +181,22 @@ def limits(tmp_path, text):
 
 
 def test_project_corners_from_the_locked_file():
-    assert corners.project_corners() == ["tt_025C_1v80", "ss_100C_1v60", "ss_125C_1v60", "tt_n40C_1v80"]
+    found = corners.project_corners()
+    assert [corner.name for corner in found] == ["tt_025C_1v80", "ss_100C_1v60", "ss_125C_1v60", "tt_n40C_1v80"]
+    assert found[2] == corners.Corner.named("ss_125C_1v60")
 
 
 def test_project_corner_whose_figures_disagree_with_its_name(tmp_path):
     root = limits(tmp_path, '[[corner]]\nname = "ss_125C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n')
     with pytest.raises(corners.CornerError, match="temp"):
         corners.project_corners(root)
+
+
+def test_a_corner_the_lock_lists_is_checked_against_it_and_another_is_not(tmp_path):
+    root = limits(tmp_path, '[[corner]]\nname = "ss_125C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n')
+    with pytest.raises(corners.CornerError, match="corner ss_125C_1v60 gives temp = 100, its name says 125.0"):
+        corners.Corner.named("ss_125C_1v60", root)
+    assert corners.Corner.named("ss_100C_1v60", root) == corners.Corner.named("ss_100C_1v60")
 
 
 @pytest.mark.parametrize("text", ["[[corner]\nname = 'x'", "", "[[corner]]\nprocess = 'tt'\n"])
@@ -141,98 +208,3 @@ def test_project_corners_garbled_or_empty(tmp_path, text):
 def test_project_corners_missing_file(tmp_path):
     with pytest.raises(corners.CornerError, match="cannot read"):
         corners.project_corners(tmp_path)
-
-
-# worst corner
-
-@pytest.mark.parametrize("pairs, chosen", [([("a", 0.1), ("b", 0.2)], ("b", 0.2)),
-                                           ([("b", 0.2), ("a", 0.1)], ("b", 0.2)),
-                                           ([("a", -0.3), ("b", -0.1)], ("b", -0.1)),
-                                           ([("b", -0.1), ("a", -0.3)], ("b", -0.1)),
-                                           ([("a", 0.1), ("b", 0.1)], ("a", 0.1)),
-                                           ([("b", 0.1), ("a", 0.1)], ("b", 0.1))])
-def test_worst_is_the_greatest(pairs, chosen):
-    assert corners.worst(pairs) == chosen
-
-
-@pytest.mark.parametrize("pairs", [[], [("a", None)], [("a", 0.1), ("b", None)], [("a", None), ("b", 0.1)]])
-def test_worst_needs_values(pairs):
-    with pytest.raises(corners.CornerError):
-        corners.worst(pairs)
-
-
-def table(index_1, index_2, values):
-    return Table("vio", list(index_1), list(index_2), [list(row) for row in values])
-
-
-# every entry differs, and the slow corner's grid runs further and has other breakpoints
-FAST = table([0.01, 0.5, 1.5], [0.01, 0.5, 1.5], [[0.100, 0.130, 0.170], [0.090, 0.120, 0.160],
-                                                   [0.080, 0.110, 0.155]])
-SLOW = table([0.01, 1.0, 2.5, 5.0], [0.01, 2.5, 5.0], [[0.120, 0.190, 0.300], [0.105, 0.175, 0.290],
-                                                        [0.095, 0.160, 0.280], [0.085, 0.150, 0.270]])
-
-
-def test_common_points_lie_inside_every_range():
-    points = corners.common_points([FAST, SLOW])
-    assert sorted({clock for clock, _ in points}) == [0.01, 0.5, 1.0, 1.5]
-    assert sorted({data for _, data in points}) == [0.01, 0.5, 1.5]
-
-
-def test_worst_arc_over_corners_reads_between_points():
-    found = corners.worst_arcs({"fast": {KEY: FAST}, "slow": {KEY: SLOW}})[KEY]
-    # at clock 0.01 ns, data 1.5 ns: fast 0.170, slow by interpolation along data in its first interval
-    slow_value = 0.120 + (0.190 - 0.120) * (1.5 - 0.01) / (2.5 - 0.01)
-    assert found["corner"] == "fast"
-    assert found["value_ns"] == pytest.approx(0.170)
-    assert found["slews_ns"] == (0.01, 1.5)
-    assert slow_value < 0.170
-    # the slow corner is worse at the fastest data slew
-    assert found["worst_at"] == ["slow", "fast"]
-    assert found["points"] == 12
-    assert found["missing"] == []
-
-
-def test_worst_arc_in_the_last_interval_off_the_grid():
-    # rising in both slews and above fast everywhere, so its worst is at 1.5, 1.5 ns, which lies in the
-    # last interval of both of its axes and on neither
-    rising = table([0.01, 1.0, 2.0], [0.01, 2.0], [[0.200, 0.260], [0.230, 0.300], [0.250, 0.330]])
-    share_1, share_2 = (1.5 - 1.0) / (2.0 - 1.0), (1.5 - 0.01) / (2.0 - 0.01)
-    low = 0.230 + (0.300 - 0.230) * share_2
-    high = 0.250 + (0.330 - 0.250) * share_2
-    expected = low + (high - low) * share_1
-    found = corners.worst_arcs({"fast": {KEY: FAST}, "hot": {KEY: rising}})[KEY]
-    assert found["corner"] == "hot" and found["worst_at"] == ["hot"]
-    assert found["slews_ns"] == (1.5, 1.5)
-    assert found["value_ns"] == pytest.approx(expected, abs=1e-12)
-
-
-@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
-def test_worst_arc_same_in_both_orders(order):
-    tables = {"fast": {KEY: FAST, HOLD_KEY: SLOW}, "slow": {KEY: SLOW, HOLD_KEY: FAST}}
-    found = corners.worst_arcs({name: tables[name] for name in order})
-    assert found[KEY]["corner"] == "fast" and found[HOLD_KEY]["corner"] == "slow"
-    assert found[KEY]["value_ns"] == pytest.approx(0.170)
-
-
-def test_worst_arc_names_a_corner_that_lacks_the_table():
-    found = corners.worst_arcs({"fast": {KEY: FAST, HOLD_KEY: FAST}, "slow": {KEY: SLOW},
-                                "cold": {KEY: FAST, HOLD_KEY: SLOW}})
-    assert found[HOLD_KEY]["missing"] == ["slow"]
-    assert found[HOLD_KEY]["corner"] == "fast"
-    assert found[HOLD_KEY]["worst_at"] == ["cold", "fast"]
-
-
-def test_worst_arc_needs_two_corners_and_a_shared_range():
-    with pytest.raises(corners.CornerError, match="two corners"):
-        corners.worst_arcs({"fast": {KEY: FAST}})
-    apart = table([2.0, 3.0], [2.0, 3.0], [[0.1, 0.2], [0.3, 0.4]])
-    with pytest.raises(corners.CornerError, match="share no slew range"):
-        corners.worst_arcs({"fast": {KEY: FAST}, "slow": {KEY: apart}})
-
-
-def test_worst_lines_give_setup_and_hold_of_one_edge():
-    found = corners.worst_arcs({"fast": {KEY: FAST, HOLD_KEY: SLOW}, "slow": {KEY: SLOW, HOLD_KEY: FAST}})
-    lines, missing = corners.worst_lines(found)
-    assert missing == []
-    row = lines[2]
-    assert row.startswith("| dfxtp_4 | D | CLK | rise | fast | 170.00 at 0.01, 1.5 | slow | slow |")

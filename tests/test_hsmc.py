@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kit_files import DFXTP
+from kit_files import DFXTP, parsed_corner
 from vicorner import bisection, cells, characterise, cli, constraint, hsmc, mismatch, points, search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,12 +16,12 @@ CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"
 KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mismatch.spice")
 CELL = "test_cell"
-TARGET = hsmc.Target(DFXTP, "tt_025C_1v80", "setup", "D", "rise", 0.5, 0.5)
+TARGET = hsmc.Target(DFXTP, parsed_corner(), "setup", "D", "rise", 0.5, 0.5)
 
 
 def table_of():
     lines = itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in KIT_FILES)
-    return mismatch.evaluate([CELL], "tt_025C_1v80", [CASES / "cell.spice"], lines)[0]
+    return mismatch.evaluate([CELL], parsed_corner(), [CASES / "cell.spice"], lines)[0]
 
 
 def template():
@@ -237,7 +237,7 @@ def test_the_corner_files_of_a_corner_are_found_by_cell(tmp_path):
                  "dlxtp_1__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point",
                  "dfxtp_4__tt_025C_1v80__seed3_point2.spice"):
         (folder / name).touch()
-    found = hsmc.stat_files([DFXTP], "tt_025C_1v80", tmp_path)
+    found = hsmc.stat_files([DFXTP], parsed_corner(), tmp_path)
     assert [path.name for path in found] == ["dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"]
     assert hsmc.stat_path(TARGET, 3.0, folder) == folder / found[0].name
 

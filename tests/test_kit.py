@@ -166,26 +166,6 @@ def test_kit_cell_names_its_file():
     assert dfxtp_kit_cell().path == str(kit_liberty().resolve())
 
 
-# corner names
-
-@pytest.mark.parametrize("name, expected", [
-    ("ss_n40C_1v60", ("ss", -40.0, 1.6)),
-    ("tt_025C_1v80", ("tt", 25.0, 1.8)),
-    ("ff_100C_1v95", ("ff", 100.0, 1.95)),
-])
-def test_parse_corner_name(name, expected):
-    process, temperature, vdd = kit.parse_corner_name(name)
-    assert (process, temperature) == expected[:2]
-    assert vdd == pytest.approx(expected[2])
-
-
-@pytest.mark.parametrize("name", ["nokit", "tt_025_1v80", "tt_025C_1.80", "tt_-40C_1v80", "TT_025C_1v80",
-                                  "tt_025C_1v80_ccsnoise", ""])
-def test_garbled_corner_name_raises(name):
-    with pytest.raises(kit.KitError):
-        kit.parse_corner_name(name)
-
-
 # corners and area
 
 @cache

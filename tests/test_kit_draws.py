@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
+from kit_files import parsed_corner
 from vicorner import kit_draws, mismatch
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
@@ -18,7 +19,7 @@ LEVEL = kit_draws.FAMILY_LEVEL
 
 def table_of():
     lines = itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in KIT_FILES)
-    return mismatch.evaluate([CELL], "tt_025C_1v80", [CASES / "cell.spice"], lines)[0]
+    return mismatch.evaluate([CELL], parsed_corner(), [CASES / "cell.spice"], lines)[0]
 
 
 def standard(count, seed=3):
@@ -61,7 +62,7 @@ def test_the_probe_deck_loads_the_mismatch_section_with_one_line_a_copy():
     assert lines[1].endswith(" tt_mm") and lines[1].startswith(".lib ")
     assert lines[3:] == [f"xdut{copy} n{copy}_a n{copy}_y n{copy}_vgnd n{copy}_vnb n{copy}_vpb n{copy}_vpwr {CELL}"
                          for copy in range(3)]
-    assert kit_draws.mm_section("ss_100C_1v60") == "ss_mm"
+    assert kit_draws.mm_section(parsed_corner("ss_100C_1v60")) == "ss_mm"
 
 
 # intervals

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from kit_files import CORNER, DFXTP, kit_header
+from kit_files import CORNER, DFXTP, kit_header, parsed_corner
 from vicorner import cells, kit, libread, liberty
 
 CLOCK_SLEWS = [0.01, 0.5]
@@ -64,7 +64,7 @@ def results():
 
 
 def render(data):
-    text, left_out, _ = liberty.render(CORNER, data, kit_header())
+    text, left_out, _ = liberty.render(parsed_corner(), data, kit_header())
     return parse_liberty(text), left_out
 
 
@@ -216,14 +216,14 @@ def test_rows_with_different_index_2_raise():
     data = results()
     data["tables"][DFXTP]["constraints"]["D|CLK|rise|setup|1"]["rows"]["0.5"]["index_2"] = [0.02, 1.4]
     with pytest.raises(liberty.LibertyError):
-        liberty.render(CORNER, data, kit_header())
+        liberty.render(parsed_corner(), data, kit_header())
 
 
 def test_unknown_cell_raises():
     data = results()
     data["cells"] = ["nokit_cell"]
     with pytest.raises(cells.CellError, match="nokit_cell"):
-        liberty.render(CORNER, data, kit_header())
+        liberty.render(parsed_corner(), data, kit_header())
 
 
 def test_withheld_cells_are_those_with_a_present_row_at_the_corner():
@@ -237,8 +237,8 @@ def test_withheld_cells_are_those_with_a_present_row_at_the_corner():
 
 
 def test_a_withheld_cell_is_left_out_and_named():
-    text, left_out, written = liberty.render(CORNER, results(), kit_header(), withheld={DFXTP})
+    text, left_out, written = liberty.render(parsed_corner(), results(), kit_header(), withheld={DFXTP})
     assert written == [] and f'cell ("{DFXTP}")' not in text
     assert left_out == [(DFXTP, "its model misses at this corner (signoff/pending)")]
-    text, left_out, written = liberty.render(CORNER, results(), kit_header())
+    text, left_out, written = liberty.render(parsed_corner(), results(), kit_header())
     assert written == [DFXTP] and left_out == []

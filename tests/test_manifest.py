@@ -4,11 +4,13 @@ import shutil
 
 import pytest
 
-from vicorner import cells, characterise, cli, constraint, delay, grids, kit, manifest, measure, netlist, testbench
+from vicorner import cells, characterise, cli, constraint, corners, delay, grids, kit, manifest, measure, netlist
+from vicorner import testbench
 from vicorner.cells import DEFAULT_CELLS
 
 ROOT = manifest.ROOT
 CORNER = "tt_025C_1v80"
+TT = corners.Corner.named(CORNER)
 DFRTP = "sky130_fd_sc_hd__dfrtp_2"
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 OTHER = "0" * 64
@@ -27,7 +29,7 @@ def base(tmp_path_factory):
         path = netlist.path_of(name, manifest.VIEW, root)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(netlist.plain(name))
-    manifest.write(CORNER, root)
+    manifest.write(TT, root)
     return root
 
 
@@ -46,75 +48,75 @@ def written(project):
 # the digest
 
 def test_the_digest_follows_the_supply_temperature_and_process(project):
-    found = {corner: manifest.digest(DFRTP, corner, project)
+    found = {corner: manifest.digest(DFRTP, corners.Corner.named(corner), project)
              for corner in (CORNER, "tt_025C_1v60", "tt_100C_1v80", "ss_025C_1v80")}
     assert len(set(found.values())) == 4
 
 
 def test_the_digest_follows_the_netlist(project):
-    before = manifest.digest(DFRTP, CORNER, project)
+    before = manifest.digest(DFRTP, TT, project)
     path = netlist.path_of(DFRTP, manifest.VIEW, project)
     text = path.read_text()
     assert " w=650000u " in text
     path.write_text(text.replace(" w=650000u ", " w=660000u ", 1))
-    assert manifest.digest(DFRTP, CORNER, project) != before
+    assert manifest.digest(DFRTP, TT, project) != before
 
 
 def test_the_digest_follows_the_cell_description(project):
-    before = manifest.digest(DFRTP, CORNER, project)
+    before = manifest.digest(DFRTP, TT, project)
     path = project / "cells" / f"{DFRTP}.toml"
     path.write_text(path.read_text() + "\n# a changed description\n")
-    assert manifest.digest(DFRTP, CORNER, project) != before
+    assert manifest.digest(DFRTP, TT, project) != before
 
 
 def test_the_digest_follows_the_measurement_code(project, monkeypatch):
-    before = manifest.digest(DFRTP, CORNER, project)
+    before = manifest.digest(DFRTP, TT, project)
     monkeypatch.setattr(measure, "VERSION", "0123456789abcdef")
-    assert manifest.digest(DFRTP, CORNER, project) != before
+    assert manifest.digest(DFRTP, TT, project) != before
 
 
 def test_the_digest_follows_the_writer(project, monkeypatch, tmp_path):
-    before = manifest.digest(DFRTP, CORNER, project)
+    before = manifest.digest(DFRTP, TT, project)
     changed = tmp_path / "liberty.py"
     changed.write_text(manifest.WRITER.read_text() + "\n")
     monkeypatch.setattr(manifest, "WRITER", changed)
-    assert manifest.digest(DFRTP, CORNER, project) != before
+    assert manifest.digest(DFRTP, TT, project) != before
 
 
 def test_the_digest_follows_the_maximum_step(project, monkeypatch):
-    before = manifest.digest(DFRTP, CORNER, project)
+    before = manifest.digest(DFRTP, TT, project)
     monkeypatch.setattr(characterise, "MAX_STEP_NS", characterise.MAX_STEP_NS / 2)
-    assert manifest.digest(DFRTP, CORNER, project) != before
+    assert manifest.digest(DFRTP, TT, project) != before
 
 
 def test_the_digest_does_not_move_with_the_project(project, tmp_path):
     moved = tmp_path / "elsewhere" / "copy"
     shutil.copytree(project, moved)
-    assert manifest.digest(DFRTP, CORNER, moved) == manifest.digest(DFRTP, CORNER, project)
-    text = "\n".join(part for _, part in manifest.inputs(DFRTP, CORNER, moved))
+    assert manifest.digest(DFRTP, TT, moved) == manifest.digest(DFRTP, TT, project)
+    text = "\n".join(part for _, part in manifest.inputs(DFRTP, TT, moved))
     for folder in (moved, moved.resolve(), kit.kit_root(), kit.kit_root().resolve()):
         assert str(folder) not in text
     assert "<project>/build/netlists/extracted/" in text and "<kit>/libs.tech/" in text
 
 
 def test_the_digest_does_not_move_with_the_kit(project, tmp_path, monkeypatch):
-    before = manifest.digest(DFRTP, CORNER, project)
+    before = manifest.digest(DFRTP, TT, project)
     linked = tmp_path / "pdk"
     linked.mkdir()
     (linked / os.environ.get("PDK", "sky130A")).symlink_to(kit.kit_root())
     monkeypatch.setenv("PDK_ROOT", str(linked))
-    assert manifest.digest(DFRTP, CORNER, project) == before
+    assert manifest.digest(DFRTP, TT, project) == before
 
 
 
 @pytest.mark.parametrize("order", [lambda files: files, lambda files: list(reversed(files))])
 def test_the_digest_does_not_follow_the_order_of_the_machine_paths(project, monkeypatch, order):
     # a project under /check sorts its netlist before the kit's /opt files, one under /tmp after them
-    before = manifest.digest(DFRTP, CORNER, project)
+    before = manifest.digest(DFRTP, TT, project)
     included = testbench.included_files
     monkeypatch.setattr(testbench, "included_files", lambda deck, root: order(included(deck, root)))
-    assert manifest.digest(DFRTP, CORNER, project) == before
-    files = dict(manifest.inputs(DFRTP, CORNER, project))["files"].splitlines()
+    assert manifest.digest(DFRTP, TT, project) == before
+    files = dict(manifest.inputs(DFRTP, TT, project))["files"].splitlines()
     assert files == sorted(files) and files[-1].startswith("<project>/build/netlists/extracted/")
 
 
@@ -134,7 +136,7 @@ def test_a_library_that_does_not_parse_gets_no_manifest(project):
     library = grids.sample_path(CORNER, project)
     library.write_text(library.read_text()[:-200])
     with pytest.raises(manifest.ManifestError, match="vicorner__tt_025C_1v80.lib"):
-        manifest.write(CORNER, project)
+        manifest.write(TT, project)
     assert not manifest.manifest_path(CORNER, project).exists()
 
 
@@ -148,7 +150,7 @@ def test_the_check_passes_on_a_manifest_just_written(written):
 def test_a_digest_that_differs_fails_naming_corner_and_cell(written):
     root, path = written
     path.write_text(re.sub(rf"^{DFRTP} \S+$", f"{DFRTP} {OTHER}", path.read_text(), flags=re.MULTILINE))
-    assert manifest.check([CORNER], root) == (
+    assert manifest.check([TT], root) == (
         [f"manifest: {CORNER}/{DFRTP} differs: rebuild the corner (release run)"],
         "manifest: FAIL, 1 of 5 cells differ", False)
 
@@ -186,7 +188,7 @@ def test_a_garbled_manifest_fails(written, change, found):
     root, path = written
     lines = path.read_text().splitlines()
     path.write_text("".join(line + "\n" for line in change(lines)))
-    findings, last, passed = manifest.check([CORNER], root)
+    findings, last, passed = manifest.check([TT], root)
     assert not passed
     assert len(findings) == 1 and found in findings[0] and CORNER in findings[0]
     assert last == "manifest: FAIL, 5 of 5 cells differ"
@@ -195,14 +197,14 @@ def test_a_garbled_manifest_fails(written, change, found):
 def test_a_manifest_that_is_not_text_fails(written):
     root, path = written
     path.write_bytes(path.read_bytes() + b"\xff\xfe\n")
-    findings, _, passed = manifest.check([CORNER], root)
+    findings, _, passed = manifest.check([TT], root)
     assert not passed and "cannot be read" in findings[0]
 
 
 def test_a_cell_the_library_lacks_fails(written):
     root, path = written
     path.write_text(path.read_text() + f"sky130_fd_sc_hd__dfxtp_1 {OTHER}\n")
-    findings, last, passed = manifest.check([CORNER], root)
+    findings, last, passed = manifest.check([TT], root)
     assert findings == [f"manifest: {CORNER}/sky130_fd_sc_hd__dfxtp_1 is listed in "
                         f"liberty/vicorner__{CORNER}.manifest but the library has no such cell"]
     assert last == "manifest: FAIL, 0 of 5 cells differ, 1 listed cell not in the library"
@@ -212,7 +214,7 @@ def test_a_cell_the_library_lacks_fails(written):
 def test_a_library_cell_the_manifest_lacks_fails(written):
     root, path = written
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith(DLXTP)))
-    findings, last, passed = manifest.check([CORNER], root)
+    findings, last, passed = manifest.check([TT], root)
     assert findings == [f"manifest: {CORNER}/{DLXTP} is not listed in liberty/vicorner__{CORNER}.manifest"]
     assert last == "manifest: FAIL, 1 of 5 cells differ"
     assert not passed
@@ -221,7 +223,7 @@ def test_a_library_cell_the_manifest_lacks_fails(written):
 def test_a_digest_that_cannot_be_recomputed_fails(written):
     root, _ = written
     (root / "cells" / f"{DLXTP}.toml").unlink()
-    findings, _, passed = manifest.check([CORNER], root)
+    findings, _, passed = manifest.check([TT], root)
     assert not passed
     assert findings == [f"manifest: {CORNER}/{DLXTP} cannot be recomputed: no cell description "
                         f"{root / 'cells' / DLXTP}.toml"]
@@ -248,7 +250,7 @@ def test_a_library_whose_corner_does_not_parse_fails(written):
 
 def test_a_corner_without_a_library_fails(written):
     root, _ = written
-    findings, _, passed = manifest.check([CORNER, "ss_125C_1v60"], root)
+    findings, _, passed = manifest.check([TT, corners.Corner.named("ss_125C_1v60")], root)
     assert not passed
     assert findings == ["manifest: ss_125C_1v60: liberty/vicorner__ss_125C_1v60.lib cannot be read: "
                         "No such file or directory"]
@@ -290,8 +292,8 @@ def levels(alter):
 @pytest.mark.parametrize("name", DEFAULT_CELLS)
 def test_every_source_follows_the_supply_at_ss(base, name):
     cell = cells.load(name, base / "cells")
-    corner = testbench.Corner.named(SS)
-    load_pf = grids.Grids(SS, [cell], base).load_pf(cell)
+    corner = corners.Corner.named(SS)
+    load_pf = grids.Grids(corner, [cell], base).load_pf(cell)
     deck = testbench.render(cell, corner, manifest.VIEW, netlist.path_of(name, manifest.VIEW, base), load_pf, base)
     sources = [line for line in deck.splitlines() if re.match(r"^v\w+ \w+ 0 ", line)]
     supplies = [line for line in sources if "pwl" not in line]

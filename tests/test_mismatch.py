@@ -1,5 +1,6 @@
 import concurrent.futures
 import csv
+import dataclasses
 import itertools
 import math
 import multiprocessing
@@ -8,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import cli, kit, mismatch, pending
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
@@ -26,7 +28,7 @@ def case_lines(*names):
 
 
 def table_of(files=KIT_FILES, netlist=CASES / "cell.spice", cell=CELL, prefix="xdut"):
-    return mismatch.evaluate([cell], "tt_025C_1v80", [netlist], case_lines(*files), prefix)[0]
+    return mismatch.evaluate([cell], parsed_corner(), [netlist], case_lines(*files), prefix)[0]
 
 
 def rows_by(table):
@@ -98,7 +100,7 @@ def test_commented_statements_and_unread_constants_are_no_terms():
 
 def test_the_lib_section_is_followed_as_the_deck_reads_it():
     lines = mismatch.deck_lines("tt", CASES / "models.lib.spice")
-    by_section = mismatch.evaluate([CELL], "tt_025C_1v80", [CASES / "cell.spice"], lines)[0]
+    by_section = mismatch.evaluate([CELL], parsed_corner(), [CASES / "cell.spice"], lines)[0]
     assert by_section.rows == table_of().rows
 
 
@@ -112,7 +114,7 @@ def test_a_removed_constant_names_the_term_and_the_file():
 
 def test_a_removed_constant_in_a_section_stops_the_run():
     with pytest.raises(mismatch.MismatchError, match=rf"{SPECIAL}__vth0_slope"):
-        mismatch.evaluate([CELL], "tt_025C_1v80", [CASES / "cell.spice"],
+        mismatch.evaluate([CELL], parsed_corner(), [CASES / "cell.spice"],
                           mismatch.deck_lines("cut", CASES / "models.lib.spice"))
 
 
@@ -221,7 +223,7 @@ def test_extremes_do_not_follow_the_row_order():
     nfet = [row for row in table.rows if row.term == f"sw_mm_vth0_{NFET}"]
     assert nfet[0].sigma != nfet[1].sigma
     for order in (nfet, nfet[::-1]):
-        shuffled = mismatch.Table(CELL, "tt_025C_1v80", order, [], [], {}, 2)
+        shuffled = mismatch.Table(CELL, parsed_corner(), order, [], [], {}, 2)
         low, high = mismatch.extremes([shuffled])[(f"sw_mm_vth0_{NFET}", "delvto", "V")]
         assert (low.instance, high.instance) == ("X3", "X1")
 
@@ -263,8 +265,8 @@ def test_words_after_a_parameter_value_garble_it():
 # the kit itself
 
 def test_the_kit_gives_the_hand_sigmas_at_tt_and_the_62_mv_base_at_ss():
-    tt, ss = (mismatch.evaluate([CELL], corner, [CASES / "cell.spice"])[0] for corner in ("tt_025C_1v80",
-                                                                                           "ss_100C_1v60"))
+    tt, ss = (mismatch.evaluate([CELL], parsed_corner(corner), [CASES / "cell.spice"])[0]
+              for corner in ("tt_025C_1v80", "ss_100C_1v60"))
     rows = rows_by(tt)
     assert rows["X1", "delvto"].sigma == pytest.approx(3.356e-3 / math.sqrt(0.063) * nfet_factor(0.15, 0.42),
                                                        rel=1e-12)
@@ -291,7 +293,10 @@ def test_the_command_writes_the_table_and_d(capsys):
 
 def test_the_command_fails_on_a_missing_section(capsys):
     assert cli.main(["mismatch", "dlxtp_1", "--corner", "zz_025C_1v80"]) == 1
-    assert "has no .lib section zz" in capsys.readouterr().err
+    assert "the kit ships no zz corner" in capsys.readouterr().err
+    unknown = dataclasses.replace(parsed_corner(), name="zz_025C_1v80", process="zz")
+    with pytest.raises(mismatch.MismatchError, match="has no .lib section zz"):
+        mismatch.evaluate([CELL], unknown, [CASES / "cell.spice"])
 
 
 @pytest.mark.parametrize("listed, code", [([], 1), ([("mismatch:sky130_fd_sc_hd__dlxtp_1/X0", "drawn once")], 0)])
@@ -299,7 +304,7 @@ def test_the_command_fails_on_an_unlisted_pending_term(monkeypatch, capsys, list
     row = mismatch.Row("X0", "test_global_fet", 0.2, 0.5, 1.0, "test_global_draw", "delvto", 0.002, "V", 0.0,
                        "alter", "@m.xdut.x0.mfet[delvto]", "test_global_draw", "other_fets.spice:22", False,
                        "drawn once for the whole circuit")
-    table = mismatch.Table("sky130_fd_sc_hd__dlxtp_1", "tt_025C_1v80", [], [row], [], {}, 1)
+    table = mismatch.Table("sky130_fd_sc_hd__dlxtp_1", parsed_corner(), [], [row], [], {}, 1)
     monkeypatch.setattr(mismatch, "evaluate", lambda cells, corner, paths: [table])
     monkeypatch.setattr(pending, "read", lambda: listed)
     assert cli.main(["mismatch", "dlxtp_1"]) == code
@@ -323,7 +328,7 @@ def read_value(session, name):
 def probe_run(netlist, devices, section, seed=None, values=None):
     """The value of every target in the probe deck at a section, then drain currents with the given values set."""
     from vicorner import spice
-    table = mismatch.evaluate(["probe"], "tt_025C_1v80", [netlist], prefix="xprobe")[0]
+    table = mismatch.evaluate(["probe"], parsed_corner(), [netlist], prefix="xprobe")[0]
     session = spice.Session.get()
     session.command("set numdgt=12")
     if seed is not None:
@@ -373,11 +378,11 @@ def test_alters_reproduce_the_kit_draw_and_the_draws_have_the_computed_spread(tm
 
 def cell_targets(corner_name, cell_name):
     """Each row of a cell's table with the value its loaded deck holds, and the value read after base plus 3 sigma."""
-    from vicorner import cells, netlist, spice, testbench
-    corner = testbench.Corner.named(corner_name)
+    from vicorner import cells, corners, netlist, spice, testbench
+    corner = corners.Corner.named(corner_name)
     cell = cells.load(cell_name)
     path = netlist.build(cell.name, "extracted")
-    table = mismatch.evaluate([cell.name], corner.name, [path])[0]
+    table = mismatch.evaluate([cell.name], corner, [path])[0]
     session = spice.Session.get()
     session.command("set numdgt=12")
     session.load(testbench.render(cell, corner, "extracted", path, 0.0005))

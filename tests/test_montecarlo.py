@@ -4,13 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from kit_files import DFXTP
+from kit_files import DFXTP, parsed_corner
 from vicorner import characterise, cli, hsmc, mismatch, montecarlo, points, quantile
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"
 KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mismatch.spice")
-TARGET = hsmc.Target(DFXTP, "tt_025C_1v80", "setup", "D", "rise", 0.5, 0.5)
+TARGET = hsmc.Target(DFXTP, parsed_corner(), "setup", "D", "rise", 0.5, 0.5)
 RECORD = CASES / "statistics" / "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"
 RESULT = "montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
 # the stand-in's 200 setups give a Cornish-Fisher interval of 182.35 to 215.39 ps, and the record says 196.25 ps
@@ -19,7 +19,7 @@ LOW_PS, HIGH_PS = 182.34617814087846, 215.3872191656672
 
 def table_of():
     lines = itertools.chain.from_iterable(mismatch.read_lines(FIXTURES / name) for name in KIT_FILES)
-    return mismatch.evaluate(["test_cell"], "tt_025C_1v80", [CASES / "mismatch" / "cell.spice"], lines)[0]
+    return mismatch.evaluate(["test_cell"], parsed_corner(), [CASES / "mismatch" / "cell.spice"], lines)[0]
 
 
 def template():
@@ -420,5 +420,5 @@ def test_a_result_of_another_count_fails_the_gate(monkeypatch, tmp_path, capsys,
 
 
 def test_the_gate_expects_the_flop_and_the_latch_at_the_default_corner():
-    assert montecarlo.expected_cells("tt_025C_1v80") == ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1")
+    assert montecarlo.expected_cells(parsed_corner()) == ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1")
     assert quantile.RESAMPLES == 2000 and quantile.LEVEL == 0.95

@@ -16,9 +16,9 @@ CAPTURE = "stage[4]_reg/D"
 # its own process, because libngspice slows with every further deck in one process
 RUNS = """
 import json
-from vicorner import cells, kit, netlist, paths, testbench
+from vicorner import cells, corners, kit, netlist, paths, testbench
 
-corner = testbench.Corner.named("tt_025C_1v80")
+corner = corners.Corner.named("tt_025C_1v80")
 cell = cells.load("sky130_fd_sc_hd__dfxtp_4")
 path = netlist.build(cell.name, "extracted")
 deck = paths.render(cell, corner, "extracted", path)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import cells, cli, flow, paths, testbench
+from vicorner import cells, cli, corners, flow, paths
 from vicorner.stimulus import StimulusError, full_ramp
 
 REPORT = Path(__file__).parent / "fixtures" / "sta_reg2reg_dfxtp_4.rpt"
@@ -199,7 +199,7 @@ def test_reset_is_tied_inactive_in_the_path_deck(tmp_path):
     cell = cells.load("sky130_fd_sc_hd__dfrtp_2")
     fake = tmp_path / "dfrtp_2.spice"
     fake.write_text(f".subckt {cell.name} CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
-    deck = paths.render(cell, testbench.Corner.named("tt_025C_1v80"), "extracted", fake)
+    deck = paths.render(cell, corners.Corner.named("tt_025C_1v80"), "extracted", fake)
     assert "xcapture clk n1 vpwr vgnd vnb vpb vpwr n2 sky130_fd_sc_hd__dfrtp_2" in deck
     assert deck.splitlines()[0].startswith("* vicorner path bench")
 
@@ -209,7 +209,7 @@ def test_path_deck_with_an_unknown_port_fails(tmp_path):
     fake = tmp_path / "dfxtp_4.spice"
     fake.write_text(f".subckt {cell.name} CLK D EXTRA VGND VNB VPB VPWR Q\n.ends\n")
     with pytest.raises(paths.PathError, match="EXTRA"):
-        paths.render(cell, testbench.Corner.named("tt_025C_1v80"), "extracted", fake)
+        paths.render(cell, corners.Corner.named("tt_025C_1v80"), "extracted", fake)
 
 
 # the command

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import characterise, delay, mismatch, points, testbench
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
@@ -29,7 +30,7 @@ def kit_lines():
 
 
 def table_of(corner="tt_025C_1v80"):
-    return mismatch.evaluate([CELL], corner, [CASES / "cell.spice"], kit_lines())[0]
+    return mismatch.evaluate([CELL], parsed_corner(corner), [CASES / "cell.spice"], kit_lines())[0]
 
 
 # draws and dimensions
@@ -101,14 +102,14 @@ def test_a_z_of_the_wrong_size_or_not_finite_is_refused(z, message):
 def test_a_term_drawn_once_for_the_circuit_cannot_be_a_dimension():
     row = dataclasses.replace(table_of().rows[0], per_instance=False)
     with pytest.raises(points.PointError, match="cannot be set per instance"):
-        points.Point(CELL, "tt_025C_1v80", (row,), (1.0,))
+        points.Point(CELL, parsed_corner(), (row,), (1.0,))
 
 
 def test_two_targets_that_would_share_a_base_vector_are_refused():
     row = table_of().rows[1]
     other = dataclasses.replace(row, term="test_other", target=row.target.replace("[delvto]", "x[delvto]"))
     with pytest.raises(points.PointError, match="in one vector, base_x1_delvto"):
-        points.Point(CELL, "tt_025C_1v80", (row, other), (1.0, 1.0))
+        points.Point(CELL, parsed_corner(), (row, other), (1.0, 1.0))
 
 
 def test_scaling_puts_the_largest_term_at_the_given_sigma():
@@ -259,7 +260,7 @@ def test_a_work_item_carries_its_point_to_the_bench(monkeypatch):
     seen = []
     monkeypatch.setattr(characterise, "worker_bench", lambda job, item: (made, None))
     monkeypatch.setattr(delay, "capacitance", lambda bench, *args: seen.append(bench.point) or 1.0)
-    monkeypatch.setitem(characterise._state, "job", characterise.Job("tt_025C_1v80", "extracted", ".", "cache"))
+    monkeypatch.setitem(characterise._state, "job", characterise.Job(parsed_corner(), "extracted", ".", "cache"))
     item = characterise.Item("capacitance", CELL, 0.0005, 0.1, (), "A")
     characterise.measure_item(dataclasses.replace(item, point=point))
     characterise.measure_item(item)
@@ -323,7 +324,7 @@ def test_a_corner_file_header_gives_the_point_back(tmp_path):
     table = table_of()
     point = points.points(table, 5, 1, first=4)[0]
     stat = points.read_corner(written(tmp_path, point))
-    assert (stat.cell, stat.corner, stat.seed, stat.index) == (CELL, "tt_025C_1v80", 5, 4)
+    assert (stat.cell, stat.corner, stat.seed, stat.index) == (CELL, parsed_corner(), 5, 4)
     assert stat.z == point.z
     assert stat.point(table) == point
     named = points.Point(CELL, table.corner, table.rows, point.z, name="corner.a")
@@ -334,7 +335,7 @@ def test_a_corner_file_of_another_corner_or_cell_does_not_give_a_point(tmp_path)
     table = table_of()
     stat = points.read_corner(written(tmp_path, points.points(table, 5, 1)[0]))
     with pytest.raises(points.PointError, match="not test_cell at ss_100C_1v60"):
-        stat.point(dataclasses.replace(table, corner="ss_100C_1v60"))
+        stat.point(dataclasses.replace(table, corner=parsed_corner("ss_100C_1v60")))
 
 
 def garbled(tmp_path, old, new):
@@ -460,7 +461,7 @@ def test_a_record_of_another_corner_is_refused(tmp_path):
 @pytest.mark.parametrize("name", ["", "a b", "../up", "-first", "a/b"])
 def test_a_corner_name_that_is_not_a_plain_word_is_refused(tmp_path, name):
     with pytest.raises(points.PointError, match="corner name"):
-        points.corner_path(CELL, "tt_025C_1v80", name, tmp_path)
+        points.corner_path(CELL, parsed_corner(), name, tmp_path)
 
 
 @pytest.mark.parametrize("text, name, expected", [

@@ -4,6 +4,7 @@ import multiprocessing
 
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import bisection, characterise, kit_draws, mismatch, netlist, points
 
 pytestmark = pytest.mark.spice
@@ -51,11 +52,11 @@ def read_targets(session, table):
 
 def alter_runs(corner_name, full):
     """Nominal, z = 0, a shifted point (and where full, a point with delvto replaced) and nominal again."""
-    from vicorner import cells, testbench
-    corner = testbench.Corner.named(corner_name)
+    from vicorner import cells, corners, testbench
+    corner = corners.Corner.named(corner_name)
     cell = cells.load(CELL)
     path = netlist.build(CELL, "extracted")
-    table = mismatch.evaluate([CELL], corner_name, [path])[0]
+    table = mismatch.evaluate([CELL], corner, [path])[0]
     deck = testbench.render(cell, corner, "extracted", path, LOAD_PF)
     made = testbench.Bench(deck, testbench.included_files(deck), corner.vdd, LOAD_PF)
     found = {"nominal": setup_run(made, cell, SEED_PS[corner_name], bisection.SAMPLE_WINDOW_PS)}
@@ -103,13 +104,13 @@ def file_runs(path, seed_ps):
 def runs(tmp_path_factory):
     """Every simulation of this file, in fresh processes two at a time, one deck each."""
     path = netlist.build(CELL, "extracted")
-    table = mismatch.evaluate([CELL], SS, [path])[0]
+    table = mismatch.evaluate([CELL], parsed_corner(SS), [path])[0]
     corner_file = points.write_corner(shifted_point(table), path,
                                       tmp_path_factory.mktemp("stat") / f"dfxtp_4__{SS}__shifted.spice")
     draws_path = netlist.build(KIT_DRAWS_CELL, "extracted")
-    draws_table = mismatch.evaluate([KIT_DRAWS_CELL], TT, [draws_path])[0]
+    draws_table = mismatch.evaluate([KIT_DRAWS_CELL], parsed_corner(TT), [draws_path])[0]
     targets = [row.target for row in draws_table.rows]
-    section = kit_draws.mm_section(TT)
+    section = kit_draws.mm_section(parsed_corner(TT))
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(2, mp_context=context, max_tasks_per_child=1) as pool:
         # the longest two first
@@ -168,7 +169,7 @@ def test_the_session_holds_base_plus_shift_at_the_point(runs):
 
 
 def test_the_corner_file_loads_the_values_the_alters_set(runs):
-    assert runs["file"]["stat"] == (CELL, SS, 10, 0)
+    assert runs["file"]["stat"] == (CELL, parsed_corner(SS), 10, 0)
     for target, value in runs["file"]["loaded"].items():
         assert value == pytest.approx(runs[SS]["altered"][target], rel=1e-9, abs=1e-18), target
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import libread, refine
 
 KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "rise_constraint")
@@ -239,7 +240,7 @@ def test_bad_start_index_values_are_named(text, message):
 def test_start_index_values_go_on_both_axes_of_every_constraint_table():
     names = ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1"]
     values = refine.parse_index(STEPS)
-    found = refine.index_start("ss_100C_1v60", names, values)
+    found = refine.index_start(parsed_corner("ss_100C_1v60"), names, values)
     # setup and hold of both captured values: four tables an arc
     assert sorted(found) == sorted([
         *[("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", f"{test}_rising", table)
@@ -252,12 +253,13 @@ def test_start_index_values_go_on_both_axes_of_every_constraint_table():
 @pytest.mark.parametrize("text", ["0.011,2.5,5", "0.01,2.5,4.99", "0.01,1.5"])
 def test_start_index_values_must_span_the_kit_grid(text):
     with pytest.raises(refine.RefineError, match="runs 0.01 to 5 ns"):
-        refine.index_start("ss_100C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], refine.parse_index(text))
+        refine.index_start(parsed_corner("ss_100C_1v60"), ["sky130_fd_sc_hd__dfxtp_4"], refine.parse_index(text))
 
 
 def test_start_library_and_start_index_exclude_each_other():
     with pytest.raises(refine.RefineError, match="not both"):
-        refine.refine("ss_100C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], 1, start="x.lib", start_index=[0.01, 5.0])
+        refine.refine(parsed_corner("ss_100C_1v60"), ["sky130_fd_sc_hd__dfxtp_4"], 1, start="x.lib",
+                      start_index=[0.01, 5.0])
 
 
 # probes decided at the ends of their margin
@@ -324,7 +326,7 @@ def test_probe_rows_become_runs_at_the_ends():
 
 def test_an_unknown_probe_mode_is_refused():
     with pytest.raises(refine.RefineError, match="probes is one of ends, bisect, not 'nokind'"):
-        refine.refine("ss_100C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], 1, probes="nokind")
+        refine.refine(parsed_corner("ss_100C_1v60"), ["sky130_fd_sc_hd__dfxtp_4"], 1, probes="nokind")
 
 
 @pytest.mark.parametrize("offset_steps", [-20, -19, -18, -1, 0, 1, 17, 18, 19])
@@ -372,17 +374,17 @@ def constraint_table(index_1, index_2):
 def test_a_grid_file_holds_the_index_values_of_the_last_characterisation(tmp_path):
     results_of(tmp_path, "ss_100C_1v60", constraint_table([0.01, 0.32125, 5.0], [0.01, 2.5, 5.0]))
     path = tmp_path / "round.json"
-    refine.write_grid("ss_100C_1v60", path, tmp_path, "after round 1")
+    refine.write_grid(parsed_corner("ss_100C_1v60"), path, tmp_path, "after round 1")
     assert refine.read_override(path) == {KEY: ([0.01, 0.32125, 5.0], [0.01, 2.5, 5.0])}
     assert json.loads(path.read_text())["note"] == "after round 1"
 
 
 def test_a_grid_file_needs_results_of_its_corner(tmp_path):
     with pytest.raises(refine.RefineError, match="no results of ss_100C_1v60"):
-        refine.write_grid("ss_100C_1v60", tmp_path / "round.json", tmp_path)
+        refine.write_grid(parsed_corner("ss_100C_1v60"), tmp_path / "round.json", tmp_path)
     results_of(tmp_path, "ss_125C_1v60", constraint_table([0.01, 5.0], [0.01, 5.0]))
     (tmp_path / "build" / "results" / "ss_125C_1v60.extracted.json").rename(
         tmp_path / "build" / "results" / "ss_100C_1v60.extracted.json")
     with pytest.raises(refine.results.ResultsError, match="holds the corner 'ss_125C_1v60'"):
-        refine.write_grid("ss_100C_1v60", tmp_path / "round.json", tmp_path)
+        refine.write_grid(parsed_corner("ss_100C_1v60"), tmp_path / "round.json", tmp_path)
     assert not (tmp_path / "round.json").exists()

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import cli, kit, report
 from vicorner.report import Entry, ReportError
 
@@ -293,7 +294,7 @@ def build_root(root):
 def test_run_writes_report(tmp_path):
     build_root(tmp_path)
     markdown = tmp_path / "runs" / "kit.md"
-    result = report.run(CORNER, markdown, tmp_path, read_kit_cell=reader(kit_cell()), command="vicorner test")
+    result = report.run(parsed_corner(), markdown, tmp_path, read_kit_cell=reader(kit_cell()), command="vicorner test")
     assert result["own_figures"][f"kit_median_error_{CORNER}_extracted_pct"] == pytest.approx(5.0)
     assert result["own_figures"][f"kit_median_error_{CORNER}_constraints_pct"] == pytest.approx(20.0)
 
@@ -318,7 +319,7 @@ def test_run_refuses_stale_signoff(tmp_path):
     path = signoff / "models" / f"reference.{CORNER}.csv"
     path.write_text(path.read_text().replace("rise_constraint,0 0,100.0", "rise_constraint,0 0,99.0"))
     with pytest.raises(ReportError, match="another build"):
-        report.run(CORNER, None, tmp_path, read_kit_cell=reader(kit_cell()))
+        report.run(parsed_corner(), None, tmp_path, read_kit_cell=reader(kit_cell()))
 
 
 def test_command_fails_without_input(tmp_path, monkeypatch, capsys):
@@ -389,7 +390,7 @@ def test_run_writes_histograms_by_cell(tmp_path):
     path = signoff / "models" / f"reference.{CORNER}.csv"
     path.write_text(path.read_text() + "\n".join(LATCH_ROWS) + "\n")
     markdown = tmp_path / "runs" / "kit.md"
-    result = report.run(CORNER, markdown, tmp_path, read_kit_cell=reader(kit_cell()))
+    result = report.run(parsed_corner(), markdown, tmp_path, read_kit_cell=reader(kit_cell()))
 
     histograms = result["cell_histograms"]
     assert list(histograms) == [CELL, LATCH]
@@ -443,7 +444,7 @@ def test_plain_view_bins_delays_and_slews(tmp_path):
     folder.mkdir(parents=True)
     shutil.copy(CASES / "plain.lib", folder / f"vicorner__{CORNER}.lib")
     markdown = tmp_path / "plain.md"
-    result = report.run_plain(CORNER, markdown, tmp_path, read_kit_cell=reader(plain_kit_cell()))
+    result = report.run_plain(parsed_corner(), markdown, tmp_path, read_kit_cell=reader(plain_kit_cell()))
 
     # delays of +20, 0, +25 and -10 % span 35 %, 18 bins of 2 % and 15 of 2.5 %
     delay = result["histograms"]["delay"]
@@ -467,8 +468,8 @@ def test_run_reads_a_committed_library_where_given(tmp_path):
     committed.parent.mkdir()
     (tmp_path / "build" / "lib" / CORNER / f"vicorner__{CORNER}.lib").rename(committed)
     with pytest.raises(ReportError, match="no Liberty"):
-        report.run(CORNER, None, tmp_path, read_kit_cell=reader(kit_cell()))
+        report.run(parsed_corner(), None, tmp_path, read_kit_cell=reader(kit_cell()))
     markdown = tmp_path / "runs" / "kit.md"
-    result = report.run(CORNER, markdown, tmp_path, read_kit_cell=reader(kit_cell()), liberty_path=committed)
+    result = report.run(parsed_corner(), markdown, tmp_path, read_kit_cell=reader(kit_cell()), liberty_path=committed)
     assert result["own_figures"][f"kit_median_error_{CORNER}_constraints_pct"] == pytest.approx(20.0)
     assert f"(`liberty/vicorner__{CORNER}.lib`)" in markdown.read_text()

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from kit_files import CORNER
+from kit_files import CORNER, parsed_corner
 from vicorner import characterise, cli, libread, liberty, netlist
 from vicorner import results as results_module
 
@@ -57,7 +57,7 @@ def corner(tmp_path, monkeypatch):
 
 
 def written_cells(root):
-    path, written, left_out = liberty.write_corner(CORNER, root=root, pending_rows=[])
+    path, written, left_out = liberty.write_corner(parsed_corner(), root=root, pending_rows=[])
     text = path.read_text()
     return written, [name for name in CELLS if f'cell ("{name}")' in text], left_out
 
@@ -68,9 +68,9 @@ def stored(root):
 
 def test_one_cell_after_five_keeps_the_five(corner):
     root, runs, _ = corner
-    characterise.characterise(CORNER, CELLS, root=root)
+    characterise.characterise(parsed_corner(), CELLS, root=root)
     assert written_cells(root)[:2] == (CELLS, CELLS)
-    data, _ = characterise.characterise(CORNER, [DFXTP], root=root)
+    data, _ = characterise.characterise(parsed_corner(), [DFXTP], root=root)
     assert runs == [sorted(CELLS), [DFXTP]]
     assert data["cells"] == [DFXTP]
     assert data["kept"] == [DFRTP, SDFXTP, EDFXTP, DLXTP]
@@ -84,11 +84,11 @@ def test_one_cell_after_five_keeps_the_five(corner):
 def test_the_rerun_cell_takes_its_new_values_and_loses_its_old_failures(corner):
     root, _, failing = corner
     failing.add(f"{DFXTP}/D-CLK/1")
-    characterise.characterise(CORNER, CELLS, root=root)
+    characterise.characterise(parsed_corner(), CELLS, root=root)
     first = stored(root)
     assert {failure["item"] for failure in first["failures"]} == {f"{DFXTP}/D-CLK/1", FAILED["item"]}
     failing.clear()
-    characterise.characterise(CORNER, [DFXTP], root=root)
+    characterise.characterise(parsed_corner(), [DFXTP], root=root)
     second = stored(root)
     assert second["failures"] == [FAILED]
     table = second["tables"][DFXTP]["constraints"]["D|CLK|rise|setup|1"]
@@ -105,9 +105,9 @@ def test_the_rerun_cell_takes_its_new_values_and_loses_its_old_failures(corner):
 
 def test_cells_are_kept_in_the_project_order(corner):
     root, _, _ = corner
-    characterise.characterise(CORNER, [DLXTP, EDFXTP], root=root)
+    characterise.characterise(parsed_corner(), [DLXTP, EDFXTP], root=root)
     assert stored(root)["cells"] == [EDFXTP, DLXTP]
-    characterise.characterise(CORNER, [SDFXTP, DFXTP], root=root)
+    characterise.characterise(parsed_corner(), [SDFXTP, DFXTP], root=root)
     assert stored(root)["cells"] == [DFXTP, SDFXTP, EDFXTP, DLXTP]
     assert written_cells(root)[0] == [DFXTP, SDFXTP, EDFXTP, DLXTP]
 
@@ -130,13 +130,13 @@ def results_file(root):
 
 def test_a_file_of_the_earlier_form_is_read_and_kept(corner):
     root, _, _ = corner
-    characterise.characterise(CORNER, [DLXTP], root=root)
+    characterise.characterise(parsed_corner(), [DLXTP], root=root)
     data = stored(root)
     for key in ("cell_sources", "run_cells"):
         del data[key]
     data["grid_source"] = "liberty/vicorner__tt_025C_1v80.lib"
     results_module.results_path(CORNER, "extracted", root).write_text(json.dumps(data))
-    characterise.characterise(CORNER, [DFXTP], root=root)
+    characterise.characterise(parsed_corner(), [DFXTP], root=root)
     results = stored(root)
     assert results["cells"] == [DFXTP, DLXTP]
     assert results["cell_sources"][DLXTP]["grid_source"] == "liberty/vicorner__tt_025C_1v80.lib"
@@ -183,12 +183,12 @@ def test_a_results_file_that_cannot_be_read_stops_the_run_before_it_starts(corne
     path = results_file(root)
     path.write_text(text)
     with pytest.raises(results_module.ResultsError, match=message) as raised:
-        characterise.characterise(CORNER, [DFXTP], root=root)
+        characterise.characterise(parsed_corner(), [DFXTP], root=root)
     assert str(path) in str(raised.value)
     assert runs == []
     assert path.read_text() == text
     with pytest.raises(liberty.LibertyError, match=message):
-        liberty.write_corner(CORNER, root=root, pending_rows=[])
+        liberty.write_corner(parsed_corner(), root=root, pending_rows=[])
 
 
 # the liberty command names the cells it wrote

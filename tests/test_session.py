@@ -1,8 +1,8 @@
 import pytest
 
-from vicorner import cache, cells, measure, netlist, spice, testbench
+from vicorner import cache, cells, corners, measure, netlist, spice, testbench
 
-CORNER = testbench.Corner.named("tt_025C_1v80")
+CORNER = corners.Corner.named("tt_025C_1v80")
 LOAD_PF = 0.0005
 
 pytestmark = pytest.mark.spice

@@ -12,11 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # one process a cell, because libngspice slows with every further deck in one process
 RUNS = """
 import json, sys
-from vicorner import cells, constraint, netlist, testbench
+from vicorner import cells, constraint, corners, netlist, testbench
 from vicorner.characterise import MAX_STEP_NS
 
 name, pin, clock_slew, data_slew = sys.argv[1], sys.argv[2], float(sys.argv[3]), float(sys.argv[4])
-corner = testbench.Corner.named("tt_025C_1v80")
+corner = corners.Corner.named("tt_025C_1v80")
 cell = cells.load(name)
 path = netlist.build(name, "extracted")
 deck = testbench.render(cell, corner, "extracted", path, 0.0005)

@@ -3,6 +3,7 @@ import tomllib
 
 import pytest
 
+from kit_files import parsed_corner
 from vicorner import cells, characterise, constraint, contour, delay, liberty
 from vicorner.stimulus import Pulse, Ramp, StimulusError
 
@@ -349,7 +350,7 @@ def test_a_copy_of_a_description_is_not_changed_by_loading():
 # rebuilds seeded from the committed sample
 
 def test_a_rebuild_seeds_each_value_from_the_committed_sample(monkeypatch):
-    items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"])
+    items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"])
     item = next(item for item in items if item.kind == "constraint" and item.level == 1)
     test, clocks, datas = item.tables[0]
     committed = {(clock, data): value for clock, data, value in dict(item.seeds)[test]}
@@ -370,7 +371,7 @@ def test_a_rebuild_seeds_each_value_from_the_committed_sample(monkeypatch):
 
 
 def test_a_cell_missing_from_the_sample_has_no_committed_seeds():
-    items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], grid_source="kit")
+    items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"], grid_source="kit")
     assert all(item.seeds == (("setup", ()), ("hold", ())) for item in items if item.kind == "constraint")
 
 
@@ -394,9 +395,9 @@ def synthetic_tables(cell, clocks, datas):
 def test_contour_selections_pick_their_grid_points(selection, count):
     cell = cells.load(DFR)
     clocks = datas = [0.01, 0.255, 0.5, 1.0, 1.5]
-    items, _, _ = characterise.plan("tt_025C_1v80", [DFR])
+    items, _, _ = characterise.plan(parsed_corner(), [DFR])
     chosen = characterise.contour_items(items, synthetic_tables(cell, clocks, datas), [DFR], selection,
-                                        corner="tt_025C_1v80")
+                                        corner=parsed_corner())
     assert len(chosen) == 2 * count
     points = {(item.slew, item.columns[0]) for item in chosen}
     if selection == "middle":
@@ -414,7 +415,7 @@ def test_the_committed_value_seeds_while_the_values_before_matched_theirs(sample
 
 
 def test_a_changed_cell_is_seeded_from_its_new_neighbours(monkeypatch):
-    items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"])
+    items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"])
     item = next(item for item in items if item.kind == "constraint" and item.level == 1)
     test, clocks, datas = item.tables[0]
     committed = {(clock, data): value for clock, data, value in dict(item.seeds)[test]}

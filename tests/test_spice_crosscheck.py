@@ -6,12 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import cells, constraint, kit, netlist, testbench
+from vicorner import cells, constraint, corners, kit, netlist, testbench
 from vicorner.characterise import MAX_STEP_NS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-CORNER = testbench.Corner.named("tt_025C_1v80")
+CORNER = corners.Corner.named("tt_025C_1v80")
 LOAD_PF = 0.0005
 
 pytestmark = pytest.mark.spice

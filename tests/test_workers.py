@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kit_files import CASES
+from kit_files import CASES, parsed_corner
 from vicorner import bisection, characterise, netlist, workers
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +23,7 @@ def hold_tables(size=2, committed=False):
     the committed sample.
     """
     netlist.build(CELL, "extracted")
-    items, _, _ = characterise.plan("tt_025C_1v80", [CELL], ROOT)
+    items, _, _ = characterise.plan(parsed_corner(), [CELL], ROOT)
     found = []
     for item in items:
         if item.kind != "constraint":
@@ -43,13 +43,13 @@ def single_worker(tmp_path_factory):
     """The 2 by 2 hold tables of both captured values, run cold on one worker, and the cache they filled."""
     cache = tmp_path_factory.mktemp("single") / "one.sqlite"
     items = hold_tables()
-    outcomes = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT), str(cache)), jobs=1)
+    outcomes = characterise.run(items, characterise.Job(parsed_corner(), "extracted", str(ROOT), str(cache)), jobs=1)
     return items, outcomes, cache
 
 
 def test_tables_do_not_depend_on_the_worker_count(single_worker, tmp_path):
     items, single, _ = single_worker
-    shared = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
+    shared = characterise.run(items, characterise.Job(parsed_corner(), "extracted", str(ROOT),
                                                       str(tmp_path / "two.sqlite")), jobs=2)
     assert values(single) == values(shared)
     assert all(not outcome.errors for outcome in single)
@@ -65,7 +65,7 @@ def test_tables_do_not_depend_on_the_worker_count(single_worker, tmp_path):
 
     # a rebuild seeded from the committed sample finds the same values
     committed = characterise.run(hold_tables(committed=True),
-                                 characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
+                                 characterise.Job(parsed_corner(), "extracted", str(ROOT),
                                                   str(tmp_path / "committed.sqlite")), jobs=1)
     assert [outcome.tables["hold"]["values"] for outcome in committed] == \
         [outcome.tables["hold"]["values"] for outcome in single]
@@ -76,12 +76,12 @@ def test_tables_do_not_depend_on_the_worker_count(single_worker, tmp_path):
 
 def test_a_cell_that_never_captures_gets_no_value(tmp_path):
     # a flop tested at the clock's falling edge never loads D, so no run passes
-    items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
+    items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
     item = next(item for item in items if item.kind == "constraint")
     test, clock_slews, data_slews = item.tables[0]
     wrong = dataclasses.replace(item, edge="fall", tables=((test, clock_slews[:1], data_slews[:1]),))
     netlist.build(item.cell, "extracted")
-    outcome, = characterise.run([wrong], characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
+    outcome, = characterise.run([wrong], characterise.Job(parsed_corner(), "extracted", str(ROOT),
                                                           str(tmp_path / "cache.sqlite")), jobs=1)
     assert outcome.tables[test]["values"] == [[None]]
     assert outcome.errors[0].startswith(f"{test} at clock {clock_slews[0]:g} ns, data {data_slews[0]:g} ns: ")
@@ -90,10 +90,10 @@ def test_a_cell_that_never_captures_gets_no_value(tmp_path):
 def test_a_worker_never_loads_a_second_deck(tmp_path):
     latch = hold_tables(1)
     netlist.build("sky130_fd_sc_hd__dfxtp_4", "extracted")
-    items, _, _ = characterise.plan("tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
+    items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
     capacitance = [item for item in items if item.kind == "capacitance"]
     mixed = [latch[0], capacitance[0], latch[1], capacitance[1]]
-    outcomes = characterise.run(mixed, characterise.Job("tt_025C_1v80", "extracted", str(ROOT),
+    outcomes = characterise.run(mixed, characterise.Job(parsed_corner(), "extracted", str(ROOT),
                                                         str(tmp_path / "cache.sqlite")), jobs=1)
     decks = {}
     for outcome in outcomes:
@@ -107,7 +107,7 @@ def test_a_warm_rerun_loads_no_deck(single_worker, tmp_path):
     items, cold, cache = single_worker
     warm_cache = tmp_path / "warm.sqlite"
     shutil.copy(cache, warm_cache)
-    warm = characterise.run(items, characterise.Job("tt_025C_1v80", "extracted", str(ROOT), str(warm_cache)), jobs=1)
+    warm = characterise.run(items, characterise.Job(parsed_corner(), "extracted", str(ROOT), str(warm_cache)), jobs=1)
     assert [outcome.loads for outcome in cold] == [1, 0]
     assert [outcome.loads for outcome in warm] == [0, 0]
     assert sum(outcome.transients for outcome in warm) == 0
@@ -129,7 +129,7 @@ def broken_root(tmp_path, netlist_file):
 def test_a_deck_that_does_not_load_stops_the_run_naming_the_netlist(tmp_path):
     root, target = broken_root(tmp_path, CASES / "netlist_unknown_device.spice")
     items = hold_tables()
-    job = characterise.Job("tt_025C_1v80", "extracted", str(root), str(tmp_path / "cache.sqlite"))
+    job = characterise.Job(parsed_corner(), "extracted", str(root), str(tmp_path / "cache.sqlite"))
     with pytest.raises(workers.RunAborted, match=str(target)):
         characterise.run(items, job, jobs=1)
 
@@ -138,7 +138,7 @@ def test_a_cut_netlist_stops_the_run_before_any_worker(tmp_path):
     root, target = broken_root(tmp_path, ROOT / "build" / "netlists" / "extracted" / f"{CELL}.spice")
     text = target.read_text().splitlines()
     target.write_text("\n".join(text[:len(text) // 2]) + "\n")
-    job = characterise.Job("tt_025C_1v80", "extracted", str(root), str(tmp_path / "cache.sqlite"))
+    job = characterise.Job(parsed_corner(), "extracted", str(root), str(tmp_path / "cache.sqlite"))
     with pytest.raises(netlist.NetlistError, match=str(target)):
         characterise.preflight(job, [CELL])
 

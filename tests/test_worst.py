@@ -1,6 +1,6 @@
 import pytest
 
-from kit_files import DFXTP
+from kit_files import DFXTP, parsed_corner
 from vicorner import bisection, cells, characterise, constraint
 
 
@@ -92,7 +92,7 @@ def test_frame_runs_bisect_each_value_at_both_frames(monkeypatch):
 
     monkeypatch.setattr(constraint, "independent", independent)
     item = characterise.Item("frame", cell.name, 0.0005, 0.1, (), "D", "CLK", "rise", slew=1.5, columns=(1.5,))
-    job = characterise.Job("tt_025C_1v80", "extracted", ".", "cache.sqlite")
+    job = characterise.Job(parsed_corner(), "extracted", ".", "cache.sqlite")
     entries = characterise.frame_runs(None, cell, item, job)
     assert [entry["change_ps"] for entry in entries] == [0.0, 0.0, 0.25, 0.25]
     assert [floor for _, _, floor, _ in calls] == [3.0, 6.0] * 4

@@ -7,7 +7,7 @@ import resource
 import time
 from pathlib import Path
 
-from . import bisection, cells, characterise, constraint, netlist, spice, testbench
+from . import bisection, cells, characterise, constraint, corners, netlist, spice, testbench
 from .characterise import MAX_STEP_NS
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -19,7 +19,7 @@ POINTS = ((0.01, 0.01), (0.5, 0.5), (1.5, 1.5))
 def measure(cell_name=CELL, corner_name=CORNER):
     """Figures of one uncached run in this process."""
     cell = cells.load(cell_name)
-    corner = testbench.Corner.named(corner_name)
+    corner = corners.Corner.named(corner_name)
     path = netlist.build(cell_name, "extracted")
     deck = testbench.render(cell, corner, "extracted", path, LOAD_PF)
     files = testbench.included_files(deck)

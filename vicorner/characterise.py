@@ -12,7 +12,7 @@ from pathlib import Path
 from . import testbench
 from . import cache as cache_module
 from . import cells as cells_module
-from . import bisection, constraint, contour, corners, delay, grids, kit, measure, netlist, results, spice, workers
+from . import bisection, constraint, contour, delay, grids, kit, measure, netlist, results, spice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_STEP_NS = 0.05          # fixed from the measured resolution (doc/method.rst)
@@ -23,7 +23,7 @@ KINDS = ("setup", "hold")
 @dataclass(frozen=True)
 class Job:
     """What every item of a run shares."""
-    corner: str
+    corner: object                  # a corners.Corner
     view: str
     root: str
     cache: str
@@ -96,7 +96,7 @@ class Outcome:
 
 def plan(corner, cell_names, root=ROOT, grid_source=None, override=None):
     """Items of one corner in a fixed order, and the grids they use."""
-    header = corners.header(corner)
+    header = corner.header()
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
     grid = grids.Grids(corner, cells, root, grid_source, override)
     thresholds = tuple(sorted(header.thresholds.items()))
@@ -142,11 +142,10 @@ def start_worker(job, number):
 def deck_of(job, cell, load_pf):
     """The rendered deck and its included files; raises naming the file that is wrong."""
     root = Path(job.root)
-    corner = testbench.Corner.named(job.corner)
     path = netlist.path_of(cell.name, job.view, root)
     netlist.check(path, cell.name)
-    deck = testbench.render(cell, corner, job.view, path, load_pf, root)
-    return deck, testbench.included_files(deck, root), corner, path
+    deck = testbench.render(cell, job.corner, job.view, path, load_pf, root)
+    return deck, testbench.included_files(deck, root), job.corner, path
 
 
 def worker_bench(job, item):
@@ -585,7 +584,7 @@ def frame_runs(made, cell, item, job):
 
 def resolution_items(corner, cell_names, clock_slew, data_slew, root=ROOT):
     """A resolution item per arc at one grid point, and d_ref lead and frame items per arc at the slowest slews."""
-    header = corners.header(corner)
+    header = corner.header()
     cells = [cells_module.load(name, Path(root) / "cells") for name in cell_names]
     grid = grids.Grids(corner, cells, root)
     thresholds = tuple(sorted(header.thresholds.items()))
@@ -788,7 +787,7 @@ def contour_files(corner, outcomes, root=ROOT, folder="build/contours"):
         if item.kind != "contour" or not outcome.values or outcome.values[0] is None:
             continue
         arc = cells_module.ConstraintArc(item.cell, item.pin, item.related_pin, item.edge)
-        path = contour.contour_path(corner, item.cell, arc, item.level, Path(root) / folder)
+        path = contour.contour_path(corner.name, item.cell, arc, item.level, Path(root) / folder)
         grouped.setdefault(path, []).extend(contour.Point(**point) for point in outcome.values[0])
     return {contour.write(path, points): points for path, points in grouped.items()}
 
@@ -800,7 +799,7 @@ def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progre
     Returns this run's results, with the names of the cells whose earlier
     results were kept under "kept", and the path of the file.
     """
-    previous = results.read_results(corner, view, root)
+    previous = results.read_results(corner.name, view, root)
     for name in cell_names:
         netlist.build(name, view, root)
     items, grid, header = plan(corner, cell_names, root, grid_source, override)
@@ -825,7 +824,7 @@ def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progre
     stats["jobs"] = jobs
     stats["peak_rss_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     data = {
-        "corner": corner,
+        "corner": corner.name,
         "view": view,
         "cells": cell_names,
         "grid_source": "refinement" if override else grid.source,
@@ -836,7 +835,7 @@ def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progre
         "stats": stats,
     }
     written = results.merged(previous, data)
-    path = results.results_path(corner, view, root)
+    path = results.results_path(corner.name, view, root)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial")
     partial.write_text(json.dumps(written, indent=1))

@@ -144,7 +144,7 @@ def contour_files(corner, cell_names, folder, root=ROOT, required=False):
         cell = cells_module.load(name, Path(root) / "cells")
         for arc in cell.constraints:
             for level in characterise.LEVELS:
-                path = contour.contour_path(corner, name, arc, level, folder)
+                path = contour.contour_path(corner.name, name, arc, level, folder)
                 if path.is_file():
                     yield templates[name], arc, level, path
                 elif required:
@@ -284,7 +284,7 @@ def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, e
     pass and fail are monotone, and two more runs bin its error in quarters
     of the bound.
     """
-    liberty_path = output_path(corner, root)
+    liberty_path = output_path(corner.name, root)
     if not liberty_path.is_file():
         raise CheckError(f"no Liberty {liberty_path}; run 'vicorner liberty' first")
     table_list = table_items(corner, cell_names, liberty_path, root, last_cell)

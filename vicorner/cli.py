@@ -31,7 +31,7 @@ def cell_names(values):
 
 def command_kit(args):
     from . import kit
-    header = kit.read_header(kit.liberty_path(args.corner))
+    header = kit.read_header(kit.liberty_path(args.corner.name))
     corners = kit.shipped_corners()
     data = {
         "liberty": header.path,
@@ -60,15 +60,12 @@ def command_kit(args):
 
 
 def command_corners(args):
-    from . import corners, kit, libread
+    from . import corner_report, corners, kit, libread
     project = corners.project_corners(ROOT)
-    for name in args.corners:
-        kit.parse_corner_name(name)
-    rows = corners.listing(project, kit.shipped_corners(), args.corners)
+    requested = [corners.Corner.named(name) for name in args.corners]
+    rows = corner_report.listing(project, kit.shipped_corners(), requested)
     libraries = {}
     for row in rows:
-        if not row["shipped"]:
-            row["grid_from"] = corners.kit_corner(row["name"])
         if row["project"] or row["name"] in args.corners:
             path = ROOT / args.liberty / f"{libread.library_name(row['name'])}.lib"
             row["library"] = "committed" if path.is_file() else "not built"
@@ -82,9 +79,9 @@ def command_corners(args):
         note = corners.extrapolation_note(row["temp"])
         if note:
             print(f"    {note}")
-    worst = corners.worst_arcs(libraries) if len(libraries) >= 2 else {}
+    worst = corner_report.worst_arcs(libraries) if len(libraries) >= 2 else {}
     if worst:
-        lines, missing = corners.worst_lines(worst)
+        lines, missing = corner_report.worst_lines(worst)
         print(f"worst corner of each arc over {', '.join(libraries)}")
         for line in lines[2:]:
             print("  " + line.strip("| ").replace(" | ", "  "))
@@ -94,7 +91,7 @@ def command_corners(args):
         print("worst corner: fewer than two committed libraries, nothing to compare")
     if args.markdown:
         command = ["vicorner", "corners", *args.corners, "--liberty", args.liberty, "--markdown", args.markdown]
-        Path(args.markdown).write_text(corners.markdown(rows, worst, shlex.join(command), ROOT))
+        Path(args.markdown).write_text(corner_report.markdown(rows, worst, shlex.join(command), ROOT))
         print(f"wrote {args.markdown}")
     return 0
 
@@ -115,7 +112,7 @@ def command_mismatch(args):
         raise ValueError("--kit-draws and --point need --seed")
     for table in tables:
         print("\n".join(mismatch.lines_of(table)))
-        path = mismatch.write_csv(table, mismatch.report_path(table.cell, args.corner, ROOT))
+        path = mismatch.write_csv(table, mismatch.report_path(table.cell, args.corner.name, ROOT))
         print(f"wrote {path.relative_to(ROOT)}")
     if args.point is not None:
         from . import points
@@ -127,12 +124,12 @@ def command_mismatch(args):
     if args.kit_draws is not None:
         return kit_draws_run(args, tables, paths)
     if args.markdown:
-        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner, "--markdown", args.markdown]
+        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner.name, "--markdown", args.markdown]
         Path(args.markdown).write_text(mismatch.markdown(tables, shlex.join(command), ROOT))
         print(f"wrote {args.markdown}")
     rows = pending.read()
     unlisted = [row for table in tables for row in table.pending
-                if not pending.covering(rows, f"{table.cell}/{row.instance}/{row.term}", args.corner)]
+                if not pending.covering(rows, f"{table.cell}/{row.instance}/{row.term}", args.corner.name)]
     for row in unlisted:
         print(f"not on signoff/pending: {row.instance} {row.term} sigma {row.sigma:.4e} {row.unit} ({row.reason})")
     return 1 if unlisted else 0
@@ -151,12 +148,12 @@ def kit_draws_run(args, tables, paths):
             print(f"  {kit_draws.label(verdict):40s} n {group.count:5d}  mean {group.mean:+.3f} "
                   f"(+-{verdict.mean_half:.3f})  spread {group.spread:.3f} "
                   f"({verdict.spread_low:.3f} to {verdict.spread_high:.3f})  {'agrees' if verdict.agrees else 'MISSES'}")
-    picture = kit_draws.plot(found, args.corner, kit_draws.report_path(args.corner, ROOT))
+    picture = kit_draws.plot(found, args.corner, kit_draws.report_path(args.corner.name, ROOT))
     print(f"wrote {picture.relative_to(ROOT)}")
     if args.markdown:
-        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner, "--kit-draws", str(args.kit_draws),
-                   "--seed", str(args.seed), "--copies", str(args.copies), "--jobs", str(args.jobs),
-                   "--markdown", args.markdown]
+        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner.name, "--kit-draws",
+                   str(args.kit_draws), "--seed", str(args.seed), "--copies", str(args.copies), "--jobs",
+                   str(args.jobs), "--markdown", args.markdown]
         Path(args.markdown).write_text(kit_draws.markdown(samples, found, shlex.join(command), ROOT, picture))
         print(f"wrote {args.markdown}")
     missed = [verdict for verdict in found if not verdict.agrees]
@@ -173,10 +170,8 @@ def command_characterise(args):
               f"{outcome.hits:4d} cached {outcome.seconds:6.1f} s" + (f"  {failed} FAILED" if failed else ""),
               flush=True)
 
-    from . import corners, kit
-    note = corners.extrapolation_note(kit.parse_corner_name(args.corner)[1])
-    if note:
-        print(f"{args.corner}: {note}")
+    if args.corner.note:
+        print(f"{args.corner}: {args.corner.note}")
     override = None
     if args.grid:
         from . import refine
@@ -194,7 +189,7 @@ def command_characterise(args):
     rows = pending.read()
     unlisted = 0
     for failure in data["failures"]:
-        row = pending.covering(rows, failure["item"], args.corner)
+        row = pending.covering(rows, failure["item"], args.corner.name)
         listed = f" (listed: {row[0]})" if row else ""
         unlisted += row is None
         print(f"  failed {failure['item']}: {failure['reason']}{listed}")
@@ -222,7 +217,7 @@ def command_refine(args):
         print(f"{'/'.join(key)}: {len(index_1)} x {len(index_2)}")
     print(f"wrote {path.relative_to(ROOT)}")
     if args.markdown:
-        command = ["vicorner", "refine", *args.cells, "--corner", args.corner] + \
+        command = ["vicorner", "refine", *args.cells, "--corner", args.corner.name] + \
             (["--start", args.start] if args.start else []) + \
             (["--start-index", args.start_index] if args.start_index else []) + \
             ["--probes", args.probes, "--markdown", args.markdown]
@@ -249,7 +244,7 @@ def command_liberty(args):
                                        f"extracted view, not the {args.view} one")
         rebuilt = cell_names(args.sample)
         path, kept, left_out = liberty.write_sample_corner(args.corner, rebuilt)
-        committed = grids.sample_path(args.corner).relative_to(ROOT)
+        committed = grids.sample_path(args.corner.name).relative_to(ROOT)
         print(f"wrote {path.relative_to(ROOT)} as {committed} with the sample cells rebuilt")
         print(f"  rebuilt {', '.join(name.split('__')[-1] for name in rebuilt)}")
         print(f"  kept from {committed}: {', '.join(name.split('__')[-1] for name in kept) or 'none'}")
@@ -343,9 +338,9 @@ def command_resolution(args):
     print("\n".join(table))
     print("\n".join(lead_table))
     print("\n".join(frame_table))
-    out = ROOT / "build" / "reports" / f"resolution_{args.corner}.json"
+    out = ROOT / "build" / "reports" / f"resolution_{args.corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"corner": args.corner, "clock_slew_ns": args.clock_slew,
+    out.write_text(json.dumps({"corner": args.corner.name, "clock_slew_ns": args.clock_slew,
                                "data_slew_ns": args.data_slew, "max_step_ns": job.max_step_ns,
                                "rows": rows, "worst_ps": worst, "lead": lead_rows,
                                "lead_verdicts": verdicts, "frame": frame_rows,
@@ -359,7 +354,7 @@ def command_resolution(args):
         shown = "unknown" if change is None else f"{change:.2f} ps"
         print(f"{cell}: a setup or hold moves {shown} when the frame doubles: {'PASS' if passed else 'FAIL'}")
     if args.markdown:
-        command = ["vicorner", "resolution", *args.cells, "--corner", args.corner, "--clock-slew",
+        command = ["vicorner", "resolution", *args.cells, "--corner", args.corner.name, "--clock-slew",
                    f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}", "--markdown", args.markdown]
         text = [f"# Bisection resolution at {args.corner}", "",
                 f"One grid point (clock slew {args.clock_slew:g} ns, data slew {args.data_slew:g} ns, "
@@ -434,7 +429,7 @@ def command_bench(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(figures, indent=1))
     if args.markdown:
-        command = ["vicorner", "bench", *args.cells, "--corner", args.corner, "--jobs", str(args.jobs),
+        command = ["vicorner", "bench", *args.cells, "--corner", args.corner.name, "--jobs", str(args.jobs),
                    "--markdown", args.markdown]
         short = ", ".join(name.split("__")[-1] for name in names)
         text = [f"# Speed at {figures['corner']}", "",
@@ -491,7 +486,7 @@ def command_check(args):
     if args.check == "unseen":
         results = check.unseen(args.corner, names, args.jobs, ROOT / args.contours, progress=progress,
                                ends=args.ends, last_cell=cell_names(args.last_cell) if args.last_cell else ())
-        command = ["vicorner", "check", "unseen", *args.cells, "--corner", args.corner, "--contours",
+        command = ["vicorner", "check", "unseen", *args.cells, "--corner", args.corner.name, "--contours",
                    args.contours] + (["--ends"] if args.ends else []) + \
             (["--last-cell", *args.last_cell] if args.last_cell else []) + \
             (["--markdown", args.markdown] if args.markdown else [])
@@ -527,7 +522,7 @@ def command_check(args):
     results = check.playback(args.corner, names, args.jobs, ROOT / args.contours, progress=progress)
     stat_files = hsmc.stat_files(names, args.corner, ROOT)
     stat = hsmc.playback(stat_files, args.jobs, ROOT)
-    command = ["vicorner", "check", "playback", *args.cells, "--corner", args.corner, "--contours", args.contours]
+    command = ["vicorner", "check", "playback", *args.cells, "--corner", args.corner.name, "--contours", args.contours]
     written = check.write_playback(args.corner, results, command=shlex.join(command), stat=stat)
     counts = check.count_bins(result["bin"] for result in results)
     print(f"  {check.BIN_AXIS + ' (B)':28s} {'points':>6s}")
@@ -592,9 +587,9 @@ def command_hsmc(args):
     if result.passed:
         stat = hsmc.write_stat(found, ROOT / args.stat_folder, ROOT)
     command = ["vicorner", "hsmc", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
-               "--corner", args.corner, "--clock-slew", f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}",
-               "--population", str(args.population), "--seed", str(args.seed), "--start", str(args.start),
-               "--audit", str(args.audit), "--batch", str(args.batch), "--budget", str(args.budget),
+               "--corner", args.corner.name, "--clock-slew", f"{args.clock_slew:g}", "--data-slew",
+               f"{args.data_slew:g}", "--population", str(args.population), "--seed", str(args.seed), "--start",
+               str(args.start), "--audit", str(args.audit), "--batch", str(args.batch), "--budget", str(args.budget),
                "--jobs", str(args.jobs), "--stat-folder", args.stat_folder] + \
         (["--markdown", args.markdown] if args.markdown else []) + (["--csv", args.csv] if args.csv else [])
     folder = ROOT / "build" / "reports"
@@ -671,9 +666,9 @@ def command_montecarlo(args):
         gate = f"No verdict: {exc}."
         print(f"gate: no verdict: {exc}")
     command = ["vicorner", "montecarlo", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
-               "--corner", args.corner, "--clock-slew", f"{args.clock_slew:g}", "--data-slew", f"{args.data_slew:g}",
-               "--population", str(args.population), "--seed", str(args.seed), "--count", str(args.count),
-               "--jobs", str(args.jobs)] + (["--markdown", args.markdown] if args.markdown else []) + \
+               "--corner", args.corner.name, "--clock-slew", f"{args.clock_slew:g}", "--data-slew",
+               f"{args.data_slew:g}", "--population", str(args.population), "--seed", str(args.seed), "--count",
+               str(args.count), "--jobs", str(args.jobs)] + (["--markdown", args.markdown] if args.markdown else []) + \
         (["--csv", args.csv] if args.csv else []) + (["--search-csv", args.search_csv] if args.search_csv else [])
     folder = ROOT / "build" / "reports"
     folder.mkdir(parents=True, exist_ok=True)
@@ -779,18 +774,18 @@ def command_paths(args):
         print(f"  w{outcome.worker:02d} {outcome.item.name:40s} {outcome.transients:4d} runs "
               f"{outcome.hits:4d} cached" + (f"  FAILED: {outcome.error}" if outcome.error else ""), flush=True)
 
-    command = ["vicorner", "check", "paths", "--corner", args.corner] + \
+    command = ["vicorner", "check", "paths", "--corner", args.corner.name] + \
         (["--liberty", args.liberty] if args.liberty else []) + (["--markdown", args.markdown] if args.markdown else [])
     try:
-        figures, timed, outcomes = paths.check(args.corner, args.jobs, liberty=args.liberty, progress=progress)
+        figures, timed, outcomes = paths.check(args.corner.name, args.jobs, liberty=args.liberty, progress=progress)
     except (flow.FlowError, paths.PathError) as exc:
         print(f"paths: FAIL, the check could not run: {exc}")
         return 1
-    text, histogram = paths.markdown(args.corner, figures, timed, outcomes, shlex.join(command), ROOT)
-    written = [ROOT / "build" / "reports" / f"paths_{args.corner}.md"]
+    text, histogram = paths.markdown(args.corner.name, figures, timed, outcomes, shlex.join(command), ROOT)
+    written = [ROOT / "build" / "reports" / f"paths_{args.corner.name}.md"]
     if histogram is not None:
         from . import report
-        plot = ROOT / "build" / "reports" / f"paths_{args.corner}.png"
+        plot = ROOT / "build" / "reports" / f"paths_{args.corner.name}.png"
         plot.parent.mkdir(parents=True, exist_ok=True)
         report.plot_histogram(plot, "timed paths", args.corner, histogram.counts, histogram.edges,
                               "OpenSTA against ngspice (%)")
@@ -848,7 +843,7 @@ def command_sigma(args):
 
 def command_contours(args):
     from . import contour, report
-    rows = contour.summary(ROOT / args.contours, args.corner)
+    rows = contour.summary(ROOT / args.contours, args.corner.name)
     files = sorted({row["file"] for row in rows})
     lines = [f"# Contours at {args.corner}", "",
              "Every contour file is read back and fitted. The knee is the point of the fit where d setup / d hold "
@@ -856,7 +851,7 @@ def command_contours(args):
              "is the smallest share of the swing that a data pulse of the contour reached. The largest step back "
              "is how far a measured point would have to move to make its contour monotone. A grid point has one "
              "contour for each side state traced there.", "",
-             *report.run_table(ROOT, shlex.join(["vicorner", "report", "contours", "--corner", args.corner,
+             *report.run_table(ROOT, shlex.join(["vicorner", "report", "contours", "--corner", args.corner.name,
                                                  "--contours", args.contours] +
                                                 (["--markdown", args.markdown] if args.markdown else []))), "",
              "| File | Contours | Points | Monotone fits | Largest step back (ps) | Knee hold (ns) | Knee setup (ns) "
@@ -896,7 +891,7 @@ def command_ci_steps(args):
 
 def command_report(args):
     from . import kit, report
-    command = ["vicorner", "report", args.report, "--corner", args.corner]
+    command = ["vicorner", "report", args.report, "--corner", args.corner.name]
     if getattr(args, "liberty", None):
         command += ["--liberty", str(args.liberty)]
     if args.markdown:
@@ -1164,6 +1159,7 @@ def main(argv=None):
 
 def run_command(args):
     try:
+        parse_corners(args)
         return args.func(args)
     except KeyboardInterrupt:
         print("vicorner: interrupted", file=sys.stderr)
@@ -1175,6 +1171,16 @@ def run_command(args):
         else:
             print(f"vicorner: error: {one_line(exc)}", file=sys.stderr)
         return 1
+
+
+def parse_corners(args):
+    """Each --corner name parsed once into the corner that every stage takes."""
+    from . import corners
+    given = getattr(args, "corner", None)
+    if isinstance(given, str):
+        args.corner = corners.Corner.named(given)
+    elif given is not None:
+        args.corner = [corners.Corner.named(name) for name in given]
 
 
 def cpu_seconds():

@@ -1,10 +1,11 @@
-"""Operating corners: the kit's shipped list beside the project's, extrapolation, and the worst corner of an arc."""
+"""Operating corners: a corner parsed once from its name into the object every stage takes."""
 
 import dataclasses
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import interp, kit
+from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 # a corner outside this range is still characterised, and marked as extrapolation
@@ -14,6 +15,71 @@ LIMITS = Path("signoff") / "vicorner.limits.toml"
 
 class CornerError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A process, supply and temperature, and the shipped corner whose kit grid and header it takes.
+
+    kit_corner is the corner itself where the kit ships it. Printed, a
+    corner is its name.
+    """
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    shipped: bool
+    extrapolated: bool
+    kit_corner: str
+
+    def __str__(self):
+        return self.name
+
+    @classmethod
+    def named(cls, name, root=ROOT):
+        """The corner of a name such as ss_n40C_1v60, checked against the locked limits file where it lists the name."""
+        process, temp, vdd = split_name(name)
+        lock = Path(root) / LIMITS
+        entry = locked(root).get(name) if lock.is_file() else None
+        if entry is not None:
+            for key, value in (("process", process), ("vdd", vdd), ("temp", temp)):
+                if entry.get(key) != value:
+                    raise CornerError(f"{lock}: corner {name} gives {key} = {entry.get(key)!r}, "
+                                      f"its name says {value!r}")
+        shipped = (kit.lib_folder() / f"{kit.LIBRARY}__{name}.lib").is_file()
+        chosen = name if shipped else nearest_shipped(name, kit.shipped_corners())
+        return cls(name, process, vdd, temp, shipped, extrapolated(temp), chosen)
+
+    @property
+    def note(self):
+        return extrapolation_note(self.temp)
+
+    def kit_liberty(self):
+        """The kit file that gives the corner its index values, loads and degradation fraction."""
+        return kit.liberty_path(self.kit_corner)
+
+    def header(self):
+        """The kit header of the corner, or the nearest shipped corner's with this corner's conditions."""
+        if self.shipped:
+            return kit.read_header(kit.liberty_path(self.name))
+        reference = kit.read_header(self.kit_liberty())
+        reference_vdd = reference.operating["voltage"]
+        operating = {**reference.operating, "name": self.name, "voltage": self.vdd, "temperature": self.temp}
+        voltage_map = {name: self.vdd if value == reference_vdd else value
+                       for name, value in reference.voltage_map.items()}
+        nominal = {**reference.nominal, "nom_temperature": self.temp, "nom_voltage": self.vdd}
+        return dataclasses.replace(reference, operating=operating, voltage_map=voltage_map, nominal=nominal)
+
+
+def split_name(name):
+    """(process, temperature C, vdd V) from a name such as ss_n40C_1v60."""
+    match = kit.CORNER_NAME.match(name)
+    if not match:
+        raise CornerError(f"corner name '{name}' is not of the form pp_TTTC_VvVV")
+    temp = match["temp"]
+    temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
+    volts, hundredths = match["vdd"].split("v")
+    return match["process"], temp, float(f"{volts}.{hundredths}")
 
 
 def extrapolated(temp):
@@ -29,12 +95,6 @@ def extrapolation_note(temp):
     return f"extrapolation: {temp:g} C lies outside {low:g} to {high:g} C"
 
 
-def shipped(corner):
-    """True when the kit ships a Liberty file of the corner."""
-    kit.parse_corner_name(corner)
-    return (kit.lib_folder() / f"{kit.LIBRARY}__{corner}.lib").is_file()
-
-
 def nearest_shipped(corner, shipped_list):
     """The shipped corner of the same process nearest in supply, then in temperature.
 
@@ -42,7 +102,7 @@ def nearest_shipped(corner, shipped_list):
     and degradation fraction from it, so ss_125C_1v60 is gridded to 5 ns
     slews as the kit's ss_100C_1v60 is.
     """
-    process, temp, vdd = kit.parse_corner_name(corner)
+    process, temp, vdd = split_name(corner)
     same = [entry for entry in shipped_list if entry["process"] == process]
     if not same:
         raise CornerError(f"{corner}: the kit ships no {process} corner to take index values from")
@@ -51,206 +111,35 @@ def nearest_shipped(corner, shipped_list):
     return chosen["name"]
 
 
-def kit_corner(corner):
-    """The corner itself where the kit ships it, else the nearest shipped one."""
-    if shipped(corner):
-        return corner
-    return nearest_shipped(corner, kit.shipped_corners())
-
-
-def kit_liberty(corner):
-    """The kit file that gives the corner its index values, loads and degradation fraction."""
-    return kit.liberty_path(kit_corner(corner))
-
-
-def header(corner):
-    """The kit header of the corner, or the nearest shipped corner's with this corner's conditions."""
-    if shipped(corner):
-        return kit.read_header(kit.liberty_path(corner))
-    process, temp, vdd = kit.parse_corner_name(corner)
-    reference = kit.read_header(kit_liberty(corner))
-    reference_vdd = reference.operating["voltage"]
-    operating = {**reference.operating, "name": corner, "voltage": vdd, "temperature": temp}
-    voltage_map = {name: vdd if value == reference_vdd else value for name, value in reference.voltage_map.items()}
-    nominal = {**reference.nominal, "nom_temperature": temp, "nom_voltage": vdd}
-    return dataclasses.replace(reference, operating=operating, voltage_map=voltage_map, nominal=nominal)
-
-
-def project_corners(root=ROOT):
-    """The specification's corners from the locked limits file, in its order."""
+def locked(root=ROOT):
+    """The [[corner]] tables of the locked limits file by name, in its order."""
     path = Path(root) / LIMITS
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise CornerError(f"cannot read the corners of {path}: {exc}") from exc
-    found = []
+    found = {}
     for entry in data.get("corner", []):
         name = entry.get("name")
         if not isinstance(name, str):
             raise CornerError(f"{path}: a [[corner]] has no name")
-        process, temp, vdd = kit.parse_corner_name(name)
-        for key, value in (("process", process), ("vdd", vdd), ("temp", temp)):
-            if entry.get(key) != value:
-                raise CornerError(f"{path}: corner {name} gives {key} = {entry.get(key)!r}, its name says {value!r}")
-        found.append(name)
-    if not found:
-        raise CornerError(f"{path} names no corner")
+        found[name] = entry
     return found
 
 
-def listing(project, shipped_list, requested=()):
-    """One row a corner: the kit's shipped ones, the project's and any requested, each with its standing.
-
-    project and requested are lists of corner names and shipped_list the
-    kit's rows (name, process, vdd, temp).
-    """
-    rows = {}
-    for entry in shipped_list:
-        rows[entry["name"]] = {"name": entry["name"], "process": entry["process"], "vdd": entry["vdd"],
-                               "temp": entry["temp"], "shipped": True, "project": False}
-    for name in (*project, *requested):
-        process, temp, vdd = kit.parse_corner_name(name)
-        row = rows.setdefault(name, {"name": name, "process": process, "vdd": vdd, "temp": temp,
-                                     "shipped": False, "project": False})
-        row["project"] = row["project"] or name in project
-    for row in rows.values():
-        row["extrapolated"] = extrapolated(row["temp"])
-        if row["shipped"]:
-            row["standing"] = "shipped"
-        else:
-            row["standing"] = "extrapolated" if row["extrapolated"] else "new"
-    return sorted(rows.values(), key=lambda row: (not row["project"], row["process"], row["vdd"], row["temp"]))
+def project_corners(root=ROOT):
+    """The specification's corners from the locked limits file, in its order."""
+    names = list(locked(root))
+    if not names:
+        raise CornerError(f"{Path(root) / LIMITS} names no corner")
+    return [Corner.named(name, root) for name in names]
 
 
-def worst(values):
-    """(corner, value) of the greatest value, the first corner winning a tie.
+# paths.py hashes its own bytes into the key of every path run, so it keeps asking these by name
 
-    values is a list of (corner, value) pairs. A greater setup or hold is the
-    more constraining one, so the greatest is the worst.
-    """
-    if not values:
-        raise CornerError("no corner to choose from")
-    chosen = values[0]
-    for corner, value in values[1:]:
-        if value is None or chosen[1] is None:
-            raise CornerError(f"no value at {corner if value is None else chosen[0]}")
-        if value > chosen[1]:
-            chosen = (corner, value)
-    if chosen[1] is None:
-        raise CornerError(f"no value at {chosen[0]}")
-    return chosen
+def header(name):
+    return Corner.named(name).header()
 
 
-def common_points(tables):
-    """Slew pairs where every table is defined: each axis's index values inside the range all share."""
-    axes = []
-    for axis in ("index_1", "index_2"):
-        low = max(getattr(table, axis)[0] for table in tables)
-        high = min(getattr(table, axis)[-1] for table in tables)
-        values = sorted({value for table in tables for value in getattr(table, axis) if low <= value <= high})
-        axes.append(values)
-    return [(clock, data) for clock in axes[0] for data in axes[1]]
-
-
-def worst_arcs(tables):
-    """The worst setup and the worst hold of every constraint table over the corners.
-
-    tables maps each corner to its tables {(cell, pin, related, timing_type,
-    table): kit.Table}. Grids differ between corners (the ss corners run to
-    5 ns slews, tt to 1.5 ns), so every table is read by bilinear
-    interpolation, as a timing tool reads it, at each index value of any
-    corner inside the slew range that all corners share. Each entry holds the
-    worst corner and value, the slews where it occurs, the corners found worst
-    at any point and the corners that lack the table.
-    """
-    if len(tables) < 2:
-        raise CornerError("a worst corner needs at least two corners")
-    keys = set()
-    for found in tables.values():
-        keys.update(key for key in found if key[3].split("_")[0] in ("setup", "hold"))
-    result = {}
-    for key in sorted(keys):
-        present = {corner: found[key] for corner, found in tables.items() if key in found}
-        entry = {"missing": [corner for corner in tables if corner not in present], "corner": None,
-                 "value_ns": None, "slews_ns": None, "worst_at": [], "points": 0}
-        result[key] = entry
-        if len(present) < 2:
-            continue
-        points = common_points(list(present.values()))
-        if not points:
-            raise CornerError(f"{'/'.join(key)}: the corners' tables share no slew range")
-        chosen = None
-        for clock, data in points:
-            pairs = [(corner, interp.bilinear(table.index_1, table.index_2, table.values, clock, data))
-                     for corner, table in present.items()]
-            corner, value = worst(pairs)
-            if corner not in entry["worst_at"]:
-                entry["worst_at"].append(corner)
-            if chosen is None or value > chosen[1]:
-                chosen = (corner, value, (clock, data))
-        entry.update(corner=chosen[0], value_ns=chosen[1], slews_ns=chosen[2], points=len(points))
-    return result
-
-
-def listing_lines(rows):
-    lines = ["| Corner | Process | VDD (V) | Temperature (C) | Standing | Specification | Kit grid from | Library |",
-             "| --- | --- | ---: | ---: | --- | --- | --- | --- |"]
-    for row in rows:
-        lines.append(f"| {row['name']} | {row['process']} | {row['vdd']:.2f} | {row['temp']:g} | {row['standing']} | "
-                     f"{'yes' if row['project'] else 'no'} | {row.get('grid_from', '')} | "
-                     f"{row.get('library', '')} |")
-    return lines
-
-
-def worst_lines(worst_tables):
-    """One row an arc and data edge: the worst setup and the worst hold with their corners."""
-    arcs = {}
-    for (cell, pin, related, timing_type, table), entry in worst_tables.items():
-        test = timing_type.split("_")[0]
-        arcs.setdefault((cell, pin, related, table), {})[test] = entry
-
-    def shown(entry):
-        if entry is None or entry["corner"] is None:
-            return "none", "", ""
-        others = [corner for corner in entry["worst_at"] if corner != entry["corner"]]
-        clock, data = entry["slews_ns"]
-        return (f"{entry['corner']}", f"{entry['value_ns'] * 1e3:.2f} at {clock:g}, {data:g}",
-                ", ".join(others) or "none")
-
-    lines = ["| Cell | Pin | Related | Data edge | Worst setup | Setup (ps) at slews (ns) | Setup also worst at | "
-             "Worst hold | Hold (ps) at slews (ns) | Hold also worst at |",
-             "| --- | --- | --- | --- | --- | ---: | --- | --- | ---: | --- |"]
-    for (cell, pin, related, table), tests in sorted(arcs.items()):
-        edge = "rise" if table.startswith("rise") else "fall"
-        setup, hold = shown(tests.get("setup")), shown(tests.get("hold"))
-        lines.append(f"| {cell.split('__')[-1]} | {pin} | {related} | {edge} | {' | '.join(setup)} | "
-                     f"{' | '.join(hold)} |")
-    missing = sorted({(corner, "/".join(key)) for key, entry in worst_tables.items() for corner in entry["missing"]})
-    return lines, missing
-
-
-def markdown(rows, worst_tables, command, root=ROOT):
-    from . import report
-    lines = ["# Corners", "",
-             "The kit's shipped corners are read from the operating conditions of its Liberty files. The "
-             "specification's corners are those of the locked limits file. A corner the kit does not ship takes "
-             "its kit index values, loads and thresholds from the shipped corner of the same process nearest in "
-             "supply and then temperature, and its own process, supply and temperature everywhere else. A corner "
-             f"outside {TEMPERATURE_RANGE_C[0]:g} to {TEMPERATURE_RANGE_C[1]:g} C is characterised and marked as "
-             "extrapolation.", "", *report.run_table(root, command), "", *listing_lines(rows)]
-    extrapolated_rows = [row for row in rows if row["extrapolated"]]
-    for row in extrapolated_rows:
-        lines += ["", f"{row['name']}: {extrapolation_note(row['temp'])}."]
-    if worst_tables:
-        table_lines, missing = worst_lines(worst_tables)
-        lines += ["", "## Worst corner of each arc", "",
-                  "A greater setup or hold constrains more, so the worst corner of a table holds its greatest "
-                  "value. Every committed library is read by bilinear interpolation, as a timing tool reads it, at "
-                  "each index value of any corner inside the slew range that all corners share. The value given is the greatest over those points, and the "
-                  "last column of each test names the other corners that are worst at some point.", "",
-                  *table_lines]
-        if missing:
-            lines += ["", "Tables a corner's library lacks:", ""]
-            lines += [f"- {corner}: {label}" for corner, label in missing]
-    lines.append("")
-    return "\n".join(lines)
+def kit_liberty(name):
+    return Corner.named(name).kit_liberty()

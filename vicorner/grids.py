@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import corners, kit, libread
+from . import kit, libread
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,10 +27,10 @@ class Grids:
         self.corner = corner
         self.source = source or "kit"
         self.override = dict(override or {})
-        self.kit_path = corners.kit_liberty(corner)
+        self.kit_path = corner.kit_liberty()
         self.kit_cells = {cell.name: kit.read_cell(self.kit_path, cell.name) for cell in cells}
         self.sample = None
-        path = sample_path(corner, root)
+        path = sample_path(corner.name, root)
         if source is None and path.is_file():
             self.sample = libread.read_tables(path, None, None)
             self.source = str(path.relative_to(root))

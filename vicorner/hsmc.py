@@ -30,7 +30,7 @@ class HsmcError(RuntimeError):
 class Target:
     """One constraint value of a cell: test of a data pin's edge at a clock and a data slew, at a corner."""
     cell: str
-    corner: str
+    corner: object                  # a corners.Corner
     test: str
     pin: str
     edge: str
@@ -65,11 +65,11 @@ class Target:
 
 def stat_path(target, sigmas, folder):
     """CELL__ARC__CORNER__Nsigma.point, the record of the tail point, the arc naming its pin, edge, test and slews."""
-    return Path(folder) / f"{target.short}__{target.token}__{target.corner}__{sigmas:g}sigma{points.RECORD_SUFFIX}"
+    return Path(folder) / f"{target.short}__{target.token}__{target.corner.name}__{sigmas:g}sigma{points.RECORD_SUFFIX}"
 
 
 def report_stem(target, plan):
-    return f"hsmc_{target.short}_{target.token}_{target.corner}_N{plan.population}_seed{plan.seed}"
+    return f"hsmc_{target.short}_{target.token}_{target.corner.name}_N{plan.population}_seed{plan.seed}"
 
 
 @dataclass
@@ -227,7 +227,7 @@ def stat_files(cell_names, corner, root=ROOT, folder=points.STAT_FOLDER):
     found = []
     for name in cell_names:
         short = name.removeprefix("sky130_fd_sc_hd__")
-        found += sorted((Path(root) / folder).glob(f"{short}__*__{corner}__*sigma{points.RECORD_SUFFIX}"))
+        found += sorted((Path(root) / folder).glob(f"{short}__*__{corner.name}__*sigma{points.RECORD_SUFFIX}"))
     return found
 
 

@@ -81,17 +81,6 @@ def models_path():
     return kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def parse_corner_name(name):
-    """(process, temperature C, vdd V) from a name such as ss_n40C_1v60."""
-    match = CORNER_NAME.match(name)
-    if not match:
-        raise KitError(f"corner name '{name}' is not of the form pp_TTTC_VvVV")
-    temp = match["temp"]
-    temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
-    volts, hundredths = match["vdd"].split("v")
-    return match["process"], temp, float(f"{volts}.{hundredths}")
-
-
 # text slicing: the kit's files are 12 MB, and only the header and a few cells are read
 
 def header_text(source, path="Liberty"):

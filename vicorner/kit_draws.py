@@ -24,7 +24,7 @@ class DrawError(RuntimeError):
 
 def mm_section(corner):
     """The kit's section of the corner's process with mismatch switched on."""
-    return f"{kit.parse_corner_name(corner)[0]}_mm"
+    return f"{corner.process}_mm"
 
 
 def moved(target, prefix):

@@ -5,7 +5,7 @@ import json
 import re
 from pathlib import Path
 
-from . import characterise, constraint, corners, grids, kit, liberty, measure, netlist, testbench
+from . import characterise, constraint, corners, grids, kit, libread, liberty, measure, netlist, testbench
 from . import cache as cache_module
 from . import cells as cells_module
 
@@ -16,7 +16,7 @@ LIBRARY_NAME = re.compile(r"^vicorner__(?P<corner>.+)\.lib$")
 LINE = re.compile(r"^(?P<cell>[A-Za-z0-9_]+) (?P<digest>[0-9a-f]{64})$")
 # what stops one cell's digest; anything else ends the command
 INPUT_ERRORS = (cells_module.CellError, kit.KitError, corners.CornerError, netlist.NetlistError,
-                testbench.BenchError, liberty.LibertyError, OSError)
+                testbench.BenchError, libread.LibertyError, OSError)
 
 
 class ManifestError(RuntimeError):
@@ -65,19 +65,18 @@ def inputs(cell_name, corner, root=ROOT, kit_root=None):
     """
     root = Path(root)
     cell = cells_module.load(cell_name, root / "cells")
-    named = testbench.Corner.named(corner)
     # the load comes from the kit whatever the grid source, so the committed library is not read again
     grid = grids.Grids(corner, [cell], root, source="kit")
     load_pf = grid.load_pf(cell)
     path = netlist.build(cell_name, VIEW, root)
-    deck = testbench.render(cell, named, VIEW, path, load_pf, root)
+    deck = testbench.render(cell, corner, VIEW, path, load_pf, root)
     files = testbench.included_files(deck, root)
     deck, files = testbench.key_input(deck, files, root, kit_root)
     # sorted after the roots become tokens: sorted by machine path, a root beside /opt moves the netlist
     files = sorted(files)
     setting = constraint.Setting(characterise.MAX_STEP_NS, kit.degrade_fraction(grid.kit_cells[cell_name]))
     settings = {**setting.as_dict(), "lattice_ps": setting.lattice_ps, "half_width_ps": setting.half_width_ps,
-                "thresholds": corners.header(corner).thresholds}
+                "thresholds": corner.header().thresholds}
     return [
         ("deck", deck),
         ("files", "\n".join(f"{file}={sha}" for file, sha in files)),
@@ -132,12 +131,11 @@ def read(path, corner, root=ROOT):
 def write(corner, root=ROOT):
     """Write the manifest of the committed library of a corner; returns its path and cells."""
     root = Path(root)
-    kit.parse_corner_name(corner)
-    names = library_cells(grids.sample_path(corner, root), root)
+    names = library_cells(grids.sample_path(corner.name, root), root)
     digests = {name: digest(name, corner, root) for name in names}
-    path = manifest_path(corner, root)
+    path = manifest_path(corner.name, root)
     partial = path.with_suffix(".partial")
-    partial.write_text(render(corner, digests))
+    partial.write_text(render(corner.name, digests))
     partial.replace(path)
     return path, sorted(digests)
 
@@ -150,45 +148,49 @@ def committed_corners(root=ROOT):
     return found
 
 
-def check(corner_names=None, root=ROOT):
-    """(finding lines, last line, passed) of the manifests of the committed libraries."""
+def check(chosen=None, root=ROOT):
+    """(finding lines, last line, passed) of the manifests of the committed libraries.
+
+    chosen is a list of corners, or None for every committed library, whose
+    corners are parsed here from the file names.
+    """
     root = Path(root)
-    if corner_names is None:
-        corner_names = committed_corners(root)
+    corner_names = committed_corners(root) if chosen is None else [corner.name for corner in chosen]
+    given = {corner.name: corner for corner in chosen or ()}
     findings = []
     cells_total = differing = unreadable = stray = 0
-    for corner in corner_names:
+    for corner_name in corner_names:
         try:
-            kit.parse_corner_name(corner)
-            names = library_cells(grids.sample_path(corner, root), root)
-        except (kit.KitError, ManifestError) as exc:
-            findings.append(f"manifest: {corner}: {exc}")
+            corner = given.get(corner_name) or corners.Corner.named(corner_name, root)
+            names = library_cells(grids.sample_path(corner_name, root), root)
+        except (kit.KitError, corners.CornerError, ManifestError) as exc:
+            findings.append(f"manifest: {corner_name}: {exc}")
             unreadable += 1
             continue
         cells_total += len(names)
         try:
-            listed = read(manifest_path(corner, root), corner, root)
+            listed = read(manifest_path(corner_name, root), corner_name, root)
         except ManifestError as exc:
-            findings.append(f"manifest: {corner}: {exc}")
+            findings.append(f"manifest: {corner_name}: {exc}")
             differing += len(names)
             continue
-        where = shown(manifest_path(corner, root), root)
+        where = shown(manifest_path(corner_name, root), root)
         for name in sorted(set(listed) - set(names)):
-            findings.append(f"manifest: {corner}/{name} is listed in {where} but the library has no such cell")
+            findings.append(f"manifest: {corner_name}/{name} is listed in {where} but the library has no such cell")
             stray += 1
         for name in names:
             if name not in listed:
-                findings.append(f"manifest: {corner}/{name} is not listed in {where}")
+                findings.append(f"manifest: {corner_name}/{name} is not listed in {where}")
                 differing += 1
                 continue
             try:
                 found = digest(name, corner, root)
             except INPUT_ERRORS as exc:
-                findings.append(f"manifest: {corner}/{name} cannot be recomputed: {str(exc).splitlines()[0]}")
+                findings.append(f"manifest: {corner_name}/{name} cannot be recomputed: {str(exc).splitlines()[0]}")
                 differing += 1
                 continue
             if found != listed[name]:
-                findings.append(f"manifest: {corner}/{name} differs: rebuild the corner (release run)")
+                findings.append(f"manifest: {corner_name}/{name} differs: rebuild the corner (release run)")
                 differing += 1
     libraries = len(corner_names)
     if not libraries:

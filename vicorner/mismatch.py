@@ -711,7 +711,7 @@ class Row:
 @dataclass
 class Table:
     cell: str
-    corner: str
+    corner: object                  # a corners.Corner
     rows: list
     pending: list
     without: list
@@ -912,7 +912,7 @@ def evaluate(cells, corner, netlists, lines=None, prefix="xdut"):
     lines are the statements the deck reads (default: the kit's combined
     models at the corner's section).
     """
-    process = kit.parse_corner_name(corner)[0]
+    process = corner.process
     instances = {cell: read_netlist(path, cell) for cell, path in zip(cells, netlists, strict=True)}
     wanted = {instance.model for found in instances.values() for instance in found}
     kit_data = read_kit(deck_lines(process) if lines is None else lines, wanted)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, contour, hsmc, points, quantile, report, search
+from . import characterise, contour, corners, hsmc, kit, points, quantile, report, search
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNT = 200
@@ -26,7 +26,7 @@ class MonteCarloError(RuntimeError):
 
 
 def stem(target):
-    return f"montecarlo_{target.short}_{target.pin}_{target.edge}_{target.test}_{target.corner}"
+    return f"montecarlo_{target.short}_{target.pin}_{target.edge}_{target.test}_{target.corner.name}"
 
 
 def result_path(target, root=ROOT):
@@ -36,14 +36,14 @@ def result_path(target, root=ROOT):
 
 def search_points_path(target, root=ROOT):
     """The CSV of the simulated points of the search's release run of the same arc (make hsmc)."""
-    return Path(root) / RUNS / f"hsmc_{target.short}_{target.pin}_{target.edge}_{target.test}_{target.corner}.csv"
+    return Path(root) / RUNS / f"hsmc_{target.short}_{target.pin}_{target.edge}_{target.test}_{target.corner.name}.csv"
 
 
 def result_files(cell_names, corner, root=ROOT):
     found = []
     for name in cell_names:
         short = name.removeprefix("sky130_fd_sc_hd__")
-        found += sorted((Path(root) / RUNS).glob(f"montecarlo_{short}_*_{corner}.csv"))
+        found += sorted((Path(root) / RUNS).glob(f"montecarlo_{short}_*_{corner.name}.csv"))
     return found
 
 
@@ -132,7 +132,7 @@ def write_result(found, path, root=ROOT):
     target = found.target
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    header = {"cell": target.cell, "corner": target.corner, "arc": target.arc,
+    header = {"cell": target.cell, "corner": target.corner.name, "arc": target.arc,
               "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
               "load_pf": repr(found.load_pf), "population": found.population, "seed": found.seed,
               "count": found.count, "nominal_ps": repr(found.nominal_ps), "commit": report.git_state(root),
@@ -203,10 +203,10 @@ def read_result(path):
     try:
         checked_plan(population, seed, count)
         pin, edge, test = found["arc"].split()
-        target = hsmc.Target(found["cell"], found["corner"], test, pin, edge, clock, data)
+        target = hsmc.Target(found["cell"], corners.Corner.named(found["corner"]), test, pin, edge, clock, data)
     except ValueError:
         raise MonteCarloError(f"{path}: arc '{found['arc']}' is not 'PIN EDGE TEST'") from None
-    except (search.SearchError, MonteCarloError, hsmc.HsmcError) as exc:
+    except (search.SearchError, MonteCarloError, hsmc.HsmcError, corners.CornerError, kit.KitError) as exc:
         raise MonteCarloError(f"{path}: {exc}") from None
 
     # the rows: every point 0 to count - 1 once, in order, each with its value
@@ -355,7 +355,7 @@ class Check:
 
 
 def expected_cells(corner):
-    return EXPECTED.get(corner, ())
+    return EXPECTED.get(corner.name, ())
 
 
 def statistics(corner, cell_names, jobs=1, root=ROOT, progress=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cells_module
-from . import kit, mismatch, netlist, testbench
+from . import corners, kit, mismatch, netlist, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 STAT_FOLDER = Path("corners") / "stat"
@@ -52,7 +52,7 @@ def assignment(row, shift):
 class Point:
     """One process point of a cell at a corner: z, one standard normal for each dimension."""
     cell: str
-    corner: str
+    corner: object                  # a corners.Corner
     rows: tuple
     z: tuple
     seed: int = None
@@ -134,7 +134,7 @@ def corner_path(cell, corner, name, root=ROOT):
     if not NAME.match(name):
         raise PointError(f"corner name {name!r} must be letters, digits, '_', '.' and '-'")
     short = cell.removeprefix("sky130_fd_sc_hd__")
-    return Path(root) / STAT_FOLDER / f"{short}__{corner}__{name}.spice"
+    return Path(root) / STAT_FOLDER / f"{short}__{corner.name}__{name}.spice"
 
 
 def assign(text, name, value):
@@ -294,7 +294,7 @@ def write_corner(point, netlist_path, path, lines=None, notes=()):
     (the kit's expressions evaluated in Python) plus the shifts, so the file
     does not share the session's loaded values.
     """
-    process = kit.parse_corner_name(point.corner)[0]
+    process = point.corner.process
     instances = mismatch.read_netlist(netlist_path, point.cell)
     kit_data = mismatch.read_kit(mismatch.deck_lines(process) if lines is None else lines,
                                  {instance.model for instance in instances})
@@ -429,7 +429,7 @@ class StatCorner:
     """The header of a statistical corner file."""
     path: Path
     cell: str
-    corner: str
+    corner: object                  # a corners.Corner, parsed from the name the file gives
     seed: int
     index: int
     name: str
@@ -477,10 +477,10 @@ def read_corner(path):
     if whole("dimensions") != len(z) or not all(math.isfinite(value) for value in z):
         raise PointError(f"{path}: z has {len(z)} finite values where the header gives {found['dimensions']}")
     try:
-        kit.parse_corner_name(found["corner"])
-    except kit.KitError as exc:
+        corner = corners.Corner.named(found["corner"])
+    except (kit.KitError, corners.CornerError) as exc:
         raise PointError(f"{path}: {exc}") from None
-    return StatCorner(path, found["cell"], found["corner"], whole("seed"), whole("index"), found["name"], z)
+    return StatCorner(path, found["cell"], corner, whole("seed"), whole("index"), found["name"], z)
 
 
 def corner_bench(path, load_pf, reader=None, root=ROOT):
@@ -491,7 +491,6 @@ def corner_bench(path, load_pf, reader=None, root=ROOT):
         netlist.check(path, stat.cell)
     except netlist.NetlistError as exc:
         raise PointError(str(exc)) from None
-    corner = testbench.Corner.named(stat.corner)
-    deck = testbench.render(cell, corner, "statistical", path, load_pf, root)
-    return testbench.Bench(deck, testbench.included_files(deck, root), corner.vdd, load_pf, reader, root=root), \
+    deck = testbench.render(cell, stat.corner, "statistical", path, load_pf, root)
+    return testbench.Bench(deck, testbench.included_files(deck, root), stat.corner.vdd, load_pf, reader, root=root), \
         cell, stat

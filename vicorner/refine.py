@@ -284,9 +284,9 @@ def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, st
                                             override=override)
     else:
         history.append({"round": rounds + 1, "note": f"stopped after {rounds} rounds with points still missing"})
-    path = Path(root) / "build" / "grids" / f"{corner}.json"
+    path = Path(root) / "build" / "grids" / f"{corner.name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"corner": corner,
+    path.write_text(json.dumps({"corner": corner.name,
                                 "grids": {"/".join(key): value for key, value in override.items()},
                                 "rounds": history}, indent=1))
     return data, override, history, path
@@ -341,13 +341,13 @@ def grid_text(corner, grids, note):
 
 def write_grid(corner, path, root=ROOT, note=""):
     """Write the constraint index values of a corner's last characterisation under root as a grid file."""
-    data = results.read_results(corner, "extracted", root)
+    data = results.read_results(corner.name, "extracted", root)
     if data is None:
         raise RefineError(f"no results of {corner} under {Path(root) / 'build' / 'results'}")
     grids = {key: (index_1, index_2) for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
     if not grids:
         raise RefineError(f"the results of {corner} hold no constraint table")
-    Path(path).write_text(grid_text(corner, grids, note))
+    Path(path).write_text(grid_text(corner.name, grids, note))
     return grids
 
 

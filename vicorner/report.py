@@ -669,15 +669,15 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None,
     csv_path = root / SIGNOFF / "models" / f"reference.{corner}.csv"
     json_path = root / SIGNOFF / "report.json"
     # a corner that CI does not rebuild is judged on its committed library
-    liberty = Path(liberty_path) if liberty_path else output_path(corner, root)
+    liberty = Path(liberty_path) if liberty_path else output_path(corner.name, root)
 
     # inputs
     delay_entries, constraint_rows = read_reference(csv_path)
-    verdict, figures, crosschecks = read_signoff(json_path, corner)
+    verdict, figures, crosschecks = read_signoff(json_path, corner.name)
     if not liberty.is_file():
         raise ReportError(f"no Liberty {liberty} (run 'vicorner liberty --corner {corner}' first)")
     if read_kit_cell is None:
-        kit_liberty = kit.liberty_path(corner)
+        kit_liberty = kit.liberty_path(corner.name)
         unit = kit.read_header(kit_liberty).units["time_unit"]
         if unit != "1ns":
             raise ReportError(f"{kit_liberty.name}: time_unit is '{unit}', not 1ns")
@@ -730,7 +730,7 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None,
         "kit_liberty": kit_name,
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"),
         "commit": git_state(root),
-        "command": command or shlex.join(["vicorner", "report", "kit", "--corner", corner]),
+        "command": command or shlex.join(["vicorner", "report", "kit", "--corner", corner.name]),
         "verdict": verdict,
         "summaries": rows,
         "figures": figures,
@@ -764,9 +764,9 @@ DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None):
     """Delays and slews of the plain-view Liberty against the kit's, by the project's own comparison."""
     root = Path(root)
-    liberty = output_path(corner, root, "plain")
+    liberty = output_path(corner.name, root, "plain")
     if read_kit_cell is None:
-        kit_liberty = kit.liberty_path(corner)
+        kit_liberty = kit.liberty_path(corner.name)
 
         def read_kit_cell(cell):
             return kit.read_cell(kit_liberty, cell)
@@ -796,7 +796,7 @@ def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command
         "The plain netlists carry no source or drain areas, so their diffusion capacitance is missing. "
         "No requirement signs this view off, so its figure is reported here and gates nothing.",
         "",
-        *run_table(root, command or shlex.join(["vicorner", "report", "plain", "--corner", corner])),
+        *run_table(root, command or shlex.join(["vicorner", "report", "plain", "--corner", corner.name])),
         "",
         *summary_lines(rows + both),
         "",

@@ -9,6 +9,8 @@ from pathlib import Path
 
 from . import cache as cache_module
 from . import kit, netlist, spice
+# paths.py hashes its own bytes into the key of every path run, so it keeps this name for the corner
+from .corners import Corner  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "decks" / "cell.sp"
@@ -28,19 +30,6 @@ class DeckNotLoaded(spice.Unrecoverable):
 
 class PointNotSet(spice.Unrecoverable):
     """ngspice refused a process point's alters, so the session's state is unknown."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @classmethod
-    def named(cls, name):
-        process, temp, vdd = kit.parse_corner_name(name)
-        return cls(name, process, vdd, temp)
 
 
 def render(cell, corner, view, netlist_path, load_pf, root=ROOT):
