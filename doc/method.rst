@@ -645,10 +645,11 @@ taken over the cell's deck at the corner (process section, supply, temperature
 and load), the SHA-256 of every file that the deck includes, the hash of the
 measurement code, the measurement settings (maximum step, lattice, first
 bracket, degradation fraction and the kit's thresholds), the Liberty writer
-and the cell's description. Paths are replaced by the root tokens of the cache
-key, so the digest is the same in every copy of the project and of the kit.
-The ngspice version of the cache key is left out, because reading it loads
-libngspice.
+with the readers it takes the corner's results and the committed library's cell
+groups from (``liberty.py``, ``libread.py`` and ``results.py``) and the cell's
+description. Paths are replaced by the root tokens of the cache key, so the
+digest is the same in every copy of the project and of the kit. The ngspice
+version of the cache key is left out, because reading it loads libngspice.
 
 Where CI rebuilds only the sample cells of a corner, the other cells' committed
 tables are held by their inputs. ``vicorner check manifest`` recomputes every

@@ -75,11 +75,16 @@ def test_the_digest_follows_the_measurement_code(project, monkeypatch):
     assert manifest.digest(DFRTP, TT, project) != before
 
 
-def test_the_digest_follows_the_writer(project, monkeypatch, tmp_path):
+def test_the_writer_is_the_writer_and_the_readers_it_uses():
+    assert [path.name for path in manifest.WRITER] == ["liberty.py", "libread.py", "results.py"]
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_the_digest_follows_the_writer(project, monkeypatch, tmp_path, position):
     before = manifest.digest(DFRTP, TT, project)
-    changed = tmp_path / "liberty.py"
-    changed.write_text(manifest.WRITER.read_text() + "\n")
-    monkeypatch.setattr(manifest, "WRITER", changed)
+    changed = tmp_path / manifest.WRITER[position].name
+    changed.write_text(manifest.WRITER[position].read_text() + "\n")
+    monkeypatch.setattr(manifest, "WRITER", (*manifest.WRITER[:position], changed, *manifest.WRITER[position + 1:]))
     assert manifest.digest(DFRTP, TT, project) != before
 
 

@@ -5,13 +5,14 @@ import json
 import re
 from pathlib import Path
 
-from . import characterise, constraint, corners, grids, kit, libread, liberty, measure, netlist, testbench
+from . import characterise, constraint, corners, grids, kit, libread, liberty, measure, netlist, results, testbench
 from . import cache as cache_module
 from . import cells as cells_module
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEW = "extracted"
-WRITER = Path(liberty.__file__).resolve()
+# the writer and the readers it takes a corner's results and the committed library's groups from
+WRITER = tuple(Path(module.__file__).resolve() for module in (liberty, libread, results))
 LIBRARY_NAME = re.compile(r"^vicorner__(?P<corner>.+)\.lib$")
 LINE = re.compile(r"^(?P<cell>[A-Za-z0-9_]+) (?P<digest>[0-9a-f]{64})$")
 # what stops one cell's digest; anything else ends the command
@@ -82,7 +83,7 @@ def inputs(cell_name, corner, root=ROOT, kit_root=None):
         ("files", "\n".join(f"{file}={sha}" for file, sha in files)),
         ("measure", measure.VERSION),
         ("settings", json.dumps(settings, sort_keys=True)),
-        ("writer", cache_module.file_sha(WRITER)),
+        ("writer", "\n".join(f"{path.name}={cache_module.file_sha(path)}" for path in WRITER)),
         ("cell", cache_module.file_sha(root / "cells" / f"{cell_name}.toml")),
     ]
 
