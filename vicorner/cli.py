@@ -1175,11 +1175,14 @@ def run_command(args):
 
 def parse_corners(args):
     """Each --corner name parsed once into the corner that every stage takes."""
-    from . import corners
     given = getattr(args, "corner", None)
+    if given is None:
+        return
+    # the kit's Liberty parser takes most of a second to import, so only a command with a corner imports it
+    from . import corners
     if isinstance(given, str):
         args.corner = corners.Corner.named(given)
-    elif given is not None:
+    else:
         args.corner = [corners.Corner.named(name) for name in given]
 
 
