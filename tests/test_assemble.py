@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from kit_files import CORNER, DFXTP, kit_header
+from kit_files import CORNER, DFXTP, kit_header, parsed_corner
 from test_liberty import results
-from vicorner import characterise, cli, grids, liberty
+from vicorner import cli, grids, libread, liberty
+from vicorner import results as results_module
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "assemble"
@@ -59,9 +60,9 @@ def test_sample_groups_are_the_built_ones_and_every_other_byte_the_committed():
 def test_assembled_tables_read_back(tmp_path):
     path = tmp_path / "assembled.lib"
     path.write_text(assemble())
-    tables = liberty.read_tables(path, None, None)
-    committed = liberty.read_tables(CASES / "committed.lib", None, None)
-    built = liberty.read_tables(CASES / "built.lib", None, None)
+    tables = libread.read_tables(path, None, None)
+    committed = libread.read_tables(CASES / "committed.lib", None, None)
+    built = libread.read_tables(CASES / "built.lib", None, None)
     assert sorted(tables) == sorted(committed)
     for key, table in tables.items():
         source = built if key[0] in SAMPLE else committed
@@ -79,14 +80,14 @@ def test_one_cell_leaves_the_other_sample_cell_committed():
 
 def test_braces_in_strings_and_comments_do_not_count():
     text = case("committed.lib")
-    groups = liberty.cell_groups(text, "committed.lib")
+    groups = libread.cell_groups(text, "committed.lib")
     assert list(groups) == [DFXTP, DFRTP, DLXTP]
     for cell, (start, end) in groups.items():
         _, first, last = group_lines(text, cell)
         assert text[start:end] == "".join(text.splitlines(keepends=True)[first:last]).strip()
     assert "a } and a { in a string" in text[slice(*groups[DFRTP])]
     built = case("built.lib")
-    assert "a } in a comment" in built[slice(*liberty.cell_groups(built, "built.lib")[DFXTP])]
+    assert "a } in a comment" in built[slice(*libread.cell_groups(built, "built.lib")[DFXTP])]
 
 
 def test_an_unquoted_cell_name_is_found():
@@ -185,15 +186,15 @@ def sample_corner(tmp_path):
     """A copy with dfxtp_4's results and a committed library that holds a second cell."""
     root = tmp_path / "copy"
     shutil.copytree(ROOT / "cells", root / "cells")
-    source = characterise.results_path(CORNER, "extracted", root)
+    source = results_module.results_path(CORNER, "extracted", root)
     source.parent.mkdir(parents=True)
     source.write_text(json.dumps(results()))
     data = results()
     for table in data["tables"][DFXTP]["constraints"].values():
         for row in table["rows"].values():
             row["values"] = [value + 0.001 for value in row["values"]]
-    committed, _, _ = liberty.render(CORNER, data, kit_header())
-    start, end = liberty.cell_groups(committed, "committed")[DFXTP]
+    committed, _, _ = liberty.render(parsed_corner(), data, kit_header())
+    start, end = libread.cell_groups(committed, "committed")[DFXTP]
     # the second cell is dfxtp_4's group under another name, which only has to be kept
     second = committed[start:end].replace(DFXTP, DLXTP)
     committed = committed[:end] + "\n\n    " + second + committed[end:]
@@ -205,14 +206,14 @@ def sample_corner(tmp_path):
 
 def test_the_corner_is_written_as_the_committed_library_with_the_sample_rebuilt(sample_corner):
     root, committed = sample_corner
-    path, kept, left_out = liberty.write_sample_corner(CORNER, [DFXTP], root=root, pending_rows=[])
-    assert path == liberty.output_path(CORNER, root)
+    path, kept, left_out = liberty.write_sample_corner(parsed_corner(), [DFXTP], root=root, pending_rows=[])
+    assert path == libread.output_path(CORNER, root)
     assert kept == [DLXTP]
     assert left_out == []
-    built, _, _ = liberty.render(CORNER, results(), kit_header())
+    built, _, _ = liberty.render(parsed_corner(), results(), kit_header())
     text = path.read_text()
     assert text == liberty.assemble(committed, built, [DFXTP])
-    tables = liberty.read_tables(path)
+    tables = libread.read_tables(path)
     key = (DFXTP, "D", "CLK", "setup_rising", "rise_constraint")
     assert tables[key].values == [[0.1, 0.125], [0.05, 0.0775]]
     assert tables[(DLXTP,) + key[1:]].values == [[0.101, 0.126], [0.051, 0.0785]]
@@ -220,27 +221,27 @@ def test_the_corner_is_written_as_the_committed_library_with_the_sample_rebuilt(
 
 def test_a_failed_assembly_keeps_the_previous_file(sample_corner):
     root, _ = sample_corner
-    previous = liberty.output_path(CORNER, root)
+    previous = libread.output_path(CORNER, root)
     previous.parent.mkdir(parents=True)
     previous.write_text("/* the previous library */\n")
     with pytest.raises(liberty.LibertyError, match=f"no cell {DLXTP}$"):
-        liberty.write_sample_corner(CORNER, [DFXTP, DLXTP], root=root, pending_rows=[])
+        liberty.write_sample_corner(parsed_corner(), [DFXTP, DLXTP], root=root, pending_rows=[])
     assert previous.read_text() == "/* the previous library */\n"
 
 
 def test_a_sample_cell_left_out_unlisted_is_refused(sample_corner):
     root, _ = sample_corner
-    source = characterise.results_path(CORNER, "extracted", root)
+    source = results_module.results_path(CORNER, "extracted", root)
     data = json.loads(source.read_text())
     data["tables"][DFXTP]["capacitance"]["D"] = None
     source.write_text(json.dumps(data))
     with pytest.raises(liberty.LibertyError, match=r"not written .*no capacitance for D"):
-        liberty.write_sample_corner(CORNER, [DFXTP], root=root, pending_rows=[])
+        liberty.write_sample_corner(parsed_corner(), [DFXTP], root=root, pending_rows=[])
 
 
 def test_no_committed_library_is_refused(tmp_path):
     with pytest.raises(liberty.LibertyError) as raised:
-        liberty.write_sample_corner("ss_100C_1v60", [DFXTP], root=tmp_path, pending_rows=[])
+        liberty.write_sample_corner(parsed_corner("ss_100C_1v60"), [DFXTP], root=tmp_path, pending_rows=[])
     assert str(raised.value) == "no committed library liberty/vicorner__ss_100C_1v60.lib to rebuild dfxtp_4 in"
 
 
@@ -267,8 +268,8 @@ def test_the_command_names_the_cells_rebuilt_and_kept(monkeypatch, capsys):
     asked = []
 
     def write(corner, cells):
-        asked.append((corner, cells))
-        return liberty.output_path(corner), [DFRTP, "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"], []
+        asked.append((corner.name, cells))
+        return libread.output_path(corner.name), [DFRTP, "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"], []
 
     monkeypatch.setattr(liberty, "write_sample_corner", write)
     assert cli.main(["liberty", "--corner", "ss_100C_1v60", "--sample", "dfxtp_4", "dlxtp_1"]) == 0

@@ -3,8 +3,9 @@ import shutil
 
 import pytest
 
-from kit_files import CORNER
-from vicorner import characterise, cli, liberty, netlist
+from kit_files import CORNER, parsed_corner
+from vicorner import characterise, cli, libread, liberty, netlist
+from vicorner import results as results_module
 
 CELLS = list(cli.DEFAULT_CELLS)
 DFXTP, DFRTP, SDFXTP, EDFXTP, DLXTP = CELLS
@@ -56,20 +57,20 @@ def corner(tmp_path, monkeypatch):
 
 
 def written_cells(root):
-    path, written, left_out = liberty.write_corner(CORNER, root=root, pending_rows=[])
+    path, written, left_out = liberty.write_corner(parsed_corner(), root=root, pending_rows=[])
     text = path.read_text()
     return written, [name for name in CELLS if f'cell ("{name}")' in text], left_out
 
 
 def stored(root):
-    return json.loads(characterise.results_path(CORNER, "extracted", root).read_text())
+    return json.loads(results_module.results_path(CORNER, "extracted", root).read_text())
 
 
 def test_one_cell_after_five_keeps_the_five(corner):
     root, runs, _ = corner
-    characterise.characterise(CORNER, CELLS, root=root)
+    characterise.characterise(parsed_corner(), CELLS, root=root)
     assert written_cells(root)[:2] == (CELLS, CELLS)
-    data, _ = characterise.characterise(CORNER, [DFXTP], root=root)
+    data, _ = characterise.characterise(parsed_corner(), [DFXTP], root=root)
     assert runs == [sorted(CELLS), [DFXTP]]
     assert data["cells"] == [DFXTP]
     assert data["kept"] == [DFRTP, SDFXTP, EDFXTP, DLXTP]
@@ -83,11 +84,11 @@ def test_one_cell_after_five_keeps_the_five(corner):
 def test_the_rerun_cell_takes_its_new_values_and_loses_its_old_failures(corner):
     root, _, failing = corner
     failing.add(f"{DFXTP}/D-CLK/1")
-    characterise.characterise(CORNER, CELLS, root=root)
+    characterise.characterise(parsed_corner(), CELLS, root=root)
     first = stored(root)
     assert {failure["item"] for failure in first["failures"]} == {f"{DFXTP}/D-CLK/1", FAILED["item"]}
     failing.clear()
-    characterise.characterise(CORNER, [DFXTP], root=root)
+    characterise.characterise(parsed_corner(), [DFXTP], root=root)
     second = stored(root)
     assert second["failures"] == [FAILED]
     table = second["tables"][DFXTP]["constraints"]["D|CLK|rise|setup|1"]
@@ -104,9 +105,9 @@ def test_the_rerun_cell_takes_its_new_values_and_loses_its_old_failures(corner):
 
 def test_cells_are_kept_in_the_project_order(corner):
     root, _, _ = corner
-    characterise.characterise(CORNER, [DLXTP, EDFXTP], root=root)
+    characterise.characterise(parsed_corner(), [DLXTP, EDFXTP], root=root)
     assert stored(root)["cells"] == [EDFXTP, DLXTP]
-    characterise.characterise(CORNER, [SDFXTP, DFXTP], root=root)
+    characterise.characterise(parsed_corner(), [SDFXTP, DFXTP], root=root)
     assert stored(root)["cells"] == [DFXTP, SDFXTP, EDFXTP, DLXTP]
     assert written_cells(root)[0] == [DFXTP, SDFXTP, EDFXTP, DLXTP]
 
@@ -116,26 +117,26 @@ def test_cells_are_kept_in_the_project_order(corner):
     (["nokit_a", DFXTP, DLXTP, "nokit_b", DFXTP], [DFXTP, DLXTP, "nokit_a", "nokit_b"]),
 ])
 def test_order_of_cells(names, expected):
-    assert characterise.in_order(names) == expected
+    assert results_module.in_order(names) == expected
 
 
 # files of the earlier form and files that cannot be read
 
 def results_file(root):
-    path = characterise.results_path(CORNER, "extracted", root)
+    path = results_module.results_path(CORNER, "extracted", root)
     path.parent.mkdir(parents=True)
     return path
 
 
 def test_a_file_of_the_earlier_form_is_read_and_kept(corner):
     root, _, _ = corner
-    characterise.characterise(CORNER, [DLXTP], root=root)
+    characterise.characterise(parsed_corner(), [DLXTP], root=root)
     data = stored(root)
     for key in ("cell_sources", "run_cells"):
         del data[key]
     data["grid_source"] = "liberty/vicorner__tt_025C_1v80.lib"
-    characterise.results_path(CORNER, "extracted", root).write_text(json.dumps(data))
-    characterise.characterise(CORNER, [DFXTP], root=root)
+    results_module.results_path(CORNER, "extracted", root).write_text(json.dumps(data))
+    characterise.characterise(parsed_corner(), [DFXTP], root=root)
     results = stored(root)
     assert results["cells"] == [DFXTP, DLXTP]
     assert results["cell_sources"][DLXTP]["grid_source"] == "liberty/vicorner__tt_025C_1v80.lib"
@@ -154,7 +155,7 @@ def test_merge_keeps_other_cells_contours_and_sources():
     run = {"corner": CORNER, "view": "extracted", "cells": [DFXTP], "grid_source": "refinement",
            "max_step_ns": 0.05, "tables": {DFXTP: "new flop"}, "failures": [],
            "contours": {f"build/contours/{CORNER}/{DFXTP}/D_fall__CLK.csv": 12}, "stats": {"transients": 3}}
-    result = characterise.merged(previous, run)
+    result = results_module.merged(previous, run)
     assert result["cells"] == [DFXTP, DLXTP]
     assert result["tables"] == {DFXTP: "new flop", DLXTP: "latch"}
     assert result["failures"] == [FAILED]
@@ -181,19 +182,19 @@ def test_a_results_file_that_cannot_be_read_stops_the_run_before_it_starts(corne
     root, runs, _ = corner
     path = results_file(root)
     path.write_text(text)
-    with pytest.raises(characterise.ResultsError, match=message) as raised:
-        characterise.characterise(CORNER, [DFXTP], root=root)
+    with pytest.raises(results_module.ResultsError, match=message) as raised:
+        characterise.characterise(parsed_corner(), [DFXTP], root=root)
     assert str(path) in str(raised.value)
     assert runs == []
     assert path.read_text() == text
     with pytest.raises(liberty.LibertyError, match=message):
-        liberty.write_corner(CORNER, root=root, pending_rows=[])
+        liberty.write_corner(parsed_corner(), root=root, pending_rows=[])
 
 
 # the liberty command names the cells it wrote
 
 def test_liberty_prints_the_cells_it_writes(monkeypatch, capsys):
-    path = liberty.output_path(CORNER)
+    path = libread.output_path(CORNER)
     monkeypatch.setattr(liberty, "write_corner", lambda corner, view: (path, CELLS, []))
     assert cli.main(["liberty"]) == 0
     assert "with 5 cells: dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1, dlxtp_1" in capsys.readouterr().out
@@ -203,6 +204,6 @@ def test_characterise_names_the_cells_it_kept(monkeypatch, capsys):
     data = {"stats": {"transients": 0, "hits": 0, "wall_seconds": 0.0}, "failures": [], "contours": {},
             "cells": [DFXTP], "kept": [DFRTP, DLXTP]}
     monkeypatch.setattr(characterise, "characterise",
-                        lambda *args, **kwargs: (data, characterise.results_path(CORNER, "extracted")))
+                        lambda *args, **kwargs: (data, results_module.results_path(CORNER, "extracted")))
     assert cli.main(["characterise", "dfxtp_4", "--jobs", "1"]) == 0
     assert "kept the results of dfrtp_2, dlxtp_1 from earlier runs" in capsys.readouterr().out

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import cells, constraint, grids, stimulus
+from vicorner import cells, constraint, corners, grids, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTING = constraint.Setting(0.05, 0.1)
@@ -17,7 +17,7 @@ def committed_grids():
     found = []
     for path in sorted((ROOT / "liberty").glob("vicorner__*.lib")):
         corner = path.stem.split("__", 1)[1]
-        grid = grids.Grids(corner, described, ROOT)
+        grid = grids.Grids(corners.Corner.named(corner), described, ROOT)
         for cell in described:
             for arc in cell.constraints:
                 for level in (0, 1):

@@ -9,7 +9,7 @@ from pathlib import Path
 from statistics import median
 
 from . import kit
-from .liberty import CONSTRAINT_TYPES, LibertyError, read_tables
+from .libread import CONSTRAINT_TYPES, LibertyError, read_tables
 from .report import REPORTS, ROOT, ReportError, histogram_of, plot_histogram, relative, run_table
 
 KINDS = ("setup", "hold", "delay", "transition")

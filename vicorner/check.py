@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cells_module
-from . import bisection, characterise, contour, liberty, report
+from . import bisection, characterise, contour, libread, report
 from .interp import bilinear, bound
-from .liberty import PAIRING, output_path
+from .libread import PAIRING, output_path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PS = contour.BOUND_PS
@@ -109,8 +109,8 @@ def table_items(corner, cell_names, liberty_path, root=ROOT, last_cell=()):
     items, _, _ = characterise.plan(corner, cell_names, root)
     templates = {item.cell: item for item in items if item.kind == "constraint"}
     try:
-        tables = liberty.read_tables(liberty_path)
-    except liberty.LibertyError as exc:
+        tables = libread.read_tables(liberty_path)
+    except libread.LibertyError as exc:
         raise CheckError(str(exc)) from exc
     chosen = []
     for name in cell_names:
@@ -144,7 +144,7 @@ def contour_files(corner, cell_names, folder, root=ROOT, required=False):
         cell = cells_module.load(name, Path(root) / "cells")
         for arc in cell.constraints:
             for level in characterise.LEVELS:
-                path = contour.contour_path(corner, name, arc, level, folder)
+                path = contour.contour_path(corner.name, name, arc, level, folder)
                 if path.is_file():
                     yield templates[name], arc, level, path
                 elif required:
@@ -284,7 +284,7 @@ def unseen(corner, cell_names, jobs, contour_folder, root=ROOT, progress=None, e
     pass and fail are monotone, and two more runs bin its error in quarters
     of the bound.
     """
-    liberty_path = output_path(corner, root)
+    liberty_path = output_path(corner.name, root)
     if not liberty_path.is_file():
         raise CheckError(f"no Liberty {liberty_path}; run 'vicorner liberty' first")
     table_list = table_items(corner, cell_names, liberty_path, root, last_cell)

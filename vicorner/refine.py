@@ -5,9 +5,9 @@ import json
 import math
 from pathlib import Path
 
-from . import bisection, characterise, check
+from . import bisection, characterise, check, libread, results
 from .interp import bound
-from .liberty import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
+from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 6
@@ -182,7 +182,6 @@ def still_missing(history):
 
 def start_grids(path, cell_names):
     """Index values of every table of the named cells in a written library or a grid file, to start from."""
-    from . import liberty
     if Path(path).suffix == ".json":
         found = {key: value for key, value in read_override(path).items() if key[0] in cell_names}
         missing = [name for name in cell_names if not any(key[0] == name for key in found)]
@@ -190,7 +189,7 @@ def start_grids(path, cell_names):
             raise RefineError(f"{Path(path).name} has no tables of {', '.join(missing)}")
         return found
     found = {}
-    for key, table in liberty.read_tables(path, None, None).items():
+    for key, table in libread.read_tables(path, None, None).items():
         if key[0] in cell_names and key[4] in GRID_TABLES:
             found[key] = (list(table.index_1), list(table.index_2))
     missing = [name for name in cell_names if not any(key[0] == name for key in found)]
@@ -285,9 +284,9 @@ def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, st
                                             override=override)
     else:
         history.append({"round": rounds + 1, "note": f"stopped after {rounds} rounds with points still missing"})
-    path = Path(root) / "build" / "grids" / f"{corner}.json"
+    path = Path(root) / "build" / "grids" / f"{corner.name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"corner": corner,
+    path.write_text(json.dumps({"corner": corner.name,
                                 "grids": {"/".join(key): value for key, value in override.items()},
                                 "rounds": history}, indent=1))
     return data, override, history, path
@@ -342,13 +341,13 @@ def grid_text(corner, grids, note):
 
 def write_grid(corner, path, root=ROOT, note=""):
     """Write the constraint index values of a corner's last characterisation under root as a grid file."""
-    data = characterise.read_results(corner, "extracted", root)
+    data = results.read_results(corner.name, "extracted", root)
     if data is None:
         raise RefineError(f"no results of {corner} under {Path(root) / 'build' / 'results'}")
     grids = {key: (index_1, index_2) for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
     if not grids:
         raise RefineError(f"the results of {corner} hold no constraint table")
-    Path(path).write_text(grid_text(corner, grids, note))
+    Path(path).write_text(grid_text(corner.name, grids, note))
     return grids
 
 
