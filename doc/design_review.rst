@@ -478,3 +478,34 @@ resolution check made on the built library.
        Stimulus).
      - ``runs/resolution_tt_025C_1v80.md`` (every cell's frame and data
        lead doublings at 1.5 ns slews pass), ``tests/test_side_states.py``
+
+Cases from the probe of bad inputs
+----------------------------------
+
+A probe fed the gates committed files that were cut, garbled or edited by
+hand. Each row is a fault of the design, found on the branch of issue 25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ``vicorner check manifest`` passed after one table value of the
+       committed tt_025C_1v80 library was changed from 0.07300 to 0.07301,
+       because the manifest held input digests only. ``liberty --sample``
+       would have copied the edited group into the sample unseen.
+     - high
+     - Each manifest line holds a second digest, taken over the cell's
+       group as written in the committed library. The check fails naming
+       the corner and the cell where it differs, a line without it fails,
+       and a manifest of the earlier form fails with a line that says so.
+       ``liberty --sample`` refuses to copy a kept cell whose group no
+       longer has its listed digest.
+     - ``tests/test_manifest.py`` (the 0.07300 edit, a garbled and a
+       missing group digest, the earlier form, an unchanged library, and
+       the sample refusing an edited or unlisted kept cell)

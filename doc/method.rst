@@ -656,13 +656,20 @@ groups from (``liberty.py``, ``libread.py`` and ``results.py``) and the cell's
 description. Paths are replaced by the root tokens of the cache key, so the
 digest is the same in every copy of the project and of the kit. The ngspice
 version of the cache key is left out, because reading it loads libngspice.
+The same line holds a second SHA-256, taken over the text of the cell's
+``cell`` group as it stands in the committed library, from its ``cell``
+keyword to its closing brace. Input digests alone let a hand edit of a table
+value pass.
 
 Where CI rebuilds only the sample cells of a corner, the other cells' committed
-tables are held by their inputs. ``vicorner check manifest`` recomputes every
-digest without simulating and fails, naming the corner and the cell, where one
-differs from the manifest. A missing or garbled manifest, a cell listed that
-the library lacks or the reverse, and a library that does not parse fail as
-well. A unit test renders each cell's deck at ss_125C_1v60 with the sources of
+tables are held by their inputs and their written groups. ``vicorner check
+manifest`` recomputes both digests of every cell without simulating and fails,
+naming the corner and the cell, where either differs from the manifest. A
+missing or garbled manifest, a line without its group digest, a cell listed
+that the library lacks or the reverse, and a library that does not parse fail
+as well. A manifest of the earlier form, which held input digests only, fails
+with a line that says so, and ``vicorner manifest --corner CORNER`` writes it
+again in the current form. A unit test renders each cell's deck at ss_125C_1v60 with the sources of
 a setup run of every constrained pin and side state and of every delay run,
 and fails unless every supply and every PWL level is 0 or 1.6 V.
 
@@ -673,9 +680,12 @@ groups replaced by the ones just built. Every other byte stays the committed
 file's: the header, the templates and the three other cells. signoff therefore
 reads and simulates the just-built groups whole, and ``rebuilt`` compares them
 with the committed ones. The three other cells are not simulated in CI. Their
-committed groups are kept honest by the corner's input manifest
+committed groups are kept honest by the corner's manifest
 (``liberty/vicorner__CORNER.manifest``), whose digests ``vicorner check
-manifest`` recomputes.
+manifest`` recomputes. Before it assembles the file, ``liberty --sample``
+refuses to copy a cell whose committed group no longer has the digest that its
+manifest line gives, or that no line lists, and names the cell. A sample that
+rebuilds every cell of the library copies none and reads no manifest.
 
 A group is found by matching its braces, not counting those in quoted strings
 or comments. The assembly fails, naming the file and the cell, when either

@@ -50,14 +50,14 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL... [--start LIB\|GRID \| --start-index NS,...] [--probes ends\|bisect]` | adds grid points where interpolation misses 5% or 2 ps (release runs), from a library's or grid file's index values or the same values on both axes of every table, each probe decided by two runs at the ends of its margin (default) or by a bisection |
 | `vicorner grid --corner C --root DIR --out F [--note TEXT]` | writes the constraint index values of the corner's last characterisation under DIR as a grid file, which `refine --start` and `characterise --grid` read |
-| `vicorner liberty [--corner C] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, or when their headers or the templates that the built groups use disagree |
+| `vicorner liberty [--corner C] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, when their headers or the templates that the built groups use disagree, or when a kept cell's committed group is not the one its manifest line gives |
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B; expands every 3-sigma record of its cells at its corner from the kit and bisects its corner file afresh, which must lie within B of the value its search reported |
 | `vicorner expand RECORD... [--out F]` | writes the corner file of a statistical corner's record (`build/stat/NAME.spice` by default) from the cell's extracted netlist and the kit's models at the record's corner, and refuses a record whose values the kit no longer gives, naming the term |
 | `vicorner check statistics [CELL...] [--corner C] [--jobs J]` | for each committed `runs/montecarlo_CELL_*_C.csv` of its cells (default: dfxtp_4 and dlxtp_1 at tt_025C_1v80) and the search record of the same arc and population, bisects point 0 and the points of the largest and smallest value afresh, which must lie within B of the committed values, plays back the search's 3-sigma point, and fails unless the search's k-th worst value lies inside the Monte Carlo's interval; a cell without a result, a missing, garbled or truncated result or record, or a pair of different populations fails it |
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
-| `vicorner check manifest [--corner C...]` | recomputes the input digest of every cell of each committed library (default: every `liberty/vicorner__C.lib`) without simulating, and fails, naming the corner and the cell, where one differs from `liberty/vicorner__C.manifest` or the manifest is missing, garbled or lists other cells |
-| `vicorner manifest [--corner C]` | writes `liberty/vicorner__C.manifest`, one input digest for each cell of the committed `liberty/vicorner__C.lib` (release runs) |
+| `vicorner check manifest [--corner C...]` | recomputes the input digest and the group digest of every cell of each committed library (default: every `liberty/vicorner__C.lib`) without simulating, and fails, naming the corner and the cell, where one differs from `liberty/vicorner__C.manifest` or the manifest is missing, garbled, of the earlier form with input digests only, or lists other cells |
+| `vicorner manifest [--corner C]` | writes `liberty/vicorner__C.manifest`, one line for each cell of the committed `liberty/vicorner__C.lib` with the digest of its inputs and that of its group as written (release runs) |
 | `vicorner resolution [CELL...] [--corner C] [--clock-slew S --data-slew S] [--markdown F]` | measures the bisection resolution at the slowest slews of the corner's grid (or the slews given), and bisects every setup and hold there again with the stimulus frame doubled and with the hold's data lead doubled, and takes d_ref again with its lead doubled, for every captured value and side state; a value moved by more than one lattice step plus the cell's resolution fails (`runs/resolution_tt_025C_1v80.md`) |
 | `vicorner bench [CELL...] [--jobs N]` | times one worker (session load, transients per second, peak memory), a cold and a warm rebuild of the CI sample (deck loads, transients and worker seconds a value, CPU time), and replays the bisection seedings on the measured values |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
@@ -81,7 +81,7 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 | `sta/` | the OpenSTA script and the list of timed paths |
 | `cells/` | one TOML description a cell |
 | `signoff/` | `vicorner.toml`, the locked `vicorner.limits.toml`, and `pending` |
-| `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one, and its manifest of input digests |
+| `liberty/` | the committed Liberty sample, which `signoff` compares with the rebuilt one, and its manifest of input and group digests |
 | `contours/` | the committed contour files, one per arc |
 | `runs/` | short reports of named runs |
 | `corners/stat/` | records of the ordered search's 3-sigma points (`.point`, committed: z, seed and each term's shift and value, no kit text), written by `vicorner hsmc`; the statistical corner files that `vicorner mismatch --point` writes here (`.spice`) are not committed, because each holds copies of the kit's device subcircuits with the point's values (2,396 lines for dfxtp_4) |
