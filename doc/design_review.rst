@@ -483,7 +483,7 @@ Cases from the probe of bad inputs
 ----------------------------------
 
 A probe fed the gates committed files that were cut, garbled or edited by
-hand. Each row is a fault of the design, found on the branch of issue 25.
+hand (issue 25). Each row is a fault of the design.
 
 .. list-table::
    :header-rows: 1
@@ -509,3 +509,16 @@ hand. Each row is a fault of the design, found on the branch of issue 25.
      - ``tests/test_manifest.py`` (the 0.07300 edit, a garbled and a
        missing group digest, the earlier form, an unchanged library, and
        the sample refusing an edited or unlisted kept cell)
+   * - P2
+     - ``vicorner check statistics`` passed a Monte Carlo result cut inside
+       its last line (``199,17`` for ``199,175.00``) and read point 199 as
+       17 ps. The statistical corner records were read the same way.
+     - high
+     - A committed Monte Carlo result, search CSV or statistical corner
+       file whose last line has no newline fails naming the file and the
+       line, and so does a value in ps without its two decimals. The
+       records, the search notes and the results share one header reader
+       (``vicorner/headers.py``).
+     - ``tests/test_montecarlo.py`` (the cut ``199,17`` with and without a
+       newline, values of other decimals), ``tests/test_points.py`` (a cut
+       corner file and record), ``tests/test_headers.py``

@@ -1398,7 +1398,10 @@ fails, because a smaller sample widens the interval. Then, in this order:
 The command prints both figures, ``statistics: PASS`` or
 ``statistics: FAIL``, and exits non-zero on a fail. A missing, garbled or
 truncated result, a missing search record, or a pair of different
-populations fails it. An edit of a value that is not among the three
+populations fails it. Every writer ends its last line and writes each value
+in ps with two decimals, so a file whose last line has no newline, or a value
+without its two decimals, fails naming the file and the line. A result cut
+inside its last line would otherwise read ``199,17`` for ``199,175.00``. An edit of a value that is not among the three
 replayed points and moves no extreme is not caught.
 
 =======================================  =============================================  =============================================

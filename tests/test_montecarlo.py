@@ -379,7 +379,9 @@ def test_a_missing_or_different_search_record_fails_the_gate(monkeypatch, tmp_pa
 
 @pytest.mark.parametrize("edit, message", [
     (lambda path: path.unlink(), "no Monte Carlo result runs/montecarlo_dfxtp_4_*_tt_025C_1v80.csv"),
-    (lambda path: path.write_text(path.read_text()[:-400]), "the file is truncated or its run did not finish"),
+    (lambda path: path.write_text(path.read_text()[:-400]), "the last line has no newline, so the file is cut short"),
+    (lambda path: path.write_text("".join(line + "\n" for line in path.read_text().splitlines()[:-40])),
+     "the file is truncated or its run did not finish"),
     (lambda path: garbled(path, "# corner: tt_025C_1v80\n", ""), "the header has no 'corner'"),
     (lambda path: path.rename(path.with_name("montecarlo_dfxtp_4_D_fall_setup_tt_025C_1v80.csv")),
      "montecarlo_dfxtp_4_D_fall_setup_tt_025C_1v80.csv: its header names dfxtp_4 D rise setup"),
@@ -407,6 +409,36 @@ def test_a_search_record_that_cannot_be_played_back_fails_the_gate_naming_it(mon
     out = capsys.readouterr().out
     assert f"FAIL {tmp_path / 'corners' / 'stat' / RECORD.name}: z is not point 4 of seed 7" in out
     assert "statistics: FAIL, 1 of 1 Monte Carlo results failed" in out
+
+
+def cut_last_line(path, keep, newline=False):
+    """The file with its last line cut to its first keep characters after the comma; returns that line's number."""
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1][:lines[-1].index(",") + 1 + keep]
+    path.write_text("\n".join(lines) + ("\n" if newline else ""))
+    return len(lines)
+
+
+def test_a_result_cut_inside_its_last_value_is_refused_naming_the_file_and_line(tmp_path):
+    # the probe cut '199,175.00' to '199,17', which was read as 17 ps
+    path = committed(tmp_path)
+    number = cut_last_line(path, 2)
+    with pytest.raises(montecarlo.MonteCarloError,
+                       match=f"{RESULT}:{number}: the last line has no newline, so the file is cut short"):
+        montecarlo.read_result(path)
+    cut_last_line(path, 2, newline=True)
+    with pytest.raises(montecarlo.MonteCarloError,
+                       match=rf"{RESULT}:{number}: the setup of point 199, '[-0-9]+', is not written with 2 decimals"):
+        montecarlo.read_result(path)
+
+
+@pytest.mark.parametrize("value", ["175", "175.0", "175.000", "1.75e2", " 175.00"])
+def test_a_value_without_its_two_decimals_is_refused(tmp_path, value):
+    path = committed(tmp_path)
+    record = montecarlo.read_result(path)
+    garbled(path, f"\n3,{record.values[3]:.2f}\n", f"\n3,{value}\n")
+    with pytest.raises(montecarlo.MonteCarloError, match=f"{RESULT}:18: the setup of point 3, "):
+        montecarlo.read_result(path)
 
 
 @pytest.mark.parametrize("count", [199, 201])

@@ -361,6 +361,18 @@ def test_a_garbled_corner_file_header_is_refused(tmp_path, old, new, message):
         points.read_corner(garbled(tmp_path, old, new))
 
 
+@pytest.mark.parametrize("keep", [-1, -12])
+def test_a_corner_file_or_record_cut_inside_its_last_line_is_refused_naming_the_line(tmp_path, keep):
+    point = points.points(table_of(), 5, 1)[0]
+    for path in (written(tmp_path, point), points.write_record(point, tmp_path / "record.point")):
+        text = path.read_text()
+        path.write_text(text[:keep])
+        with pytest.raises(points.PointError,
+                           match=f"{path.name}:{len(text.splitlines())}: the last line has no newline, so the file is "
+                                 "cut short"):
+            points.read_corner(path)
+
+
 def test_a_missing_corner_file_is_refused(tmp_path):
     with pytest.raises(points.PointError, match="no such corner file"):
         points.read_corner(tmp_path / "none.spice")

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import cache as cache_module
-from . import characterise, constraint, contour, measure, mismatch, netlist, points, report, search, spice, workers
+from . import characterise, constraint, contour, headers, measure, mismatch, netlist, points, report, search, spice
+from . import workers
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {"rise": 1, "fall": 0}
@@ -196,19 +197,11 @@ class Search:
 def read_search(path):
     """The search notes of a statistical corner file; raises naming the file and the key missing or garbled."""
     path = Path(path)
-    stat = points.read_corner(path)
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.startswith("*"):
-            break
-        key, colon, value = line[1:].strip().partition(":")
-        if colon and key in NOTE_KEYS:
-            if key in found:
-                raise HsmcError(f"{path}: '{key}' is given twice")
-            found[key] = value.strip()
-    missing = [key for key in NOTE_KEYS if key not in found]
-    if missing:
-        raise HsmcError(f"{path}: the header has no '{missing[0]}', so no search wrote it")
+    if not path.is_file():
+        raise points.PointError(f"{path}: no such corner file")
+    lines = headers.whole_lines(path, points.PointError)
+    stat = points.read_corner(path, lines)
+    found, _ = headers.fields(path, lines, "*", NOTE_KEYS, HsmcError, ", so no search wrote it")
     try:
         pin, edge, test = found["arc"].split()
         clock, data, value = (float(found[key]) for key in ("clock_slew_ns", "data_slew_ns", "value_ps"))

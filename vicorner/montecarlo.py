@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, contour, corners, hsmc, kit, points, quantile, report, search
+from . import characterise, contour, corners, headers, hsmc, kit, points, quantile, report, search
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNT = 200
@@ -143,7 +143,7 @@ def write_result(found, path, root=ROOT):
     lines.append(f"index,{target.test}_ps")
     for index in range(found.count):
         value = found.values.get(index)
-        lines.append(f"{index}," + ("" if value is None else f"{value:.2f}"))
+        lines.append(f"{index}," + ("" if value is None else f"{value:.{headers.DECIMALS}f}"))
     partial = path.with_suffix(".partial")
     partial.write_text("\n".join(lines) + "\n")
     partial.replace(path)
@@ -170,22 +170,8 @@ def read_result(path):
     path = Path(path)
     if not path.is_file():
         raise MonteCarloError(f"{path}: no such Monte Carlo result")
-    lines = path.read_text(errors="replace").splitlines()
-    found = {}
-    body = 0
-    for body, line in enumerate(lines):
-        if not line.startswith("#"):
-            break
-        key, colon, value = line[1:].strip().partition(":")
-        if colon and key in HEADER_KEYS:
-            if key in found:
-                raise MonteCarloError(f"{path}: '{key}' is given twice")
-            found[key] = value.strip()
-    else:
-        body = len(lines)
-    missing = [key for key in HEADER_KEYS if key not in found]
-    if missing:
-        raise MonteCarloError(f"{path}: the header has no '{missing[0]}'")
+    lines = headers.whole_lines(path, MonteCarloError)
+    found, body = headers.fields(path, lines, "#", HEADER_KEYS, MonteCarloError)
 
     def number(key, kind):
         try:
@@ -221,10 +207,9 @@ def read_result(path):
         words = line.split(",")
         if len(words) != 2:
             raise MonteCarloError(f"{path}:{line_number}: '{line}' is not 'index,value'")
-        try:
-            index = int(words[0])
-        except ValueError:
-            raise MonteCarloError(f"{path}:{line_number}: index '{words[0]}' is not a whole number") from None
+        if not headers.WHOLE.match(words[0]):
+            raise MonteCarloError(f"{path}:{line_number}: index '{words[0]}' is not a whole number")
+        index = int(words[0])
         if index < len(values):
             raise MonteCarloError(f"{path}:{line_number}: point {index} is given twice or out of order")
         if index != len(values):
@@ -241,6 +226,9 @@ def read_result(path):
                 from None
         if not math.isfinite(value):
             raise MonteCarloError(f"{path}:{line_number}: the {test} of point {index} is not finite")
+        if not headers.fixed(words[1], headers.DECIMALS):
+            raise MonteCarloError(f"{path}:{line_number}: the {test} of point {index}, '{words[1]}', is not written "
+                                  f"with {headers.DECIMALS} decimals, so the line was cut or edited")
         values.append(value)
     if len(values) != count:
         raise MonteCarloError(f"{path}: {len(values)} of the {count} points the header gives, so the file is "

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cells_module
-from . import corners, kit, mismatch, netlist, testbench
+from . import corners, headers, kit, mismatch, netlist, testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 STAT_FOLDER = Path("corners") / "stat"
@@ -351,7 +351,7 @@ def write_record(point, path, notes=()):
 def comment_lines(path):
     """The leading comment lines of a corner file or record, without their '* '."""
     found = []
-    for line in Path(path).read_text(errors="replace").splitlines():
+    for line in headers.whole_lines(path, PointError):
         if not line.startswith("*"):
             break
         found.append(line)
@@ -444,23 +444,17 @@ class StatCorner:
                      "" if self.name == "none" else self.name)
 
 
-def read_corner(path):
-    """The header of a statistical corner file; raises naming the file and the key that is missing or garbled."""
+def read_corner(path, lines=None):
+    """The header of a statistical corner file; raises naming the file and the key that is missing or garbled.
+
+    lines are the file's lines where the caller has read them already.
+    """
     path = Path(path)
-    if not path.is_file():
-        raise PointError(f"{path}: no such corner file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.startswith("*"):
-            break
-        key, colon, value = line[1:].strip().partition(":")
-        if colon and key in HEADER_KEYS:
-            if key in found:
-                raise PointError(f"{path}: '{key}' is given twice")
-            found[key] = value.strip()
-    missing = [key for key in HEADER_KEYS if key not in found]
-    if missing:
-        raise PointError(f"{path}: the header has no '{missing[0]}'")
+    if lines is None:
+        if not path.is_file():
+            raise PointError(f"{path}: no such corner file")
+        lines = headers.whole_lines(path, PointError)
+    found, _ = headers.fields(path, lines, "*", HEADER_KEYS, PointError)
 
     def whole(key):
         if found[key] == "none":

@@ -1,0 +1,68 @@
+"""Reading the committed files of the statistics: whole lines, header fields and values of fixed decimals."""
+
+import math
+import re
+from pathlib import Path
+
+WHOLE = re.compile(r"^\d+$")
+# decimals of every value in ps of the Monte Carlo and search CSVs
+DECIMALS = 2
+
+
+def whole_lines(path, error):
+    """The lines of a file, refused unless its last line ends in a newline.
+
+    Every writer ends its last line, so a file without that newline was cut
+    short, and its last value may read as a different number.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as exc:
+        raise error(f"{path} cannot be read: {exc.strerror or exc}") from None
+    lines = text.splitlines()
+    if not lines:
+        raise error(f"{path}: the file is empty")
+    if not text.endswith("\n"):
+        raise error(f"{path}:{len(lines)}: the last line has no newline, so the file is cut short")
+    return lines
+
+
+def fields(path, lines, prefix, keys, error, missing=""):
+    """({key: value}, count) of the leading lines 'PREFIX key: value', count being the number of leading lines.
+
+    Only the keys named are kept. A key given twice or not at all raises,
+    naming the file, with missing appended to the second message.
+    """
+    found = {}
+    count = 0
+    for count, line in enumerate(lines):
+        if not line.startswith(prefix):
+            break
+        key, colon, value = line[len(prefix):].strip().partition(":")
+        if colon and key in keys:
+            if key in found:
+                raise error(f"{path}: '{key}' is given twice")
+            found[key] = value.strip()
+    else:
+        count = len(lines)
+    absent = [key for key in keys if key not in found]
+    if absent:
+        raise error(f"{path}: the header has no '{absent[0]}'{missing}")
+    return found, count
+
+
+def number(path, found, key, kind, error):
+    """A header field as an int or a finite float; raises naming the file and the key."""
+    try:
+        value = kind(found[key])
+    except ValueError:
+        raise error(f"{path}: {key} '{found[key]}' is not a {'whole ' if kind is int else ''}number") from None
+    if kind is float and not math.isfinite(value):
+        raise error(f"{path}: {key} '{found[key]}' is not a finite number")
+    return value
+
+
+def fixed(text, decimals):
+    """Whether text is a number written with exactly that many decimals, as the writers write them."""
+    return re.fullmatch(rf"-?\d+\.\d{{{decimals}}}", text) is not None
