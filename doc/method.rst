@@ -1170,6 +1170,14 @@ plus the record's change by the same command on the release run's cache
 same points, CSV and result. Played back afresh from the record it gave
 215.25 ps in 16 transients.
 
+A search's CSV holds its simulated points in the order of their runs (index,
+value in ps with two decimals, batch), under header lines that name the same
+facts as a Monte Carlo result's: cell, corner, arc, slews, load, population,
+seed, count (the points simulated), nominal value, commit and date. The two
+committed CSVs were written before the header existed. Their header lines
+were added later, without simulating, from each run's report and record, and
+a comment line in each says so. Their rows are unchanged.
+
 The small case of CI and of the planted fault is the same search on 2,000
 points of seed 7, with k = 3, the upper rank 7 of the exact binomial, 20
 start and 10 audit points, batches of 10 and a budget of 60, its record and

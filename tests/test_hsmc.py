@@ -153,9 +153,12 @@ def test_a_search_that_converges_writes_its_report_points_and_corner_file(monkey
                        "--csv", str(tmp_path / "points.csv"), "--markdown", str(tmp_path / "report.md")])
     out = capsys.readouterr().out
     assert status == 0 and "hsmc: CONVERGED" in out and "budget exhausted" not in out
-    rows = (tmp_path / "points.csv").read_text().splitlines()
-    assert rows[0] == "index,setup_ps,batch" and len(rows) == 1 + int(out.split("simulated ")[1].split()[0])
-    assert [row.split(",")[2] for row in rows[1:31]] == ["0"] * 20 + ["1"] * 10
+    simulated = hsmc.read_csv(tmp_path / "points.csv")
+    assert len(simulated.rows) == int(out.split("simulated ")[1].split()[0])
+    assert [batch for _, _, batch in simulated.rows[:30]] == [0] * 20 + [1] * 10
+    assert (simulated.target, simulated.population, simulated.seed, simulated.load_pf, simulated.nominal_ps) == \
+        (TARGET, 2000, 7, 0.0005, 99.25)
+    assert "index,setup_ps,batch" in (tmp_path / "points.csv").read_text().splitlines()
     text = (tmp_path / "report.md").read_text()
     for heading in ("## Batches", "## Shifts of the 3rd worst point", "## Simulated setups", "## Audit residuals"):
         assert heading in text
@@ -163,6 +166,66 @@ def test_a_search_that_converges_writes_its_report_points_and_corner_file(monkey
     record, = (tmp_path / "corners" / "stat").iterdir()
     assert record.name == "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"
     assert (tmp_path / "build" / "stat" / "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice").is_file()
+
+
+# the CSV of the simulated points
+
+def search_csv(monkeypatch, tmp_path):
+    table = table_of()
+    stand_in(monkeypatch, table)
+    found = hsmc.run_search(TARGET, small_plan(), 1, tmp_path)
+    return found, hsmc.write_csv(found, tmp_path / "points.csv", tmp_path)
+
+
+def test_the_csv_names_its_search_and_reads_back(monkeypatch, tmp_path):
+    found, path = search_csv(monkeypatch, tmp_path)
+    lines = path.read_text().splitlines()
+    for line in ("# cell: sky130_fd_sc_hd__dfxtp_4", "# arc: D rise setup", "# clock_slew_ns: 0.5",
+                 "# data_slew_ns: 0.5", "# population: 2000", "# seed: 7", f"# count: {found.result.simulated}",
+                 "# nominal_ps: 99.25", "# commit: unknown (not a git checkout)"):
+        assert line in lines
+    simulated = hsmc.read_csv(path)
+    assert [(index, batch) for index, _, batch in simulated.rows] == found.result.order
+    assert simulated.values == {index: round(value, 2) for index, value in found.result.values.items()}
+
+
+def garbled_csv(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def second_row(path):
+    return path.read_text().splitlines()[15]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda path: garbled_csv(path, "# seed: 7\n", ""), ": the header has no 'seed'"),
+    (lambda path: garbled_csv(path, "# seed: 7\n", "# seed: 7\n# seed: 8\n"), ": 'seed' is given twice"),
+    (lambda path: garbled_csv(path, "# population: 2000", "# population: many"),
+     ": population 'many' is not a whole number"),
+    (lambda path: garbled_csv(path, "# arc: D rise setup", "# arc: D rise"), ": arc 'D rise' is not 'PIN EDGE TEST'"),
+    (lambda path: garbled_csv(path, "# clock_slew_ns: 0.5", "# clock_slew_ns: 0.0"), ": the clock slew must be"),
+    (lambda path: garbled_csv(path, "index,setup_ps,batch", "index,hold_ps,batch"), ":14: the column row is"),
+    (lambda path: garbled_csv(path, second_row(path), second_row(path) + ",0"), ":16: .* is not 'index,value,batch'"),
+    (lambda path: garbled_csv(path, second_row(path), "2000" + second_row(path)[second_row(path).index(","):]),
+     ":16: index '2000' is not a point of the population of 2,000"),
+    (lambda path: garbled_csv(path, second_row(path), path.read_text().splitlines()[14]), ":16: point .* is given twice"),
+    (lambda path: garbled_csv(path, second_row(path), second_row(path).rsplit(",", 1)[0] + ",first"),
+     ":16: batch 'first' is not a whole number"),
+    (lambda path: garbled_csv(path, second_row(path), second_row(path).replace(".", "", 1)),
+     ":16: the setup of point .* is not written with 2 decimals"),
+    (lambda path: path.write_text(path.read_text()[:-4]), r":\d+: the last line has no newline, so the file is cut"),
+    (lambda path: path.write_text("".join(line + "\n" for line in path.read_text().splitlines()[:-3])),
+     ": .* points the header gives, so the file is cut short"),
+    (lambda path: path.unlink(), ": no such search CSV"),
+])
+def test_a_garbled_or_cut_csv_is_refused_naming_the_file(monkeypatch, tmp_path, change, message):
+    _, path = search_csv(monkeypatch, tmp_path)
+    change(path)
+    with pytest.raises(hsmc.HsmcError, match=f"points.csv{message}"):
+        hsmc.read_csv(path)
 
 
 def written_stat(found, folder, root):

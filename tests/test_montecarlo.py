@@ -7,12 +7,14 @@ import pytest
 from kit_files import DFXTP, parsed_corner
 from vicorner import characterise, cli, hsmc, mismatch, montecarlo, points, quantile
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"
 KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mismatch.spice")
 TARGET = hsmc.Target(DFXTP, parsed_corner(), "setup", "D", "rise", 0.5, 0.5)
 RECORD = CASES / "statistics" / "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"
 RESULT = "montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
+SEARCH_CSV = "hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
 # the stand-in's 200 setups give a Cornish-Fisher interval of 182.35 to 215.39 ps, and the record says 196.25 ps
 LOW_PS, HIGH_PS = 182.34617814087846, 215.3872191656672
 
@@ -86,6 +88,24 @@ def with_record(root, **replaced):
     return folder / RECORD.name
 
 
+def with_search(root, value_ps=196.25, rows=None, **replaced):
+    """A search CSV of the record's population whose 3rd worst setup is value_ps."""
+    if rows is None:
+        rows = [(11, value_ps + 5.0, 0), (5, value_ps + 1.25, 0), (9, None, 0), (17, value_ps, 1),
+                (3, value_ps - 40.0, 1)]
+    header = {"cell": DFXTP, "corner": "tt_025C_1v80", "arc": "D rise setup", "clock_slew_ns": "0.5",
+              "data_slew_ns": "0.5", "load_pf": "0.0005", "population": "2000", "seed": "7", "count": len(rows),
+              "nominal_ps": "99.25", "commit": "8bb96a0", "date": "2026-12-21 12:28", **replaced}
+    lines = ["# Written by vicorner hsmc (vicorner/hsmc.py), for the tests of the statistics gate."]
+    lines += [f"# {key}: {value}" for key, value in header.items()]
+    lines.append("index,setup_ps,batch")
+    lines += [f"{index},{'' if value is None else f'{value:.2f}'},{batch}" for index, value, batch in rows]
+    path = Path(root) / "runs" / SEARCH_CSV
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # the run
 
 def test_the_points_are_the_first_of_the_searchs_population():
@@ -137,9 +157,7 @@ def test_a_finished_run_writes_its_result_report_histogram_and_verdict(monkeypat
     stand_in(monkeypatch)
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     with_record(tmp_path)
-    search_csv = tmp_path / "runs" / "hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
-    search_csv.parent.mkdir(parents=True)
-    search_csv.write_text("index,setup_ps,batch\n5,201.25,0\n9,,0\n11,150.00,1\n")
+    with_search(tmp_path, rows=[(5, 201.25, 0), (9, None, 0), (11, 150.0, 1)])
     status = cli.main(["montecarlo", "dfxtp_4", "--pin", "D", "--edge", "rise", "--population", "2000", "--seed",
                        "7", "--jobs", "1", "--csv", str(tmp_path / "runs" / RESULT),
                        "--markdown", str(tmp_path / "runs" / "report.md")])
@@ -439,6 +457,14 @@ def test_a_value_without_its_two_decimals_is_refused(tmp_path, value):
     garbled(path, f"\n3,{record.values[3]:.2f}\n", f"\n3,{value}\n")
     with pytest.raises(montecarlo.MonteCarloError, match=f"{RESULT}:18: the setup of point 3, "):
         montecarlo.read_result(path)
+
+
+def test_the_committed_searches_read_whole():
+    for path in sorted((ROOT / "runs").glob("montecarlo_*.csv")):
+        record = montecarlo.read_result(path)
+        simulated = hsmc.read_csv(montecarlo.search_points_path(record.target, ROOT))
+        assert (simulated.target, simulated.population, simulated.seed, simulated.nominal_ps) == \
+            (record.target, record.population, record.seed, record.nominal_ps)
 
 
 @pytest.mark.parametrize("count", [199, 201])

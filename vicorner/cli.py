@@ -624,10 +624,10 @@ def command_hsmc(args):
     stem = hsmc.report_stem(target, plan)
     found.wall_seconds = time.monotonic() - began
     text = hsmc.markdown(found, shlex.join(command), ROOT, folder, stat)
-    written = [hsmc.write_csv(found, folder / f"{stem}.csv"), folder / f"{stem}.md"]
+    written = [hsmc.write_csv(found, folder / f"{stem}.csv", ROOT), folder / f"{stem}.md"]
     written[1].write_text(text)
     if args.csv:
-        written.append(hsmc.write_csv(found, args.csv))
+        written.append(hsmc.write_csv(found, args.csv, ROOT))
     if args.markdown:
         Path(args.markdown).write_text(text)
         written.append(Path(args.markdown))

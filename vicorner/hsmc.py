@@ -1,19 +1,19 @@
 """The ordered search of one constraint of a cell over its process points, run through the workers and cache."""
 
-import csv
 import dataclasses
 import functools
 import math
 import os
 import time
 from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
 from . import cache as cache_module
-from . import characterise, constraint, contour, headers, measure, mismatch, netlist, points, report, search, spice
-from . import workers
+from . import characterise, constraint, contour, corners, headers, kit, measure, mismatch, netlist, points, report
+from . import search, spice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {"rise": 1, "fall": 0}
@@ -21,6 +21,9 @@ TESTS = ("setup", "hold")
 # a nominal bisection has no prediction to start from, so it starts here and widens its bracket
 NOMINAL_SEED_PS = 0.0
 NOTE_KEYS = ("arc", "clock_slew_ns", "data_slew_ns", "population", "rank", "value_ps", "interval_ps")
+# the facts of a Monte Carlo result's header, count being the points simulated
+CSV_KEYS = ("cell", "corner", "arc", "clock_slew_ns", "data_slew_ns", "load_pf", "population", "seed", "count",
+            "nominal_ps", "commit", "date")
 
 
 class HsmcError(RuntimeError):
@@ -314,16 +317,92 @@ def shift_rows(found, index):
              point.z[position[(row.instance, row.term)]], shift) for row, shift in zip(point.rows, point.shifts())]
 
 
-def write_csv(found, path):
+def write_csv(found, path, root=ROOT):
+    """The simulated points in the order of the runs, with the search's facts in '# key: value' lines."""
+    target, plan = found.target, found.plan
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(("index", "setup_ps" if found.target.test == "setup" else "hold_ps", "batch"))
-        for index, batch in found.result.order:
-            value = found.result.values.get(index)
-            writer.writerow((index, "" if value is None else f"{value:.2f}", batch))
+    header = {"cell": target.cell, "corner": target.corner.name, "arc": target.arc,
+              "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
+              "load_pf": repr(found.template.load_pf), "population": plan.population, "seed": plan.seed,
+              "count": len(found.result.order), "nominal_ps": repr(found.nominal_ps),
+              "commit": report.git_state(root), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
+    lines = ["# Written by vicorner hsmc (vicorner/hsmc.py), the simulated points of an ordered search in the "
+             "order of their runs, count being their number."]
+    lines += [f"# {key}: {header[key]}" for key in CSV_KEYS]
+    lines.append(f"index,{target.test}_ps,batch")
+    for index, batch in found.result.order:
+        value = found.result.values.get(index)
+        lines.append(f"{index}," + ("" if value is None else f"{value:.{headers.DECIMALS}f}") + f",{batch}")
+    partial = path.with_suffix(".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
     return path
+
+
+@dataclass(frozen=True)
+class Simulated:
+    """The CSV of a search's simulated points."""
+    path: Path
+    target: Target
+    load_pf: float
+    population: int
+    seed: int
+    nominal_ps: float
+    commit: str
+    date: str
+    rows: tuple                                     # (index, value in ps or None where it failed, batch)
+
+    @property
+    def values(self):
+        return {index: value for index, value, _ in self.rows if value is not None}
+
+
+def read_csv(path):
+    """The header and rows of a search's CSV; raises naming the file, and the line where one is at fault."""
+    path = Path(path)
+    if not path.is_file():
+        raise HsmcError(f"{path}: no such search CSV")
+    lines = headers.whole_lines(path, HsmcError)
+    found, body = headers.fields(path, lines, "#", CSV_KEYS, HsmcError)
+    clock, data, load, nominal = (headers.number(path, found, key, float, HsmcError)
+                                  for key in ("clock_slew_ns", "data_slew_ns", "load_pf", "nominal_ps"))
+    population, seed, count = (headers.number(path, found, key, int, HsmcError)
+                               for key in ("population", "seed", "count"))
+    try:
+        pin, edge, test = found["arc"].split()
+    except ValueError:
+        raise HsmcError(f"{path}: arc '{found['arc']}' is not 'PIN EDGE TEST'") from None
+    try:
+        target = Target(found["cell"], corners.Corner.named(found["corner"]), test, pin, edge, clock, data)
+    except (HsmcError, corners.CornerError, kit.KitError) as exc:
+        raise HsmcError(f"{path}: {exc}") from None
+
+    # the rows: each point once, with its value where it has one and its batch
+    column = f"index,{test}_ps,batch"
+    if body >= len(lines) or lines[body] != column:
+        raise HsmcError(f"{path}:{body + 1}: the column row is '{lines[body] if body < len(lines) else 'missing'}', "
+                        f"not '{column}'")
+    rows, seen = [], set()
+    for number, line in enumerate(lines[body + 1:], body + 2):
+        words = line.split(",")
+        if len(words) != 3:
+            raise HsmcError(f"{path}:{number}: '{line}' is not 'index,value,batch'")
+        index, value, batch = words
+        if not headers.WHOLE.match(index) or int(index) >= population:
+            raise HsmcError(f"{path}:{number}: index '{index}' is not a point of the population of {population:,}")
+        if int(index) in seen:
+            raise HsmcError(f"{path}:{number}: point {index} is given twice")
+        if value and not headers.fixed(value, headers.DECIMALS):
+            raise HsmcError(f"{path}:{number}: the {test} of point {index}, '{value}', is not written with "
+                            f"{headers.DECIMALS} decimals, so the line was cut or edited")
+        if not headers.WHOLE.match(batch):
+            raise HsmcError(f"{path}:{number}: batch '{batch}' is not a whole number")
+        seen.add(int(index))
+        rows.append((int(index), float(value) if value else None, int(batch)))
+    if len(rows) != count:
+        raise HsmcError(f"{path}: {len(rows)} of the {count} points the header gives, so the file is cut short")
+    return Simulated(path, target, load, population, seed, nominal, found["commit"], found["date"], tuple(rows))
 
 
 def histogram(values, path, title, corner, label):

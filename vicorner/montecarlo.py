@@ -1,6 +1,5 @@
 """Plain Monte Carlo of one constraint over the first points of an ordered search's population, and its gate."""
 
-import csv
 import math
 import tempfile
 import time
@@ -238,18 +237,15 @@ def read_result(path):
 
 
 def read_search_points(path):
-    """The simulated values of a search's CSV (index, value, batch), or None where there is no file."""
+    """The simulated values of a search's CSV in the order of the runs, or None where there is no file."""
     path = Path(path)
     if not path.is_file():
         return None
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or len(rows[0]) != 3 or rows[0][0] != "index":
-        raise MonteCarloError(f"{path}: not the points of an ordered search (index, value, batch)")
     try:
-        return [float(row[1]) for row in rows[1:] if row and row[1].strip()]
-    except ValueError as exc:
-        raise MonteCarloError(f"{path}: a value cannot be read ({exc})") from None
+        simulated = hsmc.read_csv(path)
+    except hsmc.HsmcError as exc:
+        raise MonteCarloError(str(exc)) from None
+    return [value for _, value, _ in simulated.rows if value is not None]
 
 
 # the search the result is compared with
