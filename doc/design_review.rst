@@ -522,3 +522,27 @@ hand (issue 25). Each row is a fault of the design.
      - ``tests/test_montecarlo.py`` (the cut ``199,17`` with and without a
        newline, values of other decimals), ``tests/test_points.py`` (a cut
        corner file and record), ``tests/test_headers.py``
+   * - P3
+     - ``vicorner check statistics`` bisected the replayed points for about
+       18 s before it failed on a garbled record, because each cell's
+       record was expanded only when its playback began.
+     - medium
+     - Every result, record and search CSV of every cell is read whole,
+       and every record checked against its draw and expanded, before any
+       point runs. When one input is at fault nothing is simulated, and
+       the cells whose inputs pass are reported as not simulated.
+     - ``tests/test_montecarlo.py`` (a record that cannot be played back, a
+       cut result of the second cell, a missing cell, a cut or foreign
+       search CSV and a cut record, each with no worker call)
+   * - P4
+     - The search CSV held only its rows, so neither the Monte Carlo report
+       nor the gate could tell whether it came from the search of the
+       record's population and seed.
+     - low
+     - The CSV's header names the same facts as a Monte Carlo result's, and
+       the gate requires them to be the record's and the CSV's k-th worst
+       value to be the record's value. The two committed CSVs got the
+       header from their reports and records without simulating.
+     - ``tests/test_hsmc.py`` (the header read back, each garbled or cut
+       form), ``tests/test_montecarlo.py`` (the committed CSVs against
+       their records and results)

@@ -1388,8 +1388,19 @@ result ``runs/montecarlo_CELL_*_C.csv`` of its cells, by default the cells
 expected at the corner (dfxtp_4 and dlxtp_1 at tt_025C_1v80). A cell with no
 result fails. Each result is paired with the search record of the same cell,
 corner, arc and slews (``hsmc.stat_files`` and ``hsmc.read_search``), whose
-population and seed must be the result's. A result of other than 200 points
-fails, because a smaller sample widens the interval. Then, in this order:
+population and seed must be the result's. The search's CSV
+(``runs/hsmc_CELL_PIN_EDGE_TEST_C.csv``) must name the record's cell, corner,
+arc, slews, population and seed, and its k-th worst value must be the one the
+record gives. A result of other than 200 points fails, because a smaller
+sample widens the interval.
+
+Every file of every cell is read whole first: the results, the records and
+the search CSVs. Each record is then checked against its cell's draw and
+expanded from the kit into its corner file, and the interval and verdict are
+computed. Only when every cell's inputs pass does any point run, so a
+garbled file fails the gate in seconds and not after the replays, and a
+cell whose own inputs pass is reported as not simulated. Then, in this
+order:
 
 1. Three points are bisected afresh and must lie within B of their committed
    values: point 0, the point of the largest value and the point of the

@@ -1,4 +1,5 @@
 import itertools
+import re
 import shutil
 from pathlib import Path
 
@@ -78,6 +79,7 @@ def committed(root, count=200, seed=7, population=2000):
 
 
 def with_record(root, **replaced):
+    """The search record under root/corners/stat, and its search's CSV under root/runs."""
     folder = Path(root) / "corners" / "stat"
     folder.mkdir(parents=True, exist_ok=True)
     text = RECORD.read_text()
@@ -85,6 +87,10 @@ def with_record(root, **replaced):
         line = next(line for line in text.splitlines() if line.startswith(f"* {key}:"))
         text = text.replace(line, f"* {key}: {value}")
     (folder / RECORD.name).write_text(text)
+    try:
+        with_search(root, float(replaced.get("value_ps", 196.25)))
+    except ValueError:
+        with_search(root)
     return folder / RECORD.name
 
 
@@ -290,11 +296,14 @@ def test_a_replayed_point_whose_bisection_fails_does_not_pass(monkeypatch, tmp_p
 # the gate
 
 def gate_case(monkeypatch, tmp_path, playback_passes=True):
-    stand_in(monkeypatch)
+    """The played records; the workers' calls are in characterise.run's stand-in."""
+    _, calls = stand_in(monkeypatch)
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     played = []
+    monkeypatch.setattr(hsmc, "playback_requests", lambda paths, root: [("corner file", 0.0005, 0.1)] * len(paths))
 
-    def playback(paths, jobs=1, root=None):
+    def playback(paths, jobs=1, root=None, requests=None):
+        assert requests == [("corner file", 0.0005, 0.1)]
         played.append(paths)
         _, noted = hsmc.read_search(paths[0])
         value = noted.value_ps + (0.0 if playback_passes else 2.25)
@@ -305,6 +314,14 @@ def gate_case(monkeypatch, tmp_path, playback_passes=True):
 
     monkeypatch.setattr(hsmc, "playback", playback)
     return played
+
+
+def counted_runs(monkeypatch):
+    """The calls of the workers from here on."""
+    calls = []
+    run = characterise.run
+    monkeypatch.setattr(characterise, "run", lambda *args, **kwargs: calls.append(args) or run(*args, **kwargs))
+    return calls
 
 
 def test_the_gate_passes_a_search_inside_the_interval(monkeypatch, tmp_path, capsys):
@@ -362,13 +379,17 @@ def test_a_3_sigma_point_that_does_not_play_back_fails_the_gate(monkeypatch, tmp
 
 
 def test_a_cell_expected_at_the_corner_without_a_result_fails_the_gate(monkeypatch, tmp_path, capsys):
-    gate_case(monkeypatch, tmp_path)
+    played = gate_case(monkeypatch, tmp_path)
+    calls = counted_runs(monkeypatch)
     committed(tmp_path)
     with_record(tmp_path)
     assert cli.main(["check", "statistics", "--jobs", "1"]) == 1
     out = capsys.readouterr().out
     assert "FAIL no Monte Carlo result runs/montecarlo_dlxtp_1_*_tt_025C_1v80.csv" in out
-    assert "statistics: FAIL, 1 of 2 Monte Carlo results failed" in out
+    assert "dfxtp_4: runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv" in out
+    assert "  not simulated, because another input of the gate is at fault" in out
+    assert out.rstrip().endswith("statistics: FAIL, 1 of 2 Monte Carlo results failed, 1 not simulated")
+    assert calls == [] and not played
 
 
 def test_a_corner_with_no_expected_cells_and_none_named_fails(monkeypatch, tmp_path, capsys):
@@ -414,19 +435,22 @@ def test_a_missing_garbled_or_misnamed_result_fails_the_gate_naming_the_file(mon
     assert message in out and "statistics: FAIL" in out
 
 
-def test_a_search_record_that_cannot_be_played_back_fails_the_gate_naming_it(monkeypatch, tmp_path, capsys):
-    gate_case(monkeypatch, tmp_path)
+def test_a_search_record_that_cannot_be_played_back_fails_the_gate_naming_it_before_any_run(monkeypatch, tmp_path,
+                                                                                             capsys):
+    played = gate_case(monkeypatch, tmp_path)
+    calls = counted_runs(monkeypatch)
 
-    def playback(paths, jobs=1, root=None):
+    def requests(paths, root):
         raise hsmc.HsmcError(f"{paths[0]}: z is not point 4 of seed 7 of its cell")
 
-    monkeypatch.setattr(hsmc, "playback", playback)
+    monkeypatch.setattr(hsmc, "playback_requests", requests)
     committed(tmp_path)
     with_record(tmp_path)
     assert cli.main(["check", "statistics", "dfxtp_4", "--jobs", "1"]) == 1
     out = capsys.readouterr().out
     assert f"FAIL {tmp_path / 'corners' / 'stat' / RECORD.name}: z is not point 4 of seed 7" in out
     assert "statistics: FAIL, 1 of 1 Monte Carlo results failed" in out
+    assert calls == [] and not played
 
 
 def cut_last_line(path, keep, newline=False):
@@ -459,12 +483,56 @@ def test_a_value_without_its_two_decimals_is_refused(tmp_path, value):
         montecarlo.read_result(path)
 
 
-def test_the_committed_searches_read_whole():
+def test_the_committed_results_and_searches_read_whole():
     for path in sorted((ROOT / "runs").glob("montecarlo_*.csv")):
         record = montecarlo.read_result(path)
+        assert record.count == montecarlo.COUNT
         simulated = hsmc.read_csv(montecarlo.search_points_path(record.target, ROOT))
-        assert (simulated.target, simulated.population, simulated.seed, simulated.nominal_ps) == \
-            (record.target, record.population, record.seed, record.nominal_ps)
+        stat, noted = montecarlo.matching_search(record.target, record.population, record.seed, path, ROOT)[1:]
+        hsmc.agrees(simulated, stat, noted)
+        assert (simulated.population, simulated.seed, simulated.nominal_ps) == \
+            (record.population, record.seed, record.nominal_ps)
+
+
+def test_a_garbled_result_of_one_cell_stops_every_run_of_the_gate(monkeypatch, tmp_path, capsys):
+    played = gate_case(monkeypatch, tmp_path)
+    calls = counted_runs(monkeypatch)
+    committed(tmp_path)
+    with_record(tmp_path)
+    latch = tmp_path / "runs" / RESULT.replace("dfxtp_4", "dlxtp_1")
+    latch.write_text((tmp_path / "runs" / RESULT).read_text().replace("dfxtp_4", "dlxtp_1"))
+    number = cut_last_line(latch, 2)
+    assert cli.main(["check", "statistics", "--jobs", "1"]) == 1
+    out = capsys.readouterr().out
+    assert f"FAIL {latch}:{number}: the last line has no newline, so the file is cut short" in out
+    assert "  not simulated, because another input of the gate is at fault" in out
+    assert out.rstrip().endswith("statistics: FAIL, 1 of 2 Monte Carlo results failed, 1 not simulated")
+    assert calls == [] and not played
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda root: (root / "runs" / SEARCH_CSV).unlink(), f"{SEARCH_CSV}: no such search CSV"),
+    (lambda root: cut_last_line(root / "runs" / SEARCH_CSV, 1), f"{SEARCH_CSV}:19: the last line has no newline"),
+    (lambda root: with_search(root, seed=8), f"{SEARCH_CSV} is not of the search of .*: seed 8 against 7"),
+    (lambda root: with_search(root, population=100000), "population 100000 against 2000"),
+    (lambda root: with_search(root, arc="D fall setup"), "target dfxtp_4 D fall setup at 0.5 ns"),
+    (lambda root: with_search(root, 196.5), f"{SEARCH_CSV}: its 3rd worst setup is 196.50 ps, where .* gives "
+                                            "196.25 ps"),
+    (lambda root: with_search(root, rows=[(11, 201.25, 0)]), "its 3rd worst setup is no value"),
+    (lambda root: (root / "corners" / "stat" / RECORD.name).write_text(
+        (root / "corners" / "stat" / RECORD.name).read_text()[:-1]), "the last line has no newline"),
+])
+def test_a_search_csv_or_record_that_is_cut_or_of_another_search_fails_before_any_run(monkeypatch, tmp_path, capsys,
+                                                                                       edit, message):
+    played = gate_case(monkeypatch, tmp_path)
+    calls = counted_runs(monkeypatch)
+    committed(tmp_path)
+    with_record(tmp_path)
+    edit(tmp_path)
+    assert cli.main(["check", "statistics", "dfxtp_4", "--jobs", "1"]) == 1
+    out = capsys.readouterr().out
+    assert re.search(message, out) and "statistics: FAIL, 1 of 1 Monte Carlo results failed" in out
+    assert calls == [] and not played
 
 
 @pytest.mark.parametrize("count", [199, 201])

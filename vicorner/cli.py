@@ -780,9 +780,13 @@ def command_check_statistics(args):
                   f"{'pass' if found.verdict.passed else 'MISS'}, {found.verdict.line}")
         for problem in found.problems:
             print(f"  FAIL {problem}")
-    failed = [found for found in checks if not found.passed]
-    print(f"statistics: {'FAIL' if failed else 'PASS'}, {len(failed)} of {len(checks)} Monte Carlo results failed")
-    return 1 if failed else 0
+        if found.skipped:
+            print("  not simulated, because another input of the gate is at fault")
+    failed = [found for found in checks if not found.passed and not found.skipped]
+    skipped = sum(found.skipped for found in checks)
+    print(f"statistics: {'FAIL' if failed or skipped else 'PASS'}, {len(failed)} of {len(checks)} Monte Carlo results "
+          f"failed" + (f", {skipped} not simulated" if skipped else ""))
+    return 1 if failed or skipped else 0
 
 
 def command_check_manifest(args):

@@ -264,12 +264,11 @@ def play_one(request):
     return answer
 
 
-def playback(paths, jobs=1, root=ROOT, lines=None):
-    """Each record expanded from the kit into a corner file, which is bisected afresh from the unseeded bracket.
+def playback_requests(paths, root=ROOT, lines=None):
+    """Each record checked against its cell's draw and expanded from the kit into its corner file, unsimulated.
 
-    It passes within B of the setup its search reported. lines are the
-    kit's statements the expansion reads (default: the kit's combined
-    models at the record's corner).
+    lines are the kit's statements the expansion reads (default: the kit's
+    combined models at the record's corner).
     """
     root = Path(root).resolve()
     requests = []
@@ -282,6 +281,18 @@ def playback(paths, jobs=1, root=ROOT, lines=None):
             raise HsmcError(f"{path}: z is not point {stat.index} of seed {stat.seed} of its cell")
         expanded = points.expand(path, table, netlist_path, points.expanded_path(path, root), lines)
         requests.append((str(expanded), template.load_pf, template.fraction))
+    return requests
+
+
+def playback(paths, jobs=1, root=ROOT, lines=None, requests=None):
+    """Each record's corner file bisected afresh from the unseeded bracket.
+
+    It passes within B of the setup its search reported. requests are those
+    of playback_requests where the caller has made them already.
+    """
+    root = Path(root).resolve()
+    if requests is None:
+        requests = playback_requests(paths, root, lines)
     if not requests:
         return []
     store = cache_module.Cache(root / "build" / "cache.sqlite", writable=True)
@@ -403,6 +414,24 @@ def read_csv(path):
     if len(rows) != count:
         raise HsmcError(f"{path}: {len(rows)} of the {count} points the header gives, so the file is cut short")
     return Simulated(path, target, load, population, seed, nominal, found["commit"], found["date"], tuple(rows))
+
+
+def agrees(simulated, stat, noted):
+    """Raise unless a search's CSV is of the record's search: its target, population, seed and tail value."""
+    target = Target(stat.cell, stat.corner, noted.test, noted.pin, noted.edge, noted.clock_slew, noted.data_slew)
+    differences = [f"{name} {theirs} against {ours}" for name, theirs, ours in (
+        ("target", f"{simulated.target.short} {simulated.target.arc} at {simulated.target.clock_slew:g} ns, "
+                   f"{simulated.target.data_slew:g} ns and {simulated.target.corner}",
+         f"{target.short} {target.arc} at {target.clock_slew:g} ns, {target.data_slew:g} ns and {target.corner}"),
+        ("population", simulated.population, noted.population), ("seed", simulated.seed, stat.seed))
+        if theirs != ours]
+    if differences:
+        raise HsmcError(f"{simulated.path} is not of the search of {stat.path}: {', '.join(differences)}")
+    tail = search.worst(simulated.values, noted.rank)
+    if tail is None or abs(tail[1] - noted.value_ps) > 0.5 * 10 ** -headers.DECIMALS:
+        shown = "no value" if tail is None else f"{tail[1]:.{headers.DECIMALS}f} ps"
+        raise HsmcError(f"{simulated.path}: its {search.ordinal(noted.rank)} worst {noted.test} is {shown}, where "
+                        f"{stat.path} gives {noted.value_ps:.{headers.DECIMALS}f} ps")
 
 
 def histogram(values, path, title, corner, label):

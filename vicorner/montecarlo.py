@@ -330,10 +330,11 @@ class Check:
     replays: list = field(default_factory=list)
     playback: list = field(default_factory=list)
     problems: list = field(default_factory=list)
+    skipped: bool = False                           # not simulated, because another input of the gate is at fault
 
     @property
     def passed(self):
-        return (not self.problems and self.verdict is not None and self.verdict.passed and len(self.replays) == 3
+        return (not self.skipped and not self.problems and self.verdict is not None and self.verdict.passed and len(self.replays) == 3
                 and all(result["passed"] for result in self.replays) and len(self.playback) == 1
                 and self.playback[0]["passed"])
 
@@ -343,19 +344,32 @@ def expected_cells(corner):
 
 
 def statistics(corner, cell_names, jobs=1, root=ROOT, progress=None):
-    """One Check a Monte Carlo result of the cells at the corner, and a failed one for a cell that has none."""
-    checks = []
+    """One Check a Monte Carlo result of the cells at the corner, and a failed one for a cell that has none.
+
+    Every file of every cell is read whole before any point is simulated,
+    and nothing is simulated once one of them is at fault.
+    """
+    checks, read = [], []
     for name in cell_names:
         files = result_files([name], corner, root)
         if not files:
             checks.append(Check(name, problems=[f"no Monte Carlo result {RUNS}/montecarlo_"
                                                 f"{name.removeprefix('sky130_fd_sc_hd__')}_*_{corner}.csv"]))
         for path in files:
-            checks.append(check_one(name, path, jobs, root, progress))
+            found, inputs = read_one(name, path, root)
+            checks.append(found)
+            read.append((found, inputs))
+    if any(found.problems for found in checks):
+        for found, _ in read:
+            found.skipped = not found.problems
+        return checks
+    for found, (record, requests) in read:
+        simulate_one(found, record, requests, jobs, root, progress)
     return checks
 
 
-def check_one(name, path, jobs=1, root=ROOT, progress=None):
+def read_one(name, path, root=ROOT):
+    """The Check of one result with every figure that needs no simulation, and the record and playback requests."""
     found = Check(name, path)
     try:
         record = read_result(path)
@@ -366,23 +380,29 @@ def check_one(name, path, jobs=1, root=ROOT, progress=None):
         if path.name != result_path(record.target, root).name:
             raise MonteCarloError(f"{path}: its header names {record.target.short} {record.target.arc} at "
                                   f"{record.target.corner}, whose result is {result_path(record.target, root).name}")
-        found.search_path, _, noted = matching_search(record.target, record.population, record.seed, path, root)
+        found.search_path, stat, noted = matching_search(record.target, record.population, record.seed, path, root)
+        hsmc.agrees(hsmc.read_csv(search_points_path(record.target, root)), stat, noted)
+        requests = hsmc.playback_requests([found.search_path], root)
     except (MonteCarloError, hsmc.HsmcError, points.PointError) as exc:
         found.problems.append(str(exc))
-        return found
+        return found, None
     found.search_ps = noted.value_ps
     try:
         found.estimate = quantile.estimate(record.values)
         found.verdict = quantile.gate(noted.value_ps, found.estimate.low_ps, found.estimate.high_ps)
     except quantile.QuantileError as exc:
         found.problems.append(f"{path}: {exc}")
-        return found
+        return found, None
+    return found, (record, requests)
+
+
+def simulate_one(found, record, requests, jobs=1, root=ROOT, progress=None):
+    """The replays of a result's points and the playback of its search's record."""
     try:
         found.replays = replay(record, replay_indices(record.values), jobs, root, progress)
-        found.playback = hsmc.playback([found.search_path], jobs, root)
+        found.playback = hsmc.playback([found.search_path], jobs, root, requests=requests)
     except (hsmc.HsmcError, points.PointError) as exc:
         found.problems.append(str(exc))
-    return found
 
 
 # the report

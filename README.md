@@ -54,7 +54,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B; expands every 3-sigma record of its cells at its corner from the kit and bisects its corner file afresh, which must lie within B of the value its search reported |
 | `vicorner expand RECORD... [--out F]` | writes the corner file of a statistical corner's record (`build/stat/NAME.spice` by default) from the cell's extracted netlist and the kit's models at the record's corner, and refuses a record whose values the kit no longer gives, naming the term |
-| `vicorner check statistics [CELL...] [--corner C] [--jobs J]` | for each committed `runs/montecarlo_CELL_*_C.csv` of its cells (default: dfxtp_4 and dlxtp_1 at tt_025C_1v80) and the search record of the same arc and population, bisects point 0 and the points of the largest and smallest value afresh, which must lie within B of the committed values, plays back the search's 3-sigma point, and fails unless the search's k-th worst value lies inside the Monte Carlo's interval; a cell without a result, a missing, garbled or truncated result or record, or a pair of different populations fails it |
+| `vicorner check statistics [CELL...] [--corner C] [--jobs J]` | for each committed `runs/montecarlo_CELL_*_C.csv` of its cells (default: dfxtp_4 and dlxtp_1 at tt_025C_1v80) and the search record of the same arc and population, bisects point 0 and the points of the largest and smallest value afresh, which must lie within B of the committed values, plays back the search's 3-sigma point, and fails unless the search's k-th worst value lies inside the Monte Carlo's interval; a cell without a result, a missing, garbled or cut result, record or search CSV (`runs/hsmc_CELL_*_C.csv`), a search CSV whose k-th worst value is not the record's, or a pair of different populations fails it, and every file of every cell is read and checked before any point is simulated |
 | `vicorner check paths [--liberty L]` | maps the shift registers, times the paths of `sta/paths.toml` with OpenSTA, bisects each path's shortest period in ngspice, and fails unless data arrival and period lie within 10% of ngspice; writes `build/reports/paths_C.md` |
 | `vicorner check manifest [--corner C...]` | recomputes the input digest and the group digest of every cell of each committed library (default: every `liberty/vicorner__C.lib`) without simulating, and fails, naming the corner and the cell, where one differs from `liberty/vicorner__C.manifest` or the manifest is missing, garbled, of the earlier form with input digests only, or lists other cells |
 | `vicorner manifest [--corner C]` | writes `liberty/vicorner__C.manifest`, one line for each cell of the committed `liberty/vicorner__C.lib` with the digest of its inputs and that of its group as written (release runs) |
