@@ -427,6 +427,7 @@ def agrees(simulated, stat, noted):
         if theirs != ours]
     if differences:
         raise HsmcError(f"{simulated.path} is not of the search of {stat.path}: {', '.join(differences)}")
+    # the record keeps every digit of the value and the CSV rounds it to its decimals
     tail = search.worst(simulated.values, noted.rank)
     if tail is None or abs(tail[1] - noted.value_ps) > 0.5 * 10 ** -headers.DECIMALS:
         shown = "no value" if tail is None else f"{tail[1]:.{headers.DECIMALS}f} ps"
