@@ -98,10 +98,10 @@ plain: $(BIN)/vicorner
 	$(BIN)/vicorner liberty --corner $(CORNER) --view plain
 	$(BIN)/vicorner report plain --corner $(CORNER) --markdown runs/plain_view_$(CORNER).md
 
-# a corner's release run: grids refined at that corner, contours at each arc's middle grid point
-# (CONTOURS=all for every grid point); START=LIB or a grid file starts the refinement from its index values,
-# START_INDEX=NS,NS,... from those values on both axes of every constraint table
-CONTOURS ?= middle
+# a corner's release run: grids refined at that corner, contours at the kit's own constraint grid points
+# (CONTOURS=all for every grid point, middle for each arc's middle one); START=LIB or a grid file starts the
+# refinement from its index values, START_INDEX=NS,NS,... from those values on both axes of every constraint table
+CONTOURS ?= kit
 release-corner: $(BIN)/vicorner
 	$(BIN)/vicorner netlist $(CELLS)
 	$(BIN)/vicorner refine $(CELLS) --corner $(CORNER) --jobs $(JOBS) $(if $(START),--start $(START)) \

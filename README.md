@@ -2,9 +2,16 @@
 
 vicorner characterises the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each value is found by bisection on the pass boundary of the cell, on a clock-slew by data-slew grid that starts at the kit's index values. The same runs give the CLK to Q delay and transition tables, dfrtp_2's RESET_B to Q clear arc and the input pin capacitances, so the library can time a path on its own. Yosys maps a shift register onto the written library, OpenSTA times its register-to-register paths with the new tables, and those paths are held to 10% of ngspice on the same transistors. A constraint whose `when` allows more than one state of the other inputs is characterised at each, and the library holds the worst. Every figure in the written library comes from the project's own ngspice runs on the kit's extracted layout. The kit's shipped tables are read only to compare against.
 
-The cells built so far are the five of the specification, sky130_fd_sc_hd__dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1 and dlxtp_1 (at its closing edge), at tt_025C_1v80. What the specification still asks for is listed in `signoff/pending`.
+## What is built
 
-The specification names four corners, which the locked `signoff/vicorner.limits.toml` holds with their process, supply and temperature: tt_025C_1v80, ss_100C_1v60, ss_125C_1v60 and tt_n40C_1v80. `vicorner corners` lists them beside the kit's shipped ones. Only tt_025C_1v80 has a `lib` in `signoff/vicorner.toml`. tt_n40C_1v80 was built on the stimulus before the hold's data lead, and its library was taken out when the stimulus changed, so that CI never judges a library whose inputs have moved; its release on the new stimulus is still to come. ss_100C_1v60 was built, but its library is left out because its delays and slews lie 14.3% from the kit's ss_100C_1v60 tables at the median, past signoff's 10%, while signoff's own simulation of its arcs passes (`runs/kit_comparison_ss_100C_1v60.md`, `runs/kit_ss_100C_1v60_inverter.md`). ss_125C_1v60 is not built yet. `signoff run` therefore ends `SIGNOFF OPEN` with signoff's `present` rows of those three corners open on `signoff/pending`. The library is not signed off until the last line reads `SIGNOFF PASS`.
+| corner | cells | library | standing |
+|---|---|---|---|
+| tt_025C_1v80 | dfxtp_4, dfrtp_2, sdfxtp_1, edfxtp_1, dlxtp_1 | `liberty/vicorner__tt_025C_1v80.lib`, contours in `contours/tt_025C_1v80` | released on the current stimulus, compared with the kit (`runs/kit_comparison_tt_025C_1v80.md`) |
+| tt_n40C_1v80 | none | none | its library was made on the stimulus before the hold's data lead and was taken out with that change; its release is still to come |
+| ss_100C_1v60 | all five were built | left out | delays and slews lie 14.3% from the kit's ss tables at the median, past signoff's 10%, while signoff's own simulation of its arcs passes (`runs/kit_comparison_ss_100C_1v60.md`, `runs/kit_ss_100C_1v60_inverter.md`) |
+| ss_125C_1v60 | none | none | not built yet |
+
+The four corners are those of the locked `signoff/vicorner.limits.toml`, and `vicorner corners` lists them beside the kit's shipped ones. Only tt_025C_1v80 has a `lib` in `signoff/vicorner.toml`, so `signoff run` ends `SIGNOFF OPEN` with signoff's `present` rows of the other three corners open on `signoff/pending`, the one list of what the specification still asks for. The library is not signed off until the last line reads `SIGNOFF PASS`. The dfxtp_4 and dlxtp_1 3-sigma setups of D rising at tt_025C_1v80 are committed as records under `corners/stat`, with their ordered-search and Monte Carlo reports under `runs/`.
 
 ## Setting up
 
@@ -15,9 +22,8 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 | `make lib` | the default sample, the five cells at tt_025C_1v80, in `build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib` |
 | `make test` | the unit tests, the CI sample, the project's gates, the pending list and `signoff run signoff/vicorner.toml` whole, then the kit comparison report |
 
-`JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME.
+`JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME. What CI builds and checks, its measured time, and the release runs are described in `doc/ci.rst`.
 
-The CI sample is the five cells at tt_025C_1v80 on the index values of the committed Liberty sample, each value seeded from the committed one, with one contour (dfxtp_4, D rising, at its middle grid point). The gates are `vicorner check unseen --ends` on that sample, which decides each unseen point by two runs at the ends of its bound and bins its error in quarters of the bound by two more, at every point of dfxtp_4 and dlxtp_1 and at the two points in the last grid cell of every table of dfrtp_2, sdfxtp_1 and edfxtp_1 (`--last-cell`), `vicorner check playback` on the committed contour files, `vicorner check paths` on six paths of the mapped shift registers (`runs/paths_tt_025C_1v80.md`), `vicorner check statistics` on the committed search records and Monte Carlo results of dfxtp_4 and dlxtp_1 (three fresh bisections of Monte Carlo points and one of the 3-sigma point a cell, 35 s of the 2-core CI run of commit e06adf9), and `vicorner check manifest` on every committed library. At each other corner of the sample (`SAMPLE_CORNERS` in the Makefile: tt_n40C_1v80, the one other corner whose release run has landed) CI rebuilds dfxtp_4 and dlxtp_1 only, writes the corner's library with `vicorner liberty --sample` as the committed one with those two cells' groups just built, and runs the unseen gate on the two cells in each table's last grid cell. The `liberty_CORNER` step of the CI log names the cells it rebuilt and those it kept. The release runs bisect every unseen point of every cell (`runs/unseen_tt_025C_1v80.md`, `runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`). On a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 2464 s (commit e06adf9, 2026-12-21), inside the architecture's budget of 45 minutes. Of that, tt_n40C_1v80's steps took 233 s (sample 176 s, unseen 28 s, playback 26 s and liberty 3 s), the statistics gate 35 s, the planted faults 365 s with the nearest_first fault's 138 s among them, and the unit tests 909 s beside the sample. The same commit took 1447 s on 6 cores (`taskset -c 2-7`), run at the same time, and both runs shared the machine with each other. Before the statistics gate and the nearest_first fault joined, the run pinned to 2 cores took 2517 s (commit ef93035) under the same conditions. `runs/bench_ci_steps.md` gives the wall and CPU seconds of every step, signoff check and fault of the two runs of ef93035, and its earlier versions in the history those of the runs before. A release run (`make release`) refines the grids, traces every contour, bisects every unseen point, and rewrites `liberty/`, `contours/` and the reports under `runs/`. A corner's release run (`make release-corner CORNER=C [START=LIB]`) refines its grids, from the index values of another corner's library where START names one, traces each arc's contour at its middle grid point, bisects every unseen point, and writes its library, manifest, contour files and reports. `make hsmc` runs the ordered search of dfxtp_4's setup of D rising at tt_025C_1v80, 0.5 ns slews, and rewrites its report, points and record. `make montecarlo` runs the plain Monte Carlo of the same arc on the first 200 points of the search's population and rewrites its report and values. tt_n40C_1v80 was refined from the tt_025C_1v80 library's index values, and its three rounds ended with no miss in 7,108 probes (`runs/refine_tt_n40C_1v80.md`); `runs/corners.md` gives the worst corner of every arc. ss_100C_1v60's release run started from the index values of `grids/ss_100C_1v60_round1.json` and stopped after four rounds with four tables still missing where a fifth would have passed 17 index values (`runs/refine_ss_100C_1v60.md`), so `make release-corner` stopped there and the run's later steps were made by their commands one by one. Its index values are in `grids/ss_100C_1v60.json`, the start of the next release run of either ss corner (`make release-corner CORNER=C START=grids/ss_100C_1v60.json`). Because that corner's library is left out, CI rebuilds no ss corner and checks no ss library.
 
 ## Tools
 
