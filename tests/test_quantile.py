@@ -295,9 +295,10 @@ def test_a_bca_interval_without_a_finite_acceleration_is_refused():
 # the coverage of the interval
 
 def test_the_coverage_populations_have_their_skewness_and_closed_form_quantiles():
-    normal, gamma, wide, reflected, lognormal, quadratic, steeper = quantile.coverage_populations()
+    normal, gamma, wide, reflected, lognormal, quadratic, steeper = quantile.coverage_populations()[:7]
     assert [round(population.skew, 9) for population in quantile.coverage_populations()] == \
-        [0.0, 0.3, 0.6, -0.3, 0.5, 0.3, 0.6]
+        [0.0, 0.3, 0.6, -0.3, 0.5, 0.3, 0.6, 0.0, 0.3, 0.0, 0.3]
+    assert [round(population.kurtosis, 9) for population in quantile.coverage_populations()[7:]] == [-0.5] * 4
     assert (gamma.kurtosis, reflected.kurtosis) == (pytest.approx(1.5 * 0.09), pytest.approx(1.5 * 0.09))
     assert normal.quantile() == pytest.approx(3.0, abs=1e-12)
     assert gamma.quantile() == pytest.approx(stats.gamma(400 / 9).ppf(PHI3), abs=1e-12)
@@ -331,6 +332,100 @@ def test_the_quadratic_populations_quantile_is_the_map_of_three(position, skew, 
     assert stats.kurtosis(drawn) == pytest.approx(population.kurtosis, abs=0.03)
     assert population.kurtosis == pytest.approx(4 / 3 * skew ** 2, rel=0.02)
     assert np.mean(drawn <= population.quantile()) == pytest.approx(PHI3, abs=0.0002)
+
+
+@pytest.mark.parametrize("skew, kurtosis, shapes", [(0.0, -0.5, (4.5, 4.5)), (0.3, -0.5, None),
+                                                    (-0.3, -0.5, None), (0.6, 0.5, None)])
+def test_the_beta_shapes_give_the_moments_asked_for(skew, kurtosis, shapes):
+    # symmetric: a + b = 3 (2 - 0.5) / 0.5 = 9 and a b = 81 / 4, so a = b = 4.5
+    found = quantile.beta_shapes(skew, kurtosis)
+    if shapes:
+        assert found == pytest.approx(shapes, abs=1e-12)
+    assert [float(value) for value in stats.beta(*found).stats(moments="sk")] == \
+        pytest.approx([skew, kurtosis], abs=1e-12)
+
+
+@pytest.mark.parametrize("skew, kurtosis", [(0.3, 0.2), (0.0, -2.0), (0.0, 0.0)])
+def test_a_skewness_and_kurtosis_that_no_beta_has_is_refused(skew, kurtosis):
+    with pytest.raises(quantile.QuantileError, match="no beta has skewness"):
+        quantile.beta_shapes(skew, kurtosis)
+
+
+@pytest.mark.parametrize("position, shapes", [(7, (4.5, 4.5)), (8, (2.5697, 4.0917))])
+def test_the_beta_populations_quantile_and_moments_agree_with_scipy(position, shapes):
+    from scipy import integrate, special
+    population = quantile.coverage_populations()[position]
+    first, second = population.distribution.args
+    assert (first, second) == pytest.approx(shapes, abs=1e-4)
+
+    # the quantile is scipy's inverse of the incomplete beta; the integral of the density up to it is Phi(3)
+    true = population.quantile()
+    assert special.betainc(first, second, true) == pytest.approx(PHI3, abs=1e-14)
+    area, _ = integrate.quad(population.distribution.pdf, 0.0, true, epsabs=1e-14, epsrel=1e-13)
+    assert area == pytest.approx(PHI3, abs=1e-12)
+
+    # moments from the density against the population's own
+    raw = [integrate.quad(lambda x, power=power: x ** power * population.distribution.pdf(x), 0.0, 1.0,
+                          epsabs=1e-14, epsrel=1e-13)[0] for power in range(1, 5)]
+    variance = raw[1] - raw[0] ** 2
+    third = raw[2] - 3 * raw[0] * raw[1] + 2 * raw[0] ** 3
+    fourth = raw[3] - 4 * raw[0] * raw[2] + 6 * raw[0] ** 2 * raw[1] - 3 * raw[0] ** 4
+    assert (population.mean, population.sd) == (pytest.approx(raw[0], abs=1e-12),
+                                                pytest.approx(math.sqrt(variance), abs=1e-12))
+    assert population.skew == pytest.approx(third / variance ** 1.5, abs=1e-9)
+    assert population.kurtosis == pytest.approx(fourth / variance ** 2 - 3, abs=1e-9)
+    assert (true - population.mean) / population.sd == pytest.approx(2.551 if position == 7 else 2.823, abs=1e-3)
+
+    drawn = population.draw(1_000_000, np.random.Generator(np.random.PCG64(6)))
+    assert stats.skew(drawn) == pytest.approx(population.skew, abs=0.01)
+    assert stats.kurtosis(drawn) == pytest.approx(population.kurtosis, abs=0.01)
+    assert np.mean(drawn <= true) == pytest.approx(PHI3, abs=0.0002)
+
+
+def test_the_sinh_arcsinh_moments_by_hand():
+    # delta 1 is z itself; delta 0.5 is x = 2 z sqrt(1 + z^2), so E x^2 = 4 (1 + 3) = 16 and
+    # E x^4 = 16 E (z^4 + 2 z^6 + z^8) = 16 (3 + 30 + 105)
+    assert quantile.SinhArcsinh("", 0.0, 1.0).raw_moments() == pytest.approx((0.0, 1.0, 0.0, 3.0), abs=1e-12)
+    assert quantile.SinhArcsinh("", 0.0, 0.5).raw_moments() == pytest.approx((0.0, 16.0, 0.0, 2208.0), abs=1e-9)
+    assert quantile.SinhArcsinh("", 0.0, 1.0).quantile() == pytest.approx(3.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("position, skew, epsilon, delta, sigmas", [(9, 0.0, 0.0, 1.44271, 2.636),
+                                                                    (10, 0.3, 0.57522, 1.64678, 2.899)])
+def test_the_sinh_arcsinh_populations_quantile_and_moments_agree_with_scipy(position, skew, epsilon, delta, sigmas):
+    from scipy import integrate
+    population = quantile.coverage_populations()[position]
+    assert (population.epsilon, population.delta) == (pytest.approx(epsilon, abs=1e-5),
+                                                      pytest.approx(delta, abs=1e-5))
+
+    # the map rises everywhere, so the normal point of the quantile, sinh(delta asinh(q) - epsilon), is 3
+    true = population.quantile()
+    assert math.sinh(population.delta * math.asinh(true) - population.epsilon) == pytest.approx(3.0, abs=1e-12)
+
+    # moments by integrating the map against the normal density
+    raw = [integrate.quad(lambda z, power=power: population.map(z) ** power * stats.norm.pdf(z), -np.inf, np.inf,
+                          epsabs=1e-13, epsrel=1e-12)[0] for power in range(1, 5)]
+    assert population.raw_moments() == pytest.approx(raw, abs=1e-9)
+    assert population.skew == pytest.approx(skew, abs=1e-9)
+    assert population.kurtosis == pytest.approx(-0.5, abs=1e-9)
+    assert (true - population.mean) / population.sd == pytest.approx(sigmas, abs=1e-3)
+
+    drawn = population.draw(1_000_000, np.random.Generator(np.random.PCG64(6)))
+    assert (np.mean(drawn), np.std(drawn)) == (pytest.approx(population.mean, abs=0.003),
+                                               pytest.approx(population.sd, abs=0.003))
+    assert stats.skew(drawn) == pytest.approx(population.skew, abs=0.01)
+    assert stats.kurtosis(drawn) == pytest.approx(population.kurtosis, abs=0.01)
+    assert np.mean(drawn <= true) == pytest.approx(PHI3, abs=0.0002)
+
+
+def test_on_the_platykurtic_populations_the_first_truncation_lies_above_the_quantile():
+    # with no sampling, w = 3 + 4 g / 3 lies 0.36 to 0.58 sd above each true quantile, and the kurtosis term
+    # (3/4 k = -0.375 at k = -0.5) brings the second truncation within 0.11 sd of it
+    for population in quantile.coverage_populations()[7:]:
+        true = (population.quantile() - population.mean) / population.sd
+        first = quantile.truncated(3.0, population.skew, population.kurtosis, "first")
+        second = quantile.truncated(3.0, population.skew, population.kurtosis, "second")
+        assert 0.36 < first - true < 0.58 and abs(second - true) < 0.11
 
 
 def test_the_coverage_counts_agree_with_each_samples_own_interval():
@@ -405,14 +500,14 @@ def test_the_coverage_report_and_its_command(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "gamma, shape 44.44: skewness +0.300, excess kurtosis +0.135, quantile mean + 3.403 sd" in out
     assert "  skewness squared expansion: 3.302 at its moments" in out
-    assert out.rstrip().endswith("s") and "quantile-coverage: 7 populations of 2 samples, 3 truncations" in out
+    assert out.rstrip().endswith("s") and "quantile-coverage: 11 populations of 2 samples, 3 truncations" in out
     text = report.read_text()
     assert f"| Command | `vicorner quantile-coverage --samples 2 --markdown {report}` |" in text
     assert "| reflected gamma, shape 44.44 | -0.300 | +0.135 | 2.605 |" in text
     assert "| reflected gamma, shape 44.44 | skewness squared | 2.502 |" in text
     assert "| quadratic in a normal, skewness 0.3 | second | 3.393 |" in text
     # once in the table of truncations, then a row a population in the point estimate and the intervals
-    assert text.count("| first |") == text.count("| second |") == 1 + 7 * 2
+    assert text.count("| first |") == text.count("| second |") == 1 + 11 * 2
     assert "The gate takes the first truncation and the basic (reverse percentile) interval" in text
     assert cli.main(["quantile-coverage", "--samples", "0"]) == 1
     assert "quantile-coverage: FAIL, the samples must be a whole number of at least 1, not 0" in \

@@ -1,5 +1,6 @@
 """The Cornish-Fisher Phi(n) quantile of a plain sample, its bootstrap interval and its coverage, and the gate."""
 
+import functools
 import math
 import numbers
 from dataclasses import dataclass
@@ -401,8 +402,81 @@ class QuadraticNormal:
         return sigmas + self.curve * (sigmas * sigmas - 1)
 
 
+@dataclass(frozen=True)
+class SinhArcsinh:
+    """x = sinh((asinh(z) + epsilon) / delta) of a standard normal z; a delta above 1 thins both tails."""
+    name: str
+    epsilon: float
+    delta: float
+
+    def map(self, z):
+        return np.sinh((np.arcsinh(z) + self.epsilon) / self.delta)
+
+    def draw(self, shape, generator):
+        return self.map(generator.standard_normal(shape))
+
+    def raw_moments(self):
+        """E x, E x^2, E x^3 and E x^4 by Jones and Pewsey (2009), from E cosh(q asinh z) = P(q)."""
+        from scipy.special import kv
+
+        def expected_cosh(order):
+            return math.exp(0.25) / math.sqrt(8 * math.pi) * (kv((order + 1) / 2, 0.25) + kv((order - 1) / 2, 0.25))
+
+        shift = self.epsilon / self.delta
+        one, two, three, four = (expected_cosh(power / self.delta) for power in (1, 2, 3, 4))
+        return (math.sinh(shift) * one,
+                (math.cosh(2 * shift) * two - 1) / 2,
+                (math.sinh(3 * shift) * three - 3 * math.sinh(shift) * one) / 4,
+                (math.cosh(4 * shift) * four - 4 * math.cosh(2 * shift) * two + 3) / 8)
+
+    def central_moments(self):
+        first, second, third, fourth = self.raw_moments()
+        variance = second - first ** 2
+        return (variance, third - 3 * first * second + 2 * first ** 3,
+                fourth - 4 * first * third + 6 * first ** 2 * second - 3 * first ** 4)
+
+    @property
+    def mean(self):
+        return self.raw_moments()[0]
+
+    @property
+    def sd(self):
+        return math.sqrt(self.central_moments()[0])
+
+    @property
+    def skew(self):
+        variance, third, _ = self.central_moments()
+        return third / variance ** 1.5
+
+    @property
+    def kurtosis(self):
+        variance, _, fourth = self.central_moments()
+        return fourth / variance ** 2 - 3
+
+    def quantile(self, sigmas=SIGMAS):
+        # the map rises with z everywhere, so the quantile is the map of sigmas
+        return float(self.map(sigmas))
+
+
+def beta_shapes(skew, kurtosis):
+    """(a, b) of the beta with this skewness and excess kurtosis, by the method of moments.
+
+    a + b = 3 (2 + k - g^2) / (1.5 g^2 - k), which needs g^2 - 2 < k < 1.5 g^2.
+    """
+    square = skew * skew
+    if not square - 2 < kurtosis < 1.5 * square:
+        raise QuantileError(f"no beta has skewness {skew:g} and excess kurtosis {kurtosis:g}")
+    total = 3 * (2 + kurtosis - square) / (1.5 * square - kurtosis)
+    product = total ** 2 / (4 + square * (total + 2) ** 2 / (4 * (total + 1)))
+    spread = math.sqrt(max(total ** 2 - 4 * product, 0.0))
+    low, high = (total - spread) / 2, (total + spread) / 2
+    return (low, high) if skew >= 0 else (high, low)
+
+
+@functools.cache
 def coverage_populations():
-    """The populations the interval is measured on: skewness 0, 0.3, 0.6, -0.3, 0.5, 0.3 and 0.6."""
+    """The populations the interval is measured on: skewness 0, 0.3, 0.6, -0.3, 0.5, 0.3 and 0.6 with excess
+    kurtosis 0 to 0.54, then skewness 0 and 0.3 with excess kurtosis -0.5, bounded (beta) and not."""
     from scipy import optimize, stats
 
     def lognormal_skew(shape):
@@ -412,12 +486,26 @@ def coverage_populations():
         curve = optimize.brentq(lambda value: QuadraticNormal("", value).skew - skew, 0.0, 0.5)
         return QuadraticNormal(f"quadratic in a normal, skewness {skew:g}", curve)
 
+    def beta(skew, kurtosis):
+        shapes = beta_shapes(skew, kurtosis)
+        return Population(f"beta, shapes {shapes[0]:.3g} and {shapes[1]:.3g}", stats.beta(*shapes))
+
+    def sinh_arcsinh(skew, kurtosis):
+        def epsilon(delta):
+            if skew == 0:
+                return 0.0
+            return optimize.brentq(lambda value: SinhArcsinh("", value, delta).skew - skew, 0.0, 5.0)
+
+        delta = optimize.brentq(lambda value: SinhArcsinh("", epsilon(value), value).kurtosis - kurtosis, 1.0, 3.0)
+        return SinhArcsinh(f"sinh-arcsinh, skewness {skew:g}, excess kurtosis {kurtosis:g}", epsilon(delta), delta)
+
     return (Population("normal", stats.norm()),
             Population("gamma, shape 44.44", stats.gamma(400 / 9)),
             Population("gamma, shape 11.11", stats.gamma(100 / 9)),
             Population("reflected gamma, shape 44.44", stats.gamma(400 / 9), -1.0),
             Population("lognormal, skewness 0.5", stats.lognorm(optimize.brentq(lognormal_skew, 0.05, 0.5))),
-            quadratic(0.3), quadratic(0.6))
+            quadratic(0.3), quadratic(0.6),
+            beta(0.0, -0.5), beta(0.3, -0.5), sinh_arcsinh(0.0, -0.5), sinh_arcsinh(0.3, -0.5))
 
 
 @dataclass(frozen=True)
@@ -533,7 +621,9 @@ def coverage_markdown(rows, command, root, seconds=None):
     lines += [f"| {truncation} | {TRUNCATIONS[truncation]} |" for truncation in truncations]
     lines += ["", "## Populations", "",
               "The quantile is given as the population's mean plus so many of its sd. The quadratic population "
-              "is x = z + c (z^2 - 1) of a standard normal z, whose Phi(3) quantile is 3 + 8 c.", "",
+              "is x = z + c (z^2 - 1) of a standard normal z, whose Phi(3) quantile is 3 + 8 c. The sinh-arcsinh "
+              "population is x = sinh((asinh(z) + e) / d), whose Phi(3) quantile is sinh((asinh(3) + e) / d), and "
+              "the beta's is scipy's inverse of the incomplete beta.", "",
               "| Population | Skewness | Excess kurtosis | True quantile |", "| --- | ---: | ---: | ---: |"]
     lines += [f"| {row.population} | {row.skew:+.3f} | {row.kurtosis:+.3f} | {row.true_sigmas:.3f} |"
               for row in populations]
