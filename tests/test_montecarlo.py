@@ -13,8 +13,8 @@ KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mi
 TARGET = hsmc.Target(DFXTP, parsed_corner(), "setup", "D", "rise", 0.5, 0.5)
 RECORD = CASES / "statistics" / "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"
 RESULT = "montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
-# the stand-in's 200 setups give a Cornish-Fisher interval of 182.35 to 215.39 ps, and the record says 196.25 ps
-LOW_PS, HIGH_PS = 182.34617814087846, 215.3872191656672
+# the stand-in's 200 setups give a truncation hull of 175.16 to 226.50 ps, and the record says 196.25 ps
+LOW_PS, HIGH_PS = 175.1571423427374, 226.49667390442278
 
 
 def table_of():
@@ -145,17 +145,22 @@ def test_a_finished_run_writes_its_result_report_histogram_and_verdict(monkeypat
                        "--markdown", str(tmp_path / "runs" / "report.md")])
     out = capsys.readouterr().out
     assert status == 0 and "montecarlo: FINISHED 200 points" in out
-    assert (f"Cornish-Fisher Phi(3) quantile 198.86 ps, 95% basic (reverse percentile) bootstrap interval "
-            f"{LOW_PS:.2f} to {HIGH_PS:.2f} ps") in out
-    assert "gate: PASS, search 196.25 ps inside the Monte Carlo interval 182.35 to 215.39 ps" in out
+    assert (f"Cornish-Fisher Phi(3) quantile 198.86 ps (with the kurtosis term 197.85 ps), 95% truncation hull "
+            f"interval {LOW_PS:.2f} to {HIGH_PS:.2f} ps") in out
+    assert "gate: PASS, search 196.25 ps inside the Monte Carlo interval 175.16 to 226.50 ps" in out
 
     record = montecarlo.read_result(tmp_path / "runs" / RESULT)
     assert (record.target, record.population, record.seed, record.count, record.nominal_ps) == \
         (TARGET, 2000, 7, 200, 99.25)
     text = (tmp_path / "runs" / "report.md").read_text()
     for line in ("## Fit of the expansion", "| 90 | 138.30 | 140.55 | +2.25 |", "## Gate",
-                 "| verdict | PASS: search 196.25 ps inside the Monte Carlo interval 182.35 to 215.39 ps |",
-                 "| interval width | 33.04 ps, 1.121 sd |", "| mean + 3 sd | 190.55 ps |", "## Setups",
+                 "| verdict | PASS: search 196.25 ps inside the Monte Carlo interval 175.16 to 226.50 ps |",
+                 "| Monte Carlo 95% truncation hull interval | 175.16 to 226.50 ps |",
+                 "| 95% truncation hull interval | 175.16 to 226.50 ps |",
+                 "| second truncation, with the kurtosis term | 197.85 ps (mean + 3.248 sd) |",
+                 "95% truncation hull interval, from the lowest to the highest end of the basic bootstrap intervals "
+                 "at 99.5% of the first and second truncations",
+                 "| interval width | 51.34 ps, 1.741 sd |", "| mean + 3 sd | 190.55 ps |", "## Setups",
                  "w = z + (z^2 - 1) g / 6 at z = 3",
                  "| total | 200 | 2 |", "PCG64 seed 2002"):
         assert line in text
@@ -298,14 +303,16 @@ def test_the_gate_passes_a_search_inside_the_interval(monkeypatch, tmp_path, cap
     assert status == 0 and played == [[record]]
     assert "  pass point 0: bisected afresh" in out and out.count("  pass point ") == 3
     assert "  pass 3-sigma point " in out
-    assert (f"Monte Carlo of 200: Cornish-Fisher 198.86 ps, 95% basic (reverse percentile) bootstrap interval "
-            f"{LOW_PS:.2f} to {HIGH_PS:.2f} ps; mean + 3 sd 190.55 ps") in out
+    assert (f"Monte Carlo of 200: Cornish-Fisher 198.86 ps, 95% truncation hull interval {LOW_PS:.2f} to "
+            f"{HIGH_PS:.2f} ps; mean + 3 sd 190.55 ps") in out
     assert "search 196.25 ps (" in out and "pass, search 196.25 ps inside" in out
     assert out.rstrip().endswith("statistics: PASS, 0 of 1 Monte Carlo results failed")
 
 
-@pytest.mark.parametrize("value, passed, where", [(182.5, True, "inside"), (182.25, False, "below"),
-                                                  (215.25, True, "inside"), (215.5, False, "above")])
+# the search's values lie on the 0.25 ps lattice: 175.25 and 226.25 ps are the last inside, 175.00 and 226.50 ps
+# (0.003 ps past the high end) the first outside
+@pytest.mark.parametrize("value, passed, where", [(175.25, True, "inside"), (175.0, False, "below"),
+                                                  (226.25, True, "inside"), (226.5, False, "above")])
 def test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures(monkeypatch, tmp_path, capsys,
                                                                               value, passed, where):
     gate_case(monkeypatch, tmp_path)
@@ -314,7 +321,7 @@ def test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures(mo
     status = cli.main(["check", "statistics", "dfxtp_4", "--jobs", "1"])
     out = capsys.readouterr().out
     assert status == (0 if passed else 1)
-    assert f"search {value:.2f} ps {where} the Monte Carlo interval 182.35 to 215.39 ps" in out
+    assert f"search {value:.2f} ps {where} the Monte Carlo interval 175.16 to 226.50 ps" in out
     assert out.rstrip().endswith("statistics: PASS, 0 of 1 Monte Carlo results failed" if passed else
                                  "statistics: FAIL, 1 of 1 Monte Carlo results failed")
 

@@ -85,12 +85,17 @@ def test_the_skewed_population_by_hand_at_its_own_moments():
 def test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_the_quantile():
     sample = gamma_sample()
     true = 56 + stats.gamma(44).ppf(PHI3)
-    found = quantile.estimate(sample)
+    found = quantile.estimate(sample, method="basic")
     assert found.skew == pytest.approx(0.2876, abs=1e-4)
     assert found.quantile_ps == pytest.approx(122.421, abs=1e-3)
-    assert found.method == "basic"
     assert (found.low_ps, found.high_ps) == pytest.approx((118.250, 126.373), abs=1e-3)
     assert found.low_ps <= true <= found.high_ps
+
+    # the gate's hull: the second truncation's basic interval at 99.5% gives both ends
+    gated = quantile.estimate(sample)
+    assert gated.method == "hull" and gated.second_ps == pytest.approx(122.023, abs=1e-3)
+    assert (gated.low_ps, gated.high_ps) == pytest.approx((116.020, 128.953), abs=1e-3)
+    assert gated.low_ps <= true <= gated.high_ps
 
     # mean + 3 sd, bootstrapped on the same resamples, leaves the quantile above its interval
     low, high = quantile.bootstrap(sample, quantile.plain)
@@ -149,7 +154,8 @@ def test_one_seed_gives_one_interval_and_another_seed_another():
     first = quantile.bootstrap(sample, quantile.cornish_fisher, seed=2002)
     assert quantile.bootstrap(sample, quantile.cornish_fisher, seed=2002) == first
     assert quantile.bootstrap(sample, quantile.cornish_fisher, seed=2003) != first
-    assert quantile.estimate(sample).low_ps == first[0]
+    assert quantile.estimate(sample, method="basic").low_ps == first[0]
+    assert quantile.estimate(sample, seed=2003).low_ps != quantile.estimate(sample).low_ps
 
 
 @pytest.mark.parametrize("values, message", [
@@ -207,7 +213,6 @@ def test_the_basic_interval_is_the_percentile_interval_reflected_about_the_estim
     low, high = quantile.bootstrap(sample, quantile.cornish_fisher, method="percentile")
     assert quantile.bootstrap(sample, quantile.cornish_fisher) == pytest.approx((2 * point - high, 2 * point - low),
                                                                                abs=1e-9)
-    assert quantile.METHOD == "basic"
 
 
 def test_the_percentiles_of_sorted_rows_agree_with_numpy():
@@ -273,6 +278,80 @@ def test_each_interval_agrees_with_scipys_on_resamples_of_its_own(method, theirs
                             random_state=np.random.Generator(np.random.PCG64(5)))
     width = ours[1] - ours[0]
     assert ours == pytest.approx(tuple(found.confidence_interval), abs=0.015 * width)
+
+
+def second(values):
+    return quantile.cornish_fisher(values, truncation="second")
+
+
+def test_the_gate_takes_the_hull_at_the_level_its_coverage_run_measured():
+    assert (quantile.METHOD, quantile.LEVEL, quantile.HULL_LEVEL) == ("hull", 0.95, 0.995)
+    assert quantile.HULL_TRUNCATIONS == ("first", "second")
+    assert quantile.label() == "95% truncation hull interval"
+    assert quantile.label("basic") == "95% basic (reverse percentile) bootstrap interval"
+    assert quantile.estimate(gamma_sample()).label == "95% truncation hull interval"
+    assert quantile.detail() == ("from the lowest to the highest end of the basic bootstrap intervals at 99.5% of "
+                                 "the first and second truncations, on the same resamples")
+
+
+def test_the_hull_spans_the_basic_intervals_of_both_truncations_on_one_set_of_resamples():
+    sample = gamma_sample()
+    first = quantile.bootstrap(sample, quantile.cornish_fisher, level=0.995)
+    kurtosis = quantile.bootstrap(sample, second, level=0.995)
+    assert quantile.hull(sample) == (min(first[0], kurtosis[0]), max(first[1], kurtosis[1]))
+    assert quantile.hull(sample) == (kurtosis[0], kurtosis[1])
+    found = quantile.estimate(sample)
+    assert (found.low_ps, found.high_ps) == quantile.hull(sample)
+
+    # on plotting positions of the skewed beta, skewness 0.298 and excess kurtosis -0.501 as dlxtp_1's sample, the
+    # second truncation gives the low end and the first the high: 180.45 and 209.58 ps
+    sample = 100 + 100 * stats.beta(*quantile.beta_shapes(0.3, -0.5)).ppf((np.arange(1, 201) - 0.5) / 200)
+    first = quantile.bootstrap(sample, quantile.cornish_fisher, level=0.995)
+    kurtosis = quantile.bootstrap(sample, second, level=0.995)
+    assert quantile.hull(sample) == (kurtosis[0], first[1])
+    assert quantile.hull(sample) == pytest.approx((180.447, 209.582), abs=1e-3)
+
+
+def test_the_hull_agrees_with_scipys_basic_intervals_on_resamples_of_its_own():
+    # 20,000 resamples each, drawn differently; at 99.5% the ends sit on the 50th value from either end, so they
+    # agree to the resampling noise only, about 1% of the width
+    sample = stats.gamma(400 / 9).rvs(200, random_state=np.random.Generator(np.random.PCG64(3)))
+    ours = quantile.hull(sample, resamples=20000)
+    ends = []
+    for truncation in quantile.HULL_TRUNCATIONS:
+        found = stats.bootstrap((sample,), lambda values, axis, truncation=truncation: quantile.cornish_fisher(
+                                    np.moveaxis(values, axis, -1), truncation=truncation),
+                                vectorized=True, n_resamples=20000, method="basic", confidence_level=0.995,
+                                random_state=np.random.Generator(np.random.PCG64(5)))
+        ends.append(tuple(found.confidence_interval))
+    theirs = (min(low for low, _ in ends), max(high for _, high in ends))
+    assert ours == pytest.approx(theirs, abs=0.02 * (ours[1] - ours[0]))
+
+
+@pytest.mark.parametrize("values, option, message", [
+    ([1.0, 2.0, 4.0], {}, "needs at least 4 values"),
+    (["a", "b", "c", "d"], {}, "not a list of numbers"),
+    ([1.0, 2.0, float("inf"), 4.0], {}, "value 2 of the sample is not finite"),
+    (None, dict(resamples=0), "the resamples must be"),
+    (None, dict(seed=-2), "the bootstrap seed must be"),
+])
+def test_a_garbled_sample_or_setting_of_the_hull_is_refused(values, option, message):
+    with pytest.raises(quantile.QuantileError, match=message):
+        quantile.hull(gamma_sample() if values is None else values, **option)
+
+
+def test_the_hull_states_no_level_but_its_own():
+    with pytest.raises(quantile.QuantileError, match="truncation hull interval states 95%, the level its coverage "
+                                                     "run measured, not 0.9"):
+        quantile.estimate(gamma_sample(), level=0.9)
+    assert quantile.estimate(gamma_sample(), level=0.9, method="basic").level == 0.9
+
+
+def test_the_coverage_floor_is_the_binomials_two_and_a_half_percent_point():
+    assert quantile.coverage_floor(1000) == 936
+    assert stats.binom.cdf(935, 1000, 0.95) < 0.025 <= stats.binom.cdf(936, 1000, 0.95)
+    assert quantile.coverage_floor(1000, 0.9) == 881
+    assert quantile.coverage_floor(20) == 17
 
 
 @pytest.mark.parametrize("method", ["basic", "bca"])
@@ -445,8 +524,12 @@ def test_the_coverage_counts_agree_with_each_samples_own_interval():
             return quantile.cornish_fisher(values, truncation=row.truncation)
 
         assert row.population == population.name and row.samples == 6
-        for method in quantile.METHODS:
-            ends = [quantile.bootstrap(sample, statistic, method=method) for sample in drawn]
+        assert list(row.held) == ["percentile", "basic", "bca"] + (["hull"] if row.truncation == "first" else [])
+        for method in row.held:
+            if method == "hull":
+                ends = [quantile.hull(sample) for sample in drawn]
+            else:
+                ends = [quantile.bootstrap(sample, statistic, method=method) for sample in drawn]
             assert row.held[method] == sum(low <= true <= high for low, high in ends)
             assert row.under[method] == sum(high < true for _, high in ends)
             assert row.over[method] == sum(true < low for low, _ in ends)
@@ -476,8 +559,9 @@ class Elsewhere(quantile.Population):
 def test_a_quantile_far_above_or_below_every_sample_is_never_held(value, under, over):
     rows = quantile.coverage((Elsewhere("normal", stats.norm(), 1.0, value),), samples=3)
     assert len(rows) == len(quantile.TRUNCATIONS)
+    assert "hull" in rows[0].held
     for row in rows:
-        for method in quantile.METHODS:
+        for method in row.held:
             assert (row.held[method], row.under[method], row.over[method]) == (0, under, over)
 
 
@@ -487,7 +571,8 @@ def test_a_quantile_far_above_or_below_every_sample_is_never_held(value, under, 
                                              (dict(methods=()), "called 'nothing'"),
                                              (dict(count=3), "count"),
                                              (dict(truncations=("first", "third")), "expansion is called 'third'"),
-                                             (dict(truncations=()), "expansion is called 'nothing'")])
+                                             (dict(truncations=()), "expansion is called 'nothing'"),
+                                             (dict(truncations=("second",)), "must hold 'first'")])
 def test_a_garbled_coverage_setting_is_refused(option, message):
     with pytest.raises(quantile.QuantileError, match=message):
         quantile.coverage(samples=option.pop("samples", 2), **option)
@@ -508,7 +593,12 @@ def test_the_coverage_report_and_its_command(tmp_path, capsys):
     assert "| quadratic in a normal, skewness 0.3 | second | 3.393 |" in text
     # once in the table of truncations, then a row a population in the point estimate and the intervals
     assert text.count("| first |") == text.count("| second |") == 1 + 11 * 2
-    assert "The gate takes the first truncation and the basic (reverse percentile) interval" in text
+    assert ("The gate takes the first truncation's quantile with the 95% truncation hull interval, from the lowest "
+            "to the highest end of the basic bootstrap intervals at 99.5% of the first and second truncations") in text
+    assert "| beta, shapes 2.57 and 4.09 | +0.300 | -0.500 | 2.823 |" in text
+    assert "in at least 1 of the 2 samples, the binomial's 2.5% point at 95%" in text
+    assert text.count("| yes |") + text.count("| no |") == 11
+    assert "95% truncation hull interval: " in out and "populations hold 95%, at least 1 of 2 samples each" in out
     assert cli.main(["quantile-coverage", "--samples", "0"]) == 1
     assert "quantile-coverage: FAIL, the samples must be a whole number of at least 1, not 0" in \
         capsys.readouterr().out

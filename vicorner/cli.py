@@ -671,9 +671,10 @@ def command_montecarlo(args):
     estimate = None
     if found.passed:
         estimate = quantile.estimate([found.values[index] for index in range(found.count)])
-        print(f"mean {estimate.mean_ps:.2f} ps, sd {estimate.sd_ps:.2f} ps, skewness {estimate.skew:.4f}")
-        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps, {estimate.level:.0%} "
-              f"{quantile.METHODS[estimate.method]} bootstrap interval {estimate.low_ps:.2f} to "
+        print(f"mean {estimate.mean_ps:.2f} ps, sd {estimate.sd_ps:.2f} ps, skewness {estimate.skew:.4f}, excess "
+              f"kurtosis {estimate.kurtosis:.4f}")
+        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps (with the kurtosis term "
+              f"{estimate.second_ps:.2f} ps), {estimate.label} {estimate.low_ps:.2f} to "
               f"{estimate.high_ps:.2f} ps ({estimate.width_ps:.2f} ps, {estimate.width_sigma:.3f} sd wide); "
               f"mean + 3 sd {estimate.plain_ps:.2f} ps")
         for fit in estimate.fits:
@@ -740,6 +741,12 @@ def command_quantile_coverage(args):
             print(f"    {quantile.METHODS[method]}: held {row.held[method]} of {row.samples} "
                   f"({row.share(method):.1%}), below {row.under[method]}, above {row.over[method]}, width "
                   f"{row.width_sigma[method]:.3f} sd")
+    spanned = [row for row in rows if quantile.METHOD in row.held]
+    if spanned:
+        floor = quantile.coverage_floor(args.samples)
+        kept = sum(row.held[quantile.METHOD] >= floor for row in spanned)
+        print(f"{quantile.label()}: {kept} of {len(spanned)} populations hold {quantile.LEVEL:.0%}, at least {floor:,} "
+              f"of {args.samples:,} samples each")
     if args.markdown:
         command = ["vicorner", "quantile-coverage", "--samples", str(args.samples), "--markdown", args.markdown]
         Path(args.markdown).write_text(quantile.coverage_markdown(rows, shlex.join(command), ROOT, seconds))
@@ -750,7 +757,7 @@ def command_quantile_coverage(args):
 
 
 def command_check_statistics(args):
-    from . import montecarlo, quantile
+    from . import montecarlo
     names = cell_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
     if not names:
         print(f"statistics: FAIL, no cells are expected at {args.corner}, and none were named")
@@ -771,8 +778,8 @@ def command_check_statistics(args):
         if found.estimate:
             estimate = found.estimate
             print(f"  Monte Carlo of {estimate.count}: Cornish-Fisher {estimate.quantile_ps:.2f} ps, "
-                  f"{estimate.level:.0%} {quantile.METHODS[estimate.method]} bootstrap interval {estimate.low_ps:.2f} "
-                  f"to {estimate.high_ps:.2f} ps; mean + 3 sd {estimate.plain_ps:.2f} ps")
+                  f"{estimate.label} {estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps; mean + 3 sd "
+                  f"{estimate.plain_ps:.2f} ps")
         if found.verdict:
             print(f"  search {found.search_ps:.2f} ps ({found.search_path.name}): "
                   f"{'pass' if found.verdict.passed else 'MISS'}, {found.verdict.line}")
@@ -1174,8 +1181,8 @@ def main(argv=None):
     sub.set_defaults(func=command_montecarlo)
 
     sub = commands.add_parser("quantile-coverage", parents=[common],
-                              help="how often each bootstrap interval of the Monte Carlo quantile holds the true "
-                                   "quantile of known populations")
+                              help="how often each interval of the Monte Carlo quantile, the gate's truncation hull "
+                                   "among them, holds the true quantile of known populations")
     sub.add_argument("--samples", type=int, default=1000, help="samples of 200 values a population")
     sub.add_argument("--markdown", help="also write the report here")
     sub.set_defaults(func=command_quantile_coverage)

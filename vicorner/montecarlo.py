@@ -63,6 +63,7 @@ class Run:
     hits: int = 0
     worker_seconds: float = 0.0
     wall_seconds: float = 0.0
+    source: "Record" = None                         # the committed result the values were read from
 
     @property
     def passed(self):
@@ -414,7 +415,7 @@ def covering_edges(values, marks=()):
     return tuple(round(number * step, digits) + 0.0 for number in range(first, last + 1))
 
 
-def plot(path, target, edges, panels):
+def plot(path, target, edges, panels, interval_label=quantile.label()):
     """Histograms on one axis, one panel each: (title, values, [(label, value, style)], interval or None)."""
     import matplotlib
     matplotlib.use("Agg")
@@ -426,7 +427,7 @@ def plot(path, target, edges, panels):
         axis.bar(edges[:-1], counts, width=np.diff(edges), align="edge", color="tab:blue", edgecolor="white",
                  zorder=2)
         if interval is not None:
-            axis.axvspan(*interval, color="tab:orange", alpha=0.3, zorder=1, label="95% bootstrap interval")
+            axis.axvspan(*interval, color="tab:orange", alpha=0.3, zorder=1, label=interval_label)
         for label, value, style in marks:
             axis.axvline(value, linestyle=style, color="black" if style == ":" else "tab:red", zorder=3,
                          label=label)
@@ -451,38 +452,52 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
     target = found.target
     unit = target.test
     name = f"{stem(target)}_N{found.population}_seed{found.seed}"
+    method = estimate.method if estimate else quantile.METHOD
+    interval = estimate.label if estimate else quantile.label(method)
+    source = found.source
+    if source:
+        shown = Path(source.path).resolve()
+        shown = shown.relative_to(Path(root).resolve()) if shown.is_relative_to(Path(root).resolve()) else shown
+        origin = (f"The values were read from `{shown}`, written by the run of commit {source.commit} on "
+                  f"{source.date} (UTC), so nothing was simulated for this report. ")
+    else:
+        origin = ""
     lines = [f"# Plain Monte Carlo: {target.short} {target.arc} at {target.corner}", "",
-             f"The {unit} of {target.pin} {'rising' if target.level else 'falling'} is bisected at points 0 to "
+             f"The {unit} of {target.pin} {'rising' if target.level else 'falling'} "
+             f"{'was' if source else 'is'} bisected at points 0 to "
              f"{found.count - 1} of the population of the ordered search, in population order (clock slew "
              f"{target.clock_slew:g} ns, data slew {target.data_slew:g} ns, load {found.load_pf * 1e3:g} fF), each "
-             "point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma "
-             "value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion "
-             f"w = {quantile.TRUNCATIONS[quantile.TRUNCATION]} at z = 3 with the sample's skewness g, with a "
-             f"{quantile.METHODS[estimate.method if estimate else quantile.METHOD]} bootstrap interval (Method, "
-             "Plain Monte Carlo).", "",
+             f"point one bisection seeded at the nominal value, through the workers and the cache. {origin}The "
+             "3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion "
+             f"w = {quantile.TRUNCATIONS[quantile.TRUNCATION]} at z = 3 with the sample's skewness g. Its interval "
+             f"is the {interval}, {quantile.detail(method)}, where the second truncation adds the g^2 and "
+             "kurtosis terms (Method, Plain Monte Carlo).", "",
              *report.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| population | points 0 to {found.count - 1} of {found.population:,} points of D standard normals, "
              f"PCG64 seed {found.seed} |",
              f"| bootstrap | {quantile.RESAMPLES:,} resamples drawn with PCG64 seed {quantile.BOOTSTRAP_SEED}, "
-             f"{quantile.LEVEL:.0%} {quantile.METHODS[estimate.method if estimate else quantile.METHOD]} "
-             "interval |", "",
+             f"{interval} |", "",
              "| Result | Value |", "| --- | --- |",
              f"| outcome | {'finished' if found.passed else 'failed: ' + found.failure_line()} |",
              f"| nominal {unit} (kit values, no point) | {found.nominal_ps:.2f} ps |",
              f"| points with a value | {len(found.values)} of {found.count} |"]
     if estimate:
         lines += [f"| mean, standard deviation | {estimate.mean_ps:.2f} ps, {estimate.sd_ps:.2f} ps |",
-                  f"| skewness (G1), excess kurtosis (G2, not used) | {estimate.skew:.4f}, {estimate.kurtosis:.4f} |",
+                  f"| skewness (G1), excess kurtosis (G2) | {estimate.skew:.4f}, {estimate.kurtosis:.4f} |",
                   f"| smallest, largest | {min(found.values.values()):.2f} ps, {max(found.values.values()):.2f} ps |",
                   f"| Cornish-Fisher Phi(3) quantile | {estimate.quantile_ps:.2f} ps (mean + "
                   f"{(estimate.quantile_ps - estimate.mean_ps) / estimate.sd_ps:.3f} sd) |",
-                  f"| {estimate.level:.0%} {estimate.method} bootstrap interval | {estimate.low_ps:.2f} to "
-                  f"{estimate.high_ps:.2f} ps |",
+                  f"| second truncation, with the kurtosis term | {estimate.second_ps:.2f} ps (mean + "
+                  f"{(estimate.second_ps - estimate.mean_ps) / estimate.sd_ps:.3f} sd) |",
+                  f"| {estimate.label} | {estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps |",
                   f"| interval width | {estimate.width_ps:.2f} ps, {estimate.width_sigma:.3f} sd |",
                   f"| mean + 3 sd | {estimate.plain_ps:.2f} ps |"]
-    lines += [f"| transients, cached runs | {found.transients}, {found.hits} |",
-              f"| worker seconds, wall seconds | {found.worker_seconds:.0f}, {found.wall_seconds:.0f} |"]
+    if source:
+        lines.append(f"| values | read from the result of commit {source.commit} ({source.date}), no simulation |")
+    else:
+        lines += [f"| transients, cached runs | {found.transients}, {found.hits} |",
+                  f"| worker seconds, wall seconds | {found.worker_seconds:.0f}, {found.wall_seconds:.0f} |"]
     if estimate:
         lines += ["", "## Fit of the expansion", "",
                   "The expansion at the 90th and 95th percentiles against the sample's own, interpolated linearly "
@@ -506,7 +521,7 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
                   "| Figure | Value |", "| --- | --- |",
                   f"| search, {search.ordinal(noted.rank)} worst | {noted.value_ps:.2f} ps (its rank interval "
                   f"{noted.interval_ps[0]:.2f} to {noted.interval_ps[1]:.2f} ps) |",
-                  f"| Monte Carlo interval | {verdict.low_ps:.2f} to {verdict.high_ps:.2f} ps |",
+                  f"| Monte Carlo {interval} | {verdict.low_ps:.2f} to {verdict.high_ps:.2f} ps |",
                   f"| verdict | {'PASS' if verdict.passed else 'FAIL'}: {verdict.line} |"]
     values = [found.values[index] for index in sorted(found.values)]
     if values:
@@ -522,7 +537,7 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
         if search_values:
             panels.append((f"ordered search's simulated {unit}s", search_values,
                            [mark for mark in marks if mark[0] == "search"], None))
-        plot(picture, target, edges, panels)
+        plot(picture, target, edges, panels, interval)
         ours = report.bin_counts(values, edges)[1:-1]
         theirs = report.bin_counts(search_values, edges)[1:-1] if search_values else None
         lines += ["", f"## {unit.capitalize()}s", "",

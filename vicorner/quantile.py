@@ -121,10 +121,32 @@ def plain(sample, sigmas=SIGMAS):
     return mean + sigmas * sd
 
 
-METHODS = {"percentile": "percentile", "basic": "basic (reverse percentile)",
-           "bca": "BCa (bias-corrected and accelerated)"}
-METHOD = "basic"
-LABELS = {"percentile": "Percentile", "basic": "Basic", "bca": "BCa"}
+# the bootstrap intervals of one statistic, then the gate's, which spans two truncations
+BOOTSTRAPS = {"percentile": "percentile", "basic": "basic (reverse percentile)",
+              "bca": "BCa (bias-corrected and accelerated)"}
+METHODS = {**BOOTSTRAPS, "hull": "truncation hull"}
+METHOD = "hull"
+LABELS = {"percentile": "Percentile", "basic": "Basic", "bca": "BCa", "hull": "Hull"}
+HULL_TRUNCATIONS = ("first", "second")
+# each basic interval of the hull is taken at 99.5%, because at 95% the bootstrap of 200 values understates the
+# spread of the skewness and kurtosis; at 99.5% the hull holds the stated LEVEL on every population of the
+# coverage run (runs/quantile_coverage.md)
+HULL_LEVEL = 0.995
+
+
+def label(method=METHOD, level=LEVEL):
+    """The interval's name with the level it states, as printouts and reports give it."""
+    if method == "hull":
+        return f"{level:.0%} {METHODS[method]} interval"
+    return f"{level:.0%} {METHODS[method]} bootstrap interval"
+
+
+def detail(method=METHOD):
+    """How the interval is made, in a phrase."""
+    if method == "hull":
+        return (f"from the lowest to the highest end of the basic bootstrap intervals at {HULL_LEVEL:.1%} of the "
+                f"{' and '.join(HULL_TRUNCATIONS)} truncations, on the same resamples")
+    return f"on the {TRUNCATION} truncation's quantile alone"
 
 
 def resample_indices(count, resamples=RESAMPLES, seed=BOOTSTRAP_SEED):
@@ -183,7 +205,7 @@ def sorted_percentiles(ordered, levels):
     return low + (high - low) * (place - below)
 
 
-def interval_ends(point, found, jack, level=LEVEL, methods=tuple(METHODS)):
+def interval_ends(point, found, jack, level=LEVEL, methods=tuple(BOOTSTRAPS)):
     """{method: (low, high)} of the bootstrap intervals from the samples' values and their resamples'.
 
     found holds the resamples' values sorted along the last axis, and jack
@@ -202,12 +224,18 @@ def interval_ends(point, found, jack, level=LEVEL, methods=tuple(METHODS)):
             valid = np.isfinite(levels).all(axis=-1, keepdims=True)
             pair = np.where(valid, sorted_percentiles(found, np.where(valid, levels, 0.0)), np.nan)
         else:
-            raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(METHODS)}")
+            raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(BOOTSTRAPS)}")
         ends[method] = (pair[..., 0], pair[..., 1])
     return ends
 
 
-def intervals(samples, statistic, chosen, level=LEVEL, methods=tuple(METHODS)):
+def hull_of(ends):
+    """(low, high) spanning every (low, high) of ends, element by element."""
+    lows, highs = zip(*ends)
+    return functools.reduce(np.minimum, lows), functools.reduce(np.maximum, highs)
+
+
+def intervals(samples, statistic, chosen, level=LEVEL, methods=tuple(BOOTSTRAPS)):
     """{method: (low, high)} of the bootstrap intervals of every sample along the leading axes.
 
     chosen holds the resamples' indices, one row a resample, the same for every sample.
@@ -217,7 +245,7 @@ def intervals(samples, statistic, chosen, level=LEVEL, methods=tuple(METHODS)):
     return found, interval_ends(point, found, lambda: jackknife(samples, statistic), level, methods)
 
 
-def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL, method=METHOD):
+def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL, method="basic"):
     """(low, high) of the bootstrap interval of statistic over resamples drawn with replacement.
 
     The resamples are the rows of PCG64(seed)'s integers in [0, n), so a
@@ -230,8 +258,8 @@ def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level
         raise QuantileError(f"the bootstrap seed must be a whole number of at least 0, not {seed!r}")
     if not 0 < level < 1:
         raise QuantileError(f"the level must lie between 0 and 1, not {level!r}")
-    if method not in METHODS:
-        raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(METHODS)}")
+    if method not in BOOTSTRAPS:
+        raise QuantileError(f"no bootstrap interval is called {method!r}; there are {', '.join(BOOTSTRAPS)}")
     found, ends = intervals(sample, statistic, resample_indices(len(sample), resamples, seed), level, (method,))
     if not np.isfinite(found).all():
         raise QuantileError(f"{int(np.sum(~np.isfinite(found)))} of the {resamples} resamples give no value, "
@@ -240,6 +268,18 @@ def bootstrap(sample, statistic, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level
     if not (np.isfinite(low) and np.isfinite(high)):
         raise QuantileError(f"the {METHODS[method]} interval has no ends on this sample, because its bias "
                             "correction or acceleration is not finite")
+    return float(low), float(high)
+
+
+def hull(sample, sigmas=SIGMAS, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=HULL_LEVEL):
+    """(low, high) of the truncation hull: the lowest low end and the highest high end of the basic intervals
+    of the first and second truncations at level, on the same resamples."""
+    sample = checked_sample(sample)
+    if len(sample) < 4:
+        raise QuantileError(f"the kurtosis of the second truncation needs at least 4 values, and the sample holds "
+                            f"{len(sample)}")
+    low, high = hull_of([bootstrap(sample, functools.partial(cornish_fisher, sigmas=sigmas, truncation=truncation),
+                                   resamples, seed, level, "basic") for truncation in HULL_TRUNCATIONS])
     return float(low), float(high)
 
 
@@ -272,6 +312,11 @@ class Estimate:
     level: float
     fits: tuple
     method: str = METHOD
+    second_ps: float = None
+
+    @property
+    def label(self):
+        return label(self.method, self.level)
 
     @property
     def width_ps(self):
@@ -283,21 +328,29 @@ class Estimate:
 
 
 def estimate(values, sigmas=SIGMAS, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL, method=METHOD):
-    """The Phi(sigmas) quantile of the sample with its bootstrap interval, mean plus sigmas sd, and the fits.
+    """The Phi(sigmas) quantile of the sample with its interval, mean plus sigmas sd, and the fits.
 
-    The fits compare the expansion at the 90th and 95th percentiles with
-    the sample's own, interpolated linearly between order statistics.
+    The quantile is the first truncation's, and second_ps the second's. The
+    fits compare the expansion at the 90th and 95th percentiles with the
+    sample's own, interpolated linearly between order statistics.
     """
     from scipy.stats import kurtosis
 
     sample = checked_sample(values)
     mean, sd, skew = (float(value) for value in moments(sample))
-    low, high = bootstrap(sample, lambda chosen: cornish_fisher(chosen, sigmas), resamples, seed, level, method)
+    if method == "hull":
+        # the hull's level is the one its coverage run measured, so it takes no other
+        if level != LEVEL:
+            raise QuantileError(f"the {METHODS[method]} interval states {LEVEL:.0%}, the level its coverage run "
+                                f"measured, not {level!r}")
+        low, high = hull(sample, sigmas, resamples, seed)
+    else:
+        low, high = bootstrap(sample, lambda chosen: cornish_fisher(chosen, sigmas), resamples, seed, level, method)
     fits = tuple(Fit(percent, float(np.percentile(sample, percent)),
                      mean + sd * float(expansion(normal_point(percent), skew))) for percent in FIT_PERCENTS)
     return Estimate(len(sample), mean, sd, skew, float(kurtosis(sample, bias=False)), sigmas,
                     mean + sd * float(expansion(sigmas, skew)), low, high, mean + sigmas * sd, resamples, seed,
-                    level, fits, method)
+                    level, fits, method, float(cornish_fisher(sample, sigmas, "second")) if len(sample) > 3 else None)
 
 
 # the gate
@@ -528,6 +581,16 @@ class Coverage:
         return self.held[method] / self.samples
 
 
+def coverage_floor(samples, level=LEVEL):
+    """The fewest samples of samples that an interval must hold to state level: the binomial's 2.5% point.
+
+    An interval that holds level exactly shows fewer one time in forty or
+    less (936 of 1,000 at 95%, shown fewer 2.1% of the time).
+    """
+    from scipy.stats import binom
+    return int(binom.ppf(0.025, samples, level))
+
+
 def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, resamples=RESAMPLES,
              seed=COVERAGE_SEED, level=LEVEL, sigmas=SIGMAS, methods=tuple(METHODS),
              truncations=tuple(TRUNCATIONS)):
@@ -536,7 +599,8 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
 
     The i-th population's samples are drawn by PCG64(seed + i), and every
     sample takes the same resamples, those of estimate, as a measured
-    setup does.
+    setup does. The hull spans truncations, so it is counted on the first
+    truncation's row only, whose quantile the gate reports.
     """
     for name, number, least in (("samples", samples, 1), ("count", count, 4), ("resamples", resamples, 2)):
         if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < least:
@@ -549,6 +613,14 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
     if unknown or not truncations:
         raise QuantileError(f"no truncation of the expansion is called {unknown[0] if unknown else 'nothing'!r}; "
                             f"there are {', '.join(TRUNCATIONS)}")
+    spans = "hull" in methods
+    if spans and TRUNCATION not in truncations:
+        raise QuantileError(f"the hull is counted on the {TRUNCATION} truncation's rows, so the truncations must "
+                            f"hold {TRUNCATION!r}")
+    single = tuple(method for method in methods if method in BOOTSTRAPS)
+    needed = tuple(dict.fromkeys(tuple(truncations) + (HULL_TRUNCATIONS if spans else ())))
+    counted = {truncation: single + (("hull",) if spans and truncation == TRUNCATION else ())
+               for truncation in truncations}
     chosen = resample_indices(count, resamples, BOOTSTRAP_SEED)
     chunk = max(1, CHUNK_VALUES // (resamples * count))
     rows = []
@@ -557,22 +629,32 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
         true = population.quantile(sigmas)
         sd = population.sd
         whole = shape_moments(drawn)
-        held = {truncation: {method: 0 for method in methods} for truncation in truncations}
+        held = {truncation: {method: 0 for method in counted[truncation]} for truncation in truncations}
         under = {truncation: dict(held[truncation]) for truncation in truncations}
         over = {truncation: dict(held[truncation]) for truncation in truncations}
-        width = {truncation: {method: 0.0 for method in methods} for truncation in truncations}
+        width = {truncation: {method: 0.0 for method in counted[truncation]} for truncation in truncations}
         for start in range(0, samples, chunk):
             part = drawn[start:start + chunk]
             sample_moments = shape_moments(part)
             resample_moments = shape_moments(part[..., chosen])
             jack_moments = jackknife(part, shape_moments) if "bca" in methods else None
-            for truncation in truncations:
-                def value(found):
-                    return found[0] + found[1] * truncated(sigmas, found[2], found[3], truncation)
+            found = {truncation: {} for truncation in truncations}
+            inner = []
+            for truncation in needed:
+                def value(moments_found):
+                    return moments_found[0] + moments_found[1] * truncated(sigmas, moments_found[2],
+                                                                           moments_found[3], truncation)
 
-                ends = interval_ends(value(sample_moments), np.sort(value(resample_moments), axis=-1),
-                                     lambda: value(jack_moments), level, methods)
-                for method, (low, high) in ends.items():
+                point = value(sample_moments)
+                ordered = np.sort(value(resample_moments), axis=-1)
+                if truncation in truncations:
+                    found[truncation] = interval_ends(point, ordered, lambda: value(jack_moments), level, single)
+                if spans and truncation in HULL_TRUNCATIONS:
+                    inner.append(interval_ends(point, ordered, None, HULL_LEVEL, ("basic",))["basic"])
+            if spans:
+                found[TRUNCATION]["hull"] = hull_of(inner)
+            for truncation in truncations:
+                for method, (low, high) in found[truncation].items():
                     if not (np.isfinite(low).all() and np.isfinite(high).all()):
                         raise QuantileError(f"a sample of {population.name} has no {METHODS[method]} interval "
                                             f"with the {truncation} expansion")
@@ -587,31 +669,35 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
                                  float(truncated(sigmas, population.skew, population.kurtosis, truncation)),
                                  float(error.mean()), float(np.sqrt(np.mean(error * error))), held[truncation],
                                  under[truncation], over[truncation],
-                                 {method: width[truncation][method] / samples / sd for method in methods}))
+                                 {method: width[truncation][method] / samples / sd for method in counted[truncation]}))
     return rows
 
 
 def coverage_markdown(rows, command, root, seconds=None):
-    """The coverage report: each truncation's error and each method's coverage and width, by population."""
+    """The coverage report: each truncation's error and each method's coverage and width, by population, then the
+    gate's interval against its stated level."""
     from . import report
 
     samples = rows[0].samples if rows else 0
-    methods = list(rows[0].held) if rows else []
+    methods = [method for method in BOOTSTRAPS if rows and method in rows[0].held]
     truncations = list(dict.fromkeys(row.truncation for row in rows))
     populations = list({row.population: row for row in rows}.values())
+    spanned = [row for row in rows if "hull" in row.held]
+    floor = coverage_floor(samples)
     lines = ["# Coverage of the Monte Carlo quantile's interval", "",
              f"Samples of {COVERAGE_COUNT} values are drawn from populations whose Phi(3) quantile is known in "
-             "closed form. Each sample's Cornish-Fisher quantile is taken with every truncation of the expansion "
-             "below and given every bootstrap interval on the resamples that `vicorner montecarlo` uses "
-             f"({RESAMPLES:,} of PCG64 seed {BOOTSTRAP_SEED}, {LEVEL:.0%}). An interval holds when the true "
-             "quantile lies inside it, both ends included. The gate takes the "
-             f"{TRUNCATION} truncation and the {METHODS[METHOD]} interval (Method, Plain Monte Carlo).", "",
+             "closed form or by an exact inverse. Each sample's Cornish-Fisher quantile is taken with every "
+             "truncation of the expansion below and given every bootstrap interval on the resamples that "
+             f"`vicorner montecarlo` uses ({RESAMPLES:,} of PCG64 seed {BOOTSTRAP_SEED}, {LEVEL:.0%}). An interval "
+             "holds when the true quantile lies inside it, both ends included. The gate takes the "
+             f"{TRUNCATION} truncation's quantile with the {label()}, {detail()} (Method, Plain Monte Carlo).", "",
              *report.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| samples a population | {samples:,}, drawn by PCG64(seed + i) for the i-th population, seed "
              f"{COVERAGE_SEED} |",
              f"| values a sample | {COVERAGE_COUNT} |",
-             f"| methods | {', '.join(METHODS[method] for method in methods)} |"]
+             f"| methods | {', '.join(METHODS[method] for method in methods)} at {LEVEL:.0%}"
+             f"{f', and the {METHODS[METHOD]}' if spanned else ''} |"]
     if seconds is not None:
         lines.append(f"| wall seconds | {seconds:.0f} |")
     lines += ["", "## Truncations", "",
@@ -635,22 +721,39 @@ def coverage_markdown(rows, command, root, seconds=None):
               "| --- | --- | ---: | ---: | ---: |"]
     lines += [f"| {row.population} | {row.truncation} | {row.expansion_sigmas:.3f} | {row.bias_sigma:+.3f} | "
               f"{row.rms_sigma:.3f} |" for row in rows]
-    lines += ["", "## Intervals", "",
-              "Each method's coverage, and for the gate's method the samples whose interval lies wholly below "
-              "or wholly above the true quantile. The widths are means over the samples, in the population's "
-              "sd, and the percentile and basic intervals have the same width. Over "
-              f"{samples:,} samples a method that holds 95% of the time shows a coverage within "
-              f"{1.96 * math.sqrt(0.95 * 0.05 / max(samples, 1)):.1%} of it 19 times in 20.", "",
-              "| Population | Truncation | " + " | ".join(LABELS[method] for method in methods) +
-              f" | {LABELS[METHOD]} below | {LABELS[METHOD]} above | " +
-              " | ".join(f"{LABELS[method]} width" for method in methods if method != "percentile") + " |",
-              "| --- | --- | " + " | ".join("---:" for _ in methods) + " | ---: | ---: | " +
-              " | ".join("---:" for method in methods if method != "percentile") + " |"]
-    for row in rows:
-        lines.append(f"| {row.population} | {row.truncation} | " +
-                     " | ".join(f"{row.share(method):.1%}" for method in methods) +
-                     f" | {row.under.get(METHOD, '-')} | {row.over.get(METHOD, '-')} | " +
-                     " | ".join(f"{row.width_sigma[method]:.3f}" for method in methods if method != "percentile") +
-                     " |")
+    if methods:
+        shown = "basic" if "basic" in methods else methods[0]
+        lines += ["", "## Intervals", "",
+                  f"Each method's coverage at {LEVEL:.0%}, and for the {METHODS[shown]} interval the samples whose "
+                  "interval lies wholly below or wholly above the true quantile. The widths are means over the "
+                  "samples, in the population's sd, and the percentile and basic intervals have the same width.",
+                  "",
+                  "| Population | Truncation | " + " | ".join(LABELS[method] for method in methods) +
+                  f" | {LABELS[shown]} below | {LABELS[shown]} above | " +
+                  " | ".join(f"{LABELS[method]} width" for method in methods if method != "percentile") + " |",
+                  "| --- | --- | " + " | ".join("---:" for _ in methods) + " | ---: | ---: | " +
+                  " | ".join("---:" for method in methods if method != "percentile") + " |"]
+        for row in rows:
+            lines.append(f"| {row.population} | {row.truncation} | " +
+                         " | ".join(f"{row.share(method):.1%}" for method in methods) +
+                         f" | {row.under[shown]} | {row.over[shown]} | " +
+                         " | ".join(f"{row.width_sigma[method]:.3f}" for method in methods if method != "percentile")
+                         + " |")
+    if spanned:
+        kept = sum(row.held["hull"] >= floor for row in spanned)
+        shares = [row.share("hull") for row in spanned]
+        lines += ["", "## The gate's interval", "",
+                  f"The {label()} runs {detail()}. It states {LEVEL:.0%} on a population when it holds the true "
+                  f"quantile in at least {floor:,} of the {samples:,} samples, the binomial's 2.5% point at "
+                  f"{LEVEL:.0%}, so an interval that holds {LEVEL:.0%} exactly shows fewer one time in forty or "
+                  "less. Below and above count the samples whose interval lies wholly below or wholly above the "
+                  "true quantile, and the width is the mean over the samples in the population's sd.", "",
+                  f"| Population | Skewness | Excess kurtosis | Held | Below | Above | Width | Holds {LEVEL:.0%} |",
+                  "| --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |"]
+        lines += [f"| {row.population} | {row.skew:+.3f} | {row.kurtosis:+.3f} | {row.share('hull'):.1%} | "
+                  f"{row.under['hull']} | {row.over['hull']} | {row.width_sigma['hull']:.3f} | "
+                  f"{'yes' if row.held['hull'] >= floor else 'no'} |" for row in spanned]
+        lines += ["", f"The {METHODS[METHOD]} held {min(shares):.1%} to {max(shares):.1%}, and {kept} of "
+                  f"{len(spanned)} populations hold {LEVEL:.0%} by the rule above."]
     lines.append("")
     return "\n".join(lines)
