@@ -167,6 +167,77 @@ def test_a_finished_run_writes_its_result_report_histogram_and_verdict(monkeypat
     assert next((tmp_path / "build" / "reports").glob("montecarlo_*.png")).stat().st_size > 0
 
 
+FROM_CSV = ["montecarlo", "dfxtp_4", "--pin", "D", "--edge", "rise", "--population", "2000", "--seed", "7", "--jobs",
+            "1", "--from-csv", f"runs/{RESULT}"]
+
+
+def test_a_report_from_a_committed_result_simulates_nothing(monkeypatch, tmp_path, capsys):
+    _, calls = stand_in(monkeypatch)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    path = committed(tmp_path)
+    before = path.read_text()
+    with_record(tmp_path)
+    status = cli.main(FROM_CSV + ["--markdown", "runs/report.md"])
+    out = capsys.readouterr().out
+    assert status == 0 and calls == []
+    assert f"read from runs/{RESULT}, simulated on commit unknown (not a git checkout)" in out
+    assert f"95% truncation hull interval {LOW_PS:.2f} to {HIGH_PS:.2f} ps" in out
+    assert "gate: PASS, search 196.25 ps inside the Monte Carlo interval 175.16 to 226.50 ps" in out
+    assert out.rstrip().endswith(f"montecarlo: FINISHED 200 points read from runs/{RESULT}")
+
+    # the result keeps its header and values, and no copy is written beside the report
+    assert path.read_text() == before
+    assert not list((tmp_path / "build" / "reports").glob("*.csv"))
+    text = (tmp_path / "runs" / "report.md").read_text()
+    assert (f"The values were read from `runs/{RESULT}`, written by the run of commit unknown (not a git checkout) "
+            "on ") in text and "so nothing was simulated for this report" in text
+    assert "| values | read from the result of commit unknown (not a git checkout) (" in text
+    assert "transients, cached runs" not in text and f"--from-csv runs/{RESULT}`" in text
+    assert "| 95% truncation hull interval | 175.16 to 226.50 ps |" in text
+
+
+@pytest.mark.parametrize("changed, message", [
+    (["--seed", "8"], "not the run asked for: seed 7 against 8"),
+    (["--population", "3000"], "not the run asked for: population 2000 against 3000"),
+    (["--count", "199"], "not the run asked for: count 200 against 199"),
+    (["--clock-slew", "1.5"], "not the run asked for: clock slew 0.5 against 1.5"),
+    (["--arc", "hold"], "not the run asked for: arc D rise setup against D rise hold"),
+])
+def test_a_committed_result_of_another_run_is_refused(monkeypatch, tmp_path, capsys, changed, message):
+    _, calls = stand_in(monkeypatch)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    committed(tmp_path)
+    assert cli.main(FROM_CSV + changed) == 1
+    error = capsys.readouterr().err
+    assert f"runs/{RESULT}: {message}" in error and calls == []
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda path: path.write_text(path.read_text()[:-400]), "the file is truncated or its run did not finish"),
+    (lambda path: garbled(path, "\n5,", "\n5,x"), "is not a number"),
+    (lambda path: path.unlink(), "no such Monte Carlo result"),
+])
+def test_a_garbled_or_missing_committed_result_is_refused(monkeypatch, tmp_path, capsys, edit, message):
+    _, calls = stand_in(monkeypatch)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    edit(committed(tmp_path))
+    assert cli.main(FROM_CSV + ["--markdown", "runs/report.md"]) == 1
+    assert message in capsys.readouterr().err and calls == []
+    assert not (tmp_path / "runs" / "report.md").exists()
+
+
+def test_reading_a_committed_result_and_writing_one_at_once_is_refused(monkeypatch, tmp_path, capsys):
+    stand_in(monkeypatch)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    committed(tmp_path)
+    assert cli.main(FROM_CSV + ["--csv", f"runs/{RESULT}"]) == 1
+    assert "--from-csv reads the values that --csv would write" in capsys.readouterr().err
+
+
 def test_a_run_without_a_search_record_says_it_has_no_verdict(monkeypatch, tmp_path, capsys):
     stand_in(monkeypatch)
     monkeypatch.setattr(cli, "ROOT", tmp_path)

@@ -655,9 +655,10 @@ def command_montecarlo(args):
     from . import hsmc, montecarlo, quantile, search
     target = hsmc.Target(cell_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge, args.clock_slew,
                          args.data_slew)
+    if args.from_csv and args.csv:
+        raise ValueError("--from-csv reads the values that --csv would write, so give one of them")
     print(f"{target.short} {target.arc} at {target.corner}, clock slew {target.clock_slew:g} ns, data slew "
           f"{target.data_slew:g} ns")
-    print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) on {args.jobs} workers")
     done = []
 
     def progress(outcome):
@@ -666,7 +667,14 @@ def command_montecarlo(args):
             print(f"  {len(done):4d} of {args.count} points, {sum(item.transients for item in done)} transients",
                   flush=True)
 
-    found = montecarlo.run(target, args.population, args.seed, args.count, args.jobs, ROOT, progress)
+    if args.from_csv:
+        found = montecarlo.from_result(montecarlo.read_result(args.from_csv), target, args.population, args.seed,
+                                       args.count)
+        print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) read from "
+              f"{args.from_csv}, simulated on commit {found.source.commit} ({found.source.date}); no simulation")
+    else:
+        print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) on {args.jobs} workers")
+        found = montecarlo.run(target, args.population, args.seed, args.count, args.jobs, ROOT, progress)
     print(f"nominal {target.test} {found.nominal_ps:.2f} ps")
     estimate = None
     if found.passed:
@@ -695,15 +703,18 @@ def command_montecarlo(args):
                "--corner", args.corner.name, "--clock-slew", f"{args.clock_slew:g}", "--data-slew",
                f"{args.data_slew:g}", "--population", str(args.population), "--seed", str(args.seed), "--count",
                str(args.count), "--jobs", str(args.jobs)] + (["--markdown", args.markdown] if args.markdown else []) + \
-        (["--csv", args.csv] if args.csv else []) + (["--search-csv", args.search_csv] if args.search_csv else [])
+        (["--csv", args.csv] if args.csv else []) + (["--search-csv", args.search_csv] if args.search_csv else []) + \
+        (["--from-csv", args.from_csv] if args.from_csv else [])
     folder = ROOT / "build" / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     search_csv = Path(args.search_csv) if args.search_csv else montecarlo.search_points_path(target, ROOT)
     search_values = montecarlo.read_search_points(search_csv)
     stem = f"{montecarlo.stem(target)}_N{args.population}_seed{args.seed}"
     text = montecarlo.markdown(found, estimate, shlex.join(command), ROOT, folder, search_values, search_csv, gate)
-    written = [montecarlo.write_result(found, folder / f"{stem}.csv", ROOT), folder / f"{stem}.md"]
-    written[1].write_text(text)
+    # values read from a result keep its header, which names the commit that simulated them, so no copy is written
+    written = [] if found.source else [montecarlo.write_result(found, folder / f"{stem}.csv", ROOT)]
+    written.append(folder / f"{stem}.md")
+    written[-1].write_text(text)
     if args.csv:
         written.append(montecarlo.write_result(found, args.csv, ROOT))
     if args.markdown:
@@ -716,6 +727,9 @@ def command_montecarlo(args):
         print(found.failure_line())
         print(f"montecarlo: FAIL after {found.count} points in {found.wall_seconds:.0f} s")
         return 1
+    if found.source:
+        print(f"montecarlo: FINISHED {found.count} points read from {args.from_csv}")
+        return 0
     print(f"montecarlo: FINISHED {found.count} points in {found.wall_seconds:.0f} s, {found.transients} transients")
     return 0
 
@@ -1178,6 +1192,8 @@ def main(argv=None):
     sub.add_argument("--csv", help="also write the values and their header here")
     sub.add_argument("--search-csv",
                      help="the search's simulated points (default: runs/hsmc_CELL_PIN_EDGE_TEST_CORNER.csv)")
+    sub.add_argument("--from-csv", metavar="CSV",
+                     help="read the values of a committed result instead of bisecting, and write only the report")
     sub.set_defaults(func=command_montecarlo)
 
     sub = commands.add_parser("quantile-coverage", parents=[common],

@@ -250,6 +250,24 @@ def read_result(path):
                   tuple(values))
 
 
+def from_result(record, target, population, seed, count=COUNT):
+    """A finished run holding a committed result's values, for a report without simulation.
+
+    The result must be of the target, population, seed and count asked
+    for, so that its report names the run that made the values.
+    """
+    asked = {"cell": target.cell, "corner": target.corner.name, "arc": target.arc, "clock slew": target.clock_slew,
+             "data slew": target.data_slew, "population": population, "seed": seed, "count": count}
+    held = {"cell": record.target.cell, "corner": record.target.corner.name, "arc": record.target.arc,
+            "clock slew": record.target.clock_slew, "data slew": record.target.data_slew,
+            "population": record.population, "seed": record.seed, "count": record.count}
+    differences = [f"{name} {held[name]} against {asked[name]}" for name in asked if held[name] != asked[name]]
+    if differences:
+        raise MonteCarloError(f"{record.path}: not the run asked for: {', '.join(differences)}")
+    return Run(target, population, seed, count, record.load_pf, record.nominal_ps, dict(enumerate(record.values)),
+               source=record)
+
+
 def read_search_points(path):
     """The simulated values of a search's CSV (index, value, batch), or None where there is no file."""
     path = Path(path)
