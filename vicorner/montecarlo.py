@@ -488,8 +488,8 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
              f"point one bisection seeded at the nominal value, through the workers and the cache. {origin}The "
              "3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion "
              f"w = {quantile.TRUNCATIONS[quantile.TRUNCATION]} at z = 3 with the sample's skewness g. Its interval "
-             f"is the {interval}, {quantile.detail(method)}, where the second truncation adds the g^2 and "
-             "kurtosis terms (Method, Plain Monte Carlo).", "",
+             f"is the {interval}, {quantile.detail(method)}. The second truncation adds the g^2 and kurtosis "
+             "terms (Method, Plain Monte Carlo).", "",
              *report.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| population | points 0 to {found.count - 1} of {found.population:,} points of D standard normals, "
