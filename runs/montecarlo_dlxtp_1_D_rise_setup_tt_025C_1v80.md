@@ -1,17 +1,17 @@
 # Plain Monte Carlo: dlxtp_1 D rise setup at tt_025C_1v80
 
-The setup of D rising is bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The 3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion w = z + (z^2 - 1) g / 6 at z = 3 with the sample's skewness g, with a basic (reverse percentile) bootstrap interval (Method, Plain Monte Carlo).
+The setup of D rising was bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The values were read from `runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.csv`, written by the run of commit 8bb96a0 on 2026-12-21 16:46 (UTC), so nothing was simulated for this report. The 3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion w = z + (z^2 - 1) g / 6 at z = 3 with the sample's skewness g. Its interval is the 95% truncation hull interval, from the lowest to the highest end of the basic bootstrap intervals at 99.5% of the first and second truncations, on the same resamples. The second truncation adds the g^2 and kurtosis terms (Method, Plain Monte Carlo).
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 16:46 |
-| Commit | 8bb96a0 |
-| Command | `vicorner montecarlo dlxtp_1 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 1 --markdown runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md --csv runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.csv` |
+| Date (UTC) | 2026-12-22 00:13 |
+| Commit | 7df66a0 |
+| Command | `vicorner montecarlo dlxtp_1 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 1 --markdown runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md --from-csv runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.csv` |
 
 | Setting | Value |
 | --- | --- |
 | population | points 0 to 199 of 100,000 points of D standard normals, PCG64 seed 1 |
-| bootstrap | 2,000 resamples drawn with PCG64 seed 2002, 95% basic (reverse percentile) interval |
+| bootstrap | 2,000 resamples drawn with PCG64 seed 2002, 95% truncation hull interval |
 
 | Result | Value |
 | --- | --- |
@@ -19,14 +19,14 @@ The setup of D rising is bisected at points 0 to 199 of the population of the or
 | nominal setup (kit values, no point) | 169.00 ps |
 | points with a value | 200 of 200 |
 | mean, standard deviation | 167.22 ps, 26.48 ps |
-| skewness (G1), excess kurtosis (G2, not used) | 0.2849, -0.4949 |
+| skewness (G1), excess kurtosis (G2) | 0.2849, -0.4949 |
 | smallest, largest | 109.75 ps, 243.50 ps |
 | Cornish-Fisher Phi(3) quantile | 256.72 ps (mean + 3.380 sd) |
-| 95% basic bootstrap interval | 244.58 to 269.59 ps |
-| interval width | 25.01 ps, 0.945 sd |
+| second truncation, with the kurtosis term | 244.56 ps (mean + 2.921 sd) |
+| 95% truncation hull interval | 225.86 to 273.33 ps |
+| interval width | 47.47 ps, 1.793 sd |
 | mean + 3 sd | 246.66 ps |
-| transients, cached runs | 0, 2092 |
-| worker seconds, wall seconds | 1, 5 |
+| values | read from the result of commit 8bb96a0 (2026-12-21 16:46), no simulation |
 
 ## Fit of the expansion
 
@@ -44,8 +44,8 @@ The ordered search's 135th worst setup of 100,000, from its record `corners/stat
 | Figure | Value |
 | --- | --- |
 | search, 135th worst | 250.50 ps (its rank interval 249.00 to 251.75 ps) |
-| Monte Carlo interval | 244.58 to 269.59 ps |
-| verdict | PASS: search 250.50 ps inside the Monte Carlo interval 244.58 to 269.59 ps |
+| Monte Carlo 95% truncation hull interval | 225.86 to 273.33 ps |
+| verdict | PASS: search 250.50 ps inside the Monte Carlo interval 225.86 to 273.33 ps |
 
 ## Setups
 
