@@ -566,7 +566,7 @@ def test_a_quantile_far_above_or_below_every_sample_is_never_held(value, under, 
 
 
 @pytest.mark.parametrize("option, message", [(dict(samples=0), "samples"), (dict(count=2), "count"),
-                                             (dict(resamples=True), "resamples"),
+                                             (dict(resamples=True), "resamples"), (dict(seed=-1), "seed"),
                                              (dict(methods=("percentile", "nokit")), "called 'nokit'"),
                                              (dict(methods=()), "called 'nothing'"),
                                              (dict(count=3), "count"),
@@ -599,6 +599,13 @@ def test_the_coverage_report_and_its_command(tmp_path, capsys):
     assert "in at least 1 of the 2 samples, the binomial's 2.5% point at 95%" in text
     assert text.count("| yes |") + text.count("| no |") == 11
     assert "95% truncation hull interval: " in out and "populations hold 95%, at least 1 of 2 samples each" in out
+    assert cli.main(["quantile-coverage", "--samples", "2", "--seed", "1001", "--markdown", str(report)]) == 0
+    capsys.readouterr()
+    text = report.read_text()
+    assert f"| Command | `vicorner quantile-coverage --samples 2 --seed 1001 --markdown {report}` |" in text
+    assert "drawn by PCG64(seed + i) for the i-th population, seed 1001 |" in text
+    assert cli.main(["quantile-coverage", "--samples", "2", "--seed", "-1"]) == 1
+    assert "quantile-coverage: FAIL, the seed must be a whole number of at least 0, not -1" in capsys.readouterr().out
     assert cli.main(["quantile-coverage", "--samples", "0"]) == 1
     assert "quantile-coverage: FAIL, the samples must be a whole number of at least 1, not 0" in \
         capsys.readouterr().out

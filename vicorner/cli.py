@@ -738,7 +738,7 @@ def command_quantile_coverage(args):
     from . import quantile
     started = time.monotonic()
     try:
-        rows = quantile.coverage(samples=args.samples)
+        rows = quantile.coverage(samples=args.samples, seed=args.seed)
     except quantile.QuantileError as exc:
         print(f"quantile-coverage: FAIL, {exc}")
         return 1
@@ -762,8 +762,9 @@ def command_quantile_coverage(args):
         print(f"{quantile.label()}: {kept} of {len(spanned)} populations hold {quantile.LEVEL:.0%}, at least {floor:,} "
               f"of {args.samples:,} samples each")
     if args.markdown:
-        command = ["vicorner", "quantile-coverage", "--samples", str(args.samples), "--markdown", args.markdown]
-        Path(args.markdown).write_text(quantile.coverage_markdown(rows, shlex.join(command), ROOT, seconds))
+        command = ["vicorner", "quantile-coverage", "--samples", str(args.samples)] + \
+            (["--seed", str(args.seed)] if args.seed != quantile.COVERAGE_SEED else []) + ["--markdown", args.markdown]
+        Path(args.markdown).write_text(quantile.coverage_markdown(rows, shlex.join(command), ROOT, seconds, args.seed))
         print(f"wrote {args.markdown}")
     print(f"quantile-coverage: {len({row.population for row in rows})} populations of {args.samples} samples, "
           f"{len({row.truncation for row in rows})} truncations, in {seconds:.0f} s")
@@ -1200,6 +1201,7 @@ def main(argv=None):
                               help="how often each interval of the Monte Carlo quantile, the gate's truncation hull "
                                    "among them, holds the true quantile of known populations")
     sub.add_argument("--samples", type=int, default=1000, help="samples of 200 values a population")
+    sub.add_argument("--seed", type=int, default=1, help="the i-th population's samples are drawn by PCG64(seed + i)")
     sub.add_argument("--markdown", help="also write the report here")
     sub.set_defaults(func=command_quantile_coverage)
 

@@ -602,7 +602,8 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
     setup does. The hull spans truncations, so it is counted on the first
     truncation's row only, whose quantile the gate reports.
     """
-    for name, number, least in (("samples", samples, 1), ("count", count, 4), ("resamples", resamples, 2)):
+    for name, number, least in (("samples", samples, 1), ("count", count, 4), ("resamples", resamples, 2),
+                                ("seed", seed, 0)):
         if isinstance(number, bool) or not isinstance(number, numbers.Integral) or number < least:
             raise QuantileError(f"the {name} must be a whole number of at least {least}, not {number!r}")
     unknown = [method for method in methods if method not in METHODS]
@@ -673,7 +674,7 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
     return rows
 
 
-def coverage_markdown(rows, command, root, seconds=None):
+def coverage_markdown(rows, command, root, seconds=None, seed=COVERAGE_SEED):
     """The coverage report: each truncation's error and each method's coverage and width, by population, then the
     gate's interval against its stated level."""
     from . import report
@@ -694,7 +695,7 @@ def coverage_markdown(rows, command, root, seconds=None):
              *report.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| samples a population | {samples:,}, drawn by PCG64(seed + i) for the i-th population, seed "
-             f"{COVERAGE_SEED} |",
+             f"{seed} |",
              f"| values a sample | {COVERAGE_COUNT} |",
              f"| methods | {', '.join(METHODS[method] for method in methods)} at {LEVEL:.0%}"
              f"{f', and the {METHODS[METHOD]}' if spanned else ''} |"]
