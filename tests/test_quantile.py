@@ -61,6 +61,10 @@ def test_a_symmetric_sample_gives_exactly_mean_plus_three_sd():
     assert found.skew == 0.0 and found.mean_ps == 100.0
     assert found.quantile_ps == found.plain_ps == found.mean_ps + 3 * found.sd_ps
     assert found.low_ps < found.quantile_ps < found.high_ps
+    # the hull around 219.89 ps is the second truncation's basic interval, around 217.78 ps
+    assert (found.low_ps, found.high_ps) == pytest.approx((186.929, 254.834), abs=1e-3)
+    assert (found.low_ps, found.high_ps) == quantile.bootstrap(symmetric_sample(), second, level=0.995)
+    assert found.second_ps == pytest.approx(217.781, abs=1e-3)
 
 
 def test_the_moments_are_the_unbiased_forms():
