@@ -1207,31 +1207,45 @@ the quantile at the normal point z is::
     q = m + s w,    w = z + (z^2 - 1) g / 6
 
 At z = 3 this is w = 3 + 4 g / 3, so a sample with no skewness gives mean
-plus 3 sd exactly. The truncation was chosen on the coverage run below. The
-interval is the basic (reverse percentile) bootstrap interval. 2,000
-resamples of the 200 values are drawn with replacement as one array of
-indices by PCG64(2002), and the expansion is taken on each. With q the
-sample's quantile and q_lo and q_hi the 2.5% and 97.5% points of the 2,000
-estimates, interpolated linearly between order statistics, the interval is::
+plus 3 sd exactly. The truncation was chosen on the coverage run below.
+
+The interval is the 95% truncation hull interval. 2,000 resamples of the 200
+values are drawn with replacement as one array of indices by PCG64(2002).
+On each resample the quantile is taken twice, with the first truncation and
+with the second, which adds the g^2 and kurtosis terms (Coverage of the
+interval). For either truncation, with q the sample's value and q_lo and
+q_hi the 0.25% and 99.75% points of its 2,000 resample values, interpolated
+linearly between order statistics, the basic bootstrap interval at 99.5%
+is::
 
     2 q - q_hi  to  2 q - q_lo
 
-This is the percentile interval reflected about q, so it has the same width.
-The method is named in the report and in the command's printout. The report
-gives the interval's width in ps and in the sample's s, mean plus 3 sd
-beside the quantile, and the expansion at the 90th and 95th percentiles (z =
-1.2816 and 1.6449) against the sample's own, interpolated linearly between
-order statistics. It also gives the sample's excess kurtosis (G2) so that a
-heavy tail shows, but the quantile does not use it.
+The hull runs from the lower of the two low ends to the higher of the two
+high ends, so it holds the quantile wherever either interval does. The first
+truncation leaves out the kurtosis, so on a flat population it lies above
+the quantile, and the second truncation's interval then holds it. Where the
+kurtosis is 0 or more the second truncation is the noisier of the two, and
+the first one's interval holds the quantile more often. Each basic interval
+is taken at 99.5%, because at 95% the bootstrap of 200 values understates
+how far the sample's skewness and kurtosis can lie from the population's.
+The 95% is the level that the coverage run measured, not a property of the
+bootstrap, so ``quantile.estimate`` refuses any other level for the hull.
+
+The report and the command's printout name the interval with its level. The
+report gives the interval's width in ps and in the sample's s, the second
+truncation's quantile and mean plus 3 sd beside the first truncation's, the
+sample's excess kurtosis (G2), and the expansion at the 90th and 95th
+percentiles (z = 1.2816 and 1.6449) against the sample's own, interpolated
+linearly between order statistics.
 
 The test populations are known in closed form:
 
 ====================================================  ========  ===========  ==============  ==================
-Population (200 values)                               Quantile  Mean + 3 sd  Cornish-Fisher  95% interval
+Population (200 values)                               Quantile  Mean + 3 sd  Cornish-Fisher  95% hull interval
 ====================================================  ========  ===========  ==============  ==================
-normal plotting positions, 40 ps about 100 ps         220.00    219.89       219.89          198.60 to 239.82
+normal plotting positions, 40 ps about 100 ps         220.00    219.89       219.89          186.93 to 254.83
 gamma of shape 44 shifted by 56, its own moments      122.584   119.900      122.566         -
-gamma of shape 44 shifted by 56, plotting positions   122.584   119.879      122.421         118.250 to 126.373
+gamma of shape 44 shifted by 56, plotting positions   122.584   119.879      122.421         116.020 to 128.953
 ====================================================  ========  ===========  ==============  ==================
 
 The normal sample lies on the 0.25 ps lattice and is mirrored about 100 ps,
@@ -1242,13 +1256,17 @@ quantile (of the normal it was drawn from) is 220 ps, and the sample's sd is
 The second row is the hand calculation: the gamma has mean 100, sd
 sqrt(44) = 6.633 and skewness 2 / sqrt(44) = 0.3015, so w = 3.402, and its
 Phi(3) quantile lies at mean plus 3.405 sd, 0.405 sd above mean plus 3 sd.
-On the plotting-position sample the bootstrap interval of mean plus 3 sd,
-on the same resamples, runs from 117.617 to 122.302 ps and misses the
-quantile, which the expansion's interval holds. This is finding 5 of the
-design review. Over the samples of seeds 1 to 50 drawn from the same gamma,
-the expansion's interval held the quantile in 41 and that of mean plus 3 sd
-in 20, and from a normal in 48 and 44
+On the plotting-position sample the 95% basic bootstrap interval of mean
+plus 3 sd, on the same resamples, runs from 117.617 to 122.302 ps and misses
+the quantile, which the expansion's basic interval (118.250 to 126.373 ps)
+holds. This is finding 5 of the design review. Over the samples of seeds 1 to
+50 drawn from the same gamma, the expansion's basic interval held the
+quantile in 41 and that of mean plus 3 sd in 20, and from a normal in 48 and
+44
 (``tests/test_quantile.py::test_over_fifty_drawn_samples_the_expansion_holds_the_quantile_at_least_as_often``).
+On both plotting-position samples the hull's ends are those of the second
+truncation (``tests/test_quantile.py::test_a_symmetric_sample_gives_exactly_mean_plus_three_sd``
+and ``::test_the_hull_spans_the_basic_intervals_of_both_truncations_on_one_set_of_resamples``).
 
 The command writes ``runs/montecarlo_CELL_PIN_EDGE_TEST_CORNER.csv`` with
 ``--csv``: comment lines ``# key: value`` with the cell, corner, arc, slews,
@@ -1260,17 +1278,24 @@ number, a point given twice, out of order or past the count, a point without
 a value, and fewer rows than the count. The slews are not in the file's name,
 so one arc at one corner has one committed result.
 
+With ``--from-csv F`` the command reads the values of the committed result F
+instead of bisecting, and writes only the report, which names F and the
+commit and date in F's header. F must be of the cell, arc, corner, slews,
+population, seed and count given, and ``--csv`` is refused beside it, so that
+the CSV always names the commit that simulated its values.
+
 Coverage of the interval
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``vicorner quantile-coverage`` draws 1,000 samples of 200 values from each
-of seven populations whose Phi(3) quantile is known in closed form. Each
-sample's quantile is taken with three truncations of the expansion, and each
-is given the percentile, the basic and the BCa interval on the resamples
-above. The BCa interval takes its bias correction z0 from the share of
-resample estimates below q (a tie counted half) and its acceleration from
-the jackknife of the expansion, a = sum(d^3) / (6 sum(d^2)^1.5) with d the
-jackknife mean less each leave-one-out value.
+of eleven populations whose Phi(3) quantile is known in closed form or by an
+exact inverse. Each sample's quantile is taken with three truncations of the
+expansion and given the percentile, the basic and the BCa interval at 95% on
+the resamples above, and the first truncation's quantile is also given the
+gate's truncation hull. The BCa interval takes its bias correction z0 from
+the share of resample estimates below q (a tie counted half) and its
+acceleration from the jackknife of the expansion, a = sum(d^3) / (6
+sum(d^2)^1.5) with d the jackknife mean less each leave-one-out value.
 
 ================  ==================================================================
 Truncation        w
@@ -1280,87 +1305,106 @@ skewness squared  z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36
 second            z + (z^2 - 1) g / 6 - (2 z^3 - 5 z) g^2 / 36 + (z^3 - 3 z) k / 24
 ================  ==================================================================
 
-Here k is the sample's excess kurtosis, the adjusted G2. The populations
-are a normal, gammas of skewness 0.3 and 0.6, the first of them reflected
-(skewness -0.3), a lognormal of skewness 0.5, and x = z + c (z^2 - 1) of a
-standard normal z with c = 0.0502 and 0.1017 (skewness 0.3 and 0.6). The
-last shape is the one that the setups roughly follow, with an excess
+Here k is the sample's excess kurtosis, the adjusted G2. The first seven
+populations are a normal, gammas of skewness 0.3 and 0.6, the first of them
+reflected (skewness -0.3), a lognormal of skewness 0.5, and x = z + c (z^2 -
+1) of a standard normal z with c = 0.0502 and 0.1017 (skewness 0.3 and 0.6).
+The last shape is the one that the setups roughly follow, with an excess
 kurtosis of about 4 g^2 / 3. Its quantile is 3 + 8 c, because x rises with
 z above z = -1 / (2 c) and the normal's share below the other root of the
 same x is about Phi(-23) at c = 0.05, which a double does not show
 (``tests/test_quantile.py::test_the_quadratic_populations_quantile_is_the_map_of_three``).
-The run took 145 s on one core (``runs/quantile_coverage.md``, commit
-c77cdd4). Over 1,000 samples a method that holds 95% of the time shows
-between 93.6% and 96.4% nineteen times in twenty.
 
-============================  ================  ==========  ==========  ========  ==========
-Population                    Truncation        Mean error  RMS error   Basic     Width
-============================  ================  ==========  ==========  ========  ==========
-normal                        first             -0.012      0.278       91.3%     1.054
-normal                        skewness squared  -0.043      0.287       94.1%     1.081
-normal                        second            -0.020      0.365       87.9%     1.244
-gamma, skewness 0.3           first             -0.022      0.348       90.5%     1.240
-gamma, skewness 0.3           skewness squared  -0.150      0.295       90.8%     0.953
-gamma, skewness 0.3           second            -0.039      0.527       80.5%     1.467
-gamma, skewness 0.6           first             -0.007      0.421       89.5%     1.464
-gamma, skewness 0.6           skewness squared  -0.437      0.495       62.8%     0.926
-gamma, skewness 0.6           second            -0.063      0.612       77.5%     1.656
-reflected gamma, -0.3         first             -0.004      0.249       91.6%     0.904
-reflected gamma, -0.3         skewness squared  -0.131      0.388       94.2%     1.287
-reflected gamma, -0.3         second            -0.047      0.299       88.4%     1.021
-lognormal, skewness 0.5       first             -0.055      0.421       86.9%     1.425
-lognormal, skewness 0.5       skewness squared  -0.365      0.438       72.7%     0.940
-lognormal, skewness 0.5       second            -0.053      0.645       78.0%     1.661
-quadratic, skewness 0.3       first             +0.005      0.340       91.1%     1.224
-quadratic, skewness 0.3       skewness squared  -0.128      0.279       91.6%     0.942
-quadratic, skewness 0.3       second            -0.040      0.489       81.1%     1.423
-quadratic, skewness 0.6       first             -0.002      0.418       89.4%     1.432
-quadratic, skewness 0.6       skewness squared  -0.415      0.478       65.6%     0.906
-quadratic, skewness 0.6       second            -0.085      0.607       76.4%     1.619
-============================  ================  ==========  ==========  ========  ==========
+These seven have an excess kurtosis of 0 to 0.54, and dlxtp_1's sample has
+-0.49, so four populations of excess kurtosis -0.5 follow, one bounded and
+one not at each of skewness 0 and 0.3. The bounded ones are betas of shapes
+4.5 and 4.5 and of 2.570 and 4.092, found from the skewness and kurtosis by
+the method of moments (``quantile.beta_shapes``), and their quantile is
+scipy's inverse of the incomplete beta. The others are x = sinh((asinh(z) +
+e) / d) of a standard normal z (Jones and Pewsey, 2009), smooth in z like the
+quadratic, with (e, d) = (0, 1.4427) and (0.5752, 1.6468). That map rises
+everywhere, so the quantile is sinh((asinh(3) + e) / d), and the moments
+follow in closed form from the modified Bessel function K. Each one's
+quantile and moments are checked against scipy's integral of its density or
+map and against a draw of 1,000,000
+(``tests/test_quantile.py::test_the_beta_populations_quantile_and_moments_agree_with_scipy``
+and ``::test_the_sinh_arcsinh_populations_quantile_and_moments_agree_with_scipy``).
 
-The errors are those of the samples' quantiles against the true quantile,
-and the width is the basic interval's mean width, all in the population's
-sd. Basic is the share of samples whose basic interval holds the quantile.
+An interval states 95% on a population when it holds the quantile in at
+least 936 of the 1,000 samples, the binomial's 2.5% point at 95%
+(``quantile.coverage_floor``). An interval that holds 95% exactly shows
+fewer 2.1% of the time, and between 93.6% and 96.3% nineteen times in
+twenty. The run of commit 464118c (``runs/quantile_coverage.md``, 2026-12-22
+00:11 UTC) took 133 s on one core. The first seven populations give the
+figures of the run of commit c77cdd4 to every digit, because their draws
+and the resamples are the same.
 
-The gate takes the first truncation. The second, with the kurtosis term,
-holds less often than the first on every population (76.4 to 88.4% against
-86.9 to 91.6%), has intervals 1.02 to 1.66 sd wide and the largest root mean
-square error on six populations of seven, because the kurtosis of 200 values
-is too noisy for the term that it feeds.
-The quantile therefore stands on the mean, standard deviation and skewness
-that the architecture names.
+============================  ======  ======  ========  ===========  ============  ======  =====  =====  =====
+Population                    g       k       Quantile  First basic  Second basic  Hull    Below  Above  Width
+============================  ======  ======  ========  ===========  ============  ======  =====  =====  =====
+normal                        +0.000  +0.000  3.000     91.3%        87.9%         99.3%   7      0      1.835
+gamma, skewness 0.3           +0.300  +0.135  3.403     90.5%        80.5%         97.6%   23     1      2.124
+gamma, skewness 0.6           +0.600  +0.540  3.807     89.5%        77.5%         96.5%   35     0      2.421
+reflected gamma, -0.3         -0.300  +0.135  2.605     91.6%        88.4%         99.5%   5      0      1.581
+lognormal, skewness 0.5       +0.500  +0.448  3.717     86.9%        78.0%         95.7%   42     1      2.422
+quadratic, skewness 0.3       +0.300  +0.120  3.393     91.1%        81.1%         97.9%   20     1      2.080
+quadratic, skewness 0.6       +0.600  +0.482  3.775     89.4%        76.4%         96.0%   40     0      2.380
+beta 4.5 and 4.5              +0.000  -0.500  2.551     34.7%        89.3%         97.9%   0      21     1.451
+beta 2.57 and 4.09            +0.300  -0.500  2.823     25.3%        87.2%         97.0%   0      30     1.643
+sinh-arcsinh, skewness 0      +0.000  -0.500  2.636     55.0%        89.9%         99.3%   0      7      1.517
+sinh-arcsinh, skewness 0.3    +0.300  -0.500  2.899     38.6%        90.0%         98.8%   0      12     1.689
+============================  ======  ======  ========  ===========  ============  ======  =====  =====  =====
 
-Between the first and the skewness squared truncation the choice turns on
-the skewness that the gate meets. At skewness 0 and -0.3 the skewness
-squared truncation holds 94.1 and 94.2% against 91.3 and 91.6%, at -0.3 with
-an interval 0.38 sd wider, and at +0.3 about the same as the first (90.8 and
-91.6% against 90.5 and 91.1%) with an interval about 0.3 sd narrower. At 0.5
-and 0.6 it holds only 62.8 to 72.7%, where the first holds 86.9 to 89.5%.
-With no sampling at all the g^2 term leaves w 0.09 to 0.10 sd short of the
-quantile at skewness 0.3 and 0.32 to 0.40 sd short at 0.5 and 0.6, whereas
-the first truncation lies within 0.051 sd on every population. On the gammas
-and the quadratic shapes the g^2 term and the left-out kurtosis term nearly
-cancel (-1.083 g^2 against +1.125 g^2 on a gamma and +1.0 g^2 on the
-quadratic). The basic interval puts most of the shift back at 0.3 but not at
-0.6. The g^2 term also flattens w in g (dw/dg = 4/3 - 13 g / 6, 0.03 at g =
-0.6), so its interval is narrow at positive skewness because the resamples
-hardly move q, not because q is closer. The release runs measured a skewness
-of -0.07 (dfxtp_4) and 0.28 (dlxtp_1). The skewness of 200 values has a
+The quantile is in the population's sd above its mean. First basic and
+second basic are the shares of samples whose 95% basic interval of that
+truncation holds it, and hull the share for the gate's interval. Below and
+above count the samples whose hull lies wholly below or wholly above the
+quantile, and the width is the hull's mean width in the population's sd. The
+report gives the point errors and the percentile and BCa intervals of every
+truncation as well.
+
+The first truncation's basic interval holds 86.9 to 91.6% on the first seven
+populations and 25.3 to 55.0% on the last four. The expansion leaves out the
+kurtosis, so at an excess kurtosis of -0.5 it lies 0.36 to 0.58 sd above
+the quantile with no sampling at all (3.000 against 2.551 and 2.636 at
+skewness 0, 3.400 against 2.823 and 2.899 at 0.3), and every miss leaves the
+interval above the quantile. The second truncation's kurtosis term, 3 k / 4
+at z = 3, brings it within 0.11 sd of those quantiles
+(``tests/test_quantile.py::test_on_the_platykurtic_populations_the_first_truncation_lies_above_the_quantile``).
+The kurtosis of 200 values is noisy, though, so on the first seven
+populations the second truncation's basic interval holds only 76.4 to 88.4%
+and its root mean square error is 0.30 to 0.65 sd, against 0.25 to 0.42 sd
+for the first. Neither truncation reaches 95% on both groups, and both fall
+short even where their bias is small, because the bootstrap of 200 values
+understates how far the sample's skewness and kurtosis can lie from the
+population's. Most misses of the first truncation on the first seven leave
+the interval below the quantile (75 below and 14 above on the quadratic of
+skewness 0.3). The percentile and BCa intervals do no better, and lie within
+2.1 points of the basic interval's coverage with the first truncation on
+the first seven populations.
+
+The gate's interval therefore spans both truncations at a wider bootstrap
+level. The hull holds 95.7 to 99.5%, at least 936 of 1,000 on every
+population, so it states 95%. Its misses lie where the two groups predict,
+below the quantile on the heavy tails (42 of 1,000 on the lognormal) and
+above it on the flat shapes (30 on the skewed beta). The 99.5% was chosen
+on the samples of seed 1001 (``runs/quantile_coverage_seed1001.md``, commit
+5d3367d, 2026-12-22 00:17 UTC), on which the hull holds 95.1 to 99.7%, and
+the run of seed 1 above is the check held out from that choice. The price is
+width. The hull is 1.45 to 2.42 sd wide, against 0.90 to 1.46 sd for the
+first truncation's basic interval on the first seven populations, so the
+gate cannot tell a search that is off by less than about 0.8 sd.
+
+The quantile that the report gives stays the first truncation's, which the
+architecture names and which has the smaller root mean square error where
+the kurtosis is 0 or more, and the report gives the second truncation's
+quantile beside it. The skewness squared truncation takes no part. It holds
+94.1 and 94.2% at skewness 0 and -0.3 but 62.8 to 72.7% at 0.5 and 0.6,
+where the g^2 term leaves w 0.32 to 0.40 sd short of the quantile, and 24.5
+to 48.4% on the flat populations. The release runs measured a skewness of
+-0.07 (dfxtp_4) and 0.28 (dlxtp_1), and the skewness of 200 values has a
 standard error of about 0.17, so a setup measured at 0.28 may have a
-population skewness of 0.5 or more, where the skewness squared truncation
-would fail a correct search in one population of three or four.
-
-No truncation reaches 95%. With the first, the basic interval holds 86.9 to
-91.6%, so a correct search fails the gate in about one population in ten
-(one in eight on the lognormal). Most misses leave the interval below the
-quantile (75 below and 14 above on the quadratic of skewness 0.3), so the
-bootstrap of 200 values understates how far q can fall short. The percentile
-and BCa intervals do no better with this truncation. They lie within 2.1
-points of the basic interval's coverage on every population, and BCa is 1
-to 6% wider, so the basic interval, chosen earlier on the skewness squared
-truncation where reflecting the resamples put the g^2 term's bias back,
-stays.
+population skewness of 0.5 or more.
 
 Statistics gate
 ~~~~~~~~~~~~~~~
@@ -1382,8 +1426,8 @@ fails, because a smaller sample widens the interval. Then, in this order:
    cache of its own that is removed afterwards, so every run is simulated.
 2. The search's 3-sigma point is played back as ``vicorner check playback``
    does (``hsmc.playback``), within B of the value the search reported.
-3. The search's k-th worst value must lie inside the Monte Carlo's interval,
-   both ends included.
+3. The search's k-th worst value must lie inside the Monte Carlo's 95%
+   truncation hull interval, both ends included.
 
 The command prints both figures, ``statistics: PASS`` or
 ``statistics: FAIL``, and exits non-zero on a fail. A missing, garbled or
@@ -1400,8 +1444,9 @@ mean, sd                                 99.54 ps, 37.01 ps                     
 skewness, excess kurtosis                -0.070, -0.097                                 0.285, -0.495
 smallest, largest                        -13.75 ps, 203.75 ps                           109.75 ps, 243.50 ps
 Cornish-Fisher Phi(3) quantile           207.14 ps (mean + 2.907 sd)                    256.72 ps (mean + 3.380 sd)
-95% basic bootstrap interval             188.69 to 226.34 ps                            244.58 to 269.59 ps
-interval width                           37.64 ps, 1.017 sd                             25.01 ps, 0.945 sd
+second truncation, with kurtosis         204.24 ps (mean + 2.829 sd)                    244.56 ps (mean + 2.921 sd)
+95% truncation hull interval             174.79 to 234.95 ps                            225.86 to 273.33 ps
+interval width                           60.16 ps, 1.625 sd                             47.47 ps, 1.793 sd
 mean + 3 sd                              210.59 ps                                      246.66 ps
 90th percentile, sample and expansion    146.50 and 146.70 ps (+0.20 ps)                203.50 and 201.97 ps (-1.53 ps)
 95th percentile, sample and expansion    156.40 and 159.69 ps (+3.29 ps, +0.089 sd)     209.57 and 212.92 ps (+3.35 ps, +0.126 sd)
@@ -1419,29 +1464,34 @@ the CSVs beside them. The 200 values of each were simulated on the commit in
 the table, in the wall time above, dfxtp_4's started from the cache of its
 search's release run. Both reports were written again on commit 8bb96a0
 from those runs' caches, with no transient, when the expansion became the
-first truncation. Their 200 values are the same, and the CSVs' header lines
-now name commit 8bb96a0. The earlier estimates of the same values held their
-searches too: dfxtp_4's percentile interval of the skewness squared
-truncation ran from 182.67 to 224.13 ps (commit f0953a5) and its basic
-interval from 189.76 to 231.22 ps (commit 3d447ba), and dlxtp_1's percentile
-interval from 243.29 to 263.54 ps (commit 60721f3). A first run of the
-dfxtp_4 command on commit babeaf5, with the test files not yet committed,
-gave the same 200 values in 342 s.
+first truncation, and the CSVs' header lines name commit 8bb96a0. They were
+written once more on commit 7df66a0 from the committed CSVs by
+``--from-csv``, with no simulation, when the interval became the truncation
+hull, and the CSVs were left as they were. Their 200 values are the same
+throughout. The earlier intervals of the same values held their searches
+too: the first truncation's basic interval ran from 188.69 to 226.34 ps
+(dfxtp_4) and 244.58 to 269.59 ps (dlxtp_1) on commit 8bb96a0, dfxtp_4's
+percentile interval of the skewness squared truncation from 182.67 to 224.13
+ps (commit f0953a5) and its basic interval from 189.76 to 231.22 ps (commit
+3d447ba), and dlxtp_1's percentile interval from 243.29 to 263.54 ps (commit
+60721f3). A first run of the dfxtp_4 command on commit babeaf5, with the
+test files not yet committed, gave the same 200 values in 342 s.
 
-dfxtp_4's search lies 8.11 ps (0.22 sd) above the expansion, 26.56 ps above
-the interval's low end and 11.09 ps below its high end. dlxtp_1's lies 6.22
-ps (0.23 sd) below the expansion, 5.92 ps above the low end and 19.09 ps
-below the high end. The intervals are 1.02 and 0.95 sd wide, so the gate
-cannot tell a search that is off by less than about half a sigma. The first
-dfxtp_4 report read the search's record from the corner file that its
-release run wrote, and the later ones from the committed record (Ordered
-search), which gives the same 215.25 ps. ``vicorner check statistics dfxtp_4
---jobs 2`` passed with the percentile interval in 44 s on 2 cores with an
-empty cache, and bisected points 0, 183 (the largest, 203.75 ps) and 111
-(the smallest, -13.75 ps) and the 3-sigma point to their committed values
-exactly. It has not been run since the interval became the basic one and
-the expansion the first truncation, nor on dlxtp_1, and ``make test`` does
-not run it.
+dfxtp_4's search lies 8.11 ps (0.22 sd) above the expansion, 40.46 ps above
+the hull's low end and 19.70 ps below its high end. dlxtp_1's lies 6.22 ps
+(0.23 sd) below the first truncation and 5.94 ps above the second, 24.64 ps
+above the low end and 22.83 ps below the high end. dlxtp_1's sample has an
+excess kurtosis of -0.49, so the second truncation gives the hull's low end.
+The hulls are 1.63 and 1.79 sd wide, so the gate cannot tell a search that
+is off by less than about 0.8 sd. The first dfxtp_4 report read the search's
+record from the corner file that its release run wrote, and the later ones
+from the committed record (Ordered search), which gives the same 215.25 ps.
+``vicorner check statistics dfxtp_4 --jobs 2`` passed with the percentile
+interval in 44 s on 2 cores with an empty cache, and bisected points 0, 183
+(the largest, 203.75 ps) and 111 (the smallest, -13.75 ps) and the 3-sigma
+point to their committed values exactly. It has not been run since the
+interval became the basic one and the expansion the first truncation, nor
+since it became the hull, nor on dlxtp_1, and ``make test`` does not run it.
 
 Departures from the architecture
 --------------------------------
@@ -1470,4 +1520,5 @@ nominal bisection and a joint start     The architecture starts with the start p
 small case sizes and ranks              The architecture fixes N = 2,000, k = 3 and the budget of 60 for the fault's case. It also needs a start, an audit, a batch and an upper rank, which are 20, 10, 10 and 7 (the exact binomial, Sigma and yield), so that 60 points in predicted order are six batches.
 3-sigma point committed as a record     The architecture writes the 3-sigma point as a SPICE include of per-device shifts, ``corners/stat/CELL__ARC__CORNER__3sigma.spice``, and adds the shifts to each base at load time. The include that ngspice reads here holds a copy of the kit's device subcircuit for each moved instance with the value written in (Statistical corner files), because the kit's bases come from expressions inside those subcircuits. Committed, it would copy the kit's model cards (2,396 lines for dfxtp_4). So the committed file is the record (``.point``): z, seed and each term's shift and value as comment lines, and ``vicorner expand`` and the playback write the include from the kit into build/stat, refusing a value the kit no longer gives.
 nearest-first fault caught by the case  The architecture catches the fault with ``vicorner check statistics`` on the small case. That check compares a committed search record with a committed Monte Carlo of the same population, and a search that ends ``budget exhausted`` writes no record, so the check would only fail for the missing record. The fault's command is the small case of ``vicorner hsmc`` itself, which must print ``budget exhausted``.
+hull with the kurtosis term             The architecture's 3-sigma value takes the mean, standard deviation and skewness, and the reported quantile still does. Its interval also spans the second truncation, which adds the kurtosis, because without it the interval held 25.3 to 55.0% on populations of excess kurtosis -0.5, and dlxtp_1's sample has -0.49 (``runs/quantile_coverage.md``).
 ======================================  ==========================================================================
