@@ -76,8 +76,8 @@ the part that is not built yet.
      - The 200-sample Monte Carlo estimated mean + 3 sd, which is not the
        Phi(3) quantile of a skewed setup.
      - high
-     - Cornish-Fisher quantile to the first skewness term with a basic
-       bootstrap interval.
+     - Cornish-Fisher quantile to the first skewness term, with the 95%
+       truncation hull interval since M1 and M2 below.
      - ``tests/test_quantile.py::test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_the_quantile``
        (a gamma of shape 44, skewness 0.30, whose Phi(3) quantile lies at
        mean + 3.405 sd: the interval of mean + 3 sd misses it, the
@@ -89,11 +89,10 @@ the part that is not built yet.
        ``vicorner check statistics`` and the release runs of dfxtp_4 and
        dlxtp_1 (``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``,
        ``runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md``). The
-       interval's coverage on seven populations of known quantile, for
-       three truncations of the expansion, is measured by
-       ``vicorner quantile-coverage`` (``runs/quantile_coverage.md``): with
-       the first truncation the basic interval holds 86.9 to 91.6% at
-       skewness -0.3 to 0.6, short of 95% (Method, Plain Monte Carlo).
+       interval's coverage on eleven populations of known quantile is
+       measured by ``vicorner quantile-coverage``
+       (``runs/quantile_coverage.md``): the hull holds 95.7 to 99.5%
+       (Method, Coverage of the interval).
    * - 6
      - At ss an alter of ``delvto`` replaced the kit's own corner shift, and
        a later nominal point kept the last sample's alters.
@@ -478,3 +477,57 @@ resolution check made on the built library.
        Stimulus).
      - ``runs/resolution_tt_025C_1v80.md`` (every cell's frame and data
        lead doublings at 1.5 ns slews pass), ``tests/test_side_states.py``
+
+Review of the Monte Carlo interval
+----------------------------------
+
+These notes of issue 25 were read against the coverage run of commit c77cdd4
+and the two release runs of the Monte Carlo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The gate's interval was called 95%, and the first truncation's
+       basic interval held the quantile in only 86.9 to 91.6% of the
+       samples of the coverage run, so the gate looked stricter than it
+       was.
+     - high
+     - The interval is chosen again on the coverage run. The 95%
+       truncation hull runs from the lowest to the highest end of the basic
+       intervals at 99.5% of the first and second truncations. It states
+       95% because it holds the quantile in at least 936 of 1,000 samples,
+       the binomial's 2.5% point, on every population, and the printouts
+       and reports name it with that level.
+     - ``runs/quantile_coverage.md`` (commit 464118c, 95.7 to 99.5%) and
+       ``runs/quantile_coverage_seed1001.md`` (commit 5d3367d, 95.1 to
+       99.7%), ``tests/test_quantile.py``
+       (``::test_the_hull_agrees_with_scipys_basic_intervals_on_resamples_of_its_own``,
+       ``::test_the_coverage_floor_is_the_binomials_two_and_a_half_percent_point``,
+       ``::test_a_garbled_sample_or_setting_of_the_hull_is_refused``) and
+       ``tests/test_montecarlo.py``
+       (``::test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures``,
+       the search just inside and past both ends of the hull)
+   * - M2
+     - dlxtp_1's Monte Carlo sample has an excess kurtosis of -0.49,
+       outside the coverage run's populations, so the run gains a
+       population with negative excess kurtosis. On such populations the
+       first truncation's basic interval held 25.3 to 55.0%, because
+       without the kurtosis term the expansion lies 0.36 to 0.58 sd above
+       the quantile.
+     - high
+     - Four populations of excess kurtosis -0.5 join the run, betas of
+       shapes 4.5 and 4.5 and of 2.570 and 4.092 and sinh-arcsinh maps of a
+       normal at skewness 0 and 0.3. The hull of M1 takes the second
+       truncation's low end for them and holds 97.0 to 99.3%.
+     - ``tests/test_quantile.py``
+       (``::test_the_beta_populations_quantile_and_moments_agree_with_scipy``,
+       ``::test_the_sinh_arcsinh_populations_quantile_and_moments_agree_with_scipy``,
+       ``::test_on_the_platykurtic_populations_the_first_truncation_lies_above_the_quantile``),
+       ``runs/quantile_coverage.md``
