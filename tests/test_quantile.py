@@ -61,6 +61,10 @@ def test_a_symmetric_sample_gives_exactly_mean_plus_three_sd():
     assert found.skew == 0.0 and found.mean_ps == 100.0
     assert found.quantile_ps == found.plain_ps == found.mean_ps + 3 * found.sd_ps
     assert found.low_ps < found.quantile_ps < found.high_ps
+    # the hull around 219.89 ps is the second truncation's basic interval, around 217.78 ps
+    assert (found.low_ps, found.high_ps) == pytest.approx((186.929, 254.834), abs=1e-3)
+    assert (found.low_ps, found.high_ps) == quantile.bootstrap(symmetric_sample(), second, level=0.995)
+    assert found.second_ps == pytest.approx(217.781, abs=1e-3)
 
 
 def test_the_moments_are_the_unbiased_forms():
@@ -85,12 +89,17 @@ def test_the_skewed_population_by_hand_at_its_own_moments():
 def test_on_a_skewed_sample_mean_plus_three_sd_misses_and_the_expansion_holds_the_quantile():
     sample = gamma_sample()
     true = 56 + stats.gamma(44).ppf(PHI3)
-    found = quantile.estimate(sample)
+    found = quantile.estimate(sample, method="basic")
     assert found.skew == pytest.approx(0.2876, abs=1e-4)
     assert found.quantile_ps == pytest.approx(122.421, abs=1e-3)
-    assert found.method == "basic"
     assert (found.low_ps, found.high_ps) == pytest.approx((118.250, 126.373), abs=1e-3)
     assert found.low_ps <= true <= found.high_ps
+
+    # the gate's hull: the second truncation's basic interval at 99.5% gives both ends
+    gated = quantile.estimate(sample)
+    assert gated.method == "hull" and gated.second_ps == pytest.approx(122.023, abs=1e-3)
+    assert (gated.low_ps, gated.high_ps) == pytest.approx((116.020, 128.953), abs=1e-3)
+    assert gated.low_ps <= true <= gated.high_ps
 
     # mean + 3 sd, bootstrapped on the same resamples, leaves the quantile above its interval
     low, high = quantile.bootstrap(sample, quantile.plain)
@@ -149,7 +158,8 @@ def test_one_seed_gives_one_interval_and_another_seed_another():
     first = quantile.bootstrap(sample, quantile.cornish_fisher, seed=2002)
     assert quantile.bootstrap(sample, quantile.cornish_fisher, seed=2002) == first
     assert quantile.bootstrap(sample, quantile.cornish_fisher, seed=2003) != first
-    assert quantile.estimate(sample).low_ps == first[0]
+    assert quantile.estimate(sample, method="basic").low_ps == first[0]
+    assert quantile.estimate(sample, seed=2003).low_ps != quantile.estimate(sample).low_ps
 
 
 @pytest.mark.parametrize("values, message", [
@@ -207,7 +217,6 @@ def test_the_basic_interval_is_the_percentile_interval_reflected_about_the_estim
     low, high = quantile.bootstrap(sample, quantile.cornish_fisher, method="percentile")
     assert quantile.bootstrap(sample, quantile.cornish_fisher) == pytest.approx((2 * point - high, 2 * point - low),
                                                                                abs=1e-9)
-    assert quantile.METHOD == "basic"
 
 
 def test_the_percentiles_of_sorted_rows_agree_with_numpy():
@@ -275,6 +284,80 @@ def test_each_interval_agrees_with_scipys_on_resamples_of_its_own(method, theirs
     assert ours == pytest.approx(tuple(found.confidence_interval), abs=0.015 * width)
 
 
+def second(values):
+    return quantile.cornish_fisher(values, truncation="second")
+
+
+def test_the_gate_takes_the_hull_at_the_level_its_coverage_run_measured():
+    assert (quantile.METHOD, quantile.LEVEL, quantile.HULL_LEVEL) == ("hull", 0.95, 0.995)
+    assert quantile.HULL_TRUNCATIONS == ("first", "second")
+    assert quantile.label() == "95% truncation hull interval"
+    assert quantile.label("basic") == "95% basic (reverse percentile) bootstrap interval"
+    assert quantile.estimate(gamma_sample()).label == "95% truncation hull interval"
+    assert quantile.detail() == ("from the lowest to the highest end of the basic bootstrap intervals at 99.5% of "
+                                 "the first and second truncations, on the same resamples")
+
+
+def test_the_hull_spans_the_basic_intervals_of_both_truncations_on_one_set_of_resamples():
+    sample = gamma_sample()
+    first = quantile.bootstrap(sample, quantile.cornish_fisher, level=0.995)
+    kurtosis = quantile.bootstrap(sample, second, level=0.995)
+    assert quantile.hull(sample) == (min(first[0], kurtosis[0]), max(first[1], kurtosis[1]))
+    assert quantile.hull(sample) == (kurtosis[0], kurtosis[1])
+    found = quantile.estimate(sample)
+    assert (found.low_ps, found.high_ps) == quantile.hull(sample)
+
+    # on plotting positions of the skewed beta, skewness 0.298 and excess kurtosis -0.501 as dlxtp_1's sample, the
+    # second truncation gives the low end and the first the high: 180.45 and 209.58 ps
+    sample = 100 + 100 * stats.beta(*quantile.beta_shapes(0.3, -0.5)).ppf((np.arange(1, 201) - 0.5) / 200)
+    first = quantile.bootstrap(sample, quantile.cornish_fisher, level=0.995)
+    kurtosis = quantile.bootstrap(sample, second, level=0.995)
+    assert quantile.hull(sample) == (kurtosis[0], first[1])
+    assert quantile.hull(sample) == pytest.approx((180.447, 209.582), abs=1e-3)
+
+
+def test_the_hull_agrees_with_scipys_basic_intervals_on_resamples_of_its_own():
+    # 20,000 resamples each, drawn differently; at 99.5% the ends sit on the 50th value from either end, so they
+    # agree to the resampling noise only, about 1% of the width
+    sample = stats.gamma(400 / 9).rvs(200, random_state=np.random.Generator(np.random.PCG64(3)))
+    ours = quantile.hull(sample, resamples=20000)
+    ends = []
+    for truncation in quantile.HULL_TRUNCATIONS:
+        found = stats.bootstrap((sample,), lambda values, axis, truncation=truncation: quantile.cornish_fisher(
+                                    np.moveaxis(values, axis, -1), truncation=truncation),
+                                vectorized=True, n_resamples=20000, method="basic", confidence_level=0.995,
+                                random_state=np.random.Generator(np.random.PCG64(5)))
+        ends.append(tuple(found.confidence_interval))
+    theirs = (min(low for low, _ in ends), max(high for _, high in ends))
+    assert ours == pytest.approx(theirs, abs=0.02 * (ours[1] - ours[0]))
+
+
+@pytest.mark.parametrize("values, option, message", [
+    ([1.0, 2.0, 4.0], {}, "needs at least 4 values"),
+    (["a", "b", "c", "d"], {}, "not a list of numbers"),
+    ([1.0, 2.0, float("inf"), 4.0], {}, "value 2 of the sample is not finite"),
+    (None, dict(resamples=0), "the resamples must be"),
+    (None, dict(seed=-2), "the bootstrap seed must be"),
+])
+def test_a_garbled_sample_or_setting_of_the_hull_is_refused(values, option, message):
+    with pytest.raises(quantile.QuantileError, match=message):
+        quantile.hull(gamma_sample() if values is None else values, **option)
+
+
+def test_the_hull_states_no_level_but_its_own():
+    with pytest.raises(quantile.QuantileError, match="truncation hull interval states 95%, the level its coverage "
+                                                     "run measured, not 0.9"):
+        quantile.estimate(gamma_sample(), level=0.9)
+    assert quantile.estimate(gamma_sample(), level=0.9, method="basic").level == 0.9
+
+
+def test_the_coverage_floor_is_the_binomials_two_and_a_half_percent_point():
+    assert quantile.coverage_floor(1000) == 936
+    assert stats.binom.cdf(935, 1000, 0.95) < 0.025 <= stats.binom.cdf(936, 1000, 0.95)
+    assert quantile.coverage_floor(1000, 0.9) == 881
+    assert quantile.coverage_floor(20) == 17
+
+
 @pytest.mark.parametrize("method", ["basic", "bca"])
 def test_each_method_gives_one_interval_a_seed(method):
     sample = gamma_sample()
@@ -295,9 +378,10 @@ def test_a_bca_interval_without_a_finite_acceleration_is_refused():
 # the coverage of the interval
 
 def test_the_coverage_populations_have_their_skewness_and_closed_form_quantiles():
-    normal, gamma, wide, reflected, lognormal, quadratic, steeper = quantile.coverage_populations()
+    normal, gamma, wide, reflected, lognormal, quadratic, steeper = quantile.coverage_populations()[:7]
     assert [round(population.skew, 9) for population in quantile.coverage_populations()] == \
-        [0.0, 0.3, 0.6, -0.3, 0.5, 0.3, 0.6]
+        [0.0, 0.3, 0.6, -0.3, 0.5, 0.3, 0.6, 0.0, 0.3, 0.0, 0.3]
+    assert [round(population.kurtosis, 9) for population in quantile.coverage_populations()[7:]] == [-0.5] * 4
     assert (gamma.kurtosis, reflected.kurtosis) == (pytest.approx(1.5 * 0.09), pytest.approx(1.5 * 0.09))
     assert normal.quantile() == pytest.approx(3.0, abs=1e-12)
     assert gamma.quantile() == pytest.approx(stats.gamma(400 / 9).ppf(PHI3), abs=1e-12)
@@ -333,6 +417,100 @@ def test_the_quadratic_populations_quantile_is_the_map_of_three(position, skew, 
     assert np.mean(drawn <= population.quantile()) == pytest.approx(PHI3, abs=0.0002)
 
 
+@pytest.mark.parametrize("skew, kurtosis, shapes", [(0.0, -0.5, (4.5, 4.5)), (0.3, -0.5, None),
+                                                    (-0.3, -0.5, None), (0.6, 0.5, None)])
+def test_the_beta_shapes_give_the_moments_asked_for(skew, kurtosis, shapes):
+    # symmetric: a + b = 3 (2 - 0.5) / 0.5 = 9 and a b = 81 / 4, so a = b = 4.5
+    found = quantile.beta_shapes(skew, kurtosis)
+    if shapes:
+        assert found == pytest.approx(shapes, abs=1e-12)
+    assert [float(value) for value in stats.beta(*found).stats(moments="sk")] == \
+        pytest.approx([skew, kurtosis], abs=1e-12)
+
+
+@pytest.mark.parametrize("skew, kurtosis", [(0.3, 0.2), (0.0, -2.0), (0.0, 0.0)])
+def test_a_skewness_and_kurtosis_that_no_beta_has_is_refused(skew, kurtosis):
+    with pytest.raises(quantile.QuantileError, match="no beta has skewness"):
+        quantile.beta_shapes(skew, kurtosis)
+
+
+@pytest.mark.parametrize("position, shapes", [(7, (4.5, 4.5)), (8, (2.5697, 4.0917))])
+def test_the_beta_populations_quantile_and_moments_agree_with_scipy(position, shapes):
+    from scipy import integrate, special
+    population = quantile.coverage_populations()[position]
+    first, second = population.distribution.args
+    assert (first, second) == pytest.approx(shapes, abs=1e-4)
+
+    # the quantile is scipy's inverse of the incomplete beta; the integral of the density up to it is Phi(3)
+    true = population.quantile()
+    assert special.betainc(first, second, true) == pytest.approx(PHI3, abs=1e-14)
+    area, _ = integrate.quad(population.distribution.pdf, 0.0, true, epsabs=1e-14, epsrel=1e-13)
+    assert area == pytest.approx(PHI3, abs=1e-12)
+
+    # moments from the density against the population's own
+    raw = [integrate.quad(lambda x, power=power: x ** power * population.distribution.pdf(x), 0.0, 1.0,
+                          epsabs=1e-14, epsrel=1e-13)[0] for power in range(1, 5)]
+    variance = raw[1] - raw[0] ** 2
+    third = raw[2] - 3 * raw[0] * raw[1] + 2 * raw[0] ** 3
+    fourth = raw[3] - 4 * raw[0] * raw[2] + 6 * raw[0] ** 2 * raw[1] - 3 * raw[0] ** 4
+    assert (population.mean, population.sd) == (pytest.approx(raw[0], abs=1e-12),
+                                                pytest.approx(math.sqrt(variance), abs=1e-12))
+    assert population.skew == pytest.approx(third / variance ** 1.5, abs=1e-9)
+    assert population.kurtosis == pytest.approx(fourth / variance ** 2 - 3, abs=1e-9)
+    assert (true - population.mean) / population.sd == pytest.approx(2.551 if position == 7 else 2.823, abs=1e-3)
+
+    drawn = population.draw(1_000_000, np.random.Generator(np.random.PCG64(6)))
+    assert stats.skew(drawn) == pytest.approx(population.skew, abs=0.01)
+    assert stats.kurtosis(drawn) == pytest.approx(population.kurtosis, abs=0.01)
+    assert np.mean(drawn <= true) == pytest.approx(PHI3, abs=0.0002)
+
+
+def test_the_sinh_arcsinh_moments_by_hand():
+    # delta 1 is z itself; delta 0.5 is x = 2 z sqrt(1 + z^2), so E x^2 = 4 (1 + 3) = 16 and
+    # E x^4 = 16 E (z^4 + 2 z^6 + z^8) = 16 (3 + 30 + 105)
+    assert quantile.SinhArcsinh("", 0.0, 1.0).raw_moments() == pytest.approx((0.0, 1.0, 0.0, 3.0), abs=1e-12)
+    assert quantile.SinhArcsinh("", 0.0, 0.5).raw_moments() == pytest.approx((0.0, 16.0, 0.0, 2208.0), abs=1e-9)
+    assert quantile.SinhArcsinh("", 0.0, 1.0).quantile() == pytest.approx(3.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("position, skew, epsilon, delta, sigmas", [(9, 0.0, 0.0, 1.44271, 2.636),
+                                                                    (10, 0.3, 0.57522, 1.64678, 2.899)])
+def test_the_sinh_arcsinh_populations_quantile_and_moments_agree_with_scipy(position, skew, epsilon, delta, sigmas):
+    from scipy import integrate
+    population = quantile.coverage_populations()[position]
+    assert (population.epsilon, population.delta) == (pytest.approx(epsilon, abs=1e-5),
+                                                      pytest.approx(delta, abs=1e-5))
+
+    # the map rises everywhere, so the normal point of the quantile, sinh(delta asinh(q) - epsilon), is 3
+    true = population.quantile()
+    assert math.sinh(population.delta * math.asinh(true) - population.epsilon) == pytest.approx(3.0, abs=1e-12)
+
+    # moments by integrating the map against the normal density
+    raw = [integrate.quad(lambda z, power=power: population.map(z) ** power * stats.norm.pdf(z), -np.inf, np.inf,
+                          epsabs=1e-13, epsrel=1e-12)[0] for power in range(1, 5)]
+    assert population.raw_moments() == pytest.approx(raw, abs=1e-9)
+    assert population.skew == pytest.approx(skew, abs=1e-9)
+    assert population.kurtosis == pytest.approx(-0.5, abs=1e-9)
+    assert (true - population.mean) / population.sd == pytest.approx(sigmas, abs=1e-3)
+
+    drawn = population.draw(1_000_000, np.random.Generator(np.random.PCG64(6)))
+    assert (np.mean(drawn), np.std(drawn)) == (pytest.approx(population.mean, abs=0.003),
+                                               pytest.approx(population.sd, abs=0.003))
+    assert stats.skew(drawn) == pytest.approx(population.skew, abs=0.01)
+    assert stats.kurtosis(drawn) == pytest.approx(population.kurtosis, abs=0.01)
+    assert np.mean(drawn <= true) == pytest.approx(PHI3, abs=0.0002)
+
+
+def test_on_the_platykurtic_populations_the_first_truncation_lies_above_the_quantile():
+    # with no sampling, w = 3 + 4 g / 3 lies 0.36 to 0.58 sd above each true quantile, and the kurtosis term
+    # (3/4 k = -0.375 at k = -0.5) brings the second truncation within 0.11 sd of it
+    for population in quantile.coverage_populations()[7:]:
+        true = (population.quantile() - population.mean) / population.sd
+        first = quantile.truncated(3.0, population.skew, population.kurtosis, "first")
+        second = quantile.truncated(3.0, population.skew, population.kurtosis, "second")
+        assert 0.36 < first - true < 0.58 and abs(second - true) < 0.11
+
+
 def test_the_coverage_counts_agree_with_each_samples_own_interval():
     normal, gamma = quantile.coverage_populations()[:2]
     quadratic = quantile.coverage_populations()[5]
@@ -350,8 +528,12 @@ def test_the_coverage_counts_agree_with_each_samples_own_interval():
             return quantile.cornish_fisher(values, truncation=row.truncation)
 
         assert row.population == population.name and row.samples == 6
-        for method in quantile.METHODS:
-            ends = [quantile.bootstrap(sample, statistic, method=method) for sample in drawn]
+        assert list(row.held) == ["percentile", "basic", "bca"] + (["hull"] if row.truncation == "first" else [])
+        for method in row.held:
+            if method == "hull":
+                ends = [quantile.hull(sample) for sample in drawn]
+            else:
+                ends = [quantile.bootstrap(sample, statistic, method=method) for sample in drawn]
             assert row.held[method] == sum(low <= true <= high for low, high in ends)
             assert row.under[method] == sum(high < true for _, high in ends)
             assert row.over[method] == sum(true < low for low, _ in ends)
@@ -381,18 +563,20 @@ class Elsewhere(quantile.Population):
 def test_a_quantile_far_above_or_below_every_sample_is_never_held(value, under, over):
     rows = quantile.coverage((Elsewhere("normal", stats.norm(), 1.0, value),), samples=3)
     assert len(rows) == len(quantile.TRUNCATIONS)
+    assert "hull" in rows[0].held
     for row in rows:
-        for method in quantile.METHODS:
+        for method in row.held:
             assert (row.held[method], row.under[method], row.over[method]) == (0, under, over)
 
 
 @pytest.mark.parametrize("option, message", [(dict(samples=0), "samples"), (dict(count=2), "count"),
-                                             (dict(resamples=True), "resamples"),
+                                             (dict(resamples=True), "resamples"), (dict(seed=-1), "seed"),
                                              (dict(methods=("percentile", "nokit")), "called 'nokit'"),
                                              (dict(methods=()), "called 'nothing'"),
                                              (dict(count=3), "count"),
                                              (dict(truncations=("first", "third")), "expansion is called 'third'"),
-                                             (dict(truncations=()), "expansion is called 'nothing'")])
+                                             (dict(truncations=()), "expansion is called 'nothing'"),
+                                             (dict(truncations=("second",)), "must hold 'first'")])
 def test_a_garbled_coverage_setting_is_refused(option, message):
     with pytest.raises(quantile.QuantileError, match=message):
         quantile.coverage(samples=option.pop("samples", 2), **option)
@@ -405,15 +589,27 @@ def test_the_coverage_report_and_its_command(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "gamma, shape 44.44: skewness +0.300, excess kurtosis +0.135, quantile mean + 3.403 sd" in out
     assert "  skewness squared expansion: 3.302 at its moments" in out
-    assert out.rstrip().endswith("s") and "quantile-coverage: 7 populations of 2 samples, 3 truncations" in out
+    assert out.rstrip().endswith("s") and "quantile-coverage: 11 populations of 2 samples, 3 truncations" in out
     text = report.read_text()
     assert f"| Command | `vicorner quantile-coverage --samples 2 --markdown {report}` |" in text
     assert "| reflected gamma, shape 44.44 | -0.300 | +0.135 | 2.605 |" in text
     assert "| reflected gamma, shape 44.44 | skewness squared | 2.502 |" in text
     assert "| quadratic in a normal, skewness 0.3 | second | 3.393 |" in text
     # once in the table of truncations, then a row a population in the point estimate and the intervals
-    assert text.count("| first |") == text.count("| second |") == 1 + 7 * 2
-    assert "The gate takes the first truncation and the basic (reverse percentile) interval" in text
+    assert text.count("| first |") == text.count("| second |") == 1 + 11 * 2
+    assert ("The gate takes the first truncation's quantile with the 95% truncation hull interval, from the lowest "
+            "to the highest end of the basic bootstrap intervals at 99.5% of the first and second truncations") in text
+    assert "| beta, shapes 2.57 and 4.09 | +0.300 | -0.500 | 2.823 |" in text
+    assert "in at least 1 of the 2 samples, the binomial's 2.5% point at 95%" in text
+    assert text.count("| yes |") + text.count("| no |") == 11
+    assert "95% truncation hull interval: " in out and "populations hold 95%, at least 1 of 2 samples each" in out
+    assert cli.main(["quantile-coverage", "--samples", "2", "--seed", "1001", "--markdown", str(report)]) == 0
+    capsys.readouterr()
+    text = report.read_text()
+    assert f"| Command | `vicorner quantile-coverage --samples 2 --seed 1001 --markdown {report}` |" in text
+    assert "drawn by PCG64(seed + i) for the i-th population, seed 1001 |" in text
+    assert cli.main(["quantile-coverage", "--samples", "2", "--seed", "-1"]) == 1
+    assert "quantile-coverage: FAIL, the seed must be a whole number of at least 0, not -1" in capsys.readouterr().out
     assert cli.main(["quantile-coverage", "--samples", "0"]) == 1
     assert "quantile-coverage: FAIL, the samples must be a whole number of at least 1, not 0" in \
         capsys.readouterr().out

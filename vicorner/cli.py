@@ -657,9 +657,10 @@ def command_montecarlo(args):
     from . import hsmc, montecarlo, quantile, search
     target = hsmc.Target(cell_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge, args.clock_slew,
                          args.data_slew)
+    if args.from_csv and args.csv:
+        raise ValueError("--from-csv reads the values that --csv would write, so give one of them")
     print(f"{target.short} {target.arc} at {target.corner}, clock slew {target.clock_slew:g} ns, data slew "
           f"{target.data_slew:g} ns")
-    print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) on {args.jobs} workers")
     done = []
 
     def progress(outcome):
@@ -668,14 +669,22 @@ def command_montecarlo(args):
             print(f"  {len(done):4d} of {args.count} points, {sum(item.transients for item in done)} transients",
                   flush=True)
 
-    found = montecarlo.run(target, args.population, args.seed, args.count, args.jobs, ROOT, progress)
+    if args.from_csv:
+        found = montecarlo.from_result(montecarlo.read_result(args.from_csv), target, args.population, args.seed,
+                                       args.count)
+        print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) read from "
+              f"{args.from_csv}, simulated on commit {found.source.commit} ({found.source.date}); no simulation")
+    else:
+        print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) on {args.jobs} workers")
+        found = montecarlo.run(target, args.population, args.seed, args.count, args.jobs, ROOT, progress)
     print(f"nominal {target.test} {found.nominal_ps:.2f} ps")
     estimate = None
     if found.passed:
         estimate = quantile.estimate([found.values[index] for index in range(found.count)])
-        print(f"mean {estimate.mean_ps:.2f} ps, sd {estimate.sd_ps:.2f} ps, skewness {estimate.skew:.4f}")
-        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps, {estimate.level:.0%} "
-              f"{quantile.METHODS[estimate.method]} bootstrap interval {estimate.low_ps:.2f} to "
+        print(f"mean {estimate.mean_ps:.2f} ps, sd {estimate.sd_ps:.2f} ps, skewness {estimate.skew:.4f}, excess "
+              f"kurtosis {estimate.kurtosis:.4f}")
+        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps (with the kurtosis term "
+              f"{estimate.second_ps:.2f} ps), {estimate.label} {estimate.low_ps:.2f} to "
               f"{estimate.high_ps:.2f} ps ({estimate.width_ps:.2f} ps, {estimate.width_sigma:.3f} sd wide); "
               f"mean + 3 sd {estimate.plain_ps:.2f} ps")
         for fit in estimate.fits:
@@ -696,15 +705,18 @@ def command_montecarlo(args):
                "--corner", args.corner.name, "--clock-slew", f"{args.clock_slew:g}", "--data-slew",
                f"{args.data_slew:g}", "--population", str(args.population), "--seed", str(args.seed), "--count",
                str(args.count), "--jobs", str(args.jobs)] + (["--markdown", args.markdown] if args.markdown else []) + \
-        (["--csv", args.csv] if args.csv else []) + (["--search-csv", args.search_csv] if args.search_csv else [])
+        (["--csv", args.csv] if args.csv else []) + (["--search-csv", args.search_csv] if args.search_csv else []) + \
+        (["--from-csv", args.from_csv] if args.from_csv else [])
     folder = ROOT / "build" / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     search_csv = Path(args.search_csv) if args.search_csv else montecarlo.search_points_path(target, ROOT)
     search_values = montecarlo.read_search_points(search_csv)
     stem = f"{montecarlo.stem(target)}_N{args.population}_seed{args.seed}"
     text = montecarlo.markdown(found, estimate, shlex.join(command), ROOT, folder, search_values, search_csv, gate)
-    written = [montecarlo.write_result(found, folder / f"{stem}.csv", ROOT), folder / f"{stem}.md"]
-    written[1].write_text(text)
+    # values read from a result keep its header, which names the commit that simulated them, so no copy is written
+    written = [] if found.source else [montecarlo.write_result(found, folder / f"{stem}.csv", ROOT)]
+    written.append(folder / f"{stem}.md")
+    written[-1].write_text(text)
     if args.csv:
         written.append(montecarlo.write_result(found, args.csv, ROOT))
     if args.markdown:
@@ -717,6 +729,9 @@ def command_montecarlo(args):
         print(found.failure_line())
         print(f"montecarlo: FAIL after {found.count} points in {found.wall_seconds:.0f} s")
         return 1
+    if found.source:
+        print(f"montecarlo: FINISHED {found.count} points read from {args.from_csv}")
+        return 0
     print(f"montecarlo: FINISHED {found.count} points in {found.wall_seconds:.0f} s, {found.transients} transients")
     return 0
 
@@ -725,7 +740,7 @@ def command_quantile_coverage(args):
     from . import quantile
     started = time.monotonic()
     try:
-        rows = quantile.coverage(samples=args.samples)
+        rows = quantile.coverage(samples=args.samples, seed=args.seed)
     except quantile.QuantileError as exc:
         print(f"quantile-coverage: FAIL, {exc}")
         return 1
@@ -742,9 +757,16 @@ def command_quantile_coverage(args):
             print(f"    {quantile.METHODS[method]}: held {row.held[method]} of {row.samples} "
                   f"({row.share(method):.1%}), below {row.under[method]}, above {row.over[method]}, width "
                   f"{row.width_sigma[method]:.3f} sd")
+    spanned = [row for row in rows if quantile.METHOD in row.held]
+    if spanned:
+        floor = quantile.coverage_floor(args.samples)
+        kept = sum(row.held[quantile.METHOD] >= floor for row in spanned)
+        print(f"{quantile.label()}: {kept} of {len(spanned)} populations hold {quantile.LEVEL:.0%}, at least {floor:,} "
+              f"of {args.samples:,} samples each")
     if args.markdown:
-        command = ["vicorner", "quantile-coverage", "--samples", str(args.samples), "--markdown", args.markdown]
-        Path(args.markdown).write_text(quantile.coverage_markdown(rows, shlex.join(command), ROOT, seconds))
+        command = ["vicorner", "quantile-coverage", "--samples", str(args.samples)] + \
+            (["--seed", str(args.seed)] if args.seed != quantile.COVERAGE_SEED else []) + ["--markdown", args.markdown]
+        Path(args.markdown).write_text(quantile.coverage_markdown(rows, shlex.join(command), ROOT, seconds, args.seed))
         print(f"wrote {args.markdown}")
     print(f"quantile-coverage: {len({row.population for row in rows})} populations of {args.samples} samples, "
           f"{len({row.truncation for row in rows})} truncations, in {seconds:.0f} s")
@@ -752,7 +774,7 @@ def command_quantile_coverage(args):
 
 
 def command_check_statistics(args):
-    from . import montecarlo, quantile
+    from . import montecarlo
     names = cell_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
     if not names:
         print(f"statistics: FAIL, no cells are expected at {args.corner}, and none were named")
@@ -773,8 +795,8 @@ def command_check_statistics(args):
         if found.estimate:
             estimate = found.estimate
             print(f"  Monte Carlo of {estimate.count}: Cornish-Fisher {estimate.quantile_ps:.2f} ps, "
-                  f"{estimate.level:.0%} {quantile.METHODS[estimate.method]} bootstrap interval {estimate.low_ps:.2f} "
-                  f"to {estimate.high_ps:.2f} ps; mean + 3 sd {estimate.plain_ps:.2f} ps")
+                  f"{estimate.label} {estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps; mean + 3 sd "
+                  f"{estimate.plain_ps:.2f} ps")
         if found.verdict:
             print(f"  search {found.search_ps:.2f} ps ({found.search_path.name}): "
                   f"{'pass' if found.verdict.passed else 'MISS'}, {found.verdict.line}")
@@ -1177,12 +1199,15 @@ def main(argv=None):
     sub.add_argument("--csv", help="also write the values and their header here")
     sub.add_argument("--search-csv",
                      help="the search's simulated points (default: runs/hsmc_CELL_PIN_EDGE_TEST_CORNER.csv)")
+    sub.add_argument("--from-csv", metavar="CSV",
+                     help="read the values of a committed result instead of bisecting, and write only the report")
     sub.set_defaults(func=command_montecarlo)
 
     sub = commands.add_parser("quantile-coverage", parents=[common],
-                              help="how often each bootstrap interval of the Monte Carlo quantile holds the true "
-                                   "quantile of known populations")
+                              help="how often each interval of the Monte Carlo quantile, the gate's truncation hull "
+                                   "among them, holds the true quantile of known populations")
     sub.add_argument("--samples", type=int, default=1000, help="samples of 200 values a population")
+    sub.add_argument("--seed", type=int, default=1, help="the i-th population's samples are drawn by PCG64(seed + i)")
     sub.add_argument("--markdown", help="also write the report here")
     sub.set_defaults(func=command_quantile_coverage)
 
