@@ -294,8 +294,8 @@ table of them, and R7 to R9 are added here.
      - high
      - A probe misses past 90% of the bound, and the cap is 17 index
        values with six rounds.
-     - ``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md``,
-       ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md``,
+     - the first unseen report of dfrtp_2, sdfxtp_1 and edfxtp_1, ``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md`` at commit 9f8432b,
+       the refinement report of dfrtp_2, sdfxtp_1 and edfxtp_1 with the 90% margin, ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md`` at commit 9f8432b,
        ``tests/test_refine.py``
 
 Review of the corner change

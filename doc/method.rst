@@ -258,14 +258,14 @@ forced monotone there would miss them by up to 9.7 ps
 (``runs/contours_tt_025C_1v80.md``).
 
 The fixed lists alone left the fit up to 20 ps from the contour where it bends
-sharply or steps back (``runs/unseen_tt_025C_1v80_first_release.md``). Each
+sharply or steps back (the unseen report of the first release, ``runs/unseen_tt_025C_1v80_first_release.md`` at commit 53c51c5). Each
 contour is therefore densified: the point halfway along u between every pair
 of fitted points is bisected and joins the contour, and where it lay more than
 B/4 from the fit, the two places halfway to its neighbours are bisected too,
 for at most six rounds. With B instead of B/4 and three rounds, ten of 9,848
 unseen contour points still missed, by up to 5.35 ps
-(``runs/unseen_tt_025C_1v80_second_release.md``), and with B/2 one still
-missed, by 2.10 ps (``runs/unseen_tt_025C_1v80_third_release.md``). With B/4
+(the unseen report of the second release, ``runs/unseen_tt_025C_1v80_second_release.md`` at commit 53c51c5), and with B/2 one still
+missed, by 2.10 ps (the unseen report of the third release, ``runs/unseen_tt_025C_1v80_third_release.md`` at commit 53c51c5). With B/4
 and six rounds none of 10,370 missed, and the worst lay 1.65 ps from the fit
 (``runs/unseen_tt_025C_1v80.md``). The unseen check probes halfway between the
 final points, which no run has visited.
@@ -294,16 +294,16 @@ and at three quarters along both axes, and at the centre of every cell but the
 last (whose centre is an unseen point), and an inside probe that misses adds
 both midpoints of its cell. Line midpoints alone left two unseen points inside
 cells 0.14 ps past their bound
-(``runs/unseen_tt_025C_1v80_first_release.md``), and cell centres did not find
+(the unseen report of the first release, ``runs/unseen_tt_025C_1v80_first_release.md`` at commit 53c51c5), and cell centres did not find
 them, because the bound shrinks with the value toward the cell's low corner.
 The 90% leaves room for the points between probes. With the full bound, the
 quarter and half probes of one cell of dfrtp_2's setup table at v = 0 lay
 1.92 and 1.94 ps from the interpolation against a 2 ps bound (the probe log
 of the refinement run of commit aef2172), and its unseen point at one third
 missed by 2.08 ps
-(``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md``). The three cells' grids were refined from the kit's with the full bound
-(``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md``) and then again from
-there with 90% (``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md``).
+(the first unseen report of dfrtp_2, sdfxtp_1 and edfxtp_1, ``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md`` at commit 9f8432b). The three cells' grids were refined from the kit's with the full bound
+(the refinement report of dfrtp_2, sdfxtp_1 and edfxtp_1 with the full bound, ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` at commit 9f8432b) and then again from
+there with 90% (the refinement report of dfrtp_2, sdfxtp_1 and edfxtp_1 with the 90% margin, ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md`` at commit 9f8432b).
 The grids of dfxtp_4 and dlxtp_1 were refined with the full bound
 (``runs/refine_tt_025C_1v80.md``), pass the unseen check in full, and have not
 been refined again.
@@ -732,12 +732,12 @@ on both axes of every table (``--start-index``).
 The release run of tt_n40C_1v80 (2026-12-21) started from the index values
 of the committed tt_025C_1v80 library. Its three rounds checked 5,749, 6,887
 and 7,108 probes, of which 36, 5 and 0 missed, and grew 16 and then 4 of the
-32 tables (``runs/refine_tt_n40C_1v80.md``, 5,013 s on 8 cores shared with
+32 tables (the refinement report of tt_n40C_1v80, ``runs/refine_tt_n40C_1v80.md`` at commit 6191ae3, 5,013 s on 8 cores shared with
 the ss corners, 25,665 CPU seconds). Every unseen point was then bisected,
 1,379 table points and 1,384 contour points, and none missed; the worst table
 error was -14.00 ps against its bound of 5% (sdfxtp_1's D setup of v = 0 at
 1.375 and 1 ns), and the worst contour error 0.58 ps
-(``runs/unseen_tt_n40C_1v80.md``). That run read the library before edfxtp_1
+(the unseen report of tt_n40C_1v80, ``runs/unseen_tt_n40C_1v80.md`` at commit ef93035). That run read the library before edfxtp_1
 was withheld, so its points are in it. The 60 playback points of the
 corner's contour files all lay on the pass boundary within B/2. The ss
 corners' release runs have not finished. Refined from the kit's grid of 0.01,
@@ -1538,10 +1538,10 @@ first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns
 stimulus frame of 3 ns                  The stimulus stays timed for a bracket of at least 3 ns. With the hold's data lead set apart from the bracket and the flop's clock falling at a fixed time, doubling the frame moves no value at tt_025C_1v80 past one lattice step plus the resolution (``runs/resolution_tt_025C_1v80.md``, Resolution and the bound B). A frame cut to 1 ns moved 36 of 72 values by up to 1.75 ps on the stimulus before the data lead (``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6, 2026-12-20).
 clock falls at a fixed time             The architecture places the state-setting edge, the clock ramp, the data ramp, the data lead and the half width ahead of the test edge, and says nothing of the flop's falling edge between them. It falls at a fixed time after the state-setting phase, before the data first moves, because a fall at the middle of the frame changed its order with the data's move as the frame grew and left edfxtp_1's keeper stack nodes at 2.06 or 0.88 V (Stimulus, design review F1).
 no second corner in the CI sample       The architecture's CI sample rebuilds dfxtp_4 and dlxtp_1 at tt_n40C_1v80. That corner's library was made on the stimulus before the data lead, so it was taken out with the change, and it rejoins the sample in the landing of its release on the new stimulus, as a corner's first release does (Corners).
-17 index values an axis                 The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, ``runs/unseen_tt_025C_1v80_first_release.md``), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). With a cap of nine, four tables of the three later cells still missed after four rounds, by 3.0 to 12.5 ps where the bound was 2 to 11.9 ps, all where the values bend at the fastest slews or the largest clock slews: dfrtp_2's D setup at v = 1 and D hold at v = 0, and sdfxtp_1's D hold at v = 1 and SCE hold at v = 0 (build/grids of the refinement run at commit 3180302, 2026-12-20). Left out, they would have taken dfrtp_2's D setup and hold and two of sdfxtp_1's hold groups out of the library, where one more index value fixes each. The cap is therefore 17, three halvings of every interval of the kit's 3 by 3 grid, with six rounds, and points are still added only where a probe misses. The CI time this costs is given in the README.
+17 index values an axis                 The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, the unseen report of the first release, ``runs/unseen_tt_025C_1v80_first_release.md`` at commit 53c51c5), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). With a cap of nine, four tables of the three later cells still missed after four rounds, by 3.0 to 12.5 ps where the bound was 2 to 11.9 ps, all where the values bend at the fastest slews or the largest clock slews: dfrtp_2's D setup at v = 1 and D hold at v = 0, and sdfxtp_1's D hold at v = 1 and SCE hold at v = 0 (build/grids of the refinement run at commit 3180302, 2026-12-20). Left out, they would have taken dfrtp_2's D setup and hold and two of sdfxtp_1's hold groups out of the library, where one more index value fixes each. The cap is therefore 17, three halvings of every interval of the kit's 3 by 3 grid, with six rounds, and points are still added only where a probe misses. The CI time this costs is given in the README.
 worst side state by one run             The architecture characterises every side state and takes the worst. Here only the state that was worst at the value before is bisected, and every other state is run at the value found and bisected only where it fails there. The maximum is the same wherever pass and fail are monotone in the value, and a second state costs its d_ref and one run instead of a bisection.
 unseen points decided at their ends     The architecture bisects every unseen point. CI decides each by runs at the two ends of its bound (``--ends``), which gives the bisection's verdict wherever pass and fail are monotone, with two or three runs a point, and two more runs bin the error in quarters of the bound. Release runs bisect every point, and their reports bin the errors in ps too.
-unseen list of CI                       The architecture's CI sample holds the whole unseen list. CI checks every point of dfxtp_4 and dlxtp_1, and only the two points in the last grid cell of each table of dfrtp_2, sdfxtp_1 and edfxtp_1 (48 of 818). With the whole list, CI on a clean clone pinned to 2 cores was on course for about 70 minutes: its unit tests took 351 s and its constraint items 0.37 s a transient, and the three cells' 818 points take about 4,500 transients at their ends (commit c371b4b, 2026-12-20, stopped after 15 minutes; the time is an estimate from those figures). The release run of the three cells bisected all 818 and decided them, with 1,080 contour points, at their ends (``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` and ``..._ends.md``).
+unseen list of CI                       The architecture's CI sample holds the whole unseen list. CI checks every point of dfxtp_4 and dlxtp_1, and only the two points in the last grid cell of each table of dfrtp_2, sdfxtp_1 and edfxtp_1 (48 of 818). With the whole list, CI on a clean clone pinned to 2 cores was on course for about 70 minutes: its unit tests took 351 s and its constraint items 0.37 s a transient, and the three cells' 818 points take about 4,500 transients at their ends (commit c371b4b, 2026-12-20, stopped after 15 minutes; the time is an estimate from those figures). The release run of the three cells bisected all 818 and decided them, with 1,080 contour points, at their ends (the unseen report of dfrtp_2, sdfxtp_1 and edfxtp_1, ``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` at commit 9f8432b and ``..._ends.md``).
 one contour in CI                       The architecture's CI sample holds one contour a flip-flop. A contour takes about 570 transients, and its unseen points about 200 more, so the four flip-flops' contours took 2,290 of the 10,831 transients of the CI sample on a clean clone (commit 9f8432b, 2026-12-20), which would take CI on 2 cores past its budget. CI traces dfxtp_4's, and the other cells' contours are checked by ``vicorner check playback`` on the committed files.
 timed path as a three-stage chain       The architecture asks for the two-register path at transistor level. A third stage loads the captured Q with a real D pin, as the shift register does, so the capturing stage's clock to Q and its criterion see the load that OpenSTA's path has.
 work item of one captured value         The architecture makes a table row one work item. The table seeds need the row before, and setup and hold of one point share a d_ref run, so the setup and hold tables of one captured value of an arc are one item, in index order.
