@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from kit_files import parsed_corner
-from vicorner import cli, kit, report
+from vicorner import cli, kit, report, reporting
 from vicorner.report import Entry, ReportError
 
 CASES = Path(__file__).parent / "cases" / "report"
@@ -47,8 +47,8 @@ EDGES = tuple(range(-30, 35, 5))
 
 def test_bins_count_edges_once():
     values = [-30.0, -30.001, 30.0, 29.999, 0.0, -5.0, 5.0, 1000.0, -1e9, math.inf, -math.inf]
-    counts = report.bin_counts(values, EDGES)
-    labels = report.bin_labels(EDGES)
+    counts = reporting.bin_counts(values, EDGES)
+    labels = reporting.bin_labels(EDGES)
     assert len(counts) == len(labels) == 14
     assert sum(counts) == len(values)
     by_label = dict(zip(labels, counts))
@@ -63,11 +63,11 @@ def test_bins_count_edges_once():
 
 def test_bins_refuse_nan():
     with pytest.raises(ReportError):
-        report.bin_counts([1.0, math.nan], EDGES)
+        reporting.bin_counts([1.0, math.nan], EDGES)
 
 
 def outer(values, edges):
-    counts = report.bin_counts(values, edges)
+    counts = reporting.bin_counts(values, edges)
     return counts[0] + counts[-1]
 
 
@@ -81,9 +81,9 @@ def test_edges_of_a_short_list_by_hand():
     # 20 values, so 1 may lie outside. Leaving out -3.2 spans -1.1 to 40 and leaving out 40 spans -3.2 to 7,
     # so 40 is left out. Over a span of 10.2 the steps 0.5 and below give more than 16 bins
     # (0.5 needs -3.5 to 7.5, 22 bins), and 1 gives -4 to 8, 12 bins.
-    edges = report.choose_edges(values)
+    edges = reporting.choose_edges(values)
     assert edges == tuple(float(edge) for edge in range(-4, 9))
-    histogram = report.histogram_of(values)
+    histogram = reporting.histogram_of(values)
     assert dict(zip(histogram.labels, histogram.counts)) == {
         "< -4": 0, "[-4, -3)": 1, "[-3, -2)": 0, "[-2, -1)": 1, "[-1, 0)": 1, "[0, 1)": 3, "[1, 2)": 2,
         "[2, 3)": 2, "[3, 4)": 3, "[4, 5)": 2, "[5, 6)": 2, "[6, 7)": 1, "[7, 8)": 1, ">= 8": 1}
@@ -97,44 +97,44 @@ def spread(count):
 
 def test_edges_leave_out_just_five_percent():
     inside = spread(38) + [1000.0, 2000.0]
-    edges = report.choose_edges(inside)
+    edges = reporting.choose_edges(inside)
     assert edges[-1] <= 10.0
     assert outer(inside, edges) == 2
 
     past = spread(37) + [1000.0, 2000.0, 3000.0]
-    edges = report.choose_edges(past)
+    edges = reporting.choose_edges(past)
     assert edges[-1] > 1000.0
     assert outer(past, edges) <= 2
 
 
 def test_edges_in_both_orders_are_the_same():
     values = [4.1, -2.5, 0.3, 17.0, -9.9, 3.3, 3.3, 0.0, 12.5, -1.0, 6.0, 250.0]
-    assert report.choose_edges(values) == report.choose_edges(list(reversed(values)))
-    assert report.choose_edges(values) == report.choose_edges(sorted(values))
+    assert reporting.choose_edges(values) == reporting.choose_edges(list(reversed(values)))
+    assert reporting.choose_edges(values) == reporting.choose_edges(sorted(values))
 
 
 def test_edges_of_symmetric_and_one_sided_errors():
     symmetric = [sign * value for value in spread(50)[1:] for sign in (1, -1)]
-    edges = report.choose_edges(symmetric)
+    edges = reporting.choose_edges(symmetric)
     assert edges[0] < 0 < edges[-1]
     assert 0.0 in edges
     assert abs(edges[0] + edges[-1]) <= max(steps(edges))
     assert outer(symmetric, edges) <= len(symmetric) // 20
 
     one_sided = [value + 3.0 for value in spread(60)]
-    edges = report.choose_edges(one_sided)
+    edges = reporting.choose_edges(one_sided)
     assert 0 <= edges[0] <= 3.0
     assert outer(one_sided, edges) <= 3
 
 
 def test_edges_past_huge_outliers():
     values = spread(200) + [1e9] * 5 + [-1e12] * 5
-    edges = report.choose_edges(values)
+    edges = reporting.choose_edges(values)
     assert edges[0] >= -1.0 and edges[-1] <= 11.0
     assert outer(values, edges) == 10
 
     values.append(1e9)
-    edges = report.choose_edges(values)
+    edges = reporting.choose_edges(values)
     assert edges[-1] > 1e9
     assert 8 <= len(edges) - 1 <= 16
     assert outer(values, edges) <= 10
@@ -143,7 +143,7 @@ def test_edges_past_huge_outliers():
 @pytest.mark.parametrize("values", [spread(100), [value * 1e-4 for value in spread(30)], [7.0, 7.5],
                                     [-0.013, 250.0, 9.0] * 7])
 def test_edges_are_nice_and_8_to_16_bins(values):
-    edges = report.choose_edges(values)
+    edges = reporting.choose_edges(values)
     assert 8 <= len(edges) - 1 <= 16
     (step,) = steps(edges)
     mantissa = step / 10 ** math.floor(math.log10(step))
@@ -153,7 +153,7 @@ def test_edges_are_nice_and_8_to_16_bins(values):
 
 @pytest.mark.parametrize("values", [[5.0], [-7.0] * 4, [0.0, 0.0], [3e-5]])
 def test_edges_of_one_value(values):
-    edges = report.choose_edges(values)
+    edges = reporting.choose_edges(values)
     assert 8 <= len(edges) - 1 <= 16
     assert edges[0] <= values[0] < edges[-1]
     assert outer(values, edges) == 0
@@ -161,21 +161,21 @@ def test_edges_of_one_value(values):
 
 def test_edges_of_nothing_or_nan_fail():
     with pytest.raises(ReportError, match="no errors to bin"):
-        report.choose_edges([])
+        reporting.choose_edges([])
     with pytest.raises(ReportError, match="NaN"):
-        report.choose_edges([1.0, math.nan, 2.0])
+        reporting.choose_edges([1.0, math.nan, 2.0])
 
 
 def test_infinite_errors_go_to_the_outer_bins():
     values = spread(38) + [math.inf, -math.inf]
-    edges = report.choose_edges(values)
-    assert edges == report.choose_edges(spread(38))
+    edges = reporting.choose_edges(values)
+    assert edges == reporting.choose_edges(spread(38))
     assert outer(values, edges) == 2
     # the infinite value uses the allowance, so only one of the two large values may be left out
-    edges = report.choose_edges(spread(37) + [math.inf, 1000.0, 1000.0])
+    edges = reporting.choose_edges(spread(37) + [math.inf, 1000.0, 1000.0])
     assert edges[-1] > 1000.0
     with pytest.raises(ReportError, match="3 of 40 errors are infinite"):
-        report.choose_edges(spread(37) + [math.inf] * 3)
+        reporting.choose_edges(spread(37) + [math.inf] * 3)
 
 
 def test_median_error():

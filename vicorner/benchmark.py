@@ -247,7 +247,7 @@ def ci_run(build):
 
 def ci_markdown(runs, command, root=characterise.ROOT, commits=None):
     """The CI step table of labelled runs, each {row: (wall, CPU)}, with the commit each ran where known."""
-    from . import report
+    from . import reporting
     labels = list(runs)
     commits = commits or {}
     rows = [(name, label) for name, label in CI_STEPS[:-2]]
@@ -271,7 +271,7 @@ def ci_markdown(runs, command, root=characterise.ROOT, commits=None):
              "the vicorner commands that ran in its copy of the project, which signoff's logs tie to the fault, "
              "so the copying itself is left out. The unit tests run beside the sample, so their wall time "
              "overlaps it.", "",
-             *report.run_table(root, command), "",
+             *reporting.run_table(root, command), "",
              "| Run | Commit of the clone |", "| --- | --- |",
              *[f"| {label} | {commits.get(label, 'unknown')} |" for label in labels], "",
              "| Step | " + " | ".join(f"{label} wall (s) | {label} CPU (s)" for label in labels) + " |",

@@ -10,7 +10,8 @@ from statistics import median
 
 from . import kit
 from .libread import CONSTRAINT_TYPES, LibertyError, read_tables
-from .report import REPORTS, ROOT, ReportError, histogram_of, plot_histogram, relative, run_table
+from .report import REPORTS, ROOT, relative
+from .reporting import ReportError, histogram_of, plot_histogram, run_table
 
 KINDS = ("setup", "hold", "delay", "transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cells_module
-from . import bisection, characterise, contour, libread, report
+from . import bisection, characterise, contour, libread, reporting
 from .interp import bilinear, bound
 from .libread import PAIRING, output_path
 
@@ -490,7 +490,7 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
     lines = [f"# Unseen points at {corner}", "",
              f"{method} A table point passes within 5% or 2 ps, whichever is larger, and a contour point within "
              f"B = {BOUND_PS:g} ps. These runs never feed a table.", "",
-             *report.run_table(root, command or f"vicorner check unseen --corner {corner}"), "",
+             *reporting.run_table(root, command or f"vicorner check unseen --corner {corner}"), "",
              "| Kind | Points | Passed | Failed runs | Worst error (ps) | Worst point |",
              "| --- | ---: | ---: | ---: | ---: | --- |"]
     for kind, chosen in groups.items():
@@ -516,14 +516,14 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
         errors = {kind: [miss.error_ns * 1e3 for miss in chosen if miss.error_ns is not None]
                   for kind, chosen in groups.items()}
         # one set of edges for both kinds, chosen so the outer bins hold at most 5% of all the errors
-        edges = report.choose_edges(errors["table"] + errors["contour"])
-        counts = {kind: report.bin_counts(values, edges) for kind, values in errors.items()}
+        edges = reporting.choose_edges(errors["table"] + errors["contour"])
+        counts = {kind: reporting.bin_counts(values, edges) for kind, values in errors.items()}
         ps_plot = folder / f"unseen_{corner}_ps.png"
-        report.plot_histogram(ps_plot, "unseen points", corner, [a + b for a, b in zip(*counts.values())],
+        reporting.plot_histogram(ps_plot, "unseen points", corner, [a + b for a, b in zip(*counts.values())],
                               edges, "table or fit less direct bisection (ps)")
         written.append(ps_plot)
         lines += ["", "| Error (ps) | table | contour |", "| --- | ---: | ---: |"]
-        for position, label in enumerate(report.bin_labels(edges)):
+        for position, label in enumerate(reporting.bin_labels(edges)):
             lines.append(f"| {label} | {counts['table'][position]} | {counts['contour'][position]} |")
     misses = [miss for miss in results if not miss.passed]
     if misses:
@@ -568,7 +568,7 @@ def write_playback(corner, results, root=ROOT, command=None, stat=()):
              "misses of it, as do both overflow bins. A bin holds its lower edge, so an error of exactly B, which "
              "passes B short, lies in the upper overflow bin. A run that cannot be simulated fails its point and leaves it "
              "without a bin.", "",
-             *report.run_table(root, command or f"vicorner check playback --corner {corner}"), "",
+             *reporting.run_table(root, command or f"vicorner check playback --corner {corner}"), "",
              "| Points | Passed | Failed runs |", "| ---: | ---: | ---: |",
              f"| {len(results)} | {sum(result['passed'] for result in results)} | "
              f"{sum(1 for result in results if result['bin'] is None)} |", "",

@@ -272,7 +272,7 @@ def command_manifest(args):
 
 
 def command_resolution(args):
-    from . import characterise, netlist, report
+    from . import characterise, netlist, reporting
     names = cell_names(args.cells)
     for name in names:
         netlist.build(name, "extracted")
@@ -397,7 +397,7 @@ def command_resolution(args):
                 "Values lie on the lattice, so one step of change occurs with no cause. A doubled lead or "
                 f"frame counts as moved when a value changes by more than one lattice step ({step:g} ps) plus "
                 "the cell's resolution, and a moved value means that lead or frame must grow.", "",
-                *report.run_table(ROOT, shlex.join(command)), "", *table, "",
+                *reporting.run_table(ROOT, shlex.join(command)), "", *table, "",
                 "| Cell | Resolution (ps) |", "| --- | ---: |"]
         text += [f"| {cell.split('__')[-1]} | {'unknown' if spread is None else f'{spread:.2f}'} |"
                  for cell, spread in worst.items()]
@@ -425,7 +425,7 @@ def command_resolution(args):
 
 
 def command_bench(args):
-    from . import benchmark, report
+    from . import benchmark, reporting
     figures = benchmark.measure()
     print(f"{figures['cell']} at {figures['corner']}, {figures['ngspice']}, max step {figures['max_step_ns']} ns")
     print(f"  session load          {figures['load_seconds']:.1f} s")
@@ -462,7 +462,7 @@ def command_bench(args):
         text = [f"# Speed at {figures['corner']}", "",
                 f"One worker process loads the {figures['cell']} deck and bisects the setup of D rising "
                 "at three grid points from an unseeded bracket, with nothing cached.", "",
-                *report.run_table(ROOT, shlex.join(command)), "",
+                *reporting.run_table(ROOT, shlex.join(command)), "",
                 "| Figure | Value |", "| --- | ---: |",
                 f"| ngspice | {figures['ngspice']} |",
                 f"| maximum transient step (ns) | {figures['max_step_ns']:g} |",
@@ -837,10 +837,10 @@ def command_paths(args):
     text, histogram = paths.markdown(args.corner.name, figures, timed, outcomes, shlex.join(command), ROOT)
     written = [ROOT / "build" / "reports" / f"paths_{args.corner.name}.md"]
     if histogram is not None:
-        from . import report
+        from . import reporting
         plot = ROOT / "build" / "reports" / f"paths_{args.corner.name}.png"
         plot.parent.mkdir(parents=True, exist_ok=True)
-        report.plot_histogram(plot, "timed paths", args.corner, histogram.counts, histogram.edges,
+        reporting.plot_histogram(plot, "timed paths", args.corner, histogram.counts, histogram.edges,
                               "OpenSTA against ngspice (%)")
         print(f"wrote {plot.relative_to(ROOT)}")
     if args.markdown:
@@ -895,7 +895,7 @@ def command_sigma(args):
 
 
 def command_contours(args):
-    from . import contour, report
+    from . import contour, reporting
     rows = contour.summary(ROOT / args.contours, args.corner.name)
     files = sorted({row["file"] for row in rows})
     lines = [f"# Contours at {args.corner}", "",
@@ -904,7 +904,7 @@ def command_contours(args):
              "is the smallest share of the swing that a data pulse of the contour reached. The largest step back "
              "is how far a measured point would have to move to make its contour monotone. A grid point has one "
              "contour for each side state traced there.", "",
-             *report.run_table(ROOT, shlex.join(["vicorner", "report", "contours", "--corner", args.corner.name,
+             *reporting.run_table(ROOT, shlex.join(["vicorner", "report", "contours", "--corner", args.corner.name,
                                                  "--contours", args.contours] +
                                                 (["--markdown", args.markdown] if args.markdown else []))), "",
              "| File | Contours | Points | Monotone fits | Largest step back (ps) | Knee hold (ns) | Knee setup (ns) "
@@ -925,14 +925,14 @@ def command_contours(args):
 
 
 def command_ci_steps(args):
-    from . import benchmark, report
+    from . import benchmark, reporting
     runs, commits = {}, {}
     for given in args.run:
         label, _, folder = given.partition("=")
         if not label or not folder:
             raise ValueError(f"--run {given!r}: give LABEL=BUILD_FOLDER")
         runs[label] = benchmark.ci_run(Path(folder))
-        commits[label] = report.git_state(Path(folder).resolve().parent)
+        commits[label] = reporting.git_state(Path(folder).resolve().parent)
     command = ["vicorner", "report", "ci"] + [word for given in args.run for word in ("--run", given)] + \
         (["--markdown", args.markdown] if args.markdown else [])
     text = benchmark.ci_markdown(runs, shlex.join(command), commits=commits)

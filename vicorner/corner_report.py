@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import interp, report
+from . import interp, reporting
 from .corners import TEMPERATURE_RANGE_C, CornerError, extrapolated, extrapolation_note
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,7 +148,7 @@ def markdown(rows, worst_tables, command, root=ROOT):
              "its kit index values, loads and thresholds from the shipped corner of the same process nearest in "
              "supply and then temperature, and its own process, supply and temperature everywhere else. A corner "
              f"outside {TEMPERATURE_RANGE_C[0]:g} to {TEMPERATURE_RANGE_C[1]:g} C is characterised and marked as "
-             "extrapolation.", "", *report.run_table(root, command), "", *listing_lines(rows)]
+             "extrapolation.", "", *reporting.run_table(root, command), "", *listing_lines(rows)]
     extrapolated_rows = [row for row in rows if row["extrapolated"]]
     for row in extrapolated_rows:
         lines += ["", f"{row['name']}: {extrapolation_note(row['temp'])}."]

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import cache as cache_module
-from . import characterise, constraint, contour, corners, headers, kit, measure, mismatch, netlist, points, report
-from . import search, spice, workers
+from . import characterise, constraint, contour, corners, headers, kit, measure, mismatch, netlist, points
+from . import reporting, search, spice, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {"rise": 1, "fall": 0}
@@ -337,7 +337,7 @@ def write_csv(found, path, root=ROOT):
               "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
               "load_pf": repr(found.template.load_pf), "population": plan.population, "seed": plan.seed,
               "count": len(found.result.order), "nominal_ps": repr(found.nominal_ps),
-              "commit": report.git_state(root), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
+              "commit": reporting.git_state(root), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
     lines = ["# Written by vicorner hsmc (vicorner/hsmc.py), the simulated points of an ordered search in the "
              "order of their runs, count being their number."]
     lines += [f"# {key}: {header[key]}" for key in CSV_KEYS]
@@ -439,8 +439,8 @@ def histogram(values, path, title, corner, label):
     """Bin counts of values as table lines, and the plot; none where there is nothing to bin."""
     if not values:
         return ["No values to bin."]
-    drawn = report.histogram_of(values)
-    report.plot_histogram(path, title, corner, drawn.counts, drawn.edges, label)
+    drawn = reporting.histogram_of(values)
+    reporting.plot_histogram(path, title, corner, drawn.counts, drawn.edges, label)
     return [f"| {label} | points |", "| --- | ---: |"] + \
         [f"| {name} | {count} |" for name, count in zip(drawn.labels, drawn.counts)]
 
@@ -465,7 +465,7 @@ def markdown(found, command, root, folder, stat=None):
              "The population is drawn and never simulated whole. The points of largest norm and a fixed audit "
              "draw run first, and then the points that a model of the value on z predicts worst, in batches, "
              "until the stopping rule below is met or the budget is spent (Method, Ordered search).", "",
-             *report.run_table(root, command), "",
+             *reporting.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| population | {plan.population:,} points of D = {found.z.shape[1]} standard normals, PCG64 seed "
              f"{plan.seed} |",

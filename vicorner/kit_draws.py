@@ -214,16 +214,16 @@ def verdicts(found, family_level=FAMILY_LEVEL):
 
 def ratio_histogram(found):
     """Histogram of the spread over sigma of every instance's term."""
-    from . import report
-    return report.histogram_of([verdict.group.spread for verdict in found if verdict.group.instance is not None])
+    from . import reporting
+    return reporting.histogram_of([verdict.group.spread for verdict in found if verdict.group.instance is not None])
 
 
 def plot(found, corner, path):
-    from . import report
+    from . import reporting
     histogram = ratio_histogram(found)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    report.plot_histogram(path, "spread over sigma of each device's term", corner, histogram.counts,
+    reporting.plot_histogram(path, "spread over sigma of each device's term", corner, histogram.counts,
                           histogram.edges, "spread of the kit's draws over the computed sigma")
     return path
 
@@ -233,7 +233,7 @@ def short(model):
 
 
 def markdown(samples, found, command, root, picture=None, family_level=FAMILY_LEVEL):
-    from . import report
+    from . import reporting
     corner = samples[0].table.corner
     section = samples[0].section
     kinds = [verdict for verdict in found if verdict.group.instance is None]
@@ -249,7 +249,7 @@ def markdown(samples, found, command, root, picture=None, family_level=FAMILY_LE
            f"(Bonferroni), so the whole run misses by sampling alone with a chance of at most {family_level:g}. "
            "The mean's interval is the normal one with the computed sigma and the spread's the chi-square one. "
            "File written by `vicorner mismatch --kit-draws`.", "",
-           *report.run_table(root, command), "",
+           *reporting.run_table(root, command), "",
            "| Cell | Draws | Loads | Copies a load | ngspice seeds | Terms | Intervals | Outside |",
            "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |"]
     for sample in samples:

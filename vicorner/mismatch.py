@@ -988,14 +988,14 @@ def extremes(tables):
 
 
 def markdown(tables, command, root):
-    from . import report
+    from . import reporting
     corner = tables[0].corner
     out = [f"# Mismatch sigmas at {corner}", "",
            "Every term of the kit's combined models that `MC_MM_SWITCH` turns on is evaluated for each transistor "
            "of the extracted netlist, from its own l, w and mult, with the kit's own expression and the corner "
            "section's parameters and `MC_MM_SWITCH` set to 1. A sigma is the change of the parameter that the term "
            "reaches for one standard normal. File written by `vicorner mismatch --markdown`.", "",
-           *report.run_table(root, command), "",
+           *reporting.run_table(root, command), "",
            "| Cell | Instances | D |", "| --- | ---: | ---: |"]
     out += [f"| {table.cell} | {table.instances} | {table.dimensions} |" for table in tables]
     out += ["", "| Term | Parameter | Smallest sigma | at | Largest sigma | at |",

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, contour, corners, headers, hsmc, kit, points, quantile, report, search
+from . import characterise, contour, corners, headers, hsmc, kit, points, quantile, reporting, search
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNT = 200
@@ -135,7 +135,7 @@ def write_result(found, path, root=ROOT):
     header = {"cell": target.cell, "corner": target.corner.name, "arc": target.arc,
               "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
               "load_pf": repr(found.load_pf), "population": found.population, "seed": found.seed,
-              "count": found.count, "nominal_ps": repr(found.nominal_ps), "commit": report.git_state(root),
+              "count": found.count, "nominal_ps": repr(found.nominal_ps), "commit": reporting.git_state(root),
               "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
     lines = ["# Written by vicorner montecarlo (vicorner/montecarlo.py), points 0 to count - 1 of the population "
              "in population order."]
@@ -428,7 +428,7 @@ def simulate_one(found, record, requests, jobs=1, root=ROOT, progress=None):
 
 def covering_edges(values, marks=()):
     """Edges at the step that the reports choose for the values, widened to hold every value and mark."""
-    chosen = report.choose_edges(values)
+    chosen = reporting.choose_edges(values)
     step = chosen[1] - chosen[0]
     every = [*values, *marks]
     first = math.floor(min(every) / step)
@@ -494,7 +494,7 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
              f"w = {quantile.TRUNCATIONS[quantile.TRUNCATION]} at z = 3 with the sample's skewness g. Its interval "
              f"is the {interval}, {quantile.detail(method)}. The second truncation adds the g^2 and kurtosis "
              "terms (Method, Plain Monte Carlo).", "",
-             *report.run_table(root, command), "",
+             *reporting.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| population | points 0 to {found.count - 1} of {found.population:,} points of D standard normals, "
              f"PCG64 seed {found.seed} |",
@@ -560,8 +560,8 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
             panels.append((f"ordered search's simulated {unit}s", search_values,
                            [mark for mark in marks if mark[0] == "search"], None))
         plot(picture, target, edges, panels, interval)
-        ours = report.bin_counts(values, edges)[1:-1]
-        theirs = report.bin_counts(search_values, edges)[1:-1] if search_values else None
+        ours = reporting.bin_counts(values, edges)[1:-1]
+        theirs = reporting.bin_counts(search_values, edges)[1:-1] if search_values else None
         lines += ["", f"## {unit.capitalize()}s", "",
                   f"Both histograms share bins {edges[1] - edges[0]:g} ps wide that hold every value "
                   f"(`build/reports/{name}.png`), the Monte Carlo's with the two 3-sigma values and the interval "
@@ -572,7 +572,7 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
         else:
             lines.append(f"No points of the search were read{f' ({search_csv} is missing)' if search_csv else ''}.")
         lines += ["", f"| {unit} (ps) | Monte Carlo | Search |", "| --- | ---: | ---: |"]
-        for position, label in enumerate(report.bin_labels(edges)[1:-1]):
+        for position, label in enumerate(reporting.bin_labels(edges)[1:-1]):
             lines.append(f"| {label} | {ours[position]} | {'-' if theirs is None else theirs[position]} |")
         lines.append(f"| total | {sum(ours)} | {'-' if theirs is None else sum(theirs)} |")
     if found.failed:

@@ -13,7 +13,7 @@ from . import testbench
 from . import cache as cache_module
 from . import cells as cells_module
 from . import liberty as liberty_module
-from . import bisection, characterise, corners, flow, kit, measure, netlist, report, spice, workers
+from . import bisection, characterise, corners, flow, kit, measure, netlist, reporting, spice, workers
 from .stimulus import Waveform, full_ramp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -456,7 +456,7 @@ def error_histogram(figures):
     errors = [figure.error * 100 for figure in figures if figure.spice_ns is not None]
     if not errors:
         return ["No figure has an ngspice value, so there is no histogram."], None
-    histogram = report.histogram_of(errors)
+    histogram = reporting.histogram_of(errors)
     lines = [f"{len(errors)} figures, OpenSTA's error against ngspice in percent. The bins are chosen so that "
              "the two outer bins hold at most 5% of the figures.", "", "| Bin (%) | Figures |", "| --- | ---: |"]
     lines += [f"| {label} | {count} |" for label, count in zip(histogram.labels, histogram.counts)]
@@ -474,7 +474,7 @@ def markdown(corner, figures, timed, outcomes, command, root=ROOT):
              "bisected on the clock period, and a period passes when the capturing stage meets the constraint "
              "criterion. OpenSTA's shortest period is its period less its setup slack. Each figure of OpenSTA "
              f"must lie within {LIMIT:.0%} of ngspice's.", "",
-             "## Run", "", *report.run_table(root, command), "",
+             "## Run", "", *reporting.run_table(root, command), "",
              "## Paths", "",
              "| Cell | Clock slew (ns) | Net load (pF) | Data edge | Figure | OpenSTA (ns) | ngspice (ns) "
              "| Error (%) | Verdict |",

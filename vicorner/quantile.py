@@ -677,7 +677,7 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
 def coverage_markdown(rows, command, root, seconds=None, seed=COVERAGE_SEED):
     """The coverage report: each truncation's error and each method's coverage and width, by population, then the
     gate's interval against its stated level."""
-    from . import report
+    from . import reporting
 
     samples = rows[0].samples if rows else 0
     methods = [method for method in BOOTSTRAPS if rows and method in rows[0].held]
@@ -692,7 +692,7 @@ def coverage_markdown(rows, command, root, seconds=None, seed=COVERAGE_SEED):
              f"`vicorner montecarlo` uses ({RESAMPLES:,} of PCG64 seed {BOOTSTRAP_SEED}, {LEVEL:.0%}). An interval "
              "holds when the true quantile lies inside it, both ends included. The gate takes the "
              f"{TRUNCATION} truncation's quantile with the {label()}, {detail()} (Method, Plain Monte Carlo).", "",
-             *report.run_table(root, command), "",
+             *reporting.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| samples a population | {samples:,}, drawn by PCG64(seed + i) for the i-th population, seed "
              f"{seed} |",

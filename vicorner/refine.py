@@ -353,7 +353,7 @@ def write_grid(corner, path, root=ROOT, note=""):
 
 def write_markdown(path, corner, history, grids, command, root=ROOT):
     """The short report; grids holds the index values every table ended with."""
-    from . import report
+    from . import reporting
     lines = [f"# Grid refinement at {corner}", "",
              "Every constraint table is bisected at the midpoint of every interval of each axis, on every grid "
              "line of the other axis, and inside every grid cell at a quarter, half (but in the last cell) and three "
@@ -365,7 +365,7 @@ def write_markdown(path, corner, history, grids, command, root=ROOT):
              "ends is listed by the margin it exceeds. The first round starts from the index values of the "
              "committed Liberty sample where there is one, and an axis grows to at most "
              f"{MAX_INDEX_VALUES} values.",
-             "", *report.run_table(root, command), "",
+             "", *reporting.run_table(root, command), "",
              "| Round | Midpoints checked | Missed | Tables grown |", "| ---: | ---: | ---: | ---: |"]
     for entry in history:
         if "note" in entry:
