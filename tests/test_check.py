@@ -1,7 +1,7 @@
 import pytest
 
 from kit_files import parsed_corner
-from vicorner import check, refine
+from vicorner import bisection, check, refine
 
 INDEX_1 = [0.01, 0.5, 1.5]
 INDEX_2 = [0.01, 0.2, 1.0]
@@ -164,7 +164,7 @@ def brute_allowed(expected, limit):
 
 @pytest.mark.parametrize("expected", [0.3, -0.3, 0.001, -0.0008, 0.04, 0.12345, -0.0421])
 def test_allowed_interval_matches_a_search_of_the_lattice(expected):
-    low, high = check.allowed(expected, check.bound)
+    low, high = bisection.allowed(expected, check.bound)
     assert (low, high) == pytest.approx(brute_allowed(expected, check.bound), abs=1e-12)
     assert check.Miss("t", 0.5, 0.5, expected, high, check.bound(high)).passed
     assert check.Miss("t", 0.5, 0.5, expected, low, check.bound(low)).passed
@@ -173,12 +173,12 @@ def test_allowed_interval_matches_a_search_of_the_lattice(expected):
 
 
 def test_a_contour_point_takes_b_either_side():
-    assert check.allowed(0.1234, lambda value: 0.002) == (0.1215, 0.12525)
+    assert bisection.allowed(0.1234, lambda value: 0.002) == (0.1215, 0.12525)
 
 
 def test_a_bound_no_lattice_value_meets_raises():
-    with pytest.raises(check.CheckError, match="no lattice value"):
-        check.allowed(0.100125, lambda value: 0.0001)
+    with pytest.raises(bisection.EmptyBound, match="no lattice value"):
+        bisection.allowed(0.100125, lambda value: 0.0001)
 
 
 class Boundary:
@@ -225,7 +225,7 @@ def run_ends(monkeypatch, boundaries, expected, states, limit=None, broken=None)
 
 def ends_outcome(monkeypatch, boundaries, expected, states):
     outcome, _ = run_ends(monkeypatch, boundaries, expected, states)
-    return check.end_verdict(outcome.values[0], outcome.errors[0]), check.allowed(expected, check.bound)
+    return bisection.end_verdict(outcome.values[0], outcome.errors[0]), bisection.allowed(expected, check.bound)
 
 
 from vicorner import constraint, measure  # noqa: E402
@@ -235,12 +235,12 @@ B = (("D", 0), ("SCD", 1))
 
 
 @pytest.mark.parametrize("states", [[A, B], [B, A]])
-@pytest.mark.parametrize("shift, passed, reason", [(0.0, True, ""), (0.00025, False, check.ABOVE),
-                                                   (-0.00025, False, check.BELOW)])
+@pytest.mark.parametrize("shift, passed, reason", [(0.0, True, ""), (0.00025, False, bisection.ABOVE),
+                                                   (-0.00025, False, bisection.BELOW)])
 def test_the_ends_give_the_bisection_verdict_at_each_edge_in_either_order(monkeypatch, states, shift, passed,
                                                                           reason):
     expected = 0.3
-    low, high = check.allowed(expected, check.bound)
+    low, high = bisection.allowed(expected, check.bound)
     worst = high + shift if shift >= 0 else low + shift
     (verdict, why), _ = ends_outcome(monkeypatch, {A: worst, B: 0.2}, expected, states)
     assert (verdict, why) == (passed, reason)
@@ -250,21 +250,21 @@ def test_the_ends_give_the_bisection_verdict_at_each_edge_in_either_order(monkey
 
 def test_the_worst_state_at_the_low_end_decides(monkeypatch):
     expected = 0.3
-    low, _ = check.allowed(expected, check.bound)
+    low, _ = bisection.allowed(expected, check.bound)
     (verdict, _), _ = ends_outcome(monkeypatch, {A: low, B: low - 0.001}, expected, [B, A])
     assert verdict
 
 
 def test_a_point_without_a_verdict_fails():
-    assert check.end_verdict(None, "d_ref: Q did not change") == (False, "d_ref: Q did not change")
-    assert check.end_verdict(None, None) == (False, "no verdict")
+    assert bisection.end_verdict(None, "d_ref: Q did not change") == (False, "d_ref: Q did not change")
+    assert bisection.end_verdict(None, None) == (False, "no verdict")
     assert check.Miss("t", 0.5, 0.5, 0.3, None, 0.015, "", True).passed
-    assert not check.Miss("t", 0.5, 0.5, 0.3, None, 0.015, check.ABOVE, False).passed
+    assert not check.Miss("t", 0.5, 0.5, 0.3, None, 0.015, bisection.ABOVE, False).passed
 
 
 @pytest.mark.parametrize("states", [[A, B], [B, A]])
 def test_one_state_below_the_bound_passes_when_the_worst_is_inside(monkeypatch, states):
-    low, _ = check.allowed(0.3, check.bound)
+    low, _ = bisection.allowed(0.3, check.bound)
     (verdict, _), _ = ends_outcome(monkeypatch, {A: low - 0.00025, B: 0.29}, 0.3, states)
     assert verdict
 
@@ -285,7 +285,7 @@ def found(*verdicts):
 ])
 def test_each_bin_from_the_verdicts_at_the_edges(verdicts, position, passed):
     assert check.found_bin(found(*verdicts), None) == position
-    assert check.end_verdict(found(*verdicts), None)[0] is passed
+    assert bisection.end_verdict(found(*verdicts), None)[0] is passed
     assert check.UNSEEN_BINS[position].endswith("miss") is not passed
 
 
@@ -293,7 +293,7 @@ def test_a_failed_run_is_a_miss_without_a_bin():
     # the ends passed and the middle could not be simulated
     runs = found(True, None, None, None, False)
     assert check.found_bin(runs, "setup 300.00 ps: no convergence") is None
-    assert check.end_verdict(runs, "setup 300.00 ps: no convergence") == (False, "setup 300.00 ps: no convergence")
+    assert bisection.end_verdict(runs, "setup 300.00 ps: no convergence") == (False, "setup 300.00 ps: no convergence")
     miss = check.Miss("t table", 0.5, 0.5, 0.3, None, 0.015, "setup 300.00 ps: no convergence", False, None, runs)
     assert miss.error_bin is None and not miss.passed
     assert check.count_bins([miss.error_bin]) == [0, 0, 0, 0, 0, 0, 1]
@@ -307,7 +307,7 @@ def brute_bin(expected, boundary, limit):
 @pytest.mark.parametrize("expected, limit", [(0.30010, check.bound), (-0.04213, check.bound), (0.01234, check.bound),
                                              (0.12345, lambda value: 0.002), (-0.5001, lambda value: 0.002)])
 def test_every_lattice_boundary_lands_in_the_bin_of_its_error(monkeypatch, expected, limit):
-    low, high = check.allowed(expected, limit)
+    low, high = bisection.allowed(expected, limit)
     steps = range(round(low * 4000) - 3, round(high * 4000) + 4)
     seen = set()
     for step in steps:
@@ -315,7 +315,7 @@ def test_every_lattice_boundary_lands_in_the_bin_of_its_error(monkeypatch, expec
         outcome, probe = run_ends(monkeypatch, {A: boundary}, expected, [A], limit)
         position = check.found_bin(outcome.values[0], outcome.errors[0])
         assert position == brute_bin(expected, boundary, limit), boundary
-        assert check.end_verdict(outcome.values[0], None)[0] is (position in (1, 2, 3, 4))
+        assert bisection.end_verdict(outcome.values[0], None)[0] is (position in (1, 2, 3, 4))
         assert len(probe.runs) == (1 if position == 0 else 2 if position == 5 else 4)
         seen.add(position)
     assert seen == {0, 1, 2, 3, 4, 5}
@@ -335,7 +335,7 @@ def test_the_middle_and_quarters_are_rounded_down_onto_the_lattice(monkeypatch, 
         assert check.found_bin(outcome.values[0], None) == above
         outcome, _ = run_ends(monkeypatch, {A: round(value + 0.00025, 9)}, expected, [A], limit)
         assert check.found_bin(outcome.values[0], None) == above - 1
-    assert check.allowed(expected, limit) == (round(below + 0.00025, 9), high)
+    assert bisection.allowed(expected, limit) == (round(below + 0.00025, 9), high)
     assert check.lattice_edge(expected, limit, -1.0) == high
 
 
@@ -348,7 +348,7 @@ def test_the_worst_state_places_the_error_in_either_order(monkeypatch, states, p
     worst = round(edges[position] + 0.00025, 9)
     outcome, probe = run_ends(monkeypatch, {A: worst, B: edges[-1] + 0.0005}, expected, states)
     assert check.found_bin(outcome.values[0], None) == position
-    assert check.end_verdict(outcome.values[0], None) == (True, "")
+    assert bisection.end_verdict(outcome.values[0], None) == (True, "")
     # a state is never run twice at one value, nor at the edge it skipped
     assert len(probe.runs) == len(set(probe.runs)) <= 8
     skipped = edges[3] if position in (1, 2) else edges[1]
@@ -367,14 +367,14 @@ def test_one_state_passes_and_one_fails_at_the_middle(monkeypatch, states):
 
 
 @pytest.mark.parametrize("states", [[A, B], [B, A]])
-@pytest.mark.parametrize("end, position, reason", [(0, 0, check.ABOVE), (-1, 5, check.BELOW)])
+@pytest.mark.parametrize("end, position, reason", [(0, 0, bisection.ABOVE), (-1, 5, bisection.BELOW)])
 def test_a_miss_at_either_end_makes_no_middle_run(monkeypatch, states, end, position, reason):
     expected = 0.3
     edges = check.end_edges(expected, check.bound)
     worst = round(edges[0] + 0.00025, 9) if end == 0 else edges[-1]
     outcome, probe = run_ends(monkeypatch, {A: worst, B: 0.2}, expected, states)
     assert check.found_bin(outcome.values[0], None) == position
-    assert check.end_verdict(outcome.values[0], None) == (False, reason)
+    assert bisection.end_verdict(outcome.values[0], None) == (False, reason)
     assert {value for _, value in probe.runs} <= {edges[0], edges[-1]}
     assert outcome.values[0]["verdicts"][1:4] == [None, None, None]
 
@@ -385,7 +385,7 @@ def test_a_run_that_cannot_be_simulated_is_a_miss(monkeypatch, edge):
     edges = check.end_edges(expected, check.bound)
     outcome, _ = run_ends(monkeypatch, {A: edges[2]}, expected, [A], broken=edges[edge])
     assert "no convergence" in outcome.errors[0]
-    passed, reason = check.end_verdict(outcome.values[0], outcome.errors[0])
+    passed, reason = bisection.end_verdict(outcome.values[0], outcome.errors[0])
     assert not passed and "no convergence" in reason
     assert check.found_bin(outcome.values[0], outcome.errors[0]) is None
 
@@ -420,7 +420,7 @@ def test_write_unseen_draws_the_bins(tmp_path, monkeypatch):
     monkeypatch.setattr(check, "plot_bins", spy)
     results = [check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.17, 0.07, 0.1, None, 0.005, "", True, 3,
                           found(True, None, True, False, False)),
-               check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.17, 0.4, 0.1, None, 0.005, check.BELOW,
+               check.Miss("c/D/CLK/setup_rising/rise_constraint table", 0.17, 0.4, 0.1, None, 0.005, bisection.BELOW,
                           False, 5, found(True, None, None, None, True)),
                check.Miss("c/D-CLK/rise contour setup at 0.2 ns", 0.5, 0.5, 0.2, None, 0.002, "", True, 1,
                           found(True, False, False, None, False))]
@@ -492,7 +492,6 @@ def test_write_playback_draws_the_bins(tmp_path):
 
 
 def test_the_edges_place_a_boundary_with_few_runs():
-    from vicorner import bisection
     for boundary in range(6):
         runs = []
 

@@ -22,6 +22,10 @@ class NotBracketed(RuntimeError):
         self.trials = list(trials)
 
 
+class EmptyBound(RuntimeError):
+    """No lattice value lies within the bound of a value."""
+
+
 @dataclass
 class Result:
     value_ps: float             # the pass end of the last interval
@@ -164,6 +168,46 @@ def place(verdicts):
     """
     lowest, highest = bounds(verdicts)
     return lowest if lowest == highest else None
+
+
+def allowed(expected_ns, limit, lattice_ps=LATTICE_PS):
+    """(lowest, highest) lattice value in ns whose distance from expected_ns is within limit(value).
+
+    The values inside form one run of lattice points around the expected one.
+    """
+    def inside(step):
+        value = step * lattice_ps / 1e3
+        return abs(expected_ns - value) <= limit(value) + 1e-12
+
+    centre = round(expected_ns * 1e3 / lattice_ps)
+    if not inside(centre):
+        raise EmptyBound(f"no lattice value lies within the bound of {expected_ns:.5f} ns")
+    high = low = centre
+    while inside(high + 1):
+        high += 1
+    while inside(low - 1):
+        low -= 1
+    return round(low * lattice_ps / 1e3, 9), round(high * lattice_ps / 1e3, 9)
+
+
+ABOVE = "fails at the upper end of its bound"
+BELOW = "passes a lattice step below the lower end of its bound"
+
+
+def end_verdict(found, error):
+    """(passed, reason) of one point decided at its ends.
+
+    Only the two ends decide. A run anywhere that could not be simulated
+    fails the point.
+    """
+    if error or found is None:
+        return False, error or "no verdict"
+    verdicts = found["verdicts"]
+    if not verdicts[0]:
+        return False, ABOVE
+    if verdicts[-1]:
+        return False, BELOW
+    return True, ""
 
 
 def among(passes_at, count, first=(), verdicts=None):

@@ -172,26 +172,6 @@ def arc_label(item, kind=""):
     return " ".join(word for word in words if word)
 
 
-def allowed(expected_ns, limit, lattice_ps=bisection.LATTICE_PS):
-    """(lowest, highest) lattice value in ns whose distance from expected_ns is within limit(value).
-
-    The values inside form one run of lattice points around the expected one.
-    """
-    def inside(step):
-        value = step * lattice_ps / 1e3
-        return abs(expected_ns - value) <= limit(value) + 1e-12
-
-    centre = round(expected_ns * 1e3 / lattice_ps)
-    if not inside(centre):
-        raise CheckError(f"no lattice value lies within the bound of {expected_ns:.5f} ns")
-    high = low = centre
-    while inside(high + 1):
-        high += 1
-    while inside(low - 1):
-        low -= 1
-    return round(low * lattice_ps / 1e3, 9), round(high * lattice_ps / 1e3, 9)
-
-
 def lattice_edge(expected_ns, limit, share, lattice_ps=bisection.LATTICE_PS):
     """The highest lattice value v in ns where expected_ns - v is at least share * limit(v).
 
@@ -223,7 +203,7 @@ def end_edges(expected_ns, limit):
     A boundary above the first lies below -1, and one at or below the last
     above +1.
     """
-    low, high = allowed(expected_ns, limit)
+    low, high = bisection.allowed(expected_ns, limit)
     edges = (high, *(lattice_edge(expected_ns, limit, share) for share in (-0.5, 0.0, 0.5)),
              round(low - bisection.LATTICE_PS / 1e3, 9))
     if any(after >= before for before, after in zip(edges, edges[1:])):
@@ -247,26 +227,6 @@ def end_items(table_list, checks):
             runs.append((kind, fixed, item.columns[0], edges, predicted, BOUND_PS / 1e3))
         chosen.append(dataclasses.replace(item, kind="ends", test="contour", fixed=tuple(runs)))
     return chosen
-
-
-ABOVE = "fails at the upper end of its bound"
-BELOW = "passes a lattice step below the lower end of its bound"
-
-
-def end_verdict(found, error):
-    """(passed, reason) of one point decided at its ends.
-
-    Only the two ends decide. A run anywhere that could not be simulated
-    fails the point.
-    """
-    if error or found is None:
-        return False, error or "no verdict"
-    verdicts = found["verdicts"]
-    if not verdicts[0]:
-        return False, ABOVE
-    if verdicts[-1]:
-        return False, BELOW
-    return True, ""
 
 
 def found_bin(found, error):
@@ -321,7 +281,7 @@ def unseen_ends(table_list, checks, job, jobs, progress=None):
     for item, label, outcome in zip(items, labels, outcomes):
         for run, found, error in zip(item.fixed, outcome.values, outcome.errors):
             kind, fixed, data, _, expected, limit = run
-            passed, reason = end_verdict(found, error)
+            passed, reason = bisection.end_verdict(found, error)
             name = label if fixed is None else f"{label} {'setup' if kind == 'contour-setup' else 'hold'} " \
                                                f"at {fixed:g} ns"
             results.append(Miss(name, item.slew, data, expected, None, limit, reason, passed,
@@ -496,7 +456,7 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
     for kind, chosen in groups.items():
         measured = [miss for miss in chosen if miss.error_ns is not None]
         worst = max(measured, key=lambda miss: abs(miss.error_ns), default=None)
-        decided = [miss for miss in chosen if miss.decided is not None and miss.reason in ("", ABOVE, BELOW)]
+        decided = [miss for miss in chosen if miss.decided is not None and miss.reason in ("", bisection.ABOVE, bisection.BELOW)]
         lines.append(f"| {kind} | {len(chosen)} | {sum(miss.passed for miss in chosen)} | "
                      f"{len(chosen) - len(measured) - len(decided)} | "
                      + (f"{worst.error_ns * 1e3:+.2f} | {worst.name} at {worst.clock_slew_ns:g}, "
@@ -530,7 +490,7 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
         lines += ["", "## Misses", ""]
         lines += [f"- {miss.name} at {miss.clock_slew_ns:g}, {miss.data_slew_ns:g} ns: "
                   + (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
-                     if miss.error_ns is not None else miss.reason if miss.reason in (ABOVE, BELOW)
+                     if miss.error_ns is not None else miss.reason if miss.reason in (bisection.ABOVE, bisection.BELOW)
                      else f"no value ({miss.reason})") for miss in misses]
     lines.append("")
     markdown_path = Path(markdown_path) if markdown_path else folder / f"unseen_{corner}.md"

@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-from . import bisection, characterise, check, libread, results
+from . import bisection, characterise, libread, results
 from .interp import bound
 from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
 
@@ -103,7 +103,7 @@ def end_runs(want_ns):
     The margin is taken at each lattice value, as for a bisected value, so the
     two runs give the bisection's verdict wherever pass and fail are monotone.
     """
-    low, high = check.allowed(want_ns, margin)
+    low, high = bisection.allowed(want_ns, margin)
     return high, round(low - bisection.LATTICE_PS / 1e3, 9)
 
 
@@ -123,7 +123,7 @@ def probe_result(item, column, outcome, want):
     if error or found is None:
         raise RefineError(f"{item.name} at {item.columns[column]:g} ns has no value: {error}")
     if isinstance(found, dict):
-        passed, _ = check.end_verdict(found, None)
+        passed, _ = bisection.end_verdict(found, None)
         return not passed, None
     return abs(want - found) > margin(found) + 1e-12, found
 
