@@ -6,6 +6,7 @@ import pytest
 
 from kit_files import parsed_corner
 from vicorner import libread, refine
+from vicorner import grids as grids_module
 
 KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "rise_constraint")
 LABEL = "/".join(KEY)
@@ -116,9 +117,9 @@ def grid_file(tmp_path, grids):
 
 def test_a_grid_file_is_read_as_refine_wrote_it(tmp_path):
     path = grid_file(tmp_path, {LABEL: [[0.01, 0.255, 0.5], [0.01, 1]], DELAY_LABEL: [[0.01, 1.5], [0.0005, 0.02]]})
-    assert refine.read_override(path) == {KEY: ([0.01, 0.255, 0.5], [0.01, 1.0]),
+    assert grids_module.read_override(path) == {KEY: ([0.01, 0.255, 0.5], [0.01, 1.0]),
                                           tuple(DELAY_LABEL.split("/")): ([0.01, 1.5], [0.0005, 0.02])}
-    assert refine.read_override(grid_file(tmp_path, {})) == {}
+    assert grids_module.read_override(grid_file(tmp_path, {})) == {}
 
 
 @pytest.mark.parametrize("index_1, index_2, message", [
@@ -137,13 +138,13 @@ def test_a_grid_file_is_read_as_refine_wrote_it(tmp_path):
 ])
 def test_a_bad_index_value_is_named_with_the_file_and_the_table(tmp_path, index_1, index_2, message):
     path = grid_file(tmp_path, {LABEL: [index_1, index_2]})
-    with pytest.raises(refine.RefineError, match=re.escape(f"{path}: {LABEL} ") + message):
-        refine.read_override(path)
+    with pytest.raises(grids_module.GridError, match=re.escape(f"{path}: {LABEL} ") + message):
+        grids_module.read_override(path)
 
 
 def test_index_values_just_inside_the_limits_are_read(tmp_path):
     path = grid_file(tmp_path, {LABEL: [[1e-9, 1e-9 * 1.000001], [1, 2]]})
-    assert refine.read_override(path)[KEY] == ([1e-9, 1e-9 * 1.000001], [1.0, 2.0])
+    assert grids_module.read_override(path)[KEY] == ([1e-9, 1e-9 * 1.000001], [1.0, 2.0])
 
 
 @pytest.mark.parametrize("grids, message", [
@@ -160,21 +161,21 @@ def test_index_values_just_inside_the_limits_are_read(tmp_path):
 ])
 def test_a_garbled_grid_entry_is_named_with_the_file(tmp_path, grids, message):
     path = grid_file(tmp_path, grids)
-    with pytest.raises(refine.RefineError, match=re.escape(f"{path}: ") + ".*" + message):
-        refine.read_override(path)
+    with pytest.raises(grids_module.GridError, match=re.escape(f"{path}: ") + ".*" + message):
+        grids_module.read_override(path)
 
 
 @pytest.mark.parametrize("text", ['{"grids": {"a/b/c/d/e": [[0.01]', "", "[]", '{"corner": "tt_025C_1v80"}'])
 def test_a_garbled_grid_file_is_named(tmp_path, text):
     path = tmp_path / "garbled.json"
     path.write_text(text)
-    with pytest.raises(refine.RefineError, match=re.escape(str(path))):
-        refine.read_override(path)
+    with pytest.raises(grids_module.GridError, match=re.escape(str(path))):
+        grids_module.read_override(path)
 
 
 def test_a_missing_grid_file_is_named(tmp_path):
-    with pytest.raises(refine.RefineError, match=re.escape(f"no grid file {tmp_path / 'none.json'}")):
-        refine.read_override(tmp_path / "none.json")
+    with pytest.raises(grids_module.GridError, match=re.escape(f"no grid file {tmp_path / 'none.json'}")):
+        grids_module.read_override(tmp_path / "none.json")
 
 
 def test_characterise_stops_on_a_bad_grid_file_before_any_run(tmp_path, monkeypatch, capsys):
@@ -194,7 +195,7 @@ def test_start_grids_take_every_table_of_the_named_cells():
     found = refine.start_grids(path, names)
     written = libread.read_tables(path, None, None)
     assert {key[0] for key in found} == set(names)
-    assert {key[4] for key in found} == set(refine.GRID_TABLES)
+    assert {key[4] for key in found} == set(grids_module.GRID_TABLES)
     for key, (index_1, index_2) in found.items():
         assert index_1 == list(written[key].index_1) and index_2 == list(written[key].index_2)
 
@@ -375,7 +376,7 @@ def test_a_grid_file_holds_the_index_values_of_the_last_characterisation(tmp_pat
     results_of(tmp_path, "ss_100C_1v60", constraint_table([0.01, 0.32125, 5.0], [0.01, 2.5, 5.0]))
     path = tmp_path / "round.json"
     refine.write_grid(parsed_corner("ss_100C_1v60"), path, tmp_path, "after round 1")
-    assert refine.read_override(path) == {KEY: ([0.01, 0.32125, 5.0], [0.01, 2.5, 5.0])}
+    assert grids_module.read_override(path) == {KEY: ([0.01, 0.32125, 5.0], [0.01, 2.5, 5.0])}
     assert json.loads(path.read_text())["note"] == "after round 1"
 
 

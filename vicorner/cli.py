@@ -174,8 +174,8 @@ def command_characterise(args):
         print(f"{args.corner}: {args.corner.note}")
     override = None
     if args.grid:
-        from . import refine
-        override = refine.read_override(args.grid)
+        from . import grids
+        override = grids.read_override(args.grid)
     data, path = characterise.characterise(args.corner, cell_names(args.cells), args.view, args.jobs,
                                            progress=progress, contours=args.contours, override=override)
     stats = data["stats"]

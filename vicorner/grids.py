@@ -1,10 +1,18 @@
 """Index values of every table: the committed sample's where it exists, else the kit's."""
 
+import json
+import math
 from pathlib import Path
 
 from . import kit, libread
+from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES
 
 ROOT = Path(__file__).resolve().parent.parent
+GRID_TABLES = (*CONSTRAINT_TABLES, "cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class GridError(RuntimeError):
+    pass
 
 
 def sample_path(corner, root=ROOT):
@@ -100,3 +108,52 @@ def delay_tables(arc):
     if arc.timing_type == "clear":
         return ("cell_fall", "fall_transition")
     return ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+# grid files
+
+def read_override(path):
+    """Index values by (cell, pin, related pin, timing type, table) from a grid file, checked whole.
+
+    Every entry is checked here, before a worker starts, because a bad index
+    value would otherwise stop the run only inside a worker.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise GridError(f"no grid file {path}")
+    try:
+        data = json.loads(path.read_bytes().decode())
+    except (UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise GridError(f"{path}: not a grid file ({exc})") from exc
+    if not isinstance(data, dict) or not isinstance(data.get("grids"), dict):
+        raise GridError(f"{path}: grids must be an object of table: [index_1, index_2]")
+    override = {}
+    for text, value in data["grids"].items():
+        key = tuple(text.split("/"))
+        if len(key) != 5 or not all(part.strip() == part and part for part in key):
+            raise GridError(f"{path}: {text!r} is not cell/pin/related_pin/timing_type/table")
+        if key[4] not in GRID_TABLES:
+            raise GridError(f"{path}: {text}: {key[4]!r} is none of {', '.join(GRID_TABLES)}")
+        if key[4] in CONSTRAINT_TABLES and key[3] not in CONSTRAINT_TYPES:
+            raise GridError(f"{path}: {text}: {key[3]!r} is no constraint timing type")
+        if not isinstance(value, list) or len(value) != 2:
+            raise GridError(f"{path}: {text} must be [index_1, index_2]")
+        for axis, values in zip(("index_1", "index_2"), value):
+            if not isinstance(values, list) or not values:
+                raise GridError(f"{path}: {text} {axis} must be a list of index values")
+            for entry in values:
+                if isinstance(entry, bool) or not isinstance(entry, (int, float)) or not math.isfinite(entry) \
+                        or entry <= 0:
+                    raise GridError(f"{path}: {text} {axis} holds {entry!r}, not a finite positive number")
+            if any(high <= low for low, high in zip(values, values[1:])):
+                raise GridError(f"{path}: {text} {axis} does not increase: {values}")
+        override[key] = tuple([float(entry) for entry in values] for values in value)
+    return override
+
+
+def grid_text(corner, grids, note):
+    """A grid file, one table a line: the form read_override reads."""
+    rows = [f'  {json.dumps("/".join(key))}: {json.dumps([list(index_1), list(index_2)])}'
+            for key, (index_1, index_2) in sorted(grids.items())]
+    return "\n".join(["{", f' "corner": {json.dumps(corner)},', f' "note": {json.dumps(note)},', ' "grids": {',
+                      ",\n".join(rows), " }", "}", ""])

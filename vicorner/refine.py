@@ -6,8 +6,9 @@ import math
 from pathlib import Path
 
 from . import bisection, characterise, libread, results
+from . import grids as grids_module
 from .interp import bound
-from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
+from .libread import PAIRING
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 6
@@ -15,7 +16,6 @@ MAX_INDEX_VALUES = 17       # three halvings of every interval of the kit's 3 by
 # a probe misses past this share of the bound, which leaves room for the points between probes
 MARGIN = 0.9
 PROBES = ("ends", "bisect")
-GRID_TABLES = (*CONSTRAINT_TABLES, "cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class RefineError(RuntimeError):
@@ -183,14 +183,14 @@ def still_missing(history):
 def start_grids(path, cell_names):
     """Index values of every table of the named cells in a written library or a grid file, to start from."""
     if Path(path).suffix == ".json":
-        found = {key: value for key, value in read_override(path).items() if key[0] in cell_names}
+        found = {key: value for key, value in grids_module.read_override(path).items() if key[0] in cell_names}
         missing = [name for name in cell_names if not any(key[0] == name for key in found)]
         if missing:
             raise RefineError(f"{Path(path).name} has no tables of {', '.join(missing)}")
         return found
     found = {}
     for key, table in libread.read_tables(path, None, None).items():
-        if key[0] in cell_names and key[4] in GRID_TABLES:
+        if key[0] in cell_names and key[4] in grids_module.GRID_TABLES:
             found[key] = (list(table.index_1), list(table.index_2))
     missing = [name for name in cell_names if not any(key[0] == name for key in found)]
     if missing:
@@ -292,53 +292,6 @@ def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, st
     return data, override, history, path
 
 
-def read_override(path):
-    """Index values by (cell, pin, related pin, timing type, table) from a grid file, checked whole.
-
-    Every entry is checked here, before a worker starts, because a bad index
-    value would otherwise stop the run only inside a worker.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise RefineError(f"no grid file {path}")
-    try:
-        data = json.loads(path.read_bytes().decode())
-    except (UnicodeDecodeError, json.JSONDecodeError) as exc:
-        raise RefineError(f"{path}: not a grid file ({exc})") from exc
-    if not isinstance(data, dict) or not isinstance(data.get("grids"), dict):
-        raise RefineError(f"{path}: grids must be an object of table: [index_1, index_2]")
-    override = {}
-    for text, value in data["grids"].items():
-        key = tuple(text.split("/"))
-        if len(key) != 5 or not all(part.strip() == part and part for part in key):
-            raise RefineError(f"{path}: {text!r} is not cell/pin/related_pin/timing_type/table")
-        if key[4] not in GRID_TABLES:
-            raise RefineError(f"{path}: {text}: {key[4]!r} is none of {', '.join(GRID_TABLES)}")
-        if key[4] in CONSTRAINT_TABLES and key[3] not in CONSTRAINT_TYPES:
-            raise RefineError(f"{path}: {text}: {key[3]!r} is no constraint timing type")
-        if not isinstance(value, list) or len(value) != 2:
-            raise RefineError(f"{path}: {text} must be [index_1, index_2]")
-        for axis, values in zip(("index_1", "index_2"), value):
-            if not isinstance(values, list) or not values:
-                raise RefineError(f"{path}: {text} {axis} must be a list of index values")
-            for entry in values:
-                if isinstance(entry, bool) or not isinstance(entry, (int, float)) or not math.isfinite(entry) \
-                        or entry <= 0:
-                    raise RefineError(f"{path}: {text} {axis} holds {entry!r}, not a finite positive number")
-            if any(high <= low for low, high in zip(values, values[1:])):
-                raise RefineError(f"{path}: {text} {axis} does not increase: {values}")
-        override[key] = tuple([float(entry) for entry in values] for values in value)
-    return override
-
-
-def grid_text(corner, grids, note):
-    """A grid file, one table a line: the form read_override reads."""
-    rows = [f'  {json.dumps("/".join(key))}: {json.dumps([list(index_1), list(index_2)])}'
-            for key, (index_1, index_2) in sorted(grids.items())]
-    return "\n".join(["{", f' "corner": {json.dumps(corner)},', f' "note": {json.dumps(note)},', ' "grids": {',
-                      ",\n".join(rows), " }", "}", ""])
-
-
 def write_grid(corner, path, root=ROOT, note=""):
     """Write the constraint index values of a corner's last characterisation under root as a grid file."""
     data = results.read_results(corner.name, "extracted", root)
@@ -347,7 +300,7 @@ def write_grid(corner, path, root=ROOT, note=""):
     grids = {key: (index_1, index_2) for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
     if not grids:
         raise RefineError(f"the results of {corner} hold no constraint table")
-    Path(path).write_text(grid_text(corner.name, grids, note))
+    Path(path).write_text(grids_module.grid_text(corner.name, grids, note))
     return grids
 
 
