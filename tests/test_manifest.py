@@ -5,6 +5,7 @@ import shutil
 import pytest
 
 from vicorner import cells, characterise, cli, constraint, corners, delay, grids, kit, libread, liberty, manifest
+from vicorner import library as library_module
 from vicorner import measure, netlist
 from vicorner import testbench
 from vicorner.cells import DEFAULT_CELLS
@@ -43,7 +44,7 @@ def project(base, tmp_path):
 
 @pytest.fixture
 def written(project):
-    return project, manifest.manifest_path(CORNER, project)
+    return project, library_module.manifest_path(CORNER, project)
 
 
 # the digest
@@ -138,12 +139,12 @@ def test_a_manifest_lists_every_cell_of_the_library_sorted(written):
 
 
 def test_a_library_that_does_not_parse_gets_no_manifest(project):
-    manifest.manifest_path(CORNER, project).unlink()
+    library_module.manifest_path(CORNER, project).unlink()
     library = grids.sample_path(CORNER, project)
     library.write_text(library.read_text()[:-200])
-    with pytest.raises(manifest.ManifestError, match="vicorner__tt_025C_1v80.lib"):
+    with pytest.raises(library_module.ManifestError, match="vicorner__tt_025C_1v80.lib"):
         manifest.write(TT, project)
-    assert not manifest.manifest_path(CORNER, project).exists()
+    assert not library_module.manifest_path(CORNER, project).exists()
 
 
 # the check
@@ -215,7 +216,7 @@ def test_the_committed_manifests_are_of_either_form():
     # the earlier form fails the check for its form alone, until the corner's next release writes it again
     for path in sorted((ROOT / "liberty").glob("*.manifest")):
         first = path.read_text().splitlines()[0]
-        assert manifest.EARLIER_HEADER.match(first) or first == manifest.header(path.stem.removeprefix("vicorner__"))
+        assert library_module.EARLIER_HEADER.match(first) or first == library_module.header(path.stem.removeprefix("vicorner__"))
 
 
 def test_a_changed_input_fails_the_check(written):
@@ -228,7 +229,7 @@ def test_a_changed_input_fails_the_check(written):
 
 
 def test_a_missing_manifest_fails(project):
-    manifest.manifest_path(CORNER, project).unlink()
+    library_module.manifest_path(CORNER, project).unlink()
     findings, last, passed = manifest.check(None, project)
     assert not passed
     assert findings == [f"manifest: {CORNER}: liberty/vicorner__{CORNER}.manifest is missing "
@@ -329,11 +330,11 @@ def test_no_library_at_all_fails(project):
 
 
 def test_the_commands_write_and_check(project, monkeypatch, capsys):
-    manifest.manifest_path(CORNER, project).unlink()
+    library_module.manifest_path(CORNER, project).unlink()
     monkeypatch.setattr(cli, "ROOT", project)
     assert cli.main(["manifest", "--corner", CORNER]) == 0
     assert cli.main(["check", "manifest"]) == 0
-    path = manifest.manifest_path(CORNER, project)
+    path = library_module.manifest_path(CORNER, project)
     path.write_text(path.read_text().replace(DFRTP, "sky130_fd_sc_hd__dfrtp_1"))
     assert cli.main(["check", "manifest", "--corner", CORNER]) == 1
     lines = capsys.readouterr().out.splitlines()
@@ -347,7 +348,7 @@ def test_the_commands_write_and_check(project, monkeypatch, capsys):
 
 def test_a_sample_copies_the_cells_whose_groups_are_listed(written):
     root, _ = written
-    assert manifest.check_kept(CORNER, [f"sky130_fd_sc_hd__{name}" for name in ("dfxtp_4", "dlxtp_1")], root) == \
+    assert library_module.check_kept(CORNER, [f"sky130_fd_sc_hd__{name}" for name in ("dfxtp_4", "dlxtp_1")], root) == \
         [DFRTP, "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1"]
 
 
@@ -355,12 +356,12 @@ def test_a_sample_refuses_to_copy_an_edited_group(written):
     root, _ = written
     cell = edited_library(root)
     others = [name for name in DEFAULT_CELLS if name != cell]
-    with pytest.raises(manifest.ManifestError) as raised:
-        manifest.check_kept(CORNER, others[:2], root)
+    with pytest.raises(library_module.ManifestError) as raised:
+        library_module.check_kept(CORNER, others[:2], root)
     assert str(raised.value) == (f"liberty/vicorner__{CORNER}.lib: the group of {cell} is not the one that "
                                  f"liberty/vicorner__{CORNER}.manifest lists, so it is not copied into the sample")
     # rebuilt, the edited group is not copied
-    assert cell not in manifest.check_kept(CORNER, [cell], root)
+    assert cell not in library_module.check_kept(CORNER, [cell], root)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -372,15 +373,15 @@ def test_a_sample_refuses_to_copy_an_edited_group(written):
 def test_a_sample_refuses_a_kept_cell_that_no_manifest_line_vouches_for(written, change, message):
     root, path = written
     change(path)
-    with pytest.raises(manifest.ManifestError, match=re.escape(message)):
-        manifest.check_kept(CORNER, ["sky130_fd_sc_hd__dfxtp_4"], root)
+    with pytest.raises(library_module.ManifestError, match=re.escape(message)):
+        library_module.check_kept(CORNER, ["sky130_fd_sc_hd__dfxtp_4"], root)
 
 
 def test_a_sample_that_copies_nothing_needs_no_manifest(written):
     root, path = written
     path.unlink()
-    assert manifest.check_kept(CORNER, DEFAULT_CELLS, root) == []
-    assert manifest.check_kept("ss_125C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], root) == []
+    assert library_module.check_kept(CORNER, DEFAULT_CELLS, root) == []
+    assert library_module.check_kept("ss_125C_1v60", ["sky130_fd_sc_hd__dfxtp_4"], root) == []
 
 
 def test_the_sample_command_stops_before_it_writes_an_edited_group(written, monkeypatch, capsys):

@@ -242,9 +242,9 @@ def command_liberty(args):
         if args.view != "extracted":
             raise liberty.LibertyError(f"--sample rebuilds cells of the committed library, which holds the "
                                        f"extracted view, not the {args.view} one")
-        from . import manifest
+        from . import library
         rebuilt = cell_names(args.sample)
-        manifest.check_kept(args.corner.name, rebuilt, ROOT)
+        library.check_kept(args.corner.name, rebuilt, ROOT)
         path, kept, left_out = liberty.write_sample_corner(args.corner, rebuilt)
         committed = grids.sample_path(args.corner.name).relative_to(ROOT)
         print(f"wrote {path.relative_to(ROOT)} as {committed} with the sample cells rebuilt")
