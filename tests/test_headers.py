@@ -1,6 +1,6 @@
 import pytest
 
-from vicorner import headers
+from vicorner.statistics import headers
 
 
 class Refused(RuntimeError):

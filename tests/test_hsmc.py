@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -9,7 +10,8 @@ import numpy as np
 import pytest
 
 from kit_files import DFXTP, parsed_corner
-from vicorner import bisection, cells, characterise, cli, constraint, hsmc, mismatch, points, search
+from vicorner import bisection, cells, characterise, cli, constraint
+from vicorner.statistics import hsmc, mismatch, points, search
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
@@ -312,12 +314,10 @@ def test_the_nearest_first_patch_exhausts_the_budget_of_the_small_case(tmp_path)
     patch = ROOT / "tests" / "faults" / "nearest_first.patch"
     assert patch.read_text().startswith("This is a deliberate test bug")
     copy = tmp_path / "copy"
-    (copy / "vicorner").mkdir(parents=True)
-    for source in (ROOT / "vicorner").glob("*.py"):
-        (copy / "vicorner" / source.name).write_text(source.read_text())
+    shutil.copytree(ROOT / "vicorner", copy / "vicorner", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
     code = ("import numpy as np\n"
-            "from vicorner import search\n"
+            "from vicorner.statistics import search\n"
             "plan = search.Plan(population=2000, seed=7, start=20, audit=10, batch=10, budget=60)\n"
             "z = search.population(38, plan.population, plan.seed)\n"
             "run = lambda indices, predicted: [(float(100 + 27.7 * z[i, 0] - 27.5 * z[i, 1]), None) for i in indices]\n"

@@ -8,7 +8,7 @@ import pytest
 from scipy import stats
 
 from kit_files import parsed_corner
-from vicorner import kit_draws, mismatch
+from vicorner.statistics import kit_draws, mismatch
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"

@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from kit_files import parsed_corner
-from vicorner import cli, kit, mismatch, pending
+from vicorner import cli, kit, pending
+from vicorner.statistics import mismatch
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"

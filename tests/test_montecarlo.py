@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from kit_files import DFXTP, parsed_corner
-from vicorner import characterise, cli, hsmc, mismatch, montecarlo, points, quantile
+from vicorner import characterise, cli
+from vicorner.statistics import hsmc, mismatch, montecarlo, points, quantile
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from kit_files import parsed_corner
-from vicorner import characterise, delay, mismatch, points, testbench
+from vicorner import characterise, delay, testbench
+from vicorner.statistics import mismatch, points
 
 CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"

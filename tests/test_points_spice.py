@@ -5,7 +5,8 @@ import multiprocessing
 import pytest
 
 from kit_files import parsed_corner
-from vicorner import bisection, characterise, kit_draws, mismatch, netlist, points
+from vicorner import bisection, characterise, netlist
+from vicorner.statistics import kit_draws, mismatch, points
 
 pytestmark = pytest.mark.spice
 

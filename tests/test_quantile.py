@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from vicorner import quantile
+from vicorner.statistics import quantile
 
 PHI3 = stats.norm.cdf(3.0)
 

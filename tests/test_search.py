@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from vicorner import search
-from vicorner.search import BUDGET_EXHAUSTED, NO_VALUE, NOT_BRACKETED, TAIL_MOVING
+from vicorner.statistics import search
+from vicorner.statistics.search import BUDGET_EXHAUSTED, NO_VALUE, NOT_BRACKETED, TAIL_MOVING
 
 LATTICE_PS = 0.25
 SMALL = dict(population=2000, seed=7, start=20, audit=10, batch=10, budget=60)

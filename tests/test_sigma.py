@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 from scipy.stats import binom, norm
 
-from vicorner import cli, sigma
+from vicorner import cli
+from vicorner.statistics import sigma
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGMAS = [-5.0, -3.0, -1.5, -0.25, 0.0, 0.25, 1.0, 2.0, 3.0, 4.5, 6.0, 8.0]

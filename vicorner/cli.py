@@ -10,7 +10,8 @@ import time
 import traceback
 from pathlib import Path
 
-from . import pending, sigma
+from . import pending
+from .statistics import sigma
 from .cells import DEFAULT_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,7 +105,8 @@ def command_netlist(args):
 
 
 def command_mismatch(args):
-    from . import mismatch, netlist
+    from . import netlist
+    from .statistics import mismatch
     names = cell_names(args.cells)
     paths = [netlist.build(name, "extracted") for name in names]
     tables = mismatch.evaluate(names, args.corner, paths)
@@ -115,7 +117,7 @@ def command_mismatch(args):
         path = mismatch.write_csv(table, mismatch.report_path(table.cell, args.corner.name, ROOT))
         print(f"wrote {path.relative_to(ROOT)}")
     if args.point is not None:
-        from . import points
+        from .statistics import points
         for table, path in zip(tables, paths):
             point = points.points(table, args.seed, 1, args.point)[0]
             written = points.write_corner(point, path, points.corner_path(
@@ -137,7 +139,7 @@ def command_mismatch(args):
 
 def kit_draws_run(args, tables, paths):
     """The kit's own draws of every term against the computed sigmas; fails when an interval misses."""
-    from . import kit_draws
+    from .statistics import kit_draws
     args.copies = args.copies or kit_draws.COPIES
     samples = [kit_draws.draw(table, path, args.kit_draws, args.seed, args.copies, args.jobs)
                for table, path in zip(tables, paths)]
@@ -545,7 +547,7 @@ def command_check(args):
             print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
         print(f"unseen: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points missed")
         return 1 if misses else 0
-    from . import hsmc
+    from .statistics import hsmc
     results = check.playback(args.corner, names, args.jobs, ROOT / args.contours, progress=progress)
     stat_files = hsmc.stat_files(names, args.corner, ROOT)
     stat = hsmc.playback(stat_files, args.jobs, ROOT)
@@ -576,7 +578,7 @@ def command_check(args):
 
 
 def command_hsmc(args):
-    from . import hsmc, search
+    from .statistics import hsmc, search
     began = time.monotonic()
     target = hsmc.Target(cell_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge, args.clock_slew,
                          args.data_slew)
@@ -644,7 +646,7 @@ def command_hsmc(args):
 
 
 def command_expand(args):
-    from . import points
+    from .statistics import points
     if args.out and len(args.records) != 1:
         raise ValueError("--out takes one record")
     for record in args.records:
@@ -654,7 +656,7 @@ def command_expand(args):
 
 
 def command_montecarlo(args):
-    from . import hsmc, montecarlo, quantile, search
+    from .statistics import hsmc, montecarlo, quantile, search
     target = hsmc.Target(cell_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge, args.clock_slew,
                          args.data_slew)
     if args.from_csv and args.csv:
@@ -737,7 +739,7 @@ def command_montecarlo(args):
 
 
 def command_quantile_coverage(args):
-    from . import quantile
+    from .statistics import quantile
     started = time.monotonic()
     try:
         rows = quantile.coverage(samples=args.samples, seed=args.seed)
@@ -774,7 +776,7 @@ def command_quantile_coverage(args):
 
 
 def command_check_statistics(args):
-    from . import montecarlo
+    from .statistics import montecarlo
     names = cell_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
     if not names:
         print(f"statistics: FAIL, no cells are expected at {args.corner}, and none were named")

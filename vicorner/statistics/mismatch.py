@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?\s*(\S+)?', re.IGNORECASE)
 SWITCH = "mc_mm_switch"
@@ -988,7 +988,7 @@ def extremes(tables):
 
 
 def markdown(tables, command, root):
-    from . import reporting
+    from .. import reporting
     corner = tables[0].corner
     out = [f"# Mismatch sigmas at {corner}", "",
            "Every term of the kit's combined models that `MC_MM_SWITCH` turns on is evaluated for each transistor "

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells as cells_module
-from . import corners, headers, kit, mismatch, netlist, testbench
+from .. import cells as cells_module
+from .. import corners, kit, netlist, testbench
+from . import headers, mismatch
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 STAT_FOLDER = Path("corners") / "stat"
 NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
 WIDTH = 100

@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from . import kit, mismatch, netlist
+from .. import kit, netlist
+from . import mismatch
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FAMILY_LEVEL = 0.01         # chance that any interval of a run misses by sampling alone
 COPIES = 40                 # copies of the cell in one load, each drawn afresh by the kit
 PREFIX = re.compile(r"^(@(?:[a-z]\.)?)xdut([.:])")
@@ -52,7 +53,7 @@ def load_draws(cell, netlist_path, section, copies, seed, targets):
     Runs in a process of its own, because every further deck loaded into one
     libngspice loads more slowly.
     """
-    from . import spice
+    from .. import spice
     session = spice.Session.get()
     session.command(f"setseed {seed}")
     session.load(probe_deck(cell, netlist_path, section, copies, seed))
@@ -214,12 +215,12 @@ def verdicts(found, family_level=FAMILY_LEVEL):
 
 def ratio_histogram(found):
     """Histogram of the spread over sigma of every instance's term."""
-    from . import reporting
+    from .. import reporting
     return reporting.histogram_of([verdict.group.spread for verdict in found if verdict.group.instance is not None])
 
 
 def plot(found, corner, path):
-    from . import reporting
+    from .. import reporting
     histogram = ratio_histogram(found)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -233,7 +234,7 @@ def short(model):
 
 
 def markdown(samples, found, command, root, picture=None, family_level=FAMILY_LEVEL):
-    from . import reporting
+    from .. import reporting
     corner = samples[0].table.corner
     section = samples[0].section
     kinds = [verdict for verdict in found if verdict.group.instance is None]

@@ -11,11 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache as cache_module
-from . import characterise, constraint, contour, corners, headers, kit, measure, mismatch, netlist, points
-from . import reporting, search, spice, workers
+from .. import cache as cache_module
+from .. import characterise, constraint, contour, corners, kit, measure, netlist, reporting, spice, workers
+from . import headers, mismatch, points, search
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LEVELS = {"rise": 1, "fall": 0}
 TESTS = ("setup", "hold")
 # a nominal bisection has no prediction to start from, so it starts here and widens its bracket

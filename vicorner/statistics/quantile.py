@@ -677,7 +677,7 @@ def coverage(populations=None, samples=COVERAGE_SAMPLES, count=COVERAGE_COUNT, r
 def coverage_markdown(rows, command, root, seconds=None, seed=COVERAGE_SEED):
     """The coverage report: each truncation's error and each method's coverage and width, by population, then the
     gate's interval against its stated level."""
-    from . import reporting
+    from .. import reporting
 
     samples = rows[0].samples if rows else 0
     methods = [method for method in BOOTSTRAPS if rows and method in rows[0].held]

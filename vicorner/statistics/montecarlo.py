@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, contour, corners, headers, hsmc, kit, points, quantile, reporting, search
+from .. import characterise, contour, corners, kit, reporting
+from . import headers, hsmc, points, quantile, search
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 COUNT = 200
 RUNS = Path("runs")
 HEADER_KEYS = ("cell", "corner", "arc", "clock_slew_ns", "data_slew_ns", "load_pf", "population", "seed", "count",
