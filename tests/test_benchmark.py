@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import benchmark, bisection, cli
+from vicorner import bisection, cli
+from vicorner.checks import benchmark
 
 
 def test_measured_tables_sort_rows_by_clock_slew_and_convert_to_ps():

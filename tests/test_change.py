@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import change, cli
-from vicorner.report import ReportError
+from vicorner import cli
+from vicorner.checks import change
+from vicorner.checks.report import ReportError
 
 CASES = Path(__file__).parent / "cases" / "change"
 SETUP = "sky130_fd_sc_hd__dfxtp_1 CLK-D setup_rising rise_constraint"

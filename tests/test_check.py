@@ -1,7 +1,8 @@
 import pytest
 
 from kit_files import parsed_corner
-from vicorner import bisection, check, refine
+from vicorner import bisection, refine
+from vicorner.checks import check
 
 INDEX_1 = [0.01, 0.5, 1.5]
 INDEX_2 = [0.01, 0.2, 1.0]

@@ -1,6 +1,7 @@
 import pytest
 
-from vicorner import cli, corner_report, corners
+from vicorner import cli, corners
+from vicorner.checks import corner_report
 from vicorner.kit import Table
 
 SHIPPED = [

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import flow, interp, kit, paths
+from vicorner import interp, kit
+from vicorner.checks import flow, paths
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "liberty" / "vicorner__tt_025C_1v80.lib"

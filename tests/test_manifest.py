@@ -4,11 +4,11 @@ import shutil
 
 import pytest
 
-from vicorner import cells, characterise, cli, constraint, corners, delay, grids, kit, libread, liberty, manifest
+from vicorner import cells, characterise, cli, constraint, corners, delay, grids, kit, libread, liberty
+from vicorner import measure, netlist, testbench
 from vicorner import library as library_module
-from vicorner import measure, netlist
-from vicorner import testbench
 from vicorner.cells import DEFAULT_CELLS
+from vicorner.checks import manifest
 
 ROOT = manifest.ROOT
 CORNER = "tt_025C_1v80"
@@ -216,7 +216,8 @@ def test_the_committed_manifests_are_of_either_form():
     # the earlier form fails the check for its form alone, until the corner's next release writes it again
     for path in sorted((ROOT / "liberty").glob("*.manifest")):
         first = path.read_text().splitlines()[0]
-        assert library_module.EARLIER_HEADER.match(first) or first == library_module.header(path.stem.removeprefix("vicorner__"))
+        corner = path.stem.removeprefix("vicorner__")
+        assert library_module.EARLIER_HEADER.match(first) or first == library_module.header(corner)
 
 
 def test_a_changed_input_fails_the_check(written):

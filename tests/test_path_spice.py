@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import flow, paths
+from vicorner.checks import flow, paths
 
 pytestmark = pytest.mark.spice
 
@@ -16,7 +16,8 @@ CAPTURE = "stage[4]_reg/D"
 # its own process, because libngspice slows with every further deck in one process
 RUNS = """
 import json
-from vicorner import cells, corners, kit, netlist, paths, testbench
+from vicorner import cells, corners, kit, netlist, testbench
+from vicorner.checks import paths
 
 corner = corners.Corner.named("tt_025C_1v80")
 cell = cells.load("sky130_fd_sc_hd__dfxtp_4")

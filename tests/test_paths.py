@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from vicorner import cells, cli, corners, flow, paths
+from vicorner import cells, cli, corners
+from vicorner.checks import flow, paths
 from vicorner.stimulus import StimulusError, full_ramp
 
 REPORT = Path(__file__).parent / "fixtures" / "sta_reg2reg_dfxtp_4.rpt"

@@ -6,8 +6,9 @@ from pathlib import Path
 import pytest
 
 from kit_files import parsed_corner
-from vicorner import cli, kit, report, reporting
-from vicorner.report import Entry, ReportError
+from vicorner import cli, kit, reporting
+from vicorner.checks import report
+from vicorner.checks.report import Entry, ReportError
 
 CASES = Path(__file__).parent / "cases" / "report"
 CORNER = "tt_025C_1v80"

@@ -61,7 +61,8 @@ def command_kit(args):
 
 
 def command_corners(args):
-    from . import corner_report, corners, kit, libread
+    from . import corners, kit, libread
+    from .checks import corner_report
     project = corners.project_corners(ROOT)
     requested = [corners.Corner.named(name) for name in args.corners]
     rows = corner_report.listing(project, kit.shipped_corners(), requested)
@@ -266,7 +267,7 @@ def command_grid(args):
 
 
 def command_manifest(args):
-    from . import manifest
+    from .checks import manifest
     path, names = manifest.write(args.corner, ROOT)
     print(f"wrote {path.relative_to(ROOT)} with {len(names)} cells: "
           + ", ".join(name.split("__")[-1] for name in names))
@@ -427,7 +428,8 @@ def command_resolution(args):
 
 
 def command_bench(args):
-    from . import benchmark, reporting
+    from . import reporting
+    from .checks import benchmark
     figures = benchmark.measure()
     print(f"{figures['cell']} at {figures['corner']}, {figures['ngspice']}, max step {figures['max_step_ns']} ns")
     print(f"  session load          {figures['load_seconds']:.1f} s")
@@ -504,7 +506,7 @@ def command_bench(args):
 
 
 def command_check(args):
-    from . import check
+    from .checks import check
 
     def progress(outcome):
         failed = sum(1 for error in outcome.errors if error)
@@ -814,7 +816,7 @@ def command_check_statistics(args):
 
 
 def command_check_manifest(args):
-    from . import manifest
+    from .checks import manifest
     findings, last, passed = manifest.check(args.corner, ROOT)
     for line in findings:
         print(line)
@@ -823,7 +825,7 @@ def command_check_manifest(args):
 
 
 def command_paths(args):
-    from . import flow, paths
+    from .checks import flow, paths
 
     def progress(outcome):
         print(f"  w{outcome.worker:02d} {outcome.item.name:40s} {outcome.transients:4d} runs "
@@ -927,7 +929,8 @@ def command_contours(args):
 
 
 def command_ci_steps(args):
-    from . import benchmark, reporting
+    from . import reporting
+    from .checks import benchmark
     runs, commits = {}, {}
     for given in args.run:
         label, _, folder = given.partition("=")
@@ -945,7 +948,8 @@ def command_ci_steps(args):
 
 
 def command_report(args):
-    from . import kit, report
+    from . import kit
+    from .checks import report
     command = ["vicorner", "report", args.report, "--corner", args.corner.name]
     if getattr(args, "liberty", None):
         command += ["--liberty", str(args.liberty)]
@@ -976,7 +980,7 @@ def command_report(args):
 
 
 def command_change(args):
-    from . import change
+    from .checks import change
     command = ["vicorner", "report", "change", "--old", str(args.old), "--new", str(args.new)]
     if args.markdown:
         command += ["--markdown", str(args.markdown)]

@@ -5,12 +5,12 @@ import json
 import re
 from pathlib import Path
 
-from . import characterise, constraint, corners, grids, kit, libread, liberty, measure, netlist, results, testbench
-from . import cache as cache_module
-from . import cells as cells_module
-from . import library as library_module
+from .. import characterise, constraint, corners, grids, kit, libread, liberty, measure, netlist, results, testbench
+from .. import cache as cache_module
+from .. import cells as cells_module
+from .. import library as library_module
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 VIEW = "extracted"
 # the writer and the readers it takes a corner's results and the committed library's groups from
 WRITER = tuple(Path(module.__file__).resolve() for module in (liberty, libread, results))

@@ -2,10 +2,10 @@
 
 from pathlib import Path
 
-from . import interp, reporting
-from .corners import TEMPERATURE_RANGE_C, CornerError, extrapolated, extrapolation_note
+from .. import interp, reporting
+from ..corners import TEMPERATURE_RANGE_C, CornerError, extrapolated, extrapolation_note
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def listing(project, shipped_list, requested=()):

@@ -7,8 +7,8 @@ import resource
 import time
 from pathlib import Path
 
-from . import bisection, cells, characterise, constraint, corners, netlist, spice, testbench
-from .characterise import MAX_STEP_NS
+from .. import bisection, cells, characterise, constraint, corners, netlist, spice, testbench
+from ..characterise import MAX_STEP_NS
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
 CORNER = "tt_025C_1v80"
@@ -247,7 +247,7 @@ def ci_run(build):
 
 def ci_markdown(runs, command, root=characterise.ROOT, commits=None):
     """The CI step table of labelled runs, each {row: (wall, CPU)}, with the commit each ran where known."""
-    from . import reporting
+    from .. import reporting
     labels = list(runs)
     commits = commits or {}
     rows = [(name, label) for name, label in CI_STEPS[:-2]]

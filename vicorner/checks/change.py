@@ -8,10 +8,10 @@ from decimal import Decimal
 from pathlib import Path
 from statistics import median
 
-from . import kit
-from .libread import CONSTRAINT_TYPES, LibertyError, read_tables
+from .. import kit
+from ..libread import CONSTRAINT_TYPES, LibertyError, read_tables
+from ..reporting import ReportError, histogram_of, plot_histogram, run_table
 from .report import REPORTS, ROOT, relative
-from .reporting import ReportError, histogram_of, plot_histogram, run_table
 
 KINDS = ("setup", "hold", "delay", "transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")

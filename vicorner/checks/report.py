@@ -10,11 +10,11 @@ from datetime import datetime, timezone
 from pathlib import Path
 from statistics import median
 
-from . import kit, libread
-from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, output_path
-from .reporting import ReportError, git_state, histogram_of, plot_histogram, run_table
+from .. import kit, libread
+from ..libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, output_path
+from ..reporting import ReportError, git_state, histogram_of, plot_histogram, run_table
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SIGNOFF = Path("build") / "signoff" / "vicorner"
 REPORTS = Path("build") / "reports"
 

@@ -9,14 +9,15 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import testbench
-from . import cache as cache_module
-from . import cells as cells_module
-from . import liberty as liberty_module
-from . import bisection, characterise, corners, flow, kit, measure, netlist, reporting, spice, workers
-from .stimulus import Waveform, full_ramp
+from .. import testbench
+from .. import cache as cache_module
+from .. import cells as cells_module
+from .. import liberty as liberty_module
+from .. import bisection, characterise, corners, kit, measure, netlist, reporting, spice, workers
+from . import flow
+from ..stimulus import Waveform, full_ramp
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "sta" / "paths.toml"
 LIMIT = 0.10                # whole-path figures against ngspice
 MAX_STEP_NS = 0.05

@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 VERILOG = ROOT / "synth" / "shift_register.v"
 MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 STA_SCRIPT = ROOT / "sta" / "reg2reg.tcl"

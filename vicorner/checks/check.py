@@ -6,12 +6,12 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells as cells_module
-from . import bisection, characterise, contour, libread, reporting
-from .interp import bilinear, bound
-from .libread import PAIRING, output_path
+from .. import cells as cells_module
+from .. import bisection, characterise, contour, libread, reporting
+from ..interp import bilinear, bound
+from ..libread import PAIRING, output_path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BOUND_PS = contour.BOUND_PS
 
 # bins of the error in units of the bound, the last for a point whose runs failed
@@ -456,7 +456,8 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
     for kind, chosen in groups.items():
         measured = [miss for miss in chosen if miss.error_ns is not None]
         worst = max(measured, key=lambda miss: abs(miss.error_ns), default=None)
-        decided = [miss for miss in chosen if miss.decided is not None and miss.reason in ("", bisection.ABOVE, bisection.BELOW)]
+        decided = [miss for miss in chosen
+                   if miss.decided is not None and miss.reason in ("", bisection.ABOVE, bisection.BELOW)]
         lines.append(f"| {kind} | {len(chosen)} | {sum(miss.passed for miss in chosen)} | "
                      f"{len(chosen) - len(measured) - len(decided)} | "
                      + (f"{worst.error_ns * 1e3:+.2f} | {worst.name} at {worst.clock_slew_ns:g}, "
