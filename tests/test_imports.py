@@ -73,7 +73,7 @@ def test_the_graph_holds_the_layers_and_the_imports_inside_functions():
     imports = graph(PACKAGE)
     assert "libread" in imports["grids"] and "results" in imports["liberty"]
     # cli imports its stages inside the commands only
-    assert {"characterise", "corners", "liberty", "library"} <= set(imports["cli"])
+    assert {"characterise", "corners", "library", "refine"} <= set(imports["cli"])
     for low in ("corners", "libread", "results"):
         assert not {"characterise", "liberty", "report", "grids"} & set(imports[low]), low
 

@@ -4,10 +4,10 @@ import shutil
 import pytest
 
 from kit_files import CORNER, parsed_corner
-from vicorner import characterise, cli, libread, liberty, netlist
+from vicorner import cells, characterise, cli, libread, liberty, netlist
 from vicorner import results as results_module
 
-CELLS = list(cli.DEFAULT_CELLS)
+CELLS = list(cells.DEFAULT_CELLS)
 DFXTP, DFRTP, SDFXTP, EDFXTP, DLXTP = CELLS
 FAILED = {"item": f"{DLXTP}/D-GATE/0", "reason": "synthetic: one side state had no value"}
 

@@ -164,6 +164,12 @@ class Cell:
         return [tuple(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
 
 
+def full_names(values):
+    """The kit's names of the cells given, short or whole, or of the default cells where none are."""
+    return [value if value.startswith("sky130_fd_sc_hd__") else f"sky130_fd_sc_hd__{value}"
+            for value in values or DEFAULT_CELLS]
+
+
 def load(name, folder=CELL_FOLDER):
     path = Path(folder) / f"{name}.toml"
     if not path.is_file():

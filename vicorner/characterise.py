@@ -5,6 +5,7 @@ import functools
 import json
 import os
 import resource
+import sys
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -12,7 +13,8 @@ from pathlib import Path
 from . import testbench
 from . import cache as cache_module
 from . import cells as cells_module
-from . import bisection, constraint, contour, delay, grids, kit, measure, netlist, results, spice, workers
+from . import bisection, constraint, contour, delay, grids, kit, measure, netlist, pending, results, spice
+from . import workers
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_STEP_NS = 0.05          # fixed from the measured resolution (doc/method.rst)
@@ -874,3 +876,39 @@ def characterise(corner, cell_names, view="extracted", jobs=1, root=ROOT, progre
     partial.replace(path)
     data["kept"] = [name for name in written["cells"] if name not in data["cells"]]
     return data, path
+
+
+def command_characterise(args, root):
+    def progress(outcome):
+        failed = sum(1 for error in outcome.errors if error)
+        print(f"  w{outcome.worker:02d} {outcome.item.name:60s} {outcome.transients:4d} runs "
+              f"{outcome.hits:4d} cached {outcome.seconds:6.1f} s" + (f"  {failed} FAILED" if failed else ""),
+              flush=True)
+
+    if args.corner.note:
+        print(f"{args.corner}: {args.corner.note}")
+    override = None
+    if args.grid:
+        override = grids.read_override(args.grid)
+    data, path = characterise(args.corner, cells_module.full_names(args.cells), args.view, args.jobs,
+                              progress=progress, contours=args.contours, override=override)
+    stats = data["stats"]
+    print(f"wrote {path.relative_to(root)}: {stats['transients']} transients, {stats['hits']} cached, "
+          f"{stats['wall_seconds']:.0f} s on {args.jobs} workers")
+    kept = data.get("kept", [])
+    if kept:
+        print(f"  kept the results of {', '.join(name.split('__')[-1] for name in kept)} from earlier runs")
+    for contour_file, count in data["contours"].items():
+        print(f"  wrote {contour_file}: {count} points")
+    rows = pending.read()
+    unlisted = 0
+    for failure in data["failures"]:
+        row = pending.covering(rows, failure["item"], args.corner.name)
+        listed = f" (listed: {row[0]})" if row else ""
+        unlisted += row is None
+        print(f"  failed {failure['item']}: {failure['reason']}{listed}")
+    if unlisted:
+        print(f"error: {unlisted} of {len(data['failures'])} failed items are not on signoff/pending",
+              file=sys.stderr)
+        return 1
+    return 0

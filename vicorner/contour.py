@@ -1,6 +1,7 @@
 """Setup-hold contours: bisections with both data transitions, a monotone fit and its knee."""
 
 import csv
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from sklearn.isotonic import IsotonicRegression
 
-from . import bisection, constraint
+from . import bisection, constraint, reporting
 
 ROOT = Path(__file__).resolve().parent.parent
 REACH_NS = 3.0
@@ -313,3 +314,32 @@ def summary(folder, corner):
     if not rows:
         raise ContourError(f"no contour file under {Path(folder) / corner}")
     return rows
+
+
+def command_contours(args, root):
+    rows = summary(root / args.contours, args.corner.name)
+    files = sorted({row["file"] for row in rows})
+    lines = [f"# Contours at {args.corner}", "",
+             "Every contour file is read back and fitted. The knee is the point of the fit where d setup / d hold "
+             "is -1, and a fit is monotone where hold never falls and setup never rises along it. The least peak "
+             "is the smallest share of the swing that a data pulse of the contour reached. The largest step back "
+             "is how far a measured point would have to move to make its contour monotone. A grid point has one "
+             "contour for each side state traced there.", "",
+             *reporting.run_table(root, shlex.join(["vicorner", "report", "contours", "--corner", args.corner.name,
+                                                    "--contours", args.contours] +
+                                                   (["--markdown", args.markdown] if args.markdown else []))), "",
+             "| File | Contours | Points | Monotone fits | Largest step back (ps) | Knee hold (ns) | Knee setup (ns) "
+             "| Least peak |", "| --- | ---: | ---: | ---: | ---: | --- | --- | ---: |"]
+    for name in files:
+        chosen = [row for row in rows if row["file"] == name]
+        holds = [row["knee_hold_ns"] for row in chosen]
+        setups = [row["knee_setup_ns"] for row in chosen]
+        lines.append(f"| {name} | {len(chosen)} | {sum(row['points'] for row in chosen)} | "
+                     f"{sum(row['monotone'] for row in chosen)} | {max(row['step_back_ps'] for row in chosen):.2f} | "
+                     f"{min(holds):.3f} to {max(holds):.3f} | "
+                     f"{min(setups):.3f} to {max(setups):.3f} | {min(row['least_peak'] for row in chosen):.3f} |")
+    text = "\n".join(lines) + "\n"
+    print(text)
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+    return 0

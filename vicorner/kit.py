@@ -1,5 +1,6 @@
 """The kit's Liberty header, cell index values and shipped corners."""
 
+import json
 import os
 import re
 from dataclasses import dataclass, field
@@ -412,3 +413,32 @@ def cell_area(cell):
     if not size:
         raise KitError(f"{path.name}: MACRO {cell} has no SIZE")
     return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def command_kit(args, root):
+    header = read_header(liberty_path(args.corner.name))
+    corners = shipped_corners()
+    data = {
+        "liberty": header.path,
+        "units": header.units,
+        "thresholds": header.thresholds,
+        "templates": header.templates,
+        "operating_conditions": header.operating,
+        "voltage_map": header.voltage_map,
+        "shipped_corners": corners,
+    }
+    out = root / "build" / "kit.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1))
+    print(f"kit Liberty  {Path(header.path).name}")
+    for name, value in header.units.items():
+        print(f"  {name:26s} {value}")
+    for name, value in header.thresholds.items():
+        print(f"  {name:32s} {value:g}")
+    for name, value in header.templates.items():
+        print(f"  template {name:20s} {' x '.join(map(str, value['sizes']))}  ({', '.join(value['variables'])})")
+    print("shipped corners")
+    for corner in corners:
+        print(f"  {corner['name']:16s} {corner['process']}  {corner['vdd']:.2f} V  {corner['temp']:g} C")
+    print(f"wrote {out.relative_to(root)}")
+    return 0

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import grids, kit, libread
+from . import cells, grids, kit, libread, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = re.compile(r"^(?P<cell>[A-Za-z0-9_]+) (?P<digest>[0-9a-f]{64}) (?P<group>[0-9a-f]{64})$")
@@ -133,3 +133,24 @@ def check_kept(corner, rebuilt, root=ROOT):
             raise ManifestError(f"{shown(library, root)}: the group of {name} is not the one that "
                                 f"{shown(path, root)} lists, so it is not copied into the sample")
     return kept
+
+
+def command_liberty(args, root):
+    if args.sample is None:
+        path, written, left_out = liberty.write_corner(args.corner, args.view)
+        print(f"wrote {path.relative_to(root)} with {len(written)} cells: "
+              + (", ".join(name.split("__")[-1] for name in written) or "none"))
+    else:
+        if args.view != "extracted":
+            raise liberty.LibertyError(f"--sample rebuilds cells of the committed library, which holds the "
+                                       f"extracted view, not the {args.view} one")
+        rebuilt = cells.full_names(args.sample)
+        check_kept(args.corner.name, rebuilt, root)
+        path, kept, left_out = liberty.write_sample_corner(args.corner, rebuilt)
+        committed = grids.sample_path(args.corner.name).relative_to(root)
+        print(f"wrote {path.relative_to(root)} as {committed} with the sample cells rebuilt")
+        print(f"  rebuilt {', '.join(name.split('__')[-1] for name in rebuilt)}")
+        print(f"  kept from {committed}: {', '.join(name.split('__')[-1] for name in kept) or 'none'}")
+    for name, reason, (key, _) in left_out:
+        print(f"  left out {name}: {reason} (listed: {key})")
+    return 0

@@ -6,7 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import kit
+from . import cells, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEWS = ("extracted", "plain")
@@ -116,3 +116,9 @@ def check(path, cell):
     if depth:
         raise NetlistError(f"{path}: {depth} .subckt without .ends")
     return names
+
+
+def command_netlist(args):
+    for name in cells.full_names(args.cells):
+        print(build(name, args.view))
+    return 0

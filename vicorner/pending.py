@@ -91,3 +91,18 @@ def roadmap(path=ROOT / "doc" / "roadmap.rst"):
     if not rows:
         raise PendingError(f"{path.name} lists no part")
     return rows
+
+
+def command_pending(args):
+    rows = read()
+    print(f"signoff/pending: {len(rows)} rows")
+    for key, reason in rows:
+        print(f"  {key:42s} {reason}")
+    later = roadmap()
+    print(f"later release (doc/roadmap.rst), not blocking this one: {len(later)} parts")
+    for part, content in later:
+        print(f"  {part:42s} {content}")
+    waived = waived_gates(rows)
+    for key, _ in waived:
+        print(f"error: {key} waives an accuracy gate")
+    return 1 if waived else 0

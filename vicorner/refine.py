@@ -3,9 +3,11 @@
 import dataclasses
 import json
 import math
+import shlex
+import sys
 from pathlib import Path
 
-from . import bisection, characterise, libread, results
+from . import bisection, cells, characterise, libread, results
 from . import grids as grids_module
 from .interp import bound
 from .libread import PAIRING
@@ -338,3 +340,40 @@ def write_markdown(path, corner, history, grids, command, root=ROOT):
                      f"{', '.join(f'{value:g}' for value in index_2)} |")
     lines.append("")
     Path(path).write_text("\n".join(lines))
+
+
+def command_refine(args, root):
+    start_index = parse_index(args.start_index) if args.start_index else None
+    data, override, history, path = refine(args.corner, cells.full_names(args.cells), args.jobs, start=args.start,
+                                           start_index=start_index, probes=args.probes)
+    for entry in history:
+        if "note" in entry:
+            print(entry["note"])
+            continue
+        print(f"round {entry['round']}: {entry['missed']} of {entry['checked']} midpoints missed")
+        for table, (first, second) in entry["added"].items():
+            print(f"  {table}: index_1 + {first}, index_2 + {second}")
+    for key, (index_1, index_2) in sorted(override.items()):
+        print(f"{'/'.join(key)}: {len(index_1)} x {len(index_2)}")
+    print(f"wrote {path.relative_to(root)}")
+    if args.markdown:
+        command = ["vicorner", "refine", *args.cells, "--corner", args.corner.name] + \
+            (["--start", args.start] if args.start else []) + \
+            (["--start-index", args.start_index] if args.start_index else []) + \
+            ["--probes", args.probes, "--markdown", args.markdown]
+        grids = {key: (index_1, index_2)
+                 for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
+        write_markdown(args.markdown, args.corner, history, grids, shlex.join(command))
+    missing = still_missing(history)
+    for table, error in sorted(missing.items()):
+        print(f"  still missing {table}: at least {error:.2f} ps at {MAX_INDEX_VALUES} index values or the "
+              "last round",
+              file=sys.stderr)
+    return 1 if missing else 0
+
+
+def command_grid(args):
+    grids = write_grid(args.corner, args.out, args.root, args.note)
+    print(f"wrote {args.out}: {len(grids)} tables, "
+          f"{sum(len(index_1) * len(index_2) for index_1, index_2 in grids.values())} values")
+    return 0

@@ -4,10 +4,11 @@ import json
 import os
 import re
 import resource
+import shlex
 import time
 from pathlib import Path
 
-from .. import bisection, cells, characterise, constraint, corners, netlist, spice, testbench
+from .. import bisection, cells, characterise, constraint, corners, netlist, reporting, spice, testbench
 from ..characterise import MAX_STEP_NS
 
 CELL = "sky130_fd_sc_hd__dfxtp_4"
@@ -247,7 +248,6 @@ def ci_run(build):
 
 def ci_markdown(runs, command, root=characterise.ROOT, commits=None):
     """The CI step table of labelled runs, each {row: (wall, CPU)}, with the commit each ran where known."""
-    from .. import reporting
     labels = list(runs)
     commits = commits or {}
     rows = [(name, label) for name, label in CI_STEPS[:-2]]
@@ -281,3 +281,96 @@ def ci_markdown(runs, command, root=characterise.ROOT, commits=None):
         lines.append(f"| {label} | " + " | ".join(f"{cell(wall, '.0f')} | {cell(cpu, '.0f')}" for wall, cpu in values)
                      + " |")
     return "\n".join(lines) + "\n"
+
+
+def command_bench(args, root):
+    figures = measure()
+    print(f"{figures['cell']} at {figures['corner']}, {figures['ngspice']}, max step {figures['max_step_ns']} ns")
+    print(f"  session load          {figures['load_seconds']:.1f} s")
+    print(f"  transients per second {figures['transients_per_second']:.2f}")
+    print(f"  peak memory           {figures['peak_rss_mb']:.0f} MB")
+    for row in figures["rows"]:
+        print(f"  setup at CLK {row['clock_slew_ns']} ns, D {row['data_slew_ns']} ns: {row['setup_ps']:.2f} ps, "
+              f"{row['runs']} transients ({row['bracket_runs']} bracket ends, {row['steps']} steps), "
+              f"{row['seconds_per_transient']:.3f} s each")
+    names = cells.full_names(args.cells)
+    runs = rebuilds(args.corner, names, args.jobs)
+    figures["rebuilds"] = runs
+    rebuild_rows = [("wall time (s)", "wall_seconds", ".1f"), ("worker CPU time (s)", "cpu_seconds", ".0f"),
+                    ("worker processes", "workers", "d"), ("deck loads", "deck_loads", "d"),
+                    ("seconds in deck loads", "load_seconds", ".1f"), ("transients", "transients", "d"),
+                    ("figures read from the cache", "hits", "d"), ("setup and hold values", "values", "d"),
+                    ("constraint transients a value (bisection and d_ref)", "transients_per_value", ".2f"),
+                    ("bisection runs", "bisection_runs", "d"),
+                    ("worker seconds a value", "seconds_per_value", ".2f")]
+    for label, key, form in rebuild_rows:
+        print(f"  {label:52s} cold {runs['cold'][key]:{form}}  warm {runs['warm'][key]:{form}}")
+    for row in runs["replay"]:
+        print(f"  replay, {row['seeding']}: {row['runs_per_value']:.2f} runs, "
+              f"{row['transients_per_value']:.2f} transients and {row['seconds_per_value']:.2f} s a value")
+    estimate = runs["cold"]["cpu_seconds"] / 2
+    print(f"  the cold rebuild on 2 cores: about {estimate / 60:.1f} min of CI")
+    out = root / "build" / "reports" / "bench.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(figures, indent=1))
+    if args.markdown:
+        command = ["vicorner", "bench", *args.cells, "--corner", args.corner.name, "--jobs", str(args.jobs),
+                   "--markdown", args.markdown]
+        short = ", ".join(name.split("__")[-1] for name in names)
+        text = [f"# Speed at {figures['corner']}", "",
+                f"One worker process loads the {figures['cell']} deck and bisects the setup of D rising "
+                "at three grid points from an unseeded bracket, with nothing cached.", "",
+                *reporting.run_table(root, shlex.join(command)), "",
+                "| Figure | Value |", "| --- | ---: |",
+                f"| ngspice | {figures['ngspice']} |",
+                f"| maximum transient step (ns) | {figures['max_step_ns']:g} |",
+                f"| session load (s) | {figures['load_seconds']:.1f} |",
+                f"| transients per second | {figures['transients_per_second']:.2f} |",
+                f"| peak memory (MB) | {figures['peak_rss_mb']:.0f} |", "",
+                "| Clock slew (ns) | Data slew (ns) | Setup (ps) | Transients | Bracket ends | Steps | "
+                "Seconds a transient |", "| ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
+        for row in figures["rows"]:
+            text.append(f"| {row['clock_slew_ns']:g} | {row['data_slew_ns']:g} | {row['setup_ps']:.2f} | "
+                        f"{row['runs']} | {row['bracket_runs']} | {row['steps']} | "
+                        f"{row['seconds_per_transient']:.3f} |")
+        text += ["", "## Rebuilds", "",
+                 f"The CI sample ({short} at {args.corner}, on the index values of the committed Liberty) is "
+                 f"characterised on {args.jobs} workers into an empty cache, then again from that cache. "
+                 "A worker holds one deck for its life and loads it at the first run that the cache "
+                 "cannot answer.", "",
+                 "| Figure | Cold | Warm |", "| --- | ---: | ---: |"]
+        for label, key, form in rebuild_rows:
+            text.append(f"| {label} | {runs['cold'][key]:{form}} | {runs['warm'][key]:{form}} |")
+        text += ["", f"On 2 cores the cold rebuild would take about {estimate / 60:.1f} min, its worker CPU time "
+                 "shared by two workers.", "",
+                 "## Seeding", "",
+                 "The bisection is replayed on the values that the cold rebuild found, each standing in for "
+                 "a cell whose pass boundary lies exactly there, under each seeding. A value's transients "
+                 f"add the cold rebuild's {runs['cold']['d_ref_per_value']:.2f} d_ref runs a value to the "
+                 "replayed runs, and its seconds take the cold rebuild's "
+                 f"{runs['cold']['seconds_per_transient']:.3f} worker seconds a constraint transient, because "
+                 "both seedings time the stimulus alike.", "",
+                 "| Seeding | Values | Bisection runs | Runs a value | Transients a value | Seconds a value |",
+                 "| --- | ---: | ---: | ---: | ---: | ---: |"]
+        for row in runs["replay"]:
+            text.append(f"| {row['seeding']} | {row['values']} | {row['runs']} | {row['runs_per_value']:.2f} | "
+                        f"{row['transients_per_value']:.2f} | {row['seconds_per_value']:.2f} |")
+        Path(args.markdown).write_text("\n".join(text) + "\n")
+    return 0
+
+
+def command_ci_steps(args):
+    runs, commits = {}, {}
+    for given in args.run:
+        label, _, folder = given.partition("=")
+        if not label or not folder:
+            raise ValueError(f"--run {given!r}: give LABEL=BUILD_FOLDER")
+        runs[label] = ci_run(Path(folder))
+        commits[label] = reporting.git_state(Path(folder).resolve().parent)
+    command = ["vicorner", "report", "ci"] + [word for given in args.run for word in ("--run", given)] + \
+        (["--markdown", args.markdown] if args.markdown else [])
+    text = ci_markdown(runs, shlex.join(command), commits=commits)
+    print(text)
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+    return 0

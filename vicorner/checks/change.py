@@ -452,3 +452,14 @@ def summary_lines(result):
     lines += [f"  index points of {label}: {old_only} only in the old, {new_only} only in the new"
               for label, old_only, new_only in comparison.only_points]
     return lines
+
+
+def command_change(args, root):
+    command = ["vicorner", "report", "change", "--old", str(args.old), "--new", str(args.new)]
+    if args.markdown:
+        command += ["--markdown", str(args.markdown)]
+    result = run(args.old, args.new, args.markdown, root, shlex.join(command))
+    print("\n".join(summary_lines(result)))
+    for path in result["written"]:
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    return 0

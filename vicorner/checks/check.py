@@ -3,6 +3,7 @@
 import csv
 import dataclasses
 import math
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -563,3 +564,114 @@ def write_playback(corner, results, root=ROOT, command=None, stat=()):
     markdown_path = folder / f"playback_{corner}.md"
     markdown_path.write_text("\n".join(lines))
     return [table_path, plot, markdown_path]
+
+
+def command_check(args, root):
+    def progress(outcome):
+        failed = sum(1 for error in outcome.errors if error)
+        print(f"  w{outcome.worker:02d} {outcome.item.name:64s} {outcome.transients:4d} runs "
+              f"{outcome.hits:4d} cached" + (f"  {failed} FAILED" if failed else ""), flush=True)
+
+    names = cells_module.full_names(args.cells)
+    if args.check == "unseen":
+        last_cell = cells_module.full_names(args.last_cell) if args.last_cell else ()
+        results = unseen(args.corner, names, args.jobs, root / args.contours, progress=progress, ends=args.ends,
+                         last_cell=last_cell)
+        command = ["vicorner", "check", "unseen", *args.cells, "--corner", args.corner.name, "--contours",
+                   args.contours] + (["--ends"] if args.ends else []) + \
+            (["--last-cell", *args.last_cell] if args.last_cell else []) + \
+            (["--markdown", args.markdown] if args.markdown else [])
+        written = write_unseen(args.corner, results, args.markdown, command=shlex.join(command))
+        misses = [result for result in results if not result.passed]
+        for kind in ("table", "contour"):
+            chosen = [result for result in results if kind in result.name]
+            measured = [result for result in chosen if result.error_ns is not None]
+            worst = max((abs(result.error_ns) for result in measured), default=0.0)
+            if args.ends:
+                print(f"unseen {kind} points: {len(chosen)}, decided at the ends of their bounds")
+            else:
+                print(f"unseen {kind} points: {len(chosen)}, {len(chosen) - len(measured)} without a value, "
+                      f"worst error {worst * 1e3:.2f} ps")
+        quarters = unseen_bins(results)
+        print(f"  {BIN_AXIS:28s} {'table':>6s} {'contour':>8s}")
+        for label, tables, contours in zip(UNSEEN_BINS, quarters["table"], quarters["contour"]):
+            print(f"  {label:28s} {tables:6d} {contours:8d}")
+        if args.ends:
+            print(cost_sentence(cost([result.runs for result in results], UNSEEN_ADDED),
+                                "at the middle and the quarter", "deck loads"))
+        for miss in misses:
+            detail = (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
+                      if miss.error_ns is not None else miss.reason if miss.decided is not None
+                      else f"no value: {miss.reason}")
+            print(f"  MISS {miss.name} at {miss.clock_slew_ns:g}, {miss.data_slew_ns:g} ns: {detail}")
+        for path in written:
+            path = Path(path).resolve()
+            print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+        print(f"unseen: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points missed")
+        return 1 if misses else 0
+    from ..statistics import hsmc
+    results = playback(args.corner, names, args.jobs, root / args.contours, progress=progress)
+    stat_files = hsmc.stat_files(names, args.corner, root)
+    stat = hsmc.playback(stat_files, args.jobs, root)
+    command = ["vicorner", "check", "playback", *args.cells, "--corner", args.corner.name, "--contours", args.contours]
+    written = write_playback(args.corner, results, command=shlex.join(command), stat=stat)
+    counts = count_bins(result["bin"] for result in results)
+    print(f"  {BIN_AXIS + ' (B)':28s} {'points':>6s}")
+    for label, count in zip(PLAYBACK_BINS, counts):
+        print(f"  {label:28s} {count:6d}")
+    print(cost_sentence(cost([result["runs"] for result in results], PLAYBACK_ADDED),
+                        "that bin the error", "d_ref runs and deck loads"))
+    misses = [result for result in results if not result["passed"]]
+    for miss in misses:
+        print(f"  MISS {miss['name']} at {miss['clock_slew_ns']:g}, {miss['data_slew_ns']:g} ns: {miss['reason']}")
+    print(f"statistical corners at {args.corner}: {len(stat)}")
+    for result in stat:
+        shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+        print(f"  {'pass' if result['passed'] else 'MISS'} {result['path'].name}: bisected afresh {shown}, "
+              f"reported {result['reported_ps']:.2f} ps" + (f" ({result['reason']})" if result["reason"] else ""))
+    stat_misses = [result for result in stat if not result["passed"]]
+    for path in written:
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    print(f"playback: {'FAIL' if misses or stat_misses else 'PASS'}, {len(misses)} of {len(results)} points off the "
+          f"pass boundary of their contour files, {len(stat_misses)} of {len(stat)} statistical corners more than "
+          f"B from their search")
+    return 1 if misses or stat_misses else 0
+
+
+def command_check_statistics(args, root):
+    from ..statistics import montecarlo
+    names = cells_module.full_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
+    if not names:
+        print(f"statistics: FAIL, no cells are expected at {args.corner}, and none were named")
+        return 1
+    checks = montecarlo.statistics(args.corner, names, args.jobs, root)
+    for found in checks:
+        short = found.cell.removeprefix("sky130_fd_sc_hd__")
+        print(f"{short}: {found.path.relative_to(root) if found.path else 'no Monte Carlo result'}")
+        for result in found.replays:
+            shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+            print(f"  {'pass' if result['passed'] else 'MISS'} point {result['index']}: bisected afresh {shown}, "
+                  f"committed {result['committed_ps']:.2f} ps" + (f" ({result['reason']})" if result["reason"] else ""))
+        for result in found.playback:
+            shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+            print(f"  {'pass' if result['passed'] else 'MISS'} 3-sigma point {result['path'].name}: bisected afresh "
+                  f"{shown}, reported {result['reported_ps']:.2f} ps" +
+                  (f" ({result['reason']})" if result["reason"] else ""))
+        if found.estimate:
+            estimate = found.estimate
+            print(f"  Monte Carlo of {estimate.count}: Cornish-Fisher {estimate.quantile_ps:.2f} ps, "
+                  f"{estimate.label} {estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps; mean + 3 sd "
+                  f"{estimate.plain_ps:.2f} ps")
+        if found.verdict:
+            print(f"  search {found.search_ps:.2f} ps ({found.search_path.name}): "
+                  f"{'pass' if found.verdict.passed else 'MISS'}, {found.verdict.line}")
+        for problem in found.problems:
+            print(f"  FAIL {problem}")
+        if found.skipped:
+            print("  not simulated, because another input of the gate is at fault")
+    failed = [found for found in checks if not found.passed and not found.skipped]
+    skipped = sum(found.skipped for found in checks)
+    print(f"statistics: {'FAIL' if failed or skipped else 'PASS'}, {len(failed)} of {len(checks)} Monte Carlo results "
+          f"failed" + (f", {skipped} not simulated" if skipped else ""))
+    return 1 if failed or skipped else 0

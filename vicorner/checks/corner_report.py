@@ -1,8 +1,9 @@
 """The corners command's report: every corner with its standing, and the worst corner of each arc."""
 
+import shlex
 from pathlib import Path
 
-from .. import interp, reporting
+from .. import corners, interp, kit, libread, reporting
 from ..corners import TEMPERATURE_RANGE_C, CornerError, extrapolated, extrapolation_note
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -165,3 +166,39 @@ def markdown(rows, worst_tables, command, root=ROOT):
             lines += [f"- {corner}: {label}" for corner, label in missing]
     lines.append("")
     return "\n".join(lines)
+
+
+def command_corners(args, root):
+    project = corners.project_corners(root)
+    requested = [corners.Corner.named(name) for name in args.corners]
+    rows = listing(project, kit.shipped_corners(), requested)
+    libraries = {}
+    for row in rows:
+        if row["project"] or row["name"] in args.corners:
+            path = root / args.liberty / f"{libread.library_name(row['name'])}.lib"
+            row["library"] = "committed" if path.is_file() else "not built"
+            if path.is_file():
+                libraries[row["name"]] = libread.read_tables(path)
+    print(f"  {'corner':16s} {'process':7s} {'VDD':>6s} {'temp':>6s}  {'standing':12s} {'spec':4s}  library")
+    for row in rows:
+        print(f"  {row['name']:16s} {row['process']:7s} {row['vdd']:6.2f} {row['temp']:6g}  {row['standing']:12s} "
+              f"{'yes' if row['project'] else 'no':4s}  {row.get('library', '')}"
+              + (f"  (kit grid from {row['grid_from']})" if row.get("grid_from") else ""))
+        note = corners.extrapolation_note(row["temp"])
+        if note:
+            print(f"    {note}")
+    worst = worst_arcs(libraries) if len(libraries) >= 2 else {}
+    if worst:
+        lines, missing = worst_lines(worst)
+        print(f"worst corner of each arc over {', '.join(libraries)}")
+        for line in lines[2:]:
+            print("  " + line.strip("| ").replace(" | ", "  "))
+        for corner, label in missing:
+            print(f"  {corner} lacks {label}")
+    else:
+        print("worst corner: fewer than two committed libraries, nothing to compare")
+    if args.markdown:
+        command = ["vicorner", "corners", *args.corners, "--liberty", args.liberty, "--markdown", args.markdown]
+        Path(args.markdown).write_text(markdown(rows, worst, shlex.join(command), root))
+        print(f"wrote {args.markdown}")
+    return 0

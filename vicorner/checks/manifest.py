@@ -141,3 +141,18 @@ def check(chosen=None, root=ROOT):
         return findings, "manifest: FAIL, " + ", ".join(parts), False
     counted = "library" if libraries == 1 else "libraries"
     return findings, f"manifest: PASS, {cells_total} cells of {libraries} {counted}", True
+
+
+def command_manifest(args, root):
+    path, names = write(args.corner, root)
+    print(f"wrote {path.relative_to(root)} with {len(names)} cells: "
+          + ", ".join(name.split("__")[-1] for name in names))
+    return 0
+
+
+def command_check_manifest(args, root):
+    findings, last, passed = check(args.corner, root)
+    for line in findings:
+        print(line)
+    print(last)
+    return 0 if passed else 1

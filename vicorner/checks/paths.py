@@ -3,6 +3,7 @@
 import functools
 import hashlib
 import os
+import shlex
 import string
 import time
 import tomllib
@@ -509,3 +510,42 @@ def markdown(corner, figures, timed, outcomes, command, root=ROOT):
     lines += ["", f"Verdict: {'PASS' if passed == len(figures) else 'FAIL'}, {passed} of {len(figures)} "
               "figures within the limit.", ""]
     return "\n".join(lines), histogram
+
+
+def command_paths(args, root):
+    def progress(outcome):
+        print(f"  w{outcome.worker:02d} {outcome.item.name:40s} {outcome.transients:4d} runs "
+              f"{outcome.hits:4d} cached" + (f"  FAILED: {outcome.error}" if outcome.error else ""), flush=True)
+
+    command = ["vicorner", "check", "paths", "--corner", args.corner.name] + \
+        (["--liberty", args.liberty] if args.liberty else []) + (["--markdown", args.markdown] if args.markdown else [])
+    try:
+        figures, timed, outcomes = check(args.corner.name, args.jobs, liberty=args.liberty, progress=progress)
+    except (flow.FlowError, PathError) as exc:
+        print(f"paths: FAIL, the check could not run: {exc}")
+        return 1
+    text, histogram = markdown(args.corner.name, figures, timed, outcomes, shlex.join(command), root)
+    written = [root / "build" / "reports" / f"paths_{args.corner.name}.md"]
+    if histogram is not None:
+        plot = root / "build" / "reports" / f"paths_{args.corner.name}.png"
+        plot.parent.mkdir(parents=True, exist_ok=True)
+        reporting.plot_histogram(plot, "timed paths", args.corner, histogram.counts, histogram.edges,
+                                 "OpenSTA against ngspice (%)")
+        print(f"wrote {plot.relative_to(root)}")
+    if args.markdown:
+        written.append(Path(args.markdown))
+    for path in written:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    for figure in figures:
+        spice_text = f"{figure.spice_ns:.4f} ns" if figure.spice_ns is not None else f"none ({figure.reason})"
+        error_text = f"{figure.error * 100:+6.2f} %" if figure.spice_ns is not None else ""
+        print(f"  {'pass' if figure.passed else 'MISS'} {figure.case.name:32s} {figure.edge:24s} {figure.kind:8s} "
+              f"OpenSTA {figure.sta_ns:.4f} ns, ngspice {spice_text} {error_text}")
+    for path in written:
+        path = path.resolve()
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    misses = [figure for figure in figures if not figure.passed]
+    print(f"paths: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(figures)} figures outside "
+          f"{LIMIT:.0%} of ngspice")
+    return 1 if misses else 0

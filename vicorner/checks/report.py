@@ -5,6 +5,7 @@ import json
 import math
 import re
 import shlex
+import sys
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
@@ -642,3 +643,32 @@ def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command
     markdown_path.write_text("\n".join(lines))
     return {"summaries": rows, "overall": both, "unmatched": unmatched, "histograms": histograms,
             "written": [table_path, *plots, markdown_path]}
+
+
+def command_report(args, root):
+    command = ["vicorner", "report", args.report, "--corner", args.corner.name]
+    if getattr(args, "liberty", None):
+        command += ["--liberty", str(args.liberty)]
+    if args.markdown:
+        command += ["--markdown", str(args.markdown)]
+    try:
+        if args.report == "kit":
+            result = run(args.corner, args.markdown, root, command=shlex.join(command), liberty_path=args.liberty)
+        else:
+            result = run_plain(args.corner, args.markdown, root, command=shlex.join(command))
+    except (ReportError, kit.KitError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    title = "kit comparison" if args.report == "kit" else "plain view against the kit"
+    print(f"{title} at {args.corner}")
+    for row in result["summaries"] + result.get("overall", []):
+        print(f"  {row.kind:14s} {row.cell:26s} {row.count:4d} entries  median {row.median_pct:6.2f} % "
+              f"({row.median_ps:.2f} ps)  worst {row.worst_pct:+8.2f} % ({row.worst_ps:+.2f} ps) at {row.worst_label}")
+    for name, value in sorted(result.get("figures", {}).items()):
+        own = result["own_figures"][name]
+        print(f"  signoff {name} {value:.3f} %, here {own:.3f} %")
+    for name in result["unmatched"]:
+        print(f"  not compared {name}")
+    for path in result["written"]:
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    return 0

@@ -4,6 +4,7 @@ import dataclasses
 import functools
 import math
 import os
+import shlex
 import time
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -12,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import cache as cache_module
+from .. import cells as cells_module
 from .. import characterise, constraint, contour, corners, kit, measure, netlist, reporting, spice, workers
 from . import headers, mismatch, points, search
 
@@ -535,3 +537,70 @@ def markdown(found, command, root, folder, stat=None):
 
 def ordinal(number):
     return search.ordinal(number)
+
+
+def command_hsmc(args, root):
+    began = time.monotonic()
+    target = Target(cells_module.full_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge,
+                    args.clock_slew, args.data_slew)
+    plan = search.Plan(population=args.population, seed=args.seed, start=args.start, audit=args.audit,
+                       batch=args.batch, budget=args.budget)
+    method = "normal approximation" if plan.interval_method == "normal" else "exact binomial"
+    print(f"{target.short} {target.arc} at {target.corner}, clock slew {target.clock_slew:g} ns, data slew "
+          f"{target.data_slew:g} ns")
+    print(f"  population {plan.population:,} (PCG64 seed {plan.seed}), tail rank {plan.rank}, interval ranks "
+          f"{plan.low} to {plan.high} ({method})")
+    print(f"  start {plan.start}, audit {plan.audit} (seed {plan.audit_seed}), batches of {plan.batch}, budget "
+          f"{plan.budget}, on {args.jobs} workers")
+
+    def progress(step):
+        print(f"  batch {step.batch:3d}: {step.points:4d} points, {step.simulated:5d} simulated, "
+              f"{search.ordinal(plan.rank)} worst {fmt(step.tail_ps)} ps, "
+              f"{search.ordinal(plan.high)} worst {fmt(step.upper_ps)} ps, open top + 3 spreads "
+              f"{fmt(step.top_ps)} ps, spread {fmt(step.spread_ps)} ps, moved {fmt(step.moved_ps)} ps",
+              flush=True)
+
+    found = run_search(target, plan, args.jobs, root, progress)
+    result = found.result
+    print(f"nominal {target.test} {found.nominal_ps:.2f} ps")
+    print(f"simulated {result.simulated} points: {len(result.start)} start, {len(result.audit)} audit, "
+          f"{result.ordered} in predicted order (budget {plan.budget}), {len(result.failed)} without a value")
+    if result.tail:
+        low, high = result.interval
+        print(f"{search.ordinal(plan.rank)} worst {target.test} of {plan.population:,}: {result.tail[1]:.2f} ps at "
+              f"point {result.tail[0]}, 95% {method} interval {fmt(low)} to {fmt(high)} ps (ranks "
+              f"{plan.high} and {plan.low})")
+    last = result.steps[-1]
+    print(f"audit: rank correlation {fmt(last.correlation, '.4f')}, residual spread "
+          f"{fmt(last.spread_ps)} ps on {len(result.residuals)} points")
+    stat = None
+    if result.passed:
+        stat = write_stat(found, root / args.stat_folder, root)
+    command = ["vicorner", "hsmc", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
+               "--corner", args.corner.name, "--clock-slew", f"{args.clock_slew:g}", "--data-slew",
+               f"{args.data_slew:g}", "--population", str(args.population), "--seed", str(args.seed), "--start",
+               str(args.start), "--audit", str(args.audit), "--batch", str(args.batch), "--budget", str(args.budget),
+               "--jobs", str(args.jobs), "--stat-folder", args.stat_folder] + \
+        (["--markdown", args.markdown] if args.markdown else []) + (["--csv", args.csv] if args.csv else [])
+    folder = root / "build" / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = report_stem(target, plan)
+    found.wall_seconds = time.monotonic() - began
+    text = markdown(found, shlex.join(command), root, folder, stat)
+    written = [write_csv(found, folder / f"{stem}.csv", root), folder / f"{stem}.md"]
+    written[1].write_text(text)
+    if args.csv:
+        written.append(write_csv(found, args.csv, root))
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+        written.append(Path(args.markdown))
+    for path in [*written] + ([stat] if stat else []):
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    for _, line in result.failures:
+        print(line)
+    if result.passed:
+        print(f"hsmc: CONVERGED after {result.simulated} simulated points in {found.wall_seconds:.0f} s")
+        return 0
+    print(f"hsmc: FAIL ({', '.join(kind for kind, _ in result.failures)}) after {result.simulated} simulated points")
+    return 1

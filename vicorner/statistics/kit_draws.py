@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import multiprocessing
 import re
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -305,3 +306,28 @@ def label(verdict):
 
 def report_path(corner, root=ROOT):
     return Path(root) / "build" / "reports" / f"mismatch_{corner}_kit_draws.png"
+
+
+def command_kit_draws(args, tables, paths, root):
+    """The kit's own draws of every term against the computed sigmas; fails when an interval misses."""
+    args.copies = args.copies or COPIES
+    samples = [draw(table, path, args.kit_draws, args.seed, args.copies, args.jobs)
+               for table, path in zip(tables, paths)]
+    found = verdicts([group for sample in samples for group in groups(sample)])
+    for verdict in found:
+        group = verdict.group
+        if group.instance is None or not verdict.agrees:
+            print(f"  {label(verdict):40s} n {group.count:5d}  mean {group.mean:+.3f} "
+                  f"(+-{verdict.mean_half:.3f})  spread {group.spread:.3f} "
+                  f"({verdict.spread_low:.3f} to {verdict.spread_high:.3f})  {'agrees' if verdict.agrees else 'MISSES'}")
+    picture = plot(found, args.corner, report_path(args.corner.name, root))
+    print(f"wrote {picture.relative_to(root)}")
+    if args.markdown:
+        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner.name, "--kit-draws",
+                   str(args.kit_draws), "--seed", str(args.seed), "--copies", str(args.copies), "--jobs",
+                   str(args.jobs), "--markdown", args.markdown]
+        Path(args.markdown).write_text(markdown(samples, found, shlex.join(command), root, picture))
+        print(f"wrote {args.markdown}")
+    missed = [verdict for verdict in found if not verdict.agrees]
+    print(f"kit draws: {'FAIL' if missed else 'PASS'}, {len(missed)} of {len(found)} groups outside an interval")
+    return 1 if missed else 0

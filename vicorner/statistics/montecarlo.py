@@ -1,6 +1,7 @@
 """Plain Monte Carlo of one constraint over the first points of an ordered search's population, and its gate."""
 
 import math
+import shlex
 import tempfile
 import time
 from dataclasses import dataclass, field
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import cells as cells_module
 from .. import characterise, contour, corners, kit, reporting
 from . import headers, hsmc, points, quantile, search
 
@@ -581,3 +583,84 @@ def markdown(found, estimate, command, root, folder, search_values=None, search_
     lines += ["", f"The values are in the CSV beside this report, one row a point in population order, with the run's "
               "header in its comment lines.", ""]
     return "\n".join(lines)
+
+
+def command_montecarlo(args, root):
+    target = hsmc.Target(cells_module.full_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge,
+                         args.clock_slew, args.data_slew)
+    if args.from_csv and args.csv:
+        raise ValueError("--from-csv reads the values that --csv would write, so give one of them")
+    print(f"{target.short} {target.arc} at {target.corner}, clock slew {target.clock_slew:g} ns, data slew "
+          f"{target.data_slew:g} ns")
+    done = []
+
+    def progress(outcome):
+        done.append(outcome)
+        if len(done) % 20 == 0 or len(done) == args.count:
+            print(f"  {len(done):4d} of {args.count} points, {sum(item.transients for item in done)} transients",
+                  flush=True)
+
+    if args.from_csv:
+        found = from_result(read_result(args.from_csv), target, args.population, args.seed, args.count)
+        print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) read from "
+              f"{args.from_csv}, simulated on commit {found.source.commit} ({found.source.date}); no simulation")
+    else:
+        print(f"  points 0 to {args.count - 1} of {args.population:,} (PCG64 seed {args.seed}) on {args.jobs} workers")
+        found = run(target, args.population, args.seed, args.count, args.jobs, root, progress)
+    print(f"nominal {target.test} {found.nominal_ps:.2f} ps")
+    estimate = None
+    if found.passed:
+        estimate = quantile.estimate([found.values[index] for index in range(found.count)])
+        print(f"mean {estimate.mean_ps:.2f} ps, sd {estimate.sd_ps:.2f} ps, skewness {estimate.skew:.4f}, excess "
+              f"kurtosis {estimate.kurtosis:.4f}")
+        print(f"Cornish-Fisher Phi(3) quantile {estimate.quantile_ps:.2f} ps (with the kurtosis term "
+              f"{estimate.second_ps:.2f} ps), {estimate.label} {estimate.low_ps:.2f} to "
+              f"{estimate.high_ps:.2f} ps ({estimate.width_ps:.2f} ps, {estimate.width_sigma:.3f} sd wide); "
+              f"mean + 3 sd {estimate.plain_ps:.2f} ps")
+        for fit in estimate.fits:
+            print(f"  {fit.percent:g}th percentile: sample {fit.sample_ps:.2f} ps, expansion {fit.expansion_ps:.2f} ps")
+    gate = None
+    try:
+        path, _, noted = matching_search(target, args.population, args.seed, "this run", root)
+        if estimate:
+            verdict = quantile.gate(noted.value_ps, estimate.low_ps, estimate.high_ps)
+            gate = (path, noted, verdict)
+            print(f"gate: {'PASS' if verdict.passed else 'FAIL'}, {verdict.line}")
+        else:
+            gate = f"The run did not finish, so it is not compared with its search record `{path.name}`."
+    except (MonteCarloError, hsmc.HsmcError) as exc:
+        gate = f"No verdict: {exc}."
+        print(f"gate: no verdict: {exc}")
+    command = ["vicorner", "montecarlo", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
+               "--corner", args.corner.name, "--clock-slew", f"{args.clock_slew:g}", "--data-slew",
+               f"{args.data_slew:g}", "--population", str(args.population), "--seed", str(args.seed), "--count",
+               str(args.count), "--jobs", str(args.jobs)] + (["--markdown", args.markdown] if args.markdown else []) + \
+        (["--csv", args.csv] if args.csv else []) + (["--search-csv", args.search_csv] if args.search_csv else []) + \
+        (["--from-csv", args.from_csv] if args.from_csv else [])
+    folder = root / "build" / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    search_csv = Path(args.search_csv) if args.search_csv else search_points_path(target, root)
+    search_values = read_search_points(search_csv)
+    base = f"{stem(target)}_N{args.population}_seed{args.seed}"
+    text = markdown(found, estimate, shlex.join(command), root, folder, search_values, search_csv, gate)
+    # values read from a result keep its header, which names the commit that simulated them, so no copy is written
+    written = [] if found.source else [write_result(found, folder / f"{base}.csv", root)]
+    written.append(folder / f"{base}.md")
+    written[-1].write_text(text)
+    if args.csv:
+        written.append(write_result(found, args.csv, root))
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+        written.append(Path(args.markdown))
+    for path in written:
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    if not found.passed:
+        print(found.failure_line())
+        print(f"montecarlo: FAIL after {found.count} points in {found.wall_seconds:.0f} s")
+        return 1
+    if found.source:
+        print(f"montecarlo: FINISHED {found.count} points read from {args.from_csv}")
+        return 0
+    print(f"montecarlo: FINISHED {found.count} points in {found.wall_seconds:.0f} s, {found.transients} transients")
+    return 0

@@ -2,13 +2,14 @@
 
 import math
 import re
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .. import cells as cells_module
-from .. import corners, kit, netlist, testbench
+from .. import corners, kit, netlist, pending, testbench
 from . import headers, mismatch
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -489,3 +490,43 @@ def corner_bench(path, load_pf, reader=None, root=ROOT):
     deck = testbench.render(cell, stat.corner, "statistical", path, load_pf, root)
     return testbench.Bench(deck, testbench.included_files(deck, root), stat.corner.vdd, load_pf, reader, root=root), \
         cell, stat
+
+
+def command_mismatch(args, root):
+    names = cells_module.full_names(args.cells)
+    paths = [netlist.build(name, "extracted") for name in names]
+    tables = mismatch.evaluate(names, args.corner, paths)
+    if (args.kit_draws is not None or args.point is not None) and args.seed is None:
+        raise ValueError("--kit-draws and --point need --seed")
+    for table in tables:
+        print("\n".join(mismatch.lines_of(table)))
+        path = mismatch.write_csv(table, mismatch.report_path(table.cell, args.corner.name, root))
+        print(f"wrote {path.relative_to(root)}")
+    if args.point is not None:
+        for table, path in zip(tables, paths):
+            point = points(table, args.seed, 1, args.point)[0]
+            written = write_corner(point, path, corner_path(
+                table.cell, args.corner, f"seed{args.seed}_point{args.point}", root))
+            print(f"wrote {written.relative_to(root)}")
+    if args.kit_draws is not None:
+        from . import kit_draws
+        return kit_draws.command_kit_draws(args, tables, paths, root)
+    if args.markdown:
+        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner.name, "--markdown", args.markdown]
+        Path(args.markdown).write_text(mismatch.markdown(tables, shlex.join(command), root))
+        print(f"wrote {args.markdown}")
+    rows = pending.read()
+    unlisted = [row for table in tables for row in table.pending
+                if not pending.covering(rows, f"{table.cell}/{row.instance}/{row.term}", args.corner.name)]
+    for row in unlisted:
+        print(f"not on signoff/pending: {row.instance} {row.term} sigma {row.sigma:.4e} {row.unit} ({row.reason})")
+    return 1 if unlisted else 0
+
+
+def command_expand(args, root):
+    if args.out and len(args.records) != 1:
+        raise ValueError("--out takes one record")
+    for record in args.records:
+        written = expand_record(Path(record), args.out and Path(args.out), root).resolve()
+        print(f"wrote {written.relative_to(root) if written.is_relative_to(root) else written}")
+    return 0

@@ -3,7 +3,10 @@
 import functools
 import math
 import numbers
+import shlex
+import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -758,3 +761,39 @@ def coverage_markdown(rows, command, root, seconds=None, seed=COVERAGE_SEED):
                   f"{len(spanned)} populations hold {LEVEL:.0%} by the rule above."]
     lines.append("")
     return "\n".join(lines)
+
+
+def command_quantile_coverage(args, root):
+    started = time.monotonic()
+    try:
+        rows = coverage(samples=args.samples, seed=args.seed)
+    except QuantileError as exc:
+        print(f"quantile-coverage: FAIL, {exc}")
+        return 1
+    seconds = time.monotonic() - started
+    shown = None
+    for row in rows:
+        if row.population != shown:
+            shown = row.population
+            print(f"{row.population}: skewness {row.skew:+.3f}, excess kurtosis {row.kurtosis:+.3f}, quantile mean + "
+                  f"{row.true_sigmas:.3f} sd")
+        print(f"  {row.truncation} expansion: {row.expansion_sigmas:.3f} at its moments, sample error "
+              f"{row.bias_sigma:+.3f} sd mean and {row.rms_sigma:.3f} sd root mean square")
+        for method in row.held:
+            print(f"    {METHODS[method]}: held {row.held[method]} of {row.samples} "
+                  f"({row.share(method):.1%}), below {row.under[method]}, above {row.over[method]}, width "
+                  f"{row.width_sigma[method]:.3f} sd")
+    spanned = [row for row in rows if METHOD in row.held]
+    if spanned:
+        floor = coverage_floor(args.samples)
+        kept = sum(row.held[METHOD] >= floor for row in spanned)
+        print(f"{label()}: {kept} of {len(spanned)} populations hold {LEVEL:.0%}, at least {floor:,} "
+              f"of {args.samples:,} samples each")
+    if args.markdown:
+        command = ["vicorner", "quantile-coverage", "--samples", str(args.samples)] + \
+            (["--seed", str(args.seed)] if args.seed != COVERAGE_SEED else []) + ["--markdown", args.markdown]
+        Path(args.markdown).write_text(coverage_markdown(rows, shlex.join(command), root, seconds, args.seed))
+        print(f"wrote {args.markdown}")
+    print(f"quantile-coverage: {len({row.population for row in rows})} populations of {args.samples} samples, "
+          f"{len({row.truncation for row in rows})} truncations, in {seconds:.0f} s")
+    return 0

@@ -104,3 +104,19 @@ def search_ranks(n, population=POPULATION):
 def scientific(value):
     mantissa, exponent = f"{value:.2e}".split("e")
     return f"{mantissa}e{int(exponent)}"
+
+
+def command_sigma(args):
+    checked_sigma(args.n)
+    checked_population(args.population)
+    print(f"{args.n:g} sigma, one-sided")
+    print(f"  yield          {100 * yield_at(args.n):.3f}%")
+    if args.n == 3:
+        print("  the paper's footnote gives 99.86%, which is this yield cut after two decimals")
+    print(f"  tail fraction  {scientific(tail_fraction(args.n))}")
+
+    rank = tail_rank(args.n, args.population)
+    low, high = rank_interval(args.n, args.population)
+    print(f"  tail rank      {rank:,} of {args.population:,} ({LEVEL:.0%} normal approximation interval "
+          f"{low:,} to {high:,})")
+    return 0
