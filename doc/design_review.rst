@@ -517,7 +517,7 @@ hand (issue 25). Each row is a fault of the design.
        file whose last line has no newline fails naming the file and the
        line, and so does a value in ps without its two decimals. The
        records, the search notes and the results share one header reader
-       (``vicorner/headers.py``).
+       (``vicorner/statistics/headers.py``).
      - ``tests/test_montecarlo.py`` (the cut ``199,17`` with and without a
        newline, values of other decimals), ``tests/test_points.py`` (a cut
        corner file and record), ``tests/test_headers.py``

@@ -916,9 +916,9 @@ table (38 for dfxtp_4, 24 for dlxtp_1). The order of z is the order of the
 rows: the instances as the extracted netlist lists them, and within one
 instance the kit's statements in their order (the device line, then the
 card's ``toxe``, ``vth0`` and ``voff``). Point i of seed s is the i-th run of
-D normals that numpy's ``PCG64(s)`` draws, and ``vicorner.points.points``
-gives it. A term's shift is its sigma times its z, and terms that reach one
-parameter add their shifts.
+D normals that numpy's ``PCG64(s)`` draws, and
+``vicorner.statistics.points.points`` gives it. A term's shift is its sigma
+times its z, and terms that reach one parameter add their shifts.
 
 A point is applied to the loaded session by ``alter`` and ``altermod``. Before
 a point first moves a target after a load, the session keeps the target's

@@ -81,7 +81,9 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 
 | path | holds |
 |---|---|
-| `vicorner/` | the package |
+| `vicorner/` | the method: kit, cells, netlists, stimulus, testbench, ngspice session, workers, cache, bisection, constraints, delays, contours, grids, refinement, characterisation, Liberty, corners and the command line |
+| `vicorner/statistics/` | the statistical flow: mismatch, process points, the kit's draws, ordered search, Monte Carlo, quantile, sigma and yield |
+| `vicorner/checks/` | the gates and reports: unseen points, playback, the statistics gate, timed paths, manifest, kit comparison, library change, corner listing and benchmark |
 | `decks/` | the SPICE deck templates of the cell bench and the path bench |
 | `synth/` | the shift registers and the Yosys mapping script |
 | `sta/` | the OpenSTA script and the list of timed paths |
@@ -93,3 +95,5 @@ Results are cached in `build/cache.sqlite`, keyed by a hash of the effective dec
 | `corners/stat/` | records of the ordered search's 3-sigma points (`.point`, committed: z, seed and each term's shift and value, no kit text), written by `vicorner hsmc`; the statistical corner files that `vicorner mismatch --point` writes here (`.spice`) are not committed, because each holds copies of the kit's device subcircuits with the point's values (2,396 lines for dfxtp_4) |
 | `doc/` | the reference manual |
 | `tests/` | pytest; `tests/cases` holds inputs the project writes, `tests/fixtures` a report of OpenSTA and cuts of the kit's model files, `tests/faults` the planted faults |
+
+The two rooms import the method, and no module of the method imports either of them (`tests/test_imports.py`). Of the method, only the command line imports a room, because it hands each command to the module that does its work.
