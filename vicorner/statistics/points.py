@@ -492,6 +492,8 @@ def corner_bench(path, load_pf, reader=None, root=ROOT):
         cell, stat
 
 
+# the mismatch command sits here and not in mismatch.py, because --point and --kit-draws reach points and
+# kit_draws, which both import mismatch
 def command_mismatch(args, root):
     names = cells_module.full_names(args.cells)
     paths = [netlist.build(name, "extracted") for name in names]
