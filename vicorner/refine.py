@@ -3,11 +3,14 @@
 import dataclasses
 import json
 import math
+import shlex
+import sys
 from pathlib import Path
 
-from . import bisection, characterise, check, libread, results
+from . import bisection, cells, characterise, libread, results
+from . import grids as grids_module
 from .interp import bound
-from .libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, PAIRING
+from .libread import PAIRING
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUNDS = 6
@@ -15,7 +18,6 @@ MAX_INDEX_VALUES = 17       # three halvings of every interval of the kit's 3 by
 # a probe misses past this share of the bound, which leaves room for the points between probes
 MARGIN = 0.9
 PROBES = ("ends", "bisect")
-GRID_TABLES = (*CONSTRAINT_TABLES, "cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class RefineError(RuntimeError):
@@ -103,7 +105,7 @@ def end_runs(want_ns):
     The margin is taken at each lattice value, as for a bisected value, so the
     two runs give the bisection's verdict wherever pass and fail are monotone.
     """
-    low, high = check.allowed(want_ns, margin)
+    low, high = bisection.allowed(want_ns, margin)
     return high, round(low - bisection.LATTICE_PS / 1e3, 9)
 
 
@@ -123,7 +125,7 @@ def probe_result(item, column, outcome, want):
     if error or found is None:
         raise RefineError(f"{item.name} at {item.columns[column]:g} ns has no value: {error}")
     if isinstance(found, dict):
-        passed, _ = check.end_verdict(found, None)
+        passed, _ = bisection.end_verdict(found, None)
         return not passed, None
     return abs(want - found) > margin(found) + 1e-12, found
 
@@ -183,14 +185,14 @@ def still_missing(history):
 def start_grids(path, cell_names):
     """Index values of every table of the named cells in a written library or a grid file, to start from."""
     if Path(path).suffix == ".json":
-        found = {key: value for key, value in read_override(path).items() if key[0] in cell_names}
+        found = {key: value for key, value in grids_module.read_override(path).items() if key[0] in cell_names}
         missing = [name for name in cell_names if not any(key[0] == name for key in found)]
         if missing:
             raise RefineError(f"{Path(path).name} has no tables of {', '.join(missing)}")
         return found
     found = {}
     for key, table in libread.read_tables(path, None, None).items():
-        if key[0] in cell_names and key[4] in GRID_TABLES:
+        if key[0] in cell_names and key[4] in grids_module.GRID_TABLES:
             found[key] = (list(table.index_1), list(table.index_2))
     missing = [name for name in cell_names if not any(key[0] == name for key in found)]
     if missing:
@@ -292,53 +294,6 @@ def refine(corner, cell_names, jobs, root=ROOT, progress=None, rounds=ROUNDS, st
     return data, override, history, path
 
 
-def read_override(path):
-    """Index values by (cell, pin, related pin, timing type, table) from a grid file, checked whole.
-
-    Every entry is checked here, before a worker starts, because a bad index
-    value would otherwise stop the run only inside a worker.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise RefineError(f"no grid file {path}")
-    try:
-        data = json.loads(path.read_bytes().decode())
-    except (UnicodeDecodeError, json.JSONDecodeError) as exc:
-        raise RefineError(f"{path}: not a grid file ({exc})") from exc
-    if not isinstance(data, dict) or not isinstance(data.get("grids"), dict):
-        raise RefineError(f"{path}: grids must be an object of table: [index_1, index_2]")
-    override = {}
-    for text, value in data["grids"].items():
-        key = tuple(text.split("/"))
-        if len(key) != 5 or not all(part.strip() == part and part for part in key):
-            raise RefineError(f"{path}: {text!r} is not cell/pin/related_pin/timing_type/table")
-        if key[4] not in GRID_TABLES:
-            raise RefineError(f"{path}: {text}: {key[4]!r} is none of {', '.join(GRID_TABLES)}")
-        if key[4] in CONSTRAINT_TABLES and key[3] not in CONSTRAINT_TYPES:
-            raise RefineError(f"{path}: {text}: {key[3]!r} is no constraint timing type")
-        if not isinstance(value, list) or len(value) != 2:
-            raise RefineError(f"{path}: {text} must be [index_1, index_2]")
-        for axis, values in zip(("index_1", "index_2"), value):
-            if not isinstance(values, list) or not values:
-                raise RefineError(f"{path}: {text} {axis} must be a list of index values")
-            for entry in values:
-                if isinstance(entry, bool) or not isinstance(entry, (int, float)) or not math.isfinite(entry) \
-                        or entry <= 0:
-                    raise RefineError(f"{path}: {text} {axis} holds {entry!r}, not a finite positive number")
-            if any(high <= low for low, high in zip(values, values[1:])):
-                raise RefineError(f"{path}: {text} {axis} does not increase: {values}")
-        override[key] = tuple([float(entry) for entry in values] for values in value)
-    return override
-
-
-def grid_text(corner, grids, note):
-    """A grid file, one table a line: the form read_override reads."""
-    rows = [f'  {json.dumps("/".join(key))}: {json.dumps([list(index_1), list(index_2)])}'
-            for key, (index_1, index_2) in sorted(grids.items())]
-    return "\n".join(["{", f' "corner": {json.dumps(corner)},', f' "note": {json.dumps(note)},', ' "grids": {',
-                      ",\n".join(rows), " }", "}", ""])
-
-
 def write_grid(corner, path, root=ROOT, note=""):
     """Write the constraint index values of a corner's last characterisation under root as a grid file."""
     data = results.read_results(corner.name, "extracted", root)
@@ -347,13 +302,13 @@ def write_grid(corner, path, root=ROOT, note=""):
     grids = {key: (index_1, index_2) for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
     if not grids:
         raise RefineError(f"the results of {corner} hold no constraint table")
-    Path(path).write_text(grid_text(corner.name, grids, note))
+    Path(path).write_text(grids_module.grid_text(corner.name, grids, note))
     return grids
 
 
 def write_markdown(path, corner, history, grids, command, root=ROOT):
     """The short report; grids holds the index values every table ended with."""
-    from . import report
+    from . import reporting
     lines = [f"# Grid refinement at {corner}", "",
              "Every constraint table is bisected at the midpoint of every interval of each axis, on every grid "
              "line of the other axis, and inside every grid cell at a quarter, half (but in the last cell) and three "
@@ -365,7 +320,7 @@ def write_markdown(path, corner, history, grids, command, root=ROOT):
              "ends is listed by the margin it exceeds. The first round starts from the index values of the "
              "committed Liberty sample where there is one, and an axis grows to at most "
              f"{MAX_INDEX_VALUES} values.",
-             "", *report.run_table(root, command), "",
+             "", *reporting.run_table(root, command), "",
              "| Round | Midpoints checked | Missed | Tables grown |", "| ---: | ---: | ---: | ---: |"]
     for entry in history:
         if "note" in entry:
@@ -385,3 +340,40 @@ def write_markdown(path, corner, history, grids, command, root=ROOT):
                      f"{', '.join(f'{value:g}' for value in index_2)} |")
     lines.append("")
     Path(path).write_text("\n".join(lines))
+
+
+def command_refine(args, root):
+    start_index = parse_index(args.start_index) if args.start_index else None
+    data, override, history, path = refine(args.corner, cells.full_names(args.cells), args.jobs, start=args.start,
+                                           start_index=start_index, probes=args.probes)
+    for entry in history:
+        if "note" in entry:
+            print(entry["note"])
+            continue
+        print(f"round {entry['round']}: {entry['missed']} of {entry['checked']} midpoints missed")
+        for table, (first, second) in entry["added"].items():
+            print(f"  {table}: index_1 + {first}, index_2 + {second}")
+    for key, (index_1, index_2) in sorted(override.items()):
+        print(f"{'/'.join(key)}: {len(index_1)} x {len(index_2)}")
+    print(f"wrote {path.relative_to(root)}")
+    if args.markdown:
+        command = ["vicorner", "refine", *args.cells, "--corner", args.corner.name] + \
+            (["--start", args.start] if args.start else []) + \
+            (["--start-index", args.start_index] if args.start_index else []) + \
+            ["--probes", args.probes, "--markdown", args.markdown]
+        grids = {key: (index_1, index_2)
+                 for key, (index_1, index_2, _, _) in table_grids(data["tables"]).items()}
+        write_markdown(args.markdown, args.corner, history, grids, shlex.join(command))
+    missing = still_missing(history)
+    for table, error in sorted(missing.items()):
+        print(f"  still missing {table}: at least {error:.2f} ps at {MAX_INDEX_VALUES} index values or the "
+              "last round",
+              file=sys.stderr)
+    return 1 if missing else 0
+
+
+def command_grid(args):
+    grids = write_grid(args.corner, args.out, args.root, args.note)
+    print(f"wrote {args.out}: {len(grids)} tables, "
+          f"{sum(len(index_1) * len(index_2) for index_1, index_2 in grids.values())} values")
+    return 0

@@ -3,20 +3,22 @@
 import functools
 import hashlib
 import os
+import shlex
 import string
 import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import testbench
-from . import cache as cache_module
-from . import cells as cells_module
-from . import liberty as liberty_module
-from . import bisection, characterise, corners, flow, kit, measure, netlist, report, spice, workers
-from .stimulus import Waveform, full_ramp
+from .. import testbench
+from .. import cache as cache_module
+from .. import cells as cells_module
+from .. import liberty as liberty_module
+from .. import bisection, characterise, corners, kit, measure, netlist, reporting, spice, workers
+from . import flow
+from ..stimulus import Waveform, full_ramp
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "sta" / "paths.toml"
 LIMIT = 0.10                # whole-path figures against ngspice
 MAX_STEP_NS = 0.05
@@ -456,7 +458,7 @@ def error_histogram(figures):
     errors = [figure.error * 100 for figure in figures if figure.spice_ns is not None]
     if not errors:
         return ["No figure has an ngspice value, so there is no histogram."], None
-    histogram = report.histogram_of(errors)
+    histogram = reporting.histogram_of(errors)
     lines = [f"{len(errors)} figures, OpenSTA's error against ngspice in percent. The bins are chosen so that "
              "the two outer bins hold at most 5% of the figures.", "", "| Bin (%) | Figures |", "| --- | ---: |"]
     lines += [f"| {label} | {count} |" for label, count in zip(histogram.labels, histogram.counts)]
@@ -474,7 +476,7 @@ def markdown(corner, figures, timed, outcomes, command, root=ROOT):
              "bisected on the clock period, and a period passes when the capturing stage meets the constraint "
              "criterion. OpenSTA's shortest period is its period less its setup slack. Each figure of OpenSTA "
              f"must lie within {LIMIT:.0%} of ngspice's.", "",
-             "## Run", "", *report.run_table(root, command), "",
+             "## Run", "", *reporting.run_table(root, command), "",
              "## Paths", "",
              "| Cell | Clock slew (ns) | Net load (pF) | Data edge | Figure | OpenSTA (ns) | ngspice (ns) "
              "| Error (%) | Verdict |",
@@ -508,3 +510,42 @@ def markdown(corner, figures, timed, outcomes, command, root=ROOT):
     lines += ["", f"Verdict: {'PASS' if passed == len(figures) else 'FAIL'}, {passed} of {len(figures)} "
               "figures within the limit.", ""]
     return "\n".join(lines), histogram
+
+
+def command_paths(args, root):
+    def progress(outcome):
+        print(f"  w{outcome.worker:02d} {outcome.item.name:40s} {outcome.transients:4d} runs "
+              f"{outcome.hits:4d} cached" + (f"  FAILED: {outcome.error}" if outcome.error else ""), flush=True)
+
+    command = ["vicorner", "check", "paths", "--corner", args.corner.name] + \
+        (["--liberty", args.liberty] if args.liberty else []) + (["--markdown", args.markdown] if args.markdown else [])
+    try:
+        figures, timed, outcomes = check(args.corner.name, args.jobs, liberty=args.liberty, progress=progress)
+    except (flow.FlowError, PathError) as exc:
+        print(f"paths: FAIL, the check could not run: {exc}")
+        return 1
+    text, histogram = markdown(args.corner.name, figures, timed, outcomes, shlex.join(command), root)
+    written = [root / "build" / "reports" / f"paths_{args.corner.name}.md"]
+    if histogram is not None:
+        plot = root / "build" / "reports" / f"paths_{args.corner.name}.png"
+        plot.parent.mkdir(parents=True, exist_ok=True)
+        reporting.plot_histogram(plot, "timed paths", args.corner, histogram.counts, histogram.edges,
+                                 "OpenSTA against ngspice (%)")
+        print(f"wrote {plot.relative_to(root)}")
+    if args.markdown:
+        written.append(Path(args.markdown))
+    for path in written:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    for figure in figures:
+        spice_text = f"{figure.spice_ns:.4f} ns" if figure.spice_ns is not None else f"none ({figure.reason})"
+        error_text = f"{figure.error * 100:+6.2f} %" if figure.spice_ns is not None else ""
+        print(f"  {'pass' if figure.passed else 'MISS'} {figure.case.name:32s} {figure.edge:24s} {figure.kind:8s} "
+              f"OpenSTA {figure.sta_ns:.4f} ns, ngspice {spice_text} {error_text}")
+    for path in written:
+        path = path.resolve()
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    misses = [figure for figure in figures if not figure.passed]
+    print(f"paths: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(figures)} figures outside "
+          f"{LIMIT:.0%} of ngspice")
+    return 1 if misses else 0

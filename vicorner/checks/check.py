@@ -3,15 +3,16 @@
 import csv
 import dataclasses
 import math
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells as cells_module
-from . import bisection, characterise, contour, libread, report
-from .interp import bilinear, bound
-from .libread import PAIRING, output_path
+from .. import cells as cells_module
+from .. import bisection, characterise, contour, libread, reporting
+from ..interp import bilinear, bound
+from ..libread import PAIRING, output_path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BOUND_PS = contour.BOUND_PS
 
 # bins of the error in units of the bound, the last for a point whose runs failed
@@ -172,26 +173,6 @@ def arc_label(item, kind=""):
     return " ".join(word for word in words if word)
 
 
-def allowed(expected_ns, limit, lattice_ps=bisection.LATTICE_PS):
-    """(lowest, highest) lattice value in ns whose distance from expected_ns is within limit(value).
-
-    The values inside form one run of lattice points around the expected one.
-    """
-    def inside(step):
-        value = step * lattice_ps / 1e3
-        return abs(expected_ns - value) <= limit(value) + 1e-12
-
-    centre = round(expected_ns * 1e3 / lattice_ps)
-    if not inside(centre):
-        raise CheckError(f"no lattice value lies within the bound of {expected_ns:.5f} ns")
-    high = low = centre
-    while inside(high + 1):
-        high += 1
-    while inside(low - 1):
-        low -= 1
-    return round(low * lattice_ps / 1e3, 9), round(high * lattice_ps / 1e3, 9)
-
-
 def lattice_edge(expected_ns, limit, share, lattice_ps=bisection.LATTICE_PS):
     """The highest lattice value v in ns where expected_ns - v is at least share * limit(v).
 
@@ -223,7 +204,7 @@ def end_edges(expected_ns, limit):
     A boundary above the first lies below -1, and one at or below the last
     above +1.
     """
-    low, high = allowed(expected_ns, limit)
+    low, high = bisection.allowed(expected_ns, limit)
     edges = (high, *(lattice_edge(expected_ns, limit, share) for share in (-0.5, 0.0, 0.5)),
              round(low - bisection.LATTICE_PS / 1e3, 9))
     if any(after >= before for before, after in zip(edges, edges[1:])):
@@ -247,26 +228,6 @@ def end_items(table_list, checks):
             runs.append((kind, fixed, item.columns[0], edges, predicted, BOUND_PS / 1e3))
         chosen.append(dataclasses.replace(item, kind="ends", test="contour", fixed=tuple(runs)))
     return chosen
-
-
-ABOVE = "fails at the upper end of its bound"
-BELOW = "passes a lattice step below the lower end of its bound"
-
-
-def end_verdict(found, error):
-    """(passed, reason) of one point decided at its ends.
-
-    Only the two ends decide. A run anywhere that could not be simulated
-    fails the point.
-    """
-    if error or found is None:
-        return False, error or "no verdict"
-    verdicts = found["verdicts"]
-    if not verdicts[0]:
-        return False, ABOVE
-    if verdicts[-1]:
-        return False, BELOW
-    return True, ""
 
 
 def found_bin(found, error):
@@ -321,7 +282,7 @@ def unseen_ends(table_list, checks, job, jobs, progress=None):
     for item, label, outcome in zip(items, labels, outcomes):
         for run, found, error in zip(item.fixed, outcome.values, outcome.errors):
             kind, fixed, data, _, expected, limit = run
-            passed, reason = end_verdict(found, error)
+            passed, reason = bisection.end_verdict(found, error)
             name = label if fixed is None else f"{label} {'setup' if kind == 'contour-setup' else 'hold'} " \
                                                f"at {fixed:g} ns"
             results.append(Miss(name, item.slew, data, expected, None, limit, reason, passed,
@@ -490,13 +451,14 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
     lines = [f"# Unseen points at {corner}", "",
              f"{method} A table point passes within 5% or 2 ps, whichever is larger, and a contour point within "
              f"B = {BOUND_PS:g} ps. These runs never feed a table.", "",
-             *report.run_table(root, command or f"vicorner check unseen --corner {corner}"), "",
+             *reporting.run_table(root, command or f"vicorner check unseen --corner {corner}"), "",
              "| Kind | Points | Passed | Failed runs | Worst error (ps) | Worst point |",
              "| --- | ---: | ---: | ---: | ---: | --- |"]
     for kind, chosen in groups.items():
         measured = [miss for miss in chosen if miss.error_ns is not None]
         worst = max(measured, key=lambda miss: abs(miss.error_ns), default=None)
-        decided = [miss for miss in chosen if miss.decided is not None and miss.reason in ("", ABOVE, BELOW)]
+        decided = [miss for miss in chosen
+                   if miss.decided is not None and miss.reason in ("", bisection.ABOVE, bisection.BELOW)]
         lines.append(f"| {kind} | {len(chosen)} | {sum(miss.passed for miss in chosen)} | "
                      f"{len(chosen) - len(measured) - len(decided)} | "
                      + (f"{worst.error_ns * 1e3:+.2f} | {worst.name} at {worst.clock_slew_ns:g}, "
@@ -516,21 +478,21 @@ def write_unseen(corner, results, markdown_path=None, root=ROOT, command=None):
         errors = {kind: [miss.error_ns * 1e3 for miss in chosen if miss.error_ns is not None]
                   for kind, chosen in groups.items()}
         # one set of edges for both kinds, chosen so the outer bins hold at most 5% of all the errors
-        edges = report.choose_edges(errors["table"] + errors["contour"])
-        counts = {kind: report.bin_counts(values, edges) for kind, values in errors.items()}
+        edges = reporting.choose_edges(errors["table"] + errors["contour"])
+        counts = {kind: reporting.bin_counts(values, edges) for kind, values in errors.items()}
         ps_plot = folder / f"unseen_{corner}_ps.png"
-        report.plot_histogram(ps_plot, "unseen points", corner, [a + b for a, b in zip(*counts.values())],
+        reporting.plot_histogram(ps_plot, "unseen points", corner, [a + b for a, b in zip(*counts.values())],
                               edges, "table or fit less direct bisection (ps)")
         written.append(ps_plot)
         lines += ["", "| Error (ps) | table | contour |", "| --- | ---: | ---: |"]
-        for position, label in enumerate(report.bin_labels(edges)):
+        for position, label in enumerate(reporting.bin_labels(edges)):
             lines.append(f"| {label} | {counts['table'][position]} | {counts['contour'][position]} |")
     misses = [miss for miss in results if not miss.passed]
     if misses:
         lines += ["", "## Misses", ""]
         lines += [f"- {miss.name} at {miss.clock_slew_ns:g}, {miss.data_slew_ns:g} ns: "
                   + (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
-                     if miss.error_ns is not None else miss.reason if miss.reason in (ABOVE, BELOW)
+                     if miss.error_ns is not None else miss.reason if miss.reason in (bisection.ABOVE, bisection.BELOW)
                      else f"no value ({miss.reason})") for miss in misses]
     lines.append("")
     markdown_path = Path(markdown_path) if markdown_path else folder / f"unseen_{corner}.md"
@@ -568,7 +530,7 @@ def write_playback(corner, results, root=ROOT, command=None, stat=()):
              "misses of it, as do both overflow bins. A bin holds its lower edge, so an error of exactly B, which "
              "passes B short, lies in the upper overflow bin. A run that cannot be simulated fails its point and leaves it "
              "without a bin.", "",
-             *report.run_table(root, command or f"vicorner check playback --corner {corner}"), "",
+             *reporting.run_table(root, command or f"vicorner check playback --corner {corner}"), "",
              "| Points | Passed | Failed runs |", "| ---: | ---: | ---: |",
              f"| {len(results)} | {sum(result['passed'] for result in results)} | "
              f"{sum(1 for result in results if result['bin'] is None)} |", "",
@@ -602,3 +564,114 @@ def write_playback(corner, results, root=ROOT, command=None, stat=()):
     markdown_path = folder / f"playback_{corner}.md"
     markdown_path.write_text("\n".join(lines))
     return [table_path, plot, markdown_path]
+
+
+def command_check(args, root):
+    def progress(outcome):
+        failed = sum(1 for error in outcome.errors if error)
+        print(f"  w{outcome.worker:02d} {outcome.item.name:64s} {outcome.transients:4d} runs "
+              f"{outcome.hits:4d} cached" + (f"  {failed} FAILED" if failed else ""), flush=True)
+
+    names = cells_module.full_names(args.cells)
+    if args.check == "unseen":
+        last_cell = cells_module.full_names(args.last_cell) if args.last_cell else ()
+        results = unseen(args.corner, names, args.jobs, root / args.contours, progress=progress, ends=args.ends,
+                         last_cell=last_cell)
+        command = ["vicorner", "check", "unseen", *args.cells, "--corner", args.corner.name, "--contours",
+                   args.contours] + (["--ends"] if args.ends else []) + \
+            (["--last-cell", *args.last_cell] if args.last_cell else []) + \
+            (["--markdown", args.markdown] if args.markdown else [])
+        written = write_unseen(args.corner, results, args.markdown, command=shlex.join(command))
+        misses = [result for result in results if not result.passed]
+        for kind in ("table", "contour"):
+            chosen = [result for result in results if kind in result.name]
+            measured = [result for result in chosen if result.error_ns is not None]
+            worst = max((abs(result.error_ns) for result in measured), default=0.0)
+            if args.ends:
+                print(f"unseen {kind} points: {len(chosen)}, decided at the ends of their bounds")
+            else:
+                print(f"unseen {kind} points: {len(chosen)}, {len(chosen) - len(measured)} without a value, "
+                      f"worst error {worst * 1e3:.2f} ps")
+        quarters = unseen_bins(results)
+        print(f"  {BIN_AXIS:28s} {'table':>6s} {'contour':>8s}")
+        for label, tables, contours in zip(UNSEEN_BINS, quarters["table"], quarters["contour"]):
+            print(f"  {label:28s} {tables:6d} {contours:8d}")
+        if args.ends:
+            print(cost_sentence(cost([result.runs for result in results], UNSEEN_ADDED),
+                                "at the middle and the quarter", "deck loads"))
+        for miss in misses:
+            detail = (f"{miss.error_ns * 1e3:+.2f} ps against {miss.limit_ns * 1e3:.2f} ps"
+                      if miss.error_ns is not None else miss.reason if miss.decided is not None
+                      else f"no value: {miss.reason}")
+            print(f"  MISS {miss.name} at {miss.clock_slew_ns:g}, {miss.data_slew_ns:g} ns: {detail}")
+        for path in written:
+            path = Path(path).resolve()
+            print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+        print(f"unseen: {'FAIL' if misses else 'PASS'}, {len(misses)} of {len(results)} points missed")
+        return 1 if misses else 0
+    from ..statistics import hsmc
+    results = playback(args.corner, names, args.jobs, root / args.contours, progress=progress)
+    stat_files = hsmc.stat_files(names, args.corner, root)
+    stat = hsmc.playback(stat_files, args.jobs, root)
+    command = ["vicorner", "check", "playback", *args.cells, "--corner", args.corner.name, "--contours", args.contours]
+    written = write_playback(args.corner, results, command=shlex.join(command), stat=stat)
+    counts = count_bins(result["bin"] for result in results)
+    print(f"  {BIN_AXIS + ' (B)':28s} {'points':>6s}")
+    for label, count in zip(PLAYBACK_BINS, counts):
+        print(f"  {label:28s} {count:6d}")
+    print(cost_sentence(cost([result["runs"] for result in results], PLAYBACK_ADDED),
+                        "that bin the error", "d_ref runs and deck loads"))
+    misses = [result for result in results if not result["passed"]]
+    for miss in misses:
+        print(f"  MISS {miss['name']} at {miss['clock_slew_ns']:g}, {miss['data_slew_ns']:g} ns: {miss['reason']}")
+    print(f"statistical corners at {args.corner}: {len(stat)}")
+    for result in stat:
+        shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+        print(f"  {'pass' if result['passed'] else 'MISS'} {result['path'].name}: bisected afresh {shown}, "
+              f"reported {result['reported_ps']:.2f} ps" + (f" ({result['reason']})" if result["reason"] else ""))
+    stat_misses = [result for result in stat if not result["passed"]]
+    for path in written:
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    print(f"playback: {'FAIL' if misses or stat_misses else 'PASS'}, {len(misses)} of {len(results)} points off the "
+          f"pass boundary of their contour files, {len(stat_misses)} of {len(stat)} statistical corners more than "
+          f"B from their search")
+    return 1 if misses or stat_misses else 0
+
+
+def command_check_statistics(args, root):
+    from ..statistics import montecarlo
+    names = cells_module.full_names(args.cells) if args.cells else list(montecarlo.expected_cells(args.corner))
+    if not names:
+        print(f"statistics: FAIL, no cells are expected at {args.corner}, and none were named")
+        return 1
+    checks = montecarlo.statistics(args.corner, names, args.jobs, root)
+    for found in checks:
+        short = found.cell.removeprefix("sky130_fd_sc_hd__")
+        print(f"{short}: {found.path.relative_to(root) if found.path else 'no Monte Carlo result'}")
+        for result in found.replays:
+            shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+            print(f"  {'pass' if result['passed'] else 'MISS'} point {result['index']}: bisected afresh {shown}, "
+                  f"committed {result['committed_ps']:.2f} ps" + (f" ({result['reason']})" if result["reason"] else ""))
+        for result in found.playback:
+            shown = "no value" if result["value_ps"] is None else f"{result['value_ps']:.2f} ps"
+            print(f"  {'pass' if result['passed'] else 'MISS'} 3-sigma point {result['path'].name}: bisected afresh "
+                  f"{shown}, reported {result['reported_ps']:.2f} ps" +
+                  (f" ({result['reason']})" if result["reason"] else ""))
+        if found.estimate:
+            estimate = found.estimate
+            print(f"  Monte Carlo of {estimate.count}: Cornish-Fisher {estimate.quantile_ps:.2f} ps, "
+                  f"{estimate.label} {estimate.low_ps:.2f} to {estimate.high_ps:.2f} ps; mean + 3 sd "
+                  f"{estimate.plain_ps:.2f} ps")
+        if found.verdict:
+            print(f"  search {found.search_ps:.2f} ps ({found.search_path.name}): "
+                  f"{'pass' if found.verdict.passed else 'MISS'}, {found.verdict.line}")
+        for problem in found.problems:
+            print(f"  FAIL {problem}")
+        if found.skipped:
+            print("  not simulated, because another input of the gate is at fault")
+    failed = [found for found in checks if not found.passed and not found.skipped]
+    skipped = sum(found.skipped for found in checks)
+    print(f"statistics: {'FAIL' if failed or skipped else 'PASS'}, {len(failed)} of {len(checks)} Monte Carlo results "
+          f"failed" + (f", {skipped} not simulated" if skipped else ""))
+    return 1 if failed or skipped else 0

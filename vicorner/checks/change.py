@@ -8,9 +8,10 @@ from decimal import Decimal
 from pathlib import Path
 from statistics import median
 
-from . import kit
-from .libread import CONSTRAINT_TYPES, LibertyError, read_tables
-from .report import REPORTS, ROOT, ReportError, histogram_of, plot_histogram, relative, run_table
+from .. import kit
+from ..libread import CONSTRAINT_TYPES, LibertyError, read_tables
+from ..reporting import ReportError, histogram_of, plot_histogram, run_table
+from .report import REPORTS, ROOT, relative
 
 KINDS = ("setup", "hold", "delay", "transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -451,3 +452,14 @@ def summary_lines(result):
     lines += [f"  index points of {label}: {old_only} only in the old, {new_only} only in the new"
               for label, old_only, new_only in comparison.only_points]
     return lines
+
+
+def command_change(args, root):
+    command = ["vicorner", "report", "change", "--old", str(args.old), "--new", str(args.new)]
+    if args.markdown:
+        command += ["--markdown", str(args.markdown)]
+    result = run(args.old, args.new, args.markdown, root, shlex.join(command))
+    print("\n".join(summary_lines(result)))
+    for path in result["written"]:
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    return 0

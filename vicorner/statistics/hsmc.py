@@ -4,6 +4,7 @@ import dataclasses
 import functools
 import math
 import os
+import shlex
 import time
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -11,11 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache as cache_module
-from . import characterise, constraint, contour, corners, headers, kit, measure, mismatch, netlist, points, report
-from . import search, spice, workers
+from .. import cache as cache_module
+from .. import cells as cells_module
+from .. import characterise, constraint, contour, corners, kit, measure, netlist, reporting, spice, workers
+from . import headers, mismatch, points, search
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LEVELS = {"rise": 1, "fall": 0}
 TESTS = ("setup", "hold")
 # a nominal bisection has no prediction to start from, so it starts here and widens its bracket
@@ -337,7 +339,7 @@ def write_csv(found, path, root=ROOT):
               "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
               "load_pf": repr(found.template.load_pf), "population": plan.population, "seed": plan.seed,
               "count": len(found.result.order), "nominal_ps": repr(found.nominal_ps),
-              "commit": report.git_state(root), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
+              "commit": reporting.git_state(root), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
     lines = ["# Written by vicorner hsmc (vicorner/hsmc.py), the simulated points of an ordered search in the "
              "order of their runs, count being their number."]
     lines += [f"# {key}: {header[key]}" for key in CSV_KEYS]
@@ -439,8 +441,8 @@ def histogram(values, path, title, corner, label):
     """Bin counts of values as table lines, and the plot; none where there is nothing to bin."""
     if not values:
         return ["No values to bin."]
-    drawn = report.histogram_of(values)
-    report.plot_histogram(path, title, corner, drawn.counts, drawn.edges, label)
+    drawn = reporting.histogram_of(values)
+    reporting.plot_histogram(path, title, corner, drawn.counts, drawn.edges, label)
     return [f"| {label} | points |", "| --- | ---: |"] + \
         [f"| {name} | {count} |" for name, count in zip(drawn.labels, drawn.counts)]
 
@@ -465,7 +467,7 @@ def markdown(found, command, root, folder, stat=None):
              "The population is drawn and never simulated whole. The points of largest norm and a fixed audit "
              "draw run first, and then the points that a model of the value on z predicts worst, in batches, "
              "until the stopping rule below is met or the budget is spent (Method, Ordered search).", "",
-             *report.run_table(root, command), "",
+             *reporting.run_table(root, command), "",
              "| Setting | Value |", "| --- | --- |",
              f"| population | {plan.population:,} points of D = {found.z.shape[1]} standard normals, PCG64 seed "
              f"{plan.seed} |",
@@ -535,3 +537,70 @@ def markdown(found, command, root, folder, stat=None):
 
 def ordinal(number):
     return search.ordinal(number)
+
+
+def command_hsmc(args, root):
+    began = time.monotonic()
+    target = Target(cells_module.full_names([args.cell])[0], args.corner, args.arc, args.pin, args.edge,
+                    args.clock_slew, args.data_slew)
+    plan = search.Plan(population=args.population, seed=args.seed, start=args.start, audit=args.audit,
+                       batch=args.batch, budget=args.budget)
+    method = "normal approximation" if plan.interval_method == "normal" else "exact binomial"
+    print(f"{target.short} {target.arc} at {target.corner}, clock slew {target.clock_slew:g} ns, data slew "
+          f"{target.data_slew:g} ns")
+    print(f"  population {plan.population:,} (PCG64 seed {plan.seed}), tail rank {plan.rank}, interval ranks "
+          f"{plan.low} to {plan.high} ({method})")
+    print(f"  start {plan.start}, audit {plan.audit} (seed {plan.audit_seed}), batches of {plan.batch}, budget "
+          f"{plan.budget}, on {args.jobs} workers")
+
+    def progress(step):
+        print(f"  batch {step.batch:3d}: {step.points:4d} points, {step.simulated:5d} simulated, "
+              f"{search.ordinal(plan.rank)} worst {fmt(step.tail_ps)} ps, "
+              f"{search.ordinal(plan.high)} worst {fmt(step.upper_ps)} ps, open top + 3 spreads "
+              f"{fmt(step.top_ps)} ps, spread {fmt(step.spread_ps)} ps, moved {fmt(step.moved_ps)} ps",
+              flush=True)
+
+    found = run_search(target, plan, args.jobs, root, progress)
+    result = found.result
+    print(f"nominal {target.test} {found.nominal_ps:.2f} ps")
+    print(f"simulated {result.simulated} points: {len(result.start)} start, {len(result.audit)} audit, "
+          f"{result.ordered} in predicted order (budget {plan.budget}), {len(result.failed)} without a value")
+    if result.tail:
+        low, high = result.interval
+        print(f"{search.ordinal(plan.rank)} worst {target.test} of {plan.population:,}: {result.tail[1]:.2f} ps at "
+              f"point {result.tail[0]}, 95% {method} interval {fmt(low)} to {fmt(high)} ps (ranks "
+              f"{plan.high} and {plan.low})")
+    last = result.steps[-1]
+    print(f"audit: rank correlation {fmt(last.correlation, '.4f')}, residual spread "
+          f"{fmt(last.spread_ps)} ps on {len(result.residuals)} points")
+    stat = None
+    if result.passed:
+        stat = write_stat(found, root / args.stat_folder, root)
+    command = ["vicorner", "hsmc", args.cell, "--arc", args.arc, "--pin", args.pin, "--edge", args.edge,
+               "--corner", args.corner.name, "--clock-slew", f"{args.clock_slew:g}", "--data-slew",
+               f"{args.data_slew:g}", "--population", str(args.population), "--seed", str(args.seed), "--start",
+               str(args.start), "--audit", str(args.audit), "--batch", str(args.batch), "--budget", str(args.budget),
+               "--jobs", str(args.jobs), "--stat-folder", args.stat_folder] + \
+        (["--markdown", args.markdown] if args.markdown else []) + (["--csv", args.csv] if args.csv else [])
+    folder = root / "build" / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = report_stem(target, plan)
+    found.wall_seconds = time.monotonic() - began
+    text = markdown(found, shlex.join(command), root, folder, stat)
+    written = [write_csv(found, folder / f"{stem}.csv", root), folder / f"{stem}.md"]
+    written[1].write_text(text)
+    if args.csv:
+        written.append(write_csv(found, args.csv, root))
+    if args.markdown:
+        Path(args.markdown).write_text(text)
+        written.append(Path(args.markdown))
+    for path in [*written] + ([stat] if stat else []):
+        path = Path(path).resolve()
+        print(f"wrote {path.relative_to(root) if path.is_relative_to(root) else path}")
+    for _, line in result.failures:
+        print(line)
+    if result.passed:
+        print(f"hsmc: CONVERGED after {result.simulated} simulated points in {found.wall_seconds:.0f} s")
+        return 0
+    print(f"hsmc: FAIL ({', '.join(kind for kind, _ in result.failures)}) after {result.simulated} simulated points")
+    return 1

@@ -4,15 +4,17 @@ import concurrent.futures
 import math
 import multiprocessing
 import re
+import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import stats
 
-from . import kit, mismatch, netlist
+from .. import kit, netlist
+from . import mismatch
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FAMILY_LEVEL = 0.01         # chance that any interval of a run misses by sampling alone
 COPIES = 40                 # copies of the cell in one load, each drawn afresh by the kit
 PREFIX = re.compile(r"^(@(?:[a-z]\.)?)xdut([.:])")
@@ -52,7 +54,7 @@ def load_draws(cell, netlist_path, section, copies, seed, targets):
     Runs in a process of its own, because every further deck loaded into one
     libngspice loads more slowly.
     """
-    from . import spice
+    from .. import spice
     session = spice.Session.get()
     session.command(f"setseed {seed}")
     session.load(probe_deck(cell, netlist_path, section, copies, seed))
@@ -214,16 +216,16 @@ def verdicts(found, family_level=FAMILY_LEVEL):
 
 def ratio_histogram(found):
     """Histogram of the spread over sigma of every instance's term."""
-    from . import report
-    return report.histogram_of([verdict.group.spread for verdict in found if verdict.group.instance is not None])
+    from .. import reporting
+    return reporting.histogram_of([verdict.group.spread for verdict in found if verdict.group.instance is not None])
 
 
 def plot(found, corner, path):
-    from . import report
+    from .. import reporting
     histogram = ratio_histogram(found)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    report.plot_histogram(path, "spread over sigma of each device's term", corner, histogram.counts,
+    reporting.plot_histogram(path, "spread over sigma of each device's term", corner, histogram.counts,
                           histogram.edges, "spread of the kit's draws over the computed sigma")
     return path
 
@@ -233,7 +235,7 @@ def short(model):
 
 
 def markdown(samples, found, command, root, picture=None, family_level=FAMILY_LEVEL):
-    from . import report
+    from .. import reporting
     corner = samples[0].table.corner
     section = samples[0].section
     kinds = [verdict for verdict in found if verdict.group.instance is None]
@@ -249,7 +251,7 @@ def markdown(samples, found, command, root, picture=None, family_level=FAMILY_LE
            f"(Bonferroni), so the whole run misses by sampling alone with a chance of at most {family_level:g}. "
            "The mean's interval is the normal one with the computed sigma and the spread's the chi-square one. "
            "File written by `vicorner mismatch --kit-draws`.", "",
-           *report.run_table(root, command), "",
+           *reporting.run_table(root, command), "",
            "| Cell | Draws | Loads | Copies a load | ngspice seeds | Terms | Intervals | Outside |",
            "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |"]
     for sample in samples:
@@ -304,3 +306,28 @@ def label(verdict):
 
 def report_path(corner, root=ROOT):
     return Path(root) / "build" / "reports" / f"mismatch_{corner}_kit_draws.png"
+
+
+def command_kit_draws(args, tables, paths, root):
+    """The kit's own draws of every term against the computed sigmas; fails when an interval misses."""
+    args.copies = args.copies or COPIES
+    samples = [draw(table, path, args.kit_draws, args.seed, args.copies, args.jobs)
+               for table, path in zip(tables, paths)]
+    found = verdicts([group for sample in samples for group in groups(sample)])
+    for verdict in found:
+        group = verdict.group
+        if group.instance is None or not verdict.agrees:
+            print(f"  {label(verdict):40s} n {group.count:5d}  mean {group.mean:+.3f} "
+                  f"(+-{verdict.mean_half:.3f})  spread {group.spread:.3f} "
+                  f"({verdict.spread_low:.3f} to {verdict.spread_high:.3f})  {'agrees' if verdict.agrees else 'MISSES'}")
+    picture = plot(found, args.corner, report_path(args.corner.name, root))
+    print(f"wrote {picture.relative_to(root)}")
+    if args.markdown:
+        command = ["vicorner", "mismatch", *args.cells, "--corner", args.corner.name, "--kit-draws",
+                   str(args.kit_draws), "--seed", str(args.seed), "--copies", str(args.copies), "--jobs",
+                   str(args.jobs), "--markdown", args.markdown]
+        Path(args.markdown).write_text(markdown(samples, found, shlex.join(command), root, picture))
+        print(f"wrote {args.markdown}")
+    missed = [verdict for verdict in found if not verdict.agrees]
+    print(f"kit draws: {'FAIL' if missed else 'PASS'}, {len(missed)} of {len(found)} groups outside an interval")
+    return 1 if missed else 0
