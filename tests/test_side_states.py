@@ -441,13 +441,14 @@ def test_the_committed_value_seeds_while_the_values_before_matched_theirs(sample
 def test_a_changed_cell_is_seeded_from_its_new_neighbours(monkeypatch):
     items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"])
     item = next(item for item in items if item.kind == "constraint" and item.level == 1)
-    test, clocks, datas = item.tables[0]
-    committed = {(clock, data): value for clock, data, value in dict(item.seeds)[test]}
+    first, clocks, datas = item.tables[0]
+    committed = {test: {(clock, data): value for clock, data, value in seeds} for test, seeds in item.seeds}
     windows = {}
 
     def worst(made, cell, arc, test, level, clock, data, setting, states, leader, seed_ps, window_ps):
-        windows[(clock, data)] = window_ps
-        return characterise.Worst(committed[(clock, data)] * 1e3 + 34.0, states[0], {})
+        if test == first:
+            windows[(clock, data)] = window_ps
+        return characterise.Worst(committed[test][(clock, data)] * 1e3 + 34.0, states[0], {})
 
     monkeypatch.setattr(characterise, "worst_over_states", worst)
     characterise.measure_tables(None, cells.load(item.cell), item, SETTING, characterise.Outcome(item))
