@@ -1,21 +1,28 @@
 import pytest
 
-from test_spice_crosscheck import LOAD_PF, batch, loaded, measured
+from test_spice_crosscheck import CORNER, LOAD_PF, batch, loaded, measured
 from vicorner import delay
 from vicorner.characterise import MAX_STEP_NS
 
 pytestmark = pytest.mark.spice
 
+CELL = "sky130_fd_sc_hd__edfxtp_1"
 FRACTION = 0.6
 
 
-def test_edfxtp_1_d_matches_a_hand_deck_in_its_largest_state(tmp_path):
-    cell, made = loaded("sky130_fd_sc_hd__edfxtp_1")
+def capacitance_runs(name):
+    """The capacitance of D over every state, and in the state of the hand deck alone."""
+    cell, made = loaded(name)
     found = delay.capacitance(made, cell, "D", MAX_STEP_NS, FRACTION, LOAD_PF)
     state = next(state for state in delay.pin_states(cell, "D") if state.label == "CLK=0 DE=1 Q=0")
-    own = delay.state_capacitance(made, cell, state, MAX_STEP_NS, FRACTION, LOAD_PF)
+    return found, delay.state_capacitance(made, cell, state, MAX_STEP_NS, FRACTION, LOAD_PF)
 
-    output = batch("capacitance_edfxtp_1.sp", tmp_path, cell=cell.name)
+
+def test_edfxtp_1_d_matches_a_hand_deck_in_its_largest_state(decks, tmp_path):
+    # the side-state tests of DE load the same deck after this one
+    runs = decks.shared((CELL, CORNER.name), capacitance_runs, CELL)
+    output = batch("capacitance_edfxtp_1.sp", tmp_path, cell=CELL)
+    found, own = runs.result()
     assert abs(measured(output, "qheld")) < 0.18
     rise = abs(measured(output, "charge_rise")) / 1.8 * 1e12
     fall = abs(measured(output, "charge_fall")) / 1.8 * 1e12
