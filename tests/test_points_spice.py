@@ -101,8 +101,8 @@ def file_runs(path, seed_ps):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    """Every simulation of this file, in fresh processes two at a time, one deck each."""
+def runs(decks, tmp_path_factory):
+    """Every simulation of this file, one deck a process, tt in the process that d_ref's check finds loaded."""
     path = netlist.build(CELL, "extracted")
     table = mismatch.evaluate([CELL], parsed_corner(SS), [path])[0]
     corner_file = points.write_corner(shifted_point(table), path,
@@ -119,7 +119,7 @@ def runs(tmp_path_factory):
             "draws": [pool.submit(kit_draws.load_draws, KIT_DRAWS_CELL, str(draws_path), section, KIT_DRAWS_COPIES,
                                   KIT_DRAWS_SEED + number, targets)
                       for number in range(KIT_DRAWS // KIT_DRAWS_COPIES)],
-            TT: pool.submit(alter_runs, TT, False),
+            TT: decks.shared((CELL, TT), alter_runs, TT, False),
             "file": pool.submit(file_runs, corner_file, SEED_PS[SS]),
         }
         found = {name: future.result() for name, future in futures.items() if name != "draws"}

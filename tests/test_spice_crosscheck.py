@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = corners.Corner.named("tt_025C_1v80")
 LOAD_PF = 0.0005
+DFXTP_4, DLXTP_1 = "sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtp_1"
 
 pytestmark = pytest.mark.spice
 
@@ -48,44 +49,55 @@ def loaded(name):
     return cell, testbench.Bench(deck, testbench.included_files(deck), CORNER.vdd, LOAD_PF)
 
 
-def test_d_ref_matches_batch_meas(tmp_path):
-    cell, made = loaded("sky130_fd_sc_hd__dfxtp_4")
+def d_ref_run(name):
+    cell, made = loaded(name)
     setting = constraint.Setting(MAX_STEP_NS, 0.1)
-    d_ref = constraint.reference(made, cell, cell.constraints[0], 1, 0.01, 0.5, setting)
+    return constraint.reference(made, cell, cell.constraints[0], 1, 0.01, 0.5, setting)
 
-    output = batch("dref_dfxtp_4.sp", tmp_path, cell=cell.name)
+
+def test_d_ref_matches_batch_meas(decks, tmp_path):
+    # the deck of the points tests, still loaded in its process
+    found = decks.shared((DFXTP_4, CORNER.name), d_ref_run, DFXTP_4)
+    output = batch("dref_dfxtp_4.sp", tmp_path, cell=DFXTP_4)
     expected = measured(output, "dref") * 1e9
+    d_ref = found.result()
 
     # a swapped edge (CLK to Q fall) is 20 ps away, a factor of 2 is 300 ps
     assert abs(d_ref - expected) < 0.002, (d_ref, expected)
 
 
-def latch_steps(tmp_path, cell, offsets, window_end):
-    output = batch("setup_dlxtp_1.sp", tmp_path, cell=cell, offsets=" ".join(f"{t:.6f}n" for t in offsets),
-                   window_end=f"{window_end:.6f}n")
+def latch_steps(tmp_path, cell, reference, offsets):
+    """td and tq of the reference step, and td, tq and Q at the window end of each offset."""
+    output = batch("setup_dlxtp_1.sp", tmp_path, cell=cell, reference=f"{reference:.6f}n",
+                   offsets=" ".join(f"{t:.6f}n" for t in offsets))
+    found = re.search(r"reference\s+td\s+(\S+)\s+tq\s+(\S+)", output)
+    if not found:
+        raise RuntimeError(f"the reference step was not measured:\n{output[-2000:]}")
     steps = {}
     for match in re.finditer(r"step\s+(\S+)\s+td\s+(\S+)\s+tq\s+(\S+)\s+qend\s+(\S+)", output):
         steps[match.group(1)] = tuple(float(value) for value in match.groups()[1:])
     if len(steps) != len(offsets):
         raise RuntimeError(f"{len(steps)} of {len(offsets)} steps measured:\n{output[-2000:]}")
-    return [steps[f"{t:.6f}n"] for t in offsets]
+    return tuple(float(value) for value in found.groups()), [steps[f"{t:.6f}n"] for t in offsets]
 
 
-def test_latch_setup_matches_hand_stepped_deck(tmp_path):
-    cell, made = loaded("sky130_fd_sc_hd__dlxtp_1")
-    arc = cell.constraints[0]
+def latch_setup(name):
+    cell, made = loaded(name)
     setting = constraint.Setting(MAX_STEP_NS, 0.1)
-    result, _ = constraint.independent(made, cell, arc, "setup", 1, 0.01, 0.01, setting)
-    setup = result.value_ps / 1e3
+    result, _ = constraint.independent(made, cell, cell.constraints[0], "setup", 1, 0.01, 0.01, setting)
+    return result.value_ps / 1e3
 
+
+def test_latch_setup_matches_hand_stepped_deck(decks, tmp_path):
+    setup = decks.fresh(latch_setup, DLXTP_1).result()
+
+    # one batch run: the reference step gives d_ref, and the deck ends its window 4 d_ref after the close
     close = 6.0
-    (td, tq, _), = latch_steps(tmp_path, cell.name, [close - 3.0], close + 2.0)
-    d_ref = (tq - td) * 1e9
-    window_end = close + 4 * d_ref
     margin = 0.002
     offsets = [close - (setup + margin), close - (setup - margin)]
-    (td_pass, tq_pass, q_pass), (td_fail, tq_fail, q_fail) = latch_steps(tmp_path, cell.name, offsets,
-                                                                         window_end)
+    (td, tq), ((td_pass, tq_pass, q_pass), (td_fail, tq_fail, q_fail)) = latch_steps(tmp_path, DLXTP_1, close - 3.0,
+                                                                                     offsets)
+    d_ref = (tq - td) * 1e9
 
     # push-out timed from the D edge, as the criterion has it
     assert (tq_pass - td_pass) * 1e9 <= 1.1 * d_ref and q_pass > 0.9 * 1.8

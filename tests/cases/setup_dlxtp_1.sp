@@ -19,13 +19,23 @@ xdut d gate vgnd vnb vpb vpwr q sky130_fd_sc_hd__dlxtp_1
 cload q 0 0.5f
 
 .control
+* d_ref with D well ahead of GATE closing, and the window end 4 d_ref after the close
+alterparam tdata = ${reference}
+reset
+tran 10p 8n 0 50p
+meas tran td when v(d)=0.9 rise=1
+meas tran tq when v(q)=0.9 rise=1
+echo "reference td $$&td tq $$&tq"
+let window = 6e-9 + 4 * (tq - td)
+set window = "$$&window"
+
 foreach offset ${offsets}
   alterparam tdata = $$offset
   reset
   tran 10p 8n 0 50p
   meas tran td when v(d)=0.9 rise=1
   meas tran tq when v(q)=0.9 rise=1
-  meas tran qend find v(q) at=${window_end}
+  meas tran qend find v(q) at=$$window
   echo "step $$offset td $$&td tq $$&tq qend $$&qend"
 end
 .endc
