@@ -12,6 +12,7 @@ from vicorner import bisection, characterise, netlist, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dlxtp_1"
+FLOP = "sky130_fd_sc_hd__dfxtp_4"
 
 pytestmark = pytest.mark.spice
 
@@ -39,12 +40,35 @@ def values(outcomes):
 
 
 @pytest.fixture(scope="module")
-def single_worker(tmp_path_factory):
-    """The 2 by 2 hold tables of both captured values, run cold on one worker, and the cache they filled."""
+def cold_run(tmp_path_factory):
+    """One cold run on one worker at a time, and the cache it filled.
+
+    The latch's 2 by 2 hold tables of both captured values stand between
+    the flop's capacitance items, and a flop constraint at the wrong edge
+    comes last, so that one run serves the tests of both decks.
+    """
     cache = tmp_path_factory.mktemp("single") / "one.sqlite"
-    items = hold_tables()
-    outcomes = characterise.run(items, characterise.Job(parsed_corner(), "extracted", str(ROOT), str(cache)), jobs=1)
-    return items, outcomes, cache
+    latch = hold_tables()
+    netlist.build(FLOP, "extracted")
+    items, _, _ = characterise.plan(parsed_corner(), [FLOP], ROOT)
+    capacitance = [item for item in items if item.kind == "capacitance"]
+
+    # a flop tested at the clock's falling edge never loads D, so no run passes
+    item = next(item for item in items if item.kind == "constraint")
+    test, clock_slews, data_slews = item.tables[0]
+    wrong = dataclasses.replace(item, edge="fall", tables=((test, clock_slews[:1], data_slews[:1]),))
+
+    mixed = [latch[0], capacitance[0], latch[1], capacitance[1], wrong]
+    outcomes = characterise.run(mixed, characterise.Job(parsed_corner(), "extracted", str(ROOT), str(cache)), jobs=1)
+    return mixed, outcomes, cache
+
+
+@pytest.fixture(scope="module")
+def single_worker(cold_run):
+    """The latch's hold tables, their outcomes on one worker, cold, and the cache they filled."""
+    mixed, outcomes, cache = cold_run
+    latch = [(item, outcome) for item, outcome in zip(mixed, outcomes) if item.cell == CELL]
+    return [item for item, _ in latch], [outcome for _, outcome in latch], cache
 
 
 def test_tables_do_not_depend_on_the_worker_count(single_worker, tmp_path):
@@ -74,27 +98,16 @@ def test_tables_do_not_depend_on_the_worker_count(single_worker, tmp_path):
     assert windows == [bisection.SAMPLE_WINDOW_PS] * 8
 
 
-def test_a_cell_that_never_captures_gets_no_value(tmp_path):
-    # a flop tested at the clock's falling edge never loads D, so no run passes
-    items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
-    item = next(item for item in items if item.kind == "constraint")
-    test, clock_slews, data_slews = item.tables[0]
-    wrong = dataclasses.replace(item, edge="fall", tables=((test, clock_slews[:1], data_slews[:1]),))
-    netlist.build(item.cell, "extracted")
-    outcome, = characterise.run([wrong], characterise.Job(parsed_corner(), "extracted", str(ROOT),
-                                                          str(tmp_path / "cache.sqlite")), jobs=1)
+def test_a_cell_that_never_captures_gets_no_value(cold_run):
+    mixed, outcomes, _ = cold_run
+    (test, clock_slews, data_slews), = mixed[-1].tables
+    outcome = outcomes[-1]
     assert outcome.tables[test]["values"] == [[None]]
     assert outcome.errors[0].startswith(f"{test} at clock {clock_slews[0]:g} ns, data {data_slews[0]:g} ns: ")
 
 
-def test_a_worker_never_loads_a_second_deck(tmp_path):
-    latch = hold_tables(1)
-    netlist.build("sky130_fd_sc_hd__dfxtp_4", "extracted")
-    items, _, _ = characterise.plan(parsed_corner(), ["sky130_fd_sc_hd__dfxtp_4"], ROOT)
-    capacitance = [item for item in items if item.kind == "capacitance"]
-    mixed = [latch[0], capacitance[0], latch[1], capacitance[1]]
-    outcomes = characterise.run(mixed, characterise.Job(parsed_corner(), "extracted", str(ROOT),
-                                                        str(tmp_path / "cache.sqlite")), jobs=1)
+def test_a_worker_never_loads_a_second_deck(cold_run):
+    _, outcomes, _ = cold_run
     decks = {}
     for outcome in outcomes:
         decks.setdefault(outcome.worker, set()).add(outcome.item.cell)
