@@ -1,58 +1,68 @@
 import pytest
 
-from vicorner import cache, cells, corners, measure, netlist, spice, testbench
-
-CORNER = corners.Corner.named("tt_025C_1v80")
-LOAD_PF = 0.0005
+from test_spice_crosscheck import CORNER, DFXTP_4, loaded
+from vicorner import cache, measure, spice
 
 pytestmark = pytest.mark.spice
 
-
-@pytest.fixture(scope="module")
-def loaded():
-    cell = cells.load("sky130_fd_sc_hd__dfxtp_4")
-    path = netlist.build(cell.name, "extracted")
-    deck = testbench.render(cell, CORNER, "extracted", path, LOAD_PF)
-    return testbench.Bench(deck, testbench.included_files(deck), CORNER.vdd, LOAD_PF)
+VECTORS = ("time", "v(q)")
 
 
 def settled(data):
     return {"q_end": float(data["v(q)"][-1])}
 
 
-def test_a_run_returns_vectors_and_is_keyed_by_its_alters(loaded):
-    first = loaded.run(["alter cload = 5e-16"], 0.01, 1.0, 0.05, ("time", "v(q)"), {"kind": "test"}, settled)
-    second = loaded.run(["alter cload = 6e-16"], 0.01, 1.0, 0.05, ("time", "v(q)"), {"kind": "test"}, settled)
-    assert first.ok and second.ok
-    assert loaded.written[-1][0] != loaded.written[-2][0]
+def unmeasurable(data):
+    raise measure.MeasureError("no output edge")
 
 
-def test_an_ngspice_error_is_a_failure_with_its_text(loaded):
-    run = loaded.run(["alter @vnothere[pwl] = [ 0 0 1e-9 1.8 ]"], 0.01, 1.0, 0.05, ("time", "v(q)"),
-                     {"kind": "test"}, settled)
+def bench_runs(folder):
+    """The runs of the tests below on one bench, the failed measurement again from a cache file in folder."""
+    _, made = loaded(DFXTP_4)
+    found = {
+        "first": made.run(["alter cload = 5e-16"], 0.01, 1.0, 0.05, VECTORS, {"kind": "test"}, settled),
+        "second": made.run(["alter cload = 6e-16"], 0.01, 1.0, 0.05, VECTORS, {"kind": "test"}, settled),
+    }
+    found["keys"] = [key for key, *_ in made.written[-2:]]
+    found["refused"] = made.run(["alter @vnothere[pwl] = [ 0 0 1e-9 1.8 ]"], 0.01, 1.0, 0.05, VECTORS,
+                                {"kind": "test"}, settled)
+    found["missing"] = made.run([], 0.01, 1.0, 0.05, ("time", "v(nothere)"), {"kind": "test"}, settled)
+    found["failed"] = made.run([], 0.01, 1.0, 0.05, VECTORS, {"kind": "test-failure"}, unmeasurable)
+
+    store = cache.Cache(folder / "cache.sqlite")
+    store.put_many(made.written[-1:])
+    store.close()
+    made.reader = cache.Cache(folder / "cache.sqlite", writable=False)
+    found["again"] = made.run([], 0.01, 1.0, 0.05, VECTORS, {"kind": "test-failure"}, unmeasurable)
+    return found
+
+
+@pytest.fixture(scope="module")
+def runs(decks, tmp_path_factory):
+    # the deck of the points tests, still loaded in its process
+    return decks.shared((DFXTP_4, CORNER.name), bench_runs, tmp_path_factory.mktemp("bench")).result()
+
+
+def test_a_run_returns_vectors_and_is_keyed_by_its_alters(runs):
+    assert runs["first"].ok and runs["second"].ok
+    assert runs["keys"][0] != runs["keys"][1]
+
+
+def test_an_ngspice_error_is_a_failure_with_its_text(runs):
+    run = runs["refused"]
     assert not run.ok
     assert "vnothere" in run.reason.lower() or "error" in run.reason.lower()
 
 
-def test_a_missing_vector_is_a_failure(loaded):
-    run = loaded.run([], 0.01, 1.0, 0.05, ("time", "v(nothere)"), {"kind": "test"}, settled)
+def test_a_missing_vector_is_a_failure(runs):
+    run = runs["missing"]
     assert not run.ok
     assert "nothere" in run.reason
 
 
-def test_a_failed_measurement_is_stored_and_returned_as_a_failure(loaded, tmp_path):
-    def unmeasurable(data):
-        raise measure.MeasureError("no output edge")
-
-    run = loaded.run([], 0.01, 1.0, 0.05, ("time", "v(q)"), {"kind": "test-failure"}, unmeasurable)
+def test_a_failed_measurement_is_stored_and_returned_as_a_failure(runs):
+    run, again = runs["failed"], runs["again"]
     assert not run.ok and "no output edge" in run.reason
-
-    store = cache.Cache(tmp_path / "cache.sqlite")
-    store.put_many(loaded.written[-1:])
-    store.close()
-    loaded.reader = cache.Cache(tmp_path / "cache.sqlite", writable=False)
-    again = loaded.run([], 0.01, 1.0, 0.05, ("time", "v(q)"), {"kind": "test-failure"}, unmeasurable)
-    loaded.reader = None
     assert again.cached and not again.ok and "no output edge" in again.reason
 
 
