@@ -5,8 +5,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
-from sklearn.isotonic import IsotonicRegression
 
 from . import bisection, constraint
 
@@ -185,6 +183,10 @@ class Fit:
     """
 
     def __init__(self, points):
+        # loaded at the first fit, because every worker imports this module and most never fit
+        from scipy.interpolate import PchipInterpolator
+        from sklearn.isotonic import IsotonicRegression
+
         if len(points) < 3:
             raise ContourError(f"a fit needs three points, not {len(points)}")
         # two bisections that land within a few lattice steps of each other are averaged into one

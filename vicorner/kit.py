@@ -5,8 +5,6 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 LIBRARY = "sky130_fd_sc_hd"
 
 THRESHOLDS = (
@@ -137,6 +135,9 @@ def line_of(source, place):
 
 
 def parse(source, path):
+    # loaded at the first parse, because every worker imports this module and most never parse a library
+    from liberty.parser import parse_liberty
+
     code = masked(source, path)
     if code.count("{") != code.count("}"):
         raise KitError(f"{path}: braces do not balance ({code.count('{')} open, {code.count('}')} close)")
