@@ -102,7 +102,7 @@ def file_runs(path, seed_ps):
 
 @pytest.fixture(scope="module")
 def runs(decks, tmp_path_factory):
-    """Every simulation of this file, one deck a process, tt in the process that d_ref's check finds loaded."""
+    """Every simulation of this file, one deck a process, tt in the process that the bench and d_ref tests reuse."""
     path = netlist.build(CELL, "extracted")
     table = mismatch.evaluate([CELL], parsed_corner(SS), [path])[0]
     corner_file = points.write_corner(shifted_point(table), path,

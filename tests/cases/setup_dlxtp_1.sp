@@ -26,6 +26,7 @@ tran 10p 8n 0 50p
 meas tran td when v(d)=0.9 rise=1
 meas tran tq when v(q)=0.9 rise=1
 echo "reference td $$&td tq $$&tq"
+* kept in a variable, because the next tran leaves the plot that holds the vector
 let window = 6e-9 + 4 * (tq - td)
 set window = "$$&window"
 
