@@ -198,3 +198,15 @@ def test_a_setup_just_past_the_frame_raises(kind, value, fixed):
 def test_a_contour_run_without_its_fixed_side_raises():
     with pytest.raises(ValueError, match="fixed side"):
         contour_timing("contour-hold", 0.2, None)
+
+
+# a densified point's fixed side is rounded to 1 fs, and a file that kept 10 fs moved dfrtp_2's knee
+# point at tt_025C_1v80 from 0.014433 to 0.01443 ns, where it failed its playback
+
+@pytest.mark.parametrize("setup, hold", [(0.221, 0.014433), (0.014433, 0.221), (-0.000125, 3.0), (0.00025, -0.123456)])
+def test_a_written_point_reads_back_exactly(tmp_path, setup, hold):
+    point = contour.Point(0.5, 0.5, setup, hold, "RESET_B=1", 0.00025, 0.6413, 0.448322)
+    path = tmp_path / "D_rise__CLK.csv"
+    contour.write(path, [point])
+    (read,) = contour.read(path)
+    assert (read.setup_ns, read.hold_ns) == (setup, hold)

@@ -41,8 +41,8 @@ class Point:
         return {
             "clock_slew_ns": f"{self.clock_slew_ns:g}",
             "data_slew_ns": f"{self.data_slew_ns:g}",
-            "setup_ns": f"{self.setup_ns:.5f}",
-            "hold_ns": f"{self.hold_ns:.5f}",
+            "setup_ns": f"{self.setup_ns:.6f}",
+            "hold_ns": f"{self.hold_ns:.6f}",
             "side_state": self.side_state,
             "bracket_ns": f"{self.bracket_ns:.5f}",
             "pulse_peak": f"{self.pulse_peak:.4f}",
