@@ -273,14 +273,13 @@ final points, which no run has visited.
 Contour files are written to ``contours/CORNER/CELL/PIN_EDGE__RELATED.csv``
 with one row a point and the columns ``clock_slew_ns data_slew_ns setup_ns
 hold_ns side_state bracket_ns pulse_peak d_ref_ns``. A release run traces
-every contour and commits the files. The files of dfrtp_2, sdfxtp_1 and
-edfxtp_1 hold so far the contour of every arc and captured value at its middle
-grid point (``--contours middle``), and the other grid points stand on
-``signoff/pending``. At the kit's nine grid points alone these three cells need
-133 contours, about 580 transients each, which is over an hour on 8 cores
-(a ``--contours kit`` run at commit aef2172, stopped after 8 contours).
-CI traces one contour, dfxtp_4's D rising at its middle grid point, into
-``build/contours``.
+the contour of every arc and captured value at each of the kit's own 3 by 3
+constraint grid points (``--contours kit``), with a second contour where the
+worst side states of setup and hold differ, and commits the files. At
+tt_025C_1v80 that is 170 contours, 600 to 700 transients each, in the 3,115 s
+characterisation of the release run on 8 workers (commit ecb923b,
+2026-12-21). CI traces one contour, dfxtp_4's D rising at its middle grid
+point, into ``build/contours``.
 
 Grid refinement
 ---------------

@@ -4,25 +4,25 @@ Every contour file is read back and fitted. The knee is the point of the fit whe
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-20 18:11 |
-| Commit | aef2172+changes |
+| Date (UTC) | 2026-12-22 01:20 |
+| Commit | 7adae15+changes |
 | Command | `vicorner report contours --corner tt_025C_1v80 --contours contours --markdown runs/contours_tt_025C_1v80.md` |
 
 | File | Contours | Points | Monotone fits | Largest step back (ps) | Knee hold (ns) | Knee setup (ns) | Least peak |
 | --- | ---: | ---: | ---: | ---: | --- | --- | ---: |
-| sky130_fd_sc_hd__dfrtp_2/D_fall__CLK.csv | 1 | 69 | 0 | 0.43 | 0.070 to 0.070 | 0.297 to 0.297 | 0.932 |
-| sky130_fd_sc_hd__dfrtp_2/D_rise__CLK.csv | 1 | 69 | 0 | 0.24 | 0.021 to 0.021 | 0.196 to 0.196 | 0.673 |
-| sky130_fd_sc_hd__dfxtp_4/D_fall__CLK.csv | 42 | 2981 | 7 | 0.68 | -0.005 to 0.146 | 0.046 to 0.888 | 0.698 |
-| sky130_fd_sc_hd__dfxtp_4/D_rise__CLK.csv | 35 | 2484 | 5 | 9.68 | -0.196 to 0.131 | 0.014 to 0.468 | 0.547 |
-| sky130_fd_sc_hd__dlxtp_1/D_fall__GATE.csv | 40 | 2971 | 22 | 1.18 | -0.214 to 0.353 | -0.245 to 0.898 | 0.637 |
-| sky130_fd_sc_hd__dlxtp_1/D_rise__GATE.csv | 30 | 2164 | 1 | 3.91 | -0.328 to 0.394 | 0.035 to 0.490 | 0.532 |
-| sky130_fd_sc_hd__edfxtp_1/DE_fall__CLK.csv | 1 | 72 | 1 | 0.00 | -0.001 to -0.001 | 0.592 to 0.592 | 0.855 |
-| sky130_fd_sc_hd__edfxtp_1/DE_rise__CLK.csv | 2 | 141 | 1 | 0.96 | -0.170 to -0.038 | 0.338 to 0.413 | 0.645 |
-| sky130_fd_sc_hd__edfxtp_1/D_fall__CLK.csv | 1 | 73 | 0 | 0.23 | -0.010 to -0.010 | 0.665 to 0.665 | 0.893 |
-| sky130_fd_sc_hd__edfxtp_1/D_rise__CLK.csv | 1 | 69 | 0 | 0.68 | 0.024 to 0.024 | 0.248 to 0.248 | 0.821 |
-| sky130_fd_sc_hd__sdfxtp_1/D_fall__CLK.csv | 2 | 138 | 0 | 1.04 | 0.045 to 0.045 | 0.375 to 0.375 | 0.994 |
-| sky130_fd_sc_hd__sdfxtp_1/D_rise__CLK.csv | 1 | 71 | 0 | 0.22 | -0.018 to -0.018 | 0.340 to 0.340 | 0.693 |
-| sky130_fd_sc_hd__sdfxtp_1/SCD_fall__CLK.csv | 1 | 67 | 0 | 0.23 | -0.009 to -0.009 | 0.609 to 0.609 | 0.860 |
-| sky130_fd_sc_hd__sdfxtp_1/SCD_rise__CLK.csv | 1 | 66 | 1 | 0.00 | -0.036 to -0.036 | 0.369 to 0.369 | 0.700 |
-| sky130_fd_sc_hd__sdfxtp_1/SCE_fall__CLK.csv | 2 | 134 | 1 | 0.46 | -0.003 to 0.025 | 0.292 to 0.369 | 0.840 |
-| sky130_fd_sc_hd__sdfxtp_1/SCE_rise__CLK.csv | 2 | 135 | 0 | 0.63 | -0.093 to 0.027 | 0.244 to 0.341 | 0.792 |
+| sky130_fd_sc_hd__dfrtp_2/D_fall__CLK.csv | 9 | 632 | 2 | 0.25 | -0.000 to 0.161 | 0.042 to 0.927 | 0.699 |
+| sky130_fd_sc_hd__dfrtp_2/D_rise__CLK.csv | 9 | 625 | 2 | 11.11 | -0.161 to 0.148 | 0.020 to 0.461 | 0.554 |
+| sky130_fd_sc_hd__dfxtp_4/D_fall__CLK.csv | 9 | 646 | 1 | 0.45 | 0.012 to 0.144 | 0.048 to 0.887 | 0.698 |
+| sky130_fd_sc_hd__dfxtp_4/D_rise__CLK.csv | 9 | 636 | 2 | 9.92 | -0.198 to 0.131 | 0.018 to 0.470 | 0.547 |
+| sky130_fd_sc_hd__dlxtp_1/D_fall__GATE.csv | 9 | 678 | 2 | 1.20 | -0.198 to 0.230 | -0.107 to 0.898 | 0.637 |
+| sky130_fd_sc_hd__dlxtp_1/D_rise__GATE.csv | 9 | 643 | 0 | 3.90 | -0.328 to 0.394 | 0.035 to 0.490 | 0.532 |
+| sky130_fd_sc_hd__edfxtp_1/DE_fall__CLK.csv | 13 | 938 | 8 | 1.17 | -0.035 to 0.120 | 0.165 to 1.059 | 0.642 |
+| sky130_fd_sc_hd__edfxtp_1/DE_rise__CLK.csv | 14 | 1011 | 4 | 4.00 | -0.409 to 0.063 | 0.099 to 0.597 | 0.537 |
+| sky130_fd_sc_hd__edfxtp_1/D_fall__CLK.csv | 9 | 677 | 2 | 4.48 | -0.047 to 0.100 | 0.236 to 1.168 | 0.731 |
+| sky130_fd_sc_hd__edfxtp_1/D_rise__CLK.csv | 9 | 664 | 3 | 2.35 | -0.264 to 0.069 | 0.097 to 0.722 | 0.589 |
+| sky130_fd_sc_hd__sdfxtp_1/D_fall__CLK.csv | 15 | 1107 | 3 | 0.83 | -0.017 to 0.109 | 0.163 to 1.016 | 0.707 |
+| sky130_fd_sc_hd__sdfxtp_1/D_rise__CLK.csv | 9 | 649 | 2 | 8.65 | -0.164 to 0.101 | 0.076 to 0.616 | 0.581 |
+| sky130_fd_sc_hd__sdfxtp_1/SCD_fall__CLK.csv | 11 | 783 | 3 | 0.44 | -0.036 to 0.090 | 0.235 to 1.084 | 0.712 |
+| sky130_fd_sc_hd__sdfxtp_1/SCD_rise__CLK.csv | 9 | 646 | 2 | 4.10 | -0.185 to 0.072 | 0.112 to 0.670 | 0.590 |
+| sky130_fd_sc_hd__sdfxtp_1/SCE_fall__CLK.csv | 13 | 917 | 6 | 5.74 | -0.088 to 0.065 | 0.167 to 0.923 | 0.648 |
+| sky130_fd_sc_hd__sdfxtp_1/SCE_rise__CLK.csv | 14 | 1015 | 2 | 8.48 | -0.238 to 0.096 | 0.089 to 0.656 | 0.590 |
