@@ -303,9 +303,12 @@ missed by 2.08 ps
 (the first unseen report of dfrtp_2, sdfxtp_1 and edfxtp_1, ``runs/unseen_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_first_release.md`` at commit 9f8432b). The three cells' grids were refined from the kit's with the full bound
 (the refinement report of dfrtp_2, sdfxtp_1 and edfxtp_1 with the full bound, ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp.md`` at commit 9f8432b) and then again from
 there with 90% (the refinement report of dfrtp_2, sdfxtp_1 and edfxtp_1 with the 90% margin, ``runs/refine_tt_025C_1v80_dfrtp_sdfxtp_edfxtp_margin.md`` at commit 9f8432b).
-The grids of dfxtp_4 and dlxtp_1 were refined with the full bound
-(``runs/refine_tt_025C_1v80.md``), pass the unseen check in full, and have not
-been refined again.
+The release of tt_025C_1v80 on the current stimulus (commit ecb923b,
+2026-12-21, 8 workers) refined all five cells again from the committed
+library's index values with the 90% margin. Its three rounds checked 5,749,
+6,141 and 6,259 probes, of which 11, 3 and 0 missed, and grew 7 and then 2 of
+the 32 tables, in 1,148 s (``runs/refine_tt_025C_1v80.md``). Every unseen
+point was then bisected (``runs/unseen_tt_025C_1v80.md``).
 
 A probe is decided by two runs at the ends of its margin (``vicorner refine
 --probes ends``, the default) instead of a bisection: it passes where every
@@ -792,9 +795,14 @@ before it is used elsewhere, so ss_125C_1v60 is not run on it either.
 A cell whose model signoff finds wrong at a corner is left out of that
 corner's library: ``vicorner liberty`` withholds every cell that stands on the
 pending list as signoff's ``liberty:CELL/CORNER/present`` row. At
-tt_n40C_1v80 this is edfxtp_1, whose D ``fall_capacitance`` of 0.941 fF,
-measured with every other input low, lies below signoff's charge over swing of
-1.333 to 1.955 fF over the cell's states by more than the factor of 1.35.
+tt_n40C_1v80 this was edfxtp_1, whose D ``fall_capacitance`` of 0.941 fF,
+measured with every other input low, lay below signoff's charge over swing of
+1.333 to 1.955 fF over the cell's states by more than the factor of 1.35. The
+bench now takes every state and writes the largest, 1.954 fF rise and
+1.952 fF fall there (a probe of the new bench outside the package,
+2026-12-21). The whole tt_n40C_1v80 library was then taken out, because it
+was made on the stimulus before the hold's data lead, and it returns with its
+release on the current stimulus.
 
 The worst corner of an arc is the corner whose table holds the greatest
 value, for setup and for hold alike, because a greater value constrains more.

@@ -141,3 +141,17 @@ def test_worst_lines_give_setup_and_hold_of_one_edge():
     assert missing == []
     row = lines[2]
     assert row.startswith("| dfxtp_4 | D | CLK | rise | fast | 170.00 at 0.01, 1.5 | slow | slow |")
+
+
+PENDING_ROWS = [("vicorner:liberty:ss_100C_1v60/present", "left out (issue 6): 14.3% from the kit"),
+                ("vicorner:liberty:sky130_fd_sc_hd__edfxtp_1/tt_n40C_1v80/present", "taken out: a cell row")]
+
+
+@pytest.mark.parametrize("name, committed, standing", [
+    ("tt_025C_1v80", True, "committed"),
+    ("ss_100C_1v60", False, "none, left out (issue 6)"),
+    ("ss_125C_1v60", False, "not built"),
+    ("tt_n40C_1v80", False, "not built"),
+])
+def test_a_library_standing_follows_the_corners_present_row(name, committed, standing):
+    assert corner_report.library_standing(name, committed, PENDING_ROWS) == standing

@@ -3,7 +3,7 @@
 import shlex
 from pathlib import Path
 
-from .. import corners, interp, kit, libread, reporting
+from .. import corners, interp, kit, libread, pending, reporting
 from ..corners import TEMPERATURE_RANGE_C, CornerError, extrapolated, extrapolation_note
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -168,15 +168,26 @@ def markdown(rows, worst_tables, command, root=ROOT):
     return "\n".join(lines)
 
 
+def library_standing(name, committed, rows):
+    """committed, or the standing that the corner's present row on the pending list gives, or not built."""
+    if committed:
+        return "committed"
+    for key, reason in rows:
+        if key.rsplit(":", 1)[-1] == f"{name}/present":
+            return f"none, {reason.split(':', 1)[0].strip()}"
+    return "not built"
+
+
 def command_corners(args, root):
     project = corners.project_corners(root)
     requested = [corners.Corner.named(name) for name in args.corners]
     rows = listing(project, kit.shipped_corners(), requested)
+    pending_rows = pending.read(root / "signoff" / "pending")
     libraries = {}
     for row in rows:
         if row["project"] or row["name"] in args.corners:
             path = root / args.liberty / f"{libread.library_name(row['name'])}.lib"
-            row["library"] = "committed" if path.is_file() else "not built"
+            row["library"] = library_standing(row["name"], path.is_file(), pending_rows)
             if path.is_file():
                 libraries[row["name"]] = libread.read_tables(path)
     print(f"  {'corner':16s} {'process':7s} {'VDD':>6s} {'temp':>6s}  {'standing':12s} {'spec':4s}  library")
