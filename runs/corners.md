@@ -5,13 +5,13 @@ The kit's shipped corners are read from the operating conditions of its Liberty 
 | Item | Value |
 | --- | --- |
 | Date (UTC) | 2026-12-22 01:37 |
-| Commit | 00076b9+changes |
+| Commit | 571a99b+changes |
 | Command | `vicorner corners --liberty liberty --markdown runs/corners.md` |
 
 | Corner | Process | VDD (V) | Temperature (C) | Standing | Specification | Kit grid from | Library |
 | --- | --- | ---: | ---: | --- | --- | --- | --- |
-| ss_100C_1v60 | ss | 1.60 | 100 | shipped | yes |  | none, left out (issue 6) |
-| ss_125C_1v60 | ss | 1.60 | 125 | new | yes | ss_100C_1v60 | none, not built (issue 6) |
+| ss_100C_1v60 | ss | 1.60 | 100 | shipped | yes |  | none, left out (issue 27) |
+| ss_125C_1v60 | ss | 1.60 | 125 | new | yes | ss_100C_1v60 | none, not built (issue 26) |
 | tt_n40C_1v80 | tt | 1.80 | -40 | new | yes | tt_025C_1v80 | none, taken out (issue 24) |
 | tt_025C_1v80 | tt | 1.80 | 25 | shipped | yes |  | committed |
 | ff_n40C_1v56 | ff | 1.56 | -40 | shipped | no |  |  |
