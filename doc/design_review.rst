@@ -478,6 +478,19 @@ resolution check made on the built library.
      - ``runs/resolution_tt_025C_1v80.md`` (every cell's frame and data
        lead doublings at 1.5 ns slews pass), ``tests/test_side_states.py``
 
+   * - L1
+     - The manifest hashes the bytes of the writer, so moving the Liberty
+       readers and the stored results out of it changes every committed
+       library's digest without changing a value.
+     - low
+     - The readers moved to ``libread.py`` and ``results.py``, below the
+       writer and characterisation, in the landing of the tt_025C_1v80
+       release on the new stimulus, and the writer's digest covers
+       ``liberty.py``, ``libread.py`` and ``results.py``.
+     - ``tests/test_imports.py`` (no circle of imports, no method module
+       importing a room), ``vicorner check manifest`` in CI on the
+       manifest written with the release
+
 Cases from the probe of bad inputs
 ----------------------------------
 
