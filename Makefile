@@ -136,7 +136,7 @@ hsmc: $(BIN)/vicorner
 		--data-slew 0.5 --jobs $(JOBS) --markdown $(HSMC_RUN).md --csv $(HSMC_RUN).csv
 
 # the plain Monte Carlo of the same arc on the first 200 points of the search's population
-MONTECARLO_RUN = runs/montecarlo_$(STAT_CELL)_D_rise_setup_$(CORNER)
+MONTECARLO_RUN = runs/montecarlo_$(STAT_CELL)_D_rise_setup_0.5ns_0.5ns_$(CORNER)
 montecarlo: $(BIN)/vicorner
 	$(BIN)/vicorner netlist $(STAT_CELL)
 	$(BIN)/vicorner montecarlo $(STAT_CELL) --arc setup --pin D --edge rise --corner $(CORNER) --clock-slew 0.5 \

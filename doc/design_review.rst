@@ -87,8 +87,8 @@ the part that is not built yet.
        the gate in ``tests/test_montecarlo.py``
        (``::test_the_gate_fails_a_search_just_past_either_end_and_prints_both_figures``);
        ``vicorner check statistics`` and the release runs of dfxtp_4 and
-       dlxtp_1 (``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md``,
-       ``runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md``). The
+       dlxtp_1 (``runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.md``,
+       ``runs/montecarlo_dlxtp_1_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.md``). The
        interval's coverage on eleven populations of known quantile is
        measured by ``vicorner quantile-coverage``
        (``runs/quantile_coverage.md``): the hull holds 95.7 to 99.5%

@@ -1497,8 +1497,8 @@ values simulated on commit               f0953a5                                
 
 Both runs take points 0 to 199 of their search's 100,000 of seed 1, at 0.5
 ns clock and data slews, 0.5 fF and tt_025C_1v80, and every point has a
-value. Runs: ``runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md`` and
-``runs/montecarlo_dlxtp_1_D_rise_setup_tt_025C_1v80.md``, with the values in
+value. Runs: ``runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.md`` and
+``runs/montecarlo_dlxtp_1_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.md``, with the values in
 the CSVs beside them. The 200 values of each were simulated on the commit in
 the table, in the wall time above, dfxtp_4's started from the cache of its
 search's release run. Both reports were written again on commit 8bb96a0

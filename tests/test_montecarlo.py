@@ -15,7 +15,7 @@ FIXTURES = Path(__file__).resolve().parent / "fixtures" / "mismatch"
 KIT_FILES = ("global.spice", "fet.spice", "special_nfet.spice", "special_nfet_mismatch.spice")
 TARGET = hsmc.Target(DFXTP, parsed_corner(), "setup", "D", "rise", 0.5, 0.5)
 RECORD = CASES / "statistics" / "dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point"
-RESULT = "montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
+RESULT = "montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.csv"
 SEARCH_CSV = "hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.csv"
 # the stand-in's 200 setups give a truncation hull of 175.16 to 226.50 ps, and the record says 196.25 ps
 LOW_PS, HIGH_PS = 175.1571423427374, 226.49667390442278
@@ -465,7 +465,7 @@ def test_a_cell_expected_at_the_corner_without_a_result_fails_the_gate(monkeypat
     assert cli.main(["check", "statistics", "--jobs", "1"]) == 1
     out = capsys.readouterr().out
     assert "FAIL no Monte Carlo result runs/montecarlo_dlxtp_1_*_tt_025C_1v80.csv" in out
-    assert "dfxtp_4: runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv" in out
+    assert "dfxtp_4: runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.csv" in out
     assert "  not simulated, because another input of the gate is at fault" in out
     assert out.rstrip().endswith("statistics: FAIL, 1 of 2 Monte Carlo results failed, 1 not simulated")
     assert calls == [] and not played

@@ -28,11 +28,12 @@ class MonteCarloError(RuntimeError):
 
 
 def stem(target):
-    return f"montecarlo_{target.short}_{target.pin}_{target.edge}_{target.test}_{target.corner.name}"
+    return (f"montecarlo_{target.short}_{target.pin}_{target.edge}_{target.test}_{target.clock_slew:g}ns_"
+            f"{target.data_slew:g}ns_{target.corner.name}")
 
 
 def result_path(target, root=ROOT):
-    """runs/montecarlo_CELL_PIN_EDGE_TEST_CORNER.csv, the committed result that the gate reads."""
+    """runs/montecarlo_CELL_PIN_EDGE_TEST_CLOCKns_DATAns_CORNER.csv, the committed result that the gate reads."""
     return Path(root) / RUNS / f"{stem(target)}.csv"
 
 

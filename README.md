@@ -51,7 +51,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner mismatch CELL... --seed S --point I` | writes point I of seed S (a standard normal for every term, drawn with numpy's PCG64) as the statistical corner file `corners/stat/CELL__CORNER__seedS_pointI.spice`, which a cell bench reads in place of the netlist |
 | `vicorner mismatch CELL... --kit-draws N --seed S [--copies C] [--jobs J] [--markdown F]` | draws every term N times from the kit's own `tt_mm` section (C copies of the cell a load, ngspice seeds S, S + 1, ...), holds each device kind's and each instance's mean and spread to the computed base and sigma within their sampling intervals, bins the spreads, and fails when one misses (`runs/mismatch_tt_mm_tt_025C_1v80.md`) |
 | `vicorner hsmc CELL --arc setup\|hold --pin P --edge rise\|fall [--corner C] [--clock-slew S --data-slew S] [--population N --seed S --budget B] [--start N --audit N --batch N] [--jobs J] [--stat-folder F] [--markdown F] [--csv F]` | the ordered high-sigma search of one constraint over the cell's process points (default 100,000 points of seed 1, budget 1,000): the 135th worst value with its point, per-instance shifts and the interval of ranks 112 and 158, the audit's rank correlation and spread, and the order the points ran in; writes the 3-sigma point's record `corners/stat/CELL__ARC__CORNER__3sigma.point` (z, seed and every term's shift and value, committed) and its corner file `build/stat/CELL__ARC__CORNER__3sigma.spice`, and prints `budget exhausted`, `tail not converged` or `bisection not bracketed` (with the point's index) and exits non-zero where it cannot finish (`runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md`); `--csv` writes the simulated points in the order of their runs with a header of the same facts as a Monte Carlo result's (cell, corner, arc, slews, load, population, seed, count, nominal value, commit and date) |
-| `vicorner montecarlo CELL --arc setup\|hold --pin P --edge rise\|fall [--corner C] [--clock-slew S --data-slew S] [--population N --seed S] [--count 200] [--jobs J] [--markdown F] [--csv F] [--search-csv F] [--from-csv F]` | bisects points 0 to 199 of the ordered search's population (the same seed, in population order), and gives their Phi(3) quantile by the Cornish-Fisher expansion to its first skewness term with its 95% truncation hull interval (from the lowest to the highest end of the 2,000-resample basic bootstrap intervals at 99.5% of the first and second truncations), its width in ps and sd, mean + 3 sd, the expansion at the 90th and 95th percentiles against the sample's, histograms of the values and of the search's simulated points on one axis, and the verdict against the search's record; `--csv` writes the values with the run's header, which `vicorner check statistics` reads; `--from-csv` reads a committed result's values instead of bisecting and writes only the report; names a point whose bisection fails and exits non-zero (`runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md`) |
+| `vicorner montecarlo CELL --arc setup\|hold --pin P --edge rise\|fall [--corner C] [--clock-slew S --data-slew S] [--population N --seed S] [--count 200] [--jobs J] [--markdown F] [--csv F] [--search-csv F] [--from-csv F]` | bisects points 0 to 199 of the ordered search's population (the same seed, in population order), and gives their Phi(3) quantile by the Cornish-Fisher expansion to its first skewness term with its 95% truncation hull interval (from the lowest to the highest end of the 2,000-resample basic bootstrap intervals at 99.5% of the first and second truncations), its width in ps and sd, mean + 3 sd, the expansion at the 90th and 95th percentiles against the sample's, histograms of the values and of the search's simulated points on one axis, and the verdict against the search's record; `--csv` writes the values with the run's header, which `vicorner check statistics` reads; `--from-csv` reads a committed result's values instead of bisecting and writes only the report; names a point whose bisection fails and exits non-zero (`runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.md`) |
 | `vicorner quantile-coverage [--samples N] [--seed S] [--markdown F]` | draws N samples of 200 (default 1,000, the i-th population's by PCG64(S + i)) from each of eleven populations of known Phi(3) quantile (a normal, gammas of skewness 0.3 and 0.6, a reflected gamma of skewness -0.3, a lognormal of skewness 0.5, z + c (z^2 - 1) of a normal z at skewness 0.3 and 0.6, and betas and sinh-arcsinh maps of a normal of excess kurtosis -0.5 at skewness 0 and 0.3), and gives, for the first, skewness squared and second truncations of the Cornish-Fisher expansion, the quantile's mean and root mean square error and how often the percentile, basic and BCa intervals on the Monte Carlo's resamples hold the true quantile, with their mean width, and whether the gate's truncation hull holds 95% on each population (at least 936 of 1,000) (`runs/quantile_coverage.md`) |
 | `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL... [--start LIB\|GRID \| --start-index NS,...] [--probes ends\|bisect]` | adds grid points where interpolation misses 5% or 2 ps (release runs), from a library's or grid file's index values or the same values on both axes of every table, each probe decided by two runs at the ends of its margin (default) or by a bisection |

@@ -31,7 +31,7 @@ The setup of D rising is bisected at process points of dfxtp_4 (clock slew 0.5 n
 | audit residual spread (root mean square) | 0.57 ps |
 | transients, cached runs | 5165, 0 |
 | worker seconds, wall seconds | 1905, 351 |
-| statistical corner file | `corners/stat/dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.spice` |
+| statistical corner file | `corners/stat/dfxtp_4__D_rise_setup_0.5ns_0.5ns__tt_025C_1v80__3sigma.point` |
 
 ## Batches
 

@@ -1,12 +1,12 @@
 # Plain Monte Carlo: dfxtp_4 D rise setup at tt_025C_1v80
 
-The setup of D rising was bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The values were read from `runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv`, written by the run of commit 8bb96a0 on 2026-12-21 16:46 (UTC), so nothing was simulated for this report. The 3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion w = z + (z^2 - 1) g / 6 at z = 3 with the sample's skewness g. Its interval is the 95% truncation hull interval, from the lowest to the highest end of the basic bootstrap intervals at 99.5% of the first and second truncations, on the same resamples. The second truncation adds the g^2 and kurtosis terms (Method, Plain Monte Carlo).
+The setup of D rising was bisected at points 0 to 199 of the population of the ordered search, in population order (clock slew 0.5 ns, data slew 0.5 ns, load 0.5 fF), each point one bisection seeded at the nominal value, through the workers and the cache. The values were read from `runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.csv`, written by the run of commit f0953a5 on 2026-12-21 16:46 (UTC), so nothing was simulated for this report. The 3-sigma value is the Phi(3) quantile, mean plus w sd, by the Cornish-Fisher expansion w = z + (z^2 - 1) g / 6 at z = 3 with the sample's skewness g. Its interval is the 95% truncation hull interval, from the lowest to the highest end of the basic bootstrap intervals at 99.5% of the first and second truncations, on the same resamples. The second truncation adds the g^2 and kurtosis terms (Method, Plain Monte Carlo).
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-22 00:13 |
-| Commit | 7df66a0 |
-| Command | `vicorner montecarlo dfxtp_4 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 1 --markdown runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.md --from-csv runs/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80.csv` |
+| Date (UTC) | 2026-12-22 01:59 |
+| Commit | 8e9207e+changes |
+| Command | `vicorner montecarlo dfxtp_4 --arc setup --pin D --edge rise --corner tt_025C_1v80 --clock-slew 0.5 --data-slew 0.5 --population 100000 --seed 1 --count 200 --jobs 1 --markdown runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.md --from-csv runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.csv` |
 
 | Setting | Value |
 | --- | --- |
@@ -26,7 +26,7 @@ The setup of D rising was bisected at points 0 to 199 of the population of the o
 | 95% truncation hull interval | 174.79 to 234.95 ps |
 | interval width | 60.16 ps, 1.625 sd |
 | mean + 3 sd | 210.59 ps |
-| values | read from the result of commit 8bb96a0 (2026-12-21 16:46), no simulation |
+| values | read from the result of commit f0953a5 (2026-12-21 16:46), no simulation |
 
 ## Fit of the expansion
 
@@ -49,7 +49,7 @@ The ordered search's 135th worst setup of 100,000, from its record `corners/stat
 
 ## Setups
 
-Both histograms share bins 20 ps wide that hold every value (`build/reports/montecarlo_dfxtp_4_D_rise_setup_tt_025C_1v80_N100000_seed1.png`), the Monte Carlo's with the two 3-sigma values and the interval marked.
+Both histograms share bins 20 ps wide that hold every value (`build/reports/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80_N100000_seed1.png`), the Monte Carlo's with the two 3-sigma values and the interval marked.
 The search's are all its simulated points, start and audit included, so its tail is overrepresented (`hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.csv`).
 
 | setup (ps) | Monte Carlo | Search |
