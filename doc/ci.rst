@@ -43,7 +43,27 @@ release runs bisect every unseen point of every cell
 CI time
 -------
 
-CI_TIME_PARAGRAPH
+On a clean clone of commit 00076b9 with an empty HOME and a copy of the
+shared folder beside it, pinned to 2 cores (``taskset -c 0,1``), ``.ci/run``
+took 1,974 s and 3,664 CPU-seconds (2026-12-22), inside the architecture's
+budget of 45 minutes, while the release run's unseen gate used the other six
+cores. The unit tests took 764 s beside the 1,157 s of the sample, the gates
+361 s, and ``signoff run`` 410 s, of which the planted faults took 381 s
+(the transmission-gate fault's commands 377 s). It ended ``SIGNOFF OPEN`` with
+only signoff's ``liberty`` check open, on the ``present`` rows of the three
+corners without a library. The last 2-core run before, of commit e78c26a,
+took 2,823 s, with unit tests of 1,173 s wall and 974 CPU-seconds against
+764 s and 644 here. Its sample also rebuilt dfxtp_4 and dlxtp_1 at
+tt_n40C_1v80, whose steps took 233 s in the 2-core run of commit e06adf9
+(``runs/bench_ci_steps.md`` at commit 2119994).
+
+The unit tests run their simulations in spawned processes that hold one deck
+each and are kept for the session where a later test loads the same deck
+(``tests/conftest.py``), because each further deck loaded into one libngspice
+process took about 5 s longer than the one before. Pinned to cores 2 and 3 the
+whole suite took 412 and 436 s wall (515 and 541 CPU-seconds) before that
+change and 306 to 330 s wall (400 to 429 CPU-seconds) after it, in runs made
+in alternating pairs beside other work on the machine (2026-12-22).
 
 ``runs/bench_ci_steps.md`` gives the wall and CPU seconds of every step,
 signoff check and planted fault of the runs it names, written by

@@ -1,13 +1,13 @@
 # Kit comparison at tt_025C_1v80
 
-The Liberty built for corner tt_025C_1v80 (`build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib`) is compared with the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Delays and slews are taken from signoff's own comparison of the two, and the setup and hold constraints are compared here, table by table, on the kit's index values. The error of an entry is its own value less the kit's, in ps and in percent of the kit's magnitude.
+The Liberty of corner tt_025C_1v80 (`build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib`) is compared with the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. Delays and slews are taken from signoff's own comparison of the two, and the setup and hold constraints are compared here, table by table, on the kit's index values. The error of an entry is its own value less the kit's, in ps and in percent of the kit's magnitude.
 
 ## Run
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 02:19 |
-| Commit | 1250882 |
+| Date (UTC) | 2026-12-22 02:11 |
+| Commit | 00076b9 |
 | Command | `vicorner report kit --corner tt_025C_1v80 --markdown runs/kit_comparison_tt_025C_1v80.md` |
 | Signoff verdict | OPEN |
 
@@ -29,18 +29,18 @@ Medians are taken over the magnitude of the errors, in percent as signoff takes 
 | slew | sky130_fd_sc_hd__dlxtp_1 | 196 | 7.99 | 5.06 | +14.43 | +32.97 | D-Q combinational rise_transition (5 4) |
 | slew | sky130_fd_sc_hd__edfxtp_1 | 98 | 8.38 | 6.10 | +21.46 | +123.25 | CLK-Q rising_edge rise_transition (6 5) |
 | slew | sky130_fd_sc_hd__sdfxtp_1 | 98 | 5.43 | 4.96 | +15.54 | +89.83 | CLK-Q rising_edge rise_transition (6 5) |
-| constraint | all | 288 | 14.03 | 22.87 | +33.24 | +168.63 | CLK-D setup_rising fall_constraint (4 3) |
-| constraint | sky130_fd_sc_hd__dfrtp_2 | 36 | 14.68 | 15.56 | +16.30 | +66.79 | CLK-D setup_rising fall_constraint (9 5) |
-| constraint | sky130_fd_sc_hd__dfxtp_4 | 36 | 11.48 | 14.82 | +17.10 | +69.45 | CLK-D setup_rising fall_constraint (8 5) |
-| constraint | sky130_fd_sc_hd__dlxtp_1 | 36 | 14.58 | 20.10 | +72.30 | +84.16 | GATE-D hold_falling rise_constraint (4 8) |
-| constraint | sky130_fd_sc_hd__edfxtp_1 | 72 | 16.81 | 32.64 | +33.24 | +168.63 | CLK-D setup_rising fall_constraint (4 3) |
-| constraint | sky130_fd_sc_hd__sdfxtp_1 | 108 | 13.85 | 26.22 | +62.38 | +118.51 | CLK-SCE setup_rising rise_constraint (4 5) |
+| constraint | all | 288 | 13.93 | 22.99 | +33.14 | +168.13 | CLK-D setup_rising fall_constraint (4 3) |
+| constraint | sky130_fd_sc_hd__dfrtp_2 | 36 | 14.65 | 15.56 | +16.24 | +66.54 | CLK-D setup_rising fall_constraint (10 6) |
+| constraint | sky130_fd_sc_hd__dfxtp_4 | 36 | 11.34 | 14.82 | +17.10 | +69.45 | CLK-D setup_rising fall_constraint (8 5) |
+| constraint | sky130_fd_sc_hd__dlxtp_1 | 36 | 14.44 | 19.85 | +71.87 | +83.66 | GATE-D hold_falling rise_constraint (5 9) |
+| constraint | sky130_fd_sc_hd__edfxtp_1 | 72 | 15.89 | 32.81 | +33.14 | +168.13 | CLK-D setup_rising fall_constraint (4 3) |
+| constraint | sky130_fd_sc_hd__sdfxtp_1 | 108 | 13.73 | 26.10 | +62.38 | +118.51 | CLK-SCE setup_rising rise_constraint (4 5) |
 
 Signoff gives these figures for the corner, and the same medians from this report are placed beside them.
 
 | Figure | Signoff (%) | This report (%) |
 | --- | ---: | ---: |
-| kit_median_error_tt_025C_1v80_constraints_pct | 14.693 | 14.026 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 14.430 | 13.932 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 5.016 | 5.016 |
 
 ## Histograms
@@ -86,8 +86,8 @@ Delays and slews are binned in percent of the kit's value, and setup and hold co
 | [-60, -40) | 10 |
 | [-40, -20) | 29 |
 | [-20, 0) | 61 |
-| [0, 20) | 70 |
-| [20, 40) | 42 |
+| [0, 20) | 72 |
+| [20, 40) | 40 |
 | [40, 60) | 34 |
 | [60, 80) | 14 |
 | [80, 100) | 8 |
@@ -144,9 +144,9 @@ The bins of each cell's histograms are chosen from that cell's errors alone.
 | [-30, -20) | 1 |
 | [-20, -10) | 4 |
 | [-10, 0) | 5 |
-| [0, 10) | 3 |
+| [0, 10) | 5 |
 | [10, 20) | 9 |
-| [20, 30) | 2 |
+| [20, 30) | 0 |
 | [30, 40) | 2 |
 | [40, 50) | 5 |
 | >= 50 | 1 |
@@ -196,9 +196,9 @@ The histograms are drawn in `build/reports/kit_comparison_tt_025C_1v80_dfrtp_2_d
 | [-50, -40) | 1 |
 | [-40, -30) | 1 |
 | [-30, -20) | 4 |
-| [-20, -10) | 2 |
+| [-20, -10) | 3 |
 | [-10, 0) | 6 |
-| [0, 10) | 7 |
+| [0, 10) | 6 |
 | [10, 20) | 6 |
 | [20, 30) | 2 |
 | [30, 40) | 3 |
@@ -313,8 +313,8 @@ The histograms are drawn in `build/reports/kit_comparison_tt_025C_1v80_dlxtp_1_d
 | [-80, -60) | 3 |
 | [-60, -40) | 4 |
 | [-40, -20) | 7 |
-| [-20, 0) | 15 |
-| [0, 20) | 12 |
+| [-20, 0) | 14 |
+| [0, 20) | 13 |
 | [20, 40) | 5 |
 | [40, 60) | 3 |
 | [60, 80) | 6 |
