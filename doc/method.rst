@@ -308,7 +308,21 @@ The release of tt_025C_1v80 on the current stimulus (commit ecb923b,
 library's index values with the 90% margin. Its three rounds checked 5,749,
 6,141 and 6,259 probes, of which 11, 3 and 0 missed, and grew 7 and then 2 of
 the 32 tables, in 1,148 s (``runs/refine_tt_025C_1v80.md``). Every unseen
-point was then bisected (``runs/unseen_tt_025C_1v80.md``).
+point of the written library and of its committed contour files was then
+bisected, 1,214 table points and 12,003 contour points, and none missed. The
+worst table error was +16.37 ps against its bound of 5% (edfxtp_1's D hold of
+v = 1 at 1.375 and 1 ns), and the worst contour error 1.65 ps
+(``runs/unseen_tt_025C_1v80.md``, 2,624 s on 6 workers). The 144 playback
+points of the contour files all lay on the pass boundary within B/2. A first
+playback, of contour files that kept setup and hold to 10 fs, failed one
+point: dfrtp_2's knee point of D rising at 0.5 ns slews was traced at a fixed
+hold of 0.014433 ns, written as 0.01443 ns, and failed there, so the files now
+keep 1 fs, the precision of a densified point's fixed side. The library's
+change from the one before (``runs/change_tt_025C_1v80.md``): setups moved by
+at most 1.00 ps, holds by a median of 0.25 ps and at most -6.00 ps (dfrtp_2's
+hold of v = 1 at 0.07125 and 1.5 ns, where a doubled frame or data lead moves
+it 0.25 ps, a probe on the project's bench outside the package), and delays
+and transitions not at all.
 
 A probe is decided by two runs at the ends of its margin (``vicorner refine
 --probes ends``, the default) instead of a bisection: it passes where every
