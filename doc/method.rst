@@ -312,7 +312,7 @@ point of the written library and of its committed contour files was then
 bisected, 1,214 table points and 12,003 contour points, and none missed. The
 worst table error was +16.37 ps against its bound of 5% (edfxtp_1's D hold of
 v = 1 at 1.375 and 1 ns), and the worst contour error 1.65 ps
-(``runs/unseen_tt_025C_1v80.md``, 2,624 s on 6 workers). The 144 playback
+(``runs/unseen_tt_025C_1v80.md``, 2,625 s on 8 workers pinned to 6 cores). The 144 playback
 points of the contour files all lay on the pass boundary within B/2. A first
 playback, of contour files that kept setup and hold to 10 fs, failed one
 point: dfrtp_2's knee point of D rising at 0.5 ns slews was traced at a fixed
