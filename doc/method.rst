@@ -1429,7 +1429,9 @@ below the quantile on the heavy tails (42 of 1,000 on the lognormal) and
 above it on the flat shapes (30 on the skewed beta). The 99.5% was chosen
 on the samples of seed 1001 (``runs/quantile_coverage_seed1001.md``, commit
 5d3367d, 2026-12-22 00:17 UTC), on which the hull holds 95.1 to 99.7%, and
-the run of seed 1 above is the check held out from that choice. The price is
+the run of seed 1 above checks that choice. It is not wholly apart from it,
+because the first 300 samples of seed 1 were read for other levels before
+99.5% was fixed. The price is
 width. The hull is 1.45 to 2.42 sd wide, against 0.90 to 1.46 sd for the
 first truncation's basic interval on the first seven populations, so the
 gate cannot tell a search that is off by less than about 0.8 sd.
