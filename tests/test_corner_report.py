@@ -155,3 +155,12 @@ PENDING_ROWS = [("vicorner:liberty:ss_100C_1v60/present", "left out (issue 6): 1
 ])
 def test_a_library_standing_follows_the_corners_present_row(name, committed, standing):
     assert corner_report.library_standing(name, committed, PENDING_ROWS) == standing
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_worst_lines_name_the_one_corner_that_holds_a_table(order):
+    tables = {"fast": {KEY: FAST, HOLD_KEY: FAST}, "slow": {KEY: SLOW}}
+    found = corner_report.worst_arcs({name: tables[name] for name in order})
+    lines, missing = corner_report.worst_lines(found)
+    assert missing == [("slow", "/".join(HOLD_KEY))]
+    assert "| only fast holds it |  |  |" in lines[2]

@@ -85,7 +85,7 @@ def worst_arcs(tables):
     for key in sorted(keys):
         present = {corner: found[key] for corner, found in tables.items() if key in found}
         entry = {"missing": [corner for corner in tables if corner not in present], "corner": None,
-                 "value_ns": None, "slews_ns": None, "worst_at": [], "points": 0}
+                 "value_ns": None, "slews_ns": None, "worst_at": [], "points": 0, "held_by": sorted(present)}
         result[key] = entry
         if len(present) < 2:
             continue
@@ -123,8 +123,11 @@ def worst_lines(worst_tables):
         arcs.setdefault((cell, pin, related, table), {})[test] = entry
 
     def shown(entry):
-        if entry is None or entry["corner"] is None:
+        if entry is None:
             return "none", "", ""
+        if entry["corner"] is None:
+            held = entry.get("held_by") or []
+            return (f"only {held[0]} holds it" if len(held) == 1 else "no corner holds it"), "", ""
         others = [corner for corner in entry["worst_at"] if corner != entry["corner"]]
         clock, data = entry["slews_ns"]
         return (f"{entry['corner']}", f"{entry['value_ns'] * 1e3:.2f} at {clock:g}, {data:g}",

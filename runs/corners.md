@@ -4,8 +4,8 @@ The kit's shipped corners are read from the operating conditions of its Liberty 
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-22 01:37 |
-| Commit | 571a99b+changes |
+| Date (UTC) | 2026-12-22 02:24 |
+| Commit | a8b5283+changes |
 | Command | `vicorner corners --liberty liberty --markdown runs/corners.md` |
 
 | Corner | Process | VDD (V) | Temperature (C) | Standing | Specification | Kit grid from | Library |
