@@ -1560,6 +1560,7 @@ transient time                          A flop transient takes 0.25 to 0.35 s, n
 first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values of the 3 by 3 grid, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md`` of commit c735581), and on the 394 values of the refined grid 8.02 against 11.90 (the same report, commit c9d9028).
 stimulus frame of 3 ns                  The stimulus stays timed for a bracket of at least 3 ns. With the hold's data lead set apart from the bracket and the flop's clock falling at a fixed time, doubling the frame moves no value at tt_025C_1v80 past one lattice step plus the resolution (``runs/resolution_tt_025C_1v80.md``, Resolution and the bound B). A frame cut to 1 ns moved 36 of 72 values by up to 1.75 ps on the stimulus before the data lead (``vicorner bench --jobs 2`` and ``make lib`` on the working tree of commit 86179c6, 2026-12-20).
 clock falls at a fixed time             The architecture places the state-setting edge, the clock ramp, the data ramp, the data lead and the half width ahead of the test edge, and says nothing of the flop's falling edge between them. It falls at a fixed time after the state-setting phase, before the data first moves, because a fall at the middle of the frame changed its order with the data's move as the frame grew and left edfxtp_1's keeper stack nodes at 2.06 or 0.88 V (Stimulus, design review F1).
+release run of all cells at once        The architecture runs a corner's release cell by cell and commits each cell as it ends. The tt_025C_1v80 release on the current stimulus refined and characterised the five cells in one run and committed their groups together, because a cell has only two to six constraint items (one for each arc and captured value), so one cell at a time would leave most of the 8 workers idle. The run ended within the session, so no cell was lost.
 no second corner in the CI sample       The architecture's CI sample rebuilds dfxtp_4 and dlxtp_1 at tt_n40C_1v80. That corner's library was made on the stimulus before the data lead, so it was taken out with the change, and it rejoins the sample in the landing of its release on the new stimulus, as a corner's first release does (Corners).
 17 index values an axis                 The architecture caps a refined axis at seven index values, the size of the kit's delay grids, and leaves out an arc that still misses there. The refinement here also probes inside every grid cell, because the unseen check does (first release run, the unseen report of the first release, ``runs/unseen_tt_025C_1v80_first_release.md`` at commit 53c51c5), and six of the eight constraint tables of dfxtp_4 and dlxtp_1 then need eight or nine values on an axis (``runs/refine_tt_025C_1v80.md``). With a cap of nine, four tables of the three later cells still missed after four rounds, by 3.0 to 12.5 ps where the bound was 2 to 11.9 ps, all where the values bend at the fastest slews or the largest clock slews: dfrtp_2's D setup at v = 1 and D hold at v = 0, and sdfxtp_1's D hold at v = 1 and SCE hold at v = 0 (build/grids of the refinement run at commit 3180302, 2026-12-20). Left out, they would have taken dfrtp_2's D setup and hold and two of sdfxtp_1's hold groups out of the library, where one more index value fixes each. The cap is therefore 17, three halvings of every interval of the kit's 3 by 3 grid, with six rounds, and points are still added only where a probe misses. The CI time this costs is given in the README.
 worst side state by one run             The architecture characterises every side state and takes the worst. Here only the state that was worst at the value before is bisected, and every other state is run at the value found and bisected only where it fails there. The maximum is the same wherever pass and fail are monotone in the value, and a second state costs its d_ref and one run instead of a bisection.
