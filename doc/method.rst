@@ -553,6 +553,16 @@ edfxtp_1   0.020                 0.25                  0.25                  0.5
 dlxtp_1    0.000                 0.25                  0.25                  0.37
 =========  ====================  ====================  ====================  ==============
 
+The same checks at the other corners have not all converged. At
+tt_n40C_1v80 (1.5 ns slews) sdfxtp_1's hold of SCD at v = 1 (D = 0,
+SCE = 1) moves 0.75 ps when the data lead doubles, against a limit of 0.50 ps
+(``runs/resolution_tt_n40C_1v80.md``). At ss_125C_1v60 (5 ns slews) dfxtp_4
+and dlxtp_1 pass, and holds of v = 1 of dfrtp_2, sdfxtp_1 and edfxtp_1 move
+0.50 to 1.25 ps when the data lead doubles and up to 1.00 ps when the frame
+doubles, against limits of 0.44 to 0.63 ps (``runs/resolution_ss_125C_1v60.md``,
+commit ea37c50). Each miss stands on ``signoff/pending``, and the lead or frame
+grows at that corner before its release.
+
 On the stimulus before the data lead, with the hold's data at v only 0.5 ns
 before the bracket's earliest leave and the flop's clock falling at the middle
 of the frame, no cell passed at tt_025C_1v80. Holds of v = 1 moved by 1.25 to

@@ -1,154 +1,168 @@
-# Bisection resolution at ss_125C_1v60
+# Bisection resolution and stimulus convergence at ss_125C_1v60
 
-One grid point (clock slew 0.5 ns, data slew 0.5 ns, load 0.0005 pF) is bisected four times for every test and captured value: as built (lattice 0.25 ps, maximum step 0.05 ns), with the lattice shifted by a quarter and by half of its step, and with the maximum transient step halved. The spread is the largest value less the smallest.
+Each arc is bisected four times for every test and captured value at the slowest slews of the corner's grid (or the slews given): as built (lattice 0.25 ps, maximum step 0.05 ns), with the lattice shifted by a quarter and by half of its step, and with the maximum transient step halved. The spread is the largest value less the smallest, and a cell's resolution is its largest spread.
+
+Values lie on the lattice, so one step of change occurs with no cause. A doubled lead or frame counts as moved when a value changes by more than one lattice step (0.25 ps) plus the cell's resolution, and a moved value means that lead or frame must grow.
 
 | Item | Value |
 | --- | --- |
-| Date (UTC) | 2026-12-21 05:09 |
-| Commit | c6c7ce9 |
-| Command | `vicorner resolution dfxtp_4 dfrtp_2 sdfxtp_1 edfxtp_1 dlxtp_1 --corner ss_125C_1v60 --clock-slew 0.5 --data-slew 0.5 --markdown /tmp/runs/resolution_ss_125C_1v60.md` |
+| Date (UTC) | 2026-12-22 02:37 |
+| Commit | ea37c50+changes |
+| Command | `vicorner resolution --corner ss_125C_1v60 --markdown runs/resolution_ss_125C_1v60.md` |
 
-| Cell | Test | v | base | lattice shifted r/4 | lattice shifted r/2 | step halved | Spread (ps) |
-| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| dfxtp_4 | setup | 1 | 178.00 | 178.06 | 178.12 | 178.00 | 0.12 |
-| dfxtp_4 | setup | 0 | 266.00 | 266.06 | 266.12 | 266.25 | 0.25 |
-| dfxtp_4 | hold | 1 | -136.50 | -136.69 | -136.62 | -136.50 | 0.19 |
-| dfxtp_4 | hold | 0 | -125.25 | -125.19 | -125.12 | -125.25 | 0.12 |
-| dfrtp_2 | setup | 1 | 188.00 | 187.81 | 187.88 | 188.00 | 0.19 |
-| dfrtp_2 | setup | 0 | 267.75 | 267.56 | 267.62 | 267.75 | 0.19 |
-| dfrtp_2 | hold | 1 | -113.50 | -113.44 | -113.38 | -113.50 | 0.12 |
-| dfrtp_2 | hold | 0 | -137.50 | -137.44 | -137.62 | -137.50 | 0.19 |
-| sdfxtp_1 | setup | 1 | 308.25 | 308.31 | 308.38 | 308.25 | 0.12 |
-| sdfxtp_1 | setup | 0 | 345.50 | 345.56 | 345.62 | 345.50 | 0.12 |
-| sdfxtp_1 | hold | 1 | -184.50 | -184.69 | -184.62 | -184.75 | 0.25 |
-| sdfxtp_1 | hold | 0 | -247.00 | -246.94 | -246.88 | -247.00 | 0.12 |
-| sdfxtp_1 | setup | 1 | 349.00 | 348.81 | 348.88 | 349.00 | 0.19 |
-| sdfxtp_1 | setup | 0 | 436.50 | 436.56 | 436.62 | 436.50 | 0.12 |
-| sdfxtp_1 | hold | 1 | -245.75 | -245.69 | -245.62 | -245.75 | 0.12 |
-| sdfxtp_1 | hold | 0 | -286.50 | -286.44 | -286.38 | -286.50 | 0.12 |
-| sdfxtp_1 | setup | 1 | 409.00 | 409.06 | 409.12 | 409.00 | 0.12 |
-| sdfxtp_1 | setup | 0 | 451.50 | 451.56 | 451.62 | 451.50 | 0.12 |
-| sdfxtp_1 | hold | 1 | -389.50 | -389.44 | -389.38 | -389.25 | 0.25 |
-| sdfxtp_1 | hold | 0 | -240.25 | -240.19 | -240.38 | -240.25 | 0.19 |
-| edfxtp_1 | setup | 1 | 334.00 | 334.06 | 333.88 | 334.00 | 0.19 |
-| edfxtp_1 | setup | 0 | 499.25 | 499.31 | 499.38 | 499.50 | 0.25 |
-| edfxtp_1 | hold | 1 | -346.75 | -346.94 | -346.88 | -347.00 | 0.25 |
-| edfxtp_1 | hold | 0 | -303.25 | -303.44 | -303.38 | -303.25 | 0.19 |
-| edfxtp_1 | setup | 1 | 313.25 | 313.31 | 313.38 | 313.25 | 0.12 |
-| edfxtp_1 | setup | 0 | 362.25 | 362.31 | 362.12 | 362.25 | 0.19 |
-| edfxtp_1 | hold | 1 | -347.50 | -347.44 | -347.62 | -347.50 | 0.19 |
-| edfxtp_1 | hold | 0 | -308.25 | -308.19 | -308.12 | -308.25 | 0.12 |
-| dlxtp_1 | setup | 1 | 347.25 | 347.56 | 347.38 | 347.50 | 0.31 |
-| dlxtp_1 | setup | 0 | 72.00 | 72.06 | 72.12 | 72.00 | 0.12 |
-| dlxtp_1 | hold | 1 | -47.75 | -47.69 | -47.62 | -47.75 | 0.12 |
-| dlxtp_1 | hold | 0 | -319.00 | -318.94 | -318.88 | -319.00 | 0.12 |
+| Cell | Pin | Clock slew (ns) | Data slew (ns) | Test | v | base | lattice shifted r/4 | lattice shifted r/2 | step halved | Spread (ps) |
+| --- | --- | ---: | ---: | --- | --- | ---: | ---: | ---: | ---: | ---: |
+| dfxtp_4 | D | 5 | 5 | setup | 1 | 352.75 | 352.81 | 352.62 | 352.75 | 0.19 |
+| dfxtp_4 | D | 5 | 5 | setup | 0 | 1086.00 | 1086.06 | 1086.12 | 1086.25 | 0.25 |
+| dfxtp_4 | D | 5 | 5 | hold | 1 | -919.00 | -919.19 | -919.12 | -919.25 | 0.25 |
+| dfxtp_4 | D | 5 | 5 | hold | 0 | -316.50 | -316.69 | -316.62 | -316.50 | 0.19 |
+| dfrtp_2 | D | 5 | 5 | setup | 1 | 404.00 | 404.06 | 404.12 | 404.00 | 0.12 |
+| dfrtp_2 | D | 5 | 5 | setup | 0 | 1089.00 | 1088.81 | 1088.88 | 1089.00 | 0.19 |
+| dfrtp_2 | D | 5 | 5 | hold | 1 | -834.75 | -834.69 | -834.62 | -834.75 | 0.12 |
+| dfrtp_2 | D | 5 | 5 | hold | 0 | -341.75 | -341.69 | -341.88 | -341.75 | 0.19 |
+| sdfxtp_1 | D | 5 | 5 | setup | 1 | 717.75 | 717.81 | 717.88 | 717.75 | 0.12 |
+| sdfxtp_1 | D | 5 | 5 | setup | 0 | 930.75 | 930.81 | 930.88 | 930.75 | 0.12 |
+| sdfxtp_1 | D | 5 | 5 | hold | 1 | -759.25 | -759.19 | -759.38 | -759.25 | 0.19 |
+| sdfxtp_1 | D | 5 | 5 | hold | 0 | -674.50 | -674.69 | -674.62 | -674.50 | 0.19 |
+| sdfxtp_1 | SCD | 5 | 5 | setup | 1 | 876.00 | 876.06 | 876.12 | 876.25 | 0.25 |
+| sdfxtp_1 | SCD | 5 | 5 | setup | 0 | 1029.25 | 1029.31 | 1029.12 | 1029.50 | 0.38 |
+| sdfxtp_1 | SCD | 5 | 5 | hold | 1 | -866.25 | -866.19 | -866.12 | -866.25 | 0.12 |
+| sdfxtp_1 | SCD | 5 | 5 | hold | 0 | -839.75 | -839.94 | -839.88 | -840.00 | 0.25 |
+| sdfxtp_1 | SCE | 5 | 5 | setup | 1 | 273.00 | 272.81 | 272.88 | 273.00 | 0.19 |
+| sdfxtp_1 | SCE | 5 | 5 | setup | 0 | 986.50 | 986.31 | 986.38 | 986.50 | 0.19 |
+| sdfxtp_1 | SCE | 5 | 5 | hold | 1 | -959.75 | -959.69 | -959.88 | -960.00 | 0.31 |
+| sdfxtp_1 | SCE | 5 | 5 | hold | 0 | -178.00 | -177.94 | -177.88 | -178.00 | 0.12 |
+| edfxtp_1 | D | 5 | 5 | setup | 1 | 878.75 | 878.81 | 878.88 | 878.75 | 0.12 |
+| edfxtp_1 | D | 5 | 5 | setup | 0 | 1145.00 | 1145.06 | 1145.12 | 1145.00 | 0.12 |
+| edfxtp_1 | D | 5 | 5 | hold | 1 | -1043.00 | -1043.19 | -1043.12 | -1043.25 | 0.25 |
+| edfxtp_1 | D | 5 | 5 | hold | 0 | -839.50 | -839.44 | -839.62 | -839.50 | 0.19 |
+| edfxtp_1 | DE | 5 | 5 | setup | 1 | 855.75 | 855.81 | 855.88 | 856.00 | 0.25 |
+| edfxtp_1 | DE | 5 | 5 | setup | 0 | 937.25 | 937.31 | 937.38 | 937.50 | 0.25 |
+| edfxtp_1 | DE | 5 | 5 | hold | 1 | -925.75 | -925.69 | -925.62 | -926.00 | 0.38 |
+| edfxtp_1 | DE | 5 | 5 | hold | 0 | -850.50 | -850.44 | -850.38 | -850.75 | 0.38 |
+| dlxtp_1 | D | 5 | 5 | setup | 1 | 471.00 | 470.81 | 470.88 | 471.00 | 0.19 |
+| dlxtp_1 | D | 5 | 5 | setup | 0 | -30.00 | -29.94 | -29.88 | -30.00 | 0.12 |
+| dlxtp_1 | D | 5 | 5 | hold | 1 | 46.25 | 46.31 | 46.38 | 46.25 | 0.12 |
+| dlxtp_1 | D | 5 | 5 | hold | 0 | -249.50 | -249.44 | -249.38 | -249.75 | 0.38 |
 
 | Cell | Resolution (ps) |
 | --- | ---: |
 | dfxtp_4 | 0.25 |
 | dfrtp_2 | 0.19 |
-| sdfxtp_1 | 0.25 |
-| edfxtp_1 | 0.25 |
-| dlxtp_1 | 0.31 |
+| sdfxtp_1 | 0.38 |
+| edfxtp_1 | 0.38 |
+| dlxtp_1 | 0.38 |
 
 ## Reference lead
 
-d_ref is taken with the data settled 3 ns before the edge, or longer where the data ramp would otherwise still run when the clock ramp begins (it ends 0.5 ns before). At the slowest slews of the grid it is taken again with the lead doubled, for every captured value and side state. The change must stay below the cell's resolution above, or the reference is not free of push-out.
+d_ref is taken with the data settled 3 ns before the edge, or longer where the data ramp would otherwise still run when the clock ramp begins (it ends 0.5 ns before). At the slowest slews of the grid it is taken again with the lead doubled, for every captured value and side state.
 
-| Cell | Clock slew (ns) | Data slew (ns) | v | Side state | Lead (ns) | d_ref (ps) | d_ref, lead doubled (ps) | Change (ps) |
-| --- | ---: | ---: | --- | --- | ---: | ---: | ---: | ---: |
-| dfxtp_4 | 5 | 5 | 1 | none | 8.833 | 1308.273 | 1308.267 | 0.005 |
-| dfxtp_4 | 5 | 5 | 0 | none | 8.833 | 1296.903 | 1296.913 | 0.010 |
-| dfrtp_2 | 5 | 5 | 1 | RESET_B=1 | 8.833 | 1389.318 | 1389.290 | 0.028 |
-| dfrtp_2 | 5 | 5 | 0 | RESET_B=1 | 8.833 | 1447.116 | 1447.117 | 0.002 |
-| sdfxtp_1 | 5 | 5 | 1 | SCD=0, SCE=0 | 8.833 | 1282.144 | 1282.145 | 0.001 |
-| sdfxtp_1 | 5 | 5 | 1 | SCD=1, SCE=0 | 8.833 | 1282.144 | 1282.146 | 0.002 |
-| sdfxtp_1 | 5 | 5 | 0 | SCD=0, SCE=0 | 8.833 | 1270.971 | 1270.986 | 0.015 |
-| sdfxtp_1 | 5 | 5 | 0 | SCD=1, SCE=0 | 8.833 | 1270.972 | 1270.980 | 0.008 |
-| sdfxtp_1 | 5 | 5 | 1 | D=0, SCE=1 | 8.833 | 1282.087 | 1282.107 | 0.021 |
-| sdfxtp_1 | 5 | 5 | 1 | D=1, SCE=1 | 8.833 | 1281.829 | 1281.862 | 0.033 |
-| sdfxtp_1 | 5 | 5 | 0 | D=0, SCE=1 | 8.833 | 1271.009 | 1271.015 | 0.005 |
-| sdfxtp_1 | 5 | 5 | 0 | D=1, SCE=1 | 8.833 | 1270.969 | 1270.972 | 0.003 |
-| sdfxtp_1 | 5 | 5 | 1 | D=1, SCD=0 | 8.833 | 1270.944 | 1270.954 | 0.010 |
-| sdfxtp_1 | 5 | 5 | 1 | D=0, SCD=1 | 8.833 | 1282.100 | 1282.117 | 0.017 |
-| sdfxtp_1 | 5 | 5 | 0 | D=1, SCD=0 | 8.833 | 1281.822 | 1281.874 | 0.052 |
-| sdfxtp_1 | 5 | 5 | 0 | D=0, SCD=1 | 8.833 | 1271.063 | 1271.058 | 0.004 |
-| edfxtp_1 | 5 | 5 | 1 | DE=1 | 8.833 | 1374.178 | 1374.219 | 0.041 |
-| edfxtp_1 | 5 | 5 | 0 | DE=1 | 8.833 | 1440.732 | 1440.498 | 0.234 |
-| edfxtp_1 | 5 | 5 | 1 | D=1, Q=0 | 8.833 | 1374.140 | 1374.174 | 0.034 |
-| edfxtp_1 | 5 | 5 | 1 | D=0, Q=1 | 8.833 | 1441.322 | 1441.059 | 0.263 |
-| edfxtp_1 | 5 | 5 | 0 | D=1, Q=0 | 8.833 | 1374.140 | 1374.174 | 0.034 |
-| edfxtp_1 | 5 | 5 | 0 | D=0, Q=1 | 8.833 | 1441.322 | 1441.059 | 0.263 |
-| dlxtp_1 | 5 | 5 | 1 | none | 8.833 | 926.699 | 926.699 | 0.000 |
-| dlxtp_1 | 5 | 5 | 0 | none | 8.833 | 1227.140 | 1227.140 | 0.000 |
+| Cell | Pin | Clock slew (ns) | Data slew (ns) | v | Side state | Lead (ns) | d_ref (ps) | d_ref, lead doubled (ps) | Change (ps) |
+| --- | --- | ---: | ---: | --- | --- | ---: | ---: | ---: | ---: |
+| dfxtp_4 | D | 5 | 5 | 1 | none | 8.833 | 1308.248 | 1308.264 | 0.016 |
+| dfxtp_4 | D | 5 | 5 | 0 | none | 8.833 | 1296.901 | 1296.925 | 0.024 |
+| dfrtp_2 | D | 5 | 5 | 1 | RESET_B=1 | 8.833 | 1389.330 | 1389.280 | 0.050 |
+| dfrtp_2 | D | 5 | 5 | 0 | RESET_B=1 | 8.833 | 1447.121 | 1447.121 | 0.001 |
+| sdfxtp_1 | D | 5 | 5 | 1 | SCD=0, SCE=0 | 8.833 | 1282.141 | 1282.145 | 0.004 |
+| sdfxtp_1 | D | 5 | 5 | 1 | SCD=1, SCE=0 | 8.833 | 1282.144 | 1282.144 | 0.000 |
+| sdfxtp_1 | D | 5 | 5 | 0 | SCD=0, SCE=0 | 8.833 | 1270.978 | 1270.986 | 0.008 |
+| sdfxtp_1 | D | 5 | 5 | 0 | SCD=1, SCE=0 | 8.833 | 1270.975 | 1270.978 | 0.004 |
+| sdfxtp_1 | SCD | 5 | 5 | 1 | D=0, SCE=1 | 8.833 | 1282.087 | 1282.108 | 0.021 |
+| sdfxtp_1 | SCD | 5 | 5 | 1 | D=1, SCE=1 | 8.833 | 1281.873 | 1281.908 | 0.035 |
+| sdfxtp_1 | SCD | 5 | 5 | 0 | D=0, SCE=1 | 8.833 | 1271.007 | 1271.004 | 0.003 |
+| sdfxtp_1 | SCD | 5 | 5 | 0 | D=1, SCE=1 | 8.833 | 1270.973 | 1270.981 | 0.008 |
+| sdfxtp_1 | SCE | 5 | 5 | 1 | D=1, SCD=0 | 8.833 | 1270.943 | 1270.955 | 0.012 |
+| sdfxtp_1 | SCE | 5 | 5 | 1 | D=0, SCD=1 | 8.833 | 1282.101 | 1282.115 | 0.015 |
+| sdfxtp_1 | SCE | 5 | 5 | 0 | D=1, SCD=0 | 8.833 | 1281.860 | 1281.908 | 0.048 |
+| sdfxtp_1 | SCE | 5 | 5 | 0 | D=0, SCD=1 | 8.833 | 1271.048 | 1271.052 | 0.004 |
+| edfxtp_1 | D | 5 | 5 | 1 | DE=1 | 8.833 | 1374.166 | 1374.191 | 0.026 |
+| edfxtp_1 | D | 5 | 5 | 0 | DE=1 | 8.833 | 1440.735 | 1440.503 | 0.232 |
+| edfxtp_1 | DE | 5 | 5 | 1 | D=1, Q=0 | 8.833 | 1374.131 | 1374.160 | 0.029 |
+| edfxtp_1 | DE | 5 | 5 | 1 | D=0, Q=1 | 8.833 | 1441.334 | 1441.042 | 0.293 |
+| edfxtp_1 | DE | 5 | 5 | 0 | D=1, Q=0 | 8.833 | 1374.131 | 1374.160 | 0.029 |
+| edfxtp_1 | DE | 5 | 5 | 0 | D=0, Q=1 | 8.833 | 1441.334 | 1441.042 | 0.293 |
+| dlxtp_1 | D | 5 | 5 | 1 | none | 8.833 | 926.574 | 926.574 | 0.000 |
+| dlxtp_1 | D | 5 | 5 | 0 | none | 8.833 | 1227.024 | 1227.024 | 0.000 |
 
-| Cell | Largest change (ps) | Resolution (ps) | Verdict |
-| --- | ---: | ---: | --- |
-| dfxtp_4 | 0.010 | 0.25 | pass |
-| dfrtp_2 | 0.028 | 0.19 | pass |
-| sdfxtp_1 | 0.052 | 0.25 | pass |
-| edfxtp_1 | 0.263 | 0.25 | FAIL |
-| dlxtp_1 | 0.000 | 0.31 | pass |
+| Cell | Largest change (ps) | Resolution (ps) | Moved past (ps) | Verdict |
+| --- | ---: | ---: | ---: | --- |
+| dfxtp_4 | 0.024 | 0.25 | 0.50 | pass |
+| dfrtp_2 | 0.050 | 0.19 | 0.44 | pass |
+| sdfxtp_1 | 0.048 | 0.38 | 0.62 | pass |
+| edfxtp_1 | 0.293 | 0.38 | 0.62 | pass |
+| dlxtp_1 | 0.000 | 0.38 | 0.62 | pass |
 
-## Stimulus frame
+## Stimulus frame and data lead
 
-A bisection's stimulus is timed for a bracket of at least 3 ns either side of the edge, which sets how long the data has been at its value before a hold run leaves it and how far the state-setting edge lies ahead. At the slowest slews of the grid every setup and hold is bisected again with the stimulus timed for 6 ns, for every captured value and side state, from the same bracket and lattice. The change must stay below the cell's resolution above, or the frame has not converged.
+A bisection's stimulus is timed for a bracket of at least 3 ns either side of the edge (the frame), and a hold run's data sits at v for 3.5 ns before the bracket's earliest leave (the data lead). A flop's clock returns to idle at a fixed time after the state-setting phase, before the data first moves. At the slowest slews of the grid every setup and hold is bisected as built, with the frame doubled to 6 ns and with the data lead doubled to 7 ns, for every captured value and side state, from the same bracket and lattice.
 
-| Cell | Clock slew (ns) | Data slew (ns) | Test | v | Side state | 3 ns frame (ps) | 6 ns frame (ps) | Change (ps) |
-| --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: |
-| dfxtp_4 | 5 | 5 | setup | 1 | none | 352.75 | 352.75 | 0.00 |
-| dfxtp_4 | 5 | 5 | setup | 0 | none | 1086.50 | 1086.50 | 0.00 |
-| dfxtp_4 | 5 | 5 | hold | 1 | none | -919.00 | -919.00 | 0.00 |
-| dfxtp_4 | 5 | 5 | hold | 0 | none | -316.50 | -316.50 | 0.00 |
-| dfrtp_2 | 5 | 5 | setup | 1 | RESET_B=1 | 404.00 | 404.00 | 0.00 |
-| dfrtp_2 | 5 | 5 | setup | 0 | RESET_B=1 | 1089.50 | 1089.50 | 0.00 |
-| dfrtp_2 | 5 | 5 | hold | 1 | RESET_B=1 | -834.25 | -834.75 | 0.50 |
-| dfrtp_2 | 5 | 5 | hold | 0 | RESET_B=1 | -341.75 | -341.75 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 1 | SCD=0, SCE=0 | 718.00 | 718.00 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 1 | SCD=1, SCE=0 | 718.00 | 717.75 | 0.25 |
-| sdfxtp_1 | 5 | 5 | setup | 0 | SCD=0, SCE=0 | 931.25 | 931.25 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 0 | SCD=1, SCE=0 | 931.25 | 931.25 | 0.00 |
-| sdfxtp_1 | 5 | 5 | hold | 1 | SCD=0, SCE=0 | -759.00 | -759.25 | 0.25 |
-| sdfxtp_1 | 5 | 5 | hold | 1 | SCD=1, SCE=0 | -759.00 | -759.25 | 0.25 |
-| sdfxtp_1 | 5 | 5 | hold | 0 | SCD=0, SCE=0 | -674.75 | -674.75 | 0.00 |
-| sdfxtp_1 | 5 | 5 | hold | 0 | SCD=1, SCE=0 | -674.75 | -674.75 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 1 | D=0, SCE=1 | 876.00 | 876.25 | 0.25 |
-| sdfxtp_1 | 5 | 5 | setup | 1 | D=1, SCE=1 | 861.00 | 861.00 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 0 | D=0, SCE=1 | 1029.50 | 1029.50 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 0 | D=1, SCE=1 | 1021.00 | 1021.00 | 0.00 |
-| sdfxtp_1 | 5 | 5 | hold | 1 | D=0, SCE=1 | -865.25 | -866.25 | 1.00 |
-| sdfxtp_1 | 5 | 5 | hold | 1 | D=1, SCE=1 | -875.25 | -875.75 | 0.50 |
-| sdfxtp_1 | 5 | 5 | hold | 0 | D=0, SCE=1 | -839.75 | -839.75 | 0.00 |
-| sdfxtp_1 | 5 | 5 | hold | 0 | D=1, SCE=1 | -818.50 | -819.00 | 0.50 |
-| sdfxtp_1 | 5 | 5 | setup | 1 | D=1, SCD=0 | 273.00 | 273.00 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 1 | D=0, SCD=1 | 820.00 | 820.25 | 0.25 |
-| sdfxtp_1 | 5 | 5 | setup | 0 | D=1, SCD=0 | 986.50 | 986.50 | 0.00 |
-| sdfxtp_1 | 5 | 5 | setup | 0 | D=0, SCD=1 | 832.75 | 832.75 | 0.00 |
-| sdfxtp_1 | 5 | 5 | hold | 1 | D=1, SCD=0 | -959.50 | -959.75 | 0.25 |
-| sdfxtp_1 | 5 | 5 | hold | 1 | D=0, SCD=1 | -669.00 | -669.25 | 0.25 |
-| sdfxtp_1 | 5 | 5 | hold | 0 | D=1, SCD=0 | -177.75 | -177.75 | 0.00 |
-| sdfxtp_1 | 5 | 5 | hold | 0 | D=0, SCD=1 | -748.50 | -748.50 | 0.00 |
-| edfxtp_1 | 5 | 5 | setup | 1 | DE=1 | 878.75 | 878.75 | 0.00 |
-| edfxtp_1 | 5 | 5 | setup | 0 | DE=1 | 1145.50 | 1145.50 | 0.00 |
-| edfxtp_1 | 5 | 5 | hold | 1 | DE=1 | -1042.00 | -1043.25 | 1.25 |
-| edfxtp_1 | 5 | 5 | hold | 0 | DE=1 | -839.00 | -839.50 | 0.50 |
-| edfxtp_1 | 5 | 5 | setup | 1 | D=1, Q=0 | 856.00 | 856.00 | 0.00 |
-| edfxtp_1 | 5 | 5 | setup | 1 | D=0, Q=1 | 258.50 | 258.50 | 0.00 |
-| edfxtp_1 | 5 | 5 | setup | 0 | D=1, Q=0 | 937.25 | 937.50 | 0.25 |
-| edfxtp_1 | 5 | 5 | setup | 0 | D=0, Q=1 | 941.00 | 941.00 | 0.00 |
-| edfxtp_1 | 5 | 5 | hold | 1 | D=1, Q=0 | -925.50 | -925.75 | 0.25 |
-| edfxtp_1 | 5 | 5 | hold | 1 | D=0, Q=1 | -935.25 | -935.50 | 0.25 |
-| edfxtp_1 | 5 | 5 | hold | 0 | D=1, Q=0 | -850.25 | -850.50 | 0.25 |
-| edfxtp_1 | 5 | 5 | hold | 0 | D=0, Q=1 | -186.00 | -186.50 | 0.50 |
-| dlxtp_1 | 5 | 5 | setup | 1 | none | 471.25 | 471.50 | 0.25 |
-| dlxtp_1 | 5 | 5 | setup | 0 | none | -29.75 | -29.75 | 0.00 |
-| dlxtp_1 | 5 | 5 | hold | 1 | none | 46.50 | 46.25 | 0.25 |
-| dlxtp_1 | 5 | 5 | hold | 0 | none | -248.75 | -249.50 | 0.75 |
+| Cell | Pin | Clock slew (ns) | Data slew (ns) | Test | v | Side state | As built (ps) | Frame 6 ns (ps) | Data lead 7 ns (ps) | Frame change (ps) | Data lead change (ps) |
+| --- | --- | ---: | ---: | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
+| dfxtp_4 | D | 5 | 5 | setup | 1 | none | 352.75 | 352.75 | 352.75 | 0.00 | 0.00 |
+| dfxtp_4 | D | 5 | 5 | setup | 0 | none | 1086.00 | 1086.00 | 1086.00 | 0.00 | 0.00 |
+| dfxtp_4 | D | 5 | 5 | hold | 1 | none | -919.00 | -919.25 | -919.25 | 0.25 | 0.25 |
+| dfxtp_4 | D | 5 | 5 | hold | 0 | none | -316.50 | -316.50 | -316.50 | 0.00 | 0.00 |
+| dfrtp_2 | D | 5 | 5 | setup | 1 | RESET_B=1 | 404.00 | 404.00 | 404.00 | 0.00 | 0.00 |
+| dfrtp_2 | D | 5 | 5 | setup | 0 | RESET_B=1 | 1089.00 | 1089.00 | 1089.00 | 0.00 | 0.00 |
+| dfrtp_2 | D | 5 | 5 | hold | 1 | RESET_B=1 | -834.75 | -835.00 | -835.25 | 0.25 | 0.50 |
+| dfrtp_2 | D | 5 | 5 | hold | 0 | RESET_B=1 | -341.75 | -341.75 | -341.75 | 0.00 | 0.00 |
+| sdfxtp_1 | D | 5 | 5 | setup | 1 | SCD=0, SCE=0 | 717.75 | 717.75 | 717.75 | 0.00 | 0.00 |
+| sdfxtp_1 | D | 5 | 5 | setup | 1 | SCD=1, SCE=0 | 717.75 | 717.75 | 717.75 | 0.00 | 0.00 |
+| sdfxtp_1 | D | 5 | 5 | setup | 0 | SCD=0, SCE=0 | 930.75 | 930.75 | 930.75 | 0.00 | 0.00 |
+| sdfxtp_1 | D | 5 | 5 | setup | 0 | SCD=1, SCE=0 | 930.75 | 930.75 | 930.75 | 0.00 | 0.00 |
+| sdfxtp_1 | D | 5 | 5 | hold | 1 | SCD=0, SCE=0 | -759.25 | -759.50 | -759.50 | 0.25 | 0.25 |
+| sdfxtp_1 | D | 5 | 5 | hold | 1 | SCD=1, SCE=0 | -759.25 | -759.50 | -759.50 | 0.25 | 0.25 |
+| sdfxtp_1 | D | 5 | 5 | hold | 0 | SCD=0, SCE=0 | -674.50 | -674.50 | -674.50 | 0.00 | 0.00 |
+| sdfxtp_1 | D | 5 | 5 | hold | 0 | SCD=1, SCE=0 | -674.50 | -674.50 | -674.50 | 0.00 | 0.00 |
+| sdfxtp_1 | SCD | 5 | 5 | setup | 1 | D=0, SCE=1 | 876.00 | 876.00 | 876.00 | 0.00 | 0.00 |
+| sdfxtp_1 | SCD | 5 | 5 | setup | 1 | D=1, SCE=1 | 861.00 | 861.00 | 861.00 | 0.00 | 0.00 |
+| sdfxtp_1 | SCD | 5 | 5 | setup | 0 | D=0, SCE=1 | 1029.25 | 1029.25 | 1029.25 | 0.00 | 0.00 |
+| sdfxtp_1 | SCD | 5 | 5 | setup | 0 | D=1, SCE=1 | 1020.75 | 1020.75 | 1020.75 | 0.00 | 0.00 |
+| sdfxtp_1 | SCD | 5 | 5 | hold | 1 | D=0, SCE=1 | -866.25 | -867.00 | -867.25 | 0.75 | 1.00 |
+| sdfxtp_1 | SCD | 5 | 5 | hold | 1 | D=1, SCE=1 | -875.75 | -876.00 | -876.25 | 0.25 | 0.50 |
+| sdfxtp_1 | SCD | 5 | 5 | hold | 0 | D=0, SCE=1 | -839.75 | -840.00 | -840.00 | 0.25 | 0.25 |
+| sdfxtp_1 | SCD | 5 | 5 | hold | 0 | D=1, SCE=1 | -819.00 | -819.25 | -819.50 | 0.25 | 0.50 |
+| sdfxtp_1 | SCE | 5 | 5 | setup | 1 | D=1, SCD=0 | 273.00 | 273.00 | 273.00 | 0.00 | 0.00 |
+| sdfxtp_1 | SCE | 5 | 5 | setup | 1 | D=0, SCD=1 | 820.25 | 820.25 | 820.25 | 0.00 | 0.00 |
+| sdfxtp_1 | SCE | 5 | 5 | setup | 0 | D=1, SCD=0 | 986.50 | 986.50 | 986.50 | 0.00 | 0.00 |
+| sdfxtp_1 | SCE | 5 | 5 | setup | 0 | D=0, SCD=1 | 832.50 | 832.50 | 832.50 | 0.00 | 0.00 |
+| sdfxtp_1 | SCE | 5 | 5 | hold | 1 | D=1, SCD=0 | -959.75 | -960.00 | -960.00 | 0.25 | 0.25 |
+| sdfxtp_1 | SCE | 5 | 5 | hold | 1 | D=0, SCD=1 | -669.25 | -669.50 | -669.50 | 0.25 | 0.25 |
+| sdfxtp_1 | SCE | 5 | 5 | hold | 0 | D=1, SCD=0 | -178.00 | -178.00 | -178.00 | 0.00 | 0.00 |
+| sdfxtp_1 | SCE | 5 | 5 | hold | 0 | D=0, SCD=1 | -748.50 | -748.50 | -748.50 | 0.00 | 0.00 |
+| edfxtp_1 | D | 5 | 5 | setup | 1 | DE=1 | 878.75 | 878.75 | 878.75 | 0.00 | 0.00 |
+| edfxtp_1 | D | 5 | 5 | setup | 0 | DE=1 | 1145.00 | 1145.00 | 1145.00 | 0.00 | 0.00 |
+| edfxtp_1 | D | 5 | 5 | hold | 1 | DE=1 | -1043.00 | -1044.00 | -1044.25 | 1.00 | 1.25 |
+| edfxtp_1 | D | 5 | 5 | hold | 0 | DE=1 | -839.50 | -839.75 | -840.00 | 0.25 | 0.50 |
+| edfxtp_1 | DE | 5 | 5 | setup | 1 | D=1, Q=0 | 855.75 | 856.00 | 856.00 | 0.25 | 0.25 |
+| edfxtp_1 | DE | 5 | 5 | setup | 1 | D=0, Q=1 | 258.00 | 258.25 | 258.25 | 0.25 | 0.25 |
+| edfxtp_1 | DE | 5 | 5 | setup | 0 | D=1, Q=0 | 937.25 | 937.50 | 937.50 | 0.25 | 0.25 |
+| edfxtp_1 | DE | 5 | 5 | setup | 0 | D=0, Q=1 | 940.75 | 941.00 | 941.00 | 0.25 | 0.25 |
+| edfxtp_1 | DE | 5 | 5 | hold | 1 | D=1, Q=0 | -925.75 | -926.00 | -926.00 | 0.25 | 0.25 |
+| edfxtp_1 | DE | 5 | 5 | hold | 1 | D=0, Q=1 | -935.50 | -935.50 | -935.50 | 0.00 | 0.00 |
+| edfxtp_1 | DE | 5 | 5 | hold | 0 | D=1, Q=0 | -850.50 | -850.50 | -850.50 | 0.00 | 0.00 |
+| edfxtp_1 | DE | 5 | 5 | hold | 0 | D=0, Q=1 | -186.50 | -186.75 | -186.75 | 0.25 | 0.25 |
+| dlxtp_1 | D | 5 | 5 | setup | 1 | none | 471.00 | 471.50 | 471.50 | 0.50 | 0.50 |
+| dlxtp_1 | D | 5 | 5 | setup | 0 | none | -30.00 | -29.75 | -29.75 | 0.25 | 0.25 |
+| dlxtp_1 | D | 5 | 5 | hold | 1 | none | 46.25 | 46.00 | 46.00 | 0.25 | 0.25 |
+| dlxtp_1 | D | 5 | 5 | hold | 0 | none | -249.50 | -250.00 | -250.00 | 0.50 | 0.50 |
 
-| Cell | Largest change (ps) | Resolution (ps) | Verdict |
-| --- | ---: | ---: | --- |
-| dfxtp_4 | 0.00 | 0.25 | pass |
-| dfrtp_2 | 0.50 | 0.19 | FAIL |
-| sdfxtp_1 | 1.00 | 0.25 | FAIL |
-| edfxtp_1 | 1.25 | 0.25 | FAIL |
-| dlxtp_1 | 0.75 | 0.31 | FAIL |
+Frame doubled:
+
+| Cell | Largest change (ps) | Resolution (ps) | Moved past (ps) | Verdict |
+| --- | ---: | ---: | ---: | --- |
+| dfxtp_4 | 0.25 | 0.25 | 0.50 | pass |
+| dfrtp_2 | 0.25 | 0.19 | 0.44 | pass |
+| sdfxtp_1 | 0.75 | 0.38 | 0.62 | FAIL |
+| edfxtp_1 | 1.00 | 0.38 | 0.62 | FAIL |
+| dlxtp_1 | 0.50 | 0.38 | 0.62 | pass |
+
+Data lead doubled:
+
+| Cell | Largest change (ps) | Resolution (ps) | Moved past (ps) | Verdict |
+| --- | ---: | ---: | ---: | --- |
+| dfxtp_4 | 0.25 | 0.25 | 0.50 | pass |
+| dfrtp_2 | 0.50 | 0.19 | 0.44 | FAIL |
+| sdfxtp_1 | 1.00 | 0.38 | 0.62 | FAIL |
+| edfxtp_1 | 1.25 | 0.38 | 0.62 | FAIL |
+| dlxtp_1 | 0.50 | 0.38 | 0.62 | pass |
