@@ -560,8 +560,12 @@ SCE = 1) moves 0.75 ps when the data lead doubles, against a limit of 0.50 ps
 and dlxtp_1 pass, and holds of v = 1 of dfrtp_2, sdfxtp_1 and edfxtp_1 move
 0.50 to 1.25 ps when the data lead doubles and up to 1.00 ps when the frame
 doubles, against limits of 0.44 to 0.63 ps (``runs/resolution_ss_125C_1v60.md``,
-commit ea37c50). Each miss stands on ``signoff/pending``, and the lead or frame
-grows at that corner before its release.
+commit ea37c50). At ss_100C_1v60 (5 ns slews) dfxtp_4 and dfrtp_2 pass, and
+sdfxtp_1's and edfxtp_1's holds of v = 1 and dlxtp_1's setup of v = 1 move
+0.50 to 0.75 ps when the frame or the data lead doubles, against limits of
+0.44 to 0.63 ps (``runs/resolution_ss_100C_1v60.md``, commit fbf2228). Each
+miss stands on ``signoff/pending``, and the lead or frame grows at that corner
+before its release.
 
 On the stimulus before the data lead, with the hold's data at v only 0.5 ns
 before the bracket's earliest leave and the flop's clock falling at the middle
