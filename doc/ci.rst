@@ -47,7 +47,12 @@ On a clean clone of commit 00076b9 with an empty HOME and a copy of the
 shared folder beside it, pinned to 2 cores (``taskset -c 0,1``), ``.ci/run``
 took 1,974 s and 3,664 CPU-seconds (2026-12-22), inside the architecture's
 budget of 45 minutes, while the release run's unseen gate used the other six
-cores. The unit tests took 764 s beside the 1,157 s of the sample, the gates
+cores. Commit a339ef5, which adds the statistics and checks rooms and the
+cheaper unit tests, took 2,084 s and 3,872 CPU-seconds under the same
+conditions, with resolution checks of the ss corners on the other six cores
+for part of the run. Its sample took 1,253 s and 1,834 CPU-seconds against
+1,157 and 1,538, which these runs do not explain, and its unit tests 746 s and
+548 CPU-seconds. In the first, the unit tests took 764 s beside the 1,157 s of the sample, the gates
 361 s, and ``signoff run`` 410 s, of which the planted faults took 381 s
 (the transmission-gate fault's commands 377 s). It ended ``SIGNOFF OPEN`` with
 only signoff's ``liberty`` check open, on the ``present`` rows of the three
