@@ -1,16 +1,10 @@
 import pytest
 
+from test_corners import SHIPPED
 from vicorner import cli, corners
 from vicorner.checks import corner_report
 from vicorner.kit import Table
 
-SHIPPED = [
-    {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100.0},
-    {"name": "ss_n40C_1v60", "process": "ss", "vdd": 1.6, "temp": -40.0},
-    {"name": "ss_100C_1v40", "process": "ss", "vdd": 1.4, "temp": 100.0},
-    {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25.0},
-    {"name": "tt_100C_1v80", "process": "tt", "vdd": 1.8, "temp": 100.0},
-]
 KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "rise_constraint")
 HOLD_KEY = ("sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "hold_rising", "rise_constraint")
 

@@ -2,7 +2,10 @@
 
 import math
 import re
+from datetime import datetime, timezone
 from pathlib import Path
+
+from .. import reporting
 
 WHOLE = re.compile(r"^\d+$")
 # decimals of every value in ps of the Monte Carlo and search CSVs
@@ -66,3 +69,28 @@ def number(path, found, key, kind, error):
 def fixed(text, decimals):
     """Whether text is a number written with exactly that many decimals, as the writers write them."""
     return re.fullmatch(rf"-?\d+\.\d{{{decimals}}}", text) is not None
+
+
+def facts(target, load_pf, population, seed, count, nominal_ps, root):
+    """The header fields that a search's and a Monte Carlo's CSV share, the commit and date of this run among them."""
+    return {"cell": target.cell, "corner": target.corner.name, "arc": target.arc,
+            "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
+            "load_pf": repr(load_pf), "population": population, "seed": seed, "count": count,
+            "nominal_ps": repr(nominal_ps), "commit": reporting.git_state(root),
+            "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
+
+
+def value_text(value):
+    """A value in ps as the writers write it, empty for a point that failed."""
+    return "" if value is None else f"{value:.{DECIMALS}f}"
+
+
+def write(path, note, header, keys, columns, rows):
+    """A CSV of '# key: value' header lines and rows, written whole to a side file first, so a cut run leaves none."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {note}", *(f"# {key}: {header[key]}" for key in keys), columns, *rows]
+    partial = path.with_suffix(".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
+    return path

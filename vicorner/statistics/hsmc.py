@@ -7,7 +7,6 @@ import os
 import shlex
 import time
 from dataclasses import dataclass
-from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -333,24 +332,13 @@ def shift_rows(found, index):
 def write_csv(found, path, root=ROOT):
     """The simulated points in the order of the runs, with the search's facts in '# key: value' lines."""
     target, plan = found.target, found.plan
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    header = {"cell": target.cell, "corner": target.corner.name, "arc": target.arc,
-              "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
-              "load_pf": repr(found.template.load_pf), "population": plan.population, "seed": plan.seed,
-              "count": len(found.result.order), "nominal_ps": repr(found.nominal_ps),
-              "commit": reporting.git_state(root), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
-    lines = ["# Written by vicorner hsmc (vicorner/hsmc.py), the simulated points of an ordered search in the "
-             "order of their runs, count being their number."]
-    lines += [f"# {key}: {header[key]}" for key in CSV_KEYS]
-    lines.append(f"index,{target.test}_ps,batch")
-    for index, batch in found.result.order:
-        value = found.result.values.get(index)
-        lines.append(f"{index}," + ("" if value is None else f"{value:.{headers.DECIMALS}f}") + f",{batch}")
-    partial = path.with_suffix(".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
-    return path
+    header = headers.facts(target, found.template.load_pf, plan.population, plan.seed, len(found.result.order),
+                           found.nominal_ps, root)
+    rows = [f"{index},{headers.value_text(found.result.values.get(index))},{batch}"
+            for index, batch in found.result.order]
+    return headers.write(path, "Written by vicorner hsmc (vicorner/hsmc.py), the simulated points of an ordered "
+                         "search in the order of their runs, count being their number.", header, CSV_KEYS,
+                         f"index,{target.test}_ps,batch", rows)
 
 
 @dataclass(frozen=True)

@@ -5,7 +5,6 @@ import shlex
 import tempfile
 import time
 from dataclasses import dataclass, field
-from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -134,24 +133,10 @@ def run(target, population, seed, count=COUNT, jobs=1, root=ROOT, progress=None)
 def write_result(found, path, root=ROOT):
     """The run's values as a CSV with its header in '# key: value' lines; a failed point's value is empty."""
     target = found.target
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    header = {"cell": target.cell, "corner": target.corner.name, "arc": target.arc,
-              "clock_slew_ns": repr(target.clock_slew), "data_slew_ns": repr(target.data_slew),
-              "load_pf": repr(found.load_pf), "population": found.population, "seed": found.seed,
-              "count": found.count, "nominal_ps": repr(found.nominal_ps), "commit": reporting.git_state(root),
-              "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")}
-    lines = ["# Written by vicorner montecarlo (vicorner/montecarlo.py), points 0 to count - 1 of the population "
-             "in population order."]
-    lines += [f"# {key}: {header[key]}" for key in HEADER_KEYS]
-    lines.append(f"index,{target.test}_ps")
-    for index in range(found.count):
-        value = found.values.get(index)
-        lines.append(f"{index}," + ("" if value is None else f"{value:.{headers.DECIMALS}f}"))
-    partial = path.with_suffix(".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
-    return path
+    header = headers.facts(target, found.load_pf, found.population, found.seed, found.count, found.nominal_ps, root)
+    rows = [f"{index},{headers.value_text(found.values.get(index))}" for index in range(found.count)]
+    return headers.write(path, "Written by vicorner montecarlo (vicorner/montecarlo.py), points 0 to count - 1 of "
+                         "the population in population order.", header, HEADER_KEYS, f"index,{target.test}_ps", rows)
 
 
 @dataclass(frozen=True)
