@@ -52,7 +52,9 @@ cheaper unit tests, took 2,084 s and 3,872 CPU-seconds under the same
 conditions, with resolution checks of the ss corners on the other six cores
 for part of the run. Its sample took 1,253 s and 1,834 CPU-seconds against
 1,157 and 1,538, which these runs do not explain, and its unit tests 746 s and
-548 CPU-seconds. In the first, the unit tests took 764 s beside the 1,157 s of the sample, the gates
+548 CPU-seconds. Commit a4c9463, with the other six cores idle, took 1,956 s
+and 3,617 CPU-seconds: unit tests 632 s and 433 CPU-seconds beside a sample of
+1,105 s, and 1,632 tests passed. In the first, the unit tests took 764 s beside the 1,157 s of the sample, the gates
 361 s, and ``signoff run`` 410 s, of which the planted faults took 381 s
 (the transmission-gate fault's commands 377 s). It ended ``SIGNOFF OPEN`` with
 only signoff's ``liberty`` check open, on the ``present`` rows of the three

@@ -22,7 +22,7 @@ Two commands set up a fresh machine. Each makes its own virtual environment in `
 | `make lib` | the default sample, the five cells at tt_025C_1v80, in `build/lib/tt_025C_1v80/vicorner__tt_025C_1v80.lib` |
 | `make test` | the unit tests, the CI sample, the project's gates, the pending list and `signoff run signoff/vicorner.toml` whole, then the kit comparison report |
 
-`JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME. What CI builds and checks, its measured time, and the release runs are described in `doc/ci.rst`. Pinned to 2 cores (`taskset -c 0,1`) on a clean clone with an empty HOME, `.ci/run` of commit a339ef5 took 2,084 s and that of commit 00076b9 1,974 s (2026-12-22, `runs/bench_ci_steps.md`).
+`JOBS=N` sets the number of worker processes (default: every core the process may run on). `.ci/run` calls `make test` with an empty HOME. What CI builds and checks, its measured time, and the release runs are described in `doc/ci.rst`. Pinned to 2 cores (`taskset -c 0,1`) on a clean clone with an empty HOME, `.ci/run` of commit a4c9463 took 1,956 s with the other cores idle, and those of commits a339ef5 and 00076b9, beside other runs, 2,084 and 1,974 s (2026-12-22, `runs/bench_ci_steps.md`).
 
 
 ## Tools
