@@ -72,7 +72,7 @@ whole suite took 412 and 436 s wall (515 and 541 CPU-seconds) before that
 change and 306 to 330 s wall (400 to 429 CPU-seconds) after it, in runs made
 in alternating pairs beside other work on the machine (2026-12-22).
 
-``runs/bench_ci_steps.md`` gives the wall and CPU seconds of every step,
+``runs/bench_ci_steps.md`` (the runs of a339ef5 and a4c9463; that of 00076b9 is in its version at commit 7570a90) gives the wall and CPU seconds of every step,
 signoff check and planted fault of the runs it names, written by
 ``vicorner report ci`` from the files that the runs left in their build
 folders.
