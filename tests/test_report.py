@@ -434,18 +434,27 @@ def plain_kit_cell():
     def table(values):
         return kit.Table("del_1_2_2", [0.01, 0.5], [0.001, 0.1], values)
 
-    return kit.KitCell(CELL, 23.7728, {}, [
+    setup = kit_cell(hold=False).timing
+    return kit.KitCell(CELL, 23.7728, {}, setup + [
         {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
          "tables": {"cell_rise": table([[0.25, 0.40], [0.28, 0.50]]),
                     "rise_transition": table([[0.05, 0.20], [0.04, 0.25]])}}], [80.0])
 
 
-def test_plain_view_bins_delays_and_slews(tmp_path):
-    folder = tmp_path / "build" / "lib-plain" / CORNER
+def plain_root(root, limits='[limits]\nreference_plain_pct = 25\n'):
+    folder = root / "build" / "lib-plain" / CORNER
     folder.mkdir(parents=True)
     shutil.copy(CASES / "plain.lib", folder / f"vicorner__{CORNER}.lib")
+    if limits is not None:
+        (root / "signoff").mkdir()
+        (root / "signoff" / "vicorner.limits.toml").write_text(limits)
+    return root
+
+
+def test_plain_view_bins_delays_slews_and_constraints(tmp_path):
     markdown = tmp_path / "plain.md"
-    result = report.run_plain(parsed_corner(), markdown, tmp_path, read_kit_cell=reader(plain_kit_cell()))
+    result = report.run_plain(parsed_corner(), markdown, plain_root(tmp_path),
+                              read_kit_cell=reader(plain_kit_cell()))
 
     # delays of +20, 0, +25 and -10 % span 35 %, 18 bins of 2 % and 15 of 2.5 %
     delay = result["histograms"]["delay"]
@@ -453,14 +462,66 @@ def test_plain_view_bins_delays_and_slews(tmp_path):
     assert nonzero(delay) == {"[-10, -7.5)": 1, "[0, 2.5)": 1, "[20, 22.5)": 1, "[25, 27.5)": 1}
     # slews of -20, 0, +10 and -16 % span 30 %, 16 bins of 2 %
     assert nonzero(result["histograms"]["slew"]) == {"[-20, -18)": 1, "[-16, -14)": 1, "[0, 2)": 1, "[10, 12)": 1}
-    assert "constraint" not in result["histograms"]
+    # setups of +25, +40, +25, +20, +30, +30, +35 and +50 %, which are +5 to +100 ps
+    assert result["histograms"]["constraint"].total == 8
+    constraint = [row for row in result["summaries"] if (row.kind, row.cell) == ("constraint", "all")]
+    assert constraint[0].median_pct == pytest.approx(30.0)
+    assert constraint[0].worst_ps == pytest.approx(100.0)
+    assert result["unmatched"] == []
 
     text = markdown.read_text()
     assert "| delay | all | 4 | 15.00 | 50.00 | +25.00 | +70.00 | CLK-Q rising_edge cell_rise (1 0) |" in text
+    assert "| constraint | all | 8 | 30.00 | 27.50 | +40.00 | +100.00 | CLK-D setup_rising rise_constraint (0 1) |" in text
+    assert "The delays and slews lie 13.00% from the kit at the median, within the 25%." in text
+    assert "The setups and holds lie 30.00% from the kit at the median, past the 25%, so they miss it." in text
     assert "| Delay error (%) | Entries |\n| --- | ---: |\n| < -10 | 0 |\n| [-10, -7.5) | 1 |" in text
     assert "| [10, 12) | 1 |\n| >= 12 | 0 |\n| total | 4 |" in text
-    for kind in ("delay", "slew"):
+    assert "| Constraint error (ps) | Entries |" in text
+    for kind in report.KINDS:
         assert (tmp_path / "build" / "reports" / f"plain_view_{CORNER}_{kind}.png").stat().st_size > 0
+
+
+def test_plain_view_names_a_kit_table_it_lacks(tmp_path):
+    kit_cell_with_hold = plain_kit_cell()
+    kit_cell_with_hold.timing.extend(kit_cell().timing[2:])
+    result = report.run_plain(parsed_corner(), tmp_path / "plain.md", plain_root(tmp_path),
+                              read_kit_cell=reader(kit_cell_with_hold))
+    assert result["unmatched"] == [f"{CELL}/D/CLK/hold_rising/fall_constraint (kit only)",
+                                   f"{CELL}/D/CLK/hold_rising/rise_constraint (kit only)"]
+    assert "- sky130_fd_sc_hd__dfxtp_4/D/CLK/hold_rising/rise_constraint (kit only)" in (
+        tmp_path / "plain.md").read_text()
+
+
+def test_plain_view_without_constraints_fails(tmp_path):
+    root = plain_root(tmp_path)
+    library = root / "build" / "lib-plain" / CORNER / f"vicorner__{CORNER}.lib"
+    text = library.read_text()
+    library.write_text(text[:text.index('        pin ("D")')] + text[text.index('        pin ("Q")'):])
+    with pytest.raises(ReportError, match="no tables of setup_rising"):
+        report.run_plain(parsed_corner(), tmp_path / "plain.md", root, read_kit_cell=reader(plain_kit_cell()))
+
+
+@pytest.mark.parametrize("median, side", [(25.0, "within the 25%."), (25.01, "past the 25%, so they miss it."),
+                                          (24.99, "within the 25%."), (30.0, "past the 25%, so they miss it.")])
+def test_plain_verdict_at_the_limit(median, side):
+    row = report.Summary("constraint", "all", 9, median, 40.0, 12.0, "x")
+    assert report.plain_verdict("setups and holds", row, 25.0) == (
+        f"The setups and holds lie {median:.2f}% from the kit at the median, {side}")
+
+
+@pytest.mark.parametrize("limits, reason", [
+    (None, "cannot read"),
+    ("[limits]\narc_error_pct = 5\n", "cannot read"),
+    ("[limits\nreference_plain_pct = 25\n", "cannot read"),
+    ('[limits]\nreference_plain_pct = "25"\n', "not a positive percentage"),
+    ("[limits]\nreference_plain_pct = 0\n", "not a positive percentage"),
+    ("[limits]\nreference_plain_pct = true\n", "not a positive percentage"),
+])
+def test_plain_view_without_its_limit_fails(tmp_path, limits, reason):
+    root = plain_root(tmp_path, limits)
+    with pytest.raises(ReportError, match=reason):
+        report.run_plain(parsed_corner(), tmp_path / "plain.md", root, read_kit_cell=reader(plain_kit_cell()))
+    assert not (tmp_path / "plain.md").exists()
 
 
 def test_run_reads_a_committed_library_where_given(tmp_path):

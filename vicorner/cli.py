@@ -263,7 +263,7 @@ def main(argv=None):
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)
     sub = reports.add_parser("plain", parents=[common],
-                             help="compare the plain view's delays and slews with the kit's")
+                             help="compare the plain view's delays, slews and constraints with the kit's")
     sub.add_argument("--corner", default=DEFAULT_CORNER)
     sub.add_argument("--markdown", type=Path, help="write the Markdown here instead of build/reports")
     sub.set_defaults(func=command_report)

@@ -6,12 +6,14 @@ import math
 import re
 import shlex
 import sys
+import tomllib
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 from statistics import median
 
 from .. import kit, libread
+from ..corners import LIMITS
 from ..libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, output_path
 from ..reporting import ReportError, git_state, histogram_of, plot_histogram, run_table
 
@@ -593,31 +595,56 @@ def run(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None,
 
 DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PLAIN_LIMIT = "reference_plain_pct"
+
+
+def plain_limit(root):
+    """The plain view's median bar in percent, from the locked limits."""
+    path = Path(root) / LIMITS
+    try:
+        value = tomllib.loads(path.read_text())["limits"][PLAIN_LIMIT]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as exc:
+        raise ReportError(f"cannot read [limits] {PLAIN_LIMIT} of {path}: {exc}") from exc
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+        raise ReportError(f"{path}: [limits] {PLAIN_LIMIT} is {value!r}, not a positive percentage")
+    return float(value)
+
+
+def plain_verdict(what, row, limit):
+    if row.median_pct <= limit:
+        return f"The {what} lie {row.median_pct:.2f}% from the kit at the median, within the {limit:g}%."
+    return (f"The {what} lie {row.median_pct:.2f}% from the kit at the median, past the {limit:g}%, "
+            "so they miss it.")
 
 
 def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command=None):
-    """Delays and slews of the plain-view Liberty against the kit's, by the project's own comparison."""
+    """Delays, slews and constraints of the plain-view Liberty against the kit's, by the project's own comparison."""
     root = Path(root)
     liberty = output_path(corner.name, root, "plain")
+    limit = plain_limit(root)
     if read_kit_cell is None:
         kit_liberty = kit.liberty_path(corner.name)
 
         def read_kit_cell(cell):
             return kit.read_cell(kit_liberty, cell)
 
-    entries, unmatched = compare_constraints(liberty, read_kit_cell, DELAY_TYPES, DELAY_TABLES)
-    rows = summaries(entries, ("delay", "slew"))
-    both = [summarise("delay and slew", "all", entries)]
-    both += [summarise("delay and slew", cell, [entry for entry in entries if entry.cell == cell])
-             for cell in sorted({entry.cell for entry in entries})]
-    histograms = kind_histograms(entries, ("delay", "slew"))
+    delays, unmatched = compare_constraints(liberty, read_kit_cell, DELAY_TYPES, DELAY_TABLES)
+    constraints, unmatched_constraints = compare_constraints(liberty, read_kit_cell)
+    entries = delays + constraints
+    unmatched = sorted(unmatched + unmatched_constraints)
+    rows = summaries(entries)
+    both = [summarise("delay and slew", "all", delays)]
+    both += [summarise("delay and slew", cell, [entry for entry in delays if entry.cell == cell])
+             for cell in sorted({entry.cell for entry in delays})]
+    overall = {row.kind: row for row in rows if row.cell == "all"}
+    histograms = kind_histograms(entries)
 
     folder = root / REPORTS
     folder.mkdir(parents=True, exist_ok=True)
     table_path = folder / f"plain_view_{corner}.csv"
     write_csv(table_path, entries)
     plots = []
-    for kind in ("delay", "slew"):
+    for kind in KINDS:
         path = folder / f"plain_view_{corner}_{kind}.png"
         plot_kind(path, kind, corner, histograms[kind])
         plots.append(path)
@@ -626,23 +653,32 @@ def run_plain(corner, markdown_path=None, root=ROOT, read_kit_cell=None, command
         f"# Plain view against the kit at {corner}",
         "",
         f"The Liberty built from the kit's plain netlists (`{relative(liberty, root)}`) is compared, "
-        "table by table on the kit's index values, with the kit's delays and slews. "
+        "table by table on the kit's index values, with the kit's delays, slews and constraints, "
+        "as the kit comparison compares the written library. "
         "The plain netlists carry no source or drain areas, so their diffusion capacitance is missing. "
-        "No requirement signs this view off, so its figure is reported here and gates nothing.",
+        f"The plain view is held to {limit:g}% from the kit's tables at the median "
+        f"(`{PLAIN_LIMIT}` of the locked limits). "
+        "The written library is characterised on the extracted layout instead, so these figures gate nothing.",
         "",
         *run_table(root, command or shlex.join(["vicorner", "report", "plain", "--corner", corner.name])),
         "",
+        plain_verdict("delays and slews", both[0], limit),
+        plain_verdict("setups and holds", overall["constraint"], limit),
+        "",
         *summary_lines(rows + both),
         "",
-        "Delays and slews are binned in percent of the kit's value. " + HISTOGRAM_TEXT,
-        *histogram_lines(histograms, ("delay", "slew")),
+        "Delays and slews are binned in percent of the kit's value, constraints in ps. " + HISTOGRAM_TEXT,
+        *histogram_lines(histograms, KINDS),
         "",
     ]
+    if unmatched:
+        lines += ["These tables are found in only one of the two libraries, so they are not compared:", "",
+                  *(f"- {name}" for name in unmatched), ""]
     markdown_path = Path(markdown_path) if markdown_path else folder / f"plain_view_{corner}.md"
     markdown_path.parent.mkdir(parents=True, exist_ok=True)
     markdown_path.write_text("\n".join(lines))
     return {"summaries": rows, "overall": both, "unmatched": unmatched, "histograms": histograms,
-            "written": [table_path, *plots, markdown_path]}
+            "limit": limit, "written": [table_path, *plots, markdown_path]}
 
 
 def command_report(args, root):
