@@ -181,11 +181,13 @@ the part that is not built yet.
        view's kit median (a gate) was planned as a pending row, and the
        later-release parts had rows too.
      - medium
-     - The plain view is reported under ``runs/`` only, because no
-       requirement signs it off. Later-release parts are listed in
-       ``doc/roadmap.rst``.
-     - ``tests/test_pending.py`` (a row that waives a gate is refused) and
-       ``runs/plain_view_tt_025C_1v80.md``.
+     - Requirement 1's plain netlists stand on the pending list as not
+       used, because their setups and holds lie 28.48% from the kit's tt
+       tables at the median, past its 25%, so that row stays. Later-release
+       parts are in ``doc/roadmap.rst``.
+     - ``tests/test_pending.py`` (a row that waives a gate is refused),
+       ``runs/plain_view_tt_025C_1v80.md`` and the pending row
+       ``unbuilt:netlists:plain``.
 
 Cases from running the first library
 ------------------------------------

@@ -100,6 +100,15 @@ f                           ``violation_delay_degrade_pct`` of the kit's constra
 A Q that does not start within 10% of VDD of the opposite rail makes the run a
 failure, not a fail, because the start state was not set.
 
+dlxtp_1's setup of D falling depends on the value the latch held before its
+gate opened, because the node between its two feedback nfets keeps that charge
+while the gate is open. A latch that held 1 needs the larger setup. Each run
+starts from ngspice's operating point with the gate closed, which with D at 1
+and the bench's KLU solver stores 1, so the library holds the larger value.
+``tests/test_latch_start.py`` holds that start at every corner with a library.
+A corner whose operating point stores 0 needs a stimulus that sets the stored
+value before it gets a library.
+
 Side states
 -----------
 
@@ -1568,7 +1577,7 @@ Departures from the architecture
 ======================================  ==========================================================================
 Departure                               Reason
 ======================================  ==========================================================================
-plain view not on the pending list      The plain view's delays and slews of dfxtp_4 lie 25.3% from the kit at the median (22.3% over both cells), past the 25% plain bar (``runs/plain_view_tt_025C_1v80.md``). A kit median can never stand on the pending list, and no requirement signs that view off, so its figure is reported under ``runs/`` only (second review of the plan, case 2).
+plain netlists of requirement 1         Requirement 1 names the kit's plain netlists, and its acceptance holds them to 25% from the kit's tt tables at the median. On the plain netlists the setups and holds of the five cells lie 28.48% from the kit's tt_025C_1v80 tables at the median (26.26 to 32.17% a cell), where the library on the extracted layout lies 13.93% by the same comparison, so a library from the plain netlists would miss the acceptance of requirement 1 itself, and the two parts of the requirement cannot both be met. The library is characterised on the extracted layout, and the plain netlists stand on the pending list as not used for it (``runs/plain_view_tt_025C_1v80.md``, characterised at commit 0574cc4 on the committed index values, compared at the kit's 3 by 3 points).
 later release in ``doc/roadmap.rst``    Recovery and removal, LVF and the ihp-sg13g2 cells belong to a later release. As pending rows they would block every release of the cells that are finished (second review of the plan, case 2).
 transient time                          A flop transient takes 0.25 to 0.35 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
 first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values of the 3 by 3 grid, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md`` of commit c735581), and on the 394 values of the refined grid 8.02 against 11.90 (the same report, commit c9d9028).
