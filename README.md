@@ -53,10 +53,10 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner hsmc CELL --arc setup\|hold --pin P --edge rise\|fall [--corner C] [--clock-slew S --data-slew S] [--population N --seed S --budget B] [--start N --audit N --batch N] [--jobs J] [--stat-folder F] [--markdown F] [--csv F]` | the ordered high-sigma search of one constraint over the cell's process points (default 100,000 points of seed 1, budget 1,000): the 135th worst value with its point, per-instance shifts and the interval of ranks 112 and 158, the audit's rank correlation and spread, and the order the points ran in; writes the 3-sigma point's record `corners/stat/CELL__ARC__CORNER__3sigma.point` (z, seed and every term's shift and value, committed) and its corner file `build/stat/CELL__ARC__CORNER__3sigma.spice`, and prints `budget exhausted`, `tail not converged` or `bisection not bracketed` (with the point's index) and exits non-zero where it cannot finish (`runs/hsmc_dfxtp_4_D_rise_setup_tt_025C_1v80.md`); `--csv` writes the simulated points in the order of their runs with a header of the same facts as a Monte Carlo result's (cell, corner, arc, slews, load, population, seed, count, nominal value, commit and date) |
 | `vicorner montecarlo CELL --arc setup\|hold --pin P --edge rise\|fall [--corner C] [--clock-slew S --data-slew S] [--population N --seed S] [--count 200] [--jobs J] [--markdown F] [--csv F] [--search-csv F] [--from-csv F]` | bisects points 0 to 199 of the ordered search's population (the same seed, in population order), and gives their Phi(3) quantile by the Cornish-Fisher expansion to its first skewness term with its 95% truncation hull interval (from the lowest to the highest end of the 2,000-resample basic bootstrap intervals at 99.5% of the first and second truncations), its width in ps and sd, mean + 3 sd, the expansion at the 90th and 95th percentiles against the sample's, histograms of the values and of the search's simulated points on one axis, and the verdict against the search's record; `--csv` writes the values with the run's header, which `vicorner check statistics` reads; `--from-csv` reads a committed result's values instead of bisecting and writes only the report; names a point whose bisection fails and exits non-zero (`runs/montecarlo_dfxtp_4_D_rise_setup_0.5ns_0.5ns_tt_025C_1v80.md`) |
 | `vicorner quantile-coverage [--samples N] [--seed S] [--markdown F]` | draws N samples of 200 (default 1,000, the i-th population's by PCG64(S + i)) from each of eleven populations of known Phi(3) quantile (a normal, gammas of skewness 0.3 and 0.6, a reflected gamma of skewness -0.3, a lognormal of skewness 0.5, z + c (z^2 - 1) of a normal z at skewness 0.3 and 0.6, and betas and sinh-arcsinh maps of a normal of excess kurtosis -0.5 at skewness 0 and 0.3), and gives, for the first, skewness squared and second truncations of the Cornish-Fisher expansion, the quantile's mean and root mean square error and how often the percentile, basic and BCa intervals on the Monte Carlo's resamples hold the true quantile, with their mean width, and whether the gate's truncation hull holds 95% on each population (at least 936 of 1,000) (`runs/quantile_coverage.md`) |
-| `vicorner characterise CELL... [--corner C] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
+| `vicorner characterise CELL... [--corner C] [--view plain] [--jobs N] [--contours sample\|middle\|kit\|all]` | bisects every setup and hold, simulates every delay table and capacitance, traces contours into `build/contours`, and folds the named cells' results into `build/results/C.VIEW.json`, keeping every other cell's; exits non-zero when an item failed that `signoff/pending` does not name |
 | `vicorner refine CELL... [--start LIB\|GRID \| --start-index NS,...] [--probes ends\|bisect]` | adds grid points where interpolation misses 5% or 2 ps (release runs), from a library's or grid file's index values or the same values on both axes of every table, each probe decided by two runs at the ends of its margin (default) or by a bisection |
 | `vicorner grid --corner C --root DIR --out F [--note TEXT]` | writes the constraint index values of the corner's last characterisation under DIR as a grid file, which `refine --start` and `characterise --grid` read |
-| `vicorner liberty [--corner C] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, when their headers or the templates that the built groups use disagree, or when a kept cell's committed group is not the one its manifest line gives |
+| `vicorner liberty [--corner C] [--view plain] [--sample CELL...]` | writes `build/lib/C/vicorner__C.lib` from those results with every cell characterised at the corner, and prints the cells it wrote; refuses, keeping the previous file, when it would leave out a cell or arc that `signoff/pending` does not name. With `--sample` the file written is the committed `liberty/vicorner__C.lib` with the named cells' groups replaced by the ones just built, and the command prints the cells rebuilt and those kept; it refuses when the corner has no committed library, when either library lacks a named cell, when their headers or the templates that the built groups use disagree, or when a kept cell's committed group is not the one its manifest line gives |
 | `vicorner check unseen [--ends] [--last-cell CELL...]` | bisects at points no table or fit saw and fails on a miss; `--ends` decides each point by runs at the two ends of its bound instead and bins its error by two more, and `--last-cell` checks the named cells in each table's last grid cell only |
 | `vicorner check playback` | simulates fixed points of the committed contour files, fails unless each lies on the pass boundary within B, and bins each error in halves of B; expands every 3-sigma record of its cells at its corner from the kit and bisects its corner file afresh, which must lie within B of the value its search reported |
 | `vicorner expand RECORD... [--out F]` | writes the corner file of a statistical corner's record (`build/stat/NAME.spice` by default) from the cell's extracted netlist and the kit's models at the record's corner, and refuses a record whose values the kit no longer gives, naming the term |
@@ -68,7 +68,7 @@ Every package the specification names is served by PyPI, so none was replaced.
 | `vicorner bench [CELL...] [--jobs N]` | times one worker (session load, transients per second, peak memory), a cold and a warm rebuild of the CI sample (deck loads, transients and worker seconds a value, CPU time), and replays the bisection seedings on the measured values |
 | `vicorner report kit` | compares the library with the kit's tables (histograms and a short report under `build/reports`) |
 | `vicorner report ci --run LABEL=BUILD...` | tables the wall and CPU seconds of every step of CI runs from the files they leave in their build folders |
-| `vicorner report plain` | the same for a library built from the kit's plain netlists |
+| `vicorner report plain` | compares the library built from the kit's plain netlists (`build/lib-plain/C`, from `characterise` and `liberty` with `--view plain`) with the kit's delays, slews and constraints, and says whether each median lies within `reference_plain_pct` of the locked limits |
 | `vicorner report change --old OLD --new NEW [--markdown F]` | compares every value of a library with its previous release at the index points the two share, and writes histograms of the change in ps for setup, hold, delays and transitions, the ten largest changes, the input pin capacitances in fF and the tables and index points found in one library only (`build/reports/change_C*`); stops, naming the file, at a missing or unreadable library, a table whose values do not fit its index, or two libraries with no table in common |
 | `vicorner sigma N [--population P]` | prints the one-sided yield Phi(N), the tail fraction, and the tail rank in a population of P points (default 100,000) with its 95% interval |
 | `vicorner pending` | prints `signoff/pending` and fails if a row waives an accuracy gate |
