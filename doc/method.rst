@@ -1577,7 +1577,7 @@ Departures from the architecture
 ======================================  ==========================================================================
 Departure                               Reason
 ======================================  ==========================================================================
-plain netlists of requirement 1         Requirement 1 names the kit's plain netlists, and its acceptance holds them to 25% from the kit's tt tables at the median. On the plain netlists the setups and holds of the five cells lie 28.48% from the kit's tt_025C_1v80 tables at the median (26.26 to 32.17% a cell), where the library on the extracted layout lies 13.93% by the same comparison, so a library from the plain netlists would miss the acceptance of requirement 1 itself, and the two parts of the requirement cannot both be met. The library is characterised on the extracted layout, and the plain netlists stand on the pending list as not used for it (``runs/plain_view_tt_025C_1v80.md``, characterised at commit 0574cc4 on the committed index values, compared at the kit's 3 by 3 points).
+plain netlists of requirement 1         Requirement 1 names the kit's plain netlists, and its acceptance holds them to 25% from the kit's tt tables at the median. On the plain netlists the setups and holds of the five cells lie 28.48% from the kit's tt_025C_1v80 tables at the median (26.26 to 32.17% a cell), where the library on the extracted layout lies 13.93% by the same comparison (``runs/kit_comparison_tt_025C_1v80.md``, commit 00076b9), so a library from the plain netlists would miss the acceptance of requirement 1 itself, and the two parts of the requirement cannot both be met. The library is characterised on the extracted layout, and the plain netlists stand on the pending list as not used for it (``runs/plain_view_tt_025C_1v80.md``, characterised at commit 0574cc4 on the committed index values, compared at the kit's 3 by 3 points).
 later release in ``doc/roadmap.rst``    Recovery and removal, LVF and the ihp-sg13g2 cells belong to a later release. As pending rows they would block every release of the cells that are finished (second review of the plan, case 2).
 transient time                          A flop transient takes 0.25 to 0.35 s, not the 0.2 s of the budget, because the extracted netlist with the kit's body-resistance model has 167 equations (``runs/bench_tt_025C_1v80.md``).
 first bracket of 1 ns                   The architecture starts at [-3 ns, +3 ns] and doubles at most twice. Every value of tt_025C_1v80 lies between -0.49 and +0.66 ns, so a first bracket of [-1 ns, +1 ns] saves two steps, and a third doubling keeps the reach at 8 ns for the slow corners. Replayed on this corner's 72 values of the 3 by 3 grid, the bisection with the seeds above takes 9.90 runs a value against 13.47 with the row seeding and the 3 ns bracket (``runs/bench_tt_025C_1v80.md`` of commit c735581), and on the 394 values of the refined grid 8.02 against 11.90 (the same report, commit c9d9028).

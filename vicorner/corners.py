@@ -111,13 +111,19 @@ def nearest_shipped(corner, shipped_list):
     return chosen["name"]
 
 
+def read_limits(root=ROOT, what="the corners"):
+    """The locked limits file as a table."""
+    path = Path(root) / LIMITS
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as exc:
+        raise CornerError(f"cannot read {what} of {path}: {exc}") from exc
+
+
 def locked(root=ROOT):
     """The [[corner]] tables of the locked limits file by name, in its order."""
     path = Path(root) / LIMITS
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise CornerError(f"cannot read the corners of {path}: {exc}") from exc
+    data = read_limits(root)
     found = {}
     for entry in data.get("corner", []):
         name = entry.get("name")

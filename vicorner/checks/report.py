@@ -6,14 +6,13 @@ import math
 import re
 import shlex
 import sys
-import tomllib
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 from statistics import median
 
 from .. import kit, libread
-from ..corners import LIMITS
+from ..corners import LIMITS, CornerError, read_limits
 from ..libread import CONSTRAINT_TABLES, CONSTRAINT_TYPES, output_path
 from ..reporting import ReportError, git_state, histogram_of, plot_histogram, run_table
 
@@ -602,9 +601,11 @@ def plain_limit(root):
     """The plain view's median bar in percent, from the locked limits."""
     path = Path(root) / LIMITS
     try:
-        value = tomllib.loads(path.read_text())["limits"][PLAIN_LIMIT]
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as exc:
-        raise ReportError(f"cannot read [limits] {PLAIN_LIMIT} of {path}: {exc}") from exc
+        value = read_limits(root, f"[limits] {PLAIN_LIMIT}")["limits"][PLAIN_LIMIT]
+    except CornerError as exc:
+        raise ReportError(str(exc)) from exc
+    except (KeyError, TypeError) as exc:
+        raise ReportError(f"cannot read [limits] {PLAIN_LIMIT} of {path}: no {exc}") from exc
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
         raise ReportError(f"{path}: [limits] {PLAIN_LIMIT} is {value!r}, not a positive percentage")
     return float(value)
